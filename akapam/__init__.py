@@ -1,0 +1,1 @@
+"""Akapam lane measurements, channel and model."""

@@ -1,0 +1,399 @@
+#!/usr/bin/env python3
+"""Lane bench: correction, strobe and thresholds found on transistors, then a PRBS through pads and channel."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from akapam import correction, measure  # noqa: E402
+from akapam.lane import (  # noqa: E402
+    CYCLE, UI, WORD, Codes, Program, Timing, lane_deck, pattern, prbs7_symbols, staircase,
+)
+from akapam.waves import crossings, read_wrdata, sample  # noqa: E402
+
+# De-emphasis code until the model picks it
+DEEMPHASIS = 2
+
+# Neighbour symbol boundaries against the victim's launch, until the model finds the worst phase
+AGGRESSOR_OFFSET = 0.0
+
+# Divider start-up: the first word is launched this long after reset release
+RESET_RELEASE = 0.45e-9
+FIRST_LAUNCH = 1.2e-9
+
+# Slicer latch read-out, after the sampling clock's rising edge
+READ_DELAY = 120e-12
+
+TAIL = 2 * WORD
+
+
+def log(message: str) -> None:
+    print(f"# {message}", flush=True)
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"lane: {name} is not set; run under signoff")
+    return value
+
+
+def ngspice(deck: str, folder: Path, name: str) -> Path:
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+
+    # The command-bench header includes the model cards but does not load the OSDI device
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
+    logfile = folder / f"{name}.log"
+    start = time.time()
+    with open(logfile, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = logfile.read_text(errors="replace")
+    log(f"{name}: ngspice exit {result.returncode} in {time.time() - start:.0f} s")
+    bad = [line for line in text.splitlines() if "rror" in line or "aborted" in line or "too small" in line]
+    if result.returncode != 0 or bad:
+        raise SystemExit(f"lane: {name} failed: {bad[:5]}; see {logfile}")
+    return logfile
+
+
+# Delay-line and strobe tables, all instances in one deck
+
+
+def tables_deck(header: str, netlist: str, vdd: float, lines_at: list[tuple[int, int]], strobes: list[int]) -> str:
+    ramp = 12e-12 / 0.8
+    out = ["* delay-line and strobe tables", f".include {header}", f".include {netlist}",
+           f"Vdd vdd 0 {vdd}", "Rhi vdd hi 1"]
+    out.append(f"Vclk clk_src 0 PULSE(0 {vdd} {100e-12 - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
+               f"{0.54 * CYCLE - ramp:.6g} {CYCLE:.6g})")
+    out.append(f"Vfast fast_src 0 PULSE(0 {vdd} {100e-12 - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
+               f"{0.5 * CYCLE / 2 - ramp:.6g} {CYCLE / 2:.6g})")
+    saves = []
+    for k, (trim, code) in enumerate(lines_at):
+        bits = " ".join("hi" if (code >> b) & 1 else "0" for b in range(5, -1, -1))
+        tbits = " ".join("hi" if (trim >> b) & 1 else "0" for b in range(1, -1, -1))
+        out.append(f"Rin{k} clk_src in{k} 50")
+        out.append(f"Xline{k} in{k} dl{k} {bits} {tbits} vdd 0 delay_line")
+        out.append(f"Xbuf{k} dl{k} ck{k} ckb{k} vdd 0 phase_buffer")
+        out.append(f"Cck{k} ck{k} 0 10f")
+        out.append(f"Cckb{k} ckb{k} 0 10f")
+        saves += [f"in{k}", f"ck{k}"]
+    for k, code in enumerate(strobes):
+        bits = " ".join("hi" if (code >> b) & 1 else "0" for b in range(6, -1, -1))
+        out.append(f"Rsin{k} fast_src sin{k} 50")
+        out.append(f"Xstrobe{k} sin{k} sout{k} {bits} vdd 0 strobe_delay")
+        out.append(f"Xsplit{k} sout{k} sck{k} sckb{k} vdd 0 phase_buffer")
+        saves += [f"sin{k}", f"sck{k}"]
+    out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            "save " + " ".join(saves), "tran 0.5p 1.3n 0 1p", "wrdata tables.txt " + " ".join(saves),
+            "quit", ".endc", ".end"]
+    return "\n".join(out) + "\n", saves
+
+
+def mean_delay(t, a, b, vdd, after):
+    """Mean delay from rising edges of a to the next rising edges of b, after a settling time."""
+    ea = crossings(t, a, vdd / 2, "rise")
+    eb = crossings(t, b, vdd / 2, "rise")
+    delays = []
+    for x in ea[ea > after]:
+        later = eb[eb > x]
+        if later.size:
+            delays.append(later[0] - x)
+    if len(delays) < 2:
+        raise SystemExit("lane: a table line produced too few edges")
+    return float(np.mean(delays))
+
+
+def characterise(folder: Path, header: str, netlist: str, vdd: float):
+    codes = [0, 21, 42, 63]
+    lines_at = [(trim, code) for trim in range(4) for code in codes]
+    strobes = [0, 32, 64, 96, 127]
+    deck, saves = tables_deck(header, netlist, vdd, lines_at, strobes)
+    ngspice(deck, folder, "tables")
+    t, w = read_wrdata(folder / "tables.txt", saves)
+    delay = {}
+    for k, key in enumerate(lines_at):
+        delay[key] = mean_delay(t, w[f"in{k}"], w[f"ck{k}"], vdd, 0.45e-9)
+    ranges = {trim: delay[(trim, 63)] - delay[(trim, 0)] for trim in range(4)}
+
+    # Range rule: the lowest trim whose range lies in 24 to 31.5 ps, else the nearest
+    inside = [trim for trim in range(4) if 24e-12 <= ranges[trim] <= 31.5e-12]
+    if inside:
+        trim = min(inside)
+    else:
+        trim = min(range(4), key=lambda x: min(abs(ranges[x] - 24e-12), abs(ranges[x] - 31.5e-12)))
+    line = correction.DelayTable(codes, [delay[(trim, c)] for c in codes])
+    strobe_delays = []
+    for k in range(len(strobes)):
+        strobe_delays.append(mean_delay(t, w[f"sin{k}"], w[f"sck{k}"], vdd, 0.45e-9))
+    strobe = correction.DelayTable(strobes, strobe_delays)
+    log("delay-line ranges by trim (ps): " + ", ".join(f"{x}: {ranges[x] * 1e12:.2f}" for x in range(4)))
+    log(f"trim {trim}; strobe delays (ps): " + ", ".join(f"{d * 1e12:.1f}" for d in strobe_delays))
+    return trim, line, strobe
+
+
+# Lane runs
+
+
+SAVES = ["txpad", "rxpad", "txckpad", "rxckpad", "clk1g25_dq", "sck0", "sck1", "sck2", "sck3"]
+SAVES += [f"q{p}{x}" for p in range(4) for x in "lmh"]
+CURRENTS = ["vdd_tx", "vdd_txck", "vdd_rx", "vdd_rxck", "vdd_tq", "vdd_tc"]
+
+
+def run_lane(folder, name, header, netlist, vdd, codes, program):
+    stop = FIRST_LAUNCH + len(program.words) * WORD + TAIL
+    timing = Timing(RESET_RELEASE, FIRST_LAUNCH, stop)
+    saves = SAVES + [f"i({c})" for c in CURRENTS]
+    deck = lane_deck(Path(header), Path(netlist), ROOT, vdd, codes, program, timing, AGGRESSOR_OFFSET,
+                     f"{name}.txt", saves)
+    ngspice(deck, folder, name)
+    return read_wrdata(folder / f"{name}.txt", saves)
+
+
+def pad_symbols(t, v, vdd, start, stop):
+    """TX pad sampled mid-UI on its own crossing grid, quantised to the four nominal levels."""
+    edges = crossings(t, v, 0.75 * vdd, "both")
+    edges = edges[(edges > start) & (edges < stop)]
+    phase = correction.circular_phase(edges, UI)
+    first = start + ((phase - start) % UI)
+    instants = np.arange(first + UI / 2, stop - UI, UI)
+    levels = vdd * (3 + np.arange(4)) / 6
+    values = sample(t, v, instants)
+    return instants, np.argmin(np.abs(values[:, None] - levels[None, :]), axis=1)
+
+
+def align(sent, instants, symbols, max_search):
+    """Index into sent of the first pad UI, by the latency search over a wide window."""
+    errors, compared, latency = measure.bit_errors(sent, symbols, max_search)
+    return latency, errors, compared
+
+
+def calibration_program() -> Program:
+    program = Program()
+    program.add("warm", pattern("1100", 1))
+    program.add("p1100", pattern("1100", 2))
+    program.add("p0110", pattern("0110", 2))
+    program.add("prbs", prbs7_symbols(64, seed=0x5B))
+    program.add("tail", prbs7_symbols(16, seed=0x21))
+    program.deemphasis_from_word = program.sections["prbs"][0] // 16
+    return program
+
+
+def lane_program() -> Program:
+    program = Program()
+    program.add("warm", prbs7_symbols(16, seed=0x3C))
+    program.add("stairs", staircase(8))
+    program.add("p1100", pattern("1100", 2))
+    program.add("p0110", pattern("0110", 2))
+    program.add("history", prbs7_symbols(16, seed=0x3C))
+    program.add("prbs", np.concatenate([prbs7_symbols(127), prbs7_symbols(127), prbs7_symbols(2)]))
+    program.add("tail", prbs7_symbols(16, seed=0x21))
+    program.deemphasis_from_word = program.sections["history"][0] // 16
+    return program
+
+
+def section_window(name, program, pad_start, pad_latency, skip=4, trim_end=2):
+    """Pad times of a program section, from the UI grid and the symbol latency to the pad."""
+    first, last = program.sections[name]
+    return (pad_start + (first - pad_latency + skip) * UI, pad_start + (last - pad_latency - trim_end) * UI)
+
+
+def tx_grid(t, v, vdd, program):
+    """Start of the TX pad's UI grid, and the pad latency in symbols (sent k sits at UI k + latency)."""
+    instants, symbols = pad_symbols(t, v, vdd, FIRST_LAUNCH, t[-1] - WORD)
+    errors, compared, latency = measure.bit_errors(program.symbols(), symbols, 96)
+    return instants[0] - UI / 2, latency, errors, compared
+
+
+def pad_time(grid, k):
+    start, latency = grid[0], grid[1]
+    return start + (k + latency) * UI
+
+
+def section_window(program, grid, name, skip_words=1):
+    """Pad time window of a section, from its second word to its end, starting half a UI early."""
+    first, last = program.sections[name]
+    return pad_time(grid, first + 16 * skip_words) - UI / 2, pad_time(grid, last) - UI / 2
+
+
+DQ_EDGES_1100 = {"R0": ("rise", 25e-12), "F2": ("fall", 125e-12)}
+DQ_EDGES_0110 = {"R1": ("rise", 75e-12), "F3": ("fall", 175e-12)}
+CK_EDGES = {"R0": ("rise", 25e-12), "F1": ("fall", 75e-12), "R2": ("rise", 125e-12), "F3": ("fall", 175e-12)}
+
+
+def dq_boundaries(t, v, vdd, program, grid):
+    level = 0.75 * vdd
+    a = correction.edge_classes(t, v, level, *section_window(program, grid, "p1100"), CYCLE, DQ_EDGES_1100)
+    b = correction.edge_classes(t, v, level, *section_window(program, grid, "p0110"), CYCLE, DQ_EDGES_0110)
+    return a["R0"], b["R1"], a["F2"], b["F3"]
+
+
+def ck_boundaries(t, v, vdd, window):
+    e = correction.edge_classes(t, v, 0.75 * vdd, window[0], window[1], CYCLE, CK_EDGES)
+    return e["R0"], e["F1"], e["R2"], e["F3"]
+
+
+def rx_samples(t, w, vdd, program, grid, delay, name):
+    """Receive-pad boundary phase and slicer sampling phase over a section."""
+    start, stop = section_window(program, grid, name)
+    start, stop = start + delay, stop + delay
+    rx = w["rxpad"]
+    edges = crossings(t, rx, 0.75 * vdd, "both")
+    boundary = correction.circular_phase(edges[(edges > start) & (edges < stop)], UI)
+    clocks = np.concatenate([crossings(t, w[f"sck{p}"], vdd / 2, "rise") for p in range(4)])
+    sampling = correction.circular_phase(clocks[(clocks > start) & (clocks < stop)], UI)
+    return boundary, sampling
+
+
+def calibrate(folder, header, netlist, vdd, trim, line, strobe_table):
+    """One transistor run on pad patterns and a short PRBS; returns the codes for the lane run."""
+    codes = Codes(dq=(49, 31, 31, 13), ck=(49, 31, 31, 13), trim=trim, strobe=64,
+                  thresholds=(11, 32, 53), deemphasis=DEEMPHASIS)
+    program = calibration_program()
+    t, w = run_lane(folder, "calibrate", header, netlist, vdd, codes, program)
+    grid = tx_grid(t, w["txpad"], vdd, program)
+    log(f"TX pad latency {grid[1]} symbols, {grid[2]} of {grid[3]} pad bits off the sent ones")
+    if grid[2]:
+        raise SystemExit("lane: the TX pad does not carry the sent symbols in the calibration run")
+
+    # Transmit codes from the pad crossings
+    r0, r1, f2, f3 = dq_boundaries(t, w["txpad"], vdd, program, grid)
+    errors = correction.boundary_errors([r0, r1, f2, f3], UI)
+    dq, fits = correction.corrected_codes(list(codes.dq), errors, line)
+    log("DQ boundary errors before correction (ps): " + " ".join(f"{e * 1e12:+.2f}" for e in errors))
+    if not fits:
+        log("DQ corrections exceed the delay-line range")
+    window = section_window(program, grid, "prbs")
+    r0, f1, r2, f3 = ck_boundaries(t, w["txckpad"], vdd, window)
+    errors = correction.boundary_errors([r0, f1, r2, f3], UI)
+    ck, fits_ck = correction.corrected_codes(list(codes.ck), errors, line)
+    log("CK boundary errors before correction (ps): " + " ".join(f"{e * 1e12:+.2f}" for e in errors))
+
+    # Strobe onto the eye centre
+    delay = correction.channel_delay(t, w["txpad"], w["rxpad"], window[0], window[1], 400e-12)
+    boundary, sampling = rx_samples(t, w, vdd, program, grid, delay, "prbs")
+    strobe = correction.strobe_code(codes.strobe, sampling, boundary + UI / 2, strobe_table, UI)
+    log(f"channel {delay * 1e12:.1f} ps, RX boundary phase {boundary * 1e12:.1f} ps, "
+        f"sampling phase {sampling * 1e12:.1f} ps, strobe {codes.strobe} to {strobe}")
+
+    # Thresholds at the eye centres of the short PRBS
+    first, last = program.sections["prbs"]
+    ks = np.arange(first + 8, last)
+    sent = program.symbols()[ks]
+    instants = np.array([pad_time(grid, k) for k in ks]) + delay
+    instants = instants + ((boundary + UI / 2 - instants) % UI)
+    thresholds = correction.threshold_codes(sample(t, w["rxpad"], instants), sent, vdd)
+    log(f"threshold codes {thresholds}")
+    return Codes(dq=tuple(dq), ck=tuple(ck), trim=trim, strobe=strobe, thresholds=tuple(thresholds),
+                 deemphasis=DEEMPHASIS), fits and fits_ck
+
+
+def measure_lane(t, w, vdd, program, grid):
+    figures = {}
+
+    # Pad clocks after correction
+    r0, r1, f2, f3 = dq_boundaries(t, w["txpad"], vdd, program, grid)
+    skew, duty_i, duty_q = measure.skew_duty(r0, f2, r1, f3, CYCLE)
+    window = section_window(program, grid, "prbs")
+    duty_ck = measure.clock_duty(t, w["txckpad"], 0.75 * vdd, *window)
+    figures["skew_ps"] = skew * 1e12
+    figures["duty_error_pct"] = 100 * max(abs(duty_i - 0.5), abs(duty_q - 0.5), abs(duty_ck - 0.5))
+    log(f"pad duty I {duty_i * 100:.2f} %, Q {duty_q * 100:.2f} %, clock lane {duty_ck * 100:.2f} %")
+
+    # Level staircase, de-emphasis off
+    first, _ = program.sections["stairs"]
+    levels = []
+    for level in range(4):
+        ks = first + 8 * level + np.arange(5, 8)
+        levels.append(float(np.mean(sample(t, w["txpad"], [pad_time(grid, k) + UI / 2 for k in ks]))))
+    figures["rlm"] = measure.rlm(levels)
+    log("pad levels (mV): " + " ".join(f"{x * 1e3:.1f}" for x in levels))
+
+    # Slicer decisions, all four phases in time order
+    times, symbols, phases = [], [], []
+    for p in range(4):
+        edges, decided, bubbles = measure.decide(t, w[f"sck{p}"], [w[f"q{p}l"], w[f"q{p}m"], w[f"q{p}h"]],
+                                                 vdd, READ_DELAY, max_bubbles=10**6)
+        if bubbles:
+            log(f"phase {p}: {bubbles} decisions not thermometer-coded")
+        times.append(edges)
+        symbols.append(decided)
+        phases.append(np.full(edges.size, p))
+    times, symbols, phases = (np.concatenate(x) for x in (times, symbols, phases))
+    order = np.argsort(times)
+    times, symbols, phases = times[order], symbols[order], phases[order]
+
+    # Expected decision of the first PRBS symbol, then the latency search within 8 UI
+    delay = correction.channel_delay(t, w["txpad"], w["rxpad"], window[0], window[1], 400e-12)
+    first, last = program.sections["prbs"]
+    sent = program.symbols()[first:last]
+    expected = int(np.searchsorted(times, pad_time(grid, first) + delay))
+    begin = max(expected - 4, 0)
+    errors, compared, latency = measure.bit_errors(sent, symbols[begin:], 8)
+    figures["bit_errors"] = errors
+    figures["bits_compared"] = compared
+    index = begin + latency + np.arange(compared // 2)
+    log(f"decision latency {begin + latency} decisions, {errors} bit errors in {compared}")
+
+    # Eye height at the decision instants
+    per_phase = []
+    values = sample(t, w["rxpad"], times[index])
+    for p in range(4):
+        mask = phases[index] == p
+        per_phase.append(measure.eye_height(values[mask], sent[:compared // 2][mask]))
+    worst, phase, eye = measure.worst_eye_height(per_phase)
+    figures["eye_height_mv"] = worst * 1e3
+    log(f"worst eye: phase {phase}, eye {eye}; heights (mV) "
+        + "; ".join(" ".join(f"{h * 1e3:.1f}" for h in row) for row in per_phase))
+
+    # Eye width on the folded waveform
+    phase0 = correction.circular_phase(times[index], UI)
+    starts = times[index[0]] - ((times[index[0]] - phase0) % UI) - UI / 2 + UI * np.arange(index.size)
+    width, centre = measure.eye_width(t, w["rxpad"], starts, sent[:compared // 2], UI, 0.25e-12)
+    figures["eye_width_ui"] = width
+    log(f"eye centre {centre * 1e12:.1f} ps after the symbol start; sampling at {UI / 2 * 1e12:.1f} ps")
+
+    # Energy over the PRBS words
+    t0 = FIRST_LAUNCH + (first // 16) * WORD
+    t1 = t0 + ((last - first) // 16) * WORD
+    bits = 2 * 16 * ((last - first) // 16)
+    energy = {c: measure.energy_per_bit(t, w[f"i({c})"], vdd, t0, t1, bits) for c in CURRENTS}
+    per_bit = energy["vdd_tx"] + energy["vdd_rx"] + energy["vdd_tq"] + (
+        energy["vdd_txck"] + energy["vdd_rxck"] + energy["vdd_tc"]) / 8
+    figures["energy_pj_per_bit"] = per_bit * 1e12
+    log("energy by supply (pJ/b): " + " ".join(f"{c} {e * 1e12:.3f}" for c, e in energy.items()))
+    return figures
+
+
+def main() -> int:
+    folder = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    log(f"lane at {corner}, {vdd} V")
+
+    trim, line, strobe_table = characterise(folder, header, netlist, vdd)
+    codes, fits = calibrate(folder, header, netlist, vdd, trim, line, strobe_table)
+    log(f"codes: DQ {codes.dq}, clock lane {codes.ck}, trim {codes.trim}, strobe {codes.strobe}, "
+        f"thresholds {codes.thresholds}, de-emphasis {codes.deemphasis}")
+
+    program = lane_program()
+    t, w = run_lane(folder, "lane", header, netlist, vdd, codes, program)
+    grid = tx_grid(t, w["txpad"], vdd, program)
+    figures = measure_lane(t, w, vdd, program, grid)
+    for name in ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "skew_ps",
+                 "duty_error_pct", "rlm", "energy_pj_per_bit"):
+        value = figures[name]
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

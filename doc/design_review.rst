@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case, the plan was
+fixed where it held, and no requirement was eased. A second reading of the plan added the last
+two rows. The last column names the run that covers the row today, or says that the part it
+needs is not built yet; those rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A switched-load step scales with drive and load, which move 1.5 to 1.9 times from ss
+       to ff. A line sized for 0.5 ps steps at ss spans only 17 to 21 ps at ff, short of
+       24 ps, and the strobe line's 60 ps falls to about 32 ps at ff.
+     - serious
+     - Two-bit range trim of the unit load, picked after reset by measuring full scale.
+       Strobe line of 7 bits, 60 ps at ff, steps under 1.5 ps at ss.
+     - ``dcdl`` bench at tt, ss and ff with the trim the rule picks. The lane bench applies
+       the same rule. Strobe range at ff comes with the receiver bench, not built yet.
+   * - 2
+     - Seven 840 ohm de-emphasis slices make exactly 6.02 dB with ideal resistors, and
+       triode loss of the transistors leaves 5.6 to 5.9 dB.
+     - serious
+     - Slices sized for 6.5 dB with ideal resistors (about 760 ohm).
+     - ``driver`` bench, codes 0 and 7 at every corner.
+   * - 3
+     - With the series resistor at 2/3 of a segment, the lone pull-down at 0.665 V rises to
+       about 56 ohm and RLM falls to 0.81 to 0.89.
+     - serious
+     - Series resistor at least 5/6 of the segment, termination switch likewise, and a DC
+       level table for the model.
+     - ``driver`` bench staircase and the lane's ``rlm`` row. The model's level table comes
+       with the model, not built yet.
+   * - 4
+     - The eye-height budget was worked at 0.7 V and landed on 16 mV with no terms for skew,
+       RLM and sampling.
+     - serious
+     - Budget redone at 0.665 V: 20 to 27 mV for pad edges of 25 to 15 ps, less 2 to 4 mV.
+       Pad edges under 15 ps at ss, and a 60 ohm termination as the next lever.
+     - Lane ``eye_height`` row at every corner. The model's sweep over de-emphasis and
+       aggressor phase comes with the model.
+   * - 5
+     - With de-emphasis on during correction, the EQ segment puts 1001 under 1100 and moves
+       the I-duty null by k/21 of the Q duty error, 2.7 ps at code 7.
+     - serious
+     - Correction forces de-emphasis off whatever its register holds.
+     - The lane bench corrects with de-emphasis off and writes the code afterwards. The
+       cocotb case at code 7 comes with the logic, not built yet.
+   * - 6
+     - A strobe write from 63 to 0, or a carry passing through 0, can swallow a divider
+       pulse and swap I with IB, and a sweep wider than one UI sees two partial eyes.
+     - serious
+     - One step per write, a strobe line that makes no runt on a one-step change, centring
+       on the widest error-free window modulo one UI, and a checker realigned afterwards.
+     - Receiver clock-path bench stepping the code at eight points of the period, and the
+       firmware sweep in cocotb: neither is built yet.
+   * - 7
+     - A stuck comparator still ends every conversion in 42 cycles, so stuck-at-1 reads 1023,
+       every difference is 0, and the FSM leaves 16 ps uncorrected or reports range errors.
+     - minor
+     - Results outside the codes that a 25 to 75 % pattern can give end the pin with a
+       detector error.
+     - cocotb cases with stuck and noisy comparators, with the logic, not built yet.
+   * - 8
+     - The model cannot place the receiver's decision instant, because the clock path from
+       the CK pad to the slicers is about 100 ps at ss and a 5 % error is 5 ps of a 12.5 ps
+       eye.
+     - serious
+     - The model reads that path per corner and strobe code, rising and falling, from the
+       block runs.
+     - The lane bench prints its sampling phase against the receive boundary phase. The
+       ``agree_height`` and ``agree_width`` rows come with the model.
+   * - 9
+     - Logic to serializer at 1.25 GHz: launch and load edges coincide within 32 ps, so a
+       same-edge launch breaks hold, and nine dividers released at different times break
+       setup.
+     - serious
+     - One reset retimed on the bench I clock releases every divider, the logic launches on
+       the falling 1.25 GHz edge, and the flow constrains those outputs.
+     - The lane launches its words on the falling edge and releases both transmitters with
+       one reset. Flow slack and the reset-release sweep are not built yet.
+   * - 10
+     - Only the common part of the rise/fall asymmetry cancels. The residual is
+       (a0 - a1 - a2 + a3)/4, 1 ps for crossing skews of +1/-1/-1/+1 ps, and a six-step
+       search can end a whole step off, 3.0 ps in all.
+     - serious
+     - Phase buffers matched within 0.3 ps, a seventh compare of codes c and c+1, a budget
+       of 2.25 ps.
+     - Lane ``skew`` row. The mismatch bench is not built yet.
+   * - 11
+     - Taps 5.3 mV apart leave a threshold up to 2.6 mV off centre and RLM moves the centres
+       2.2 mV, so a 16 mV eye leaves about 3 mV of overdrive against an 8 mV slicer budget.
+     - serious
+     - Slicer budgeted to resolve 3 mV in 80 ps at ss with the ladder's impedance and
+       kickback. Thresholds at the tap nearest each eye centre.
+     - Slicer bench at ss at the worst tap (see ``doc/datasheet.rst``). The lane sets its
+       thresholds at the tap nearest each eye centre.
+   * - 12
+     - A full-swing MSB-only pattern reaches only level 2, and at 0.665 V the 0001 pattern
+       averages 0.416 V, below an NMOS pair's easy reach.
+     - minor
+     - Patterns send symbols 0 and 3 only, and the comparator works from 0.38 to 0.62 V.
+     - The lane's pad patterns use symbols 0 and 3. The detector bench is not built yet.
+   * - 13
+     - The slicer budget (8 - 2.6 - 2.2 mV) leaves about 0.2 mV for offset, yet an input
+       pair's offset sigma is a few mV by the mismatch rule. A ladder code is shared by the
+       four phases, so it cannot trim one slicer, and the lane runs without mismatch.
+     - serious
+     - Each slicer gets its own offset trim with a register and a start-up search, the
+       residual offset enters the slicer budget, and the slicers join the mismatch bench.
+     - Not built yet: listed as ``slicer_offset_trim``.
+   * - 14
+     - The strobe sweep counts errors before the checker is realigned. A divider that starts
+       in its other state shifts every decision two symbols, and an eye straddling the UI
+       boundary shows only one partial window.
+     - serious
+     - The checker realigns at every strobe code before it counts, and the firmware cases
+       include a divider started in its other state and an eye straddling code 0.
+     - Not built yet: listed as ``strobe_sweep_alignment``.

@@ -1,0 +1,48 @@
+* clock_receiver: POD forwarded-clock receiver
+.subckt clock_receiver in vref out vdd vss
+
+* input pair against vref
+Nin an in tail vss nmos_lvt l=20n nfin=6     $ 6 fins: gain about 2 at 10 GHz with 1.5 kohm loads
+Nref ap vref tail vss nmos_lvt l=20n nfin=6  $ matches Nin
+Ntail tail vdd vss vss nmos_lvt l=20n nfin=6 $ triode tail, leaves the pair headroom at 0.45 V common mode
+Rload_n vdd an {1500*rscale}                 $ sets first-stage gain and a 5 ps output pole
+Rload_p vdd ap {1500*rscale}                 $ matches Rload_n
+
+* ac coupling into self-biased inverters
+* The coupling removes the pair's corner-dependent output level, so both inverters sit at their own trip point and the edges cross there.
+Cc_n an xn {8e-15*cscale}                    $ 8 fF: 25 times the inverter gate, little loss
+Cc_p ap xp {8e-15*cscale}                    $ matches Cc_n
+Rf_n yn xn {20000*rscale}                    $ 160 ps with Cc, pole near 1 GHz, far under 10 GHz
+Rf_p yp xp {20000*rscale}                    $ matches Rf_n
+Rd_n an xn {60000*rscale}                    $ weak DC path, keeps the output defined when the clock stops
+Rd_p ap xp {60000*rscale}                    $ matches Rd_n
+Npa yn xn vdd vdd pmos_lvt l=20n nfin=2      $ 2 fins: about 8 ps into 1 fF at ss (inverter delay run)
+Nna yn xn vss vss nmos_lvt l=20n nfin=2      $ same fins as Npa, trip near mid-supply
+Npb yp xp vdd vdd pmos_lvt l=20n nfin=2      $ matches Npa
+Nnb yp xp vss vss nmos_lvt l=20n nfin=2      $ matches Nna
+
+* weak cross coupling
+Npx yn yp vdd vdd pmos_lvt l=20n nfin=1      $ 1 fin: pulls the halves to cross together, too weak to latch
+Nnx yn yp vss vss nmos_lvt l=20n nfin=1      $ as Npx
+Npy yp yn vdd vdd pmos_lvt l=20n nfin=1      $ as Npx
+Nny yp yn vss vss nmos_lvt l=20n nfin=1      $ as Npx
+
+* output buffer
+Npo1 zn yn vdd vdd pmos_lvt l=20n nfin=2     $ 2 fins, fanout 2 from the inverter stage
+Nno1 zn yn vss vss nmos_lvt l=20n nfin=2     $ as Npo1
+Npd zp yp vdd vdd pmos_lvt l=20n nfin=2      $ dummy, loads yp like Npo1 loads yn
+Nnd zp yp vss vss nmos_lvt l=20n nfin=2      $ as Npd
+Npo2 out zn vdd vdd pmos_lvt l=20n nfin=4    $ 4 fins: drives the strobe line input and 1 fF of wire
+Nno2 out zn vss vss nmos_lvt l=20n nfin=4    $ as Npo2
+
+* wire loads
+Cw_tail tail vss {0.15e-15*wscale}
+Cw_an an vss {0.15e-15*wscale}
+Cw_ap ap vss {0.15e-15*wscale}
+Cw_xn xn vss {0.15e-15*wscale}
+Cw_xp xp vss {0.15e-15*wscale}
+Cw_yn yn vss {0.15e-15*wscale}
+Cw_yp yp vss {0.15e-15*wscale}
+Cw_zn zn vss {0.15e-15*wscale}
+Cw_zp zp vss {0.15e-15*wscale}
+.ends clock_receiver

@@ -1,0 +1,119 @@
+* rx_slice: DRAM-side receiver of one DQ pin with the forwarded-clock path
+.subckt rx_slice pad ckpad reset s6 s5 s4 s3 s2 s1 s0
++ h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 en
++ q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h sck0 sck1 sck2 sck3
++ vdd vddck vtq vtc vss
+
+* pads, ESD and termination
+Cpad pad vss 150f
+Cpadck ckpad vss 150f
+Xtermdq pad en vtq vss termination
+Xtermck ckpad en vtc vss termination
+
+* thresholds
+Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 vrefh vrefm vrefl vdd vss reference_ladder
+
+* forwarded clock to the four sampling phases
+Xckrx ckpad vrefm ckfull vddck vss clock_receiver
+Xstrobe ckfull ckdel s6 s5 s4 s3 s2 s1 s0 vddck vss strobe_delay
+Xsplit ckdel rck rckb vddck vss phase_buffer
+Xdivide rck rckb reset ri rq rib rqb vddck vss divider
+Xsample ri rq rib rqb sck3 sck2 sck1 sck0 vddck vss sampling_clock_buffer
+
+* the other seven pins' slicer clocks, 21 clock inputs a phase
+Cpins0 sck0 vss {21*0.6e-15}
+Cpins1 sck1 vss {21*0.6e-15}
+Cpins2 sck2 vss {21*0.6e-15}
+Cpins3 sck3 vss {21*0.6e-15}
+
+* slicers, four phases by three thresholds
+Xsa0l pad vrefl sck0 op0l on0l vdd vss strongarm
+Xsr0l op0l on0l q0l qb0l vdd vss sr_latch
+Xsa0m pad vrefm sck0 op0m on0m vdd vss strongarm
+Xsr0m op0m on0m q0m qb0m vdd vss sr_latch
+Xsa0h pad vrefh sck0 op0h on0h vdd vss strongarm
+Xsr0h op0h on0h q0h qb0h vdd vss sr_latch
+Xsa1l pad vrefl sck1 op1l on1l vdd vss strongarm
+Xsr1l op1l on1l q1l qb1l vdd vss sr_latch
+Xsa1m pad vrefm sck1 op1m on1m vdd vss strongarm
+Xsr1m op1m on1m q1m qb1m vdd vss sr_latch
+Xsa1h pad vrefh sck1 op1h on1h vdd vss strongarm
+Xsr1h op1h on1h q1h qb1h vdd vss sr_latch
+Xsa2l pad vrefl sck2 op2l on2l vdd vss strongarm
+Xsr2l op2l on2l q2l qb2l vdd vss sr_latch
+Xsa2m pad vrefm sck2 op2m on2m vdd vss strongarm
+Xsr2m op2m on2m q2m qb2m vdd vss sr_latch
+Xsa2h pad vrefh sck2 op2h on2h vdd vss strongarm
+Xsr2h op2h on2h q2h qb2h vdd vss sr_latch
+Xsa3l pad vrefl sck3 op3l on3l vdd vss strongarm
+Xsr3l op3l on3l q3l qb3l vdd vss sr_latch
+Xsa3m pad vrefm sck3 op3m on3m vdd vss strongarm
+Xsr3m op3m on3m q3m qb3m vdd vss sr_latch
+Xsa3h pad vrefh sck3 op3h on3h vdd vss strongarm
+Xsr3h op3h on3h q3h qb3h vdd vss sr_latch
+
+* wires between blocks
+Cw_vrefh vrefh vss {1e-15*wscale}
+Cw_vrefm vrefm vss {1e-15*wscale}
+Cw_vrefl vrefl vss {1e-15*wscale}
+Cw_ckfull ckfull vss {1e-15*wscale}
+Cw_ckdel ckdel vss {1e-15*wscale}
+Cw_rck rck vss {1e-15*wscale}
+Cw_rckb rckb vss {1e-15*wscale}
+Cw_ri ri vss {1e-15*wscale}
+Cw_rq rq vss {1e-15*wscale}
+Cw_rib rib vss {1e-15*wscale}
+Cw_rqb rqb vss {1e-15*wscale}
+Cw_sck0 sck0 vss {1e-15*wscale}
+Cw_sck1 sck1 vss {1e-15*wscale}
+Cw_sck2 sck2 vss {1e-15*wscale}
+Cw_sck3 sck3 vss {1e-15*wscale}
+Cw_op0l op0l vss {1e-15*wscale}
+Cw_on0l on0l vss {1e-15*wscale}
+Cw_q0l q0l vss {1e-15*wscale}
+Cw_qb0l qb0l vss {1e-15*wscale}
+Cw_op0m op0m vss {1e-15*wscale}
+Cw_on0m on0m vss {1e-15*wscale}
+Cw_q0m q0m vss {1e-15*wscale}
+Cw_qb0m qb0m vss {1e-15*wscale}
+Cw_op0h op0h vss {1e-15*wscale}
+Cw_on0h on0h vss {1e-15*wscale}
+Cw_q0h q0h vss {1e-15*wscale}
+Cw_qb0h qb0h vss {1e-15*wscale}
+Cw_op1l op1l vss {1e-15*wscale}
+Cw_on1l on1l vss {1e-15*wscale}
+Cw_q1l q1l vss {1e-15*wscale}
+Cw_qb1l qb1l vss {1e-15*wscale}
+Cw_op1m op1m vss {1e-15*wscale}
+Cw_on1m on1m vss {1e-15*wscale}
+Cw_q1m q1m vss {1e-15*wscale}
+Cw_qb1m qb1m vss {1e-15*wscale}
+Cw_op1h op1h vss {1e-15*wscale}
+Cw_on1h on1h vss {1e-15*wscale}
+Cw_q1h q1h vss {1e-15*wscale}
+Cw_qb1h qb1h vss {1e-15*wscale}
+Cw_op2l op2l vss {1e-15*wscale}
+Cw_on2l on2l vss {1e-15*wscale}
+Cw_q2l q2l vss {1e-15*wscale}
+Cw_qb2l qb2l vss {1e-15*wscale}
+Cw_op2m op2m vss {1e-15*wscale}
+Cw_on2m on2m vss {1e-15*wscale}
+Cw_q2m q2m vss {1e-15*wscale}
+Cw_qb2m qb2m vss {1e-15*wscale}
+Cw_op2h op2h vss {1e-15*wscale}
+Cw_on2h on2h vss {1e-15*wscale}
+Cw_q2h q2h vss {1e-15*wscale}
+Cw_qb2h qb2h vss {1e-15*wscale}
+Cw_op3l op3l vss {1e-15*wscale}
+Cw_on3l on3l vss {1e-15*wscale}
+Cw_q3l q3l vss {1e-15*wscale}
+Cw_qb3l qb3l vss {1e-15*wscale}
+Cw_op3m op3m vss {1e-15*wscale}
+Cw_on3m on3m vss {1e-15*wscale}
+Cw_q3m q3m vss {1e-15*wscale}
+Cw_qb3m qb3m vss {1e-15*wscale}
+Cw_op3h op3h vss {1e-15*wscale}
+Cw_on3h on3h vss {1e-15*wscale}
+Cw_q3h q3h vss {1e-15*wscale}
+Cw_qb3h qb3h vss {1e-15*wscale}
+.ends rx_slice
