@@ -21,6 +21,7 @@ Q_LAG = 58e-12
 CLOCK_SOURCE_OHMS = 50
 DATA_SOURCE_OHMS = 100
 AGGRESSOR_OHMS = 40
+SUPPLY_RAMP = 50e-12
 
 
 @dataclass
@@ -132,7 +133,7 @@ def lane_deck(
     aggressor_offset: float,
     wrdata: str,
     saves: list[str],
-    max_step: float = 1e-12,
+    max_step: float = 2e-12,
 ) -> str:
     """The whole lane on transistors: DQ and clock transmitters, channel, receiver, bench sources."""
     codes.check()
@@ -146,8 +147,10 @@ def lane_deck(
         "",
         "* supplies, one a power domain",
     ]
+    # The receive clock path has no DC solution that ngspice finds, so every run starts from
+    # zero with ramped supplies (uic) and the strobe code filters set to their codes
     for name in ("tx", "txck", "rx", "rxck", "tq", "tc", "bench", "agg"):
-        lines.append(f"Vdd_{name} vdd_{name} 0 {vdd:.4g}")
+        lines.append(f"Vdd_{name} vdd_{name} 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd:.4g})")
     lines.append("Rhi vdd_bench hi 1")
 
     # Bench clocks
@@ -245,6 +248,7 @@ def lane_deck(
     for p in range(4):
         for x in "lmh":
             lines.append(f"Cq{p}{x} q{p}{x} 0 1f")
+    lines += strobe_initial("xrx.xstrobe", codes.strobe, vdd)
 
     # Analysis
     lines += [
@@ -255,13 +259,18 @@ def lane_deck(
         "set wr_vecnames",
         "option numdgt=7",
         "save " + " ".join(saves),
-        f"tran 0.5p {timing.stop:.6g} 0 {max_step:.3g}",
+        f"tran 1p {timing.stop:.6g} 0 {max_step:.3g} uic",
         f"wrdata {wrdata} " + " ".join(saves),
         "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def strobe_initial(instance: str, code: int, vdd: float) -> list[str]:
+    """Initial conditions of the strobe line's code filters, which take 2 ns to settle from zero."""
+    return [f".ic v({instance}.gate{b})={vdd if (code >> b) & 1 else 0.0:.4g}" for b in range(7)]
 
 
 def _word_pwl(bits: list[int], first_launch: float, vdd: float) -> str:

@@ -158,8 +158,6 @@ def main():
 
     skews = [1e12 * results[(trim, code)]["skew_rise"] for code in SKEW_CODES]
     skews_fall = [1e12 * results[(trim, code)]["skew_fall"] for code in SKEW_CODES]
-    edges = [1e12 * results[(trim, code)][field] for code in SKEW_CODES
-             for field in ("edge_ck_rise", "edge_ck_fall", "edge_ckb_rise", "edge_ckb_fall")]
 
     print(f"trim = {trim}")
     print(f"range_ps = {figures.range_ps:.3f}")
@@ -173,7 +171,10 @@ def main():
         print(f"skew_code{code}_ps = {skew:.3f}")
         print(f"skew_fall_code{code}_ps = {skew_fall:.3f}")
     print(f"skew_spread_ps = {max(skews) - min(skews):.3f}")
-    print(f"edge_max_ps = {max(edges):.3f}")
+    for net in ("ck", "ckb"):
+        edges = [1e12 * results[(trim, code)][f"edge_{net}_{sense}"]
+                 for code in SKEW_CODES for sense in ("rise", "fall")]
+        print(f"edge_{net}_max_ps = {max(edges):.3f}")
     print(f"input_cap_ff = {1e15 * results[(trim, 0)]['charge'] / env['vdd']:.3f}")
 
 

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import correction, measure  # noqa: E402
 from akapam.lane import (  # noqa: E402
-    CYCLE, UI, WORD, Codes, Program, Timing, lane_deck, pattern, prbs7_symbols, staircase,
+    CYCLE, SUPPLY_RAMP, UI, WORD, Codes, Program, Timing, lane_deck, pattern, prbs7_symbols, staircase,
+    strobe_initial,
 )
 from akapam.waves import crossings, read_wrdata, sample  # noqa: E402
 
@@ -70,7 +71,7 @@ def ngspice(deck: str, folder: Path, name: str) -> Path:
 def tables_deck(header: str, netlist: str, vdd: float, lines_at: list[tuple[int, int]], strobes: list[int]) -> str:
     ramp = 12e-12 / 0.8
     out = ["* delay-line and strobe tables", f".include {header}", f".include {netlist}",
-           f"Vdd vdd 0 {vdd}", "Rhi vdd hi 1"]
+           f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd})", "Rhi vdd hi 1"]
     out.append(f"Vclk clk_src 0 PULSE(0 {vdd} {100e-12 - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
                f"{0.54 * CYCLE - ramp:.6g} {CYCLE:.6g})")
     out.append(f"Vfast fast_src 0 PULSE(0 {vdd} {100e-12 - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
@@ -90,9 +91,10 @@ def tables_deck(header: str, netlist: str, vdd: float, lines_at: list[tuple[int,
         out.append(f"Rsin{k} fast_src sin{k} 50")
         out.append(f"Xstrobe{k} sin{k} sout{k} {bits} vdd 0 strobe_delay")
         out.append(f"Xsplit{k} sout{k} sck{k} sckb{k} vdd 0 phase_buffer")
+        out += strobe_initial(f"xstrobe{k}", code, vdd)
         saves += [f"sin{k}", f"sck{k}"]
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            "save " + " ".join(saves), "tran 0.5p 1.3n 0 1p", "wrdata tables.txt " + " ".join(saves),
+            "save " + " ".join(saves), "tran 1p 1.3n 0 2p uic", "wrdata tables.txt " + " ".join(saves),
             "quit", ".endc", ".end"]
     return "\n".join(out) + "\n", saves
 
@@ -130,9 +132,13 @@ def characterise(folder: Path, header: str, netlist: str, vdd: float):
     else:
         trim = min(range(4), key=lambda x: min(abs(ranges[x] - 24e-12), abs(ranges[x] - 31.5e-12)))
     line = correction.DelayTable(codes, [delay[(trim, c)] for c in codes])
+    # Delays are read modulo the 100 ps clock period, so the table is unwrapped code by code
     strobe_delays = []
     for k in range(len(strobes)):
-        strobe_delays.append(mean_delay(t, w[f"sin{k}"], w[f"sck{k}"], vdd, 0.45e-9))
+        measured = mean_delay(t, w[f"sin{k}"], w[f"sck{k}"], vdd, 0.45e-9)
+        while strobe_delays and measured < strobe_delays[-1]:
+            measured += CYCLE / 2
+        strobe_delays.append(measured)
     strobe = correction.DelayTable(strobes, strobe_delays)
     log("delay-line ranges by trim (ps): " + ", ".join(f"{x}: {ranges[x] * 1e12:.2f}" for x in range(4)))
     log(f"trim {trim}; strobe delays (ps): " + ", ".join(f"{d * 1e12:.1f}" for d in strobe_delays))
@@ -358,6 +364,7 @@ def measure_lane(t, w, vdd, program, grid):
     starts = times[index[0]] - ((times[index[0]] - phase0) % UI) - UI / 2 + UI * np.arange(index.size)
     width, centre = measure.eye_width(t, w["rxpad"], starts, sent[:compared // 2], UI, 0.25e-12)
     figures["eye_width_ui"] = width
+    plot_eye(t, w["rxpad"], starts, times[index], vdd, figures)
     log(f"eye centre {centre * 1e12:.1f} ps after the symbol start; sampling at {UI / 2 * 1e12:.1f} ps")
 
     # Energy over the PRBS words
@@ -370,6 +377,29 @@ def measure_lane(t, w, vdd, program, grid):
     figures["energy_pj_per_bit"] = per_bit * 1e12
     log("energy by supply (pJ/b): " + " ".join(f"{c} {e * 1e12:.3f}" for c, e in energy.items()))
     return figures
+
+
+def plot_eye(t, v, starts, decisions, vdd, figures):
+    """Receive-pad eye over two UIs with the decision instants marked; written beside the run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    span = np.arange(-UI / 2, 1.5 * UI, 0.5e-12)
+    for start in starts[::2]:
+        axes.plot(span * 1e12, sample(t, v, start + span) * 1e3, color="tab:blue", linewidth=0.3, alpha=0.4)
+    offsets = ((decisions - starts) % UI) * 1e12
+    for offset in (offsets.min(), offsets.max()):
+        axes.axvline(offset, color="tab:red", linewidth=0.6)
+    axes.set_xlabel("time in UI window (ps)")
+    axes.set_ylabel("receive pad (mV)")
+    axes.set_title(f"{os.environ.get('SIGNOFF_CORNER', '')}: height {figures['eye_height_mv']:.1f} mV, "
+                   f"width {figures['eye_width_ui']:.2f} UI", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(folder / "eye.png")
+    plt.close(figure)
 
 
 def main() -> int:

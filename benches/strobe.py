@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Receiver clock path from the CK pad to the slicer clocks: delays per strobe code and checks.
-
-Modes: `path` prints delays at codes 0, 64 and 127 with duty, quadrature and edge figures,
-`step` moves the code by one at sixteen points of the clock period and checks the divider,
-`table` writes the delay of every code, `divider` checks quadrature with a clean 50 % clock.
-Under signoff the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Without them the kit's
-models and the blocks under spice/rx are included directly, at the corner given by --corner.
-"""
+"""Receiver clock path from the CK pad to the slicer clocks, per strobe code."""
 
 import argparse
 import os
@@ -25,7 +18,7 @@ CORNERS = {
 }
 BLOCKS = ["clock_receiver", "strobe_delay", "divider", "sampling_clock_buffer"]
 STROBE_PROBES = ["rxo"] + [f"xsd.s{k}" for k in range(1, 16, 2)] + ["sdo"]
-PROBES = ["pad", *STROBE_PROBES, "i", "q", "ib", "qb",
+PROBES = ["pad", *STROBE_PROBES, "ck", "ckb", "i", "q", "ib", "qb",
           "out0", "out1", "out2", "out3"]
 
 # Slicer clock load per output: 24 gates of 0.6 fF (this pin's 3 and 21 of the other pins)
@@ -56,8 +49,9 @@ def crossings(t, v, level, direction):
 def trace_back(end, stages):
     """Delay from the first stage to an edge at time `end`, going back one stage at a time.
 
-    `stages` lists each probe's crossing times, from the source forward. At every stage the
-    latest crossing before the current time is taken, so each stage must be shorter than a period.
+    `stages` lists the crossing times of each probe before the last one, from the source forward.
+    At every stage the latest crossing before the current time is taken, so each stage must be
+    shorter than a period.
     """
     time = end
     for times in reversed(stages):
@@ -110,6 +104,8 @@ def code_sources(code, vdd, change=None):
                 previous = new
             lines.append(f"Vcode{bit} cs{bit} 0 pwl({' '.join(points)})")
         lines.append(f"Rcode{bit} cs{bit} code{bit} 200")
+        # the start skips the operating point, so the strobe's code filters start settled
+        lines.append(f".ic v(xsd.gate{bit})={vdd if code >> bit & 1 else 0.0}")
     return lines
 
 
@@ -119,7 +115,7 @@ def path_deck(corner, vdd, code, stop, change=None, mean=None, probes=PROBES):
     source_mean = 2 * mean - vdd
     low, high = source_mean - vdd / 2, source_mean + vdd / 2
     lines = ["* receiver clock path", *header(corner),
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "Vdd vdd 0 pwl(0 0 50p {vdd})", "Vss vss 0 0",
              "* POD clock: 40 ohm Thevenin with 12 ps edges, low-pass to about 0.18 V at the pad",
              f"Vsrc src 0 pulse({low} {high} 0 12p 12p 38p 100p)",
              "Rsrc src pad 40", "Clowpass pad 0 1.65p", "Cpad pad 0 150f", "Rterm pad vdd 40",
@@ -140,7 +136,7 @@ def path_deck(corner, vdd, code, stop, change=None, mean=None, probes=PROBES):
              "Cw_i i 0 1f", "Cw_q q 0 1f", "Cw_ib ib 0 1f", "Cw_qb qb 0 1f",
              "Xbf i q ib qb out3 out2 out1 out0 vdd vss sampling_clock_buffer",
              *[f"Cload{p} out{p} 0 {SLICER_LOAD:.4e}" for p in range(4)],
-             ".control", "set num_threads=1", f"tran 0.5p {stop:.4e} 0 0.5p",
+             ".control", "set num_threads=1", f"tran 0.5p {stop:.4e} 0 0.5p uic",
              "wrdata waves.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -194,10 +190,11 @@ def path_delay(edges, phase, after):
     """Pad mid-level crossing to the first rising edge of out<phase> after `after`."""
     # out0 and out2 follow rising ck (rising pad), out1 and out3 rising ckb (falling pad)
     direction = 1 if phase in (0, 2) else -1
-    chain = ["pad", *STROBE_PROBES]
+    chain = [edges[n][direction] for n in ["pad", *STROBE_PROBES]]
+    chain.append(edges["ck" if direction == 1 else "ckb"][1])
+    chain.append(edges[["i", "q", "ib", "qb"][phase]][1])
     end = edges[f"out{phase}"][1]
-    end = end[end > after][0]
-    return trace_back(end, [edges[n][direction] for n in chain])
+    return trace_back(end[end > after][0], chain)
 
 
 def high_time(edges, name, after):
@@ -242,7 +239,7 @@ def run_path(corner, vdd, folder):
                 print(f"buffer_out{p}_rise_ps = {rise * 1e12:.2f}")
                 print(f"buffer_out{p}_fall_ps = {fall * 1e12:.2f}")
         end = edges["sdo"][1][edges["sdo"][1] > after][0]
-        strobe = trace_back(end, [edges[n][1] for n in STROBE_PROBES])
+        strobe = trace_back(end, [edges[n][1] for n in STROBE_PROBES[:-1]])
         print(f"strobe_code{code}_ps = {strobe * 1e12:.2f}")
 
 
@@ -280,10 +277,10 @@ def run_table(corner, vdd, folder):
     delays = []
     probes = ["pad", *STROBE_PROBES]
     for code in range(128):
-        t, wave = simulate(folder / "table", path_deck(corner, vdd, code, 1.0e-9, probes=probes), probes)
+        t, wave = simulate(folder / "table", path_deck(corner, vdd, code, 1.6e-9, probes=probes), probes)
         edges = {n: crossings(t, v, vdd / 2, 1) for n, v in wave.items() if n != "pad"}
-        end = edges["sdo"][edges["sdo"] > 0.7e-9][0]
-        delays.append(trace_back(end, [edges[n] for n in probes[1:]]))
+        end = edges["sdo"][edges["sdo"] > 1.2e-9][0]
+        delays.append(trace_back(end, [edges[n] for n in probes[1:-1]]))
     summary = delay_table(np.arange(128), delays)
     np.savetxt(folder / "strobe_table.csv", np.column_stack([np.arange(128), np.array(delays) * 1e12]),
                delimiter=",", header="code,strobe_delay_ps", fmt=["%d", "%.3f"])

@@ -20,11 +20,11 @@ Xsplit ckdel rck rckb vddck vss phase_buffer
 Xdivide rck rckb reset ri rq rib rqb vddck vss divider
 Xsample ri rq rib rqb sck3 sck2 sck1 sck0 vddck vss sampling_clock_buffer
 
-* the other seven pins' slicer clocks, 21 clock inputs a phase
-Cpins0 sck0 vss {21*0.6e-15}
-Cpins1 sck1 vss {21*0.6e-15}
-Cpins2 sck2 vss {21*0.6e-15}
-Cpins3 sck3 vss {21*0.6e-15}
+* the other seven pins: 21 slicer clocks a phase, 0.63 fF each (slicer bench)
+Cpins0 sck0 vss {21*0.63e-15}
+Cpins1 sck1 vss {21*0.63e-15}
+Cpins2 sck2 vss {21*0.63e-15}
+Cpins3 sck3 vss {21*0.63e-15}
 
 * slicers, four phases by three thresholds
 Xsa0l pad vrefl sck0 op0l on0l vdd vss strongarm

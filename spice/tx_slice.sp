@@ -25,19 +25,21 @@ Xsermsb m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0
 Xserlsb l15 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0
 + clk1g25 clk2g5 ck3 ck2 ck1 ck0 lq3 lq2 lq1 lq0 vdd vss serializer
 
-* thermometer retimers, slot i on the phase before it
-Xret0 mq0 lq0 ck3 t2_0 t1_0 t0_0 em0 vdd vss retimer
-Xret1 mq1 lq1 ck0 t2_1 t1_1 t0_1 em1 vdd vss retimer
-Xret2 mq2 lq2 ck1 t2_2 t1_2 t0_2 em2 vdd vss retimer
-Xret3 mq3 lq3 ck2 t2_3 t1_3 t0_3 em3 vdd vss retimer
+* thermometer retimers
+* Slot i is retimed on ck<i+2>, the edge that closes its de-emphasis window, so both of its
+* windows fall inside one retimer cycle.
+Xret0 mq0 lq0 ck2 t2_0 t1_0 t0_0 em0 vdd vss retimer
+Xret1 mq1 lq1 ck3 t2_1 t1_1 t0_1 em1 vdd vss retimer
+Xret2 mq2 lq2 ck0 t2_2 t1_2 t0_2 em2 vdd vss retimer
+Xret3 mq3 lq3 ck1 t2_3 t1_3 t0_3 em3 vdd vss retimer
 
 * segment muxes
 Xmux0 t0_3 t0_2 t0_1 t0_0 ck3 ck2 ck1 ck0 ckb3 ckb2 ckb1 ckb0 seg0 vdd vss mux4
 Xmux1 t1_3 t1_2 t1_1 t1_0 ck3 ck2 ck1 ck0 ckb3 ckb2 ckb1 ckb0 seg1 vdd vss mux4
 Xmux2 t2_3 t2_2 t2_1 t2_0 ck3 ck2 ck1 ck0 ckb3 ckb2 ckb1 ckb0 seg2 vdd vss mux4
 
-* de-emphasis mux: slot i's bit goes out in window i+1
-Xmuxe em2 em1 em0 em3 ck3 ck2 ck1 ck0 ckb3 ckb2 ckb1 ckb0 segem vdd vss mux4
+* de-emphasis mux, clocks turned one phase: slot i's bit goes out in window i+1
+Xmuxe em3 em2 em1 em0 ck0 ck3 ck2 ck1 ckb0 ckb3 ckb2 ckb1 segem vdd vss mux4
 
 * predrivers and output stage
 Xpre0 seg0  vdd pun0 pd0 vdd vss predriver

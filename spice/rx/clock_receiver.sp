@@ -2,20 +2,21 @@
 .subckt clock_receiver in vref out vdd vss
 
 * input pair against vref
-Nin an in tail vss nmos_lvt l=20n nfin=6     $ 6 fins: gain about 2 at 10 GHz with 1.5 kohm loads
+Nin an in tail vss nmos_lvt l=20n nfin=6     $ 6 fins: gain of a few at 10 GHz with the 4.5 kohm loads
 Nref ap vref tail vss nmos_lvt l=20n nfin=6  $ matches Nin
 Ntail tail vdd vss vss nmos_lvt l=20n nfin=6 $ triode tail, leaves the pair headroom at 0.45 V common mode
-Rload_n vdd an {1500*rscale}                 $ sets first-stage gain and a 5 ps output pole
-Rload_p vdd ap {1500*rscale}                 $ matches Rload_n
+Rload_n vdd an {4500*rscale}                 $ puts the pair's output level near the inverter trip point
+Rload_p vdd ap {4500*rscale}                 $ matches Rload_n
 
 * ac coupling into self-biased inverters
-* The coupling removes the pair's corner-dependent output level, so both inverters sit at their own trip point and the edges cross there.
+* The coupling hides the pair's corner-dependent output level, so each inverter sits at its own
+* trip point. Rd is kept 15 times Rf because its DC pull moves that point and costs duty.
 Cc_n an xn {8e-15*cscale}                    $ 8 fF: 25 times the inverter gate, little loss
 Cc_p ap xp {8e-15*cscale}                    $ matches Cc_n
 Rf_n yn xn {20000*rscale}                    $ 160 ps with Cc, pole near 1 GHz, far under 10 GHz
 Rf_p yp xp {20000*rscale}                    $ matches Rf_n
-Rd_n an xn {60000*rscale}                    $ weak DC path, keeps the output defined when the clock stops
-Rd_p ap xp {60000*rscale}                    $ matches Rd_n
+Rd_n an xn {300000*rscale}                   $ weak DC path, defines the output with no clock
+Rd_p ap xp {300000*rscale}                   $ matches Rd_n
 Npa yn xn vdd vdd pmos_lvt l=20n nfin=2      $ 2 fins: about 8 ps into 1 fF at ss (inverter delay run)
 Nna yn xn vss vss nmos_lvt l=20n nfin=2      $ same fins as Npa, trip near mid-supply
 Npb yp xp vdd vdd pmos_lvt l=20n nfin=2      $ matches Npa

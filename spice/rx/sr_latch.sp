@@ -2,20 +2,20 @@
 .subckt sr_latch s r q qb vdd vss
 
 * q = nor(r, qb)
-* 4 fins: the two stacked PMOS pull q up in about 10 ps at ss
-Nqpr qtop r vdd vdd pmos_lvt l=20n nfin=4
-* 4 fins: matches Nqpr
-Nqpq q qb qtop vdd pmos_lvt l=20n nfin=4
-* 2 fins: r pulls q down against the stack, which gives way as qb rises
+* 6 fins: the stacked pull-up sets the set time, about 40 ps at ss into 3 fF
+Nqpr qtop r vdd vdd pmos_lvt l=20n nfin=6
+* 6 fins: matches Nqpr
+Nqpq q qb qtop vdd pmos_lvt l=20n nfin=6
+* 2 fins: pulls q low once r rises
 Nqnr q r vss vss nmos_lvt l=20n nfin=2
 * 2 fins: holds q low
 Nqnq q qb vss vss nmos_lvt l=20n nfin=2
 
 * qb = nor(s, q)
-* 4 fins: matches Nqpr
-Nbps btop s vdd vdd pmos_lvt l=20n nfin=4
-* 4 fins: matches Nqpq
-Nbpq qb q btop vdd pmos_lvt l=20n nfin=4
+* 6 fins: matches Nqpr
+Nbps btop s vdd vdd pmos_lvt l=20n nfin=6
+* 6 fins: matches Nqpq
+Nbpq qb q btop vdd pmos_lvt l=20n nfin=6
 * 2 fins: matches Nqnr
 Nbns qb s vss vss nmos_lvt l=20n nfin=2
 * 2 fins: matches Nqnq

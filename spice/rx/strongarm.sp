@@ -2,9 +2,12 @@
 .subckt strongarm inp inn clk outp outn vdd vss
 
 * Tail and input pair
-* 6 fins: 3 mV resolves in about 30 ps at ss, well inside 80 ps, and keeps clk light
+* The pair is NMOS although the low threshold sits near 0.39 V. At ss a fin gives 8 uA at
+* 0.39 V and 25 uA at 0.61 V, against 2 uA and nearly nothing for a PMOS pair at the same
+* levels, so NMOS covers the whole 0.33 to 0.70 V range and PMOS covers none of it better.
+* 6 fins: 3 mV resolves in under 40 ps at ss, inside 80 ps, and keeps clk near 0.5 fF
 Ntail tail clk vss vss nmos_lvt l=20n nfin=6
-* 24 fins: offset 15 mV * sqrt(2/24) = 4.3 mV sigma, 1.2 fF on the pad
+* 24 fins: offset 15 mV * sqrt(2/24) = 4.3 mV sigma, 1.2 to 1.8 fF on the pad
 Ninp xp inp tail vss nmos_lvt l=20n nfin=24
 * 24 fins: matches Ninp
 Ninn xn inn tail vss nmos_lvt l=20n nfin=24
@@ -20,7 +23,7 @@ Nloadp ap an vdd vdd pmos_lvt l=20n nfin=4
 Nloadn an ap vdd vdd pmos_lvt l=20n nfin=4
 
 * Reset
-* 2 fins: precharges ap in well under the 100 ps low phase
+* 2 fins: outputs return low about 40 ps into the 100 ps low phase at ss
 Nresetp ap clk vdd vdd pmos_lvt l=20n nfin=2
 * 2 fins: matches Nresetp
 Nresetn an clk vdd vdd pmos_lvt l=20n nfin=2
@@ -33,7 +36,7 @@ Nequal xp clk xn vdd pmos_lvt l=20n nfin=2
 * Output buffers
 * 2 fins: pulls outp low through reset, when ap sits at vdd
 Noutpn outp ap vss vss nmos_lvt l=20n nfin=2
-* 3 fins: drives sr_latch s plus 1 fF in about 6 ps at ss
+* 3 fins: drives sr_latch s (8 fins) and 1 fF of wire
 Noutpp outp ap vdd vdd pmos_lvt l=20n nfin=3
 * 2 fins: matches Noutpn
 Noutnn outn an vss vss nmos_lvt l=20n nfin=2

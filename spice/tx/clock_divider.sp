@@ -2,7 +2,7 @@
 .subckt clock_divider ck0 reset clk2g5 clk1g25 vdd vss
 
 * local clock complement
-* 3 fins: ten C2MOS clock gates of 1 to 2 fins, about 0.9 fF (inverter table)
+* 3 fins: eight C2MOS clock gates, 14 fins or about 0.8 fF (inverter table)
 Nmn_ckb ckb ck0 vss vss nmos_lvt l=20n nfin=3
 Nmp_ckb ckb ck0 vdd vdd pmos_lvt l=20n nfin=3
 
@@ -27,7 +27,8 @@ Nmp_rstb rstb rs vdd vdd pmos_lvt l=20n nfin=2
 * so that the serializer samples the divided clocks well away from their edges.
 
 * 2.5 GHz stage, a_next = not a while rstb is high
-* 2 fins in every counter master and slave: the toggle loop closes within 40 ps at ss
+* 2 fins in every counter master and slave: the outputs follow the ck0 falling edge by
+* 23 to 41 ps from ff to ss, well inside the 200 ps loop (lane bench)
 Nmp_am_a am_p ab vdd vdd pmos_lvt l=20n nfin=2
 Nmp_am_r am_p rstb vdd vdd pmos_lvt l=20n nfin=2
 Nmp_am_c am ckb am_p vdd pmos_lvt l=20n nfin=2
@@ -75,10 +76,10 @@ Nmn_yb yb ys vss vss nmos_lvt l=20n nfin=1
 Nmp_yb yb ys vdd vdd pmos_lvt l=20n nfin=1
 
 * output stages
-* 6 fins: two serializers and wire, about 4 fF, in 8 ps at tt (inverter table)
+* 6 fins: two serializers and wire, about 2.6 fF, in 6 ps at tt (inverter table)
 Nmn_clk2g5 clk2g5 ab vss vss nmos_lvt l=20n nfin=6
 Nmp_clk2g5 clk2g5 ab vdd vdd pmos_lvt l=20n nfin=6
-* 12 fins: two serializers, the logic's 5 fF and wire, about 12 fF, in 18 ps at tt (inverter table)
+* 12 fins: two serializers, the logic's 5 fF and wire, about 11 fF, in 12 ps at tt (inverter table)
 Nmn_clk1g25 clk1g25 xb vss vss nmos_lvt l=20n nfin=12
 Nmp_clk1g25 clk1g25 xb vdd vdd pmos_lvt l=20n nfin=12
 

@@ -2,19 +2,19 @@
 .subckt delay_line in out code5 code4 code3 code2 code1 code0 trim1 trim0 vdd vss
 
 * input buffer
-Nmp_in buffered in vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: keeps the clock input near 0.6 fF
+Nmp_in buffered in vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: 0.23 fF clock input at tt (dcdl)
 Nmn_in buffered in vss vss nmos_lvt l=20n nfin=2 $ 2 fins: matches the PMOS
 
 * loaded stages
 * Both loaded nodes carry an equal bank, one rising while the other falls, so both clock edges
 * move by the same code step and every bit sees the same mix of the two drivers.
-Nmp_first slow_a buffered head vdd pmos_lvt l=20n nfin=40 $ 40 fins: 63 units of 0.22 fF per node give about half the range
+Nmp_first slow_a buffered head vdd pmos_lvt l=20n nfin=40 $ 40 fins: 63 units of 0.23 fF per node give half the range
 Nmn_first slow_a buffered foot vss nmos_lvt l=20n nfin=40 $ 40 fins: same drive as the PMOS
 Nmp_second slow_b slow_a head vdd pmos_lvt l=20n nfin=40 $ 40 fins: identical to the first stage
 Nmn_second slow_b slow_a foot vss nmos_lvt l=20n nfin=40 $ 40 fins: identical to the first stage
 
 * output stage
-Nmp_out out slow_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: drives the phase buffer's 48 input fins with a sharp edge
+Nmp_out out slow_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: drives the 56 input fins of the phase buffer
 Nmn_out out slow_b vss vss nmos_lvt l=20n nfin=12 $ 12 fins: matches the PMOS
 
 * range trim
@@ -36,47 +36,47 @@ Nmn_invert1 trim1_n trim1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static level
 * wire load stays binary at every corner. Otherwise the 31 to 32 step would be off by about
 * 0.12 fF, half a unit, at ss and ff.
 * Switch fins follow the weight, so every bit has the same switch time constant
-* (1 fin is 5.4 kohm at tt against 0.22 fF).
+* (1 fin is 5.4 kohm at tt against 0.23 fF).
 * The 1 Gohm bleeds give the floating switch nodes a DC path; without them the operating point fails.
 
 * bank on slow_a
 Nsw_a0 slow_a code0 load_a0 vss nmos_lvt l=20n nfin=1 $ 1 fin: weight 1
-C_a0 load_a0 vss {1*0.22e-15*cscale-0.15e-15*wscale}
+C_a0 load_a0 vss {1*0.23e-15*cscale-0.15e-15*wscale}
 R_a0 load_a0 vss {1e9*rscale}
 Nsw_a1 slow_a code1 load_a1 vss nmos_lvt l=20n nfin=2 $ 2 fins: weight 2
-C_a1 load_a1 vss {2*0.22e-15*cscale-0.15e-15*wscale}
+C_a1 load_a1 vss {2*0.23e-15*cscale-0.15e-15*wscale}
 R_a1 load_a1 vss {1e9*rscale}
 Nsw_a2 slow_a code2 load_a2 vss nmos_lvt l=20n nfin=4 $ 4 fins: weight 4
-C_a2 load_a2 vss {4*0.22e-15*cscale-0.15e-15*wscale}
+C_a2 load_a2 vss {4*0.23e-15*cscale-0.15e-15*wscale}
 R_a2 load_a2 vss {1e9*rscale}
 Nsw_a3 slow_a code3 load_a3 vss nmos_lvt l=20n nfin=8 $ 8 fins: weight 8
-C_a3 load_a3 vss {8*0.22e-15*cscale-0.15e-15*wscale}
+C_a3 load_a3 vss {8*0.23e-15*cscale-0.15e-15*wscale}
 R_a3 load_a3 vss {1e9*rscale}
 Nsw_a4 slow_a code4 load_a4 vss nmos_lvt l=20n nfin=16 $ 16 fins: weight 16
-C_a4 load_a4 vss {16*0.22e-15*cscale-0.15e-15*wscale}
+C_a4 load_a4 vss {16*0.23e-15*cscale-0.15e-15*wscale}
 R_a4 load_a4 vss {1e9*rscale}
 Nsw_a5 slow_a code5 load_a5 vss nmos_lvt l=20n nfin=32 $ 32 fins: weight 32
-C_a5 load_a5 vss {32*0.22e-15*cscale-0.15e-15*wscale}
+C_a5 load_a5 vss {32*0.23e-15*cscale-0.15e-15*wscale}
 R_a5 load_a5 vss {1e9*rscale}
 
 * bank on slow_b
 Nsw_b0 slow_b code0 load_b0 vss nmos_lvt l=20n nfin=1 $ 1 fin: weight 1
-C_b0 load_b0 vss {1*0.22e-15*cscale-0.15e-15*wscale}
+C_b0 load_b0 vss {1*0.23e-15*cscale-0.15e-15*wscale}
 R_b0 load_b0 vss {1e9*rscale}
 Nsw_b1 slow_b code1 load_b1 vss nmos_lvt l=20n nfin=2 $ 2 fins: weight 2
-C_b1 load_b1 vss {2*0.22e-15*cscale-0.15e-15*wscale}
+C_b1 load_b1 vss {2*0.23e-15*cscale-0.15e-15*wscale}
 R_b1 load_b1 vss {1e9*rscale}
 Nsw_b2 slow_b code2 load_b2 vss nmos_lvt l=20n nfin=4 $ 4 fins: weight 4
-C_b2 load_b2 vss {4*0.22e-15*cscale-0.15e-15*wscale}
+C_b2 load_b2 vss {4*0.23e-15*cscale-0.15e-15*wscale}
 R_b2 load_b2 vss {1e9*rscale}
 Nsw_b3 slow_b code3 load_b3 vss nmos_lvt l=20n nfin=8 $ 8 fins: weight 8
-C_b3 load_b3 vss {8*0.22e-15*cscale-0.15e-15*wscale}
+C_b3 load_b3 vss {8*0.23e-15*cscale-0.15e-15*wscale}
 R_b3 load_b3 vss {1e9*rscale}
 Nsw_b4 slow_b code4 load_b4 vss nmos_lvt l=20n nfin=16 $ 16 fins: weight 16
-C_b4 load_b4 vss {16*0.22e-15*cscale-0.15e-15*wscale}
+C_b4 load_b4 vss {16*0.23e-15*cscale-0.15e-15*wscale}
 R_b4 load_b4 vss {1e9*rscale}
 Nsw_b5 slow_b code5 load_b5 vss nmos_lvt l=20n nfin=32 $ 32 fins: weight 32
-C_b5 load_b5 vss {32*0.22e-15*cscale-0.15e-15*wscale}
+C_b5 load_b5 vss {32*0.23e-15*cscale-0.15e-15*wscale}
 R_b5 load_b5 vss {1e9*rscale}
 
 * wire loads

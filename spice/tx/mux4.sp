@@ -4,8 +4,8 @@
 * slot branches, sel<i> low while ck<i> and ckb<i+1> are high and d<i> is high
 * 6-fin stacks: sel falls in about 6 ps at tt into the nand4 and wire (NAND table, nand3)
 * ck<i> sits at the top of each stack because it is the last input to rise.
-* 8-fin ckb pull-up: its rise ends the previous slot, sized with the nand4 so that the
-* rise and fall delays from the clock match within 0.5 ps at tt (mux4 bench sweep)
+* 8-fin ckb pull-up: its rise ends the previous slot. At 8 fins the rise/fall difference moves
+* least between ss and ff (mux4 bench sweep).
 * 1-fin ck and data pull-ups only hold sel high outside the window
 Nmn_ck0 sel0 ck0 mid0a vss nmos_lvt l=20n nfin=6
 Nmn_ckb1 mid0a ckb1 mid0b vss nmos_lvt l=20n nfin=6
@@ -42,7 +42,7 @@ Nmp_d3 sel3 d3 vdd vdd pmos_lvt l=20n nfin=1
 * The pull-down is two stacks in opposite order, so each branch sees the same mean stack
 * position. With one stack the four boundaries differed by 4 ps (doc/notes/mux4-stack-order.md).
 * 4-fin outer and 3-fin middle devices: the middle ones carry more stack charge, and 3 fins
-* equalise the slot boundaries within 1.2 ps of each other at ss (mux4 bench sweep)
+* keep the four slot boundaries within 1.2 ps of each other (mux4 bench sweep)
 Nmn_up3 merge sel3 up2 vss nmos_lvt l=20n nfin=4
 Nmn_up2 up2 sel2 up1 vss nmos_lvt l=20n nfin=3
 Nmn_up1 up1 sel1 up0 vss nmos_lvt l=20n nfin=3
@@ -58,10 +58,12 @@ Nmp_or1 merge sel1 vdd vdd pmos_lvt l=20n nfin=4
 Nmp_or0 merge sel0 vdd vdd pmos_lvt l=20n nfin=4
 
 * output buffer
-* 4/5 fins: a fanout of about 2.5 to the output stage (inverter table)
-Nmn_buf mergeb merge vss vss nmos_lvt l=20n nfin=4
+* 6-fin pull-down: its fall leads the rising output, and 6 fins bring the rise/fall difference at
+* every boundary within 0.9 ps at tt, ss and ff behind the phase_buffer (mux4 bench sweep)
+Nmn_buf mergeb merge vss vss nmos_lvt l=20n nfin=6
+* 5 fins: a fanout of about 2.5 to the output stage (inverter table)
 Nmp_buf mergeb merge vdd vdd pmos_lvt l=20n nfin=5
-* 10/12 fins: 8.4 ps 10-90 % edge at ss into the predriver and 1 fF of wire (mux4 bench)
+* 10/12 fins: 7.9 ps 10-90 % edge at ss into the predriver and 1 fF of wire (mux4 bench)
 Nmn_out out mergeb vss vss nmos_lvt l=20n nfin=10
 Nmp_out out mergeb vdd vdd pmos_lvt l=20n nfin=12
 

@@ -44,7 +44,7 @@ Nmn_lsbb lsbb lsb_s vss vss nmos_lvt l=20n nfin=1
 Nmp_lsbb lsbb lsb_s vdd vdd pmos_lvt l=20n nfin=1
 
 * t0 = msb or lsb
-* 3 fins in series: about 1.4 fF of mux4 input and wire in about 12 ps at ss (NAND table)
+* 3 fins in series: about 1.4 fF of mux4 input and wire in about 10 ps at tt (NAND table)
 Nmn_t0_a t0 msbb t0_mid vss nmos_lvt l=20n nfin=3
 Nmn_t0_b t0_mid lsbb vss vss nmos_lvt l=20n nfin=3
 Nmp_t0_a t0 msbb vdd vdd pmos_lvt l=20n nfin=2

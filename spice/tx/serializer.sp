@@ -2,20 +2,20 @@
 .subckt serializer d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk1g25 clk2g5 ck3 ck2 ck1 ck0 q3 q2 q1 q0 vdd vss
 
 * divided clock complements
-* 4 fins: forty 1 to 2-fin clock gates, about 2.6 fF, in 9 ps at tt (inverter table)
+* 4 fins: 56 fins of clock gates, about 3.3 fF, in 11 ps at tt (inverter table)
 Nmn_clk1g25b clk1g25b clk1g25 vss vss nmos_lvt l=20n nfin=4
 Nmp_clk1g25b clk1g25b clk1g25 vdd vdd pmos_lvt l=20n nfin=4
-* 2 fins: eight 2-fin pass gates, about 1 fF
+* 2 fins: eight 2-fin pass-gate devices, about 1 fF
 Nmn_clk2g5b clk2g5b clk2g5 vss vss nmos_lvt l=20n nfin=2
 Nmp_clk2g5b clk2g5b clk2g5 vdd vdd pmos_lvt l=20n nfin=2
 
-* load latches, transparent while clk1g25 is low, so the word is taken on its rising edge
-* 1 fin: each latch node drives one 1-fin gate or pass gate and holds for 400 ps
+* first-half load latches, transparent while clk1g25 is low, so the word is taken on its rising edge
+* 1 fin: each latch node drives one 2-fin gate and holds for 400 ps within 50 mV of its rail
+* at ss and 105 C (serializer droop run)
 Nmp_load0_d load0_p d0 vdd vdd pmos_lvt l=20n nfin=1
 Nmp_load0_c load0 clk1g25 load0_p vdd pmos_lvt l=20n nfin=1
 Nmn_load0_c load0 clk1g25b load0_n vss nmos_lvt l=20n nfin=1
 Nmn_load0_d load0_n d0 vss vss nmos_lvt l=20n nfin=1
-* 1 fin, as load latch 0
 Nmp_load1_d load1_p d1 vdd vdd pmos_lvt l=20n nfin=1
 Nmp_load1_c load1 clk1g25 load1_p vdd pmos_lvt l=20n nfin=1
 Nmn_load1_c load1 clk1g25b load1_n vss nmos_lvt l=20n nfin=1
@@ -44,60 +44,62 @@ Nmp_load7_d load7_p d7 vdd vdd pmos_lvt l=20n nfin=1
 Nmp_load7_c load7 clk1g25 load7_p vdd pmos_lvt l=20n nfin=1
 Nmn_load7_c load7 clk1g25b load7_n vss nmos_lvt l=20n nfin=1
 Nmn_load7_d load7_n d7 vss vss nmos_lvt l=20n nfin=1
-Nmp_load8_d load8_p d8 vdd vdd pmos_lvt l=20n nfin=1
-Nmp_load8_c load8 clk1g25 load8_p vdd pmos_lvt l=20n nfin=1
-Nmn_load8_c load8 clk1g25b load8_n vss nmos_lvt l=20n nfin=1
-Nmn_load8_d load8_n d8 vss vss nmos_lvt l=20n nfin=1
-Nmp_load9_d load9_p d9 vdd vdd pmos_lvt l=20n nfin=1
-Nmp_load9_c load9 clk1g25 load9_p vdd pmos_lvt l=20n nfin=1
-Nmn_load9_c load9 clk1g25b load9_n vss nmos_lvt l=20n nfin=1
-Nmn_load9_d load9_n d9 vss vss nmos_lvt l=20n nfin=1
-Nmp_load10_d load10_p d10 vdd vdd pmos_lvt l=20n nfin=1
-Nmp_load10_c load10 clk1g25 load10_p vdd pmos_lvt l=20n nfin=1
-Nmn_load10_c load10 clk1g25b load10_n vss nmos_lvt l=20n nfin=1
-Nmn_load10_d load10_n d10 vss vss nmos_lvt l=20n nfin=1
-Nmp_load11_d load11_p d11 vdd vdd pmos_lvt l=20n nfin=1
-Nmp_load11_c load11 clk1g25 load11_p vdd pmos_lvt l=20n nfin=1
-Nmn_load11_c load11 clk1g25b load11_n vss nmos_lvt l=20n nfin=1
-Nmn_load11_d load11_n d11 vss vss nmos_lvt l=20n nfin=1
-Nmp_load12_d load12_p d12 vdd vdd pmos_lvt l=20n nfin=1
-Nmp_load12_c load12 clk1g25 load12_p vdd pmos_lvt l=20n nfin=1
-Nmn_load12_c load12 clk1g25b load12_n vss nmos_lvt l=20n nfin=1
-Nmn_load12_d load12_n d12 vss vss nmos_lvt l=20n nfin=1
-Nmp_load13_d load13_p d13 vdd vdd pmos_lvt l=20n nfin=1
-Nmp_load13_c load13 clk1g25 load13_p vdd pmos_lvt l=20n nfin=1
-Nmn_load13_c load13 clk1g25b load13_n vss nmos_lvt l=20n nfin=1
-Nmn_load13_d load13_n d13 vss vss nmos_lvt l=20n nfin=1
-Nmp_load14_d load14_p d14 vdd vdd pmos_lvt l=20n nfin=1
-Nmp_load14_c load14 clk1g25 load14_p vdd pmos_lvt l=20n nfin=1
-Nmn_load14_c load14 clk1g25b load14_n vss nmos_lvt l=20n nfin=1
-Nmn_load14_d load14_n d14 vss vss nmos_lvt l=20n nfin=1
-Nmp_load15_d load15_p d15 vdd vdd pmos_lvt l=20n nfin=1
-Nmp_load15_c load15 clk1g25 load15_p vdd pmos_lvt l=20n nfin=1
-Nmn_load15_c load15 clk1g25b load15_n vss nmos_lvt l=20n nfin=1
-Nmn_load15_d load15_n d15 vss vss nmos_lvt l=20n nfin=1
 
-* second-half hold, transparent while clk1g25 is high
-* Plain pass gates keep the polarity of the path equal to the first half. Their nodes hold for
-* 400 ps on a gate and a wire, and lose under 20 mV at ss and 105 C (serializer bench).
-* 1 fin: only the next gate to charge
-Nmn_hold8 load8 clk1g25 hold8 vss nmos_lvt l=20n nfin=1
-Nmp_hold8 load8 clk1g25b hold8 vdd pmos_lvt l=20n nfin=1
-* 1 fin, as hold 8
-Nmn_hold9 load9 clk1g25 hold9 vss nmos_lvt l=20n nfin=1
-Nmp_hold9 load9 clk1g25b hold9 vdd pmos_lvt l=20n nfin=1
-Nmn_hold10 load10 clk1g25 hold10 vss nmos_lvt l=20n nfin=1
-Nmp_hold10 load10 clk1g25b hold10 vdd pmos_lvt l=20n nfin=1
-Nmn_hold11 load11 clk1g25 hold11 vss nmos_lvt l=20n nfin=1
-Nmp_hold11 load11 clk1g25b hold11 vdd pmos_lvt l=20n nfin=1
-Nmn_hold12 load12 clk1g25 hold12 vss nmos_lvt l=20n nfin=1
-Nmp_hold12 load12 clk1g25b hold12 vdd pmos_lvt l=20n nfin=1
-Nmn_hold13 load13 clk1g25 hold13 vss nmos_lvt l=20n nfin=1
-Nmp_hold13 load13 clk1g25b hold13 vdd pmos_lvt l=20n nfin=1
-Nmn_hold14 load14 clk1g25 hold14 vss nmos_lvt l=20n nfin=1
-Nmp_hold14 load14 clk1g25b hold14 vdd pmos_lvt l=20n nfin=1
-Nmn_hold15 load15 clk1g25 hold15 vss nmos_lvt l=20n nfin=1
-Nmp_hold15 load15 clk1g25b hold15 vdd pmos_lvt l=20n nfin=1
+* second-half load, pass gates open while clk1g25 is low
+* The pass gate comes first and the latch second. In the other order the pass gate joined an
+* undriven latch node to its own, and the two shared their charge.
+* 1 fin: one 1-fin latch input to charge from the logic's driver
+Nmn_take8 d8 clk1g25b take8 vss nmos_lvt l=20n nfin=1
+Nmp_take8 d8 clk1g25 take8 vdd pmos_lvt l=20n nfin=1
+Nmn_take9 d9 clk1g25b take9 vss nmos_lvt l=20n nfin=1
+Nmp_take9 d9 clk1g25 take9 vdd pmos_lvt l=20n nfin=1
+Nmn_take10 d10 clk1g25b take10 vss nmos_lvt l=20n nfin=1
+Nmp_take10 d10 clk1g25 take10 vdd pmos_lvt l=20n nfin=1
+Nmn_take11 d11 clk1g25b take11 vss nmos_lvt l=20n nfin=1
+Nmp_take11 d11 clk1g25 take11 vdd pmos_lvt l=20n nfin=1
+Nmn_take12 d12 clk1g25b take12 vss nmos_lvt l=20n nfin=1
+Nmp_take12 d12 clk1g25 take12 vdd pmos_lvt l=20n nfin=1
+Nmn_take13 d13 clk1g25b take13 vss nmos_lvt l=20n nfin=1
+Nmp_take13 d13 clk1g25 take13 vdd pmos_lvt l=20n nfin=1
+Nmn_take14 d14 clk1g25b take14 vss nmos_lvt l=20n nfin=1
+Nmp_take14 d14 clk1g25 take14 vdd pmos_lvt l=20n nfin=1
+Nmn_take15 d15 clk1g25b take15 vss nmos_lvt l=20n nfin=1
+Nmp_take15 d15 clk1g25 take15 vdd pmos_lvt l=20n nfin=1
+
+* second-half hold latches, transparent while clk1g25 is high
+* 1 fin, as the first-half load latches
+Nmp_hold8_d hold8_p take8 vdd vdd pmos_lvt l=20n nfin=1
+Nmp_hold8_c hold8 clk1g25b hold8_p vdd pmos_lvt l=20n nfin=1
+Nmn_hold8_c hold8 clk1g25 hold8_n vss nmos_lvt l=20n nfin=1
+Nmn_hold8_d hold8_n take8 vss vss nmos_lvt l=20n nfin=1
+Nmp_hold9_d hold9_p take9 vdd vdd pmos_lvt l=20n nfin=1
+Nmp_hold9_c hold9 clk1g25b hold9_p vdd pmos_lvt l=20n nfin=1
+Nmn_hold9_c hold9 clk1g25 hold9_n vss nmos_lvt l=20n nfin=1
+Nmn_hold9_d hold9_n take9 vss vss nmos_lvt l=20n nfin=1
+Nmp_hold10_d hold10_p take10 vdd vdd pmos_lvt l=20n nfin=1
+Nmp_hold10_c hold10 clk1g25b hold10_p vdd pmos_lvt l=20n nfin=1
+Nmn_hold10_c hold10 clk1g25 hold10_n vss nmos_lvt l=20n nfin=1
+Nmn_hold10_d hold10_n take10 vss vss nmos_lvt l=20n nfin=1
+Nmp_hold11_d hold11_p take11 vdd vdd pmos_lvt l=20n nfin=1
+Nmp_hold11_c hold11 clk1g25b hold11_p vdd pmos_lvt l=20n nfin=1
+Nmn_hold11_c hold11 clk1g25 hold11_n vss nmos_lvt l=20n nfin=1
+Nmn_hold11_d hold11_n take11 vss vss nmos_lvt l=20n nfin=1
+Nmp_hold12_d hold12_p take12 vdd vdd pmos_lvt l=20n nfin=1
+Nmp_hold12_c hold12 clk1g25b hold12_p vdd pmos_lvt l=20n nfin=1
+Nmn_hold12_c hold12 clk1g25 hold12_n vss nmos_lvt l=20n nfin=1
+Nmn_hold12_d hold12_n take12 vss vss nmos_lvt l=20n nfin=1
+Nmp_hold13_d hold13_p take13 vdd vdd pmos_lvt l=20n nfin=1
+Nmp_hold13_c hold13 clk1g25b hold13_p vdd pmos_lvt l=20n nfin=1
+Nmn_hold13_c hold13 clk1g25 hold13_n vss nmos_lvt l=20n nfin=1
+Nmn_hold13_d hold13_n take13 vss vss nmos_lvt l=20n nfin=1
+Nmp_hold14_d hold14_p take14 vdd vdd pmos_lvt l=20n nfin=1
+Nmp_hold14_c hold14 clk1g25b hold14_p vdd pmos_lvt l=20n nfin=1
+Nmn_hold14_c hold14 clk1g25 hold14_n vss nmos_lvt l=20n nfin=1
+Nmn_hold14_d hold14_n take14 vss vss nmos_lvt l=20n nfin=1
+Nmp_hold15_d hold15_p take15 vdd vdd pmos_lvt l=20n nfin=1
+Nmp_hold15_c hold15 clk1g25b hold15_p vdd pmos_lvt l=20n nfin=1
+Nmn_hold15_c hold15 clk1g25 hold15_n vss nmos_lvt l=20n nfin=1
+Nmn_hold15_d hold15_n take15 vss vss nmos_lvt l=20n nfin=1
 
 * 16:8 stage, first half while clk1g25 is high, second half while it is low
 * 2 fins: each half node carries two drains, a pass gate and a wire, about 0.6 fF
@@ -109,7 +111,6 @@ Nmp_half0_bd half0_bp hold8 vdd vdd pmos_lvt l=20n nfin=2
 Nmp_half0_bc half0 clk1g25 half0_bp vdd pmos_lvt l=20n nfin=2
 Nmn_half0_bc half0 clk1g25b half0_bn vss nmos_lvt l=20n nfin=2
 Nmn_half0_bd half0_bn hold8 vss vss nmos_lvt l=20n nfin=2
-* 2 fins, as half 0
 Nmp_half1_ad half1_ap load1 vdd vdd pmos_lvt l=20n nfin=2
 Nmp_half1_ac half1 clk1g25b half1_ap vdd pmos_lvt l=20n nfin=2
 Nmn_half1_ac half1 clk1g25 half1_an vss nmos_lvt l=20n nfin=2
@@ -173,7 +174,6 @@ Nmn_quarter0_a half0 clk2g5 quarter0 vss nmos_lvt l=20n nfin=2
 Nmp_quarter0_a half0 clk2g5b quarter0 vdd pmos_lvt l=20n nfin=2
 Nmn_quarter0_b half4 clk2g5b quarter0 vss nmos_lvt l=20n nfin=2
 Nmp_quarter0_b half4 clk2g5 quarter0 vdd pmos_lvt l=20n nfin=2
-* 2 fins, as quarter 0
 Nmn_quarter1_a half1 clk2g5 quarter1 vss nmos_lvt l=20n nfin=2
 Nmp_quarter1_a half1 clk2g5b quarter1 vdd pmos_lvt l=20n nfin=2
 Nmn_quarter1_b half5 clk2g5b quarter1 vss nmos_lvt l=20n nfin=2
@@ -188,9 +188,10 @@ Nmn_quarter3_b half7 clk2g5b quarter3 vss nmos_lvt l=20n nfin=2
 Nmp_quarter3_b half7 clk2g5 quarter3 vdd pmos_lvt l=20n nfin=2
 
 * slot alignment
-* Every quarter node is sampled when ck3 falls and ck1 rises, 250 ps after the ck0 edge
-* that moved the divided clocks, in the middle of its 200 ps window at every corner.
-* Each q<i> then changes about 100 ps before its retimer edge on ck<i+2>.
+* The divided clocks leave the divider on a falling edge of ck0, so the quarter nodes change
+* 140 to 160 ps after a ck0 rising edge. Every quarter node is sampled on the next rising edge
+* of ck1, near the middle of its 200 ps window at every corner. Each q<i> then changes at least
+* 55 ps away from its retimer edge on ck<i+2> (lane bench). ck0 and ck2 are not used.
 
 * slot 0, one latch open while ck3 is high and ck1 low
 * 2 fins: about 1.3 fF of port wire and retimer input in 8 ps at tt (inverter table)
@@ -269,38 +270,38 @@ Cw_load6_n load6_n vss {0.15e-15*wscale}
 Cw_load7_p load7_p vss {0.15e-15*wscale}
 Cw_load7 load7 vss {0.15e-15*wscale}
 Cw_load7_n load7_n vss {0.15e-15*wscale}
-Cw_load8_p load8_p vss {0.15e-15*wscale}
-Cw_load8 load8 vss {0.15e-15*wscale}
-Cw_load8_n load8_n vss {0.15e-15*wscale}
-Cw_load9_p load9_p vss {0.15e-15*wscale}
-Cw_load9 load9 vss {0.15e-15*wscale}
-Cw_load9_n load9_n vss {0.15e-15*wscale}
-Cw_load10_p load10_p vss {0.15e-15*wscale}
-Cw_load10 load10 vss {0.15e-15*wscale}
-Cw_load10_n load10_n vss {0.15e-15*wscale}
-Cw_load11_p load11_p vss {0.15e-15*wscale}
-Cw_load11 load11 vss {0.15e-15*wscale}
-Cw_load11_n load11_n vss {0.15e-15*wscale}
-Cw_load12_p load12_p vss {0.15e-15*wscale}
-Cw_load12 load12 vss {0.15e-15*wscale}
-Cw_load12_n load12_n vss {0.15e-15*wscale}
-Cw_load13_p load13_p vss {0.15e-15*wscale}
-Cw_load13 load13 vss {0.15e-15*wscale}
-Cw_load13_n load13_n vss {0.15e-15*wscale}
-Cw_load14_p load14_p vss {0.15e-15*wscale}
-Cw_load14 load14 vss {0.15e-15*wscale}
-Cw_load14_n load14_n vss {0.15e-15*wscale}
-Cw_load15_p load15_p vss {0.15e-15*wscale}
-Cw_load15 load15 vss {0.15e-15*wscale}
-Cw_load15_n load15_n vss {0.15e-15*wscale}
+Cw_take8 take8 vss {0.15e-15*wscale}
+Cw_take9 take9 vss {0.15e-15*wscale}
+Cw_take10 take10 vss {0.15e-15*wscale}
+Cw_take11 take11 vss {0.15e-15*wscale}
+Cw_take12 take12 vss {0.15e-15*wscale}
+Cw_take13 take13 vss {0.15e-15*wscale}
+Cw_take14 take14 vss {0.15e-15*wscale}
+Cw_take15 take15 vss {0.15e-15*wscale}
+Cw_hold8_p hold8_p vss {0.15e-15*wscale}
 Cw_hold8 hold8 vss {0.15e-15*wscale}
+Cw_hold8_n hold8_n vss {0.15e-15*wscale}
+Cw_hold9_p hold9_p vss {0.15e-15*wscale}
 Cw_hold9 hold9 vss {0.15e-15*wscale}
+Cw_hold9_n hold9_n vss {0.15e-15*wscale}
+Cw_hold10_p hold10_p vss {0.15e-15*wscale}
 Cw_hold10 hold10 vss {0.15e-15*wscale}
+Cw_hold10_n hold10_n vss {0.15e-15*wscale}
+Cw_hold11_p hold11_p vss {0.15e-15*wscale}
 Cw_hold11 hold11 vss {0.15e-15*wscale}
+Cw_hold11_n hold11_n vss {0.15e-15*wscale}
+Cw_hold12_p hold12_p vss {0.15e-15*wscale}
 Cw_hold12 hold12 vss {0.15e-15*wscale}
+Cw_hold12_n hold12_n vss {0.15e-15*wscale}
+Cw_hold13_p hold13_p vss {0.15e-15*wscale}
 Cw_hold13 hold13 vss {0.15e-15*wscale}
+Cw_hold13_n hold13_n vss {0.15e-15*wscale}
+Cw_hold14_p hold14_p vss {0.15e-15*wscale}
 Cw_hold14 hold14 vss {0.15e-15*wscale}
+Cw_hold14_n hold14_n vss {0.15e-15*wscale}
+Cw_hold15_p hold15_p vss {0.15e-15*wscale}
 Cw_hold15 hold15 vss {0.15e-15*wscale}
+Cw_hold15_n hold15_n vss {0.15e-15*wscale}
 Cw_half0_ap half0_ap vss {0.15e-15*wscale}
 Cw_half0 half0 vss {0.15e-15*wscale}
 Cw_half0_an half0_an vss {0.15e-15*wscale}
