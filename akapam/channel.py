@@ -19,6 +19,8 @@ import scipy.linalg
 import scipy.optimize
 import skrf
 
+from akapam.waves import finite_vector
+
 LINE_NAMES = ("a", "v", "b")
 
 
@@ -245,29 +247,11 @@ def far_end_pulse(network: skrf.Network, to_port: int, from_port: int, width: fl
     return impulse_to_time(f, network.s[:, to_port, from_port] * incident)
 
 
-def read_waveforms(path: str | Path, columns: int) -> tuple[np.ndarray, np.ndarray]:
-    """Time and signals from an ngspice wrdata file, which repeats the time before each signal."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: not a wrdata table ({error})") from None
-    if data.shape[1] != 2 * columns or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected {columns} signals, found shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite sample")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return time, data[:, 1::2].T
-
-
 def pulse_error_pct(response: np.ndarray, reference: np.ndarray) -> float:
-    response = np.asarray(response, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if response.shape != reference.shape or response.size == 0:
-        raise ValueError("pulse waveforms differ in length or are empty")
-    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(reference))):
-        raise ValueError("pulse waveform holds a non-finite value")
+    response = finite_vector("response", response)
+    reference = finite_vector("reference", reference)
+    if response.size != reference.size:
+        raise ValueError(f"response has {response.size} points but reference has {reference.size}")
     peak = np.max(np.abs(reference))
     if peak == 0:
         raise ValueError("reference pulse is zero")

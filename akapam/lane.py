@@ -21,6 +21,10 @@ Q_LAG = 58e-12
 CLOCK_SOURCE_OHMS = 50
 DATA_SOURCE_OHMS = 100
 AGGRESSOR_OHMS = 40
+
+# Every bench-driven net is a wire of its own; without it a source resistor into a lone gate
+# makes a node far stiffer than the time step (the ff run stopped on clk_i)
+BENCH_WIRE = 2e-15
 SUPPLY_RAMP = 50e-12
 
 
@@ -51,7 +55,7 @@ class Program:
 
     words: list[tuple[int, int]] = field(default_factory=list)
     sections: dict[str, tuple[int, int]] = field(default_factory=dict)
-    deemphasis_from_word: int = 0
+    deemphasis_from: int = 0
 
     def add(self, name: str, symbols: np.ndarray) -> None:
         symbols = np.asarray(symbols, dtype=int)
@@ -97,6 +101,7 @@ class Timing:
     reset_release: float
     first_launch: float
     stop: float
+    deemphasis_write: float
 
 
 def clock_sources(vdd: float, name: str, node: str, start: float, duty: float) -> list[str]:
@@ -105,6 +110,7 @@ def clock_sources(vdd: float, name: str, node: str, start: float, duty: float) -
     return [
         f"V{name} {node}_src 0 PULSE(0 {vdd:.4g} {start - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} {width:.6g} {CYCLE:.6g})",
         f"R{name} {node}_src {node} {CLOCK_SOURCE_OHMS}",
+        f"Cw_{node} {node} 0 {{{BENCH_WIRE}*wscale}}",
     ]
 
 
@@ -149,9 +155,12 @@ def lane_deck(
     ]
     # The receive clock path has no DC solution that ngspice finds, so every run starts from
     # zero with ramped supplies (uic) and the strobe code filters set to their codes
-    for name in ("tx", "txck", "rx", "rxck", "tq", "tc", "bench", "agg"):
+    for name in ("tx", "txck", "rx", "rxck", "tq", "tc", "agg"):
         lines.append(f"Vdd_{name} vdd_{name} 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd:.4g})")
-    lines.append("Rhi vdd_bench hi 1")
+
+    # Register bits tie straight to their own supply: a 1 ohm tie left a stiff node that
+    # stopped the ff run with a time step too small
+    lines.append(f"Vhi hi 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd:.4g})")
 
     # Bench clocks
     lines.append("")
@@ -171,6 +180,7 @@ def lane_deck(
         + pwl([(0, vdd), (timing.reset_release - ramp / 2, vdd), (timing.reset_release + ramp / 2, 0)])
     )
     lines.append(f"Rrst rst_src rst {DATA_SOURCE_OHMS}")
+    lines.append(f"Cw_rst rst 0 {{{BENCH_WIRE}*wscale}}")
 
     # DQ words from the logic
     lines.append("")
@@ -182,17 +192,19 @@ def lane_deck(
             source = _word_pwl(bits, timing.first_launch, vdd)
             lines.append(f"Vw{prefix}{bit} w{prefix}{bit}_src 0 {source}")
             lines.append(f"Rw{prefix}{bit} w{prefix}{bit}_src w{prefix}{bit} {DATA_SOURCE_OHMS}")
+            lines.append(f"Cw_w{prefix}{bit} w{prefix}{bit} 0 {{{BENCH_WIRE}*wscale}}")
 
     # De-emphasis register
     lines.append("")
     lines.append("* de-emphasis register, written after the pad patterns")
-    write_time = timing.first_launch + program.deemphasis_from_word * WORD - 200e-12
+    write_time = timing.deemphasis_write
     for bit in range(3):
         level = vdd if (codes.deemphasis >> bit) & 1 else 0.0
         lines.append(
             f"Vde{bit} de{bit}_src 0 " + pwl([(0, 0.0), (write_time, 0.0), (write_time + ramp, level)])
         )
         lines.append(f"Rde{bit} de{bit}_src de{bit} {DATA_SOURCE_OHMS}")
+        lines.append(f"Cw_de{bit} de{bit} 0 {{{BENCH_WIRE}*wscale}}")
 
     # Transmitters
     dq = " ".join(" ".join(code_nets(c, 6)) for c in codes.dq)

@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from akapam.waves import crossings, finite_number, finite_vector, sample
+from akapam.waves import crossings, finite_number, finite_vector, sample, waveform
 
 Array = Sequence[float] | np.ndarray
 
@@ -32,17 +32,6 @@ def _symbols(name: str, values: Sequence[int] | np.ndarray) -> np.ndarray:
     if np.any((array < 0) | (array > 3)):
         raise ValueError(f"{name} must hold symbols 0..3")
     return array
-
-
-def _matched(t: Array, v: Array, name: str = "v") -> tuple[np.ndarray, np.ndarray]:
-    """Check a time axis and one waveform of the same length."""
-    times = finite_vector("t", t, 2)
-    values = finite_vector(name, v, 2)
-    if values.size != times.size:
-        raise ValueError(f"t has {times.size} points but {name} has {values.size}")
-    if np.any(np.diff(times) < 0):
-        raise ValueError("t must not decrease")
-    return times, values
 
 
 def _window(t_start: float, t_stop: float, times: np.ndarray) -> tuple[float, float]:
@@ -71,14 +60,14 @@ def decide(
     max_bubbles: int = 0,
 ) -> tuple[np.ndarray, np.ndarray, int]:
     """Read the low, mid and high latch outputs after each rising slicer clock edge and count the ones."""
-    times, clock_wave = _matched(t, clock, "clock")
+    times, clock_wave = waveform(t, clock, "clock")
     vdd = finite_number("vdd", vdd)
     delay = finite_number("delay", delay)
     if vdd <= 0 or delay < 0:
         raise ValueError("vdd must be positive and delay must not be negative")
     if outputs is None or len(outputs) != 3:
         raise ValueError("outputs must be the three latch outputs (low, mid, high)")
-    waves = [_matched(times, output, f"outputs[{k}]")[1] for k, output in enumerate(outputs)]
+    waves = [waveform(times, output, f"outputs[{k}]")[1] for k, output in enumerate(outputs)]
 
     # A clock edge too close to the end to be read is dropped, not guessed
     edges = crossings(times, clock_wave, vdd / 2, "rise")
@@ -164,7 +153,7 @@ def eye_width(
     resolution: float,
 ) -> tuple[float, float]:
     """Return the widest open span of the folded eye in UI and its centre offset in seconds, modulo UI."""
-    times, values = _matched(t, v)
+    times, values = waveform(t, v)
     starts = finite_vector("symbol_starts", symbol_starts)
     levels = _symbols("symbols", symbols)
     if starts.size != levels.size:
@@ -258,7 +247,7 @@ def pad_clock_phase(
     period: float,
 ) -> PadClockPhase:
     """Return the mean rise and fall positions modulo period from t_start, with the edge counts used."""
-    times, values = _matched(t, v)
+    times, values = waveform(t, v)
     level = finite_number("level", level)
     period = finite_number("period", period)
     if period <= 0:
@@ -302,7 +291,7 @@ def skew_duty(r0: float, f2: float, r1: float, f3: float, period: float) -> tupl
 
 def clock_duty(t: Array, v: Array, level: float, t_start: float, t_stop: float) -> float:
     """Return the clock's mean high time over its mean period within the window."""
-    times, values = _matched(t, v)
+    times, values = waveform(t, v)
     level = finite_number("level", level)
     t_start, t_stop = _window(t_start, t_stop, times)
 
@@ -339,11 +328,11 @@ def energy_per_bit(
     bits: int,
 ) -> float:
     """Return the supply energy delivered in the window per bit, in joules, from ngspice's source current."""
-    times, supply_current = _matched(t, current, "current")
+    times, supply_current = waveform(t, current, "current")
     if np.ndim(voltage) == 0:
         supply_voltage = np.full(times.size, finite_number("voltage", voltage))
     else:
-        supply_voltage = _matched(times, voltage, "voltage")[1]
+        supply_voltage = waveform(times, voltage, "voltage")[1]
     t_start, t_stop = _window(t_start, t_stop, times)
     if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits <= 0:
         raise ValueError(f"bits must be a positive integer, got {bits!r}")

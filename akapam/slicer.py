@@ -1,33 +1,8 @@
-"""Slicer waveform measurements: decisions, resolve times and kickback."""
+"""Slicer measurements: decisions, resolve times, kickback, clock load and ladder taps."""
 
 import numpy as np
 
-
-def read_wrdata(path, count):
-    """Columns of an ngspice wrdata file holding `count` vectors: time, then each vector."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2 * count:
-        raise ValueError(f"{path}: expected {2 * count} columns, found {data.shape[1]}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite samples")
-    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(count)]
-
-
-def crossings(t, v, level, rising=True):
-    """Interpolated times at which v crosses level in one direction."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2:
-        raise ValueError("time and voltage must be equal-length arrays of two or more samples")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
-    below = v < level
-    if rising:
-        index = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        index = np.nonzero(~below[:-1] & below[1:])[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+from akapam.waves import crossings, finite_number, waveform
 
 
 def decisions(t, clk, outp, outn, level, period):
@@ -37,9 +12,9 @@ def decisions(t, clk, outp, outn, level, period):
     crossing to that output's crossing). An edge with no output crossing within one period
     gets decision 0 and an infinite delay.
     """
-    clock_times = crossings(t, clk, level)
-    up = crossings(t, outp, level)
-    down = crossings(t, outn, level)
+    clock_times = crossings(t, clk, level, "rise")
+    up = crossings(t, outp, level, "rise")
+    down = crossings(t, outn, level, "rise")
     result = []
     for start in clock_times:
         if start + period > t[-1]:
@@ -59,8 +34,8 @@ def decisions(t, clk, outp, outn, level, period):
 
 def peak_deviation(t, v, reference, windows):
     """Largest abs(v - reference) over the given (start, stop) windows."""
-    t = np.asarray(t, dtype=float)
-    deviation = np.abs(np.asarray(v, dtype=float) - reference)
+    t, v = waveform(t, v)
+    deviation = np.abs(v - finite_number("reference", reference))
     peak = 0.0
     for start, stop in windows:
         inside = (t >= start) & (t <= stop)
@@ -68,3 +43,52 @@ def peak_deviation(t, v, reference, windows):
             raise ValueError(f"no samples between {start} and {stop}")
         peak = max(peak, float(deviation[inside].max()))
     return peak
+
+
+def tap_voltage(code, vdd):
+    """Voltage of reference_ladder tap `code`: vdd/2 plus `code` steps of vdd/128."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+        raise ValueError(f"tap code must be an integer from 0 to 63, got {code!r}")
+    vdd = finite_number("vdd", vdd)
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    return vdd * (0.5 + int(code) / 128)
+
+
+def nearest_tap(level, vdd):
+    """Ladder code whose tap lies nearest to `level`."""
+    level = finite_number("level", level)
+    vdd = finite_number("vdd", vdd)
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    code = round((level / vdd - 0.5) * 128)
+    if not 0 <= code <= 63:
+        raise ValueError(f"{level} V is outside the ladder's taps at vdd {vdd} V")
+    return code
+
+
+def decision_errors(result, expected):
+    """Count entries of a decisions() result whose sign differs from the expected +1 or -1."""
+    expected = list(expected)
+    if len(result) != len(expected):
+        raise ValueError(f"{len(result)} decisions against {len(expected)} expected signs")
+    if any(sign not in (1, -1) for sign in expected):
+        raise ValueError("expected signs must be +1 or -1")
+    return sum(1 for (_, sign, _), want in zip(result, expected) if sign != want)
+
+
+def switched_capacitance(t, current, swing, windows):
+    """Largest charge over the (start, stop) windows divided by the voltage swing."""
+    t, current = waveform(t, current, "current")
+    swing = finite_number("swing", swing)
+    if swing <= 0:
+        raise ValueError(f"swing must be positive, got {swing}")
+    if not windows:
+        raise ValueError("no windows given")
+    largest = -np.inf
+    for start, stop in windows:
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"fewer than two samples between {start} and {stop}")
+        largest = max(largest, float(np.trapezoid(current[inside], t[inside])))
+    return largest / swing

@@ -40,12 +40,12 @@ def finite_number(name: str, value: float) -> float:
     return number
 
 
-def _waveform(t: Vector, v: Vector) -> tuple[np.ndarray, np.ndarray]:
+def waveform(t: Vector, v: Vector, name: str = "v") -> tuple[np.ndarray, np.ndarray]:
     """Check a time axis and a waveform of equal length."""
     times = finite_vector("t", t, 2)
-    values = finite_vector("v", v, 2)
+    values = finite_vector(name, v, 2)
     if times.size != values.size:
-        raise ValueError(f"t has {times.size} points but v has {values.size}")
+        raise ValueError(f"t has {times.size} points but {name} has {values.size}")
     if np.any(np.diff(times) < 0):
         raise ValueError("t must not decrease")
     return times, values
@@ -121,7 +121,7 @@ def read_wrdata(path: str | Path, names: Sequence[str]) -> tuple[np.ndarray, dic
 
 def crossings(t: Vector, v: Vector, level: float, edge: str) -> np.ndarray:
     """Return the times at which v crosses level on the given edge, by linear interpolation."""
-    times, values = _waveform(t, v)
+    times, values = waveform(t, v)
     level = finite_number("level", level)
     if edge not in EDGES:
         raise ValueError(f"edge must be one of {EDGES}, got {edge!r}")
@@ -141,9 +141,19 @@ def crossings(t: Vector, v: Vector, level: float, edge: str) -> np.ndarray:
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def first_crossing(t: Vector, v: Vector, level: float, edge: str, after: float | None = None) -> float:
+    """Return the first time, at or after `after` if given, at which v crosses level on the given edge."""
+    times = crossings(t, v, level, edge)
+    if after is not None:
+        times = times[times >= finite_number("after", after)]
+    if times.size == 0:
+        raise ValueError(f"no {edge} crossing of {level}" + ("" if after is None else f" after {after}"))
+    return float(times[0])
+
+
 def sample(t: Vector, v: Vector, times: Vector) -> np.ndarray:
     """Sample v at the given times by linear interpolation, never extrapolating."""
-    axis, values = _waveform(t, v)
+    axis, values = waveform(t, v)
     instants = finite_vector("times", np.atleast_1d(np.asarray(times, dtype=float)))
     if instants.min() < axis[0] or instants.max() > axis[-1]:
         raise ValueError(

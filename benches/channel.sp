@@ -41,6 +41,7 @@ echo "fext_db = $&fext_b"
 
 * Pulse response, compared with the inverse FFT by channel_post.py
 tran 0.25p 3n 0 0.25p
+set wr_vecnames
 wrdata channel_pulse.txt v(far_v) v(clock_far)
 .endc
 .end

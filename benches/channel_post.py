@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from akapam import channel  # noqa: E402
+from akapam.waves import read_wrdata  # noqa: E402
 
 # Same pulse as the PULSE sources in benches/channel.sp
 WIDTH = 50e-12
@@ -32,6 +33,14 @@ def peak_delay(time: np.ndarray, signal: np.ndarray) -> float:
     return float(time[index] + offset * step - (START + (WIDTH + EDGE) / 2))
 
 
+def read_pulses(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Time, far-end victim and far-end clock from the bench's wrdata file."""
+    time, pulses = read_wrdata(path, ["v(far_v)", "v(clock_far)"])
+    if time.size < 10:
+        raise ValueError(f"{path}: only {time.size} points, too few for a pulse")
+    return time, pulses["v(far_v)"], pulses["v(clock_far)"]
+
+
 def compare(network, to_port: int, from_port: int, time: np.ndarray, signal: np.ndarray) -> float:
     reference_time, reference = channel.far_end_pulse(network, to_port, from_port, WIDTH, EDGE, START)
     window = reference_time <= time[-1]
@@ -41,7 +50,7 @@ def compare(network, to_port: int, from_port: int, time: np.ndarray, signal: np.
 
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, (victim, clock) = channel.read_waveforms(run / "channel_pulse.txt", 2)
+    time, victim, clock = read_pulses(run / "channel_pulse.txt")
 
     rlgc = channel.load_rlgc(ROOT / "channel" / "rlgc.toml")
     f = channel.frequency_grid()

@@ -10,6 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from akapam import driver  # noqa: E402
+from akapam.measure import rlm  # noqa: E402
+from akapam.waves import first_crossing, read_wrdata, sample  # noqa: E402
 
 UI = 50e-12
 EDGE = 12e-12
@@ -129,7 +131,7 @@ def transient(workdir, code, vdd):
     ]
     run(workdir, name, deck(f"driver bench, de-emphasis code {code}",
                             pad_circuit(sources, code, vdd), control))
-    return driver.read_table(workdir / f"{name}.txt")
+    return read_wrdata(workdir / f"{name}.txt", ["v(pad)", "v(in0)", "i(Vin0)"])
 
 
 def staircase(workdir, vdd):
@@ -194,8 +196,8 @@ def figure(log, name):
     return value
 
 
-def levels_at(table, delay, indices):
-    return [driver.sample(table["time"], table["v(pad)"], i * UI + delay + UI / 2) for i in indices]
+def levels_at(time, pad, delay, indices):
+    return sample(time, pad, [i * UI + delay + UI / 2 for i in indices])
 
 
 def main():
@@ -209,20 +211,19 @@ def main():
     levels = staircase(workdir, vdd)
     for n, level in enumerate(levels):
         out[f"level{n}"] = level
-    out["rlm"] = driver.rlm(levels)
+    out["rlm"] = rlm(levels)
 
     # Edges and asymmetry, de-emphasis off
-    table = transient(workdir, 0, vdd)
-    time, pad, mux = table["time"], table["v(pad)"], table["v(in0)"]
+    time, table = transient(workdir, 0, vdd)
+    pad, mux = table["v(pad)"], table["v(in0)"]
     rise_start = RISE_UI * UI - UI / 2
     fall_start = FALL_UI * UI - UI / 2
-    low = driver.sample(time, pad, RISE_UI * UI)
-    high = driver.sample(time, pad, FALL_UI * UI)
+    low, high = sample(time, pad, [RISE_UI * UI, FALL_UI * UI])
     middle = (low + high) / 2
-    pad_rise = driver.crossing(time, pad, middle, True, rise_start)
-    pad_fall = driver.crossing(time, pad, middle, False, fall_start)
-    mux_rise = driver.crossing(time, mux, vdd / 2, True, rise_start)
-    mux_fall = driver.crossing(time, mux, vdd / 2, False, fall_start)
+    pad_rise = first_crossing(time, pad, middle, "rise", rise_start)
+    pad_fall = first_crossing(time, pad, middle, "fall", fall_start)
+    mux_rise = first_crossing(time, mux, vdd / 2, "rise", rise_start)
+    mux_fall = first_crossing(time, mux, vdd / 2, "fall", fall_start)
     out["edge_rise_ps"] = driver.edge_10_90(time, pad, low, high, rise_start) * 1e12
     out["edge_fall_ps"] = driver.edge_10_90(time, pad, high, low, fall_start) * 1e12
     out["edge_ps"] = max(out["edge_rise_ps"], out["edge_fall_ps"])
@@ -230,19 +231,19 @@ def main():
     out["delay_ps"] = (pad_rise - mux_rise) * 1e12
     out["mux_edge_ps"] = driver.edge_10_90(time, mux, 0, vdd, rise_start) * 1e12
     capacitances = [
-        driver.charge_capacitance(time, table["i(vin0)"], mux, mux_rise - 25e-12, mux_rise + 25e-12),
-        driver.charge_capacitance(time, table["i(vin0)"], mux, mux_fall - 25e-12, mux_fall + 25e-12),
+        driver.charge_capacitance(time, table["i(Vin0)"], mux, mux_rise - 25e-12, mux_rise + 25e-12),
+        driver.charge_capacitance(time, table["i(Vin0)"], mux, mux_fall - 25e-12, mux_fall + 25e-12),
     ]
     out["predriver_input_ff"] = max(capacitances) * 1e15
 
     # Levels sampled mid-UI behind the pad delay
     pad_delay = pad_rise - RISE_UI * UI
     samples = [RISE_UI, FALL_UI, STEADY_HIGH_UI, STEADY_LOW_UI]
-    out["deemphasis_min_db"] = abs(driver.deemphasis_db(*levels_at(table, pad_delay, samples)))
+    out["deemphasis_min_db"] = abs(driver.deemphasis_db(*levels_at(time, pad, pad_delay, samples)))
 
     # De-emphasis at full code
-    table = transient(workdir, 7, vdd)
-    out["deemphasis_max_db"] = driver.deemphasis_db(*levels_at(table, pad_delay, samples))
+    time, table = transient(workdir, 7, vdd)
+    out["deemphasis_max_db"] = driver.deemphasis_db(*levels_at(time, table["v(pad)"], pad_delay, samples))
 
     out.update(resistances(workdir, vdd))
     for name, value in out.items():

@@ -12,9 +12,9 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from akapam import correction, measure  # noqa: E402
+from akapam import correction, dcdl, measure  # noqa: E402
 from akapam.lane import (  # noqa: E402
-    CYCLE, SUPPLY_RAMP, UI, WORD, Codes, Program, Timing, lane_deck, pattern, prbs7_symbols, staircase,
+    BENCH_WIRE, CYCLE, SUPPLY_RAMP, UI, WORD, Codes, Program, Timing, lane_deck, pattern, prbs7_symbols, staircase,
     strobe_initial,
 )
 from akapam.waves import crossings, read_wrdata, sample  # noqa: E402
@@ -32,7 +32,11 @@ FIRST_LAUNCH = 1.2e-9
 # Slicer latch read-out, after the sampling clock's rising edge
 READ_DELAY = 120e-12
 
-TAIL = 2 * WORD
+# Symbols from a word's launch to the TX pad are about 12 at tt; the run stops once the last
+# symbol has crossed the channel and been decided
+MAX_PAD_LATENCY = 24
+LATENCY_ALLOWANCE = 16
+STOP_AFTER = 0.5e-9
 
 
 def log(message: str) -> None:
@@ -71,7 +75,7 @@ def ngspice(deck: str, folder: Path, name: str) -> Path:
 def tables_deck(header: str, netlist: str, vdd: float, lines_at: list[tuple[int, int]], strobes: list[int]) -> str:
     ramp = 12e-12 / 0.8
     out = ["* delay-line and strobe tables", f".include {header}", f".include {netlist}",
-           f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd})", "Rhi vdd hi 1"]
+           f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd})", f"Vhi hi 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd})"]
     out.append(f"Vclk clk_src 0 PULSE(0 {vdd} {100e-12 - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
                f"{0.54 * CYCLE - ramp:.6g} {CYCLE:.6g})")
     out.append(f"Vfast fast_src 0 PULSE(0 {vdd} {100e-12 - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
@@ -81,6 +85,7 @@ def tables_deck(header: str, netlist: str, vdd: float, lines_at: list[tuple[int,
         bits = " ".join("hi" if (code >> b) & 1 else "0" for b in range(5, -1, -1))
         tbits = " ".join("hi" if (trim >> b) & 1 else "0" for b in range(1, -1, -1))
         out.append(f"Rin{k} clk_src in{k} 50")
+        out.append(f"Cwin{k} in{k} 0 {{{BENCH_WIRE}*wscale}}")
         out.append(f"Xline{k} in{k} dl{k} {bits} {tbits} vdd 0 delay_line")
         out.append(f"Xbuf{k} dl{k} ck{k} ckb{k} vdd 0 phase_buffer")
         out.append(f"Cck{k} ck{k} 0 10f")
@@ -89,6 +94,7 @@ def tables_deck(header: str, netlist: str, vdd: float, lines_at: list[tuple[int,
     for k, code in enumerate(strobes):
         bits = " ".join("hi" if (code >> b) & 1 else "0" for b in range(6, -1, -1))
         out.append(f"Rsin{k} fast_src sin{k} 50")
+        out.append(f"Cwsin{k} sin{k} 0 {{{BENCH_WIRE}*wscale}}")
         out.append(f"Xstrobe{k} sin{k} sout{k} {bits} vdd 0 strobe_delay")
         out.append(f"Xsplit{k} sout{k} sck{k} sckb{k} vdd 0 phase_buffer")
         out += strobe_initial(f"xstrobe{k}", code, vdd)
@@ -109,7 +115,7 @@ def mean_delay(t, a, b, vdd, after):
         if later.size:
             delays.append(later[0] - x)
     if len(delays) < 2:
-        raise SystemExit("lane: a table line produced too few edges")
+        return None
     return float(np.mean(delays))
 
 
@@ -123,23 +129,26 @@ def characterise(folder: Path, header: str, netlist: str, vdd: float):
     delay = {}
     for k, key in enumerate(lines_at):
         delay[key] = mean_delay(t, w[f"in{k}"], w[f"ck{k}"], vdd, 0.45e-9)
+        if delay[key] is None:
+            raise SystemExit(f"lane: the delay line at trim {key[0]}, code {key[1]} passes no clock")
     ranges = {trim: delay[(trim, 63)] - delay[(trim, 0)] for trim in range(4)}
-
-    # Range rule: the lowest trim whose range lies in 24 to 31.5 ps, else the nearest
-    inside = [trim for trim in range(4) if 24e-12 <= ranges[trim] <= 31.5e-12]
-    if inside:
-        trim = min(inside)
-    else:
-        trim = min(range(4), key=lambda x: min(abs(ranges[x] - 24e-12), abs(ranges[x] - 31.5e-12)))
+    trim = dcdl.pick_trim({x: r * 1e12 for x, r in ranges.items()})
     line = correction.DelayTable(codes, [delay[(trim, c)] for c in codes])
-    # Delays are read modulo the 100 ps clock period, so the table is unwrapped code by code
-    strobe_delays = []
-    for k in range(len(strobes)):
+    # Delays are read modulo the 100 ps clock period, so the table is unwrapped code by code.
+    # The table ends at the first code whose load stops the clock.
+    strobe_codes, strobe_delays = [], []
+    for k, code in enumerate(strobes):
         measured = mean_delay(t, w[f"sin{k}"], w[f"sck{k}"], vdd, 0.45e-9)
+        if measured is None:
+            log(f"the strobe line passes no 10 GHz clock at code {code}; its usable range ends below")
+            break
         while strobe_delays and measured < strobe_delays[-1]:
             measured += CYCLE / 2
+        strobe_codes.append(code)
         strobe_delays.append(measured)
-    strobe = correction.DelayTable(strobes, strobe_delays)
+    if len(strobe_codes) < 2:
+        raise SystemExit("lane: the strobe line passes the clock at fewer than two codes")
+    strobe = correction.DelayTable(strobe_codes, strobe_delays)
     log("delay-line ranges by trim (ps): " + ", ".join(f"{x}: {ranges[x] * 1e12:.2f}" for x in range(4)))
     log(f"trim {trim}; strobe delays (ps): " + ", ".join(f"{d * 1e12:.1f}" for d in strobe_delays))
     return trim, line, strobe
@@ -154,8 +163,10 @@ CURRENTS = ["vdd_tx", "vdd_txck", "vdd_rx", "vdd_rxck", "vdd_tq", "vdd_tc"]
 
 
 def run_lane(folder, name, header, netlist, vdd, codes, program):
-    stop = FIRST_LAUNCH + len(program.words) * WORD + TAIL
-    timing = Timing(RESET_RELEASE, FIRST_LAUNCH, stop)
+    symbols = 16 * len(program.words)
+    stop = FIRST_LAUNCH + (symbols + LATENCY_ALLOWANCE) * UI + STOP_AFTER
+    deemphasis = FIRST_LAUNCH + (program.deemphasis_from + LATENCY_ALLOWANCE - 6) * UI
+    timing = Timing(RESET_RELEASE, FIRST_LAUNCH, stop, deemphasis)
     saves = SAVES + [f"i({c})" for c in CURRENTS]
     deck = lane_deck(Path(header), Path(netlist), ROOT, vdd, codes, program, timing, AGGRESSOR_OFFSET,
                      f"{name}.txt", saves)
@@ -183,39 +194,36 @@ def align(sent, instants, symbols, max_search):
 
 def calibration_program() -> Program:
     program = Program()
-    program.add("warm", pattern("1100", 1))
-    program.add("p1100", pattern("1100", 2))
-    program.add("p0110", pattern("0110", 2))
-    program.add("prbs", prbs7_symbols(64, seed=0x5B))
-    program.add("tail", prbs7_symbols(16, seed=0x21))
-    program.deemphasis_from_word = program.sections["prbs"][0] // 16
+    program.add("p1100", pattern("1100", 1))
+    program.add("p0110", pattern("0110", 1))
+    program.add("prbs", prbs7_symbols(32, seed=0x5B))
+    program.deemphasis_from = program.sections["prbs"][0]
     return program
 
 
 def lane_program() -> Program:
     program = Program()
-    program.add("warm", prbs7_symbols(16, seed=0x3C))
-    program.add("stairs", staircase(8))
-    program.add("p1100", pattern("1100", 2))
-    program.add("p0110", pattern("0110", 2))
-    program.add("history", prbs7_symbols(16, seed=0x3C))
+    program.add("stairs", staircase(4))
+    program.add("p1100", pattern("1100", 1))
+    program.add("p0110", pattern("0110", 1))
     program.add("prbs", np.concatenate([prbs7_symbols(127), prbs7_symbols(127), prbs7_symbols(2)]))
-    program.add("tail", prbs7_symbols(16, seed=0x21))
-    program.deemphasis_from_word = program.sections["history"][0] // 16
+    program.deemphasis_from = program.sections["prbs"][0]
     return program
 
 
-def section_window(name, program, pad_start, pad_latency, skip=4, trim_end=2):
-    """Pad times of a program section, from the UI grid and the symbol latency to the pad."""
-    first, last = program.sections[name]
-    return (pad_start + (first - pad_latency + skip) * UI, pad_start + (last - pad_latency - trim_end) * UI)
-
-
 def tx_grid(t, v, vdd, program):
-    """Start of the TX pad's UI grid, and the pad latency in symbols (sent k sits at UI k + latency)."""
-    instants, symbols = pad_symbols(t, v, vdd, FIRST_LAUNCH, t[-1] - WORD)
-    errors, compared, latency = measure.bit_errors(program.symbols(), symbols, 96)
-    return instants[0] - UI / 2, latency, errors, compared
+    """Start of the TX pad's UI grid, the pad latency in symbols (sent k sits at UI k + latency),
+    and the symbols misread before the de-emphasis write, out of those compared.
+
+    The pad is read against the levels with de-emphasis off, so only the symbols sent before
+    the de-emphasis write are held to them; the alignment uses every symbol.
+    """
+    instants, symbols = pad_symbols(t, v, vdd, FIRST_LAUNCH, t[-1] - 0.2e-9)
+    sent = program.symbols()
+    _, _, latency = measure.bit_errors(sent, symbols, MAX_PAD_LATENCY)
+    plain = program.deemphasis_from
+    misread = int(np.count_nonzero(symbols[latency:latency + plain] != sent[:plain]))
+    return instants[0] - UI / 2, latency, misread, plain
 
 
 def pad_time(grid, k):
@@ -223,10 +231,10 @@ def pad_time(grid, k):
     return start + (k + latency) * UI
 
 
-def section_window(program, grid, name, skip_words=1):
-    """Pad time window of a section, from its second word to its end, starting half a UI early."""
+def section_window(program, grid, name, skip=4):
+    """Pad time window of a section, after its first skip symbols, starting half a UI early."""
     first, last = program.sections[name]
-    return pad_time(grid, first + 16 * skip_words) - UI / 2, pad_time(grid, last) - UI / 2
+    return pad_time(grid, first + skip) - UI / 2, pad_time(grid, last - 2) - UI / 2
 
 
 DQ_EDGES_1100 = {"R0": ("rise", 25e-12), "F2": ("fall", 125e-12)}
@@ -260,12 +268,17 @@ def rx_samples(t, w, vdd, program, grid, delay, name):
 
 def calibrate(folder, header, netlist, vdd, trim, line, strobe_table):
     """One transistor run on pad patterns and a short PRBS; returns the codes for the lane run."""
-    codes = Codes(dq=(49, 31, 31, 13), ck=(49, 31, 31, 13), trim=trim, strobe=64,
+    middle = strobe_table.code((strobe_table.delays[0] + strobe_table.delays[-1]) / 2)
+    codes = Codes(dq=(49, 31, 31, 13), ck=(49, 31, 31, 13), trim=trim, strobe=middle,
                   thresholds=(11, 32, 53), deemphasis=DEEMPHASIS)
     program = calibration_program()
     t, w = run_lane(folder, "calibrate", header, netlist, vdd, codes, program)
+    return analyse_calibration(t, w, vdd, codes, program, line, strobe_table)
+
+
+def analyse_calibration(t, w, vdd, codes, program, line, strobe_table):
     grid = tx_grid(t, w["txpad"], vdd, program)
-    log(f"TX pad latency {grid[1]} symbols, {grid[2]} of {grid[3]} pad bits off the sent ones")
+    log(f"TX pad latency {grid[1]} symbols, {grid[2]} of the first {grid[3]} pad symbols misread")
     if grid[2]:
         raise SystemExit("lane: the TX pad does not carry the sent symbols in the calibration run")
 
@@ -297,85 +310,99 @@ def calibrate(folder, header, netlist, vdd, trim, line, strobe_table):
     instants = instants + ((boundary + UI / 2 - instants) % UI)
     thresholds = correction.threshold_codes(sample(t, w["rxpad"], instants), sent, vdd)
     log(f"threshold codes {thresholds}")
-    return Codes(dq=tuple(dq), ck=tuple(ck), trim=trim, strobe=strobe, thresholds=tuple(thresholds),
+    return Codes(dq=tuple(dq), ck=tuple(ck), trim=codes.trim, strobe=strobe, thresholds=tuple(thresholds),
                  deemphasis=DEEMPHASIS), fits and fits_ck
 
 
 def measure_lane(t, w, vdd, program, grid):
+    """Every lane figure that can be measured; one that cannot is logged with its reason and left out."""
     figures = {}
-
-    # Pad clocks after correction
-    r0, r1, f2, f3 = dq_boundaries(t, w["txpad"], vdd, program, grid)
-    skew, duty_i, duty_q = measure.skew_duty(r0, f2, r1, f3, CYCLE)
     window = section_window(program, grid, "prbs")
-    duty_ck = measure.clock_duty(t, w["txckpad"], 0.75 * vdd, *window)
-    figures["skew_ps"] = skew * 1e12
-    figures["duty_error_pct"] = 100 * max(abs(duty_i - 0.5), abs(duty_q - 0.5), abs(duty_ck - 0.5))
-    log(f"pad duty I {duty_i * 100:.2f} %, Q {duty_q * 100:.2f} %, clock lane {duty_ck * 100:.2f} %")
-
-    # Level staircase, de-emphasis off
-    first, _ = program.sections["stairs"]
-    levels = []
-    for level in range(4):
-        ks = first + 8 * level + np.arange(5, 8)
-        levels.append(float(np.mean(sample(t, w["txpad"], [pad_time(grid, k) + UI / 2 for k in ks]))))
-    figures["rlm"] = measure.rlm(levels)
-    log("pad levels (mV): " + " ".join(f"{x * 1e3:.1f}" for x in levels))
-
-    # Slicer decisions, all four phases in time order
-    times, symbols, phases = [], [], []
-    for p in range(4):
-        edges, decided, bubbles = measure.decide(t, w[f"sck{p}"], [w[f"q{p}l"], w[f"q{p}m"], w[f"q{p}h"]],
-                                                 vdd, READ_DELAY, max_bubbles=10**6)
-        if bubbles:
-            log(f"phase {p}: {bubbles} decisions not thermometer-coded")
-        times.append(edges)
-        symbols.append(decided)
-        phases.append(np.full(edges.size, p))
-    times, symbols, phases = (np.concatenate(x) for x in (times, symbols, phases))
-    order = np.argsort(times)
-    times, symbols, phases = times[order], symbols[order], phases[order]
-
-    # Expected decision of the first PRBS symbol, then the latency search within 8 UI
-    delay = correction.channel_delay(t, w["txpad"], w["rxpad"], window[0], window[1], 400e-12)
     first, last = program.sections["prbs"]
     sent = program.symbols()[first:last]
-    expected = int(np.searchsorted(times, pad_time(grid, first) + delay))
-    begin = max(expected - 4, 0)
-    errors, compared, latency = measure.bit_errors(sent, symbols[begin:], 8)
-    figures["bit_errors"] = errors
-    figures["bits_compared"] = compared
-    index = begin + latency + np.arange(compared // 2)
-    log(f"decision latency {begin + latency} decisions, {errors} bit errors in {compared}")
 
-    # Eye height at the decision instants
-    per_phase = []
-    values = sample(t, w["rxpad"], times[index])
-    for p in range(4):
-        mask = phases[index] == p
-        per_phase.append(measure.eye_height(values[mask], sent[:compared // 2][mask]))
-    worst, phase, eye = measure.worst_eye_height(per_phase)
-    figures["eye_height_mv"] = worst * 1e3
-    log(f"worst eye: phase {phase}, eye {eye}; heights (mV) "
-        + "; ".join(" ".join(f"{h * 1e3:.1f}" for h in row) for row in per_phase))
+    def attempt(name, step):
+        try:
+            step()
+        except (ValueError, IndexError) as error:
+            log(f"{name} not measured: {error}")
 
-    # Eye width on the folded waveform
-    phase0 = correction.circular_phase(times[index], UI)
-    starts = times[index[0]] - ((times[index[0]] - phase0) % UI) - UI / 2 + UI * np.arange(index.size)
-    width, centre = measure.eye_width(t, w["rxpad"], starts, sent[:compared // 2], UI, 0.25e-12)
-    figures["eye_width_ui"] = width
-    plot_eye(t, w["rxpad"], starts, times[index], vdd, figures)
-    log(f"eye centre {centre * 1e12:.1f} ps after the symbol start; sampling at {UI / 2 * 1e12:.1f} ps")
+    # Pad clocks after correction
+    def pad_clocks():
+        r0, r1, f2, f3 = dq_boundaries(t, w["txpad"], vdd, program, grid)
+        skew, duty_i, duty_q = measure.skew_duty(r0, f2, r1, f3, CYCLE)
+        duty_ck = measure.clock_duty(t, w["txckpad"], 0.75 * vdd, *window)
+        figures["skew_ps"] = skew * 1e12
+        figures["duty_error_pct"] = 100 * max(abs(duty_i - 0.5), abs(duty_q - 0.5), abs(duty_ck - 0.5))
+        log(f"pad duty I {duty_i * 100:.2f} %, Q {duty_q * 100:.2f} %, clock lane {duty_ck * 100:.2f} %")
 
-    # Energy over the PRBS words
-    t0 = FIRST_LAUNCH + (first // 16) * WORD
-    t1 = t0 + ((last - first) // 16) * WORD
-    bits = 2 * 16 * ((last - first) // 16)
-    energy = {c: measure.energy_per_bit(t, w[f"i({c})"], vdd, t0, t1, bits) for c in CURRENTS}
-    per_bit = energy["vdd_tx"] + energy["vdd_rx"] + energy["vdd_tq"] + (
-        energy["vdd_txck"] + energy["vdd_rxck"] + energy["vdd_tc"]) / 8
-    figures["energy_pj_per_bit"] = per_bit * 1e12
-    log("energy by supply (pJ/b): " + " ".join(f"{c} {e * 1e12:.3f}" for c, e in energy.items()))
+    # Level staircase, de-emphasis off
+    def staircase_levels():
+        start, _ = program.sections["stairs"]
+        levels = []
+        for level in range(4):
+            ks = start + 4 * level + np.arange(2, 4)
+            levels.append(float(np.mean(sample(t, w["txpad"], [pad_time(grid, k) + UI / 2 for k in ks]))))
+        log("pad levels (mV): " + " ".join(f"{x * 1e3:.1f}" for x in levels))
+        figures["rlm"] = measure.rlm(levels)
+
+    # Slicer decisions, bit errors and the eye at the decision instants
+    def decisions():
+        times, symbols, phases = [], [], []
+        for p in range(4):
+            edges, decided, bubbles = measure.decide(
+                t, w[f"sck{p}"], [w[f"q{p}l"], w[f"q{p}m"], w[f"q{p}h"]], vdd, READ_DELAY, max_bubbles=10**6)
+            if bubbles:
+                log(f"phase {p}: {bubbles} decisions not thermometer-coded")
+            times.append(edges)
+            symbols.append(decided)
+            phases.append(np.full(edges.size, p))
+        times, symbols, phases = (np.concatenate(x) for x in (times, symbols, phases))
+        order = np.argsort(times)
+        times, symbols, phases = times[order], symbols[order], phases[order]
+
+        # Expected decision of the first PRBS symbol, then the latency search within 8 UI
+        delay = correction.channel_delay(t, w["txpad"], w["rxpad"], window[0], window[1], 400e-12)
+        expected = int(np.searchsorted(times, pad_time(grid, first) + delay))
+        begin = max(expected - 4, 0)
+        errors, compared, latency = measure.bit_errors(sent, symbols[begin:], 8)
+        figures["bit_errors"] = errors
+        figures["bits_compared"] = compared
+        index = begin + latency + np.arange(compared // 2)
+        log(f"decision latency {begin + latency} decisions, {errors} bit errors in {compared}")
+
+        per_phase = []
+        values = sample(t, w["rxpad"], times[index])
+        for p in range(4):
+            mask = phases[index] == p
+            per_phase.append(measure.eye_height(values[mask], sent[:compared // 2][mask]))
+        log("eye heights by phase (mV): "
+            + "; ".join(" ".join(f"{h * 1e3:.1f}" for h in row) for row in per_phase))
+        worst, phase, eye = measure.worst_eye_height(per_phase)
+        figures["eye_height_mv"] = worst * 1e3
+        log(f"worst eye: phase {phase}, eye {eye}")
+
+        phase0 = correction.circular_phase(times[index], UI)
+        starts = times[index[0]] - ((times[index[0]] - phase0) % UI) - UI / 2 + UI * np.arange(index.size)
+        width, centre = measure.eye_width(t, w["rxpad"], starts, sent[:compared // 2], UI, 0.25e-12)
+        figures["eye_width_ui"] = width
+        log(f"eye centre {centre * 1e12:.1f} ps after the symbol start, sampling at {UI / 2 * 1e12:.1f} ps")
+        plot_eye(t, w["rxpad"], starts, times[index], vdd, figures)
+
+    # Supply energy over the PRBS at the pad
+    def energy():
+        t0, t1 = pad_time(grid, first), pad_time(grid, last)
+        bits = 2 * (last - first)
+        per_supply = {c: measure.energy_per_bit(t, w[f"i({c})"], vdd, t0, t1, bits) for c in CURRENTS}
+        per_bit = per_supply["vdd_tx"] + per_supply["vdd_rx"] + per_supply["vdd_tq"] + (
+            per_supply["vdd_txck"] + per_supply["vdd_rxck"] + per_supply["vdd_tc"]) / 8
+        figures["energy_pj_per_bit"] = per_bit * 1e12
+        log("energy by supply (pJ/b): " + " ".join(f"{c} {e * 1e12:.3f}" for c, e in per_supply.items()))
+
+    attempt("pad clock figures", pad_clocks)
+    attempt("RLM", staircase_levels)
+    attempt("decisions and eye", decisions)
+    attempt("energy", energy)
     return figures
 
 
@@ -420,6 +447,8 @@ def main() -> int:
     figures = measure_lane(t, w, vdd, program, grid)
     for name in ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "skew_ps",
                  "duty_error_pct", "rlm", "energy_pj_per_bit"):
+        if name not in figures:
+            continue
         value = figures[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

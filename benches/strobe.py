@@ -10,6 +10,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from akapam.driver import edge_10_90  # noqa: E402
+from akapam.waves import crossings, read_wrdata  # noqa: E402
+
 PERIOD = 100e-12
 CORNERS = {
     "tt": dict(process="TT", vdd=0.70, temp=25, scale=1.0),
@@ -20,6 +25,7 @@ BLOCKS = ["clock_receiver", "strobe_delay", "divider", "sampling_clock_buffer"]
 STROBE_PROBES = ["rxo"] + [f"xsd.s{k}" for k in range(1, 16, 2)] + ["sdo"]
 PROBES = ["pad", *STROBE_PROBES, "ck", "ckb", "i", "q", "ib", "qb",
           "out0", "out1", "out2", "out3"]
+DIVIDER_PROBES = ["ck", "i", "q", "ib", "qb", "out0", "out1", "out2", "out3"]
 
 # Slicer clock load per output: 24 gates of 0.6 fF (this pin's 3 and 21 of the other pins)
 # and 1 fF of wire for each of the eight pin taps.
@@ -27,24 +33,6 @@ SLICER_LOAD = 24 * 0.6e-15 + 8e-15
 
 
 # measurement
-
-def crossings(t, v, level, direction):
-    """Times where v crosses level going up (direction +1) or down (-1), linearly interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds non-finite samples")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
-    if direction not in (1, -1):
-        raise ValueError("direction must be +1 or -1")
-    above = (v - level) * direction > 0
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = v[index], v[index + 1]
-    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
-
 
 def trace_back(end, stages):
     """Delay from the first stage to an edge at time `end`, going back one stage at a time.
@@ -109,6 +97,20 @@ def code_sources(code, vdd, change=None):
     return lines
 
 
+def divider_lines():
+    """Divider, sampling clock buffer and slicer loads behind ck and ckb."""
+    return ["Vreset reset 0 pwl(0 {vdd} 300p {vdd} 315p 0)",
+            "Xdv ck ckb reset i q ib qb vdd vss divider",
+            "Cw_i i 0 1f", "Cw_q q 0 1f", "Cw_ib ib 0 1f", "Cw_qb qb 0 1f",
+            "Xbf i q ib qb out3 out2 out1 out0 vdd vss sampling_clock_buffer",
+            *[f"Cload{p} out{p} 0 {SLICER_LOAD:.4e}" for p in range(4)]]
+
+
+def control(analysis, probes):
+    return [".control", "set num_threads=1", analysis, "set wr_vecnames",
+            "wrdata waves.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+
+
 def path_deck(corner, vdd, code, stop, change=None, mean=None, probes=PROBES):
     """CK pad source and channel stand-in, then the whole clock path with its loads."""
     mean = (vdd + vdd / 2) / 2 if mean is None else mean
@@ -130,14 +132,8 @@ def path_deck(corner, vdd, code, stop, change=None, mean=None, probes=PROBES):
              "Npb3 ck pbm vdd vdd pmos_lvt l=20n nfin=8", "Npb4 ck pbm 0 0 nmos_lvt l=20n nfin=8",
              "Npb5 pbn sdo vdd vdd pmos_lvt l=20n nfin=8", "Npb6 pbn sdo 0 0 nmos_lvt l=20n nfin=8",
              "Npb7 ckb 0 pbn vdd pmos_lvt l=20n nfin=8", "Npb8 ckb vdd pbn 0 nmos_lvt l=20n nfin=8",
-             "Cw_ck ck 0 1f", "Cw_ckb ckb 0 1f",
-             "Vreset reset 0 pwl(0 {vdd} 300p {vdd} 315p 0)",
-             "Xdv ck ckb reset i q ib qb vdd vss divider",
-             "Cw_i i 0 1f", "Cw_q q 0 1f", "Cw_ib ib 0 1f", "Cw_qb qb 0 1f",
-             "Xbf i q ib qb out3 out2 out1 out0 vdd vss sampling_clock_buffer",
-             *[f"Cload{p} out{p} 0 {SLICER_LOAD:.4e}" for p in range(4)],
-             ".control", "set num_threads=1", f"tran 0.5p {stop:.4e} 0 0.5p uic",
-             "wrdata waves.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+             "Cw_ck ck 0 1f", "Cw_ckb ckb 0 1f", *divider_lines(),
+             *control(f"tran 0.5p {stop:.4e} 0 0.5p uic", probes)]
     return "\n".join(lines) + "\n"
 
 
@@ -146,15 +142,8 @@ def divider_deck(corner, vdd, stop):
     lines = ["* divider quadrature", *header(corner), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
              "Vck cks 0 pulse(0 {vdd} 0 12p 12p 38p 100p)", "Rck cks ck 100",
              "Vckb ckbs 0 pulse({vdd} 0 0 12p 12p 38p 100p)", "Rckb ckbs ckb 100",
-             "Cw_ck ck 0 1f", "Cw_ckb ckb 0 1f",
-             "Vreset reset 0 pwl(0 {vdd} 300p {vdd} 315p 0)",
-             "Xdv ck ckb reset i q ib qb vdd vss divider",
-             "Cw_i i 0 1f", "Cw_q q 0 1f", "Cw_ib ib 0 1f", "Cw_qb qb 0 1f",
-             "Xbf i q ib qb out3 out2 out1 out0 vdd vss sampling_clock_buffer",
-             *[f"Cload{p} out{p} 0 {SLICER_LOAD:.4e}" for p in range(4)],
-             ".control", "set num_threads=1", f"tran 0.5p {stop:.4e} 0 0.5p",
-             "wrdata waves.txt v(ck) v(i) v(q) v(ib) v(qb) v(out0) v(out1) v(out2) v(out3)",
-             ".endc", ".end"]
+             "Cw_ck ck 0 1f", "Cw_ckb ckb 0 1f", *divider_lines(),
+             *control(f"tran 0.5p {stop:.4e} 0 0.5p", DIVIDER_PROBES)]
     return "\n".join(lines) + "\n"
 
 
@@ -169,8 +158,7 @@ def simulate(folder, deck, names):
     bad = [line for line in log.splitlines() if "rror" in line or "aborted" in line]
     if result.returncode != 0 or bad or not (folder / "waves.txt").exists():
         raise RuntimeError(f"simulation failed in {folder}: {bad[:3]}")
-    data = np.loadtxt(folder / "waves.txt")
-    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+    return read_wrdata(folder / "waves.txt", names)
 
 
 # figures
@@ -182,25 +170,25 @@ def path_edges(t, wave, vdd, settle):
     edges = {}
     for name, v in wave.items():
         level = mid if name == "pad" else vdd / 2
-        edges[name] = {d: crossings(t, v, level, d) for d in (1, -1)}
+        edges[name] = {edge: crossings(t, v, level, edge) for edge in ("rise", "fall")}
     return edges
 
 
 def path_delay(edges, phase, after):
     """Pad mid-level crossing to the first rising edge of out<phase> after `after`."""
     # out0 and out2 follow rising ck (rising pad), out1 and out3 rising ckb (falling pad)
-    direction = 1 if phase in (0, 2) else -1
-    chain = [edges[n][direction] for n in ["pad", *STROBE_PROBES]]
-    chain.append(edges["ck" if direction == 1 else "ckb"][1])
-    chain.append(edges[["i", "q", "ib", "qb"][phase]][1])
-    end = edges[f"out{phase}"][1]
+    edge = "rise" if phase in (0, 2) else "fall"
+    chain = [edges[n][edge] for n in ["pad", *STROBE_PROBES]]
+    chain.append(edges["ck" if edge == "rise" else "ckb"]["rise"])
+    chain.append(edges[["i", "q", "ib", "qb"][phase]]["rise"])
+    end = edges[f"out{phase}"]["rise"]
     return trace_back(end[end > after][0], chain)
 
 
 def high_time(edges, name, after):
-    rise = edges[name][1]
+    rise = edges[name]["rise"]
     rise = rise[rise > after]
-    fall = edges[name][-1]
+    fall = edges[name]["fall"]
     widths = [fall[fall > r][0] - r for r in rise[:-1]]
     return float(np.mean(widths))
 
@@ -213,14 +201,6 @@ def quadrature_error(rising):
     return float(np.max(np.abs(np.diff(times) - PERIOD / 2)))
 
 
-def edge_time(t, v, vdd, direction, after):
-    low, high = (0.1 * vdd, 0.9 * vdd) if direction == 1 else (0.9 * vdd, 0.1 * vdd)
-    start = crossings(t, v, low, direction)
-    start = start[start > after][0]
-    stop = crossings(t, v, high, direction)
-    return stop[stop > start][0] - start
-
-
 def run_path(corner, vdd, folder):
     settle = 1.2e-9
     for code in (0, 64, 127):
@@ -231,15 +211,15 @@ def run_path(corner, vdd, folder):
             print(f"path_code{code}_out{phase}_ps = {path_delay(edges, phase, after) * 1e12:.2f}")
         if code == 0:
             print(f"receiver_duty_error_ps = {(high_time(edges, 'rxo', settle) - PERIOD / 2) * 1e12:.2f}")
-            rising = [edges[n][1][edges[n][1] > settle] for n in ("out0", "out1", "out2", "out3")]
+            rising = [edges[n]["rise"][edges[n]["rise"] > settle] for n in ("out0", "out1", "out2", "out3")]
             print(f"path_quadrature_error_ps = {quadrature_error(rising) * 1e12:.2f}")
             for p in range(4):
-                rise = edge_time(t, wave[f"out{p}"], vdd, 1, settle)
-                fall = edge_time(t, wave[f"out{p}"], vdd, -1, settle)
+                rise = edge_10_90(t, wave[f"out{p}"], 0, vdd, settle)
+                fall = edge_10_90(t, wave[f"out{p}"], vdd, 0, settle)
                 print(f"buffer_out{p}_rise_ps = {rise * 1e12:.2f}")
                 print(f"buffer_out{p}_fall_ps = {fall * 1e12:.2f}")
-        end = edges["sdo"][1][edges["sdo"][1] > after][0]
-        strobe = trace_back(end, [edges[n][1] for n in STROBE_PROBES[:-1]])
+        end = edges["sdo"]["rise"][edges["sdo"]["rise"] > after][0]
+        strobe = trace_back(end, [edges[n]["rise"] for n in STROBE_PROBES[:-1]])
         print(f"strobe_code{code}_ps = {strobe * 1e12:.2f}")
 
 
@@ -263,7 +243,7 @@ def run_step(corner, vdd, folder, low=63):
     worst = 0.0
     slips = 0
     for p in range(4):
-        rise = crossings(t, wave[f"out{p}"], vdd / 2, 1)
+        rise = crossings(t, wave[f"out{p}"], vdd / 2, "rise")
         rise = rise[rise > start - 2 * PERIOD]
         gaps = np.diff(rise)
         worst = max(worst, float(np.max(np.abs(gaps - 2 * PERIOD))))
@@ -278,7 +258,7 @@ def run_table(corner, vdd, folder):
     probes = ["pad", *STROBE_PROBES]
     for code in range(128):
         t, wave = simulate(folder / "table", path_deck(corner, vdd, code, 1.6e-9, probes=probes), probes)
-        edges = {n: crossings(t, v, vdd / 2, 1) for n, v in wave.items() if n != "pad"}
+        edges = {n: crossings(t, v, vdd / 2, "rise") for n, v in wave.items() if n != "pad"}
         end = edges["sdo"][edges["sdo"] > 1.2e-9][0]
         delays.append(trace_back(end, [edges[n] for n in probes[1:-1]]))
     summary = delay_table(np.arange(128), delays)
@@ -291,11 +271,10 @@ def run_table(corner, vdd, folder):
 
 
 def run_divider(corner, vdd, folder):
-    names = ["ck", "i", "q", "ib", "qb", "out0", "out1", "out2", "out3"]
-    t, wave = simulate(folder / "divider", divider_deck(corner, vdd, 1.5e-9), names)
+    t, wave = simulate(folder / "divider", divider_deck(corner, vdd, 1.5e-9), DIVIDER_PROBES)
     after = 0.6e-9
     for group, label in ((("i", "q", "ib", "qb"), "divider"), (("out0", "out1", "out2", "out3"), "buffer")):
-        rising = [crossings(t, wave[n], vdd / 2, 1) for n in group]
+        rising = [crossings(t, wave[n], vdd / 2, "rise") for n in group]
         rising = [r[r > after] for r in rising]
         print(f"{label}_quadrature_error_ps = {quadrature_error(rising) * 1e12:.3f}")
 

@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -157,17 +158,31 @@ def test_rlgc_unphysical_coupling_raises(tmp_path):
         channel.load_rlgc(path)
 
 
-def test_waveform_reader(tmp_path):
+def load_post():
+    spec = importlib.util.spec_from_file_location("channel_post", ROOT / "benches" / "channel_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_pulse_reader(tmp_path):
+    post = load_post()
     time = np.arange(20) * 1e-12
     path = tmp_path / "pulse.txt"
-    np.savetxt(path, np.column_stack([time, time * 2, time, time * 3]))
-    read_time, (first, second) = channel.read_waveforms(path, 2)
-    assert np.allclose(first, 2 * time) and np.allclose(second, 3 * time)
+    np.savetxt(path, np.column_stack([time, time * 2, time, time * 3]),
+               header="time v(far_v) time v(clock_far)", comments="")
+    read_time, victim, clock = post.read_pulses(path)
+    assert np.allclose(read_time, time)
+    assert np.allclose(victim, 2 * time) and np.allclose(clock, 3 * time)
 
+    np.savetxt(path, np.column_stack([time, time * 2]), header="time v(far_v)", comments="")
     with pytest.raises(ValueError):
-        channel.read_waveforms(path, 1)
-    path.write_text("time value\n1 2\n")
+        post.read_pulses(path)
+    path.write_text("time v(far_v) time v(clock_far)\n1 2 1 3\n")
     with pytest.raises(ValueError):
-        channel.read_waveforms(path, 1)
+        post.read_pulses(path)
+    np.savetxt(path, np.column_stack([time, time * 2, time, time * 3]))
+    with pytest.raises(ValueError):
+        post.read_pulses(path)
     with pytest.raises(OSError):
-        channel.read_waveforms(tmp_path / "absent.txt", 1)
+        post.read_pulses(tmp_path / "absent.txt")

@@ -244,8 +244,27 @@ def test_rlm_known_levels():
     assert rlm([0.344, 0.457, 0.567, 0.665]) == pytest.approx(0.8318, abs=1e-4)
 
 
+def test_rlm_of_ideal_pod_levels():
+    assert rlm([0.35, 0.35 + 0.35 / 3, 0.35 + 0.7 / 3, 0.7]) == pytest.approx(1.0)
+
+
+def test_rlm_of_compressed_inner_eye():
+    # ES1 = ES2 = 0.4 under the level-mismatch formula, so 2 - 3 ES sets RLM at 0.8
+    assert rlm([0, 0.3, 0.7, 1]) == pytest.approx(0.8)
+    assert rlm([0, 0.35, 0.65, 1]) == pytest.approx(0.9)
+
+
+def test_rlm_takes_the_worse_eye_in_either_order():
+    assert rlm([0, 0.3, 2 / 3, 1]) == pytest.approx(0.8)
+    assert rlm([0, 1 / 3, 0.7, 1]) == pytest.approx(0.8)
+
+
 @pytest.mark.parametrize(
-    "levels", [[], [0.1, 0.2, 0.3], [0.1, 0.3, 0.2, 0.4], [0.1, 0.2, 0.2, 0.4], [0.1, 0.2, np.nan, 0.4]]
+    "levels",
+    [
+        [], [0.1, 0.2, 0.3], [0.1, 0.3, 0.2, 0.4], [0.1, 0.2, 0.2, 0.4], [0.1, 0.2, np.nan, 0.4],
+        [0, 0.7, 0.3, 1], [1, 0.7, 0.3, 0], [0, 0.3, 1], [0, 0.3, np.nan, 1],
+    ],
 )
 def test_rlm_rejects_bad_levels(levels):
     with pytest.raises(ValueError):

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from akapam.slicer import crossings, decisions, peak_deviation, read_wrdata
+from akapam.slicer import (decision_errors, decisions, nearest_tap, peak_deviation,
+                           switched_capacitance, tap_voltage)
+from akapam.waves import crossings
 
 STEP = 0.1e-12
 VDD = 0.7
@@ -21,15 +23,15 @@ def clock(t, first, period, rise=12e-12):
 def test_crossings_rising_and_falling():
     t = np.arange(0, 100e-12, STEP)
     v = ramp(t, 20e-12, 10e-12) - ramp(t, 60e-12, 20e-12)
-    assert crossings(t, v, VDD / 2) == pytest.approx([25e-12], abs=0.05e-12)
-    assert crossings(t, v, VDD / 2, rising=False) == pytest.approx([70e-12], abs=0.05e-12)
+    assert crossings(t, v, VDD / 2, "rise") == pytest.approx([25e-12], abs=0.05e-12)
+    assert crossings(t, v, VDD / 2, "fall") == pytest.approx([70e-12], abs=0.05e-12)
 
 
 def test_crossings_rejects_bad_input():
     with pytest.raises(ValueError):
-        crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+        crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, "rise")
     with pytest.raises(ValueError):
-        crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+        crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, "rise")
 
 
 def test_decisions_sign_and_delay():
@@ -61,20 +63,62 @@ def test_peak_deviation_takes_worst_window():
     assert peak_deviation(t, v, 0.5, [(0, 50e-12), (50e-12, 100e-12)]) == pytest.approx(5e-3, rel=1e-3)
     with pytest.raises(ValueError):
         peak_deviation(t, v, 0.5, [(200e-12, 300e-12)])
+    with pytest.raises(ValueError):
+        peak_deviation(t, v[:-1], 0.5, [(0, 50e-12)])
 
 
-def test_read_wrdata(tmp_path):
-    t = np.linspace(0, 1e-9, 5)
-    path = tmp_path / "run.txt"
-    np.savetxt(path, np.column_stack([t, t * 2, t, t * 3]))
-    time, first, second = read_wrdata(path, 2)
-    assert np.allclose(second, 3 * time)
-    assert np.allclose(first, 2 * time)
+def test_ladder_taps():
+    assert [nearest_tap(level, VDD) for level in (0.39, 0.52, 0.64)] == [7, 31, 53]
+    assert nearest_tap(0.39, 0.735) == 4
+    assert tap_voltage(7, VDD) == pytest.approx(0.388281, abs=1e-6)
+    assert tap_voltage(0, 0.665) == pytest.approx(0.3325)
+    assert tap_voltage(63, VDD) == pytest.approx(0.7 * 127 / 128)
+    for level in (0.39, 0.52, 0.64):
+        assert abs(tap_voltage(nearest_tap(level, VDD), VDD) - level) <= VDD / 256
+    for bad in (0.3, 0.71, float("nan"), "half", None):
+        with pytest.raises(ValueError):
+            nearest_tap(bad, VDD)
+    for bad in (-1, 64, 7.0, True, None):
+        with pytest.raises(ValueError):
+            tap_voltage(bad, VDD)
     with pytest.raises(ValueError):
-        read_wrdata(path, 3)
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1 0 nan\n1 2 1 3\n")
+        tap_voltage(7, 0.0)
+
+
+def test_decision_errors():
+    result = [(1e-10, 1, 30e-12), (3e-10, -1, 31e-12), (5e-10, 1, 29e-12), (7e-10, 0, np.inf)]
+    assert decision_errors(result, [1, -1, 1, 1]) == 1
+    assert decision_errors(result, [1, 1, -1, -1]) == 3
+    assert decision_errors(result[:3], [1, -1, 1]) == 0
     with pytest.raises(ValueError):
-        read_wrdata(garbled, 2)
-    with pytest.raises(OSError):
-        read_wrdata(tmp_path / "missing.txt", 2)
+        decision_errors(result, [1, -1, 1])
+    with pytest.raises(ValueError):
+        decision_errors(result, [1, -1, 0, 1])
+
+
+def test_switched_capacitance():
+    t = np.arange(0, 400e-12, STEP)
+
+    def pulse(centre, peak):
+        return peak * np.clip(1 - np.abs(t - centre) / 6e-12, 0.0, 1.0)
+
+    # Triangles of 0.35 mA peak and 12 ps base carry 2.1 fC: 3 fF at 0.7 V. The second edge
+    # carries 0.5 fF more, and each falling edge returns its charge.
+    current = (pulse(100e-12, 0.35e-3) - pulse(200e-12, 0.35e-3)
+               + pulse(300e-12, 0.35e-3 * 3.5 / 3) - pulse(390e-12, 0.35e-3))
+    assert switched_capacitance(t, current, VDD, [(80e-12, 120e-12)]) == pytest.approx(3e-15, rel=1e-3)
+    windows = [(80e-12, 120e-12), (280e-12, 320e-12)]
+    assert switched_capacitance(t, current, VDD, windows) == pytest.approx(3.5e-15, rel=1e-3)
+    assert switched_capacitance(t, current, VDD, [(180e-12, 220e-12)]) == pytest.approx(-3e-15, rel=1e-3)
+    with pytest.raises(ValueError):
+        switched_capacitance(t, current, VDD, [(500e-12, 600e-12)])
+    with pytest.raises(ValueError):
+        switched_capacitance(t, current, VDD, [])
+    with pytest.raises(ValueError):
+        switched_capacitance(t, current, 0.0, windows)
+    with pytest.raises(ValueError):
+        switched_capacitance(t, current[:-1], VDD, windows)
+    garbled = current.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(ValueError):
+        switched_capacitance(t, garbled, VDD, windows)

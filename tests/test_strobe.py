@@ -7,6 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import strobe  # noqa: E402
 
+from akapam.waves import crossings  # noqa: E402
+
 
 def square(t, delay, period=100e-12, edge=10e-12, vdd=0.7):
     """Trapezoid clock whose rising mid-level crossings are at delay + k * period."""
@@ -19,18 +21,18 @@ def square(t, delay, period=100e-12, edge=10e-12, vdd=0.7):
 def test_crossings_known_times():
     t = np.arange(0, 1e-9, 0.5e-12)
     v = square(t, 23e-12)
-    rise = strobe.crossings(t, v, 0.35, 1)
-    fall = strobe.crossings(t, v, 0.35, -1)
+    rise = crossings(t, v, 0.35, "rise")
+    fall = crossings(t, v, 0.35, "fall")
     assert np.allclose(rise[:3], [23e-12, 123e-12, 223e-12], atol=0.05e-12)
     assert np.allclose(fall[:3], [73e-12, 173e-12, 273e-12], atol=0.05e-12)
 
 
 def test_trace_back_sums_stages_and_keeps_edge_sense():
     t = np.arange(0, 2e-9, 0.5e-12)
-    stages = [strobe.crossings(t, square(t, d), 0.35, 1) for d in (5e-12, 70e-12, 150e-12, 210e-12)]
+    stages = [crossings(t, square(t, d), 0.35, "rise") for d in (5e-12, 70e-12, 150e-12, 210e-12)]
     end = stages[-1][stages[-1] > 1e-9][0]
     assert strobe.trace_back(end, stages[:-1]) == pytest.approx(205e-12, abs=0.1e-12)
-    falling = strobe.crossings(t, square(t, 5e-12), 0.35, -1)
+    falling = crossings(t, square(t, 5e-12), 0.35, "fall")
     assert strobe.trace_back(end, [falling, stages[2]]) == pytest.approx(155e-12, abs=0.1e-12)
 
 
@@ -68,7 +70,7 @@ def test_quadrature_error_known_skew():
 ])
 def test_crossings_garbled_input_fails(t, v):
     with pytest.raises(ValueError):
-        strobe.crossings(t, v, 0.35, 1)
+        crossings(t, v, 0.35, "rise")
 
 
 def test_delay_table_garbled_input_fails():

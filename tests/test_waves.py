@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from akapam.waves import bit_pwl, crossings, pwl, read_wrdata, sample
+from akapam.waves import bit_pwl, crossings, first_crossing, pwl, read_wrdata, sample
 
 # Rows in the layout ngspice 45 writes with wr_vecnames, with and without wr_singlescale
 SINGLE = """\
@@ -119,6 +119,19 @@ def test_crossings_sine_period():
 def test_crossings_rejects_bad_input(t, v, level, edge):
     with pytest.raises(ValueError):
         crossings(t, v, level, edge)
+
+
+def test_first_crossing_and_sample():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0])
+    assert first_crossing(time, value, 0.25, "rise") == pytest.approx(0.25)
+    assert first_crossing(time, value, 0.25, "fall") == pytest.approx(2.75)
+    assert sample(time, value, 2.5) == pytest.approx([0.5])
+    assert first_crossing([0, 1, 2, 3, 4], [0, 1, 0, 1, 0], 0.25, "rise", after=1.0) == pytest.approx(2.25)
+    with pytest.raises(ValueError):
+        first_crossing(time, value, 0.25, "rise", after=1.0)
+    with pytest.raises(ValueError):
+        sample(time, value, 4.0)
 
 
 def test_sample_interpolates():

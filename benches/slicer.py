@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""Slicer bench: twelve StrongARM slicers on one pad and the reference ladder, four clock phases."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from akapam.slicer import (decision_errors, decisions, nearest_tap, peak_deviation,  # noqa: E402
+                           switched_capacitance, tap_voltage)
+from akapam.waves import bit_pwl, read_wrdata  # noqa: E402
+
+PERIOD = 200e-12
+PHASES = 4
+PHASE_STEP = 50e-12
+EDGE = 12e-12
+FIRST_EDGE = 100e-12
+CYCLES = 4
+OVERDRIVE = 3e-3
+THRESHOLDS = {"l": 0.39, "m": 0.52, "h": 0.64}
+PAD_CAP = 150e-15
+# decisions() needs a whole period after the last phase-3 edge
+STOP = FIRST_EDGE + (PHASES - 1) * PHASE_STEP + CYCLES * PERIOD + 10e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(workdir, name, text):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    for line in log.splitlines():
+        if re.search(r"\berror\b|aborted|too small|interrupted", line, re.IGNORECASE):
+            raise BenchError(f"{name}: {line.strip()}")
+    return log
+
+
+def printed(log, names, source):
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s+=\s+(\S+)\s*", line)
+        if match and match.group(1) in names:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{source}: no value printed for {', '.join(missing)}")
+    return values
+
+
+def deck(title, body, control):
+    return "\n".join([f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}", "", "Vdd vdd 0 {vdd}", *body, "",
+                      ".control", "set num_threads=1", *control, "quit", ".endc", ".end", ""])
+
+
+def ladder(codes):
+    bits = [("vdd" if (codes[key] >> bit) & 1 else "0") for key in "hml" for bit in range(5, -1, -1)]
+    return ["Xladder " + " ".join(bits) + " vref_h vref_m vref_l vdd 0 reference_ladder"]
+
+
+def static_deck(codes, vdd):
+    """Ladder outputs at the operating point, and slicer input capacitance at each threshold."""
+    body = ["", "* ladder with static codes", *ladder(codes), "", "* one slicer per threshold and clock state"]
+    control = ["op", "print " + " ".join(f"v(vref_{key})" for key in THRESHOLDS), "ac lin 1 1e9 1e9"]
+    names = []
+    for key, level in THRESHOLDS.items():
+        for state, clock in (("reset", 0.0), ("eval", vdd)):
+            tag = f"{key}_{state}"
+            body += [
+                f"Vinp_{tag} inp_{tag} 0 dc {level} ac 1",
+                f"Vinn_{tag} inn_{tag} 0 dc {level}",
+                f"Vclk_{tag} clk_{tag} 0 dc {clock}",
+                f"Xslicer_{tag} inp_{tag} inn_{tag} clk_{tag} outp_{tag} outn_{tag} vdd 0 strongarm",
+                f"Cw_outp_{tag} outp_{tag} 0 {{1e-15*wscale}}",
+                f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
+            ]
+            control.append(f"let cin_{tag} = imag(-i(vinp_{tag}))/(2*pi*1e9)")
+            names.append(f"cin_{tag}")
+    control.append("print " + " ".join(names))
+    return deck("slicer input capacitance and ladder outputs", body, control), names
+
+
+def transient_deck(key, codes, thresholds, input_cap, vdd):
+    """Pad alternating 3 mV above and below threshold `key`, twelve slicers on four phases."""
+    high, low = thresholds[key] + OVERDRIVE, thresholds[key] - OVERDRIVE
+    # The pad changes midway between phase 3 and the next phase 0, where the UI boundary lies.
+    source = bit_pwl([1 - n % 2 for n in range(CYCLES)], FIRST_EDGE - PHASE_STEP / 2, PERIOD, EDGE, low, high)
+    slicers = 3 * PHASES
+    body = ["", "* clocks behind 100 ohm, 1 fF of wire per slicer"]
+    for phase in range(PHASES):
+        delay = FIRST_EDGE + phase * PHASE_STEP
+        body += [
+            f"Vclock{phase} clock_source{phase} 0 pulse(0 {vdd} {delay:.4e} {EDGE:.4e} {EDGE:.4e} "
+            f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+            f"Rclock{phase} clock_source{phase} clk{phase} 100",
+            f"Cw_clk{phase} clk{phase} 0 {{{len(THRESHOLDS)}e-15*wscale}}",
+        ]
+    body += [
+        "Vsense clk0 clk_sense 0",
+        "",
+        "* pad behind 40 ohm, 1 fF of wire per slicer",
+        f"Vpad pad_source 0 {source}",
+        "Rpad pad_source pad 40",
+        f"Cpad pad 0 {PAD_CAP:.4e}",
+        f"Cw_pad pad 0 {{{slicers}e-15*wscale}}",
+        "* The same pad without slicers, their mean input capacitance standing in for them, so that",
+        "* pad minus pad_ideal leaves the kickback without the input's own steps.",
+        "Rpad_ideal pad_source pad_ideal 40",
+        f"Cpad_ideal pad_ideal 0 {{{PAD_CAP:.4e}+{slicers}e-15*wscale+{slicers * input_cap:.4e}}}",
+        "",
+        "* ladder with static codes, 1 fF of wire per slicer",
+        *ladder(codes),
+    ]
+    body += [f"Cw_vref_{name} vref_{name} 0 {{{PHASES}e-15*wscale}}" for name in THRESHOLDS]
+    body += ["", "* slicers into sr_latches, q and qb with 1 fF of wire and 1 fF of next-stage gate"]
+    for name in THRESHOLDS:
+        for phase in range(PHASES):
+            tag = f"{name}{phase}"
+            clock = "clk_sense" if (name == key and phase == 0) else f"clk{phase}"
+            body += [
+                f"Xslicer_{tag} pad vref_{name} {clock} outp_{tag} outn_{tag} vdd 0 strongarm",
+                f"Xlatch_{tag} outp_{tag} outn_{tag} q_{tag} qb_{tag} vdd 0 sr_latch",
+                f"Cw_outp_{tag} outp_{tag} 0 {{1e-15*wscale}}",
+                f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
+                f"Cw_q_{tag} q_{tag} 0 {{1e-15*wscale+1e-15}}",
+                f"Cw_qb_{tag} qb_{tag} 0 {{1e-15*wscale+1e-15}}",
+            ]
+    vectors = [f"v(clk{phase})" for phase in range(PHASES)]
+    vectors += [f"v({side}_{name}{phase})" for name in THRESHOLDS for phase in range(PHASES)
+                for side in ("outp", "outn")]
+    vectors += ["v(pad)", "v(pad_ideal)"] + [f"v(vref_{name})" for name in THRESHOLDS] + ["i(vsense)"]
+    # A 1 ps step limit moves resolve times by under 0.1 ps against 0.5 ps, in 60 % of the time.
+    control = [
+        "save " + " ".join(vectors),
+        f"tran 0.2p {STOP:.4e} 0 1p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata tran_{key}.txt " + " ".join(vectors),
+    ]
+    levels = [high if n % 2 == 0 else low for n in range(CYCLES)]
+    return deck(f"slicer transient at threshold {key}", body, control), vectors, levels
+
+
+def measure_run(key, t, columns, levels, vdd):
+    """Decisions of all twelve slicers, and kickback and clock charge of one run."""
+    mid = vdd / 2
+    vrefs = {name: columns[f"v(vref_{name})"] for name in THRESHOLDS}
+    wrong = 0
+    resolve = []
+    sensed = None
+    for name in THRESHOLDS:
+        expected = [1 if level > vrefs[name][0] else -1 for level in levels]
+        for phase in range(PHASES):
+            tag = f"{name}{phase}"
+            result = decisions(t, columns[f"v(clk{phase})"], columns[f"v(outp_{tag})"],
+                               columns[f"v(outn_{tag})"], mid, PERIOD)
+            if len(result) != CYCLES:
+                raise BenchError(f"run {key}: slicer {tag} has {len(result)} clock edges, {CYCLES} expected")
+            errors = decision_errors(result, expected)
+            wrong += errors
+            if errors:
+                print(f"run {key}: slicer {tag} got {errors} of {CYCLES} decisions wrong")
+            if name == key:
+                resolve += [delay for _, sign, delay in result if sign != 0]
+                if phase == 0:
+                    sensed = [start for start, _, _ in result]
+
+    after_first = [(FIRST_EDGE - 20e-12, t[-1])]
+    kick = columns["v(pad)"] - columns["v(pad_ideal)"]
+    return {
+        "wrong": wrong,
+        "resolve": max(resolve) if resolve else np.inf,
+        "pad_kick": peak_deviation(t, kick, 0.0, after_first),
+        "vref_kick": max(peak_deviation(t, vref, vref[0], after_first) for vref in vrefs.values()),
+        "clk_cap": switched_capacitance(t, columns["i(vsense)"], vdd,
+                                        [(start - 30e-12, start + 40e-12) for start in sensed]),
+    }
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+               if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"slicer: {', '.join(missing)} not set")
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        sys.exit(f"slicer: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+
+    # The command-bench header includes the model cards but does not load the OSDI device.
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (workdir / ".spiceinit").write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+    try:
+        codes = {key: nearest_tap(level, vdd) for key, level in THRESHOLDS.items()}
+        text, names = static_deck(codes, vdd)
+        log = run(workdir, "static", text)
+        ladder_out = printed(log, [f"v(vref_{key})" for key in THRESHOLDS], "static")
+        thresholds = {key: ladder_out[f"v(vref_{key})"] for key in THRESHOLDS}
+        capacitance = printed(log, names, "static")
+        for key, level in THRESHOLDS.items():
+            print(f"threshold {key}: {level:.2f} V wanted, code {codes[key]}, "
+                  f"tap {tap_voltage(codes[key], vdd):.5f} V, ladder {thresholds[key]:.5f} V")
+
+        runs = {}
+        for key in THRESHOLDS:
+            input_cap = (capacitance[f"cin_{key}_reset"] + capacitance[f"cin_{key}_eval"]) / 2
+            text, vectors, levels = transient_deck(key, codes, thresholds, input_cap, vdd)
+            run(workdir, f"transient_{key}", text)
+            t, columns = read_wrdata(workdir / f"tran_{key}.txt", vectors)
+            runs[key] = measure_run(key, t, columns, levels, vdd)
+            figures = runs[key]
+            print(f"run {key}: resolve {figures['resolve'] * 1e12:.2f} ps, {figures['wrong']} wrong, "
+                  f"pad kick {figures['pad_kick'] * 1e3:.2f} mV, vref kick {figures['vref_kick'] * 1e3:.3f} mV")
+    except (BenchError, ValueError, OSError) as error:
+        sys.exit(f"slicer: {error}")
+
+    resolve = max(figures["resolve"] for figures in runs.values())
+    if not np.isfinite(resolve):
+        sys.exit("slicer: no slicer at threshold resolved any decision")
+    print(f"resolve_ps = {resolve * 1e12:.2f}")
+    print(f"wrong_decisions = {sum(figures['wrong'] for figures in runs.values())}")
+    print(f"pad_kick_mv = {max(figures['pad_kick'] for figures in runs.values()) * 1e3:.3f}")
+    print(f"vref_kick_mv = {max(figures['vref_kick'] for figures in runs.values()) * 1e3:.4f}")
+    print(f"clk_cap_ff = {max(figures['clk_cap'] for figures in runs.values()) * 1e15:.3f}")
+    print(f"inp_cap_ff = {max(capacitance.values()) * 1e15:.3f}")
+
+
+if __name__ == "__main__":
+    main()
