@@ -261,6 +261,7 @@ def lane_deck(
         for x in "lmh":
             lines.append(f"Cq{p}{x} q{p}{x} 0 1f")
     lines += strobe_initial("xrx.xstrobe", codes.strobe, vdd)
+    lines += ladder_initial("xrx", codes.thresholds, vdd)
 
     # Analysis
     lines += [
@@ -283,6 +284,13 @@ def lane_deck(
 def strobe_initial(instance: str, code: int, vdd: float) -> list[str]:
     """Initial conditions of the strobe line's code filters, which take 2 ns to settle from zero."""
     return [f".ic v({instance}.gate{b})={vdd if (code >> b) & 1 else 0.0:.4g}" for b in range(7)]
+
+
+def ladder_initial(instance: str, thresholds: tuple[int, int, int], vdd: float) -> list[str]:
+    """Initial conditions of the ladder outputs, whose 4 pF decoupling takes microseconds to charge."""
+    low, mid, high = thresholds
+    return [f".ic v({instance}.vref{name})={vdd * (0.5 + code / 128):.5g}"
+            for name, code in (("l", low), ("m", mid), ("h", high))]
 
 
 def _word_pwl(bits: list[int], first_launch: float, vdd: float) -> str:
