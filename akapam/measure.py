@@ -6,6 +6,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from akapam.prbs import integer_stream
+
 from akapam.waves import crossings, finite_number, finite_vector, sample, waveform
 
 Array = Sequence[float] | np.ndarray
@@ -22,16 +24,9 @@ class PadClockPhase(NamedTuple):
 
 def _symbols(name: str, values: Sequence[int] | np.ndarray) -> np.ndarray:
     """Check a non-empty stream of PAM-4 symbols and return it as an int array."""
-    array = np.asarray(values)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name} must be a non-empty one-dimensional symbol stream")
-    if array.dtype.kind not in "iu":
-        if array.dtype.kind != "f" or not np.all(np.isfinite(array)) or np.any(array != np.round(array)):
-            raise ValueError(f"{name} must hold integer symbols")
-    array = array.astype(np.int64)
-    if np.any((array < 0) | (array > 3)):
-        raise ValueError(f"{name} must hold symbols 0..3")
-    return array
+    if np.asarray(values).dtype.kind == "b":
+        raise ValueError(f"{name} must hold integer symbols, not booleans")
+    return integer_stream(name, values, 3)
 
 
 def _window(t_start: float, t_stop: float, times: np.ndarray) -> tuple[float, float]:

@@ -40,7 +40,7 @@ def prbs15(nbits: int, seed: int = 0x7FFF) -> np.ndarray:
     return _fibonacci(nbits, 15, 14, seed)
 
 
-def _integers(name: str, values: Sequence[int] | np.ndarray, top: int) -> np.ndarray:
+def integer_stream(name: str, values: Sequence[int] | np.ndarray, top: int) -> np.ndarray:
     """Check a non-empty stream of integers in 0..top and return it as an int array."""
     array = np.asarray(values)
     if array.ndim != 1 or array.size == 0:
@@ -56,7 +56,7 @@ def _integers(name: str, values: Sequence[int] | np.ndarray, top: int) -> np.nda
 
 def pam4_symbols(bits: Sequence[int] | np.ndarray) -> np.ndarray:
     """Pair bits into PAM-4 symbols 2 msb + lsb, the msb first in time."""
-    stream = _integers("bits", bits, 1)
+    stream = integer_stream("bits", bits, 1)
     if stream.size % 2:
         raise ValueError(f"an even number of bits is needed, got {stream.size}")
     return 2 * stream[0::2] + stream[1::2]
@@ -64,13 +64,13 @@ def pam4_symbols(bits: Sequence[int] | np.ndarray) -> np.ndarray:
 
 def symbol_bits(symbols: Sequence[int] | np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """Split PAM-4 symbols 0..3 into their msb and lsb arrays."""
-    stream = _integers("symbols", symbols, 3)
+    stream = integer_stream("symbols", symbols, 3)
     return stream >> 1, stream & 1
 
 
 def words16(bits: Sequence[int] | np.ndarray) -> list[int]:
     """Pack bits into 16-bit words, bit 0 of each word being the first in time."""
-    stream = _integers("bits", bits, 1)
+    stream = integer_stream("bits", bits, 1)
     if stream.size % 16:
         raise ValueError(f"a multiple of 16 bits is needed, got {stream.size}")
     weights = 1 << np.arange(16, dtype=np.int64)

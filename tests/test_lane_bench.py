@@ -82,25 +82,23 @@ def test_tx_grid_finds_the_latency_without_errors():
     assert start == pytest.approx(GRID_START, abs=1 * PS)
 
 
-def test_tx_grid_counts_a_wrong_symbol_before_the_deemphasis_write():
+def misread_with_one_symbol_changed(position):
     program = lane.calibration_program()
     symbols = program.symbols()
-    symbols[20] = (symbols[20] + 1) % 4
+    symbols[position] = (symbols[position] + 1) % 4
     t, v = pad_wave(symbols, GRID_START, lead=LATENCY)
     _, latency, misread, _ = lane.tx_grid(t, v, VDD, program)
     assert latency == LATENCY
-    assert misread == 1
+    return misread
+
+
+def test_tx_grid_counts_a_wrong_symbol_before_the_deemphasis_write():
+    assert misread_with_one_symbol_changed(20) == 1
 
 
 def test_tx_grid_leaves_deemphasised_symbols_alone():
     # A level moved by de-emphasis after the write is no misread
-    program = lane.calibration_program()
-    symbols = program.symbols()
-    symbols[40] = (symbols[40] + 1) % 4
-    t, v = pad_wave(symbols, GRID_START, lead=LATENCY)
-    _, latency, misread, _ = lane.tx_grid(t, v, VDD, program)
-    assert latency == LATENCY
-    assert misread == 0
+    assert misread_with_one_symbol_changed(40) == 0
 
 
 # Section windows
