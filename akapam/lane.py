@@ -25,6 +25,9 @@ AGGRESSOR_OHMS = 40
 # Every bench-driven net is a wire of its own; without it a source resistor into a lone gate
 # makes a node far stiffer than the time step (the ff run stopped on clk_i)
 BENCH_WIRE = 2e-15
+
+# A bench clock runs to every pin. With 2 fF the ff lane still stopped on clk_i at 1.7 ns
+CLOCK_WIRE = 10e-15
 SUPPLY_RAMP = 50e-12
 
 
@@ -110,7 +113,7 @@ def clock_sources(vdd: float, name: str, node: str, start: float, duty: float) -
     return [
         f"V{name} {node}_src 0 PULSE(0 {vdd:.4g} {start - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} {width:.6g} {CYCLE:.6g})",
         f"R{name} {node}_src {node} {CLOCK_SOURCE_OHMS}",
-        f"Cw_{node} {node} 0 {{{BENCH_WIRE}*wscale}}",
+        f"Cw_{node} {node} 0 {{{CLOCK_WIRE}*wscale}}",
     ]
 
 
