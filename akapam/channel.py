@@ -1,11 +1,4 @@
-"""Channel model: coupled RLGC lines, their S-parameters and a SPICE ladder.
-
-The victim and its two neighbours are three coupled lines defined once by per-unit-length
-R, L, G and C (channel/rlgc.toml). We compute their exact S-parameters from the chain matrix
-of the distributed line, and write a SPICE ladder whose skin and dielectric branches are
-rational fits of the same R and G. The clock line has the victim's self values and no
-neighbours.
-"""
+"""Channel model: coupled RLGC lines, their S-parameters and a SPICE ladder."""
 
 from __future__ import annotations
 

@@ -14,7 +14,78 @@ between blocks 1 fF.
 Lane
 ----
 
-LANE_SECTION
+The ``lane`` bench runs one DQ transmitter between two 40 ohm neighbours with 12 ps edges,
+the forwarded-clock transmitter, the channel and the receiver, all transistors, at the corner
+that signoff gives. The bench clocks have 54 % duty and Q 8 ps late. Codes come from a
+calibration run of the same deck (see the README), de-emphasis is code 2, and the neighbours'
+symbol boundaries are aligned with the victim's. The run then sends a four-UI level staircase,
+the pad clocks 1100 and 0110 with de-emphasis off, and two PRBS-7 periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - bit errors, of bits compared
+     - 0 of 512
+     - 0 of 512
+     - not run
+     - 0
+   * - eye height, worst of 4 phases by 3 eyes (mV)
+     - 30.6
+     - 24.5
+     - not run
+     - at least 16
+   * - eye width (UI)
+     - 0.53
+     - 0.49
+     - not run
+     - at least 0.25
+   * - residual quadrature skew at the pad (ps)
+     - 0.06
+     - 0.18
+     - not run
+     - at most 2.5
+   * - residual duty error at the pad (%)
+     - 0.14
+     - 0.10
+     - not run
+     - at most 2
+   * - RLM at the pad, de-emphasis off
+     - 0.929
+     - 0.865
+     - not run
+     - at least 0.92
+   * - energy (pJ/b)
+     - 0.179
+     -
+     -
+     - at most 1.1
+   * - delay codes I, Q, IB, QB (DQ)
+     - 51, 32, 31, 12
+     - 53, 34, 27, 10
+     -
+     -
+   * - strobe and threshold codes
+     - 66; 22, 33, 47
+     - 30; 22, 32, 46
+     -
+     -
+
+Before correction the DQ pad boundaries sat +0.47, +0.98 and +1.23 ps (tt) and +0.45, +3.39
+and +3.34 ps (ss) from their ideal places against I, after the delay lines had already taken
+the bench's 8, 8 and 16 ps. The energy splits into 0.075 pJ/b for the DQ transmitter, 0.077
+for its termination, 0.005 for the slicers and ladder, and 0.023 for an eighth of the clock
+lane. The RLM miss comes from the staircase: four UI per level at the transmit pad, where the
+levels still droop through the channel's transient.
+
+.. image:: plots/lane_eye_tt.png
+
+At ff the calibration run stops at 3.0 ns with "Timestep too small" on the bench clock node,
+so the lane has no ff figures yet (``doc/notes/lane-ff-clock-node.md``).
 
 Transmitter
 -----------

@@ -35,11 +35,34 @@ under `spice/tx/` and `spice/rx/`; `spice/tx_slice.sp` and `spice/rx_slice.sp` c
 
 ## Results
 
-Every figure below is from a transistor-level (schematic) run of the named bench; nothing is
-extracted from a layout, since no block is drawn yet. The lane figures are from one run of
-each corner; the lane simulates 256 PRBS-7 symbols and proves no error rate.
+Every figure below is from a transistor-level (schematic) run of the named bench under
+`signoff run signoff/akapam.toml`; nothing is extracted from a layout, since no block is drawn
+yet, and nothing comes from a model. The lane figures are from one run of each corner. The lane
+compares 256 PRBS-7 symbols (512 bits) and so proves no error rate; ngspice's devices are
+silent in transient.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| PRBS bit errors | 0 | 0 of 512 | 0 of 512 | not run | lane |
+| eye height, worst of 12 eyes | 16 mV | 30.6 mV | 24.5 mV | not run | lane |
+| eye width | 0.25 UI | 0.53 UI | 0.49 UI | not run | lane |
+| residual quadrature skew at the pad | 2.5 ps | 0.06 ps | 0.18 ps | not run | lane |
+| residual duty error at the pad | 2 % | 0.14 % | 0.10 % | not run | lane |
+| RLM at the pad, de-emphasis off | 0.92 | 0.929 | **0.865** | not run | lane |
+| energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.179 pJ/b | | | lane |
+| delay-line range / largest step | 24 ps / 0.5 ps | 25.6 / 0.41 ps | 26.9 / 0.43 ps | 26.0 / 0.42 ps | dcdl |
+| de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
+| channel loss / FEXT at 10 GHz / pulse error | 5.8 to 6.2 dB / -36 to -34 dB / 3 % | 6.01 dB / -34.9 dB / 1.05 % | | | channel |
+| model agreement, correction time, detector, mismatch, logic, flow | | not built | | | |
+
+The lane at ff does not run yet: its calibration run stops at 3.0 ns with a time step too small
+(`doc/notes/lane-ff-clock-node.md`). RLM at ss misses because the four-UI staircase levels at
+the transmit pad still droop through the channel's transient; the driver bench, with the
+termination at the pad, gives 0.988 there.
+
+![Receive-pad eye at tt from the lane run](doc/plots/lane_eye_tt.png)
+
+The eye plot is written by `benches/lane.py` into its run folder and copied here.
 
 Rows not met, and every part of the specification not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.
@@ -58,7 +81,7 @@ Two commands do all the set-up on a fresh machine (Python packages are installed
 | command | what it does |
 |---|---|
 | `make test` | builds the sizing tables and the channel, then runs the pytest suite |
-| `make lane` | runs the lane bench at tt and prints its figures (about an hour of one core) |
+| `make lane` | runs the lane bench at tt and prints its figures (about 55 minutes of one core) |
 
 Other targets: `make dcdl`, `make driver`, `make channel-bench` (one bench at `CORNER=tt`, `ss`
 or `ff`), `make signoff` (every row at every corner). `.ci/run` installs what it uses, builds,
