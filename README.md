@@ -85,7 +85,10 @@ Two commands do all the set-up on a fresh machine (Python packages are installed
 
 Other targets: `make dcdl`, `make driver`, `make channel-bench` (one bench at `CORNER=tt`, `ss`
 or `ff`), `make signoff` (every row at every corner). `.ci/run` installs what it uses, builds,
-tests and runs `signoff run` whole, then prints `signoff/pending`.
+tests and runs `signoff run` whole, then prints `signoff/pending`. A CI run takes about an hour
+on 8 cores, over the 30 minutes it aims at: the lane runs about 55 minutes at tt and at ss, the
+three corners in parallel, because the 2,850 BSIM-CMG devices of the lane cost about 130 CPU
+seconds a simulated nanosecond.
 
 ## Lane bench
 
