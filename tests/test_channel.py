@@ -133,28 +133,26 @@ def test_missing_rlgc_file_raises(tmp_path):
         channel.load_rlgc(tmp_path / "absent.toml")
 
 
-def test_rlgc_missing_key_raises(tmp_path):
-    text = RLGC.read_text().replace("r_skin", "r_skinny")
+@pytest.mark.parametrize(
+    "original, edited, match",
+    [
+        ("r_skin", "r_skinny", "r_skin"),
+        ("length = 25e-3", 'length = "long"', None),
+        ("mutual_adjacent = 12e-9", "mutual_adjacent = 200e-9", None),
+    ],
+    ids=["missing key", "garbled value", "unphysical coupling"],
+)
+def test_rlgc_bad_definition_raises(tmp_path, original, edited, match):
     path = tmp_path / "rlgc.toml"
-    path.write_text(text)
-    with pytest.raises(ValueError, match="r_skin"):
+    path.write_text(RLGC.read_text().replace(original, edited))
+    with pytest.raises(ValueError, match=match):
         channel.load_rlgc(path)
 
 
-def test_rlgc_garbled_value_raises(tmp_path):
+def test_rlgc_unreadable_file_raises(tmp_path):
     path = tmp_path / "rlgc.toml"
-    path.write_text(RLGC.read_text().replace("length = 25e-3", 'length = "long"'))
-    with pytest.raises(ValueError):
-        channel.load_rlgc(path)
     path.write_text("length = [")
     with pytest.raises(Exception):
-        channel.load_rlgc(path)
-
-
-def test_rlgc_unphysical_coupling_raises(tmp_path):
-    path = tmp_path / "rlgc.toml"
-    path.write_text(RLGC.read_text().replace("mutual_adjacent = 12e-9", "mutual_adjacent = 200e-9"))
-    with pytest.raises(ValueError):
         channel.load_rlgc(path)
 
 
