@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import correction, dcdl, measure  # noqa: E402
 from akapam.lane import (  # noqa: E402
-    BENCH_WIRE, CYCLE, SUPPLY_RAMP, UI, WORD, Codes, Program, Timing, lane_deck, pattern, prbs7_symbols, staircase,
+    BENCH_WIRE, CYCLE, SUPPLY_RAMP, UI, Codes, Program, Timing, lane_deck, pattern, prbs7_symbols, staircase,
     strobe_initial,
 )
 from akapam.waves import crossings, read_wrdata, sample  # noqa: E402
@@ -184,12 +184,6 @@ def pad_symbols(t, v, vdd, start, stop):
     levels = vdd * (3 + np.arange(4)) / 6
     values = sample(t, v, instants)
     return instants, np.argmin(np.abs(values[:, None] - levels[None, :]), axis=1)
-
-
-def align(sent, instants, symbols, max_search):
-    """Index into sent of the first pad UI, by the latency search over a wide window."""
-    errors, compared, latency = measure.bit_errors(sent, symbols, max_search)
-    return latency, errors, compared
 
 
 def calibration_program() -> Program:
