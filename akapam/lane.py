@@ -22,11 +22,11 @@ CLOCK_SOURCE_OHMS = 50
 DATA_SOURCE_OHMS = 100
 AGGRESSOR_OHMS = 40
 
-# Every bench-driven net is a wire of its own; without it a source resistor into a lone gate
-# makes a node far stiffer than the time step (the ff run stopped on clk_i)
+# Every bench-driven net is a wire of its own, since a source resistor into a lone gate makes
+# a node far stiffer than the time step
 BENCH_WIRE = 2e-15
 
-# A bench clock runs to every pin. With 2 fF the ff lane still stopped on clk_i at 1.7 ns
+# A bench clock runs to every pin, so its net carries a short route
 CLOCK_WIRE = 10e-15
 SUPPLY_RAMP = 50e-12
 
