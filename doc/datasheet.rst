@@ -36,22 +36,22 @@ the pad clocks 1100 and 0110 with de-emphasis off, and two PRBS-7 periods.
      - 0
    * - eye height, worst of 4 phases by 3 eyes (mV)
      - 30.6
-     - 24.5
+     - 23.3
      - not run
      - at least 16
    * - eye width (UI)
      - 0.53
-     - 0.49
+     - 0.50
      - not run
      - at least 0.25
    * - residual quadrature skew at the pad (ps)
-     - 0.06
-     - 0.18
+     - 0.10
+     - 0.04
      - not run
      - at most 2.5
    * - residual duty error at the pad (%)
-     - 0.14
-     - 0.10
+     - 0.18
+     - 0.23
      - not run
      - at most 2
    * - RLM at the pad, de-emphasis off
@@ -66,7 +66,7 @@ the pad clocks 1100 and 0110 with de-emphasis off, and two PRBS-7 periods.
      - at most 1.1
    * - delay codes I, Q, IB, QB (DQ)
      - 51, 32, 31, 12
-     - 53, 34, 27, 10
+     - 53, 34, 28, 10
      -
      -
    * - strobe and threshold codes
@@ -75,8 +75,8 @@ the pad clocks 1100 and 0110 with de-emphasis off, and two PRBS-7 periods.
      -
      -
 
-Before correction the DQ pad boundaries sat +0.47, +0.98 and +1.23 ps (tt) and +0.45, +3.39
-and +3.34 ps (ss) from their ideal places against I, after the delay lines had already taken
+Before correction the DQ pad boundaries sat +0.46, +0.98 and +1.22 ps (tt) and +0.42, +3.36
+and +3.30 ps (ss) from their ideal places against I, after the delay lines had already taken
 the bench's 8, 8 and 16 ps. The energy splits into 0.075 pJ/b for the DQ transmitter, 0.077
 for its termination, 0.005 for the slicers and ladder, and 0.023 for an eighth of the clock
 lane. The RLM miss comes from the staircase: four UI per level at the transmit pad, where the

@@ -44,10 +44,10 @@ silent in transient.
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | PRBS bit errors | 0 | 0 of 512 | 0 of 512 | not run | lane |
-| eye height, worst of 12 eyes | 16 mV | 30.6 mV | 24.5 mV | not run | lane |
-| eye width | 0.25 UI | 0.53 UI | 0.49 UI | not run | lane |
-| residual quadrature skew at the pad | 2.5 ps | 0.06 ps | 0.18 ps | not run | lane |
-| residual duty error at the pad | 2 % | 0.14 % | 0.10 % | not run | lane |
+| eye height, worst of 12 eyes | 16 mV | 30.6 mV | 23.3 mV | not run | lane |
+| eye width | 0.25 UI | 0.53 UI | 0.50 UI | not run | lane |
+| residual quadrature skew at the pad | 2.5 ps | 0.10 ps | 0.04 ps | not run | lane |
+| residual duty error at the pad | 2 % | 0.18 % | 0.23 % | not run | lane |
 | RLM at the pad, de-emphasis off | 0.92 | 0.929 | **0.865** | not run | lane |
 | energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.179 pJ/b | | | lane |
 | delay-line range / largest step | 24 ps / 0.5 ps | 25.6 / 0.41 ps | 26.9 / 0.43 ps | 26.0 / 0.42 ps | dcdl |
