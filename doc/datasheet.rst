@@ -303,7 +303,8 @@ about 0.18 V at the pad, a two-inverter stand-in for the phase buffer) gives:
      - 7.9
      - 12 at ss
 
-At ss the strobe line passes no 10 GHz clock above code 64 and at ff its range is 51.6 ps
+In the lane bench's table deck the strobe line passes a 10 GHz clock at code 64 but not at 96
+at ss, and at ff it spans 51.2 ps from code 0 to 127
 (``doc/notes/strobe_delay-load-at-ss.md``); both are open in ``signoff/pending``.
 
 Open items
