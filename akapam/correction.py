@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from akapam.waves import finite_number, finite_vector
+from akapam.measure import circular_mean
+from akapam.waves import crossings, finite_number, finite_vector
 
 
 class DelayTable:
@@ -58,13 +59,8 @@ def corrected_codes(codes: list[int], errors: np.ndarray, table: DelayTable) -> 
 
 
 def circular_phase(times: np.ndarray, period: float) -> float:
-    """Mean phase of event times modulo period, on the circle."""
-    times = finite_vector("times", times, 1)
-    angle = 2 * np.pi * np.mod(times, period) / period
-    resultant = np.hypot(np.mean(np.cos(angle)), np.mean(np.sin(angle)))
-    if resultant < 0.5:
-        raise ValueError(f"the events have no common phase (resultant {resultant:.2f})")
-    return float(np.mod(np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))), 2 * np.pi) * period / (2 * np.pi))
+    """Mean phase of event times modulo period, on the circle; mixed transitions spread it, so the bar is lower."""
+    return circular_mean(times, 0.0, period, "event", least=0.5)
 
 
 def wrap(delta: float, period: float) -> float:
@@ -108,8 +104,6 @@ def edge_classes(t, v, level: float, start: float, stop: float, period: float, n
     nominal maps a name to (edge, expected offset); each crossing joins the nearest expected
     offset of its own direction, and a class that gets no crossing is an error.
     """
-    from akapam.waves import crossings
-
     found = {}
     for name, (edge, expected) in nominal.items():
         if edge not in ("rise", "fall"):

@@ -222,14 +222,15 @@ def rlm(levels: Array) -> float:
 # Pad clock timing
 
 
-def _circular_mean(edges: np.ndarray, origin: float, period: float, label: str) -> float:
+def circular_mean(edges: np.ndarray, origin: float, period: float, label: str, least: float = 0.9) -> float:
     """Return the circular mean of edge times modulo period, measured from origin."""
+    edges = finite_vector(label, edges)
     angles = 2 * np.pi * ((edges - origin) % period) / period
     x, y = np.cos(angles).mean(), np.sin(angles).mean()
 
     # Edges scattered around the circle have no meaningful mean
-    if math.hypot(x, y) < 0.9:
-        raise ValueError(f"{label} edges are spread over the period, so the pattern has another period")
+    if math.hypot(x, y) < least:
+        raise ValueError(f"{label} edges are spread over the period (resultant {math.hypot(x, y):.2f})")
     return float((math.atan2(y, x) / (2 * np.pi) * period) % period)
 
 
@@ -260,8 +261,8 @@ def pad_clock_phase(
         if np.any(np.abs(np.diff(found[edge]) - period) > 0.25 * period):
             raise ValueError(f"{edge} edges are not one period apart, the pattern is not one pulse a period")
 
-    rise = _circular_mean(found["rise"], t_start, period, "rise")
-    fall = _circular_mean(found["fall"], t_start, period, "fall")
+    rise = circular_mean(found["rise"], t_start, period, "rise")
+    fall = circular_mean(found["fall"], t_start, period, "fall")
     return PadClockPhase(rise, fall, int(found["rise"].size), int(found["fall"].size))
 
 

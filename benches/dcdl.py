@@ -2,14 +2,13 @@
 """Delay line and phase buffer at 5 GHz: range rule, code steps, skew and edges."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from akapam import ngspice  # noqa: E402
 from akapam.dcdl import TOP_CODE, evaluate, full_scales, index_table, pick_trim, write_table  # noqa: E402
 
 PERIOD_PS = 200.0
@@ -90,18 +89,10 @@ def deck_text(header, netlist, runs, vdd):
 
 def run_deck(name, runs, env):
     folder = Path(env["dir"])
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text(env["header"], env["netlist"], runs, env["vdd"]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"dcdl: ngspice exited with {result.returncode} on {deck.name}")
-
-    text = result.stdout + result.stderr
-    for line in text.splitlines():
-        if re.search(r"\berror\b|interrupted|aborted|too small", line, re.IGNORECASE):
-            sys.exit(f"dcdl: {deck.name}: {line.strip()}")
+    try:
+        text = ngspice.run(deck_text(env["header"], env["netlist"], runs, env["vdd"]), folder, name)
+    except ngspice.SimulationError as error:
+        sys.exit(f"dcdl: {error}")
 
     rows = {}
     for line in text.splitlines():
@@ -109,15 +100,15 @@ def run_deck(name, runs, env):
         if not parts or parts[0] != "ROW":
             continue
         if len(parts) != 3 + len(FIELDS):
-            sys.exit(f"dcdl: {deck.name}: incomplete result '{line.strip()}'")
+            sys.exit(f"dcdl: {name}: incomplete result '{line.strip()}'")
         try:
             key = (int(parts[1]), int(parts[2]))
             rows[key] = dict(zip(FIELDS, (float(value) for value in parts[3:])))
         except ValueError:
-            sys.exit(f"dcdl: {deck.name}: unreadable result '{line.strip()}'")
+            sys.exit(f"dcdl: {name}: unreadable result '{line.strip()}'")
     missing = [run for run in runs if run not in rows]
     if missing:
-        sys.exit(f"dcdl: {deck.name}: no result for (trim, code) {missing}")
+        sys.exit(f"dcdl: {name}: no result for (trim, code) {missing}")
     return rows
 
 
@@ -137,12 +128,6 @@ def main():
         }
     except (KeyError, ValueError) as missing:
         sys.exit(f"dcdl: signoff environment incomplete ({missing})")
-
-    # The signoff header loads no OSDI library of its own.
-    spiceinit = Path(env["dir"]) / ".spiceinit"
-    if not spiceinit.exists():
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        spiceinit.write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
     # full scale at every trim, then every code at the picked one
     ends = [(trim, code) for trim in TRIMS for code in (0, TOP_CODE)]

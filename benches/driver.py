@@ -3,12 +3,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from akapam import ngspice  # noqa: E402
 from akapam import driver  # noqa: E402
 from akapam.measure import rlm  # noqa: E402
 from akapam.waves import first_crossing, read_wrdata, sample  # noqa: E402
@@ -107,15 +107,10 @@ def deck(title, body, control):
 
 
 def run(workdir, name, text):
-    path = workdir / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error|aborted|too small|interrupted", log, re.I | re.M):
-        raise BenchError(f"{name}: ngspice failed, see {name}.log")
-    return log
+    try:
+        return ngspice.run(text, workdir, name)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error))
 
 
 def transient(workdir, code, vdd):
@@ -203,8 +198,6 @@ def levels_at(time, pad, delay, indices):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (workdir / ".spiceinit").write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     out = {}
 
     # DC staircase, de-emphasis off

@@ -2,7 +2,6 @@
 """Lane bench: correction, strobe and thresholds found on transistors, then a PRBS through pads and channel."""
 
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from akapam import correction, dcdl, measure  # noqa: E402
+from akapam import ngspice as spice  # noqa: E402
 from akapam.lane import (  # noqa: E402
     BENCH_WIRE, CYCLE, SUPPLY_RAMP, UI, Codes, Program, Timing, lane_deck, pattern, prbs7_symbols, staircase,
     strobe_initial,
@@ -50,23 +50,13 @@ def env(name: str) -> str:
     return value
 
 
-def ngspice(deck: str, folder: Path, name: str) -> Path:
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-
-    # The command-bench header includes the model cards but does not load the OSDI device
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
-    logfile = folder / f"{name}.log"
+def ngspice(deck: str, folder: Path, name: str) -> None:
     start = time.time()
-    with open(logfile, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = logfile.read_text(errors="replace")
-    log(f"{name}: ngspice exit {result.returncode} in {time.time() - start:.0f} s")
-    bad = [line for line in text.splitlines() if "rror" in line or "aborted" in line or "too small" in line]
-    if result.returncode != 0 or bad:
-        raise SystemExit(f"lane: {name} failed: {bad[:5]}; see {logfile}")
-    return logfile
+    try:
+        spice.run(deck, folder, name)
+    except spice.SimulationError as error:
+        raise SystemExit(f"lane: {error}")
+    log(f"{name}: ngspice done in {time.time() - start:.0f} s")
 
 
 # Delay-line and strobe tables, all instances in one deck

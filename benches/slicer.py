@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from akapam import ngspice  # noqa: E402
 from akapam.slicer import (decision_errors, decisions, nearest_tap, peak_deviation,  # noqa: E402
                            switched_capacitance, tap_voltage)
 from akapam.waves import bit_pwl, read_wrdata  # noqa: E402
@@ -33,17 +33,10 @@ class BenchError(RuntimeError):
 
 
 def run(workdir, name, text):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    for line in log.splitlines():
-        if re.search(r"\berror\b|aborted|too small|interrupted", line, re.IGNORECASE):
-            raise BenchError(f"{name}: {line.strip()}")
-    return log
+    try:
+        return ngspice.run(text, workdir, name)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error))
 
 
 def printed(log, names, source):
@@ -200,8 +193,6 @@ def main():
         sys.exit(f"slicer: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
 
     # The command-bench header includes the model cards but does not load the OSDI device.
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (workdir / ".spiceinit").write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
     try:
         codes = {key: nearest_tap(level, vdd) for key, level in THRESHOLDS.items()}

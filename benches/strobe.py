@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from akapam import ngspice  # noqa: E402
 from akapam.driver import edge_10_90  # noqa: E402
 from akapam.waves import crossings, read_wrdata  # noqa: E402
 
@@ -148,16 +148,9 @@ def divider_deck(corner, vdd, stop):
 
 
 def simulate(folder, deck, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    if not os.environ.get("SIGNOFF_HEADER"):
-        (folder / ".spiceinit").write_text("osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    bad = [line for line in log.splitlines() if "rror" in line or "aborted" in line]
-    if result.returncode != 0 or bad or not (folder / "waves.txt").exists():
-        raise RuntimeError(f"simulation failed in {folder}: {bad[:3]}")
+    ngspice.run(deck, folder, "deck")
+    if not (folder / "waves.txt").exists():
+        raise RuntimeError(f"simulation in {folder} wrote no waves")
     return read_wrdata(folder / "waves.txt", names)
 
 

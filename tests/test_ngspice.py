@@ -1,0 +1,26 @@
+import pytest
+
+from akapam import ngspice
+
+DIVIDER = """* divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_a_good_deck_returns_its_log(tmp_path):
+    log = ngspice.run(DIVIDER, tmp_path, "divider")
+    assert "7.500000e-01" in log
+    assert (tmp_path / "divider.log").read_text() == log
+    assert "bsimcmg.osdi" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_a_broken_deck_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(DIVIDER.replace("R2 b 0 3k", "R2 b 0 nonsense_model"), tmp_path, "broken")
