@@ -42,3 +42,18 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# logic: synthesis check, then the directed smoke test
+.PHONY: rtl rtl-smoke
+RTL_SOURCES := $(wildcard rtl/*.sv)
+
+rtl:
+	mkdir -p build
+	@yosys -q -l build/rtl_yosys.log -p 'read_slang $(RTL_SOURCES) --top akapam_logic; synth -top akapam_logic; check -assert; stat' > /dev/null \
+	  || { grep -i -E 'warning|error' build/rtl_yosys.log; echo "rtl: yosys failed"; exit 1; }
+	@if grep -i 'warning' build/rtl_yosys.log | grep -i -E 'latch|undriven|driver'; then echo "rtl: latch, undriven or multiple-driver warning"; exit 1; fi
+	@if grep -E '\$$_?DLATCH' build/rtl_yosys.log; then echo "rtl: latch cells in the netlist"; exit 1; fi
+	@# read_slang ties an undriven net to x without a warning, so look for whole x assignments
+	@yosys -q -p 'read_slang $(RTL_SOURCES) --top akapam_logic; proc; flatten; opt_clean; write_verilog -noattr build/rtl_elaborated.v' > /dev/null
+	@if grep -E "assign \S+ = [0-9]+'[bh]x+;" build/rtl_elaborated.v; then echo "rtl: undriven nets"; exit 1; fi
+	@echo "rtl: clean"

@@ -1,0 +1,133 @@
+// Akapam training logic, top level
+module akapam_logic (
+    input  logic              clk,
+    input  logic              clk_word,
+    input  logic              rst_n,
+
+    // APB3 slave
+    input  logic              psel,
+    input  logic              penable,
+    input  logic              pwrite,
+    input  logic [11:0]       paddr,
+    input  logic [31:0]       pwdata,
+    output logic [31:0]       prdata,
+    output logic              pready,
+    output logic              pslverr,
+
+    // DQ serializer words, pin p at [p*16 +: 16], bit b is symbol b of the half word
+    output logic [8*16-1:0]   word_msb,
+    output logic [8*16-1:0]   word_lsb,
+    // clock lane slot data, bit i is slot i
+    output logic [3:0]        ck_pattern,
+
+    // transmit codes, pin p (8 is the clock lane) and phase k (I, Q, IB, QB) at [(p*4+k)*6 +: 6]
+    output logic [9*4*6-1:0]  delay_code,
+    output logic [1:0]        delay_trim,
+    output logic [8*3-1:0]    deemphasis,
+
+    // receiver settings
+    output logic [6:0]        strobe_code,
+    output logic [17:0]       threshold_code,
+
+    // detector
+    output logic [8:0]        detector_select,
+    output logic [9:0]        dac_code,
+    output logic              compare_strobe,
+    input  logic              compare_result,
+
+    // received symbols of one DQ pin for the checker
+    input  logic [15:0]       rx_msb,
+    input  logic [15:0]       rx_lsb,
+
+    output logic              busy,
+    output logic              done
+);
+
+    logic rst_logic_n;
+    logic rst_word_n;
+
+    logic         start;
+    logic         prbs_enable;
+    logic         checker_enable;
+    logic         checker_realign;
+    logic         skip_trim;
+    logic [1:0]   trim;
+    logic [23:0]  deemphasis_setting;
+    logic [23:0]  timeout;
+    logic [26:0]  pin_errors;
+    logic [31:0]  error_count;
+    logic [31:0]  bits_checked;
+    logic [31:0]  cycles;
+    logic         code_write;
+    logic [3:0]   code_pin;
+    logic [23:0]  code_values;
+    logic         trim_write;
+    logic [1:0]   trim_value;
+    logic [3:0]   pin;
+    logic [3:0]   test_pattern;
+    logic [255:0] symbols_msb;
+    logic [255:0] symbols_lsb;
+    logic         word_toggle;
+
+    // resets
+    akapam_reset_sync logic_reset (.clk(clk), .rst_n(rst_n), .rst_sync_n(rst_logic_n));
+    akapam_reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
+
+    // registers
+    akapam_registers registers (
+        .clk(clk), .rst_n(rst_logic_n),
+        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+        .prdata(prdata), .pready(pready), .pslverr(pslverr),
+        .start(start), .prbs_enable(prbs_enable), .checker_enable(checker_enable),
+        .checker_realign(checker_realign), .skip_trim(skip_trim), .trim(trim),
+        .deemphasis(deemphasis_setting), .strobe(strobe_code), .thresholds(threshold_code),
+        .timeout(timeout), .codes(delay_code),
+        .busy(busy), .done(done), .pin_errors(pin_errors), .error_count(error_count),
+        .bits_checked(bits_checked), .cycles(cycles),
+        .code_write(code_write), .code_pin(code_pin), .code_values(code_values),
+        .trim_write(trim_write), .trim_value(trim_value)
+    );
+
+    assign delay_trim = trim;
+
+    // correction
+    akapam_correction correction (
+        .clk(clk), .rst_n(rst_logic_n),
+        .start(start), .skip_trim(skip_trim), .timeout(timeout),
+        .busy(busy), .done(done), .pin_errors(pin_errors), .cycles(cycles),
+        .pin(pin), .test_pattern(test_pattern),
+        .code_write(code_write), .code_pin(code_pin), .code_values(code_values),
+        .trim_write(trim_write), .trim_value(trim_value),
+        .detector_select(detector_select), .dac_code(dac_code),
+        .compare_strobe(compare_strobe), .compare_result(compare_result)
+    );
+
+    // De-emphasis is held off while correcting, because its segment shifts the duty nulls.
+    always_ff @(posedge clk or negedge rst_logic_n) begin
+        if (!rst_logic_n) deemphasis <= '0;
+        else              deemphasis <= busy ? '0 : deemphasis_setting;
+    end
+
+    // transmit words
+    akapam_pattern_source pattern_source (
+        .clk(clk), .rst_n(rst_logic_n),
+        .prbs_enable(prbs_enable), .busy(busy), .pin(pin), .test_pattern(test_pattern),
+        .symbols_msb(symbols_msb), .symbols_lsb(symbols_lsb), .word_toggle(word_toggle),
+        .ck_pattern(ck_pattern)
+    );
+
+    akapam_word_stage word_stage (
+        .clk_word(clk_word), .rst_n(rst_word_n),
+        .symbols_msb(symbols_msb), .symbols_lsb(symbols_lsb), .word_toggle(word_toggle),
+        .word_msb(word_msb), .word_lsb(word_lsb)
+    );
+
+    // receive check
+    akapam_checker prbs_checker (
+        .clk_word(clk_word), .rst_n(rst_word_n),
+        .enable(checker_enable), .realign(checker_realign),
+        .rx_msb(rx_msb), .rx_lsb(rx_lsb),
+        .error_count(error_count), .bits_checked(bits_checked)
+    );
+
+endmodule

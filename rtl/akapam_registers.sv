@@ -1,0 +1,168 @@
+// APB3 register block
+module akapam_registers (
+    input  logic         clk,
+    input  logic         rst_n,
+
+    input  logic         psel,
+    input  logic         penable,
+    input  logic         pwrite,
+    input  logic [11:0]  paddr,
+    input  logic [31:0]  pwdata,
+    output logic [31:0]  prdata,
+    output logic         pready,
+    output logic         pslverr,
+
+    output logic         start,
+    output logic         prbs_enable,
+    output logic         checker_enable,
+    output logic         checker_realign,
+    output logic         skip_trim,
+    output logic [1:0]   trim,
+    output logic [23:0]  deemphasis,
+    output logic [6:0]   strobe,
+    output logic [17:0]  thresholds,
+    output logic [23:0]  timeout,
+    output logic [215:0] codes,
+
+    input  logic         busy,
+    input  logic         done,
+    input  logic [26:0]  pin_errors,
+    input  logic [31:0]  error_count,
+    input  logic [31:0]  bits_checked,
+    input  logic [31:0]  cycles,
+
+    // correction side
+    input  logic         code_write,
+    input  logic [3:0]   code_pin,
+    input  logic [23:0]  code_values,
+    input  logic         trim_write,
+    input  logic [1:0]   trim_value
+);
+
+    localparam logic [11:0] ADDR_CTRL         = 12'h000;
+    localparam logic [11:0] ADDR_STATUS       = 12'h004;
+    localparam logic [11:0] ADDR_PIN_ERRORS   = 12'h008;
+    localparam logic [11:0] ADDR_TRIM         = 12'h00C;
+    localparam logic [11:0] ADDR_DEEMPHASIS   = 12'h010;
+    localparam logic [11:0] ADDR_STROBE       = 12'h014;
+    localparam logic [11:0] ADDR_THRESHOLDS   = 12'h018;
+    localparam logic [11:0] ADDR_ERROR_COUNT  = 12'h01C;
+    localparam logic [11:0] ADDR_BITS_CHECKED = 12'h020;
+    localparam logic [11:0] ADDR_TIMEOUT      = 12'h024;
+    localparam logic [11:0] ADDR_CYCLES       = 12'h028;
+    localparam logic [11:0] ADDR_CODE_FIRST   = 12'h100;
+    localparam logic [11:0] ADDR_CODE_LAST    = 12'h18C;
+
+    localparam logic [23:0] TIMEOUT_RESET = 24'd16384;
+
+    logic [5:0] code_array [36];
+    logic       write_access;
+    logic       setup_phase;
+    logic       code_address;
+    logic [5:0] code_index;
+    logic       mapped;
+    logic [31:0] read_value;
+
+    assign write_access = psel && penable && pwrite;
+    assign setup_phase  = psel && !penable;
+    assign code_address = paddr >= ADDR_CODE_FIRST && paddr <= ADDR_CODE_LAST && paddr[1:0] == 2'b00;
+    assign code_index   = 6'(paddr[7:2]);
+
+    // address decode
+    always_comb begin
+        mapped     = 1'b1;
+        read_value = 32'd0;
+        if (code_address) begin
+            read_value = {26'd0, code_array[code_index]};
+        end else begin
+            case (paddr)
+                ADDR_CTRL:         read_value = {27'd0, skip_trim, 1'b0, checker_enable, prbs_enable, 1'b0};
+                ADDR_STATUS:       read_value = {30'd0, done, busy};
+                ADDR_PIN_ERRORS:   read_value = {5'd0, pin_errors};
+                ADDR_TRIM:         read_value = {30'd0, trim};
+                ADDR_DEEMPHASIS:   read_value = {8'd0, deemphasis};
+                ADDR_STROBE:       read_value = {25'd0, strobe};
+                ADDR_THRESHOLDS:   read_value = {10'd0, thresholds[17:12], 2'd0, thresholds[11:6], 2'd0, thresholds[5:0]};
+                ADDR_ERROR_COUNT:  read_value = error_count;
+                ADDR_BITS_CHECKED: read_value = bits_checked;
+                ADDR_TIMEOUT:      read_value = {8'd0, timeout};
+                ADDR_CYCLES:       read_value = cycles;
+                default:           mapped = 1'b0;
+            endcase
+        end
+    end
+
+    // read data and error are taken in the setup phase and held through the access phase
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            prdata  <= 32'd0;
+            pslverr <= 1'b0;
+        end else if (setup_phase) begin
+            prdata  <= pwrite ? 32'd0 : read_value;
+            pslverr <= !mapped;
+        end
+    end
+
+    assign pready = 1'b1;
+
+    // control and settings
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start           <= 1'b0;
+            prbs_enable     <= 1'b0;
+            checker_enable  <= 1'b0;
+            checker_realign <= 1'b0;
+            skip_trim       <= 1'b0;
+            deemphasis      <= 24'd0;
+            strobe          <= 7'd0;
+            thresholds      <= {6'd53, 6'd32, 6'd11};
+            timeout         <= TIMEOUT_RESET;
+        end else begin
+            start           <= 1'b0;
+            checker_realign <= 1'b0;
+            if (write_access) begin
+                case (paddr)
+                    ADDR_CTRL: begin
+                        start           <= pwdata[0] && !busy;
+                        prbs_enable     <= pwdata[1];
+                        checker_enable  <= pwdata[2];
+                        checker_realign <= pwdata[3];
+                        skip_trim       <= pwdata[4];
+                    end
+                    ADDR_DEEMPHASIS: deemphasis <= pwdata[23:0];
+                    ADDR_STROBE:     strobe     <= pwdata[6:0];
+                    ADDR_THRESHOLDS: thresholds <= {pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+                    ADDR_TIMEOUT:    timeout    <= pwdata[23:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // Trim and codes belong to the correction while it runs, so bus writes to them are dropped then.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim <= 2'd0;
+        end else if (trim_write) begin
+            trim <= trim_value;
+        end else if (write_access && paddr == ADDR_TRIM && !busy) begin
+            trim <= pwdata[1:0];
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int index = 0; index < 36; index++) code_array[index] <= 6'd32;
+        end else if (code_write) begin
+            for (int phase = 0; phase < 4; phase++)
+                code_array[code_pin * 4 + phase] <= code_values[phase * 6 +: 6];
+        end else if (write_access && code_address && !busy) begin
+            code_array[code_index] <= pwdata[5:0];
+        end
+    end
+
+    always_comb begin
+        for (int index = 0; index < 36; index++) codes[index * 6 +: 6] = code_array[index];
+    end
+
+endmodule
