@@ -20,20 +20,23 @@ module akapam_checker (
     logic [5:0]  mismatches;
 
     // stream order is msb then lsb of each symbol, symbol 0 first
-    always_comb begin
-        for (int symbol = 0; symbol < 16; symbol++) begin
-            received[2 * symbol]     = rx_msb[symbol];
-            received[2 * symbol + 1] = rx_lsb[symbol];
-        end
-        for (int index = 0; index < 15; index++) received_state[index] = received[31 - index];
+    for (genvar symbol = 0; symbol < 16; symbol++) begin : pairs
+        assign received[2 * symbol]     = rx_msb[symbol];
+        assign received[2 * symbol + 1] = rx_lsb[symbol];
     end
+
+    assign received_state = received[31:17];
 
     akapam_prbs15_step #(.WIDTH(32)) step (.state(state), .bits(expected), .next_state(next_state));
 
-    always_comb begin
-        mismatches = '0;
-        for (int index = 0; index < 32; index++) mismatches += 6'(expected[index] ^ received[index]);
-    end
+    function automatic logic [5:0] count_ones(input logic [31:0] value);
+        logic [5:0] total;
+        total = '0;
+        for (int index = 0; index < 32; index++) total += 6'(value[index]);
+        return total;
+    endfunction
+
+    assign mismatches = count_ones(expected ^ received);
 
     // The realign pulse lasts one logic cycle, two word cycles, so only its first word counts.
     assign realign_start = realign && !realign_seen;
@@ -50,14 +53,12 @@ module akapam_checker (
                 state        <= received_state;
                 error_count  <= '0;
                 bits_checked <= '0;
-            end else begin
+            end else if (enable) begin
                 state <= next_state;
-                if (enable) begin
-                        if (error_count <= 32'hFFFF_FFFF - 32'(mismatches)) error_count <= error_count + 32'(mismatches);
-                    else                                                error_count <= 32'hFFFF_FFFF;
-                    if (bits_checked <= 32'hFFFF_FFDF) bits_checked <= bits_checked + 32'd32;
-                    else                               bits_checked <= 32'hFFFF_FFFF;
-                end
+                if (error_count <= 32'hFFFF_FFFF - 32'(mismatches)) error_count <= error_count + 32'(mismatches);
+                else                                                error_count <= 32'hFFFF_FFFF;
+                if (bits_checked <= 32'hFFFF_FFDF) bits_checked <= bits_checked + 32'd32;
+                else                               bits_checked <= 32'hFFFF_FFFF;
             end
         end
     end

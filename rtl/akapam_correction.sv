@@ -1,9 +1,14 @@
-// Correction sequencer (placeholder until the full FSM lands)
+// Correction FSM for the eight DQ pins and the clock lane.
+// After an optional range trim on pin 0, each pin in turn sends pad patterns while the
+// detector reads their averages. We measure the three knobs at mid codes, shift all four
+// codes so the needed ones fit the range, check that the detector sees the pin, and then
+// binary-search each knob on the difference between a pattern and its complement.
 module akapam_correction (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        skip_trim,
+    input  logic [1:0]  trim,
     input  logic [23:0] timeout,
     output logic        busy,
     output logic        done,
@@ -22,32 +27,660 @@ module akapam_correction (
     input  logic        compare_result
 );
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            busy   <= 1'b0;
-            done   <= 1'b0;
-            cycles <= '0;
-        end else if (start) begin
-            busy   <= 1'b1;
-            done   <= 1'b0;
-            cycles <= '0;
-        end else if (busy) begin
-            busy   <= 1'b0;
-            done   <= 1'b1;
-            cycles <= cycles + 32'd1;
-        end
+    // patterns, bit i is slot i (the string 1100 is slot 0 first)
+    localparam logic [3:0] P1110 = 4'b0111;
+    localparam logic [3:0] P0001 = 4'b1000;
+    localparam logic [3:0] P0111 = 4'b1110;
+    localparam logic [3:0] P1011 = 4'b1101;
+    localparam logic [3:0] P1101 = 4'b1011;
+    localparam logic [3:0] P1000 = 4'b0001;
+    localparam logic [3:0] P0100 = 4'b0010;
+    localparam logic [3:0] P0010 = 4'b0100;
+    localparam logic [3:0] P1100 = 4'b0011;
+    localparam logic [3:0] P0011 = 4'b1100;
+    localparam logic [3:0] P0110 = 4'b0110;
+    localparam logic [3:0] P1001 = 4'b1001;
+    localparam logic [3:0] P1010 = 4'b0101;
+    localparam logic [3:0] P0101 = 4'b1010;
+
+    localparam logic [3:0] CLOCK_PIN = 4'd8;
+    localparam logic [5:0] MID_CODE  = 6'd32;
+    localparam logic [5:0] TOP_CODE  = 6'd63;
+
+    // Readings are sums of four conversions, so 200 ps of full swing reads 2048. A pin must
+    // read 1110 less 0001 as 1024 within 30 %, the trim's swing reference (400 ps) 4096
+    // within 30 %, and one code (about 0.44 ps) moves a one-code knob's difference by about 9.
+    localparam logic signed [15:0] SWING_LOW       = 16'sd2867;
+    localparam logic signed [15:0] SWING_HIGH      = 16'sd5325;
+    localparam logic signed [15:0] PIN_CHECK_LOW   = 16'sd717;
+    localparam logic signed [15:0] PIN_CHECK_HIGH  = 16'sd1331;
+    localparam logic signed [15:0] SLOPE_SINGLE    = 16'sd9;
+    localparam logic signed [15:0] SLOPE_PAIR      = 16'sd18;
+    localparam logic signed [15:0] HALF_STEP_SINGLE = 16'sd5;
+    localparam logic signed [15:0] HALF_STEP_PAIR   = 16'sd9;
+    localparam int                 SIZE_CHECK_STEP = 4;
+
+    typedef enum logic [4:0] {
+        IDLE,
+        TRIM_SWING,
+        TRIM_LINE,
+        TRIM_NEXT,
+        TRIM_DONE,
+        PIN_BEGIN,
+        MID_MEASURE,
+        ESTIMATE,
+        SHIFT,
+        CHECK_MEASURE,
+        PIN_CHECK,
+        SEARCH_SETUP,
+        SEARCH_NEXT,
+        PROBE_MEASURE,
+        PROBE_EVALUATE,
+        SEARCH_RESULT,
+        PIN_END,
+        FINISH
+    } state_t;
+
+    state_t state;
+
+    // measurement handshake
+    logic        measure_start;
+    logic        measure_pending;
+    logic        measure_done;
+    logic        measure_abort;
+    logic [11:0] reading;
+    logic        reading_bad;
+
+    // sequencing
+    logic [2:0]  step;
+    logic [1:0]  trim_trial;
+    logic [1:0]  best_trim;
+    logic [1:0]  original_trim;
+    logic signed [23:0] best_distance;
+    logic        best_valid;
+    logic [23:0] pin_cycles;
+    logic        timed_out;
+
+    logic [11:0] readings [8];
+    logic signed [15:0] swing;
+    logic signed [15:0] full_scale;
+    logic signed [15:0] clock_asymmetry;
+
+    logic [5:0]  work_codes [4];
+    logic [5:0]  base_codes [4];
+
+    // search
+    logic [1:0]  knob;
+    logic signed [7:0]  window_low, window_high;
+    logic signed [7:0]  low, high, target;
+    logic signed [7:0]  first_target;
+    logic signed [15:0] low_difference, high_difference, first_difference;
+    logic        low_known, high_known;
+    logic        final_probe;
+    logic        first_taken;
+    logic        first_checked;
+
+    logic [8:0]  range_errors;
+    logic [8:0]  detector_errors;
+    logic [8:0]  timeout_errors;
+
+    // estimates
+    logic signed [7:0] offset_i_duty, offset_q_duty, offset_phase;
+    logic signed [7:0] estimate_i_duty, estimate_q_duty, estimate_phase;
+
+    assign pin_errors  = {timeout_errors, detector_errors, range_errors};
+    assign code_pin    = pin;
+    assign code_values = {work_codes[3], work_codes[2], work_codes[1], work_codes[0]};
+
+    // conversions
+    akapam_detector_sar sar (
+        .clk(clk), .rst_n(rst_n),
+        .start(measure_start), .abort(measure_abort), .done(measure_done),
+        .sum(reading), .out_of_range(reading_bad),
+        .dac_code(dac_code), .compare_strobe(compare_strobe), .compare_result(compare_result)
+    );
+
+    // knob tables
+    function automatic logic [3:0] knob_pattern(input logic [1:0] which, input logic complement);
+        case (which)
+            2'd0:    return complement ? P0011 : P1100;
+            2'd1:    return complement ? P1001 : P0110;
+            default: return complement ? P0101 : P1010;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] knob_mask(input logic [1:0] which);
+        case (which)
+            2'd0:    return 4'b0100;
+            2'd1:    return 4'b1000;
+            default: return 4'b1010;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] trim_pattern(input logic [2:0] index);
+        case (index)
+            3'd0:    return P1110;
+            3'd1:    return P0111;
+            3'd2:    return P1011;
+            3'd3:    return P1101;
+            3'd4:    return P1000;
+            3'd5:    return P0100;
+            3'd6:    return P0010;
+            default: return P0001;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] mid_pattern(input logic [2:0] index);
+        case (index)
+            3'd0:    return P1100;
+            3'd1:    return P0011;
+            3'd2:    return P0110;
+            3'd3:    return P1001;
+            3'd4:    return P1010;
+            default: return P0101;
+        endcase
+    endfunction
+
+    function automatic logic signed [15:0] magnitude(input logic signed [15:0] value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    function automatic logic signed [7:0] clamp_offset(input logic signed [23:0] value);
+        if (value > 24'sd63)       return 8'sd63;
+        else if (value < -24'sd63) return -8'sd63;
+        else                       return 8'(value);
+    endfunction
+
+    function automatic logic [5:0] clamp_code(input logic signed [9:0] value);
+        if (value < 0)        return 6'd0;
+        else if (value > 63)  return TOP_CODE;
+        else                  return 6'(value);
+    endfunction
+
+    // Estimates divide by 9 (one code) and 18 (a pair) as multiply by 57 and shift.
+    logic signed [23:0] product_i, product_q, product_phase;
+    logic signed [15:0] phase_target_mid;
+    assign phase_target_mid = $signed({4'd0, readings[4]}) - $signed({4'd0, readings[5]});
+    assign product_i     = -(($signed({12'd0, readings[0]}) - $signed({12'd0, readings[1]})) * 24'sd57);
+    assign product_q     = -(($signed({12'd0, readings[2]}) - $signed({12'd0, readings[3]})) * 24'sd57);
+    assign product_phase = -(24'(phase_target_mid) * 24'sd57);
+
+    always_comb begin
+        estimate_i_duty = clamp_offset(product_i >>> 9);
+        estimate_q_duty = clamp_offset(product_q >>> 9);
+        estimate_phase  = clamp_offset((product_phase >>> 10)
+                                       - 24'((16'(estimate_q_duty) - 16'(estimate_i_duty)) >>> 1));
     end
 
-    assign pin_errors      = '0;
-    assign pin             = 4'd0;
-    assign test_pattern    = 4'b0101;
-    assign code_write      = 1'b0;
-    assign code_pin        = 4'd0;
-    assign code_values     = '0;
-    assign trim_write      = 1'b0;
-    assign trim_value      = 2'd0;
-    assign detector_select = '0;
-    assign dac_code        = '0;
-    assign compare_strobe  = 1'b0;
+    // shifted codes
+    logic signed [9:0] relative [4];
+    logic signed [9:0] relative_low, relative_high, shift_base;
+    always_comb begin
+        relative[0] = '0;
+        relative[1] = 10'(offset_phase);
+        relative[2] = 10'(offset_i_duty);
+        relative[3] = 10'(offset_phase) + 10'(offset_q_duty);
+        relative_low  = '0;
+        relative_high = '0;
+        for (int k = 1; k < 4; k++) begin
+            if (relative[k] < relative_low)  relative_low  = relative[k];
+            if (relative[k] > relative_high) relative_high = relative[k];
+        end
+        shift_base = 10'sd32 - ((relative_low + relative_high) >>> 1);
+    end
+
+    // range trim arithmetic: full scale in ps is 200 * full_scale / swing
+    logic signed [23:0] scaled_full, window_bottom, window_top, trim_distance;
+    always_comb begin
+        scaled_full   = 24'(full_scale) * 24'sd400;
+        window_bottom = 24'(swing) * 24'sd48;
+        window_top    = 24'(swing) * 24'sd63;
+        if (scaled_full < window_bottom)   trim_distance = window_bottom - scaled_full;
+        else if (scaled_full > window_top) trim_distance = scaled_full - window_top;
+        else                               trim_distance = '0;
+    end
+
+    // probe arithmetic
+    logic signed [15:0] probe_difference;
+    logic signed [15:0] move, expected;
+    logic signed [7:0]  first_step;
+    logic               first_step_bad;
+    logic signed [15:0] slope, half_step;
+    logic [3:0]         moving;
+    logic [11:0]        positive_reading;
+
+    assign moving    = knob_mask(knob);
+    assign slope     = knob == 2'd2 ? SLOPE_PAIR : SLOPE_SINGLE;
+    assign half_step = knob == 2'd2 ? HALF_STEP_PAIR : HALF_STEP_SINGLE;
+
+    always_comb begin
+        probe_difference = $signed({4'd0, positive_reading}) - $signed({4'd0, reading});
+        if (pin == CLOCK_PIN && knob == 2'd2) probe_difference = probe_difference + 2 * clock_asymmetry;
+        move       = probe_difference - first_difference;
+        first_step = target - first_target;
+        expected   = 16'(first_step) * slope;
+        if (first_step > 0)
+            first_step_bad = move <= 0;
+        else
+            first_step_bad = move >= 0;
+        if (first_step >= SIZE_CHECK_STEP || first_step <= -SIZE_CHECK_STEP)
+            if (2 * magnitude(move) < magnitude(expected) || magnitude(move) > 2 * magnitude(expected))
+                first_step_bad = 1'b1;
+    end
+
+    // result of a search
+    logic signed [7:0]  chosen;
+    logic signed [15:0] chosen_difference;
+    logic               range_bad;
+    always_comb begin
+        if (magnitude(low_difference) <= magnitude(high_difference)) begin
+            chosen            = low;
+            chosen_difference = low_difference;
+        end else begin
+            chosen            = high;
+            chosen_difference = high_difference;
+        end
+        range_bad = (chosen == window_low && chosen_difference > half_step)
+                 || (chosen == window_high && chosen_difference < -half_step);
+    end
+
+    // knob window from the codes it moves
+    logic signed [7:0] setup_low, setup_high;
+    always_comb begin
+        case (knob)
+            2'd0: begin
+                setup_low  = -8'(work_codes[2]);
+                setup_high = 8'sd63 - 8'(work_codes[2]);
+            end
+            2'd1: begin
+                setup_low  = -8'(work_codes[3]);
+                setup_high = 8'sd63 - 8'(work_codes[3]);
+            end
+            default: begin
+                setup_low  = -8'(work_codes[1] < work_codes[3] ? work_codes[1] : work_codes[3]);
+                setup_high = 8'sd63 - 8'(work_codes[1] > work_codes[3] ? work_codes[1] : work_codes[3]);
+            end
+        endcase
+    end
+
+    assign timed_out  = timeout != '0 && pin_cycles >= timeout;
+    assign measure_abort = state > PIN_BEGIN && state < PIN_END && timed_out;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state            <= IDLE;
+            busy             <= 1'b0;
+            done             <= 1'b0;
+            cycles           <= '0;
+            pin              <= '0;
+            test_pattern     <= P1010;
+            code_write       <= 1'b0;
+            trim_write       <= 1'b0;
+            trim_value       <= '0;
+            detector_select  <= '0;
+            measure_start    <= 1'b0;
+            measure_pending  <= 1'b0;
+            step             <= '0;
+            trim_trial       <= '0;
+            best_trim        <= '0;
+            original_trim    <= '0;
+            best_distance    <= '0;
+            best_valid       <= 1'b0;
+            pin_cycles       <= '0;
+            swing            <= '0;
+            full_scale       <= '0;
+            clock_asymmetry  <= '0;
+            knob             <= '0;
+            window_low       <= '0;
+            window_high      <= '0;
+            low              <= '0;
+            high             <= '0;
+            target           <= '0;
+            first_target     <= '0;
+            low_difference   <= '0;
+            high_difference  <= '0;
+            first_difference <= '0;
+            low_known        <= 1'b0;
+            high_known       <= 1'b0;
+            final_probe      <= 1'b0;
+            first_taken      <= 1'b0;
+            first_checked    <= 1'b0;
+            positive_reading <= '0;
+            range_errors     <= '0;
+            detector_errors  <= '0;
+            timeout_errors   <= '0;
+            offset_i_duty    <= '0;
+            offset_q_duty    <= '0;
+            offset_phase     <= '0;
+            for (int k = 0; k < 8; k++) readings[k] <= '0;
+            for (int k = 0; k < 4; k++) begin
+                work_codes[k] <= MID_CODE;
+                base_codes[k] <= MID_CODE;
+            end
+        end else begin
+            measure_start <= 1'b0;
+            code_write    <= 1'b0;
+            trim_write    <= 1'b0;
+            if (busy) cycles <= cycles + 32'd1;
+            pin_cycles <= pin_cycles + 24'd1;
+
+            if (measure_abort) begin
+                // a hung pin ends here with its codes as they are
+                measure_pending <= 1'b0;
+                timeout_errors[pin] <= 1'b1;
+                state <= PIN_END;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        detector_select <= '0;
+                        test_pattern    <= P1010;
+                        if (start) begin
+                            busy            <= 1'b1;
+                            done            <= 1'b0;
+                            cycles          <= '0;
+                            range_errors    <= '0;
+                            detector_errors <= '0;
+                            timeout_errors  <= '0;
+                            pin             <= '0;
+                            detector_select <= 9'd1;
+                            for (int k = 0; k < 4; k++) work_codes[k] <= MID_CODE;
+                            code_write      <= 1'b1;
+                            step            <= '0;
+                            trim_trial      <= '0;
+                            best_valid      <= 1'b0;
+                            original_trim   <= trim;
+                            if (skip_trim) state <= PIN_BEGIN;
+                            else           state <= TRIM_SWING;
+                        end
+                    end
+
+                    // Range trim. The four 75 % patterns less the four 25 % ones read 400 ps of
+                    // swing whatever the clock errors, and the fall asymmetry cancels too.
+                    TRIM_SWING: begin
+                        if (!measure_pending) begin
+                            test_pattern    <= trim_pattern(step);
+                            measure_start   <= 1'b1;
+                            measure_pending <= 1'b1;
+                        end else if (measure_done) begin
+                            measure_pending <= 1'b0;
+                            readings[step]  <= reading;
+                            if (reading_bad) begin
+                                state <= TRIM_DONE;
+                            end else if (step == 3'd7) begin
+                                step  <= '0;
+                                state <= TRIM_LINE;
+                            end else begin
+                                step <= step + 3'd1;
+                            end
+                        end
+                    end
+
+                    // IB at 0 and at 63 for each trim: 1100, 0011 at each end
+                    TRIM_LINE: begin
+                        if (!measure_pending) begin
+                            if (step == '0) begin
+                                swing <= 16'(readings[0]) + 16'(readings[1]) + 16'(readings[2]) + 16'(readings[3])
+                                       - 16'(readings[4]) - 16'(readings[5]) - 16'(readings[6]) - 16'(readings[7]);
+                                trim_value <= trim_trial;
+                                trim_write <= 1'b1;
+                            end
+                            work_codes[2]   <= step[1] ? TOP_CODE : 6'd0;
+                            code_write      <= 1'b1;
+                            test_pattern    <= step[0] ? P0011 : P1100;
+                            measure_start   <= 1'b1;
+                            measure_pending <= 1'b1;
+                        end else if (measure_done) begin
+                            measure_pending <= 1'b0;
+                            case (step[1:0])
+                                2'd0: full_scale <= -$signed({4'd0, reading});
+                                2'd1: full_scale <= full_scale + $signed({4'd0, reading});
+                                2'd2: full_scale <= full_scale + $signed({4'd0, reading});
+                                default: full_scale <= full_scale - $signed({4'd0, reading});
+                            endcase
+                            if (reading_bad)          state <= TRIM_DONE;
+                            else if (step == 3'd3)    state <= TRIM_NEXT;
+                            else                      step  <= step + 3'd1;
+                        end
+                    end
+
+                    TRIM_NEXT: begin
+                        if (swing < SWING_LOW || swing > SWING_HIGH) begin
+                            best_valid <= 1'b0;
+                            state      <= TRIM_DONE;
+                        end else begin
+                            if (!best_valid || trim_distance < best_distance) begin
+                                best_valid    <= 1'b1;
+                                best_trim     <= trim_trial;
+                                best_distance <= trim_distance;
+                            end
+                            step <= '0;
+                            if (trim_trial == 2'd3) begin
+                                state <= TRIM_DONE;
+                            end else begin
+                                trim_trial <= trim_trial + 2'd1;
+                                state      <= TRIM_LINE;
+                            end
+                        end
+                    end
+
+                    // A failed trim puts TRIM back as it was, and pin 0 then reports the detector.
+                    TRIM_DONE: begin
+                        trim_write <= 1'b1;
+                        trim_value <= best_valid ? best_trim : original_trim;
+                        state      <= PIN_BEGIN;
+                    end
+
+                    PIN_BEGIN: begin
+                        pin_cycles      <= '0;
+                        detector_select <= 9'(1) << pin;
+                        for (int k = 0; k < 4; k++) work_codes[k] <= MID_CODE;
+                        code_write      <= 1'b1;
+                        step            <= '0;
+                        state           <= MID_MEASURE;
+                    end
+
+                    // the three knobs at mid codes
+                    MID_MEASURE: begin
+                        if (!measure_pending) begin
+                            test_pattern    <= mid_pattern(step);
+                            measure_start   <= 1'b1;
+                            measure_pending <= 1'b1;
+                        end else if (measure_done) begin
+                            measure_pending <= 1'b0;
+                            readings[step]  <= reading;
+                            if (reading_bad) begin
+                                detector_errors[pin] <= 1'b1;
+                                state <= PIN_END;
+                            end else if (step == 3'd5) begin
+                                step  <= '0;
+                                state <= ESTIMATE;
+                            end else begin
+                                step <= step + 3'd1;
+                            end
+                        end
+                    end
+
+                    ESTIMATE: begin
+                        offset_i_duty <= estimate_i_duty;
+                        offset_q_duty <= estimate_q_duty;
+                        offset_phase  <= estimate_phase;
+                        state         <= SHIFT;
+                    end
+
+                    // one common shift centres the needed codes in the range
+                    SHIFT: begin
+                        for (int k = 0; k < 4; k++) work_codes[k] <= clamp_code(shift_base + relative[k]);
+                        code_write <= 1'b1;
+                        state      <= CHECK_MEASURE;
+                    end
+
+                    // pin check: 1110 less 0001 is half the pad swing
+                    CHECK_MEASURE: begin
+                        if (!measure_pending) begin
+                            test_pattern    <= step[0] ? P0001 : P1110;
+                            measure_start   <= 1'b1;
+                            measure_pending <= 1'b1;
+                        end else if (measure_done) begin
+                            measure_pending <= 1'b0;
+                            if (step[0]) begin
+                                swing <= swing - $signed({4'd0, reading});
+                                clock_asymmetry <= clock_asymmetry - $signed({4'd0, reading});
+                            end else begin
+                                swing <= $signed({4'd0, reading});
+                                clock_asymmetry <= $signed({4'd0, readings[4]}) + $signed({4'd0, readings[5]})
+                                                 - $signed({4'd0, reading});
+                            end
+                            if (reading_bad) begin
+                                detector_errors[pin] <= 1'b1;
+                                state <= PIN_END;
+                            end else if (step[0]) begin
+                                state <= PIN_CHECK;
+                            end else begin
+                                step <= 3'd1;
+                            end
+                        end
+                    end
+
+                    PIN_CHECK: begin
+                        if (swing < PIN_CHECK_LOW || swing > PIN_CHECK_HIGH) begin
+                            detector_errors[pin] <= 1'b1;
+                            state <= PIN_END;
+                        end else begin
+                            knob  <= 2'd0;
+                            state <= SEARCH_SETUP;
+                        end
+                    end
+
+                    SEARCH_SETUP: begin
+                        for (int k = 0; k < 4; k++) base_codes[k] <= work_codes[k];
+                        window_low    <= setup_low;
+                        window_high   <= setup_high;
+                        low           <= setup_low;
+                        high          <= setup_high;
+                        low_known     <= 1'b0;
+                        high_known    <= 1'b0;
+                        first_taken   <= 1'b0;
+                        first_checked <= 1'b0;
+                        state         <= SEARCH_NEXT;
+                    end
+
+                    // bisect while the bracket is wider than one code, then fill in its ends
+                    SEARCH_NEXT: begin
+                        if (high - low > 1) begin
+                            target      <= low + ((high - low) >>> 1);
+                            final_probe <= 1'b0;
+                            state       <= PROBE_MEASURE;
+                        end else if (!low_known) begin
+                            target      <= low;
+                            final_probe <= 1'b1;
+                            state       <= PROBE_MEASURE;
+                        end else if (!high_known && high != low) begin
+                            target      <= high;
+                            final_probe <= 1'b1;
+                            state       <= PROBE_MEASURE;
+                        end else begin
+                            if (!high_known) high_difference <= low_difference;
+                            high_known <= 1'b1;
+                            state      <= SEARCH_RESULT;
+                        end
+                        step <= '0;
+                    end
+
+                    PROBE_MEASURE: begin
+                        if (!measure_pending) begin
+                            if (step == '0) begin
+                                for (int k = 0; k < 4; k++)
+                                    if (moving[k]) work_codes[k] <= 6'(8'(base_codes[k]) + target);
+                                code_write <= 1'b1;
+                            end
+                            test_pattern    <= knob_pattern(knob, step[0]);
+                            measure_start   <= 1'b1;
+                            measure_pending <= 1'b1;
+                        end else if (measure_done) begin
+                            measure_pending <= 1'b0;
+                            if (reading_bad) begin
+                                detector_errors[pin] <= 1'b1;
+                                state <= PIN_END;
+                            end else if (step[0]) begin
+                                state <= PROBE_EVALUATE;
+                            end else begin
+                                positive_reading <= reading;
+                                step <= 3'd1;
+                            end
+                        end
+                    end
+
+                    PROBE_EVALUATE: begin
+                        state <= SEARCH_NEXT;
+                        if (final_probe) begin
+                            if (target == low && !low_known) begin
+                                low_difference <= probe_difference;
+                                low_known      <= 1'b1;
+                            end else begin
+                                high_difference <= probe_difference;
+                                high_known      <= 1'b1;
+                            end
+                        end else begin
+                            if (!first_taken) begin
+                                first_taken      <= 1'b1;
+                                first_target     <= target;
+                                first_difference <= probe_difference;
+                            end else if (!first_checked) begin
+                                // first step of the search: right sign and about the right size
+                                first_checked <= 1'b1;
+                                if (first_step_bad) begin
+                                    detector_errors[pin] <= 1'b1;
+                                    state <= PIN_END;
+                                end
+                            end
+                            if (probe_difference >= 0) begin
+                                high            <= target;
+                                high_difference <= probe_difference;
+                                high_known      <= 1'b1;
+                            end else begin
+                                low             <= target;
+                                low_difference  <= probe_difference;
+                                low_known       <= 1'b1;
+                            end
+                        end
+                    end
+
+                    SEARCH_RESULT: begin
+                        for (int k = 0; k < 4; k++)
+                            if (moving[k]) work_codes[k] <= 6'(8'(base_codes[k]) + chosen);
+                        code_write <= 1'b1;
+                        if (range_bad) begin
+                            range_errors[pin] <= 1'b1;
+                            state <= PIN_END;
+                        end else if (knob == 2'd2) begin
+                            state <= PIN_END;
+                        end else begin
+                            knob  <= knob + 2'd1;
+                            state <= SEARCH_SETUP;
+                        end
+                    end
+
+                    PIN_END: begin
+                        if (pin == CLOCK_PIN) begin
+                            state <= FINISH;
+                        end else begin
+                            pin   <= pin + 4'd1;
+                            state <= PIN_BEGIN;
+                        end
+                    end
+
+                    FINISH: begin
+                        busy            <= 1'b0;
+                        done            <= 1'b1;
+                        detector_select <= '0;
+                        test_pattern    <= P1010;
+                        state           <= IDLE;
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
 
 endmodule

@@ -93,7 +93,7 @@ module akapam_logic (
     // correction
     akapam_correction correction (
         .clk(clk), .rst_n(rst_logic_n),
-        .start(start), .skip_trim(skip_trim), .timeout(timeout),
+        .start(start), .skip_trim(skip_trim), .trim(trim), .timeout(timeout),
         .busy(busy), .done(done), .pin_errors(pin_errors), .cycles(cycles),
         .pin(pin), .test_pattern(test_pattern),
         .code_write(code_write), .code_pin(code_pin), .code_values(code_values),

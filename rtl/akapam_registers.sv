@@ -62,18 +62,23 @@ module akapam_registers (
     logic [5:0] code_index;
     logic       mapped;
     logic [31:0] read_value;
+    logic [31:0] threshold_word;
+    logic [5:0]  code_read;
 
     assign write_access = psel && penable && pwrite;
     assign setup_phase  = psel && !penable;
     assign code_address = paddr >= ADDR_CODE_FIRST && paddr <= ADDR_CODE_LAST && paddr[1:0] == 2'b00;
     assign code_index   = 6'(paddr[7:2]);
 
+    assign threshold_word = {10'd0, thresholds[17:12], 2'd0, thresholds[11:6], 2'd0, thresholds[5:0]};
+    assign code_read      = code_array[code_index];
+
     // address decode
     always_comb begin
         mapped     = 1'b1;
         read_value = 32'd0;
         if (code_address) begin
-            read_value = {26'd0, code_array[code_index]};
+            read_value = {26'd0, code_read};
         end else begin
             case (paddr)
                 ADDR_CTRL:         read_value = {27'd0, skip_trim, 1'b0, checker_enable, prbs_enable, 1'b0};
@@ -82,7 +87,7 @@ module akapam_registers (
                 ADDR_TRIM:         read_value = {30'd0, trim};
                 ADDR_DEEMPHASIS:   read_value = {8'd0, deemphasis};
                 ADDR_STROBE:       read_value = {25'd0, strobe};
-                ADDR_THRESHOLDS:   read_value = {10'd0, thresholds[17:12], 2'd0, thresholds[11:6], 2'd0, thresholds[5:0]};
+                ADDR_THRESHOLDS:   read_value = threshold_word;
                 ADDR_ERROR_COUNT:  read_value = error_count;
                 ADDR_BITS_CHECKED: read_value = bits_checked;
                 ADDR_TIMEOUT:      read_value = {8'd0, timeout};

@@ -1,0 +1,116 @@
+// Detector conversions: four 10-bit successive approximations summed into one reading.
+// Every conversion waits 32 cycles for the low-pass to settle, then makes ten decisions
+// of one cycle each. The DAC code moves on the rising clk edge, compare_strobe rises on
+// the falling edge half a cycle later, and compare_result is taken on the next rising edge.
+module akapam_detector_sar (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    output logic        done,
+    output logic [11:0] sum,
+    output logic        out_of_range,
+    output logic [9:0]  dac_code,
+    output logic        compare_strobe,
+    input  logic        compare_result
+);
+
+    localparam int SETTLE_CYCLES = 32;
+    localparam int CONVERSIONS   = 4;
+
+    // A 25 to 75 % pattern reads 640 to 896 at mid codes with no clock error. The window is
+    // widened by the largest clock error the lines can take (about 11 % of the period) and
+    // by the comparator offset, so that only a dead detector falls outside it.
+    localparam logic [9:0] READING_LOW  = 10'd544;
+    localparam logic [9:0] READING_HIGH = 10'd992;
+
+    typedef enum logic [1:0] {IDLE, SETTLE, DECIDE} state_t;
+
+    state_t      state;
+    logic [4:0]  settle_count;
+    logic [3:0]  bit_index;
+    logic [9:0]  approximation;
+    logic [1:0]  conversion;
+    logic [9:0]  kept;
+    logic        strobe_rise;
+    logic        strobe_fall;
+
+    assign kept = compare_result ? dac_code : approximation;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            settle_count  <= '0;
+            bit_index     <= '0;
+            approximation <= '0;
+            conversion    <= '0;
+            dac_code      <= '0;
+            sum           <= '0;
+            out_of_range  <= 1'b0;
+            done          <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (abort) begin
+                state <= IDLE;
+            end else begin
+                case (state)
+                    IDLE: if (start) begin
+                        state         <= SETTLE;
+                        settle_count  <= 5'(SETTLE_CYCLES - 1);
+                        conversion    <= '0;
+                        approximation <= '0;
+                        dac_code      <= 10'h200;
+                        sum           <= '0;
+                        out_of_range  <= 1'b0;
+                    end
+
+                    SETTLE: begin
+                        settle_count <= settle_count - 5'd1;
+                        if (settle_count == '0) begin
+                            state     <= DECIDE;
+                            bit_index <= 4'd9;
+                        end
+                    end
+
+                    DECIDE: begin
+                        if (bit_index == '0) begin
+                            sum <= sum + 12'(kept);
+                            if (kept < READING_LOW || kept > READING_HIGH) out_of_range <= 1'b1;
+                            approximation <= '0;
+                            dac_code      <= 10'h200;
+                            if (conversion == 2'(CONVERSIONS - 1)) begin
+                                state <= IDLE;
+                                done  <= 1'b1;
+                            end else begin
+                                state        <= SETTLE;
+                                settle_count <= 5'(SETTLE_CYCLES - 1);
+                                conversion   <= conversion + 2'd1;
+                            end
+                        end else begin
+                            approximation <= kept;
+                            dac_code      <= kept | (10'd1 << (bit_index - 4'd1));
+                            bit_index     <= bit_index - 4'd1;
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    // Strobe as the XOR of a falling-edge and a rising-edge flop, so it pulses high for the
+    // second half of every decision cycle without a gated clock.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)                 strobe_fall <= 1'b0;
+        else if (state == DECIDE)   strobe_fall <= !strobe_fall;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) strobe_rise <= 1'b0;
+        else        strobe_rise <= strobe_fall;
+    end
+
+    assign compare_strobe = strobe_fall ^ strobe_rise;
+
+endmodule
