@@ -57,3 +57,13 @@ rtl:
 	@yosys -q -p 'read_slang $(RTL_SOURCES) --top akapam_logic; proc; flatten; opt_clean; write_verilog -noattr build/rtl_elaborated.v' > /dev/null
 	@if grep -E "assign \S+ = [0-9]+'[bh]x+;" build/rtl_elaborated.v; then echo "rtl: undriven nets"; exit 1; fi
 	@echo "rtl: clean"
+
+rtl-smoke:
+	mkdir -p build
+	iverilog -g2012 -o build/akapam_smoke.vvp -s akapam_smoke $(RTL_SOURCES) rtl/smoke/akapam_smoke.sv
+	@for scenario in 0 1 2 3 4 5; do \
+	  vvp -n build/akapam_smoke.vvp +scenario=$$scenario > build/akapam_smoke_$$scenario.log 2>&1; \
+	  grep -q "^PASS scenario $$scenario," build/akapam_smoke_$$scenario.log \
+	    || { tail -n 20 build/akapam_smoke_$$scenario.log; echo "rtl-smoke: scenario $$scenario failed"; exit 1; }; \
+	  grep "^PASS" build/akapam_smoke_$$scenario.log; \
+	done

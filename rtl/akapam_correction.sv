@@ -50,15 +50,15 @@ module akapam_correction (
     // Readings are sums of four conversions, so 200 ps of full swing reads 2048. A pin must
     // read 1110 less 0001 as 1024 within 30 %, the trim's swing reference (400 ps) 4096
     // within 30 %, and one code (about 0.44 ps) moves a one-code knob's difference by about 9.
-    localparam logic signed [15:0] SWING_LOW       = 16'sd2867;
-    localparam logic signed [15:0] SWING_HIGH      = 16'sd5325;
-    localparam logic signed [15:0] PIN_CHECK_LOW   = 16'sd717;
-    localparam logic signed [15:0] PIN_CHECK_HIGH  = 16'sd1331;
-    localparam logic signed [15:0] SLOPE_SINGLE    = 16'sd9;
-    localparam logic signed [15:0] SLOPE_PAIR      = 16'sd18;
+    localparam logic signed [15:0] SWING_LOW        = 16'sd2867;
+    localparam logic signed [15:0] SWING_HIGH       = 16'sd5325;
+    localparam logic signed [15:0] PIN_CHECK_LOW    = 16'sd717;
+    localparam logic signed [15:0] PIN_CHECK_HIGH   = 16'sd1331;
+    localparam logic signed [15:0] SLOPE_SINGLE     = 16'sd9;
+    localparam logic signed [15:0] SLOPE_PAIR       = 16'sd18;
     localparam logic signed [15:0] HALF_STEP_SINGLE = 16'sd5;
     localparam logic signed [15:0] HALF_STEP_PAIR   = 16'sd9;
-    localparam int                 SIZE_CHECK_STEP = 4;
+    localparam logic signed [7:0]  SIZE_CHECK_STEP  = 8'sd4;
 
     typedef enum logic [4:0] {
         IDLE,
@@ -199,17 +199,17 @@ module akapam_correction (
 
     // Estimates divide by 9 (one code) and 18 (a pair) as multiply by 57 and shift.
     logic signed [23:0] product_i, product_q, product_phase;
-    logic signed [15:0] phase_target_mid;
-    assign phase_target_mid = $signed({4'd0, readings[4]}) - $signed({4'd0, readings[5]});
+    logic signed [15:0] phase_difference_mid;
+    assign phase_difference_mid = $signed({4'd0, readings[4]}) - $signed({4'd0, readings[5]});
     assign product_i     = -(($signed({12'd0, readings[0]}) - $signed({12'd0, readings[1]})) * 24'sd57);
     assign product_q     = -(($signed({12'd0, readings[2]}) - $signed({12'd0, readings[3]})) * 24'sd57);
-    assign product_phase = -(24'(phase_target_mid) * 24'sd57);
+    assign product_phase = -(24'(phase_difference_mid) * 24'sd57);
 
     always_comb begin
         estimate_i_duty = clamp_offset(product_i >>> 9);
         estimate_q_duty = clamp_offset(product_q >>> 9);
         estimate_phase  = clamp_offset((product_phase >>> 10)
-                                       - 24'((16'(estimate_q_duty) - 16'(estimate_i_duty)) >>> 1));
+                                       - ((24'(estimate_q_duty) - 24'(estimate_i_duty)) >>> 1));
     end
 
     // shifted codes
@@ -245,12 +245,11 @@ module akapam_correction (
     logic signed [15:0] move, expected;
     logic signed [7:0]  first_step;
     logic               first_step_bad;
-    logic signed [15:0] slope, half_step;
+    logic signed [15:0] half_step;
     logic [3:0]         moving;
     logic [11:0]        positive_reading;
 
     assign moving    = knob_mask(knob);
-    assign slope     = knob == 2'd2 ? SLOPE_PAIR : SLOPE_SINGLE;
     assign half_step = knob == 2'd2 ? HALF_STEP_PAIR : HALF_STEP_SINGLE;
 
     always_comb begin
@@ -258,7 +257,7 @@ module akapam_correction (
         if (pin == CLOCK_PIN && knob == 2'd2) probe_difference = probe_difference + 2 * clock_asymmetry;
         move       = probe_difference - first_difference;
         first_step = target - first_target;
-        expected   = 16'(first_step) * slope;
+        expected   = knob == 2'd2 ? 16'(first_step) * SLOPE_PAIR : 16'(first_step) * SLOPE_SINGLE;
         if (first_step > 0)
             first_step_bad = move <= 0;
         else

@@ -1,0 +1,215 @@
+# Akapam training logic
+
+The logic runs at 625 MHz (`clk`) and trains the nine transmit pins through the shared pad
+detector. It holds the APB registers, sends PRBS-15 or a 4-UI correction pattern on each DQ pin,
+runs the detector's successive approximation, and corrects the delay codes of the eight DQ
+pins and the clock lane one pin at a time. A 32:16 stage on the 1.25 GHz `clk_word` hands the
+words to the serializers, and a PRBS-15 checker on `clk_word` counts errors on one received pin.
+
+| file | module |
+|---|---|
+| `akapam_logic.sv` | top level |
+| `akapam_registers.sv` | APB3 slave and register storage |
+| `akapam_reset_sync.sv` | reset synchroniser, one for each clock |
+| `akapam_correction.sv` | correction FSM |
+| `akapam_detector_sar.sv` | detector conversions, four summed into one reading |
+| `akapam_pattern_source.sv` | PRBS-15 and pattern words for the DQ pins, clock lane pattern |
+| `akapam_prbs15_step.sv` | PRBS-15 step of WIDTH bits |
+| `akapam_word_stage.sv` | 32:16 stage |
+| `akapam_checker.sv` | PRBS-15 checker |
+
+`make rtl` runs the synthesis check (Yosys with `read_slang`) and fails on latches, undriven
+nets or multiple drivers. `make rtl-smoke` runs the directed Icarus test in `smoke/`.
+
+## Clocks and reset
+
+`clk` and `clk_word` come from the clock lane's divider, and a rising `clk` edge must coincide
+with a rising `clk_word` edge. Paths between the two are timed as ordinary synchronous paths.
+`rst_n` clears every flop asynchronously and is released through a two-flop synchroniser in
+each clock domain, so every output is defined from the first edge of reset.
+
+## Transmit words
+
+The logic makes a 32-symbol word for each DQ pin every `clk` cycle. Symbol b goes out in slot
+b mod 4 of the transmit clock, and a symbol is `2*msb + lsb`.
+
+The word stage launches on the falling `clk_word` edge, 400 ps away from the serializer's load
+on the rising edge. It sends symbols 0 to 15 of a word first and symbols 16 to 31 one `clk_word`
+cycle later. It tells the halves apart by a bit that toggles with every new word, so only the
+edge alignment above is needed.
+
+| pin state | DQ word |
+|---|---|
+| under correction | its 4-UI pattern repeated, symbols 0 and 3 only (msb = lsb) |
+| otherwise, CTRL[1] set | PRBS-15 of its own seed |
+| otherwise | all symbols 0 |
+
+Patterns are written with slot 0 first, and bit i of a pattern vector is slot i. So 1100
+(slots 0 and 1 high) is `4'b0011`, and the clock lane's idle 1010 is `ck_pattern = 4'b0101`.
+`ck_pattern` carries the correction pattern only while the clock lane itself is corrected.
+
+The PRBS-15 is `b[n] = b[n-14] ^ b[n-15]` (x^15 + x^14 + 1), paired into symbols msb first.
+Every other bit of this sequence is again a PRBS-15, so we run the msb and lsb streams from two
+32-bit generators and their interleave is the pin's PRBS-15. The generators only step while
+CTRL[1] is set and the pin is not under correction.
+
+## Registers
+
+APB3, 32-bit, byte addresses, no wait states. An unmapped address returns `pslverr`. Writes to
+read-only registers are ignored, and so are bus writes to TRIM and CODE while `busy` is
+asserted, because the correction owns them then. No registers were added to the shared map.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM |
+| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start) |
+| 0x008 | PIN_ERRORS | RO | 0 | [8:0] range error, [17:9] detector error, [26:18] time-out, with bit p of each field for pin p (8 is the clock lane), cleared by start |
+| 0x00C | TRIM | RW | 0 | [1:0] delay-line range trim |
+| 0x010 | DEEMPHASIS | RW | 0 | [3p+2:3p] de-emphasis code of DQ pin p |
+| 0x014 | STROBE | RW | 0 | [6:0] strobe code |
+| 0x018 | THRESHOLDS | RW | 11, 32, 53 | [5:0] low, [13:8] mid, [21:16] high |
+| 0x01C | ERROR_COUNT | RO | 0 | checker bit errors since the last realign, saturating |
+| 0x020 | BITS_CHECKED | RO | 0 | checker bits compared since the last realign, saturating |
+| 0x024 | TIMEOUT | RW | 16384 | [23:0] per-pin time-out in `clk` cycles, 0 turns it off |
+| 0x028 | CYCLES | RO | 0 | `clk` cycles of the last correction, counting while busy |
+| 0x100 + 4(4p + k) | CODE | RW | 32 | [5:0] delay code of pin p (8 is the clock lane), phase k (0 I, 1 Q, 2 IB, 3 QB) |
+
+The threshold reset values are the ladder taps nearest the three eye centres of ideal POD
+levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis` output is 0 on every pin
+while `busy` is asserted, whatever DEEMPHASIS holds.
+
+## Detector conversions
+
+A reading is the sum of four conversions, so it runs from 0 to 4092. Every conversion waits
+32 cycles with `dac_code` at 512 for the low-pass to settle, then makes ten decisions of one
+cycle each (42 cycles, 67.2 ns). In each decision cycle `dac_code` changes on the rising `clk`
+edge, `compare_strobe` rises on the falling edge half a cycle later and falls on the next rising
+edge, and `compare_result` is taken on that rising edge. `compare_result` must therefore be
+valid within half a `clk` cycle of the strobe's rising edge, and 1 means the pad average is
+above the DAC.
+
+A conversion below 544 or above 992 ends the pin with a detector error. A 25 to 75 % pattern
+reads 640 to 896 with ideal clocks. The window is wider by the largest clock error the lines
+can take (about 22 ps, 11 % of the 200 ps period) and by the comparator offset, so only a
+stuck or dead comparator falls outside it.
+
+## Correction
+
+CTRL[0] starts a correction. It clears PIN_ERRORS, STATUS.done and CYCLES and asserts `busy`.
+The sequence is the range trim, then pins 0 to 7 and the clock lane (pin 8), and `done` at the
+end. `detector_select` is one-hot on the pin being measured (pin 0 during the trim) and 0 when
+idle. An error ends that pin, leaves its codes as they are and moves to the next pin.
+
+### Range trim
+
+The trim runs on pin 0 with the codes at 32. We first measure the swing free of any clock
+error: the four 75 % patterns (1110, 0111, 1011, 1101) less the four 25 % ones (1000, 0100,
+0010, 0001) read 400 ps worth of swing, since every slot is counted twice more on the first side
+and every falling edge once on each. With the swing at VDD/2 this reads 4096, and it must be
+within 30 % of that. Then for each trim from 0 to 3 we read the I-duty difference (1100 less
+0011) at IB = 0 and at IB = 63. The change F is twice the line's full scale R, so
+`R = 200 ps * F / swing`. We keep the lowest trim whose R lies in 24 to 31.5 ps, or else the
+one nearest that window, which is the rule the `dcdl` bench uses. A failed swing check or a
+reading outside the conversion window puts TRIM back as it was. CTRL[4] skips the trim.
+
+### One pin
+
+| state | what happens |
+|---|---|
+| PIN_BEGIN | all four codes to 32, pin time-out counter cleared |
+| MID_MEASURE | 1100, 0011, 0110, 1001, 1010, 0101 at mid codes |
+| ESTIMATE, SHIFT | needed offsets of IB, QB and the Q/QB pair from those differences at 9 a code (18 for the pair), then all four codes shifted together so that they are centred in 0 to 63 |
+| CHECK_MEASURE, PIN_CHECK | 1110 less 0001 must read 1024 within 30 % (717 to 1331), else a detector error |
+| SEARCH_SETUP to SEARCH_RESULT | knob 0 (IB code, I duty), knob 1 (QB code, Q duty), knob 2 (Q and QB together, I/Q phase) |
+| PIN_END | next pin, or FINISH after the clock lane |
+
+Each difference is the reading of a pattern less the reading of its complement, which cancels
+the comparator offset and the pad's fall asymmetry `a`. It grows with the knob's offset on
+every knob:
+
+| knob | codes moved | pattern, complement | zero when |
+|---|---|---|---|
+| 0 | IB | 1100, 0011 | T2 - T0 = 100 ps |
+| 1 | QB | 0110, 1001 | T3 - T1 = 100 ps |
+| 2 | Q and QB | 1010, 0101 | (T1 + T3) - (T0 + T2) = 100 ps |
+
+The clock lane runs the same three knobs, but its knob 2 nulls the 10 GHz half periods rather
+than the pad's slot widths. The sum of the 1010 and 0101 readings less the sum of the 1110 and
+0001 readings gives `A = a1 + a2`, and knob 2 searches on the 1010/0101 difference plus 2A.
+That is zero when `F1 - R0 = F3 - R2 = 50 ps` for equal fall asymmetries.
+
+### Knob search
+
+A knob's offset o moves its codes from where the earlier steps left them. The window is every
+offset that keeps all moved codes in 0 to 63, so for the pair with Q at 32 and QB at 12 it is
+-12 to 31. We bisect the bracket [low, high], starting at the window's ends, by probing
+`low + (high - low) / 2`. A probe whose difference is at least 0 becomes `high`, one below 0
+becomes `low`. When the two are one code apart, any end never probed is measured, and the one
+with the smaller difference is kept. So the last compare is between codes c and c+1 and the
+result is within half a step of the null.
+
+The second probe of every search checks the first step. The difference must move the same way
+as the offset, and for a step of 4 codes or more by half to twice the expected 9 a code (18 for
+the pair), else the pin ends with a detector error. A range error is raised only when the result
+sits at an end of the window and its difference says that the null lies beyond it by more than
+half a step (5, or 9 for the pair).
+
+### Worked example
+
+Take pin 0 with trim 2 at 0.45 ps a code, IB 8 ps late and the others as the bench gives them,
+a swing of VDD/2 and no noise. After the shift I is at 51 and IB at 32, so T2 - T0 is
+108 - 19 x 0.45 = 99.45 ps. A difference of the four-conversion readings is 20.48 a ps of
+T2 - T0 error, so knob 0 sees `D(o) = 9.2 o - 11.3` over the window -32 to 31.
+
+| probe | offset | IB code | D | bracket after |
+|---|---|---|---|---|
+| 1 | -1 | 31 | -20 | [-1, 31] |
+| 2 | 15 | 47 | 127 | [-1, 15], first step 16 codes moved D by 147 (72 to 288 allowed) |
+| 3 | 7 | 39 | 53 | [-1, 7] |
+| 4 | 3 | 35 | 16 | [-1, 3] |
+| 5 | 1 | 33 | -2 | [1, 3] |
+| 6 | 2 | 34 | 7 | [1, 2] |
+
+Both ends are known, and |D(1)| is the smaller, so IB ends at 33. The null is at o = 1.22,
+0.1 ps from the result.
+
+### Time-out and errors
+
+| error | PIN_ERRORS field | raised when |
+|---|---|---|
+| range | [8:0] | a knob's result sits at its window's end with the null beyond it |
+| detector | [17:9] | a conversion outside 544 to 992, a failed pin check, or a first step of the wrong sign or size |
+| time-out | [26:18] | the pin has run for TIMEOUT cycles, and the conversion in flight is abandoned |
+
+## Correction time
+
+A reading takes 4 x 42 = 168 cycles plus 3 cycles of handshake, 171 cycles (274 ns). A pin
+takes 8 readings before its searches and 2 a probe. A full-window search is 6 probes, and at
+most 8 when both ends must be filled in.
+
+| part | readings | cycles | time |
+|---|---|---|---|
+| range trim | 8 + 4 x 4 = 24 | 4,104 | 6.6 us |
+| one pin, usual | 8 + 3 x 6 x 2 = 44 | about 7,560 | 12.1 us |
+| one pin, longest | 8 + 3 x 8 x 2 = 56 | about 9,600 | 15.4 us |
+| trim and nine pins, longest | 528 | about 90,400 | 145 us |
+
+The default TIMEOUT of 16,384 cycles (26 us) sits well above the longest pin.
+
+## Smoke test
+
+`smoke/akapam_smoke.sv` drives the top level with a behavioural pad and detector. It derives each
+pad's slot pattern from the words and `ck_pattern`, its boundaries from the codes as
+`50 k + error + step(trim) x code`, and its average from the high time with a 1.5 ps fall
+asymmetry, a 4 mV comparator offset and 0.3 mV of noise. The steps are 0.33, 0.37, 0.45 and
+0.66 ps a code for trims 0 to 3, and the clock errors are 0, 8, 8 and 16 ps with up to 0.9 ps
+more per pin. These figures are from the behavioural plant, not from the model or transistors.
+
+| scenario | result |
+|---|---|
+| 0, nominal | trim 2, no errors, DQ skew within 0.25 ps and duty within 0.88 % (half of `a`), clock 10 GHz duty 0.10 %, 71,588 cycles (114.5 us); checker 0 errors in 13,088 looped-back bits, and errors counted with one stuck bit |
+| 1, detector bus held at mid level | detector error on all nine pins, trim kept |
+| 2, comparator stuck at 1 | detector error on all nine pins, trim kept |
+| 3, pin 5 IB 30 ps late | range error on pin 5 only |
+| 4, TIMEOUT 2000 | time-out on all nine pins |
+| 5, de-emphasis 7 on every pin, trim skipped with TRIM = 2 | no errors, codes within 2 of scenario 0 (noise), and the pad never saw de-emphasis during correction |
