@@ -4,7 +4,8 @@
 module akapam_smoke;
 
     // case selection: 0 nominal, 1 held detector bus, 2 comparator stuck at 1,
-    // 3 one pin beyond range, 4 short time-out, 5 de-emphasis at 7 and skipped trim
+    // 3 one pin beyond range, 4 short time-out, 5 de-emphasis at 7 and skipped trim,
+    // 6 comparator stuck at 0, 7 detector switched to the next pin
     int scenario = 0;
 
     logic              clk = 1'b0, clk_word = 1'b0, rst_n = 1'b0;
@@ -84,6 +85,7 @@ module akapam_smoke;
         selected = 0;
         for (int p = 0; p < 9; p++) if (detector_select[p]) begin count++; selected = p; end
         if (scenario == 1 || count != 1) return 0.525;
+        if (scenario == 7) selected = (selected + 1) % 9;
         if (!pin_valid(selected)) return 0.525;
         if (selected < 8 && deemphasis[selected * 3 +: 3] != 3'd0) bad_deemphasis++;
         return vdd / 2 + vdd / 2 * high_time(selected, pin_slots(selected)) / 200.0;
@@ -92,7 +94,8 @@ module akapam_smoke;
     always @(posedge compare_strobe) begin
         real noise;
         noise = noise_v * $dist_normal(seed, 0, 1000) / 1000.0;
-        if (scenario == 2) compare_result <= 1'b1;
+        if (scenario == 2)      compare_result <= 1'b1;
+        else if (scenario == 6) compare_result <= 1'b0;
         else compare_result <= pad_average() + offset_v + noise > dac_code * vdd / 1024.0;
     end
 
@@ -198,7 +201,7 @@ module akapam_smoke;
                 for (int p = 0; p < 8; p++) if ($abs(dq_skew(p)) > 1.0 || $abs(dq_duty(p)) > 1.0) failures++;
                 if ($abs(ck_duty()) > 1.0) failures++;
             end
-            1, 2: if (errors_read[17:9] != 9'h1FF || errors_read[8:0] != 0 || errors_read[26:18] != 0) failures++;
+            1, 2, 6, 7: if (errors_read[17:9] != 9'h1FF || errors_read[8:0] != 0 || errors_read[26:18] != 0) failures++;
             3:    if (errors_read != 27'h20) failures++;
             4:    if (errors_read[26:18] != 9'h1FF) failures++;
             default: ;

@@ -213,3 +213,5 @@ more per pin. These figures are from the behavioural plant, not from the model o
 | 3, pin 5 IB 30 ps late | range error on pin 5 only |
 | 4, TIMEOUT 2000 | time-out on all nine pins |
 | 5, de-emphasis 7 on every pin, trim skipped with TRIM = 2 | no errors, codes within 2 of scenario 0 (noise), and the pad never saw de-emphasis during correction |
+| 6, comparator stuck at 0 | detector error on all nine pins, trim kept |
+| 7, detector switched to the next pin | detector error on all nine pins, trim kept |
