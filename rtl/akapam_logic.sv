@@ -53,6 +53,7 @@ module akapam_logic (
     logic         skip_trim;
     logic [1:0]   trim;
     logic [23:0]  deemphasis_setting;
+    logic [6:0]   strobe_setting;
     logic [23:0]  timeout;
     logic [26:0]  pin_errors;
     logic [31:0]  error_count;
@@ -80,7 +81,7 @@ module akapam_logic (
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .start(start), .prbs_enable(prbs_enable), .checker_enable(checker_enable),
         .checker_realign(checker_realign), .skip_trim(skip_trim), .trim(trim),
-        .deemphasis(deemphasis_setting), .strobe(strobe_code), .thresholds(threshold_code),
+        .deemphasis(deemphasis_setting), .strobe(strobe_setting), .thresholds(threshold_code),
         .timeout(timeout), .codes(delay_code),
         .busy(busy), .done(done), .pin_errors(pin_errors), .error_count(error_count),
         .bits_checked(bits_checked), .cycles(cycles),
@@ -106,6 +107,14 @@ module akapam_logic (
     always_ff @(posedge clk or negedge rst_logic_n) begin
         if (!rst_logic_n) deemphasis <= '0;
         else              deemphasis <= busy ? '0 : deemphasis_setting;
+    end
+
+    // The strobe code walks one step a cycle towards the register, because a larger jump of
+    // the receive strobe line can swallow a 10 GHz pulse and swap the divider's phases.
+    always_ff @(posedge clk or negedge rst_logic_n) begin
+        if (!rst_logic_n)                       strobe_code <= '0;
+        else if (strobe_code < strobe_setting)  strobe_code <= strobe_code + 7'd1;
+        else if (strobe_code > strobe_setting)  strobe_code <= strobe_code - 7'd1;
     end
 
     // transmit words

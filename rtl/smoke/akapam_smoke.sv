@@ -143,6 +143,16 @@ module akapam_smoke;
         return ($abs(first) > $abs(second)) ? first : second;
     endfunction
 
+    int         strobe_jump = 0;
+    logic [6:0] strobe_before = '0;
+    always @(posedge clk) begin
+        int jump;
+        jump = int'(strobe_code) - int'(strobe_before);
+        if (jump < 0) jump = -jump;
+        if (rst_n && jump > strobe_jump) strobe_jump = jump;
+        strobe_before = strobe_code;
+    end
+
     logic [31:0] value;
     logic [31:0] errors_read;
     int          failures = 0;
@@ -223,6 +233,16 @@ module akapam_smoke;
             apb_read(12'h01C, value);
             $display("checker errors with one stuck bit %0d", value);
             if (value == 0) failures++;
+        end
+
+        // strobe walks one code a cycle
+        if (scenario == 0) begin
+            apb_write(12'h014, 32'd100);
+            repeat (120) @(posedge clk);
+            apb_write(12'h014, 32'd3);
+            repeat (120) @(posedge clk);
+            $display("strobe largest step %0d, ends at %0d", strobe_jump, strobe_code);
+            if (strobe_jump != 1 || strobe_code != 7'd3) failures++;
         end
 
         $display("%s scenario %0d, %0d failures", (failures + unknown_outputs) == 0 ? "PASS" : "FAIL",

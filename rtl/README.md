@@ -74,7 +74,9 @@ asserted, because the correction owns them then. No registers were added to the 
 | 0x028 | CYCLES | RO | 0 | `clk` cycles of the last correction, counting while busy |
 | 0x100 + 4(4p + k) | CODE | RW | 32 | [5:0] delay code of pin p (8 is the clock lane), phase k (0 I, 1 Q, 2 IB, 3 QB) |
 
-The threshold reset values are the ladder taps nearest the three eye centres of ideal POD
+The `strobe_code` output walks one code a cycle towards STROBE, so the receive divider never
+sees a jump of more than one step, whatever the write. A one-step write reaches the output one
+cycle after the register. The threshold reset values are the ladder taps nearest the three eye centres of ideal POD
 levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis` output is 0 on every pin
 while `busy` is asserted, whatever DEEMPHASIS holds.
 
@@ -207,7 +209,8 @@ more per pin. These figures are from the behavioural plant, not from the model o
 
 | scenario | result |
 |---|---|
-| 0, nominal | trim 2, no errors, DQ skew within 0.25 ps and duty within 0.88 % (half of `a`), clock 10 GHz duty 0.10 %, 71,588 cycles (114.5 us); checker 0 errors in 13,088 looped-back bits, and errors counted with one stuck bit |
+| 0, nominal | trim 2, no errors, DQ skew within 0.25 ps and duty within 0.88 % (half of `a`), clock 10 GHz duty 0.10 %, 71,588 cycles (114.5 us) |
+| 0, after the correction | checker 0 errors in 13,088 looped-back bits of pin 0 and errors counted with one stuck bit, strobe writes of 0 to 100 and back to 3 walked one code at a time |
 | 1, detector bus held at mid level | detector error on all nine pins, trim kept |
 | 2, comparator stuck at 1 | detector error on all nine pins, trim kept |
 | 3, pin 5 IB 30 ps late | range error on pin 5 only |
