@@ -18,11 +18,11 @@ module akapam_detector_sar (
     localparam int SETTLE_CYCLES = 32;
     localparam int CONVERSIONS   = 4;
 
-    // A 25 to 75 % pattern reads 640 to 896 at mid codes with no clock error. The window is
-    // widened by the largest clock error the lines can take (about 11 % of the period) and
-    // by the comparator offset, so that only a dead detector falls outside it.
-    localparam logic [9:0] READING_LOW  = 10'd544;
-    localparam logic [9:0] READING_HIGH = 10'd992;
+    // A 25 to 75 % pattern reads 640 to 896 with ideal clocks. The range trim reads 25 % patterns
+    // at mid codes, where a 22 ps clock error and an 18 mV offset take that to about 530 at ss,
+    // so the window runs from below the lowest pad level to just under full scale instead.
+    localparam logic [9:0] READING_LOW  = 10'd480;
+    localparam logic [9:0] READING_HIGH = 10'd1008;
 
     typedef enum logic [1:0] {IDLE, SETTLE, DECIDE} state_t;
 

@@ -90,10 +90,11 @@ edge, and `compare_result` is taken on that rising edge. `compare_result` must t
 valid within half a `clk` cycle of the strobe's rising edge, and 1 means the pad average is
 above the DAC.
 
-A conversion below 544 or above 992 ends the pin with a detector error. A 25 to 75 % pattern
-reads 640 to 896 with ideal clocks. The window is wider by the largest clock error the lines
-can take (about 22 ps, 11 % of the 200 ps period) and by the comparator offset, so only a
-stuck or dead comparator falls outside it.
+A conversion below 480 or above 1008 ends the pin with a detector error. A 25 to 75 % pattern
+reads 640 to 896 with ideal clocks, but the range trim reads 25 % patterns at mid codes. There a
+22 ps clock error and an 18 mV comparator offset can take a reading down to about 530 at ss
+(with the DAC's full scale at 0.7 V). The window therefore runs from below the lowest pad level
+(0.33 V) to just under full scale, which still catches a comparator stuck at either level.
 
 ## Correction
 
@@ -180,7 +181,7 @@ Both ends are known, and |D(1)| is the smaller, so IB ends at 33. The null is at
 | error | PIN_ERRORS field | raised when |
 |---|---|---|
 | range | [8:0] | a knob's result sits at its window's end with the null beyond it |
-| detector | [17:9] | a conversion outside 544 to 992, a failed pin check, or a first step of the wrong sign or size |
+| detector | [17:9] | a conversion outside 480 to 1008, a failed pin check, or a first step of the wrong sign or size |
 | time-out | [26:18] | the pin has run for TIMEOUT cycles, and the conversion in flight is abandoned |
 
 ## Correction time
