@@ -5,7 +5,8 @@ module akapam_smoke;
 
     // case selection: 0 nominal, 1 held detector bus, 2 comparator stuck at 1,
     // 3 one pin beyond range, 4 short time-out, 5 de-emphasis at 7 and skipped trim,
-    // 6 comparator stuck at 0, 7 detector switched to the next pin
+    // 6 comparator stuck at 0, 7 detector switched to the next pin, 8 slow corner with a
+    // large offset, more noise and up to 5 ps of path mismatch
     int scenario = 0;
 
     logic              clk = 1'b0, clk_word = 1'b0, rst_n = 1'b0;
@@ -35,6 +36,7 @@ module akapam_smoke;
 
     // plant
     real vdd = 0.70;
+    real dac_full_scale = 0.70;
     real step_ps [4] = '{0.33, 0.37, 0.45, 0.66};
     real clock_error [9][4];
     real asymmetry = 1.5;
@@ -96,7 +98,7 @@ module akapam_smoke;
         noise = noise_v * $dist_normal(seed, 0, 1000) / 1000.0;
         if (scenario == 2)      compare_result <= 1'b1;
         else if (scenario == 6) compare_result <= 1'b0;
-        else compare_result <= pad_average() + offset_v + noise > dac_code * vdd / 1024.0;
+        else compare_result <= pad_average() + offset_v + noise > dac_code * dac_full_scale / 1024.0;
     end
 
     // APB
@@ -167,6 +169,17 @@ module akapam_smoke;
             clock_error[p][3] = 16.0 + 0.9 * (p % 2);
         end
         if (scenario == 3) clock_error[5][2] = 30.0;
+        if (scenario == 8) begin
+            vdd      = 0.665;
+            offset_v = -0.018;
+            noise_v  = 0.001;
+            step_ps  = '{0.40, 0.44, 0.50, 0.80};
+            for (int p = 0; p < 9; p++) begin
+                clock_error[p][1] += 5.0 * ((p % 3) - 1);
+                clock_error[p][2] -= 5.0 * ((p % 2) * 2 - 1);
+                clock_error[p][3] += 4.0 * ((p % 4) - 1.5) / 1.5;
+            end
+        end
 
         #3000 rst_n = 1'b1;
         repeat (4) @(posedge clk);
@@ -206,7 +219,7 @@ module akapam_smoke;
         end
 
         case (scenario)
-            0, 5: begin
+            0, 5, 8: begin
                 if (errors_read != 0) failures++;
                 for (int p = 0; p < 8; p++) if ($abs(dq_skew(p)) > 1.0 || $abs(dq_duty(p)) > 1.0) failures++;
                 if ($abs(ck_duty()) > 1.0) failures++;
