@@ -76,9 +76,9 @@ asserted, because the correction owns them then. No registers were added to the 
 
 The `strobe_code` output walks one code a cycle towards STROBE, so the receive divider never
 sees a jump of more than one step, whatever the write. A one-step write reaches the output one
-cycle after the register. The threshold reset values are the ladder taps nearest the three eye centres of ideal POD
-levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis` output is 0 on every pin
-while `busy` is asserted, whatever DEEMPHASIS holds.
+cycle after the register. The threshold reset values are the ladder taps nearest the three eye
+centres of ideal POD levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis`
+output is 0 on every pin while `busy` is asserted, whatever DEEMPHASIS holds.
 
 ## Detector conversions
 
@@ -113,7 +113,7 @@ within 30 % of that. Then for each trim from 0 to 3 we read the I-duty differenc
 0011) at IB = 0 and at IB = 63. The change F is twice the line's full scale R, so
 `R = 200 ps * F / swing`. We keep the lowest trim whose R lies in 24 to 31.5 ps, or else the
 one nearest that window, which is the rule the `dcdl` bench uses. A failed swing check or a
-reading outside the conversion window puts TRIM back as it was. CTRL[4] skips the trim.
+conversion outside the window puts TRIM back as it was. CTRL[4] skips the trim.
 
 ### One pin
 
@@ -210,7 +210,7 @@ more per pin. These figures are from the behavioural plant, not from the model o
 
 | scenario | result |
 |---|---|
-| 0, nominal | trim 2, no errors, DQ skew within 0.25 ps and duty within 0.88 % (half of `a`), clock 10 GHz duty 0.10 %, 71,588 cycles (114.5 us) |
+| 0, nominal | trim 2, no errors, DQ skew within 0.25 ps and duty within 0.88 % (the 1.5 ps fall asymmetry alone gives 0.75 %), clock 10 GHz duty 0.10 %, 71,588 cycles (114.5 us) |
 | 0, after the correction | checker 0 errors in 13,088 looped-back bits of pin 0 and errors counted with one stuck bit, strobe writes of 0 to 100 and back to 3 walked one code at a time |
 | 1, detector bus held at mid level | detector error on all nine pins, trim kept |
 | 2, comparator stuck at 1 | detector error on all nine pins, trim kept |
