@@ -60,15 +60,22 @@ module akapam_correction (
     localparam logic signed [15:0] HALF_STEP_PAIR   = 16'sd9;
     localparam logic signed [7:0]  SIZE_CHECK_STEP  = 8'sd4;
 
+    // The arithmetic is spread over several states, one adder or compare deep each, since
+    // every measurement leaves hundreds of idle cycles anyway.
     typedef enum logic [4:0] {
         IDLE,
         TRIM_SWING,
         TRIM_LINE,
+        TRIM_SCALE,
         TRIM_NEXT,
+        TRIM_PICK,
         TRIM_DONE,
         PIN_BEGIN,
         MID_MEASURE,
         ESTIMATE,
+        ESTIMATE_PHASE,
+        SHIFT_RANGE,
+        SHIFT_BASE,
         SHIFT,
         CHECK_MEASURE,
         PIN_CHECK,
@@ -76,6 +83,8 @@ module akapam_correction (
         SEARCH_NEXT,
         PROBE_MEASURE,
         PROBE_EVALUATE,
+        PROBE_UPDATE,
+        SEARCH_CHOOSE,
         SEARCH_RESULT,
         PIN_END,
         FINISH
@@ -90,43 +99,53 @@ module akapam_correction (
     logic        measure_abort;
     logic [11:0] reading;
     logic        reading_bad;
+    logic [11:0] positive_reading;
 
     // sequencing
     logic [2:0]  step;
-    logic [1:0]  trim_trial;
-    logic [1:0]  best_trim;
-    logic [1:0]  original_trim;
-    logic signed [23:0] best_distance;
-    logic        best_valid;
     logic [23:0] pin_cycles;
     logic        timed_out;
 
-    logic [11:0] readings [8];
+    // range trim
+    logic [1:0]  trim_trial;
+    logic [1:0]  best_trim;
+    logic [1:0]  original_trim;
+    logic        best_valid;
     logic signed [15:0] swing;
     logic signed [15:0] full_scale;
+    logic signed [23:0] scaled_full, window_bottom, window_top;
+    logic signed [23:0] trim_distance, best_distance;
+
+    // mid-code estimates and shift
+    logic signed [12:0] mid_differences [3];
+    logic [12:0]        pair_sum;
     logic signed [15:0] clock_asymmetry;
+    logic signed [7:0]  offset_i_duty, offset_q_duty, offset_phase, phase_raw;
+    logic signed [9:0]  relative_qb, shift_base;
 
     logic [5:0]  work_codes [4];
     logic [5:0]  base_codes [4];
 
     // search
     logic [1:0]  knob;
+    logic [3:0]  moving;
     logic signed [7:0]  window_low, window_high;
-    logic signed [7:0]  low, high, target;
+    logic signed [7:0]  low, high, target, chosen;
     logic signed [7:0]  first_target;
+    logic signed [15:0] difference, difference_offset, difference_magnitude;
     logic signed [15:0] low_difference, high_difference, first_difference;
+    logic signed [15:0] low_magnitude, high_magnitude;
+    logic signed [15:0] move, expected;
+    logic        step_up, step_large;
     logic        low_known, high_known;
     logic        final_probe;
     logic        first_taken;
     logic        first_checked;
+    logic        range_bad;
 
     logic [8:0]  range_errors;
     logic [8:0]  detector_errors;
     logic [8:0]  timeout_errors;
-
-    // estimates
-    logic signed [7:0] offset_i_duty, offset_q_duty, offset_phase;
-    logic signed [7:0] estimate_i_duty, estimate_q_duty, estimate_phase;
 
     assign pin_errors  = {timeout_errors, detector_errors, range_errors};
     assign code_pin    = pin;
@@ -140,7 +159,7 @@ module akapam_correction (
         .dac_code(dac_code), .compare_strobe(compare_strobe), .compare_result(compare_result)
     );
 
-    // knob tables
+    // pattern and code tables
     function automatic logic [3:0] knob_pattern(input logic [1:0] which, input logic complement);
         case (which)
             2'd0:    return complement ? P0011 : P1100;
@@ -181,10 +200,7 @@ module akapam_correction (
         endcase
     endfunction
 
-    function automatic logic signed [15:0] magnitude(input logic signed [15:0] value);
-        return value < 0 ? -value : value;
-    endfunction
-
+    // arithmetic helpers
     function automatic logic signed [7:0] clamp_offset(input logic signed [23:0] value);
         if (value > 24'sd63)       return 8'sd63;
         else if (value < -24'sd63) return -8'sd63;
@@ -192,98 +208,34 @@ module akapam_correction (
     endfunction
 
     function automatic logic [5:0] clamp_code(input logic signed [9:0] value);
-        if (value < 0)        return 6'd0;
-        else if (value > 63)  return TOP_CODE;
-        else                  return 6'(value);
+        if (value < 0)       return 6'd0;
+        else if (value > 63) return TOP_CODE;
+        else                 return 6'(value);
     endfunction
 
-    // Estimates divide by 9 (one code) and 18 (a pair) as multiply by 57 and shift.
-    logic signed [23:0] product_i, product_q, product_phase;
-    logic signed [15:0] phase_difference_mid;
-    assign phase_difference_mid = $signed({4'd0, readings[4]}) - $signed({4'd0, readings[5]});
-    assign product_i     = -(($signed({12'd0, readings[0]}) - $signed({12'd0, readings[1]})) * 24'sd57);
-    assign product_q     = -(($signed({12'd0, readings[2]}) - $signed({12'd0, readings[3]})) * 24'sd57);
-    assign product_phase = -(24'(phase_difference_mid) * 24'sd57);
+    function automatic logic signed [9:0] smaller(input logic signed [9:0] a, input logic signed [9:0] b);
+        return a < b ? a : b;
+    endfunction
 
-    always_comb begin
-        estimate_i_duty = clamp_offset(product_i >>> 9);
-        estimate_q_duty = clamp_offset(product_q >>> 9);
-        estimate_phase  = clamp_offset((product_phase >>> 10)
-                                       - ((24'(estimate_q_duty) - 24'(estimate_i_duty)) >>> 1));
-    end
+    function automatic logic signed [9:0] larger(input logic signed [9:0] a, input logic signed [9:0] b);
+        return a > b ? a : b;
+    endfunction
 
-    // shifted codes
+    // Estimates divide by 9 (one code) and 18 (a pair) as a multiply by -57 and a shift.
+    function automatic logic signed [23:0] times_minus_57(input logic signed [12:0] value);
+        logic signed [23:0] wide;
+        wide = 24'(value);
+        return (wide <<< 3) - (wide <<< 6) - wide;
+    endfunction
+
+    // codes of a probe
     logic signed [9:0] relative [4];
-    logic signed [9:0] relative_low, relative_high, shift_base;
-    always_comb begin
-        relative[0] = '0;
-        relative[1] = 10'(offset_phase);
-        relative[2] = 10'(offset_i_duty);
-        relative[3] = 10'(offset_phase) + 10'(offset_q_duty);
-        relative_low  = '0;
-        relative_high = '0;
-        for (int k = 1; k < 4; k++) begin
-            if (relative[k] < relative_low)  relative_low  = relative[k];
-            if (relative[k] > relative_high) relative_high = relative[k];
-        end
-        shift_base = 10'sd32 - ((relative_low + relative_high) >>> 1);
-    end
+    assign relative[0] = '0;
+    assign relative[1] = 10'(offset_phase);
+    assign relative[2] = 10'(offset_i_duty);
+    assign relative[3] = relative_qb;
 
-    // range trim arithmetic: full scale in ps is 200 * full_scale / swing
-    logic signed [23:0] scaled_full, window_bottom, window_top, trim_distance;
-    always_comb begin
-        scaled_full   = 24'(full_scale) * 24'sd400;
-        window_bottom = 24'(swing) * 24'sd48;
-        window_top    = 24'(swing) * 24'sd63;
-        if (scaled_full < window_bottom)   trim_distance = window_bottom - scaled_full;
-        else if (scaled_full > window_top) trim_distance = scaled_full - window_top;
-        else                               trim_distance = '0;
-    end
-
-    // probe arithmetic
-    logic signed [15:0] probe_difference;
-    logic signed [15:0] move, expected;
-    logic signed [7:0]  first_step;
-    logic               first_step_bad;
-    logic signed [15:0] half_step;
-    logic [3:0]         moving;
-    logic [11:0]        positive_reading;
-
-    assign moving    = knob_mask(knob);
-    assign half_step = knob == 2'd2 ? HALF_STEP_PAIR : HALF_STEP_SINGLE;
-
-    always_comb begin
-        probe_difference = $signed({4'd0, positive_reading}) - $signed({4'd0, reading});
-        if (pin == CLOCK_PIN && knob == 2'd2) probe_difference = probe_difference + 2 * clock_asymmetry;
-        move       = probe_difference - first_difference;
-        first_step = target - first_target;
-        expected   = knob == 2'd2 ? 16'(first_step) * SLOPE_PAIR : 16'(first_step) * SLOPE_SINGLE;
-        if (first_step > 0)
-            first_step_bad = move <= 0;
-        else
-            first_step_bad = move >= 0;
-        if (first_step >= SIZE_CHECK_STEP || first_step <= -SIZE_CHECK_STEP)
-            if (2 * magnitude(move) < magnitude(expected) || magnitude(move) > 2 * magnitude(expected))
-                first_step_bad = 1'b1;
-    end
-
-    // result of a search
-    logic signed [7:0]  chosen;
-    logic signed [15:0] chosen_difference;
-    logic               range_bad;
-    always_comb begin
-        if (magnitude(low_difference) <= magnitude(high_difference)) begin
-            chosen            = low;
-            chosen_difference = low_difference;
-        end else begin
-            chosen            = high;
-            chosen_difference = high_difference;
-        end
-        range_bad = (chosen == window_low && chosen_difference > half_step)
-                 || (chosen == window_high && chosen_difference < -half_step);
-    end
-
-    // knob window from the codes it moves
+    // window of the knob from the codes it moves
     logic signed [7:0] setup_low, setup_high;
     always_comb begin
         case (knob)
@@ -302,56 +254,88 @@ module akapam_correction (
         endcase
     end
 
-    assign timed_out  = timeout != '0 && pin_cycles >= timeout;
+    // first step: right sign, and half to twice the expected move for a step of 4 or more
+    logic first_step_bad;
+    always_comb begin
+        if (step_up)
+            first_step_bad = move <= 0 || (step_large && ((move <<< 1) < expected || move > (expected <<< 1)));
+        else
+            first_step_bad = move >= 0 || (step_large && ((move <<< 1) > expected || move < (expected <<< 1)));
+    end
+
+    logic signed [15:0] half_step;
+    assign half_step = knob == 2'd2 ? HALF_STEP_PAIR : HALF_STEP_SINGLE;
+    assign moving    = knob_mask(knob);
+
     assign measure_abort = state > PIN_BEGIN && state < PIN_END && timed_out;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state            <= IDLE;
-            busy             <= 1'b0;
-            done             <= 1'b0;
-            cycles           <= '0;
-            pin              <= '0;
-            test_pattern     <= P1010;
-            code_write       <= 1'b0;
-            trim_write       <= 1'b0;
-            trim_value       <= '0;
-            detector_select  <= '0;
-            measure_start    <= 1'b0;
-            measure_pending  <= 1'b0;
-            step             <= '0;
-            trim_trial       <= '0;
-            best_trim        <= '0;
-            original_trim    <= '0;
-            best_distance    <= '0;
-            best_valid       <= 1'b0;
-            pin_cycles       <= '0;
-            swing            <= '0;
-            full_scale       <= '0;
-            clock_asymmetry  <= '0;
-            knob             <= '0;
-            window_low       <= '0;
-            window_high      <= '0;
-            low              <= '0;
-            high             <= '0;
-            target           <= '0;
-            first_target     <= '0;
-            low_difference   <= '0;
-            high_difference  <= '0;
-            first_difference <= '0;
-            low_known        <= 1'b0;
-            high_known       <= 1'b0;
-            final_probe      <= 1'b0;
-            first_taken      <= 1'b0;
-            first_checked    <= 1'b0;
-            positive_reading <= '0;
-            range_errors     <= '0;
-            detector_errors  <= '0;
-            timeout_errors   <= '0;
-            offset_i_duty    <= '0;
-            offset_q_duty    <= '0;
-            offset_phase     <= '0;
-            for (int k = 0; k < 8; k++) readings[k] <= '0;
+            state                <= IDLE;
+            busy                 <= 1'b0;
+            done                 <= 1'b0;
+            cycles               <= '0;
+            pin                  <= '0;
+            test_pattern         <= P1010;
+            code_write           <= 1'b0;
+            trim_write           <= 1'b0;
+            trim_value           <= '0;
+            detector_select      <= '0;
+            measure_start        <= 1'b0;
+            measure_pending      <= 1'b0;
+            positive_reading     <= '0;
+            step                 <= '0;
+            pin_cycles           <= '0;
+            timed_out            <= 1'b0;
+            trim_trial           <= '0;
+            best_trim            <= '0;
+            original_trim        <= '0;
+            best_valid           <= 1'b0;
+            swing                <= '0;
+            full_scale           <= '0;
+            scaled_full          <= '0;
+            window_bottom        <= '0;
+            window_top           <= '0;
+            trim_distance        <= '0;
+            best_distance        <= '0;
+            pair_sum             <= '0;
+            clock_asymmetry      <= '0;
+            offset_i_duty        <= '0;
+            offset_q_duty        <= '0;
+            offset_phase         <= '0;
+            phase_raw            <= '0;
+            relative_qb          <= '0;
+            shift_base           <= '0;
+            knob                 <= '0;
+            window_low           <= '0;
+            window_high          <= '0;
+            low                  <= '0;
+            high                 <= '0;
+            target               <= '0;
+            chosen               <= '0;
+            first_target         <= '0;
+            difference           <= '0;
+            difference_offset    <= '0;
+            difference_magnitude <= '0;
+            low_difference       <= '0;
+            high_difference      <= '0;
+            first_difference     <= '0;
+            low_magnitude        <= '0;
+            high_magnitude       <= '0;
+            move                 <= '0;
+            expected             <= '0;
+            step_up              <= 1'b0;
+            step_large           <= 1'b0;
+            low_known            <= 1'b0;
+            high_known           <= 1'b0;
+            final_probe          <= 1'b0;
+            first_taken          <= 1'b0;
+            first_checked        <= 1'b0;
+            range_bad            <= 1'b0;
+            range_errors         <= '0;
+            detector_errors      <= '0;
+            timeout_errors       <= '0;
+            for (int k = 0; k < 3; k++) mid_differences[k] <= '0;
             for (int k = 0; k < 4; k++) begin
                 work_codes[k] <= MID_CODE;
                 base_codes[k] <= MID_CODE;
@@ -362,12 +346,13 @@ module akapam_correction (
             trim_write    <= 1'b0;
             if (busy) cycles <= cycles + 32'd1;
             pin_cycles <= pin_cycles + 24'd1;
+            timed_out  <= state != PIN_BEGIN && timeout != '0 && pin_cycles >= timeout;
 
             if (measure_abort) begin
                 // a hung pin ends here with its codes as they are
-                measure_pending <= 1'b0;
+                measure_pending     <= 1'b0;
                 timeout_errors[pin] <= 1'b1;
-                state <= PIN_END;
+                state               <= PIN_END;
             end else begin
                 case (state)
                     IDLE: begin
@@ -402,7 +387,9 @@ module akapam_correction (
                             measure_pending <= 1'b1;
                         end else if (measure_done) begin
                             measure_pending <= 1'b0;
-                            readings[step]  <= reading;
+                            if (step == '0)  swing <= $signed({4'd0, reading});
+                            else if (!step[2]) swing <= swing + $signed({4'd0, reading});
+                            else               swing <= swing - $signed({4'd0, reading});
                             if (reading_bad) begin
                                 state <= TRIM_DONE;
                             end else if (step == 3'd7) begin
@@ -414,12 +401,10 @@ module akapam_correction (
                         end
                     end
 
-                    // IB at 0 and at 63 for each trim: 1100, 0011 at each end
+                    // IB at 0 and at 63 for each trim, 1100 and 0011 at each end
                     TRIM_LINE: begin
                         if (!measure_pending) begin
                             if (step == '0) begin
-                                swing <= 16'(readings[0]) + 16'(readings[1]) + 16'(readings[2]) + 16'(readings[3])
-                                       - 16'(readings[4]) - 16'(readings[5]) - 16'(readings[6]) - 16'(readings[7]);
                                 trim_value <= trim_trial;
                                 trim_write <= 1'b1;
                             end
@@ -431,34 +416,49 @@ module akapam_correction (
                         end else if (measure_done) begin
                             measure_pending <= 1'b0;
                             case (step[1:0])
-                                2'd0: full_scale <= -$signed({4'd0, reading});
-                                2'd1: full_scale <= full_scale + $signed({4'd0, reading});
-                                2'd2: full_scale <= full_scale + $signed({4'd0, reading});
+                                2'd0:    full_scale <= -$signed({4'd0, reading});
+                                2'd1:    full_scale <= full_scale + $signed({4'd0, reading});
+                                2'd2:    full_scale <= full_scale + $signed({4'd0, reading});
                                 default: full_scale <= full_scale - $signed({4'd0, reading});
                             endcase
-                            if (reading_bad)          state <= TRIM_DONE;
-                            else if (step == 3'd3)    state <= TRIM_NEXT;
-                            else                      step  <= step + 3'd1;
+                            if (reading_bad)       state <= TRIM_DONE;
+                            else if (step == 3'd3) state <= TRIM_SCALE;
+                            else                   step  <= step + 3'd1;
                         end
                     end
 
+                    // full scale in ps is 200 * full_scale / swing, kept if in 24 to 31.5 ps
+                    TRIM_SCALE: begin
+                        scaled_full   <= (24'(full_scale) <<< 8) + (24'(full_scale) <<< 7) + (24'(full_scale) <<< 4);
+                        window_bottom <= (24'(swing) <<< 5) + (24'(swing) <<< 4);
+                        window_top    <= (24'(swing) <<< 6) - 24'(swing);
+                        state         <= TRIM_NEXT;
+                    end
+
                     TRIM_NEXT: begin
+                        if (scaled_full < window_bottom)   trim_distance <= window_bottom - scaled_full;
+                        else if (scaled_full > window_top) trim_distance <= scaled_full - window_top;
+                        else                               trim_distance <= '0;
                         if (swing < SWING_LOW || swing > SWING_HIGH) begin
                             best_valid <= 1'b0;
                             state      <= TRIM_DONE;
                         end else begin
-                            if (!best_valid || trim_distance < best_distance) begin
-                                best_valid    <= 1'b1;
-                                best_trim     <= trim_trial;
-                                best_distance <= trim_distance;
-                            end
-                            step <= '0;
-                            if (trim_trial == 2'd3) begin
-                                state <= TRIM_DONE;
-                            end else begin
-                                trim_trial <= trim_trial + 2'd1;
-                                state      <= TRIM_LINE;
-                            end
+                            state <= TRIM_PICK;
+                        end
+                    end
+
+                    TRIM_PICK: begin
+                        if (!best_valid || trim_distance < best_distance) begin
+                            best_valid    <= 1'b1;
+                            best_trim     <= trim_trial;
+                            best_distance <= trim_distance;
+                        end
+                        step <= '0;
+                        if (trim_trial == 2'd3) begin
+                            state <= TRIM_DONE;
+                        end else begin
+                            trim_trial <= trim_trial + 2'd1;
+                            state      <= TRIM_LINE;
                         end
                     end
 
@@ -486,7 +486,12 @@ module akapam_correction (
                             measure_pending <= 1'b1;
                         end else if (measure_done) begin
                             measure_pending <= 1'b0;
-                            readings[step]  <= reading;
+                            if (!step[0]) begin
+                                positive_reading <= reading;
+                            end else begin
+                                mid_differences[step[2:1]] <= $signed({1'b0, positive_reading}) - $signed({1'b0, reading});
+                                if (step == 3'd5) pair_sum <= 13'(positive_reading) + 13'(reading);
+                            end
                             if (reading_bad) begin
                                 detector_errors[pin] <= 1'b1;
                                 state <= PIN_END;
@@ -500,20 +505,37 @@ module akapam_correction (
                     end
 
                     ESTIMATE: begin
-                        offset_i_duty <= estimate_i_duty;
-                        offset_q_duty <= estimate_q_duty;
-                        offset_phase  <= estimate_phase;
-                        state         <= SHIFT;
+                        offset_i_duty <= clamp_offset(times_minus_57(mid_differences[0]) >>> 9);
+                        offset_q_duty <= clamp_offset(times_minus_57(mid_differences[1]) >>> 9);
+                        phase_raw     <= clamp_offset(times_minus_57(mid_differences[2]) >>> 10);
+                        state         <= ESTIMATE_PHASE;
+                    end
+
+                    // the pair also makes up for the IB and QB moves
+                    ESTIMATE_PHASE: begin
+                        offset_phase <= clamp_offset(24'(phase_raw) - ((24'(offset_q_duty) - 24'(offset_i_duty)) >>> 1));
+                        state        <= SHIFT_RANGE;
+                    end
+
+                    SHIFT_RANGE: begin
+                        relative_qb <= 10'(offset_phase) + 10'(offset_q_duty);
+                        state       <= SHIFT_BASE;
                     end
 
                     // one common shift centres the needed codes in the range
+                    SHIFT_BASE: begin
+                        shift_base <= 10'sd32 - ((smaller(smaller(relative[0], relative[1]), smaller(relative[2], relative[3]))
+                                                + larger(larger(relative[0], relative[1]), larger(relative[2], relative[3]))) >>> 1);
+                        state      <= SHIFT;
+                    end
+
                     SHIFT: begin
                         for (int k = 0; k < 4; k++) work_codes[k] <= clamp_code(shift_base + relative[k]);
                         code_write <= 1'b1;
                         state      <= CHECK_MEASURE;
                     end
 
-                    // pin check: 1110 less 0001 is half the pad swing
+                    // pin check, 1110 less 0001 is half the pad swing
                     CHECK_MEASURE: begin
                         if (!measure_pending) begin
                             test_pattern    <= step[0] ? P0001 : P1110;
@@ -522,12 +544,11 @@ module akapam_correction (
                         end else if (measure_done) begin
                             measure_pending <= 1'b0;
                             if (step[0]) begin
-                                swing <= swing - $signed({4'd0, reading});
+                                swing           <= swing - $signed({4'd0, reading});
                                 clock_asymmetry <= clock_asymmetry - $signed({4'd0, reading});
                             end else begin
-                                swing <= $signed({4'd0, reading});
-                                clock_asymmetry <= $signed({4'd0, readings[4]}) + $signed({4'd0, readings[5]})
-                                                 - $signed({4'd0, reading});
+                                swing           <= $signed({4'd0, reading});
+                                clock_asymmetry <= $signed({3'd0, pair_sum}) - $signed({4'd0, reading});
                             end
                             if (reading_bad) begin
                                 detector_errors[pin] <= 1'b1;
@@ -550,17 +571,20 @@ module akapam_correction (
                         end
                     end
 
+                    // The clock lane's pair knob nulls the 10 GHz half periods, so its difference
+                    // carries twice the asymmetry reading 1010 + 0101 - 1110 - 0001.
                     SEARCH_SETUP: begin
                         for (int k = 0; k < 4; k++) base_codes[k] <= work_codes[k];
-                        window_low    <= setup_low;
-                        window_high   <= setup_high;
-                        low           <= setup_low;
-                        high          <= setup_high;
-                        low_known     <= 1'b0;
-                        high_known    <= 1'b0;
-                        first_taken   <= 1'b0;
-                        first_checked <= 1'b0;
-                        state         <= SEARCH_NEXT;
+                        window_low        <= setup_low;
+                        window_high       <= setup_high;
+                        low               <= setup_low;
+                        high              <= setup_high;
+                        low_known         <= 1'b0;
+                        high_known        <= 1'b0;
+                        first_taken       <= 1'b0;
+                        first_checked     <= 1'b0;
+                        difference_offset <= (pin == CLOCK_PIN && knob == 2'd2) ? clock_asymmetry <<< 1 : '0;
+                        state             <= SEARCH_NEXT;
                     end
 
                     // bisect while the bracket is wider than one code, then fill in its ends
@@ -578,9 +602,12 @@ module akapam_correction (
                             final_probe <= 1'b1;
                             state       <= PROBE_MEASURE;
                         end else begin
-                            if (!high_known) high_difference <= low_difference;
+                            if (!high_known) begin
+                                high_difference <= low_difference;
+                                high_magnitude  <= low_magnitude;
+                            end
                             high_known <= 1'b1;
-                            state      <= SEARCH_RESULT;
+                            state      <= SEARCH_CHOOSE;
                         end
                         step <= '0;
                     end
@@ -591,6 +618,11 @@ module akapam_correction (
                                 for (int k = 0; k < 4; k++)
                                     if (moving[k]) work_codes[k] <= 6'(8'(base_codes[k]) + target);
                                 code_write <= 1'b1;
+                                expected   <= knob == 2'd2 ? 16'(target - first_target) * SLOPE_PAIR
+                                                           : 16'(target - first_target) * SLOPE_SINGLE;
+                                step_up    <= target > first_target;
+                                step_large <= target - first_target >= SIZE_CHECK_STEP
+                                           || target - first_target <= -SIZE_CHECK_STEP;
                             end
                             test_pattern    <= knob_pattern(knob, step[0]);
                             measure_start   <= 1'b1;
@@ -601,47 +633,70 @@ module akapam_correction (
                                 detector_errors[pin] <= 1'b1;
                                 state <= PIN_END;
                             end else if (step[0]) begin
-                                state <= PROBE_EVALUATE;
+                                difference <= $signed({4'd0, positive_reading}) - $signed({4'd0, reading})
+                                            + difference_offset;
+                                state      <= PROBE_EVALUATE;
                             end else begin
                                 positive_reading <= reading;
-                                step <= 3'd1;
+                                step             <= 3'd1;
                             end
                         end
                     end
 
                     PROBE_EVALUATE: begin
+                        difference_magnitude <= difference < 0 ? -difference : difference;
+                        move                 <= difference - first_difference;
+                        state                <= PROBE_UPDATE;
+                    end
+
+                    PROBE_UPDATE: begin
                         state <= SEARCH_NEXT;
                         if (final_probe) begin
                             if (target == low && !low_known) begin
-                                low_difference <= probe_difference;
+                                low_difference <= difference;
+                                low_magnitude  <= difference_magnitude;
                                 low_known      <= 1'b1;
                             end else begin
-                                high_difference <= probe_difference;
+                                high_difference <= difference;
+                                high_magnitude  <= difference_magnitude;
                                 high_known      <= 1'b1;
                             end
                         end else begin
                             if (!first_taken) begin
                                 first_taken      <= 1'b1;
                                 first_target     <= target;
-                                first_difference <= probe_difference;
+                                first_difference <= difference;
                             end else if (!first_checked) begin
-                                // first step of the search: right sign and about the right size
                                 first_checked <= 1'b1;
                                 if (first_step_bad) begin
                                     detector_errors[pin] <= 1'b1;
                                     state <= PIN_END;
                                 end
                             end
-                            if (probe_difference >= 0) begin
+                            if (difference >= 0) begin
                                 high            <= target;
-                                high_difference <= probe_difference;
+                                high_difference <= difference;
+                                high_magnitude  <= difference_magnitude;
                                 high_known      <= 1'b1;
                             end else begin
                                 low             <= target;
-                                low_difference  <= probe_difference;
+                                low_difference  <= difference;
+                                low_magnitude   <= difference_magnitude;
                                 low_known       <= 1'b1;
                             end
                         end
+                    end
+
+                    // keep the end nearer the null; a range error only if the null lies beyond
+                    SEARCH_CHOOSE: begin
+                        if (low_magnitude <= high_magnitude) begin
+                            chosen    <= low;
+                            range_bad <= low == window_low && low_difference > half_step;
+                        end else begin
+                            chosen    <= high;
+                            range_bad <= high == window_high && high_difference < -half_step;
+                        end
+                        state <= SEARCH_RESULT;
                     end
 
                     SEARCH_RESULT: begin

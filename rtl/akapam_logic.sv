@@ -133,7 +133,7 @@ module akapam_logic (
 
     // receive check
     akapam_checker prbs_checker (
-        .clk_word(clk_word), .rst_n(rst_word_n),
+        .clk_word(clk_word), .clk(clk), .rst_n(rst_word_n), .rst_logic_n(rst_logic_n),
         .enable(checker_enable), .realign(checker_realign),
         .rx_msb(rx_msb), .rx_lsb(rx_lsb),
         .error_count(error_count), .bits_checked(bits_checked)

@@ -10,22 +10,23 @@ module akapam_word_stage (
 );
 
     logic seen_toggle;
-    logic first_half;
-
-    assign first_half = word_toggle != seen_toggle;
+    logic second_half;
 
     // Launch on the falling edge so that the serializer, which loads on the rising edge,
-    // sees the word 400 ps after it changes instead of at the same edge.
+    // sees the word 400 ps after it changes instead of at the same edge. The half select is
+    // decided one word cycle ahead, so its fanout of 256 has a whole cycle.
     always_ff @(negedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             seen_toggle <= 1'b0;
+            second_half <= 1'b0;
             word_msb    <= '0;
             word_lsb    <= '0;
         end else begin
             seen_toggle <= word_toggle;
+            second_half <= word_toggle != seen_toggle;
             for (int p = 0; p < 8; p++) begin
-                word_msb[p * 16 +: 16] <= first_half ? symbols_msb[p * 32 +: 16] : symbols_msb[p * 32 + 16 +: 16];
-                word_lsb[p * 16 +: 16] <= first_half ? symbols_lsb[p * 32 +: 16] : symbols_lsb[p * 32 + 16 +: 16];
+                word_msb[p * 16 +: 16] <= second_half ? symbols_msb[p * 32 + 16 +: 16] : symbols_msb[p * 32 +: 16];
+                word_lsb[p * 16 +: 16] <= second_half ? symbols_lsb[p * 32 + 16 +: 16] : symbols_lsb[p * 32 +: 16];
             end
         end
     end

@@ -17,6 +17,7 @@ words to the serializers, and a PRBS-15 checker on `clk_word` counts errors on o
 | `akapam_prbs15_step.sv` | PRBS-15 step of WIDTH bits |
 | `akapam_word_stage.sv` | 32:16 stage |
 | `akapam_checker.sv` | PRBS-15 checker |
+| `akapam_wide_counter.sv` | checker counters, kept in segments on `clk_word` and summed on `clk` |
 
 `make rtl` runs the synthesis check (Yosys with `read_slang`) and fails on latches, undriven
 nets or multiple drivers. `make rtl-smoke` runs the directed Icarus test in `smoke/`.
@@ -53,6 +54,16 @@ Every other bit of this sequence is again a PRBS-15, so we run the msb and lsb s
 32-bit generators and their interleave is the pin's PRBS-15. The generators only step while
 CTRL[1] is set and the pin is not under correction.
 
+## PRBS-15 checker
+
+The checker takes the 16 received symbols of one DQ pin (`rx_msb`, `rx_lsb`) on every rising
+`clk_word` edge, in the same bit order as the transmit words. CTRL[3] realigns it, which loads
+the last 15 received bits as its state and clears both counters. From then on, while CTRL[2] is
+set, it predicts each word from its own state, so a bit error counts once rather than three
+times as in a self-synchronising checker. Its state only advances while it is enabled, so it
+needs a realign after being turned off. A word shows in ERROR_COUNT and BITS_CHECKED within
+about 10 ns of its arrival.
+
 ## Registers
 
 APB3, 32-bit, byte addresses, no wait states. An unmapped address returns `pslverr`. Writes to
@@ -68,8 +79,8 @@ asserted, because the correction owns them then. No registers were added to the 
 | 0x010 | DEEMPHASIS | RW | 0 | [3p+2:3p] de-emphasis code of DQ pin p |
 | 0x014 | STROBE | RW | 0 | [6:0] strobe code |
 | 0x018 | THRESHOLDS | RW | 11, 32, 53 | [5:0] low, [13:8] mid, [21:16] high |
-| 0x01C | ERROR_COUNT | RO | 0 | checker bit errors since the last realign, saturating |
-| 0x020 | BITS_CHECKED | RO | 0 | checker bits compared since the last realign, saturating |
+| 0x01C | ERROR_COUNT | RO | 0 | checker bit errors since the last realign, held once it reaches 0xFFFF_0000 |
+| 0x020 | BITS_CHECKED | RO | 0 | checker bits compared since the last realign, held likewise |
 | 0x024 | TIMEOUT | RW | 16384 | [23:0] per-pin time-out in `clk` cycles, 0 turns it off |
 | 0x028 | CYCLES | RO | 0 | `clk` cycles of the last correction, counting while busy |
 | 0x100 + 4(4p + k) | CODE | RW | 32 | [5:0] delay code of pin p (8 is the clock lane), phase k (0 I, 1 Q, 2 IB, 3 QB) |
@@ -210,8 +221,8 @@ more per pin. These figures are from the behavioural plant, not from the model o
 
 | scenario | result |
 |---|---|
-| 0, nominal | trim 2, no errors, DQ skew within 0.25 ps and duty within 0.88 % (the 1.5 ps fall asymmetry alone gives 0.75 %), clock 10 GHz duty 0.10 %, 71,588 cycles (114.5 us) |
-| 0, after the correction | checker 0 errors in 13,088 looped-back bits of pin 0 and errors counted with one stuck bit, strobe writes of 0 to 100 and back to 3 walked one code at a time |
+| 0, nominal | trim 2, no errors, DQ skew within 0.25 ps and duty within 0.88 % (the 1.5 ps fall asymmetry alone gives 0.75 %), clock 10 GHz duty 0.10 %, 71,810 cycles (114.9 us) |
+| 0, after the correction | checker 0 errors in 12,864 looped-back bits of pin 0 and errors counted with one stuck bit, strobe writes of 0 to 100 and back to 3 walked one code at a time |
 | 1, detector bus held at mid level | detector error on all nine pins, trim kept |
 | 2, comparator stuck at 1 | detector error on all nine pins, trim kept |
 | 3, pin 5 IB 30 ps late | range error on pin 5 only |
