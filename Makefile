@@ -61,7 +61,7 @@ rtl:
 rtl-smoke:
 	mkdir -p build
 	iverilog -g2012 -o build/akapam_smoke.vvp -s akapam_smoke $(RTL_SOURCES) rtl/smoke/akapam_smoke.sv
-	@for scenario in 0 1 2 3 4 5 6 7 8; do \
+	@for scenario in 0 1 2 3 4 5 6 7 8 9; do \
 	  vvp -n build/akapam_smoke.vvp +scenario=$$scenario > build/akapam_smoke_$$scenario.log 2>&1; \
 	  grep -q "^PASS scenario $$scenario," build/akapam_smoke_$$scenario.log \
 	    || { tail -n 20 build/akapam_smoke_$$scenario.log; echo "rtl-smoke: scenario $$scenario failed"; exit 1; }; \

@@ -6,7 +6,7 @@ module akapam_smoke;
     // case selection: 0 nominal, 1 held detector bus, 2 comparator stuck at 1,
     // 3 one pin beyond range, 4 short time-out, 5 de-emphasis at 7 and skipped trim,
     // 6 comparator stuck at 0, 7 detector switched to the next pin, 8 slow corner with a
-    // large offset, more noise and up to 5 ps of path mismatch
+    // large offset, more noise and up to 5 ps of path mismatch, 9 register behaviour
     int scenario = 0;
 
     logic              clk = 1'b0, clk_word = 1'b0, rst_n = 1'b0;
@@ -121,6 +121,65 @@ module akapam_smoke;
         psel <= 1'b0; penable <= 1'b0;
     endtask
 
+    logic [31:0] value;
+    logic [31:0] errors_read;
+    int          failures = 0;
+    int          unknown_outputs = 0;
+
+    task automatic expect_read(input logic [11:0] address, input logic [31:0] wanted, input logic error);
+        logic [31:0] data;
+        apb_read(address, data);
+        if (data !== wanted || pslverr !== error) begin
+            $display("FAIL read %03h gave %08h (error %b), expected %08h (error %b)", address, data, pslverr, wanted, error);
+            failures++;
+        end
+    endtask
+
+    // reset values, read-only fields, unmapped addresses, code storage
+    task automatic check_registers();
+        expect_read(12'h000, 32'h0, 1'b0);
+        expect_read(12'h004, 32'h0, 1'b0);
+        expect_read(12'h00C, 32'h0, 1'b0);
+        expect_read(12'h018, 32'h0035_200B, 1'b0);
+        expect_read(12'h024, 32'd16384, 1'b0);
+        expect_read(12'h18C, 32'd32, 1'b0);
+        expect_read(12'h190, 32'h0, 1'b1);
+        expect_read(12'h02C, 32'h0, 1'b1);
+        apb_write(12'h004, 32'hFFFF_FFFF);
+        apb_write(12'h028, 32'hFFFF_FFFF);
+        expect_read(12'h004, 32'h0, 1'b0);
+        expect_read(12'h028, 32'h0, 1'b0);
+        apb_write(12'h114, 32'd17);
+        expect_read(12'h114, 32'd17, 1'b0);
+        if (delay_code[5 * 6 +: 6] !== 6'd17) begin
+            $display("FAIL code of pin 1 phase Q not on the port");
+            failures++;
+        end
+        apb_write(12'h018, 32'h0030_2010);
+        @(posedge clk);
+        if (threshold_code !== {6'h30, 6'h20, 6'h10}) begin
+            $display("FAIL thresholds not on the port");
+            failures++;
+        end
+        apb_write(12'h000, 32'h16);
+        expect_read(12'h000, 32'h16, 1'b0);
+        apb_write(12'h024, 32'd300);
+    endtask
+
+    // bus writes to TRIM and CODE and a second start are dropped while busy
+    task automatic check_while_busy();
+        repeat (4) @(posedge clk);
+        apb_write(12'h00C, 32'd3);
+        apb_write(12'h18C, 32'd5);
+        apb_write(12'h000, 32'h13);
+        expect_read(12'h004, 32'h1, 1'b0);
+        expect_read(12'h00C, 32'd0, 1'b0);
+        if (delay_code[35 * 6 +: 6] === 6'd5) begin
+            $display("FAIL code write taken while busy");
+            failures++;
+        end
+    endtask
+
     // residuals as the lane defines them
     function automatic real dq_skew(int p);
         real r0, f2, r1, f3;
@@ -155,10 +214,6 @@ module akapam_smoke;
         strobe_before = strobe_code;
     end
 
-    logic [31:0] value;
-    logic [31:0] errors_read;
-    int          failures = 0;
-    int          unknown_outputs = 0;
 
     initial begin
         if (!$value$plusargs("scenario=%d", scenario)) scenario = 0;
@@ -191,11 +246,13 @@ module akapam_smoke;
         end
 
         if (scenario == 4) apb_write(12'h024, 32'd2000);
+        if (scenario == 9) check_registers();
         if (scenario == 5) begin
             apb_write(12'h010, 32'hFF_FFFF);
             apb_write(12'h00C, 32'd2);
         end
-        apb_write(12'h000, scenario == 5 ? 32'h13 : 32'h03);
+        apb_write(12'h000, (scenario == 5 || scenario == 9) ? 32'h13 : 32'h03);
+        if (scenario == 9) check_while_busy();
         wait (done === 1'b1);
         apb_read(12'h028, value);
         $display("cycles %0d (%0.1f us)", value, value * 1.6e-3);
@@ -226,7 +283,7 @@ module akapam_smoke;
             end
             1, 2, 6, 7: if (errors_read[17:9] != 9'h1FF || errors_read[8:0] != 0 || errors_read[26:18] != 0) failures++;
             3:    if (errors_read != 27'h20) failures++;
-            4:    if (errors_read[26:18] != 9'h1FF) failures++;
+            4, 9: if (errors_read[26:18] != 9'h1FF) failures++;
             default: ;
         endcase
 
