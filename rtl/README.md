@@ -231,4 +231,4 @@ more per pin. These figures are from the behavioural plant, not from the model o
 | 6, comparator stuck at 0 | detector error on all nine pins, trim kept |
 | 7, detector switched to the next pin | detector error on all nine pins, trim kept |
 | 8, pad at 0.665 V against a 0.70 V DAC, -18 mV offset, 1 mV noise, steps 0.40 to 0.80 ps, up to 5 ps more clock error per pin | trim 0 (25.2 ps), no errors, DQ skew within 0.17 ps and duty within 0.90 %, clock 10 GHz duty 0.30 % |
-| 9, register behaviour | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, codes and thresholds on their ports, CTRL read back; while busy a second start and writes to TRIM and CODE are dropped; TIMEOUT 300 times out every pin |
+| 9, register behaviour | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, codes and thresholds on their ports, CTRL read back, a second start and TRIM and CODE writes dropped while busy, and every pin timed out at TIMEOUT 300 |
