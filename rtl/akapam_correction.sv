@@ -228,7 +228,7 @@ module akapam_correction (
         return (wide <<< 3) - (wide <<< 6) - wide;
     endfunction
 
-    // codes of a probe
+    // needed offsets of I, Q, IB and QB
     logic signed [9:0] relative [4];
     assign relative[0] = '0;
     assign relative[1] = 10'(offset_phase);
@@ -687,7 +687,7 @@ module akapam_correction (
                         end
                     end
 
-                    // keep the end nearer the null; a range error only if the null lies beyond
+                    // keep the end nearer the null, and flag a null beyond the window
                     SEARCH_CHOOSE: begin
                         if (low_magnitude <= high_magnitude) begin
                             chosen    <= low;

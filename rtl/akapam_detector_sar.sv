@@ -1,4 +1,4 @@
-// Detector conversions: four 10-bit successive approximations summed into one reading.
+// Detector conversions, four 10-bit successive approximations summed into one reading.
 // Every conversion waits 32 cycles for the low-pass to settle, then makes ten decisions
 // of one cycle each. The DAC code moves on the rising clk edge, compare_strobe rises on
 // the falling edge half a cycle later, and compare_result is taken on the next rising edge.
