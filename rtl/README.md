@@ -150,7 +150,8 @@ every knob:
 The clock lane runs the same three knobs, but its knob 2 nulls the 10 GHz half periods rather
 than the pad's slot widths. The sum of the 1010 and 0101 readings less the sum of the 1110 and
 0001 readings gives `A = a1 + a2`, and knob 2 searches on the 1010/0101 difference plus 2A.
-That is zero when `F1 - R0 = F3 - R2 = 50 ps` for equal fall asymmetries.
+That is zero when `F1 - R0 = F3 - R2 = 50 ps` for equal fall asymmetries. Knobs 0 and 1 are
+still needed there, because they make the two half periods equal while knob 2 sets their sum.
 
 ### Knob search
 
