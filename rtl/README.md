@@ -200,14 +200,15 @@ Both ends are known, and |D(1)| is the smaller, so IB ends at 33. The null is at
 
 A reading takes 4 x 42 = 168 cycles plus 3 cycles of handshake, 171 cycles (274 ns). A pin
 takes 8 readings before its searches and 2 a probe. A full-window search is 6 probes, and at
-most 8 when both ends must be filled in.
+most 8 when both ends must be filled in. The arithmetic between readings adds 3 cycles a probe
+and about 20 a pin.
 
 | part | readings | cycles | time |
 |---|---|---|---|
-| range trim | 8 + 4 x 4 = 24 | 4,104 | 6.6 us |
-| one pin, usual | 8 + 3 x 6 x 2 = 44 | about 7,560 | 12.1 us |
-| one pin, longest | 8 + 3 x 8 x 2 = 56 | about 9,600 | 15.4 us |
-| trim and nine pins, longest | 528 | about 90,400 | 145 us |
+| range trim | 8 + 4 x 4 = 24 | about 4,120 | 6.6 us |
+| one pin, usual | 8 + 3 x 6 x 2 = 44 | about 7,600 | 12.2 us |
+| one pin, longest | 8 + 3 x 8 x 2 = 56 | about 9,700 | 15.5 us |
+| trim and nine pins, longest | 528 | about 91,400 | 146 us |
 
 The default TIMEOUT of 16,384 cycles (26 us) sits well above the longest pin.
 
