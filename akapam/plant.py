@@ -1,0 +1,251 @@
+"""The analog side of the nine pins as the correction logic sees it, read from a plant file."""
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from akapam.waves import finite_number, finite_vector
+
+PERIOD_PS = 200.0
+SPACING_PS = 50.0
+PHASES = 4
+CODES = 64
+TRIMS = 4
+PIN_NAMES = tuple(f"dq{p}" for p in range(8)) + ("ck",)
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    clock_error_ps: np.ndarray
+    asymmetry_ps: np.ndarray
+    level_v: np.ndarray
+
+
+class Comparator:
+    """The detector's StrongARM against the R-2R DAC, with its offset and seeded noise."""
+
+    def __init__(self, offset_mv: float, noise_mv: float, full_scale_v: float, bits: int, seed: int = 1):
+        self.offset_mv = finite_number("offset_mv", offset_mv)
+        self.noise_mv = finite_number("noise_mv", noise_mv)
+        if self.noise_mv < 0:
+            raise ValueError("noise_mv must not be negative")
+        self.full_scale_v = finite_number("full_scale_v", full_scale_v)
+        self.bits = _integer("DAC bits", bits, 1, 16)
+        self.generator = np.random.default_rng(seed)
+
+    def threshold_v(self, code: int) -> float:
+        code = _integer("DAC code", code, 0, (1 << self.bits) - 1)
+        return code * self.full_scale_v / (1 << self.bits)
+
+    def decide(self, average_v: float, code: int) -> int:
+        """1 when the pad average, offset and one noise draw lie above the DAC."""
+        average_v = finite_number("pad average", average_v)
+        noise = self.noise_mv * self.generator.standard_normal() if self.noise_mv > 0 else 0.0
+        return int(average_v + 1e-3 * (self.offset_mv + noise) > self.threshold_v(code))
+
+
+def _integer(name: str, value, low: int, high: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be an integer, got {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{name} must lie in {low}..{high}, got {value}")
+    return int(value)
+
+
+def _field(data: dict, key: str, where: str):
+    if not isinstance(data, dict) or key not in data:
+        raise ValueError(f"{where} has no {key!r}")
+    return data[key]
+
+
+def _four(name: str, values) -> np.ndarray:
+    array = finite_vector(name, values, PHASES)
+    if array.size != PHASES:
+        raise ValueError(f"{name} needs exactly {PHASES} values, got {array.size}")
+    return array
+
+
+def pattern_symbols(pattern: str) -> list[int]:
+    """A pad pattern written in time order, 1 for symbol 3 and 0 for symbol 0 ("1100" is 3, 3, 0, 0)."""
+    if not isinstance(pattern, str) or not pattern or set(pattern) - {"0", "1"}:
+        raise ValueError(f"a pattern is a string of 0 and 1, got {pattern!r}")
+    return [3 * int(bit) for bit in pattern]
+
+
+def slot_voltages(levels, symbols, vdd: float, deemphasis: int = 0) -> np.ndarray:
+    """Pad level of each slot with the de-emphasis segment at the given code.
+
+    The segment's k slices of 840 ohm drive the complement of the previous symbol's MSB against
+    three 120 ohm segments and the 40 ohm termination, so a level becomes
+    (6 V + VDD e k/7) / (6 + k/7) with e the segment's state.
+    """
+    levels = _four("levels", levels)
+    deemphasis = _integer("de-emphasis code", deemphasis, 0, 7)
+    symbols = [_integer("symbol", s, 0, 3) for s in symbols]
+    if not symbols:
+        raise ValueError("no symbols")
+    weight = deemphasis / 7
+    voltages = []
+    for j, symbol in enumerate(symbols):
+        lifted = 1 - (symbols[j - 1] >> 1)
+        voltages.append((6 * levels[symbol] + vdd * lifted * weight) / (6 + weight))
+    return np.array(voltages)
+
+
+def pad_average(times, asymmetry, voltages) -> float:
+    """Pad average of a repeating slot sequence through the detector's low-pass.
+
+    Slot j goes out between boundary j mod 4 and the next one. A slot entered by a falling
+    transition starts asymmetry[k] later than its boundary time.
+    """
+    times = _four("boundary times", times)
+    asymmetry = _four("asymmetry", asymmetry)
+    voltages = finite_vector("slot voltages", voltages, PHASES)
+    if voltages.size % PHASES:
+        raise ValueError(f"a pattern needs a multiple of {PHASES} slots, got {voltages.size}")
+    period = PERIOD_PS * voltages.size / PHASES
+
+    starts = []
+    for j, level in enumerate(voltages):
+        k = j % PHASES
+        start = times[k] + PERIOD_PS * (j // PHASES)
+        if level < voltages[j - 1]:
+            start += asymmetry[k]
+        starts.append(start)
+    starts.append(starts[0] + period)
+
+    durations = np.diff(starts)
+    return float(np.dot(voltages, durations) / period)
+
+
+def dq_skew_ps(times, asymmetry) -> float:
+    """abs((R1 + F3)/2 - (R0 + F2)/2 - 50 ps) from the 1100 and 0110 pad clocks."""
+    times, asymmetry = _four("boundary times", times), _four("asymmetry", asymmetry)
+    rise0, rise1 = times[0], times[1]
+    fall2, fall3 = times[2] + asymmetry[2], times[3] + asymmetry[3]
+    return float(abs((rise1 + fall3) / 2 - (rise0 + fall2) / 2 - SPACING_PS))
+
+
+def dq_duty_error_pct(times, asymmetry) -> float:
+    """Worse of the I and Q pad clocks' high time off 50 % of 200 ps."""
+    times, asymmetry = _four("boundary times", times), _four("asymmetry", asymmetry)
+    high_i = times[2] + asymmetry[2] - times[0]
+    high_q = times[3] + asymmetry[3] - times[1]
+    return float(max(abs(high_i / PERIOD_PS - 0.5), abs(high_q / PERIOD_PS - 0.5)) * 100)
+
+
+def clock_duty_error_pct(times, asymmetry) -> float:
+    """The clock lane's 10 GHz duty error from 1010, the worse high half in % of 100 ps."""
+    times, asymmetry = _four("boundary times", times), _four("asymmetry", asymmetry)
+    first = times[1] + asymmetry[1] - times[0]
+    second = times[3] + asymmetry[3] - times[2]
+    return float(max(abs(first - SPACING_PS), abs(second - SPACING_PS)) / (2 * SPACING_PS) * 100)
+
+
+class Plant:
+    """One corner's delay lines, pins and detector, as a plant file gives them."""
+
+    def __init__(self, data: dict):
+        where = "plant"
+        self.generator = str(_field(data, "generator", where))
+        self.corner = str(_field(data, "corner", where))
+        self.vdd = finite_number("vdd", _field(data, "vdd", where))
+        if not 0 < self.vdd < 2:
+            raise ValueError(f"vdd of {self.vdd} V is not a supply of this kit")
+
+        lines = _field(data, "delay_line_ps", where)
+        if not isinstance(lines, dict) or sorted(lines) != [str(t) for t in range(TRIMS)]:
+            raise ValueError(f"delay_line_ps needs trims 0 to {TRIMS - 1}")
+        self.delay_line_ps = np.zeros((TRIMS, CODES))
+        for trim in range(TRIMS):
+            table = finite_vector(f"delay line at trim {trim}", lines[str(trim)], CODES)
+            if table.size != CODES:
+                raise ValueError(f"delay line at trim {trim} needs {CODES} codes, got {table.size}")
+            if abs(table[0]) > 1e-9:
+                raise ValueError(f"delay line at trim {trim} must read 0 at code 0, got {table[0]}")
+            self.delay_line_ps[trim] = table
+
+        pins = _field(data, "pins", where)
+        if not isinstance(pins, list) or [p.get("name") if isinstance(p, dict) else None for p in pins] != list(PIN_NAMES):
+            raise ValueError(f"pins must be {', '.join(PIN_NAMES)} in that order")
+        self.pins = []
+        for entry in pins:
+            name = entry["name"]
+            levels = _four(f"{name} levels", _field(entry, "level_v", name))
+            if np.any(np.diff(levels) <= 0):
+                raise ValueError(f"{name} levels must rise from symbol 0 to 3")
+            self.pins.append(Pin(name,
+                                 _four(f"{name} clock errors", _field(entry, "clock_error_ps", name)),
+                                 _four(f"{name} asymmetry", _field(entry, "asymmetry_ps", name)),
+                                 levels))
+
+        comparator = _field(data, "comparator", where)
+        self.offset_mv = finite_number("offset_mv", _field(comparator, "offset_mv", "comparator"))
+        self.noise_mv = finite_number("noise_mv", _field(comparator, "noise_mv", "comparator"))
+        if self.noise_mv < 0:
+            raise ValueError("noise_mv must not be negative")
+        dac = _field(data, "dac", where)
+        self.dac_bits = _integer("dac bits", _field(dac, "bits", "dac"), 1, 16)
+        self.full_scale_v = finite_number("full_scale_v", _field(dac, "full_scale_v", "dac"))
+        if self.full_scale_v <= 0:
+            raise ValueError("full_scale_v must be positive")
+
+    @classmethod
+    def load(cls, path: str | Path) -> "Plant":
+        try:
+            data = json.loads(Path(path).read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not JSON: {error}") from error
+        return cls(data)
+
+    def pin(self, pin) -> Pin:
+        if isinstance(pin, str):
+            if pin not in PIN_NAMES:
+                raise ValueError(f"no pin {pin!r}")
+            return self.pins[PIN_NAMES.index(pin)]
+        return self.pins[_integer("pin", pin, 0, len(PIN_NAMES) - 1)]
+
+    def full_scale_ps(self, trim: int) -> float:
+        return float(self.delay_line_ps[_integer("trim", trim, 0, TRIMS - 1), CODES - 1])
+
+    def boundary_times(self, pin, codes, trim: int) -> np.ndarray:
+        """T_k = 50 k + clock error k + delay line at (trim, code k), in ps."""
+        pin = self.pin(pin)
+        trim = _integer("trim", trim, 0, TRIMS - 1)
+        if len(codes) != PHASES:
+            raise ValueError(f"{PHASES} codes are needed, got {len(codes)}")
+        delays = [self.delay_line_ps[trim, _integer("code", c, 0, CODES - 1)] for c in codes]
+        return SPACING_PS * np.arange(PHASES) + pin.clock_error_ps + np.array(delays)
+
+    def average(self, pin, symbols, codes, trim: int, deemphasis: int = 0) -> float:
+        """Pad average of a repeating symbol sequence (or a pattern string such as "1110")."""
+        if isinstance(symbols, str):
+            symbols = pattern_symbols(symbols)
+        pin_data = self.pin(pin)
+        voltages = slot_voltages(pin_data.level_v, symbols, self.vdd, deemphasis)
+        return pad_average(self.boundary_times(pin, codes, trim), pin_data.asymmetry_ps, voltages)
+
+    def prbs_average(self, pin) -> float:
+        """A long PRBS sends every symbol equally often, so it averages to the middle of the levels."""
+        return float(np.mean(self.pin(pin).level_v))
+
+    def comparator(self, seed: int = 1, noise_mv: float | None = None) -> Comparator:
+        noise = self.noise_mv if noise_mv is None else finite_number("noise_mv", noise_mv)
+        return Comparator(self.offset_mv, noise, self.full_scale_v, self.dac_bits, seed)
+
+    def residuals(self, pin, codes, trim: int) -> dict:
+        """Residual skew (DQ only) and duty error of a pin at given codes, as the rows define them."""
+        pin_data = self.pin(pin)
+        times = self.boundary_times(pin, codes, trim)
+        if pin_data.name == "ck":
+            return {"skew_ps": None, "duty_pct": clock_duty_error_pct(times, pin_data.asymmetry_ps)}
+        return {"skew_ps": dq_skew_ps(times, pin_data.asymmetry_ps),
+                "duty_pct": dq_duty_error_pct(times, pin_data.asymmetry_ps)}
+
+
+def load_plant(path: str | Path) -> Plant:
+    return Plant.load(path)
+

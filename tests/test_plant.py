@@ -1,0 +1,222 @@
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from akapam.plant import (Comparator, Plant, clock_duty_error_pct, dq_duty_error_pct, dq_skew_ps,
+                          pad_average, pattern_symbols, slot_voltages)
+from akapam.prbs import pam4_symbols, prbs15
+
+CASES = Path(__file__).parent / "cases"
+IDEAL = [0.0, 50.0, 100.0, 150.0]
+LEVELS = [0.35, 0.35 + 0.35 / 3, 0.35 + 0.7 / 3, 0.70]
+V0, V3 = LEVELS[0], LEVELS[3]
+FLAT = [0.0] * 4
+
+
+def average(pattern, times=IDEAL, asymmetry=FLAT, deemphasis=0):
+    return pad_average(times, asymmetry, slot_voltages(LEVELS, pattern_symbols(pattern), 0.70, deemphasis))
+
+
+def plant_data(**changes):
+    data = {
+        "generator": "tests/test_plant.py",
+        "corner": "tt", "vdd": 0.70,
+        "delay_line_ps": {str(t): [0.4 * (t + 1) * c for c in range(64)] for t in range(4)},
+        "pins": [{"name": name, "clock_error_ps": [0.0, 8.0, 8.0, 16.0], "asymmetry_ps": [0.0] * 4,
+                  "level_v": list(LEVELS)} for name in [f"dq{p}" for p in range(8)] + ["ck"]],
+        "comparator": {"offset_mv": 0.0, "noise_mv": 0.0},
+        "dac": {"bits": 10, "full_scale_v": 0.70},
+    }
+    data.update(changes)
+    return data
+
+
+def test_half_high_patterns_sit_midway():
+    for pattern in ("1100", "0011", "0110", "1001", "1010", "0101"):
+        assert average(pattern) == pytest.approx((V0 + V3) / 2, abs=1e-12)
+    assert average("1110") == pytest.approx(V0 + 0.75 * (V3 - V0), abs=1e-12)
+    assert average("0001") == pytest.approx(V0 + 0.25 * (V3 - V0), abs=1e-12)
+    assert average("1110") - average("0001") == pytest.approx((V3 - V0) / 2, abs=1e-12)
+
+
+def test_later_fall_raises_the_average_by_a_two_hundredth_of_the_swing_a_ps():
+    for late in (1.0, 3.0):
+        moved = average("1100", asymmetry=[0.0, 0.0, late, 0.0])
+        assert moved - (V0 + V3) / 2 == pytest.approx(late * (V3 - V0) / 200, abs=1e-12)
+
+
+def test_swapped_asymmetry_changes_the_sign():
+    later = average("1100", asymmetry=[0.0, 0.0, 1.0, 0.0]) - (V0 + V3) / 2
+    earlier = average("1100", asymmetry=[0.0, 0.0, -1.0, 0.0]) - (V0 + V3) / 2
+    assert later > 0 > earlier
+    assert later == pytest.approx(-earlier, abs=1e-12)
+    # the complement falls at boundary 0, so only a0 moves it
+    assert average("0011", asymmetry=[1.0, 0.0, 0.0, 0.0]) - (V0 + V3) / 2 == pytest.approx(later, abs=1e-12)
+    assert average("0011", asymmetry=[0.0, 0.0, 1.0, 0.0]) == pytest.approx((V0 + V3) / 2, abs=1e-12)
+
+
+def test_a_later_rising_boundary_lowers_the_average():
+    late = [2.0, 50.0, 100.0, 150.0]
+    assert average("1100", times=late) - (V0 + V3) / 2 == pytest.approx(-2 * (V3 - V0) / 200, abs=1e-12)
+    assert average("0011", times=late) - (V0 + V3) / 2 == pytest.approx(2 * (V3 - V0) / 200, abs=1e-12)
+
+
+def test_long_pattern_uses_each_boundary_in_turn():
+    assert pad_average(IDEAL, FLAT, [V3] * 4 + [V0] * 4) == pytest.approx((V0 + V3) / 2)
+    with pytest.raises(ValueError):
+        pad_average(IDEAL, FLAT, [V3] * 6)
+
+
+def test_prbs_averages_near_the_middle_level():
+    symbols = pam4_symbols(prbs15(2 * 4096))
+    long = pad_average(IDEAL, FLAT, slot_voltages(LEVELS, symbols, 0.70))
+    plant = Plant(plant_data())
+    assert plant.prbs_average("dq0") == pytest.approx(np.mean(LEVELS))
+    assert long == pytest.approx(np.mean(LEVELS), abs=0.003)
+
+
+def test_deemphasis_follows_the_previous_msb():
+    # in 1010 every 0 follows a 3, so the segment pulls it below V0
+    assert average("1010", deemphasis=7) == pytest.approx((6 * V0 / 7 + V3) / 2, abs=1e-12)
+    held = slot_voltages(LEVELS, [3, 3, 3, 3], 0.70, 7)
+    assert held[0] == pytest.approx(0.70 * 6 / 7)
+    assert slot_voltages(LEVELS, [0, 3, 3, 0], 0.70, 7)[1] == pytest.approx(0.70)
+    assert np.allclose(slot_voltages(LEVELS, [0, 3, 3, 0], 0.70, 0), [V0, V3, V3, V0])
+    # with de-emphasis on, the 1001 under 1100 carries the Q duty error into the I duty null
+    skewed = [0.0, 50.0, 100.0, 158.0]
+    assert average("1100", skewed) - average("0011", skewed) == pytest.approx(0.0, abs=1e-12)
+    assert abs(average("1100", skewed, deemphasis=7) - average("0011", skewed, deemphasis=7)) > 1e-3
+
+
+def test_boundary_times_follow_codes_trim_and_clock_errors():
+    plant = Plant(plant_data())
+    times = plant.boundary_times("dq3", [40, 20, 20, 0], 1)
+    assert np.allclose(times, [0 + 32.0, 58 + 16.0, 108 + 16.0, 166.0])
+    assert plant.full_scale_ps(2) == pytest.approx(1.2 * 63)
+
+
+def test_codes_that_cancel_the_bench_errors_null_every_pair():
+    plant = Plant(plant_data())
+    codes = [40, 20, 20, 0]
+    for first, second in (("1100", "0011"), ("0110", "1001"), ("1010", "0101")):
+        assert plant.average(3, first, codes, 0) == pytest.approx(plant.average(3, second, codes, 0), abs=1e-12)
+    assert plant.residuals("dq3", codes, 0) == pytest.approx({"skew_ps": 0.0, "duty_pct": 0.0}, abs=1e-9)
+
+
+def test_comparator_threshold_offset_and_seed():
+    quiet = Comparator(0.0, 0.0, 0.70, 10)
+    assert quiet.threshold_v(512) == pytest.approx(0.35)
+    assert quiet.decide(0.3501, 512) == 1 and quiet.decide(0.3499, 512) == 0
+    shifted = Comparator(-2.0, 0.0, 0.70, 10)
+    assert shifted.decide(0.3501, 512) == 0 and shifted.decide(0.3521, 512) == 1
+    one, two = Comparator(0.0, 0.3, 0.70, 10, seed=5), Comparator(0.0, 0.3, 0.70, 10, seed=5)
+    assert [one.decide(0.35, 512) for _ in range(200)] == [two.decide(0.35, 512) for _ in range(200)]
+    noisy = Comparator(0.0, 0.3, 0.70, 10, seed=7)
+    ones = np.mean([noisy.decide(0.35, 512) for _ in range(4000)])
+    assert 0.45 < ones < 0.55
+    assert np.mean([noisy.decide(0.351, 512) for _ in range(2000)]) > 0.99
+    with pytest.raises(ValueError):
+        quiet.decide(0.35, 1024)
+    with pytest.raises(ValueError):
+        quiet.decide(float("nan"), 10)
+
+
+def test_dq_skew_is_the_quadrature_error():
+    assert dq_skew_ps(IDEAL, FLAT) == pytest.approx(0.0)
+    assert dq_skew_ps([0.0, 51.0, 100.0, 151.0], FLAT) == pytest.approx(1.0)
+    assert dq_skew_ps([0.0, 49.0, 100.0, 149.0], FLAT) == pytest.approx(1.0)
+    assert dq_skew_ps(IDEAL, [0.0, 0.0, 0.0, 2.0]) == pytest.approx(1.0)
+    assert dq_skew_ps(IDEAL, [0.0, 0.0, 2.0, 2.0]) == pytest.approx(0.0)
+    assert dq_skew_ps(IDEAL, [2.0, 2.0, 0.0, 0.0]) == pytest.approx(0.0)
+
+
+def test_dq_duty_takes_the_worse_clock_in_either_order():
+    assert dq_duty_error_pct([0.0, 50.0, 102.0, 150.0], FLAT) == pytest.approx(1.0)
+    assert dq_duty_error_pct([0.0, 50.0, 102.0, 146.0], FLAT) == pytest.approx(2.0)
+    assert dq_duty_error_pct([0.0, 50.0, 96.0, 151.0], FLAT) == pytest.approx(2.0)
+    assert dq_duty_error_pct(IDEAL, [0.0, 0.0, 1.0, 0.0]) == pytest.approx(0.5)
+    assert dq_duty_error_pct(IDEAL, [1.0, 0.0, 0.0, 0.0]) == pytest.approx(0.0)
+
+
+def test_clock_duty_takes_the_worse_half_in_either_order():
+    assert clock_duty_error_pct(IDEAL, FLAT) == pytest.approx(0.0)
+    assert clock_duty_error_pct(IDEAL, [0.0, 1.0, 0.0, 0.0]) == pytest.approx(1.0)
+    assert clock_duty_error_pct(IDEAL, [0.0, 1.0, 0.0, -3.0]) == pytest.approx(3.0)
+    assert clock_duty_error_pct(IDEAL, [0.0, -3.0, 0.0, 1.0]) == pytest.approx(3.0)
+    assert clock_duty_error_pct([0.0, 52.0, 100.0, 150.0], FLAT) == pytest.approx(2.0)
+    plant = Plant(plant_data())
+    assert plant.residuals("ck", [40, 20, 20, 0], 0)["skew_ps"] is None
+
+
+@pytest.mark.parametrize("corner, span, trim, vdd", [("tt", 25.6, 2, 0.70), ("ss", 26.9, 0, 0.665),
+                                                     ("ff", 26.0, 3, 0.735)])
+def test_case_files_carry_the_lane_figures(corner, span, trim, vdd):
+    plant = Plant.load(CASES / f"plant_{corner}.json")
+    assert plant.corner == corner and plant.vdd == vdd and plant.full_scale_v == vdd
+    inside = [t for t in range(4) if 24.0 <= plant.full_scale_ps(t) <= 31.5]
+    assert inside == [trim]
+    assert plant.full_scale_ps(trim) == pytest.approx(span)
+    steps = np.diff(plant.delay_line_ps[trim])
+    assert 0.40 < steps.min() and steps.max() < 0.43
+    for pin in plant.pins:
+        assert np.allclose(pin.clock_error_ps, [0, 8, 8, 16], atol=1.5)
+        assert np.all(np.abs(pin.asymmetry_ps) <= 1.5)
+        assert pin.level_v[0] == pytest.approx(vdd / 2, abs=0.003)
+        assert pin.level_v[3] == pytest.approx(vdd, abs=0.003)
+
+
+def test_missing_or_garbled_plants_raise(tmp_path):
+    Plant(plant_data())
+    broken = []
+    data = plant_data()
+    del data["comparator"]
+    broken.append(data)
+    data = plant_data()
+    data["pins"] = data["pins"][:8]
+    broken.append(data)
+    data = plant_data()
+    data["pins"][2]["clock_error_ps"] = [0.0, 8.0, 8.0]
+    broken.append(data)
+    data = plant_data()
+    data["pins"][4]["level_v"] = list(reversed(LEVELS))
+    broken.append(data)
+    data = plant_data()
+    data["delay_line_ps"]["1"] = data["delay_line_ps"]["1"][:63]
+    broken.append(data)
+    data = plant_data()
+    data["delay_line_ps"]["0"][0] = 1.0
+    broken.append(data)
+    data = plant_data()
+    data["pins"][0]["asymmetry_ps"][1] = float("nan")
+    broken.append(data)
+    data = plant_data()
+    data["pins"][0], data["pins"][1] = data["pins"][1], data["pins"][0]
+    broken.append(data)
+    for data in broken:
+        with pytest.raises(ValueError):
+            Plant(copy.deepcopy(data))
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(plant_data())[:-10])
+    with pytest.raises(ValueError):
+        Plant.load(path)
+    with pytest.raises(FileNotFoundError):
+        Plant.load(tmp_path / "none.json")
+
+
+def test_bad_codes_symbols_and_patterns_raise():
+    plant = Plant(plant_data())
+    for codes, trim in (([64, 0, 0, 0], 0), ([0, 0, 0], 0), ([0, 0, 0, 0], 4), ([0, -1, 0, 0], 0)):
+        with pytest.raises(ValueError):
+            plant.boundary_times(0, codes, trim)
+    for pattern in ("", "1120", None):
+        with pytest.raises(ValueError):
+            pattern_symbols(pattern)
+    with pytest.raises(ValueError):
+        plant.average(0, [0, 4, 0, 0], [0] * 4, 0)
+    with pytest.raises(ValueError):
+        plant.average(0, "1100", [0] * 4, 0, deemphasis=8)
+    with pytest.raises(ValueError):
+        plant.pin("dq8")
