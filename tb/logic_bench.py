@@ -1,0 +1,292 @@
+"""Clocks, APB master, detector plant and receive stream around akapam_logic."""
+
+import json
+import os
+
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.types import LogicArray
+
+from akapam.plant import PIN_NAMES, Plant
+
+CLK_PS = 1600
+WORD_PS = 800
+CLOCK_PIN = 8
+
+CTRL = 0x000
+STATUS = 0x004
+PIN_ERRORS = 0x008
+TRIM = 0x00C
+DEEMPHASIS = 0x010
+STROBE = 0x014
+THRESHOLDS = 0x018
+ERROR_COUNT = 0x01C
+BITS_CHECKED = 0x020
+TIMEOUT = 0x024
+CYCLES = 0x028
+CODE_BASE = 0x100
+
+START = 1 << 0
+PRBS = 1 << 1
+CHECKER = 1 << 2
+REALIGN = 1 << 3
+
+# a correction must end within the specification's 400 us
+CORRECTION_CAP_CYCLES = 250_000
+
+
+def bits(value, offset: int, width: int) -> int:
+    return (int(value) >> offset) & ((1 << width) - 1)
+
+
+def pin_bits(mask: int) -> list[str]:
+    return [PIN_NAMES[p] for p in range(9) if mask >> p & 1]
+
+
+class Apb:
+    """APB3 master, driven on the falling clk edge."""
+
+    def __init__(self, dut, wait_limit: int = 16):
+        self.dut = dut
+        self.wait_limit = wait_limit
+
+    async def _transfer(self, address: int, write: bool, data: int = 0) -> int:
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(write)
+        dut.paddr.value = address
+        dut.pwdata.value = data
+        await FallingEdge(dut.clk)
+        dut.penable.value = 1
+        for _ in range(self.wait_limit):
+            await RisingEdge(dut.clk)
+            if dut.pready.value == 1:
+                break
+        else:
+            raise RuntimeError(f"APB access to {address:#05x} got no pready in {self.wait_limit} cycles")
+        await FallingEdge(dut.clk)
+        if dut.pslverr.value == 1:
+            raise RuntimeError(f"APB access to {address:#05x} answered pslverr")
+        value = int(dut.prdata.value)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        return value
+
+    async def write(self, address: int, data: int):
+        await self._transfer(address, True, data)
+
+    async def read(self, address: int) -> int:
+        return await self._transfer(address, False)
+
+
+class Detector:
+    """Answers every rising compare_strobe from the plant: the selected pin's average against the DAC.
+
+    Faults stand for a broken detector: stuck comparators, a noisy one, a bus held at one voltage,
+    and pad switches wired to the wrong pin (`miswired` maps a selected pin to the pin it reads).
+    """
+
+    def __init__(self, dut, plant: Plant, seed: int = 1, stuck: int | None = None, noise_mv: float | None = None,
+                 held_v: float | None = None, miswired: dict | None = None):
+        self.dut = dut
+        self.plant = plant
+        self.comparator = plant.comparator(seed, noise_mv)
+        self.stuck = stuck
+        self.held_v = held_v
+        self.miswired = miswired or {}
+        self.strobes = 0
+        self.bad_selects = 0
+        self.deemphasis_on = 0
+        self.unknown_inputs = 0
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.compare_strobe)
+            self.strobes += 1
+            dut.compare_result.value = self.answer()
+
+    def selected_pin(self) -> int | None:
+        select = self.dut.detector_select.value
+        if not select.is_resolvable:
+            self.unknown_inputs += 1
+            return None
+        select = int(select)
+        if select == 0 or select & (select - 1):
+            self.bad_selects += 1
+            return None
+        return select.bit_length() - 1
+
+    def pattern(self, pin: int) -> list[int] | None:
+        """The 4-UI pattern the pin sends, or None when its word does not repeat every 4 UI (PRBS)."""
+        dut = self.dut
+        if pin == CLOCK_PIN:
+            slots = int(dut.ck_pattern.value)
+            return [3 * bits(slots, slot, 1) for slot in range(4)]
+        msb = bits(dut.word_msb.value, pin * 16, 16)
+        lsb = bits(dut.word_lsb.value, pin * 16, 16)
+        symbols = [2 * bits(msb, b, 1) + bits(lsb, b, 1) for b in range(16)]
+        if symbols != symbols[:4] * 4:
+            return None
+        return symbols[:4]
+
+    def average(self) -> float:
+        dut = self.dut
+        if self.held_v is not None:
+            return self.held_v
+        pin = self.selected_pin()
+        if pin is None:
+            return self.plant.vdd / 2
+        pin = self.miswired.get(pin, pin)
+        codes = [bits(dut.delay_code.value, (pin * 4 + k) * 6, 6) for k in range(4)]
+        trim = int(dut.delay_trim.value)
+        deemphasis = 0
+        if pin < CLOCK_PIN:
+            deemphasis = bits(dut.deemphasis.value, pin * 3, 3)
+            if deemphasis:
+                self.deemphasis_on += 1
+        pattern = self.pattern(pin)
+        if pattern is None:
+            return self.plant.prbs_average(pin)
+        return self.plant.average(pin, pattern, codes, trim, deemphasis)
+
+    def answer(self) -> int:
+        if self.stuck is not None:
+            return self.stuck
+        code = self.dut.dac_code.value
+        if not code.is_resolvable:
+            self.unknown_inputs += 1
+            return 0
+        return self.comparator.decide(self.average(), int(code))
+
+
+class Receiver:
+    """Feeds rx_msb/rx_lsb with one DQ pin's sent symbols, some words late and shifted by `shift` UI."""
+
+    def __init__(self, dut, pin: int = 0, shift: int = 0, latency_words: int = 2):
+        self.dut = dut
+        self.pin = pin
+        self.shift = shift
+        self.latency_words = latency_words
+        self.symbols: list[int] = []
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_word)
+            msb = bits(dut.word_msb.value, self.pin * 16, 16)
+            lsb = bits(dut.word_lsb.value, self.pin * 16, 16)
+            self.symbols.extend(2 * bits(msb, b, 1) + bits(lsb, b, 1) for b in range(16))
+            start = len(self.symbols) - 16 * (self.latency_words + 1) + self.shift
+            await FallingEdge(dut.clk_word)
+            if start < 0:
+                continue
+            window = self.symbols[start:start + 16]
+            dut.rx_msb.value = sum((s >> 1) << b for b, s in enumerate(window))
+            dut.rx_lsb.value = sum((s & 1) << b for b, s in enumerate(window))
+
+
+async def start(dut):
+    """Clocks, idle inputs and a reset."""
+    Clock(dut.clk, CLK_PS, unit="ps").start()
+    Clock(dut.clk_word, WORD_PS, unit="ps").start()
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_msb", "rx_lsb"):
+        getattr(dut, name).value = 0
+    await reset(dut)
+
+
+async def reset(dut, cycles: int = 8):
+    """rst_n asserted for some cycles and released on a falling clk edge."""
+    dut.rst_n.value = 0
+    for _ in range(cycles):
+        await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+
+
+async def wait_cycles(dut, cycles: int):
+    await Timer(cycles * CLK_PS, unit="ps")
+
+
+async def read_codes(apb: Apb) -> list[list[int]]:
+    return [[bits(await apb.read(CODE_BASE + 4 * (4 * p + k)), 0, 6) for k in range(4)] for p in range(9)]
+
+
+def port_codes(dut) -> list[list[int]]:
+    return [[bits(dut.delay_code.value, (p * 4 + k) * 6, 6) for k in range(4)] for p in range(9)]
+
+
+async def correct(dut, apb: Apb, cap_cycles: int = CORRECTION_CAP_CYCLES, control: int = PRBS) -> dict:
+    """Start a correction, wait for busy to fall within cap_cycles, and read back the outcome."""
+    await apb.write(CTRL, control | START)
+    if dut.busy.value != 1:
+        await First(RisingEdge(dut.busy), Timer(64 * CLK_PS, unit="ps"))
+    began = dut.busy.value == 1
+    if began:
+        await First(FallingEdge(dut.busy), Timer(cap_cycles * CLK_PS, unit="ps"))
+    finished = dut.busy.value == 0
+    await wait_cycles(dut, 4)
+    status = await apb.read(STATUS)
+    errors = await apb.read(PIN_ERRORS)
+    return {
+        "began": bool(began),
+        "finished": bool(finished),
+        "status": status,
+        "done": bool(status >> 1 & 1),
+        "busy": bool(status & 1),
+        "done_port": int(dut.done.value) if dut.done.value.is_resolvable else None,
+        "pin_errors": errors,
+        "range_errors": pin_bits(bits(errors, 0, 9)),
+        "detector_errors": pin_bits(bits(errors, 9, 9)),
+        "timeouts": pin_bits(bits(errors, 18, 9)),
+        "cycles": await apb.read(CYCLES),
+        "trim": bits(await apb.read(TRIM), 0, 2),
+        "codes": await read_codes(apb),
+        "port_codes": port_codes(dut),
+    }
+
+
+def residuals(plant: Plant, outcome: dict) -> dict:
+    """Residual skew and duty of every pin at the codes found, and the worst of each."""
+    per_pin = {PIN_NAMES[p]: plant.residuals(p, outcome["codes"][p], outcome["trim"]) for p in range(9)}
+    return {
+        "pins": per_pin,
+        "skew_ps": max(r["skew_ps"] for r in per_pin.values() if r["skew_ps"] is not None),
+        "duty_pct": max(r["duty_pct"] for r in per_pin.values()),
+    }
+
+
+class Checks:
+    """Collects failed checks of one case and records the case for the runner."""
+
+    def __init__(self, name: str):
+        self.name = name
+        self.failed: list[str] = []
+        self.record: dict = {"case": name}
+
+    def expect(self, condition: bool, message: str):
+        if not condition:
+            self.failed.append(message)
+
+    def finish(self):
+        self.record["failed"] = self.failed
+        path = os.environ.get("AKAPAM_RESULTS")
+        if path:
+            with open(path, "a") as handle:
+                handle.write(json.dumps(self.record, default=_plain) + "\n")
+        assert not self.failed, f"{self.name}: " + "; ".join(self.failed)
+
+
+def _plain(value):
+    if isinstance(value, (np.integer,)):
+        return int(value)
+    if isinstance(value, (np.floating,)):
+        return float(value)
+    if isinstance(value, LogicArray):
+        return str(value)
+    raise TypeError(f"{type(value).__name__} is not JSON")

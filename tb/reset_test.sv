@@ -1,0 +1,99 @@
+// Reset with unknown inputs; every output bit must be known afterwards
+`timescale 1ps / 1ps
+
+module reset_test;
+
+    localparam int CLK_HALF_PS  = 800;
+    localparam int WORD_HALF_PS = 400;
+    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 9 + 10 + 1 + 2;
+
+    logic        clk = 1'b0;
+    logic        clk_word = 1'b0;
+    logic        rst_n;
+    logic        psel, penable, pwrite;
+    logic [11:0] paddr;
+    logic [31:0] pwdata;
+    logic        compare_result;
+    logic [15:0] rx_msb, rx_lsb;
+
+    logic [31:0]      prdata;
+    logic             pready, pslverr;
+    logic [127:0]     word_msb, word_lsb;
+    logic [3:0]       ck_pattern;
+    logic [215:0]     delay_code;
+    logic [1:0]       delay_trim;
+    logic [23:0]      deemphasis;
+    logic [6:0]       strobe_code;
+    logic [17:0]      threshold_code;
+    logic [8:0]       detector_select;
+    logic [9:0]       dac_code;
+    logic             compare_strobe;
+    logic             busy, done;
+
+    logic [OUTPUT_BITS-1:0] outputs;
+    int unsigned seed = 7;
+    int worst = 0;
+
+    akapam_logic dut (.*);
+
+    assign outputs = {prdata, pready, pslverr, word_msb, word_lsb, ck_pattern, delay_code, delay_trim,
+                      deemphasis, strobe_code, threshold_code, detector_select, dac_code, compare_strobe,
+                      busy, done};
+
+    always #(CLK_HALF_PS) clk = ~clk;
+    always #(WORD_HALF_PS) clk_word = ~clk_word;
+
+    function automatic int unknown_bits();
+        int count = 0;
+        for (int index = 0; index < OUTPUT_BITS; index++)
+            if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) count++;
+        return count;
+    endfunction
+
+    task automatic unknown_inputs();
+        {psel, penable, pwrite, paddr, pwdata, compare_result, rx_msb, rx_lsb} = 'x;
+    endtask
+
+    // bus idle, everything else random
+    task automatic random_inputs();
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = $urandom(seed) % 2;
+        paddr = $urandom(seed);
+        pwdata = $urandom(seed);
+        compare_result = $urandom(seed) % 2;
+        rx_msb = $urandom(seed);
+        rx_lsb = $urandom(seed);
+    endtask
+
+    task automatic check(string when);
+        int count = unknown_bits();
+        if (count > 0) $display("%0d unknown output bits %s", count, when);
+        if (count > worst) worst = count;
+    endtask
+
+    initial begin
+        rst_n = 1'b0;
+        unknown_inputs();
+        repeat (8) @(negedge clk);
+        check("in reset");
+
+        rst_n = 1'b1;
+        repeat (32) begin
+            @(negedge clk);
+            random_inputs();
+        end
+        check("after reset");
+
+        repeat (256) begin
+            @(negedge clk);
+            random_inputs();
+            check("while idle after reset");
+        end
+
+        $display("reset_unknown_outputs = %0d", worst);
+        $display("reset test finished");
+        $finish;
+    end
+
+endmodule
