@@ -42,3 +42,8 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# logic bench: cocotb cases and the reset test in Icarus
+.PHONY: logic
+logic: deps
+	$(PYTHON) tb/run.py

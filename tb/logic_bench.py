@@ -4,8 +4,10 @@ import json
 import os
 
 import numpy as np
+import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.types import LogicArray
 
 from akapam.plant import PIN_NAMES, Plant
@@ -13,6 +15,7 @@ from akapam.plant import PIN_NAMES, Plant
 CLK_PS = 1600
 WORD_PS = 800
 CLOCK_PIN = 8
+SETTLE_CYCLES = 32
 
 CTRL = 0x000
 STATUS = 0x004
@@ -102,13 +105,51 @@ class Detector:
         self.bad_selects = 0
         self.deemphasis_on = 0
         self.unknown_inputs = 0
+        self.signature = None
+        self.changed_ps = 0.0
+        self.shortest_settle_ps = None
 
     async def run(self):
         dut = self.dut
+        for signal in (dut.detector_select, dut.delay_code, dut.delay_trim, dut.deemphasis, dut.ck_pattern,
+                       dut.word_msb, dut.word_lsb):
+            cocotb.start_soon(self._watch(signal))
         while True:
             await RisingEdge(dut.compare_strobe)
             self.strobes += 1
+            settle = get_sim_time("ps") - self.changed_ps
+            if self.shortest_settle_ps is None or settle < self.shortest_settle_ps:
+                self.shortest_settle_ps = settle
             dut.compare_result.value = self.answer()
+
+    async def _watch(self, signal):
+        while True:
+            await ValueChange(signal)
+            signature = self._inputs()
+            if signature != self.signature:
+                self.signature = signature
+                self.changed_ps = get_sim_time("ps")
+
+    def _inputs(self):
+        """What the selected pin's pad average depends on, for the settling check."""
+        dut = self.dut
+        select = dut.detector_select.value
+        if not select.is_resolvable:
+            return None
+        select = int(select)
+        if select == 0 or select & (select - 1):
+            return select
+        pin = select.bit_length() - 1
+        codes = bits(dut.delay_code.value, pin * 24, 24)
+        if pin == CLOCK_PIN:
+            return select, codes, str(dut.delay_trim.value), str(dut.ck_pattern.value)
+        pattern = self.pattern(pin)
+        return select, codes, str(dut.delay_trim.value), bits(dut.deemphasis.value, pin * 3, 3), \
+            tuple(pattern) if pattern else "prbs"
+
+    @property
+    def shortest_settle_cycles(self) -> float | None:
+        return None if self.shortest_settle_ps is None else self.shortest_settle_ps / CLK_PS
 
     def selected_pin(self) -> int | None:
         select = self.dut.detector_select.value
@@ -188,6 +229,24 @@ class Receiver:
             window = self.symbols[start:start + 16]
             dut.rx_msb.value = sum((s >> 1) << b for b, s in enumerate(window))
             dut.rx_lsb.value = sum((s & 1) << b for b, s in enumerate(window))
+
+
+class CodeWatch:
+    """Every new set of codes of one pin while the detector looks at it."""
+
+    def __init__(self, dut, pin: int):
+        self.dut = dut
+        self.pin = pin
+        self.history: list[list[int]] = []
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await ValueChange(dut.delay_code)
+            if dut.detector_select.value.is_resolvable and int(dut.detector_select.value) == 1 << self.pin:
+                codes = [bits(dut.delay_code.value, (self.pin * 4 + k) * 6, 6) for k in range(4)]
+                if not self.history or self.history[-1] != codes:
+                    self.history.append(codes)
 
 
 async def start(dut):

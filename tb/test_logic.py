@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 
 from akapam.plant import PIN_NAMES, Plant
 from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CORRECTION_CAP_CYCLES, CTRL, DEEMPHASIS, ERROR_COUNT,
-                         PRBS, REALIGN, TIMEOUT, WORD_PS, Apb, Checks, Detector, Receiver, correct,
+                         PRBS, REALIGN, SETTLE_CYCLES, TIMEOUT, WORD_PS, Apb, Checks, CodeWatch, Detector, Receiver, correct,
                          reset, residuals, start, wait_cycles)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,6 +46,9 @@ def check_run(checks: Checks, outcome: dict, detector: Detector):
     checks.expect(detector.bad_selects == 0, f"{detector.bad_selects} strobes with no pin or several selected")
     checks.expect(detector.unknown_inputs == 0, f"{detector.unknown_inputs} strobes with an unknown select or DAC")
     checks.expect(detector.deemphasis_on == 0, f"de-emphasis on at {detector.deemphasis_on} strobes")
+    settle = detector.shortest_settle_cycles
+    checks.expect(settle is None or settle >= SETTLE_CYCLES,
+                  f"a decision came {settle:.1f} cycles after the pin's codes or pattern changed")
 
 
 def record(checks: Checks, outcome: dict, detector: Detector):
@@ -53,6 +56,7 @@ def record(checks: Checks, outcome: dict, detector: Detector):
                                                         "timeouts", "cycles", "trim", "codes")})
     checks.record["correction_us"] = outcome["cycles"] * CLK_PS * 1e-6
     checks.record["strobes"] = detector.strobes
+    checks.record["shortest_settle_cycles"] = detector.shortest_settle_cycles
 
 
 async def nominal(dut, name: str, plant: Plant, seed: int = 1):
@@ -165,12 +169,32 @@ async def wrong_select(dut):
 
 @cocotb.test(**CASE_TIME)
 async def iq_window(dut):
-    # Nominal clock errors leave Q at 32 and QB near 12 after the duty knobs, and dq2's I/Q null
-    # then sits about 10 codes below them, so a plain 6-bit search would ask QB for -4.
-    plant = changed_plant("tt", "dq2", clock_error_ps=[0.0, 8.0, 8.0, 16.0])
-    checks, outcome = await faulty(dut, "iq_window", plant)
+    # With the bench errors alone, the duty knobs leave dq2 at Q 32 and QB 12, and the I/Q null
+    # lies a few codes below, where a plain 6-bit search would ask QB for -4.
+    checks = Checks("iq_window")
+    plant = changed_plant("tt", "dq2", clock_error_ps=[0.0, 8.0, 8.0, 16.0], asymmetry_ps=[1.0] * 4)
+    await start(dut)
+    detector = Detector(dut, plant)
+    watch = CodeWatch(dut, 2)
+    cocotb.start_soon(detector.run())
+    cocotb.start_soon(watch.run())
+    outcome = await correct(dut, Apb(dut))
+    check_run(checks, outcome, detector)
+    record(checks, outcome, detector)
+
+    final = outcome["codes"][2]
+    # the first move of Q after the common shift opens the phase search
+    history = watch.history
+    moves = [i for i in range(2, len(history)) if history[i][1] != history[1][1]]
+    phase_start = history[moves[0] - 1] if moves else None
+    checks.record.update({"dq2_history": watch.history, "dq2_phase_start": phase_start})
+    checks.expect(phase_start is not None, "no codes seen for dq2 after its duty knobs")
+    if phase_start:
+        checks.expect(abs(phase_start[1] - 32) <= 2 and abs(phase_start[3] - 12) <= 2,
+                      f"phase search began at Q {phase_start[1]}, QB {phase_start[3]}, not near 32 and 12")
+        checks.expect(final[3] < phase_start[3], f"the I/Q null (QB {final[3]}) is not below the start")
     checks.expect(outcome["pin_errors"] == 0, f"PIN_ERRORS {outcome['pin_errors']:#09x}")
-    figures = plant.residuals("dq2", outcome["codes"][2], outcome["trim"])
+    figures = plant.residuals("dq2", final, outcome["trim"])
     checks.record["dq2"] = figures
     checks.expect(figures["skew_ps"] <= SKEW_LIMIT_PS, f"dq2 skew {figures['skew_ps']:.2f} ps")
     checks.expect(figures["duty_pct"] <= DUTY_LIMIT_PCT, f"dq2 duty error {figures['duty_pct']:.2f} %")

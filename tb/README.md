@@ -1,0 +1,107 @@
+# Logic bench
+
+The bench closes the correction FSM of `akapam_logic` around a plant that stands in for the
+analog side of the nine pins. It runs in Icarus under cocotb, one case a simulation, and a
+separate SystemVerilog test checks the outputs after a reset with unknown inputs. Signoff runs
+it as the command bench `logic` (`python3 tb/run.py`), which takes no corner.
+
+## Plant
+
+`akapam/plant.py` reads a plant file (`tests/cases/plant_tt.json` and its ss and ff siblings, or
+the one the model bench writes) and answers every rising `compare_strobe` from the state of the
+logic's outputs at that instant:
+
+1. The selected pin comes from `detector_select`, which must be one-hot.
+2. Its codes come from `delay_code`, its trim from `delay_trim`, its de-emphasis from `deemphasis`.
+3. Its pattern comes from its 16 symbols in `word_msb`/`word_lsb` (symbol `2 msb + lsb`, bit b in
+   slot b mod 4) or, for the clock lane, from `ck_pattern` (bit i in slot i, a 1 sending symbol 3).
+   A word that does not repeat every 4 UI is taken as PRBS and averages to the middle level.
+4. The pad average of that pattern is compared with `dac_code` through the comparator's offset
+   and seeded noise, and the answer is driven on `compare_result`.
+
+Boundary k falls at `50 k + clock_error_ps[k] + delay_line_ps[trim][code k]` ps, and a slot
+entered by a falling pad transition starts `asymmetry_ps[k]` later. The de-emphasis segment
+drives the complement of the previous symbol's MSB, so with code k a level becomes
+`(6 V + VDD e k/7) / (6 + k/7)`. With that model a correction that left de-emphasis on would
+find different codes, which is what the `deemphasis_7` case looks for.
+
+The residual skew and duty of a pin at its final codes follow the rows of the plan: the DQ skew
+from the 1100 and 0110 pad clocks, the DQ duty from the worse of the I and Q pad clocks, and the
+clock lane's 10 GHz duty from its 1010 pattern. The clock lane has no skew figure.
+
+The bench also checks every decision against the interface. A decision must come at least 32
+clk cycles after the last change of the selected pin's codes, trim, pattern or de-emphasis, the
+select must be one-hot, and de-emphasis must be off at every decision. The `CODE` registers
+must read back what `delay_code` carries.
+
+## Cases
+
+Every correction case enables PRBS on the other pins (CTRL[1]), starts the correction, and waits
+for `busy` to fall within 250,000 cycles (400 us).
+
+| case | plant | passes when |
+|---|---|---|
+| `nominal_tt`, `nominal_ss`, `nominal_ff` | the typed corner | PIN_ERRORS is 0, the trim is the only one whose range lies in 24 to 31.5 ps, every DQ skew is at most 2.5 ps and every duty error at most 2 % |
+| `beyond_range` | tt, dq5's QB 40 ps late (32 ps against Q) | a range error on dq5 alone and the correction finishes |
+| `stuck_low`, `stuck_high` | tt, comparator always 0 or 1 | a detector error on all nine pins |
+| `noisy` | tt, comparator noise 100 mV rms | a detector error on all nine pins |
+| `held_bus` | tt, the bus held at 0.525 V | a detector error on all nine pins |
+| `wrong_select` | tt, dq3's select closes dq4's switch | a detector error on dq3 alone |
+| `iq_window` | tt, dq2 at the bench errors alone | the phase search starts near Q 32 and QB 12, ends with QB lower, with no range error and dq2 within the rows |
+| `deemphasis_7` | tt, two corrections with the same comparator seed | the codes with DEEMPHASIS at all 7s equal those at 0 |
+| `timeout` | tt, TIMEOUT of 200 cycles | a time-out on all nine pins and the correction finishes |
+| `checker_realign` | receive symbols two UI behind the words of dq0 | errors before CTRL[3], none after it over at least 3,200 bits |
+
+Every case also passes the interface checks above. A case that fails on the current RTL stays in
+and counts as a failure; it is listed in `MISSES` in `tb/run.py` with its reason.
+
+## Running
+
+```
+python3 tb/run.py                         # every case and the reset test
+python3 tb/run.py --cases nominal_tt      # some cases
+AKAPAM_RTL=/path/to/rtl python3 tb/run.py # another copy of the RTL
+```
+
+`make logic` does the same. The RTL defaults to `rtl/`, the run folder to `$SIGNOFF_DIR` or
+`build/logic`, and `--jobs` (default 2, or `$AKAPAM_JOBS`) sets how many cases run at once.
+Each case leaves `sim.log`, `results.xml` and `records.jsonl` in its own folder. The script
+prints one line a case, then the figures below, and exits with 2 when Icarus, cocotb or the
+reset test does not run to the end.
+
+| figure | meaning |
+|---|---|
+| `failures` | cases that failed, listed misses included |
+| `cases` | cases run |
+| `reset_unknown_outputs` | worst count of unknown output bits during and after reset |
+| `correction_us` | CYCLES of `nominal_tt` at 625 MHz |
+| `skew_ps`, `duty_pct` | worst residual skew and duty error over the nominal cases |
+
+## Reset test
+
+`tb/reset_test.sv` holds `rst_n` low from time 0 with every other input at X, counts unknown
+output bits after eight cycles, then releases reset with the bus idle and random data on the
+other inputs and counts again after 32 cycles and over the next 256.
+
+## Calling the bench from a script
+
+The model bench runs the nominal correction on its own plant file:
+
+```python
+sys.path.insert(0, "tb")
+import run
+
+result = run.correct("build/model/plant.json", rtl=None, work="build/model/logic")
+```
+
+`correct` raises `run.BenchError` when the simulation does not run, and returns a dict:
+
+| key | value |
+|---|---|
+| `codes` | nine lists of four codes (I, Q, IB, QB), dq0 to dq7 then the clock lane |
+| `trim` | TRIM after the correction |
+| `status`, `pin_errors`, `cycles` | STATUS, PIN_ERRORS and CYCLES as read over APB |
+| `correction_us` | CYCLES at 625 MHz |
+| `residuals` | per pin, `skew_ps` (None for the clock lane) and `duty_pct` |
+| `skew_ps`, `duty_pct` | the worst of each |
+| `failed` | the bench checks that failed, empty when the correction met every row |
