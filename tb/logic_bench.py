@@ -5,7 +5,6 @@ import os
 
 import numpy as np
 import cocotb
-from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.types import LogicArray
@@ -65,12 +64,11 @@ class Apb:
         await FallingEdge(dut.clk)
         dut.penable.value = 1
         for _ in range(self.wait_limit):
-            await RisingEdge(dut.clk)
+            await FallingEdge(dut.clk)
             if dut.pready.value == 1:
                 break
         else:
             raise RuntimeError(f"APB access to {address:#05x} got no pready in {self.wait_limit} cycles")
-        await FallingEdge(dut.clk)
         if dut.pslverr.value == 1:
             raise RuntimeError(f"APB access to {address:#05x} answered pslverr")
         value = int(dut.prdata.value)
@@ -250,19 +248,18 @@ class CodeWatch:
 
 
 async def start(dut):
-    """Clocks, idle inputs and a reset."""
-    Clock(dut.clk, CLK_PS, unit="ps").start()
-    Clock(dut.clk_word, WORD_PS, unit="ps").start()
+    """Idle inputs and a reset; the clocks run in tb/akapam_bench.sv."""
     for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_msb", "rx_lsb"):
         getattr(dut, name).value = 0
     await reset(dut)
 
 
 async def reset(dut, cycles: int = 8):
-    """rst_n asserted for some cycles and released on a falling clk edge."""
+    """rst_n asserted for some cycles and released between clock edges."""
     dut.rst_n.value = 0
     for _ in range(cycles):
         await FallingEdge(dut.clk)
+    await Timer(CLK_PS // 8, unit="ps")
     dut.rst_n.value = 1
     for _ in range(4):
         await FallingEdge(dut.clk)
@@ -280,7 +277,7 @@ def port_codes(dut) -> list[list[int]]:
     return [[bits(dut.delay_code.value, (p * 4 + k) * 6, 6) for k in range(4)] for p in range(9)]
 
 
-async def correct(dut, apb: Apb, cap_cycles: int = CORRECTION_CAP_CYCLES, control: int = PRBS) -> dict:
+async def correct(dut, apb: Apb, cap_cycles: int = CORRECTION_CAP_CYCLES, control: int = 0) -> dict:
     """Start a correction, wait for busy to fall within cap_cycles, and read back the outcome."""
     await apb.write(CTRL, control | START)
     if dut.busy.value != 1:

@@ -19,7 +19,8 @@ for folder in (str(TB), str(ROOT)):
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
-TOPLEVEL = "akapam_logic"
+TOPLEVEL = "akapam_bench"
+RTL_TOP = "akapam_logic"
 CASES = ["nominal_tt", "nominal_ss", "nominal_ff", "beyond_range", "stuck_low", "stuck_high", "noisy",
          "held_bus", "wrong_select", "iq_window", "deemphasis_7", "timeout", "checker_realign"]
 NOMINAL = ["nominal_tt", "nominal_ss", "nominal_ff"]
@@ -38,8 +39,8 @@ def rtl_directory(rtl: str | Path | None = None) -> Path:
 
 def rtl_sources(rtl: Path) -> list[Path]:
     sources = sorted(rtl.glob("*.sv"))
-    if not any(source.name == f"{TOPLEVEL}.sv" for source in sources):
-        raise BenchError(f"{rtl} holds no {TOPLEVEL}.sv")
+    if not any(source.name == f"{RTL_TOP}.sv" for source in sources):
+        raise BenchError(f"{rtl} holds no {RTL_TOP}.sv")
     return sources
 
 
@@ -52,7 +53,7 @@ def work_directory(work: str | Path | None = None) -> Path:
 def _runner(rtl: Path, work: Path, always: bool = False):
     runner = get_runner("icarus")
     try:
-        runner.build(sources=rtl_sources(rtl), hdl_toplevel=TOPLEVEL, build_dir=work / "sim",
+        runner.build(sources=rtl_sources(rtl) + [TB / "akapam_bench.sv"], hdl_toplevel=TOPLEVEL, build_dir=work / "sim",
                      timescale=("1ps", "1ps"), always=always, log_file=work / "build.log")
     except (RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
         raise BenchError(f"Icarus could not build {rtl}: see {work / 'build.log'}") from error

@@ -105,12 +105,12 @@ async def given_plant(dut):
     await nominal(dut, "given_plant", Plant.load(os.environ["AKAPAM_PLANT"]))
 
 
-async def faulty(dut, name: str, plant: Plant, **fault) -> tuple[Checks, dict]:
+async def faulty(dut, name: str, plant: Plant, control: int = 0, **fault) -> tuple[Checks, dict]:
     checks = Checks(name)
     await start(dut)
     detector = Detector(dut, plant, **fault)
     cocotb.start_soon(detector.run())
-    outcome = await correct(dut, Apb(dut))
+    outcome = await correct(dut, Apb(dut), control=control)
     check_run(checks, outcome, detector)
     record(checks, outcome, detector)
     return checks, outcome
@@ -160,7 +160,8 @@ async def held_bus(dut):
 
 @cocotb.test(**CASE_TIME)
 async def wrong_select(dut):
-    checks, outcome = await faulty(dut, "wrong_select", Plant(plant_data("tt")), miswired={3: 4})
+    # dq4 sends PRBS while dq3 is measured, so the detector reads its middle level
+    checks, outcome = await faulty(dut, "wrong_select", Plant(plant_data("tt")), control=PRBS, miswired={3: 4})
     checks.expect(outcome["detector_errors"] == ["dq3"], f"detector errors on {outcome['detector_errors']}, dq3 expected")
     checks.expect(not outcome["range_errors"] and not outcome["timeouts"],
                   f"other errors: range {outcome['range_errors']}, time-out {outcome['timeouts']}")

@@ -1,8 +1,9 @@
 # Logic bench
 
 The bench closes the correction FSM of `akapam_logic` around a plant that stands in for the
-analog side of the nine pins. It runs in Icarus under cocotb, one case a simulation, and a
-separate SystemVerilog test checks the outputs after a reset with unknown inputs. Signoff runs
+analog side of the nine pins. It runs in Icarus under cocotb, one case a simulation, with both
+clocks made in the bench top `tb/akapam_bench.sv` (625 MHz and 1.25 GHz, rising edges
+together). A separate SystemVerilog test checks the outputs after a reset with unknown inputs. Signoff runs
 it as the command bench `logic` (`python3 tb/run.py`), which takes no corner.
 
 ## Plant
@@ -36,8 +37,10 @@ must read back what `delay_code` carries.
 
 ## Cases
 
-Every correction case enables PRBS on the other pins (CTRL[1]), starts the correction, and waits
-for `busy` to fall within 250,000 cycles (400 us).
+Every correction case starts the correction and waits for `busy` to fall within 250,000 cycles
+(400 us). The other pins send PRBS (CTRL[1]) only in `wrong_select`, where dq4's PRBS is what
+the miswired switch reads. The plant has no crosstalk, so PRBS on the other pins cannot move
+the codes, and Icarus runs the PRBS words about five times slower.
 
 | case | plant | passes when |
 |---|---|---|
