@@ -169,7 +169,8 @@ class Plant:
             self.delay_line_ps[trim] = table
 
         pins = _field(data, "pins", where)
-        if not isinstance(pins, list) or [p.get("name") if isinstance(p, dict) else None for p in pins] != list(PIN_NAMES):
+        names = [p.get("name") if isinstance(p, dict) else None for p in pins] if isinstance(pins, list) else None
+        if names != list(PIN_NAMES):
             raise ValueError(f"pins must be {', '.join(PIN_NAMES)} in that order")
         self.pins = []
         for entry in pins:

@@ -10,8 +10,8 @@ from cocotb.triggers import Timer
 
 from akapam.plant import PIN_NAMES, Plant
 from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CORRECTION_CAP_CYCLES, CTRL, DEEMPHASIS, ERROR_COUNT,
-                         PRBS, REALIGN, SETTLE_CYCLES, TIMEOUT, WORD_PS, Apb, Checks, CodeWatch, Detector, Receiver, correct,
-                         reset, residuals, start, wait_cycles)
+                         PRBS, REALIGN, SETTLE_CYCLES, TIMEOUT, WORD_PS, Apb, Checks, CodeWatch, Detector,
+                         Receiver, correct, reset, residuals, start, wait_cycles)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(os.environ.get("AKAPAM_CASES", ROOT / "tests" / "cases"))
@@ -162,7 +162,8 @@ async def held_bus(dut):
 async def wrong_select(dut):
     # dq4 sends PRBS while dq3 is measured, so the detector reads its middle level
     checks, outcome = await faulty(dut, "wrong_select", Plant(plant_data("tt")), control=PRBS, miswired={3: 4})
-    checks.expect(outcome["detector_errors"] == ["dq3"], f"detector errors on {outcome['detector_errors']}, dq3 expected")
+    checks.expect(outcome["detector_errors"] == ["dq3"],
+                  f"detector errors on {outcome['detector_errors']}, dq3 expected")
     checks.expect(not outcome["range_errors"] and not outcome["timeouts"],
                   f"other errors: range {outcome['range_errors']}, time-out {outcome['timeouts']}")
     checks.finish()
