@@ -283,9 +283,11 @@ async def correct(dut, apb: Apb, cap_cycles: int = CORRECTION_CAP_CYCLES, contro
     if dut.busy.value != 1:
         await First(RisingEdge(dut.busy), Timer(64 * CLK_PS, unit="ps"))
     began = dut.busy.value == 1
+    rose_ps = get_sim_time("ps")
     if began:
         await First(FallingEdge(dut.busy), Timer(cap_cycles * CLK_PS, unit="ps"))
     finished = dut.busy.value == 0
+    busy_cycles = (get_sim_time("ps") - rose_ps) / CLK_PS
     await wait_cycles(dut, 4)
     status = await apb.read(STATUS)
     errors = await apb.read(PIN_ERRORS)
@@ -301,6 +303,7 @@ async def correct(dut, apb: Apb, cap_cycles: int = CORRECTION_CAP_CYCLES, contro
         "detector_errors": pin_bits(bits(errors, 9, 9)),
         "timeouts": pin_bits(bits(errors, 18, 9)),
         "cycles": await apb.read(CYCLES),
+        "busy_cycles": busy_cycles,
         "trim": bits(await apb.read(TRIM), 0, 2),
         "codes": await read_codes(apb),
         "port_codes": port_codes(dut),

@@ -43,6 +43,8 @@ def check_run(checks: Checks, outcome: dict, detector: Detector):
     checks.expect(outcome["finished"], f"busy still high after {CORRECTION_CAP_CYCLES} cycles")
     checks.expect(outcome["done"], "STATUS done not set at the end")
     checks.expect(outcome["codes"] == outcome["port_codes"], "CODE registers differ from delay_code")
+    checks.expect(abs(outcome["cycles"] - outcome["busy_cycles"]) <= 2,
+                  f"CYCLES reads {outcome['cycles']} but busy was high for {outcome['busy_cycles']:.0f} cycles")
     checks.expect(detector.bad_selects == 0, f"{detector.bad_selects} strobes with no pin or several selected")
     checks.expect(detector.unknown_inputs == 0, f"{detector.unknown_inputs} strobes with an unknown select or DAC")
     checks.expect(detector.deemphasis_on == 0, f"de-emphasis on at {detector.deemphasis_on} strobes")
@@ -53,7 +55,7 @@ def check_run(checks: Checks, outcome: dict, detector: Detector):
 
 def record(checks: Checks, outcome: dict, detector: Detector):
     checks.record.update({key: outcome[key] for key in ("status", "pin_errors", "range_errors", "detector_errors",
-                                                        "timeouts", "cycles", "trim", "codes")})
+                                                        "timeouts", "cycles", "busy_cycles", "trim", "codes")})
     checks.record["correction_us"] = outcome["cycles"] * CLK_PS * 1e-6
     checks.record["strobes"] = detector.strobes
     checks.record["shortest_settle_cycles"] = detector.shortest_settle_cycles
