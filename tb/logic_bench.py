@@ -1,10 +1,10 @@
-"""Clocks, APB master, detector plant and receive stream around akapam_logic."""
+"""APB master, detector plant, receive stream and code watch around akapam_logic."""
 
 import json
 import os
 
-import numpy as np
 import cocotb
+import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.types import LogicArray
@@ -21,8 +21,6 @@ STATUS = 0x004
 PIN_ERRORS = 0x008
 TRIM = 0x00C
 DEEMPHASIS = 0x010
-STROBE = 0x014
-THRESHOLDS = 0x018
 ERROR_COUNT = 0x01C
 BITS_CHECKED = 0x020
 TIMEOUT = 0x024
