@@ -174,7 +174,7 @@ async def wrong_select(dut):
 @cocotb.test(**CASE_TIME)
 async def iq_window(dut):
     # With the bench errors alone, the duty knobs leave dq2 at Q 32 and QB 12, and the I/Q null
-    # lies a few codes below, where a plain 6-bit search would ask QB for -4.
+    # lies just below them, where a plain 6-bit search would ask QB for -4.
     checks = Checks("iq_window")
     plant = changed_plant("tt", "dq2", clock_error_ps=[0.0, 8.0, 8.0, 16.0], asymmetry_ps=[1.0] * 4)
     await start(dut)
