@@ -67,3 +67,8 @@ rtl-smoke:
 	    || { tail -n 20 build/akapam_smoke_$$scenario.log; echo "rtl-smoke: scenario $$scenario failed"; exit 1; }; \
 	  grep "^PASS" build/akapam_smoke_$$scenario.log; \
 	done
+
+# logic bench: cocotb cases and the reset test in Icarus
+.PHONY: logic
+logic: deps
+	$(PYTHON) tb/run.py
