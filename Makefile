@@ -21,7 +21,7 @@ sizing: deps
 channel: deps
 	$(PYTHON) channel/generate.py
 
-test: build
+test: build rtl
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
