@@ -24,3 +24,40 @@ def test_a_good_deck_returns_its_log(tmp_path):
 def test_a_broken_deck_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(DIVIDER.replace("R2 b 0 3k", "R2 b 0 nonsense_model"), tmp_path, "broken")
+
+
+# A deck run where it lies, with its input written into the run folder
+
+INCLUDING = """* divider with its lower resistor from the run folder
+.include lower.sp
+V1 a 0 1
+R1 a b 1k
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_a_deck_in_place_finds_its_input_in_the_run_folder(tmp_path):
+    decks, run = tmp_path / "decks", tmp_path / "run"
+    decks.mkdir()
+    run.mkdir()
+    (decks / "divider.sp").write_text(INCLUDING)
+    (run / "lower.sp").write_text("R2 b 0 3k\n")
+    log = ngspice.run_file(decks / "divider.sp", run, "divider")
+    assert "7.500000e-01" in log
+    assert (run / "divider.log").read_text() == log
+    assert not (run / "divider.sp").exists()
+
+
+def test_a_deck_in_place_without_its_input_raises(tmp_path):
+    (tmp_path / "divider.sp").write_text(INCLUDING)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_file(tmp_path / "divider.sp", tmp_path / "run", "divider")
+
+
+def test_a_missing_deck_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no deck"):
+        ngspice.run_file(tmp_path / "none.sp", tmp_path, "none")
