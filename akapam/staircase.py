@@ -1,0 +1,179 @@
+"""Level staircase at the transmit pad: stimulus for benches/staircase.sp and the RLM reading."""
+
+from collections.abc import Callable
+from pathlib import Path
+
+import numpy as np
+
+from akapam import dcdl, measure, ngspice
+from akapam.lane import EDGE, UI, WORD, Program, staircase
+from akapam.waves import crossings, first_crossing, read_wrdata, sample
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "staircase.sp"
+TRIM_DECK = ROOT / "benches" / "range_trim.sp"
+INPUT = "staircase_input.sp"
+TRIM_INPUT = "range_trim_input.sp"
+WAVES = "staircase.txt"
+
+CODES = (49, 31, 31, 13)
+HOLD = 32
+FIRST_LAUNCH = 1.2e-9
+
+# Level 0 also covers the pad's start-up, so it gets one more word than the others
+LEAD = 16
+
+# The pad reaches its first symbol within 24 UI of a word's launch at every corner
+LATENCY_ALLOWANCE = 24
+
+# Each level is the mean of the last READ mid-UI samples of its hold. A level counts as settled
+# when it moves less than SETTLED volts over the DRIFT UI before those samples.
+READ = 4
+DRIFT = 8
+SETTLED = 1e-3
+
+
+def program(hold: int = HOLD) -> Program:
+    if hold % 16 or hold < 16:
+        raise ValueError(f"a hold of {hold} symbols is not whole words of at least 16")
+    words = Program()
+    words.add("stairs", np.concatenate([np.zeros(LEAD, dtype=int), staircase(hold)]))
+    return words
+
+
+def stop_time(hold: int = HOLD) -> float:
+    symbols = LEAD + 4 * hold
+    return FIRST_LAUNCH + (symbols + LATENCY_ALLOWANCE) * UI
+
+
+def word_source(name: str, bits: list[int], vdd: float) -> str:
+    """A word-bus bit, driven from FIRST_LAUNCH + n words with 12 ps edges and held until the next launch."""
+    ramp = EDGE / 0.8
+    points = [(0.0, bits[0])]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            edge = FIRST_LAUNCH + n * WORD
+            points += [(edge, bits[n - 1]), (edge + ramp, bits[n])]
+    points.append((FIRST_LAUNCH + len(bits) * WORD, bits[-1]))
+    values = " ".join(f"{time:.6g} {vdd * bit:.4g}" for time, bit in points)
+    return f"V{name} {name}_src 0 PWL({values})"
+
+
+def tie(net: str, bit: int) -> str:
+    return f"V{net} {net} {'hi' if bit else '0'} 0"
+
+
+def input_text(header: str | Path, netlist: str | Path, vdd: float, trim: int,
+               codes: tuple[int, int, int, int] = CODES, hold: int = HOLD) -> str:
+    """The include that benches/staircase.sp reads: kit and cells, the stop time, register ties and words."""
+    if len(codes) != 4 or any(not 0 <= code <= 63 for code in codes):
+        raise ValueError(f"four delay codes in 0..63 are needed, got {codes}")
+    if not 0 <= trim <= 3:
+        raise ValueError(f"trim must be 0..3, got {trim}")
+    words = program(hold).words
+    lines = [
+        "* staircase input, written by akapam/staircase.py",
+        f".include {header}",
+        f".include {netlist}",
+        f".csparam stop={stop_time(hold):.6g}",
+        "",
+        f"* delay codes {' '.join(str(code) for code in codes)}, trim {trim}",
+    ]
+    for phase, code in enumerate(codes):
+        lines += [tie(f"c{phase}_{bit}", (code >> bit) & 1) for bit in range(5, -1, -1)]
+    lines += [tie("trim1", trim >> 1), tie("trim0", trim & 1)]
+
+    lines += ["", "* words, launched on the falling 1.25 GHz edge"]
+    for which, prefix in ((0, "wm"), (1, "wl")):
+        for bit in range(16):
+            lines.append(word_source(f"{prefix}{bit}", [(word[which] >> bit) & 1 for word in words], vdd))
+    return "\n".join(lines) + "\n"
+
+
+def hold_levels(t, v, vdd: float, hold: int = HOLD) -> tuple[list[float], list[float]]:
+    """Levels 0 to 3 read near the end of each hold, and how far each moved over the DRIFT UI before.
+
+    The first step is found where the pad crosses halfway between nominal levels 0 and 1, and the
+    others follow hold UI apart. Every step must rise by a quarter of a nominal step or more and
+    cross halfway between the levels around it within half a UI of its place, else ValueError.
+    """
+    nominal = vdd * (3 + np.arange(4)) / 6
+    try:
+        first = first_crossing(t, v, (nominal[0] + nominal[1]) / 2, "rise", FIRST_LAUNCH)
+    except ValueError:
+        raise ValueError("the pad never steps from level 0 to 1") from None
+    steps = first + hold * UI * np.arange(3)
+    ends = list(steps) + [steps[2] + hold * UI]
+
+    levels, drifts = [], []
+    for end in ends:
+        last = end - UI / 2 - UI * np.arange(READ)
+        levels.append(float(np.mean(sample(t, v, last))))
+        drifts.append(float(sample(t, v, [last[0]])[0] - sample(t, v, [last[0] - DRIFT * UI])[0]))
+
+    least = (nominal[1] - nominal[0]) / 4
+    for level, step in enumerate(steps):
+        if levels[level + 1] - levels[level] < least:
+            raise ValueError(f"the pad never steps from level {level} to {level + 1}")
+        middle = (levels[level] + levels[level + 1]) / 2
+        near = crossings(t, v, middle, "both")
+        near = near[np.abs(near - step) < hold * UI / 2]
+        if near.size != 1 or abs(near[0] - step) > UI / 2:
+            raise ValueError(f"the step from level {level} to {level + 1} is not {hold} UI after the one before")
+    return levels, drifts
+
+
+def run_trim(folder: Path, header: str | Path, netlist: str | Path) -> tuple[int, dict[int, float]]:
+    """Full scale of the delay line at every trim from benches/range_trim.sp, and the trim the range rule picks."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / TRIM_INPUT).write_text(
+        f"* range trim input, written by akapam/staircase.py\n.include {header}\n.include {netlist}\n")
+    try:
+        log = ngspice.run_file(TRIM_DECK, folder, "range_trim")
+    except ngspice.SimulationError as error:
+        raise RuntimeError(f"range trim: {error}") from None
+    scales = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if parts[:1] == ["SCALE"]:
+            if len(parts) != 3:
+                raise ValueError(f"range trim: unreadable line '{line.strip()}'")
+            scales[int(parts[1])] = 1e12 * float(parts[2])
+    if sorted(scales) != [0, 1, 2, 3]:
+        raise ValueError(f"range trim: full scale found for trims {sorted(scales)}, not 0 to 3")
+    return dcdl.pick_trim(scales), scales
+
+
+def run_staircase(folder: Path, header: str | Path, netlist: str | Path, vdd: float,
+                  trim: int | None = None, log: Callable[[str], None] | None = None) -> tuple[float, list[float]]:
+    """RLM and the four levels at the transmit pad from the staircase deck.
+
+    The trim is the one the range rule picks unless given. A level that moves by more than
+    SETTLED over its last DRIFT UI raises ValueError, since it has not settled.
+    """
+    folder = Path(folder)
+    if trim is None:
+        trim, scales = run_trim(folder, header, netlist)
+        if log:
+            log("delay-line full scale by trim (ps): "
+                + ", ".join(f"{key}: {value:.2f}" for key, value in scales.items()) + f"; trim {trim}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / INPUT).write_text(input_text(header, netlist, vdd, trim))
+    try:
+        ngspice.run_file(DECK, folder, "staircase")
+    except ngspice.SimulationError as error:
+        raise RuntimeError(f"staircase: {error}") from None
+
+    t, waves = read_wrdata(folder / WAVES, ["txpad"])
+    if t[-1] < 0.99 * stop_time():
+        raise RuntimeError(f"staircase: the run ends at {t[-1]:.4g} s, before {stop_time():.4g} s")
+    levels, drifts = hold_levels(t, waves["txpad"], vdd)
+    if log:
+        log("pad levels (mV): " + " ".join(f"{level * 1e3:.1f}" for level in levels))
+        log(f"drift over the {DRIFT} UI before each reading (mV): "
+            + " ".join(f"{drift * 1e3:+.2f}" for drift in drifts))
+    unsettled = [level for level, drift in enumerate(drifts) if abs(drift) > SETTLED]
+    if unsettled:
+        raise ValueError(f"levels {unsettled} still move by more than {SETTLED * 1e3:.1f} mV; hold them longer")
+    return measure.rlm(levels), levels
