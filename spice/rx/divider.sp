@@ -31,6 +31,14 @@ Nrq q reset vss vss nmos_lvt l=20n nfin=2        $ as Nri
 Ndib ib vss vss vss nmos_lvt l=20n nfin=2        $ dummy, gives ib the drain load of Nri
 Ndqb qb vss vss vss nmos_lvt l=20n nfin=2        $ dummy, gives qb the drain load of Nrq
 
+* write tails
+* ti and tq each carry a drawn 1 fF. The kit's cards give sources and drains no junction
+* capacitance, so these nodes held little more than their wire between the writers and the
+* 10-fin clocked tail, and at ff the first write after reset stopped the lane with a time step
+* too small.
+Cd_ti ti vss {1e-15*cscale}                      $ 1 fF: 0.8 fF at ff carries the lane on, against 0.4 fF of wire and overlap
+Cd_tq tq vss {1e-15*cscale}                      $ as Cd_ti
+
 * wire loads
 Cw_resetb resetb vss {0.15e-15*wscale}
 Cw_ti ti vss {0.15e-15*wscale}
