@@ -42,3 +42,7 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# RLM staircase at one corner
+staircase: deps
+	signoff sim $(CONFIG) staircase --corner $(CORNER)
