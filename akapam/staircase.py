@@ -23,7 +23,7 @@ FIRST_LAUNCH = 1.2e-9
 # Level 0 also covers the pad's start-up, so it gets one more word than the others
 LEAD = 16
 
-# The pad reaches its first symbol within 24 UI of a word's launch at every corner
+# Room for the pad latency, about 12 UI at tt
 LATENCY_ALLOWANCE = 24
 
 # Each level is the mean of the last READ mid-UI samples of its hold. A level counts as settled
@@ -137,9 +137,13 @@ def run_trim(folder: Path, header: str | Path, netlist: str | Path) -> tuple[int
     for line in log.splitlines():
         parts = line.split()
         if parts[:1] == ["SCALE"]:
-            if len(parts) != 3:
+            try:
+                trim, scale = int(parts[1]), 1e12 * float(parts[2])
+            except (IndexError, ValueError):
+                raise ValueError(f"range trim: unreadable line '{line.strip()}'") from None
+            if len(parts) != 3 or trim in scales:
                 raise ValueError(f"range trim: unreadable line '{line.strip()}'")
-            scales[int(parts[1])] = 1e12 * float(parts[2])
+            scales[trim] = scale
     if sorted(scales) != [0, 1, 2, 3]:
         raise ValueError(f"range trim: full scale found for trims {sorted(scales)}, not 0 to 3")
     return dcdl.pick_trim(scales), scales

@@ -125,3 +125,71 @@ def test_input_rejects_bad_settings(codes, trim):
 def test_hold_must_be_whole_words():
     with pytest.raises(ValueError):
         staircase.program(24)
+
+
+# Trim pick and the whole reading, with ngspice replaced by its output
+
+
+def fake_trim_log(lines):
+    def run_file(deck, folder, name):
+        return "\n".join(["Note: something", *lines, "ngspice done"]) + "\n"
+    return run_file
+
+
+def test_trim_is_picked_by_the_range_rule(monkeypatch, tmp_path):
+    log = ["SCALE 0 1.16e-11", "SCALE 1 1.28e-11", "SCALE 2 1.70e-11", "SCALE 3 2.60e-11"]
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_trim_log(log))
+    trim, scales = staircase.run_trim(tmp_path, "header.spice", "cells.spice")
+    assert trim == 3
+    assert scales[2] == pytest.approx(17.0)
+    assert "cells.spice" in (tmp_path / staircase.TRIM_INPUT).read_text()
+
+    # Both trims 0 and 1 fit: the lower one is taken, in either order of the lines
+    log = ["SCALE 1 2.9e-11", "SCALE 0 2.6e-11", "SCALE 3 5.5e-11", "SCALE 2 3.9e-11"]
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_trim_log(log))
+    assert staircase.run_trim(tmp_path, "header.spice", "cells.spice")[0] == 0
+
+
+@pytest.mark.parametrize("log", [
+    ["SCALE 0 1e-11", "SCALE 1 1e-11", "SCALE 2 1e-11"],
+    ["SCALE 0 1e-11", "SCALE 1 1e-11", "SCALE 2 1e-11", "SCALE 3 $&scale3"],
+    ["SCALE 0 1e-11", "SCALE 1 1e-11", "SCALE 2 1e-11", "SCALE 2 2e-11"],
+    ["SCALE 0 1e-11", "SCALE 1 1e-11", "SCALE 2 1e-11", "SCALE 3"],
+])
+def test_a_missing_or_garbled_trim_line_raises(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_trim_log(log))
+    with pytest.raises(ValueError):
+        staircase.run_trim(tmp_path, "header.spice", "cells.spice")
+
+
+def fake_staircase(t, v):
+    def run_file(deck, folder, name):
+        rows = "\n".join(f"{x:.6e} {y:.6e}" for x, y in zip(t, v))
+        (folder / staircase.WAVES).write_text(f"time txpad\n{rows}\n")
+        return "ngspice done\n"
+    return run_file
+
+
+def test_run_staircase_gives_rlm_and_levels(monkeypatch, tmp_path):
+    first = staircase.stop_time() - (3 * HOLD + 4) * UI
+    t, v = pad_wave(LEVELS, first_step=first)
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_staircase(t, v))
+    measured, levels = staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2)
+    assert levels == pytest.approx(LEVELS, abs=1e-5)
+    assert measured == pytest.approx(rlm(LEVELS), abs=1e-4)
+    assert "Vtrim1 trim1 hi 0" in (tmp_path / staircase.INPUT).read_text()
+
+
+def test_run_staircase_refuses_unsettled_levels(monkeypatch, tmp_path):
+    first = staircase.stop_time() - (3 * HOLD + 4) * UI
+    t, v = pad_wave(LEVELS, first_step=first, droop=0.04, tau=600 * PS)
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_staircase(t, v))
+    with pytest.raises(ValueError, match="hold them longer"):
+        staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2)
+
+
+def test_run_staircase_refuses_a_run_cut_short(monkeypatch, tmp_path):
+    t, v = pad_wave(LEVELS, first_step=3.0e-9)
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_staircase(t, v))
+    with pytest.raises(RuntimeError, match="run ends"):
+        staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2)
