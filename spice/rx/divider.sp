@@ -32,12 +32,13 @@ Ndib ib vss vss vss nmos_lvt l=20n nfin=2        $ dummy, gives ib the drain loa
 Ndqb qb vss vss vss nmos_lvt l=20n nfin=2        $ dummy, gives qb the drain load of Nrq
 
 * write tails
-* ti and tq each carry a drawn 1 fF. The kit's cards give sources and drains no junction
-* capacitance, so these nodes held little more than their wire between the writers and the
+* ti and tq each carry a drawn 0.5 fF. The kit's cards set no source or drain junction
+* parameters, so these nodes held little more than their wire between the writers and the
 * 10-fin clocked tail, and at ff the first write after reset stopped the lane with a time step
-* too small.
-Cd_ti ti vss {1e-15*cscale}                      $ 1 fF: 0.8 fF at ff carries the lane on, against 0.4 fF of wire and overlap
-Cd_tq tq vss {1e-15*cscale}                      $ as Cd_ti
+* too small. Every femtofarad here slows the write and adds about 0.27 ps of quadrature error
+* at ss, so the capacitor is no larger than it needs to be.
+Cd_ti ti vss {0.5e-15*cscale}                    $ 0.5 fF: 0.08 fF at ff still stops the lane and 0.24 fF runs it
+Cd_tq tq vss {0.5e-15*cscale}                    $ as Cd_ti
 
 * wire loads
 Cw_resetb resetb vss {0.15e-15*wscale}
