@@ -72,3 +72,7 @@ rtl-smoke:
 .PHONY: logic
 logic: deps
 	$(PYTHON) tb/run.py
+
+# RLM staircase at one corner
+staircase: deps
+	signoff sim $(CONFIG) staircase --corner $(CORNER)
