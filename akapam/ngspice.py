@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -16,17 +17,31 @@ def run(deck: str, folder: Path, name: str) -> str:
     """Write folder/name.sp, run it in folder and return the log, also kept as folder/name.log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    return run_deck(path, folder, name)[0]
+
+
+def run_deck(path: Path, folder: Path, name: str) -> tuple[str, float]:
+    """Run a deck file from folder, where its relative includes and outputs land; return the log
+    (kept as folder/name.log) and the CPU seconds that ngspice used."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise SimulationError(f"{name}: no deck {path}")
 
     # The signoff header includes the model cards but does not load the OSDI device
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
 
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, {bad[:3]}; see {folder / name}.log")
-    return log
+    return log, cpu

@@ -24,3 +24,20 @@ def test_a_good_deck_returns_its_log(tmp_path):
 def test_a_broken_deck_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(DIVIDER.replace("R2 b 0 3k", "R2 b 0 nonsense_model"), tmp_path, "broken")
+
+
+def test_a_deck_file_runs_from_the_folder_with_its_include(tmp_path):
+    deck = tmp_path / "decks" / "divider.sp"
+    deck.parent.mkdir()
+    deck.write_text(DIVIDER.replace("R2 b 0 3k", ".include lower.sp"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "lower.sp").write_text("R2 b 0 1k\n")
+    log, cpu = ngspice.run_deck(deck, folder, "divider")
+    assert "5.000000e-01" in log
+    assert 0 <= cpu < 30
+
+
+def test_a_missing_deck_file_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_deck(tmp_path / "absent.sp", tmp_path, "absent")
