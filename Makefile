@@ -42,3 +42,8 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# interim lane codes from a short delay-line and strobe table run
+.PHONY: lane-codes
+lane-codes: deps
+	$(PYTHON) benches/lane_codes.py --corner $(CORNER)
