@@ -1,39 +1,51 @@
-"""Lane deck: stimulus, codes and the ngspice netlist around tx_slice, rx_slice and the channel."""
+"""Lane stimulus, codes and measurements, shared by the lane and model benches."""
 
+import json
+import math
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from akapam import correction, measure
 from akapam.prbs import pam4_symbols, prbs7
-from akapam.waves import pwl
+from akapam.waves import crossings, pwl, sample
 
 UI = 50e-12
 CYCLE = 200e-12
 WORD = 800e-12
 EDGE = 12e-12
 
-# Bench clocks: 54 % duty on both pairs, Q 8 ps late
+# Bench clock errors of the specification
 CLOCK_START = 100e-12
 DUTY = 0.54
-Q_LAG = 58e-12
-
-CLOCK_SOURCE_OHMS = 50
-DATA_SOURCE_OHMS = 100
-AGGRESSOR_OHMS = 40
+SKEW_PS = 8.0
 
 # Every bench-driven net is a wire of its own, since a source resistor into a lone gate makes
 # a node far stiffer than the time step
 BENCH_WIRE = 2e-15
-
-# A bench clock runs to every pin, so its net carries a short route
-CLOCK_WIRE = 10e-15
 SUPPLY_RAMP = 50e-12
+
+# Divider start-up: the first word is launched this long after reset release
+RESET_RELEASE = 0.45e-9
+FIRST_LAUNCH = 1.2e-9
+
+# Slicer latch read-out, after the sampling clock's rising edge
+READ_DELAY = 120e-12
+
+# Symbols from a word's launch to the TX pad are about 12 at tt; the run stops once the last
+# symbol has crossed the channel and been decided
+MAX_PAD_LATENCY = 24
+LATENCY_ALLOWANCE = 16
+STOP_AFTER = 0.3e-9
+
+CLOCK_PATTERN = "1010"
 
 
 @dataclass
 class Codes:
-    """Register settings that one lane run uses."""
+    """Register settings and the aggressor phase that one lane run uses."""
 
     dq: tuple[int, int, int, int] = (32, 32, 32, 32)
     ck: tuple[int, int, int, int] = (32, 32, 32, 32)
@@ -41,15 +53,73 @@ class Codes:
     strobe: int = 64
     thresholds: tuple[int, int, int] = (11, 32, 53)
     deemphasis: int = 0
+    aggressor_offset: float = 0.0
 
     def check(self) -> None:
         for name, codes in (("dq", self.dq), ("ck", self.ck)):
-            if len(codes) != 4 or any(not 0 <= c <= 63 for c in codes):
-                raise ValueError(f"{name} codes must be four values in 0..63, got {codes}")
-        if not 0 <= self.trim <= 3 or not 0 <= self.strobe <= 127 or not 0 <= self.deemphasis <= 7:
+            if len(codes) != 4 or any(not _is_code(c, 63) for c in codes):
+                raise ValueError(f"{name} codes must be four integers in 0..63, got {codes}")
+        if not _is_code(self.trim, 3) or not _is_code(self.strobe, 127) or not _is_code(self.deemphasis, 7):
             raise ValueError(f"trim, strobe or de-emphasis code out of range: {self}")
-        if len(self.thresholds) != 3 or any(not 0 <= c <= 63 for c in self.thresholds):
-            raise ValueError(f"threshold codes must be three values in 0..63, got {self.thresholds}")
+        if len(self.thresholds) != 3 or any(not _is_code(c, 63) for c in self.thresholds):
+            raise ValueError(f"threshold codes must be three integers in 0..63, got {self.thresholds}")
+        offset = self.aggressor_offset
+        if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not 0 <= offset < UI:
+            raise ValueError(f"aggressor offset must lie in 0 to {UI * 1e12:.0f} ps, got {offset!r} s")
+
+
+def _is_code(value, top: int) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, np.integer)) and 0 <= value <= top
+
+
+CODE_KEYS = {"dq", "ck", "trim", "strobe", "thresholds", "deemphasis", "aggressor_offset_ps"}
+
+
+def read_codes(path: str | Path) -> Codes:
+    """Codes from a JSON file; every key must be present, and an `about` line is allowed."""
+    try:
+        body = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ValueError(f"no codes file {path}") from None
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not JSON: {error}") from None
+    if not isinstance(body, dict):
+        raise ValueError(f"{path} must hold one object")
+    missing = CODE_KEYS - set(body)
+    unknown = set(body) - CODE_KEYS - {"about", "corner"}
+    if missing or unknown:
+        raise ValueError(f"{path}: missing keys {sorted(missing)}, unknown keys {sorted(unknown)}")
+    offset = body["aggressor_offset_ps"]
+    if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
+        raise ValueError(f"{path}: aggressor_offset_ps must be a number, got {offset!r}")
+    try:
+        codes = Codes(dq=tuple(body["dq"]), ck=tuple(body["ck"]), trim=body["trim"], strobe=body["strobe"],
+                      thresholds=tuple(body["thresholds"]), deemphasis=body["deemphasis"],
+                      aggressor_offset=float(offset) * 1e-12)
+    except TypeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    codes.check()
+    return codes
+
+
+def clock_errors(environ=None) -> tuple[float, float]:
+    """Bench clock duty and quadrature error in seconds, from AKAPAM_CLOCK_DUTY and AKAPAM_CLOCK_SKEW_PS."""
+    environ = os.environ if environ is None else environ
+    values = []
+    for name, default, low, high in (("AKAPAM_CLOCK_DUTY", DUTY, 0.25, 0.75),
+                                     ("AKAPAM_CLOCK_SKEW_PS", SKEW_PS, -25.0, 25.0)):
+        text = environ.get(name, "").strip()
+        if not text:
+            values.append(default)
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{name}={text!r} is not a number") from None
+        if not math.isfinite(value) or not low <= value <= high:
+            raise ValueError(f"{name}={text!r} lies outside {low} to {high}")
+        values.append(value)
+    return values[0], values[1] * 1e-12
 
 
 @dataclass
@@ -97,6 +167,17 @@ def prbs7_symbols(count: int, seed: int = 0x7F) -> np.ndarray:
     return pam4_symbols(prbs7(2 * count, seed=seed))
 
 
+def lane_program(prbs_words: int = 13) -> Program:
+    """Warm-up word, the pad clocks 1100 and 0110 with de-emphasis off, then the compared PRBS-7."""
+    program = Program()
+    program.add("warmup", prbs7_symbols(16, seed=0x5B))
+    program.add("p1100", pattern("1100", 1))
+    program.add("p0110", pattern("0110", 1))
+    program.add("prbs", prbs7_symbols(16 * prbs_words))
+    program.deemphasis_from = program.sections["prbs"][0]
+    return program
+
+
 @dataclass
 class Timing:
     """Bench times of one run."""
@@ -107,198 +188,128 @@ class Timing:
     deemphasis_write: float
 
 
-def clock_sources(vdd: float, name: str, node: str, start: float, duty: float) -> list[str]:
-    ramp = EDGE / 0.8
+def lane_timing(program: Program) -> Timing:
+    """Stop once the last symbol is decided; write de-emphasis as the last pad clock symbols leave."""
+    symbols = 16 * len(program.words)
+    stop = FIRST_LAUNCH + (symbols + LATENCY_ALLOWANCE) * UI + STOP_AFTER
+    write = FIRST_LAUNCH + (program.deemphasis_from + LATENCY_ALLOWANCE - 6) * UI
+    return Timing(RESET_RELEASE, FIRST_LAUNCH, stop, write)
+
+
+# Stimulus file of the lane deck
+
+
+def _ramp() -> float:
+    """A 12 ps 10-90 % edge as a linear ramp."""
+    return EDGE / 0.8
+
+
+def _clock(name: str, vdd: float, rise: float, duty: float) -> str:
+    ramp = _ramp()
     width = duty * CYCLE - ramp
-    return [
-        f"V{name} {node}_src 0 PULSE(0 {vdd:.4g} {start - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} {width:.6g} {CYCLE:.6g})",
-        f"R{name} {node}_src {node} {CLOCK_SOURCE_OHMS}",
-        f"Cw_{node} {node} 0 {{{CLOCK_WIRE}*wscale}}",
-    ]
+    return (f"V{name} {name}_src 0 PULSE(0 {vdd:.4g} {rise - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
+            f"{width:.6g} {CYCLE:.6g})")
 
 
-def word_bits(words: list[tuple[int, int]], which: int, bit: int) -> list[int]:
-    return [(w[which] >> bit) & 1 for w in words]
+def _level(name: str, on: bool, vdd: float) -> str:
+    if not on:
+        return f"V{name} {name} 0 0"
+    return f"V{name} {name} 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd:.4g})"
 
 
-def bits_ports(prefix: str, values: list[int] | None = None) -> str:
-    if values is None:
-        return " ".join(f"{prefix}{b}" for b in range(15, -1, -1))
-    return " ".join("hi" if values[b] else "0" for b in range(15, -1, -1))
+def _bits(code: int, width: int) -> list[bool]:
+    """Code bits, most significant first."""
+    return [bool((code >> b) & 1) for b in range(width - 1, -1, -1)]
 
 
-def code_nets(code: int, width: int) -> list[str]:
-    return ["hi" if (code >> b) & 1 else "0" for b in range(width - 1, -1, -1)]
-
-
-def lane_deck(
-    header: Path,
-    netlist: Path,
-    root: Path,
-    vdd: float,
-    codes: Codes,
-    program: Program,
-    timing: Timing,
-    aggressor_offset: float,
-    wrdata: str,
-    saves: list[str],
-    max_step: float = 2e-12,
-) -> str:
-    """The whole lane on transistors: DQ and clock transmitters, channel, receiver, bench sources."""
+def stimulus(vdd: float, codes: Codes, program: Program, timing: Timing, duty: float, skew: float,
+             clock_pattern: str = CLOCK_PATTERN, max_step: float = 2e-12) -> str:
+    """The lane deck's stimulus file: bench sources, register levels, initial conditions and `.tran`."""
     codes.check()
-    lines = [
-        "* akapam lane",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root / 'spice' / 'tx_slice.sp'}",
-        f".include {root / 'spice' / 'rx_slice.sp'}",
-        f".include {root / 'channel' / 'channel.sp'}",
-        "",
-        "* supplies, one a power domain",
-    ]
-    # The receive clock path has no DC solution that ngspice finds, so every run starts from
-    # zero with ramped supplies (uic) and the strobe code filters set to their codes
-    for name in ("tx", "txck", "rx", "rxck", "tq", "tc", "agg"):
-        lines.append(f"Vdd_{name} vdd_{name} 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd:.4g})")
+    if not 0.25 <= duty <= 0.75 or not abs(skew) <= 25e-12:
+        raise ValueError(f"bench clock duty {duty} or skew {skew * 1e12:.1f} ps out of range")
+    if len(clock_pattern) != 4 or set(clock_pattern) - {"0", "1"}:
+        raise ValueError(f"clock pattern must be four of 0 and 1, got {clock_pattern!r}")
+    if not timing.reset_release < timing.first_launch < timing.deemphasis_write < timing.stop:
+        raise ValueError(f"bench times out of order: {timing}")
+    ramp = _ramp()
+    lines = ["* lane stimulus, written by benches/lane.py", ""]
 
-    # Register bits tie straight to their own supply: a 1 ohm tie left a stiff node that
-    # stopped the ff run with a time step too small
-    lines.append(f"Vhi hi 0 PWL(0 0 {SUPPLY_RAMP:.3g} {vdd:.4g})")
+    lines.append(f"* bench clocks, {duty * 100:.1f} % duty, Q {skew * 1e12:+.1f} ps off quadrature")
+    quadrature = CLOCK_START + CYCLE / 4 + skew
+    lines += [_clock("clk_i", vdd, CLOCK_START, duty),
+              _clock("clk_ib", vdd, CLOCK_START + duty * CYCLE, 1 - duty),
+              _clock("clk_q", vdd, quadrature, duty),
+              _clock("clk_qb", vdd, quadrature + duty * CYCLE, 1 - duty)]
 
-    # Bench clocks
-    lines.append("")
-    lines.append("* bench clocks, 5 GHz, 54 % duty, Q late")
-    period_ib = CLOCK_START + DUTY * CYCLE
-    lines += clock_sources(vdd, "ci", "clk_i", CLOCK_START, DUTY)
-    lines += clock_sources(vdd, "cib", "clk_ib", period_ib, 1 - DUTY)
-    lines += clock_sources(vdd, "cq", "clk_q", CLOCK_START + Q_LAG, DUTY)
-    lines += clock_sources(vdd, "cqb", "clk_qb", CLOCK_START + Q_LAG + DUTY * CYCLE, 1 - DUTY)
+    lines += ["", "* reset, released once for every divider"]
+    lines.append("Vrst rst_src 0 " + pwl([(0, vdd), (timing.reset_release - ramp / 2, vdd),
+                                         (timing.reset_release + ramp / 2, 0)]))
 
-    # Reset
-    ramp = EDGE / 0.8
-    lines.append("")
-    lines.append("* one reset for every divider")
-    lines.append(
-        "Vrst rst_src 0 "
-        + pwl([(0, vdd), (timing.reset_release - ramp / 2, vdd), (timing.reset_release + ramp / 2, 0)])
-    )
-    lines.append(f"Rrst rst_src rst {DATA_SOURCE_OHMS}")
-    lines.append(f"Cw_rst rst 0 {{{BENCH_WIRE}*wscale}}")
-
-    # DQ words from the logic
-    lines.append("")
-    lines.append("* DQ words, launched on the falling 1.25 GHz edge")
-    count = len(program.words)
-    for which, prefix in ((0, "m"), (1, "l")):
+    lines += ["", "* DQ words, launched on the falling 1.25 GHz edge"]
+    for which, prefix in ((0, "wm"), (1, "wl")):
         for bit in range(16):
-            bits = word_bits(program.words, which, bit)
-            source = _word_pwl(bits, timing.first_launch, vdd)
-            lines.append(f"Vw{prefix}{bit} w{prefix}{bit}_src 0 {source}")
-            lines.append(f"Rw{prefix}{bit} w{prefix}{bit}_src w{prefix}{bit} {DATA_SOURCE_OHMS}")
-            lines.append(f"Cw_w{prefix}{bit} w{prefix}{bit} 0 {{{BENCH_WIRE}*wscale}}")
+            bits = [(word[which] >> bit) & 1 for word in program.words]
+            lines.append(f"V{prefix}{bit} {prefix}{bit}_src 0 {word_pwl(bits, timing.first_launch, vdd)}")
 
-    # De-emphasis register
-    lines.append("")
-    lines.append("* de-emphasis register, written after the pad patterns")
-    write_time = timing.deemphasis_write
+    lines += ["", f"* de-emphasis code {codes.deemphasis}, written after the pad clocks"]
+    write = timing.deemphasis_write
     for bit in range(3):
         level = vdd if (codes.deemphasis >> bit) & 1 else 0.0
-        lines.append(
-            f"Vde{bit} de{bit}_src 0 " + pwl([(0, 0.0), (write_time, 0.0), (write_time + ramp, level)])
-        )
-        lines.append(f"Rde{bit} de{bit}_src de{bit} {DATA_SOURCE_OHMS}")
-        lines.append(f"Cw_de{bit} de{bit} 0 {{{BENCH_WIRE}*wscale}}")
+        lines.append(f"Vde{bit} de{bit}_src 0 " + pwl([(0, 0.0), (write, 0.0), (write + ramp, level)]))
 
-    # Transmitters
-    dq = " ".join(" ".join(code_nets(c, 6)) for c in codes.dq)
-    ck = " ".join(" ".join(code_nets(c, 6)) for c in codes.ck)
-    trim = " ".join(code_nets(codes.trim, 2))
-    clock_word = [1 if b % 2 == 0 else 0 for b in range(16)]
-    clocks = "clk_i clk_q clk_ib clk_qb rst"
-    lines.append("")
-    lines.append("* DQ and forwarded-clock transmitters")
-    lines.append(
-        f"Xtxdq {bits_ports('wm')} {bits_ports('wl')} {clocks} {dq} {trim} de2 de1 de0 0 txpad bus_dq"
-        " clk1g25_dq vdd_tx 0 tx_slice"
-    )
-    lines.append(
-        f"Xtxck {bits_ports('', clock_word)} {bits_ports('', clock_word)} {clocks} {ck} {trim} 0 0 0 0 txckpad"
-        " bus_ck clk1g25_ck vdd_txck 0 tx_slice"
-    )
-    lines.append("Cbus_dq bus_dq 0 2f")
-    lines.append("Cbus_ck bus_ck 0 2f")
-    lines.append("Clogic_dq clk1g25_dq 0 5f")
-    lines.append("Clogic_ck clk1g25_ck 0 5f")
-
-    # Aggressors
-    lines.append("")
-    lines.append("* neighbours: 40 ohm bench sources, 12 ps edges, PAM-4 levels")
-    total = count * 16
+    lines += ["", f"* neighbours, {codes.aggressor_offset * 1e12:.1f} ps after the victim's symbol grid"]
+    total = 16 * len(program.words)
     for name, seed in (("a", 0x35), ("b", 0x4A)):
         symbols = prbs7_symbols(total + 64, seed=seed)
-        start = timing.first_launch + aggressor_offset
-        lines.append(f"Vagg{name} agg{name}_src 0 {_pam4_pwl(symbols, start, vdd)}")
-        lines.append(f"Ragg{name} agg{name}_src near_{name} {AGGRESSOR_OHMS}")
-        lines.append(f"Cpadnear_{name} near_{name} 0 150f")
-        lines.append(f"Cpadfar_{name} far_{name} 0 150f")
-        lines.append(f"Rterm_{name} far_{name} vdd_agg {AGGRESSOR_OHMS}")
+        start = timing.first_launch + codes.aggressor_offset
+        lines.append(f"Vagg_{name} agg_{name}_src 0 {pam4_pwl(symbols, start, vdd)}")
 
-    # Channel
-    lines.append("")
-    lines.append("* channel")
-    lines.append("Xchannel near_a txpad near_b far_a rxpad far_b channel3")
-    lines.append("Xclockline txckpad rxckpad channel1")
+    lines += ["", "* registers"]
+    for name, values, width in (("dqc", codes.dq, 6), ("ckc", codes.ck, 6)):
+        for phase, code in enumerate(values):
+            for bit, on in zip(range(width - 1, -1, -1), _bits(code, width)):
+                lines.append(_level(f"{name}{phase}_{bit}", on, vdd))
+    for bit, on in zip((1, 0), _bits(codes.trim, 2)):
+        lines.append(_level(f"trim{bit}", on, vdd))
+    for bit, on in zip(range(6, -1, -1), _bits(codes.strobe, 7)):
+        lines.append(_level(f"strobe{bit}", on, vdd))
+    low, middle, high = codes.thresholds
+    for name, code in (("th", high), ("tm", middle), ("tl", low)):
+        for bit, on in zip(range(5, -1, -1), _bits(code, 6)):
+            lines.append(_level(f"{name}{bit}", on, vdd))
+    for slot, value in enumerate(clock_pattern):
+        lines.append(_level(f"ckp{slot}", value == "1", vdd))
+    lines.append(_level("term_en", True, vdd))
 
-    # Receiver
-    strobe = " ".join(code_nets(codes.strobe, 7))
-    low, mid, high = codes.thresholds
-    thresholds = " ".join(code_nets(high, 6) + code_nets(mid, 6) + code_nets(low, 6))
-    outputs = " ".join(f"q{p}{x}" for p in range(4) for x in "lmh")
-    lines.append("")
-    lines.append("* receiver")
-    lines.append(
-        f"Xrx rxpad rxckpad rst {strobe} {thresholds} hi {outputs} sck0 sck1 sck2 sck3"
-        " vdd_rx vdd_rxck vdd_tq vdd_tc 0 rx_slice"
-    )
-    for p in range(4):
-        for x in "lmh":
-            lines.append(f"Cq{p}{x} q{p}{x} 0 1f")
+    # The strobe filters take 2 ns and the ladder's 4 pF decoupling microseconds to settle from
+    # zero, and the receive clock path has no DC solution that ngspice finds, so the run starts
+    # from zero (uic) with these nodes at their code voltages
+    lines += ["", "* initial conditions"]
     lines += strobe_initial("xrx.xstrobe", codes.strobe, vdd)
     lines += ladder_initial("xrx", codes.thresholds, vdd)
 
-    # Analysis
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "save " + " ".join(saves),
-        f"tran 1p {timing.stop:.6g} 0 {max_step:.3g} uic",
-        f"wrdata {wrdata} " + " ".join(saves),
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += ["", f".tran 1p {timing.stop:.6g} 0 {max_step:.3g} uic"]
     return "\n".join(lines) + "\n"
 
 
 def strobe_initial(instance: str, code: int, vdd: float) -> list[str]:
-    """Initial conditions of the strobe line's code filters, which take 2 ns to settle from zero."""
+    """Initial conditions of the strobe line's code filters."""
     return [f".ic v({instance}.gate{b})={vdd if (code >> b) & 1 else 0.0:.4g}" for b in range(7)]
 
 
 def ladder_initial(instance: str, thresholds: tuple[int, int, int], vdd: float) -> list[str]:
-    """Initial conditions of the ladder outputs, whose 4 pF decoupling takes microseconds to charge."""
-    low, mid, high = thresholds
+    """Initial conditions of the ladder outputs at tap n = VDD (1/2 + n/128)."""
+    low, middle, high = thresholds
     return [f".ic v({instance}.vref{name})={vdd * (0.5 + code / 128):.5g}"
-            for name, code in (("l", low), ("m", mid), ("h", high))]
+            for name, code in (("l", low), ("m", middle), ("h", high))]
 
 
-def _word_pwl(bits: list[int], first_launch: float, vdd: float) -> str:
-    """A bit of the word bus: word n is driven from first_launch + n words, held until the next launch."""
-    ramp = EDGE / 0.8
+def word_pwl(bits: list[int], first_launch: float, vdd: float) -> str:
+    """One bit of the word bus: word n is driven from first_launch + n words, held until the next launch."""
+    if not bits:
+        raise ValueError("no words")
+    ramp = _ramp()
     points = [(0.0, vdd * bits[0])]
     for n, bit in enumerate(bits):
         edge = first_launch + n * WORD
@@ -309,9 +320,9 @@ def _word_pwl(bits: list[int], first_launch: float, vdd: float) -> str:
     return pwl(points)
 
 
-def _pam4_pwl(symbols: np.ndarray, start: float, vdd: float) -> str:
+def pam4_pwl(symbols: np.ndarray, start: float, vdd: float) -> str:
     """Open-circuit levels 0, VDD/3, 2 VDD/3, VDD behind 40 ohm into 40 ohm to VDD give the transmitter's levels."""
-    ramp = EDGE / 0.8
+    ramp = _ramp()
     levels = vdd * np.asarray(symbols) / 3.0
     points = [(0.0, levels[0]), (start, levels[0])]
     for k in range(1, len(levels)):
@@ -321,3 +332,189 @@ def _pam4_pwl(symbols: np.ndarray, start: float, vdd: float) -> str:
             points.append((boundary + ramp / 2, levels[k]))
     points.append((start + len(levels) * UI, levels[-1]))
     return pwl(points)
+
+
+# Transmit pad
+
+
+def pad_symbols(t, v, vdd, start, stop):
+    """TX pad sampled mid-UI on its own crossing grid, quantised to the four nominal levels."""
+    edges = crossings(t, v, 0.75 * vdd, "both")
+    edges = edges[(edges > start) & (edges < stop)]
+    phase = correction.circular_phase(edges, UI)
+    first = start + ((phase - start) % UI)
+    instants = np.arange(first + UI / 2, stop - UI, UI)
+    levels = vdd * (3 + np.arange(4)) / 6
+    values = sample(t, v, instants)
+    return instants, np.argmin(np.abs(values[:, None] - levels[None, :]), axis=1)
+
+
+def tx_grid(t, v, vdd, program):
+    """Start of the TX pad's UI grid, the pad latency in symbols (sent k sits at UI k + latency),
+    and the symbols misread before the de-emphasis write, out of those compared.
+
+    The pad is read against the levels with de-emphasis off, so only the symbols sent before
+    the de-emphasis write are held to them; the alignment uses every symbol.
+    """
+    instants, symbols = pad_symbols(t, v, vdd, FIRST_LAUNCH, t[-1] - 0.2e-9)
+    sent = program.symbols()
+    _, _, latency = measure.bit_errors(sent, symbols, MAX_PAD_LATENCY)
+    plain = program.deemphasis_from
+    misread = int(np.count_nonzero(symbols[latency:latency + plain] != sent[:plain]))
+    return instants[0] - UI / 2, latency, misread, plain
+
+
+def pad_time(grid, k):
+    start, latency = grid[0], grid[1]
+    return start + (k + latency) * UI
+
+
+def section_window(program, grid, name, skip=4):
+    """Pad time window of a section, after its first skip symbols, starting half a UI early."""
+    first, last = program.sections[name]
+    return pad_time(grid, first + skip) - UI / 2, pad_time(grid, last - 2) - UI / 2
+
+
+DQ_EDGES_1100 = {"R0": ("rise", 25e-12), "F2": ("fall", 125e-12)}
+DQ_EDGES_0110 = {"R1": ("rise", 75e-12), "F3": ("fall", 175e-12)}
+CK_EDGES = {"R0": ("rise", 25e-12), "F1": ("fall", 75e-12), "R2": ("rise", 125e-12), "F3": ("fall", 175e-12)}
+
+
+def dq_boundaries(t, v, vdd, program, grid):
+    level = 0.75 * vdd
+    a = correction.edge_classes(t, v, level, *section_window(program, grid, "p1100"), CYCLE, DQ_EDGES_1100)
+    b = correction.edge_classes(t, v, level, *section_window(program, grid, "p0110"), CYCLE, DQ_EDGES_0110)
+    return a["R0"], b["R1"], a["F2"], b["F3"]
+
+
+def ck_boundaries(t, v, vdd, window):
+    e = correction.edge_classes(t, v, 0.75 * vdd, window[0], window[1], CYCLE, CK_EDGES)
+    return e["R0"], e["F1"], e["R2"], e["F3"]
+
+
+# Receiver
+
+
+def sampling_spacing(t, clocks, vdd, start, stop):
+    """Time from each sampling clock's rising edge to the next phase's, in phase order, modulo a cycle."""
+    if clocks is None or len(clocks) != 4:
+        raise ValueError("four sampling clocks are needed")
+    phases = []
+    for p, clock in enumerate(clocks):
+        edges = crossings(t, clock, vdd / 2, "rise")
+        edges = edges[(edges >= start) & (edges < stop)]
+        if edges.size < 2:
+            raise ValueError(f"sampling clock {p} has {edges.size} rising edges in the window")
+        phases.append(measure.circular_mean(edges, start, CYCLE, f"sampling clock {p}"))
+    spacing = np.array([(phases[(p + 1) % 4] - phases[p]) % CYCLE for p in range(4)])
+
+    # Phases out of order wrap at least once more around the cycle
+    if abs(spacing.sum() - CYCLE) > 1e-15:
+        raise ValueError("the sampling clocks are not in phase order")
+    return spacing
+
+
+def decisions(t, waves, vdd, notes):
+    """Slicer decisions of all four phases in time order, with their times and phases."""
+    times, symbols, phases = [], [], []
+    for p in range(4):
+        edges, decided, bubbles = measure.decide(
+            t, waves[f"sck{p}"], [waves[f"q{p}l"], waves[f"q{p}m"], waves[f"q{p}h"]], vdd, READ_DELAY,
+            max_bubbles=10**6)
+        if bubbles:
+            notes.append(f"phase {p}: {bubbles} decisions not thermometer-coded")
+        times.append(edges)
+        symbols.append(decided)
+        phases.append(np.full(edges.size, p))
+    times, symbols, phases = (np.concatenate(x) for x in (times, symbols, phases))
+    order = np.argsort(times)
+    return times[order], symbols[order], phases[order]
+
+
+SUPPLIES = ["vdd_tx", "vdd_txck", "vdd_rx", "vdd_rxck", "vdd_tq", "vdd_tc"]
+
+
+def measure_lane(t, w, vdd, program, grid):
+    """Every lane figure that can be measured, notes, and the eye's symbol starts and decision instants.
+
+    A figure that cannot be measured is left out and noted with its reason.
+    """
+    figures, notes, eye_grid = {}, [], {}
+    window = section_window(program, grid, "prbs")
+    first, last = program.sections["prbs"]
+    sent = program.symbols()[first:last]
+
+    def attempt(name, step):
+        try:
+            step()
+        except (ValueError, IndexError) as error:
+            notes.append(f"{name} not measured: {error}")
+
+    # Pad clocks
+    def pad_clocks():
+        r0, r1, f2, f3 = dq_boundaries(t, w["txpad"], vdd, program, grid)
+        skew, duty_i, duty_q = measure.skew_duty(r0, f2, r1, f3, CYCLE)
+        duty_ck = measure.clock_duty(t, w["txckpad"], 0.75 * vdd, *window)
+        figures["skew_ps"] = skew * 1e12
+        figures["duty_error_pct"] = 100 * max(abs(duty_i - 0.5), abs(duty_q - 0.5), abs(duty_ck - 0.5))
+        notes.append(f"pad duty I {duty_i * 100:.2f} %, Q {duty_q * 100:.2f} %, clock lane {duty_ck * 100:.2f} %")
+        boundaries = ck_boundaries(t, w["txckpad"], vdd, window)
+        errors = correction.boundary_errors(list(boundaries), UI)
+        notes.append("clock lane boundaries against R0 (ps): " + " ".join(f"{e * 1e12:+.2f}" for e in errors))
+
+    # Receive clock phases
+    def spacing():
+        gaps = sampling_spacing(t, [w[f"sck{p}"] for p in range(4)], vdd, *window)
+        figures["sampling_spacing_ps"] = [float(g * 1e12) for g in gaps]
+        notes.append("sampling clocks 0-1, 1-2, 2-3, 3-0 (ps): " + " ".join(f"{g * 1e12:.1f}" for g in gaps))
+
+    # Decisions, bit errors and the eye at the decision instants
+    def eye():
+        times, symbols, phases = decisions(t, w, vdd, notes)
+
+        # Expected decision of the first PRBS symbol, then the latency search within 8 UI
+        delay = correction.channel_delay(t, w["txpad"], w["rxpad"], window[0], window[1], 400e-12)
+        expected = int(np.searchsorted(times, pad_time(grid, first) + delay))
+        begin = max(expected - 4, 0)
+        errors, compared, latency = measure.bit_errors(sent, symbols[begin:], 8)
+        figures["bit_errors"] = errors
+        figures["bits_compared"] = compared
+        index = begin + latency + np.arange(compared // 2)
+        notes.append(f"channel {delay * 1e12:.1f} ps, decision latency {begin + latency} decisions, "
+                     f"{errors} bit errors in {compared}")
+
+        per_phase = []
+        values = sample(t, w["rxpad"], times[index])
+        labels = sent[:compared // 2]
+        for p in range(4):
+            mask = phases[index] == p
+            per_phase.append(measure.eye_height(values[mask], labels[mask]))
+        notes.append("eye heights by phase (mV): "
+                     + "; ".join(" ".join(f"{h * 1e3:.1f}" for h in row) for row in per_phase))
+        worst, phase, which = measure.worst_eye_height(per_phase)
+        figures["eye_height_mv"] = worst * 1e3
+        notes.append(f"worst eye: phase {phase}, eye {which}; thresholds at the eye centres would be "
+                     f"{correction.threshold_codes(values, labels, vdd)}")
+
+        phase0 = correction.circular_phase(times[index], UI)
+        starts = times[index[0]] - ((times[index[0]] - phase0) % UI) - UI / 2 + UI * np.arange(index.size)
+        width, centre = measure.eye_width(t, w["rxpad"], starts, labels, UI, 0.25e-12)
+        figures["eye_width_ui"] = width
+        eye_grid["starts"], eye_grid["decisions"] = starts, times[index]
+        notes.append(f"eye centre {centre * 1e12:.1f} ps after the symbol start, sampling at {UI / 2 * 1e12:.1f} ps")
+
+    # Supply energy over the PRBS at the pad
+    def energy():
+        t0, t1 = pad_time(grid, first), pad_time(grid, last)
+        bits = 2 * (last - first)
+        per_supply = {c: measure.energy_per_bit(t, w[f"i({c})"], vdd, t0, t1, bits) for c in SUPPLIES}
+        per_bit = per_supply["vdd_tx"] + per_supply["vdd_rx"] + per_supply["vdd_tq"] + (
+            per_supply["vdd_txck"] + per_supply["vdd_rxck"] + per_supply["vdd_tc"]) / 8
+        figures["energy_pj_per_bit"] = per_bit * 1e12
+        notes.append("energy by supply (pJ/b): " + " ".join(f"{c} {e * 1e12:.3f}" for c, e in per_supply.items()))
+
+    attempt("pad clock figures", pad_clocks)
+    attempt("sampling clock spacing", spacing)
+    attempt("decisions and eye", eye)
+    attempt("energy", energy)
+    return figures, notes, eye_grid

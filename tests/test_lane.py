@@ -1,14 +1,11 @@
-import sys
-from pathlib import Path
+import json
+import re
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lane  # noqa: E402
-
-from akapam import correction  # noqa: E402
-from akapam.lane import pattern, prbs7_symbols  # noqa: E402
+from akapam import correction, lane
+from akapam.lane import Codes, pattern, prbs7_symbols
 
 PS = 1e-12
 VDD = 0.7
@@ -50,6 +47,15 @@ def grid():
     return (GRID_START, LATENCY, 0, 128)
 
 
+def short_program(prbs=32):
+    program = lane.Program()
+    program.add("p1100", pattern("1100", 1))
+    program.add("p0110", pattern("0110", 1))
+    program.add("prbs", prbs7_symbols(prbs, seed=0x5B))
+    program.deemphasis_from = program.sections["prbs"][0]
+    return program
+
+
 # Pad symbols
 
 
@@ -73,7 +79,7 @@ def test_pad_symbols_follow_the_pad_grid(phase):
 
 
 def test_tx_grid_finds_the_latency_without_errors():
-    program = lane.calibration_program()
+    program = short_program()
     t, v = program_wave(program)
     start, latency, misread, checked = lane.tx_grid(t, v, VDD, program)
     assert latency == LATENCY
@@ -83,7 +89,7 @@ def test_tx_grid_finds_the_latency_without_errors():
 
 
 def misread_with_one_symbol_changed(position):
-    program = lane.calibration_program()
+    program = short_program()
     symbols = program.symbols()
     symbols[position] = (symbols[position] + 1) % 4
     t, v = pad_wave(symbols, GRID_START, lead=LATENCY)
@@ -105,7 +111,7 @@ def test_tx_grid_leaves_deemphasised_symbols_alone():
 
 
 def test_section_window_known_times():
-    program = lane.calibration_program()
+    program = short_program()
     assert program.sections == {"p1100": (0, 16), "p0110": (16, 32), "prbs": (32, 64)}
     start, stop = lane.section_window(program, (1.0e-9, 7, 0, 128), "prbs")
     assert start == pytest.approx(3.125e-9, abs=1e-15)
@@ -119,7 +125,7 @@ def test_section_window_known_times():
 
 
 def test_dq_boundaries_return_each_moved_boundary():
-    program = lane.calibration_program()
+    program = short_program()
     t, v = program_wave(program, MOVES)
     found = np.array(lane.dq_boundaries(t, v, VDD, program, grid()))
     nominal = np.array([25, 75, 125, 175]) * PS
@@ -129,7 +135,7 @@ def test_dq_boundaries_return_each_moved_boundary():
 
 
 def test_dq_boundaries_without_edges_fail():
-    program = lane.calibration_program()
+    program = short_program()
     t, v = program_wave(program)
 
     # Windows land in the idle tail after the program
@@ -139,7 +145,7 @@ def test_dq_boundaries_without_edges_fail():
 
 
 def test_ck_boundaries_return_each_moved_boundary():
-    program = lane.calibration_program()
+    program = short_program()
     clock = pattern("1010", program.symbols().size // 16)
     t, v = pad_wave(clock, GRID_START, lead=LATENCY, moves=MOVES)
     window = lane.section_window(program, grid(), "prbs")
@@ -149,7 +155,7 @@ def test_ck_boundaries_return_each_moved_boundary():
 
 
 def test_ck_boundaries_without_edges_fail():
-    program = lane.calibration_program()
+    program = short_program()
     clock = pattern("1010", program.symbols().size // 16)
     t, v = pad_wave(clock, GRID_START, lead=LATENCY)
     with pytest.raises(ValueError):
@@ -169,3 +175,274 @@ def test_corrected_codes_move_by_minus_error_over_step():
     assert fits
     assert np.array(codes) - codes[0] == pytest.approx([0, 3, -2, 2])
     assert codes == [31, 34, 29, 33]
+
+
+# Codes file
+
+
+CODES = {"dq": [49, 31, 31, 13], "ck": [50, 30, 32, 12], "trim": 2, "strobe": 68, "thresholds": [11, 32, 53],
+         "deemphasis": 2, "aggressor_offset_ps": 12.5}
+
+
+def write(tmp_path, body):
+    path = tmp_path / "codes.json"
+    path.write_text(body if isinstance(body, str) else json.dumps(body))
+    return path
+
+
+def test_codes_file_gives_every_setting(tmp_path):
+    codes = lane.read_codes(write(tmp_path, {"about": "test", **CODES}))
+    assert codes.dq == (49, 31, 31, 13)
+    assert codes.ck == (50, 30, 32, 12)
+    assert (codes.trim, codes.strobe, codes.thresholds, codes.deemphasis) == (2, 68, (11, 32, 53), 2)
+    assert codes.aggressor_offset == pytest.approx(12.5 * PS)
+
+
+def test_interim_tt_codes_file_reads():
+    codes = lane.read_codes("tests/cases/lane_codes_tt.json")
+    assert codes.dq == codes.ck == (49, 31, 31, 13)
+    assert codes.thresholds == (11, 32, 53)
+
+
+@pytest.mark.parametrize("change", [
+    {"dq": [49, 31, 31]}, {"ck": [64, 31, 31, 13]}, {"trim": 4}, {"strobe": -1}, {"thresholds": [11, 32, 64]},
+    {"deemphasis": True}, {"strobe": 68.0}, {"aggressor_offset_ps": 50.0}, {"aggressor_offset_ps": "0"},
+    {"extra": 1},
+])
+def test_codes_file_with_a_bad_value_fails(tmp_path, change):
+    with pytest.raises(ValueError):
+        lane.read_codes(write(tmp_path, {**CODES, **change}))
+
+
+def test_codes_file_missing_a_key_fails(tmp_path):
+    body = dict(CODES)
+    del body["strobe"]
+    with pytest.raises(ValueError, match="strobe"):
+        lane.read_codes(write(tmp_path, body))
+
+
+@pytest.mark.parametrize("text", ["", "{\"dq\": [49, 31", "[1, 2]"])
+def test_garbled_codes_file_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        lane.read_codes(write(tmp_path, text))
+
+
+def test_absent_codes_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no codes file"):
+        lane.read_codes(tmp_path / "absent.json")
+
+
+# Bench clock errors
+
+
+def test_clock_errors_default_to_the_specification():
+    assert lane.clock_errors({}) == pytest.approx((0.54, 8 * PS))
+
+
+def test_clock_errors_from_the_environment():
+    duty, skew = lane.clock_errors({"AKAPAM_CLOCK_DUTY": "0.47", "AKAPAM_CLOCK_SKEW_PS": "-5"})
+    assert duty == pytest.approx(0.47)
+    assert skew == pytest.approx(-5 * PS)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("AKAPAM_CLOCK_DUTY", "54"), ("AKAPAM_CLOCK_DUTY", "half"), ("AKAPAM_CLOCK_DUTY", "nan"),
+    ("AKAPAM_CLOCK_SKEW_PS", "8e-12x"), ("AKAPAM_CLOCK_SKEW_PS", "40"), ("AKAPAM_CLOCK_SKEW_PS", "inf"),
+])
+def test_bad_clock_error_fails_with_its_name(name, value):
+    with pytest.raises(ValueError, match=name):
+        lane.clock_errors({name: value})
+
+
+# Stimulus
+
+
+def stimulus_for(duty=0.54, skew=8 * PS, codes=None):
+    program = short_program()
+    timing = lane.lane_timing(program)
+    codes = codes or Codes(dq=(49, 31, 31, 13), ck=(50, 30, 32, 12), trim=2, strobe=68, deemphasis=5,
+                           aggressor_offset=10 * PS)
+    return lane.stimulus(VDD, codes, program, timing, duty, skew), timing
+
+
+def source(text, name):
+    match = re.search(rf"^V{name} \S+ 0 (.*)$", text, re.MULTILINE)
+    assert match, f"no source V{name}"
+    return match.group(1)
+
+
+def mid_rise(pulse):
+    values = [float(x) for x in re.findall(r"[-+0-9.e]+", pulse)]
+    return values[2] + values[3] / 2
+
+
+@pytest.mark.parametrize("duty, skew", [(0.54, 8 * PS), (0.46, -6 * PS)])
+def test_bench_clocks_rise_where_duty_and_skew_put_them(duty, skew):
+    text, _ = stimulus_for(duty, skew)
+    start = lane.CLOCK_START
+    assert mid_rise(source(text, "clk_i")) == pytest.approx(start, abs=1e-15)
+    assert mid_rise(source(text, "clk_ib")) == pytest.approx(start + duty * 200 * PS, abs=1e-15)
+    assert mid_rise(source(text, "clk_q")) == pytest.approx(start + 50 * PS + skew, abs=1e-15)
+    assert mid_rise(source(text, "clk_qb")) == pytest.approx(start + 50 * PS + skew + duty * 200 * PS, abs=1e-15)
+
+
+def test_registers_carry_their_codes():
+    text, _ = stimulus_for()
+    high = {name for name in re.findall(r"^V(\S+) \S+ 0 PWL\(0 0 5e-11 0\.7\)$", text, re.MULTILINE)}
+
+    # 49 is 110001 and 12 is 001100
+    assert {"dqc0_5", "dqc0_4", "dqc0_0"} <= high and not {"dqc0_3", "dqc0_2", "dqc0_1"} & high
+    assert {"ckc3_3", "ckc3_2"} <= high and not {"ckc3_5", "ckc3_4", "ckc3_1", "ckc3_0"} & high
+    assert "trim1" in high and "trim0" not in high
+
+    # strobe 68 is 1000100; thresholds 11, 32, 53 on tl, tm, th
+    assert {"strobe6", "strobe2"} <= high and not {"strobe5", "strobe0"} & high
+    assert {"tl3", "tl1", "tl0", "tm5", "th5", "th4", "th2", "th0"} <= high and "tl2" not in high
+
+    # clock pattern 1010 puts slot 0 high
+    assert {"ckp0", "ckp2"} <= high and not {"ckp1", "ckp3"} & high
+    assert "term_en" in high
+
+
+def test_deemphasis_is_written_after_the_pad_clocks():
+    text, timing = stimulus_for()
+    for bit, level in ((0, VDD), (1, 0.0), (2, VDD)):
+        values = [float(x) for x in source(text, f"de{bit}").strip("PWL()").split()]
+        assert values[:4] == pytest.approx([0, 0, timing.deemphasis_write, 0])
+        assert values[-1] == pytest.approx(level)
+
+
+def test_aggressors_start_at_their_offset():
+    text, timing = stimulus_for()
+    values = [float(x) for x in source(text, "agg_a").strip("PWL()").split()]
+    assert values[2] == pytest.approx(timing.first_launch + 10 * PS)
+
+
+def test_stimulus_ends_with_the_stop_time():
+    text, timing = stimulus_for()
+    assert text.rstrip().splitlines()[-1] == f".tran 1p {timing.stop:.6g} 0 2e-12 uic"
+    assert ".ic v(xrx.vrefm)=0.525" in text
+
+
+def test_stimulus_refuses_bad_settings():
+    with pytest.raises(ValueError):
+        stimulus_for(duty=0.9)
+    with pytest.raises(ValueError):
+        stimulus_for(codes=Codes(strobe=200))
+
+
+def test_lane_program_compares_over_400_bits():
+    program = lane.lane_program()
+    first, last = program.sections["prbs"]
+    assert last - first >= 200
+    assert program.deemphasis_from == first
+    assert list(program.sections) == ["warmup", "p1100", "p0110", "prbs"]
+    timing = lane.lane_timing(program)
+    assert timing.stop > timing.first_launch + (last + 12) * UI
+
+
+# Sampling clocks
+
+
+def clocks(phases, count=20):
+    t = np.arange(0, count * 200 * PS, 0.5 * PS)
+    waves = []
+    for phase in phases:
+        position = (t - phase) % (200 * PS)
+        waves.append(np.where(position < 100 * PS, VDD, 0.0))
+    return t, waves
+
+
+def test_sampling_spacing_known_phases():
+    t, waves = clocks(np.array([10, 57.2, 109.3, 155.2]) * PS)
+    gaps = lane.sampling_spacing(t, waves, VDD, 1e-9, 3e-9)
+    assert gaps == pytest.approx(np.array([47.2, 52.1, 45.9, 54.8]) * PS, abs=0.3 * PS)
+
+
+def test_sampling_spacing_out_of_order_fails():
+    t, waves = clocks(np.array([10, 109.3, 57.2, 155.2]) * PS)
+    with pytest.raises(ValueError, match="order"):
+        lane.sampling_spacing(t, waves, VDD, 1e-9, 3e-9)
+
+
+def test_sampling_spacing_with_a_dead_clock_fails():
+    t, waves = clocks(np.array([10, 57.2, 109.3, 155.2]) * PS)
+    waves[2] = np.zeros_like(t)
+    with pytest.raises(ValueError, match="clock 2"):
+        lane.sampling_spacing(t, waves, VDD, 1e-9, 3e-9)
+    with pytest.raises(ValueError):
+        lane.sampling_spacing(t, waves[:3], VDD, 1e-9, 3e-9)
+
+
+# Whole lane record
+
+
+CHANNEL = 170 * PS
+CURRENTS = {"vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_tq": 3e-3, "vdd_txck": 8e-3, "vdd_rxck": 16e-3, "vdd_tc": 24e-3}
+
+
+def lane_record(moves=(0, 0, 0, 0)):
+    """A lossless lane: the receive pad is the transmit pad 170 ps later, and every phase's slicers
+    decide at its symbol centres with thresholds midway between the levels."""
+    program = short_program(96)
+    t, tx = program_wave(program, moves)
+    rx = np.interp(t - CHANNEL, t, tx)
+    words = program.symbols().size // 16
+    waves = {"txpad": tx, "rxpad": rx, "txckpad": np.interp(t, *pad_wave(pattern("1010", words), GRID_START,
+                                                                           lead=LATENCY))}
+    thresholds = (LEVELS[1:] + LEVELS[:-1]) / 2
+    for p in range(4):
+        first_edge = GRID_START + CHANNEL + UI / 2 + p * UI
+        edges = first_edge + 200 * PS * np.arange(int((t[-1] - first_edge) / (200 * PS)) + 1)
+        position = (t - first_edge) % (200 * PS)
+        waves[f"sck{p}"] = np.where((t >= first_edge) & (position < 100 * PS), VDD, 0.0)
+        held = np.searchsorted(edges + 10 * PS, t) - 1
+        decided = np.interp(edges, t, rx)
+        for name, level in zip("lmh", thresholds):
+            ones = np.where(held >= 0, decided[np.clip(held, 0, None)] > level, False)
+            waves[f"q{p}{name}"] = VDD * ones
+    for supply, current in CURRENTS.items():
+        waves[f"i({supply})"] = np.full(t.size, -current)
+    return t, waves, program
+
+
+def test_lane_figures_of_a_lossless_lane():
+    t, waves, program = lane_record()
+    grid = lane.tx_grid(t, waves["txpad"], VDD, program)
+    assert grid[1] == LATENCY and grid[2] == 0
+    figures, notes, eye_grid = lane.measure_lane(t, waves, VDD, program, grid)
+    assert not [note for note in notes if "not measured" in note]
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] == 2 * (program.sections["prbs"][1] - program.sections["prbs"][0])
+    assert figures["eye_height_mv"] == pytest.approx(VDD / 6 * 1e3, abs=0.5)
+    assert 0.7 <= figures["eye_width_ui"] <= 0.95
+    assert figures["skew_ps"] == pytest.approx(0, abs=0.2)
+    assert figures["duty_error_pct"] == pytest.approx(0, abs=0.1)
+    assert figures["sampling_spacing_ps"] == pytest.approx([50, 50, 50, 50], abs=0.3)
+
+    # 6 mA of the DQ's own supplies and 48 mA of shared ones over 8 pins, at 0.7 V and 40 Gb/s
+    assert figures["energy_pj_per_bit"] == pytest.approx(12e-3 * VDD * UI / 2 * 1e12, rel=0.02)
+    assert eye_grid["starts"].size == figures["bits_compared"] // 2
+
+
+def test_lane_figures_see_moved_boundaries():
+    t, waves, program = lane_record(MOVES)
+    grid = lane.tx_grid(t, waves["txpad"], VDD, program)
+    figures, _, _ = lane.measure_lane(t, waves, VDD, program, grid)
+
+    # R0 +1, R1 -2, F2 +3, F3 -1.5 ps: I is high 102 ps, Q 100.5 ps, and the Q middle sits 3.75 ps early
+    assert figures["skew_ps"] == pytest.approx(3.75, abs=0.2)
+    assert figures["duty_error_pct"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_lane_with_a_dead_slicer_counts_its_errors():
+    t, waves, program = lane_record()
+    waves["q2h"] = np.zeros(t.size)
+    grid = lane.tx_grid(t, waves["txpad"], VDD, program)
+    figures, _, _ = lane.measure_lane(t, waves, VDD, program, grid)
+    sent = program.symbols()[slice(*program.sections["prbs"])]
+
+    # Every symbol 3 at phase 2 reads as 2, one lsb error each; phase 2 takes pad UI 2 of 4
+    pad_ui = np.arange(sent.size) + program.sections["prbs"][0] + LATENCY
+    phase_two = sent[pad_ui % 4 == 2]
+    assert figures["bit_errors"] == np.count_nonzero(phase_two == 3)
