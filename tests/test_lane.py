@@ -1,5 +1,6 @@
 import json
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -199,7 +200,7 @@ def test_codes_file_gives_every_setting(tmp_path):
 
 
 def test_interim_tt_codes_file_reads():
-    codes = lane.read_codes("tests/cases/lane_codes_tt.json")
+    codes = lane.read_codes(Path(__file__).parent / "cases" / "lane_codes_tt.json")
     assert codes.dq == codes.ck == (49, 31, 31, 13)
     assert codes.thresholds == (11, 32, 53)
 
