@@ -13,6 +13,9 @@ Xbuf0 dl0 ck0 ckb0 vdd vss phase_buffer
 Xbuf1 dl1 ck1 ckb1 vdd vss phase_buffer
 Xbuf2 dl2 ck2 ckb2 vdd vss phase_buffer
 Xbuf3 dl3 ck3 ckb3 vdd vss phase_buffer
+* With no retimers or serializers here, every ck carries one retimer clock input less than in
+* the DQ, and ck1 and ck3 the serializers' clock gates as well. The clock lane's pad timing is
+* therefore its own and is not taken from the DQ's.
 
 * word clocks for the logic
 Xdiv ck0 reset clk2g5 clk1g25 vdd vss clock_divider
