@@ -24,7 +24,8 @@ SAVES += [f"i({c})" for c in lane.SUPPLIES]
 FIGURES = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "skew_ps", "duty_error_pct",
            "energy_pj_per_bit"]
 
-# Lines of ngspice's `rusage all` that say where the time went
+# Lines of ngspice's `rusage all` that say where the time went; its times are elapsed seconds,
+# which a busy machine stretches, so the CPU seconds above come from the process itself
 RUSAGE = re.compile(r"^(Total analysis time|Transient load time|Matrix factor time|Accepted timepoints|"
                     r"Rejected timepoints|Total iterations)(?: \(seconds\))? = (\S+)", re.MULTILINE)
 
@@ -54,7 +55,7 @@ def run_lane(folder: Path, vdd: float, codes: lane.Codes, duty: float, skew: flo
     usage = RUSAGE.findall(text)
     if not usage:
         raise SystemExit("lane: the log has no rusage report")
-    log("rusage: " + ", ".join(f"{name.lower()} {value}" for name, value in usage))
+    log("rusage, elapsed: " + ", ".join(f"{name.lower()} {value}" for name, value in usage))
     t, waves = read_wrdata(folder / "lane.txt", SAVES)
     return t, waves, program
 
