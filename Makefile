@@ -76,3 +76,8 @@ logic: deps
 # RLM staircase at one corner
 staircase: deps
 	signoff sim $(CONFIG) staircase --corner $(CORNER)
+
+# interim lane codes from a short delay-line and strobe table run
+.PHONY: lane-codes
+lane-codes: deps
+	$(PYTHON) benches/lane_codes.py --corner $(CORNER)
