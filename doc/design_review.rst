@@ -52,8 +52,9 @@ needs is not built yet; those rows stand in ``signoff/pending``.
        the I-duty null by k/21 of the Q duty error, 2.7 ps at code 7.
      - serious
      - Correction forces de-emphasis off whatever its register holds.
-     - The lane bench corrects with de-emphasis off and writes the code afterwards. The
-       cocotb case at code 7 comes with the logic, not built yet.
+     - cocotb case ``deemphasis_7`` (``logic`` bench): the codes with every de-emphasis
+       register at 7 equal those at 0, and the bench checks that de-emphasis is off at every
+       decision.
    * - 6
      - A strobe write from 63 to 0, or a carry passing through 0, can swallow a divider
        pulse and swap I with IB, and a sweep wider than one UI sees two partial eyes.
@@ -68,7 +69,8 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - minor
      - Results outside the codes that a 25 to 75 % pattern can give end the pin with a
        detector error.
-     - cocotb cases with stuck and noisy comparators, with the logic, not built yet.
+     - cocotb cases ``stuck_low``, ``stuck_high`` and ``noisy`` (``logic`` bench): a
+       detector error on all nine pins.
    * - 8
      - The model cannot place the receiver's decision instant, because the clock path from
        the CK pad to the slicers is about 100 ps at ss and a 5 % error is 5 ps of a 12.5 ps
@@ -124,4 +126,128 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - serious
      - The checker realigns at every strobe code before it counts, and the firmware cases
        include a divider started in its other state and an eye straddling code 0.
-     - Not built yet: listed as ``strobe_sweep_alignment``.
+     - cocotb case ``checker_realign`` (``logic`` bench): with the received symbols two UI
+       behind, 897 errors before the realign and none after it over 4,064 bits. The firmware
+       sweep is not built yet (``strobe_sweep_alignment``).
+
+Review after the first lane
+---------------------------
+
+The first lane was read again as a whole: its netlists, the lane bench, the logs and waveforms of
+a whole CI run on a clean clone, and one lane deck profiled with ngspice's ``rusage``. The
+plan and the work that follows were then read afresh against the specification. Rows 15 to 29
+below are the result. The plan was fixed for each, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The lane found its codes by reading the transmit pad's crossings in a transistor
+       calibration run, then read skew and duty off the same crossings, so those rows could
+       not fail and the detector, the FSM and the model were not in the loop.
+     - serious
+     - The codes come from the logic closed around the model. The calibration run is gone.
+     - LANE15
+   * - 16
+     - The lane cost 100 to 145 CPU seconds a simulated nanosecond, 79 % of it device load,
+       and KLU gave only 1.2 times. Calibration and lane took about 55 CPU minutes a corner.
+     - serious
+     - Fewer device evaluations: no calibration run, a clock lane without serializers, about
+       420 compared bits, the staircase on a short deck of its own.
+     - LANE16
+   * - 17
+     - ``delay_line``'s drawn capacitors were cut by ``0.15 fF * wscale``, so at wscale 2
+       they went negative.
+     - serious
+     - A drawn capacitor takes the nominal wire. No other cell had the pattern.
+     - ``dcdl`` at tt, ss and ff after the change: range 25.62, 26.88 and 26.00 ps, largest
+       step 0.412, 0.430 and 0.421 ps (schematic). At wscale 2 the line is no longer
+       monotonic (31 to 32 step -0.31 ps at tt), listed as ``delay_line_wire_load``.
+   * - 18
+     - The strobe line passes no 10 GHz clock from about code 80 at ss and spans 51 ps at ff.
+     - serious
+     - Every code must pass at every corner, with 60 ps at ff. More stages or a range trim.
+     - Not built yet: listed as ``strobe_delay_range`` and ``strobe_delay_steps``.
+   * - 19
+     - RLM at ss read 0.865 on a four-UI staircase whose levels still droop through the
+       channel's transient, against 0.988 in the driver bench.
+     - serious
+     - The staircase runs on its own short deck (DQ transmitter, channel, termination) with
+       each level held 32 UI or more and its settling checked.
+     - LANE19
+   * - 20
+     - At ff the lane stopped at 3.0 ns with "Timestep too small" on ``clk_i``.
+     - serious
+     - The node name was misleading, because ngspice names the first node of the netlist
+       that fails. The cause was the receive divider's write tails at its first write
+       after reset, nodes of about 0.4 fF since the kit's cards carry no junction
+       capacitance. Each now carries 0.5 fF. No tolerance or step was changed.
+     - Whole lane deck at ff runs to 4.5 ns at strobe codes 32 and 64, where it stopped at
+       0.48 and 0.88 ns before (``doc/notes/lane-ff-clock-node.md``). LANE20
+   * - 21
+     - The neighbours switched aligned with the victim and de-emphasis was fixed at 2, so the
+       rows were not taken at the worst aggressor phase.
+     - serious
+     - The model picks both, and the lane runs at its picks.
+     - LANE21
+   * - 22
+     - The serializer holds words on 1-fin dynamic nodes, and leakage is worst at fast and
+       hot, a crossing that no locked corner has.
+     - serious
+     - The crossed corners run every block's short bench at fast and hot at low supply.
+     - Not run yet: listed as ``crossed_corners``.
+   * - 23
+     - The StrongARM's x nodes have no reset devices, and a 3 mV decision right after a large
+       one of the other sign is not benched.
+     - minor
+     - A slicer bench case with the previous decision opposite.
+     - Not built yet: listed under ``slicer_offset_trim``.
+   * - 24
+     - Three lanes at the measured rate take 90 to 120 CPU minutes, and a planted fault on a
+       lane row would double that.
+     - serious
+     - The CPU budget is set from the measured rate, and no planted fault sits on a lane row.
+     - LANE24
+   * - 25
+     - The forwarded clock's 10 GHz duty had no budget, and the model took its pad responses
+       from the DQ, whose ck1 and ck3 carry 1.3 fF more.
+     - serious
+     - A clock-lane duty budget of 1.5 ps, modelled from the clock lane's own pad responses
+       (``spice/ck_slice.sp``).
+     - LANE25
+   * - 26
+     - The I/Q phase knob moves Q and QB together, so a plain search from Q 32 and QB 12 may
+       ask for QB -4 and end an in-range pin with a range error.
+     - serious
+     - The search covers only the offsets that keep both codes in range, and a range error is
+       raised only at the window's end.
+     - cocotb case ``iq_window`` (``logic`` bench): dq2 starts at Q 32 and QB 12 and ends at
+       31 and 11 with no range error.
+   * - 27
+     - No circuit fault could fail a model row, since correction time only shrinks when pins
+       quit early and the 1e-12 row is a stretch.
+     - serious
+     - Binding model rows: residual skew and duty at the logic's codes for all nine pins, and
+       STATUS errors.
+     - LANE27
+   * - 28
+     - A detector cut off from the pad (switch stuck open, wrong pin select, held bus) reads
+       near mid-scale, so the searches end at random in-range codes with STATUS clean.
+     - serious
+     - Per pin, 1110 less 0001 must read half the pad swing within 30 %, and the first step of
+       each search must move by its expected size and sign.
+     - cocotb cases ``held_bus`` (detector errors on all nine pins) and ``wrong_select``
+       (detector error on dq3 alone), ``logic`` bench.
+   * - 29
+     - In the tt lane the four sampling clocks were spaced 47.2, 52.1, 45.9 and 54.7 ps, so
+       the Q phases sample about 3.4 ps early and set the worst eye at ss.
+     - serious
+     - Find where it arises in the lane's own deck and hold the whole receive clock path's
+       duty under 1 ps. The lane logs the spacing.
+     - LANE29
