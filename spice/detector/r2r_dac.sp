@@ -1,0 +1,60 @@
+* r2r_dac: 10-bit voltage-mode R-2R reference, 0 to VDD
+
+* One 2R leg with its switch
+* The switch fins set the leg's on-resistance to about 56 ohm at tt, 0.3 % of 2R, and the drawn
+* resistor is 2R less that, so the leg is 2R at tt. At ss the switch rises 1.38 times against
+* 1.2 times for the resistors (ron table), which leaves the MSB step about 0.2 LSB off.
+.subckt r2r_dac_leg code node vdd vss
+Npre_n code_n code vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 13 fF of switch gates in 53 ps at ss (inverter table)
+Npre_p code_n code vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches the NMOS
+Nswitch_n leg code_n vss vss nmos_lvt l=20n nfin=96 $ 96 fins: 56.5 ohm at tt (ron table)
+Nswitch_p leg code_n vdd vdd pmos_lvt l=20n nfin=131 $ 131 fins: 56.2 ohm at tt, equal to the NMOS (ron table)
+Rleg leg node {19.944e3*rscale}
+Cw_code_n code_n vss {0.15e-15*wscale}
+Cw_leg leg vss {0.15e-15*wscale}
+.ends r2r_dac_leg
+
+.subckt r2r_dac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out vdd vss
+
+* bit legs
+Xleg9 code9 out vdd vss r2r_dac_leg
+Xleg8 code8 node8 vdd vss r2r_dac_leg
+Xleg7 code7 node7 vdd vss r2r_dac_leg
+Xleg6 code6 node6 vdd vss r2r_dac_leg
+Xleg5 code5 node5 vdd vss r2r_dac_leg
+Xleg4 code4 node4 vdd vss r2r_dac_leg
+Xleg3 code3 node3 vdd vss r2r_dac_leg
+Xleg2 code2 node2 vdd vss r2r_dac_leg
+Xleg1 code1 node1 vdd vss r2r_dac_leg
+Xleg0 code0 node0 vdd vss r2r_dac_leg
+
+* series resistors
+Rseries8 node8 out {10e3*rscale}
+Rseries7 node7 node8 {10e3*rscale}
+Rseries6 node6 node7 {10e3*rscale}
+Rseries5 node5 node6 {10e3*rscale}
+Rseries4 node4 node5 {10e3*rscale}
+Rseries3 node3 node4 {10e3*rscale}
+Rseries2 node2 node3 {10e3*rscale}
+Rseries1 node1 node2 {10e3*rscale}
+Rseries0 node0 node1 {10e3*rscale}
+
+* termination leg
+* The always-on switch copies a bit switch at zero, so the last leg is 2R like the others.
+Nterminate terminate vdd vss vss nmos_lvt l=20n nfin=96 $ 96 fins: matches a bit switch
+Rterminate terminate node0 {19.944e3*rscale}
+
+* wire loads
+Cw_node8 node8 vss {0.15e-15*wscale}
+Cw_node7 node7 vss {0.15e-15*wscale}
+Cw_node6 node6 vss {0.15e-15*wscale}
+Cw_node5 node5 vss {0.15e-15*wscale}
+Cw_node4 node4 vss {0.15e-15*wscale}
+Cw_node3 node3 vss {0.15e-15*wscale}
+Cw_node2 node2 vss {0.15e-15*wscale}
+Cw_node1 node1 vss {0.15e-15*wscale}
+Cw_node0 node0 vss {0.15e-15*wscale}
+Cw_terminate terminate vss {0.15e-15*wscale}
+Cw_out out vss {0.15e-15*wscale}
+
+.ends r2r_dac
