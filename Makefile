@@ -42,3 +42,7 @@ signoff: build
 
 clean:
 	rm -rf build
+
+.PHONY: detector
+detector: deps
+	signoff sim $(CONFIG) detector --corner $(CORNER)

@@ -1,0 +1,54 @@
+* detector_dac: R-2R DAC output at every code, counted up once
+
+* benches/detector.py writes detector_cells.sp with the model and cell includes
+.include detector_cells.sp
+
+Vdd vdd 0 {vdd}
+
+* binary counter, 400 ps a code, 100 ohm and 12 ps edges on each bit
+Vcode9 code9_source 0 pulse(0 {vdd} 204792.5p 15p 15p 204785.0p 409600.0p)
+Vcode8 code8_source 0 pulse(0 {vdd} 102392.5p 15p 15p 102385.0p 204800.0p)
+Vcode7 code7_source 0 pulse(0 {vdd} 51192.5p 15p 15p 51185.0p 102400.0p)
+Vcode6 code6_source 0 pulse(0 {vdd} 25592.5p 15p 15p 25585.0p 51200.0p)
+Vcode5 code5_source 0 pulse(0 {vdd} 12792.5p 15p 15p 12785.0p 25600.0p)
+Vcode4 code4_source 0 pulse(0 {vdd} 6392.5p 15p 15p 6385.0p 12800.0p)
+Vcode3 code3_source 0 pulse(0 {vdd} 3192.5p 15p 15p 3185.0p 6400.0p)
+Vcode2 code2_source 0 pulse(0 {vdd} 1592.5p 15p 15p 1585.0p 3200.0p)
+Vcode1 code1_source 0 pulse(0 {vdd} 792.5p 15p 15p 785.0p 1600.0p)
+Vcode0 code0_source 0 pulse(0 {vdd} 392.5p 15p 15p 385.0p 800.0p)
+Rcode9 code9_source code9 100
+Rcode8 code8_source code8 100
+Rcode7 code7_source code7 100
+Rcode6 code6_source code6 100
+Rcode5 code5_source code5 100
+Rcode4 code4_source code4 100
+Rcode3 code3_source code3 100
+Rcode2 code2_source code2 100
+Rcode1 code1_source code1 100
+Rcode0 code0_source code0 100
+Cw_code9 code9 0 {1e-15*wscale}
+Cw_code8 code8 0 {1e-15*wscale}
+Cw_code7 code7 0 {1e-15*wscale}
+Cw_code6 code6 0 {1e-15*wscale}
+Cw_code5 code5 0 {1e-15*wscale}
+Cw_code4 code4 0 {1e-15*wscale}
+Cw_code3 code3 0 {1e-15*wscale}
+Cw_code2 code2 0 {1e-15*wscale}
+Cw_code1 code1 0 {1e-15*wscale}
+Cw_code0 code0 0 {1e-15*wscale}
+
+* DAC with its comparator input and wire as load
+Xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 reference vdd 0 r2r_dac
+Cload_reference reference 0 1.5f
+Cw_reference reference 0 {1e-15*wscale}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 410n 0 10p
+wrdata detector_dac.txt v(reference)
+rusage all
+.endc
+
+.end
