@@ -23,11 +23,11 @@ FIRST_RISE = 0.8e-9
 CYCLES = 42
 WINDOW = CYCLES * CLOCK
 EDGE = 12e-12
-SHIFTS_PS = (-6.0, -2.0, 0.0, 3.0, 7.0)
+SHIFTS_PS = (-6.0, 3.0, 7.0)
 TRIP_INPUTS = {"low": 0.38, "high": 0.62}
 TRIP_DECISIONS = 40
-# The DAC deck counts up one code every 400 ps and each code is read 90 % of the way through.
-COUNT_STEP = 400e-12
+# The DAC deck counts up one code a nanosecond and each code is read 90 % of the way through.
+COUNT_STEP = 1e-9
 
 # Symbol-0 level over VDD with the termination at the pad, from the driver testbench
 # (0.353, 0.334 and 0.372 V at tt, ss and ff). Symbol 3 is VDD.

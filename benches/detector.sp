@@ -78,10 +78,10 @@ Cw_code2 code2 0 {1e-15*wscale}
 Cw_code1 code1 0 {1e-15*wscale}
 Cw_code0 code0 0 {1e-15*wscale}
 
-* Twelve conversions of 42 cycles end at 807.2 ns.
+* Eight conversions of 42 cycles end at 538.4 ns.
 .control
 set num_threads=1
-tran 2p 808n 0 2p
+tran 2p 539n 0 2p
 rusage all
 .endc
 

@@ -5,17 +5,17 @@
 
 Vdd vdd 0 {vdd}
 
-* binary counter, 400 ps a code, 100 ohm and 12 ps edges on each bit
-Vcode9 code9_source 0 pulse(0 {vdd} 204792.5p 15p 15p 204785.0p 409600.0p)
-Vcode8 code8_source 0 pulse(0 {vdd} 102392.5p 15p 15p 102385.0p 204800.0p)
-Vcode7 code7_source 0 pulse(0 {vdd} 51192.5p 15p 15p 51185.0p 102400.0p)
-Vcode6 code6_source 0 pulse(0 {vdd} 25592.5p 15p 15p 25585.0p 51200.0p)
-Vcode5 code5_source 0 pulse(0 {vdd} 12792.5p 15p 15p 12785.0p 25600.0p)
-Vcode4 code4_source 0 pulse(0 {vdd} 6392.5p 15p 15p 6385.0p 12800.0p)
-Vcode3 code3_source 0 pulse(0 {vdd} 3192.5p 15p 15p 3185.0p 6400.0p)
-Vcode2 code2_source 0 pulse(0 {vdd} 1592.5p 15p 15p 1585.0p 3200.0p)
-Vcode1 code1_source 0 pulse(0 {vdd} 792.5p 15p 15p 785.0p 1600.0p)
-Vcode0 code0_source 0 pulse(0 {vdd} 392.5p 15p 15p 385.0p 800.0p)
+* binary counter, 1 ns a code, 100 ohm and 12 ps edges on each bit
+Vcode9 code9_source 0 pulse(0 {vdd} 511.9925n 15p 15p 511.9850n 1024n)
+Vcode8 code8_source 0 pulse(0 {vdd} 255.9925n 15p 15p 255.9850n 512n)
+Vcode7 code7_source 0 pulse(0 {vdd} 127.9925n 15p 15p 127.9850n 256n)
+Vcode6 code6_source 0 pulse(0 {vdd} 63.9925n 15p 15p 63.9850n 128n)
+Vcode5 code5_source 0 pulse(0 {vdd} 31.9925n 15p 15p 31.9850n 64n)
+Vcode4 code4_source 0 pulse(0 {vdd} 15.9925n 15p 15p 15.9850n 32n)
+Vcode3 code3_source 0 pulse(0 {vdd} 7.9925n 15p 15p 7.9850n 16n)
+Vcode2 code2_source 0 pulse(0 {vdd} 3.9925n 15p 15p 3.9850n 8n)
+Vcode1 code1_source 0 pulse(0 {vdd} 1.9925n 15p 15p 1.9850n 4n)
+Vcode0 code0_source 0 pulse(0 {vdd} 0.9925n 15p 15p 0.9850n 2n)
 Rcode9 code9_source code9 100
 Rcode8 code8_source code8 100
 Rcode7 code7_source code7 100
@@ -46,7 +46,7 @@ Cw_reference reference 0 {1e-15*wscale}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 410n 0 10p
+tran 10p 1025n 0 10p
 wrdata detector_dac.txt v(reference)
 rusage all
 .endc

@@ -1,15 +1,15 @@
 * r2r_dac: 10-bit voltage-mode R-2R reference, 0 to VDD
 
 * One 2R leg with its switch
-* The switch fins set the leg's on-resistance to about 56 ohm at tt, 0.3 % of 2R, and the drawn
+* The switch fins set the leg's on-resistance to about 14 ohm at tt, 0.3 % of 2R, and the drawn
 * resistor is 2R less that, so the leg is 2R at tt. At ss the switch rises 1.38 times against
 * 1.2 times for the resistors (ron table), which leaves the MSB step about 0.2 LSB off.
 .subckt r2r_dac_leg code node vdd vss
-Npre_n code_n code vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 13 fF of switch gates in 53 ps at ss (inverter table)
-Npre_p code_n code vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches the NMOS
-Nswitch_n leg code_n vss vss nmos_lvt l=20n nfin=96 $ 96 fins: 56.5 ohm at tt (ron table)
-Nswitch_p leg code_n vdd vdd pmos_lvt l=20n nfin=131 $ 131 fins: 56.2 ohm at tt, equal to the NMOS (ron table)
-Rleg leg node {19.944e3*rscale}
+Npre_n code_n code vss vss nmos_lvt l=20n nfin=16 $ 16 fins: about 50 fF of switch gates in 55 ps at ss (inverter table)
+Npre_p code_n code vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: matches the NMOS
+Nswitch_n leg code_n vss vss nmos_lvt l=20n nfin=384 $ 384 fins: 14.1 ohm at tt (ron table)
+Nswitch_p leg code_n vdd vdd pmos_lvt l=20n nfin=524 $ 524 fins: 14.1 ohm at tt, equal to the NMOS (ron table)
+Rleg leg node {4.986e3*rscale}
 Cw_code_n code_n vss {0.15e-15*wscale}
 Cw_leg leg vss {0.15e-15*wscale}
 .ends r2r_dac_leg
@@ -29,20 +29,26 @@ Xleg1 code1 node1 vdd vss r2r_dac_leg
 Xleg0 code0 node0 vdd vss r2r_dac_leg
 
 * series resistors
-Rseries8 node8 out {10e3*rscale}
-Rseries7 node7 node8 {10e3*rscale}
-Rseries6 node6 node7 {10e3*rscale}
-Rseries5 node5 node6 {10e3*rscale}
-Rseries4 node4 node5 {10e3*rscale}
-Rseries3 node3 node4 {10e3*rscale}
-Rseries2 node2 node3 {10e3*rscale}
-Rseries1 node1 node2 {10e3*rscale}
-Rseries0 node0 node1 {10e3*rscale}
+Rseries8 node8 out {2.5e3*rscale}
+Rseries7 node7 node8 {2.5e3*rscale}
+Rseries6 node6 node7 {2.5e3*rscale}
+Rseries5 node5 node6 {2.5e3*rscale}
+Rseries4 node4 node5 {2.5e3*rscale}
+Rseries3 node3 node4 {2.5e3*rscale}
+Rseries2 node2 node3 {2.5e3*rscale}
+Rseries1 node1 node2 {2.5e3*rscale}
+Rseries0 node0 node1 {2.5e3*rscale}
 
 * termination leg
 * The always-on switch copies a bit switch at zero, so the last leg is 2R like the others.
-Nterminate terminate vdd vss vss nmos_lvt l=20n nfin=96 $ 96 fins: matches a bit switch
-Rterminate terminate node0 {19.944e3*rscale}
+Nterminate terminate vdd vss vss nmos_lvt l=20n nfin=384 $ 384 fins: matches a bit switch
+Rterminate terminate node0 {4.986e3*rscale}
+
+* output capacitor
+* The comparator kicks about 0.15 fC onto its reference input at each compare. A bare 10 kohm
+* ladder dipped 58 mV and the detector read 62 mV of offset at tt. With 20 fF on 2.5 kohm the
+* offset is 4 mV, and the output still settles in about 60 ps at tt and 80 ps at ss.
+Coutput out vss {20e-15*cscale}
 
 * wire loads
 Cw_node8 node8 vss {0.15e-15*wscale}
