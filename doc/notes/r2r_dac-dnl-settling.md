@@ -11,4 +11,4 @@ carries a 20 fF output capacitor against kickback and settles in about 60 ps at 
 ss. In the converter a trial code has the 800 ps low half of the clock before the next compare.
 
 **Run.** `detector_dac.sp` of the `detector` testbench at tt (DNL 1.14 LSB at 200 ps a code,
-0.036 LSB with the output settled).
+0.027 LSB at 1 ns a code with the current DAC).
