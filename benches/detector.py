@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
 from akapam.detector import (PERIOD, dnl, high_time, input_offset, measured_shift, pad_points,  # noqa: E402
-                             pwl_source, read_codes, shift_errors, slope)
+                             pwl_source, read_codes, shift_errors, slope, worst_error)
 from akapam.waves import read_wrdata, sample  # noqa: E402
 
 CLOCK = 1.6e-9
@@ -156,7 +156,8 @@ def main():
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
 
     print(f"slope_mv_per_ps = {codes_per_second * 1e-12 * (levels[-1] - levels[0]) / 1023 * 1e3:.4f}")
-    print(f"error_ps = {np.max(np.abs(errors)) * 1e12:.3f}")
+    print(f"error_ps = {worst_error(np.array(SHIFTS_PS) * 1e-12, measured) * 1e12:.3f}")
+    print(f"half_swing_codes = {codes[-1] - codes[0]}")
     print(f"comparator_offset_mv = {offset * 1e3:.3f}")
     print(f"comparator_trip_low_mv = {trips['low'] * 1e3:.3f}")
     print(f"comparator_trip_high_mv = {trips['high'] * 1e3:.3f}")
