@@ -121,6 +121,22 @@ def read_codes(log: str, count: int, vdd: float, prefix: str = "result") -> list
     return codes
 
 
+def printed_values(log: str, names: Sequence[str]) -> dict[str, float]:
+    """Values printed as NAME = number in an ngspice log; the last printing of a name counts."""
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1).lower() in [name.lower() for name in names]:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError as error:
+                raise ValueError(f"{match.group(1)}: not a number: {match.group(2)!r}") from error
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise ValueError(f"no value printed for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
 def slope(low_code: float, high_code: float, low_time: float, high_time_: float) -> float:
     """Codes per second of high time, from two conversions of known high time."""
     span = finite_number("high time span", high_time_ - low_time)

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
 from akapam.detector import (PERIOD, dnl, high_time, input_offset, measured_shift, pad_points,  # noqa: E402
-                             pwl_source, read_codes, shift_errors, slope, worst_error)
+                             printed_values, pwl_source, read_codes, shift_errors, slope,
+                             worst_error)
 from akapam.waves import read_wrdata, sample  # noqa: E402
 
 CLOCK = 1.6e-9
@@ -67,8 +68,10 @@ def write_inputs(workdir, v0, v3, sequence):
     (workdir / "detector_cells.sp").write_text(
         f"* written by benches/detector.py\n.include {header}\n.include {netlist}\n")
 
-    lines = ["* written by benches/detector.py", ".include detector_cells.sp",
-             f".param v0={v0:.6g} v3={v3:.6g}", ""]
+    (workdir / "detector_levels.sp").write_text(
+        f"* written by benches/detector.py\n.param v0={v0:.6g} v3={v3:.6g}\n")
+
+    lines = ["* written by benches/detector.py", ".include detector_cells.sp", ".include detector_levels.sp", ""]
     lines.append(pwl_source("Vpad", "pad_source", "0", pad_points(sequence, WINDOW, v0, v3, EDGE)))
     lines.append("")
     for index in range(len(sequence)):
@@ -132,6 +135,9 @@ def main():
         ngspice.run((ROOT / "benches" / "detector_trip.sp").read_text(), workdir, "detector_trip")
         trips = trip_offsets(workdir)
 
+        log = ngspice.run((ROOT / "benches" / "detector_ripple.sp").read_text(), workdir, "detector_ripple")
+        ripple = printed_values(log, ["ripple_fast", "ripple_slow", "mean_fast", "mean_slow"])
+
         log = ngspice.run(deck, workdir, "detector")
         codes = read_codes(log, len(sequence), vdd)
     except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
@@ -152,12 +158,16 @@ def main():
 
     for shift, value, error in zip(SHIFTS_PS, measured, errors):
         print(f"applied {shift:+.1f} ps, measured {value * 1e12:+.3f} ps, error {error * 1e12:+.3f} ps")
+    shifts = [ripple[name] - (v0 + v3) / 2 for name in ("mean_fast", "mean_slow")]
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
 
     print(f"slope_mv_per_ps = {codes_per_second * 1e-12 * (levels[-1] - levels[0]) / 1023 * 1e3:.4f}")
     print(f"error_ps = {worst_error(np.array(SHIFTS_PS) * 1e-12, measured) * 1e12:.3f}")
     print(f"half_swing_codes = {codes[-1] - codes[0]}")
+    print(f"ripple_5ghz_pp_mv = {ripple['ripple_fast'] * 1e3:.4f}")
+    print(f"ripple_2g5_pp_mv = {ripple['ripple_slow'] * 1e3:.4f}")
+    print(f"lowpass_shift_mv = {max(shifts, key=abs) * 1e3:.3f}")
     print(f"comparator_offset_mv = {offset * 1e3:.3f}")
     print(f"comparator_trip_low_mv = {trips['low'] * 1e3:.3f}")
     print(f"comparator_trip_high_mv = {trips['high'] * 1e3:.3f}")

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from akapam.detector import (PERIOD, UI, dnl, high_time, input_offset, measured_shift, pad_average,
-                             pad_points, pwl_source, read_codes, shift_errors, slope, worst_error)
+                             pad_points, printed_values, pwl_source, read_codes, shift_errors, slope,
+                             worst_error)
 
 V0, V3 = 0.353, 0.700
 WINDOW = 8 * PERIOD
@@ -172,3 +173,15 @@ def test_input_offset_rejects_bad_input():
         input_offset([(1023, 700)], levels, V0, V3)
     with pytest.raises(ValueError):
         input_offset([(-1, 700)], levels, V0, V3)
+
+
+def test_printed_values_known_answer():
+    log = "ripple_fast          =  5.123400e-05 from=  1.96e-07 to=  2.00e-07\nripple_fast = 6.5e-05\nmean_fast = 5.265e-01\n"
+    assert printed_values(log, ["ripple_fast", "mean_fast"]) == {"ripple_fast": 6.5e-05, "mean_fast": 0.5265}
+
+
+def test_printed_values_rejects_missing_and_garbled():
+    with pytest.raises(ValueError, match="ripple_slow"):
+        printed_values("ripple_fast = 1e-5\n", ["ripple_fast", "ripple_slow"])
+    with pytest.raises(ValueError):
+        printed_values("ripple_fast = failed\n", ["ripple_fast"])

@@ -3,13 +3,14 @@
 .subckt lowpass in out vdd vss
 
 * first section
-* 20 kohm keeps the ripple current through the pad switch near 9 uA, so its nonlinear
-* on-resistance moves the bus average by well under a millivolt.
+* 20 kohm keeps the ripple current through the pad switch near 9 uA. The switch's nonlinear
+* on-resistance still moves the bus average by about 1.6 mV at tt, the same for every pattern
+* with one rise and one fall a period, so it cancels between a pattern and its complement.
 Rfirst in middle {20e3*rscale}
 Cfirst middle vss {100e-15*cscale}
 
 * second section
-* 2 ns like the first. The 100 fF holds the comparator's kickback to about a millivolt.
+* 2 ns like the first. The 100 fF takes the comparator's kickback, about 4 mV at each compare.
 Rsecond middle out {20e3*rscale}
 Csecond out vss {100e-15*cscale}
 
