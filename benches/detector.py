@@ -168,7 +168,9 @@ def main():
     print(f"ripple_5ghz_pp_mv = {ripple['ripple_fast'] * 1e3:.4f}")
     print(f"ripple_2g5_pp_mv = {ripple['ripple_slow'] * 1e3:.4f}")
     print(f"lowpass_shift_mv = {max(shifts, key=abs) * 1e3:.3f}")
-    print(f"comparator_offset_mv = {offset * 1e3:.3f}")
+    print(f"detector_offset_mv = {offset * 1e3:.3f}")
+    # The switch moves the bus mean of a 5 GHz pattern by shifts[0], and the rest is the comparator's
+    print(f"comparator_offset_mv = {(offset - shifts[0]) * 1e3:.3f}")
     print(f"comparator_trip_low_mv = {trips['low'] * 1e3:.3f}")
     print(f"comparator_trip_high_mv = {trips['high'] * 1e3:.3f}")
     print(f"dnl_max_lsb = {np.max(np.abs(steps)):.3f}")
