@@ -18,12 +18,14 @@ Cpad pad 0 150f
 Cw_pad pad 0 {1e-15*wscale}
 
 * pad switches on the bus
-* The eight idle pins are one instance of eight, their pads held at mid-swing. A bus that runs
-* past nine pads is given 1 fF of wire for each.
+* One idle switch is simulated, its pad held at mid-swing, and the other seven are 0.25 fF each,
+* the off-state load the driver testbench gives on the pad side of the symmetric gate. A bus
+* that runs past nine pads is given 1 fF of wire for each.
 Vselect select 0 {vdd}
 Xswitch pad select bus vdd 0 detector_switch
 Vidle idle_pad 0 {(v0+v3)/2}
-Xidle idle_pad 0 bus vdd 0 detector_switch m=8
+Xidle idle_pad 0 bus vdd 0 detector_switch
+Cidle bus 0 1.75f
 Cw_bus bus 0 {9e-15*wscale}
 
 * low-pass

@@ -9,13 +9,14 @@ Vdd vdd 0 {vdd}
 Vselect select 0 {vdd}
 Vidle idle_pad 0 {(v0+v3)/2}
 
-* 1100 at 5 GHz: pad, switches, bus and low-pass
+* 1100 at 5 GHz: pad, switches, bus and low-pass as in the converter deck
 Vfast fast_source 0 pulse({v0} {v3} 0 15p 15p 85p 200p)
 Rfast fast_source fast_pad 40
 Cfast_pad fast_pad 0 150f
 Cw_fast_pad fast_pad 0 {1e-15*wscale}
 Xfast_switch fast_pad select fast_bus vdd 0 detector_switch
-Xfast_idle idle_pad 0 fast_bus vdd 0 detector_switch m=8
+Xfast_idle idle_pad 0 fast_bus vdd 0 detector_switch
+Cfast_idle fast_bus 0 1.75f
 Cw_fast_bus fast_bus 0 {9e-15*wscale}
 Xfast_lowpass fast_bus fast_average vdd 0 lowpass
 Cw_fast_average fast_average 0 {1e-15*wscale}
@@ -28,7 +29,8 @@ Rslow slow_source slow_pad 40
 Cslow_pad slow_pad 0 150f
 Cw_slow_pad slow_pad 0 {1e-15*wscale}
 Xslow_switch slow_pad select slow_bus vdd 0 detector_switch
-Xslow_idle idle_pad 0 slow_bus vdd 0 detector_switch m=8
+Xslow_idle idle_pad 0 slow_bus vdd 0 detector_switch
+Cslow_idle slow_bus 0 1.75f
 Cw_slow_bus slow_bus 0 {9e-15*wscale}
 Xslow_lowpass slow_bus slow_average vdd 0 lowpass
 Cw_slow_average slow_average 0 {1e-15*wscale}
