@@ -76,8 +76,6 @@ def pad_points(conversions: Sequence[tuple[str, float]], window: float, v0: floa
                 points.append((boundary + ramp / 2, level[pattern[slot]]))
                 current = pattern[slot]
     points.append((len(patterns) * window, level[current]))
-    if points[1][0] <= 0:
-        raise ValueError("the first edge starts at time zero; start the first pattern on its own level")
     return points
 
 
@@ -137,14 +135,15 @@ def printed_values(log: str, names: Sequence[str]) -> dict[str, float]:
     return {name: values[name.lower()] for name in names}
 
 
-def slope(low_code: float, high_code: float, low_time: float, high_time_: float) -> float:
+def slope(low_code: float, high_code: float, low_pattern_time: float, high_pattern_time: float) -> float:
     """Codes per second of high time, from two conversions of known high time."""
-    span = finite_number("high time span", high_time_ - low_time)
+    span = finite_number("high time span", high_pattern_time - low_pattern_time)
     if span <= 0:
         raise ValueError("the high-time span must be positive")
     result = (finite_number("high code", high_code) - finite_number("low code", low_code)) / span
     if result <= 0:
-        raise ValueError(f"codes fall with high time ({low_code} to {high_code}): the detector is dead or inverted")
+        raise ValueError(f"codes fall with high time ({low_code} to {high_code}): "
+                         "the detector is dead or inverted")
     return result
 
 

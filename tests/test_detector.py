@@ -176,7 +176,8 @@ def test_input_offset_rejects_bad_input():
 
 
 def test_printed_values_known_answer():
-    log = "ripple_fast          =  5.123400e-05 from=  1.96e-07 to=  2.00e-07\nripple_fast = 6.5e-05\nmean_fast = 5.265e-01\n"
+    log = ("ripple_fast          =  5.123400e-05 from=  1.96e-07 to=  2.00e-07\n"
+           "ripple_fast = 6.5e-05\nmean_fast = 5.265e-01\n")
     assert printed_values(log, ["ripple_fast", "mean_fast"]) == {"ripple_fast": 6.5e-05, "mean_fast": 0.5265}
 
 

@@ -13,8 +13,8 @@ def test_sar_register_converts_known_levels(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
     compiled = tmp_path / "sar"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests/cases/detector_sar_tb.sv"),
-                            str(ROOT / "benches/detector_sar.sv")], capture_output=True, text=True)
+    sources = [str(ROOT / "tests/cases/detector_sar_tb.sv"), str(ROOT / "benches/detector_sar.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *sources], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
