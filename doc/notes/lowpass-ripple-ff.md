@@ -17,7 +17,8 @@ include it.
 
 **Not fixed yet.** Larger sections alone trade against settling. With two equal sections the
 slower pole is 2.6 times a section's RC, 7.5 ns at ss, and 32 cycles (51 ns) is under seven of
-those. Sections of 3.6 ns would meet 0.3 mV peak to peak at ff but leave ss short of settling.
+those. Sections of 3 ns would meet 0.3 mV peak to peak at ff, but the slower pole at ss would
+be 11 ns, under five of them in 32 cycles.
 A third section, or a second section at ten times the impedance so the poles no longer
 interact, would meet both. The second choice puts only 10 fF on the comparator input, which
 the kickback would then move by about 15 mV.
