@@ -47,7 +47,7 @@ Rterminate terminate node0 {4.986e3*rscale}
 * output capacitor
 * The comparator kicks about 0.15 fC onto its reference input at each compare. A bare 10 kohm
 * ladder dipped 58 mV and the detector read 62 mV of offset at tt. With 20 fF on 2.5 kohm the
-* offset is 4 mV, and the output still settles in about 60 ps at tt and 80 ps at ss.
+* offset is 3.9 mV, and the output still settles in about 60 ps at tt and 80 ps at ss.
 Coutput out vss {20e-15*cscale}
 
 * wire loads

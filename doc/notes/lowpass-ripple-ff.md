@@ -7,7 +7,7 @@ that. The ripple deck of the `detector` testbench reads, peak to peak:
 | pattern | tt | ss | ff |
 |---|---|---|---|
 | 1100 at 5 GHz (mV) | 0.097 | 0.043 | 0.249 |
-| 11110000 at 2.5 GHz (mV) | 0.403 | 0.184 | 1.023 |
+| 11110000 at 2.5 GHz (mV) | 0.402 | 0.184 | 1.023 |
 
 The plan asks for under 0.3 mV at 2.5 GHz, which is missed at tt and ff. Every correction
 pattern repeats at 5 GHz, and there the worst is 0.25 mV at ff. Because the pattern period

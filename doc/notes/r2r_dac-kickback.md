@@ -12,8 +12,8 @@ same run, but the codes of a 1110 pattern sat 75 codes above where the pad level
 **Fix.** The ladder went to 2.5 kohm with switches four times wider, so its DNL is unchanged,
 and the output got 20 fF of its own. The kick now lands on about 23 fF and the output still
 settles in about 60 ps at tt and 80 ps at ss, well inside the 800 ps between a new trial
-code and the next compare. The offset fell to 4.1 mV at tt and 2.4 mV at ss, and the slope is
-1.743 mV/ps at tt against 1.735 mV/ps expected. A smaller input pair was the other choice,
+code and the next compare. The detector offset is now 3.9, 2.3 and 5.6 mV at tt, ss and ff,
+and the slope is 1.736 mV/ps at tt against 1.735 mV/ps expected. A smaller input pair was the other choice,
 but the slicer keeps its 24 fins for offset, and the detector shares the cell.
 
 **Run.** `detector` testbench at tt and ss, before and after, and a short copy of the converter
