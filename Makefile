@@ -81,3 +81,7 @@ staircase: deps
 .PHONY: lane-codes
 lane-codes: deps
 	$(PYTHON) benches/lane_codes.py --corner $(CORNER)
+
+.PHONY: detector
+detector: deps
+	signoff sim $(CONFIG) detector --corner $(CORNER)
