@@ -1,0 +1,210 @@
+"""Channel transfers from scikit-rf, receive-pad responses and the statistical PAM-4 eye."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.special import ndtr, ndtri
+
+from akapam import channel
+from akapam.waves import finite_number, finite_vector
+
+UI = 50e-12
+CYCLE = 200e-12
+PAD_CAPACITANCE = 150e-15
+TERMINATION_OHMS = 40.0
+SOURCE_OHMS = 40.0
+
+# Time step and record of every response; the record must hold the channel's tail
+STEP = 0.5e-12
+POINTS = 16384
+# Above this the pads leave nothing, so the transfers are set to zero there
+TOP_FREQUENCY = 200e9
+
+
+def frequencies(step=STEP, points=POINTS):
+    return np.fft.rfftfreq(points, step)
+
+
+def pad_termination(f, resistance=TERMINATION_OHMS, capacitance=PAD_CAPACITANCE):
+    """Impedance of a resistor to an AC ground in parallel with the pad capacitance."""
+    return 1.0 / (1.0 / resistance + 2j * np.pi * np.asarray(f) * capacitance)
+
+
+def port_voltages(s, reference, impedances, sources):
+    """Port voltages of an N-port closed by Thevenin sources, for every frequency.
+
+    s is (frequencies, N, N) against a real reference impedance; impedances and sources are
+    (frequencies, N). A zero impedance makes that port an ideal voltage source.
+    """
+    impedances = np.asarray(impedances, dtype=complex)
+    reflection = (impedances - reference) / (impedances + reference)
+    incident = np.asarray(sources, dtype=complex) * reference / (impedances + reference)
+    n = s.shape[-1]
+    system = np.eye(n)[None] - reflection[:, :, None] * s
+    waves = np.linalg.solve(system, incident[:, :, None])[:, :, 0]
+    return waves + np.einsum("fij,fj->fi", s, waves)
+
+
+@dataclass
+class Transfers:
+    """Receive-pad voltage per transmit-pad voltage (victim, clock) and per aggressor source voltage."""
+
+    f: np.ndarray
+    victim: np.ndarray
+    aggressor_a: np.ndarray
+    aggressor_b: np.ndarray
+    clock: np.ndarray
+
+
+def channel_transfers(rlgc, f=None):
+    """Victim, aggressor and clock-line transfers with 40 ohm pads and terminations at every other port.
+
+    The victim and clock transfers take a transmit step whose early part was read at the pad in a
+    block run: the driver is taken as a 40 ohm source behind the pad, and the transfer is scaled
+    so that it gives the receive pad per volt of the transmit pad's settled (DC) step. Reading
+    the whole transmit pad instead would need the far-end echo, which the short step windows of
+    the block run cannot hold. Ports are near a, v, b then far a, v, b.
+    """
+    f = frequencies() if f is None else np.asarray(f, dtype=float)
+    used = f <= TOP_FREQUENCY
+    fu = f[used]
+    if fu[0] != 0:
+        raise ValueError("the frequency grid must start at DC")
+    pad = pad_termination(fu)
+    # 40 ohm source with its pad capacitor, as a Thevenin equivalent
+    source_factor = 1.0 / (1.0 + 2j * np.pi * fu * SOURCE_OHMS * PAD_CAPACITANCE)
+
+    coupled = channel.coupled_network(rlgc, fu).s
+    reference = rlgc.port_impedance
+    zeros = np.zeros_like(pad)
+    ones = np.ones_like(pad)
+
+    impedances = np.stack([pad] * 6, axis=1)
+    sources = np.stack([zeros, ones, zeros, zeros, zeros, zeros], axis=1)
+    voltages = port_voltages(coupled, reference, impedances, sources)
+    victim = voltages[:, 4] / voltages[0, 1].real
+
+    aggressors = []
+    for port in (0, 2):
+        sources = np.zeros((fu.size, 6), dtype=complex)
+        sources[:, port] = source_factor
+        aggressors.append(port_voltages(coupled, reference, impedances, sources)[:, 4])
+
+    single = channel.clock_network(rlgc, fu).s
+    voltages = port_voltages(single, reference, np.stack([pad, pad], axis=1), np.stack([ones, zeros], axis=1))
+    clock = voltages[:, 1] / voltages[0, 0].real
+
+    def full(values):
+        out = np.zeros(f.size, dtype=complex)
+        out[used] = values
+        return out
+
+    return Transfers(f, full(victim), full(aggressors[0]), full(aggressors[1]), full(clock))
+
+
+def through(shape, transfer, points=POINTS):
+    """Step response behind a transfer, for a step shape that is flat after its last point.
+
+    The shape's increments pass the transfer and are summed again, so the result starts where
+    the shape starts and settles to the transfer's DC gain.
+    """
+    shape = finite_vector("shape", shape, 2)
+    if shape.size > points:
+        raise ValueError("the shape is longer than the record")
+    increments = np.zeros(points)
+    increments[:shape.size] = np.diff(shape, prepend=0.0)
+    spectrum = np.fft.rfft(increments)
+    if transfer.size != spectrum.size:
+        raise ValueError("the transfer is not on the record's frequency grid")
+    return np.cumsum(np.fft.irfft(spectrum * transfer, points))
+
+
+def ramp_step(grid, edge=12e-12):
+    """A unit step with a linear ramp whose 10 to 90 % time is `edge`, centred on zero."""
+    ramp = edge / 0.8
+    return np.clip(np.asarray(grid) / ramp + 0.5, 0.0, 1.0)
+
+
+# Distributions on a voltage grid
+
+
+BIN = 0.1e-3
+
+
+def histogram(values, weights, origin, bins):
+    """Probability mass of values on bins of BIN volts from origin, split linearly between neighbours."""
+    position = (np.asarray(values) - origin) / BIN
+    low = np.floor(position).astype(int)
+    upper = position - low
+    if low.min() < 0 or low.max() + 1 >= bins:
+        raise ValueError("a value falls outside the voltage grid")
+    mass = np.zeros(bins)
+    np.add.at(mass, low, weights * (1 - upper))
+    np.add.at(mass, low + 1, weights * upper)
+    return mass
+
+
+def term_distribution(coefficients, levels, gaussian_below=0.05e-3):
+    """Distribution of sum_m c_m x_m, the x_m independent and uniform over `levels`.
+
+    Terms whose swing is under `gaussian_below` go into a Gaussian of the returned sigma.
+    Returns (mass, origin, sigma); mass[i] sits at origin + i BIN, the mean included.
+    """
+    levels = np.asarray(levels, dtype=float)
+    coefficients = np.asarray(coefficients, dtype=float)
+    mean = float(coefficients.sum() * levels.mean())
+    centred = levels - levels.mean()
+    small = np.abs(coefficients) * np.ptp(levels) < gaussian_below
+    sigma = float(np.sqrt(np.sum(coefficients[small] ** 2) * np.mean(centred**2)))
+    mass = np.array([1.0])
+    first = 0
+    for c in coefficients[~small]:
+        offsets = np.round(c * centred / BIN).astype(int)
+        kernel = np.zeros(np.ptp(offsets) + 1)
+        np.add.at(kernel, offsets - offsets.min(), 1.0 / levels.size)
+        mass = np.convolve(mass, kernel)
+        first += offsets.min()
+    return mass, mean + first * BIN, sigma
+
+
+def gaussian_kernel(sigma, reach=8.0):
+    if sigma <= 0:
+        return np.array([1.0])
+    half = int(np.ceil(reach * sigma / BIN))
+    x = np.arange(-half, half + 1) * BIN
+    edges = np.concatenate([x - BIN / 2, [x[-1] + BIN / 2]])
+    kernel = np.diff(ndtr(edges / sigma))
+    return kernel / kernel.sum()
+
+
+def centred_convolve(mass, kernel):
+    """Convolve with an odd-length kernel centred on zero, keeping the array's length and origin."""
+    if kernel.size % 2 == 0:
+        raise ValueError("the kernel must have odd length")
+    full = np.convolve(mass, kernel)
+    half = kernel.size // 2
+    return full[half:half + mass.size]
+
+
+def tail_points(mass, origin, probability):
+    """Voltages below which, and above which, `probability` of the mass lies."""
+    cumulative = np.cumsum(mass)
+    total = cumulative[-1]
+    if total <= 0:
+        raise ValueError("empty distribution")
+    below = cumulative / total
+    above = 1.0 - np.concatenate([[0.0], below[:-1]])
+    grid = origin + np.arange(mass.size) * BIN
+    low_index = np.searchsorted(below, probability)
+    high_index = np.flatnonzero(above >= probability)
+    if low_index >= mass.size or high_index.size == 0:
+        raise ValueError("the probability lies outside the distribution")
+    return float(grid[low_index]), float(grid[high_index[-1]])
+
+
+def q_factor(probability):
+    """Number of sigmas of a one-sided Gaussian tail of the given probability."""
+    probability = finite_number("probability", probability)
+    if not 0 < probability < 0.5:
+        raise ValueError("probability must lie between 0 and 0.5")
+    return float(-ndtri(probability))

@@ -1,0 +1,500 @@
+"""The analog side of one corner as equations: pad boundaries, residuals, pad averages and eyes."""
+
+import json
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.signal import fftconvolve
+
+from akapam import eye
+from akapam.waves import crossings, finite_number, finite_vector
+
+UI_PS = 50.0
+CYCLE_PS = 200.0
+PINS = tuple(f"dq{p}" for p in range(8)) + ("ck",)
+TAPS = 64
+
+
+# Plant file
+
+
+def check_plant(plant):
+    """Raise ValueError unless `plant` holds every field of the plant file with sane values."""
+    try:
+        vdd = finite_number("vdd", plant["vdd"])
+        tables = plant["delay_line_ps"]
+        pins = plant["pins"]
+        comparator, dac = plant["comparator"], plant["dac"]
+        plant["corner"], plant["generator"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"plant file lacks {error}") from None
+    if sorted(tables) != ["0", "1", "2", "3"]:
+        raise ValueError("delay_line_ps needs trims 0 to 3")
+    for trim, table in tables.items():
+        table = finite_vector(f"delay_line_ps[{trim}]", table, 64)
+        if table.size != 64 or table[0] != 0 or np.any(np.diff(table) <= 0):
+            raise ValueError(f"delay_line_ps[{trim}] must be 64 rising delays from 0")
+    if [pin.get("name") for pin in pins] != list(PINS):
+        raise ValueError("pins must be dq0..dq7 then ck")
+    for pin in pins:
+        for key in ("clock_error_ps", "asymmetry_ps", "level_v"):
+            values = finite_vector(f"{pin['name']}.{key}", pin.get(key), 4)
+            if values.size != 4:
+                raise ValueError(f"{pin['name']}.{key} needs four values")
+        if np.any(np.diff(pin["level_v"]) <= 0) or max(pin["level_v"]) > 1.1 * vdd:
+            raise ValueError(f"{pin['name']}: levels must rise and stay within the supply")
+    finite_number("offset_mv", comparator.get("offset_mv"))
+    if finite_number("noise_mv", comparator.get("noise_mv")) < 0:
+        raise ValueError("comparator noise must not be negative")
+    if dac.get("bits") != 10 or finite_number("full_scale_v", dac.get("full_scale_v")) <= 0:
+        raise ValueError("the DAC must be 10 bits with a positive full scale")
+    return plant
+
+
+def write_plant(path, plant):
+    check_plant(plant)
+    with open(path, "w") as handle:
+        json.dump(plant, handle, indent=1)
+        handle.write("\n")
+
+
+# Pad boundaries and residuals (ps)
+
+
+def boundary_times(clock_error_ps, table, codes):
+    """T_k = 50 k + clock error + delay-line delay at the phase's code."""
+    if len(codes) != 4 or any(not 0 <= c <= 63 for c in codes):
+        raise ValueError(f"four codes in 0..63 are needed, got {codes}")
+    return [UI_PS * k + clock_error_ps[k] + table[codes[k]] for k in range(4)]
+
+
+def pad_edges(pin, table, codes):
+    """Rising and falling pad times at each boundary: R_k = T_k, F_k = T_k + a_k."""
+    rise = boundary_times(pin["clock_error_ps"], table, codes)
+    return rise, [r + a for r, a in zip(rise, pin["asymmetry_ps"])]
+
+
+def dq_residuals(pin, table, codes):
+    """DQ skew (ps) and duty error (%) as the lane measures them from its 1100 and 0110 pad clocks."""
+    (r0, r1, _, _), (_, _, f2, f3) = pad_edges(pin, table, codes)
+    skew = abs((r1 + f3) / 2 - (r0 + f2) / 2 - UI_PS)
+    duty = max(abs((f2 - r0) / CYCLE_PS - 0.5), abs((f3 - r1) / CYCLE_PS - 0.5))
+    return skew, 100 * duty
+
+
+def clock_duty_error(pin, table, codes):
+    """The clock lane's 10 GHz duty error (%): the worse of its two high times against 50 ps."""
+    (r0, _, r2, _), (_, f1, _, f3) = pad_edges(pin, table, codes)
+    return 100 * max(abs(f1 - r0 - UI_PS), abs(f3 - r2 - UI_PS)) / (2 * UI_PS)
+
+
+def pad_average(pin, table, codes, pattern):
+    """Pad average of a repeating 4-UI pattern of symbols 0 and 3, such as '1100', in volts."""
+    if len(pattern) != 4 or set(pattern) - {"0", "1"}:
+        raise ValueError(f"pattern must be four of 0 and 1, got {pattern!r}")
+    rise, fall = pad_edges(pin, table, codes)
+    low, high = pin["level_v"][0], pin["level_v"][3]
+    bits = [int(c) for c in pattern]
+    high_time = 0.0
+    for k in range(4):
+        if bits[k] and not bits[k - 1]:
+            end = next(j for j in range(k + 1, k + 5) if not bits[j % 4])
+            high_time += (fall[end % 4] + CYCLE_PS * (end // 4)) - rise[k]
+    if all(bits):
+        high_time = CYCLE_PS
+    return low + (high - low) * high_time / CYCLE_PS
+
+
+def _knobs(pin, table, lane):
+    """Each knob as (codes it moves, the null it seeks as a function of the codes)."""
+    def difference(a, b):
+        return lambda codes: pad_average(pin, table, codes, a) - pad_average(pin, table, codes, b)
+
+    def clock_phase(codes):
+        # 1010 + 0101 against 1110 + 0001 reads (a1 + a2), so the null sits at T1 - T0 = 50 - a
+        rise, _ = pad_edges(pin, table, codes)
+        a = (pin["asymmetry_ps"][1] + pin["asymmetry_ps"][2]) / 2
+        return rise[1] - rise[0] - (UI_PS - a)
+
+    phase = clock_phase if lane == "ck" else difference("1010", "0101")
+    return [((2,), difference("1100", "0011")), ((3,), difference("0110", "1001")), ((1, 3), phase)]
+
+
+def settle_codes(pin, table, lane="dq"):
+    """Codes at which every knob of the correction sits at its exact null, centred in the range.
+
+    This is the correction with a perfect detector; the bench uses it until the logic is closed
+    around the plant, and only for the eye.
+    """
+    best = None
+    for first in range(64):
+        codes = [first, first, first, first]
+        for _ in range(2):
+            for moved, null in _knobs(pin, table, lane):
+                choices = []
+                for step in range(-63, 64):
+                    trial = list(codes)
+                    for index in moved:
+                        trial[index] = codes[index] + step
+                    if all(0 <= trial[index] <= 63 for index in moved):
+                        choices.append((abs(null(trial)), trial))
+                if not choices:
+                    break
+                codes = min(choices, key=lambda choice: choice[0])[1]
+        margin = min(min(codes), 63 - max(codes))
+        error = sum(abs(null(codes)) for _, null in _knobs(pin, table, lane))
+        if best is None or (round(error, 6), -margin) < best[0]:
+            best = ((round(error, 6), -margin), codes)
+    return best[1]
+
+
+def tap_code(level, vdd, taps=TAPS):
+    """Reference-ladder tap nearest a voltage: tap n is VDD (1/2 + n/128), clipped to the ladder."""
+    return int(np.clip(round((level / vdd - 0.5) * 128), 0, taps - 1))
+
+
+# Transmitter and channel responses of one pin
+
+
+@dataclass
+class PinModel:
+    """Receive-pad step responses of one pin, per boundary and direction, with its DC level table.
+
+    Responses are on `grid` seconds from the boundary's nominal time (reference + k UI at the run
+    codes) and settle to the channel's DC gain. `levels` is the transmit level (V) by de-emphasis
+    code, segments up and de-emphasis segment state.
+    """
+
+    name: str
+    vdd: float
+    reference: float
+    grid: np.ndarray
+    data: np.ndarray           # [rising][boundary][grid]
+    emphasis: np.ndarray       # [rising][boundary][grid]
+    levels: np.ndarray         # [code][up][state]
+    dc_gain: float
+    aggressor: np.ndarray | None = None   # [neighbour][grid], per source volt
+    shifts: np.ndarray = field(default_factory=lambda: np.zeros(4))
+
+    def step(self, kind, rising, boundary, tau):
+        curves = self.data if kind == "data" else self.emphasis
+        curve = curves[int(rising), boundary]
+        return np.interp(tau, self.grid, curve, left=0.0, right=curve[-1])
+
+    def average_step(self, boundary, tau):
+        return 0.5 * (self.step("data", True, boundary, tau) + self.step("data", False, boundary, tau))
+
+    def slot_levels(self, symbols, code):
+        """Transmit level of every slot relative to VDD, the de-emphasis segment up after a low MSB."""
+        symbols = np.asarray(symbols, dtype=int)
+        previous = np.concatenate([[symbols[0]], symbols[:-1]])
+        state = (previous < 2).astype(int)
+        return self.levels[code, symbols, state] - self.vdd, state
+
+    def latency(self):
+        """Whole UIs from a transmit boundary to the receive crossing of its step, rounded down."""
+        crossing = [self.grid[np.argmax(self.data[1, k] > 0.5 * self.dc_gain)] for k in range(4)]
+        return int(np.floor(np.median(crossing) / eye.UI))
+
+    def waveform(self, symbols, code, times):
+        """Receive-pad voltage for a symbol stream whose symbol j starts at reference + j UI."""
+        symbols = np.asarray(symbols, dtype=int)
+        times = np.asarray(times, dtype=float)
+        level, state = self.slot_levels(symbols, code)
+        wave = np.full(times.shape, self.vdd + self.dc_gain * level[0])
+        for j in range(1, symbols.size):
+            k = j % 4
+            start = self.reference + j * eye.UI + self.shifts[k]
+            data = self.levels[code, symbols[j], state[j - 1]] - self.levels[code, symbols[j - 1], state[j - 1]]
+            emphasis = self.levels[code, symbols[j], state[j]] - self.levels[code, symbols[j], state[j - 1]]
+            if data:
+                wave += data * self.step("data", data > 0, k, times - start)
+            if emphasis:
+                wave += emphasis * self.step("emphasis", emphasis > 0, k, times - start)
+        return wave
+
+    def crosstalk(self, streams, offset, times):
+        """Receive-pad voltage of both neighbours, source levels VDD s/3, boundaries at reference + offset + m UI."""
+        if self.aggressor is None:
+            return np.zeros_like(np.asarray(times, dtype=float))
+        wave = np.zeros_like(np.asarray(times, dtype=float))
+        for neighbour, stream in enumerate(streams):
+            levels = self.vdd * np.asarray(stream, dtype=float) / 3
+            for m in range(1, levels.size):
+                change = levels[m] - levels[m - 1]
+                if change:
+                    start = self.reference + offset + m * eye.UI
+                    curve = self.aggressor[neighbour]
+                    wave += change * np.interp(times - start, self.grid, curve, left=0.0, right=curve[-1])
+        return wave
+
+
+# Statistical eye
+
+
+@dataclass
+class EyeSettings:
+    """What the statistical eye assumes beyond the block runs."""
+
+    probability: float = 1e-12
+    noise_mv: float = 0.5
+    jitter_ps: float = 0.4
+    window: int = 2
+    far: int = 120
+    points: int = 25
+
+
+def _mass_and_origin(values, weights):
+    low = values.min() - 2 * eye.BIN
+    bins = int(np.ceil((values.max() - low) / eye.BIN)) + 3
+    return eye.histogram(values, weights, low, bins), low
+
+
+def _tails(mass, origin, sigma, probability):
+    kernel = eye.gaussian_kernel(sigma)
+    full = fftconvolve(mass, kernel) if kernel.size > 1 else mass
+    full = np.clip(full, 0.0, None)
+    return eye.tail_points(full, origin - (kernel.size // 2) * eye.BIN, probability)
+
+
+def near_patterns(window):
+    """Every symbol pattern of the enumerated window, oldest first: (patterns, symbols)."""
+    count = window + 5
+    index = np.arange(4**count)
+    return np.stack([(index // 4**(count - 1 - i)) % 4 for i in range(count)], axis=1)
+
+
+def victim_samples(pin, code, boundary, tau, patterns, window, far):
+    """Receive-pad sample of every near pattern at tau after the cursor's nominal transmit boundary.
+
+    Returns the deterministic part (V), the far slots' coefficients and the far-truncation term.
+    """
+    levels = pin.levels[code] - pin.vdd
+    state = (patterns[:, :-1] < 2).astype(int)
+    slots = levels[patterns[:, 1:], state]
+    first = -window - 1
+    values = np.full(patterns.shape[0], pin.vdd)
+
+    def when(m):
+        phase = (boundary + m) % 4
+        return phase, tau - m * eye.UI - pin.shifts[phase]
+
+    phase, offset = when(first)
+    values += slots[:, 0] * pin.average_step(phase, offset)
+    for i in range(1, patterns.shape[1] - 1):
+        m = first + i
+        phase, offset = when(m)
+        symbol, before = patterns[:, i + 1], patterns[:, i]
+        previous_state, now_state = state[:, i - 1], state[:, i]
+        data = levels[symbol, previous_state] - levels[before, previous_state]
+        emphasis = levels[symbol, now_state] - levels[symbol, previous_state]
+        values += np.where(data > 0, pin.step("data", True, phase, offset), pin.step("data", False, phase, offset)) * data
+        values += np.where(emphasis > 0, pin.step("emphasis", True, phase, offset),
+                           pin.step("emphasis", False, phase, offset)) * emphasis
+
+    far = np.arange(first - 1, first - 1 - far, -1)
+    coefficients = []
+    for m in far:
+        phase, offset = when(m)
+        next_phase, next_offset = when(m + 1)
+        coefficients.append(pin.average_step(phase, offset) - pin.average_step(next_phase, next_offset))
+    end_phase, end_offset = when(far[-1])
+    truncated = levels.mean() * (pin.dc_gain - pin.average_step(end_phase, end_offset))
+    return values + truncated, np.array(coefficients)
+
+
+def aggressor_coefficients(pin, tau, phase_offset, span):
+    """Per-symbol coefficients of both neighbours at tau, their boundaries at phase_offset + m UI."""
+    rows = []
+    for curve in pin.aggressor:
+        m = np.arange(-span, 6)
+        start = tau - phase_offset - m * eye.UI
+        here = np.interp(start, pin.grid, curve, left=0.0, right=curve[-1])
+        later = np.interp(start - eye.UI, pin.grid, curve, left=0.0, right=curve[-1])
+        rows.append(here - later)
+    return rows
+
+
+def statistical_eye(pin, codes, phases, settings=EyeSettings()):
+    """Eye heights and centres at the settings' probability over one UI, by code, aggressor phase and boundary.
+
+    Returns taus (seconds from each cursor boundary's nominal transmit time, one UI from its
+    receive crossing on), and arrays [code, phase, boundary, tau, eye] of heights with noise
+    and jitter, heights without them, and eye centres (V).
+    """
+    latency = pin.latency()
+    crossing = receive_crossing(pin)
+    taus = crossing + np.arange(settings.points) * eye.UI / settings.points
+    patterns = near_patterns(settings.window)
+    cursor = patterns[:, settings.window + 2]
+    weights = np.full(patterns.shape[0], 4.0 / patterns.shape[0])
+    aggressor_levels = pin.vdd * np.arange(4) / 3
+    noise = settings.noise_mv * 1e-3
+    shape = (len(codes), len(phases), 4, taus.size, 3)
+    noisy, clean, centres = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    span = settings.far + latency + 4
+
+    for k in range(4):
+        for t_index, tau in enumerate(taus):
+            crosstalk = []
+            for offset in phases:
+                aggregate, origin, variance = np.array([1.0]), 0.0, 0.0
+                if pin.aggressor is not None:
+                    for row in aggressor_coefficients(pin, tau, offset, span):
+                        part, part_origin, part_sigma = eye.term_distribution(row, aggressor_levels)
+                        aggregate = fftconvolve(aggregate, part)
+                        origin += part_origin
+                        variance += part_sigma**2
+                crosstalk.append((aggregate, origin, variance))
+
+            for c_index, code in enumerate(codes):
+                values, coefficients = victim_samples(pin, code, k, tau, patterns, settings.window, settings.far)
+                later, _ = victim_samples(pin, code, k, tau + 0.5e-12, patterns, settings.window, settings.far)
+                far_levels = (pin.levels[code] - pin.vdd).ravel()
+                far_mass, far_origin, far_sigma = eye.term_distribution(coefficients, far_levels)
+                per_symbol = []
+                for symbol in range(4):
+                    chosen = cursor == symbol
+                    mass, origin = _mass_and_origin(values[chosen], weights[chosen])
+                    slope = np.sqrt(np.mean(((later[chosen] - values[chosen]) / 0.5e-12) ** 2))
+                    per_symbol.append((fftconvolve(mass, far_mass), origin + far_origin, slope))
+
+                for f_index, (aggregate, aggregate_origin, variance) in enumerate(crosstalk):
+                    rest = far_sigma**2 + variance
+                    tails = []
+                    for mass, origin, slope in per_symbol:
+                        total = np.clip(fftconvolve(mass, aggregate), 0.0, None)
+                        start = origin + aggregate_origin
+                        jitter = slope * settings.jitter_ps * 1e-12
+                        tails.append((_tails(total, start, math.sqrt(rest + noise**2 + jitter**2), settings.probability),
+                                      _tails(total, start, math.sqrt(rest), settings.probability)))
+                    for e in range(3):
+                        where = (c_index, f_index, k, t_index, e)
+                        noisy[where] = tails[e + 1][0][0] - tails[e][0][1]
+                        clean[where] = tails[e + 1][1][0] - tails[e][1][1]
+                        centres[where] = 0.5 * (tails[e + 1][0][0] + tails[e][0][1])
+    return taus, noisy, clean, centres
+
+
+# Sampling instants
+
+
+def receive_clock_edges(clock, code=0, cycles=12):
+    """Receive-pad crossings of the clock lane's 1010: rise at boundary 0, fall at 1, rise at 2, fall at 3.
+
+    Times are seconds after the reference, modulo one cycle.
+    """
+    symbols = np.array([3, 0, 3, 0] * cycles)
+    times = clock.reference + np.arange(0, symbols.size * eye.UI, eye.STEP)
+    wave = clock.waveform(symbols, code, times)
+    middle = clock.vdd + clock.dc_gain * (0.5 * (clock.levels[code, 0, 1] + clock.levels[code, 3, 0]) - clock.vdd)
+    delay = np.median([clock.grid[np.argmax(clock.data[1, k] > 0.5 * clock.dc_gain)] for k in range(4)])
+    late = times > clock.reference + (cycles // 2) * eye.CYCLE
+    edges = []
+    for k, edge in enumerate(("rise", "fall", "rise", "fall")):
+        found = crossings(times[late], wave[late], middle, edge)
+        slots = np.round((found - clock.reference - delay) / eye.UI).astype(int)
+        mine = found[slots % 4 == k]
+        if mine.size == 0:
+            raise ValueError(f"the clock lane has no {edge} at boundary {k}")
+        edges.append(float(np.mean((mine - clock.reference) % eye.CYCLE)))
+    return np.array(edges)
+
+
+def path_delays(table, strobe):
+    """Pad-to-slicer-clock delays of phases 0..3 at a strobe code, interpolated between run codes."""
+    codes, rising, falling = table
+    if not codes[0] <= strobe <= codes[-1]:
+        raise ValueError(f"strobe code {strobe} is outside the path table {codes[0]:.0f}..{codes[-1]:.0f}")
+    return np.array([np.interp(strobe, codes, rising[:, 0]), np.interp(strobe, codes, falling[:, 0]),
+                     np.interp(strobe, codes, rising[:, 1]), np.interp(strobe, codes, falling[:, 1])])
+
+
+def sampling_instants(clock_edges, table, strobe):
+    """Decision instant of each slicer phase, seconds after the reference modulo one cycle.
+
+    Phase p follows the clock lane's pad edge at boundary p: the divider's I and IB come from
+    rising pad edges and Q and QB from falling ones.
+    """
+    return (np.asarray(clock_edges) + path_delays(table, strobe)) % eye.CYCLE
+
+
+def cursor_position(instant, crossing):
+    """Cursor boundary and time from its nominal transmit boundary of a decision instant.
+
+    `crossing` is when a boundary's step crosses mid-swing at the receive pad, from its
+    transmit time, so the decision sits within one UI after it.
+    """
+    late = (instant - crossing) % eye.CYCLE
+    boundary = int(late // eye.UI)
+    return boundary, crossing + late - boundary * eye.UI
+
+
+def receive_crossing(pin):
+    return float(np.median([pin.grid[np.argmax(pin.data[1, k] > 0.5 * pin.dc_gain)] for k in range(4)]))
+
+
+def heights_at(table, taus, positions):
+    """Worst height over the phases' (boundary, tau) positions of a [boundary, tau, eye] table."""
+    worst = np.inf
+    per_eye = np.full(3, np.inf)
+    for boundary, tau in positions:
+        for e in range(3):
+            value = np.interp(tau, taus, table[boundary, :, e])
+            per_eye[e] = min(per_eye[e], value)
+            worst = min(worst, value)
+    return worst, per_eye
+
+
+def open_width(table, taus):
+    """Longest run of taus where every boundary's worst eye is open, in UI, from a [boundary, tau, eye] table."""
+    open_points = table.min(axis=(0, 2)) > 0
+    best = run = 0
+    for is_open in open_points:
+        run = run + 1 if is_open else 0
+        best = max(best, run)
+    return best * (taus[1] - taus[0]) / eye.UI
+
+
+# The lane's own figures from the model
+
+
+def lane_eye(dq, clock_edges, table, strobe, code, symbols, streams, offset, thresholds):
+    """Eye height (V) and width (UI) the lane should see, with its bit errors at the given thresholds.
+
+    The symbol stream starts in slot 0 at the reference; the neighbours' boundaries sit at
+    reference + offset + m UI. Heights and widths follow the lane's measurement definitions.
+    """
+    from akapam import measure
+
+    symbols = np.asarray(symbols, dtype=int)
+    crossing = receive_crossing(dq)
+    start = dq.reference + 8 * eye.UI + crossing
+    stop = dq.reference + (symbols.size - 2) * eye.UI + crossing
+    times = np.arange(start, stop, 0.25e-12)
+    wave = dq.waveform(symbols, code, times) + dq.crosstalk(streams, offset, times)
+
+    instants = sampling_instants(clock_edges, table, strobe)
+    per_phase, decided, sent = [], [], []
+    for p in range(4):
+        boundary, tau = cursor_position(instants[p], crossing)
+        index = np.arange(boundary, symbols.size, 4)
+        at = dq.reference + index * eye.UI + tau
+        inside = (at >= times[0]) & (at <= times[-1])
+        values = np.interp(at[inside], times, wave)
+        labels = symbols[index[inside]]
+        per_phase.append(measure.eye_height(values, labels))
+        levels = [dq.vdd * (0.5 + c / 128) for c in thresholds]
+        decided.append(np.sum(values[:, None] > np.array(levels)[None, :], axis=1))
+        sent.append(labels)
+    height, _, _ = measure.worst_eye_height(per_phase)
+
+    first = int(np.ceil((start - dq.reference - crossing) / eye.UI)) + 1
+    last = int((stop - dq.reference - crossing) / eye.UI) - 1
+    index = np.arange(first, last)
+    starts = dq.reference + crossing + index * eye.UI
+    width, _ = measure.eye_width(times, wave, starts, symbols[index], eye.UI, 0.25e-12)
+    decided, sent = np.concatenate(decided), np.concatenate(sent)
+    errors = int(np.count_nonzero((decided ^ sent) & 2) + np.count_nonzero((decided ^ sent) & 1))
+    return height, width, errors

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from akapam import eye
+from akapam.channel import load_rlgc
+
+RLGC = "channel/rlgc.toml"
+
+
+def test_port_voltages_of_a_matched_thru():
+    s = np.array([[[0, 1], [1, 0]]], dtype=complex)
+    voltages = eye.port_voltages(s, 40.0, [[40.0, 40.0]], [[1.0, 0.0]])
+    assert voltages[0] == pytest.approx([0.5, 0.5])
+    ideal = eye.port_voltages(s, 40.0, [[0.0, 40.0]], [[1.0, 0.0]])
+    assert ideal[0] == pytest.approx([1.0, 1.0])
+    open_end = eye.port_voltages(s, 40.0, [[40.0, 1e12]], [[1.0, 0.0]])
+    assert open_end[0] == pytest.approx([1.0, 1.0], rel=1e-6)
+
+
+def test_channel_transfers_at_dc_and_in_band():
+    rlgc = load_rlgc(RLGC)
+    f = np.arange(0, 40e9 + 1, 250e6)
+    transfers = eye.channel_transfers(rlgc, f)
+    series = rlgc.r_dc * rlgc.length
+    assert transfers.victim[0].real == pytest.approx(40 / (40 + series), rel=1e-3)
+    assert transfers.clock[0].real == pytest.approx(40 / (40 + series), rel=1e-3)
+    assert abs(transfers.aggressor_a[0]) < 1e-3
+    # about 6 dB of loss at 10 GHz, more with the pads, and far less crosstalk than signal
+    at = np.argmin(np.abs(f - 10e9))
+    assert 0.2 < abs(transfers.victim[at]) < 0.6
+    assert abs(transfers.aggressor_a[at]) < 0.1 * abs(transfers.victim[at])
+    with pytest.raises(ValueError):
+        eye.channel_transfers(rlgc, f[1:])
+
+
+def test_through_a_flat_transfer_returns_the_shape():
+    shape = np.clip(np.arange(100) / 20.0, 0, 1)
+    spectrum = np.ones(eye.POINTS // 2 + 1)
+    out = eye.through(shape, spectrum)
+    assert out[:100] == pytest.approx(shape)
+    assert out[-1] == pytest.approx(1.0)
+    half = eye.through(shape, 0.5 * spectrum)
+    assert half[-1] == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        eye.through(shape, spectrum[:-1])
+
+
+def test_ramp_step_has_the_edge_it_is_given():
+    grid = np.arange(-20e-12, 20e-12, 0.01e-12)
+    step = eye.ramp_step(grid, 12e-12)
+    ten, ninety = grid[np.argmax(step >= 0.1)], grid[np.argmax(step >= 0.9)]
+    assert ninety - ten == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_term_distribution_has_the_known_mean_and_spread():
+    mass, origin, sigma = eye.term_distribution([0.01, 0.02], [0, 1, 2, 3])
+    grid = origin + np.arange(mass.size) * eye.BIN
+    assert mass.sum() == pytest.approx(1.0)
+    assert (mass * grid).sum() == pytest.approx(0.03 * 1.5, abs=1e-6)
+    variance = (mass * grid**2).sum() - (mass * grid).sum() ** 2
+    assert variance == pytest.approx((0.01**2 + 0.02**2) * 1.25, rel=0.01)
+    assert sigma == 0
+    _, _, small = eye.term_distribution([1e-5, -1e-5], [0, 1, 2, 3])
+    assert small == pytest.approx(np.sqrt(2e-10 * 1.25))
+
+
+def test_tail_points_of_a_two_point_distribution():
+    mass = np.zeros(101)
+    mass[10] = 0.5
+    mass[90] = 0.5
+    low, high = eye.tail_points(mass, 0.0, 0.25)
+    assert low == pytest.approx(10 * eye.BIN)
+    assert high == pytest.approx(90 * eye.BIN)
+    with pytest.raises(ValueError):
+        eye.tail_points(np.zeros(5), 0.0, 0.25)
+
+
+def test_gaussian_tail_lands_at_q_sigma():
+    sigma = 0.5e-3
+    kernel = eye.gaussian_kernel(sigma)
+    origin = -(kernel.size // 2) * eye.BIN
+    low, high = eye.tail_points(kernel, origin, 1e-12)
+    assert high == pytest.approx(eye.q_factor(1e-12) * sigma, abs=2 * eye.BIN)
+    assert low == pytest.approx(-high, abs=2 * eye.BIN)
+    assert eye.q_factor(1e-12) == pytest.approx(7.034, abs=1e-3)
+    with pytest.raises(ValueError):
+        eye.q_factor(0.7)
+
+
+def test_histogram_splits_between_bins():
+    mass = eye.histogram([0.25 * eye.BIN], [1.0], 0.0, 4)
+    assert mass.tolist() == pytest.approx([0.75, 0.25, 0, 0])
+    with pytest.raises(ValueError):
+        eye.histogram([10 * eye.BIN], [1.0], 0.0, 4)
