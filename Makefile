@@ -42,3 +42,7 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# model bench at one corner (block runs, statistical eye, plant file)
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -125,13 +125,15 @@ def settle_codes(pin, table, lane="dq"):
     """Codes at which every knob of the correction sits at its exact null, centred in the range.
 
     This is the correction with a perfect detector; the bench uses it until the logic is closed
-    around the plant, and only for the eye.
+    around the plant, and only for the eye. Among the starting codes whose nulls all land within
+    half a code step, the one with the most room at both ends of the range wins.
     """
-    best = None
+    knobs = _knobs(pin, table, lane)
+    candidates = []
     for first in range(64):
         codes = [first, first, first, first]
         for _ in range(2):
-            for moved, null in _knobs(pin, table, lane):
+            for moved, null in knobs:
                 choices = []
                 for step in range(-63, 64):
                     trial = list(codes)
@@ -139,14 +141,17 @@ def settle_codes(pin, table, lane="dq"):
                         trial[index] = codes[index] + step
                     if all(0 <= trial[index] <= 63 for index in moved):
                         choices.append((abs(null(trial)), trial))
-                if not choices:
-                    break
                 codes = min(choices, key=lambda choice: choice[0])[1]
-        margin = min(min(codes), 63 - max(codes))
-        error = sum(abs(null(codes)) for _, null in _knobs(pin, table, lane))
-        if best is None or (round(error, 6), -margin) < best[0]:
-            best = ((round(error, 6), -margin), codes)
-    return best[1]
+        error = 0.0
+        for moved, null in knobs:
+            nudged = list(codes)
+            for index in moved:
+                nudged[index] += 1 if codes[index] < 63 else -1
+            sensitivity = abs(null(nudged) - null(codes))
+            error = max(error, abs(null(codes)) / sensitivity if sensitivity else np.inf)
+        candidates.append((error, min(min(codes), 63 - max(codes)), codes))
+    good = [c for c in candidates if c[0] <= 0.5 + 1e-9] or [min(candidates, key=lambda c: c[0])]
+    return max(good, key=lambda c: c[1])[2]
 
 
 def tap_code(level, vdd, taps=TAPS):

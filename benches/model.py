@@ -18,7 +18,9 @@ sys.path.insert(0, str(ROOT))
 from akapam import blocks, correction, dcdl, eye, model  # noqa: E402
 from akapam import ngspice as spice  # noqa: E402
 from akapam.channel import load_rlgc  # noqa: E402
-from akapam.lane import BENCH_WIRE, CLOCK_START, Program, _word_pwl, clock_sources, strobe_initial  # noqa: E402
+from akapam.lane import (  # noqa: E402
+    BENCH_WIRE, CLOCK_START, Program, _word_pwl, clock_sources, prbs7_symbols, strobe_initial,
+)
 from akapam.waves import crossings, pwl, read_wrdata  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
@@ -72,7 +74,8 @@ def blocks_include(corner):
 
 
 def code_sources(prefix, code, width, vdd):
-    return [f"V{prefix}_{b} {prefix}_{b} 0 PWL(0 0 50p {vdd if (code >> b) & 1 else 0.0:.4g})"
+    """Static register bits on the nets PREFIXb, ramped with the supplies."""
+    return [f"V{prefix}{b} {prefix}{b} 0 PWL(0 0 50p {vdd if (code >> b) & 1 else 0.0:.4g})"
             for b in range(width)]
 
 
@@ -104,7 +107,7 @@ def transmitter_stimulus(corner, symbols, trim, codes, deemphasis_write=None):
 
     lines += ["", f"* delay codes {' '.join(str(c) for c in codes)}, trim {trim}"]
     for phase in range(4):
-        lines += code_sources(f"c{phase}", codes[phase], 6, vdd)
+        lines += code_sources(f"c{phase}_", codes[phase], 6, vdd)
     lines += code_sources("trim", trim, 2, vdd)
 
     lines += ["", "* de-emphasis register"]
@@ -336,7 +339,7 @@ def plant_file(corner, built):
 
     def pin(name, offsets):
         errors, asymmetry = blocks.clock_errors(offsets)
-        errors = [e - (table[c] - table[ran[0]]) * 1e-12 for e, c in zip(errors, ran)]
+        errors = [float(e - (table[c] - table[ran[0]]) * 1e-12) for e, c in zip(errors, ran)]
         return {"name": name, "clock_error_ps": [round(e * 1e12, 3) for e in errors],
                 "asymmetry_ps": [round(a * 1e12, 3) for a in asymmetry], "level_v": [round(x, 5) for x in levels]}
 
@@ -502,15 +505,22 @@ def main():
         "noise_mv": NOISE_MV,
         "jitter_ps": JITTER_PS,
         "eye_height_1e12_mv": round(picks["height"] * 1e3, 3),
-        "eye_height_mv": round(picks["clean_height"] * 1e3, 3),
-        "eye_width_ui": round(picks["clean_width"], 4),
+        "eye_width_1e12_ui": round(picks["width"], 4),
+        "isi_eye_height_1e12_mv": round(picks["clean_height"] * 1e3, 3),
     }
+    prbs = prbs_eye(built, picks)
+    log(f"PRBS-7 eye at the picks, lane definitions (model): height {prbs['height'] * 1e3:.1f} mV, "
+        f"width {prbs['width']:.3f} UI, {prbs['errors']} bit errors")
+    result["eye_height_mv"] = round(prbs["height"] * 1e3, 3)
+    result["eye_width_ui"] = round(prbs["width"], 4)
     (corner.folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
-    plots(corner, built, picks)
+    plots(corner, built, picks, prbs)
 
     print(f"eye_height_1e12_mv = {picks['height'] * 1e3:.3f}")
-    print(f"eye_height_mv = {picks['clean_height'] * 1e3:.3f}")
-    print(f"eye_width_ui = {picks['clean_width']:.4f}")
+    print(f"eye_width_1e12_ui = {picks['width']:.4f}")
+    print(f"isi_eye_height_1e12_mv = {picks['clean_height'] * 1e3:.3f}")
+    print(f"eye_height_mv = {prbs['height'] * 1e3:.3f}")
+    print(f"eye_width_ui = {prbs['width']:.4f}")
     print(f"noise_mv = {NOISE_MV}")
     print(f"jitter_ps = {JITTER_PS}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -518,10 +528,44 @@ def main():
     return 0
 
 
-def plots(corner, built, picks):
+def prbs_symbols():
+    return np.concatenate([prbs7_symbols(127), prbs7_symbols(127), prbs7_symbols(2)])
+
+
+def prbs_eye(built, picks):
+    """The eye the lane's PRBS-7 would show at the picks, neighbours at the worst phase."""
+    symbols = prbs_symbols()
+    streams = [prbs7_symbols(symbols.size + 64, seed=seed) for seed in (0x35, 0x4A)]
+    height, width, errors = model.lane_eye(built["dq"], built["clock_edges"], built["strobe"], picks["strobe"],
+                                           picks["code"], symbols, streams, picks["phase"], picks["thresholds"])
+    return dict(height=height, width=width, errors=errors, symbols=symbols, streams=streams)
+
+
+def plots(corner, built, picks, prbs):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+
+    dq = built["dq"]
+    crossing = model.receive_crossing(dq)
+    symbols = prbs["symbols"]
+    times = dq.reference + crossing + np.arange(8 * blocks.UI, (symbols.size - 4) * blocks.UI, 0.5e-12)
+    wave = dq.waveform(symbols, picks["code"], times) + dq.crosstalk(prbs["streams"], picks["phase"], times)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    span = np.arange(0, 2 * blocks.UI, 0.5e-12)
+    for n in range(8, symbols.size - 8, 2):
+        start = dq.reference + crossing + n * blocks.UI - blocks.UI / 2
+        axes.plot(span * 1e12, np.interp(start + span, times, wave) * 1e3, color="tab:blue", linewidth=0.3,
+                  alpha=0.4)
+    for _, tau in picks["positions"]:
+        axes.axvline((tau - crossing + blocks.UI / 2) * 1e12, color="tab:red", linewidth=0.6)
+    axes.set_xlabel("time in UI window (ps)")
+    axes.set_ylabel("receive pad (mV)")
+    axes.set_title(f"{corner.name} model, PRBS-7: height {prbs['height'] * 1e3:.1f} mV, "
+                   f"width {prbs['width']:.2f} UI", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(corner.folder / "model_eye.png")
+    plt.close(figure)
 
     taus = picks["taus"]
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)

@@ -44,6 +44,9 @@ Xterm rxpad en vdd 0 termination
 * every de-emphasis code, segments pulled up and de-emphasis segment up or down
 .control
 set num_threads=1
+* Each operating point converges in one Newton run of about 170 iterations. The default limit
+* of 100 sends every point through gmin stepping, which takes twice as long.
+option itl1=500
 op
 let supply = v(vdd)
 set supply = "$&supply"

@@ -1,0 +1,79 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from akapam import blocks
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class Corner:
+    name, vdd, duty, skew_ps = "tt", 0.7, 0.54, 8.0
+
+
+def transmitter_ports(deck):
+    text = (ROOT / "benches" / "model" / deck).read_text().replace("\n+", " ")
+    line = next(l for l in text.splitlines() if l.startswith("Xtx "))
+    return set(line.split()[1:-1])
+
+
+def driven(stimulus):
+    nets = set()
+    for line in stimulus.splitlines():
+        words = line.split()
+        if words and words[0][0] in "VR":
+            nets.add(words[1] if words[0][0] == "V" else words[2])
+    return nets
+
+
+@pytest.mark.parametrize("deck", ["dq_pad.sp", "ck_pad.sp"])
+def test_stimulus_drives_every_transmitter_input(deck):
+    model_bench = bench()
+    stimulus = model_bench.transmitter_stimulus(Corner(), blocks.step_symbols(), 2, [51, 32, 32, 12], 4e-9)
+    inside = {"0", "txpad", "bus", "clk1g25", "vdd_tx"}
+    missing = transmitter_ports(deck) - driven(stimulus) - inside
+    assert not missing
+
+
+def test_stimulus_sets_the_codes_it_is_given():
+    model_bench = bench()
+    stimulus = model_bench.transmitter_stimulus(Corner(), blocks.step_symbols(), 2, [51, 32, 32, 12])
+    high = {words[1] for words in (l.split() for l in stimulus.splitlines())
+            if words and re.fullmatch(r"V(c\d_\d|trim\d)", words[0]) and not words[-1].startswith("0)")}
+    assert {"trim1", "c0_5", "c0_4", "c0_1", "c0_0", "c1_5", "c3_3", "c3_2"} <= high
+    assert "trim0" not in high and "c1_4" not in high
+
+
+def test_clock_settings_from_the_environment_fail_clearly(monkeypatch):
+    model_bench = bench()
+    for name, value in (("SIGNOFF_DIR", "/tmp"), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("AKAPAM_CLOCK_DUTY", "fifty")
+    with pytest.raises(SystemExit):
+        model_bench.Corner()
+    monkeypatch.setenv("AKAPAM_CLOCK_DUTY", "0.54")
+    monkeypatch.setenv("AKAPAM_CLOCK_SKEW_PS", "80")
+    with pytest.raises(SystemExit):
+        model_bench.Corner()
+    monkeypatch.setenv("AKAPAM_CLOCK_SKEW_PS", "-6")
+    corner = model_bench.Corner()
+    assert (corner.duty, corner.skew_ps) == (0.54, -6.0)
+
+
+def test_run_codes_centre_the_bench_errors():
+    model_bench = bench()
+    table = np.arange(64) * 0.4
+    codes = model_bench.run_codes(table, Corner())
+    assert abs(codes[0] - codes[1] - 20) <= 1 and abs(codes[0] - codes[3] - 40) <= 1
+    assert min(codes) >= 0 and max(codes) <= 63
