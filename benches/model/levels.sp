@@ -1,5 +1,6 @@
 * model block run: DC pad levels of the DQ transmitter into the channel and termination
 .include blocks.inc
+.include stimulus.inc
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -33,20 +34,21 @@ Cbus bus 0 2f
 Cpad_tx txpad 0 150f
 
 * quiet neighbours, channel, receive pad and termination
+* At DC the channel is its series resistance (channel_ohms from stimulus.inc). The ladder gives
+* levels within 0.3 mV (ss) but makes every operating point six times slower.
 Rsource_a vdd near_a 40
 Rsource_b vdd near_b 40
 Rterm_a far_a vdd 40
 Rterm_b far_b vdd 40
-Xchannel near_a txpad near_b far_a rxpad far_b channel3
+Rchannel_a near_a far_a {channel_ohms}
+Rchannel_v txpad rxpad {channel_ohms}
+Rchannel_b near_b far_b {channel_ohms}
 Cpad_rx rxpad 0 150f
 Xterm rxpad en vdd 0 termination
 
 * every de-emphasis code, segments pulled up and de-emphasis segment up or down
 .control
 set num_threads=1
-* Each operating point converges in one Newton run of about 170 iterations. The default limit
-* of 100 sends every point through gmin stepping, which takes twice as long.
-option itl1=500
 op
 let supply = v(vdd)
 set supply = "$&supply"

@@ -1,0 +1,108 @@
+# Model
+
+The model stands for the analog side of one corner. It takes its numbers from short transistor
+runs of the blocks at that corner, and from them it builds the statistical PAM-4 eye at the
+receive pad, picks the de-emphasis, strobe and threshold codes, and writes the plant file that
+the logic's bench closes its loops around. Everything is in `akapam/model.py` (plant equations,
+pin responses, statistical and lane eyes), `akapam/eye.py` (channel transfers and voltage
+distributions) and `akapam/blocks.py` (reading the block runs). The bench is `benches/model.py`,
+with its decks in `benches/model/`.
+
+## Block runs
+
+Each run is a plain deck that includes the corner's header and netlist (`blocks.inc`) and a small
+stimulus file that the script writes (`stimulus.inc`). Two run at once.
+
+| run | deck | what it gives the model |
+|---|---|---|
+| delay lines | `delay.sp` | delay of a line and its phase buffer at codes 0, 21, 42 and 63 of every trim, interpolated to 64 codes; the trim that the range rule of `akapam/dcdl.py` picks |
+| levels | `levels.sp` | DC transmit and receive levels for every de-emphasis code, segments pulled up and de-emphasis segment state, predrivers to termination |
+| DQ pad | `dq_pad.sp` | `tx_slice` into the coupled channel and termination: a rise and a fall at each of the four boundaries with de-emphasis off, then the same stream at code 7 |
+| clock pad | `ck_pad.sp` | the clock lane's 1010 and 0101 edges into the clock line |
+| receive clock | `strobe.sp` | CK pad to each slicer clock at strobe codes 0, 32, 64, 96 and 127 (receiver, strobe line, phase buffer, divider, sampling clock buffer and slicer loads) |
+
+The clock-lane replica `spice/ck_slice.sp` is not in the repository yet, so the clock pad run
+uses `tx_slice` as the clock transmitter, and the log says so.
+
+Both transmitter runs sit at the trim the range rule picks, with codes that already remove the
+bench clocks' nominal errors. The plant's clock errors are the measured edges less the delay
+table's differences, which puts them at code 0 as the plant file defines them. We run near the
+corrected state because the transmitter's own settling depends on the pulse widths
+(`doc/notes/model-clock-lane-codes.md`).
+
+From the DQ run we keep only the fast edge of every transmit step (`doc/notes/model-transmit-steps.md`).
+The de-emphasis segment's step comes from the difference of the two halves of the stream, after
+the data step of the level change is taken off with the data shape.
+
+## Pin responses
+
+A pin is a set of receive-pad step responses, one per boundary and direction, for the data
+segments and for the de-emphasis segment, plus the DC level table. The channel comes from
+scikit-rf (`akapam/channel.py`): the transmit edge drives the victim as a 40 ohm source behind
+the 150 fF pad, every other port sees 40 ohm and 150 fF, and the transfer is scaled so that its
+DC gain is the receive level per volt of settled transmit level. The neighbours are 40 ohm
+sources with 12 ps edges and levels of VDD s/3 (s = 0..3), as in the lane deck.
+
+The level of slot j at the transmit pad is `level[code][s_j][e_j]`, where `e_j` is 1 when the MSB
+of the symbol before was 0. A change at a boundary splits into a data step (the new symbol at the
+old segment state) and a de-emphasis step (the new state), each with its own shape. For example,
+a 0 to 3 transition at code 2 moves the three segments at boundary j and the de-emphasis segment
+one UI later, when the MSB of the 3 turns it down.
+
+The clock lane uses the DQ shapes moved to its own edge times and passes the uncoupled line.
+
+## Statistical eye
+
+For a cursor at boundary k and a time tau after its nominal transmit boundary, the model
+enumerates every pattern of the seven symbols around the cursor (two boundaries before it to
+two after, with the one before those for the de-emphasis state), using the direction of each
+edge. Older symbols are independent, with a pulse response taken from the average of the rising
+and falling steps. The neighbours' symbols are independent too, at a phase swept in eight steps
+across the UI. Terms under 0.05 mV are lumped into a Gaussian.
+
+The eye height of each of the three eyes is the lower tail of the upper symbol less the upper
+tail of the lower one, each at the probability below. The noise and jitter are named in the bench
+and printed with every run.
+
+| assumption | value |
+|---|---|
+| probability per tail | 1e-12 |
+| voltage noise at the slicer (thermal, kickback, trimmed offset) | 0.5 mV rms |
+| random jitter of the decision instant | 0.4 ps rms, through the eye's slope |
+| detector comparator offset and noise in the plant file | 0 mV and 0.3 mV, until the detector is built |
+
+## Decision instants and picks
+
+Slicer phase p follows the clock lane's receive-pad edge at boundary p (the divider takes I and IB
+from rising edges and Q and QB from falling ones), delayed by the receive clock path at the
+strobe code. For every de-emphasis code the bench takes the strobe code whose worst eye over the
+four phases and the aggressor phases is largest, and then the de-emphasis code whose worst eye is
+largest. The thresholds are the ladder taps nearest the eye centres, averaged over the four
+phases. The log gives each eye's height for every de-emphasis code at its worst aggressor phase.
+
+Until the logic is closed around the plant in this bench, the delay codes for the eye are the
+exact nulls of the correction's knobs on the plant equations (`settle_codes`), centred in the
+range. The function `close_logic_around_plant` in the bench is where the logic's codes will come
+in. The bench prints no correction time, skew, duty or STATUS figure.
+
+## Lane comparison
+
+`model.lane_eye` gives the eye height and width that the lane's transistor run should see for
+its own symbols, neighbour streams and phase, strobe and threshold codes, using the lane's
+measurement definitions from `akapam/measure.py`. The bench logs it for a PRBS-7 stream at its
+picks. In `model.json` the neighbour phase is given both against the victim's boundaries
+(`aggressor_phase_ps`) and as the lane deck's offset from the first word launch
+(`aggressor_offset_ps`).
+
+## Outputs
+
+The bench writes `plant.json` (every DQ pin from the one DQ run, the clock lane from its own run)
+and `model.json` with the picks into the run folder, with `bathtub.png` (worst eye height at
+1e-12 across the UI, by cursor boundary) and `model_eye.png` (the PRBS-7 eye at the picks).
+The bench clocks' duty and quadrature error come from `AKAPAM_CLOCK_DUTY` and
+`AKAPAM_CLOCK_SKEW_PS` (0.54 and 8 unless set); values outside 0.4 to 0.6 and -20 to 20 ps stop
+the bench.
+
+## Results
+
+RESULTS
