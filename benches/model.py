@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs of this corner, the statistical eye, the plant file and the model's picks."""
 
+import copy
 import json
 import os
 import re
@@ -28,9 +29,10 @@ DECKS = ROOT / "benches" / "model"
 FIRST_LAUNCH = 1.2e-9
 RESET_RELEASE = 0.45e-9
 DATA_SOURCE_OHMS = 100
-# The step stream reaches the pad about 12.5 UI after its launch, so the de-emphasis register is
-# written at the middle of the 12 UI gap between the two halves of the stream
-DEEMPHASIS_WRITE = FIRST_LAUNCH + 62 * 50e-12
+# The step stream reaches the pad about 12.5 UI after its launch (tt), so the de-emphasis
+# register is written 2.5 UI after the last step of the first half has been read and 2.5 UI
+# before the first step of the second half is
+DEEMPHASIS_WRITE = FIRST_LAUNCH + 64 * 50e-12
 DEEMPHASIS_RUN_CODE = 7
 PARALLEL_RUNS = 2
 STROBE_CODES = (0, 32, 64, 96, 127)
@@ -187,7 +189,7 @@ def step_grid():
     return np.arange(-1.5 * blocks.UI, 3.5 * blocks.UI, eye.STEP)
 
 
-def dq_responses(folder, levels, corner):
+def dq_responses(folder, levels):
     """Edge offsets, reference and transmit step shapes of the DQ pin from the step stream."""
     t, waves = read_wrdata(folder / "dq_pad.txt", ["txpad"])
     v = waves["txpad"]
@@ -231,6 +233,15 @@ def dq_responses(folder, levels, corner):
             raise SystemExit(f"model: the de-emphasis step at boundary {k} is {step:.4f} V, "
                              f"the level table expects {expected:.4f} V")
         emphasis[int(not rising), k] = shape
+
+    # A step whose mid-level crossing strays from its boundary was cut by something else
+    for name, shapes in (("data", data), ("de-emphasis", emphasis)):
+        for rising in range(2):
+            for k in range(4):
+                crossing = grid[np.argmax(shapes[rising, k] >= 0.5)]
+                if not -0.2 * blocks.UI < crossing < 0.8 * blocks.UI:
+                    raise SystemExit(f"model: the {name} step at boundary {k} crosses mid-level "
+                                     f"{crossing * 1e12:.1f} ps from its boundary")
     return reference, offsets, grid, data, emphasis
 
 
@@ -302,7 +313,7 @@ def build_models(corner):
     if ran["trim"] != trim:
         raise ValueError("the transmitter runs used another trim")
     levels = level_table(folder / "levels", corner.vdd)
-    reference, dq_offsets, grid, data, emphasis = dq_responses(folder / "dq_pad", levels, corner)
+    reference, dq_offsets, grid, data, emphasis = dq_responses(folder / "dq_pad", levels)
     ck = ck_offsets(folder / "ck_pad", levels, reference)
     strobe = strobe_paths(folder / "strobe", corner.vdd)
 
@@ -479,6 +490,9 @@ def main():
     built["dq"].shifts = shifts(table, dq_codes, built["run_codes"])
     built["clock"].shifts = shifts(table, ck_codes, built["run_codes"])
     built["clock_edges"] = model.receive_clock_edges(built["clock"])
+    for code, name, (first, last), error in receive_check(corner, built):
+        log(f"model against the DQ block run's receive pad, de-emphasis {code}, symbols {first} to {last}, "
+            f"{name}: {error[0] * 1e3:.1f} mV rms, {error[1] * 1e3:.1f} mV worst")
     codes, rising, falling = built["strobe"]
     log("strobe path, pad to slicer clock (ps) at codes " + ", ".join(f"{c:.0f}" for c in codes) + ": "
         + "; ".join(f"{r[0] * 1e12:.1f} {f[0] * 1e12:.1f}" for r, f in zip(rising, falling)))
@@ -532,6 +546,26 @@ def main():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
     return 0
+
+
+def receive_check(corner, built):
+    """The model's receive pad against the DQ block run's own, on each half of the step stream.
+
+    Each half is read from its second transition on, since the pad before the first carries the
+    serializer's start-up words and the other half's de-emphasis.
+    """
+    t, waves = read_wrdata(corner.folder / "dq_pad" / "dq_pad.txt", ["rxpad"])
+    dq = copy.copy(built["dq"])
+    dq.shifts = np.zeros(4)
+    symbols = blocks.step_symbols()
+    checks = []
+    middle = model.receive_crossing(dq) + blocks.UI / 2
+    for code, first, last in ((0, 16, 46), (DEEMPHASIS_RUN_CODE, 62, 95)):
+        for name, times in (("every point", dq.reference + np.arange(first * blocks.UI, last * blocks.UI, eye.STEP)),
+                            ("mid-symbol", dq.reference + middle + np.arange(first, last) * blocks.UI)):
+            error = dq.waveform(symbols, code, times) - np.interp(times, t, waves["rxpad"])
+            checks.append((code, name, (first, last), (float(np.sqrt(np.mean(error**2))), float(np.abs(error).max()))))
+    return checks
 
 
 def prbs_symbols():
