@@ -164,10 +164,11 @@ def step_shape(t, v, at, grid, settle=24e-12):
     values = np.interp(at + grid, t, v)
     before = grid <= grid[0] + UI
     start = values[before].mean()
-    level = 0.5 * (start + values[-1])
-    edge = "rise" if values[-1] > start else "fall"
-    found = crossings(grid, values, level, edge)
-    if found.size == 0 or abs(values[-1] - start) < 1e-3:
+    # The level one UI on finds the crossing; later points may already carry other steps
+    after = float(np.interp(UI, grid, values))
+    edge = "rise" if after > start else "fall"
+    found = crossings(grid, values, 0.5 * (start + after), edge)
+    if found.size == 0 or abs(after - start) < 1e-3:
         raise ValueError(f"no transition at {at:.4g} s")
     crossing = found[0]
     window = (grid >= crossing + settle - 6e-12) & (grid <= crossing + settle)

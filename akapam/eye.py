@@ -177,15 +177,6 @@ def gaussian_kernel(sigma, reach=8.0):
     return kernel / kernel.sum()
 
 
-def centred_convolve(mass, kernel):
-    """Convolve with an odd-length kernel centred on zero, keeping the array's length and origin."""
-    if kernel.size % 2 == 0:
-        raise ValueError("the kernel must have odd length")
-    full = np.convolve(mass, kernel)
-    half = kernel.size // 2
-    return full[half:half + mass.size]
-
-
 def tail_points(mass, origin, probability):
     """Voltages below which, and above which, `probability` of the mass lies."""
     cumulative = np.cumsum(mass)
