@@ -81,3 +81,7 @@ staircase: deps
 .PHONY: lane-codes
 lane-codes: deps
 	$(PYTHON) benches/lane_codes.py --corner $(CORNER)
+
+# model bench at one corner (block runs, statistical eye, plant file)
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNER)
