@@ -73,15 +73,6 @@ rtl-smoke:
 logic: deps
 	$(PYTHON) tb/run.py
 
-# RLM staircase at one corner
-staircase: deps
-	signoff sim $(CONFIG) staircase --corner $(CORNER)
-
-# interim lane codes from a short delay-line and strobe table run
-.PHONY: lane-codes
-lane-codes: deps
-	$(PYTHON) benches/lane_codes.py --corner $(CORNER)
-
 # model bench at one corner (block runs, statistical eye, plant file)
 model: deps
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,10 +16,7 @@ CYCLE = 200e-12
 WORD = 800e-12
 EDGE = 12e-12
 
-# Bench clock errors of the specification
 CLOCK_START = 100e-12
-DUTY = 0.54
-SKEW_PS = 8.0
 
 # Every bench-driven net is a wire of its own, since a source resistor into a lone gate makes
 # a node far stiffer than the time step
@@ -100,26 +96,6 @@ def read_codes(path: str | Path) -> Codes:
         raise ValueError(f"{path}: {error}") from None
     codes.check()
     return codes
-
-
-def clock_errors(environ=None) -> tuple[float, float]:
-    """Bench clock duty and quadrature error in seconds, from AKAPAM_CLOCK_DUTY and AKAPAM_CLOCK_SKEW_PS."""
-    environ = os.environ if environ is None else environ
-    values = []
-    for name, default, low, high in (("AKAPAM_CLOCK_DUTY", DUTY, 0.25, 0.75),
-                                     ("AKAPAM_CLOCK_SKEW_PS", SKEW_PS, -25.0, 25.0)):
-        text = environ.get(name, "").strip()
-        if not text:
-            values.append(default)
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{name}={text!r} is not a number") from None
-        if not math.isfinite(value) or not low <= value <= high:
-            raise ValueError(f"{name}={text!r} lies outside {low} to {high}")
-        values.append(value)
-    return values[0], values[1] * 1e-12
 
 
 @dataclass
@@ -209,6 +185,13 @@ def _clock(name: str, vdd: float, rise: float, duty: float) -> str:
     width = duty * CYCLE - ramp
     return (f"V{name} {name}_src 0 PULSE(0 {vdd:.4g} {rise - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
             f"{width:.6g} {CYCLE:.6g})")
+
+
+def clock_sources(vdd: float, name: str, node: str, start: float, duty: float) -> list[str]:
+    """A bench clock as the lane deck drives it: source, 50 ohm and 10 fF of route."""
+    source = _clock(node, vdd, start, duty).split(" ", 1)[1]
+    return [f"V{name} {source}", f"R{name} {node}_src {node} 50",
+            f"Cw_{node} {node} 0 {{10e-15*wscale}}"]
 
 
 def _level(name: str, on: bool, vdd: float) -> str:

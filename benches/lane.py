@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Lane bench: the transistor lane on given codes, a PRBS through pads and channel."""
+"""Lane bench: the model bench's steps, then the transistor lane and staircase at the logic's codes."""
 
-import argparse
-import os
+import importlib.util
+import json
 import re
 import sys
 from pathlib import Path
@@ -12,8 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from akapam import lane  # noqa: E402
+from akapam import closing, lane  # noqa: E402
 from akapam import ngspice as spice  # noqa: E402
+from akapam.staircase import run_staircase  # noqa: E402
 from akapam.waves import read_wrdata, sample  # noqa: E402
 
 DECK = ROOT / "benches" / "lane.sp"
@@ -22,7 +23,11 @@ SAVES += [f"q{p}{x}" for p in range(4) for x in "lmh"]
 SAVES += [f"i({c})" for c in lane.SUPPLIES]
 
 FIGURES = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "skew_ps", "duty_error_pct",
-           "energy_pj_per_bit"]
+           "energy_pj_per_bit", "rlm", "model_eye_height_mv", "model_eye_width_ui", "height_error_pct",
+           "width_error_pct"]
+
+# The three lane corners run side by side, so each bench keeps to one ngspice at a time
+PARALLEL_RUNS = 1
 
 # Lines of ngspice's `rusage all` that say where the time went; its times are elapsed seconds,
 # which a busy machine stretches, so the CPU seconds above come from the process itself
@@ -34,11 +39,11 @@ def log(message: str) -> None:
     print(f"# {message}", flush=True)
 
 
-def env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"lane: {name} is not set; run under signoff")
-    return value
+def load_model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run_lane(folder: Path, vdd: float, codes: lane.Codes, duty: float, skew: float):
@@ -82,30 +87,76 @@ def plot_eye(folder, t, v, starts, decisions, figures, corner):
     plt.close(figure)
 
 
-def bench(codes_path: Path) -> int:
-    folder = Path(env("SIGNOFF_DIR"))
-    env("SIGNOFF_HEADER")
-    env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
-    corner = env("SIGNOFF_CORNER")
+def agreement(outcome, program, figures):
+    """The model's deterministic eye on the lane's own PRBS, neighbours, phase, strobe and thresholds."""
+    built, picks = outcome["built"], outcome["picks"]
+    dq = built["dq"]
+    streams = closing.aggressor_streams(program, dq.reference, picks["phase"])
+    height, width = closing.model_lane_eye(dq, built["clock_edges"], built["strobe"], picks["strobe"],
+                                           picks["code"], program, streams, picks["phase"])
+    figures["model_eye_height_mv"] = height * 1e3
+    figures["model_eye_width_ui"] = width
+    for name, unit in (("height", "mv"), ("width", "ui")):
+        if f"eye_{name}_{unit}" in figures:
+            figures[f"{name}_error_pct"] = closing.agreement_pct(figures[f"model_eye_{name}_{unit}"],
+                                                                 figures[f"eye_{name}_{unit}"])
+
+
+def main() -> int:
+    model_bench = load_model_bench()
+    model_bench.PARALLEL_RUNS = PARALLEL_RUNS
+    corner = model_bench.Corner()
+    folder = corner.folder
+    outcome = model_bench.bench(corner)
+    steps = dict(outcome["steps"])
+    for name, value in outcome["figures"].items():
+        log(f"model: {name} = {value:.4g}")
+
+    # Codes file
+    result = outcome["result"]
+    picks = {key: result[key] for key in ("strobe", "thresholds", "deemphasis", "aggressor_offset_ps")}
     try:
-        codes = lane.read_codes(codes_path)
-        duty, skew = lane.clock_errors()
+        body = closing.lane_codes(outcome["logic"], picks, corner.name)
     except ValueError as error:
         raise SystemExit(f"lane: {error}")
-    log(f"lane at {corner}, {vdd} V; bench clocks {duty * 100:.1f} % duty, Q {skew * 1e12:+.1f} ps")
-    log(f"codes from {codes_path}: DQ {codes.dq}, clock lane {codes.ck}, trim {codes.trim}, "
+    codes_path = folder / "lane_codes.json"
+    codes_path.write_text(json.dumps(body, indent=1) + "\n")
+    codes = lane.read_codes(codes_path)
+    log(f"lane at {corner.name}, {corner.vdd} V; bench clocks {corner.duty * 100:.1f} % duty, "
+        f"Q {corner.skew_ps:+.1f} ps")
+    log(f"codes in {codes_path}: DQ {codes.dq}, clock lane {codes.ck}, trim {codes.trim}, "
         f"strobe {codes.strobe}, thresholds {codes.thresholds}, de-emphasis {codes.deemphasis}, "
         f"aggressors {codes.aggressor_offset * 1e12:.1f} ps")
 
-    t, waves, program = run_lane(folder, vdd, codes, duty, skew)
-    grid = lane.tx_grid(t, waves["txpad"], vdd, program)
+    # Staircase
+    before = model_bench.cpu_seconds()
+    try:
+        rlm, levels = run_staircase(folder / "staircase", corner.header, corner.netlist, corner.vdd,
+                                    trim=codes.trim, log=log)
+    except (RuntimeError, ValueError) as error:
+        raise SystemExit(f"lane: {error}")
+    steps["staircase"] = model_bench.cpu_seconds() - before
+
+    # Transistor lane
+    before = model_bench.cpu_seconds()
+    t, waves, program = run_lane(folder, corner.vdd, codes, corner.duty, corner.skew_ps * 1e-12)
+    steps["lane"] = model_bench.cpu_seconds() - before
+
+    before = model_bench.cpu_seconds()
+    grid = lane.tx_grid(t, waves["txpad"], corner.vdd, program)
     log(f"TX pad latency {grid[1]} symbols, {grid[2]} of the first {grid[3]} pad symbols misread")
-    figures, notes, eye_grid = lane.measure_lane(t, waves, vdd, program, grid)
+    figures, notes, eye_grid = lane.measure_lane(t, waves, corner.vdd, program, grid)
+    figures["rlm"] = rlm
     for note in notes:
         log(note)
+    log("staircase levels (mV): " + " ".join(f"{level * 1e3:.1f}" for level in levels))
     if eye_grid:
-        plot_eye(folder, t, waves["rxpad"], eye_grid["starts"], eye_grid["decisions"], figures, corner)
+        plot_eye(folder, t, waves["rxpad"], eye_grid["starts"], eye_grid["decisions"], figures, corner.name)
+    try:
+        agreement(outcome, program, figures)
+    except ValueError as error:
+        log(f"model against transistors not measured: {error}")
+    steps["measurement"] = model_bench.cpu_seconds() - before
 
     for name in FIGURES:
         if name in figures:
@@ -114,16 +165,9 @@ def bench(codes_path: Path) -> int:
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         log("not measured: " + ", ".join(missing))
+    log("CPU s by step: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in steps.items()))
+    print(f"cpu_s = {model_bench.cpu_seconds():.1f}")
     return 0
-
-
-def main() -> int:
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", type=Path,
-                        help="codes file (JSON); default tests/cases/lane_codes_CORNER.json")
-    args = parser.parse_args()
-    codes = args.codes or ROOT / "tests" / "cases" / f"lane_codes_{env('SIGNOFF_CORNER')}.json"
-    return bench(codes)
 
 
 if __name__ == "__main__":

@@ -16,11 +16,11 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from akapam import blocks, correction, dcdl, eye, model  # noqa: E402
+from akapam import blocks, closing, correction, dcdl, eye, model  # noqa: E402
 from akapam import ngspice as spice  # noqa: E402
 from akapam.channel import load_rlgc  # noqa: E402
 from akapam.lane import (  # noqa: E402
-    BENCH_WIRE, CLOCK_START, Program, _word_pwl, clock_sources, prbs7_symbols, strobe_initial,
+    BENCH_WIRE, CLOCK_START, Program, clock_sources, prbs7_symbols, strobe_initial, word_pwl,
 )
 from akapam.waves import crossings, pwl, read_wrdata  # noqa: E402
 
@@ -103,7 +103,7 @@ def transmitter_stimulus(corner, symbols, trim, codes, deemphasis_write=None):
     for which, prefix in ((0, "m"), (1, "l")):
         for bit in range(16):
             bits = [(word[which] >> bit) & 1 for word in program.words]
-            lines.append(f"Vw{prefix}{bit} w{prefix}{bit}_src 0 {_word_pwl(bits, FIRST_LAUNCH, vdd)}")
+            lines.append(f"Vw{prefix}{bit} w{prefix}{bit}_src 0 {word_pwl(bits, FIRST_LAUNCH, vdd)}")
             lines.append(f"Rw{prefix}{bit} w{prefix}{bit}_src w{prefix}{bit} {DATA_SOURCE_OHMS}")
             lines.append(f"Cw_w{prefix}{bit} w{prefix}{bit} 0 {{{BENCH_WIRE}*wscale}}")
 
@@ -372,13 +372,25 @@ def plant_file(corner, built):
     }
 
 
-def close_logic_around_plant(plant_path):
-    """Codes and STATUS that the logic finds on the plant; None while the logic is not closed here."""
-    return None
+def close_logic_around_plant(plant_path, folder):
+    """The nominal correction of the RTL in Icarus on this corner's plant file."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import run as logic_bench
+
+    try:
+        return logic_bench.correct(plant_path, work=folder)
+    except (logic_bench.BenchError, OSError) as error:
+        raise SystemExit(f"model: the logic did not run on the plant: {error}")
 
 
-def shifts(table, codes, run_codes):
-    return np.array([(table[c] - table[r]) * 1e-12 for c, r in zip(codes, run_codes)])
+def shifts(table, codes, run_codes, run_table=None):
+    run_table = table if run_table is None else run_table
+    return np.array([(table[c] - run_table[r]) * 1e-12 for c, r in zip(codes, run_codes)])
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
 
 
 def run_codes(table, corner):
@@ -457,11 +469,20 @@ def block_runs(corner, simulate=True):
 
 
 def main():
-    corner = Corner()
+    outcome = bench(Corner(), sys.argv[1:] != ["model"])
+    for name, value in outcome["figures"].items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+def bench(corner, simulate=True):
+    """Block runs, plant file, the logic on the plant and the model at the logic's codes."""
     log(f"model at {corner.name}, {corner.vdd} V, bench clocks {corner.duty * 100:.1f} % duty, "
         f"Q {corner.skew_ps:g} ps late")
     log("the clock-lane replica is not built yet, so its block run uses tx_slice as the clock transmitter")
-    block_runs(corner, sys.argv[1:] != ["model"])
+    block_runs(corner, simulate)
+    steps = {"block runs": cpu_seconds()}
 
     try:
         built = build_models(corner)
@@ -481,14 +502,26 @@ def main():
     log("comparator offset and noise are assumed (detector not built): "
         f"{COMPARATOR['offset_mv']} mV, {COMPARATOR['noise_mv']} mV")
 
-    found = close_logic_around_plant(plant_path)
-    if found is None:
-        dq_codes = model.settle_codes(plant["pins"][0], table)
-        ck_codes = model.settle_codes(plant["pins"][8], table, "ck")
-        log(f"the logic is not closed around the plant here; the eye takes the exact nulls: "
-            f"DQ codes {dq_codes}, clock-lane codes {ck_codes}")
-    built["dq"].shifts = shifts(table, dq_codes, built["run_codes"])
-    built["clock"].shifts = shifts(table, ck_codes, built["run_codes"])
+    before = cpu_seconds()
+    logic = close_logic_around_plant(plant_path, corner.folder / "logic")
+    steps["logic"] = cpu_seconds() - before
+    try:
+        figures = closing.logic_figures(logic)
+    except ValueError as error:
+        raise SystemExit(f"model: the logic's result is unreadable: {error}")
+    dq_codes, ck_codes = logic["codes"][0], logic["codes"][8]
+    log(f"logic on the plant: trim {logic['trim']}, dq0 codes {dq_codes}, clock-lane codes {ck_codes}, "
+        f"STATUS {logic['status']:#x}, PIN_ERRORS {logic['pin_errors']:#x}, CYCLES {logic['cycles']}")
+    for name, residual in logic["residuals"].items():
+        skew = "" if residual["skew_ps"] is None else f"skew {residual['skew_ps']:.3f} ps, "
+        log(f"{name} at the logic's codes: {skew}duty error {residual['duty_pct']:.3f} %")
+    if logic["failed"]:
+        log("logic bench checks failed: " + "; ".join(logic["failed"]))
+    exact = model.settle_codes(plant["pins"][0], built["tables"][logic["trim"]])
+    log(f"exact nulls of dq0 at the logic's trim, for comparison: {exact}")
+    logic_table = built["tables"][logic["trim"]]
+    built["dq"].shifts = shifts(logic_table, dq_codes, built["run_codes"], table)
+    built["clock"].shifts = shifts(logic_table, ck_codes, built["run_codes"], table)
     built["clock_edges"] = model.receive_clock_edges(built["clock"])
     for code, name, (first, last), error in receive_check(corner, built):
         log(f"model against the DQ block run's receive pad, de-emphasis {code}, symbols {first} to {last}, "
@@ -521,7 +554,8 @@ def main():
         "aggressor_offset_ps": round(lane_offset * 1e12, 3),
         "dq_codes": dq_codes,
         "ck_codes": ck_codes,
-        "codes_from": "exact nulls of the plant, until the logic is closed around it",
+        "logic_trim": logic["trim"],
+        "codes_from": "the logic's correction on this corner's plant file, in Icarus",
         "noise_mv": NOISE_MV,
         "jitter_ps": JITTER_PS,
         "eye_height_1e12_mv": round(picks["height"] * 1e3, 3),
@@ -536,16 +570,12 @@ def main():
     (corner.folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
     plots(corner, built, picks, prbs)
 
-    print(f"eye_height_1e12_mv = {picks['height'] * 1e3:.3f}")
-    print(f"eye_width_1e12_ui = {picks['width']:.4f}")
-    print(f"isi_eye_height_1e12_mv = {picks['clean_height'] * 1e3:.3f}")
-    print(f"eye_height_mv = {prbs['height'] * 1e3:.3f}")
-    print(f"eye_width_ui = {prbs['width']:.4f}")
-    print(f"noise_mv = {NOISE_MV}")
-    print(f"jitter_ps = {JITTER_PS}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
-    return 0
+    figures.update(eye_height_1e12_mv=picks["height"] * 1e3, eye_width_1e12_ui=picks["width"],
+                   isi_eye_height_1e12_mv=picks["clean_height"] * 1e3, eye_height_mv=prbs["height"] * 1e3,
+                   eye_width_ui=prbs["width"], noise_mv=NOISE_MV, jitter_ps=JITTER_PS)
+    steps["model"] = cpu_seconds() - sum(steps.values())
+    log("CPU s by step: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in steps.items()))
+    return dict(built=built, picks=picks, logic=logic, result=result, figures=figures, steps=steps)
 
 
 def receive_check(corner, built):

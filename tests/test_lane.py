@@ -1,6 +1,5 @@
 import json
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -199,12 +198,6 @@ def test_codes_file_gives_every_setting(tmp_path):
     assert codes.aggressor_offset == pytest.approx(12.5 * PS)
 
 
-def test_interim_tt_codes_file_reads():
-    codes = lane.read_codes(Path(__file__).parent / "cases" / "lane_codes_tt.json")
-    assert codes.dq == codes.ck == (49, 31, 31, 13)
-    assert codes.thresholds == (11, 32, 53)
-
-
 @pytest.mark.parametrize("change", [
     {"dq": [49, 31, 31]}, {"ck": [64, 31, 31, 13]}, {"trim": 4}, {"strobe": -1}, {"thresholds": [11, 32, 64]},
     {"deemphasis": True}, {"strobe": 68.0}, {"aggressor_offset_ps": 50.0}, {"aggressor_offset_ps": "0"},
@@ -231,28 +224,6 @@ def test_garbled_codes_file_fails(tmp_path, text):
 def test_absent_codes_file_fails(tmp_path):
     with pytest.raises(ValueError, match="no codes file"):
         lane.read_codes(tmp_path / "absent.json")
-
-
-# Bench clock errors
-
-
-def test_clock_errors_default_to_the_specification():
-    assert lane.clock_errors({}) == pytest.approx((0.54, 8 * PS))
-
-
-def test_clock_errors_from_the_environment():
-    duty, skew = lane.clock_errors({"AKAPAM_CLOCK_DUTY": "0.47", "AKAPAM_CLOCK_SKEW_PS": "-5"})
-    assert duty == pytest.approx(0.47)
-    assert skew == pytest.approx(-5 * PS)
-
-
-@pytest.mark.parametrize("name, value", [
-    ("AKAPAM_CLOCK_DUTY", "54"), ("AKAPAM_CLOCK_DUTY", "half"), ("AKAPAM_CLOCK_DUTY", "nan"),
-    ("AKAPAM_CLOCK_SKEW_PS", "8e-12x"), ("AKAPAM_CLOCK_SKEW_PS", "40"), ("AKAPAM_CLOCK_SKEW_PS", "inf"),
-])
-def test_bad_clock_error_fails_with_its_name(name, value):
-    with pytest.raises(ValueError, match=name):
-        lane.clock_errors({name: value})
 
 
 # Stimulus
