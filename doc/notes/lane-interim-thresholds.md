@@ -10,9 +10,9 @@ and at the decision instants the receive pad sits at about 0.43, 0.50, 0.57 and 
 centres are then at taps 21, 34 and 47. The low threshold lies below almost every symbol 0 and
 the high one inside the spread of symbol 3, so most errors are 0 read as 1 and 3 read as 2.
 
-**Fix.** The thresholds must be set at the tap nearest each eye centre, which the model will
-do. The interim file keeps the fixed taps, so the lane's bit-error rows stay open until the
-model picks them. A second tt run with only the thresholds changed to 21, 34 and 47 decided every
+**Fix.** The thresholds must be set at the tap nearest each eye centre. The lane bench now
+takes them from the model's picks, and the interim codes file and its generator have been
+removed. A second tt run with only the thresholds changed to 21, 34 and 47 decided every
 bit right, and its other figures matched the first run within 0.3 mV and 0.01 ps.
 
 **Runs.** Both are schematic (transistor) runs of `benches/lane.py` at tt:
