@@ -80,19 +80,36 @@ four phases and the aggressor phases is largest, and then the de-emphasis code w
 largest. The thresholds are the ladder taps nearest the eye centres, averaged over the four
 phases. The log gives each eye's height for every de-emphasis code at its worst aggressor phase.
 
-Until the logic is closed around the plant in this bench, the delay codes for the eye are the
-exact nulls of the correction's knobs on the plant equations (`settle_codes`), centred in the
-range. The function `close_logic_around_plant` in the bench is where the logic's codes will come
-in. The bench prints no correction time, skew, duty or STATUS figure.
+## The logic on the plant
+
+Once the plant file is written, the bench runs the nominal correction of the RTL on it in Icarus
+(`correct()` of the logic bench, in `logic/` of the run folder), and the eye and the picks take
+the codes and the trim that the logic found. A logic run that does not build or finish stops the
+bench with a non-zero exit. The exact nulls of dq0 are logged beside the logic's codes, so a
+common offset of a code or two can be told from a real miss. The figures come from the logic's
+own readback and the plant's residuals at its codes:
+
+| figure | meaning |
+|---|---|
+| `correction_us` | CYCLES at 625 MHz |
+| `skew_ps` | worst residual quadrature skew of the eight DQ pins |
+| `duty_error_pct` | worst residual duty error of the nine pins, the clock lane's 10 GHz duty included |
+| `status_errors` | pins with a range, detector or time-out bit in PIN_ERRORS |
 
 ## Lane comparison
 
-`model.lane_eye` gives the eye height and width that the lane's transistor run should see for
-its own symbols, neighbour streams and phase, strobe and threshold codes, using the lane's
-measurement definitions from `akapam/measure.py`. The bench logs it for a PRBS-7 stream at its
-picks. In `model.json` the neighbour phase is given both against the victim's boundaries
-(`aggressor_phase_ps`) and as the lane deck's offset from the first word launch
-(`aggressor_offset_ps`).
+The lane bench (`benches/lane.py`) runs every step of this bench in its own run folder, one
+ngspice at a time, and then writes `lane_codes.json` from the result. The DQ codes are dq0's and
+the clock lane's are pin 8's, both with the logic's trim, and the strobe, thresholds, de-emphasis
+and worst aggressor phase are the model's picks. It then runs the staircase deck at that trim
+for RLM and the whole transistor lane on those codes.
+
+For the comparison, `akapam/closing.py` evaluates the model's deterministic eye on the lane's own
+PRBS section, with the lane's neighbour streams renumbered to the model's frame and the same
+phase, strobe and thresholds, and measures height and width as the lane measures them. The
+agreement figures are `100 |model - transistor| / transistor` for both. In `model.json` the
+neighbour phase is given both against the victim's boundaries (`aggressor_phase_ps`) and as the
+lane deck's offset from the first word launch (`aggressor_offset_ps`).
 
 ## Outputs
 
