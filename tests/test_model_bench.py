@@ -77,3 +77,8 @@ def test_run_codes_centre_the_bench_errors():
     codes = model_bench.run_codes(table, Corner())
     assert abs(codes[0] - codes[1] - 20) <= 1 and abs(codes[0] - codes[3] - 40) <= 1
     assert min(codes) >= 0 and max(codes) <= 63
+
+
+def test_logic_on_a_missing_plant_file_stops_the_bench(tmp_path):
+    with pytest.raises(SystemExit, match="logic did not run"):
+        bench().close_logic_around_plant(tmp_path / "plant.json", tmp_path / "logic")
