@@ -56,14 +56,16 @@ class Transfers:
     clock: np.ndarray
 
 
-def channel_transfers(rlgc, f=None):
+def channel_transfers(rlgc, f=None, termination_ohms=TERMINATION_OHMS):
     """Victim, aggressor and clock-line transfers with 40 ohm pads and terminations at every other port.
 
     The victim and clock transfers take a transmit step whose early part was read at the pad in a
     block run: the driver is taken as a 40 ohm source behind the pad, and the transfer is scaled
     so that it gives the receive pad per volt of the transmit pad's settled (DC) step. Reading
     the whole transmit pad instead would need the far-end echo, which the short step windows of
-    the block run cannot hold. Ports are near a, v, b then far a, v, b.
+    the block run cannot hold. The victim's and the clock line's receive pads see
+    `termination_ohms`, the neighbours' far ends the bench's 40 ohm. Ports are near a, v, b then
+    far a, v, b.
     """
     f = frequencies() if f is None else np.asarray(f, dtype=float)
     used = f <= TOP_FREQUENCY
@@ -71,6 +73,7 @@ def channel_transfers(rlgc, f=None):
     if fu[0] != 0:
         raise ValueError("the frequency grid must start at DC")
     pad = pad_termination(fu)
+    receiver = pad_termination(fu, termination_ohms)
     # 40 ohm source with its pad capacitor, as a Thevenin equivalent
     source_factor = 1.0 / (1.0 + 2j * np.pi * fu * SOURCE_OHMS * PAD_CAPACITANCE)
 
@@ -79,7 +82,7 @@ def channel_transfers(rlgc, f=None):
     zeros = np.zeros_like(pad)
     ones = np.ones_like(pad)
 
-    impedances = np.stack([pad] * 6, axis=1)
+    impedances = np.stack([pad, pad, pad, pad, receiver, pad], axis=1)
     sources = np.stack([zeros, ones, zeros, zeros, zeros, zeros], axis=1)
     voltages = port_voltages(coupled, reference, impedances, sources)
     victim = voltages[:, 4] / voltages[0, 1].real
@@ -91,7 +94,7 @@ def channel_transfers(rlgc, f=None):
         aggressors.append(port_voltages(coupled, reference, impedances, sources)[:, 4])
 
     single = channel.clock_network(rlgc, fu).s
-    voltages = port_voltages(single, reference, np.stack([pad, pad], axis=1), np.stack([ones, zeros], axis=1))
+    voltages = port_voltages(single, reference, np.stack([pad, receiver], axis=1), np.stack([ones, zeros], axis=1))
     clock = voltages[:, 1] / voltages[0, 0].real
 
     def full(values):

@@ -301,6 +301,20 @@ def strobe_paths(folder, vdd):
     return blocks.strobe_table(codes, rising, falling)
 
 
+def receiver_termination(levels, rlgc, vdd):
+    """Effective resistance of the receive termination, from the transmit and receive DC levels.
+
+    The termination is a resistor behind a switch, both moving with the corner, so the channel
+    transfer takes the value the level table shows rather than the nominal 40 ohm.
+    """
+    series = rlgc.r_dc * rlgc.length
+    tx, rx = levels[0, :3, 0, 0] - vdd, levels[0, :3, 0, 1] - vdd
+    gain = float(np.mean(rx / tx))
+    if not 0.5 < gain < 1.0:
+        raise ValueError(f"receive over transmit swing {gain:.3f} is not a terminated line")
+    return series * gain / (1 - gain)
+
+
 def shifted(grid, shape, delta):
     return np.interp(grid - delta, grid, shape, left=0.0, right=1.0)
 
@@ -317,7 +331,10 @@ def build_models(corner):
     ck = ck_offsets(folder / "ck_pad", levels, reference)
     strobe = strobe_paths(folder / "strobe", corner.vdd)
 
-    transfers = eye.channel_transfers(load_rlgc(ROOT / "channel" / "rlgc.toml"))
+    rlgc = load_rlgc(ROOT / "channel" / "rlgc.toml")
+    termination = receiver_termination(levels, rlgc, corner.vdd)
+    log(f"receive termination from the level table: {termination:.1f} ohm")
+    transfers = eye.channel_transfers(rlgc, termination_ohms=termination)
     receive_grid = grid[0] + np.arange(eye.POINTS) * eye.STEP
 
     def receive(shapes, transfer):

@@ -77,3 +77,20 @@ def test_run_codes_centre_the_bench_errors():
     codes = model_bench.run_codes(table, Corner())
     assert abs(codes[0] - codes[1] - 20) <= 1 and abs(codes[0] - codes[3] - 40) <= 1
     assert min(codes) >= 0 and max(codes) <= 63
+
+
+def test_receiver_termination_from_the_level_table():
+    from akapam.channel import load_rlgc
+
+    model_bench = bench()
+    rlgc = load_rlgc(ROOT / "channel" / "rlgc.toml")
+    series = rlgc.r_dc * rlgc.length
+    levels = np.zeros((8, 4, 2, 2))
+    for up in range(4):
+        tx = 0.7 * (3 + up) / 6
+        levels[:, up, :, 0] = tx
+        levels[:, up, :, 1] = 0.7 + (tx - 0.7) * 30 / (30 + series)
+    assert model_bench.receiver_termination(levels, rlgc, 0.7) == pytest.approx(30.0)
+    levels[:, :, :, 1] = levels[:, :, :, 0]
+    with pytest.raises(ValueError):
+        model_bench.receiver_termination(levels, rlgc, 0.7)

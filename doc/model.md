@@ -40,7 +40,9 @@ A pin is a set of receive-pad step responses, one per boundary and direction, fo
 segments and for the de-emphasis segment, plus the DC level table. The channel comes from
 scikit-rf (`akapam/channel.py`): the transmit edge drives the victim as a 40 ohm source behind
 the 150 fF pad, every other port sees 40 ohm and 150 fF, and the transfer is scaled so that its
-DC gain is the receive level per volt of settled transmit level. The neighbours are 40 ohm
+DC gain is the receive level per volt of settled transmit level. The receive termination is
+taken from the level table's transmit and receive levels (it is a resistor and switch that move
+with the corner, 30 to 46 ohm). The neighbours are 40 ohm
 sources with 12 ps edges and levels of VDD s/3 (s = 0..3), as in the lane deck.
 
 The level of slot j at the transmit pad is `level[code][s_j][e_j]`, where `e_j` is 1 when the MSB
@@ -85,6 +87,9 @@ exact nulls of the correction's knobs on the plant equations (`settle_codes`), c
 range. The function `close_logic_around_plant` in the bench is where the logic's codes will come
 in. The bench prints no correction time, skew, duty or STATUS figure.
 
+The bench checks the pin against its own DQ block run: the model's receive pad for the step
+stream is logged against the run's saved receive pad, at every point and at mid-symbol.
+
 ## Lane comparison
 
 `model.lane_eye` gives the eye height and width that the lane's transistor run should see for
@@ -105,4 +110,45 @@ the bench.
 
 ## Results
 
-RESULTS
+Figures are from the model (not transistors), built on schematic block runs. Each corner ran
+`signoff sim signoff/akapam.toml model --corner C`; the eye figures below come from the bench's
+model step run again on those same block runs (`python3 benches/model.py model`) after the
+receive termination was taken from the level table. The bench clocks had 54 % duty and Q 8 ps
+late.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim picked, delay-line full scale (ps) | 2, 25.50 | 0, 26.79 | 3, 25.91 |
+| DQ clock error at code 0 (ps) | 0, 8.59, 8.67, 17.12 | 0, 8.11, 9.35, 17.93 | 0, 8.72, 8.68, 17.32 |
+| DQ asymmetry (ps) | 0.16, -0.31, 1.04, 0.11 | 0.76, 0.75, 2.76, 1.74 | 0.05, -0.64, 0.17, -0.56 |
+| clock-lane clock error (ps) | 0, 8.12, 8.30, 16.61 | 0, 8.74, 10.08, 18.28 | 0, 7.83, 8.00, 16.18 |
+| clock-lane asymmetry (ps) | -0.45, -0.51, 0.71, 0.07 | 0.84, 0.43, 2.45, 1.87 | -1.21, -0.87, -0.26, -0.81 |
+| transmit levels (V) | 0.321, 0.448, 0.575, 0.700 | 0.309, 0.428, 0.547, 0.665 | 0.331, 0.467, 0.601, 0.735 |
+| receive termination from the levels (ohm) | 37.3 | 46.0 | 29.6 |
+| strobe codes that pass 10 GHz | 0 to 127 | 0 to 96 (127 fails) | 0 to 127 |
+| pad to slicer clock, rising and falling, strobe 0 (ps) | 183.4, 181.1 | 247.7, 242.9 | 141.8, 141.9 |
+| exact-null DQ codes | 52, 32, 30, 10 | 53, 34, 29, 10 | 52, 32, 31, 11 |
+| de-emphasis, strobe, thresholds | 2, 77, (20, 34, 48) | 2, 39, (19, 33, 48) | 2, 107, (21, 35, 48) |
+| worst aggressor phase after the victim's boundaries (ps) | 37.5 | 31.25 | 37.5 |
+| eye height at 1e-12 with noise and jitter (mV) | 1.6 | -5.8 | 5.0 |
+| eye height at 1e-12, ISI and crosstalk only (mV) | 2.9 | -4.3 | 6.0 |
+| eye width at 1e-12 (UI) | 0.24 | 0.12 | 0.28 |
+| PRBS-7 eye at the picks, lane definitions (mV, UI) | 37.5, 0.551 | 37.3, 0.546 | 38.3, 0.565 |
+| model against the block run's receive pad, mid-symbol, code 0 and 7 (mV rms) | 3.1, 3.6 | 3.9, 4.6 | 5.3, 5.1 |
+| bench CPU seconds, block runs and model | 563 | 562 | 610 |
+| model step alone, CPU seconds | 149 | 147 | 134 |
+
+The stretch row of the specification (10 mV at 1e-12) is not met at any corner. At 1e-12 the
+long tail of the channel and the two neighbours at their worst phase nearly close the eye even
+at the best de-emphasis code, and the ss eye is the worst of the three. De-emphasis 2
+is best at every corner, and codes above 3 lose height quickly, because the de-emphasis segment
+takes its data from the previous symbol's MSB only.
+
+At ss the four decision instants are spread by about 6 ps, because the receive clock path is
+5 to 10 ps faster for the Q phases (falling pad edges) than for the I phases across the strobe
+range (2 to 4 ps at tt, none at ff). The picked strobe code then puts two phases 6 ps before the
+eye's peak, and the worst eye at 1e-12 falls from about +9 mV at the peak to -5.8 mV.
+
+![ss bathtub](plots/model_bathtub_ss.png)
+
+![ss PRBS-7 eye](plots/model_eye_ss.png)

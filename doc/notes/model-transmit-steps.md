@@ -17,4 +17,12 @@ transmit level. The channel adds the slow creep and the echo itself. The model's
 then crosses mid-level within 4 ps of the block run's own receive pad on every edge of the step
 stream (tt).
 
+A second case of the same kind hit the de-emphasis step of the last transition. After the stream
+the word bus holds its last word, so the serializers send it again and the pad rises 3.5 UI after
+that step. Each step's mid-level was taken from the last point of its window, so this step's
+crossing was found 150 ps late, and at tt the model's receive pad at code 7 sat 65 mV off the
+block run's. The mid-level now comes from the level one UI after the boundary, and the bench
+stops if any step crosses more than 10 ps early or 40 ps late. The model's receive pad now
+follows the block run's within 4.7 mV rms mid-symbol at code 0 and 4.9 mV at code 7 (tt).
+
 **Run.** `benches/model.py` at tt, `dq_pad` block run against its saved `rxpad`.
