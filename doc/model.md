@@ -42,8 +42,8 @@ scikit-rf (`akapam/channel.py`): the transmit edge drives the victim as a 40 ohm
 the 150 fF pad, every other port sees 40 ohm and 150 fF, and the transfer is scaled so that its
 DC gain is the receive level per volt of settled transmit level. The receive termination is
 taken from the level table's transmit and receive levels (it is a resistor and switch that move
-with the corner, 30 to 46 ohm). The neighbours are 40 ohm
-sources with 12 ps edges and levels of VDD s/3 (s = 0..3), as in the lane deck.
+with the corner, 30 to 46 ohm). The neighbours are 40 ohm sources with 12 ps edges and levels
+of VDD s/3 (s = 0..3), as in the lane deck.
 
 The level of slot j at the transmit pad is `level[code][s_j][e_j]`, where `e_j` is 1 when the MSB
 of the symbol before was 0. A change at a boundary splits into a data step (the new symbol at the
@@ -71,6 +71,7 @@ and printed with every run.
 | probability per tail | 1e-12 |
 | voltage noise at the slicer (thermal, kickback, trimmed offset) | 0.5 mV rms |
 | random jitter of the decision instant | 0.4 ps rms, through the eye's slope |
+| slicer resolution | 3 mV (the slicer budget), held by the slicer bench and not taken off the heights |
 | detector comparator offset and noise in the plant file | 0 mV and 0.3 mV, until the detector is built |
 
 ## Decision instants and picks
@@ -104,9 +105,10 @@ picks. In `model.json` the neighbour phase is given both against the victim's bo
 The bench writes `plant.json` (every DQ pin from the one DQ run, the clock lane from its own run)
 and `model.json` with the picks into the run folder, with `bathtub.png` (worst eye height at
 1e-12 across the UI, by cursor boundary) and `model_eye.png` (the PRBS-7 eye at the picks).
-The bench clocks' duty and quadrature error come from `AKAPAM_CLOCK_DUTY` and
-`AKAPAM_CLOCK_SKEW_PS` (0.54 and 8 unless set); values outside 0.4 to 0.6 and -20 to 20 ps stop
-the bench.
+`python3 benches/model.py model` runs only the model step on the block runs already in the run
+folder, which is how the model can be tried without new simulations. The bench clocks' duty and
+quadrature error come from `AKAPAM_CLOCK_DUTY` and `AKAPAM_CLOCK_SKEW_PS` (0.54 and 8 unless
+set); values outside 0.4 to 0.6 and -20 to 20 ps stop the bench.
 
 ## Results
 
