@@ -130,10 +130,11 @@ set); values outside 0.4 to 0.6 and -20 to 20 ps stop the bench.
 ## Results
 
 Figures are from the model (not transistors), built on schematic block runs. Each corner ran
-`signoff sim signoff/akapam.toml model --corner C`; the eye figures below come from the bench's
-model step run again on those same block runs (`python3 benches/model.py model`) after the
-receive termination was taken from the level table. The bench clocks had 54 % duty and Q 8 ps
-late.
+`signoff sim signoff/akapam.toml model --corner C` with the logic closed around the plant; the
+eye figures below come from the bench's model step run again on those same block runs
+(`python3 benches/model.py model`, which runs the logic again) after the receive termination was
+taken from the level table. The logic's figures are the same in both. The bench clocks had 54 %
+duty and Q 8 ps late.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -147,15 +148,21 @@ late.
 | strobe codes that pass 10 GHz | 0 to 127 | 0 to 96 (127 fails) | 0 to 127 |
 | pad to slicer clock, rising and falling, strobe 0 (ps) | 183.4, 181.1 | 247.7, 242.9 | 141.8, 141.9 |
 | exact-null DQ codes | 52, 32, 30, 10 | 53, 34, 29, 10 | 52, 32, 31, 11 |
-| de-emphasis, strobe, thresholds | 2, 77, (20, 34, 48) | 2, 39, (19, 33, 48) | 2, 107, (21, 35, 48) |
+| logic's trim, dq0 codes | 2, (54, 34, 32, 12) | 0, (55, 36, 31, 12) | 3, (54, 34, 33, 13) |
+| logic's clock-lane codes | 53, 33, 31, 11 | 56, 33, 31, 9 | 53, 34, 32, 14 |
+| correction time, CYCLES at 625 MHz (us) | 111.03 | 113.24 | 111.58 |
+| worst residual DQ skew (ps) | 0.258 | 0.254 | 0.077 |
+| worst residual duty error, clock lane included (%) | 0.515 | 0.943 | 0.837 |
+| pins with an error in PIN_ERRORS | 0 | 0 | 0 |
+| de-emphasis, strobe, thresholds | 2, 5, (20, 34, 48) | 2, 39, (19, 33, 47) | 2, 112, (21, 35, 48) |
 | worst aggressor phase after the victim's boundaries (ps) | 37.5 | 31.25 | 37.5 |
-| eye height at 1e-12 with noise and jitter (mV) | 1.6 | -5.8 | 5.0 |
-| eye height at 1e-12, ISI and crosstalk only (mV) | 2.9 | -4.3 | 6.0 |
-| eye width at 1e-12 (UI) | 0.24 | 0.12 | 0.28 |
-| PRBS-7 eye at the picks, lane definitions (mV, UI) | 37.5, 0.551 | 37.3, 0.546 | 38.3, 0.565 |
+| eye height at 1e-12 with noise and jitter (mV) | 1.2 | -5.0 | 4.7 |
+| eye height at 1e-12, ISI and crosstalk only (mV) | 2.6 | -3.4 | 6.1 |
+| eye width at 1e-12 (UI) | 0.16 | 0.16 | 0.32 |
+| PRBS-7 eye at the picks, lane definitions (mV, UI) | 39.0, 0.552 | 37.6, 0.545 | 37.8, 0.566 |
 | model against the block run's receive pad, mid-symbol, code 0 and 7 (mV rms) | 3.1, 3.6 | 3.9, 4.6 | 5.3, 5.1 |
-| bench CPU seconds, block runs and model | 563 | 562 | 610 |
-| model step alone, CPU seconds | 149 | 147 | 134 |
+| bench CPU seconds: block runs, logic, model step | 492, 47, 87 | 453, 47, 86 | 513, 45, 83 |
+| model step again with the level-table termination, CPU seconds | 99 | 98 | 107 |
 
 The stretch row of the specification (10 mV at 1e-12) is not met at any corner. At 1e-12 the
 long tail of the channel and the two neighbours at their worst phase nearly close the eye even
@@ -166,7 +173,7 @@ takes its data from the previous symbol's MSB only.
 At ss the four decision instants are spread by about 6 ps, because the receive clock path is
 5 to 10 ps faster for the Q phases (falling pad edges) than for the I phases across the strobe
 range (2 to 4 ps at tt, none at ff). The picked strobe code then puts two phases 6 ps before the
-eye's peak, and the worst eye at 1e-12 falls from about +9 mV at the peak to -5.8 mV.
+eye's peak, and the worst eye at 1e-12 falls from about +9 mV at the peak to -5.0 mV.
 
 ![ss bathtub](plots/model_bathtub_ss.png)
 
