@@ -1,0 +1,38 @@
+# Lane: bit errors at ss from a late I phase
+
+The ss lane on the logic's codes and the model's picks decided 11 of 416 compared bits wrong,
+although its worst eye at the decision instants was open by 21.2 mV. The tt lane on the same
+kind of codes decided every bit right, and its eye agreed with the model within 5.6 %. At ss
+the model put the eye at 37.4 mV, so the height agreement missed by 76.5 %.
+
+**Where the errors are.** The 11 bits are in nine symbols, eight decided by slicer phase 0
+and one by phase 2, and in every one the receive pad at the sampling clock's mid-crossing lies 8 to 25 mV on the
+right side of its threshold. An ideal comparator at those instants and thresholds makes no
+error on any phase. Moving the instants by a few picoseconds shows where the slicers decide:
+
+| shift of the instants (ps) | -10 | -5 | 0 | +5 | +10 |
+|---|---|---|---|---|---|
+| ideal-comparator errors, phase 0 | 0 | 0 | 0 | 12 | 19 |
+| differences from the slicers, phase 0 | 8 | 8 | 8 | 4 | 11 |
+| ideal-comparator errors, phase 1 | 1 | 0 | 0 | 0 | 6 |
+
+Phase 0 samples within 5 ps of the closing edge of its eye, and the strongarm, which resolves a
+little after its clock crosses mid-swing, already sees the next transition. The sampling clocks
+are spaced 43.2, 55.1, 45.9 and 55.7 ps (47.3, 51.9, 48.3 and 52.5 ps at tt), so the I phases
+sit late against the Q phases by more than the model's strobe-path table allows.
+
+**Cause.** The model places the decision instants from its own receive-clock block run and its
+clock-pad run, and the clock-pad run still uses `tx_slice` as the clock transmitter where the
+lane deck has `ck_slice`. At ss these disagree with the lane's own receive path by several
+picoseconds at phase 0, so the strobe code the model picks leaves that phase at the edge of its
+eye. The receive path's duty-to-quadrature error of design review finding 29 adds to it.
+
+**Fix.** The clock-pad block run must use `ck_slice`, and the model's decision instants must
+include the slicer's resolving delay after the clock crossing. The receive path's quadrature
+error must come under 1 ps as finding 29 asks. Until then the ss PRBS and height-agreement rows
+stay open.
+
+**Runs.** Schematic (transistor) run of `benches/lane.py` at ss (`signoff sim
+signoff/akapam.toml lane --corner ss`), codes DQ 55, 36, 31, 12, clock lane 56, 33, 31, 9, trim 0,
+strobe 39, thresholds 20, 34, 48, de-emphasis 2, aggressors 34.3 ps. The shifts were read from
+that run's saved waves.
