@@ -112,11 +112,9 @@ set); values outside 0.4 to 0.6 and -20 to 20 ps stop the bench.
 
 ## Results
 
-Figures are from the model (not transistors), built on schematic block runs. Each corner ran
-`signoff sim signoff/akapam.toml model --corner C`; the eye figures below come from the bench's
-model step run again on those same block runs (`python3 benches/model.py model`) after the
-receive termination was taken from the level table. The bench clocks had 54 % duty and Q 8 ps
-late.
+Figures are from the model (not transistors), built on schematic block runs, from
+`signoff sim signoff/akapam.toml model --corner C` at each corner with the bench clocks at 54 %
+duty and Q 8 ps late.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,8 +135,8 @@ late.
 | eye width at 1e-12 (UI) | 0.24 | 0.12 | 0.28 |
 | PRBS-7 eye at the picks, lane definitions (mV, UI) | 37.5, 0.551 | 37.3, 0.546 | 38.3, 0.565 |
 | model against the block run's receive pad, mid-symbol, code 0 and 7 (mV rms) | 3.1, 3.6 | 3.9, 4.6 | 5.3, 5.1 |
-| bench CPU seconds, block runs and model | 563 | 562 | 610 |
-| model step alone, CPU seconds | 149 | 147 | 134 |
+| bench CPU seconds, block runs and model | 559 | 545 | 582 |
+| model step alone, CPU seconds (model-only rerun) | 149 | 147 | 134 |
 
 The stretch row of the specification (10 mV at 1e-12) is not met at any corner. At 1e-12 the
 long tail of the channel and the two neighbours at their worst phase nearly close the eye even
