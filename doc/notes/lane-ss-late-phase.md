@@ -1,4 +1,4 @@
-# Lane: bit errors at ss from a late I phase
+# Lane: bit errors at ss from a late I phase, and at ff from a low threshold
 
 The ss lane on the logic's codes and the model's picks decided 11 of 416 compared bits wrong,
 although its worst eye at the decision instants was open by 21.2 mV. The tt lane on the same
@@ -32,7 +32,15 @@ include the slicer's resolving delay after the clock crossing. The receive path'
 error must come under 1 ps as finding 29 asks. Until then the ss PRBS and height-agreement rows
 stay open.
 
+**At ff.** The ff lane decided 2 of 416 bits wrong, both a symbol 0 read as 1 with the pad 2.4
+and 4.5 mV below the low threshold. Its cause is another one: the model put the low threshold at
+tap 19, while the lane's eye centres are at taps 22, 34 and 47, so the low threshold sits about
+17 mV too close to symbol 0 and the slicer's own noise and kickback decide those two. The
+model's level of symbol 0 at the receive pad is low at ff, which the threshold pick must take
+from the lane-like instants as well.
+
 **Runs.** Schematic (transistor) run of `benches/lane.py` at ss (`signoff sim
 signoff/akapam.toml lane --corner ss`), codes DQ 55, 36, 31, 12, clock lane 56, 33, 31, 9, trim 0,
-strobe 39, thresholds 20, 34, 48, de-emphasis 2, aggressors 34.3 ps. The shifts were read from
-that run's saved waves.
+strobe 39, thresholds 20, 34, 48, de-emphasis 2, aggressors 34.3 ps, and at ff with DQ 54, 34,
+33, 13, clock lane 53, 34, 32, 14, trim 3, strobe 110, thresholds 19, 33, 47, de-emphasis 2,
+aggressors 48.0 ps. The shifts were read from those runs' saved waves.
