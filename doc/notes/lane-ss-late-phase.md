@@ -36,8 +36,8 @@ stay open.
 and 4.5 mV below the low threshold. Its cause is another one: the model put the low threshold at
 tap 19, while the lane's eye centres are at taps 22, 34 and 47, so the low threshold sits about
 17 mV too close to symbol 0 and the slicer's own noise and kickback decide those two. The
-model's level of symbol 0 at the receive pad is low at ff, which the threshold pick must take
-from the lane-like instants as well.
+lane samples about 8 ps later in the eye than the model assumes at ff (eye centre 16.9 ps after
+the symbol start), so the threshold pick must use the same decision instants as the lane.
 
 **Runs.** Schematic (transistor) run of `benches/lane.py` at ss (`signoff sim
 signoff/akapam.toml lane --corner ss`), codes DQ 55, 36, 31, 12, clock lane 56, 33, 31, 9, trim 0,
