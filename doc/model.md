@@ -1,0 +1,180 @@
+# Model
+
+The model stands for the analog side of one corner. It takes its numbers from short transistor
+runs of the blocks at that corner, and from them it builds the statistical PAM-4 eye at the
+receive pad, picks the de-emphasis, strobe and threshold codes, and writes the plant file that
+the logic's bench closes its loops around. Everything is in `akapam/model.py` (plant equations,
+pin responses, statistical and lane eyes), `akapam/eye.py` (channel transfers and voltage
+distributions) and `akapam/blocks.py` (reading the block runs). The bench is `benches/model.py`,
+with its decks in `benches/model/`.
+
+## Block runs
+
+Each run is a plain deck that includes the corner's header and netlist (`blocks.inc`) and a small
+stimulus file that the script writes (`stimulus.inc`). Two run at once.
+
+| run | deck | what it gives the model |
+|---|---|---|
+| delay lines | `delay.sp` | delay of a line and its phase buffer at codes 0, 21, 42 and 63 of every trim, interpolated to 64 codes; the trim that the range rule of `akapam/dcdl.py` picks |
+| levels | `levels.sp` | DC transmit and receive levels for every de-emphasis code, segments pulled up and de-emphasis segment state, predrivers to termination |
+| DQ pad | `dq_pad.sp` | `tx_slice` into the coupled channel and termination: a rise and a fall at each of the four boundaries with de-emphasis off, then the same stream at code 7 |
+| clock pad | `ck_pad.sp` | the clock lane's 1010 and 0101 edges into the clock line |
+| receive clock | `strobe.sp` | CK pad to each slicer clock at strobe codes 0, 32, 64, 96 and 127 (receiver, strobe line, phase buffer, divider, sampling clock buffer and slicer loads) |
+
+The clock-lane replica `spice/ck_slice.sp` is not in the repository yet, so the clock pad run
+uses `tx_slice` as the clock transmitter, and the log says so.
+
+Both transmitter runs sit at the trim the range rule picks, with codes that already remove the
+bench clocks' nominal errors. The plant's clock errors are the measured edges less the delay
+table's differences, which puts them at code 0 as the plant file defines them. We run near the
+corrected state because the transmitter's own settling depends on the pulse widths
+(`doc/notes/model-clock-lane-codes.md`).
+
+From the DQ run we keep only the fast edge of every transmit step (`doc/notes/model-transmit-steps.md`).
+The de-emphasis segment's step comes from the difference of the two halves of the stream, after
+the data step of the level change is taken off with the data shape.
+
+## Pin responses
+
+A pin is a set of receive-pad step responses, one per boundary and direction, for the data
+segments and for the de-emphasis segment, plus the DC level table. The channel comes from
+scikit-rf (`akapam/channel.py`): the transmit edge drives the victim as a 40 ohm source behind
+the 150 fF pad, every other port sees 40 ohm and 150 fF, and the transfer is scaled so that its
+DC gain is the receive level per volt of settled transmit level. The receive termination is
+taken from the level table's transmit and receive levels (it is a resistor and switch that move
+with the corner, 30 to 46 ohm). The neighbours are 40 ohm sources with 12 ps edges and levels
+of VDD s/3 (s = 0..3), as in the lane deck.
+
+The level of slot j at the transmit pad is `level[code][s_j][e_j]`, where `e_j` is 1 when the MSB
+of the symbol before was 0. A change at a boundary splits into a data step (the new symbol at the
+old segment state) and a de-emphasis step (the new state), each with its own shape. For example,
+a 0 to 3 transition at code 2 moves the three segments at boundary j and the de-emphasis segment
+one UI later, when the MSB of the 3 turns it down.
+
+The clock lane uses the DQ shapes moved to its own edge times and passes the uncoupled line.
+
+## Statistical eye
+
+For a cursor at boundary k and a time tau after its nominal transmit boundary, the model
+enumerates every pattern of the seven symbols around the cursor (two boundaries before it to
+two after, with the one before those for the de-emphasis state), using the direction of each
+edge. Older symbols are independent, with a pulse response taken from the average of the rising
+and falling steps. The neighbours' symbols are independent too, at a phase swept in eight steps
+across the UI. Terms under 0.05 mV are lumped into a Gaussian.
+
+The eye height of each of the three eyes is the lower tail of the upper symbol less the upper
+tail of the lower one, each at the probability below. The noise and jitter are named in the bench
+and printed with every run.
+
+| assumption | value |
+|---|---|
+| probability per tail | 1e-12 |
+| voltage noise at the slicer (thermal, kickback, trimmed offset) | 0.5 mV rms |
+| random jitter of the decision instant | 0.4 ps rms, through the eye's slope |
+| slicer resolution | 3 mV (the slicer budget), held by the slicer bench and not taken off the heights |
+| detector comparator offset and noise in the plant file | 0 mV and 0.3 mV, until the detector is built |
+
+## Decision instants and picks
+
+Slicer phase p follows the clock lane's receive-pad edge at boundary p (the divider takes I and IB
+from rising edges and Q and QB from falling ones), delayed by the receive clock path at the
+strobe code. For every de-emphasis code the bench takes the strobe code whose worst eye over the
+four phases and the aggressor phases is largest, and then the de-emphasis code whose worst eye is
+largest. The thresholds are the ladder taps nearest the eye centres, averaged over the four
+phases. The log gives each eye's height for every de-emphasis code at its worst aggressor phase.
+
+## The logic on the plant
+
+Once the plant file is written, the bench runs the nominal correction of the RTL on it in Icarus
+(`correct()` of the logic bench, in `logic/` of the run folder), and the eye and the picks take
+the codes and the trim that the logic found. A logic run that does not build or finish stops the
+bench with a non-zero exit. The exact nulls of dq0 are logged beside the logic's codes, so a
+common offset of a code or two can be told from a real miss. The figures come from the logic's
+own readback and the plant's residuals at its codes:
+
+| figure | meaning |
+|---|---|
+| `correction_us` | CYCLES at 625 MHz |
+| `skew_ps` | worst residual quadrature skew of the eight DQ pins |
+| `duty_error_pct` | worst residual duty error of the nine pins, the clock lane's 10 GHz duty included |
+| `status_errors` | pins with a range, detector or time-out bit in PIN_ERRORS |
+
+The bench checks the pin against its own DQ block run: the model's receive pad for the step
+stream is logged against the run's saved receive pad, at every point and at mid-symbol.
+
+## Lane comparison
+
+The lane bench (`benches/lane.py`) runs every step of this bench in its own run folder, one
+ngspice at a time, and then writes `lane_codes.json` from the result. The DQ codes are dq0's and
+the clock lane's are pin 8's, both with the logic's trim, and the strobe, thresholds, de-emphasis
+and worst aggressor phase are the model's picks. It then runs the staircase deck at that trim
+for RLM and the whole transistor lane on those codes.
+
+For the comparison, `akapam/closing.py` evaluates the model's deterministic eye on the lane's own
+PRBS section, with the lane's neighbour streams renumbered to the model's frame and the same
+phase, strobe and thresholds, and measures height and width as the lane measures them. The
+agreement figures are `100 |model - transistor| / transistor` for both. In `model.json` the
+neighbour phase is given both against the victim's boundaries (`aggressor_phase_ps`) and as the
+lane deck's offset from the first word launch (`aggressor_offset_ps`).
+
+## Outputs
+
+The bench writes `plant.json` (every DQ pin from the one DQ run, the clock lane from its own run)
+and `model.json` with the picks into the run folder, with `bathtub.png` (worst eye height at
+1e-12 across the UI, by cursor boundary) and `model_eye.png` (the PRBS-7 eye at the picks).
+`python3 benches/model.py model` runs only the model step on the block runs already in the run
+folder, which is how the model can be tried without new simulations. The bench clocks' duty and
+quadrature error come from `AKAPAM_CLOCK_DUTY` and `AKAPAM_CLOCK_SKEW_PS` (0.54 and 8 unless
+set); values outside 0.4 to 0.6 and -20 to 20 ps stop the bench.
+
+## Results
+
+Figures are from the model (not transistors), built on schematic block runs. Each corner ran
+`signoff sim signoff/akapam.toml model --corner C` with the logic closed around the plant; the
+eye figures below come from the bench's model step run again on those same block runs
+(`python3 benches/model.py model`, which runs the logic again) after the receive termination was
+taken from the level table. The logic's figures are the same in both. The bench clocks had 54 %
+duty and Q 8 ps late.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim picked, delay-line full scale (ps) | 2, 25.50 | 0, 26.79 | 3, 25.91 |
+| DQ clock error at code 0 (ps) | 0, 8.59, 8.67, 17.12 | 0, 8.11, 9.35, 17.93 | 0, 8.72, 8.68, 17.32 |
+| DQ asymmetry (ps) | 0.16, -0.31, 1.04, 0.11 | 0.76, 0.75, 2.76, 1.74 | 0.05, -0.64, 0.17, -0.56 |
+| clock-lane clock error (ps) | 0, 8.12, 8.30, 16.61 | 0, 8.74, 10.08, 18.28 | 0, 7.83, 8.00, 16.18 |
+| clock-lane asymmetry (ps) | -0.45, -0.51, 0.71, 0.07 | 0.84, 0.43, 2.45, 1.87 | -1.21, -0.87, -0.26, -0.81 |
+| transmit levels (V) | 0.321, 0.448, 0.575, 0.700 | 0.309, 0.428, 0.547, 0.665 | 0.331, 0.467, 0.601, 0.735 |
+| receive termination from the levels (ohm) | 37.3 | 46.0 | 29.6 |
+| strobe codes that pass 10 GHz | 0 to 127 | 0 to 96 (127 fails) | 0 to 127 |
+| pad to slicer clock, rising and falling, strobe 0 (ps) | 183.4, 181.1 | 247.7, 242.9 | 141.8, 141.9 |
+| exact-null DQ codes | 52, 32, 30, 10 | 53, 34, 29, 10 | 52, 32, 31, 11 |
+| logic's trim, dq0 codes | 2, (54, 34, 32, 12) | 0, (55, 36, 31, 12) | 3, (54, 34, 33, 13) |
+| logic's clock-lane codes | 53, 33, 31, 11 | 56, 33, 31, 9 | 53, 34, 32, 14 |
+| correction time, CYCLES at 625 MHz (us) | 111.03 | 113.24 | 111.58 |
+| worst residual DQ skew (ps) | 0.258 | 0.254 | 0.077 |
+| worst residual duty error, clock lane included (%) | 0.515 | 0.943 | 0.837 |
+| pins with an error in PIN_ERRORS | 0 | 0 | 0 |
+| de-emphasis, strobe, thresholds | 2, 5, (20, 34, 48) | 2, 39, (19, 33, 47) | 2, 112, (21, 35, 48) |
+| worst aggressor phase after the victim's boundaries (ps) | 37.5 | 31.25 | 37.5 |
+| eye height at 1e-12 with noise and jitter (mV) | 1.2 | -5.0 | 4.7 |
+| eye height at 1e-12, ISI and crosstalk only (mV) | 2.6 | -3.4 | 6.1 |
+| eye width at 1e-12 (UI) | 0.16 | 0.16 | 0.32 |
+| PRBS-7 eye at the picks, lane definitions (mV, UI) | 39.0, 0.552 | 37.6, 0.545 | 37.8, 0.566 |
+| model against the block run's receive pad, mid-symbol, code 0 and 7 (mV rms) | 3.1, 3.6 | 3.9, 4.6 | 5.3, 5.1 |
+| bench CPU seconds: block runs, logic, model step | 492, 47, 87 | 453, 47, 86 | 513, 45, 83 |
+| model step again with the level-table termination, CPU seconds | 99 | 98 | 107 |
+
+The stretch row of the specification (10 mV at 1e-12) is not met at any corner. At 1e-12 the
+long tail of the channel and the two neighbours at their worst phase nearly close the eye even
+at the best de-emphasis code, and the ss eye is the worst of the three. De-emphasis 2
+is best at every corner, and codes above 3 lose height quickly, because the de-emphasis segment
+takes its data from the previous symbol's MSB only.
+
+At ss the four decision instants are spread by about 6 ps, because the receive clock path is
+5 to 10 ps faster for the Q phases (falling pad edges) than for the I phases across the strobe
+range (2 to 4 ps at tt, none at ff). The picked strobe code then puts two phases 6 ps before the
+eye's peak, and the worst eye at 1e-12 falls from about +9 mV at the peak to -5.0 mV.
+
+![ss bathtub](plots/model_bathtub_ss.png)
+
+![ss PRBS-7 eye](plots/model_eye_ss.png)
