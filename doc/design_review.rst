@@ -24,7 +24,7 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - Two-bit range trim of the unit load, picked after reset by measuring full scale.
        Strobe line of 7 bits, 60 ps at ff, steps under 1.5 ps at ss.
      - ``dcdl`` bench at tt, ss and ff with the trim the rule picks. The lane bench applies
-       the same rule. Strobe range at ff comes with the receiver bench, not built yet.
+       the same rule. The strobe line's range is listed as ``strobe_delay_range``.
    * - 2
      - Seven 840 ohm de-emphasis slices make exactly 6.02 dB with ideal resistors, and
        triode loss of the transistors leaves 5.6 to 5.9 dB.
@@ -38,15 +38,16 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - Series resistor at least 5/6 of the segment, termination switch likewise, and a DC
        level table for the model.
      - ``driver`` bench staircase and the lane's ``rlm`` row. The model's level table comes
-       with the model, not built yet.
+       from its ``levels`` block run at every de-emphasis code (``model`` bench).
    * - 4
      - The eye-height budget was worked at 0.7 V and landed on 16 mV with no terms for skew,
        RLM and sampling.
      - serious
      - Budget redone at 0.665 V: 20 to 27 mV for pad edges of 25 to 15 ps, less 2 to 4 mV.
        Pad edges under 15 ps at ss, and a 60 ohm termination as the next lever.
-     - Lane ``eye_height`` row at every corner. The model's sweep over de-emphasis and
-       aggressor phase comes with the model.
+     - Lane ``eye_height`` row at every corner (39.2, 21.2 and 35.9 mV at tt, ss and ff).
+       The ``model`` bench logs each eye at 1e-12 for every de-emphasis code with the
+       neighbours' phase swept; code 2 is best at every corner.
    * - 5
      - With de-emphasis on during correction, the EQ segment puts 1001 under 1100 and moves
        the I-duty null by k/21 of the Q duty error, 2.7 ps at code 7.
@@ -78,8 +79,10 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - serious
      - The model reads that path per corner and strobe code, rising and falling, from the
        block runs.
-     - The lane bench prints its sampling phase against the receive boundary phase. The
-       ``agree_height`` and ``agree_width`` rows come with the model.
+     - The ``model`` bench's ``strobe`` run gives the CK pad to each slicer clock at five
+       strobe codes, rising and falling. ``agree_height`` misses at ss (76.5 %), since the
+       model places phase 0's instant earlier than the lane; ``agree_width`` is met at every
+       corner.
    * - 9
      - Logic to serializer at 1.25 GHz: launch and load edges coincide within 32 ps, so a
        same-edge launch breaks hold, and nine dividers released at different times break
@@ -110,7 +113,8 @@ needs is not built yet; those rows stand in ``signoff/pending``.
        averages 0.416 V, below an NMOS pair's easy reach.
      - minor
      - Patterns send symbols 0 and 3 only, and the comparator works from 0.38 to 0.62 V.
-     - The lane's pad patterns use symbols 0 and 3. The detector bench is not built yet.
+     - ``detector`` bench at ss: 0001 (0.417 V) and 1110 (0.582 V) convert to 644 and 900,
+       and every applied offset is measured within 0.07 ps.
    * - 13
      - The slicer budget (8 - 2.6 - 2.2 mV) leaves about 0.2 mV for offset, yet an input
        pair's offset sigma is a few mV by the mismatch rule. A ladder code is shared by the
@@ -153,14 +157,18 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        not fail and the detector, the FSM and the model were not in the loop.
      - serious
      - The codes come from the logic closed around the model. The calibration run is gone.
-     - LANE15
+     - Lane at tt, ss and ff on ``lane_codes.json``, written from the logic's correction on
+       the bench's own plant file. ``model_skew``, ``model_duty`` and ``model_status`` met at
+       every corner (``model`` bench).
    * - 16
      - The lane cost 100 to 145 CPU seconds a simulated nanosecond, 79 % of it device load,
        and KLU gave only 1.2 times. Calibration and lane took about 55 CPU minutes a corner.
      - serious
      - Fewer device evaluations: no calibration run, a clock lane without serializers, about
        420 compared bits, the staircase on a short deck of its own.
-     - LANE16
+     - Every bench logs its CPU seconds by step. The transistor lane takes 2,064, 1,760 and
+       2,301 CPU s at tt, ss and ff and the whole lane bench 3,000, 2,627 and 3,269 s, still
+       over 30 CPU minutes: listed as ``lane_cpu``.
    * - 17
      - ``delay_line``'s drawn capacitors were cut by ``0.15 fF * wscale``, so at wscale 2
        they went negative.
@@ -180,7 +188,8 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - The staircase runs on its own short deck (DQ transmitter, channel, termination) with
        each level held 32 UI or more and its settling checked.
-     - LANE19
+     - RLM from the staircase deck inside the lane bench: 0.980, 0.985 and 0.971 at tt, ss
+       and ff (schematic).
    * - 20
      - At ff the lane stopped at 3.0 ns with "Timestep too small" on ``clk_i``.
      - serious
@@ -189,13 +198,15 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        after reset, nodes of about 0.4 fF since the kit's cards carry no junction
        capacitance. Each now carries 0.5 fF. No tolerance or step was changed.
      - Whole lane deck at ff runs to 4.5 ns at strobe codes 32 and 64, where it stopped at
-       0.48 and 0.88 ns before (``doc/notes/lane-ff-clock-node.md``). LANE20
+       0.48 and 0.88 ns before (``doc/notes/lane-ff-clock-node.md``). The lane bench at ff runs through (2 of 416 bits in error, for another reason, listed
+       under ``prbs_corners``).
    * - 21
      - The neighbours switched aligned with the victim and de-emphasis was fixed at 2, so the
        rows were not taken at the worst aggressor phase.
      - serious
      - The model picks both, and the lane runs at its picks.
-     - LANE21
+     - The model picks de-emphasis 2 at every corner and the neighbours 37.5 ps after the
+       victim's boundaries; the lane runs at those picks at tt, ss and ff.
    * - 22
      - The serializer holds words on 1-fin dynamic nodes, and leakage is worst at fast and
        hot, a crossing that no locked corner has.
@@ -213,14 +224,17 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        lane row would double that.
      - serious
      - The CPU budget is set from the measured rate, and no planted fault sits on a lane row.
-     - LANE24
+     - CI time in the README. No planted fault is built yet, and none is to sit on a lane
+       row.
    * - 25
      - The forwarded clock's 10 GHz duty had no budget, and the model took its pad responses
        from the DQ, whose ck1 and ck3 carry 1.3 fF more.
      - serious
      - A clock-lane duty budget of 1.5 ps, modelled from the clock lane's own pad responses
        (``spice/ck_slice.sp``).
-     - LANE25
+     - ``model.duty_error_pct`` includes the clock lane's 10 GHz duty (0.52, 0.94 and 0.84 %
+       at tt, ss and ff) and the lane's duty row is met at every corner. The model's clock-
+       pad run still uses ``tx_slice``: listed as ``ck_slice_model``.
    * - 26
      - The I/Q phase knob moves Q and QB together, so a plain search from Q 32 and QB 12 may
        ask for QB -4 and end an in-range pin with a range error.
@@ -235,7 +249,8 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - Binding model rows: residual skew and duty at the logic's codes for all nine pins, and
        STATUS errors.
-     - LANE27
+     - ``model`` bench at tt, ss and ff: skew 0.26, 0.25 and 0.08 ps, duty 0.52, 0.94 and
+       0.84 %, no STATUS errors. The planted circuit fault is not built yet.
    * - 28
      - A detector cut off from the pad (switch stuck open, wrong pin select, held bus) reads
        near mid-scale, so the searches end at random in-range codes with STATUS clean.
@@ -250,4 +265,6 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - Find where it arises in the lane's own deck and hold the whole receive clock path's
        duty under 1 ps. The lane logs the spacing.
-     - LANE29
+     - The lane logs the spacing at every corner: 47.3, 51.9, 48.3, 52.5 ps at tt and 43.2,
+       55.1, 45.9, 55.7 ps at ss. Not fixed yet: listed as ``receive_clock_quadrature``; it
+       is behind the ss bit errors.

@@ -8,64 +8,77 @@ sets the design apart is that the duty cycle and the quadrature phase of the qua
 are corrected as seen at the pad: every slot boundary of the 4:1 mux is one rising edge of one
 6-bit delay line, and the four delay codes are found from pad patterns.
 
-This first lane carries a PAM-4 PRBS from the serializer inputs through the pads and the channel
-to the slicers with every block of the data path as transistors. The correction logic, the model
-and the firmware are not built yet; until they are, the lane bench finds the delay, strobe and
-threshold codes itself from a transistor run (see "Lane bench" below).
+The lane trains itself. The correction logic (`rtl/`) sends pad patterns, a shared detector
+averages the pad and converts it in a 10-step successive approximation, and the FSM searches the
+four delay codes of each of the nine pins. A Python model built from short transistor runs of
+each corner stands in for the analog side while the logic runs in Icarus, and the whole lane
+(DQ transmitter between two neighbours, the clock-lane replica, channel and receiver, all
+transistors) then carries a PAM-4 PRBS on the codes that the logic found.
 
 ## Block diagram
 
 ```
- words (1.25 GHz, 16 symbols) --> serializer x2 (16:4) --> retimer x4 --> mux4 x3 + mux4 (de-emphasis)
-                                        ^                        ^              |
- bench I,Q,IB,QB 5 GHz --> delay_line x4 --> phase_buffer x4 ----+     predriver x4
-                                        |                                        |
-                                clock_divider                 driver_segment x3 + deemphasis_segment
-                                                                                 |  pad 150 fF
-                                          channel: 25 mm, victim between two neighbours
-                                                                                 |  pad 150 fF
- RX pad --> termination 40 ohm to VDD --> strongarm x12 --> sr_latch x12
+ logic 625 MHz (rtl/) --> 32:16 --> words (1.25 GHz, 16 symbols) --> serializer x2 (16:4) --> retimer x4
+                                                                                                  |
+ bench I,Q,IB,QB 5 GHz --> delay_line x4 --> phase_buffer x4 --> mux4 x3 + mux4 (de-emphasis) <----+
+                                |                                       |
+                        clock_divider                    predriver x4 --> driver_segment x3 + deemphasis_segment
+                                                                        |  pad 150 fF --> detector_switch --+
+                                          channel: 25 mm, victim between two neighbours                       |
+                                                                        |  pad 150 fF        lowpass --> strongarm <-- r2r_dac
+ RX pad --> termination 40 ohm to VDD --> strongarm x12 --> sr_latch x12             (shared detector, one pin at a time)
                                               ^        ^
  CK pad --> termination --> clock_receiver --> strobe_delay --> phase_buffer --> divider --> sampling_clock_buffer
                           reference_ladder (three thresholds, 64 taps)
 ```
 
-The forwarded clock is the same transmitter slice sending 1010. Leaf blocks are one file each
-under `spice/tx/` and `spice/rx/`; `spice/tx_slice.sp` and `spice/rx_slice.sp` connect them.
+The forwarded clock comes from `spice/ck_slice.sp`, a replica of the transmitter from its delay
+lines to its pad whose muxes take static slot data from a 4-bit pattern register, with no
+serializer or retimer. Leaf blocks are one file each under `spice/tx/`, `spice/rx/` and
+`spice/detector/`; `spice/tx_slice.sp`, `spice/ck_slice.sp` and `spice/rx_slice.sp` connect them.
 
 ## Results
 
-Every figure below is from a transistor-level (schematic) run of the named bench under
-`signoff run signoff/akapam.toml`; nothing is extracted from a layout, since no block is drawn
-yet, and nothing comes from a model. The lane figures are from one run of each corner. The lane
-compares 256 PRBS-7 symbols (512 bits) and so proves no error rate; ngspice's devices are
-silent in transient.
+Every lane and block figure below is from a transistor-level (schematic) ngspice run of the
+named bench at the corner given; nothing is extracted from a layout, since no block is drawn.
+Model figures come from the Python model built on that corner's block runs, with the logic
+closed around it in Icarus. The lane and model figures are from `signoff sim` runs of the
+benches as committed, made before the final CI run (see "CI" below). The lane compares 208
+PRBS-7 symbols (416 bits) a corner and so proves no error rate.
 
-| row | limit | tt | ss | ff | run |
+| row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS bit errors | 0 | 0 of 512 | 0 of 512 | not run | lane |
-| eye height, worst of 12 eyes | 16 mV | 30.6 mV | 23.3 mV | not run | lane |
-| eye width | 0.25 UI | 0.53 UI | 0.50 UI | not run | lane |
-| residual quadrature skew at the pad | 2.5 ps | 0.10 ps | 0.04 ps | not run | lane |
-| residual duty error at the pad | 2 % | 0.18 % | 0.23 % | not run | lane |
-| RLM at the pad, de-emphasis off | 0.92 | 0.929 | **0.865** | not run | lane |
-| energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.179 pJ/b | | | lane |
+| PRBS bit errors | 0 | 0 of 416 | **11 of 416** | **2 of 416** | lane |
+| eye height, worst of 12 eyes | 16 mV | 39.2 mV | 21.2 mV | 35.9 mV | lane |
+| eye width | 0.25 UI | 0.54 UI | 0.50 UI | 0.56 UI | lane |
+| residual quadrature skew at the pad | 2.5 ps | 0.41 ps | 0.31 ps | 0.52 ps | lane |
+| residual duty error at the pad | 2 % | 0.68 % | 1.06 % | 1.01 % | lane |
+| RLM at the pad, de-emphasis off | 0.92 | 0.980 | 0.985 | 0.971 | lane (staircase deck) |
+| energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.180 pJ/b | | | lane |
+| model against transistors, eye height | 20 % | 5.6 % | **76.5 %** | 16.5 % | lane |
+| model against transistors, eye width | 20 % | 4.9 % | 15.2 % | 3.1 % | lane |
+| correction of eight DQ pins and the clock | 400 us | 111.0 us | 113.2 us | 111.6 us | model |
+| residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.26 ps / 0.52 % | 0.25 ps / 0.94 % | 0.08 ps / 0.84 % | model |
+| pins ending in a STATUS error | 0 | 0 | 0 | 0 | model |
+| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter) | 10 mV | 0.65 mV | -3.1 mV | 2.2 mV | model, estimate |
+| detector timing error | 0.5 ps | 0.110 ps | 0.070 ps | 0.110 ps | detector |
 | delay-line range / largest step | 24 ps / 0.5 ps | 25.6 / 0.41 ps | 26.9 / 0.43 ps | 26.0 / 0.42 ps | dcdl |
 | de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
 | channel loss / FEXT at 10 GHz / pulse error | 5.8 to 6.2 dB / -36 to -34 dB / 3 % | 6.01 dB / -34.9 dB / 1.05 % | | | channel |
-| model agreement, correction time, detector, mismatch, logic, flow | | not built | | | |
+| logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 13 / 0 | | | logic |
 
-The lane at ff does not run yet: its calibration run stops at 3.0 ns with a time step too small
-(`doc/notes/lane-ff-clock-node.md`). RLM at ss misses because the four-UI staircase levels at
-the transmit pad still droop through the channel's transient; the driver bench, with the
-termination at the pad, gives 0.988 there.
+The lane's bit errors at ss and ff and the model's disagreement at ss have one family of causes.
+At ss the receive clock path spaces the four sampling clocks 43.2, 55.1, 45.9 and 55.7 ps, so
+phase 0 samples within about 5 ps of its eye's closing edge, and the model, whose clock-pad run
+still uses `tx_slice` and leaves out the slicer's resolving time, places that instant earlier
+than the lane does (`doc/notes/lane-ss-late-phase.md`). At ff the model puts the low threshold
+three taps below the eye centre (19 against 22), and two symbols 0 are read as 1. These rows
+and the flow, firmware, mismatch and fault parts not built yet are listed with their reasons in
+`signoff/pending`, which CI prints.
 
-![Receive-pad eye at tt from the lane run](doc/plots/lane_eye_tt.png)
+![Receive-pad eye at ss from the lane run](doc/plots/lane_eye_ss.png)
 
-The eye plot is written by `benches/lane.py` into its run folder and copied here.
-
-Rows not met, and every part of the specification not built yet, are listed with their reasons
-in `signoff/pending`, which CI prints.
+The eye plots are written by `benches/lane.py` into its run folder and copied to `doc/plots/`.
 
 ## Sign-off
 
@@ -76,51 +89,75 @@ failed is on the pending list.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine (Python packages are installed by pip):
+Two commands do all the set-up on a fresh machine (Python packages, cocotb among them, are
+installed by pip; ngspice, Icarus, Yosys and signoff come with the machine):
 
 | command | what it does |
 |---|---|
-| `make test` | builds the sizing tables and the channel, then runs the pytest suite |
-| `make lane` | runs the lane bench at tt and prints its figures (about 55 minutes of one core) |
+| `make test` | builds the sizing tables and the channel, checks the RTL with Yosys, then runs the pytest suite |
+| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 45 to 55 CPU minutes) |
 
-Other targets: `make dcdl`, `make driver`, `make channel-bench` (one bench at `CORNER=tt`, `ss`
-or `ff`), `make signoff` (every row at every corner). `.ci/run` installs what it uses, builds,
-tests and runs `signoff run` whole, then prints `signoff/pending`. A CI run takes about an hour
-on 8 cores, over the 30 minutes it aims at: the lane runs about 55 minutes at tt and at ss, the
-three corners in parallel, because the 2,850 BSIM-CMG devices of the lane cost about 130 CPU
-seconds a simulated nanosecond.
+Other targets run one bench at one corner: `make model`, `make detector`, `make dcdl`,
+`make driver`, `make channel-bench`, and `make logic` (the cocotb bench, no corner). `make rtl`
+checks the RTL with Yosys and `make rtl-smoke` runs the logic's directed Icarus test. `make
+signoff` runs every row at every corner. `.ci/run` installs what it uses, builds, tests and runs
+`signoff run` whole, then prints `signoff/pending`.
+
+### CI
+
+CI_TIME_LINE
+
+## Training loop
+
+The logic (`rtl/README.md`) corrects the nine pins in turn. For each pin it checks that the
+detector sees the pin (1110 less 0001 must read half the pad swing), then searches the I duty,
+Q duty and I/Q phase knobs with pattern and complement pairs, four conversions a compare, and
+closes each knob with a compare of codes c and c+1. A knob that saturates ends the pin with a
+range error, a reading that no 25 to 75 % pattern can give ends it with a detector error, and a
+time-out catches a hung pin.
+
+The `model` bench (`doc/model.md`) runs short transistor decks of its corner (delay lines,
+levels, DQ and clock pad edges, the receive clock path per strobe code), writes the plant file
+that `akapam/plant.py` reads, closes the logic around it in Icarus (`tb/run.py`), and prints the
+correction time and the residual skew, duty and STATUS errors at the logic's codes. It then
+builds the statistical eye of the nine pins with the neighbours' phase swept across the UI, and
+picks the de-emphasis code, the strobe code, the three thresholds and the worst neighbour phase.
+
+The `logic` bench (`tb/README.md`) closes the FSM around the plant in thirteen cocotb cases:
+nominal at the tt, ss and ff plants, a clock error beyond the delay lines' range, stuck and noisy
+comparators, a held bus and a wrong pin select, the I/Q window at Q 32 and QB 12, de-emphasis at
+code 7, a time-out, and the PRBS-15 checker realigning after a two-UI shift. A reset test in
+Icarus counts unknown outputs.
 
 ## Lane bench
 
-`benches/lane.py` runs three ngspice decks at the corner that signoff gives:
+`benches/lane.py` does the model bench's work in its own run folder, writes `lane_codes.json`
+from the logic's codes (pin dq0 for the DQ, pin 8 for the clock lane, the logic's trim) and the
+model's picks, runs the staircase deck `benches/staircase.sp` (levels held 32 UI or more, for
+RLM), then the hand-written lane deck `benches/lane.sp`. The deck includes the three slices, the
+channel and one stimulus file that the script writes (bench sources, register levels, initial
+conditions, stop time), so it can be opened and run by hand from a run folder. It sends a
+warm-up word, the pad clocks 1100 and 0110 with de-emphasis off, then 208 PRBS-7 symbols, and
+prints the lane figures, the model's eye on the same symbols and neighbours, and the agreement.
 
-1. A table deck: one delay line at each trim and code 0, 21, 42 and 63, and the strobe line at
-   five codes. The delay line's trim is picked by the range rule of the `dcdl` bench.
-2. A calibration run of the whole lane on the pad patterns 1100 and 0110 and a short PRBS.
-   Its pad crossings give the four delay codes of the DQ pin and of the clock lane, its receive
-   pad gives the strobe code that puts the slicer clocks at the eye centre, and the eye centres
-   give the three threshold codes. This stands in for the correction logic and the model until
-   they exist, and it reads the pad crossings directly rather than through the detector.
-3. The lane run: a level staircase and the two pad clocks with de-emphasis off, then a
-   de-emphasis write and two PRBS-7 periods. It prints the specification's lane figures.
-
-Bench clocks have 54 % duty and Q 8 ps late, with 12 ps edges behind 50 ohm; the words come
-from 100 ohm sources launched after the falling 1.25 GHz edge; the neighbours are 40 ohm
-sources with 12 ps edges and PAM-4 levels. The de-emphasis code (2) and the neighbours' phase
-(aligned to the victim's UI) are fixed until the model picks them.
+Bench clocks have 54 % duty and Q 8 ps late, with 12 ps edges behind 50 ohm. Other errors can be
+run with `AKAPAM_CLOCK_DUTY` and `AKAPAM_CLOCK_SKEW_PS`, which reach the plant and the lane's
+clocks alike. The words come from 100 ohm sources launched after the falling 1.25 GHz edge, and
+the neighbours are 40 ohm sources with 12 ps edges and PAM-4 levels at the model's worst phase.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| `spice/` | leaf blocks (`tx/`, `rx/`) and the slice levels |
-| `benches/` | the benches that signoff runs |
+| `spice/` | leaf blocks (`tx/`, `rx/`, `detector/`) and the slice levels |
+| `benches/` | ngspice decks and the bench scripts that signoff runs |
 | `sizing/` | gm/ID, on-resistance and delay characterisation, and the tables it writes |
 | `channel/` | the RLGC definition, its generator, and the generated ladder subcircuit |
-| `akapam/` | Python: measurements, correction arithmetic, channel, lane deck |
+| `akapam/` | Python: measurements, channel, plant, model, lane and staircase stimulus |
+| `rtl/`, `tb/` | the training logic in SystemVerilog and its cocotb bench |
 | `signoff/` | the configuration, the locked limits, `pending` |
-| `tests/` | pytest |
-| `doc/` | datasheet, design review, notes on design failures, plots |
+| `tests/` | pytest; `tests/cases/` holds the project's own inputs |
+| `doc/` | datasheet, design review, model, notes on design failures, plots |
 
 ## Notes
 
@@ -129,6 +166,7 @@ sources with 12 ps edges and PAM-4 levels. The de-emphasis code (2) and the neig
   checked against. `doc/notes/channel-ladder-sections.md` has the reasons.
 - ngspice finds no DC solution for the receive clock path, so every lane deck starts from zero
   with ramped supplies (`uic`).
-- Junction capacitance comes from the BSIM-CMG model's fin geometry; the kit's device has no
-  area parameters. Wire loads are 0.15 fF on every local net and 1 fF between blocks, times
-  `wscale`.
+- The kit's FinFET cards set no source or drain junction parameters, so a node between two
+  devices carries only gate and overlap capacitance and its wire load. Wire loads are 0.15 fF on
+  every local net and 1 fF between blocks, times `wscale`; a drawn capacitor takes the nominal
+  wire.

@@ -21,8 +21,9 @@ stimulus file that the script writes (`stimulus.inc`). Two run at once.
 | clock pad | `ck_pad.sp` | the clock lane's 1010 and 0101 edges into the clock line |
 | receive clock | `strobe.sp` | CK pad to each slicer clock at strobe codes 0, 32, 64, 96 and 127 (receiver, strobe line, phase buffer, divider, sampling clock buffer and slicer loads) |
 
-The clock-lane replica `spice/ck_slice.sp` is not in the repository yet, so the clock pad run
-uses `tx_slice` as the clock transmitter, and the log says so.
+The clock pad run still uses `tx_slice` as the clock transmitter, although the lane's clock
+lane is the replica `spice/ck_slice.sp`, whose ck1 and ck3 carry no serializer load. The log says
+so, and the difference stands in `signoff/pending` as `ck_slice_model`.
 
 Both transmitter runs sit at the trim the range rule picks, with codes that already remove the
 bench clocks' nominal errors. The plant's clock errors are the measured edges less the delay
