@@ -3,9 +3,9 @@ Akapam datasheet
 
 Akapam is the write-data slice of a DRAM interface: eight POD PAM-4 transmitters at 20 GBd,
 a forwarded 10 GHz clock sent by a ninth copy of the transmitter, and the DRAM-side receiver,
-on the ASAP7 low-threshold FinFETs at 0.7 V. Every figure here comes from a transistor-level
-(schematic) ngspice run of a committed bench and names it. No block is drawn yet, so nothing is
-from an extracted layout, and nothing here comes from a model.
+on the ASAP7 low-threshold FinFETs at 0.7 V. Every figure here names the committed bench that
+made it and says whether it comes from a transistor-level (schematic) ngspice run or from the
+model. No block is drawn yet, so nothing is from an extracted layout.
 
 Corners are those of the specification: tt (0.70 V, 25 C, resistors and capacitors nominal),
 ss (0.665 V, 105 C, +20 %) and ff (0.735 V, -10 C, -20 %). Local nets carry 0.15 fF and nets
@@ -14,12 +14,15 @@ between blocks 1 fF.
 Lane
 ----
 
-The ``lane`` bench runs one DQ transmitter between two 40 ohm neighbours with 12 ps edges,
-the forwarded-clock transmitter, the channel and the receiver, all transistors, at the corner
-that signoff gives. The bench clocks have 54 % duty and Q 8 ps late. Codes come from a
-calibration run of the same deck (see the README), de-emphasis is code 2, and the neighbours'
-symbol boundaries are aligned with the victim's. The run then sends a four-UI level staircase,
-the pad clocks 1100 and 0110 with de-emphasis off, and two PRBS-7 periods.
+The ``lane`` bench runs one DQ transmitter between two 40 ohm neighbours with 12 ps edges, the
+clock-lane replica (``spice/ck_slice.sp``), the channel and the receiver, all transistors, at the
+corner that signoff gives. The bench clocks have 54 % duty and Q 8 ps late. The bench first does
+the model bench's work in its own folder (block runs, plant file, the logic closed around it in
+Icarus, the model's picks), then runs the RLM staircase deck and the lane deck on the logic's
+delay codes and trim and the model's de-emphasis, strobe, thresholds and neighbour phase. The
+lane deck sends a warm-up word, the pad clocks 1100 and 0110 with de-emphasis off, and 208
+PRBS-7 symbols, of which 416 bits are compared. Figures are schematic, from ``signoff sim`` runs
+of the committed bench.
 
 .. list-table::
    :header-rows: 1
@@ -29,63 +32,84 @@ the pad clocks 1100 and 0110 with de-emphasis off, and two PRBS-7 periods.
      - ss
      - ff
      - limit
+   * - codes: DQ I, Q, IB, QB / clock lane / trim
+     - 54 34 32 12 / 53 33 31 11 / 2
+     - 55 36 31 12 / 56 33 31 9 / 0
+     - 54 34 33 13 / 53 34 32 14 / 3
+     -
+   * - model picks: strobe, thresholds, de-emphasis, neighbour offset
+     - 5, 19 34 48, 2, 11.1 ps
+     - 39, 20 34 48, 2, 34.3 ps
+     - 110, 19 33 47, 2, 48.0 ps
+     -
    * - bit errors, of bits compared
-     - 0 of 512
-     - 0 of 512
-     - not run
+     - 0 of 416
+     - 11 of 416
+     - 2 of 416
      - 0
    * - eye height, worst of 4 phases by 3 eyes (mV)
-     - 30.6
-     - 23.3
-     - not run
+     - 39.2
+     - 21.2
+     - 35.9
      - at least 16
    * - eye width (UI)
-     - 0.53
+     - 0.54
      - 0.50
-     - not run
+     - 0.56
      - at least 0.25
    * - residual quadrature skew at the pad (ps)
-     - 0.10
-     - 0.04
-     - not run
+     - 0.41
+     - 0.31
+     - 0.52
      - at most 2.5
    * - residual duty error at the pad (%)
-     - 0.18
-     - 0.23
-     - not run
+     - 0.68
+     - 1.06
+     - 1.01
      - at most 2
-   * - RLM at the pad, de-emphasis off
-     - 0.929
-     - 0.865
-     - not run
+   * - RLM at the pad, de-emphasis off (staircase deck)
+     - 0.980
+     - 0.985
+     - 0.971
      - at least 0.92
    * - energy (pJ/b)
-     - 0.179
+     - 0.180
      -
      -
-     - at most 1.1
-   * - delay codes I, Q, IB, QB (DQ)
-     - 51, 32, 31, 12
-     - 53, 34, 28, 10
+     - at most 1.1 at tt
+   * - model eye height / width on the same symbols (mV / UI)
+     - 41.4 / 0.57
+     - 37.4 / 0.57
+     - 41.8 / 0.58
      -
-     -
-   * - strobe and threshold codes
-     - 66; 22, 33, 47
-     - 30; 22, 32, 46
-     -
-     -
+   * - model against transistors, height / width (%)
+     - 5.6 / 4.9
+     - 76.5 / 15.2
+     - 16.5 / 3.1
+     - at most 20
+   * - sampling clocks 0-1, 1-2, 2-3, 3-0 (ps)
+     - 47.3 51.9 48.3 52.5
+     - 43.2 55.1 45.9 55.7
+     - 48.8 50.5 49.9 50.8
+     - 50 each
+   * - CPU seconds, whole bench (transistor lane)
+     - 3,000 (2,064)
+     - 2,627 (1,760)
+     - 3,269 (2,301)
+     - 1,800 (budget)
 
-Before correction the DQ pad boundaries sat +0.46, +0.98 and +1.22 ps (tt) and +0.42, +3.36
-and +3.30 ps (ss) from their ideal places against I, after the delay lines had already taken
-the bench's 8, 8 and 16 ps. The energy splits into 0.075 pJ/b for the DQ transmitter, 0.077
-for its termination, 0.005 for the slicers and ladder, and 0.023 for an eighth of the clock
-lane. The RLM miss comes from the staircase: four UI per level at the transmit pad, where the
-levels still droop through the channel's transient.
+The ss bit errors are eight of nine on slicer phase 0, which samples within about 5 ps of its
+eye's closing edge because the receive clock path spaces the sampling clocks unevenly. At each
+wrong decision the pad is 8 to 25 mV on the right side of the threshold, so the slicer's
+resolving time at that edge decides it (``doc/notes/lane-ss-late-phase.md``). At ff two symbols
+0 are read as 1 with the pad 2.4 and 4.5 mV below the low threshold, which the model put at tap
+19 while the lane's eye centre is at tap 22. The model's height at ss is far above the
+transistors' for the same reason as the errors: its clock-pad run uses ``tx_slice`` and it leaves
+out the slicer's resolving time, so it places phase 0's decision instant earlier. The energy
+splits into 0.075 pJ/b for the DQ transmitter, 0.078 for its termination, 0.005 for the slicers
+and ladder, and an eighth of the clock lane's supplies.
 
-.. image:: plots/lane_eye_tt.png
-
-At ff the calibration run stops at 3.0 ns with "Timestep too small" on the bench clock node,
-so the lane has no ff figures yet (``doc/notes/lane-ff-clock-node.md``).
+.. image:: plots/lane_eye_ss.png
 
 Transmitter
 -----------
@@ -288,7 +312,7 @@ about 0.18 V at the pad, a two-inverter stand-in for the phase buffer) gives:
      - value
      - budget
    * - CK pad to sampling clocks, strobe code 0 / 64 / 127 (ps)
-     - 176.7 / 220.9 / 270.6
+     - 177.4 / 222.2 / 271.9
      -
    * - strobe line alone, codes 0 to 127 (ps)
      - 88.9 to 182.8
@@ -297,15 +321,132 @@ about 0.18 V at the pad, a two-inverter stand-in for the phase buffer) gives:
      - -0.86
      - under 1
    * - quadrature error of the whole path (ps)
-     - 1.51
+     - 1.55
      - under 1 for the divider
    * - sampling clock edge, 10 to 90 % (ps)
      - 7.9
      - 12 at ss
 
-In the lane bench's table deck the strobe line passes a 10 GHz clock at code 64 but not at 96
-at ss, and at ff it spans 51.2 ps from code 0 to 127
-(``doc/notes/strobe_delay-load-at-ss.md``); both are open in ``signoff/pending``.
+The divider's write tails carry a drawn 0.5 fF each since the ff lane stopped there
+(``doc/notes/lane-ff-clock-node.md``); the figures above are from the ``rxclock`` run after that
+change. In the model bench's strobe run the path passes a 10 GHz clock up to code 96 but not at
+127 at ss, and at ff the strobe line spans about 52 ps (``doc/notes/strobe_delay-load-at-ss.md``);
+both are open in ``signoff/pending``.
+
+Detector
+--------
+
+The detector is shared by the nine pins. The selected pad's ``detector_switch`` feeds a
+two-section RC low-pass (20 kohm and 100 fF a section, 2 ns a pole), and a StrongARM with its
+latch compares the average with a 10-bit R-2R DAC (2.5 kohm ladder, 20 fF output) in a 10-step
+approximation at 625 MHz after 32 settling cycles. The ``detector`` bench drives the pad from a
+40 ohm source with 12 ps edges and converts pattern and complement pairs inside the transient,
+the approximation register running in Icarus through ``d_cosim``, with the boundary into slot 2
+moved by -6, +3 and +7 ps (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - largest error of a measured offset (ps)
+     - 0.110
+     - 0.070
+     - 0.110
+     - at most 0.5
+   * - slope (mV/ps)
+     - 1.736
+     - 1.662
+     - 1.823
+     -
+   * - 0001 / 1110 codes, difference
+     - 648 / 902, 254
+     - 644 / 900, 256
+     - 651 / 905, 254
+     - about 256
+   * - comparator offset before trim (mV)
+     - 5.63
+     - 4.72
+     - 7.21
+     - reported
+   * - DAC DNL, largest (LSB)
+     - 0.027
+     - 0.154
+     - 0.067
+     - under 0.5
+   * - ripple at 5 / 2.5 GHz, peak to peak (mV)
+     - 0.097 / 0.402
+     - 0.043 / 0.184
+     - 0.249 / 1.023
+     - 0.3 at 2.5 GHz
+   * - CPU seconds
+     - 850
+     - 905
+     - 880
+     -
+
+The offset figure is from the nominal devices; the mismatch bench that gives its sigma is not
+built yet. The ripple at 2.5 GHz misses at tt and ff (``doc/notes/lowpass-ripple-ff.md``).
+
+Training
+--------
+
+The logic (``rtl/README.md``) corrects the nine pins in turn with the detector, and the ``model``
+bench closes it around the plant file that its own block runs give (``doc/model.md``). Model
+figures, on schematic block runs of each corner, with the bench's nominal clock errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - correction of eight DQ pins and the clock (us)
+     - 111.0
+     - 113.2
+     - 111.6
+     - at most 400
+   * - residual skew, worst DQ pin (ps)
+     - 0.26
+     - 0.25
+     - 0.08
+     - at most 2.5
+   * - residual duty error, worst of nine pins with the clock lane's 10 GHz duty (%)
+     - 0.52
+     - 0.94
+     - 0.84
+     - at most 2
+   * - pins ending in a STATUS error
+     - 0
+     - 0
+     - 0
+     - 0
+   * - stretch: eye height at 1e-12, 0.5 mV rms noise and 0.4 ps rms jitter (mV)
+     - 0.65
+     - -3.06
+     - 2.21
+     - at least 10
+   * - PRBS-7 eye at the picks, lane definitions (mV / UI)
+     - 39.2 / 0.55
+     - 37.2 / 0.55
+     - 40.4 / 0.56
+     -
+
+The 1e-12 eye is an estimate from the model with the noise and jitter named, not a measured
+error rate. It misses the stretch goal at every corner: the channel's tail and both neighbours
+at their worst phase close it.
+
+.. image:: plots/model_bathtub_ss.png
+
+The ``logic`` bench runs thirteen cocotb cases around typed-in tt, ss and ff plants and a reset
+test in Icarus: 0 failures, 0 unknown output bits after reset, 113.8 us for the nominal tt
+correction, worst residual skew 0.39, 0.45 and 0.63 ps and duty error 0.64, 0.61 and 0.67 % at
+the tt, ss and ff plants (model).
 
 Open items
 ----------
