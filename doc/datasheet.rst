@@ -21,8 +21,8 @@ the model bench's work in its own folder (block runs, plant file, the logic clos
 Icarus, the model's picks), then runs the RLM staircase deck and the lane deck on the logic's
 delay codes and trim and the model's de-emphasis, strobe, thresholds and neighbour phase. The
 lane deck sends a warm-up word, the pad clocks 1100 and 0110 with de-emphasis off, and 208
-PRBS-7 symbols, of which 416 bits are compared. Figures are schematic, from ``signoff sim`` runs
-of the committed bench.
+PRBS-7 symbols, of which 416 bits are compared. Figures are schematic, from the last whole CI run
+on a clean clone (``signoff run``, 59 minutes on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -38,34 +38,34 @@ of the committed bench.
      - 54 34 33 13 / 53 34 32 14 / 3
      -
    * - model picks: strobe, thresholds, de-emphasis, neighbour offset
-     - 5, 19 34 48, 2, 11.1 ps
-     - 39, 20 34 48, 2, 34.3 ps
-     - 110, 19 33 47, 2, 48.0 ps
+     - 5, 20 34 48, 2, 11.1 ps
+     - 39, 19 33 47, 2, 28.0 ps
+     - 112, 21 35 48, 2, 48.0 ps
      -
    * - bit errors, of bits compared
      - 0 of 416
-     - 11 of 416
-     - 2 of 416
+     - 14 of 416
+     - 0 of 416
      - 0
    * - eye height, worst of 4 phases by 3 eyes (mV)
      - 39.2
-     - 21.2
-     - 35.9
+     - 24.9
+     - 29.8
      - at least 16
    * - eye width (UI)
      - 0.54
-     - 0.50
+     - 0.49
      - 0.56
      - at least 0.25
    * - residual quadrature skew at the pad (ps)
      - 0.41
-     - 0.31
+     - 0.22
      - 0.52
      - at most 2.5
    * - residual duty error at the pad (%)
      - 0.68
-     - 1.06
-     - 1.01
+     - 1.00
+     - 1.02
      - at most 2
    * - RLM at the pad, de-emphasis off (staircase deck)
      - 0.980
@@ -78,36 +78,34 @@ of the committed bench.
      -
      - at most 1.1 at tt
    * - model eye height / width on the same symbols (mV / UI)
-     - 41.4 / 0.57
-     - 37.4 / 0.57
-     - 41.8 / 0.58
+     - 41.3 / 0.57
+     - 36.7 / 0.56
+     - 42.2 / 0.59
      -
    * - model against transistors, height / width (%)
-     - 5.6 / 4.9
-     - 76.5 / 15.2
-     - 16.5 / 3.1
+     - 5.3 / 5.7
+     - 47.3 / 13.1
+     - 41.8 / 6.4
      - at most 20
    * - sampling clocks 0-1, 1-2, 2-3, 3-0 (ps)
      - 47.3 51.9 48.3 52.5
-     - 43.2 55.1 45.9 55.7
-     - 48.8 50.5 49.9 50.8
+     - 43.3 55.2 46.1 55.5
+     - 48.9 50.4 50.0 50.7
      - 50 each
    * - CPU seconds, whole bench (transistor lane)
-     - 3,000 (2,064)
-     - 2,627 (1,760)
-     - 3,269 (2,301)
+     - 2,854 (1,956)
+     - 2,627 (1,755)
+     - 3,155 (2,228)
      - 1,800 (budget)
 
-The ss bit errors are eight of nine on slicer phase 0, which samples within about 5 ps of its
-eye's closing edge because the receive clock path spaces the sampling clocks unevenly. At each
-wrong decision the pad is 8 to 25 mV on the right side of the threshold, so the slicer's
-resolving time at that edge decides it (``doc/notes/lane-ss-late-phase.md``). At ff two symbols
-0 are read as 1 with the pad 2.4 and 4.5 mV below the low threshold, which the model put at tap
-19 while the lane's eye centre is at tap 22. The model's height at ss is far above the
-transistors' for the same reason as the errors: its clock-pad run uses ``tx_slice`` and it leaves
-out the slicer's resolving time, so it places phase 0's decision instant earlier. The energy
-splits into 0.075 pJ/b for the DQ transmitter, 0.078 for its termination, 0.005 for the slicers
-and ladder, and an eighth of the clock lane's supplies.
+The ss bit errors come from slicer phase 0, which samples within about 5 ps of its eye's
+closing edge because the receive clock path spaces the sampling clocks unevenly, so the
+slicer's resolving time at that edge decides them (``doc/notes/lane-ss-late-phase.md``). The
+model's height is far above the transistors' at ss and ff for the same reason: its clock-pad run
+uses ``tx_slice`` and it leaves out the slicer's resolving time, so it places the decision
+instants earlier than the lane, where the eye is higher. The energy splits into 0.075 pJ/b for
+the DQ transmitter, 0.078 for its termination, 0.005 for the slicers and ladder, and an eighth
+of the clock lane's supplies.
 
 .. image:: plots/lane_eye_ss.png
 
@@ -342,7 +340,7 @@ latch compares the average with a 10-bit R-2R DAC (2.5 kohm ladder, 20 fF output
 approximation at 625 MHz after 32 settling cycles. The ``detector`` bench drives the pad from a
 40 ohm source with 12 ps edges and converts pattern and complement pairs inside the transient,
 the approximation register running in Icarus through ``d_cosim``, with the boundary into slot 2
-moved by -6, +3 and +7 ps (schematic).
+moved by -6, +3 and +7 ps (schematic, CI run).
 
 .. list-table::
    :header-rows: 1
@@ -383,9 +381,9 @@ moved by -6, +3 and +7 ps (schematic).
      - 0.249 / 1.023
      - 0.3 at 2.5 GHz
    * - CPU seconds
-     - 850
-     - 905
-     - 880
+     - 796
+     - 832
+     - 806
      -
 
 The offset figure is from the nominal devices; the mismatch bench that gives its sigma is not
@@ -396,7 +394,8 @@ Training
 
 The logic (``rtl/README.md``) corrects the nine pins in turn with the detector, and the ``model``
 bench closes it around the plant file that its own block runs give (``doc/model.md``). Model
-figures, on schematic block runs of each corner, with the bench's nominal clock errors:
+figures, on schematic block runs of each corner, with the bench's nominal clock errors, from the
+same CI run:
 
 .. list-table::
    :header-rows: 1
@@ -427,14 +426,14 @@ figures, on schematic block runs of each corner, with the bench's nominal clock 
      - 0
      - 0
    * - stretch: eye height at 1e-12, 0.5 mV rms noise and 0.4 ps rms jitter (mV)
-     - 0.65
-     - -3.06
-     - 2.21
+     - 1.25
+     - -5.03
+     - 4.68
      - at least 10
    * - PRBS-7 eye at the picks, lane definitions (mV / UI)
-     - 39.2 / 0.55
-     - 37.2 / 0.55
-     - 40.4 / 0.56
+     - 39.0 / 0.55
+     - 37.6 / 0.55
+     - 37.8 / 0.57
      -
 
 The 1e-12 eye is an estimate from the model with the noise and jitter named, not a measured

@@ -45,7 +45,7 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - serious
      - Budget redone at 0.665 V: 20 to 27 mV for pad edges of 25 to 15 ps, less 2 to 4 mV.
        Pad edges under 15 ps at ss, and a 60 ohm termination as the next lever.
-     - Lane ``eye_height`` row at every corner (39.2, 21.2 and 35.9 mV at tt, ss and ff).
+     - Lane ``eye_height`` row at every corner (39.2, 24.9 and 29.8 mV at tt, ss and ff).
        The ``model`` bench logs each eye at 1e-12 for every de-emphasis code with the
        neighbours' phase swept; code 2 is best at every corner.
    * - 5
@@ -80,9 +80,9 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - The model reads that path per corner and strobe code, rising and falling, from the
        block runs.
      - The ``model`` bench's ``strobe`` run gives the CK pad to each slicer clock at five
-       strobe codes, rising and falling. ``agree_height`` misses at ss (76.5 %), since the
-       model places phase 0's instant earlier than the lane; ``agree_width`` is met at every
-       corner.
+       strobe codes, rising and falling. ``agree_height`` misses at ss and ff (47.3 and
+       41.8 %), since the model places the decision instants earlier than the lane;
+       ``agree_width`` is met at every corner.
    * - 9
      - Logic to serializer at 1.25 GHz: launch and load edges coincide within 32 ps, so a
        same-edge launch breaks hold, and nine dividers released at different times break
@@ -166,9 +166,9 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - Fewer device evaluations: no calibration run, a clock lane without serializers, about
        420 compared bits, the staircase on a short deck of its own.
-     - Every bench logs its CPU seconds by step. The transistor lane takes 2,064, 1,760 and
-       2,301 CPU s at tt, ss and ff and the whole lane bench 3,000, 2,627 and 3,269 s, still
-       over 30 CPU minutes: listed as ``lane_cpu``.
+     - Every bench logs its CPU seconds by step. In the last CI run the transistor lane took
+       1,956, 1,755 and 2,228 CPU s at tt, ss and ff and the whole lane bench 2,854, 2,627
+       and 3,155 s, still over 30 CPU minutes: listed as ``lane_cpu``.
    * - 17
      - ``delay_line``'s drawn capacitors were cut by ``0.15 fF * wscale``, so at wscale 2
        they went negative.
@@ -198,8 +198,8 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        after reset, nodes of about 0.4 fF since the kit's cards carry no junction
        capacitance. Each now carries 0.5 fF. No tolerance or step was changed.
      - Whole lane deck at ff runs to 4.5 ns at strobe codes 32 and 64, where it stopped at
-       0.48 and 0.88 ns before (``doc/notes/lane-ff-clock-node.md``). The lane bench at ff runs through (2 of 416 bits in error, for another reason, listed
-       under ``prbs_corners``).
+       0.48 and 0.88 ns before (``doc/notes/lane-ff-clock-node.md``). The lane bench at ff
+       runs through with 0 of 416 bits in error (last CI run).
    * - 21
      - The neighbours switched aligned with the victim and de-emphasis was fixed at 2, so the
        rows were not taken at the worst aggressor phase.
@@ -265,6 +265,6 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - Find where it arises in the lane's own deck and hold the whole receive clock path's
        duty under 1 ps. The lane logs the spacing.
-     - The lane logs the spacing at every corner: 47.3, 51.9, 48.3, 52.5 ps at tt and 43.2,
-       55.1, 45.9, 55.7 ps at ss. Not fixed yet: listed as ``receive_clock_quadrature``; it
+     - The lane logs the spacing at every corner: 47.3, 51.9, 48.3, 52.5 ps at tt and 43.3,
+       55.2, 46.1, 55.5 ps at ss (last CI run). Not fixed yet: listed as ``receive_clock_quadrature``; it
        is behind the ss bit errors.

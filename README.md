@@ -42,39 +42,38 @@ serializer or retimer. Leaf blocks are one file each under `spice/tx/`, `spice/r
 Every lane and block figure below is from a transistor-level (schematic) ngspice run of the
 named bench at the corner given; nothing is extracted from a layout, since no block is drawn.
 Model figures come from the Python model built on that corner's block runs, with the logic
-closed around it in Icarus. The lane and model figures are from `signoff sim` runs of the
-benches as committed, made before the final CI run (see "CI" below). The lane compares 208
-PRBS-7 symbols (416 bits) a corner and so proves no error rate.
+closed around it in Icarus. Every figure is from one whole `.ci/run` on a clean clone of the
+commit that added these results (see "CI" below). The lane compares 208 PRBS-7 symbols (416
+bits) a corner and so proves no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS bit errors | 0 | 0 of 416 | **11 of 416** | **2 of 416** | lane |
-| eye height, worst of 12 eyes | 16 mV | 39.2 mV | 21.2 mV | 35.9 mV | lane |
-| eye width | 0.25 UI | 0.54 UI | 0.50 UI | 0.56 UI | lane |
-| residual quadrature skew at the pad | 2.5 ps | 0.41 ps | 0.31 ps | 0.52 ps | lane |
-| residual duty error at the pad | 2 % | 0.68 % | 1.06 % | 1.01 % | lane |
+| PRBS bit errors | 0 | 0 of 416 | **14 of 416** | 0 of 416 | lane |
+| eye height, worst of 12 eyes | 16 mV | 39.2 mV | 24.9 mV | 29.8 mV | lane |
+| eye width | 0.25 UI | 0.54 UI | 0.49 UI | 0.56 UI | lane |
+| residual quadrature skew at the pad | 2.5 ps | 0.41 ps | 0.22 ps | 0.52 ps | lane |
+| residual duty error at the pad | 2 % | 0.68 % | 1.00 % | 1.02 % | lane |
 | RLM at the pad, de-emphasis off | 0.92 | 0.980 | 0.985 | 0.971 | lane (staircase deck) |
 | energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.180 pJ/b | | | lane |
-| model against transistors, eye height | 20 % | 5.6 % | **76.5 %** | 16.5 % | lane |
-| model against transistors, eye width | 20 % | 4.9 % | 15.2 % | 3.1 % | lane |
+| model against transistors, eye height | 20 % | 5.3 % | **47.3 %** | **41.8 %** | lane |
+| model against transistors, eye width | 20 % | 5.7 % | 13.1 % | 6.4 % | lane |
 | correction of eight DQ pins and the clock | 400 us | 111.0 us | 113.2 us | 111.6 us | model |
 | residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.26 ps / 0.52 % | 0.25 ps / 0.94 % | 0.08 ps / 0.84 % | model |
 | pins ending in a STATUS error | 0 | 0 | 0 | 0 | model |
-| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter) | 10 mV | 0.65 mV | -3.1 mV | 2.2 mV | model, estimate |
+| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter) | 10 mV | 1.2 mV | -5.0 mV | 4.7 mV | model, estimate |
 | detector timing error | 0.5 ps | 0.110 ps | 0.070 ps | 0.110 ps | detector |
 | delay-line range / largest step | 24 ps / 0.5 ps | 25.6 / 0.41 ps | 26.9 / 0.43 ps | 26.0 / 0.42 ps | dcdl |
 | de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
 | channel loss / FEXT at 10 GHz / pulse error | 5.8 to 6.2 dB / -36 to -34 dB / 3 % | 6.01 dB / -34.9 dB / 1.05 % | | | channel |
 | logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 13 / 0 | | | logic |
 
-The lane's bit errors at ss and ff and the model's disagreement at ss have one family of causes.
-At ss the receive clock path spaces the four sampling clocks 43.2, 55.1, 45.9 and 55.7 ps, so
-phase 0 samples within about 5 ps of its eye's closing edge, and the model, whose clock-pad run
-still uses `tx_slice` and leaves out the slicer's resolving time, places that instant earlier
-than the lane does (`doc/notes/lane-ss-late-phase.md`). At ff the model puts the low threshold
-three taps below the eye centre (19 against 22), and two symbols 0 are read as 1. These rows
-and the flow, firmware, mismatch and fault parts not built yet are listed with their reasons in
-`signoff/pending`, which CI prints.
+The lane's bit errors at ss and the model's disagreement at ss and ff have one cause. The model
+places the decision instants earlier than the lane does: its clock-pad run still uses
+`tx_slice`, it leaves out the slicer's resolving time, and at ss the receive clock path spaces
+the four sampling clocks 43.3, 55.2, 46.1 and 55.5 ps. So at ss phase 0 samples within about
+5 ps of its eye's closing edge, and at ff phase 3's middle eye is lower than the model expects
+(`doc/notes/lane-ss-late-phase.md`). These rows, and the flow, firmware, mismatch and fault parts
+not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ![Receive-pad eye at ss from the lane run](doc/plots/lane_eye_ss.png)
 
@@ -95,7 +94,7 @@ installed by pip; ngspice, Icarus, Yosys and signoff come with the machine):
 | command | what it does |
 |---|---|
 | `make test` | builds the sizing tables and the channel, checks the RTL with Yosys, then runs the pytest suite |
-| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 45 to 55 CPU minutes) |
+| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 45 to 55 CPU minutes of one core) |
 
 Other targets run one bench at one corner: `make model`, `make detector`, `make dcdl`,
 `make driver`, `make channel-bench`, and `make logic` (the cocotb bench, no corner). `make rtl`
@@ -105,7 +104,12 @@ signoff` runs every row at every corner. `.ci/run` installs what it uses, builds
 
 ### CI
 
-CI_TIME_LINE
+The last whole `.ci/run` on a clean clone with an empty HOME exited 0 with SIGNOFF OPEN (25 of 31
+spec items passed, the rest on the pending list). It took 59 minutes on 8 cores, about 250 CPU
+minutes in all: the lane bench 48 to 53 CPU minutes a corner (the transistor lane alone 29 to 37),
+the detector 13 to 14, the model about 10, and the logic bench 12. That is over the 45 minutes and
+150 CPU minutes that CI aims at, and a 2-core machine would need about two hours, so the cost is
+listed in `signoff/pending` (`lane_cpu`, `detector_cpu`, `ci_cpu`).
 
 ## Training loop
 

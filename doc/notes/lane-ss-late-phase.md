@@ -44,3 +44,11 @@ signoff/akapam.toml lane --corner ss`), codes DQ 55, 36, 31, 12, clock lane 56, 
 strobe 39, thresholds 20, 34, 48, de-emphasis 2, aggressors 34.3 ps, and at ff with DQ 54, 34,
 33, 13, clock lane 53, 34, 32, 14, trim 3, strobe 110, thresholds 19, 33, 47, de-emphasis 2,
 aggressors 48.0 ps. The shifts were read from those runs' saved waves.
+
+**After the model's termination change.** The figures above are from `signoff sim` runs made
+before the model took its receive termination from the level table. In the CI run of the same
+benches afterwards the picks moved (thresholds 19, 33, 47 and neighbours at 28.0 ps at ss; 21,
+35, 48 and strobe 112 at ff), and the lane gave 14 of 416 bits wrong at ss with a 24.9 mV eye
+(model 36.7 mV, 47.3 % apart), and 0 of 416 at ff with a 29.8 mV eye (model 42.2 mV, 41.8 %
+apart). The ff eye is now set by phase 3's middle eye, which the model again places too high
+because it samples earlier than the lane does. The fix above stands for both corners.
