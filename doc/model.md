@@ -135,7 +135,8 @@ Figures are from the model (not transistors), built on schematic block runs. Eac
 eye figures below come from the bench's model step run again on those same block runs
 (`python3 benches/model.py model`, which runs the logic again) after the receive termination was
 taken from the level table. The logic's figures are the same in both. The bench clocks had 54 %
-duty and Q 8 ps late.
+duty and Q 8 ps late. The last whole CI run on a clean clone gave the same correction, skew, duty,
+picks and eye figures; the plots below are from that run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
