@@ -105,9 +105,11 @@ signoff` runs every row at every corner. `.ci/run` installs what it uses, builds
 ### CI
 
 The last whole `.ci/run` on a clean clone with an empty HOME exited 0 with SIGNOFF OPEN (25 of 31
-spec items passed, the rest on the pending list). It took 59 minutes on 8 cores, about 250 CPU
-minutes in all: the lane bench 48 to 53 CPU minutes a corner (the transistor lane alone 29 to 37),
-the detector 13 to 14, the model about 10, and the logic bench 12. That is over the 45 minutes and
+spec items passed, the rest on the pending list). It took 59 minutes on 8 cores and about 250 CPU
+minutes in all. The lane, detector and model benches log their own CPU time: 144, 41 and 31
+minutes over the three corners (the lane 48 to 53 minutes a corner, its transistor deck alone 29
+to 37). The logic bench's 12 minutes come from an earlier run of the same bench, and the short
+block benches' 10 to 20 minutes are estimated from their run folders' times, since they log none. That is over the 45 minutes and
 150 CPU minutes that CI aims at, and a 2-core machine would need about two hours, so the cost is
 listed in `signoff/pending` (`lane_cpu`, `detector_cpu`, `ci_cpu`).
 
