@@ -5,9 +5,9 @@ import math
 import numpy as np
 
 from akapam import eye, lane, measure, model
+from akapam.plant import PIN_NAMES as PINS
 
 LOGIC_CLOCK_HZ = 625e6
-PINS = [f"dq{p}" for p in range(8)] + ["ck"]
 ERROR_FIELDS = ("range", "detector", "time-out")
 
 

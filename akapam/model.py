@@ -8,127 +8,47 @@ import numpy as np
 from scipy.signal import fftconvolve
 
 from akapam import eye
-from akapam.waves import crossings, finite_number, finite_vector
+from akapam.plant import Plant
+from akapam.waves import crossings
 
 UI_PS = 50.0
-CYCLE_PS = 200.0
-PINS = tuple(f"dq{p}" for p in range(8)) + ("ck",)
 TAPS = 64
 
 
-# Plant file
+# Plant file and exact nulls
 
 
-def check_plant(plant):
-    """Raise ValueError unless `plant` holds every field of the plant file with sane values."""
-    try:
-        vdd = finite_number("vdd", plant["vdd"])
-        tables = plant["delay_line_ps"]
-        pins = plant["pins"]
-        comparator, dac = plant["comparator"], plant["dac"]
-        plant["corner"], plant["generator"]
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"plant file lacks {error}") from None
-    if sorted(tables) != ["0", "1", "2", "3"]:
-        raise ValueError("delay_line_ps needs trims 0 to 3")
-    for trim, table in tables.items():
-        table = finite_vector(f"delay_line_ps[{trim}]", table, 64)
-        if table.size != 64 or table[0] != 0 or np.any(np.diff(table) <= 0):
-            raise ValueError(f"delay_line_ps[{trim}] must be 64 rising delays from 0")
-    if [pin.get("name") for pin in pins] != list(PINS):
-        raise ValueError("pins must be dq0..dq7 then ck")
-    for pin in pins:
-        for key in ("clock_error_ps", "asymmetry_ps", "level_v"):
-            values = finite_vector(f"{pin['name']}.{key}", pin.get(key), 4)
-            if values.size != 4:
-                raise ValueError(f"{pin['name']}.{key} needs four values")
-        if np.any(np.diff(pin["level_v"]) <= 0) or max(pin["level_v"]) > 1.1 * vdd:
-            raise ValueError(f"{pin['name']}: levels must rise and stay within the supply")
-    finite_number("offset_mv", comparator.get("offset_mv"))
-    if finite_number("noise_mv", comparator.get("noise_mv")) < 0:
-        raise ValueError("comparator noise must not be negative")
-    if dac.get("bits") != 10 or finite_number("full_scale_v", dac.get("full_scale_v")) <= 0:
-        raise ValueError("the DAC must be 10 bits with a positive full scale")
-    return plant
-
-
-def write_plant(path, plant):
-    check_plant(plant)
+def write_plant(path, data):
+    """Write a plant file after akapam.plant has read it back without complaint."""
+    Plant(data)
     with open(path, "w") as handle:
-        json.dump(plant, handle, indent=1)
+        json.dump(data, handle, indent=1)
         handle.write("\n")
 
 
-# Pad boundaries and residuals (ps)
-
-
-def boundary_times(clock_error_ps, table, codes):
-    """T_k = 50 k + clock error + delay-line delay at the phase's code."""
-    if len(codes) != 4 or any(not 0 <= c <= 63 for c in codes):
-        raise ValueError(f"four codes in 0..63 are needed, got {codes}")
-    return [UI_PS * k + clock_error_ps[k] + table[codes[k]] for k in range(4)]
-
-
-def pad_edges(pin, table, codes):
-    """Rising and falling pad times at each boundary: R_k = T_k, F_k = T_k + a_k."""
-    rise = boundary_times(pin["clock_error_ps"], table, codes)
-    return rise, [r + a for r, a in zip(rise, pin["asymmetry_ps"])]
-
-
-def dq_residuals(pin, table, codes):
-    """DQ skew (ps) and duty error (%) as the lane measures them from its 1100 and 0110 pad clocks."""
-    (r0, r1, _, _), (_, _, f2, f3) = pad_edges(pin, table, codes)
-    skew = abs((r1 + f3) / 2 - (r0 + f2) / 2 - UI_PS)
-    duty = max(abs((f2 - r0) / CYCLE_PS - 0.5), abs((f3 - r1) / CYCLE_PS - 0.5))
-    return skew, 100 * duty
-
-
-def clock_duty_error(pin, table, codes):
-    """The clock lane's 10 GHz duty error (%): the worse of its two high times against 50 ps."""
-    (r0, _, r2, _), (_, f1, _, f3) = pad_edges(pin, table, codes)
-    return 100 * max(abs(f1 - r0 - UI_PS), abs(f3 - r2 - UI_PS)) / (2 * UI_PS)
-
-
-def pad_average(pin, table, codes, pattern):
-    """Pad average of a repeating 4-UI pattern of symbols 0 and 3, such as '1100', in volts."""
-    if len(pattern) != 4 or set(pattern) - {"0", "1"}:
-        raise ValueError(f"pattern must be four of 0 and 1, got {pattern!r}")
-    rise, fall = pad_edges(pin, table, codes)
-    low, high = pin["level_v"][0], pin["level_v"][3]
-    bits = [int(c) for c in pattern]
-    high_time = 0.0
-    for k in range(4):
-        if bits[k] and not bits[k - 1]:
-            end = next(j for j in range(k + 1, k + 5) if not bits[j % 4])
-            high_time += (fall[end % 4] + CYCLE_PS * (end // 4)) - rise[k]
-    if all(bits):
-        high_time = CYCLE_PS
-    return low + (high - low) * high_time / CYCLE_PS
-
-
-def _knobs(pin, table, lane):
+def _knobs(plant, pin, trim):
     """Each knob as (codes it moves, the null it seeks as a function of the codes)."""
     def difference(a, b):
-        return lambda codes: pad_average(pin, table, codes, a) - pad_average(pin, table, codes, b)
+        return lambda codes: plant.average(pin, a, codes, trim) - plant.average(pin, b, codes, trim)
 
     def clock_phase(codes):
         # 1010 + 0101 against 1110 + 0001 reads (a1 + a2), so the null sits at T1 - T0 = 50 - a
-        rise, _ = pad_edges(pin, table, codes)
-        a = (pin["asymmetry_ps"][1] + pin["asymmetry_ps"][2]) / 2
-        return rise[1] - rise[0] - (UI_PS - a)
+        times = plant.boundary_times(pin, codes, trim)
+        asymmetry = plant.pin(pin).asymmetry_ps
+        return times[1] - times[0] - (UI_PS - (asymmetry[1] + asymmetry[2]) / 2)
 
-    phase = clock_phase if lane == "ck" else difference("1010", "0101")
+    phase = clock_phase if plant.pin(pin).name == "ck" else difference("1010", "0101")
     return [((2,), difference("1100", "0011")), ((3,), difference("0110", "1001")), ((1, 3), phase)]
 
 
-def settle_codes(pin, table, lane="dq"):
+def settle_codes(plant, pin, trim):
     """Codes at which every knob of the correction sits at its exact null, centred in the range.
 
-    This is the correction with a perfect detector; the bench uses it until the logic is closed
-    around the plant, and only for the eye. Among the starting codes whose nulls all land within
-    half a code step, the one with the most room at both ends of the range wins.
+    This is the correction with a perfect detector, logged beside the logic's codes. Among the
+    starting codes whose nulls all land within half a code step, the one with the most room at
+    both ends of the range wins.
     """
-    knobs = _knobs(pin, table, lane)
+    knobs = _knobs(plant, pin, trim)
     candidates = []
     for first in range(64):
         codes = [first, first, first, first]

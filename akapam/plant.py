@@ -166,6 +166,8 @@ class Plant:
                 raise ValueError(f"delay line at trim {trim} needs {CODES} codes, got {table.size}")
             if abs(table[0]) > 1e-9:
                 raise ValueError(f"delay line at trim {trim} must read 0 at code 0, got {table[0]}")
+            if np.any(np.diff(table) <= 0):
+                raise ValueError(f"delay line at trim {trim} must rise with the code")
             self.delay_line_ps[trim] = table
 
         pins = _field(data, "pins", where)
@@ -178,6 +180,8 @@ class Plant:
             levels = _four(f"{name} levels", _field(entry, "level_v", name))
             if np.any(np.diff(levels) <= 0):
                 raise ValueError(f"{name} levels must rise from symbol 0 to 3")
+            if levels[-1] > 1.1 * self.vdd:
+                raise ValueError(f"{name} levels must stay within the supply")
             self.pins.append(Pin(name,
                                  _four(f"{name} clock errors", _field(entry, "clock_error_ps", name)),
                                  _four(f"{name} asymmetry", _field(entry, "asymmetry_ps", name)),
@@ -189,7 +193,7 @@ class Plant:
         if self.noise_mv < 0:
             raise ValueError("noise_mv must not be negative")
         dac = _field(data, "dac", where)
-        self.dac_bits = _integer("dac bits", _field(dac, "bits", "dac"), 1, 16)
+        self.dac_bits = _integer("dac bits", _field(dac, "bits", "dac"), 10, 10)
         self.full_scale_v = finite_number("full_scale_v", _field(dac, "full_scale_v", "dac"))
         if self.full_scale_v <= 0:
             raise ValueError("full_scale_v must be positive")

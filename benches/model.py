@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from akapam import blocks, closing, correction, dcdl, eye, model  # noqa: E402
 from akapam import ngspice as spice  # noqa: E402
 from akapam.channel import load_rlgc  # noqa: E402
+from akapam.plant import Plant  # noqa: E402
 from akapam.lane import (  # noqa: E402
     BENCH_WIRE, CLOCK_START, Program, clock_sources, prbs7_symbols, strobe_initial, word_pwl,
 )
@@ -534,7 +535,7 @@ def bench(corner, simulate=True):
         log(f"{name} at the logic's codes: {skew}duty error {residual['duty_pct']:.3f} %")
     if logic["failed"]:
         log("logic bench checks failed: " + "; ".join(logic["failed"]))
-    exact = model.settle_codes(plant["pins"][0], built["tables"][logic["trim"]])
+    exact = model.settle_codes(Plant.load(plant_path), "dq0", logic["trim"])
     log(f"exact nulls of dq0 at the logic's trim, for comparison: {exact}")
     logic_table = built["tables"][logic["trim"]]
     built["dq"].shifts = shifts(logic_table, dq_codes, built["run_codes"], table)

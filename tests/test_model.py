@@ -1,12 +1,10 @@
-import copy
-
 import numpy as np
 import pytest
 
 from akapam import eye, model
+from akapam.plant import Plant
 
 VDD = 0.7
-LINEAR = [0.5 * c for c in range(64)]
 LEVELS = [VDD * (3 + n) / 6 for n in range(4)]
 
 
@@ -22,53 +20,17 @@ def plant():
             "dac": {"bits": 10, "full_scale_v": VDD}}
 
 
-def test_boundary_times_follow_the_plant_equation():
-    assert model.boundary_times([0, 8, 8, 16], LINEAR, [40, 24, 24, 8]) == pytest.approx([20, 70, 120, 170])
-    with pytest.raises(ValueError):
-        model.boundary_times([0, 8, 8, 16], LINEAR, [64, 0, 0, 0])
-
-
-def test_dq_residuals_see_skew_and_duty_with_their_signs():
-    skew, duty = model.dq_residuals(pin(), LINEAR, [32, 32, 32, 32])
-    # R0 0, R1 58, F2 108, F3 166: Q centre 112, I centre 54, 8 ps off
-    assert skew == pytest.approx(8.0)
-    assert duty == pytest.approx(4.0)
-    skew, duty = model.dq_residuals(pin(asymmetry=(0, 0, 2, 0)), LINEAR, [48, 32, 32, 16])
-    assert skew == pytest.approx(1.0)
-    assert duty == pytest.approx(1.0)
-    skew, _ = model.dq_residuals(pin(asymmetry=(0, 0, 0, 2)), LINEAR, [48, 32, 32, 16])
-    assert skew == pytest.approx(1.0)
-
-
-def test_clock_duty_error_takes_the_worse_half_period():
-    assert model.clock_duty_error(pin(asymmetry=(0, 1, 0, 0)), LINEAR, [48, 32, 32, 16]) == pytest.approx(1.0)
-    assert model.clock_duty_error(pin(asymmetry=(0, 0, 0, -3)), LINEAR, [48, 32, 32, 16]) == pytest.approx(3.0)
-
-
-def test_pad_average_counts_high_time():
-    even = pin(errors=(0, 0, 0, 0))
-    codes = [0, 0, 0, 0]
-    assert model.pad_average(even, LINEAR, codes, "1100") == pytest.approx((LEVELS[0] + LEVELS[3]) / 2)
-    assert model.pad_average(even, LINEAR, codes, "1110") == pytest.approx(LEVELS[0] + 0.75 * (LEVELS[3] - LEVELS[0]))
-    assert model.pad_average(even, LINEAR, codes, "0001") == pytest.approx(LEVELS[0] + 0.25 * (LEVELS[3] - LEVELS[0]))
-    assert model.pad_average(even, LINEAR, codes, "0000") == pytest.approx(LEVELS[0])
-    assert model.pad_average(even, LINEAR, codes, "1111") == pytest.approx(LEVELS[3])
-    late_fall = pin(errors=(0, 0, 0, 0), asymmetry=(0, 0, 20, 0))
-    assert model.pad_average(late_fall, LINEAR, codes, "1100") == pytest.approx(
-        LEVELS[0] + 0.6 * (LEVELS[3] - LEVELS[0]))
-    with pytest.raises(ValueError):
-        model.pad_average(even, LINEAR, codes, "11x0")
-
-
 def test_settle_codes_take_out_the_bench_errors():
-    codes = model.settle_codes(pin(), LINEAR)
-    skew, duty = model.dq_residuals(pin(), LINEAR, codes)
-    assert skew <= 0.25 and duty <= 0.25
-    assert codes[0] - codes[2] == 16 and codes[1] - codes[3] == 16 and codes[0] - codes[1] == 16
+    data = plant()
+    codes = model.settle_codes(Plant(data), "dq0", 1)
+    residual = Plant(data).residuals("dq0", codes, 1)
+    assert residual["skew_ps"] <= 0.25 and residual["duty_pct"] <= 0.25
+    # 0.4 ps a code: 8, 8 and 16 ps are 20, 20 and 40 codes
+    assert codes[0] - codes[2] == 20 and codes[1] - codes[3] == 20 and codes[0] - codes[1] == 20
     assert min(codes) > 0 and max(codes) < 63
-    clock = pin(asymmetry=(1, 1, 1, 1))
-    codes = model.settle_codes(clock, LINEAR, "ck")
-    assert model.clock_duty_error(clock, LINEAR, codes) <= 0.5
+    data["pins"][8]["asymmetry_ps"] = [1, 1, 1, 1]
+    codes = model.settle_codes(Plant(data), "ck", 1)
+    assert Plant(data).residuals("ck", codes, 1)["duty_pct"] <= 0.5
 
 
 def test_tap_code_is_the_nearest_tap():
@@ -78,24 +40,30 @@ def test_tap_code_is_the_nearest_tap():
     assert model.tap_code(0.9, VDD) == 63
 
 
-def test_check_plant_accepts_a_whole_file_and_refuses_broken_ones():
-    model.check_plant(plant())
+def test_write_plant_accepts_a_whole_file_and_refuses_broken_ones(tmp_path):
+    model.write_plant(tmp_path / "plant.json", plant())
+    assert Plant.load(tmp_path / "plant.json").corner == "tt"
     broken = plant()
     del broken["comparator"]
     with pytest.raises(ValueError):
-        model.check_plant(broken)
+        model.write_plant(tmp_path / "broken.json", broken)
     broken = plant()
     broken["pins"] = broken["pins"][:8]
     with pytest.raises(ValueError):
-        model.check_plant(broken)
+        model.write_plant(tmp_path / "broken.json", broken)
     broken = plant()
     broken["delay_line_ps"]["2"][5] = -1.0
     with pytest.raises(ValueError):
-        model.check_plant(broken)
+        model.write_plant(tmp_path / "broken.json", broken)
     broken = plant()
     broken["pins"][3]["level_v"] = [0.5, 0.4, 0.6, 0.7]
     with pytest.raises(ValueError):
-        model.check_plant(broken)
+        model.write_plant(tmp_path / "broken.json", broken)
+    broken = plant()
+    broken["pins"][3]["level_v"] = [0.35, 0.5, 0.6, 0.9]
+    with pytest.raises(ValueError):
+        model.write_plant(tmp_path / "broken.json", broken)
+    assert not (tmp_path / "broken.json").exists()
 
 
 def ideal_pin(edge=2e-12, aggressor=False):
