@@ -144,9 +144,13 @@ def prbs7_symbols(count: int, seed: int = 0x7F) -> np.ndarray:
 
 
 def lane_program(prbs_words: int = 13) -> Program:
-    """Warm-up word, the pad clocks 1100 and 0110 with de-emphasis off, then the compared PRBS-7."""
+    """The pad clocks 1100 and 0110 with de-emphasis off, then the compared PRBS-7.
+
+    The pad is read right from the first word at every corner (no symbol of the first 48
+    misread in the CI run of the lane at tt, ss and ff), so no warm-up word leads; the pad
+    latency is still found over the whole program, whose PRBS makes it unique.
+    """
     program = Program()
-    program.add("warmup", prbs7_symbols(16, seed=0x5B))
     program.add("p1100", pattern("1100", 1))
     program.add("p0110", pattern("0110", 1))
     program.add("prbs", prbs7_symbols(16 * prbs_words))
@@ -180,17 +184,55 @@ def _ramp() -> float:
     return EDGE / 0.8
 
 
+# Bench clocks and neighbour symbols are B sources whose edges are tanh steps with the same
+# 12 ps 10-90 % time. A PULSE or PWL corner is a breakpoint, after which ngspice cuts its step
+# to a tenth; with four clocks and two neighbours that is a corner every 8 ps or so, and the
+# lane deck took 15 % fewer Newton iterations without them (benches/lane.sp cut at 3.6 ns, tt).
+TANH_TAU = EDGE / (2 * math.atanh(0.8))
+
+
+def _edge(at: float, variable: str = "time") -> str:
+    """0 before `at`, 1 after, a tanh step of 12 ps 10-90 %."""
+    return f"0.5*(1+tanh(({variable}-({at:.9g}))/{TANH_TAU:.6g}))"
+
+
+def smooth_clock(name: str, node: str, vdd: float, rise: float, duty: float, period: float = CYCLE) -> str:
+    """A periodic bench clock as a B source: high from each rise (mid-edge) for duty * period.
+
+    The phase p runs over [0, period); the pulse and its neighbours one period either side are
+    summed, so a pulse that wraps the period end is whole.
+    """
+    if not 0 < duty < 1:
+        raise ValueError(f"duty {duty} must lie between 0 and 1")
+    first = rise % period
+    last = first + duty * period
+    phase = f"(time-{period:.9g}*floor(time/{period:.9g}))"
+    terms = [f"{_edge(first + k * period, phase)}-{_edge(last + k * period, phase)}" for k in (-1, 0, 1)]
+    return f"B{name} {node} 0 V={vdd:.4g}*(" + "+".join(f"({term})" for term in terms) + ")"
+
+
+def smooth_steps(name: str, node: str, steps: list[tuple[float, float]], initial: float,
+                 per_source: int = 40) -> list[str]:
+    """A level that starts at `initial` and moves by each (time, change) as a tanh step, as B
+    sources in series of at most per_source steps each (the last one returns to ground)."""
+    groups = [steps[k:k + per_source] for k in range(0, len(steps), per_source)] or [[]]
+    lines, top = [], node
+    for index, group in enumerate(groups):
+        bottom = "0" if index == len(groups) - 1 else f"{node}_{index + 1}"
+        parts = [f"{initial:.6g}"] if index == 0 else []
+        parts += [f"{change:.6g}*{_edge(at)}" for at, change in group]
+        lines.append(f"B{name}_{index} {top} {bottom} V=" + ("+".join(parts) if parts else "0"))
+        top = bottom
+    return lines
+
+
 def _clock(name: str, vdd: float, rise: float, duty: float) -> str:
-    ramp = _ramp()
-    width = duty * CYCLE - ramp
-    return (f"V{name} {name}_src 0 PULSE(0 {vdd:.4g} {rise - ramp / 2:.6g} {ramp:.4g} {ramp:.4g} "
-            f"{width:.6g} {CYCLE:.6g})")
+    return smooth_clock(name, f"{name}_src", vdd, rise, duty)
 
 
 def clock_sources(vdd: float, name: str, node: str, start: float, duty: float) -> list[str]:
     """A bench clock as the lane deck drives it: source, 50 ohm and 10 fF of route."""
-    source = _clock(node, vdd, start, duty).split(" ", 1)[1]
-    return [f"V{name} {source}", f"R{name} {node}_src {node} 50",
+    return [smooth_clock(name, f"{node}_src", vdd, start, duty), f"R{name} {node}_src {node} 50",
             f"Cw_{node} {node} 0 {{10e-15*wscale}}"]
 
 
@@ -246,7 +288,7 @@ def stimulus(vdd: float, codes: Codes, program: Program, timing: Timing, duty: f
     for name, seed in (("a", 0x35), ("b", 0x4A)):
         symbols = prbs7_symbols(total + 64, seed=seed)
         start = timing.first_launch + codes.aggressor_offset
-        lines.append(f"Vagg_{name} agg_{name}_src 0 {pam4_pwl(symbols, start, vdd)}")
+        lines += pam4_source(f"agg_{name}", f"agg_{name}_src", symbols, start, vdd)
 
     lines += ["", "* registers"]
     for name, values, width in (("dqc", codes.dq, 6), ("ckc", codes.ck, 6)):
@@ -303,18 +345,13 @@ def word_pwl(bits: list[int], first_launch: float, vdd: float) -> str:
     return pwl(points)
 
 
-def pam4_pwl(symbols: np.ndarray, start: float, vdd: float) -> str:
-    """Open-circuit levels 0, VDD/3, 2 VDD/3, VDD behind 40 ohm into 40 ohm to VDD give the transmitter's levels."""
-    ramp = _ramp()
+def pam4_source(name: str, node: str, symbols: np.ndarray, start: float, vdd: float) -> list[str]:
+    """Open-circuit levels 0, VDD/3, 2 VDD/3, VDD behind 40 ohm into 40 ohm to VDD give the
+    transmitter's levels; each change is a tanh step centred on its symbol boundary."""
     levels = vdd * np.asarray(symbols) / 3.0
-    points = [(0.0, levels[0]), (start, levels[0])]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            boundary = start + k * UI
-            points.append((boundary - ramp / 2, levels[k - 1]))
-            points.append((boundary + ramp / 2, levels[k]))
-    points.append((start + len(levels) * UI, levels[-1]))
-    return pwl(points)
+    steps = [(start + k * UI, float(levels[k] - levels[k - 1]))
+             for k in range(1, len(levels)) if levels[k] != levels[k - 1]]
+    return smooth_steps(name, node, steps, float(levels[0]))
 
 
 # Transmit pad

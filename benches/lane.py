@@ -107,7 +107,7 @@ def main() -> int:
     model_bench.PARALLEL_RUNS = PARALLEL_RUNS
     corner = model_bench.Corner()
     folder = corner.folder
-    outcome = model_bench.bench(corner)
+    outcome = model_bench.shared_bench(corner)
     steps = dict(outcome["steps"])
     for name, value in outcome["figures"].items():
         log(f"model: {name} = {value:.4g}")

@@ -11,6 +11,11 @@
 * that folder with SIGNOFF_HEADER=header.spice and SIGNOFF_NETLIST=cells.spice.
 .include lane_stimulus.sp
 
+* KLU: on this deck cut at 3.6 ns (tt) it took 21 % less time than the default solver for the
+* same Newton iterations, with crossings within 0.3 ps and the receive pad within 1.4 mV.
+* The maximum step stays 2 ps: at 4 ps the run stops on a time step too small at clk_i.
+.options klu
+
 * supplies, one a power domain
 Vdd_tx vdd_tx 0 PWL(0 0 50p {vdd})
 Vdd_txck vdd_txck 0 PWL(0 0 50p {vdd})

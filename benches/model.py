@@ -2,8 +2,11 @@
 """Model bench: block runs of this corner, the statistical eye, the plant file and the model's picks."""
 
 import copy
+import fcntl
+import hashlib
 import json
 import os
+import pickle
 import re
 import resource
 import sys
@@ -486,8 +489,57 @@ def block_runs(corner, simulate=True):
             job.result()
 
 
+# The model and lane benches of one corner take the same steps (block runs, plant file, the logic
+# on the plant, the model's picks). Within one signoff run, whichever of the two starts first
+# runs them and leaves its outcome in the configuration's build folder, keyed by every input;
+# the other waits on the lock and reads it. A bench with other inputs (a fault's netlist,
+# another corner or bench clock) has another key and runs the steps itself.
+SOURCES = ["benches/model.py", "benches/model/*.sp", "akapam/*.py", "spice/**/*.sp", "channel/*",
+           "rtl/**/*.sv", "tb/**/*.py", "tb/**/*.sv"]
+
+
+def inputs_key(corner):
+    """SHA-256 of the corner's header and netlist, its SIGNOFF_ settings, the bench clocks and
+    the project's sources that the steps read."""
+    digest = hashlib.sha256()
+    for path in (corner.header, corner.netlist):
+        digest.update(Path(path).read_bytes())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    digest.update(f"duty={corner.duty} skew={corner.skew_ps}\n".encode())
+    files = sorted({path for pattern in SOURCES for path in ROOT.glob(pattern) if path.is_file()})
+    if not files:
+        raise SystemExit(f"model: no sources found under {ROOT}")
+    for path in files:
+        digest.update(str(path.relative_to(ROOT)).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def shared_bench(corner):
+    """bench(corner), run once for the model and lane benches of one corner and signoff run."""
+    key = inputs_key(corner)
+    store = corner.folder.resolve().parents[2] / "shared" / f"model-{corner.name}-{key[:16]}"
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        saved = store / "outcome.pickle"
+        if saved.is_file():
+            outcome = pickle.loads(saved.read_bytes())
+            log(f"model steps taken from {outcome['folder']}, run with the same inputs (key {key[:16]}); "
+                "CPU s there by step: " + ", ".join(f"{n} {s:.0f}" for n, s in outcome["steps"].items()))
+            outcome["steps"] = {}
+            return outcome
+        outcome = bench(corner)
+        outcome["folder"] = str(corner.folder)
+        saved.write_bytes(pickle.dumps(outcome))
+        return outcome
+
+
 def main():
-    outcome = bench(Corner(), sys.argv[1:] != ["model"])
+    corner = Corner()
+    outcome = shared_bench(corner) if sys.argv[1:] != ["model"] else bench(corner, False)
     for name, value in outcome["figures"].items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -10,17 +10,25 @@ Vdd vdd 0 PWL(0 0 50p {vdd})
 Vterm vdd_term 0 PWL(0 0 50p {vdd})
 Vhi hi 0 PWL(0 0 50p {vdd})
 
-* bench clocks, 5 GHz, 54 % duty, Q 8 ps late
-Vci clk_i_src 0 PULSE(0 {vdd} 92.5p 15p 15p 93p 200p)
+* bench clocks, 5 GHz, 54 % duty, Q 8 ps late, behind 50 ohm
+* Each is a B source whose edges are tanh steps of 12 ps 10-90 % (tau 5.46 ps), centred where
+* the 15 ps ramps of a PULSE would be; a PULSE corner is a breakpoint after which ngspice cuts
+* its step to a tenth. clock(p, r, f) is high from r to f within the 200 ps period, the pulse
+* one period either side included so that one running past the period's end is whole.
+.param tau=5.4614p period=200p
+.func pulse_at(p, r, f) {0.5*(tanh((p-r)/tau) - tanh((p-f)/tau))}
+.func clock(p, r, f) {pulse_at(p, r-period, f-period) + pulse_at(p, r, f) + pulse_at(p, r+period, f+period)}
+.func phase(t) {t - period*floor(t/period)}
+Bci clk_i_src 0 V={vdd}*clock(phase(time), 100p, 208p)
 Rci clk_i_src clk_i 50
 Cw_clk_i clk_i 0 {10e-15*wscale}
-Vcib clk_ib_src 0 PULSE(0 {vdd} 200.5p 15p 15p 77p 200p)
+Bcib clk_ib_src 0 V={vdd}*clock(phase(time), 8p, 100p)
 Rcib clk_ib_src clk_ib 50
 Cw_clk_ib clk_ib 0 {10e-15*wscale}
-Vcq clk_q_src 0 PULSE(0 {vdd} 150.5p 15p 15p 93p 200p)
+Bcq clk_q_src 0 V={vdd}*clock(phase(time), 158p, 266p)
 Rcq clk_q_src clk_q 50
 Cw_clk_q clk_q 0 {10e-15*wscale}
-Vcqb clk_qb_src 0 PULSE(0 {vdd} 258.5p 15p 15p 77p 200p)
+Bcqb clk_qb_src 0 V={vdd}*clock(phase(time), 66p, 158p)
 Rcqb clk_qb_src clk_qb 50
 Cw_clk_qb clk_qb 0 {10e-15*wscale}
 
@@ -93,6 +101,9 @@ Xchannel near_a txpad near_b far_a rxpad far_b channel3
 * receive pad
 Cpad_rx rxpad 0 150f
 Xterm rxpad hi vdd_term 0 termination
+
+* KLU, as in the lane deck; the 2 ps maximum step also as there
+.options klu
 
 .control
 set num_threads=1

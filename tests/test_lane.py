@@ -6,6 +6,7 @@ import pytest
 
 from akapam import correction, lane
 from akapam.lane import Codes, pattern, prbs7_symbols
+from akapam.waves import crossings
 
 PS = 1e-12
 VDD = 0.7
@@ -243,19 +244,29 @@ def source(text, name):
     return match.group(1)
 
 
-def mid_rise(pulse):
-    values = [float(x) for x in re.findall(r"[-+0-9.e]+", pulse)]
-    return values[2] + values[3] / 2
+def b_line(text, name):
+    match = re.search(rf"^B{name} .*$", text, re.MULTILINE)
+    assert match, f"no source B{name}"
+    return match.group(0)
+
+
+def mid_rise(line):
+    """First rising mid-level crossing of a bench clock's B source after 50 ps."""
+    t = np.arange(50 * PS, 450 * PS, 0.02 * PS)
+    v = evaluate_b_source(line, t)
+    return crossings(t, v, VDD / 2, "rise")[0]
 
 
 @pytest.mark.parametrize("duty, skew", [(0.54, 8 * PS), (0.46, -6 * PS)])
 def test_bench_clocks_rise_where_duty_and_skew_put_them(duty, skew):
     text, _ = stimulus_for(duty, skew)
     start = lane.CLOCK_START
-    assert mid_rise(source(text, "clk_i")) == pytest.approx(start, abs=1e-15)
-    assert mid_rise(source(text, "clk_ib")) == pytest.approx(start + duty * 200 * PS, abs=1e-15)
-    assert mid_rise(source(text, "clk_q")) == pytest.approx(start + 50 * PS + skew, abs=1e-15)
-    assert mid_rise(source(text, "clk_qb")) == pytest.approx(start + 50 * PS + skew + duty * 200 * PS, abs=1e-15)
+    expected = {"clk_i": start, "clk_ib": start + duty * 200 * PS, "clk_q": start + 50 * PS + skew,
+                "clk_qb": start + 50 * PS + skew + duty * 200 * PS}
+    for name, rise in expected.items():
+        # the sources run from time zero, so a rise is placed modulo the 200 ps period
+        error = (mid_rise(b_line(text, name)) - rise + 100 * PS) % (200 * PS) - 100 * PS
+        assert abs(error) < 0.01 * PS, name
 
 
 def test_registers_carry_their_codes():
@@ -286,8 +297,9 @@ def test_deemphasis_is_written_after_the_pad_clocks():
 
 def test_aggressors_start_at_their_offset():
     text, timing = stimulus_for()
-    values = [float(x) for x in source(text, "agg_a").strip("PWL()").split()]
-    assert values[2] == pytest.approx(timing.first_launch + 10 * PS)
+    lines = re.findall(r"^Bagg_a_\d+ .*$", text, re.MULTILINE)
+    first = float(re.search(r"tanh\(\(time-\(([-+0-9.e]+)\)\)", lines[0]).group(1))
+    assert first == pytest.approx(timing.first_launch + 10 * PS + UI)
 
 
 def test_stimulus_ends_with_the_stop_time():
@@ -308,7 +320,7 @@ def test_lane_program_compares_over_400_bits():
     first, last = program.sections["prbs"]
     assert last - first >= 200
     assert program.deemphasis_from == first
-    assert list(program.sections) == ["warmup", "p1100", "p0110", "prbs"]
+    assert list(program.sections) == ["p1100", "p0110", "prbs"]
     timing = lane.lane_timing(program)
     assert timing.stop > timing.first_launch + (last + 12) * UI
 
@@ -418,3 +430,56 @@ def test_lane_with_a_dead_slicer_counts_its_errors():
     pad_ui = np.arange(sent.size) + program.sections["prbs"][0] + LATENCY
     phase_two = sent[pad_ui % 4 == 2]
     assert figures["bit_errors"] == np.count_nonzero(phase_two == 3)
+
+
+# Smooth bench sources
+
+
+def evaluate_b_source(line, t):
+    """Value of a B source line written by akapam.lane at the times t."""
+    expression = line.split("V=", 1)[1]
+    return eval(expression, {"tanh": np.tanh, "floor": np.floor, "time": t})  # noqa: S307
+
+
+def test_smooth_clock_duty_edges_and_phase():
+    t = np.arange(0, 2e-9, 0.05 * PS)
+    line = lane.smooth_clock("ck", "ck_src", VDD, 100 * PS, 0.54)
+    v = evaluate_b_source(line, t)
+    window = (t >= 0.4e-9) & (t < 1.8e-9)
+    assert np.mean(v[window] > VDD / 2) == pytest.approx(0.54, abs=0.002)
+    rises = crossings(t, v, VDD / 2, "rise")
+    falls = crossings(t, v, VDD / 2, "fall")
+    assert np.allclose(np.diff(rises), 200 * PS, atol=0.01 * PS)
+    assert rises[0] == pytest.approx(100 * PS, abs=0.01 * PS)
+    assert falls[falls > rises[0]][0] - rises[0] == pytest.approx(108 * PS, abs=0.01 * PS)
+    first = rises[1]
+    t10 = crossings(t, v, 0.1 * VDD, "rise")
+    t90 = crossings(t, v, 0.9 * VDD, "rise")
+    assert t90[t90 > first][0] - t10[t10 < first][-1] == pytest.approx(12 * PS, abs=0.05 * PS)
+    assert v.min() > -1e-6 and v.max() < VDD + 1e-6
+
+
+def test_smooth_clock_that_wraps_the_period_is_whole():
+    t = np.arange(0, 1e-9, 0.05 * PS)
+    v = evaluate_b_source(lane.smooth_clock("ck", "ck_src", VDD, 180 * PS, 0.46), t)
+    rises = crossings(t, v, VDD / 2, "rise")
+    falls = crossings(t, v, VDD / 2, "fall")
+    assert rises[0] == pytest.approx(180 * PS, abs=0.01 * PS)
+    assert falls[falls > rises[0]][0] == pytest.approx(272 * PS, abs=0.01 * PS)
+    assert np.mean(v[t > 0.2e-9] > VDD / 2) == pytest.approx(0.46, abs=0.003)
+    with pytest.raises(ValueError):
+        lane.smooth_clock("ck", "ck_src", VDD, 0.0, 1.2)
+
+
+def test_pam4_source_levels_and_chain():
+    symbols = np.array([0, 3, 1, 1, 2, 0] * 30)
+    lines = lane.pam4_source("agg", "agg_src", symbols, 100 * PS, VDD)
+    assert len(lines) > 1
+    nodes = [line.split()[1:3] for line in lines]
+    assert nodes[0][0] == "agg_src" and nodes[-1][1] == "0"
+    assert all(a[1] == b[0] for a, b in zip(nodes, nodes[1:]))
+    middles = 100 * PS + (np.arange(symbols.size) + 0.5) * UI
+    total = sum(evaluate_b_source(line, middles) for line in lines)
+    assert np.allclose(total, VDD * symbols / 3, atol=1e-3)
+    crossing = crossings(middles[:3], total[:3], VDD / 2, "rise")
+    assert crossing.size == 1

@@ -23,6 +23,9 @@ Xline txpad rxpad channel1
 Cpad_rx rxpad 0 150f
 Xterm rxpad hi vdd_rx 0 termination
 
+* KLU: the same Newton iterations as the default solver, about a fifth less time (lane deck)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

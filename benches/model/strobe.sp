@@ -139,6 +139,9 @@ Csck1_c127 sck1_c127 0 {24*0.63e-15 + 1e-15*wscale}
 Csck2_c127 sck2_c127 0 {24*0.63e-15 + 1e-15*wscale}
 Csck3_c127 sck3_c127 0 {24*0.63e-15 + 1e-15*wscale}
 
+* KLU: the same Newton iterations as the default solver, about a fifth less time (lane deck)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
