@@ -132,6 +132,33 @@ def rise_after_low_run(t, v, level, start, run, ui=UI):
     raise ValueError(f"no {run}-UI low run after {start:.3g} s")
 
 
+def pattern_directions(found, rising_at):
+    """Check that a static 4-UI pattern's edges sit where it puts them and return `found` unchanged.
+
+    `rising_at` holds the boundaries where the pattern rises; it falls at the others. A rising
+    crossing at a falling boundary, or either class empty, means the frame or the pattern is
+    wrong, and raises ValueError.
+    """
+    rising_at = set(rising_at)
+    for k in range(4):
+        expected = k in rising_at
+        if found[(not expected, k)]:
+            raise ValueError(f"{'rising' if not expected else 'falling'} crossings at boundary {k}, "
+                             f"where the pattern {'rises' if expected else 'falls'}")
+        if not found[(expected, k)]:
+            raise ValueError(f"no {'rising' if expected else 'falling'} crossing at boundary {k}")
+    return found
+
+
+def merge_offsets(*parts):
+    """Offsets of several runs or windows, class by class."""
+    merged = {key: [] for key in parts[0]}
+    for part in parts:
+        for key, values in part.items():
+            merged[key] = merged[key] + list(values)
+    return merged
+
+
 def mean_offsets(found, least=1):
     """Mean offset of every (rising, boundary) class, each needing at least `least` crossings."""
     means = {}

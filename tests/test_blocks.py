@@ -173,3 +173,32 @@ def test_parse_levels_refuses_gaps_and_garbage():
         blocks.parse_levels("\n".join(lines + ["LEVEL 0 0 x 0 0 0.3 0.3"]), 0.7)
     with pytest.raises(ValueError):
         blocks.parse_levels("", 0.7)
+
+
+def clock_pad(pattern_rises, t):
+    """A 1010-type pad: rising at the given boundaries of a 200 ps frame, falling at the others."""
+    level = np.zeros_like(t)
+    for k in range(4):
+        slot = ((t // 50e-12) % 4).astype(int)
+        level = np.where(slot == k, 1.0 if k in pattern_rises else 0.0, level)
+    return level * 0.7
+
+
+def test_pattern_directions_accepts_the_pattern_and_refuses_its_complement():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    v = clock_pad((0, 2), t)
+    found = blocks.edge_offsets(t, v, 0.35, 0.0, 0.2e-9, 1.8e-9, regular=True)
+    assert blocks.pattern_directions(found, (0, 2)) is found
+    with pytest.raises(ValueError):
+        blocks.pattern_directions(found, (1, 3))
+    flat = blocks.edge_offsets(t, np.zeros_like(t), 0.35, 0.0, 0.2e-9, 1.8e-9)
+    with pytest.raises(ValueError):
+        blocks.pattern_directions(flat, (0, 2))
+
+
+def test_merge_offsets_keeps_every_class():
+    a = {(True, 0): [1.0], (False, 1): []}
+    b = {(True, 0): [3.0], (False, 1): [2.0]}
+    merged = blocks.merge_offsets(a, b)
+    assert merged == {(True, 0): [1.0, 3.0], (False, 1): [2.0]}
+    assert a == {(True, 0): [1.0], (False, 1): []}

@@ -7,14 +7,11 @@ Vdd_tx vdd_tx 0 PWL(0 0 50p {vdd})
 Vdd_rx vdd_rx 0 PWL(0 0 50p {vdd})
 Vhi hi 0 PWL(0 0 50p {vdd})
 
-* The clock-lane replica is not in the kit of blocks yet, so the DQ transmitter stands in,
-* fed 1010 and 0101 words through its serializers.
-Xtx wm15 wm14 wm13 wm12 wm11 wm10 wm9 wm8 wm7 wm6 wm5 wm4 wm3 wm2 wm1 wm0
-+ wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ clk_i clk_q clk_ib clk_qb rst
+* clock lane, de-emphasis off, detector switch open; pattern, codes and clocks from stimulus.inc
+Xtx p3 p2 p1 p0 clk_i clk_q clk_ib clk_qb rst
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
-+ trim1 trim0 de2 de1 de0 0 txpad bus clk1g25 vdd_tx 0 tx_slice
++ trim1 trim0 0 0 0 0 txpad bus clk1g25 vdd_tx 0 ck_slice
 Cbus bus 0 2f
 Clogic clk1g25 0 5f
 
@@ -32,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save txpad rxpad
-tran 1p 2.7n 0 2p uic
+tran 1p 2.4n 0 2p uic
 rusage all
 wrdata ck_pad.txt txpad rxpad
 quit
