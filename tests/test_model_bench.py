@@ -39,10 +39,24 @@ def driven(stimulus):
 @pytest.mark.parametrize("deck", ["dq_pad.sp", "ck_pad.sp"])
 def test_stimulus_drives_every_transmitter_input(deck):
     model_bench = bench()
-    stimulus = model_bench.transmitter_stimulus(Corner(), blocks.step_symbols(), 2, [51, 32, 32, 12], 4e-9)
+    if deck == "dq_pad.sp":
+        stimulus = model_bench.transmitter_stimulus(Corner(), blocks.step_symbols(), 2, [51, 32, 32, 12], 4e-9)
+    else:
+        stimulus = model_bench.clock_lane_stimulus(Corner(), 2, [51, 32, 32, 12])
     inside = {"0", "txpad", "bus", "clk1g25", "vdd_tx"}
     missing = transmitter_ports(deck) - driven(stimulus) - inside
     assert not missing
+
+
+def test_clock_lane_pattern_is_written_from_1010_to_0101():
+    model_bench = bench()
+    stimulus = model_bench.clock_lane_stimulus(Corner(), 2, [51, 32, 32, 12])
+    sources = {words[0]: words[3:] for words in (l.split() for l in stimulus.splitlines()) if words}
+    for slot in range(4):
+        values = [float(x) for x in " ".join(sources[f"Vp{slot}"]).strip("PWL()").split()]
+        before, after = values[1], values[-1]
+        assert (before > 0) == (slot % 2 == 0) and (after > 0) == (slot % 2 == 1)
+        assert values[2] == pytest.approx(model_bench.CLOCK_PATTERN_WRITE)
 
 
 def test_stimulus_sets_the_codes_it_is_given():
