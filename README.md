@@ -137,14 +137,23 @@ Icarus counts unknown outputs.
 
 ## Lane bench
 
-`benches/lane.py` does the model bench's work in its own run folder, writes `lane_codes.json`
+`benches/lane.py` takes the model bench's steps (run once a corner for both benches, see below), writes `lane_codes.json`
 from the logic's codes (pin dq0 for the DQ, pin 8 for the clock lane, the logic's trim) and the
 model's picks, runs the staircase deck `benches/staircase.sp` (levels held 32 UI or more, for
 RLM), then the hand-written lane deck `benches/lane.sp`. The deck includes the three slices, the
 channel and one stimulus file that the script writes (bench sources, register levels, initial
-conditions, stop time), so it can be opened and run by hand from a run folder. It sends a
-warm-up word, the pad clocks 1100 and 0110 with de-emphasis off, then 208 PRBS-7 symbols, and
-prints the lane figures, the model's eye on the same symbols and neighbours, and the agreement.
+conditions, stop time), so it can be opened and run by hand from a run folder. It sends the
+pad clocks 1100 and 0110 with de-emphasis off, then 208 PRBS-7 symbols, and prints the lane
+figures, the model's eye on the same symbols and neighbours, and the agreement.
+
+The model and lane benches of one corner take the same first steps (block runs, plant file, the
+logic on the plant, the model's picks). Within one signoff run, whichever of the two starts
+first runs them and leaves the outcome in the configuration's build folder under a key of every
+input (header, netlist, corner settings, bench clocks and the sources those steps read); the
+other waits for it and says in its log where the steps ran. A run with other inputs, such as a
+fault's netlist, runs the steps itself. The bench clocks and the neighbours are B sources with
+tanh edges (12 ps 10 to 90 %) rather than PULSE or PWL sources, whose corners are breakpoints
+that cut ngspice's step, and the decks use KLU.
 
 Bench clocks have 54 % duty and Q 8 ps late, with 12 ps edges behind 50 ohm. Other errors can be
 run with `AKAPAM_CLOCK_DUTY` and `AKAPAM_CLOCK_SKEW_PS`, which reach the plant and the lane's
