@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -40,13 +39,15 @@ def run_deck(path: Path, folder: Path, name: str) -> tuple[str, float]:
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    # The run's own rusage from wait4, so that runs made side by side each count only their own time
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
     bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, {bad[:3]}; see {folder / name}.log")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}, {bad[:3]}; see {folder / name}.log")
     return log, cpu

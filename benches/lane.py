@@ -5,6 +5,7 @@ import importlib.util
 import json
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +27,8 @@ FIGURES = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "skew
            "energy_pj_per_bit", "rlm", "model_eye_height_mv", "model_eye_width_ui", "height_error_pct",
            "width_error_pct"]
 
-# The three lane corners run side by side, so each bench keeps to one ngspice at a time
+# The three lane corners run side by side, so the model's block runs keep to one ngspice at a
+# time; the staircase runs beside the lane deck
 PARALLEL_RUNS = 1
 
 # Lines of ngspice's `rusage all` that say where the time went; its times are elapsed seconds,
@@ -128,19 +130,18 @@ def main() -> int:
         f"strobe {codes.strobe}, thresholds {codes.thresholds}, de-emphasis {codes.deemphasis}, "
         f"aggressors {codes.aggressor_offset * 1e12:.1f} ps")
 
-    # Staircase
+    # Staircase and transistor lane, side by side: the staircase needs only the trim
     before = model_bench.cpu_seconds()
-    try:
-        rlm, levels = run_staircase(folder / "staircase", corner.header, corner.netlist, corner.vdd,
-                                    trim=codes.trim, log=log)
-    except (RuntimeError, ValueError) as error:
-        raise SystemExit(f"lane: {error}")
-    steps["staircase"] = model_bench.cpu_seconds() - before
-
-    # Transistor lane
-    before = model_bench.cpu_seconds()
-    t, waves, program = run_lane(folder, corner.vdd, codes, corner.duty, corner.skew_ps * 1e-12)
-    steps["lane"] = model_bench.cpu_seconds() - before
+    with ThreadPoolExecutor(2) as pool:
+        stairs = pool.submit(run_staircase, folder / "staircase", corner.header, corner.netlist, corner.vdd,
+                             trim=codes.trim, log=log)
+        whole = pool.submit(run_lane, folder, corner.vdd, codes, corner.duty, corner.skew_ps * 1e-12)
+        try:
+            rlm, levels = stairs.result()
+        except (RuntimeError, ValueError) as error:
+            raise SystemExit(f"lane: {error}")
+        t, waves, program = whole.result()
+    steps["staircase and lane"] = model_bench.cpu_seconds() - before
 
     before = model_bench.cpu_seconds()
     grid = lane.tx_grid(t, waves["txpad"], corner.vdd, program)

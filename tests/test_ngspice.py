@@ -78,3 +78,20 @@ def test_a_deck_file_runs_from_the_folder_with_its_include(tmp_path):
 def test_a_missing_deck_file_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run_deck(tmp_path / "absent.sp", tmp_path, "absent")
+
+
+def test_side_by_side_runs_each_count_their_own_cpu(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    long_deck = tmp_path / "long.sp"
+    long_deck.write_text("* long\nV1 a 0 SIN(0 1 1e9)\nR1 a b 1k\nC1 b 0 1p\n"
+                         ".control\ntran 1p 0.5u\n.endc\n.end\n")
+    short_deck = tmp_path / "short.sp"
+    short_deck.write_text("* short\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n")
+    with ThreadPoolExecutor(2) as pool:
+        long_run = pool.submit(ngspice.run_deck, long_deck, tmp_path / "long", "long")
+        short_run = pool.submit(ngspice.run_deck, short_deck, tmp_path / "short", "short")
+        _, long_cpu = long_run.result()
+        _, short_cpu = short_run.result()
+    assert long_cpu > 0.2
+    assert short_cpu < long_cpu / 4
