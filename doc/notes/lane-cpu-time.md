@@ -1,28 +1,37 @@
 # Lane: transistor run over its CPU aim
 
-The lane deck without a calibration run holds 2,001 BSIM-CMG devices: 1,014 in the DQ
-transmitter, 542 in the clock lane and 445 in the receiver. At tt it simulates 15.1 ns (startup,
-a warm-up word, the two pad clocks, 208 PRBS symbols and the channel latency) and took 1,789 CPU
-seconds, against about 18 CPU minutes aimed for and 55 for the old calibration and lane runs.
+The lane deck holds 2,001 BSIM-CMG devices: 1,014 in the DQ transmitter, 542 in the clock lane
+and 445 in the receiver. It simulates the start-up, the two pad clocks, 208 PRBS symbols and
+the channel latency. About 80 % of its time is device load, at about four Newton iterations a
+time point and a point every 1.1 ps, so the levers are fewer time points and fewer iterations.
 
-**Where the time goes.** `rusage all` of that run gives 13,928 accepted and 1,706 rejected time
-points (1.08 ps a point on average), 58,717 Newton iterations, and 81 % of the time in device
-load. A second tt run on the same deck with other thresholds took the same 58,734 iterations
-but 2,180 CPU seconds, because the machine was busier (load average 9 to 11 on 8 CPUs). The CPU
-seconds of a run therefore move by about 20 % with the load, and the iteration count is the
-figure to compare decks by.
+**Breakpoints.** ngspice cuts its step to a tenth after every PULSE or PWL corner. The four
+bench clocks and the two neighbours gave a corner every 8 ps or so. The bench clocks and the
+neighbours are now B sources whose edges are tanh steps of the same 12 ps 10 to 90 % time, so
+they set no breakpoints. On the lane deck cut at 3.6 ns (tt), the Newton iterations fell from
+13,602 to 12,393 with smooth clocks and to 11,516 with smooth neighbours as well (15 %). The
+pads moved by under 0.3 ps at their crossings. The word bus, reset and register sources keep
+their PWL corners, which fall together at word boundaries.
 
-**Breakpoints.** ngspice cuts the step to a tenth after every source corner, so each PWL or
-PULSE corner costs a few extra time points. The deck cut at 2.4 ns took 2,085 time points as
-written and 1,966 with both aggressor sources held at a DC level, roughly a tenth fewer in the
-1.2 ns in which the aggressors switch. The bench clocks add about as many corners again, so
-corner-free sources would save at most about 20 %.
+**Solver.** KLU took 21 % less time than the default sparse solver on the same cut, with the
+same iterations (11,558 against 11,516), the receive pad within 1.4 mV and the crossings within
+0.3 ps. Every lane, staircase and model deck uses it.
 
-**Not fixed.** The step size is set by the circuit itself (pad edges and twelve slicers deciding
-every UI), so reaching 18 CPU minutes needs about 40 % fewer device evaluations. The levers left
-are a shorter startup and tail (1.2 and 1.1 ns of the 15.1 ns), corner-free bench sources, and
-fewer compared symbols, which the 400-bit row does not allow.
+**Step.** A maximum step of 4 ps stops the run at 0.42 ns on a time step too small at `clk_i`,
+with trapezoidal and with Gear integration; 2 ps stays. The same trap stops the detector's
+comparator decks above 3 ps, even with the comparator clock held low, so it is not the clock
+edge. A shunt resistance or capacitance on every node and a 20 fF clock node did not help on the
+trip-point deck.
 
-**Runs.** Schematic (transistor) runs of `benches/lane.py` at tt: the interim codes (1,789 CPU
-s) and the same codes with thresholds 21, 34 and 47 (2,180 CPU s); the 2.4 ns cuts were the
-same deck run by hand.
+**Shorter run.** The warm-up word went (0.8 ns of 15.1 ns), since the pad is read right from
+the first word at every corner.
+
+**Work done twice.** The lane bench repeated the model bench's block runs, logic and model
+(about 600 CPU s a corner). One signoff run now makes them once a corner for both benches, and
+the staircase runs beside the lane deck rather than before it.
+
+**Runs.** The 3.6 ns cuts were `benches/lane.sp` run by hand from the CI run's tt folder,
+variants side by side: as written; smooth clocks; smooth clocks and neighbours; the last with
+Gear, with a 4 ps step, with KLU, and with Gear, KLU and 4 ps. The detector traps were
+`benches/detector_trip.sp` at tt with 5 ps and 10 ps steps, smooth and PULSE clocks,
+`rshunt` 1e12 and 1e9, `cshunt` 1e-17, and a 20 fF clock node.
