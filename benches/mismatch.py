@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Mismatch bench at tt: one pin's clock paths, the detector comparator and the slicers, fixed seeds."""
+
+import os
+import resource
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from akapam import ngspice  # noqa: E402
+from akapam.dcdl import RANGE_HIGH_PS, RANGE_LOW_PS, pick_trim  # noqa: E402
+from akapam.mismatch import (SIGMA_ONE_FIN, devices, draw, measures, mismatched_cell, range_margin,  # noqa: E402
+                             residual_skew, search_rows, sigma, spread, subckt_lines, trip_point)
+
+SEEDS = tuple(range(7001, 7031))
+WORKERS = 2
+PHASES = 4
+
+# 54 % duty and Q 8 ps late need corrections of 0, 8, 8 and 16 ps on the four phases
+BENCH_ERROR_PS = 16.0
+CROSSING_BUDGET_PS = 0.3
+
+PATH_DECK = ROOT / "benches" / "mismatch_paths.sp"
+COMPARATOR_DECK = ROOT / "benches" / "mismatch_comparator.sp"
+SEARCH_STEPS = 10
+FIRST_STEP = 32e-3
+
+# Comparator settings: common mode and what drives each input. The detector compares the
+# low-pass output (its last 20 kohm pole on 100 fF) with the R-2R DAC (2.5 kohm, 20 fF), at
+# the mean of a 50 % pattern at tt, (0.353 + 0.70) / 2. A slicer sees the pad (40 ohm, 150 fF)
+# against a ladder tap on its 4 pF decoupling capacitor.
+COMPARATORS = {
+    "detector": {"common": 0.5265, "source_p": 20e3, "load_p": 100e-15, "source_n": 2.5e3, "load_n": 20e-15},
+    "slicer_l": {"common": 0.39, "source_p": 40.0, "load_p": 150e-15, "source_n": 3e3, "load_n": 4e-12},
+    "slicer_m": {"common": 0.52, "source_p": 40.0, "load_p": 150e-15, "source_n": 3e3, "load_n": 4e-12},
+    "slicer_h": {"common": 0.64, "source_p": 40.0, "load_p": 150e-15, "source_n": 3e3, "load_n": 4e-12},
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cell_text(netlist, cell, name, seed, instance):
+    """One instance's copy of `cell`, drawn for `seed`, or with no mismatch for seed None."""
+    fins = devices(subckt_lines(netlist, cell))
+    offsets = {device: 0.0 for device, _ in fins} if seed is None else draw(seed, instance, fins)
+    return mismatched_cell(netlist, cell, name, offsets)
+
+
+def path_include(header, netlist, seed, trims):
+    parts = ["* written by benches/mismatch.py", f".include {header}",
+             ".param " + " ".join(f"trim_{phase}={trim}" for phase, trim in enumerate(trims)), ""]
+    for phase in range(PHASES):
+        for cell in ("delay_line", "phase_buffer"):
+            parts.append(cell_text(netlist, cell, f"{cell}_{phase}", seed, f"path{phase}_{cell}"))
+    return "\n".join(parts)
+
+
+def comparator_include(header, netlist, seed, name):
+    settings = " ".join(f"{key}={value:g}" for key, value in COMPARATORS[name].items())
+    parts = ["* written by benches/mismatch.py", f".include {header}",
+             f".param {settings} first_step={FIRST_STEP:g} steps={SEARCH_STEPS}", ""]
+    for cell in ("strongarm", "sr_latch"):
+        parts.append(cell_text(netlist, cell, f"{cell}_0", seed, f"{name}_{cell}"))
+    return "\n".join(parts)
+
+
+def nominal_trim(workdir, env):
+    """Trim that the range rule picks on the nominal line, each of the deck's lines at its own trim."""
+    folder = workdir / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "mismatch_cells.sp").write_text(path_include(env["header"], env["netlist"], None, range(PHASES)))
+    log, _ = ngspice.run_deck(PATH_DECK, folder, "trim")
+    scales = dict(enumerate(path_figures(log)["range"]))
+    return pick_trim(scales), scales
+
+
+def path_figures(log):
+    names = [f"{edge}_{side}{phase}" for side in ("low", "high") for phase in range(PHASES)
+             for edge in ("ckrise", "ckbfall")]
+    values = {key: value * 1e12 for key, value in measures(log, names).items()}
+    figures = {}
+    for side in ("low", "high"):
+        rise = np.array([values[f"ckrise_{side}{phase}"] for phase in range(PHASES)])
+        fall = np.array([values[f"ckbfall_{side}{phase}"] for phase in range(PHASES)])
+        # A boundary opens on ck rising and closes the slot before on ckb falling
+        figures[f"boundary_{side}"] = (rise + fall) / 2
+        figures[f"crossing_{side}"] = fall - rise
+    figures["range"] = figures["boundary_high"] - figures["boundary_low"]
+    return figures
+
+
+def run_jobs(jobs, workdir, env):
+    """Run (kind, seed, name) jobs on WORKERS threads, each in a folder of its own."""
+    results = {}
+    failures = []
+
+    def work(index):
+        folder = workdir / f"worker{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        for kind, seed, name in jobs[index::WORKERS]:
+            if failures:
+                return
+            try:
+                if kind == "path":
+                    (folder / "mismatch_cells.sp").write_text(
+                        path_include(env["header"], env["netlist"], seed, [env["trim"]] * PHASES))
+                    log, _ = ngspice.run_deck(PATH_DECK, folder, f"paths_{seed}")
+                    results[(kind, seed, name)] = path_figures(log)
+                else:
+                    (folder / "comparator_cells.sp").write_text(
+                        comparator_include(env["header"], env["netlist"], seed, name))
+                    log, _ = ngspice.run_deck(COMPARATOR_DECK, folder, f"{name}_{seed}")
+                    results[(kind, seed, name)] = trip_point(search_rows(log), FIRST_STEP, SEARCH_STEPS, env["vdd"])
+            except (ngspice.SimulationError, ValueError, OSError) as error:
+                failures.append(f"seed {seed} {name}: {error}")
+
+    threads = [threading.Thread(target=work, args=(index,)) for index in range(WORKERS)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise BenchError("; ".join(failures))
+    return results
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                 "SIGNOFF_CORNER") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"mismatch: {', '.join(missing)} not set")
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner != "tt":
+        # The rows and the comparator settings are for tt alone
+        print(f"mismatch: the fixed-seed runs are at tt only; nothing is simulated at {corner}")
+        return
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        env = {"header": os.environ["SIGNOFF_HEADER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+               "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text()}
+    except (ValueError, OSError) as error:
+        sys.exit(f"mismatch: {error}")
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"mismatch: {len(SEEDS)} seeds ({SEEDS[0]} to {SEEDS[-1]}), every device's delvtrand drawn "
+          f"with sigma {SIGMA_ONE_FIN * 1e3:.0f} mV / sqrt(nfin)")
+    try:
+        env["trim"], scales = nominal_trim(workdir, env)
+        print("nominal full scale by trim: " + ", ".join(f"{trim}: {scale:.2f} ps" for trim, scale in sorted(scales.items()))
+              + f"; trim {env['trim']} picked")
+        jobs = [("path", seed, "paths") for seed in SEEDS]
+        jobs += [("comparator", seed, name) for name in COMPARATORS for seed in SEEDS]
+        results = run_jobs(jobs, workdir, env)
+    except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
+        sys.exit(f"mismatch: {error}")
+
+    margins, spreads, crossing_spreads, residuals, ranges = [], [], [], [], []
+    delays = {phase: [] for phase in range(PHASES)}
+    trim_moves = 0
+    for seed in SEEDS:
+        figures = results[("path", seed, "paths")]
+        sets = [figures["boundary_low"], figures["boundary_high"]]
+        margins.append(range_margin(figures["range"], sets, BENCH_ERROR_PS))
+        spreads.append(max(spread(values) for values in sets))
+        crossing_spreads.append(max(spread(figures[f"crossing_{side}"]) for side in ("low", "high")))
+        residuals.append(max((residual_skew(figures[f"crossing_{side}"]) for side in ("low", "high")), key=abs))
+        ranges += list(figures["range"])
+        for phase in range(PHASES):
+            delays[phase].append(figures["boundary_low"][phase])
+        # The logic picks the trim on phase 0's full scale
+        if not RANGE_LOW_PS <= figures["range"][0] <= RANGE_HIGH_PS:
+            trim_moves += 1
+        offsets = ", ".join(f"{name} {results[('comparator', seed, name)] * 1e3:+.2f}" for name in COMPARATORS)
+        print(f"seed {seed}: ranges {' '.join(f'{value:.2f}' for value in figures['range'])} ps, "
+              f"path spread {spreads[-1]:.2f} ps, margin {margins[-1]:.2f} ps, "
+              f"crossing skews {' '.join(f'{value:.3f}' for value in figures['crossing_low'])} ps at code 0, "
+              f"phase buffers' skew at the null {residuals[-1]:+.3f} ps; offsets {offsets} mV")
+
+    offsets = {name: [results[("comparator", seed, name)] * 1e3 for seed in SEEDS] for name in COMPARATORS}
+    slicer_sigmas = {name: sigma(values) for name, values in offsets.items() if name.startswith("slicer")}
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
+
+    print(f"seeds = {len(SEEDS)}")
+    print(f"trim = {env['trim']}")
+    print(f"range_margin_ps = {min(margins):.3f}")
+    print(f"range_min_ps = {min(ranges):.3f}")
+    print(f"range_max_ps = {max(ranges):.3f}")
+    print(f"trim_moves = {trim_moves}")
+    print(f"path_spread_worst_ps = {max(spreads):.3f}")
+    print(f"path_delay_sigma_ps = {np.mean([sigma(values) for values in delays.values()]):.3f}")
+    print(f"crossing_skew_spread_worst_ps = {max(crossing_spreads):.3f}")
+    print(f"crossing_skew_spread_over_budget = {sum(value > CROSSING_BUDGET_PS for value in crossing_spreads)}")
+    print(f"phase_buffer_skew_at_null_worst_ps = {max(abs(value) for value in residuals):.3f}")
+    print(f"detector_offset_sigma_mv = {sigma(offsets['detector']):.3f}")
+    print(f"detector_offset_worst_mv = {max(abs(value) for value in offsets['detector']):.3f}")
+    for name, value in slicer_sigmas.items():
+        print(f"{name}_offset_sigma_mv = {value:.3f}")
+    print(f"slicer_offset_sigma_mv = {max(slicer_sigmas.values()):.3f}")
+    print(f"cpu_seconds = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()
