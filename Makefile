@@ -81,3 +81,8 @@ detector: deps
 # model bench at one corner (block runs, statistical eye, plant file, logic closed around it)
 model: deps
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# mismatch bench: fixed seeds at tt
+.PHONY: mismatch
+mismatch: deps
+	signoff sim $(CONFIG) mismatch --corner tt

@@ -201,3 +201,33 @@ def trip_point(rows: Sequence[tuple[int, float, float, float]], first_step: floa
     if len(set(signs)) == 1:
         raise ValueError(f"the decision never changed, trip point beyond {2 * first_step * 1e3:.1f} mV")
     return level
+
+
+def contributions(draws: Sequence[Mapping[str, float]], values: Sequence[float],
+                  fins: Sequence[tuple[str, int]], sigma_one_fin: float = SIGMA_ONE_FIN
+                  ) -> tuple[list[tuple[str, float]], float]:
+    """Each device's share of a figure's spread, by a straight-line fit over the seeds.
+
+    `draws` holds each seed's threshold offsets by device and `values` the figure of that seed.
+    Returns (device, slope times the device's sigma) pairs, largest share first, and the rms
+    of what the fit leaves.
+    """
+    names = [name for name, _ in fins]
+    values = finite_vector("values", values, minimum=len(names) + 2)
+    if len(draws) != len(values):
+        raise ValueError(f"{len(draws)} draws against {len(values)} values")
+    try:
+        matrix = np.array([[float(draw_set[name]) for name in names] for draw_set in draws])
+    except KeyError as missing:
+        raise ValueError(f"a seed has no draw for device {missing}") from None
+    if not np.all(np.isfinite(matrix)):
+        raise ValueError("a draw is not finite")
+    design = np.column_stack([matrix, np.ones(len(values))])
+    solution, _, rank, _ = np.linalg.lstsq(design, values, rcond=None)
+    if rank < design.shape[1]:
+        raise ValueError("the draws do not separate the devices")
+    residual = values - design @ solution
+    shares = [(name, float(slope * sigma_one_fin / math.sqrt(count)))
+              for (name, count), slope in zip(fins, solution[:-1])]
+    shares.sort(key=lambda pair: -abs(pair[1]))
+    return shares, float(np.sqrt(np.mean(residual ** 2)))

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
 from akapam.dcdl import RANGE_HIGH_PS, RANGE_LOW_PS, pick_trim  # noqa: E402
-from akapam.mismatch import (SIGMA_ONE_FIN, devices, draw, measures, mismatched_cell, range_margin,  # noqa: E402
-                             residual_skew, search_rows, sigma, spread, subckt_lines, trip_point)
+from akapam.mismatch import (SIGMA_ONE_FIN, contributions, devices, draw, measures, mismatched_cell,  # noqa: E402
+                             range_margin, residual_skew, search_rows, sigma, spread, subckt_lines, trip_point)
 
 SEEDS = tuple(range(7001, 7031))
 WORKERS = 2
@@ -131,23 +131,64 @@ def run_jobs(jobs, workdir, env):
     return results
 
 
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def shares_line(label, unit, shares, residual, count=4):
+    largest = ", ".join(f"{device} {value:+.3f}" for device, value in shares[:count])
+    return f"{label}: largest shares ({unit}, slope times the device's sigma) {largest}; fit leaves {residual:.3f} rms"
+
+
+def explain(results, netlist):
+    """Which devices set each spread, fitted over the seeds."""
+    lines = []
+    buffer_fins = devices(subckt_lines(netlist, "phase_buffer"))
+    line_fins = devices(subckt_lines(netlist, "delay_line"))
+    path_fins = [(f"{device}.line", count) for device, count in line_fins] + buffer_fins
+    skew_draws, skews, path_draws, boundaries = [], [], [], []
+    for seed in SEEDS:
+        figures = results[("path", seed, "paths")]
+        for phase in range(PHASES):
+            buffer_draw = draw(seed, f"path{phase}_phase_buffer", buffer_fins)
+            line_draw = {f"{device}.line": value
+                         for device, value in draw(seed, f"path{phase}_delay_line", line_fins).items()}
+            skew_draws.append(buffer_draw)
+            skews.append(figures["crossing_low"][phase])
+            path_draws.append({**line_draw, **buffer_draw})
+            boundaries.append(figures["boundary_low"][phase])
+    lines.append(shares_line("crossing skew at code 0", "ps", *contributions(skew_draws, skews, buffer_fins)))
+    lines.append(shares_line("path delay at code 0", "ps", *contributions(path_draws, boundaries, path_fins)))
+
+    comparator_fins = devices(subckt_lines(netlist, "strongarm"))
+    for name in COMPARATORS:
+        draws = [draw(seed, f"{name}_strongarm", comparator_fins) for seed in SEEDS]
+        offsets = [results[("comparator", seed, name)] * 1e3 for seed in SEEDS]
+        lines.append(shares_line(f"{name} offset", "mV", *contributions(draws, offsets, comparator_fins)))
+    return lines
+
+
 def main():
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                  "SIGNOFF_CORNER") if not os.environ.get(name)]
     if missing:
         sys.exit(f"mismatch: {', '.join(missing)} not set")
-    corner = os.environ["SIGNOFF_CORNER"]
-    if corner != "tt":
-        # The rows and the comparator settings are for tt alone
-        print(f"mismatch: the fixed-seed runs are at tt only; nothing is simulated at {corner}")
-        return
     workdir = Path(os.environ["SIGNOFF_DIR"])
     try:
         env = {"header": os.environ["SIGNOFF_HEADER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
                "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text()}
+        for cell in ("delay_line", "phase_buffer", "strongarm", "sr_latch"):
+            devices(subckt_lines(env["netlist"], cell))
     except (ValueError, OSError) as error:
         sys.exit(f"mismatch: {error}")
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # The rows and the comparator settings are for tt alone, and CI time is short
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner != "tt":
+        print(f"mismatch: the fixed-seed runs are at tt only; the cells were read and nothing is simulated at {corner}")
+        return
+    start = children_cpu()
 
     print(f"mismatch: {len(SEEDS)} seeds ({SEEDS[0]} to {SEEDS[-1]}), every device's delvtrand drawn "
           f"with sigma {SIGMA_ONE_FIN * 1e3:.0f} mV / sqrt(nfin)")
@@ -155,9 +196,15 @@ def main():
         env["trim"], scales = nominal_trim(workdir, env)
         print("nominal full scale by trim: " + ", ".join(f"{trim}: {scale:.2f} ps" for trim, scale in sorted(scales.items()))
               + f"; trim {env['trim']} picked")
-        jobs = [("path", seed, "paths") for seed in SEEDS]
-        jobs += [("comparator", seed, name) for name in COMPARATORS for seed in SEEDS]
-        results = run_jobs(jobs, workdir, env)
+        # One group at a time, so that each group's CPU time is its own
+        results = {}
+        cpu_by_group = {"trim": children_cpu() - start}
+        groups = {"paths": [("path", seed, "paths") for seed in SEEDS]}
+        groups.update({name: [("comparator", seed, name) for seed in SEEDS] for name in COMPARATORS})
+        for group, jobs in groups.items():
+            before = children_cpu()
+            results.update(run_jobs(jobs, workdir, env))
+            cpu_by_group[group] = children_cpu() - before
     except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"mismatch: {error}")
 
@@ -183,10 +230,16 @@ def main():
               f"crossing skews {' '.join(f'{value:.3f}' for value in figures['crossing_low'])} ps at code 0, "
               f"phase buffers' skew at the null {residuals[-1]:+.3f} ps; offsets {offsets} mV")
 
+    try:
+        for line in explain(results, env["netlist"]):
+            print(line)
+    except ValueError as error:
+        sys.exit(f"mismatch: {error}")
+    print("CPU seconds by group: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu_by_group.items()))
+
     offsets = {name: [results[("comparator", seed, name)] * 1e3 for seed in SEEDS] for name in COMPARATORS}
     slicer_sigmas = {name: sigma(values) for name, values in offsets.items() if name.startswith("slicer")}
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
+    cpu = children_cpu() - start
 
     print(f"seeds = {len(SEEDS)}")
     print(f"trim = {env['trim']}")

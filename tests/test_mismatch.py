@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from akapam.mismatch import (devices, draw, measures, mismatched_cell, range_margin, residual_skew, search_rows,
+from akapam.mismatch import (contributions, devices, draw, measures, mismatched_cell, range_margin, residual_skew, search_rows,
                              sigma, spread, subckt_lines, trip_point)
 
 NETLIST = """* two cells
@@ -170,3 +170,32 @@ def test_trip_point_garbled_searches_raise():
         search_rows("STEP 0 0 0.7\n")
     with pytest.raises(ValueError):
         search_rows("STEP zero 0 0.7 0\n")
+
+
+def test_contributions_recover_a_linear_figure():
+    fins = [("Nbig", 24), ("Nsmall", 4), ("Nnone", 2)]
+    slopes = {"Nbig": 0.5, "Nsmall": -2.0, "Nnone": 0.0}
+    draws = [draw(seed, "probe", fins) for seed in range(12)]
+    values = [1e-3 + sum(slopes[name] * offsets[name] for name in slopes) for offsets in draws]
+    shares, residual = contributions(draws, values, fins)
+    assert [name for name, _ in shares] == ["Nsmall", "Nbig", "Nnone"]
+    assert shares[0][1] == pytest.approx(-2.0 * 15e-3 / 2)
+    assert shares[1][1] == pytest.approx(0.5 * 15e-3 / math.sqrt(24))
+    assert abs(shares[2][1]) < 1e-9
+    assert residual < 1e-9
+    reordered, _ = contributions(draws[::-1], values[::-1], fins[::-1])
+    assert [name for name, _ in reordered] == ["Nsmall", "Nbig", "Nnone"]
+    assert dict(reordered) == pytest.approx(dict(shares))
+
+
+def test_contributions_garbled_inputs_raise():
+    fins = [("Na", 2), ("Nb", 8)]
+    draws = [draw(seed, "probe", fins) for seed in range(6)]
+    with pytest.raises(ValueError):
+        contributions(draws[:3], [0.0, 1.0, 2.0], fins)
+    with pytest.raises(ValueError):
+        contributions(draws, [0.0] * 5, fins)
+    with pytest.raises(ValueError):
+        contributions([{"Na": 0.01}] * 6, [0.0] * 6, fins)
+    with pytest.raises(ValueError):
+        contributions([{"Na": 0.01, "Nb": 0.02}] * 6, [0.0, 1.0, 2.0, 3.0, 4.0, 5.0], fins)
