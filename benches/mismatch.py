@@ -26,6 +26,7 @@ BENCH_ERROR_PS = 16.0
 CROSSING_BUDGET_PS = 0.3
 
 PATH_DECK = ROOT / "benches" / "mismatch_paths.sp"
+MUX_DECK = ROOT / "benches" / "mismatch_mux.sp"
 COMPARATOR_DECK = ROOT / "benches" / "mismatch_comparator.sp"
 SEARCH_STEPS = 10
 FIRST_STEP = 32e-3
@@ -71,6 +72,13 @@ def comparator_include(header, netlist, seed, name):
     return "\n".join(parts)
 
 
+def mux_include(header, netlist, seed):
+    parts = ["* written by benches/mismatch.py", f".include {header}", ""]
+    for cell in ("mux4", "predriver"):
+        parts.append(cell_text(netlist, cell, f"{cell}_0", seed, f"mux_{cell}"))
+    return "\n".join(parts)
+
+
 def nominal_trim(workdir, env):
     """Trim that the range rule picks on the nominal line, each of the deck's lines at its own trim."""
     folder = workdir / "trim"
@@ -96,6 +104,13 @@ def path_figures(log):
     return figures
 
 
+def mux_asymmetry(log):
+    """Falling less rising output delay at each of the four slot boundaries, in ps."""
+    names = [f"{edge}_{phase}" for phase in range(PHASES) for edge in ("rise", "fall")]
+    values = measures(log, names)
+    return np.array([values[f"fall_{phase}"] - values[f"rise_{phase}"] for phase in range(PHASES)]) * 1e12
+
+
 def run_jobs(jobs, workdir, env):
     """Run (kind, seed, name) jobs on WORKERS threads, each in a folder of its own."""
     results = {}
@@ -108,7 +123,11 @@ def run_jobs(jobs, workdir, env):
             if failures:
                 return
             try:
-                if kind == "path":
+                if kind == "mux":
+                    (folder / "mux_cells.sp").write_text(mux_include(env["header"], env["netlist"], seed))
+                    log, _ = ngspice.run_deck(MUX_DECK, folder, f"mux_{seed}")
+                    results[(kind, seed, name)] = mux_asymmetry(log)
+                elif kind == "path":
                     (folder / "mismatch_cells.sp").write_text(
                         path_include(env["header"], env["netlist"], seed, [env["trim"]] * PHASES))
                     log, _ = ngspice.run_deck(PATH_DECK, folder, f"paths_{seed}")
@@ -178,7 +197,7 @@ def main():
     try:
         env = {"header": os.environ["SIGNOFF_HEADER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
                "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text()}
-        for cell in ("delay_line", "phase_buffer", "strongarm", "sr_latch"):
+        for cell in ("delay_line", "phase_buffer", "mux4", "predriver", "strongarm", "sr_latch"):
             devices(subckt_lines(env["netlist"], cell))
     except (ValueError, OSError) as error:
         sys.exit(f"mismatch: {error}")
@@ -199,7 +218,8 @@ def main():
         # One group at a time, so that each group's CPU time is its own
         results = {}
         cpu_by_group = {"trim": children_cpu() - start}
-        groups = {"paths": [("path", seed, "paths") for seed in SEEDS]}
+        groups = {"paths": [("path", seed, "paths") for seed in SEEDS],
+                  "mux": [("mux", seed, "mux") for seed in SEEDS]}
         groups.update({name: [("comparator", seed, name) for seed in SEEDS] for name in COMPARATORS})
         for group, jobs in groups.items():
             before = children_cpu()
@@ -208,7 +228,7 @@ def main():
     except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"mismatch: {error}")
 
-    margins, spreads, crossing_spreads, residuals, ranges = [], [], [], [], []
+    margins, spreads, crossing_spreads, residuals, mux_residuals, pad_skews, ranges = [], [], [], [], [], [], []
     delays = {phase: [] for phase in range(PHASES)}
     trim_moves = 0
     for seed in SEEDS:
@@ -218,6 +238,11 @@ def main():
         spreads.append(max(spread(values) for values in sets))
         crossing_spreads.append(max(spread(figures[f"crossing_{side}"]) for side in ("low", "high")))
         residuals.append(max((residual_skew(figures[f"crossing_{side}"]) for side in ("low", "high")), key=abs))
+        # The predriver and segments are shared by all four boundaries, so only the phase
+        # buffer and the mux slots leave skew at the detector's null
+        mux = results[("mux", seed, "mux")]
+        mux_residuals.append(residual_skew(mux))
+        pad_skews.append(max((residual_skew(figures[f"crossing_{side}"] + mux) for side in ("low", "high")), key=abs))
         ranges += list(figures["range"])
         for phase in range(PHASES):
             delays[phase].append(figures["boundary_low"][phase])
@@ -228,7 +253,9 @@ def main():
         print(f"seed {seed}: ranges {' '.join(f'{value:.2f}' for value in figures['range'])} ps, "
               f"path spread {spreads[-1]:.2f} ps, margin {margins[-1]:.2f} ps, "
               f"crossing skews {' '.join(f'{value:.3f}' for value in figures['crossing_low'])} ps at code 0, "
-              f"phase buffers' skew at the null {residuals[-1]:+.3f} ps; offsets {offsets} mV")
+              f"mux asymmetries {' '.join(f'{value:.3f}' for value in mux)} ps, skew at the null from the "
+              f"phase buffers {residuals[-1]:+.3f}, the mux {mux_residuals[-1]:+.3f}, both {pad_skews[-1]:+.3f} ps; "
+              f"offsets {offsets} mV")
 
     try:
         for line in explain(results, env["netlist"]):
@@ -252,6 +279,9 @@ def main():
     print(f"crossing_skew_spread_worst_ps = {max(crossing_spreads):.3f}")
     print(f"crossing_skew_spread_over_budget = {sum(value > CROSSING_BUDGET_PS for value in crossing_spreads)}")
     print(f"phase_buffer_skew_at_null_worst_ps = {max(abs(value) for value in residuals):.3f}")
+    print(f"mux_skew_at_null_worst_ps = {max(abs(value) for value in mux_residuals):.3f}")
+    print(f"pad_skew_at_null_worst_ps = {max(abs(value) for value in pad_skews):.3f}")
+    print(f"pad_skew_at_null_sigma_ps = {sigma(pad_skews):.3f}")
     print(f"detector_offset_sigma_mv = {sigma(offsets['detector']):.3f}")
     print(f"detector_offset_worst_mv = {max(abs(value) for value in offsets['detector']):.3f}")
     for name, value in slicer_sigmas.items():
