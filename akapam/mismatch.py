@@ -159,6 +159,35 @@ def measures(log: str, names: Sequence[str]) -> dict[str, float]:
     return {name: values[name.lower()] for name in names}
 
 
+def path_figures(log: str, phases: int = 4) -> dict[str, np.ndarray]:
+    """Boundary times, ck/ckb crossing skews and full scales of one pin's paths, in ps.
+
+    The path deck prints ckrise_SIDEk and ckbfall_SIDEk for side low (code 0) and high
+    (code 63). A boundary opens on ck rising and closes the slot before on ckb falling, so its
+    time is the mean of the two and its crossing skew is ckb's fall less ck's rise.
+    """
+    names = [f"{edge}_{side}{phase}" for side in ("low", "high") for phase in range(phases)
+             for edge in ("ckrise", "ckbfall")]
+    values = {key: value * 1e12 for key, value in measures(log, names).items()}
+    figures = {}
+    for side in ("low", "high"):
+        rise = np.array([values[f"ckrise_{side}{phase}"] for phase in range(phases)])
+        fall = np.array([values[f"ckbfall_{side}{phase}"] for phase in range(phases)])
+        figures[f"boundary_{side}"] = (rise + fall) / 2
+        figures[f"crossing_{side}"] = fall - rise
+    figures["range"] = figures["boundary_high"] - figures["boundary_low"]
+    if np.any(figures["range"] <= 0):
+        raise ValueError(f"code 63 is not later than code 0: {figures['range'].tolist()} ps")
+    return figures
+
+
+def mux_asymmetry(log: str, phases: int = 4) -> np.ndarray:
+    """Falling less rising output delay at each slot boundary, in ps, from rise_k and fall_k."""
+    names = [f"{edge}_{phase}" for phase in range(phases) for edge in ("rise", "fall")]
+    values = measures(log, names)
+    return np.array([values[f"fall_{phase}"] - values[f"rise_{phase}"] for phase in range(phases)]) * 1e12
+
+
 def search_rows(log: str) -> list[tuple[int, float, float, float]]:
     """(step, level, outp, outn) of every `STEP` line that the comparator deck echoes."""
     rows = []

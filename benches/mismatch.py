@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
 from akapam.dcdl import RANGE_HIGH_PS, RANGE_LOW_PS, pick_trim  # noqa: E402
-from akapam.mismatch import (SIGMA_ONE_FIN, contributions, devices, draw, measures, mismatched_cell,  # noqa: E402
-                             range_margin, residual_skew, search_rows, sigma, spread, subckt_lines, trip_point)
+from akapam.mismatch import (SIGMA_ONE_FIN, contributions, devices, draw, mismatched_cell,  # noqa: E402
+                             mux_asymmetry, path_figures, range_margin, residual_skew, search_rows, sigma,
+                             spread, subckt_lines, trip_point)
 
 SEEDS = tuple(range(7001, 7031))
 WORKERS = 2
@@ -87,28 +88,6 @@ def nominal_trim(workdir, env):
     log, _ = ngspice.run_deck(PATH_DECK, folder, "trim")
     scales = dict(enumerate(path_figures(log)["range"]))
     return pick_trim(scales), scales
-
-
-def path_figures(log):
-    names = [f"{edge}_{side}{phase}" for side in ("low", "high") for phase in range(PHASES)
-             for edge in ("ckrise", "ckbfall")]
-    values = {key: value * 1e12 for key, value in measures(log, names).items()}
-    figures = {}
-    for side in ("low", "high"):
-        rise = np.array([values[f"ckrise_{side}{phase}"] for phase in range(PHASES)])
-        fall = np.array([values[f"ckbfall_{side}{phase}"] for phase in range(PHASES)])
-        # A boundary opens on ck rising and closes the slot before on ckb falling
-        figures[f"boundary_{side}"] = (rise + fall) / 2
-        figures[f"crossing_{side}"] = fall - rise
-    figures["range"] = figures["boundary_high"] - figures["boundary_low"]
-    return figures
-
-
-def mux_asymmetry(log):
-    """Falling less rising output delay at each of the four slot boundaries, in ps."""
-    names = [f"{edge}_{phase}" for phase in range(PHASES) for edge in ("rise", "fall")]
-    values = measures(log, names)
-    return np.array([values[f"fall_{phase}"] - values[f"rise_{phase}"] for phase in range(PHASES)]) * 1e12
 
 
 def run_jobs(jobs, workdir, env):
@@ -228,36 +207,35 @@ def main():
     except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"mismatch: {error}")
 
-    margins, spreads, crossing_spreads, residuals, mux_residuals, pad_skews, ranges = [], [], [], [], [], [], []
-    delays = {phase: [] for phase in range(PHASES)}
-    trim_moves = 0
-    for seed in SEEDS:
-        figures = results[("path", seed, "paths")]
-        sets = [figures["boundary_low"], figures["boundary_high"]]
-        margins.append(range_margin(figures["range"], sets, BENCH_ERROR_PS))
-        spreads.append(max(spread(values) for values in sets))
-        crossing_spreads.append(max(spread(figures[f"crossing_{side}"]) for side in ("low", "high")))
-        residuals.append(max((residual_skew(figures[f"crossing_{side}"]) for side in ("low", "high")), key=abs))
-        # The predriver and segments are shared by all four boundaries, so only the phase
-        # buffer and the mux slots leave skew at the detector's null
-        mux = results[("mux", seed, "mux")]
-        mux_residuals.append(residual_skew(mux))
-        pad_skews.append(max((residual_skew(figures[f"crossing_{side}"] + mux) for side in ("low", "high")), key=abs))
-        ranges += list(figures["range"])
-        for phase in range(PHASES):
-            delays[phase].append(figures["boundary_low"][phase])
-        # The logic picks the trim on phase 0's full scale
-        if not RANGE_LOW_PS <= figures["range"][0] <= RANGE_HIGH_PS:
-            trim_moves += 1
-        offsets = ", ".join(f"{name} {results[('comparator', seed, name)] * 1e3:+.2f}" for name in COMPARATORS)
-        print(f"seed {seed}: ranges {' '.join(f'{value:.2f}' for value in figures['range'])} ps, "
-              f"path spread {spreads[-1]:.2f} ps, margin {margins[-1]:.2f} ps, "
-              f"crossing skews {' '.join(f'{value:.3f}' for value in figures['crossing_low'])} ps at code 0, "
-              f"mux asymmetries {' '.join(f'{value:.3f}' for value in mux)} ps, skew at the null from the "
-              f"phase buffers {residuals[-1]:+.3f}, the mux {mux_residuals[-1]:+.3f}, both {pad_skews[-1]:+.3f} ps; "
-              f"offsets {offsets} mV")
-
     try:
+        margins, spreads, crossing_spreads, residuals, mux_residuals, pad_skews, ranges = [], [], [], [], [], [], []
+        delays = {phase: [] for phase in range(PHASES)}
+        trim_moves = 0
+        for seed in SEEDS:
+            figures = results[("path", seed, "paths")]
+            sets = [figures["boundary_low"], figures["boundary_high"]]
+            margins.append(range_margin(figures["range"], sets, BENCH_ERROR_PS))
+            spreads.append(max(spread(values) for values in sets))
+            crossing_spreads.append(max(spread(figures[f"crossing_{side}"]) for side in ("low", "high")))
+            residuals.append(max((residual_skew(figures[f"crossing_{side}"]) for side in ("low", "high")), key=abs))
+            # The predriver and segments are shared by all four boundaries, so only the phase
+            # buffer and the mux slots leave skew at the detector's null
+            mux = results[("mux", seed, "mux")]
+            mux_residuals.append(residual_skew(mux))
+            pad_skews.append(max((residual_skew(figures[f"crossing_{side}"] + mux) for side in ("low", "high")), key=abs))
+            ranges += list(figures["range"])
+            for phase in range(PHASES):
+                delays[phase].append(figures["boundary_low"][phase])
+            # The logic picks the trim on phase 0's full scale
+            if not RANGE_LOW_PS <= figures["range"][0] <= RANGE_HIGH_PS:
+                trim_moves += 1
+            offsets = ", ".join(f"{name} {results[('comparator', seed, name)] * 1e3:+.2f}" for name in COMPARATORS)
+            print(f"seed {seed}: ranges {' '.join(f'{value:.2f}' for value in figures['range'])} ps, "
+                  f"path spread {spreads[-1]:.2f} ps, margin {margins[-1]:.2f} ps, "
+                  f"crossing skews {' '.join(f'{value:.3f}' for value in figures['crossing_low'])} ps at code 0, "
+                  f"mux asymmetries {' '.join(f'{value:.3f}' for value in mux)} ps, skew at the null from the "
+                  f"phase buffers {residuals[-1]:+.3f}, the mux {mux_residuals[-1]:+.3f}, both {pad_skews[-1]:+.3f} ps; "
+                  f"offsets {offsets} mV")
         for line in explain(results, env["netlist"]):
             print(line)
     except ValueError as error:

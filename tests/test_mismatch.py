@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from akapam.mismatch import (contributions, devices, draw, measures, mismatched_cell, range_margin, residual_skew, search_rows,
-                             sigma, spread, subckt_lines, trip_point)
+from akapam.mismatch import (contributions, devices, draw, measures, mismatched_cell, mux_asymmetry, path_figures,
+                             range_margin, residual_skew, search_rows, sigma, spread, subckt_lines, trip_point)
 
 NETLIST = """* two cells
 .subckt pair a b vdd vss
@@ -199,3 +199,37 @@ def test_contributions_garbled_inputs_raise():
         contributions([{"Na": 0.01}] * 6, [0.0] * 6, fins)
     with pytest.raises(ValueError):
         contributions([{"Na": 0.01, "Nb": 0.02}] * 6, [0.0, 1.0, 2.0, 3.0, 4.0, 5.0], fins)
+
+
+def path_log(low_rise, low_fall, high_rise, high_fall):
+    lines = []
+    for side, rises, falls in (("low", low_rise, low_fall), ("high", high_rise, high_fall)):
+        for phase, (rise, fall) in enumerate(zip(rises, falls)):
+            lines.append(f"ckrise_{side}{phase} = {rise * 1e-12:e} targ= 1e-10 trig= 2e-10")
+            lines.append(f"ckbfall_{side}{phase} = {fall * 1e-12:e} targ= 1e-10 trig= 2e-10")
+    return "\n".join(lines) + "\n"
+
+
+def test_path_figures_known_paths():
+    figures = path_figures(path_log([50, 51, 52, 53], [50.5, 51.1, 52.2, 53.3],
+                                    [75, 77, 77, 79], [75.5, 77.1, 77.2, 79.3]))
+    assert figures["boundary_low"] == pytest.approx([50.25, 51.05, 52.1, 53.15])
+    assert figures["crossing_low"] == pytest.approx([0.5, 0.1, 0.2, 0.3])
+    assert figures["range"] == pytest.approx([25.0, 26.0, 25.0, 26.0])
+
+
+def test_path_figures_garbled_logs_raise():
+    good = path_log([50] * 4, [50] * 4, [75] * 4, [75] * 4)
+    with pytest.raises(ValueError):
+        path_figures(good.replace("ckbfall_high3", "ckbfall_hi3"))
+    with pytest.raises(ValueError):
+        path_figures(path_log([50] * 4, [50] * 4, [40] * 4, [40] * 4))
+    with pytest.raises(ValueError):
+        path_figures("")
+
+
+def test_mux_asymmetry_is_fall_less_rise():
+    log = "\n".join(f"rise_{phase} = {20e-12 + phase * 1e-13:e}\nfall_{phase} = {21e-12:e}" for phase in range(4))
+    assert mux_asymmetry(log) == pytest.approx([1.0, 0.9, 0.8, 0.7])
+    with pytest.raises(ValueError):
+        mux_asymmetry(log.replace("fall_2", "fall2"))
