@@ -20,6 +20,8 @@ def subckt_lines(netlist: str, cell: str) -> list[str]:
     """Lines of subcircuit `cell`, from its .subckt line to its .ends line, continuations joined."""
     lines = []
     for raw in netlist.splitlines():
+        # An inline comment would swallow a parameter appended to its line
+        raw = re.sub(r"\s\$.*$", "", raw)
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         else:
@@ -41,7 +43,7 @@ def devices(lines: Sequence[str]) -> list[tuple[str, int]]:
     """(name, fin count) of every FinFET in a subcircuit's lines."""
     found = []
     for line in lines[1:-1]:
-        if not line[:1] in ("N", "n"):
+        if line[:1] not in ("N", "n"):
             continue
         if not DEVICE.match(line):
             raise ValueError(f"unreadable device line {line!r}")

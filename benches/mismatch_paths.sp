@@ -112,7 +112,9 @@ Cload_ckb_high3 ckb_high3 0 11f
 .nodeset v(xbuffer_high3.true_n)={vdd} v(xbuffer_high3.comp_n)=0 v(ck_high3)=0 v(ckb_high3)={vdd}
 
 * The second rising edge is read. The floating switch nodes settle within the first cycle, and
-* the third edge gives the same delays within 1 fs.
+* the third edge gives the same delays within 1 fs. The stop leaves room for trim 3 at code 63
+* in the nominal pick. A 1 ps step limit moves every delay by about 0.025 ps against 0.5 ps,
+* and the differences between paths by under 0.01 ps.
 .control
 set num_threads=1
 tran 0.2p 360p 0 1p

@@ -8,7 +8,7 @@ from akapam.mismatch import (contributions, devices, draw, measures, mismatched_
 
 NETLIST = """* two cells
 .subckt pair a b vdd vss
-Nleft a a vss vss nmos_lvt l=20n nfin=4
+Nleft a a vss vss nmos_lvt l=20n nfin=4 $ 4 fins: not nfin=9
 Nright b a vss vss nmos_lvt
 + l=20n nfin=16
 Cw_a a vss {0.15e-15*wscale}
