@@ -24,7 +24,9 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - Two-bit range trim of the unit load, picked after reset by measuring full scale.
        Strobe line of 7 bits, 60 ps at ff, steps under 1.5 ps at ss.
      - ``dcdl`` bench at tt, ss and ff with the trim the rule picks. The lane bench applies
-       the same rule. The strobe line's range is listed as ``strobe_delay_range``.
+       the same rule. The ``mismatch`` bench at tt leaves 6.3 ps of range after the 16 ps
+       bench error and the worst of 30 seeds' path spread (3.06 ps). The strobe line's range
+       is listed as ``strobe_delay_range``.
    * - 2
      - Seven 840 ohm de-emphasis slices make exactly 6.02 dB with ideal resistors, and
        triode loss of the transistors leaves 5.6 to 5.9 dB.
@@ -99,7 +101,10 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - serious
      - Phase buffers matched within 0.3 ps, a seventh compare of codes c and c+1, a budget
        of 2.25 ps.
-     - Lane ``skew`` row. The mismatch bench is not built yet.
+     - Lane ``skew`` row. The ``mismatch`` bench at tt (30 seeds) gives the skew left at
+       the detector's null by the phase buffers and one mux4's slots, at most 0.35 ps, of
+       which 0.18 ps is from the phase buffers. Their crossing skews differ by up to 0.58 ps,
+       over the 0.3 ps budget in 14 of 30 seeds (listed as ``phase_buffer_matching``).
    * - 11
      - Taps 5.3 mV apart leave a threshold up to 2.6 mV off centre and RLM moves the centres
        2.2 mV, so a 16 mV eye leaves about 3 mV of overdrive against an 8 mV slicer budget.
@@ -122,7 +127,8 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - serious
      - Each slicer gets its own offset trim with a register and a start-up search, the
        residual offset enters the slicer budget, and the slicers join the mismatch bench.
-     - Not built yet: listed as ``slicer_offset_trim``.
+     - The ``mismatch`` bench at tt gives an untrimmed slicer offset of 4.6, 4.6 and
+       12.4 mV sigma at 0.39, 0.52 and 0.64 V; the trim is listed as ``slicer_offset_trim``.
    * - 14
      - The strobe sweep counts errors before the checker is realigned. A divider that starts
        in its other state shifts every decision two symbols, and an eye straddling the UI
