@@ -291,9 +291,11 @@ side of the threshold):
      - 0.81
      -
 
-The input pair has 24 fins, so its offset is about 4.3 mV sigma by the specification's
-mismatch rule, which the slicer budget does not hold. Each slicer needs an offset trim; that is
-listed in ``signoff/pending``. The kick stays harmless only while the slicers sample on four
+With mismatch drawn by the specification's rule, the ``mismatch`` bench (30 fixed seeds, tt,
+schematic) gives an untrimmed slicer offset of 4.6, 4.6 and 12.4 mV sigma at 0.39, 0.52 and
+0.64 V. Near the top threshold the latch NMOS set it rather than the input pair. The slicer
+budget holds none of these, so each slicer needs an offset trim; that is listed in
+``signoff/pending``. The kick stays harmless only while the slicers sample on four
 separate phases.
 
 The reference ladder is a string of 128 resistors of 100 ohm (55 uA at tt) with three PMOS
@@ -386,8 +388,9 @@ moved by -6, +3 and +7 ps (schematic, CI run).
      - 806
      -
 
-The offset figure is from the nominal devices; the mismatch bench that gives its sigma is not
-built yet. The ripple at 2.5 GHz misses at tt and ff (``doc/notes/lowpass-ripple-ff.md``).
+The offset figure is from the nominal devices. With mismatch, the ``mismatch`` bench gives
+5.9 mV sigma over 30 seeds at tt around -6.3 mV (schematic). The input pair and the latch NMOS
+share it about equally, and pattern and complement cancel it. The ripple at 2.5 GHz misses at tt and ff (``doc/notes/lowpass-ripple-ff.md``).
 
 Training
 --------

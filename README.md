@@ -72,7 +72,7 @@ places the decision instants earlier than the lane does: its clock-pad run still
 `tx_slice`, it leaves out the slicer's resolving time, and at ss the receive clock path spaces
 the four sampling clocks 43.3, 55.2, 46.1 and 55.5 ps. So at ss phase 0 samples within about
 5 ps of its eye's closing edge, and at ff phase 3's middle eye is lower than the model expects
-(`doc/notes/lane-ss-late-phase.md`). These rows, and the flow, firmware, mismatch and fault parts
+(`doc/notes/lane-ss-late-phase.md`). These rows, and the flow, firmware and fault parts
 not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ![Receive-pad eye at ss from the lane run](doc/plots/lane_eye_ss.png)
@@ -97,7 +97,8 @@ installed by pip; ngspice, Icarus, Yosys and signoff come with the machine):
 | `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 45 to 55 CPU minutes of one core) |
 
 Other targets run one bench at one corner: `make model`, `make detector`, `make dcdl`,
-`make driver`, `make channel-bench`, and `make logic` (the cocotb bench, no corner). `make rtl`
+`make driver`, `make channel-bench`, `make logic` (the cocotb bench, no corner) and `make
+mismatch` (the mismatch bench at tt, 30 fixed seeds, about 250 to 290 CPU seconds). `make rtl`
 checks the RTL with Yosys and `make rtl-smoke` runs the logic's directed Icarus test. `make
 signoff` runs every row at every corner. `.ci/run` installs what it uses, builds, tests and runs
 `signoff run` whole, then prints `signoff/pending`.
