@@ -159,6 +159,47 @@ def merge_offsets(*parts):
     return merged
 
 
+def crossing_delay(t_model, v_model, t_run, v_run, level, window):
+    """Mean time by which a run's crossings of `level` follow the model's, each paired with the
+    model crossing of the same direction within a quarter UI, over `window` (start, stop)."""
+    start, stop = window
+    gaps = []
+    for edge in ("rise", "fall"):
+        model_edges = crossings(t_model, v_model, level, edge)
+        for x in crossings(t_run, v_run, level, edge):
+            if not start <= x < stop or model_edges.size == 0:
+                continue
+            nearest = model_edges[np.argmin(np.abs(model_edges - x))]
+            if abs(nearest - x) < UI / 4:
+                gaps.append(x - nearest)
+    if len(gaps) < 4:
+        raise ValueError(f"{len(gaps)} paired crossings in the window, 4 needed")
+    return float(np.mean(gaps))
+
+
+def run_clock_edges(t, v, level, reference, predicted, window, cycle=4 * UI):
+    """Mean times after `reference`, modulo one cycle, of a 1010 clock's rise 0, fall 1, rise 2
+    and fall 3, each crossing given to the predicted edge of its direction nearest to it.
+
+    A predicted edge that no crossing lands within a quarter UI of raises ValueError.
+    """
+    start, stop = window
+    found = [[] for _ in range(4)]
+    for edge, boundaries in (("rise", (0, 2)), ("fall", (1, 3))):
+        for x in crossings(t, v, level, edge):
+            if not start <= x < stop:
+                continue
+            phase = (x - reference) % cycle
+            gaps = {k: (phase - predicted[k] + cycle / 2) % cycle - cycle / 2 for k in boundaries}
+            k = min(gaps, key=lambda key: abs(gaps[key]))
+            if abs(gaps[k]) < UI / 4:
+                found[k].append(predicted[k] + gaps[k])
+    for k, values in enumerate(found):
+        if not values:
+            raise ValueError(f"no clock crossing within a quarter UI of boundary {k}'s predicted edge")
+    return np.array([np.mean(values) % cycle for values in found])
+
+
 def mean_offsets(found, least=1):
     """Mean offset of every (rising, boundary) class, each needing at least `least` crossings."""
     means = {}

@@ -347,6 +347,37 @@ def strobe_paths(folder, vdd):
     return blocks.strobe_table(codes, rising, falling)
 
 
+def receive_lag(folder, dq):
+    """Mean lag of the DQ block run's receive-pad crossings behind the model's, de-emphasis off."""
+    t, waves = read_wrdata(folder / "dq_pad.txt", ["rxpad"])
+    plain = copy.copy(dq)
+    plain.shifts = np.zeros(4)
+    times = dq.reference + np.arange(10 * blocks.UI, 46 * blocks.UI, 0.25e-12)
+    run = np.interp(times, t, waves["rxpad"])
+    level = (run.max() + run.min()) / 2
+    try:
+        return blocks.crossing_delay(times, plain.waveform(blocks.step_symbols(), 0, times), times, run, level,
+                                     (times[0], times[-1]))
+    except ValueError as error:
+        raise SystemExit(f"model: DQ receive timing: {error}") from None
+
+
+def receive_clock_edges_run(folder, clock):
+    """The clock lane's receive-pad edges from its block run (pattern 1010, the run codes), as
+    receive_clock_edges gives them from the model; the model's own edges only name the boundaries."""
+    plain = copy.copy(clock)
+    plain.shifts = np.zeros(4)
+    predicted = model.receive_clock_edges(plain)
+    t, waves = read_wrdata(folder / "ck_pad.txt", ["rxpad"])
+    window = (CLOCK_RUN_START + 2 * blocks.CYCLE, CLOCK_PATTERN_WRITE - blocks.UI)
+    inside = (t >= window[0]) & (t < window[1])
+    level = (waves["rxpad"][inside].max() + waves["rxpad"][inside].min()) / 2
+    try:
+        return blocks.run_clock_edges(t, waves["rxpad"], level, clock.reference, predicted, window), predicted
+    except ValueError as error:
+        raise SystemExit(f"model: clock-lane receive edges: {error}") from None
+
+
 def receiver_termination(levels, rlgc, vdd):
     """Effective resistance of the receive termination, from the transmit and receive DC levels.
 
@@ -390,6 +421,13 @@ def build_models(corner):
     dq = model.PinModel("dq", corner.vdd, reference, receive_grid, receive(data, transfers.victim),
                         receive(emphasis, transfers.victim), levels[..., 0], float(transfers.victim[0].real),
                         aggressors)
+
+    # The channel model's receive pad leads the block run's by a few ps, so its timing is taken
+    # from the run's crossings
+    lag = receive_lag(folder / "dq_pad", dq)
+    dq.grid = receive_grid + lag
+    log(f"DQ receive pad: the block run's crossings follow the channel model's by {lag * 1e12:.2f} ps; "
+        "the model takes the run's timing")
 
     # The clock lane takes the DQ step shapes moved to its own edge times
     ck_data = np.array([[shifted(grid, data[d, k], ck[(bool(d), k)] - dq_offsets[(bool(d), k)])
@@ -632,7 +670,10 @@ def bench(corner, simulate=True):
     logic_table = built["tables"][logic["trim"]]
     built["dq"].shifts = shifts(logic_table, dq_codes, built["run_codes"], table)
     built["clock"].shifts = shifts(logic_table, ck_codes, built["run_codes"], table)
-    built["clock_edges"] = model.receive_clock_edges(built["clock"])
+    measured, predicted = receive_clock_edges_run(corner.folder / "ck_pad", built["clock"])
+    built["clock_edges"] = (measured + built["clock"].shifts) % blocks.CYCLE
+    log("clock-lane receive edges at the run codes, block run against channel model (ps): "
+        + " ".join(f"{(m - p) * 1e12:+.2f}" for m, p in zip(measured, predicted)) + "; the model takes the run's")
     for code, name, (first, last), error in receive_check(corner, built):
         log(f"model against the DQ block run's receive pad, de-emphasis {code}, symbols {first} to {last}, "
             f"{name}: {error[0] * 1e3:.1f} mV rms, {error[1] * 1e3:.1f} mV worst")

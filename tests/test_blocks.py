@@ -202,3 +202,34 @@ def test_merge_offsets_keeps_every_class():
     merged = blocks.merge_offsets(a, b)
     assert merged == {(True, 0): [1.0, 3.0], (False, 1): [2.0]}
     assert a == {(True, 0): [1.0], (False, 1): []}
+
+
+def clock_wave(t, period, rise, high, vdd=0.7, edge=10e-12):
+    phase = (t - rise) % period
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - high) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+def test_crossing_delay_finds_a_known_lag_and_its_sign():
+    t = np.arange(0, 3e-9, 0.1e-12)
+    model_wave = clock_wave(t, 200e-12, 30e-12, 100e-12)
+    late = clock_wave(t, 200e-12, 32.5e-12, 100e-12)
+    assert blocks.crossing_delay(t, model_wave, t, late, 0.35, (0.5e-9, 2.5e-9)) == pytest.approx(2.5e-12, abs=0.05e-12)
+    assert blocks.crossing_delay(t, late, t, model_wave, 0.35, (0.5e-9, 2.5e-9)) == pytest.approx(-2.5e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        blocks.crossing_delay(t, model_wave, t, np.zeros_like(t), 0.35, (0.5e-9, 2.5e-9))
+
+
+def test_run_clock_edges_assigns_rises_and_falls_to_their_boundaries():
+    t = np.arange(0, 3e-9, 0.1e-12)
+    # 10 GHz clock: rises at 20 and 120 ps, falls at 73 and 171 ps after the reference (a 3 ps and 1 ps late fall)
+    wave = clock_wave(t, 100e-12, 15e-12, 53e-12)
+    wave = np.where((t % 200e-12) >= 100e-12, clock_wave(t, 100e-12, 15e-12, 51e-12), wave)
+    predicted = np.array([20e-12, 70e-12, 120e-12, 170e-12])
+    edges = blocks.run_clock_edges(t, wave, 0.35, 0.0, predicted, (0.4e-9, 2.8e-9))
+    assert edges * 1e12 == pytest.approx([20, 73, 120, 171], abs=0.05)
+    swapped = blocks.run_clock_edges(t, wave, 0.35, 100e-12, predicted, (0.4e-9, 2.8e-9))
+    assert swapped * 1e12 == pytest.approx([20, 71, 120, 173], abs=0.05)
+    with pytest.raises(ValueError):
+        blocks.run_clock_edges(t, wave, 0.35, 0.0, predicted + 40e-12, (0.4e-9, 2.8e-9))
