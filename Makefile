@@ -81,3 +81,8 @@ detector: deps
 # model bench at one corner (block runs, statistical eye, plant file, logic closed around it)
 model: deps
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# crossed corners: every block's short bench at the crossings no locked corner has, outside CI
+.PHONY: crossed
+crossed:
+	$(PYTHON) benches/crossed.py --jobs 2
