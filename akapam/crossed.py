@@ -30,6 +30,9 @@ CROSSINGS = [
     Crossing("ss_passives_low", "ss", {"rscale": 0.8, "cscale": 0.8}, "ss, 105 C, 0.665 V, R and C -20 %"),
 ]
 
+# The locked corners, run the same way to set each crossing beside them
+LOCKED = [Crossing("tt", "tt"), Crossing("ss", "ss"), Crossing("ff", "ff")]
+
 BENCHES = ["dcdl", "driver", "slicer", "rxclock", "rxdivider", "detector_trip", "serializer_hold"]
 
 
@@ -63,6 +66,7 @@ LIMITS = {
         Limit("step_max_ps", None, 0.5, SPEC + " dcdl_step"),
         Limit("step_min_ps", 0, None, SPEC + " dcdl_monotonic"),
         Limit("skew_code*_ps", None, 1.0, PLAN + " (phase_buffer)", magnitude=True),
+        Limit("skew_fall_code*_ps", None, 1.0, PLAN + " (phase_buffer)", magnitude=True),
     ],
     "driver": [
         Limit("deemphasis_max_db", 6, None, SPEC + " deemphasis_max"),

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from akapam.crossed import BENCHES, CROSSINGS, Run, judge, parse_figures, summary  # noqa: E402
+from akapam.crossed import BENCHES, CROSSINGS, LOCKED, Run, judge, parse_figures, summary  # noqa: E402
 from akapam.ngspice import FAILURE  # noqa: E402
 
 CONFIG = "signoff/akapam.toml"
@@ -71,10 +71,10 @@ def run_one(bench, crossing):
     return run
 
 
-def load_runs():
+def load_runs(crossings=CROSSINGS):
     runs = []
     for bench in BENCHES:
-        for crossing in CROSSINGS:
+        for crossing in crossings:
             path = result_path(bench, crossing.name)
             if path.exists():
                 runs.append(Run(**json.loads(path.read_text())))
@@ -100,12 +100,16 @@ def main():
     parser.add_argument("--bench", default=",".join(BENCHES), help="benches, with commas")
     parser.add_argument("--crossing", default=",".join(c.name for c in CROSSINGS), help="crossings, with commas")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--locked", action="store_true", help="run the locked corners instead, for reference")
     parser.add_argument("--summary", action="store_true", help="only rebuild the summary from the runs on disk")
     args = parser.parse_args()
     benches = args.bench.split(",")
     unknown = [b for b in benches if b not in BENCHES]
-    chosen = [c for c in CROSSINGS if c.name in args.crossing.split(",")]
-    if unknown or len(chosen) != len(args.crossing.split(",")):
+    if args.locked:
+        chosen = LOCKED
+    else:
+        chosen = [c for c in CROSSINGS if c.name in args.crossing.split(",")]
+    if unknown or (not args.locked and len(chosen) != len(args.crossing.split(","))):
         sys.exit(f"crossed: unknown bench or crossing in {args.bench!r}, {args.crossing!r}")
 
     if not args.summary:
@@ -117,7 +121,7 @@ def main():
     table = summary(runs, BENCHES, CROSSINGS)
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "summary.md").write_text("# Crossed corners, written by benches/crossed.py\n\n" + table)
-    (BUILD / "figures.csv").write_text(figure_table(runs))
+    (BUILD / "figures.csv").write_text(figure_table(runs + load_runs(LOCKED)))
     print(table)
     crashed = [f"{r.bench}/{r.crossing}" for r in runs if r.status == "crash"]
     absent = len(BENCHES) * len(CROSSINGS) - len(runs)

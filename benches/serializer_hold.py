@@ -24,7 +24,8 @@ FIRST_LAUNCH = 1.06e-9
 WORDS = {"wm": [0xB38E, 0x4C71, 0xB38E, 0x4C71, 0x5A3C, 0xA5C3],
          "wl": [0x6D1B, 0x92E4, 0x6D1B, 0x92E4, 0xE4A7, 0x1B58]}
 PLANES = {"wm": ("xsm", "mq"), "wl": ("xsl", "lq")}
-SETTLE = 40e-12
+# Held nodes are read once the new word has reached the latch inputs, 30 ps after the edge
+SETTLE = 70e-12
 GUARD = 5e-12
 
 
