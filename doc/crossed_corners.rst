@@ -205,6 +205,12 @@ the latch devices, and ss at -10 C is the corner with the least leakage of all, 
 is nearly singular there. The slicer itself is not shown to fail, but the bench can't start at
 this crossing (``doc/notes/strongarm-cold-operating-point.md``).
 
+To see the slicers there anyway, the bench's three transient decks were run by hand at this
+crossing with ``.nodeset`` on the twelve tail nodes at the values that ``op`` found. All three
+ran clean, with no wrong decision and resolve times of 29.63 ps (low threshold, the same as in
+the bench's own run), 28.06 ps (middle) and 30.33 ps (high). The kicks were 2.1 to 4.0 mV on the
+pad and 0.35 mV on a threshold, and the runs took 44 to 57 CPU seconds each.
+
 Receive clock path
 ------------------
 
@@ -244,7 +250,9 @@ Detector comparator
 The trip-point deck ramps the reference 4 mV across 40 decisions around inputs of 0.38 and
 0.62 V at 625 MHz. At every crossing and at tt, ss and ff each comparator flips exactly once,
 from 1 to 0, and the trip point lies within 0.05 mV of its input (the ramp's resolution is
-0.1 mV, and the schematic has no mismatch). The runs took 22 to 37 CPU seconds.
+0.1 mV, and the schematic has no mismatch). The runs took 22 to 37 CPU seconds. Like the
+serializer, the comparator and its latch hold no passives, so the passive crossings repeat ff and
+ss.
 
 Serializer hold
 ---------------
@@ -266,10 +274,12 @@ Each run compares 192 bits on the eight outputs. Finding 22 asked whether the 1-
 nodes hold a word for 400 ps at fast and hot, where leakage is worst. They do: at ff, 105 C and
 0.665 V the worst hold node drifts 17.5 mV over the 325 ps it is read, against 15.4 to 15.9 mV
 at the locked corners, and no bit is wrong. Most of that drift is the 2.5 GHz clock's edge in
-the middle of each interval coupling into the node, since it is nearly the same at ss, -10 C,
-where leakage is smallest. The distance from the rail, 38 to 54 mV, is set mostly by the
-coupling step when the interval opens and when the new word arrives at the latch input, and is
-about the same at every corner and crossing.
+the middle of each interval coupling into the node. At ss and -10 C, where leakage is smallest,
+the drift is still 14.9 mV, so leakage adds at most about 2.5 mV at the worst crossing. The
+distance from the rail, 38 to 54 mV, is set mostly by the coupling step when the interval opens
+and when the new word arrives at the latch input, and is about the same at every corner and
+crossing. The serializer, divider and retimer hold no resistor or drawn capacitor, so the two
+passive crossings repeat ff and ss exactly.
 
 What is open
 ------------
@@ -278,7 +288,8 @@ What is open
 - Delay line, ff with passives +20 %: range 22.53 ps against the 24 ps row. Both come from the
   gap in the trim ladder.
 - Slicer bench, ss at -10 C and 0.735 V: the transient's operating point does not converge, so
-  the slicer is not measured there.
+  the bench does not measure the slicer there. Run by hand with a ``.nodeset`` on the tail
+  nodes, the slicers decide correctly.
 - Receive clock path: quadrature error over 1 ps at every crossing, as at the locked corners
   (finding 29), and the receiver's duty error of -1.43 and -1.98 ps at the two slow crossings at
   0.665 V.
