@@ -123,6 +123,12 @@ def parse_figures(text: str) -> dict[str, float]:
     return figures
 
 
+def missed_rows(output: str) -> list[str]:
+    """Rows that signoff sim reports as missed; it exits non-zero for these as for a crash."""
+    return [line.split(",")[0][4:] for line in output.splitlines()
+            if line.startswith("row ") and ", missed " in line]
+
+
 @dataclass
 class Verdict:
     figure: str

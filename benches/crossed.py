@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from akapam.crossed import BENCHES, CROSSINGS, LOCKED, Run, judge, parse_figures, summary  # noqa: E402
+from akapam.crossed import BENCHES, CROSSINGS, LOCKED, Run, judge, missed_rows, parse_figures, summary  # noqa: E402
 from akapam.ngspice import FAILURE  # noqa: E402
 
 CONFIG = "signoff/akapam.toml"
@@ -62,9 +62,13 @@ def run_one(bench, crossing):
             error = "failure in " + ", ".join(bad)
     except (RuntimeError, ValueError, OSError) as problem:
         error = str(problem)
-    if process.returncode != 0 and not error:
+    # signoff sim also exits non-zero when the bench ran and a locked row was missed; that is a
+    # result, and only an exit with no missed row counts as a crash
+    missed = missed_rows(output)
+    exit_code = 0 if process.returncode != 0 and missed and figures and not error else process.returncode
+    if exit_code != 0 and not error:
         error = output.strip().splitlines()[-1] if output.strip() else "no output"
-    run = Run(bench, crossing.name, process.returncode, cpu_seconds, figures, error)
+    run = Run(bench, crossing.name, exit_code, cpu_seconds, figures, error)
     result_path(bench, crossing.name).write_text(json.dumps(run.__dict__, indent=1) + "\n")
     with print_lock:
         print(f"{bench} {crossing.name}: {run.status}, {run.cpu_seconds:.0f} CPU s {error}", flush=True)
@@ -101,6 +105,7 @@ def main():
     parser.add_argument("--crossing", default=",".join(c.name for c in CROSSINGS), help="crossings, with commas")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--locked", action="store_true", help="run the locked corners instead, for reference")
+    parser.add_argument("--resume", action="store_true", help="skip runs that already have a result")
     parser.add_argument("--summary", action="store_true", help="only rebuild the summary from the runs on disk")
     args = parser.parse_args()
     benches = args.bench.split(",")
@@ -113,7 +118,8 @@ def main():
         sys.exit(f"crossed: unknown bench or crossing in {args.bench!r}, {args.crossing!r}")
 
     if not args.summary:
-        work = [(b, c) for b in benches for c in chosen]
+        work = [(b, c) for b in benches for c in chosen
+                if not (args.resume and result_path(b, c.name).exists())]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             list(pool.map(lambda item: run_one(*item), work))
 

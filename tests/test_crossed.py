@@ -1,6 +1,6 @@
 import pytest
 
-from akapam.crossed import CROSSINGS, LIMITS, Limit, Run, judge, parse_figures, summary
+from akapam.crossed import CROSSINGS, LIMITS, Limit, Run, judge, missed_rows, parse_figures, summary
 
 
 def test_parse_figures_reads_name_value_lines_only():
@@ -64,3 +64,12 @@ def test_summary_lists_absent_runs_and_adds_cpu():
     assert "| rxdivider | ss_cold_high | fail | 8 | buffer_quadrature_error_ps = 1.5" in table
     assert "| rxdivider | ss_cold_low | not run |" in table
     assert "CPU seconds in all: 8" in table
+
+
+def test_missed_rows_from_signoff_output():
+    output = ("dcdl ff temp=105.0 vdd=0.665: trim=3, range_ps=30.741\n"
+              "row dcdl_range, met on the schematic: 30.741 ps (at least 24) at ff\n"
+              "row dcdl_step, missed on the schematic: 0.5094 ps (at most 0.5) at ff\n"
+              "Not a sign-off.\n")
+    assert missed_rows(output) == ["dcdl_step"]
+    assert missed_rows("slicer: transient_m: ngspice exit 0\n") == []
