@@ -112,9 +112,11 @@ detector_trip     pass           pass           pass          pass              
 serializer_hold   pass           pass           pass          pass              pass
 ================  =============  =============  ============  ================  ===============
 
-The 35 runs took 3,165 CPU seconds (53 CPU minutes) on a machine shared with four other jobs.
-The locked-corner runs for reference (rxclock, rxdivider, detector_trip and serializer_hold at
-tt, ss and ff) took another 885 CPU seconds.
+The 35 runs took 3,337 CPU seconds (56 CPU minutes) and 32 minutes on two cores, on a machine
+shared with four other jobs. ``make crossed`` ends with an error because of the one crash.
+An earlier pass of the same sweep, run in parts, gave every figure to the last printed digit
+and took 3,165 CPU seconds. The locked-corner runs for reference (rxclock, rxdivider,
+detector_trip and serializer_hold at tt, ss and ff) took another 884 CPU seconds.
 
 Delay line
 ----------
@@ -134,10 +136,10 @@ skew, code 0       0.289          0.704          0.025         0.019         0.4
 skew fall, code 63 -0.108         0.108          -0.461        -0.091        -0.512
 ck edge, worst     8.18           8.94           7.54          5.67          10.99
 ckb edge, worst    10.29          11.14          10.16         7.40          14.01
-CPU (s)            189            204            216           204           191
+CPU (s)            207            203            224           204           168
 =================  =============  =============  ============  ============  ============
 
-Two crossings miss a locked row, and both for the same reason: the trim ladder has a gap. The
+Two crossings miss a locked row, and both because the trim ladder has a gap. The
 trims are 1.0, 1.1, 1.5 and 2.2 times the trim 0 range, so trims 2 and 3 lie 1.44 to 1.52 times
 apart, while the window the rule aims for (24 to 31.5 ps) spans only 1.31 times. At ff with
 passives +20 % trim 2 gives 22.53 ps and trim 3 gives 34.28 ps, so no trim lands in the window
@@ -173,11 +175,11 @@ switch on (ohm)    952            1226           724           579           121
 switch off (fF)    0.253          0.253          0.288         0.288         0.253
 symbol 0 (V)       0.3708         0.3350         0.3366        0.3708        0.3348
 termination (ohm)  44.4           44.9           30.5          42.9          32.9
-CPU (s)            35             32             22            25            25
+CPU (s)            31             33             25            25            27
 =================  =============  =============  ============  ============  ============
 
 Every figure holds at every crossing. The tightest are at ss with passives -20 %, where the
-segment's series resistor falls to 80 ohm while the transistor part stays slow: RLM drops to
+segment's series resistor falls to 80 ohm while the transistor part stays slow. RLM drops to
 0.965 (0.988 at the locked ss corner), de-emphasis at code 7 to 6.13 dB (6.51 dB) and the
 asymmetry reaches 1.02 ps (0.48 ps).
 
@@ -192,11 +194,11 @@ wrong decisions    crash          0              0             0             0
 pad kick (mV)      crash          3.90           5.00          5.48          3.65
 vref kick (mV)     crash          0.349          0.663         0.458         0.519
 clock input (fF)   crash          0.592          0.787         0.805         0.603
-CPU (s)            73             148            122           141           121
+CPU (s)            102            161            133           154           132
 =================  =============  =============  ============  ============  ============
 
 At ss, -10 C and 0.735 V the run at the low threshold completed (resolve 29.63 ps, no wrong
-decision), but the run at the middle threshold stopped before its first time point: the
+decision), but the run at the middle threshold stopped before its first time point. The
 transient's operating point failed after gmin and source stepping, and ngspice names node
 ``clk0``. The same deck converged by hand with a plain ``op`` after gmin stepping had failed. It
 puts every StrongARM's tail node at 0.55 to 0.65 V with the clock low. With the tail device off,
@@ -224,7 +226,7 @@ pad to out0, code 127    320.8          369.8          231.5         226.5      
 strobe line, code 0      97.7           110.1          83.7          69.9          119.0         88.9   120.8  68.9
 strobe line, code 127    224.6          258.0          148.8         150.3         223.7         182.8  262.6  120.9
 sampling clock edge      8.60           9.46           7.62          5.89          11.43         7.85   11.43  5.88
-CPU (s)                  59             49             54            59            63            59     66     54
+CPU (s)                  65             66             65            67            67            59     66     54
 =======================  =============  =============  ============  ============  ============  =====  =====  =====
 
 All figures are in ps. The clock passes at every code the bench runs, at every crossing. The
@@ -232,7 +234,7 @@ quadrature error of the whole path misses 1 ps everywhere, the locked corners in
 is the open finding 29 and not a crossing effect. It grows to 2.19 ps at ss with passives -20 %.
 The receiver's duty error misses its budget at ss, -10 C and 0.665 V (-1.43 ps) and at ss with
 passives -20 % (-1.98 ps), against -1.25 ps at the locked ss corner. The second has a clear
-cause: the 4.5 kohm pair loads drop to 3.6 kohm, so the pair's output sits higher above the
+cause. The 4.5 kohm pair loads drop to 3.6 kohm, so the pair's output sits higher above the
 inverters' trip point, and the weak DC path (Rd) pulls each self-biased inverter further off it.
 Rd and Rf scale together, so only the pair's level moves. The divider alone stays exact from an
 exact 50 % clock (below), so the error arises in the receiver and the phase-buffer stand-in.
@@ -241,7 +243,7 @@ Divider
 -------
 
 Driven by an exact complementary 50 % clock, the divider and the sampling clock buffer show
-0.000 ps quadrature error at every crossing and at tt, ss and ff (7 to 9 CPU seconds a run). The
+0.000 ps quadrature error at every crossing and at tt, ss and ff (6 to 9 CPU seconds a run). The
 divider is symmetric, so this bench shows only that it divides at every crossing.
 
 Detector comparator
@@ -250,7 +252,7 @@ Detector comparator
 The trip-point deck ramps the reference 4 mV across 40 decisions around inputs of 0.38 and
 0.62 V at 625 MHz. At every crossing and at tt, ss and ff each comparator flips exactly once,
 from 1 to 0, and the trip point lies within 0.05 mV of its input (the ramp's resolution is
-0.1 mV, and the schematic has no mismatch). The runs took 22 to 37 CPU seconds. Like the
+0.1 mV, and the schematic has no mismatch). The runs took 33 to 37 CPU seconds. Like the
 serializer, the comparator and its latch hold no passives, so the passive crossings repeat ff and
 ss.
 
@@ -267,11 +269,11 @@ from rail, load     44.63          39.21          38.70         37.47         43
 from rail, take     41.88          36.64          38.86         39.13         40.22         40.80  40.22  39.13
 from rail, hold     53.89          47.53          53.34         50.88         53.01         52.61  53.01  50.88
 bit errors          0              0              0             0             0             0      0      0
-CPU (s)             190            191            198           194           170           195    186    198
+CPU (s)             193            194            192           200           190           195    186    198
 ==================  =============  =============  ============  ============  ============  =====  =====  =====
 
 Each run compares 192 bits on the eight outputs. Finding 22 asked whether the 1-fin dynamic
-nodes hold a word for 400 ps at fast and hot, where leakage is worst. They do: at ff, 105 C and
+nodes hold a word for 400 ps at fast and hot, where leakage is worst. They do. At ff, 105 C and
 0.665 V the worst hold node drifts 17.5 mV over the 325 ps it is read, against 15.4 to 15.9 mV
 at the locked corners, and no bit is wrong. Most of that drift is the 2.5 GHz clock's edge in
 the middle of each interval coupling into the node. At ss and -10 C, where leakage is smallest,
@@ -284,12 +286,12 @@ passive crossings repeat ff and ss exactly.
 What is open
 ------------
 
-- Delay line, ff at 105 C and 0.665 V: largest step 0.509 ps against the 0.5 ps row.
-- Delay line, ff with passives +20 %: range 22.53 ps against the 24 ps row. Both come from the
+- The delay line's largest step is 0.509 ps at ff, 105 C and 0.665 V, against the 0.5 ps row,
+  and its range is 22.53 ps at ff with passives +20 %, against the 24 ps row. Both come from the
   gap in the trim ladder.
-- Slicer bench, ss at -10 C and 0.735 V: the transient's operating point does not converge, so
+- At ss, -10 C and 0.735 V the slicer bench's transient operating point does not converge, so
   the bench does not measure the slicer there. Run by hand with a ``.nodeset`` on the tail
   nodes, the slicers decide correctly.
-- Receive clock path: quadrature error over 1 ps at every crossing, as at the locked corners
-  (finding 29), and the receiver's duty error of -1.43 and -1.98 ps at the two slow crossings at
-  0.665 V.
+- The receive clock path's quadrature error is over 1 ps at every crossing, as at the locked
+  corners (finding 29), and the receiver's duty error is -1.43 and -1.98 ps at the two slow
+  crossings at 0.665 V.
