@@ -233,11 +233,15 @@ All figures are in ps. The clock passes at every code the bench runs, at every c
 quadrature error of the whole path misses 1 ps everywhere, the locked corners included, which
 is the open finding 29 and not a crossing effect. It grows to 2.19 ps at ss with passives -20 %.
 The receiver's duty error misses its budget at ss, -10 C and 0.665 V (-1.43 ps) and at ss with
-passives -20 % (-1.98 ps), against -1.25 ps at the locked ss corner. The second has a clear
-cause. The 4.5 kohm pair loads drop to 3.6 kohm, so the pair's output sits higher above the
-inverters' trip point, and the weak DC path (Rd) pulls each self-biased inverter further off it.
-Rd and Rf scale together, so only the pair's level moves. The divider alone stays exact from an
-exact 50 % clock (below), so the error arises in the receiver and the phase-buffer stand-in.
+passives -20 % (-1.98 ps), against -1.25 ps at the locked ss corner. For the second the cause was
+found at the nodes, by rerunning the bench's code-0 deck at ss and at this crossing with the
+receiver's inner nodes saved. The pair loads drop from 4.5 to 3.6 kohm, so the pair's gain
+falls, and its output swings 95 mV peak to peak instead of 136 mV (sitting 72 mV higher, near
+0.51 V). The self-biased inverters then see 110 mV instead of 157 mV, and their outputs swing
+only 0.18 to 0.45 V instead of 0.10 to 0.53 V. The inverters' own trip points hardly move
+(0.330 V against 0.324 V at their inputs), so the error comes from the smaller swing reaching
+the output buffer, not from the DC path. The divider alone stays exact from an exact 50 % clock
+(below), so the error arises in the receiver (``doc/notes/clock_receiver-low-passives.md``).
 
 Divider
 -------
