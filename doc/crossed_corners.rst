@@ -156,8 +156,8 @@ level (a third trim bit and its register field), or trims 2 and 3 moved closer w
 above trim 3 given up. Either one moves the delay line at every corner and the logic's trim
 search, so it is not made here (``doc/notes/delay_line-trim-gap.md``).
 
-The ckb edge at ss with passives -20 % is 14.0 ps, against 13.9 ps at the locked ss corner,
-which is already open against its 12 ps budget.
+The ckb edge at ss with passives -20 % is 14.0 ps, against 13.9 ps at the locked ss corner in
+the datasheet's CI run, which is already open against its 12 ps budget.
 
 Driver
 ------
@@ -180,8 +180,8 @@ CPU (s)            31             33             25            25            27
 
 Every figure holds at every crossing. The tightest are at ss with passives -20 %, where the
 segment's series resistor falls to 80 ohm while the transistor part stays slow. RLM drops to
-0.965 (0.988 at the locked ss corner), de-emphasis at code 7 to 6.13 dB (6.51 dB) and the
-asymmetry reaches 1.02 ps (0.48 ps).
+0.965, de-emphasis at code 7 to 6.13 dB and the asymmetry reaches 1.02 ps, against 0.988,
+6.51 dB and 0.48 ps at the locked ss corner in the datasheet's CI run of the same bench.
 
 Slicers
 -------
