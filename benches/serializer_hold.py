@@ -5,7 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -73,7 +72,7 @@ def main():
     held = {prefix: nodes(instance) for prefix, (instance, _) in PLANES.items()}
     names = clocks + outputs + [n for groups in held.values() for group in groups.values() for n in group]
     try:
-        log, cpu = ngspice.run_deck(ROOT / "benches" / "serializer_hold.sp", workdir, "serializer_hold")
+        _, cpu = ngspice.run_deck(ROOT / "benches" / "serializer_hold.sp", workdir, "serializer_hold")
         t, wave = read_wrdata(workdir / "serializer_hold.txt", names)
 
         # load and take float while clk1g25 is high, hold while it is low
