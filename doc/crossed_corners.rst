@@ -121,23 +121,23 @@ detector_trip and serializer_hold at tt, ss and ff) took another 884 CPU seconds
 Delay line
 ----------
 
-=================  =============  =============  ============  ============  ============
-figure             ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
-=================  =============  =============  ============  ============  ============
-trim picked        2              1              3             2             2
-range (ps)         31.08          25.80          30.74         **22.53**     29.57
-largest step (ps)  0.4997         0.4192         **0.5094**    0.3637        0.4742
-smallest step      0.4681         0.3980         0.4462        0.3414        0.4536
-trim 0 range       20.91          23.35          14.79         15.23         20.25
-trim 1 range       23.09          25.80          16.26         16.82         22.32
-trim 2 range       31.08          34.74          21.31         22.53         29.57
-trim 3 range       47.82          53.19          30.74         34.28         43.26
-skew, code 0       0.289          0.704          0.025         0.019         0.409
-skew fall, code 63 -0.108         0.108          -0.461        -0.091        -0.512
-ck edge, worst     8.18           8.94           7.54          5.67          10.99
-ckb edge, worst    10.29          11.14          10.16         7.40          14.01
-CPU (s)            207            203            224           204           168
-=================  =============  =============  ============  ============  ============
+===================  =============  =============  ============  ============  ============
+figure               ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
+===================  =============  =============  ============  ============  ============
+trim picked          2              1              3             2             2
+range (ps)           31.08          25.80          30.74         **22.53**     29.57
+largest step (ps)    0.4997         0.4192         **0.5094**    0.3637        0.4742
+smallest step        0.4681         0.3980         0.4462        0.3414        0.4536
+trim 0 range         20.91          23.35          14.79         15.23         20.25
+trim 1 range         23.09          25.80          16.26         16.82         22.32
+trim 2 range         31.08          34.74          21.31         22.53         29.57
+trim 3 range         47.82          53.19          30.74         34.28         43.26
+skew, code 0         0.289          0.704          0.025         0.019         0.409
+skew fall, code 63   -0.108         0.108          -0.461        -0.091        -0.512
+ck edge, worst       8.18           8.94           7.54          5.67          10.99
+ckb edge, worst      10.29          11.14          10.16         7.40          14.01
+CPU (s)              207            203            224           204           168
+===================  =============  =============  ============  ============  ============
 
 Two crossings miss a locked row, and both because the trim ladder has a gap. The
 trims are 1.0, 1.1, 1.5 and 2.2 times the trim 0 range, so trims 2 and 3 lie 1.44 to 1.52 times
@@ -147,9 +147,9 @@ and the rule takes trim 2, 1.5 ps short of the range row. Trim 3 would miss the 
 too (34.28 ps over 63 steps is 0.54 ps on average). At ff, 105 C and 0.665 V trim 2 gives
 21.31 ps, so the rule takes trim 3 at 30.74 ps, inside the window. Its steps, however, run from
 0.446 ps at the ends to 0.509 ps between codes 13 and 19, and the largest step misses 0.5 ps by
-0.009 ps. With steps that vary by 4 % about their mean, a range above about 30.2 ps has a step
-over 0.5 ps, so the window the rule can use is really 24 to 30.2 ps, a ratio of 1.26. The slow
-crossing at 0.735 V lands at 0.4997 ps, on the limit.
+0.009 ps. The largest step lies 4.4 % above the mean step, so a range above about 30.2 ps has a
+step over 0.5 ps, and the window the rule can use is really 24 to 30.2 ps, a ratio of 1.26. The
+slow crossing at 0.735 V lands at 0.4997 ps, on the limit.
 
 A mend needs trims spaced at most 1.26 apart over the same 2.2 span, which takes a fifth trim
 level (a third trim bit and its register field), or trims 2 and 3 moved closer with the range
@@ -162,21 +162,21 @@ the datasheet's CI run, which is already open against its 12 ps budget.
 Driver
 ------
 
-=================  =============  =============  ============  ============  ============
-figure             ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
-=================  =============  =============  ============  ============  ============
-RLM                0.9861         0.9860         0.9806        0.9906        0.9647
-de-emphasis 7 (dB) 6.739          6.675          6.550         6.938         6.130
-de-emphasis 0 (dB) 0.047          0.052          0.016         0.039         0.030
-pad edge (ps)      11.22          11.36          9.08          10.96         10.13
-mux edge (ps)      8.02           8.37           7.78          6.44          10.18
-asymmetry (ps)     -0.60          -0.22          0.00          -0.92         1.02
-switch on (ohm)    952            1226           724           579           1218
-switch off (fF)    0.253          0.253          0.288         0.288         0.253
-symbol 0 (V)       0.3708         0.3350         0.3366        0.3708        0.3348
-termination (ohm)  44.4           44.9           30.5          42.9          32.9
-CPU (s)            31             33             25            25            27
-=================  =============  =============  ============  ============  ============
+===================  =============  =============  ============  ============  ============
+figure               ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
+===================  =============  =============  ============  ============  ============
+RLM                  0.9861         0.9860         0.9806        0.9906        0.9647
+de-emphasis 7 (dB)   6.739          6.675          6.550         6.938         6.130
+de-emphasis 0 (dB)   0.047          0.052          0.016         0.039         0.030
+pad edge (ps)        11.22          11.36          9.08          10.96         10.13
+mux edge (ps)        8.02           8.37           7.78          6.44          10.18
+asymmetry (ps)       -0.60          -0.22          0.00          -0.92         1.02
+switch on (ohm)      952            1226           724           579           1218
+switch off (fF)      0.253          0.253          0.288         0.288         0.253
+symbol 0 (V)         0.3708         0.3350         0.3366        0.3708        0.3348
+termination (ohm)    44.4           44.9           30.5          42.9          32.9
+CPU (s)              31             33             25            25            27
+===================  =============  =============  ============  ============  ============
 
 Every figure holds at every crossing. The tightest are at ss with passives -20 %, where the
 segment's series resistor falls to 80 ohm while the transistor part stays slow. RLM drops to

@@ -3,8 +3,8 @@
 ## Cause
 The four trims give 1.0, 1.1, 1.5 and 2.2 times the trim 0 range, so trims 2 and 3 are 1.44 to
 1.52 times apart. The rule looks for a range between 24 and 31.5 ps, a ratio of 1.31, and the
-steps of the picked trim vary by about 4 % about their mean, so above about 30.2 ps the largest
-step passes 0.5 ps. The window that meets both rows is therefore only 1.26 wide, and a corner
+largest step of the picked trim lies about 4.4 % above the mean step, so above about 30.2 ps it
+passes 0.5 ps. The window that meets both rows is therefore only 1.26 wide, and a corner
 whose trim 2 range falls between about 20.5 and 24 ps has no trim that meets both.
 
 `dcdl` bench through `make crossed` (schematic):
