@@ -284,8 +284,12 @@ the middle of each interval coupling into the node. At ss and -10 C, where leaka
 the drift is still 14.9 mV, so leakage adds at most about 2.5 mV at the worst crossing. The
 distance from the rail, 38 to 54 mV, is set mostly by the coupling step when the interval opens
 and when the new word arrives at the latch input, and is about the same at every corner and
-crossing. The serializer, divider and retimer hold no resistor or drawn capacitor, so the two
-passive crossings repeat ff and ss exactly.
+crossing. Note that the serializer netlist states its 1-fin latches hold within 50 mV of the
+rail at ss and 105 C. Read as the distance from the rail, that target is missed by a few mV at
+every corner, tt included (52.6 mV), because this reading holds the coupling steps as well.
+The sweep judges the drift, which is the part that leakage sets. The serializer, divider and
+retimer hold no resistor or drawn capacitor, so the two passive crossings repeat ff and ss
+exactly.
 
 What is open
 ------------
