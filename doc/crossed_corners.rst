@@ -285,8 +285,9 @@ the drift is still 14.9 mV, so leakage adds at most about 2.5 mV at the worst cr
 distance from the rail, 38 to 54 mV, is set mostly by the coupling step when the interval opens
 and when the new word arrives at the latch input, and is about the same at every corner and
 crossing. Note that the serializer netlist states its 1-fin latches hold within 50 mV of the
-rail at ss and 105 C. Read as the distance from the rail, that target is missed by a few mV at
-every corner, tt included (52.6 mV), because this reading holds the coupling steps as well.
+rail at ss and 105 C. Read as the distance from the rail, that target is missed by up to 4 mV at
+tt, ss, ff and four of the crossings (52.6 mV at tt), because this reading holds the coupling
+steps as well.
 The sweep judges the drift, which is the part that leakage sets. The serializer, divider and
 retimer hold no resistor or drawn capacitor, so the two passive crossings repeat ff and ss
 exactly.
