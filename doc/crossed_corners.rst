@@ -154,7 +154,7 @@ slow crossing at 0.735 V lands at 0.4997 ps, on the limit.
 A mend needs trims spaced at most 1.26 apart over the same 2.2 span, which takes a fifth trim
 level (a third trim bit and its register field), or trims 2 and 3 moved closer with the range
 above trim 3 given up. Either one moves the delay line at every corner and the logic's trim
-search, so it is not made here (``doc/notes/delay_line-trim-gap.md``).
+search, so it is not made here (note *Delay line: no trim fits at two crossed corners*).
 
 The ckb edge at ss with passives -20 % is 14.0 ps, against 13.9 ps at the locked ss corner in
 the datasheet's CI run, which is already open against its 12 ps budget.
@@ -205,7 +205,7 @@ puts every StrongARM's tail node at 0.55 to 0.65 V with the clock low. With the 
 that node and the two x nodes are held only by subthreshold currents through the input pair and
 the latch devices, and ss at -10 C is the corner with the least leakage of all, so the Jacobian
 is nearly singular there. The slicer itself is not shown to fail, but the bench can't start at
-this crossing (``doc/notes/strongarm-cold-operating-point.md``).
+this crossing (note *StrongARM: slicer bench can't start at ss, -10 C, 0.735 V*).
 
 To see the slicers there anyway, the bench's three transient decks were run by hand at this
 crossing with ``.nodeset`` on the twelve tail nodes at the values that ``op`` found. All three
@@ -241,7 +241,7 @@ falls, and its output swings 95 mV peak to peak instead of 136 mV (sitting 72 mV
 only 0.18 to 0.45 V instead of 0.10 to 0.53 V. The inverters' own trip points hardly move
 (0.330 V against 0.324 V at their inputs), so the error comes from the smaller swing reaching
 the output buffer, not from the DC path. The divider alone stays exact from an exact 50 % clock
-(below), so the error arises in the receiver (``doc/notes/clock_receiver-low-passives.md``).
+(below), so the error arises in the receiver (note *Clock receiver: duty error with resistors low at ss*).
 
 Divider
 -------
