@@ -86,3 +86,8 @@ model: deps
 .PHONY: mismatch
 mismatch: deps
 	signoff sim $(CONFIG) mismatch --corner tt
+
+# crossed corners: every block's short bench at the crossings no locked corner has, outside CI
+.PHONY: crossed
+crossed:
+	$(PYTHON) benches/crossed.py --jobs 2
