@@ -450,6 +450,17 @@ test in Icarus: 0 failures, 0 unknown output bits after reset, 113.8 us for the 
 correction, worst residual skew 0.39, 0.45 and 0.63 ps and duty error 0.64, 0.61 and 0.67 % at
 the tt, ss and ff plants (model).
 
+Crossed corners
+---------------
+
+The crossed corners (slow and cold at 0.735 and 0.665 V, fast and hot at 0.665 V, passives at
++20 % against fast transistors and -20 % against slow ones) are recorded in *Crossed corners*,
+each block's short bench once, schematic. The delay line misses its step row at ff, 105 C,
+0.665 V (0.509 ps) and its range row at ff with R and C +20 % (22.53 ps), because its trims are
+too far apart. The clock receiver's duty error reaches -1.98 ps at ss with R and C -20 %, and
+the slicer bench cannot start at ss, -10 C, 0.735 V. The serializer holds every word at fast and
+hot, and the driver and the detector's comparator pass everywhere.
+
 Open items
 ----------
 

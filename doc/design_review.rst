@@ -218,7 +218,10 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        hot, a crossing that no locked corner has.
      - serious
      - The crossed corners run every block's short bench at fast and hot at low supply.
-     - Not run yet: listed as ``crossed_corners``.
+     - ``serializer_hold`` bench in the crossed-corner sweep (``make crossed``,
+       schematic): at ff, 105 C and 0.665 V no bit of 192 is wrong and the worst held node
+       drifts 17.5 mV in 325 ps, against 15.4 to 15.9 mV at tt, ss and ff. Recorded in
+       *Crossed corners*.
    * - 23
      - The StrongARM's x nodes have no reset devices, and a 3 mV decision right after a large
        one of the other sign is not benched.
