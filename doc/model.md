@@ -18,12 +18,12 @@ stimulus file that the script writes (`stimulus.inc`). Two run at once.
 | delay lines | `delay.sp` | delay of a line and its phase buffer at codes 0, 21, 42 and 63 of every trim, interpolated to 64 codes; the trim that the range rule of `akapam/dcdl.py` picks |
 | levels | `levels.sp` | DC transmit and receive levels for every de-emphasis code, segments pulled up and de-emphasis segment state, predrivers to termination |
 | DQ pad | `dq_pad.sp` | `tx_slice` into the coupled channel and termination: a rise and a fall at each of the four boundaries with de-emphasis off, then the same stream at code 7 |
-| clock pad | `ck_pad.sp` | the clock lane's 1010 and 0101 edges into the clock line |
+| clock pad | `ck_pad.sp` | `ck_slice` into the clock line and termination, its pattern register written from 1010 to 0101 halfway |
 | receive clock | `strobe.sp` | CK pad to each slicer clock at strobe codes 0, 32, 64, 96 and 127 (receiver, strobe line, phase buffer, divider, sampling clock buffer and slicer loads) |
 
-The clock pad run still uses `tx_slice` as the clock transmitter, although the lane's clock
-lane is the replica `spice/ck_slice.sp`, whose ck1 and ck3 carry no serializer load. The log says
-so, and the difference stands in `signoff/pending` as `ck_slice_model`.
+The clock pad run is the lane's own clock transmitter, `spice/ck_slice.sp`, whose ck1 and ck3
+carry no serializer load. Its edges are read on either side of the pattern write, and each half
+must rise and fall exactly where its pattern puts the edges, else the bench stops.
 
 Both transmitter runs sit at the trim the range rule picks, with codes that already remove the
 bench clocks' nominal errors. The plant's clock errors are the measured edges less the delay
@@ -53,6 +53,15 @@ a 0 to 3 transition at code 2 moves the three segments at boundary j and the de-
 one UI later, when the MSB of the 3 turns it down.
 
 The clock lane uses the DQ shapes moved to its own edge times and passes the uncoupled line.
+
+The channel model's receive pad leads the block runs' by a few picoseconds: the DQ run's
+crossings follow the model's by 2.6 ps at ff and 3.0 ps at ss, and the clock lane's by 3.2 to
+4.9 ps, its falling edges more than its rising ones. The model therefore takes its receive timing
+from the runs. The DQ responses move by the DQ run's mean lag, and the clock lane's receive-pad
+edges are the mid-swing crossings of its own pad run, at the run codes plus the code shifts the
+logic asks for. The log gives both lags. Before this, the model sampled about 10 ps late in the
+lane at ff (strobe 112, a 17.6 mV eye and 3 bit errors in 416); with it the model picks strobe
+102 and the lane's eye is 37.0 mV with no bit error (`doc/notes/model-receive-timing.md`).
 
 ## Statistical eye
 
