@@ -52,3 +52,9 @@ benches afterwards the picks moved (thresholds 19, 33, 47 and neighbours at 28.0
 (model 36.7 mV, 47.3 % apart), and 0 of 416 at ff with a 29.8 mV eye (model 42.2 mV, 41.8 %
 apart). The ff eye is now set by phase 3's middle eye, which the model again places too high
 because it samples earlier than the lane does. The fix above stands for both corners.
+
+**Since.** The clock-pad block run is `ck_slice` now, and the model takes its receive timing
+from the block runs (`doc/notes/model-receive-timing.md`). On `signoff sim` lanes with those
+changes, ff decides every bit with a 37.0 mV eye (agreement 21.2 %), and ss still decides 12 of
+416 bits wrong with a 26.2 mV eye (agreement 41.9 %), its sampling clocks spaced 46.0, 55.5,
+43.3 and 55.2 ps. The slicer's resolving time is not yet in the model.
