@@ -81,3 +81,20 @@ detector: deps
 # model bench at one corner (block runs, statistical eye, plant file, logic closed around it)
 model: deps
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# receive clock path: strobe line over all 128 codes and one-step writes, at tt, ss and ff
+.PHONY: strobe-sweep strobe-writes rxpath
+STROBE_RUNS := build/strobe
+
+strobe-sweep: deps
+	mkdir -p $(STROBE_RUNS)
+	for corner in tt ss ff; do $(PYTHON) benches/strobe.py sweep --corner $$corner --folder $(STROBE_RUNS) \
+	  > $(STROBE_RUNS)/sweep_$$corner.log || exit 1; cat $(STROBE_RUNS)/sweep_$$corner.log; done
+
+strobe-writes: deps
+	mkdir -p $(STROBE_RUNS)
+	for corner in tt ss ff; do $(PYTHON) benches/strobe.py writes --corner $$corner --folder $(STROBE_RUNS) \
+	  > $(STROBE_RUNS)/writes_$$corner.log || exit 1; cat $(STROBE_RUNS)/writes_$$corner.log; done
+
+rxpath: deps
+	signoff sim $(CONFIG) rxpath --corner $(CORNER)

@@ -319,8 +319,14 @@ def stimulus(vdd: float, codes: Codes, program: Program, timing: Timing, duty: f
 
 
 def strobe_initial(instance: str, code: int, vdd: float) -> list[str]:
-    """Initial conditions of the strobe line's code filters."""
-    return [f".ic v({instance}.gate{b})={vdd if (code >> b) & 1 else 0.0:.4g}" for b in range(7)]
+    """Initial conditions of the strobe line's filtered controls: seven thermometer segments from
+    the upper three bits, then the four fine bits, each with its complement."""
+    if not _is_code(code, 127):
+        raise ValueError(f"strobe code must be in 0..127, got {code}")
+    controls = [(f"seg{j}", code >= 16 * j) for j in range(1, 8)]
+    controls += [(f"bit{b}", bool((code >> b) & 1)) for b in (3, 2, 1, 0)]
+    return [f".ic v({instance}.g_{name})={vdd if on else 0.0:.4g} v({instance}.gb_{name})={0.0 if on else vdd:.4g}"
+            for name, on in controls]
 
 
 def ladder_initial(instance: str, thresholds: tuple[int, int, int], vdd: float) -> list[str]:

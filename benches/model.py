@@ -270,7 +270,7 @@ def strobe_paths(folder, vdd):
     names = []
     for code in STROBE_CODES:
         tag = f"c{code}"
-        names += [f"pad_{tag}", f"full_{tag}"] + [f"xstrobe_{tag}.s{k}" for k in range(1, 16, 2)]
+        names += [f"pad_{tag}", f"full_{tag}"] + [f"xstrobe_{tag}.s{k}" for k in range(1, 26, 2)]
         names += [f"{n}_{tag}" for n in ("delayed", "ck", "ckb", "i", "q", "ib", "qb")]
         names += [f"sck{p}_{tag}" for p in range(4)]
     t, waves = read_wrdata(folder / "strobe.txt", names)
@@ -280,7 +280,7 @@ def strobe_paths(folder, vdd):
         tag = f"c{code}"
         pad = waves[f"pad_{tag}"]
         middle = (pad[t > settle].max() + pad[t > settle].min()) / 2
-        chain = [f"full_{tag}"] + [f"xstrobe_{tag}.s{k}" for k in range(1, 16, 2)] + [f"delayed_{tag}"]
+        chain = [f"full_{tag}"] + [f"xstrobe_{tag}.s{k}" for k in range(1, 26, 2)] + [f"delayed_{tag}"]
         delays = []
         try:
             for phase in range(4):

@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
 from akapam.driver import edge_10_90  # noqa: E402
-from akapam.waves import crossings, read_wrdata  # noqa: E402
+from akapam.lane import sampling_spacing, strobe_initial  # noqa: E402
+from akapam.waves import crossings, pwl, read_wrdata  # noqa: E402
 
 PERIOD = 100e-12
 CORNERS = {
@@ -22,7 +23,7 @@ CORNERS = {
     "ff": dict(process="FF", vdd=0.735, temp=-10, scale=0.8),
 }
 BLOCKS = ["clock_receiver", "strobe_delay", "divider", "sampling_clock_buffer"]
-STROBE_PROBES = ["rxo"] + [f"xsd.s{k}" for k in range(1, 16, 2)] + ["sdo"]
+STROBE_PROBES = ["rxo"] + [f"xsd.s{k}" for k in range(1, 26, 2)] + ["sdo"]
 PROBES = ["pad", *STROBE_PROBES, "ck", "ckb", "i", "q", "ib", "qb",
           "out0", "out1", "out2", "out3"]
 DIVIDER_PROBES = ["ck", "i", "q", "ib", "qb", "out0", "out1", "out2", "out3"]
@@ -92,9 +93,8 @@ def code_sources(code, vdd, change=None):
                 previous = new
             lines.append(f"Vcode{bit} cs{bit} 0 pwl({' '.join(points)})")
         lines.append(f"Rcode{bit} cs{bit} code{bit} 200")
-        # the start skips the operating point, so the strobe's code filters start settled
-        lines.append(f".ic v(xsd.gate{bit})={vdd if code >> bit & 1 else 0.0}")
-    return lines
+    # the start skips the operating point, so the strobe's code filters start settled
+    return lines + strobe_initial("xsd", code, vdd)
 
 
 def divider_lines():
@@ -272,9 +272,315 @@ def run_divider(corner, vdd, folder):
         print(f"{label}_quadrature_error_ps = {quadrature_error(rising) * 1e12:.3f}")
 
 
+# strobe line over its codes and one-step writes
+
+LINE_DECK = ROOT / "benches" / "strobe_line.sp"
+LINE_PROBES = ["full", *[f"xstrobe.s{k}" for k in range(1, 26, 2)], "delayed", "ck", "ckb",
+               "i", "q", "ib", "qb", "sck0", "sck1", "sck2", "sck3"]
+LINE_SETTLE = 0.7e-9
+LINE_STOP = 1.3e-9
+RESET_RELEASE = 0.3e-9
+PARALLEL_RUNS = 2
+
+# One-step writes: each pair c <-> c+1 is written 8 times, every write 6 clock periods and one
+# eighth of a period after the last, so the writes land on eight points of the period
+WRITE_PAIRS = (7, 15, 63, 111)
+WRITE_COUNT = 8
+WRITE_INTERVAL = 6 * PERIOD + PERIOD / 8
+WRITE_START = 0.8e-9
+
+
+def line_files(corner, folder):
+    """Header and cell files for a run outside signoff, named as signoff names them."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return
+    c = CORNERS[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join([
+        f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_{c['process']}.pm",
+        f".temp {c['temp']}", f".param vdd={c['vdd']} rscale={c['scale']} cscale={c['scale']} wscale=1.0", ""]))
+    blocks = ["clock_receiver", "strobe_delay", "divider", "sampling_clock_buffer", "termination"]
+    lines = [f".include {ROOT}/spice/rx/{name}.sp" for name in blocks]
+    lines.append(f".include {ROOT}/spice/tx/phase_buffer.sp")
+    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
+    os.environ["SIGNOFF_HEADER"] = str((folder / "header.spice").resolve())
+    os.environ["SIGNOFF_NETLIST"] = str((folder / "cells.spice").resolve())
+
+
+def code_levels(code, vdd, writes=()):
+    """Code pin sources: static, or PWL through (time, code) writes with 15 ps edges."""
+    if not 0 <= code <= 127 or any(not 0 <= new <= 127 for _, new in writes):
+        raise ValueError("strobe codes run from 0 to 127")
+    lines = []
+    for bit in range(7):
+        level = vdd if code >> bit & 1 else 0.0
+        points = [(0.0, level)]
+        for time, new in writes:
+            new_level = vdd if new >> bit & 1 else 0.0
+            if new_level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + 15e-12, new_level)]
+        lines.append(f"Vcode{bit} cs{bit} 0 " + (f"{level}" if len(points) == 1 else pwl(points)))
+    return lines
+
+
+def line_stimulus(code, vdd, stop, writes=()):
+    lines = ["* strobe line stimulus, written by benches/strobe.py", ""]
+    lines += code_levels(code, vdd, writes)
+    lines.append("Vreset reset_src 0 " + pwl([(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + 15e-12, 0.0)]))
+    lines += strobe_initial("xstrobe", code, vdd)
+    lines.append(f".tran 1p {stop:.4e} 0 1p uic")
+    return "\n".join(lines) + "\n"
+
+
+def run_line(folder, code, vdd, stop, writes=()):
+    """One run of benches/strobe_line.sp; returns the waves and the CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "strobe_stimulus.sp").write_text(line_stimulus(code, vdd, stop, writes))
+    log, cpu = ngspice.run_deck(LINE_DECK, folder, "strobe_line")
+    if "Total analysis time" not in log:
+        raise RuntimeError(f"{folder}: the log has no rusage report")
+    t, wave = read_wrdata(folder / "strobe_line.txt", LINE_PROBES)
+    return t, wave, cpu
+
+
+def line_delays(t, wave, vdd, after):
+    """Mean delay of the strobe line, full to delayed, for rising and for falling output edges."""
+    chain = ["full", *[f"xstrobe.s{k}" for k in range(1, 26, 2)]]
+    result = {}
+    for edge in ("rise", "fall"):
+        stages = [crossings(t, wave[n], vdd / 2, edge) for n in chain]
+        ends = crossings(t, wave["delayed"], vdd / 2, edge)
+        ends = ends[ends > after]
+        if ends.size < 2:
+            raise ValueError(f"the strobe output has {ends.size} {edge} edges after {after * 1e9:.2f} ns")
+        result[edge] = float(np.mean([trace_back(end, stages) for end in ends]))
+    return result
+
+
+def clock_passes(t, v, vdd, after, period=PERIOD, narrowest=0.4):
+    """True when v toggles rail to rail once a period after `after`, no pulse under `narrowest` periods."""
+    keep = t > after
+    if keep.sum() < 2:
+        raise ValueError("no samples after the settling time")
+    low, high = v[keep].min(), v[keep].max()
+    if low > 0.1 * vdd or high < 0.9 * vdd:
+        return False
+    rise = crossings(t, v, vdd / 2, "rise")
+    fall = crossings(t, v, vdd / 2, "fall")
+    rise, fall = rise[rise > after], fall[fall > after]
+    span = t[-1] - after
+    if rise.size < span / period - 1.5 or fall.size < span / period - 1.5:
+        return False
+    return bool(np.all(np.abs(np.diff(rise) - period) < 0.1 * period)
+                and min_pulse(t, v, vdd / 2, after) > narrowest * period)
+
+
+def min_pulse(t, v, level, after):
+    """Narrowest high or low pulse between crossings of `level` after `after`."""
+    both = crossings(t, v, level, "both")
+    both = both[both > after]
+    if both.size < 3:
+        raise ValueError("fewer than three crossings to find a pulse in")
+    return float(np.min(np.diff(both)))
+
+
+def line_figures(t, wave, vdd):
+    """Delays, clock passing and sampling clock spacing of one strobe code run."""
+    delays = line_delays(t, wave, vdd, LINE_SETTLE)
+    passes = clock_passes(t, wave["delayed"], vdd, LINE_SETTLE) and all(
+        clock_passes(t, wave[n], vdd, LINE_SETTLE, 2 * PERIOD, 0.25) for n in ("i", "q", "ib", "qb"))
+    spacing = sampling_spacing(t, [wave[f"sck{p}"] for p in range(4)], vdd, LINE_SETTLE, LINE_STOP)
+    return delays, passes, spacing
+
+
+def sweep_one(corner, vdd, folder, code):
+    t, wave, cpu = run_line(folder / f"code{code}", code, vdd, LINE_STOP)
+    try:
+        delays, passes, spacing = line_figures(t, wave, vdd)
+    except ValueError as error:
+        return code, None, False, None, cpu, str(error)
+    return code, delays, passes, spacing, cpu, ""
+
+
+def run_sweep(corner, vdd, folder, codes=range(128)):
+    """Every strobe code on the line and the divider path behind it."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    line_files(corner, folder)
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        results = list(pool.map(lambda c: sweep_one(corner, vdd, folder, c), codes))
+    cpu = sum(r[4] for r in results)
+    rows, failed = [], []
+    for code, delays, passes, spacing, _, error in results:
+        if delays is None or not passes:
+            failed.append(code)
+            print(f"# code {code} passes no 10 GHz clock {error}".rstrip())
+            continue
+        rows.append((code, delays["rise"], delays["fall"], *spacing))
+    table = np.array(rows)
+    header = "code,rise_ps,fall_ps,spacing01_ps,spacing12_ps,spacing23_ps,spacing30_ps"
+    np.savetxt(folder / "strobe_sweep.csv", table * np.array([1] + [1e12] * 6), delimiter=",",
+               header=header, fmt=["%d"] + ["%.3f"] * 6)
+    print(f"strobe_codes_failing = {len(failed)}")
+    if len(rows) == len(codes) and len(codes) > 1:
+        summary = delay_table(table[:, 0], table[:, 1])
+        falling = delay_table(table[:, 0], table[:, 2])
+        print(f"strobe_range_ps = {summary['range'] * 1e12:.2f}")
+        print(f"strobe_max_step_ps = {max(summary['max_step'], falling['max_step']) * 1e12:.3f}")
+        print(f"strobe_min_step_ps = {min(summary['min_step'], falling['min_step']) * 1e12:.3f}")
+        print(f"strobe_monotonic = {int(summary['monotonic'] and falling['monotonic'])}")
+        duty = (table[:, 1] - table[:, 2]) / 2
+        print(f"strobe_duty_shift_ps = {np.max(np.abs(duty)) * 1e12:.2f}")
+        quadrature = np.max(np.abs(table[:, 3:] - PERIOD / 2), axis=1)
+        print(f"sampling_quadrature_worst_ps = {quadrature.max() * 1e12:.2f}")
+        worst = int(np.argmax(quadrature))
+        print(f"# worst spacing at code {int(table[worst, 0])}: "
+              + " ".join(f"{x * 1e12:.2f}" for x in table[worst, 3:]))
+    print(f"sweep_cpu_s = {cpu:.0f}")
+
+
+def write_sequence(low, count=WRITE_COUNT):
+    """Writes low+1, low, low+1, ... from WRITE_START, WRITE_INTERVAL apart."""
+    return [(WRITE_START + n * WRITE_INTERVAL, low + 1 if n % 2 == 0 else low) for n in range(count)]
+
+
+def write_slips(t, wave, vdd, start, stop):
+    """Divider periods off 200 ps by more than a quarter period, and the narrowest strobe pulse."""
+    slips = 0
+    for name in ("i", "q", "ib", "qb"):
+        rise = crossings(t, wave[name], vdd / 2, "rise")
+        rise = rise[(rise > start) & (rise < stop)]
+        if rise.size < 2:
+            raise ValueError(f"{name} has no rising edges during the writes")
+        slips += int(np.sum(np.abs(np.diff(rise) - 2 * PERIOD) > PERIOD / 4))
+    return slips, min_pulse(t, wave["delayed"], vdd / 2, start)
+
+
+def writes_one(corner, vdd, folder, low):
+    writes = write_sequence(low)
+    stop = writes[-1][0] + 1.0e-9
+    t, wave, cpu = run_line(folder / f"write{low}", low, vdd, stop, writes)
+    slips, narrowest = write_slips(t, wave, vdd, WRITE_START - PERIOD, stop)
+    spacing = sampling_spacing(t, [wave[f"sck{p}"] for p in range(4)], vdd, stop - 0.6e-9, stop)
+    # the divider must end in the phase order it started with
+    before = sampling_spacing(t, [wave[f"sck{p}"] for p in range(4)], vdd, LINE_SETTLE, WRITE_START)
+    swapped = bool(np.max(np.abs(spacing - before)) > PERIOD / 4)
+    return low, slips, narrowest, swapped, cpu
+
+
+def run_writes(corner, vdd, folder, pairs=WRITE_PAIRS):
+    from concurrent.futures import ThreadPoolExecutor
+
+    line_files(corner, folder)
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        results = list(pool.map(lambda low: writes_one(corner, vdd, folder, low), pairs))
+    for low, slips, narrowest, swapped, _ in results:
+        print(f"write{low}_divider_slips = {slips}")
+        print(f"write{low}_narrowest_pulse_ps = {narrowest * 1e12:.2f}")
+    print(f"write_slips = {sum(r[1] for r in results)}")
+    print(f"write_narrowest_pulse_ps = {min(r[2] for r in results) * 1e12:.2f}")
+    print(f"write_phase_swaps = {sum(int(r[3]) for r in results)}")
+    print(f"writes_cpu_s = {sum(r[4] for r in results):.0f}")
+
+
+# receive clock path from the transmit pad, against the ladder's middle tap
+
+PATH_DECK = ROOT / "benches" / "rxclock_path.sp"
+PATH_PROBES = ["ckpad", "vref", "full", "delayed", "ck", "ckb", "i", "q", "ib", "qb",
+               "sck0", "sck1", "sck2", "sck3"]
+PATH_SETTLE = 1.0e-9
+PATH_STOP = 1.8e-9
+
+
+def tap_level(tap, vdd):
+    """Ladder tap n sits at VDD (1/2 + n/128)."""
+    if not 0 <= tap <= 63:
+        raise ValueError(f"ladder taps run from 0 to 63, got {tap}")
+    return vdd * (0.5 + tap / 128)
+
+
+def path_stimulus(code, vdd, vref, stop):
+    lines = ["* receive clock path stimulus, written by benches/strobe.py", "",
+             f".param vref_level={vref:.5g}"]
+    lines += code_levels(code, vdd)
+    lines.append("Vreset reset_src 0 " + pwl([(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + 15e-12, 0.0)]))
+    lines += strobe_initial("xstrobe", code, vdd)
+    lines.append(f".ic v(vref)={vref:.5g}")
+    lines.append(f".tran 1p {stop:.4e} 0 1p uic")
+    return "\n".join(lines) + "\n"
+
+
+def high_times(t, v, level, after):
+    """Mean high time and period of v about `level` after `after`."""
+    rise = crossings(t, v, level, "rise")
+    rise = rise[rise > after]
+    fall = crossings(t, v, level, "fall")
+    if rise.size < 2:
+        raise ValueError(f"fewer than two rising crossings of {level:.3f} V after {after * 1e9:.2f} ns")
+    fall = fall[fall > rise[0]]
+    count = min(rise.size - 1, fall.size)
+    if count < 1 or np.any(fall[:count] > rise[1:count + 1]):
+        raise ValueError("rising and falling crossings do not alternate")
+    return float(np.mean(fall[:count] - rise[:count])), float(np.mean(np.diff(rise)))
+
+
+def crossing_skew(t, ck, ckb, level, after):
+    """Mean time of ckb's falling crossing less ck's rising one, and of ckb rising less ck falling."""
+    out = []
+    for edge_ck, edge_ckb in (("rise", "fall"), ("fall", "rise")):
+        a = crossings(t, ck, level, edge_ck)
+        b = crossings(t, ckb, level, edge_ckb)
+        a = a[a > after]
+        if a.size < 1 or b.size < 1:
+            raise ValueError("ck or ckb has no crossings after the settling time")
+        nearest = b[np.argmin(np.abs(b[None, :] - a[:, None]), axis=1)]
+        out.append(float(np.mean(nearest - a)))
+    return out
+
+
+def run_rxpath(corner, vdd, folder, code, tap):
+    line_files(corner, folder)
+    vref = tap_level(tap, vdd)
+    run = folder / f"path_code{code}_tap{tap}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "rxclock_stimulus.sp").write_text(path_stimulus(code, vdd, vref, PATH_STOP))
+    log, cpu = ngspice.run_deck(PATH_DECK, run, "rxclock_path")
+    if "Total analysis time" not in log:
+        raise RuntimeError(f"{run}: the log has no rusage report")
+    t, wave = read_wrdata(run / "rxclock_path.txt", PATH_PROBES)
+    keep = t > PATH_SETTLE
+    pad = wave["ckpad"][keep]
+    middle = (pad.max() + pad.min()) / 2
+    print(f"pad_swing_mv = {(pad.max() - pad.min()) * 1e3:.1f}")
+    print(f"vref_above_pad_middle_mv = {(vref - middle) * 1e3:.1f}")
+    high_mid, _ = high_times(t, wave["ckpad"], middle, PATH_SETTLE)
+    high_ref, _ = high_times(t, wave["ckpad"], vref, PATH_SETTLE)
+    print(f"pad_duty_error_at_middle_ps = {high_mid * 1e12 - 50:.2f}")
+    print(f"pad_duty_error_at_vref_ps = {high_ref * 1e12 - 50:.2f}")
+    previous = high_ref
+    for name, label in (("full", "receiver"), ("delayed", "strobe"), ("ck", "phase_buffer_ck")):
+        high, period = high_times(t, wave[name], vdd / 2, PATH_SETTLE)
+        if abs(period - PERIOD) > 1e-12:
+            raise ValueError(f"{name} runs at {period * 1e12:.1f} ps, not 100 ps")
+        print(f"{label}_duty_error_ps = {(high - PERIOD / 2) * 1e12:.2f}")
+        print(f"{label}_adds_ps = {(high - previous) * 1e12:.2f}")
+        previous = high
+    skew_rise, skew_fall = crossing_skew(t, wave["ck"], wave["ckb"], vdd / 2, PATH_SETTLE)
+    print(f"phase_buffer_skew_ck_rise_ps = {skew_rise * 1e12:.2f}")
+    print(f"phase_buffer_skew_ck_fall_ps = {skew_fall * 1e12:.2f}")
+    spacing = sampling_spacing(t, [wave[f"sck{p}"] for p in range(4)], vdd, PATH_SETTLE, PATH_STOP)
+    for p in range(4):
+        print(f"sampling_spacing_{p}{(p + 1) % 4}_ps = {spacing[p] * 1e12:.2f}")
+    print(f"sampling_quadrature_error_ps = {np.max(np.abs(spacing - PERIOD / 2)) * 1e12:.2f}")
+    print(f"path_cpu_s = {cpu:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["path", "receiver", "step", "table", "divider"])
+    parser.add_argument("mode", choices=["path", "receiver", "step", "table", "divider", "sweep", "writes", "rxpath"])
+    parser.add_argument("--code", type=int, default=64, help="strobe code of the rxpath run")
+    parser.add_argument("--tap", type=int, default=33, help="middle threshold tap of the rxpath run")
+    parser.add_argument("--codes", type=int, nargs="*", help="sweep only these codes")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/dev/rxclock/run"))
     parser.add_argument("--low", type=int, default=63)
@@ -289,6 +595,12 @@ def main():
         run_step(args.corner, vdd, folder, args.low)
     elif args.mode == "table":
         run_table(args.corner, vdd, folder)
+    elif args.mode == "sweep":
+        run_sweep(args.corner, vdd, folder, args.codes if args.codes else range(128))
+    elif args.mode == "writes":
+        run_writes(args.corner, vdd, folder)
+    elif args.mode == "rxpath":
+        run_rxpath(args.corner, vdd, folder, args.code, args.tap)
     else:
         run_divider(args.corner, vdd, folder)
 

@@ -78,3 +78,107 @@ def test_delay_table_garbled_input_fails():
         strobe.delay_table(np.array([0, 2, 3]), np.array([1.0, 2.0, 3.0]))
     with pytest.raises(ValueError):
         strobe.delay_table(np.arange(3), np.array([1.0, np.nan, 3.0]))
+
+
+def test_clock_passes_needs_full_swing_and_period():
+    t = np.arange(0, 1.5e-9, 0.5e-12)
+    assert strobe.clock_passes(t, square(t, 23e-12), 0.7, 0.7e-9)
+    assert not strobe.clock_passes(t, 0.5 * square(t, 23e-12), 0.7, 0.7e-9)
+    assert not strobe.clock_passes(t, square(t, 23e-12, period=200e-12), 0.7, 0.7e-9)
+    assert strobe.clock_passes(t, square(t, 23e-12, period=200e-12), 0.7, 0.7e-9, period=200e-12)
+
+
+def test_clock_passes_rejects_a_runt():
+    t = np.arange(0, 1.5e-9, 0.5e-12)
+    v = square(t, 23e-12)
+    runt = (t > 0.9e-9) & (t < 0.95e-9)
+    v[runt] = 0.0
+    assert not strobe.clock_passes(t, v, 0.7, 0.7e-9)
+
+
+def test_min_pulse_finds_the_narrow_half():
+    t = np.arange(0, 1.5e-9, 0.25e-12)
+    wide = square(t, 23e-12)
+    narrow = np.clip(wide + square(t, 53e-12), 0, 0.7)   # high from 23 to 103 ps of each period
+    assert strobe.min_pulse(t, wide, 0.35, 0.5e-9) == pytest.approx(50e-12, abs=0.2e-12)
+    assert strobe.min_pulse(t, narrow, 0.35, 0.5e-9) == pytest.approx(20e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        strobe.min_pulse(t, np.zeros_like(t), 0.35, 0.5e-9)
+
+
+def test_line_delays_rise_and_fall_separately():
+    t = np.arange(0, 1.5e-9, 0.25e-12)
+    chain = ["full", *[f"xstrobe.s{k}" for k in range(1, 26, 2)]]
+    wave = {name: square(t, 10e-12 + 8e-12 * n) for n, name in enumerate(chain)}
+    delayed = square(t, 10e-12 + 8e-12 * len(chain) + 6e-12)
+    # a later fall than rise: stretch the high time by 3 ps
+    delayed = np.maximum(delayed, square(t, 10e-12 + 8e-12 * len(chain) + 9e-12))
+    wave["delayed"] = delayed
+    delays = strobe.line_delays(t, wave, 0.7, 0.7e-9)
+    assert delays["rise"] == pytest.approx(8e-12 * len(chain) + 6e-12, abs=0.1e-12)
+    assert delays["fall"] == pytest.approx(8e-12 * len(chain) + 9e-12, abs=0.1e-12)
+    wave["delayed"] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        strobe.line_delays(t, wave, 0.7, 0.7e-9)
+
+
+def test_code_levels_static_and_written():
+    static = strobe.code_levels(5, 0.7)
+    assert static[0] == "Vcode0 cs0 0 0.7" and static[1] == "Vcode1 cs1 0 0.0"
+    written = strobe.code_levels(63, 0.7, [(1e-9, 64)])
+    assert all("pwl" in line.lower() for line in written)
+    with pytest.raises(ValueError):
+        strobe.code_levels(128, 0.7)
+    with pytest.raises(ValueError):
+        strobe.code_levels(63, 0.7, [(1e-9, -1)])
+
+
+def test_write_sequence_alternates_and_walks_the_period():
+    writes = strobe.write_sequence(63)
+    assert [code for _, code in writes[:3]] == [64, 63, 64]
+    offsets = [(time % strobe.PERIOD) for time, _ in writes]
+    assert len({round(o * 1e15) for o in offsets}) == 8
+
+
+def test_strobe_initial_sets_both_filters():
+    from akapam.lane import strobe_initial
+    lines = strobe_initial("xs", 0b1010001, 0.7)
+    assert len(lines) == 11
+    # 81 turns on segments 1 to 5 and fine bit 0
+    assert lines[0] == ".ic v(xs.g_seg1)=0.7 v(xs.gb_seg1)=0"
+    assert lines[4] == ".ic v(xs.g_seg5)=0.7 v(xs.gb_seg5)=0"
+    assert lines[5] == ".ic v(xs.g_seg6)=0 v(xs.gb_seg6)=0.7"
+    assert lines[7] == ".ic v(xs.g_bit3)=0 v(xs.gb_bit3)=0.7"
+    assert lines[10] == ".ic v(xs.g_bit0)=0.7 v(xs.gb_bit0)=0"
+    assert sum("g_seg" in line and "=0.7 v" in line for line in strobe_initial("xs", 127, 0.7)) == 7
+    with pytest.raises(ValueError):
+        strobe_initial("xs", 128, 0.7)
+
+
+def test_high_times_known_duty_and_threshold():
+    t = np.arange(0, 1.5e-9, 0.25e-12)
+    v = square(t, 23e-12)
+    high, period = strobe.high_times(t, v, 0.35, 0.5e-9)
+    assert high == pytest.approx(50e-12, abs=0.1e-12) and period == pytest.approx(100e-12, abs=0.1e-12)
+    # a threshold above the middle of a 10 ps edge shortens the high time by the edge's share
+    high_up, _ = strobe.high_times(t, v, 0.7 * 0.75, 0.5e-9)
+    assert high_up == pytest.approx(45e-12, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        strobe.high_times(t, np.zeros_like(t), 0.35, 0.5e-9)
+
+
+def test_crossing_skew_sign():
+    t = np.arange(0, 1.5e-9, 0.25e-12)
+    ck = square(t, 23e-12)
+    ckb = 0.7 - square(t, 25e-12)   # both ckb edges 2 ps after ck's
+    rise, fall = strobe.crossing_skew(t, ck, ckb, 0.35, 0.5e-9)
+    assert rise == pytest.approx(2e-12, abs=0.1e-12) and fall == pytest.approx(2e-12, abs=0.1e-12)
+    rise, fall = strobe.crossing_skew(t, ck, 0.7 - square(t, 21e-12), 0.35, 0.5e-9)
+    assert rise == pytest.approx(-2e-12, abs=0.1e-12) and fall == pytest.approx(-2e-12, abs=0.1e-12)
+
+
+def test_tap_level():
+    assert strobe.tap_level(32, 0.7) == pytest.approx(0.525)
+    assert strobe.tap_level(0, 0.665) == pytest.approx(0.3325)
+    with pytest.raises(ValueError):
+        strobe.tap_level(64, 0.7)
