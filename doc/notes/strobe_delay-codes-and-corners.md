@@ -27,7 +27,18 @@ of 6 units, code2 one of 2 and one of 3, code1 two of 1, code0 one). The decode 
 control keep the 400 ps RC filters, so a write still connects new loads before the old ones
 leave. The ports are unchanged; the line grew from 58 to 200 devices.
 
-**Runs.** Strobe bench (`benches/strobe.py sweep`, schematic) before the full sweep, codes 0,
-15, 16, 31, 32, 63, 64, 111, 112 and 127: range 115.3 ps at ss, 91.5 at tt and 78.0 at ff;
-the carries 15 to 16, 31 to 32, 63 to 64 and 111 to 112 stepped 0.36, 0.31, 0.30 and 0.04 ps at
-ss, 0.47 to 0.72 ps at tt and 0.74 to 0.96 ps at ff.
+**Result.** Strobe bench over all 128 codes (`benches/strobe.py sweep`, schematic; the line fed
+by a 4-fin inverter from a 10 GHz source with 12 ps edges and loaded by the phase buffer, divider
+and sampling clock buffer), rising-edge delay:
+
+| corner | codes passing 10 GHz | range (ps) | largest step (ps) | smallest step (ps) | monotonic | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 128 | 91.5 | 1.09 | 0.43 | yes | 3,831 |
+| ss | 128 | 115.3 | 1.34 | 0.01 | yes | 3,657 |
+| ff | 128 | 78.0 | 1.04 | 0.36 | yes | 3,956 |
+
+The smallest step at ss is the 111-to-112 carry into the last segment, 0.01 ps on the falling
+edge and 0.04 ps on the rising one. Every other carry steps at least 0.28 ps there. The last
+segment sits in front of the unloaded output stages and weighs a little less than the others;
+one more unit in one of its slots would give that carry about 0.7 ps at ss, which the sweep has
+not been rerun for.
