@@ -29,10 +29,11 @@ within 1.8 ps at every corner. What is left is the receiver's own -1.4 ps at ss,
 buffer's ckb rising up to 1.8 ps before ck falls, and the strobe line's own duty shift, which
 grows with the slower edges the receiver gives it (+2.3 ps at ff).
 
-On its own bench, fed by an inverter from a 50 % source, the strobe line's high time moves by
-at most 1.3, 0.5 and 1.5 ps over the 128 codes at tt, ss and ff, and the four spacings stay
-within 0.8, 2.9 and 1.7 ps of 50 ps (strobe bench sweep, schematic). At ss nearly all of the
-2.9 ps is there at code 0, from the bench inverter's 48.9 % output and the phase buffer.
+On its own bench, fed by an inverter from a 50 % source, the strobe line lengthens the high
+time by 1.2 to 2.6 ps at tt, 0.0 to 1.0 ps at ss and 1.6 to 3.0 ps at ff over the 128 codes, and
+the four spacings stay within 0.8, 2.9 and 1.7 ps of 50 ps (strobe bench sweep, schematic). At ss
+nearly all of the 2.9 ps is there at code 0, from the bench inverter's 48.9 % output and the
+phase buffer.
 
 **Open.** The whole path is not yet under 1 ps at ss and ff. The phase buffer is shared with the
 transmitter, whose budget it was sized for, and under the divider's lighter load its skew is
