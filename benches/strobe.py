@@ -287,7 +287,7 @@ PARALLEL_RUNS = 2
 WRITE_PAIRS = (7, 15, 63, 111)
 WRITE_COUNT = 8
 WRITE_INTERVAL = 6 * PERIOD + PERIOD / 8
-WRITE_START = 0.8e-9
+WRITE_START = 1.3e-9
 
 
 def line_files(corner, folder):
