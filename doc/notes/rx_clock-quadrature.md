@@ -22,6 +22,14 @@ middle tap 33 at tt and ss and 35 at ff (the lane's picks):
 | sampling clocks, I to Q and Q to IB | 50.28, 49.70 | 47.14, 52.84 | 52.30, 47.70 |
 | worst quadrature error | 0.31 | 2.86 | 2.31 |
 
+Over the strobe codes the worst quadrature error from the pad is:
+
+| strobe code | tt | ss | ff |
+|---|---|---|---|
+| 0 | 0.36 | 3.07 | 1.80 |
+| 64 | 0.31 | 2.86 | 2.31 |
+| 127 | 0.91 | 2.67 | 3.08 |
+
 The threshold is not the main term. The middle tap sits 17 mV below the pad's own middle at
 tt and 27 mV below it at ff, which alone would stretch the high time by 4 and 7 ps, but the
 receiver's AC coupling puts its inverters at their own trip points, so the receiver output is
