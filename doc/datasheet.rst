@@ -302,36 +302,56 @@ The reference ladder is a string of 128 resistors of 100 ohm (55 uA at tt) with 
 tree selectors of 64 taps, VDD/2 to VDD, and 4 pF on each output.
 
 The clock path is the clock receiver, the 7-bit strobe line, a phase buffer, the divider and the
-sampling clock buffer. The ``rxclock`` bench (tt; a 10 GHz POD clock of
-about 0.18 V at the pad, a two-inverter stand-in for the phase buffer) gives:
+sampling clock buffer. The strobe line has 26 stages loaded by switched gate loads, its three
+upper code bits decoded into seven thermometer segments, so that its units track the drive
+from ff to ss. The ``strobe-sweep`` and ``strobe-writes`` targets bench the line over every
+code, and the ``rxpath`` bench feeds the whole path as the lane's clock pad does (40 ohm source,
+the clock line, termination, the receiver against the ladder's middle tap). Schematic:
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (tt)
-     - value
+   * - figure
+     - tt
+     - ss
+     - ff
      - budget
-   * - CK pad to sampling clocks, strobe code 0 / 64 / 127 (ps)
-     - 177.4 / 222.2 / 271.9
-     -
-   * - strobe line alone, codes 0 to 127 (ps)
-     - 88.9 to 182.8
+   * - strobe line range, codes 0 to 127 (ps)
+     - 91.5
+     - 115.3
+     - 78.0
      - 60 or more at ff
-   * - receiver duty error (ps)
-     - -0.86
+   * - largest strobe step (ps), monotonic
+     - 1.09, yes
+     - 1.34, yes
+     - 1.04, yes
+     - under 1.5 at ss
+   * - codes passing 10 GHz
+     - 128
+     - 128
+     - 128
+     - 128
+   * - one-step writes at eight points of the period: divider slips, narrowest pulse (ps)
+     - 0, 46.8
+     - 0, 46.4
+     - 0, 46.2
+     - no slip or runt
+   * - receiver output duty error (ps)
+     - -0.71
+     - -1.74
+     - +0.54
      - under 1
-   * - quadrature error of the whole path (ps)
-     - 1.55
-     - under 1 for the divider
-   * - sampling clock edge, 10 to 90 % (ps)
-     - 7.9
-     - 12 at ss
+   * - worst sampling-clock quadrature error, codes 0 / 64 / 127 (ps)
+     - 0.36 / 0.31 / 0.91
+     - 3.07 / 2.86 / 2.67
+     - 1.80 / 2.31 / 3.08
+     - under 1
 
-The divider's write tails carry a drawn 0.5 fF each since the ff lane stopped there
-(``doc/notes/lane-ff-clock-node.md``); the figures above are from the ``rxclock`` run after that
-change. In the model bench's strobe run the path passes a 10 GHz clock up to code 96 but not at
-127 at ss, and at ff the strobe line spans about 52 ps (``doc/notes/strobe_delay-load-at-ss.md``);
-both are open in ``signoff/pending``.
+The quadrature error is not held at ss and ff. It comes from the phase buffer's ckb rising up to
+1.8 ps before ck falls under the divider's load, the receiver's own error at ss and the strobe
+line's stretch of the high time with the receiver's slower edges at ff
+(``doc/notes/rx_clock-quadrature.md``); it is open in ``signoff/pending``. The one-step writes
+were run for codes 7, 15, 63 and 111 to the next code and back, not for every code.
 
 Detector
 --------

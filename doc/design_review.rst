@@ -64,8 +64,9 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - serious
      - One step per write, a strobe line that makes no runt on a one-step change, centring
        on the widest error-free window modulo one UI, and a checker realigned afterwards.
-     - Receiver clock-path bench stepping the code at eight points of the period, and the
-       firmware sweep in cocotb: neither is built yet.
+     - ``make strobe-writes`` at tt, ss and ff: codes 7, 15, 63 and 111 written to the next
+       code and back at eight points of the period, 0 divider slips, 0 phase swaps, narrowest
+       pulse 46.2 ps (schematic). The firmware sweep case is not built yet.
    * - 7
      - A stuck comparator still ends every conversion in 42 cycles, so stuck-at-1 reads 1023,
        every difference is 0, and the FSM leaves 16 ps uncorrected or reports range errors.
@@ -187,7 +188,9 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - The strobe line passes no 10 GHz clock from about code 80 at ss and spans 51 ps at ff.
      - serious
      - Every code must pass at every corner, with 60 ps at ff. More stages or a range trim.
-     - Not built yet: listed as ``strobe_delay_range`` and ``strobe_delay_steps``.
+     - ``make strobe-sweep`` over all 128 codes at tt, ss and ff (schematic): every code
+       passes 10 GHz, the line spans 91.5, 115.3 and 78.0 ps, the largest ss step is 1.34 ps,
+       and it is monotonic. Gate loads, 26 stages, seven thermometer segments.
    * - 19
      - RLM at ss read 0.865 on a four-UI staircase whose levels still droop through the
        channel's transient, against 0.988 in the driver bench.
@@ -275,5 +278,8 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - Find where it arises in the lane's own deck and hold the whole receive clock path's
        duty under 1 ps. The lane logs the spacing.
      - The lane logs the spacing at every corner: 47.3, 51.9, 48.3, 52.5 ps at tt and 43.3,
-       55.2, 46.1, 55.5 ps at ss (last CI run). Not fixed yet: listed as ``receive_clock_quadrature``; it
-       is behind the ss bit errors.
+       55.2, 46.1, 55.5 ps at ss (last CI run). The ``rxpath`` bench, fed as the lane's
+       clock pad feeds the path, finds the error in the phase buffer's ckb under the divider's
+       load (1.8 ps at ss), the clock receiver (-1.7 ps at ss) and the strobe line's stretch of
+       the high time (up to 3.0 ps at ff); the path is 2.7 to 3.1 ps off at ss and ff. Not
+       fixed yet: listed as ``receive_clock_quadrature``; it is behind the ss bit errors.
