@@ -353,6 +353,9 @@ line's stretch of the high time with the receiver's slower edges at ff
 (``doc/notes/rx_clock-quadrature.md``); it is open in ``signoff/pending``. The one-step writes
 were run for codes 7, 15, 63 and 111 to the next code and back, not for every code.
 
+The divider's write tails carry a drawn 0.5 fF each since the ff lane stopped there
+(``doc/notes/lane-ff-clock-node.md``).
+
 Detector
 --------
 
