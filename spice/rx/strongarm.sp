@@ -44,69 +44,104 @@ Noutnn outn an vss vss nmos_lvt l=20n nfin=2
 Noutnp outn an vdd vdd pmos_lvt l=20n nfin=3
 
 * Offset trim
-* Each x node carries capacitors whose bottom plates are switched to a rail: NMOS to vss on xn,
-* turned on by the trim bits, and PMOS to vdd on xp, turned on by the same bits low. Every code
-* keeps the same total load, so the offset moves evenly with the code and no inverters are
-* needed. A switched-off plate still couples through its own 0.15 fF wire, so each capacitor is
-* sized for its weight w against that nominal wire and the switch's off capacitance (about
-* 6 aF a fin): C = (w + sqrt(w^2 + 4 w (0.15 fF + 6 aF x fins))) / 2.
-* The weight of one code is 10.2 aF. The step grows with cscale and with the input common mode,
+* Each x node carries capacitors whose bottom plates are switched to vdd by PMOS: on xn when a
+* trim bit is high, on xp when it is low. Every code keeps the same total load, so the offset
+* moves evenly with the code. Both sides use PMOS because an x node only falls from its reset
+* level, so a floating plate only falls below vdd and its PMOS stays off. An NMOS plate switch to
+* vss was tried on xn: its floating plates fell below vss, conducted, and carried charge from one
+* decision to the next, which moved the trip point by over 3 mV after a large decision at ss.
+* A switched-off plate still couples through its own 0.15 fF wire, so each capacitor is sized
+* for its weight w against that nominal wire and the switch's off capacitance (about 6 aF a
+* fin): C = (w + sqrt(w^2 + 4 w (0.15 fF + 6 aF x fins))) / 2.
+* The weight of one code is 12.8 aF. The step grows with cscale and with the input common mode,
 * about two to one from ff at the low threshold to ss at the high one, so 7 bits are needed to
 * cover 4 sigma at the first and keep steps under 1 mV at the second (slicer testbench trim runs).
 * Bits 3 to 6 are built from equal cells, so that their weights track over cscale and corner.
 * Bits 0 and 1 sit a little under binary, because small plates couple more weakly as cscale
 * falls.
-* 1 fin: 5.4 kohm (ron table, tt) into under 0.1 fF, weight 0.95
-Ntrimn0 bn0 trim0 vss vss nmos_lvt l=20n nfin=1
-Ctrimn0 xn bn0 {((0.95*10.2e-18)+sqrt((0.95*10.2e-18)*(0.95*10.2e-18)+4*(0.95*10.2e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+
+* Trim bit complements
+* 1 fin: static gate drive
+Ntrimb0n trimb0 trim0 vss vss nmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb0p trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb1n trimb1 trim1 vss vss nmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb1p trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb2n trimb2 trim2 vss vss nmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb2p trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb3n trimb3 trim3 vss vss nmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb3p trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb4n trimb4 trim4 vss vss nmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb4p trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb5n trimb5 trim5 vss vss nmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb5p trimb5 trim5 vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb6n trimb6 trim6 vss vss nmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ntrimb6p trimb6 trim6 vdd vdd pmos_lvt l=20n nfin=1
+
+* Trim capacitors
+* 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 0.95
+Ntrimn0 bn0 trimb0 vdd vdd pmos_lvt l=20n nfin=1
+Ctrimn0 xn bn0 {((0.95*12.8e-18)+sqrt((0.95*12.8e-18)*(0.95*12.8e-18)+4*(0.95*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 Ntrimp0 bp0 trim0 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp0 xp bp0 {((0.95*10.2e-18)+sqrt((0.95*10.2e-18)*(0.95*10.2e-18)+4*(0.95*10.2e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-* 1 fin: 5.4 kohm (ron table, tt) into under 0.1 fF, weight 1.92
-Ntrimn1 bn1 trim1 vss vss nmos_lvt l=20n nfin=1
-Ctrimn1 xn bn1 {((1.92*10.2e-18)+sqrt((1.92*10.2e-18)*(1.92*10.2e-18)+4*(1.92*10.2e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+Ctrimp0 xp bp0 {((0.95*12.8e-18)+sqrt((0.95*12.8e-18)*(0.95*12.8e-18)+4*(0.95*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+* 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 1.92
+Ntrimn1 bn1 trimb1 vdd vdd pmos_lvt l=20n nfin=1
+Ctrimn1 xn bn1 {((1.92*12.8e-18)+sqrt((1.92*12.8e-18)*(1.92*12.8e-18)+4*(1.92*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 Ntrimp1 bp1 trim1 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp1 xp bp1 {((1.92*10.2e-18)+sqrt((1.92*10.2e-18)*(1.92*10.2e-18)+4*(1.92*10.2e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-* 1 fin: 5.4 kohm (ron table, tt) into under 0.1 fF, weight 4
-Ntrimn2 bn2 trim2 vss vss nmos_lvt l=20n nfin=1
-Ctrimn2 xn bn2 {((4*10.2e-18)+sqrt((4*10.2e-18)*(4*10.2e-18)+4*(4*10.2e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+Ctrimp1 xp bp1 {((1.92*12.8e-18)+sqrt((1.92*12.8e-18)*(1.92*12.8e-18)+4*(1.92*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+* 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 4
+Ntrimn2 bn2 trimb2 vdd vdd pmos_lvt l=20n nfin=1
+Ctrimn2 xn bn2 {((4*12.8e-18)+sqrt((4*12.8e-18)*(4*12.8e-18)+4*(4*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 Ntrimp2 bp2 trim2 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp2 xp bp2 {((4*10.2e-18)+sqrt((4*10.2e-18)*(4*10.2e-18)+4*(4*10.2e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-* 2 fins: 2.7 kohm (ron table, tt) holds a 0.15 fF plate, one cell of weight 7.6
-Ntrimn3 bn3 trim3 vss vss nmos_lvt l=20n nfin=2
-Ctrimn3 xn bn3 {((7.6*10.2e-18)+sqrt((7.6*10.2e-18)*(7.6*10.2e-18)+4*(7.6*10.2e-18)*(0.15e-15+2*6e-18)))/2*cscale}
+Ctrimp2 xp bp2 {((4*12.8e-18)+sqrt((4*12.8e-18)*(4*12.8e-18)+4*(4*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+* 2 fins: 3.7 kohm (ron table, tt) holds a 0.15 fF plate, one cell of weight 7.6
+Ntrimn3 bn3 trimb3 vdd vdd pmos_lvt l=20n nfin=2
+Ctrimn3 xn bn3 {((7.6*12.8e-18)+sqrt((7.6*12.8e-18)*(7.6*12.8e-18)+4*(7.6*12.8e-18)*(0.15e-15+2*6e-18)))/2*cscale}
 Ntrimp3 bp3 trim3 vdd vdd pmos_lvt l=20n nfin=2
-Ctrimp3 xp bp3 {((7.6*10.2e-18)+sqrt((7.6*10.2e-18)*(7.6*10.2e-18)+4*(7.6*10.2e-18)*(0.15e-15+2*6e-18)))/2*cscale}
-* 4 fins: 1.4 kohm (ron table, tt) holds a 0.25 fF plate, 1 cell of weight 15.2
-Ntrimn4 bn4 trim4 vss vss nmos_lvt l=20n nfin=4
-Ctrimn4 xn bn4 {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp3 xp bp3 {((7.6*12.8e-18)+sqrt((7.6*12.8e-18)*(7.6*12.8e-18)+4*(7.6*12.8e-18)*(0.15e-15+2*6e-18)))/2*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 1 cell of weight 15.2
+Ntrimn4 bn4 trimb4 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn4 xn bn4 {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp4 bp4 trim4 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp4 xp bp4 {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-* 4 fins: 1.4 kohm (ron table, tt) holds a 0.25 fF plate, 2 cells of weight 15.2
-Ntrimn5a bn5a trim5 vss vss nmos_lvt l=20n nfin=4
-Ctrimn5a xn bn5a {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp4 xp bp4 {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 2 cells of weight 15.2
+Ntrimn5a bn5a trimb5 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn5a xn bn5a {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp5a bp5a trim5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp5a xp bp5a {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-Ntrimn5b bn5b trim5 vss vss nmos_lvt l=20n nfin=4
-Ctrimn5b xn bn5b {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp5a xp bp5a {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ntrimn5b bn5b trimb5 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn5b xn bn5b {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp5b bp5b trim5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp5b xp bp5b {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-* 4 fins: 1.4 kohm (ron table, tt) holds a 0.25 fF plate, 4 cells of weight 15.2
-Ntrimn6a bn6a trim6 vss vss nmos_lvt l=20n nfin=4
-Ctrimn6a xn bn6a {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp5b xp bp5b {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 4 cells of weight 15.2
+Ntrimn6a bn6a trimb6 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn6a xn bn6a {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6a bp6a trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6a xp bp6a {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-Ntrimn6b bn6b trim6 vss vss nmos_lvt l=20n nfin=4
-Ctrimn6b xn bn6b {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6a xp bp6a {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ntrimn6b bn6b trimb6 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn6b xn bn6b {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6b bp6b trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6b xp bp6b {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-Ntrimn6c bn6c trim6 vss vss nmos_lvt l=20n nfin=4
-Ctrimn6c xn bn6c {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6b xp bp6b {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ntrimn6c bn6c trimb6 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn6c xn bn6c {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6c bp6c trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6c xp bp6c {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-Ntrimn6d bn6d trim6 vss vss nmos_lvt l=20n nfin=4
-Ctrimn6d xn bn6d {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6c xp bp6c {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ntrimn6d bn6d trimb6 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn6d xn bn6d {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6d bp6d trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6d xp bp6d {((15.2*10.2e-18)+sqrt((15.2*10.2e-18)*(15.2*10.2e-18)+4*(15.2*10.2e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6d xp bp6d {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 
 * Wire loads
 Cw_tail tail vss {0.15e-15*wscale}
@@ -114,6 +149,13 @@ Cw_xp xp vss {0.15e-15*wscale}
 Cw_xn xn vss {0.15e-15*wscale}
 Cw_ap ap vss {0.15e-15*wscale}
 Cw_an an vss {0.15e-15*wscale}
+Cw_trimb0 trimb0 vss {0.15e-15*wscale}
+Cw_trimb1 trimb1 vss {0.15e-15*wscale}
+Cw_trimb2 trimb2 vss {0.15e-15*wscale}
+Cw_trimb3 trimb3 vss {0.15e-15*wscale}
+Cw_trimb4 trimb4 vss {0.15e-15*wscale}
+Cw_trimb5 trimb5 vss {0.15e-15*wscale}
+Cw_trimb6 trimb6 vss {0.15e-15*wscale}
 Cw_bn0 bn0 vss {0.15e-15*wscale}
 Cw_bp0 bp0 vss {0.15e-15*wscale}
 Cw_bn1 bn1 vss {0.15e-15*wscale}
