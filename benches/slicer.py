@@ -30,10 +30,12 @@ ROOT = Path(__file__).resolve().parent.parent
 EYE_CENTRES = {"l": 7 / 12, "m": 9 / 12, "h": 11 / 12}
 MID_CODE = 64
 TRIM_BITS = 7
-# Steps are largest at the high threshold and the reach is least at the low one, so the high
-# threshold gets the whole table and the others the ends and the middle
+# Steps are largest at the high threshold, so it gets the whole table, judged on the first
+# decision from reset. Every threshold gets the ends and the middle judged after some cycles,
+# where the ends have settled nearer zero.
 FULL_TABLE = "h"
 SPOT_CODES = [0, MID_CODE, 127]
+SETTLE_CYCLES = 6
 # 4 sigma of a 24-fin pair: each device 15 mV / sqrt(24), the pair sqrt(2) times that
 REACH_NEEDED = 4 * 15e-3 * np.sqrt(2 / 24)
 LARGE = 0.1
@@ -169,16 +171,16 @@ def transient_deck(key, codes, thresholds, input_cap, vdd):
     return deck(f"slicer transient at threshold {key}", body, control), vectors, levels
 
 
-def trim_run(workdir, key, vdd):
-    """Trip points of one slicer at the corner's eye centre `key`: every code, or the spot codes."""
-    folder = workdir / f"trim_{key}"
+def trim_run(workdir, key, vdd, full):
+    """Trip points of one slicer at the corner's eye centre `key`: every code on the first
+    decision, or the spot codes after SETTLE_CYCLES."""
+    folder = workdir / f"trim_{key}_{'table' if full else 'spots'}"
     folder.mkdir(parents=True, exist_ok=True)
     threshold = EYE_CENTRES[key] * vdd
-    codes = range(2 ** TRIM_BITS) if key == FULL_TABLE else SPOT_CODES
-    stride = 1 if key == FULL_TABLE else MID_CODE
+    codes = range(2 ** TRIM_BITS) if full else SPOT_CODES
     (folder / "slicer_trim_stimulus.sp").write_text(
         f"* slicer_trim stimulus, written by benches/slicer.py\n.param threshold={threshold:.5f}\n"
-        f".csparam stride={stride}\n")
+        f".csparam stride={1 if full else MID_CODE}\n.csparam cycles={0 if full else SETTLE_CYCLES}\n")
     try:
         log, cpu = ngspice.run_deck(ROOT / "benches" / "slicer_trim.sp", folder, "slicer_trim")
     except ngspice.SimulationError as error:
@@ -291,25 +293,28 @@ def main():
             print(f"run {key}: resolve {figures['resolve'] * 1e12:.2f} ps, {figures['wrong']} wrong, "
                   f"pad kick {figures['pad_kick'] * 1e3:.2f} mV, vref kick {figures['vref_kick'] * 1e3:.3f} mV")
 
-        # trim tables at the eye centres, then 3 mV decisions at the code nearest zero offset
+        # trim reach after some cycles at every eye centre, the whole table at the high one, then
+        # 3 mV decisions at the code nearest zero offset
         reach, steps, monotonic, memory, cpu = {}, [], [], {}, 0.0
         for key in THRESHOLDS:
-            level, trim_codes, trips, seconds = trim_run(workdir, key, vdd)
+            level, trim_codes, trips, seconds = trim_run(workdir, key, vdd, full=False)
             cpu += seconds
             reach[key] = (trips[0], -trips[-1])
-            print(f"trim {key} at {level:.4f} V: offsets from {-trips[0] * 1e3:+.2f} to {-trips[-1] * 1e3:+.2f} mV "
-                  f"covered, mid code trips at {trips[trim_codes.index(MID_CODE)] * 1e3:+.3f} mV, {seconds:.0f} CPU s")
+            print(f"trim {key} at {level:.4f} V after {SETTLE_CYCLES} cycles: offsets from {-trips[0] * 1e3:+.2f} to "
+                  f"{-trips[-1] * 1e3:+.2f} mV covered, mid code trips at {trips[1] * 1e3:+.3f} mV, {seconds:.0f} CPU s")
+            code, trip = MID_CODE, trips[1]
             if key == FULL_TABLE:
-                figures = trim_figures(trips)
+                _, _, table, seconds = trim_run(workdir, key, vdd, full=True)
+                cpu += seconds
+                figures = trim_figures(table)
                 steps += [figures["step_min"], figures["step_max"]]
                 monotonic.append(figures["monotonic"])
-                print(f"trim {key}: steps {figures['step_min'] * 1e3:.3f} to {figures['step_max'] * 1e3:.3f} mV "
+                print(f"trim {key} first decision: offsets from {-table[0] * 1e3:+.2f} to {-table[-1] * 1e3:+.2f} mV, "
+                      f"steps {figures['step_min'] * 1e3:.3f} to {figures['step_max'] * 1e3:.3f} mV "
                       f"(largest from code {figures['worst_step_code']}), "
-                      f"{'monotonic' if figures['monotonic'] else 'NOT monotonic'}")
-                print(f"trim {key} table mV: " + " ".join(f"{value * 1e3:.3f}" for value in trips))
-                code, trip = nearest_zero(trips)
-            else:
-                code, trip = MID_CODE, trips[trim_codes.index(MID_CODE)]
+                      f"{'monotonic' if figures['monotonic'] else 'NOT monotonic'}, {seconds:.0f} CPU s")
+                print(f"trim {key} table mV: " + " ".join(f"{value * 1e3:.3f}" for value in table))
+                code, trip = nearest_zero(table)
             cases, seconds = memory_run(workdir, key, vdd, code, trip)
             cpu += seconds
             memory[key] = cases

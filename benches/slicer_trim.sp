@@ -2,8 +2,9 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-* The threshold (.param threshold) and the code stride (.csparam stride: 1 for every code, 64
-* for codes 0, 64 and 127) come from benches/slicer.py, which writes this file into the run folder.
+* The threshold (.param threshold), the code stride (.csparam stride: 1 for every code, 64 for
+* codes 0, 64 and 127) and the clock cycles before the judged one (.csparam cycles) come from
+* benches/slicer.py, which writes this file into the run folder.
 .include slicer_trim_stimulus.sp
 
 Vdd vdd 0 {vdd}
@@ -46,14 +47,17 @@ Cw_qb qb 0 {1e-15*wscale+1e-15}
 
 .control
 set num_threads=1
-* Each code bisects the pad difference at which the decision flips, one clock cycle from the
-* reset state a run. A code searches +-50 mV, except in a full table, where every code after the
+* Each code bisects the pad difference at which the decision flips. A run starts from the reset
+* state and judges the decision of its last cycle. With the trim near either end, the slicer
+* trips a few mV nearer zero after a few cycles than in its first one, so the reach is judged
+* after some cycles. A code searches +-50 mV, except in a full table, where every code after the
 * first searches from 0.4 mV above to 1.6 mV below the code before: the offset falls by about
 * 0.3 to 0.8 mV a code.
+let stop = 100e-12 + 200e-12 * cycles
 let code = 0
 let low = -0.05
 let high = 0.05
-let rounds = 14
+let rounds = 12
 while code < 128
   let bits = code
   let b6 = floor(bits / 64)
@@ -86,7 +90,7 @@ while code < 128
   while round < rounds
     let middle = (low + high) / 2
     alter vdiff dc = $&middle
-    tran 1p 100p 0 1p
+    tran 1p $&stop 0 1p
     let last = length(time) - 1
     let sign = v(outp)[last] - v(outn)[last]
     setplot const
