@@ -31,8 +31,8 @@ EYE_CENTRES = {"l": 7 / 12, "m": 9 / 12, "h": 11 / 12}
 MID_CODE = 64
 TRIM_BITS = 7
 # Steps are largest at the high threshold, so it gets the whole table, judged on the first
-# decision from reset. Every threshold gets the ends and the middle judged after some cycles,
-# where the ends have settled nearer zero.
+# decision from reset. Every threshold gets the ends and the middle judged after some cycles, as
+# the slicer runs in the receiver.
 FULL_TABLE = "h"
 SPOT_CODES = [0, MID_CODE, 127]
 SETTLE_CYCLES = 6

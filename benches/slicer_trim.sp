@@ -48,9 +48,8 @@ Cw_qb qb 0 {1e-15*wscale+1e-15}
 .control
 set num_threads=1
 * Each code bisects the pad difference at which the decision flips. A run starts from the reset
-* state and judges the decision of its last cycle. With the trim near either end, the slicer
-* trips a few mV nearer zero after a few cycles than in its first one, so the reach is judged
-* after some cycles. A code searches +-50 mV, except in a full table, where every code after the
+* state and judges the decision of its last cycle, so a trip point judged after some cycles
+* also shows any charge that one decision leaves for the next. A code searches +-50 mV, except in a full table, where every code after the
 * first searches from 0.4 mV above to 1.6 mV below the code before: the offset falls by about
 * 0.3 to 0.8 mV a code.
 let stop = 100e-12 + 200e-12 * cycles

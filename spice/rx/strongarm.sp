@@ -27,9 +27,13 @@ Nloadn an ap vdd vdd pmos_lvt l=20n nfin=4
 Nresetp ap clk vdd vdd pmos_lvt l=20n nfin=2
 * 2 fins: matches Nresetp
 Nresetn an clk vdd vdd pmos_lvt l=20n nfin=2
-* The x nodes get no reset switches of their own. They charge
-* to about vdd - vth through Nlatchp and Nlatchn, and Nequal removes any difference left
-* by the last decision, so no hysteresis is carried into the next cycle.
+* The x nodes reset to vdd through their own switches. Without them they only reached about
+* vdd - vth through Nlatchp and Nlatchn, and once the trim capacitors were added they did not
+* get there within the 100 ps reset at ss: a 3 mV decision after a 100 mV one came out wrong.
+* 4 fins: 2.8 kohm at ss (ron table) charges about 3 fF of x node and trim in 10 ps
+Nresetxp xp clk vdd vdd pmos_lvt l=20n nfin=4
+* 4 fins: matches Nresetxp
+Nresetxn xn clk vdd vdd pmos_lvt l=20n nfin=4
 * 2 fins: shorts xp to xn during reset
 Nequal xp clk xn vdd pmos_lvt l=20n nfin=2
 
@@ -53,7 +57,7 @@ Noutnp outn an vdd vdd pmos_lvt l=20n nfin=3
 * A switched-off plate still couples through its own 0.15 fF wire, so each capacitor is sized
 * for its weight w against that nominal wire and the switch's off capacitance (about 6 aF a
 * fin): C = (w + sqrt(w^2 + 4 w (0.15 fF + 6 aF x fins))) / 2.
-* The weight of one code is 12.8 aF. The step grows with cscale and with the input common mode,
+* The weight of one code is 11.5 aF. The step grows with cscale and with the input common mode,
 * about two to one from ff at the low threshold to ss at the high one, so 7 bits are needed to
 * cover 4 sigma at the first and keep steps under 1 mV at the second (slicer testbench trim runs).
 * Bits 3 to 6 are built from equal cells, so that their weights track over cscale and corner.
@@ -93,55 +97,55 @@ Ntrimb6p trimb6 trim6 vdd vdd pmos_lvt l=20n nfin=1
 * Trim capacitors
 * 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 0.95
 Ntrimn0 bn0 trimb0 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimn0 xn bn0 {((0.95*12.8e-18)+sqrt((0.95*12.8e-18)*(0.95*12.8e-18)+4*(0.95*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+Ctrimn0 xn bn0 {((0.95*11.5e-18)+sqrt((0.95*11.5e-18)*(0.95*11.5e-18)+4*(0.95*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 Ntrimp0 bp0 trim0 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp0 xp bp0 {((0.95*12.8e-18)+sqrt((0.95*12.8e-18)*(0.95*12.8e-18)+4*(0.95*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+Ctrimp0 xp bp0 {((0.95*11.5e-18)+sqrt((0.95*11.5e-18)*(0.95*11.5e-18)+4*(0.95*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 * 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 1.92
 Ntrimn1 bn1 trimb1 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimn1 xn bn1 {((1.92*12.8e-18)+sqrt((1.92*12.8e-18)*(1.92*12.8e-18)+4*(1.92*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+Ctrimn1 xn bn1 {((1.92*11.5e-18)+sqrt((1.92*11.5e-18)*(1.92*11.5e-18)+4*(1.92*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 Ntrimp1 bp1 trim1 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp1 xp bp1 {((1.92*12.8e-18)+sqrt((1.92*12.8e-18)*(1.92*12.8e-18)+4*(1.92*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+Ctrimp1 xp bp1 {((1.92*11.5e-18)+sqrt((1.92*11.5e-18)*(1.92*11.5e-18)+4*(1.92*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 * 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 4
 Ntrimn2 bn2 trimb2 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimn2 xn bn2 {((4*12.8e-18)+sqrt((4*12.8e-18)*(4*12.8e-18)+4*(4*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+Ctrimn2 xn bn2 {((4*11.5e-18)+sqrt((4*11.5e-18)*(4*11.5e-18)+4*(4*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 Ntrimp2 bp2 trim2 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp2 xp bp2 {((4*12.8e-18)+sqrt((4*12.8e-18)*(4*12.8e-18)+4*(4*12.8e-18)*(0.15e-15+1*6e-18)))/2*cscale}
+Ctrimp2 xp bp2 {((4*11.5e-18)+sqrt((4*11.5e-18)*(4*11.5e-18)+4*(4*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 * 2 fins: 3.7 kohm (ron table, tt) holds a 0.15 fF plate, one cell of weight 7.6
 Ntrimn3 bn3 trimb3 vdd vdd pmos_lvt l=20n nfin=2
-Ctrimn3 xn bn3 {((7.6*12.8e-18)+sqrt((7.6*12.8e-18)*(7.6*12.8e-18)+4*(7.6*12.8e-18)*(0.15e-15+2*6e-18)))/2*cscale}
+Ctrimn3 xn bn3 {((7.6*11.5e-18)+sqrt((7.6*11.5e-18)*(7.6*11.5e-18)+4*(7.6*11.5e-18)*(0.15e-15+2*6e-18)))/2*cscale}
 Ntrimp3 bp3 trim3 vdd vdd pmos_lvt l=20n nfin=2
-Ctrimp3 xp bp3 {((7.6*12.8e-18)+sqrt((7.6*12.8e-18)*(7.6*12.8e-18)+4*(7.6*12.8e-18)*(0.15e-15+2*6e-18)))/2*cscale}
+Ctrimp3 xp bp3 {((7.6*11.5e-18)+sqrt((7.6*11.5e-18)*(7.6*11.5e-18)+4*(7.6*11.5e-18)*(0.15e-15+2*6e-18)))/2*cscale}
 * 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 1 cell of weight 15.2
 Ntrimn4 bn4 trimb4 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn4 xn bn4 {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn4 xn bn4 {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp4 bp4 trim4 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp4 xp bp4 {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp4 xp bp4 {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 * 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 2 cells of weight 15.2
 Ntrimn5a bn5a trimb5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn5a xn bn5a {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn5a xn bn5a {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp5a bp5a trim5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp5a xp bp5a {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp5a xp bp5a {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimn5b bn5b trimb5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn5b xn bn5b {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn5b xn bn5b {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp5b bp5b trim5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp5b xp bp5b {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp5b xp bp5b {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 * 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 4 cells of weight 15.2
 Ntrimn6a bn6a trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6a xn bn6a {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6a xn bn6a {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6a bp6a trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6a xp bp6a {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6a xp bp6a {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimn6b bn6b trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6b xn bn6b {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6b xn bn6b {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6b bp6b trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6b xp bp6b {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6b xp bp6b {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimn6c bn6c trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6c xn bn6c {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6c xn bn6c {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6c bp6c trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6c xp bp6c {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6c xp bp6c {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimn6d bn6d trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6d xn bn6d {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6d xn bn6d {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6d bp6d trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6d xp bp6d {((15.2*12.8e-18)+sqrt((15.2*12.8e-18)*(15.2*12.8e-18)+4*(15.2*12.8e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6d xp bp6d {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 
 * Wire loads
 Cw_tail tail vss {0.15e-15*wscale}
