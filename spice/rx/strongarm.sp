@@ -61,8 +61,9 @@ Noutnp outn an vdd vdd pmos_lvt l=20n nfin=3
 * about two to one from ff at the low threshold to ss at the high one, so 7 bits are needed to
 * cover 4 sigma at the first and keep steps under 1 mV at the second (slicer testbench trim runs).
 * Bits 3 to 6 are built from equal cells, so that their weights track over cscale and corner.
-* Bits 0 and 1 sit a little under binary, because small plates couple more weakly as cscale
-* falls.
+* The cells sit under their binary weights (7.45 and 14.6 rather than 8 and 16) and bits 0 and
+* 1 a little under theirs, because the small plates couple more weakly than their values; with
+* 7.6 and 15.2 every step across a 16-code boundary was 1.0 to 1.2 mV at ss.
 
 * Trim bit complements
 * 1 fin: static gate drive
@@ -110,42 +111,42 @@ Ntrimn2 bn2 trimb2 vdd vdd pmos_lvt l=20n nfin=1
 Ctrimn2 xn bn2 {((4*11.5e-18)+sqrt((4*11.5e-18)*(4*11.5e-18)+4*(4*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
 Ntrimp2 bp2 trim2 vdd vdd pmos_lvt l=20n nfin=1
 Ctrimp2 xp bp2 {((4*11.5e-18)+sqrt((4*11.5e-18)*(4*11.5e-18)+4*(4*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-* 2 fins: 3.7 kohm (ron table, tt) holds a 0.15 fF plate, one cell of weight 7.6
+* 2 fins: 3.7 kohm (ron table, tt) holds a 0.15 fF plate, one cell of weight 7.45
 Ntrimn3 bn3 trimb3 vdd vdd pmos_lvt l=20n nfin=2
-Ctrimn3 xn bn3 {((7.6*11.5e-18)+sqrt((7.6*11.5e-18)*(7.6*11.5e-18)+4*(7.6*11.5e-18)*(0.15e-15+2*6e-18)))/2*cscale}
+Ctrimn3 xn bn3 {((7.45*11.5e-18)+sqrt((7.45*11.5e-18)*(7.45*11.5e-18)+4*(7.45*11.5e-18)*(0.15e-15+2*6e-18)))/2*cscale}
 Ntrimp3 bp3 trim3 vdd vdd pmos_lvt l=20n nfin=2
-Ctrimp3 xp bp3 {((7.6*11.5e-18)+sqrt((7.6*11.5e-18)*(7.6*11.5e-18)+4*(7.6*11.5e-18)*(0.15e-15+2*6e-18)))/2*cscale}
-* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 1 cell of weight 15.2
+Ctrimp3 xp bp3 {((7.45*11.5e-18)+sqrt((7.45*11.5e-18)*(7.45*11.5e-18)+4*(7.45*11.5e-18)*(0.15e-15+2*6e-18)))/2*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 1 cell of weight 14.6
 Ntrimn4 bn4 trimb4 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn4 xn bn4 {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn4 xn bn4 {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp4 bp4 trim4 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp4 xp bp4 {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 2 cells of weight 15.2
+Ctrimp4 xp bp4 {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 2 cells of weight 14.6
 Ntrimn5a bn5a trimb5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn5a xn bn5a {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn5a xn bn5a {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp5a bp5a trim5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp5a xp bp5a {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp5a xp bp5a {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimn5b bn5b trimb5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn5b xn bn5b {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn5b xn bn5b {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp5b bp5b trim5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp5b xp bp5b {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 4 cells of weight 15.2
+Ctrimp5b xp bp5b {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 4 cells of weight 14.6
 Ntrimn6a bn6a trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6a xn bn6a {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6a xn bn6a {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6a bp6a trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6a xp bp6a {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6a xp bp6a {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimn6b bn6b trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6b xn bn6b {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6b xn bn6b {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6b bp6b trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6b xp bp6b {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6b xp bp6b {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimn6c bn6c trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6c xn bn6c {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6c xn bn6c {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6c bp6c trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6c xp bp6c {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6c xp bp6c {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimn6d bn6d trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6d xn bn6d {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6d xn bn6d {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 Ntrimp6d bp6d trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6d xp bp6d {((15.2*11.5e-18)+sqrt((15.2*11.5e-18)*(15.2*11.5e-18)+4*(15.2*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6d xp bp6d {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
 
 * Wire loads
 Cw_tail tail vss {0.15e-15*wscale}
