@@ -24,37 +24,40 @@ reset, at the eye centres of each corner (schematic):
 | ff | low, 0.429 V | -15.3, about +15 | about 0.48 | not logged |
 
 The first 7-bit trim switched the xn plates to vss through NMOS and the xp plates to vdd
-through PMOS, which needs no inverters. Two faults showed up in the slicer testbench at ss
-(schematic, 371 CPU s for the trim and memory runs):
+through PMOS, which needs no inverters. The slicer testbench at ss (schematic) showed three
+faults:
 
 - With the mid code the slicer tripped about 2 mV below its threshold, because the PMOS
   switches hold their plates less firmly than the NMOS ones. Eight of the twelve 3 mV decisions
   at the high threshold came out wrong.
-- A floating NMOS plate falls below vss when its x node falls, conducts, and keeps charge that
-  depends on the last decision. Two of the 3 mV decisions that followed a 100 mV decision of the
-  other sign came out wrong at the high threshold.
-
-Hand runs also showed that near the ends of the range the slicer trips a few mV nearer zero
-after a few clock cycles than on its first decision from reset: at ff on the low threshold the
-reach was 15.1 and 13.9 mV after 10 cycles (hand run, schematic) against about 19 mV on the
-first decision.
+- A floating NMOS plate falls below vss when its x node falls and conducts.
+- The x nodes, which had no reset switches, only charged to about vdd - vth through the latch
+  devices, and with the trim capacitors on them they did not get there within the 100 ps reset.
+  Each decision then left its mark on the next: 3 mV decisions after a 100 mV one came out
+  wrong at every threshold, and with six cycles at one input the reach at the middle threshold
+  collapsed to under 1 mV.
 
 ## Fix
 The trim has 7 bits, `trim[6:0]`, and every plate switch is a PMOS to vdd, on the bits for xn
-and on their complements for xp. An x node only falls from its reset level, so a floating plate
-stays below vdd and its switch never conducts. With the same devices on both sides, the
-slicer at the mid code trips within 0.12 mV of the slicer without a trim at tt, ss and ff (hand
-runs at 0.64 V, schematic). One code is worth 12.8 aF on each side. Bits 0 to 2 are single
-capacitors, bit 3 is one cell of weight 7.6 and bits 4 to 6 are one, two and four cells of
-weight 15.2, so the large bits track each other over `cscale`. The trim adds 22 switches and 7
-inverters, 36 devices, to each slicer.
+and on their complements for xp. An x node only falls from vdd, so a floating plate stays below
+vdd and its switch never conducts. With the same devices on both sides, the slicer at the mid
+code trips within 0.12 mV of the slicer without a trim at tt, ss and ff (hand runs at 0.64 V,
+schematic). The x nodes have their own reset switches to vdd (4 fins each), as finding 23 of
+the design review asked.
 
-The slicer testbench now judges the reach after six cycles at the ends and the middle of every
-threshold, and the steps on the first decision of every code at the high threshold.
+One code is worth 11.5 aF on each side. Bits 0 to 2 are single capacitors, bit 3 is one cell of
+weight 7.45 and bits 4 to 6 are one, two and four cells of weight 14.6, so the large bits track
+each other over `cscale`. With cells of 7.6 and 15.2 every step across a 16-code boundary was
+1.0 to 1.2 mV at ss. The trim adds 22 switches and 7 inverters to each slicer, and the x resets
+2 more, so a slicer has 52 devices instead of 14.
 
-The trim's load on the x nodes slows the slicer. The slicer testbench at tt resolved 3 mV in
-39.7 ps at the low threshold with the first 7-bit trim, against 27.1 ps without a trim, and
-50.8 ps at ss, inside the 80 ps budget.
+The slicer testbench judges the reach after six cycles at the ends and the middle of every
+threshold, which would show any charge carried from one decision to the next, and the steps on
+the first decision of every code at the high threshold. Its results are in the datasheet.
+
+The trim's load and the x resets slow the slicer: 3 mV resolves in 56.0 ps at ss on the low
+threshold, against 37.8 ps before the trim, inside the 80 ps budget, and the clock input rises
+from 0.60 to 1.01 fF at ss.
 
 The trim is not sized against doubled wires. At `wscale` 2 every switched-off plate couples
 more, which shrinks the small bits most, as in the delay line.
