@@ -220,7 +220,7 @@ The default TIMEOUT of 16,384 cycles (26 us) sits well above the longest pin.
 ## Slicer calibration
 
 The receiver's twelve StrongARM slicers each have a 7-bit offset trim (`slicer_trim`, slicer s
-at `[7s +: 7]`). Its offset falls by 0.3 to 0.8 mV a code and covers about 18 mV or more either
+at `[7s +: 7]`). Its offset falls by 0.37 to 0.94 mV a code and covers 18.8 mV or more either
 side of the mid code at every corner (slicer testbench, schematic). CTRL[5] starts the calibration, which
 runs on its own and can overlap a correction, because the two use different pins.
 
