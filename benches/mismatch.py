@@ -159,8 +159,14 @@ def explain(results, netlist):
     lines.append(shares_line("crossing skew at code 0", "ps", *contributions(skew_draws, skews, buffer_fins)))
     lines.append(shares_line("path delay at code 0", "ps", *contributions(path_draws, boundaries, path_fins)))
 
+    # The StrongARM with its trim has more devices than there are seeds, so its shares are fitted
+    # only when the seeds can separate them; the offsets themselves do not depend on the fit
     comparator_fins = devices(subckt_lines(netlist, "strongarm"))
     for name in COMPARATORS:
+        if len(comparator_fins) + 2 > len(SEEDS):
+            lines.append(f"{name} offset: device shares not fitted, {len(comparator_fins)} devices "
+                         f"need {len(comparator_fins) + 2} seeds and {len(SEEDS)} ran")
+            continue
         draws = [draw(seed, f"{name}_strongarm", comparator_fins) for seed in SEEDS]
         offsets = [results[("comparator", seed, name)] * 1e3 for seed in SEEDS]
         lines.append(shares_line(f"{name} offset", "mV", *contributions(draws, offsets, comparator_fins)))
