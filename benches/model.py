@@ -577,15 +577,49 @@ SOURCES = ["benches/model.py", "benches/model/*.sp", "akapam/*.py", "spice/**/*.
            "rtl/**/*.sv", "tb/**/*.py", "tb/**/*.sv"]
 
 
+# The cells that the model's block runs instantiate, and the signoff settings that bear on them.
+# A bench's netlist file names its bench and holds its own cell list, so the key takes these
+# cells' definitions from it rather than the whole file.
+MODEL_CELLS = ["delay_line", "phase_buffer", "clock_divider", "serializer", "retimer", "mux4", "predriver",
+               "driver_segment", "deemphasis_segment", "detector_switch", "termination", "clock_receiver",
+               "strobe_delay", "divider", "sampling_clock_buffer"]
+KEY_SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"]
+
+
+def cell_definitions(text, names):
+    """Each named .subckt block of a netlist, comment lines dropped, in the order of names."""
+    blocks, current, lines = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.lstrip().startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current, lines = words[1].lower(), [line.strip()]
+        elif current is not None:
+            lines.append(line.strip())
+            if keyword == ".ends":
+                blocks[current] = "\n".join(lines)
+                current = None
+    missing = [name for name in names if name.lower() not in blocks]
+    if missing:
+        raise ValueError(f"the netlist defines no {', '.join(missing)}")
+    return [blocks[name.lower()] for name in names]
+
+
 def inputs_key(corner):
-    """SHA-256 of the corner's header and netlist, its SIGNOFF_ settings, the bench clocks and
-    the project's sources that the steps read."""
+    """SHA-256 of the corner's header, the model cells' definitions, the corner settings, the
+    bench clocks and the project's sources that the steps read."""
     digest = hashlib.sha256()
-    for path in (corner.header, corner.netlist):
-        digest.update(Path(path).read_bytes())
-    for name in sorted(os.environ):
-        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            digest.update(f"{name}={os.environ[name]}\n".encode())
+    digest.update(Path(corner.header).read_bytes())
+    try:
+        cells = cell_definitions(Path(corner.netlist).read_text(), MODEL_CELLS)
+    except ValueError as error:
+        raise SystemExit(f"model: {error}") from None
+    for definition in cells:
+        digest.update(definition.encode() + b"\n")
+    for name in KEY_SETTINGS:
+        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
     digest.update(f"duty={corner.duty} skew={corner.skew_ps}\n".encode())
     files = sorted({path for pattern in SOURCES for path in ROOT.glob(pattern) if path.is_file()})
     if not files:
