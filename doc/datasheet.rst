@@ -308,10 +308,9 @@ logic's start-up calibration joins the pad to each threshold through the ladder'
 gates and runs a binary search on every slicer's trim code, a majority of 16 decisions a step,
 with a closing compare of codes c and c+1; the residual is at most half a step, 0.47 mV at ss,
 plus the search's noise. With mismatch drawn by the specification's rule, the ``mismatch`` bench
-(30 fixed seeds, tt, schematic) gives an offset at the trim's mid code of 4.6, 3.6 and 7.4 mV
-sigma at 0.39, 0.52 and 0.64 V. Four sigma at the top threshold is 29.7 mV, inside the trim's
-reach there at tt (-37.3 to +33.9 mV); its reach there at ss and ff is not read, which is
-listed in ``signoff/pending``. The kick
+(30 fixed seeds, tt, schematic) gives an untrimmed offset of 4.6, 4.6 and 12.4 mV sigma at 0.39,
+0.52 and 0.64 V. Near the top threshold the latch NMOS set it rather than the input pair, and
+there the trim covers only about 1.5 sigma; that is listed in ``signoff/pending``. The kick
 stays harmless only while the slicers sample on four separate phases.
 
 The reference ladder is a string of 128 resistors of 100 ohm (55 uA at tt) with three PMOS
@@ -428,8 +427,8 @@ moved by -6, +3 and +7 ps (schematic, CI run).
      -
 
 The offset figure is from the nominal devices. With mismatch, the ``mismatch`` bench gives
-4.8 mV sigma over 30 seeds at tt, worst 16.6 mV, with the trim at its mid code (schematic).
-Pattern and complement cancel it. The ripple at 2.5 GHz misses at tt and ff (``doc/notes/lowpass-ripple-ff.md``).
+5.9 mV sigma over 30 seeds at tt around -6.3 mV (schematic). The input pair and the latch NMOS
+share it about equally, and pattern and complement cancel it. The ripple at 2.5 GHz misses at tt and ff (``doc/notes/lowpass-ripple-ff.md``).
 
 Training
 --------

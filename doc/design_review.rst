@@ -132,9 +132,8 @@ needs is not built yet; those rows stand in ``signoff/pending``.
        ``slicer`` bench at tt, ss and ff gives a reach of 18.8 mV or more, steps of 0.37 to
        0.94 mV, monotonic, and the logic bench case ``slicer_trim`` passes; the trimmed offset
        is at most 0.47 mV plus the search's noise. The ``mismatch`` bench at tt gives an
-       offset at the trim's mid code of 4.6, 3.6 and 7.4 mV sigma at 0.39, 0.52 and 0.64 V;
-       the trim's reach at the top threshold is read at tt only (listed as
-       ``slicer_trim_reach_high``).
+       untrimmed offset of 4.6, 4.6 and 12.4 mV sigma at 0.39, 0.52 and 0.64 V, so near the
+       top threshold the trim covers about 1.5 sigma (listed as ``slicer_trim_reach_high``).
    * - 14
      - The strobe sweep counts errors before the checker is realigned. A divider that starts
        in its other state shifts every decision two symbols, and an eye straddling the UI

@@ -98,7 +98,7 @@ installed by pip; ngspice, Icarus, Yosys and signoff come with the machine):
 
 Other targets run one bench at one corner: `make model`, `make detector`, `make dcdl`,
 `make driver`, `make channel-bench`, `make logic` (the cocotb bench, no corner) and `make
-mismatch` (the mismatch bench at tt, 30 fixed seeds, about 500 CPU seconds). `make rtl`
+mismatch` (the mismatch bench at tt, 30 fixed seeds, about 250 to 290 CPU seconds). `make rtl`
 checks the RTL with Yosys and `make rtl-smoke` runs the logic's directed Icarus test. `make
 signoff` runs every row at every corner. `make crossed` runs every block's short bench at the five
 crossed corners outside CI (about 56 CPU minutes, 32 minutes on two cores) and writes

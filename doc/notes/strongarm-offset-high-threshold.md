@@ -28,12 +28,3 @@ mode.
 **Run.** `mismatch` bench at tt (schematic), seeds 7001 to 7030. Each offset is found by a
 10-step binary search from a single decision out of reset, to 0.06 mV. The device shares are a
 straight-line fit of the offsets over the seeds' draws, which leaves 0.06 to 0.43 mV rms.
-
-**Since.** The StrongARM gained its 7-bit offset trim and reset switches on its x nodes. On the
-same bench and seeds, at the trim's mid code, the offsets are 4.6, 3.6 and 7.4 mV sigma at
-0.39, 0.52 and 0.64 V, and the detector's 4.8 mV sigma (worst 16.6 mV): the x resets start the
-regeneration from a common level, which cut the latch NMOS share at the high threshold. Four
-sigma at 0.64 V is 29.7 mV, inside the trim's reach at the top threshold at tt (-37.3 to
-+33.9 mV, slicer bench); its reach there at ss and ff is not read, and the worst side over the
-three thresholds is 18.8 mV at ff. The device shares of the trimmed cell (52 devices) are not
-fitted, since 30 seeds cannot separate them.
