@@ -255,8 +255,7 @@ Receiver
 
 Slicers (``slicer`` bench: twelve StrongARM slicers on four phases, pad from 40 ohm with
 150 fF, thresholds from the ladder at the taps nearest 0.39, 0.52 and 0.64 V, inputs 3 mV either
-side of the threshold, every trim at its mid code 64; schematic). The kick figures at ss and ff
-were not read again after the trim was added.
+side of the threshold):
 
 .. list-table::
    :header-rows: 1
@@ -267,51 +266,37 @@ were not read again after the trim was added.
      - ff
      - budget
    * - resolve time at 3 mV, worst (ps)
-     - 43.1
-     - 56.0
-     - 33.5
+     - 29.4
+     - 37.8
+     - 24.9
      - 80
    * - wrong decisions
      - 0
      - 0
      - 0
      -
-   * - 3 mV right after 100 mV of the other sign, resolve (ps)
-     - 38.8
-     - 53.9
-     - 28.2
-     - decided right
-   * - offset trim reach, worst side (mV)
-     - 24.5
-     - 32.2
-     - 18.8
-     - 17.3 (4 sigma of the pair)
-   * - offset trim step at the top threshold (mV), monotonic
-     - 0.51 to 0.92, yes
-     - 0.58 to 0.94, yes
-     - 0.37 to 0.92, yes
-     - under 1
-   * - kick on the pad / on a threshold, peak (mV)
-     - 2.97 / 0.37
+   * - kick on the pad, peak (mV)
+     - 4.5
+     - 3.6
+     - 5.5
      -
-     -
+   * - kick on a threshold, peak (mV)
+     - 0.48
+     - 0.35
+     - 0.69
      -
    * - clock input (fF)
-     - 1.15
-     - 1.01
-     - 1.35
+     - 0.69
+     - 0.60
+     - 0.81
      -
 
-Each slicer has a 7-bit offset trim (plate switches on both x nodes) and reset switches on its
-x nodes, so that a small decision after a large one of the other sign is decided right. The
-logic's start-up calibration joins the pad to each threshold through the ladder's calibration
-gates and runs a binary search on every slicer's trim code, a majority of 16 decisions a step,
-with a closing compare of codes c and c+1; the residual is at most half a step, 0.47 mV at ss,
-plus the search's noise. With mismatch drawn by the specification's rule, the ``mismatch`` bench
-(30 fixed seeds, tt, schematic) gives an untrimmed offset of 4.6, 4.6 and 12.4 mV sigma at 0.39,
-0.52 and 0.64 V. Near the top threshold the latch NMOS set it rather than the input pair, and
-there the trim covers only about 1.5 sigma; that is listed in ``signoff/pending``. The kick
-stays harmless only while the slicers sample on four separate phases.
+With mismatch drawn by the specification's rule, the ``mismatch`` bench (30 fixed seeds, tt,
+schematic) gives an untrimmed slicer offset of 4.6, 4.6 and 12.4 mV sigma at 0.39, 0.52 and
+0.64 V. Near the top threshold the latch NMOS set it rather than the input pair. The slicer
+budget holds none of these, so each slicer needs an offset trim; that is listed in
+``signoff/pending``. The kick stays harmless only while the slicers sample on four
+separate phases.
 
 The reference ladder is a string of 128 resistors of 100 ohm (55 uA at tt) with three PMOS
 tree selectors of 64 taps, VDD/2 to VDD, and 4 pF on each output.

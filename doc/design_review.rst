@@ -128,12 +128,8 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - serious
      - Each slicer gets its own offset trim with a register and a start-up search, the
        residual offset enters the slicer budget, and the slicers join the mismatch bench.
-     - Each slicer has a 7-bit offset trim with a register and the start-up search. The
-       ``slicer`` bench at tt, ss and ff gives a reach of 18.8 mV or more, steps of 0.37 to
-       0.94 mV, monotonic, and the logic bench case ``slicer_trim`` passes; the trimmed offset
-       is at most 0.47 mV plus the search's noise. The ``mismatch`` bench at tt gives an
-       untrimmed offset of 4.6, 4.6 and 12.4 mV sigma at 0.39, 0.52 and 0.64 V, so near the
-       top threshold the trim covers about 1.5 sigma (listed as ``slicer_trim_reach_high``).
+     - The ``mismatch`` bench at tt gives an untrimmed slicer offset of 4.6, 4.6 and
+       12.4 mV sigma at 0.39, 0.52 and 0.64 V; the trim is listed as ``slicer_offset_trim``.
    * - 14
      - The strobe sweep counts errors before the checker is realigned. A divider that starts
        in its other state shifts every decision two symbols, and an eye straddling the UI
@@ -234,9 +230,7 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        one of the other sign is not benched.
      - minor
      - A slicer bench case with the previous decision opposite.
-     - The x nodes now reset to VDD through their own switches. The ``slicer`` bench's memory
-       runs at tt, ss and ff decide 3 mV correctly after 100 mV of either sign, with equal
-       resolve times (53.9 against 53.8 ps at ss).
+     - Not built yet: listed under ``slicer_offset_trim``.
    * - 24
      - Three lanes at the measured rate take 90 to 120 CPU minutes, and a planted fault on a
        lane row would double that.
