@@ -38,9 +38,6 @@ STOP_AFTER = 0.3e-9
 
 CLOCK_PATTERN = "1010"
 
-# Slicers in the order of the trim registers: phase, then threshold
-SLICERS = [f"{phase}{threshold}" for phase in range(4) for threshold in "lmh"]
-
 
 @dataclass
 class Codes:
@@ -53,8 +50,6 @@ class Codes:
     thresholds: tuple[int, int, int] = (11, 32, 53)
     deemphasis: int = 0
     aggressor_offset: float = 0.0
-    # The lane deck has no mismatch, so every slicer sits at the trim's mid code
-    slicer_trim: tuple[int, ...] = (64,) * 12
 
     def check(self) -> None:
         for name, codes in (("dq", self.dq), ("ck", self.ck)):
@@ -64,8 +59,6 @@ class Codes:
             raise ValueError(f"trim, strobe or de-emphasis code out of range: {self}")
         if len(self.thresholds) != 3 or any(not _is_code(c, 63) for c in self.thresholds):
             raise ValueError(f"threshold codes must be three integers in 0..63, got {self.thresholds}")
-        if len(self.slicer_trim) != 12 or any(not _is_code(c, 127) for c in self.slicer_trim):
-            raise ValueError(f"slicer trims must be twelve integers in 0..127, got {self.slicer_trim}")
         offset = self.aggressor_offset
         if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not 0 <= offset < UI:
             raise ValueError(f"aggressor offset must lie in 0 to {UI * 1e12:.0f} ps, got {offset!r} s")
@@ -313,11 +306,6 @@ def stimulus(vdd: float, codes: Codes, program: Program, timing: Timing, duty: f
     for slot, value in enumerate(clock_pattern):
         lines.append(_level(f"ckp{slot}", value == "1", vdd))
     lines.append(_level("term_en", True, vdd))
-    for slicer, code in zip(SLICERS, codes.slicer_trim):
-        for bit, on in zip(range(6, -1, -1), _bits(code, 7)):
-            lines.append(_level(f"st{slicer}{bit}", on, vdd))
-    for threshold in "lmh":
-        lines.append(_level(f"cal_{threshold}", False, vdd))
 
     # The strobe filters take 2 ns and the ladder's 4 pF decoupling microseconds to settle from
     # zero, and the receive clock path has no DC solution that ngspice finds, so the run starts

@@ -25,17 +25,12 @@ ERROR_COUNT = 0x01C
 BITS_CHECKED = 0x020
 TIMEOUT = 0x024
 CYCLES = 0x028
-SLICER_STATUS = 0x02C
 CODE_BASE = 0x100
-SLICER_TRIM_BASE = 0x200
 
 START = 1 << 0
 PRBS = 1 << 1
 CHECKER = 1 << 2
 REALIGN = 1 << 3
-CALIBRATE_SLICERS = 1 << 5
-SLICER_COUNT = 12
-SLICER_BITS = 7
 
 # a correction must end within the specification's 400 us
 CORRECTION_CAP_CYCLES = 250_000
@@ -206,67 +201,6 @@ class Detector:
         return self.comparator.decide(self.average(), int(code))
 
 
-class SlicerPlant:
-    """Answers the twelve slicers' decisions while the calibration switch of their threshold is on.
-
-    Slicer s sits on threshold s mod 3. Off calibration a slicer sees data, here a steady 0. It
-    also counts the cycles in which the calibration breaks its own rules: a switch on while the
-    termination is on, or two thresholds joined to the pad at once.
-    """
-
-    def __init__(self, dut, plant: Plant, seed: int = 1):
-        self.dut = dut
-        self.slicers = plant.slicers(seed)
-        self.decisions = 0
-        self.termination_on = 0
-        self.joined = 0
-        self.unknown_inputs = 0
-
-    async def run(self):
-        dut = self.dut
-        while True:
-            await FallingEdge(dut.clk)
-            calibrate, trims, termination = dut.slicer_calibrate.value, dut.slicer_trim.value, dut.termination_enable.value
-            if not (calibrate.is_resolvable and trims.is_resolvable and termination.is_resolvable):
-                self.unknown_inputs += 1
-                dut.slicer_decision.value = 0
-                continue
-            calibrate, trims = int(calibrate), int(trims)
-            if calibrate and int(termination):
-                self.termination_on += 1
-            if calibrate & (calibrate - 1):
-                self.joined += 1
-            word = 0
-            for slicer in range(SLICER_COUNT):
-                if calibrate >> (slicer % 3) & 1:
-                    code = bits(trims, slicer * SLICER_BITS, SLICER_BITS)
-                    word |= self.slicers.decide(slicer, code) << slicer
-                    self.decisions += 1
-            dut.slicer_decision.value = word
-
-
-async def calibrate_slicers(dut, apb: Apb, cap_cycles: int = 20_000) -> dict:
-    """Start the receiver calibration, wait for it within cap_cycles, and read back its outcome."""
-    await apb.write(CTRL, CALIBRATE_SLICERS)
-    await wait_cycles(dut, 4)
-    began = bits(await apb.read(SLICER_STATUS), 0, 1) == 1
-    waited = 0
-    status = await apb.read(SLICER_STATUS)
-    while status & 1 and waited < cap_cycles:
-        await wait_cycles(dut, 256)
-        waited += 256
-        status = await apb.read(SLICER_STATUS)
-    return {
-        "began": began,
-        "finished": not status & 1,
-        "done": bool(status >> 1 & 1),
-        "range_errors": [s for s in range(SLICER_COUNT) if status >> (16 + s) & 1],
-        "codes": [bits(await apb.read(SLICER_TRIM_BASE + 4 * s), 0, SLICER_BITS) for s in range(SLICER_COUNT)],
-        "port_codes": [bits(dut.slicer_trim.value, s * SLICER_BITS, SLICER_BITS) for s in range(SLICER_COUNT)],
-        "cycles": waited,
-    }
-
-
 class Receiver:
     """Feeds rx_msb/rx_lsb with one DQ pin's sent symbols, some words late and shifted by `shift` UI."""
 
@@ -313,8 +247,7 @@ class CodeWatch:
 
 async def start(dut):
     """Idle inputs and a reset; the clocks run in tb/akapam_bench.sv."""
-    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_msb", "rx_lsb",
-                 "slicer_decision"):
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_msb", "rx_lsb"):
         getattr(dut, name).value = 0
     await reset(dut)
 

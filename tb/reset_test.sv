@@ -5,7 +5,7 @@ module reset_test;
 
     localparam int CLK_HALF_PS  = 800;
     localparam int WORD_HALF_PS = 400;
-    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 9 + 10 + 1 + 2 + 84 + 3 + 1;
+    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 9 + 10 + 1 + 2;
 
     logic        clk = 1'b0;
     logic        clk_word = 1'b0;
@@ -15,7 +15,6 @@ module reset_test;
     logic [31:0] pwdata;
     logic        compare_result;
     logic [15:0] rx_msb, rx_lsb;
-    logic [11:0] slicer_decision;
 
     logic [31:0]      prdata;
     logic             pready, pslverr;
@@ -30,9 +29,6 @@ module reset_test;
     logic [9:0]       dac_code;
     logic             compare_strobe;
     logic             busy, done;
-    logic [83:0]      slicer_trim;
-    logic [2:0]       slicer_calibrate;
-    logic             termination_enable;
 
     logic [OUTPUT_BITS-1:0] outputs;
     int unsigned seed = 7;
@@ -42,7 +38,7 @@ module reset_test;
 
     assign outputs = {prdata, pready, pslverr, word_msb, word_lsb, ck_pattern, delay_code, delay_trim,
                       deemphasis, strobe_code, threshold_code, detector_select, dac_code, compare_strobe,
-                      busy, done, slicer_trim, slicer_calibrate, termination_enable};
+                      busy, done};
 
     always #(CLK_HALF_PS) clk = ~clk;
     always #(WORD_HALF_PS) clk_word = ~clk_word;
@@ -55,7 +51,7 @@ module reset_test;
     endfunction
 
     task automatic unknown_inputs();
-        {psel, penable, pwrite, paddr, pwdata, compare_result, rx_msb, rx_lsb, slicer_decision} = 'x;
+        {psel, penable, pwrite, paddr, pwdata, compare_result, rx_msb, rx_lsb} = 'x;
     endtask
 
     // bus idle, everything else random
@@ -68,7 +64,6 @@ module reset_test;
         compare_result = $urandom(seed) % 2;
         rx_msb = $urandom(seed);
         rx_lsb = $urandom(seed);
-        slicer_decision = $urandom(seed);
     endtask
 
     task automatic check(string when);

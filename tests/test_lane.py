@@ -287,25 +287,6 @@ def test_registers_carry_their_codes():
     assert "term_en" in high
 
 
-def test_slicer_trims_sit_at_their_codes_and_calibration_is_off():
-    trims = (64,) * 11 + (5,)
-    text, _ = stimulus_for(codes=Codes(slicer_trim=trims))
-    high = {name for name in re.findall(r"^V(\S+) \S+ 0 PWL\(0 0 5e-11 0\.7\)$", text, re.MULTILINE)}
-    low = {name for name in re.findall(r"^V(\S+) \S+ 0 0$", text, re.MULTILINE)}
-
-    # slicer 0l at 64 (1000000), the last slicer 3h at 5 (0000101)
-    assert "st0l6" in high and {f"st0l{bit}" for bit in range(6)} <= low
-    assert {"st3h2", "st3h0"} <= high and {"st3h6", "st3h5", "st3h4", "st3h3", "st3h1"} <= low
-    assert {"cal_l", "cal_m", "cal_h"} <= low
-
-
-def test_slicer_trims_are_checked():
-    with pytest.raises(ValueError, match="slicer trims"):
-        Codes(slicer_trim=(64,) * 11).check()
-    with pytest.raises(ValueError, match="slicer trims"):
-        Codes(slicer_trim=(64,) * 11 + (128,)).check()
-
-
 def test_deemphasis_is_written_after_the_pad_clocks():
     text, timing = stimulus_for()
     for bit, level in ((0, VDD), (1, 0.0), (2, VDD)):

@@ -27,10 +27,6 @@ module akapam_smoke;
     logic              compare_strobe;
     logic              compare_result = 1'b0;
     logic [15:0]       rx_msb = '0, rx_lsb = '0;
-    logic [11:0]       slicer_decision = '0;
-    logic [83:0]       slicer_trim;
-    logic [2:0]        slicer_calibrate;
-    logic              termination_enable;
     logic              busy, done;
 
     akapam_logic dut (.*);
@@ -148,19 +144,7 @@ module akapam_smoke;
         expect_read(12'h024, 32'd16384, 1'b0);
         expect_read(12'h18C, 32'd32, 1'b0);
         expect_read(12'h190, 32'h0, 1'b1);
-        expect_read(12'h02C, 32'h0, 1'b0);
-        expect_read(12'h030, 32'h0, 1'b1);
-        expect_read(12'h22C, 32'd64, 1'b0);
-        expect_read(12'h230, 32'h0, 1'b1);
-        apb_write(12'h02C, 32'hFFFF_FFFF);
-        expect_read(12'h02C, 32'h0, 1'b0);
-        apb_write(12'h208, 32'd45);
-        expect_read(12'h208, 32'd45, 1'b0);
-        if (slicer_trim[2 * 7 +: 7] !== 7'd45) begin
-            $display("FAIL trim of slicer 2 not on the port");
-            failures++;
-        end
-        apb_write(12'h208, 32'd64);
+        expect_read(12'h02C, 32'h0, 1'b1);
         apb_write(12'h004, 32'hFFFF_FFFF);
         apb_write(12'h028, 32'hFFFF_FFFF);
         expect_read(12'h004, 32'h0, 1'b0);

@@ -12,7 +12,6 @@ words to the serializers, and a PRBS-15 checker on `clk_word` counts errors on o
 | `akapam_registers.sv` | APB3 slave and register storage |
 | `akapam_reset_sync.sv` | reset synchroniser, one for each clock |
 | `akapam_correction.sv` | correction FSM |
-| `akapam_slicer_calibration.sv` | receiver start-up trim of the twelve slicer offsets |
 | `akapam_detector_sar.sv` | detector conversions, four summed into one reading |
 | `akapam_pattern_source.sv` | PRBS-15 and pattern words for the DQ pins, clock lane pattern |
 | `akapam_prbs15_step.sv` | PRBS-15 step of WIDTH bits |
@@ -69,13 +68,11 @@ about 10 ns of its arrival.
 
 APB3, 32-bit, byte addresses, no wait states. An unmapped address returns `pslverr`. Writes to
 read-only registers are ignored, and so are bus writes to TRIM and CODE while `busy` is
-asserted, because the correction owns them then. Likewise SLICER_TRIM belongs to the slicer
-calibration while SLICER_STATUS[0] is set. SLICER_STATUS, SLICER_TRIM and CTRL[5] were added for
-the receiver's slicer trim; no earlier field moved.
+asserted, because the correction owns them then. No registers were added to the shared map.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM, [5] start the slicer calibration (self-clearing, ignored while it runs) |
+| 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM |
 | 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start) |
 | 0x008 | PIN_ERRORS | RO | 0 | [8:0] range error, [17:9] detector error, [26:18] time-out, with bit p of each field for pin p (8 is the clock lane), cleared by start |
 | 0x00C | TRIM | RW | 0 | [1:0] delay-line range trim |
@@ -86,9 +83,7 @@ the receiver's slicer trim; no earlier field moved.
 | 0x020 | BITS_CHECKED | RO | 0 | checker bits compared since the last realign, held likewise |
 | 0x024 | TIMEOUT | RW | 16384 | [23:0] per-pin time-out in `clk` cycles, 0 turns it off |
 | 0x028 | CYCLES | RO | 0 | `clk` cycles of the last correction, counting while busy |
-| 0x02C | SLICER_STATUS | RO | 0 | [0] slicer calibration running, [1] done (cleared by its start), [27:16] range error of slicer s at bit 16 + s, cleared by its start |
 | 0x100 + 4(4p + k) | CODE | RW | 32 | [5:0] delay code of pin p (8 is the clock lane), phase k (0 I, 1 Q, 2 IB, 3 QB) |
-| 0x200 + 4s | SLICER_TRIM | RW | 64 | [6:0] offset trim of slicer s = 3 x phase + threshold (0 low, 1 middle, 2 high) |
 
 The `strobe_code` output walks one code a cycle towards STROBE, so the receive divider never
 sees a jump of more than one step, whatever the write. A one-step write reaches the output one
@@ -217,34 +212,6 @@ and about 20 a pin.
 
 The default TIMEOUT of 16,384 cycles (26 us) sits well above the longest pin.
 
-## Slicer calibration
-
-The receiver's twelve StrongARM slicers each have a 7-bit offset trim (`slicer_trim`, slicer s
-at `[7s +: 7]`). Its offset falls by 0.37 to 0.94 mV a code and covers 18.8 mV or more either
-side of the mid code at every corner (slicer testbench, schematic). CTRL[5] starts the calibration, which
-runs on its own and can overlap a correction, because the two use different pins.
-
-The slicers are trimmed one threshold at a time. `termination_enable` goes low and
-`slicer_calibrate` joins the pad to that threshold, so that the pad floats to it and its four
-slicers see nothing but their own offsets. The pin must not be driven by the far end while this
-lasts. After 2048 cycles (3.3 us) for the pad to settle through the ladder, the four trim codes
-are searched together. Each step holds the trial codes for 8 cycles and then counts 16
-decisions of every slicer on `slicer_decision`, one a cycle. More than eight ones means that
-offset plus trim lies above zero, so the trial bit is cleared, and eight or fewer keep it. After
-the seven bits, code c (the last one that decided low) and c+1 are counted once
-more and the one whose count lies nearer 8 is kept, which puts the result within about half a
-step of the toggle point when the slicer's noise is a good part of a step.
-
-A slicer ends with a range error when its code is 0 and still decides high, or 127 and still
-decides low. Its code is kept there. The whole calibration takes about 6,900 cycles (11 us, logic bench case `slicer_trim`).
-
-| step | cycles |
-|---|---|
-| pad settling, each threshold | 2048 |
-| one search step (8 to settle the code, 16 decisions, 1 to decide) | 25 |
-| one threshold (7 bits and 2 end counts) | 225 |
-| writes to SLICER_TRIM, each threshold | 5 |
-
 ## Smoke test
 
 `smoke/akapam_smoke.sv` drives the top level with a behavioural pad and detector. It derives each
@@ -266,4 +233,4 @@ more per pin. These figures are from the behavioural plant, not from the model o
 | 6, comparator stuck at 0 | detector error on all nine pins, trim kept |
 | 7, detector switched to the next pin | detector error on all nine pins, trim kept |
 | 8, pad at 0.665 V against a 0.70 V DAC, -18 mV offset, 1 mV noise, steps 0.40 to 0.80 ps, up to 5 ps more clock error per pin | trim 0 (25.2 ps), no errors, DQ skew within 0.17 ps and duty within 0.90 %, clock 10 GHz duty 0.30 % |
-| 9, register behaviour | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, codes, slicer trims and thresholds on their ports, CTRL read back, a second start and TRIM and CODE writes dropped while busy, and every pin timed out at TIMEOUT 300 |
+| 9, register behaviour | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, codes and thresholds on their ports, CTRL read back, a second start and TRIM and CODE writes dropped while busy, and every pin timed out at TIMEOUT 300 |

@@ -54,7 +54,6 @@ the codes, and Icarus runs the PRBS words about five times slower.
 | `deemphasis_7` | tt, two corrections with the same comparator seed | the codes with DEEMPHASIS at all 7s equal those at 0 |
 | `timeout` | tt, TIMEOUT of 200 cycles | a time-out on all nine pins and the correction finishes |
 | `checker_realign` | receive symbols two UI behind the words of dq0 | errors before CTRL[3], none after it over at least 3,200 bits |
-| `slicer_trim` | tt with a `slicers` section: the trim table of the slicer testbench's tt run at the high threshold (`tests/cases/slicer_trim_tt.json`), 0.4 mV rms noise, slicer 0 at +4 sigma (17.3 mV), slicer 4 at -4 sigma, slicer 8 10 mV beyond the trim's reach, the rest within 2 sigma | a range error on slicer 8 alone, at code 0; every other slicer within half its step plus 0.4 mV of zero; the termination off and one threshold on the pad at a time |
 
 Every case also passes the interface checks above. A case that fails on the current RTL stays in
 and counts as a failure; it is listed in `MISSES` in `tb/run.py` with its reason.
