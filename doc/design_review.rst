@@ -244,9 +244,9 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - A clock-lane duty budget of 1.5 ps, modelled from the clock lane's own pad responses
        (``spice/ck_slice.sp``).
-     - ``model.duty_error_pct`` includes the clock lane's 10 GHz duty (0.52, 0.94 and 0.84 %
-       at tt, ss and ff) and the lane's duty row is met at every corner. The model's clock-
-       pad run still uses ``tx_slice``: listed as ``ck_slice_model``.
+     - ``model.duty_error_pct`` includes the clock lane's 10 GHz duty (0.71, 0.92 and 0.75 %
+       at tt, ss and ff, from its own ``ck_slice`` pad run, CI run of commit c60f100) and the
+       lane's duty row is met at every corner.
    * - 26
      - The I/Q phase knob moves Q and QB together, so a plain search from Q 32 and QB 12 may
        ask for QB -4 and end an in-range pin with a range error.
