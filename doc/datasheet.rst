@@ -22,7 +22,7 @@ model's picks), which one signoff run makes once a corner for both benches, then
 staircase deck and the lane deck on the logic's delay codes and trim and the model's
 de-emphasis, strobe, thresholds and neighbour phase. The lane deck sends the pad clocks 1100
 and 0110 with de-emphasis off and 208 PRBS-7 symbols, of which 416 bits are compared. Figures are schematic, from the last whole CI run
-on a clean clone (``signoff run``, 59 minutes on 8 cores).
+on a clean clone (commit b2a3c1b, ``signoff run``, 42 minutes on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -34,78 +34,78 @@ on a clean clone (``signoff run``, 59 minutes on 8 cores).
      - limit
    * - codes: DQ I, Q, IB, QB / clock lane / trim
      - 54 34 32 12 / 53 33 31 11 / 2
-     - 55 36 31 12 / 56 33 31 9 / 0
-     - 54 34 33 13 / 53 34 32 14 / 3
+     - 55 36 31 12 / 55 32 30 8 / 0
+     - 54 33 32 12 / 53 36 32 16 / 3
      -
    * - model picks: strobe, thresholds, de-emphasis, neighbour offset
-     - 5, 20 34 48, 2, 11.1 ps
-     - 39, 19 33 47, 2, 28.0 ps
-     - 112, 21 35 48, 2, 48.0 ps
+     - 126, 20 34 48, 2, 11.1 ps
+     - 87, 19 33 48, 2, 34.4 ps
+     - 126, 21 35 48, 2, 48.2 ps
      -
    * - bit errors, of bits compared
-     - 0 of 416
-     - 14 of 416
+     - 1 of 416
+     - 15 of 416
      - 0 of 416
      - 0
    * - eye height, worst of 4 phases by 3 eyes (mV)
-     - 39.2
-     - 24.9
-     - 29.8
+     - 32.5
+     - 21.8
+     - 31.7
      - at least 16
    * - eye width (UI)
-     - 0.54
+     - 0.53
      - 0.49
-     - 0.56
+     - 0.54
      - at least 0.25
    * - residual quadrature skew at the pad (ps)
-     - 0.41
-     - 0.22
-     - 0.52
+     - 0.44
+     - 0.27
+     - 1.10
      - at most 2.5
    * - residual duty error at the pad (%)
-     - 0.68
-     - 1.00
-     - 1.02
+     - 0.72
+     - 0.99
+     - 0.88
      - at most 2
    * - RLM at the pad, de-emphasis off (staircase deck)
-     - 0.980
+     - 0.978
      - 0.985
-     - 0.971
+     - 0.970
      - at least 0.92
    * - energy (pJ/b)
-     - 0.180
+     - 0.181
      -
      -
      - at most 1.1 at tt
    * - model eye height / width on the same symbols (mV / UI)
-     - 41.3 / 0.57
-     - 36.7 / 0.56
-     - 42.2 / 0.59
+     - 45.2 / 0.57
+     - 41.1 / 0.56
+     - 45.4 / 0.58
      -
    * - model against transistors, height / width (%)
-     - 5.3 / 5.7
-     - 47.3 / 13.1
-     - 41.8 / 6.4
+     - 38.9 / 6.1
+     - 88.4 / 13.3
+     - 43.5 / 7.6
      - at most 20
    * - sampling clocks 0-1, 1-2, 2-3, 3-0 (ps)
-     - 47.3 51.9 48.3 52.5
-     - 43.3 55.2 46.1 55.5
-     - 48.9 50.4 50.0 50.7
+     - 51.2 49.6 50.1 49.0
+     - 48.8 52.6 46.6 51.9
+     - 52.9 47.8 51.8 47.5
      - 50 each
    * - CPU seconds, whole bench (transistor lane)
-     - 2,854 (1,956)
-     - 2,627 (1,755)
-     - 3,155 (2,228)
+     - 2,227 (1,383)
+     - 1,370 (1,115)
+     - 2,349 (1,479)
      - 1,800 (budget)
 
-The ss bit errors come from slicer phase 0, which samples within about 5 ps of its eye's
-closing edge because the receive clock path spaces the sampling clocks unevenly, so the
-slicer's resolving time at that edge decides them (``doc/notes/lane-ss-late-phase.md``). The
-model's height is far above the transistors' at ss and ff for the same reason: its clock-pad run
-uses ``tx_slice`` and it leaves out the slicer's resolving time, so it places the decision
-instants earlier than the lane, where the eye is higher. The energy splits into 0.075 pJ/b for
-the DQ transmitter, 0.078 for its termination, 0.005 for the slicers and ladder, and an eighth
-of the clock lane's supplies.
+The lane decides 1, 15 and 0 of 416 bits wrong at tt, ss and ff with its eyes at the sampling
+clocks' crossings open by 21.8 mV or more. The slicer decides on the pad some picoseconds after
+its clock's crossing and the receive clock path spaces the sampling clocks up to 3 ps unevenly
+at ss and ff, and the model leaves both out, so its picks put the decisions 8 to 9 ps after the
+eye centre and its eye height is 39 to 88 % above the transistors'
+(``doc/notes/model-receive-timing.md``, ``doc/notes/strongarm-trim-lane.md``). The energy splits
+into 0.075 pJ/b for the DQ transmitter, 0.078 for its termination, 0.005 for the slicers and
+ladder, and an eighth of the clock lane's supplies (tt).
 
 .. image:: plots/lane_eye_ss.png
 

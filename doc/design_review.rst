@@ -173,9 +173,12 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - Fewer device evaluations: no calibration run, a clock lane without serializers, about
        420 compared bits, the staircase on a short deck of its own.
-     - Every bench logs its CPU seconds by step. In the last CI run the transistor lane took
-       1,956, 1,755 and 2,228 CPU s at tt, ss and ff and the whole lane bench 2,854, 2,627
-       and 3,155 s, still over 30 CPU minutes: listed as ``lane_cpu``.
+     - Every bench logs its CPU seconds by step. The bench sources are tanh-edged B sources
+       (no breakpoints), the decks use KLU, the warm-up word is gone, and the model and lane
+       benches share the model's steps. In the CI run of commit b2a3c1b the transistor lane took
+       1,383, 1,115 and 1,479 CPU s at tt, ss and ff (1,956, 1,755 and 2,228 before), and the
+       lane bench 2,227, 1,370 and 2,349 s, the model's steps included at tt and ff: listed as
+       ``lane_cpu`` (``doc/notes/lane-cpu-time.md``).
    * - 17
      - ``delay_line``'s drawn capacitors were cut by ``0.15 fF * wscale``, so at wscale 2
        they went negative.

@@ -43,37 +43,41 @@ Every lane and block figure below is from a transistor-level (schematic) ngspice
 named bench at the corner given; nothing is extracted from a layout, since no block is drawn.
 Model figures come from the Python model built on that corner's block runs, with the logic
 closed around it in Icarus. Every figure is from one whole `.ci/run` on a clean clone of the
-commit that added these results (see "CI" below). The lane compares 208 PRBS-7 symbols (416
+commit b2a3c1b (see "CI" below). The lane compares 208 PRBS-7 symbols (416
 bits) a corner and so proves no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS bit errors | 0 | 0 of 416 | **14 of 416** | 0 of 416 | lane |
-| eye height, worst of 12 eyes | 16 mV | 39.2 mV | 24.9 mV | 29.8 mV | lane |
-| eye width | 0.25 UI | 0.54 UI | 0.49 UI | 0.56 UI | lane |
-| residual quadrature skew at the pad | 2.5 ps | 0.41 ps | 0.22 ps | 0.52 ps | lane |
-| residual duty error at the pad | 2 % | 0.68 % | 1.00 % | 1.02 % | lane |
-| RLM at the pad, de-emphasis off | 0.92 | 0.980 | 0.985 | 0.971 | lane (staircase deck) |
-| energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.180 pJ/b | | | lane |
-| model against transistors, eye height | 20 % | 5.3 % | **47.3 %** | **41.8 %** | lane |
-| model against transistors, eye width | 20 % | 5.7 % | 13.1 % | 6.4 % | lane |
-| correction of eight DQ pins and the clock | 400 us | 111.0 us | 113.2 us | 111.6 us | model |
-| residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.26 ps / 0.52 % | 0.25 ps / 0.94 % | 0.08 ps / 0.84 % | model |
+| PRBS bit errors | 0 | **1 of 416** | **15 of 416** | 0 of 416 | lane |
+| eye height, worst of 12 eyes | 16 mV | 32.5 mV | 21.8 mV | 31.7 mV | lane |
+| eye width | 0.25 UI | 0.53 UI | 0.49 UI | 0.54 UI | lane |
+| residual quadrature skew at the pad | 2.5 ps | 0.44 ps | 0.27 ps | 1.10 ps | lane |
+| residual duty error at the pad | 2 % | 0.72 % | 0.99 % | 0.88 % | lane |
+| RLM at the pad, de-emphasis off | 0.92 | 0.978 | 0.985 | 0.970 | lane (staircase deck) |
+| energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.181 pJ/b |  |  | lane |
+| model against transistors, eye height | 20 % | **38.9 %** | **88.4 %** | **43.5 %** | lane |
+| model against transistors, eye width | 20 % | 6.1 % | 13.3 % | 7.6 % | lane |
+| correction of eight DQ pins and the clock | 400 us | 111.0 us | 113.2 us | 111.0 us | model |
+| residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.01 ps / 0.71 % | 0.51 ps / 0.92 % | 0.08 ps / 0.75 % | model |
 | pins ending in a STATUS error | 0 | 0 | 0 | 0 | model |
-| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter) | 10 mV | 1.2 mV | -5.0 mV | 4.7 mV | model, estimate |
+| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter) | 10 mV | 2.5 mV | -1.8 mV | 4.6 mV | model, estimate |
 | detector timing error | 0.5 ps | 0.110 ps | 0.070 ps | 0.110 ps | detector |
 | delay-line range / largest step | 24 ps / 0.5 ps | 25.6 / 0.41 ps | 26.9 / 0.43 ps | 26.0 / 0.42 ps | dcdl |
 | de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
-| channel loss / FEXT at 10 GHz / pulse error | 5.8 to 6.2 dB / -36 to -34 dB / 3 % | 6.01 dB / -34.9 dB / 1.05 % | | | channel |
-| logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 13 / 0 | | | logic |
+| channel loss / FEXT at 10 GHz / pulse error | 5.8 to 6.2 dB / -36 to -34 dB / 3 % | 6.01 dB / -34.9 dB / 1.05 % |  |  | channel |
+| delay-line range left after clock errors and mismatch | 0 ps | 6.32 ps |  |  | mismatch |
+| logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 13 / 0 |  |  | logic |
 
-The lane's bit errors at ss and the model's disagreement at ss and ff have one cause. The model
-places the decision instants earlier than the lane does: its clock-pad run still uses
-`tx_slice`, it leaves out the slicer's resolving time, and at ss the receive clock path spaces
-the four sampling clocks 43.3, 55.2, 46.1 and 55.5 ps. So at ss phase 0 samples within about
-5 ps of its eye's closing edge, and at ff phase 3's middle eye is lower than the model expects
-(`doc/notes/lane-ss-late-phase.md`). These rows, and the flow, firmware and fault parts
-not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+The lane decides 1, 15 and 0 of 416 bits wrong at tt, ss and ff, although its eyes at the
+sampling clocks' crossings are open by 21.8 mV or more. The model places the decisions from the
+block runs' receive timing (`doc/notes/model-receive-timing.md`) but leaves out two things: the
+slicer decides on the pad some picoseconds after its clock's crossing, and at ss and ff the
+receive clock path spaces the sampling clocks up to 3 ps unevenly (`doc/notes/rx_clock-quadrature.md`).
+Its picks therefore put the decisions late in the eye, and its eye height is 39 to 88 % above the
+transistors'. These rows, the slicer's offset trim (built and benched on its own, but held out
+of the lane until the model takes the slicer's aperture, `doc/notes/strongarm-trim-lane.md`),
+and the flow, firmware and fault parts not built yet, are listed with their reasons in
+`signoff/pending`, which CI prints.
 
 ![Receive-pad eye at ss from the lane run](doc/plots/lane_eye_ss.png)
 
@@ -94,7 +98,7 @@ installed by pip; ngspice, Icarus, Yosys and signoff come with the machine):
 | command | what it does |
 |---|---|
 | `make test` | builds the sizing tables and the channel, checks the RTL with Yosys, then runs the pytest suite |
-| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 45 to 55 CPU minutes of one core) |
+| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 25 to 40 CPU minutes of one core) |
 
 Other targets run one bench at one corner: `make model`, `make detector`, `make dcdl`,
 `make driver`, `make channel-bench`, `make logic` (the cocotb bench, no corner) and `make
@@ -107,14 +111,16 @@ crossed corners outside CI (about 56 CPU minutes, 32 minutes on two cores) and w
 
 ### CI
 
-The last whole `.ci/run` on a clean clone with an empty HOME exited 0 with SIGNOFF OPEN (25 of 31
-spec items passed, the rest on the pending list). It took 59 minutes on 8 cores and about 250 CPU
-minutes in all. The lane, detector and model benches log their own CPU time: 144, 41 and 31
-minutes over the three corners (the lane 48 to 53 minutes a corner, its transistor deck alone 29
-to 37). The logic bench's 12 minutes come from an earlier run of the same bench, and the short
-block benches' 10 to 20 minutes are estimated from their run folders' times, since they log none. That is over the 45 minutes and
-150 CPU minutes that CI aims at, and a 2-core machine would need about two hours, so the cost is
-listed in `signoff/pending` (`lane_cpu`, `detector_cpu`, `ci_cpu`).
+The last whole `.ci/run` on a clean clone with an empty HOME (commit b2a3c1b) exited 1 with
+SIGNOFF FAIL: 25 of 31 spec items passed, and of the six that failed all but `prbs_typical`
+(1 of 416 bits wrong at tt) were on the pending list; that row has been added to it since. It
+took 42 minutes on 8 cores and about 180 CPU minutes in all. The lane, detector, model and
+mismatch benches log their own CPU time: 99, 41, 9 and 5 minutes. The model and lane benches of
+one corner share the model's steps within one run, so whichever starts them first pays for them
+(the lane at tt and ff, the model at ss). The logic bench's 12 minutes and the short block
+benches', build's and tests' 15 are estimated, since they log none. That is over the 150 CPU
+minutes that CI aims at (a 2-core machine would need about 90 minutes), so the cost is listed in
+`signoff/pending` (`lane_cpu`, `detector_cpu`, `ci_cpu`).
 
 ## Training loop
 
