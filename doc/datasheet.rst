@@ -434,17 +434,17 @@ same CI run:
    * - correction of eight DQ pins and the clock (us)
      - 111.0
      - 113.2
-     - 111.6
+     - 111.0
      - at most 400
    * - residual skew, worst DQ pin (ps)
-     - 0.26
-     - 0.25
+     - 0.01
+     - 0.51
      - 0.08
      - at most 2.5
    * - residual duty error, worst of nine pins with the clock lane's 10 GHz duty (%)
-     - 0.52
-     - 0.94
-     - 0.84
+     - 0.71
+     - 0.92
+     - 0.75
      - at most 2
    * - pins ending in a STATUS error
      - 0
@@ -452,14 +452,14 @@ same CI run:
      - 0
      - 0
    * - stretch: eye height at 1e-12, 0.5 mV rms noise and 0.4 ps rms jitter (mV)
-     - 1.25
-     - -5.03
-     - 4.68
+     - 2.52
+     - -1.81
+     - 4.60
      - at least 10
    * - PRBS-7 eye at the picks, lane definitions (mV / UI)
-     - 39.0 / 0.55
-     - 37.6 / 0.55
-     - 37.8 / 0.57
+     - 37.9 / 0.55
+     - 38.2 / 0.54
+     - 39.2 / 0.56
      -
 
 The 1e-12 eye is an estimate from the model with the noise and jitter named, not a measured
