@@ -206,16 +206,20 @@ def eye_width(
     return float(best_width / ui), float(best_centre)
 
 
-def rlm(levels: Array) -> float:
-    """Return the ratio of level mismatch of four ascending PAM-4 levels."""
+def level_ratios(levels: Array) -> tuple[float, float]:
+    """Return ES1 and ES2 of four ascending PAM-4 levels, each 1/3 when the levels are evenly spaced."""
     v = finite_vector("levels", levels)
     if v.size != 4:
         raise ValueError(f"RLM needs four levels, got {v.size}")
     if np.any(np.diff(v) <= 0):
         raise ValueError("levels must be in ascending order")
     middle = (v[0] + v[3]) / 2
-    es1 = (v[1] - middle) / (v[0] - middle)
-    es2 = (v[2] - middle) / (v[3] - middle)
+    return float((v[1] - middle) / (v[0] - middle)), float((v[2] - middle) / (v[3] - middle))
+
+
+def rlm(levels: Array) -> float:
+    """Return the ratio of level mismatch of four ascending PAM-4 levels."""
+    es1, es2 = level_ratios(levels)
     return float(min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2))
 
 

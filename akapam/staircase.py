@@ -1,20 +1,30 @@
-"""Level staircase at the transmit pad: stimulus for benches/staircase.sp and the RLM reading."""
+"""Level staircase at the transmit pad: stimulus for the staircase decks and the RLM reading.
 
+benches/staircase.sp holds the DQ transmitter's output stage with bench sources in place of its
+segment muxes; benches/staircase_slice.sp holds the whole tx_slice and serves as its cross-check.
+"""
+
+import re
 from collections.abc import Callable
 from pathlib import Path
 
 import numpy as np
 
 from akapam import dcdl, measure, ngspice
-from akapam.lane import EDGE, UI, WORD, Program, staircase
+from akapam.lane import EDGE, UI, WORD, Program, smooth_steps, staircase
 from akapam.waves import crossings, first_crossing, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "staircase.sp"
+SLICE_DECK = ROOT / "benches" / "staircase_slice.sp"
 TRIM_DECK = ROOT / "benches" / "range_trim.sp"
 INPUT = "staircase_input.sp"
 TRIM_INPUT = "range_trim_input.sp"
 WAVES = "staircase.txt"
+DECKS = ("stage", "slice")
+
+RUSAGE = re.compile(r"^(Total analysis time|Transient load time|Matrix factor time|Accepted timepoints|"
+                    r"Rejected timepoints|Total iterations)(?: \(seconds\))? = (\S+)", re.MULTILINE)
 
 CODES = (49, 31, 31, 13)
 HOLD = 32
@@ -25,6 +35,9 @@ LEAD = 16
 
 # Room for the pad latency, about 12 UI at tt
 LATENCY_ALLOWANCE = 24
+
+# The output-stage deck has no latency to allow for; its run ends two UI after the last hold
+TAIL = 2
 
 # Each level is the mean of the last READ mid-UI samples of its hold. A level counts as settled
 # when it moves less than SETTLED volts over the DRIFT UI before those samples.
@@ -46,6 +59,40 @@ def stop_time(hold: int = HOLD) -> float:
     return FIRST_LAUNCH + (symbols + LATENCY_ALLOWANCE) * UI
 
 
+def stage_steps(hold: int = HOLD) -> list[float]:
+    """Times of the three steps at the segment inputs of the output-stage deck, which starts settled at level 0."""
+    program(hold)
+    first = hold * UI
+    return [first + level * hold * UI for level in range(3)]
+
+
+def stage_stop_time(hold: int = HOLD) -> float:
+    return stage_steps(hold)[2] + (hold + TAIL) * UI
+
+
+def stage_input_text(header: str | Path, netlist: str | Path, vdd: float, hold: int = HOLD) -> str:
+    """The include that benches/staircase.sp reads: kit and cells, the stop time and the segment inputs.
+
+    Segment k is on from level k + 1, as the retimer's thermometer bits t0 to t2 are. The
+    de-emphasis input is the inverted MSB, as the retimer makes it; its slices stay deselected.
+    """
+    if not vdd > 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    steps = stage_steps(hold)
+    lines = [
+        "* staircase input, written by akapam/staircase.py",
+        f".include {header}",
+        f".include {netlist}",
+        f".csparam stop={stage_stop_time(hold):.6g}",
+        "",
+        f"* segment inputs, levels 1 to 3 from {' '.join(f'{step * 1e9:.4g}' for step in steps)} ns",
+    ]
+    for segment, step in enumerate(steps):
+        lines += smooth_steps(f"seg{segment}", f"seg{segment}_src", [(step, vdd)], 0.0)
+    lines += smooth_steps("segem", "segem_src", [(steps[1], -vdd)], vdd)
+    return "\n".join(lines) + "\n"
+
+
 def word_source(name: str, bits: list[int], vdd: float) -> str:
     """A word-bus bit, driven from FIRST_LAUNCH + n words with 12 ps edges and held until the next launch."""
     ramp = EDGE / 0.8
@@ -65,7 +112,7 @@ def tie(net: str, bit: int) -> str:
 
 def input_text(header: str | Path, netlist: str | Path, vdd: float, trim: int,
                codes: tuple[int, int, int, int] = CODES, hold: int = HOLD) -> str:
-    """The include that benches/staircase.sp reads: kit and cells, the stop time, register ties and words."""
+    """The include that benches/staircase_slice.sp reads: kit and cells, the stop time, register ties and words."""
     if len(codes) != 4 or any(not 0 <= code <= 63 for code in codes):
         raise ValueError(f"four delay codes in 0..63 are needed, got {codes}")
     if not 0 <= trim <= 3:
@@ -90,16 +137,17 @@ def input_text(header: str | Path, netlist: str | Path, vdd: float, trim: int,
     return "\n".join(lines) + "\n"
 
 
-def hold_levels(t, v, vdd: float, hold: int = HOLD) -> tuple[list[float], list[float]]:
+def hold_levels(t, v, vdd: float, hold: int = HOLD, after: float = FIRST_LAUNCH) -> tuple[list[float], list[float]]:
     """Levels 0 to 3 read near the end of each hold, and how far each moved over the DRIFT UI before.
 
-    The first step is found where the pad crosses halfway between nominal levels 0 and 1, and the
-    others follow hold UI apart. Every step must rise by a quarter of a nominal step or more and
-    cross halfway between the levels around it within half a UI of its place, else ValueError.
+    The first step is found where the pad first crosses halfway between nominal levels 0 and 1
+    after `after`, and the others follow hold UI apart. Every step must rise by a quarter of a
+    nominal step or more and cross halfway between the levels around it within half a UI of its
+    place, else ValueError.
     """
     nominal = vdd * (3 + np.arange(4)) / 6
     try:
-        first = first_crossing(t, v, (nominal[0] + nominal[1]) / 2, "rise", FIRST_LAUNCH)
+        first = first_crossing(t, v, (nominal[0] + nominal[1]) / 2, "rise", after)
     except ValueError:
         raise ValueError("the pad never steps from level 0 to 1") from None
     steps = first + hold * UI * np.arange(3)
@@ -149,30 +197,52 @@ def run_trim(folder: Path, header: str | Path, netlist: str | Path) -> tuple[int
     return dcdl.pick_trim(scales), scales
 
 
-def run_staircase(folder: Path, header: str | Path, netlist: str | Path, vdd: float,
-                  trim: int | None = None, log: Callable[[str], None] | None = None) -> tuple[float, list[float]]:
-    """RLM and the four levels at the transmit pad from the staircase deck.
+def usage(text: str) -> str:
+    """Where ngspice's `rusage all` says the time went, in one line."""
+    found = RUSAGE.findall(text)
+    if not found:
+        return "no rusage report in the log"
+    return ", ".join(f"{name.lower()} {value}" for name, value in found)
 
-    The trim is the one the range rule picks unless given. A level that moves by more than
-    SETTLED over its last DRIFT UI raises ValueError, since it has not settled.
+
+def run_staircase(folder: Path, header: str | Path, netlist: str | Path, vdd: float,
+                  trim: int | None = None, log: Callable[[str], None] | None = None,
+                  deck: str = "stage") -> tuple[float, list[float]]:
+    """RLM and the four levels at the transmit pad from a staircase deck.
+
+    The deck is the output stage ("stage") or the whole tx_slice ("slice"). Only the slice has a
+    delay line, so only it takes a trim, the one the range rule picks unless given. A level that
+    moves by more than SETTLED over its last DRIFT UI raises ValueError, since it has not settled.
     """
+    if deck not in DECKS:
+        raise ValueError(f"no staircase deck '{deck}'; choose from {', '.join(DECKS)}")
     folder = Path(folder)
-    if trim is None:
-        trim, scales = run_trim(folder, header, netlist)
-        if log:
-            log("delay-line full scale by trim (ps): "
-                + ", ".join(f"{key}: {value:.2f}" for key, value in scales.items()) + f"; trim {trim}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / INPUT).write_text(input_text(header, netlist, vdd, trim))
+    if deck == "stage":
+        if trim is not None:
+            raise ValueError("the output-stage staircase has no delay line to trim")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / INPUT).write_text(stage_input_text(header, netlist, vdd))
+        path, stop, after = DECK, stage_stop_time(), stage_steps()[0] - HOLD * UI / 2
+    else:
+        if trim is None:
+            trim, scales = run_trim(folder, header, netlist)
+            if log:
+                log("delay-line full scale by trim (ps): "
+                    + ", ".join(f"{key}: {value:.2f}" for key, value in scales.items()) + f"; trim {trim}")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / INPUT).write_text(input_text(header, netlist, vdd, trim))
+        path, stop, after = SLICE_DECK, stop_time(), FIRST_LAUNCH
     try:
-        ngspice.run_file(DECK, folder, "staircase")
+        text, cpu = ngspice.run_deck(path, folder, "staircase")
     except ngspice.SimulationError as error:
         raise RuntimeError(f"staircase: {error}") from None
+    if log:
+        log(f"staircase ({deck}): {cpu:.1f} CPU s; rusage, elapsed: {usage(text)}")
 
     t, waves = read_wrdata(folder / WAVES, ["txpad"])
-    if t[-1] < 0.99 * stop_time():
-        raise RuntimeError(f"staircase: the run ends at {t[-1]:.4g} s, before {stop_time():.4g} s")
-    levels, drifts = hold_levels(t, waves["txpad"], vdd)
+    if t[-1] < 0.99 * stop:
+        raise RuntimeError(f"staircase: the run ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    levels, drifts = hold_levels(t, waves["txpad"], vdd, after=after)
     if log:
         log("pad levels (mV): " + " ".join(f"{level * 1e3:.1f}" for level in levels))
         log(f"drift over the {DRIFT} UI before each reading (mV): "

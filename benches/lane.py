@@ -130,11 +130,11 @@ def main() -> int:
         f"strobe {codes.strobe}, thresholds {codes.thresholds}, de-emphasis {codes.deemphasis}, "
         f"aggressors {codes.aggressor_offset * 1e12:.1f} ps")
 
-    # Staircase and transistor lane, side by side: the staircase needs only the trim
+    # Staircase and transistor lane, side by side
     before = model_bench.cpu_seconds()
     with ThreadPoolExecutor(2) as pool:
         stairs = pool.submit(run_staircase, folder / "staircase", corner.header, corner.netlist, corner.vdd,
-                             trim=codes.trim, log=log)
+                             log=log)
         whole = pool.submit(run_lane, folder, corner.vdd, codes, corner.duty, corner.skew_ps * 1e-12)
         try:
             rlm, levels = stairs.result()

@@ -8,6 +8,7 @@ from akapam.measure import (
     energy_per_bit,
     eye_height,
     eye_width,
+    level_ratios,
     pad_clock_phase,
     rlm,
     skew_duty,
@@ -269,6 +270,16 @@ def test_rlm_takes_the_worse_eye_in_either_order():
 def test_rlm_rejects_bad_levels(levels):
     with pytest.raises(ValueError):
         rlm(levels)
+    with pytest.raises(ValueError):
+        level_ratios(levels)
+
+
+def test_level_ratios_of_known_levels():
+    assert level_ratios([0.35, 0.35 + 0.35 / 3, 0.35 + 0.7 / 3, 0.7]) == pytest.approx((1 / 3, 1 / 3))
+
+    # A short bottom step raises ES1 only, a short top step ES2 only
+    assert level_ratios([0.0, 0.8, 1.8, 2.8]) == pytest.approx((0.6 / 1.4, 0.4 / 1.4))
+    assert level_ratios([0.0, 1.0, 2.0, 2.8]) == pytest.approx((0.4 / 1.4, 0.6 / 1.4))
 
 
 # pad clock timing

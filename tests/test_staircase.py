@@ -162,19 +162,24 @@ def test_a_missing_or_garbled_trim_line_raises(monkeypatch, tmp_path, log):
         staircase.run_trim(tmp_path, "header.spice", "cells.spice")
 
 
-def fake_staircase(t, v):
-    def run_file(deck, folder, name):
+RUSAGE = "Total analysis time (seconds) = 17.6\nTransient load time = 12.0\nAccepted timepoints = 3668\n"
+
+
+def fake_staircase(t, v, decks=None):
+    def run_deck(deck, folder, name):
         rows = "\n".join(f"{x:.6e} {y:.6e}" for x, y in zip(t, v))
         (folder / staircase.WAVES).write_text(f"time txpad\n{rows}\n")
-        return "ngspice done\n"
-    return run_file
+        if decks is not None:
+            decks.append(deck)
+        return RUSAGE + "ngspice done\n", 12.5
+    return run_deck
 
 
 def test_run_staircase_gives_rlm_and_levels(monkeypatch, tmp_path):
     first = staircase.stop_time() - (3 * HOLD + 4) * UI
     t, v = pad_wave(LEVELS, first_step=first)
-    monkeypatch.setattr(staircase.ngspice, "run_file", fake_staircase(t, v))
-    measured, levels = staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2)
+    monkeypatch.setattr(staircase.ngspice, "run_deck", fake_staircase(t, v))
+    measured, levels = staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2, deck="slice")
     assert levels == pytest.approx(LEVELS, abs=1e-5)
     assert measured == pytest.approx(rlm(LEVELS), abs=1e-4)
     assert "Vtrim1 trim1 hi 0" in (tmp_path / staircase.INPUT).read_text()
@@ -183,13 +188,95 @@ def test_run_staircase_gives_rlm_and_levels(monkeypatch, tmp_path):
 def test_run_staircase_refuses_unsettled_levels(monkeypatch, tmp_path):
     first = staircase.stop_time() - (3 * HOLD + 4) * UI
     t, v = pad_wave(LEVELS, first_step=first, droop=0.04, tau=600 * PS)
-    monkeypatch.setattr(staircase.ngspice, "run_file", fake_staircase(t, v))
+    monkeypatch.setattr(staircase.ngspice, "run_deck", fake_staircase(t, v))
     with pytest.raises(ValueError, match="hold them longer"):
-        staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2)
+        staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2, deck="slice")
 
 
 def test_run_staircase_refuses_a_run_cut_short(monkeypatch, tmp_path):
     t, v = pad_wave(LEVELS, first_step=3.0e-9)
-    monkeypatch.setattr(staircase.ngspice, "run_file", fake_staircase(t, v))
+    monkeypatch.setattr(staircase.ngspice, "run_deck", fake_staircase(t, v))
     with pytest.raises(RuntimeError, match="run ends"):
+        staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2, deck="slice")
+
+
+# Output-stage deck
+
+
+def source_values(text, node, times):
+    """Evaluate the B-source chain that drives node, as ngspice would, at the given times."""
+    total = np.zeros(len(times))
+    for name, top, bottom, expression in re.findall(r"^B(\S+) (\S+) (\S+) V=(.*)$", text, re.MULTILINE):
+        if top == node or top.startswith(f"{node}_"):
+            total += np.array([eval(expression, {"tanh": np.tanh, "time": time}) for time in times])
+    return total
+
+
+def test_stage_inputs_spell_the_thermometer_code():
+    text = staircase.stage_input_text("header.spice", "cells.spice", VDD)
+    steps = staircase.stage_steps()
+    assert steps[1] - steps[0] == pytest.approx(HOLD * UI)
+    assert steps[2] - steps[1] == pytest.approx(HOLD * UI)
+    middles = [steps[0] - HOLD * UI / 2] + [step + HOLD * UI / 2 for step in steps]
+    expected = {"seg0": [0, 1, 1, 1], "seg1": [0, 0, 1, 1], "seg2": [0, 0, 0, 1], "segem": [1, 1, 0, 0]}
+    for node, bits in expected.items():
+        values = source_values(text, f"{node}_src", middles)
+        assert values == pytest.approx(VDD * np.array(bits), abs=1e-6), node
+
+    # Each input moves once, on its own step, with a 12 ps 10-90 % edge
+    edge = steps[1] + np.array([-6, 6]) * PS
+    for node in ("seg0", "seg2"):
+        assert np.ptp(source_values(text, f"{node}_src", edge)) < 0.01 * VDD
+    rise = source_values(text, "seg1_src", steps[1] + np.array([-6, 6]) * PS)
+    assert rise[0] == pytest.approx(0.1 * VDD, abs=0.01 * VDD)
+    assert rise[1] == pytest.approx(0.9 * VDD, abs=0.01 * VDD)
+
+
+def test_stage_input_includes_and_stop():
+    text = staircase.stage_input_text("header.spice", "cells.spice", VDD)
+    assert ".include header.spice" in text and ".include cells.spice" in text
+    assert f".csparam stop={staircase.stage_stop_time():.6g}" in text
+    assert staircase.stage_stop_time() == pytest.approx(staircase.stage_steps()[2] + (HOLD + staircase.TAIL) * UI)
+    assert not re.search(r"^V(c\d_\d|trim\d|w[ml]\d+) ", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("vdd, hold", [(0.0, HOLD), (-0.7, HOLD), (VDD, 24), (VDD, 8)])
+def test_stage_input_rejects_bad_settings(vdd, hold):
+    with pytest.raises(ValueError):
+        staircase.stage_input_text("header.spice", "cells.spice", vdd, hold=hold)
+
+
+def test_the_first_step_is_looked_for_after_the_given_time():
+    # A step at 1 ns lies before the slice deck's first launch, so it is missed there
+    t, v = pad_wave(LEVELS, first_step=1.0e-9)
+    levels, _ = staircase.hold_levels(t, v, VDD, after=0.5e-9)
+    assert levels == pytest.approx(LEVELS, abs=1e-6)
+    with pytest.raises(ValueError):
+        staircase.hold_levels(t, v, VDD)
+
+
+def test_run_staircase_on_the_output_stage(monkeypatch, tmp_path):
+    steps = staircase.stage_steps()
+    t, v = pad_wave(LEVELS, first_step=steps[0] + 20 * PS, tail=HOLD + staircase.TAIL)
+    keep = t <= staircase.stage_stop_time()
+    decks, lines = [], []
+    monkeypatch.setattr(staircase.ngspice, "run_deck", fake_staircase(t[keep], v[keep], decks))
+    measured, levels = staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, log=lines.append)
+    assert decks == [staircase.DECK]
+    assert levels == pytest.approx(LEVELS, abs=1e-5)
+    assert measured == pytest.approx(rlm(LEVELS), abs=1e-4)
+    assert "Bseg2_0 seg2_src 0" in (tmp_path / staircase.INPUT).read_text()
+    assert any("12.5 CPU s" in line and "transient load time 12.0" in line for line in lines)
+
+
+def test_run_staircase_takes_no_trim_on_the_output_stage(monkeypatch, tmp_path):
+    monkeypatch.setattr(staircase.ngspice, "run_deck", fake_staircase([0.0], [0.0]))
+    with pytest.raises(ValueError, match="no delay line"):
         staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, trim=2)
+    with pytest.raises(ValueError, match="no staircase deck"):
+        staircase.run_staircase(tmp_path, "header.spice", "cells.spice", VDD, deck="lane")
+
+
+def test_usage_reads_the_rusage_report():
+    assert staircase.usage(RUSAGE) == "total analysis time 17.6, transient load time 12.0, accepted timepoints 3668"
+    assert staircase.usage("ngspice done\n") == "no rusage report in the log"
