@@ -108,3 +108,9 @@ strobe-writes: deps
 
 rxpath: deps
 	signoff sim $(CONFIG) rxpath --corner $(CORNER)
+
+# both staircase decks at one corner, from a lane run folder (RUN=build/signoff/akapam/spec/lane/tt)
+.PHONY: staircase-decks
+staircase-decks:
+	@test -n "$(RUN)" || { echo "staircase-decks: set RUN to a lane run folder"; exit 1; }
+	$(PYTHON) benches/staircase_decks.py $(RUN) build/staircase/$(notdir $(RUN))
