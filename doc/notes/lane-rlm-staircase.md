@@ -8,12 +8,14 @@ through the channel's transient after its step (level 0 fell from 338 to 300 mV 
 at tt), so the four UI readings caught the levels on their way and not where they settle.
 
 ## Fix
-The staircase now runs on its own short deck (`benches/staircase.sp`): the DQ transmitter with
+The staircase now runs on its own short deck (`benches/staircase_slice.sp`): the DQ transmitter with
 the lane's bench clocks and word sources, the channel with quiet neighbours, and the receive pad
 with its termination. Level 0 is sent for 48 UI and levels 1, 2 and 3 for 32 UI each. Each
 level is the mean of the pad at the middle of the last four UI of its hold, and the run fails if
 a level still moves by more than 1 mV over the eight UI before those readings. The delay codes
-are 49, 31, 31 and 13 at the trim the range rule picks.
+are 49, 31, 31 and 13 at the trim the range rule picks. The lane bench has since moved to a deck
+of the output stage alone (see the note on the staircase's output stage), and this one stays as
+its cross-check.
 
 ## Runs
 Schematic (transistor) figures from `signoff sim signoff/akapam.toml staircase` at each corner.
