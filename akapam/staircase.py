@@ -1,8 +1,4 @@
-"""Level staircase at the transmit pad: stimulus for the staircase decks and the RLM reading.
-
-benches/staircase.sp holds the DQ transmitter's output stage with bench sources in place of its
-segment muxes; benches/staircase_slice.sp holds the whole tx_slice and serves as its cross-check.
-"""
+"""Level staircase at the transmit pad: stimulus for the output-stage and whole-slice decks, and the RLM reading."""
 
 import re
 from collections.abc import Callable
@@ -30,7 +26,7 @@ CODES = (49, 31, 31, 13)
 HOLD = 32
 FIRST_LAUNCH = 1.2e-9
 
-# Level 0 also covers the pad's start-up, so it gets one more word than the others
+# On the whole slice, level 0 also covers the pad's start-up, so it gets one more word than the others
 LEAD = 16
 
 # Room for the pad latency, about 12 UI at tt
