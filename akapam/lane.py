@@ -191,36 +191,46 @@ def _ramp() -> float:
 TANH_TAU = EDGE / (2 * math.atanh(0.8))
 
 
-def _edge(at: float, variable: str = "time") -> str:
-    """0 before `at`, 1 after, a tanh step of 12 ps 10-90 %."""
-    return f"0.5*(1+tanh(({variable}-({at:.9g}))/{TANH_TAU:.6g}))"
+def _edge(at: float, variable: str = "time", tau: float = TANH_TAU) -> str:
+    """0 before `at`, 1 after, a tanh step (12 ps 10-90 % unless tau says otherwise)."""
+    return f"0.5*(1+tanh(({variable}-({at:.9g}))/{tau:.6g}))"
 
 
-def smooth_clock(name: str, node: str, vdd: float, rise: float, duty: float, period: float = CYCLE) -> str:
-    """A periodic bench clock as a B source: high from each rise (mid-edge) for duty * period.
+def smooth_clock(name: str, node: str, vdd: float, rise: float, duty: float, period: float = CYCLE,
+                 edge: float = EDGE, low: float = 0.0) -> str:
+    """A periodic bench clock as a B source: high from each rise (mid-edge) for duty * period,
+    swinging vdd above `low`, with edges of `edge` 10-90 %.
 
     The phase p runs over [0, period); the pulse and its neighbours one period either side are
     summed, so a pulse that wraps the period end is whole.
     """
     if not 0 < duty < 1:
         raise ValueError(f"duty {duty} must lie between 0 and 1")
+    if not 0 < edge < min(duty, 1 - duty) * period:
+        raise ValueError(f"edge {edge} does not fit in a {duty} duty pulse of period {period}")
+    tau = edge / (2 * math.atanh(0.8))
     first = rise % period
     last = first + duty * period
     phase = f"(time-{period:.9g}*floor(time/{period:.9g}))"
-    terms = [f"{_edge(first + k * period, phase)}-{_edge(last + k * period, phase)}" for k in (-1, 0, 1)]
-    return f"B{name} {node} 0 V={vdd:.4g}*(" + "+".join(f"({term})" for term in terms) + ")"
+    terms = [f"{_edge(first + k * period, phase, tau)}-{_edge(last + k * period, phase, tau)}" for k in (-1, 0, 1)]
+    offset = f"{low:.6g}+" if low else ""
+    return f"B{name} {node} 0 V={offset}{vdd:.4g}*(" + "+".join(f"({term})" for term in terms) + ")"
 
 
 def smooth_steps(name: str, node: str, steps: list[tuple[float, float]], initial: float,
-                 per_source: int = 40) -> list[str]:
-    """A level that starts at `initial` and moves by each (time, change) as a tanh step, as B
-    sources in series of at most per_source steps each (the last one returns to ground)."""
+                 per_source: int = 40, edge: float = EDGE) -> list[str]:
+    """A level that starts at `initial` and moves by each (time, change) as a tanh step of `edge`
+    10-90 %, as B sources in series of at most per_source steps each (the last one returns to
+    ground)."""
+    if not edge > 0:
+        raise ValueError(f"edge {edge} must be positive")
+    tau = edge / (2 * math.atanh(0.8))
     groups = [steps[k:k + per_source] for k in range(0, len(steps), per_source)] or [[]]
     lines, top = [], node
     for index, group in enumerate(groups):
         bottom = "0" if index == len(groups) - 1 else f"{node}_{index + 1}"
         parts = [f"{initial:.6g}"] if index == 0 else []
-        parts += [f"{change:.6g}*{_edge(at)}" for at, change in group]
+        parts += [f"{change:.6g}*{_edge(at, tau=tau)}" for at, change in group]
         lines.append(f"B{name}_{index} {top} {bottom} V=" + ("+".join(parts) if parts else "0"))
         top = bottom
     return lines

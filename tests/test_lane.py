@@ -471,6 +471,50 @@ def test_smooth_clock_that_wraps_the_period_is_whole():
         lane.smooth_clock("ck", "ck_src", VDD, 0.0, 1.2)
 
 
+def edge_10_90(t, v, low, swing, after):
+    t10 = crossings(t, v, low + 0.1 * swing, "rise")
+    t90 = crossings(t, v, low + 0.9 * swing, "rise")
+    return t90[t90 > after][0] - t10[t10 > after][0]
+
+
+def test_smooth_clock_takes_its_edge_and_low_level():
+    t = np.arange(0, 1e-9, 0.02 * PS)
+    line = lane.smooth_clock("src", "src", VDD, 6 * PS, 0.5, 100 * PS, edge=9.6 * PS, low=-0.15)
+    v = evaluate_b_source(line, t)
+    assert v.min() == pytest.approx(-0.15, abs=1e-4)
+    assert v.max() == pytest.approx(VDD - 0.15, abs=1e-4)
+    assert edge_10_90(t, v, -0.15, VDD, 50 * PS) == pytest.approx(9.6 * PS, abs=0.05 * PS)
+    rises = crossings(t, v, VDD / 2 - 0.15, "rise")
+    falls = crossings(t, v, VDD / 2 - 0.15, "fall")
+    assert rises[1] == pytest.approx(106 * PS, abs=0.01 * PS)
+    assert falls[falls > rises[1]][0] == pytest.approx(156 * PS, abs=0.01 * PS)
+
+
+def test_smooth_clock_defaults_are_the_lane_edges():
+    line = lane.smooth_clock("ck", "ck_src", VDD, 100 * PS, 0.54)
+    assert line == lane.smooth_clock("ck", "ck_src", VDD, 100 * PS, 0.54, edge=lane.EDGE, low=0.0)
+    assert f"/{lane.TANH_TAU:.6g})" in line and "V=0.7*(" in line
+
+
+@pytest.mark.parametrize("edge", [0.0, -1 * PS, 60 * PS])
+def test_smooth_clock_refuses_an_edge_that_does_not_fit(edge):
+    with pytest.raises(ValueError):
+        lane.smooth_clock("ck", "ck_src", VDD, 0.0, 0.5, 100 * PS, edge=edge)
+
+
+def test_smooth_steps_take_their_edge():
+    t = np.arange(0, 400e-12, 0.02 * PS)
+    steps = [(100 * PS, VDD), (200 * PS, -VDD), (300 * PS, VDD)]
+    narrow = sum(evaluate_b_source(line, t) for line in lane.smooth_steps("ck", "ck_src", steps, 0.0, edge=9.6 * PS))
+    wide = sum(evaluate_b_source(line, t) for line in lane.smooth_steps("ck", "ck_src", steps, 0.0))
+    assert edge_10_90(t, narrow, 0.0, VDD, 250 * PS) == pytest.approx(9.6 * PS, abs=0.05 * PS)
+    assert edge_10_90(t, wide, 0.0, VDD, 250 * PS) == pytest.approx(12 * PS, abs=0.05 * PS)
+    assert narrow[t < 50 * PS].max() < 1e-6
+    assert crossings(t, narrow, VDD / 2, "fall")[0] == pytest.approx(200 * PS, abs=0.01 * PS)
+    with pytest.raises(ValueError):
+        lane.smooth_steps("ck", "ck_src", steps, 0.0, edge=0.0)
+
+
 def test_pam4_source_levels_and_chain():
     symbols = np.array([0, 3, 1, 1, 2, 0] * 30)
     lines = lane.pam4_source("agg", "agg_src", symbols, 100 * PS, VDD)
