@@ -10,12 +10,15 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
 from akapam.dcdl import TOP_CODE, evaluate, full_scales, index_table, pick_trim, write_table  # noqa: E402
+from akapam.lane import smooth_clock  # noqa: E402
 
 PERIOD_PS = 200.0
 DUTY = 0.54
 EDGE_PS = 12.0
 START_PS = 20.0
-STOP_PS = 900.0
+# The fourth rising edge reaches ck about 100 ps after the source's at tt and trim 3, code 63;
+# 180 ps leaves room for ss.
+STOP_PS = START_PS + 3 * PERIOD_PS + 180.0
 SKEW_CODES = (0, 32, TOP_CODE)
 TRIMS = (0, 1, 2, 3)
 FIELDS = ("line", "total3", "total4", "skew_rise", "skew_fall",
@@ -25,16 +28,21 @@ FIELDS = ("line", "total3", "total4", "skew_rise", "skew_fall",
 def deck_text(header, netlist, runs, vdd):
     mid = vdd / 2
     low, high = 0.1 * vdd, 0.9 * vdd
-    top_ps = DUTY * PERIOD_PS - EDGE_PS
     lines = [
         "* dcdl: delay line and phase buffer",
         f".include {header}",
         f".include {netlist}",
         ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 trimbit0=0 trimbit1=0",
         "",
+        "* KLU gives the same delays to 0.01 fs here in a fifth less time",
+        ".options klu",
+        "",
         "* supply and clock source",
         "Vsupply vdd 0 {vdd}",
-        f"Vclock source 0 pulse(0 {{vdd}} {START_PS}p {EDGE_PS}p {EDGE_PS}p {top_ps}p {PERIOD_PS}p)",
+        "* The clock's tanh edges have the 10-90 % time of a 12 ps linear ramp. A PULSE corner is",
+        "* a breakpoint, after which ngspice cuts its step to a tenth.",
+        smooth_clock("clock", "source", vdd, 1e-12 * (START_PS + EDGE_PS / 2), DUTY, 1e-12 * PERIOD_PS,
+                     edge=0.8e-12 * EDGE_PS),
         "Rsource source clock_in 100",
         "Cwire_in clock_in 0 1f",
         "Vsense clock_in line_in 0",
