@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
 from akapam.driver import edge_10_90  # noqa: E402
-from akapam.lane import sampling_spacing, strobe_initial  # noqa: E402
+from akapam.lane import sampling_spacing, smooth_clock, strobe_initial  # noqa: E402
 from akapam.waves import crossings, pwl, read_wrdata  # noqa: E402
 
 PERIOD = 100e-12
@@ -115,11 +115,14 @@ def path_deck(corner, vdd, code, stop, change=None, mean=None, probes=PROBES):
     """CK pad source and channel stand-in, then the whole clock path with its loads."""
     mean = (vdd + vdd / 2) / 2 if mean is None else mean
     source_mean = 2 * mean - vdd
-    low, high = source_mean - vdd / 2, source_mean + vdd / 2
+    low, high = round(source_mean - vdd / 2, 6), round(source_mean + vdd / 2, 6)
     lines = ["* receiver clock path", *header(corner),
+             "* KLU gives the same waves in a fifth less time",
+             ".options klu",
              "Vdd vdd 0 pwl(0 0 50p {vdd})", "Vss vss 0 0",
              "* POD clock: 40 ohm Thevenin with 12 ps edges, low-pass to about 0.18 V at the pad",
-             f"Vsrc src 0 pulse({low} {high} 0 12p 12p 38p 100p)",
+             "* Its tanh edges have the 10-90 % time of a 12 ps ramp and no breakpoints to cut the step.",
+             smooth_clock("src", "src", high - low, 6e-12, 0.5, PERIOD, edge=0.8 * 12e-12, low=low),
              "Rsrc src pad 40", "Clowpass pad 0 1.65p", "Cpad pad 0 150f", "Rterm pad vdd 40",
              "* reference ladder tap: 2 kohm source with its decoupling",
              f"Vref vref_source 0 {mean}", "Rref vref_source vref 2k", "Cref vref 0 50f",
@@ -195,9 +198,10 @@ def quadrature_error(rising):
 
 
 def run_path(corner, vdd, folder):
+    # The last edge read is the first slicer clock rise after 1.5 ns, by 1.71 ns at ss and code 127
     settle = 1.2e-9
     for code in (0, 64, 127):
-        t, wave = simulate(folder / f"code{code}", path_deck(corner, vdd, code, 2.2e-9), PROBES)
+        t, wave = simulate(folder / f"code{code}", path_deck(corner, vdd, code, 1.8e-9), PROBES)
         edges = path_edges(t, wave, vdd, settle)
         after = settle + 0.3e-9
         for phase in range(4):

@@ -182,3 +182,20 @@ def test_tap_level():
     assert strobe.tap_level(0, 0.665) == pytest.approx(0.3325)
     with pytest.raises(ValueError):
         strobe.tap_level(64, 0.7)
+
+
+@pytest.mark.parametrize("mean, low", [(0.525, 0.0), (0.45, -0.15)])
+def test_path_deck_clock_source_levels_and_edges(mean, low):
+    line = next(line for line in strobe.path_deck("tt", 0.7, 0, 1.8e-9, mean=mean).splitlines()
+                if line.startswith("Bsrc "))
+    assert line.split()[1:3] == ["src", "0"]
+    t = np.arange(0, 1e-9, 0.02e-12)
+    v = eval(line.split("V=", 1)[1], {"tanh": np.tanh, "floor": np.floor, "time": t})  # noqa: S307
+    assert v.min() == pytest.approx(low, abs=1e-4)
+    assert v.max() == pytest.approx(low + 0.7, abs=1e-4)
+    middle = low + 0.35
+    assert np.allclose(crossings(t, v, middle, "rise")[:3], [6e-12, 106e-12, 206e-12], atol=0.02e-12)
+    assert np.allclose(crossings(t, v, middle, "fall")[:3], [56e-12, 156e-12, 256e-12], atol=0.02e-12)
+    t10 = crossings(t, v, low + 0.07, "rise")
+    t90 = crossings(t, v, low + 0.63, "rise")
+    assert t90[1] - t10[1] == pytest.approx(9.6e-12, abs=0.05e-12)
