@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
 from akapam.dcdl import TOP_CODE, evaluate, full_scales, index_table, pick_trim, write_table  # noqa: E402
-from akapam.lane import smooth_clock  # noqa: E402
 
 PERIOD_PS = 200.0
 DUTY = 0.54
@@ -28,21 +27,16 @@ FIELDS = ("line", "total3", "total4", "skew_rise", "skew_fall",
 def deck_text(header, netlist, runs, vdd):
     mid = vdd / 2
     low, high = 0.1 * vdd, 0.9 * vdd
+    top_ps = DUTY * PERIOD_PS - EDGE_PS
     lines = [
         "* dcdl: delay line and phase buffer",
         f".include {header}",
         f".include {netlist}",
         ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 trimbit0=0 trimbit1=0",
         "",
-        "* KLU gives the same delays to 0.01 fs here in a fifth less time",
-        ".options klu",
-        "",
         "* supply and clock source",
         "Vsupply vdd 0 {vdd}",
-        "* The clock's tanh edges have the 10-90 % time of a 12 ps linear ramp. A PULSE corner is",
-        "* a breakpoint, after which ngspice cuts its step to a tenth.",
-        smooth_clock("clock", "source", vdd, 1e-12 * (START_PS + EDGE_PS / 2), DUTY, 1e-12 * PERIOD_PS,
-                     edge=0.8e-12 * EDGE_PS),
+        f"Vclock source 0 pulse(0 {{vdd}} {START_PS}p {EDGE_PS}p {EDGE_PS}p {top_ps}p {PERIOD_PS}p)",
         "Rsource source clock_in 100",
         "Cwire_in clock_in 0 1f",
         "Vsense clock_in line_in 0",
@@ -63,6 +57,17 @@ def deck_text(header, netlist, runs, vdd):
         lines.append(f"Vcode{bit} code{bit} 0 {{bit{bit}*vdd}}")
     lines.append("Vtrim0 trim0 0 {trimbit0*vdd}")
     lines.append("Vtrim1 trim1 0 {trimbit1*vdd}")
+
+    # Every run's operating point otherwise takes gmin stepping, about a third of its Newton
+    # iterations; the nodesets only start it from the line's settled low state.
+    lines += [
+        "",
+        "* settled low state",
+        ".nodeset v(xline.buffered)={vdd} v(xline.slow_a)=0 v(xline.slow_b)={vdd} v(line_out)=0",
+        ".nodeset v(xline.head)={vdd} v(xline.foot)=0",
+        ".nodeset v(xline.trim0_n)={(1-trimbit0)*vdd} v(xline.trim1_n)={(1-trimbit1)*vdd}",
+        ".nodeset v(xbuffer.true_n)={vdd} v(xbuffer.comp_n)=0 v(ck)=0 v(ckb)={vdd}",
+    ]
 
     # The third and fourth rising edges are used, because the floating switch nodes take about
     # two cycles to settle after the operating point.
