@@ -24,8 +24,11 @@ CYCLES = 4
 OVERDRIVE = 3e-3
 THRESHOLDS = {"l": 0.39, "m": 0.52, "h": 0.64}
 PAD_CAP = 150e-15
-# decisions() needs a whole period after the last phase-3 edge
-STOP = FIRST_EDGE + (PHASES - 1) * PHASE_STEP + CYCLES * PERIOD + 10e-12
+# A slicer resets when its clock falls, so a decision must come within the clock's high half
+# period. The run ends 20 ps after that window closes on the last phase-3 edge, before a fifth
+# phase-0 edge has a whole window.
+DECISION_WINDOW = PERIOD / 2
+STOP = FIRST_EDGE + (PHASES - 1) * PHASE_STEP + (CYCLES - 1) * PERIOD + DECISION_WINDOW + 20e-12
 
 
 class BenchError(RuntimeError):
@@ -157,7 +160,7 @@ def measure_run(key, t, columns, levels, vdd):
         for phase in range(PHASES):
             tag = f"{name}{phase}"
             result = decisions(t, columns[f"v(clk{phase})"], columns[f"v(outp_{tag})"],
-                               columns[f"v(outn_{tag})"], mid, PERIOD)
+                               columns[f"v(outn_{tag})"], mid, DECISION_WINDOW)
             if len(result) != CYCLES:
                 raise BenchError(f"run {key}: slicer {tag} has {len(result)} clock edges, {CYCLES} expected")
             errors = decision_errors(result, expected)
