@@ -5,6 +5,9 @@
 * and each line's range trim (.param trim_0 to trim_3). The nominal trim pick runs the same deck
 * with no mismatch and line k at trim k.
 .include mismatch_cells.sp
+
+* KLU gives the same delays as the default solver in a quarter less time
+.options klu
 .csparam half={vdd/2}
 
 Vdd vdd 0 {vdd}
@@ -112,12 +115,13 @@ Cload_ckb_high3 ckb_high3 0 11f
 .nodeset v(xbuffer_high3.true_n)={vdd} v(xbuffer_high3.comp_n)=0 v(ck_high3)=0 v(ckb_high3)={vdd}
 
 * The second rising edge is read. The floating switch nodes settle within the first cycle, and
-* the third edge gives the same delays within 1 fs. The stop leaves room for trim 3 at code 63
-* in the nominal pick. A 1 ps step limit moves every delay by about 0.025 ps against 0.5 ps,
-* and the differences between paths by under 0.01 ps.
+* the third edge gives the same delays within 1 fs. The latest edge read is ckb of line 3 at
+* trim 3 and code 63 in the nominal pick, at 325 ps, so the run stops 15 ps later. A 1 ps step
+* limit moves every delay by about 0.025 ps against 0.5 ps, and the differences between paths
+* by under 0.01 ps.
 .control
 set num_threads=1
-tran 0.2p 360p 0 1p
+tran 0.2p 340p 0 1p
 meas tran ckrise_low0 trig v(source) val=$&half rise=2 targ v(ck_low0) val=$&half rise=2
 meas tran ckbfall_low0 trig v(source) val=$&half rise=2 targ v(ckb_low0) val=$&half fall=2
 meas tran ckrise_low1 trig v(source) val=$&half rise=2 targ v(ck_low1) val=$&half rise=2
