@@ -218,19 +218,15 @@ def smooth_clock(name: str, node: str, vdd: float, rise: float, duty: float, per
 
 
 def smooth_steps(name: str, node: str, steps: list[tuple[float, float]], initial: float,
-                 per_source: int = 40, edge: float = EDGE) -> list[str]:
-    """A level that starts at `initial` and moves by each (time, change) as a tanh step of `edge`
-    10-90 %, as B sources in series of at most per_source steps each (the last one returns to
-    ground)."""
-    if not edge > 0:
-        raise ValueError(f"edge {edge} must be positive")
-    tau = edge / (2 * math.atanh(0.8))
+                 per_source: int = 40) -> list[str]:
+    """A level that starts at `initial` and moves by each (time, change) as a tanh step, as B
+    sources in series of at most per_source steps each (the last one returns to ground)."""
     groups = [steps[k:k + per_source] for k in range(0, len(steps), per_source)] or [[]]
     lines, top = [], node
     for index, group in enumerate(groups):
         bottom = "0" if index == len(groups) - 1 else f"{node}_{index + 1}"
         parts = [f"{initial:.6g}"] if index == 0 else []
-        parts += [f"{change:.6g}*{_edge(at, tau=tau)}" for at, change in group]
+        parts += [f"{change:.6g}*{_edge(at)}" for at, change in group]
         lines.append(f"B{name}_{index} {top} {bottom} V=" + ("+".join(parts) if parts else "0"))
         top = bottom
     return lines

@@ -502,19 +502,6 @@ def test_smooth_clock_refuses_an_edge_that_does_not_fit(edge):
         lane.smooth_clock("ck", "ck_src", VDD, 0.0, 0.5, 100 * PS, edge=edge)
 
 
-def test_smooth_steps_take_their_edge():
-    t = np.arange(0, 400e-12, 0.02 * PS)
-    steps = [(100 * PS, VDD), (200 * PS, -VDD), (300 * PS, VDD)]
-    narrow = sum(evaluate_b_source(line, t) for line in lane.smooth_steps("ck", "ck_src", steps, 0.0, edge=9.6 * PS))
-    wide = sum(evaluate_b_source(line, t) for line in lane.smooth_steps("ck", "ck_src", steps, 0.0))
-    assert edge_10_90(t, narrow, 0.0, VDD, 250 * PS) == pytest.approx(9.6 * PS, abs=0.05 * PS)
-    assert edge_10_90(t, wide, 0.0, VDD, 250 * PS) == pytest.approx(12 * PS, abs=0.05 * PS)
-    assert narrow[t < 50 * PS].max() < 1e-6
-    assert crossings(t, narrow, VDD / 2, "fall")[0] == pytest.approx(200 * PS, abs=0.01 * PS)
-    with pytest.raises(ValueError):
-        lane.smooth_steps("ck", "ck_src", steps, 0.0, edge=0.0)
-
-
 def test_pam4_source_levels_and_chain():
     symbols = np.array([0, 3, 1, 1, 2, 0] * 30)
     lines = lane.pam4_source("agg", "agg_src", symbols, 100 * PS, VDD)
