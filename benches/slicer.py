@@ -68,7 +68,7 @@ def ladder(codes):
 def static_deck(codes, vdd):
     """Ladder outputs at the operating point, and slicer input capacitance at each threshold."""
     body = ["", "* ladder with static codes", *ladder(codes), "", "* one slicer per threshold and clock state"]
-    control = ["op", "print " + " ".join(f"v(vref_{key})" for key in THRESHOLDS), "ac lin 1 1e9 1e9"]
+    control = ["op", "print " + " ".join(f"v(vref_{key})" for key in THRESHOLDS), "print all", "ac lin 1 1e9 1e9"]
     names = []
     for key, level in THRESHOLDS.items():
         for state, clock in (("reset", 0.0), ("eval", vdd)):
@@ -87,8 +87,19 @@ def static_deck(codes, vdd):
     return deck("slicer input capacitance and ladder outputs", body, control), names
 
 
-def transient_deck(key, codes, thresholds, input_cap, vdd):
-    """Pad alternating 3 mV above and below threshold `key`, twelve slicers on four phases."""
+def ladder_nodes(log):
+    """The ladder's own nodes at the static deck's operating point, from its `print all`."""
+    nodes = {name: float(value) for name, value in
+             re.findall(r"^\s*(xladder\.[a-z0-9_.]+)\s+=\s+(\S+)\s*$", log, re.MULTILINE)}
+    if not nodes:
+        raise BenchError("static: the log lists no ladder nodes")
+    return nodes
+
+
+def transient_deck(key, codes, thresholds, input_cap, vdd, start):
+    """Pad alternating 3 mV above and below threshold `key`, twelve slicers on four phases.
+
+    `start` gives the ladder's node voltages to start the operating point from."""
     high, low = thresholds[key] + OVERDRIVE, thresholds[key] - OVERDRIVE
     # The pad changes midway between phase 3 and the next phase 0, where the UI boundary lies.
     source = bit_pwl([1 - n % 2 for n in range(CYCLES)], FIRST_EDGE - PHASE_STEP / 2, PERIOD, EDGE, low, high)
@@ -131,6 +142,21 @@ def transient_deck(key, codes, thresholds, input_cap, vdd):
                 f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
                 f"Cw_q_{tag} q_{tag} 0 {{1e-15*wscale+1e-15}}",
                 f"Cw_qb_{tag} qb_{tag} 0 {{1e-15*wscale+1e-15}}",
+            ]
+    # Without a start the operating point takes gmin stepping, a sixth of the run's Newton
+    # iterations, because the select trees' unselected branches float. The nodesets hold the
+    # static deck's ladder solution, the slicers in reset and every latch with q high, which is
+    # where gmin stepping ends.
+    body += ["", "* operating point start"]
+    body += [f".nodeset v({node})={value:.6g}" for node, value in sorted(start.items())]
+    for name in THRESHOLDS:
+        for phase in range(PHASES):
+            tag = f"{name}{phase}"
+            body += [
+                f".nodeset v(xslicer_{tag}.ap)={{vdd}} v(xslicer_{tag}.an)={{vdd}} v(xslicer_{tag}.xp)={{0.97*vdd}} "
+                f"v(xslicer_{tag}.xn)={{0.97*vdd}} v(xslicer_{tag}.tail)={{0.93*vdd}}",
+                f".nodeset v(outp_{tag})=0 v(outn_{tag})=0 v(q_{tag})={{vdd}} v(qb_{tag})=0 "
+                f"v(xlatch_{tag}.qtop)={{vdd}} v(xlatch_{tag}.btop)={{vdd}}",
             ]
     vectors = [f"v(clk{phase})" for phase in range(PHASES)]
     vectors += [f"v({side}_{name}{phase})" for name in THRESHOLDS for phase in range(PHASES)
@@ -204,6 +230,7 @@ def main():
         ladder_out = printed(log, [f"v(vref_{key})" for key in THRESHOLDS], "static")
         thresholds = {key: ladder_out[f"v(vref_{key})"] for key in THRESHOLDS}
         capacitance = printed(log, names, "static")
+        start = ladder_nodes(log)
         for key, level in THRESHOLDS.items():
             print(f"threshold {key}: {level:.2f} V wanted, code {codes[key]}, "
                   f"tap {tap_voltage(codes[key], vdd):.5f} V, ladder {thresholds[key]:.5f} V")
@@ -211,7 +238,7 @@ def main():
         runs = {}
         for key in THRESHOLDS:
             input_cap = (capacitance[f"cin_{key}_reset"] + capacitance[f"cin_{key}_eval"]) / 2
-            text, vectors, levels = transient_deck(key, codes, thresholds, input_cap, vdd)
+            text, vectors, levels = transient_deck(key, codes, thresholds, input_cap, vdd, start)
             run(workdir, f"transient_{key}", text)
             t, columns = read_wrdata(workdir / f"tran_{key}.txt", vectors)
             runs[key] = measure_run(key, t, columns, levels, vdd)
