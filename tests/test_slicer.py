@@ -122,3 +122,33 @@ def test_switched_capacitance():
     garbled[1000] = np.nan
     with pytest.raises(ValueError):
         switched_capacitance(t, garbled, VDD, windows)
+
+
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "slicer.py"
+    spec = importlib.util.spec_from_file_location("slicer_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ladder_nodes_reads_the_ladder_and_nothing_else():
+    bench = load_bench()
+    log = "\n".join([
+        "xladder.codeb_h0 = 2.014433e-07",
+        "xladder.xselect_h.xlow.out = 6.398437e-01",
+        "n.xladder.ninv_h0_n#di = 4.895563e-14",
+        "xslicer_h_eval.tail = 3.1e-01",
+        "vref_h = 6.398437e-01",
+    ])
+    assert bench.ladder_nodes(log) == {"xladder.codeb_h0": 2.014433e-07,
+                                       "xladder.xselect_h.xlow.out": 0.6398437}
+
+
+@pytest.mark.parametrize("log", ["", "vref_h = 0.64\n", "xladder.out = \n"])
+def test_ladder_nodes_without_ladder_lines_fails(log):
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        bench.ladder_nodes(log)
