@@ -60,7 +60,9 @@ rxclock receiver duty is a mean over every cycle after 1.2 ns; cutting the ss co
 1.8 ns instead of 2.2 ns moves it by 0.0009 ps.
 
 **KLU (mismatch paths, rxclock).** On the mismatch path deck (895 equations) KLU gave every
-delay to the last printed digit, and three runs each way took 12.3 CPU s against 14.2 s.
+delay to the last printed digit, and three runs each way took 12.3 CPU s against 14.2 s. The
+rxclock path deck (731 equations, started with `uic`, so no operating point for KLU to move)
+uses it too, but its share there was not measured apart from the other two changes.
 
 **Tanh pad clock (rxclock).** The pad source of the receive clock path is now a B source with
 tanh edges of the 10-90 % time (9.6 ps) and middle of the 12 ps ramp it replaces
