@@ -15,7 +15,9 @@ PERIOD_PS = 200.0
 DUTY = 0.54
 EDGE_PS = 12.0
 START_PS = 20.0
-STOP_PS = 900.0
+# The fourth rising edge reaches ck 99 ps after the source's at tt and 129 ps at ss (trim 3,
+# code 63), so 180 ps is enough.
+STOP_PS = START_PS + 3 * PERIOD_PS + 180.0
 SKEW_CODES = (0, 32, TOP_CODE)
 TRIMS = (0, 1, 2, 3)
 FIELDS = ("line", "total3", "total4", "skew_rise", "skew_fall",
@@ -55,6 +57,17 @@ def deck_text(header, netlist, runs, vdd):
         lines.append(f"Vcode{bit} code{bit} 0 {{bit{bit}*vdd}}")
     lines.append("Vtrim0 trim0 0 {trimbit0*vdd}")
     lines.append("Vtrim1 trim1 0 {trimbit1*vdd}")
+
+    # Every run's operating point otherwise takes gmin stepping, about a third of its Newton
+    # iterations; the nodesets only start it from the line's settled low state.
+    lines += [
+        "",
+        "* settled low state",
+        ".nodeset v(xline.buffered)={vdd} v(xline.slow_a)=0 v(xline.slow_b)={vdd} v(line_out)=0",
+        ".nodeset v(xline.head)={vdd} v(xline.foot)=0",
+        ".nodeset v(xline.trim0_n)={(1-trimbit0)*vdd} v(xline.trim1_n)={(1-trimbit1)*vdd}",
+        ".nodeset v(xbuffer.true_n)={vdd} v(xbuffer.comp_n)=0 v(ck)=0 v(ckb)={vdd}",
+    ]
 
     # The third and fourth rising edges are used, because the floating switch nodes take about
     # two cycles to settle after the operating point.
