@@ -195,3 +195,24 @@ def input_offset(codes: Sequence[tuple[int, int]], levels: Sequence[float], v0: 
             ends.append((values[code] + values[code + 1]) / 2)
         offsets.append((ends[0] + ends[1]) / 2 - centre)
     return float(np.mean(offsets))
+
+
+TRAN_STEP = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.MULTILINE)
+
+
+def max_step(deck: str) -> float:
+    """Maximum step of the deck's one tran line, in seconds."""
+    lines = TRAN_STEP.findall(deck)
+    if len(lines) != 1:
+        raise ValueError(f"the deck has {len(lines)} tran lines with a maximum step, one expected")
+    text = lines[0][1].lower()
+    scale = {"p": 1e-12, "n": 1e-9, "f": 1e-15}
+    if text[-1] not in scale:
+        raise ValueError(f"maximum step {lines[0][1]!r} is not in fs, ps or ns")
+    return finite_number("maximum step", float(text[:-1]) * scale[text[-1]])
+
+
+def with_max_step(deck: str, step: float) -> str:
+    """The deck with the maximum step of its one tran line set to step (seconds)."""
+    max_step(deck)
+    return TRAN_STEP.sub(lambda m: f"{m.group(1)}{step * 1e12:g}p{m.group(3)}", deck)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from akapam import ngspice  # noqa: E402
 from akapam.detector import (PERIOD, dnl, high_time, input_offset, measured_shift, pad_points,  # noqa: E402
                              printed_values, pwl_source, read_codes, shift_errors, slope,
-                             worst_error)
+                             max_step, with_max_step, worst_error)
 from akapam.waves import read_wrdata, sample  # noqa: E402
 
 CLOCK = 1.6e-9
@@ -24,6 +24,8 @@ FIRST_RISE = 0.8e-9
 CYCLES = 42
 WINDOW = CYCLES * CLOCK
 EDGE = 12e-12
+# Fallback step of the converter deck (doc/notes/detector-time-step.md)
+SAFE_STEP = 2e-12
 SHIFTS_PS = (-6.0, 3.0, 7.0)
 TRIP_INPUTS = {"low": 0.38, "high": 0.62}
 TRIP_DECISIONS = 40
@@ -138,7 +140,15 @@ def main():
         log = ngspice.run((ROOT / "benches" / "detector_ripple.sp").read_text(), workdir, "detector_ripple")
         ripple = printed_values(log, ["ripple_fast", "ripple_slow", "mean_fast", "mean_slow"])
 
-        log = ngspice.run(deck, workdir, "detector")
+        try:
+            log = ngspice.run(deck, workdir, "detector")
+            step_ps = max_step(deck) * 1e12
+        except ngspice.SimulationError as error:
+            if "too small" not in str(error):
+                raise
+            print(f"converter deck stopped on a time step too small; rerun at {SAFE_STEP * 1e12:g} ps")
+            log = ngspice.run(with_max_step(deck, SAFE_STEP), workdir, "detector_safe_step")
+            step_ps = SAFE_STEP * 1e12
         codes = read_codes(log, len(sequence), vdd)
     except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"detector: {error}")
@@ -174,6 +184,7 @@ def main():
     print(f"comparator_trip_low_mv = {trips['low'] * 1e3:.3f}")
     print(f"comparator_trip_high_mv = {trips['high'] * 1e3:.3f}")
     print(f"dnl_max_lsb = {np.max(np.abs(steps)):.3f}")
+    print(f"converter_step_ps = {step_ps:g}")
     print(f"cpu_seconds = {cpu:.1f}")
 
 

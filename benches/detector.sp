@@ -80,10 +80,11 @@ Cw_code2 code2 0 {1e-15*wscale}
 Cw_code1 code1 0 {1e-15*wscale}
 Cw_code0 code0 0 {1e-15*wscale}
 
-* Eight conversions of 42 cycles end at 538.4 ns.
+* Eight conversions of 42 cycles end at 538.4 ns. The step stays at 3 ps or less because of the
+* kit's gate-tunnelling trap in the comparator; benches/detector.py reruns at 2 ps if it trips.
 .control
 set num_threads=1
-tran 2p 539n 0 2p
+tran 2p 539n 0 3p
 rusage all
 .endc
 

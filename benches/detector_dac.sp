@@ -46,7 +46,9 @@ Cw_reference reference 0 {1e-15*wscale}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 1025n 0 10p
+* The last code is read at 1023.9 ns. A 25 ps step keeps every level within 2 uV of a 10 ps
+* step at tt, ss and ff.
+tran 10p 1024n 0 25p
 wrdata detector_dac.txt v(reference)
 rusage all
 .endc

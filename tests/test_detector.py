@@ -3,7 +3,7 @@ import pytest
 
 from akapam.detector import (PERIOD, UI, dnl, high_time, input_offset, measured_shift, pad_average,
                              pad_points, printed_values, pwl_source, read_codes, shift_errors, slope,
-                             worst_error)
+                             max_step, with_max_step, worst_error)
 
 V0, V3 = 0.353, 0.700
 WINDOW = 8 * PERIOD
@@ -186,3 +186,25 @@ def test_printed_values_rejects_missing_and_garbled():
         printed_values("ripple_fast = 1e-5\n", ["ripple_fast", "ripple_slow"])
     with pytest.raises(ValueError):
         printed_values("ripple_fast = failed\n", ["ripple_fast"])
+
+
+def test_max_step_replaces_only_the_tran_line_step():
+    deck = "* deck\nVclk a 0 pulse(0 1 2p 3p)\n.control\ntran 2p 539n 0 3p\nrusage all\n.endc\n"
+    changed = with_max_step(deck, 2e-12)
+    assert "tran 2p 539n 0 2p\n" in changed
+    assert "pulse(0 1 2p 3p)" in changed
+    assert changed.replace("0 2p\n", "0 3p\n") == deck
+
+
+def test_max_step_needs_exactly_one_tran_line():
+    with pytest.raises(ValueError):
+        with_max_step("* no analysis\n", 2e-12)
+    with pytest.raises(ValueError):
+        with_max_step("tran 2p 5n 0 3p\ntran 2p 6n 0 3p\n", 2e-12)
+
+
+def test_max_step_reads_the_tran_line():
+    assert max_step("tran 2p 539n 0 3p\n") == pytest.approx(3e-12)
+    assert max_step("  tran 10p 1u 0 0.5n uic\n") == pytest.approx(0.5e-9)
+    with pytest.raises(ValueError):
+        max_step("tran 2p 539n 0 3x\n")
