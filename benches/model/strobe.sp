@@ -142,13 +142,16 @@ Csck3_c127 sck3_c127 0 {24*0.63e-15 + 1e-15*wscale}
 * KLU: the same Newton iterations as the default solver, about a fifth less time (lane deck)
 .options klu
 
+* The lane deck's maximum step. At 1 ps the pad-to-slicer-clock delays come out 0.7 to 1.4 ps
+* shorter at tt than at 2 ps, and the model has to see the path as the lane deck integrates it.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save pad_c0 full_c0 xstrobe_c0.s1 xstrobe_c0.s3 xstrobe_c0.s5 xstrobe_c0.s7 xstrobe_c0.s9 xstrobe_c0.s11 xstrobe_c0.s13 xstrobe_c0.s15 xstrobe_c0.s17 xstrobe_c0.s19 xstrobe_c0.s21 xstrobe_c0.s23 xstrobe_c0.s25 delayed_c0 ck_c0 ckb_c0 i_c0 q_c0 ib_c0 qb_c0 sck0_c0 sck1_c0 sck2_c0 sck3_c0 pad_c32 full_c32 xstrobe_c32.s1 xstrobe_c32.s3 xstrobe_c32.s5 xstrobe_c32.s7 xstrobe_c32.s9 xstrobe_c32.s11 xstrobe_c32.s13 xstrobe_c32.s15 xstrobe_c32.s17 xstrobe_c32.s19 xstrobe_c32.s21 xstrobe_c32.s23 xstrobe_c32.s25 delayed_c32 ck_c32 ckb_c32 i_c32 q_c32 ib_c32 qb_c32 sck0_c32 sck1_c32 sck2_c32 sck3_c32 pad_c64 full_c64 xstrobe_c64.s1 xstrobe_c64.s3 xstrobe_c64.s5 xstrobe_c64.s7 xstrobe_c64.s9 xstrobe_c64.s11 xstrobe_c64.s13 xstrobe_c64.s15 xstrobe_c64.s17 xstrobe_c64.s19 xstrobe_c64.s21 xstrobe_c64.s23 xstrobe_c64.s25 delayed_c64 ck_c64 ckb_c64 i_c64 q_c64 ib_c64 qb_c64 sck0_c64 sck1_c64 sck2_c64 sck3_c64 pad_c96 full_c96 xstrobe_c96.s1 xstrobe_c96.s3 xstrobe_c96.s5 xstrobe_c96.s7 xstrobe_c96.s9 xstrobe_c96.s11 xstrobe_c96.s13 xstrobe_c96.s15 xstrobe_c96.s17 xstrobe_c96.s19 xstrobe_c96.s21 xstrobe_c96.s23 xstrobe_c96.s25 delayed_c96 ck_c96 ckb_c96 i_c96 q_c96 ib_c96 qb_c96 sck0_c96 sck1_c96 sck2_c96 sck3_c96 pad_c127 full_c127 xstrobe_c127.s1 xstrobe_c127.s3 xstrobe_c127.s5 xstrobe_c127.s7 xstrobe_c127.s9 xstrobe_c127.s11 xstrobe_c127.s13 xstrobe_c127.s15 xstrobe_c127.s17 xstrobe_c127.s19 xstrobe_c127.s21 xstrobe_c127.s23 xstrobe_c127.s25 delayed_c127 ck_c127 ckb_c127 i_c127 q_c127 ib_c127 qb_c127 sck0_c127 sck1_c127 sck2_c127 sck3_c127
-tran 1p 2n 0 1p uic
+tran 1p 2n 0 2p uic
 rusage all
 wrdata strobe.txt pad_c0 full_c0 xstrobe_c0.s1 xstrobe_c0.s3 xstrobe_c0.s5 xstrobe_c0.s7 xstrobe_c0.s9 xstrobe_c0.s11 xstrobe_c0.s13 xstrobe_c0.s15 xstrobe_c0.s17 xstrobe_c0.s19 xstrobe_c0.s21 xstrobe_c0.s23 xstrobe_c0.s25 delayed_c0 ck_c0 ckb_c0 i_c0 q_c0 ib_c0 qb_c0 sck0_c0 sck1_c0 sck2_c0 sck3_c0 pad_c32 full_c32 xstrobe_c32.s1 xstrobe_c32.s3 xstrobe_c32.s5 xstrobe_c32.s7 xstrobe_c32.s9 xstrobe_c32.s11 xstrobe_c32.s13 xstrobe_c32.s15 xstrobe_c32.s17 xstrobe_c32.s19 xstrobe_c32.s21 xstrobe_c32.s23 xstrobe_c32.s25 delayed_c32 ck_c32 ckb_c32 i_c32 q_c32 ib_c32 qb_c32 sck0_c32 sck1_c32 sck2_c32 sck3_c32 pad_c64 full_c64 xstrobe_c64.s1 xstrobe_c64.s3 xstrobe_c64.s5 xstrobe_c64.s7 xstrobe_c64.s9 xstrobe_c64.s11 xstrobe_c64.s13 xstrobe_c64.s15 xstrobe_c64.s17 xstrobe_c64.s19 xstrobe_c64.s21 xstrobe_c64.s23 xstrobe_c64.s25 delayed_c64 ck_c64 ckb_c64 i_c64 q_c64 ib_c64 qb_c64 sck0_c64 sck1_c64 sck2_c64 sck3_c64 pad_c96 full_c96 xstrobe_c96.s1 xstrobe_c96.s3 xstrobe_c96.s5 xstrobe_c96.s7 xstrobe_c96.s9 xstrobe_c96.s11 xstrobe_c96.s13 xstrobe_c96.s15 xstrobe_c96.s17 xstrobe_c96.s19 xstrobe_c96.s21 xstrobe_c96.s23 xstrobe_c96.s25 delayed_c96 ck_c96 ckb_c96 i_c96 q_c96 ib_c96 qb_c96 sck0_c96 sck1_c96 sck2_c96 sck3_c96 pad_c127 full_c127 xstrobe_c127.s1 xstrobe_c127.s3 xstrobe_c127.s5 xstrobe_c127.s7 xstrobe_c127.s9 xstrobe_c127.s11 xstrobe_c127.s13 xstrobe_c127.s15 xstrobe_c127.s17 xstrobe_c127.s19 xstrobe_c127.s21 xstrobe_c127.s23 xstrobe_c127.s25 delayed_c127 ck_c127 ckb_c127 i_c127 q_c127 ib_c127 qb_c127 sck0_c127 sck1_c127 sck2_c127 sck3_c127
 quit
