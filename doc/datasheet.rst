@@ -19,7 +19,7 @@ clock-lane replica (``spice/ck_slice.sp``), the channel and the receiver, all tr
 corner that signoff gives. The bench clocks have 54 % duty and Q 8 ps late. The bench first takes
 the model bench's steps (block runs, plant file, the logic closed around it in Icarus, the
 model's picks), which one signoff run makes once a corner for both benches, then runs the RLM
-staircase deck and the lane deck on the logic's delay codes and trim and the model's
+staircase deck (the output stage alone) and the lane deck on the logic's delay codes and trim and the model's
 de-emphasis, strobe, thresholds and neighbour phase. The lane deck sends the pad clocks 1100
 and 0110 with de-emphasis off and 208 PRBS-7 symbols, of which 416 bits are compared. Figures are schematic, from the last whole CI run
 on a clean clone (commit b2a3c1b, ``signoff run``, 42 minutes on 8 cores).

@@ -198,8 +198,9 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - RLM at ss read 0.865 on a four-UI staircase whose levels still droop through the
        channel's transient, against 0.988 in the driver bench.
      - serious
-     - The staircase runs on its own short deck (DQ transmitter, channel, termination) with
-       each level held 32 UI or more and its settling checked.
+     - The staircase runs on its own short deck (the DQ transmitter's output stage, channel,
+       termination), starting settled at level 0, with each level held 32 UI and its settling
+       checked.
      - RLM from the staircase deck inside the lane bench: 0.980, 0.985 and 0.971 at tt, ss
        and ff (schematic).
    * - 20

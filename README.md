@@ -148,8 +148,9 @@ Icarus counts unknown outputs.
 
 `benches/lane.py` takes the model bench's steps (run once a corner for both benches, see below), writes `lane_codes.json`
 from the logic's codes (pin dq0 for the DQ, pin 8 for the clock lane, the logic's trim) and the
-model's picks, runs the staircase deck `benches/staircase.sp` (levels held 32 UI or more, for
-RLM), then the hand-written lane deck `benches/lane.sp`. The deck includes the three slices, the
+model's picks, runs the staircase deck `benches/staircase.sp` (the DQ transmitter's output
+stage with bench sources for its segment muxes, the channel and the termination, levels held
+32 UI, for RLM), then the hand-written lane deck `benches/lane.sp`. The deck includes the three slices, the
 channel and one stimulus file that the script writes (bench sources, register levels, initial
 conditions, stop time), so it can be opened and run by hand from a run folder. It sends the
 pad clocks 1100 and 0110 with de-emphasis off, then 208 PRBS-7 symbols, and prints the lane
