@@ -31,6 +31,27 @@ module akapam_bench;
 
     akapam_logic dut (.*);
 
+    // What the selected pin's pad average depends on. The cocotb detector wakes on this
+    // vector alone, because the words of pins sending PRBS change every 800 ps. A word that
+    // does not repeat every 4 UI reads as no pattern, as the detector itself reads it.
+    logic [3:0]  watched_pin;
+    logic [15:0] watched_msb, watched_lsb;
+    logic        watched_repeats;
+    logic [50:0] detector_inputs;
+
+    always_comb begin
+        watched_pin = 4'd0;
+        for (int p = 0; p < 9; p++)
+            if (detector_select[p]) watched_pin = 4'(p);
+    end
+
+    assign watched_msb     = watched_pin < 4'd8 ? word_msb[16 * watched_pin +: 16] : 16'd0;
+    assign watched_lsb     = watched_pin < 4'd8 ? word_lsb[16 * watched_pin +: 16] : 16'd0;
+    assign watched_repeats = watched_msb == {4{watched_msb[3:0]}} && watched_lsb == {4{watched_lsb[3:0]}};
+    assign detector_inputs = {detector_select, delay_code[24 * watched_pin +: 24], delay_trim, ck_pattern,
+                              watched_pin < 4'd8 ? deemphasis[3 * watched_pin +: 3] : 3'd0, watched_repeats,
+                              watched_repeats ? {watched_msb[3:0], watched_lsb[3:0]} : 8'd0};
+
     always #(CLK_HALF_PS) clk = ~clk;
     always #(WORD_HALF_PS) clk_word = ~clk_word;
 

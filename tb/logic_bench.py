@@ -40,6 +40,15 @@ def bits(value, offset: int, width: int) -> int:
     return (int(value) >> offset) & ((1 << width) - 1)
 
 
+def word_pattern(msb: int, lsb: int) -> list[int] | None:
+    """The four symbols of a 16-symbol half word that repeats every 4 UI, else None."""
+    if msb >> 16 or lsb >> 16 or msb < 0 or lsb < 0:
+        raise ValueError(f"half words are 16 bits, got {msb:#x} and {lsb:#x}")
+    if msb != (msb & 0xF) * 0x1111 or lsb != (lsb & 0xF) * 0x1111:
+        return None
+    return [2 * bits(msb, b, 1) + bits(lsb, b, 1) for b in range(4)]
+
+
 def pin_bits(mask: int) -> list[str]:
     return [PIN_NAMES[p] for p in range(9) if mask >> p & 1]
 
@@ -104,12 +113,11 @@ class Detector:
         self.signature = None
         self.changed_ps = 0.0
         self.shortest_settle_ps = None
+        self.averages = {}
 
     async def run(self):
         dut = self.dut
-        for signal in (dut.detector_select, dut.delay_code, dut.delay_trim, dut.deemphasis, dut.ck_pattern,
-                       dut.word_msb, dut.word_lsb):
-            cocotb.start_soon(self._watch(signal))
+        cocotb.start_soon(self._watch(dut.detector_inputs))
         while True:
             await RisingEdge(dut.compare_strobe)
             self.strobes += 1
@@ -164,12 +172,7 @@ class Detector:
         if pin == CLOCK_PIN:
             slots = int(dut.ck_pattern.value)
             return [3 * bits(slots, slot, 1) for slot in range(4)]
-        msb = bits(dut.word_msb.value, pin * 16, 16)
-        lsb = bits(dut.word_lsb.value, pin * 16, 16)
-        symbols = [2 * bits(msb, b, 1) + bits(lsb, b, 1) for b in range(16)]
-        if symbols != symbols[:4] * 4:
-            return None
-        return symbols[:4]
+        return word_pattern(bits(dut.word_msb.value, pin * 16, 16), bits(dut.word_lsb.value, pin * 16, 16))
 
     def average(self) -> float:
         dut = self.dut
@@ -179,7 +182,7 @@ class Detector:
         if pin is None:
             return self.plant.vdd / 2
         pin = self.miswired.get(pin, pin)
-        codes = [bits(dut.delay_code.value, (pin * 4 + k) * 6, 6) for k in range(4)]
+        packed = bits(dut.delay_code.value, pin * 24, 24)
         trim = int(dut.delay_trim.value)
         deemphasis = 0
         if pin < CLOCK_PIN:
@@ -189,7 +192,13 @@ class Detector:
         pattern = self.pattern(pin)
         if pattern is None:
             return self.plant.prbs_average(pin)
-        return self.plant.average(pin, pattern, codes, trim, deemphasis)
+
+        # a conversion strobes ten times at one setting
+        key = (pin, packed, trim, deemphasis, tuple(pattern))
+        if key not in self.averages:
+            codes = [bits(packed, k * 6, 6) for k in range(4)]
+            self.averages[key] = self.plant.average(pin, pattern, codes, trim, deemphasis)
+        return self.averages[key]
 
     def answer(self) -> int:
         if self.stuck is not None:
