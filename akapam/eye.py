@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import fft as sp_fft
 from scipy.special import ndtr, ndtri
 
 from akapam import channel
@@ -145,6 +146,30 @@ def histogram(values, weights, origin, bins):
     np.add.at(mass, low, weights * (1 - upper))
     np.add.at(mass, low + 1, weights * upper)
     return mass
+
+
+class Spectrum:
+    """A real array with its FFTs, kept by length, for one array convolved with several."""
+
+    def __init__(self, values):
+        self.values = finite_vector("values", values, 1)
+        self._transforms = {}
+
+    def at(self, length):
+        if length not in self._transforms:
+            self._transforms[length] = sp_fft.rfft(self.values, length)
+        return self._transforms[length]
+
+
+def convolve(first, second):
+    """Full convolution of two Spectrum arrays, computed exactly as scipy.signal.fftconvolve does."""
+    a, b = first.values, second.values
+    # fftconvolve multiplies when either input has one point
+    if a.size == 1 or b.size == 1:
+        return a * b
+    size = a.size + b.size - 1
+    length = sp_fft.next_fast_len(size, True)
+    return sp_fft.irfft(first.at(length) * second.at(length), length)[:size]
 
 
 def term_distribution(coefficients, levels, gaussian_below=0.05e-3):

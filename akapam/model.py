@@ -5,10 +5,9 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.signal import fftconvolve
 
 from akapam import eye
-from akapam.plant import Plant
+from akapam.plant import Plant, pad_average, pattern_symbols, slot_voltages
 from akapam.waves import crossings
 
 UI_PS = 50.0
@@ -28,8 +27,20 @@ def write_plant(path, data):
 
 def _knobs(plant, pin, trim):
     """Each knob as (codes it moves, the null it seeks as a function of the codes)."""
+    entry = plant.pin(pin)
+    voltages = {pattern: slot_voltages(entry.level_v, pattern_symbols(pattern), plant.vdd)
+                for pattern in ("1100", "0011", "0110", "1001", "1010", "0101")}
+    times = {}
+
+    # Plant.average of both patterns, the boundary times taken once for the two
     def difference(a, b):
-        return lambda codes: plant.average(pin, a, codes, trim) - plant.average(pin, b, codes, trim)
+        def null(codes):
+            key = tuple(codes)
+            if key not in times:
+                times[key] = plant.boundary_times(pin, codes, trim)
+            return (pad_average(times[key], entry.asymmetry_ps, voltages[a])
+                    - pad_average(times[key], entry.asymmetry_ps, voltages[b]))
+        return null
 
     def clock_phase(codes):
         # 1010 + 0101 against 1110 + 0001 reads (a1 + a2), so the null sits at T1 - T0 = 50 - a
@@ -176,57 +187,108 @@ def _mass_and_origin(values, weights):
     return eye.histogram(values, weights, low, bins), low
 
 
-def _tails(mass, origin, sigma, probability):
-    kernel = eye.gaussian_kernel(sigma)
-    full = fftconvolve(mass, kernel) if kernel.size > 1 else mass
+def _tails(mass, origin, kernel, probability):
+    """Tail points of a mass (an eye.Spectrum) spread by a Gaussian kernel (another)."""
+    full = eye.convolve(mass, kernel) if kernel.values.size > 1 else mass.values
     full = np.clip(full, 0.0, None)
-    return eye.tail_points(full, origin - (kernel.size // 2) * eye.BIN, probability)
+    return eye.tail_points(full, origin - (kernel.values.size // 2) * eye.BIN, probability)
 
 
-def near_patterns(window):
-    """Every symbol pattern of the enumerated window, oldest first: (patterns, symbols)."""
-    count = window + 5
+def _digits(count):
     index = np.arange(4**count)
     return np.stack([(index // 4**(count - 1 - i)) % 4 for i in range(count)], axis=1)
 
 
-def victim_samples(pin, code, boundary, tau, patterns, window, far):
-    """Receive-pad sample of every near pattern at tau after the cursor's nominal transmit boundary.
+def near_patterns(window):
+    """Every symbol pattern of the enumerated window, oldest first, one row a pattern."""
+    return _digits(window + 5)
 
-    Returns the deterministic part (V), the far slots' coefficients and the far-truncation term.
+
+@dataclass
+class NearTerms:
+    """Level changes of every near pattern at one de-emphasis code.
+
+    Rows follow near_patterns. Column i of the data and emphasis changes depends only on the
+    pattern's first i + 2 symbols, so it is kept on those prefixes alone and the samples are
+    summed up the prefix tree.
     """
+
+    code: int
+    window: int
+    levels: np.ndarray      # [symbol][state], from VDD
+    first: np.ndarray       # slot level of the oldest symbol, on prefixes of two
+    data: list
+    emphasis: list
+
+
+def near_terms(pin, code, window):
     levels = pin.levels[code] - pin.vdd
-    state = (patterns[:, :-1] < 2).astype(int)
-    slots = levels[patterns[:, 1:], state]
+    prefixes = _digits(2)
+    first = levels[prefixes[:, 1], (prefixes[:, 0] < 2).astype(int)]
+    data, emphasis = [], []
+    for i in range(1, window + 4):
+        prefixes = _digits(i + 2)
+        state = (prefixes[:, :-1] < 2).astype(int)
+        symbol, before = prefixes[:, i + 1], prefixes[:, i]
+        previous_state, now_state = state[:, i - 1], state[:, i]
+        data.append(levels[symbol, previous_state] - levels[before, previous_state])
+        emphasis.append(levels[symbol, now_state] - levels[symbol, previous_state])
+    return NearTerms(code, window, levels, first, data, emphasis)
+
+
+@dataclass
+class VictimSteps:
+    """Step values of one cursor boundary and sampling time, the same for every code."""
+
+    first: float
+    near: list              # (data rising, data falling, emphasis rising, emphasis falling) a column
+    coefficients: np.ndarray
+    end: float
+
+
+def victim_steps(pin, boundary, tau, window, far):
+    """Steps of the near slots, the far slots' coefficients and the step left at the far end."""
     first = -window - 1
-    values = np.full(patterns.shape[0], pin.vdd)
 
     def when(m):
         phase = (boundary + m) % 4
         return phase, tau - m * eye.UI - pin.shifts[phase]
 
-    phase, offset = when(first)
-    values += slots[:, 0] * pin.average_step(phase, offset)
-    for i in range(1, patterns.shape[1] - 1):
-        m = first + i
-        phase, offset = when(m)
-        symbol, before = patterns[:, i + 1], patterns[:, i]
-        previous_state, now_state = state[:, i - 1], state[:, i]
-        data = levels[symbol, previous_state] - levels[before, previous_state]
-        emphasis = levels[symbol, now_state] - levels[symbol, previous_state]
-        values += np.where(data > 0, pin.step("data", True, phase, offset), pin.step("data", False, phase, offset)) * data
-        values += np.where(emphasis > 0, pin.step("emphasis", True, phase, offset),
-                           pin.step("emphasis", False, phase, offset)) * emphasis
+    start = pin.average_step(*when(first))
+    near = []
+    for i in range(1, window + 4):
+        phase, offset = when(first + i)
+        near.append((pin.step("data", True, phase, offset), pin.step("data", False, phase, offset),
+                     pin.step("emphasis", True, phase, offset), pin.step("emphasis", False, phase, offset)))
 
-    far = np.arange(first - 1, first - 1 - far, -1)
-    coefficients = []
-    for m in far:
-        phase, offset = when(m)
-        next_phase, next_offset = when(m + 1)
-        coefficients.append(pin.average_step(phase, offset) - pin.average_step(next_phase, next_offset))
-    end_phase, end_offset = when(far[-1])
-    truncated = levels.mean() * (pin.dc_gain - pin.average_step(end_phase, end_offset))
-    return values + truncated, np.array(coefficients)
+    # average steps of slots first down to first - far, each phase's curves read at once
+    slots = np.arange(first, first - far - 1, -1)
+    phases = (boundary + slots) % 4
+    offsets = tau - slots * eye.UI - pin.shifts[phases]
+    average = np.zeros(slots.size)
+    for phase in range(4):
+        mine = phases == phase
+        average[mine] = 0.5 * (pin.step("data", True, phase, offsets[mine])
+                               + pin.step("data", False, phase, offsets[mine]))
+    return VictimSteps(start, near, average[1:] - average[:-1], average[-1])
+
+
+def victim_samples(pin, terms, steps):
+    """Receive-pad sample of every near pattern at one cursor boundary and time (VictimSteps).
+
+    Returns the deterministic part (V) with the far-truncation term, and the far slots' coefficients.
+    """
+    if len(steps.near) != len(terms.data):
+        raise ValueError(f"steps of {len(steps.near)} near columns for terms of {len(terms.data)}")
+    values = np.full(terms.first.size, pin.vdd)
+    values += terms.first * steps.first
+    for data, emphasis, (data_up, data_down, emphasis_up, emphasis_down) in zip(terms.data, terms.emphasis,
+                                                                                 steps.near):
+        values = np.repeat(values, 4)
+        values += np.where(data > 0, data_up, data_down) * data
+        values += np.where(emphasis > 0, emphasis_up, emphasis_down) * emphasis
+    truncated = terms.levels.mean() * (pin.dc_gain - steps.end)
+    return values + truncated, steps.coefficients
 
 
 def aggressor_coefficients(pin, tau, phase_offset, span):
@@ -253,7 +315,9 @@ def statistical_eye(pin, codes, phases, settings=EyeSettings()):
     taus = crossing + np.arange(settings.points) * eye.UI / settings.points
     patterns = near_patterns(settings.window)
     cursor = patterns[:, settings.window + 2]
+    chosen = [cursor == symbol for symbol in range(4)]
     weights = np.full(patterns.shape[0], 4.0 / patterns.shape[0])
+    terms = [near_terms(pin, code, settings.window) for code in codes]
     aggressor_levels = pin.vdd * np.arange(4) / 3
     noise = settings.noise_mv * 1e-3
     shape = (len(codes), len(phases), 4, taus.size, 3)
@@ -264,36 +328,42 @@ def statistical_eye(pin, codes, phases, settings=EyeSettings()):
         for t_index, tau in enumerate(taus):
             crosstalk = []
             for offset in phases:
-                aggregate, origin, variance = np.array([1.0]), 0.0, 0.0
+                aggregate, origin, variance = eye.Spectrum([1.0]), 0.0, 0.0
                 if pin.aggressor is not None:
                     for row in aggressor_coefficients(pin, tau, offset, span):
                         part, part_origin, part_sigma = eye.term_distribution(row, aggressor_levels)
-                        aggregate = fftconvolve(aggregate, part)
+                        aggregate = eye.Spectrum(eye.convolve(aggregate, eye.Spectrum(part)))
                         origin += part_origin
                         variance += part_sigma**2
                 crosstalk.append((aggregate, origin, variance))
 
+            steps = victim_steps(pin, k, tau, settings.window, settings.far)
+            steps_later = victim_steps(pin, k, tau + 0.5e-12, settings.window, settings.far)
             for c_index, code in enumerate(codes):
-                values, coefficients = victim_samples(pin, code, k, tau, patterns, settings.window, settings.far)
-                later, _ = victim_samples(pin, code, k, tau + 0.5e-12, patterns, settings.window, settings.far)
+                values, coefficients = victim_samples(pin, terms[c_index], steps)
+                later, _ = victim_samples(pin, terms[c_index], steps_later)
                 far_levels = (pin.levels[code] - pin.vdd).ravel()
                 far_mass, far_origin, far_sigma = eye.term_distribution(coefficients, far_levels)
+                far_mass = eye.Spectrum(far_mass)
                 per_symbol = []
-                for symbol in range(4):
-                    chosen = cursor == symbol
-                    mass, origin = _mass_and_origin(values[chosen], weights[chosen])
-                    slope = np.sqrt(np.mean(((later[chosen] - values[chosen]) / 0.5e-12) ** 2))
-                    per_symbol.append((fftconvolve(mass, far_mass), origin + far_origin, slope))
+                for mine in chosen:
+                    mass, origin = _mass_and_origin(values[mine], weights[mine])
+                    slope = np.sqrt(np.mean(((later[mine] - values[mine]) / 0.5e-12) ** 2))
+                    per_symbol.append((eye.Spectrum(eye.convolve(eye.Spectrum(mass), far_mass)),
+                                       origin + far_origin, slope))
 
                 for f_index, (aggregate, aggregate_origin, variance) in enumerate(crosstalk):
                     rest = far_sigma**2 + variance
+                    # every symbol shares the kernel without noise and jitter
+                    plain = eye.Spectrum(eye.gaussian_kernel(math.sqrt(rest)))
                     tails = []
                     for mass, origin, slope in per_symbol:
-                        total = np.clip(fftconvolve(mass, aggregate), 0.0, None)
+                        total = eye.Spectrum(np.clip(eye.convolve(mass, aggregate), 0.0, None))
                         start = origin + aggregate_origin
                         jitter = slope * settings.jitter_ps * 1e-12
-                        tails.append((_tails(total, start, math.sqrt(rest + noise**2 + jitter**2), settings.probability),
-                                      _tails(total, start, math.sqrt(rest), settings.probability)))
+                        spread = eye.Spectrum(eye.gaussian_kernel(math.sqrt(rest + noise**2 + jitter**2)))
+                        tails.append((_tails(total, start, spread, settings.probability),
+                                      _tails(total, start, plain, settings.probability)))
                     for e in range(3):
                         where = (c_index, f_index, k, t_index, e)
                         noisy[where] = tails[e + 1][0][0] - tails[e][0][1]

@@ -14,7 +14,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread. With more, idle OpenBLAS threads spin through the channel's thousands of
+# small matrix exponentials, which cost about 40 CPU seconds a corner instead of one.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))

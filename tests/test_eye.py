@@ -92,3 +92,28 @@ def test_histogram_splits_between_bins():
     assert mass.tolist() == pytest.approx([0.75, 0.25, 0, 0])
     with pytest.raises(ValueError):
         eye.histogram([10 * eye.BIN], [1.0], 0.0, 4)
+
+
+def test_convolve_matches_the_direct_sum_and_fftconvolve():
+    from scipy.signal import fftconvolve
+
+    rng = np.random.default_rng(5)
+    first, second = rng.random(301), rng.random(47)
+    kept = eye.Spectrum(first)
+    result = eye.convolve(kept, eye.Spectrum(second))
+    assert result == pytest.approx(np.convolve(first, second), abs=1e-12)
+    assert np.array_equal(result, fftconvolve(first, second))
+    # the first array's transform is kept and serves the next partner of the same length
+    assert np.array_equal(eye.convolve(kept, eye.Spectrum(second[::-1])), fftconvolve(first, second[::-1]))
+    assert np.array_equal(eye.convolve(eye.Spectrum([2.0]), kept), 2.0 * first)
+    assert eye.convolve(eye.Spectrum([0.0, 1.0]), eye.Spectrum([3.0, 4.0])) == pytest.approx([0.0, 3.0, 4.0],
+                                                                                            abs=1e-12)
+
+
+def test_spectrum_refuses_empty_or_non_finite_values():
+    with pytest.raises(ValueError):
+        eye.Spectrum([])
+    with pytest.raises(ValueError):
+        eye.Spectrum([1.0, np.nan])
+    with pytest.raises(ValueError):
+        eye.Spectrum(None)

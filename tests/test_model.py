@@ -141,3 +141,61 @@ def test_lane_eye_of_a_clean_pin_is_open_and_errorless():
     assert errors == 0
     _, _, wrong = model.lane_eye(dq, edges, table, 10, 0, symbols, streams, 0.0, [0, 0, 63])
     assert wrong > 0
+
+
+def skewed_pin():
+    """A pin whose rising, falling and de-emphasis steps all differ and settle slowly, with phase shifts."""
+    dq = ideal_pin(edge=20e-12)
+    dq.data[0] = np.clip((dq.grid - 56e-12) / 14e-12 + 0.5, 0, 1)
+    dq.data *= 1 - 0.1 * np.exp(-np.clip(dq.grid - 50e-12, 0, None) / 150e-12)
+    dq.emphasis[1] = 0.8 * np.clip((dq.grid - 50e-12) / 30e-12 + 0.5, 0, 1)
+    dq.emphasis[0] = 0.6 * np.clip((dq.grid - 60e-12) / 30e-12 + 0.5, 0, 1)
+    dq.levels[3] += np.array([0.0, 0.01])[None, :] * np.arange(4)[:, None] / 3
+    dq.shifts = np.array([0.0, 1e-12, -2e-12, 0.5e-12])
+    return dq
+
+
+def direct_samples(pin, code, boundary, tau, window, far):
+    """The sample of each near pattern summed slot by slot, and the far coefficients."""
+    levels = pin.levels[code] - pin.vdd
+    first = -window - 1
+
+    def when(m):
+        phase = (boundary + m) % 4
+        return phase, tau - m * eye.UI - pin.shifts[phase]
+
+    samples = []
+    for pattern in model.near_patterns(window):
+        state = [int(s < 2) for s in pattern[:-1]]
+        value = pin.vdd + levels[pattern[1], state[0]] * pin.average_step(*when(first))
+        for i in range(1, len(pattern) - 1):
+            phase, offset = when(first + i)
+            data = levels[pattern[i + 1], state[i - 1]] - levels[pattern[i], state[i - 1]]
+            emphasis = levels[pattern[i + 1], state[i]] - levels[pattern[i + 1], state[i - 1]]
+            value += data * pin.step("data", data > 0, phase, offset)
+            value += emphasis * pin.step("emphasis", emphasis > 0, phase, offset)
+        samples.append(value)
+    coefficients = [pin.average_step(*when(m)) - pin.average_step(*when(m + 1))
+                    for m in range(first - 1, first - 1 - far, -1)]
+    end = pin.average_step(*when(first - far))
+    return np.array(samples) + levels.mean() * (pin.dc_gain - end), np.array(coefficients)
+
+
+@pytest.mark.parametrize("code, boundary, tau", [(0, 1, 70e-12), (3, 2, 85e-12), (3, 3, 98e-12)])
+def test_victim_samples_equal_the_slot_by_slot_sum(code, boundary, tau):
+    dq = skewed_pin()
+    steps = model.victim_steps(dq, boundary, tau, 1, 6)
+    values, coefficients = model.victim_samples(dq, model.near_terms(dq, code, 1), steps)
+    expected, expected_coefficients = direct_samples(dq, code, boundary, tau, 1, 6)
+    assert values.shape == (4**6,)
+    assert values == pytest.approx(expected, abs=1e-12)
+    assert coefficients == pytest.approx(expected_coefficients, abs=1e-12)
+    # the samples span the levels and the far slots reach millivolts, so a swapped edge or sign shows
+    assert np.ptp(values) > 0.3
+    assert np.abs(coefficients).max() > 1e-3
+
+
+def test_victim_samples_refuse_terms_of_another_window():
+    dq = skewed_pin()
+    with pytest.raises(ValueError):
+        model.victim_samples(dq, model.near_terms(dq, 0, 2), model.victim_steps(dq, 0, 70e-12, 1, 6))
