@@ -152,7 +152,11 @@ class Spectrum:
     """A real array with its FFTs, kept by length, for one array convolved with several."""
 
     def __init__(self, values):
-        self.values = finite_vector("values", values, 1)
+        values = np.asarray(values, dtype=float)
+        # one sum serves as the finiteness check, since the statistical eye makes a hundred thousand
+        if values.ndim != 1 or values.size == 0 or not np.isfinite(values.sum()):
+            raise ValueError(f"a spectrum needs a finite one-dimensional array, got shape {values.shape}")
+        self.values = values
         self._transforms = {}
 
     def at(self, length):
@@ -212,13 +216,17 @@ def tail_points(mass, origin, probability):
     if total <= 0:
         raise ValueError("empty distribution")
     below = cumulative / total
-    above = 1.0 - np.concatenate([[0.0], below[:-1]])
-    grid = origin + np.arange(mass.size) * BIN
-    low_index = np.searchsorted(below, probability)
-    high_index = np.flatnonzero(above >= probability)
-    if low_index >= mass.size or high_index.size == 0:
+    low_index = int(np.searchsorted(below, probability))
+
+    # the mass from bin j up is 1 - below[j - 1], and all of it from the first bin
+    above = np.empty(below.size)
+    above[0] = 1.0
+    np.subtract(1.0, below[:-1], out=above[1:])
+    reached = (above >= probability)[::-1]
+    high_index = reached.size - 1 - int(np.argmax(reached))
+    if low_index >= below.size or not reached[reached.size - 1 - high_index]:
         raise ValueError("the probability lies outside the distribution")
-    return float(grid[low_index]), float(grid[high_index[-1]])
+    return float(origin + low_index * BIN), float(origin + high_index * BIN)
 
 
 def q_factor(probability):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from akapam import eye
-from akapam.plant import Plant, pad_average, pattern_symbols, slot_voltages
+from akapam.plant import Plant, checked_pad_average, pattern_symbols, slot_voltages
 from akapam.waves import crossings
 
 UI_PS = 50.0
@@ -38,8 +38,8 @@ def _knobs(plant, pin, trim):
             key = tuple(codes)
             if key not in times:
                 times[key] = plant.boundary_times(pin, codes, trim)
-            return (pad_average(times[key], entry.asymmetry_ps, voltages[a])
-                    - pad_average(times[key], entry.asymmetry_ps, voltages[b]))
+            return (checked_pad_average(times[key], entry.asymmetry_ps, voltages[a])
+                    - checked_pad_average(times[key], entry.asymmetry_ps, voltages[b]))
         return null
 
     def clock_phase(codes):

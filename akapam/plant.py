@@ -106,6 +106,11 @@ def pad_average(times, asymmetry, voltages) -> float:
     voltages = finite_vector("slot voltages", voltages, PHASES)
     if voltages.size % PHASES:
         raise ValueError(f"a pattern needs a multiple of {PHASES} slots, got {voltages.size}")
+    return checked_pad_average(times, asymmetry, voltages)
+
+
+def checked_pad_average(times: np.ndarray, asymmetry: np.ndarray, voltages: np.ndarray) -> float:
+    """pad_average of arrays already checked, for searches that call it many thousand times."""
     period = PERIOD_PS * voltages.size / PHASES
 
     starts = []
