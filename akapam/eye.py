@@ -153,7 +153,8 @@ class Spectrum:
 
     def __init__(self, values):
         values = np.asarray(values, dtype=float)
-        # one sum serves as the finiteness check, since the statistical eye makes a hundred thousand
+        # One sum stands in for a check of every element, because the statistical eye builds
+        # about a hundred thousand of these.
         if values.ndim != 1 or values.size == 0 or not np.isfinite(values.sum()):
             raise ValueError(f"a spectrum needs a finite one-dimensional array, got shape {values.shape}")
         self.values = values

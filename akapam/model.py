@@ -213,8 +213,6 @@ class NearTerms:
     summed up the prefix tree.
     """
 
-    code: int
-    window: int
     levels: np.ndarray      # [symbol][state], from VDD
     first: np.ndarray       # slot level of the oldest symbol, on prefixes of two
     data: list
@@ -233,7 +231,7 @@ def near_terms(pin, code, window):
         previous_state, now_state = state[:, i - 1], state[:, i]
         data.append(levels[symbol, previous_state] - levels[before, previous_state])
         emphasis.append(levels[symbol, now_state] - levels[symbol, previous_state])
-    return NearTerms(code, window, levels, first, data, emphasis)
+    return NearTerms(levels, first, data, emphasis)
 
 
 @dataclass
