@@ -1,18 +1,17 @@
 # Logic bench and model steps: CPU time
 
-The logic bench took 678 CPU seconds at tt, and the model bench's Python steps (the model step
-and the logic closed around the plant) took 150 to 175 CPU seconds a corner. Neither figure came
-from the circuit: most of it was Python woken far more often than the answers need, and BLAS
-threads spinning. Every case, check and printed figure is unchanged, and the eye arrays are
-equal bit for bit.
+The logic bench took 624 to 678 CPU seconds at tt, and the model bench's Python steps (the logic
+closed around the plant and the model step) 160 to 180 CPU seconds a corner. Much of it went to
+Python woken far more often than its answers need, and to spinning BLAS threads. Every case,
+check and printed figure is unchanged, and the eye arrays are equal bit for bit.
 
 ## Logic bench
 
 **Cause.** In `wrong_select` the logic sends PRBS on the pins it is not correcting, so
 `word_msb` and `word_lsb` change every 800 ps. The cocotb detector watched both buses, along
 with the select, codes, trim, de-emphasis and clock pattern, and rebuilt its settling signature
-on every change: about 260,000 wakes in 103 us of simulated time, and 323 of the 678 seconds.
-The signature itself only depends on the selected pin.
+on every change. That made about 260,000 wakes in 103 us of simulated time, which took 323 of
+the 678 seconds. The signature itself only depends on the selected pin.
 
 **Fix.** The bench top (`tb/akapam_bench.sv`) forms `detector_inputs` from the select, the
 selected pin's codes and de-emphasis, the trim, the clock pattern and the selected pin's 4-UI
@@ -22,17 +21,16 @@ signature on each wake, so the settling time is taken at the same instants as be
 average is also kept per setting, since a conversion strobes ten times at one setting, and the
 delay codes are read once a strobe instead of four times.
 
-| case | before (s) | after (s) |
-|---|---|---|
-| wrong_select | 322.6 | 55.8 |
-| deemphasis_7 | 93.0 | 76.4 |
-| nominal_tt, nominal_ss, nominal_ff | 47.3, 47.5, 44.7 | 34.7, 36.9, 35.1 |
-| beyond_range, iq_window | 44.9, 45.0 | 33.9, 34.5 |
-| all 13 cases, bench CPU | 678 | 348 |
+| run | bench CPU before (s) | after (s) | wrong_select before, after (s) |
+|---|---|---|---|
+| first pair | 678 | 348 | 322.6, 55.8 |
+| second pair | 624 | 308 | 314.7, 48.3 |
 
-Case times are cocotb's real time of each case, and the bench figure is `/usr/bin/time` user
-time of `signoff sim signoff/akapam.toml logic --corner tt`, on a host with all eight cores
-busy. The bench printed the same lines before and after (`failures = 0`, `cases = 13`,
+The bench figures are `/usr/bin/time` user time of `signoff sim signoff/akapam.toml logic
+--corner tt` on a host with all eight cores busy, the case figures cocotb's real time. The
+"before" runs are commit 560ce47, the "after" runs commits 0485bf8 (first pair) and 75392f4
+(second). The other cases moved by a few seconds each, about as much as the load moves them from
+run to run. The bench printed the same lines before and after (`failures = 0`, `cases = 13`,
 `reset_unknown_outputs = 0`, `correction_us = 113.79`, `skew_ps = 0.634`, `duty_pct = 0.665`),
 and every case wrote the same record.
 
@@ -57,11 +55,12 @@ now runs up the prefix tree (16, 64, and on to 16,384 partial sums), with the ad
 same order. The step values of one boundary and time are read once for every code, and the 120
 far slots are read as one array a phase.
 
-**Convolutions.** Each point took about 800 calls of `scipy.signal.fftconvolve`. `eye.convolve`
-does the same transforms through `scipy.fft`, and `eye.Spectrum` keeps each array's transform
-by length, so a symbol's mass convolved with eight aggressor phases is transformed once per
-length. The kernel without noise and jitter is built once for the four symbols. The result is
-the same as from `fftconvolve`, including its plain product when one input has a single point.
+**Convolutions.** Each cursor boundary and sampling time took about 800 calls of
+`scipy.signal.fftconvolve`. `eye.convolve` does the same transforms through `scipy.fft`, and
+`eye.Spectrum` keeps each array's transform by length, so a symbol's mass convolved with eight
+aggressor phases is transformed once per length. The kernel without noise and jitter is built
+once for the four symbols. The result is the same as from `fftconvolve`, including its plain
+product when one input has a single point.
 
 **Settle search.** The exact nulls of dq0 compare two pad averages at each trial code, and now
 take the boundary times once for both and the slot voltages once per pattern. The codes are the
@@ -73,11 +72,13 @@ same for dq0 and the clock lane at every trim and corner.
 | ss | 47, 40 | 128, 35 |
 | ff | 48, 42 | 112, 35 |
 
-These are the bench's own "CPU s by step" figures from `python3 benches/model.py model` on copies
-of the block-run folders of the CI run of commit b2a3c1b, the code before and after run side by
-side on the same host. The logic step gains little, because it is the nominal correction on
-Icarus. The printed figures, the log lines, `plant.json` and `model.json` were the same before
-and after at all three corners, and the printed figures equal those of the CI run. Before the
-whole runs, `model.statistical_eye` was run on the CI run's tt DQ pin (three codes, three
-aggressor phases) and on the clock lane, with the old and the new code: the noisy, clean and
-centre arrays were equal bit for bit, in 20.5 and 6.6 CPU s.
+These are the bench's own "CPU s by step" figures from `python3 benches/model.py model` on
+copies of the block-run folders of the CI run of commit b2a3c1b, commits 560ce47 and 75392f4 run
+side by side on the same host. An earlier pair, before the tail points and the settle search's
+pad averages were trimmed (commit 018a982), gave 130 to 42, 112 to 36 and 95 to 28 s for the
+model step. The logic step gains little, because it is the nominal correction on Icarus. The
+printed figures, the log lines, `plant.json` and `model.json` were the same before and after at
+all three corners, and the printed figures equal those of the CI run. Before the whole runs,
+`model.statistical_eye` was run on the CI run's tt DQ pin (three codes, three aggressor phases)
+and on the clock lane, with the old and the new code, and the noisy, clean and centre arrays
+were equal bit for bit (20.5 and 6.6 CPU s).
