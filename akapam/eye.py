@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import fft as sp_fft
 from scipy.special import ndtr, ndtri
 
 from akapam import channel
@@ -147,6 +148,35 @@ def histogram(values, weights, origin, bins):
     return mass
 
 
+class Spectrum:
+    """A real array with its FFTs, kept by length, for one array convolved with several."""
+
+    def __init__(self, values):
+        values = np.asarray(values, dtype=float)
+        # One sum stands in for a check of every element, because the statistical eye builds
+        # about a hundred thousand of these.
+        if values.ndim != 1 or values.size == 0 or not np.isfinite(values.sum()):
+            raise ValueError(f"a spectrum needs a finite one-dimensional array, got shape {values.shape}")
+        self.values = values
+        self._transforms = {}
+
+    def at(self, length):
+        if length not in self._transforms:
+            self._transforms[length] = sp_fft.rfft(self.values, length)
+        return self._transforms[length]
+
+
+def convolve(first, second):
+    """Full convolution of two Spectrum arrays, computed exactly as scipy.signal.fftconvolve does."""
+    a, b = first.values, second.values
+    # fftconvolve multiplies when either input has one point
+    if a.size == 1 or b.size == 1:
+        return a * b
+    size = a.size + b.size - 1
+    length = sp_fft.next_fast_len(size, True)
+    return sp_fft.irfft(first.at(length) * second.at(length), length)[:size]
+
+
 def term_distribution(coefficients, levels, gaussian_below=0.05e-3):
     """Distribution of sum_m c_m x_m, the x_m independent and uniform over `levels`.
 
@@ -187,13 +217,17 @@ def tail_points(mass, origin, probability):
     if total <= 0:
         raise ValueError("empty distribution")
     below = cumulative / total
-    above = 1.0 - np.concatenate([[0.0], below[:-1]])
-    grid = origin + np.arange(mass.size) * BIN
-    low_index = np.searchsorted(below, probability)
-    high_index = np.flatnonzero(above >= probability)
-    if low_index >= mass.size or high_index.size == 0:
+    low_index = int(np.searchsorted(below, probability))
+
+    # the mass from bin j up is 1 - below[j - 1], and all of it from the first bin
+    above = np.empty(below.size)
+    above[0] = 1.0
+    np.subtract(1.0, below[:-1], out=above[1:])
+    reached = (above >= probability)[::-1]
+    high_index = reached.size - 1 - int(np.argmax(reached))
+    if low_index >= below.size or not reached[reached.size - 1 - high_index]:
         raise ValueError("the probability lies outside the distribution")
-    return float(grid[low_index]), float(grid[high_index[-1]])
+    return float(origin + low_index * BIN), float(origin + high_index * BIN)
 
 
 def q_factor(probability):
