@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan. Each finding below was worked as a concrete case, the plan was
-fixed where it held, and no requirement was eased. A second reading of the plan added the last
-two rows. The last column names the run that covers the row today, or says that the part it
+The plan was reviewed before any circuit was drawn, against the specification and the plan
+alone. Each finding below was worked as a concrete case, the plan was fixed where it held, and
+no requirement was eased. Later readings of the plan and of the first lane added rows 15 to 30. The last column names the run that covers the row today, or says that the part it
 needs is not built yet; those rows stand in ``signoff/pending``.
 
 .. list-table::
@@ -287,3 +286,17 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        load (1.8 ps at ss), the clock receiver (-1.7 ps at ss) and the strobe line's stretch of
        the high time (up to 3.0 ps at ff); the path is 2.7 to 3.1 ps off at ss and ff. Not
        fixed yet: listed as ``receive_clock_quadrature``; it is behind the ss bit errors.
+   * - 30
+     - The logic bench took 624 to 678 CPU s at tt, 315 to 323 s of it in ``wrong_select``,
+       whose cocotb detector woke on every word of the pins sending PRBS. The model steps took
+       112 to 128 CPU s a corner, about 40 s of them in idle OpenBLAS threads.
+     - minor
+     - The detector wakes on the selected pin's inputs alone (``detector_inputs`` in the
+       bench top). The model and lane benches run one BLAS thread, and the statistical eye
+       shares step values and transforms across codes, phases and symbols with its arithmetic
+       unchanged.
+     - Logic bench at tt: 308 CPU s against 624 under the same load (``wrong_select`` 48 s
+       against 315). Model step 28, 35 and 35 CPU s at tt, ss and ff against 118, 128 and
+       112, from the block runs of the CI run of commit b2a3c1b. Printed figures, case
+       records, ``plant.json`` and ``model.json`` unchanged
+       (``doc/notes/logic-bench-cpu.md``).
