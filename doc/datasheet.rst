@@ -21,8 +21,9 @@ the model bench's steps (block runs, plant file, the logic closed around it in I
 model's picks), which one signoff run makes once a corner for both benches, then runs the RLM
 staircase deck (the output stage alone) and the lane deck on the logic's delay codes and trim and the model's
 de-emphasis, strobe, thresholds and neighbour phase. The lane deck sends the pad clocks 1100
-and 0110 with de-emphasis off and 208 PRBS-7 symbols, of which 416 bits are compared. Figures are schematic, from the last whole CI run
-on a clean clone (commit b2a3c1b, ``signoff run``, 42 minutes on 8 cores).
+and 0110 with de-emphasis off and 208 PRBS-7 symbols, of which 416 bits are compared. Figures
+are schematic, from the last whole CI run on a clean clone (commit 3fb5585, ``signoff run``,
+29 minutes on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -38,19 +39,19 @@ on a clean clone (commit b2a3c1b, ``signoff run``, 42 minutes on 8 cores).
      - 54 33 32 12 / 53 36 32 16 / 3
      -
    * - model picks: strobe, thresholds, de-emphasis, neighbour offset
-     - 126, 20 34 48, 2, 11.1 ps
-     - 87, 19 33 48, 2, 34.4 ps
-     - 126, 21 35 48, 2, 48.2 ps
+     - 125, 20 34 48, 2, 11.1 ps
+     - 87, 19 33 48, 2, 40.6 ps
+     - 124, 21 35 48, 2, 48.2 ps
      -
    * - bit errors, of bits compared
-     - 1 of 416
-     - 15 of 416
+     - 0 of 416
+     - 16 of 416
      - 0 of 416
      - 0
    * - eye height, worst of 4 phases by 3 eyes (mV)
-     - 32.5
-     - 21.8
-     - 31.7
+     - 36.1
+     - 20.7
+     - 35.4
      - at least 16
    * - eye width (UI)
      - 0.53
@@ -58,19 +59,19 @@ on a clean clone (commit b2a3c1b, ``signoff run``, 42 minutes on 8 cores).
      - 0.54
      - at least 0.25
    * - residual quadrature skew at the pad (ps)
-     - 0.44
-     - 0.27
+     - 0.43
+     - 0.26
      - 1.10
      - at most 2.5
    * - residual duty error at the pad (%)
      - 0.72
-     - 0.99
-     - 0.88
+     - 0.98
+     - 0.92
      - at most 2
    * - RLM at the pad, de-emphasis off (staircase deck)
-     - 0.978
-     - 0.985
-     - 0.970
+     - 0.981
+     - 0.986
+     - 0.975
      - at least 0.92
    * - energy (pJ/b)
      - 0.181
@@ -79,30 +80,30 @@ on a clean clone (commit b2a3c1b, ``signoff run``, 42 minutes on 8 cores).
      - at most 1.1 at tt
    * - model eye height / width on the same symbols (mV / UI)
      - 45.2 / 0.57
-     - 41.1 / 0.56
-     - 45.4 / 0.58
+     - 42.2 / 0.55
+     - 45.3 / 0.58
      -
    * - model against transistors, height / width (%)
-     - 38.9 / 6.1
-     - 88.4 / 13.3
-     - 43.5 / 7.6
+     - 25.3 / 6.2
+     - 103.2 / 11.4
+     - 27.9 / 7.7
      - at most 20
    * - sampling clocks 0-1, 1-2, 2-3, 3-0 (ps)
-     - 51.2 49.6 50.1 49.0
+     - 51.3 49.5 50.3 49.0
      - 48.8 52.6 46.6 51.9
-     - 52.9 47.8 51.8 47.5
+     - 53.0 47.7 51.9 47.4
      - 50 each
    * - CPU seconds, whole bench (transistor lane)
-     - 2,227 (1,383)
-     - 1,370 (1,115)
-     - 2,349 (1,479)
+     - 1,324 (1,306)
+     - 1,486 (1,092)
+     - 1,441 (1,423)
      - 1,800 (budget)
 
-The lane decides 1, 15 and 0 of 416 bits wrong at tt, ss and ff with its eyes at the sampling
-clocks' crossings open by 21.8 mV or more. The slicer decides on the pad some picoseconds after
-its clock's crossing and the receive clock path spaces the sampling clocks up to 3 ps unevenly
-at ss and ff, and the model leaves both out, so its picks put the decisions 8 to 9 ps after the
-eye centre and its eye height is 39 to 88 % above the transistors'
+The lane decides 0, 16 and 0 of 416 bits wrong at tt, ss and ff with its eyes at the sampling
+clocks' crossings open by 20.7 mV or more. The slicer decides on the pad some picoseconds after
+its clock's crossing and the receive clock path spaces the sampling clocks 46.6 to 52.6 ps at
+ss, and the model leaves both out, so at ss its picks put the phase-2 decisions late in the eye,
+and its eye height is 25 to 103 % above the transistors'
 (``doc/notes/model-receive-timing.md``, ``doc/notes/strongarm-trim-lane.md``). The energy splits
 into 0.075 pJ/b for the DQ transmitter, 0.078 for its termination, 0.005 for the slicers and
 ladder, and an eighth of the clock lane's supplies (tt).
@@ -365,7 +366,8 @@ latch compares the average with a 10-bit R-2R DAC (2.5 kohm ladder, 20 fF output
 approximation at 625 MHz after 32 settling cycles. The ``detector`` bench drives the pad from a
 40 ohm source with 12 ps edges and converts pattern and complement pairs inside the transient,
 the approximation register running in Icarus through ``d_cosim``, with the boundary into slot 2
-moved by -6, +3 and +7 ps (schematic, CI run).
+moved by -6, +3 and +7 ps (schematic, CI run of commit 3fb5585). The converter deck steps at up
+to 3 ps and the DAC deck at up to 25 ps (``doc/notes/detector-time-step.md``).
 
 .. list-table::
    :header-rows: 1
@@ -393,12 +395,12 @@ moved by -6, +3 and +7 ps (schematic, CI run).
    * - comparator offset before trim (mV)
      - 5.63
      - 4.72
-     - 7.21
+     - 6.67
      - reported
    * - DAC DNL, largest (LSB)
-     - 0.027
-     - 0.154
-     - 0.067
+     - 0.029
+     - 0.153
+     - 0.068
      - under 0.5
    * - ripple at 5 / 2.5 GHz, peak to peak (mV)
      - 0.097 / 0.402
@@ -406,9 +408,9 @@ moved by -6, +3 and +7 ps (schematic, CI run).
      - 0.249 / 1.023
      - 0.3 at 2.5 GHz
    * - CPU seconds
-     - 796
-     - 832
-     - 806
+     - 525
+     - 539
+     - 550
      -
 
 The offset figure is from the nominal devices. With mismatch, the ``mismatch`` bench gives
@@ -452,14 +454,14 @@ same CI run:
      - 0
      - 0
    * - stretch: eye height at 1e-12, 0.5 mV rms noise and 0.4 ps rms jitter (mV)
-     - 2.52
-     - -1.81
-     - 4.60
+     - 2.82
+     - -1.76
+     - 4.71
      - at least 10
    * - PRBS-7 eye at the picks, lane definitions (mV / UI)
-     - 37.9 / 0.55
-     - 38.2 / 0.54
-     - 39.2 / 0.56
+     - 38.0 / 0.55
+     - 39.4 / 0.54
+     - 39.3 / 0.56
      -
 
 The 1e-12 eye is an estimate from the model with the noise and jitter named, not a measured

@@ -174,10 +174,10 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        420 compared bits, the staircase on a short deck of its own.
      - Every bench logs its CPU seconds by step. The bench sources are tanh-edged B sources
        (no breakpoints), the decks use KLU, the warm-up word is gone, and the model and lane
-       benches share the model's steps. In the CI run of commit b2a3c1b the transistor lane took
-       1,383, 1,115 and 1,479 CPU s at tt, ss and ff (1,956, 1,755 and 2,228 before), and the
-       lane bench 2,227, 1,370 and 2,349 s, the model's steps included at tt and ff: listed as
-       ``lane_cpu`` (``doc/notes/lane-cpu-time.md``).
+       benches share the model's steps, and the staircase deck holds only the output stage. In
+       the CI run of commit 3fb5585 the transistor lane took 1,306, 1,092 and 1,423 CPU s at
+       tt, ss and ff (1,956, 1,755 and 2,228 before), and the lane bench 1,324, 1,487 and
+       1,441 s, the model's steps included at ss (``doc/notes/lane-cpu-time.md``).
    * - 17
      - ``delay_line``'s drawn capacitors were cut by ``0.15 fF * wscale``, so at wscale 2
        they went negative.
@@ -200,8 +200,10 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - The staircase runs on its own short deck (the DQ transmitter's output stage, channel,
        termination), starting settled at level 0, with each level held 32 UI and its settling
        checked.
-     - RLM from the staircase deck inside the lane bench: 0.980, 0.985 and 0.971 at tt, ss
-       and ff (schematic).
+     - RLM from the staircase deck inside the lane bench: 0.981, 0.986 and 0.975 at tt, ss
+       and ff (schematic, CI run of commit 3fb5585), against 0.978, 0.985 and 0.971 from the
+       whole-slice deck on the same inputs, which took 236 to 264 CPU s a corner against 11 to
+       13 (``doc/notes/staircase-output-stage.md``).
    * - 20
      - At ff the lane stopped at 3.0 ns with "Timestep too small" on ``clk_i``.
      - serious
@@ -239,8 +241,12 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        lane row would double that.
      - serious
      - The CPU budget is set from the measured rate, and no planted fault sits on a lane row.
-     - CI time in the README. No planted fault is built yet, and none is to sit on a lane
-       row.
+     - The CI run of commit 3fb5585 took 29 minutes on 8 cores and 132.4 CPU minutes, as
+       ``.ci/run`` prints from every process it waited for (lane 70.9, detector 26.9, model
+       13.0, mismatch 4.3). The detector's converter deck steps at 3 ps
+       (``doc/notes/detector-time-step.md``), and the short benches start from nodesets and
+       stop after their last edge (``doc/notes/short-bench-cpu.md``). No planted fault is built
+       yet, and none is to sit on a lane row.
    * - 25
      - The forwarded clock's 10 GHz duty had no budget, and the model took its pad responses
        from the DQ, whose ck1 and ck3 carry 1.3 fF more.
@@ -280,8 +286,9 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - Find where it arises in the lane's own deck and hold the whole receive clock path's
        duty under 1 ps. The lane logs the spacing.
-     - The lane logs the spacing at every corner: 47.3, 51.9, 48.3, 52.5 ps at tt and 43.3,
-       55.2, 46.1, 55.5 ps at ss (last CI run). The ``rxpath`` bench, fed as the lane's
+     - The lane logs the spacing at every corner: 51.3, 49.5, 50.3, 49.0 ps at tt, 48.8,
+       52.6, 46.6, 51.9 ps at ss and 53.0, 47.7, 51.9, 47.4 ps at ff (CI run of commit
+       3fb5585). The ``rxpath`` bench, fed as the lane's
        clock pad feeds the path, finds the error in the phase buffer's ckb under the divider's
        load (1.8 ps at ss), the clock receiver (-1.7 ps at ss) and the strobe line's stretch of
        the high time (up to 3.0 ps at ff); the path is 2.7 to 3.1 ps off at ss and ff. Not

@@ -43,24 +43,24 @@ Every lane and block figure below is from a transistor-level (schematic) ngspice
 named bench at the corner given; nothing is extracted from a layout, since no block is drawn.
 Model figures come from the Python model built on that corner's block runs, with the logic
 closed around it in Icarus. Every figure is from one whole `.ci/run` on a clean clone of the
-commit b2a3c1b (see "CI" below). The lane compares 208 PRBS-7 symbols (416
+commit 3fb5585 (see "CI" below). The lane compares 208 PRBS-7 symbols (416
 bits) a corner and so proves no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS bit errors | 0 | **1 of 416** | **15 of 416** | 0 of 416 | lane |
-| eye height, worst of 12 eyes | 16 mV | 32.5 mV | 21.8 mV | 31.7 mV | lane |
+| PRBS bit errors | 0 | 0 of 416 | **16 of 416** | 0 of 416 | lane |
+| eye height, worst of 12 eyes | 16 mV | 36.1 mV | 20.7 mV | 35.4 mV | lane |
 | eye width | 0.25 UI | 0.53 UI | 0.49 UI | 0.54 UI | lane |
-| residual quadrature skew at the pad | 2.5 ps | 0.44 ps | 0.27 ps | 1.10 ps | lane |
-| residual duty error at the pad | 2 % | 0.72 % | 0.99 % | 0.88 % | lane |
-| RLM at the pad, de-emphasis off | 0.92 | 0.978 | 0.985 | 0.970 | lane (staircase deck) |
+| residual quadrature skew at the pad | 2.5 ps | 0.43 ps | 0.26 ps | 1.10 ps | lane |
+| residual duty error at the pad | 2 % | 0.72 % | 0.98 % | 0.92 % | lane |
+| RLM at the pad, de-emphasis off | 0.92 | 0.981 | 0.986 | 0.975 | lane (staircase deck) |
 | energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.181 pJ/b |  |  | lane |
-| model against transistors, eye height | 20 % | **38.9 %** | **88.4 %** | **43.5 %** | lane |
-| model against transistors, eye width | 20 % | 6.1 % | 13.3 % | 7.6 % | lane |
+| model against transistors, eye height | 20 % | **25.3 %** | **103.2 %** | **27.9 %** | lane |
+| model against transistors, eye width | 20 % | 6.2 % | 11.4 % | 7.7 % | lane |
 | correction of eight DQ pins and the clock | 400 us | 111.0 us | 113.2 us | 111.0 us | model |
 | residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.01 ps / 0.71 % | 0.51 ps / 0.92 % | 0.08 ps / 0.75 % | model |
 | pins ending in a STATUS error | 0 | 0 | 0 | 0 | model |
-| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter) | 10 mV | 2.5 mV | -1.8 mV | 4.6 mV | model, estimate |
+| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter) | 10 mV | 2.8 mV | -1.8 mV | 4.7 mV | model, estimate |
 | detector timing error | 0.5 ps | 0.110 ps | 0.070 ps | 0.110 ps | detector |
 | delay-line range / largest step | 24 ps / 0.5 ps | 25.6 / 0.41 ps | 26.9 / 0.43 ps | 26.0 / 0.42 ps | dcdl |
 | de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
@@ -68,15 +68,16 @@ bits) a corner and so proves no error rate.
 | delay-line range left after clock errors and mismatch | 0 ps | 6.32 ps |  |  | mismatch |
 | logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 13 / 0 |  |  | logic |
 
-The lane decides 1, 15 and 0 of 416 bits wrong at tt, ss and ff, although its eyes at the
-sampling clocks' crossings are open by 21.8 mV or more. The model places the decisions from the
-block runs' receive timing (`doc/notes/model-receive-timing.md`) but leaves out two things: the
-slicer decides on the pad some picoseconds after its clock's crossing, and at ss and ff the
-receive clock path spaces the sampling clocks up to 3 ps unevenly (`doc/notes/rx_clock-quadrature.md`).
-Its picks therefore put the decisions late in the eye, and its eye height is 39 to 88 % above the
-transistors'. These rows, the slicer's offset trim (built and benched on its own, but held out
-of the lane until the model takes the slicer's aperture, `doc/notes/strongarm-trim-lane.md`),
-and the flow, firmware and fault parts not built yet, are listed with their reasons in
+The lane decides 0, 16 and 0 of 416 bits wrong at tt, ss and ff; its eyes at the sampling
+clocks' crossings are open by 20.7 mV or more. The model places the decisions from the block
+runs' receive timing (`doc/notes/model-receive-timing.md`, `doc/notes/model-strobe-time-step.md`)
+but leaves out two things: the slicer decides on the pad some picoseconds after its clock's
+crossing, and at ss the receive clock path spaces the sampling clocks 46.6 to 52.6 ps
+(`doc/notes/rx_clock-quadrature.md`). Its ss picks therefore put the phase-2 decisions late in
+the eye, and its eye height is 25 to 103 % above the transistors'. These rows, the slicer's
+offset trim (built and benched on its own, but held out of the lane until the model takes the
+slicer's aperture, `doc/notes/strongarm-trim-lane.md`), and the flow, firmware and fault parts
+not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
 ![Receive-pad eye at ss from the lane run](doc/plots/lane_eye_ss.png)
@@ -98,11 +99,11 @@ installed by pip; ngspice, Icarus, Yosys and signoff come with the machine):
 | command | what it does |
 |---|---|
 | `make test` | builds the sizing tables and the channel, checks the RTL with Yosys, then runs the pytest suite |
-| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 25 to 40 CPU minutes of one core) |
+| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 22 to 30 CPU minutes of one core) |
 
 Other targets run one bench at one corner: `make model`, `make detector`, `make dcdl`,
 `make driver`, `make channel-bench`, `make logic` (the cocotb bench, no corner) and `make
-mismatch` (the mismatch bench at tt, 30 fixed seeds, about 250 to 290 CPU seconds). `make rtl`
+mismatch` (the mismatch bench at tt, 30 fixed seeds, about 200 to 260 CPU seconds). `make rtl`
 checks the RTL with Yosys and `make rtl-smoke` runs the logic's directed Icarus test. `make
 signoff` runs every row at every corner. `make crossed` runs every block's short bench at the five
 crossed corners outside CI (about 56 CPU minutes, 32 minutes on two cores) and writes
@@ -111,16 +112,15 @@ crossed corners outside CI (about 56 CPU minutes, 32 minutes on two cores) and w
 
 ### CI
 
-The last whole `.ci/run` on a clean clone with an empty HOME (commit b2a3c1b) exited 1 with
-SIGNOFF FAIL: 25 of 31 spec items passed, and of the six that failed all but `prbs_typical`
-(1 of 416 bits wrong at tt) were on the pending list; that row has been added to it since. It
-took 42 minutes on 8 cores and about 180 CPU minutes in all. The lane, detector, model and
-mismatch benches log their own CPU time: 99, 41, 9 and 5 minutes. The model and lane benches of
-one corner share the model's steps within one run, so whichever starts them first pays for them
-(the lane at tt and ff, the model at ss). The logic bench's 12 minutes and the short block
-benches', build's and tests' 15 are estimated, since they log none. That is over the 150 CPU
-minutes that CI aims at (a 2-core machine would need about 90 minutes), so the cost is listed in
-`signoff/pending` (`lane_cpu`, `detector_cpu`, `ci_cpu`).
+The last whole `.ci/run` on a clean clone with an empty HOME (commit 3fb5585) ended with
+SIGNOFF OPEN and exit 0: 26 of 31 spec items passed, and the five that failed are on the
+pending list. It took 29 minutes on 8 cores and 132.4 CPU minutes in all, as `.ci/run` prints
+from the CPU of every process it waited for. The lane, detector, model and mismatch benches log
+their own: 70.9, 26.9, 13.0 and 4.3 minutes. The model and lane benches of one corner share the
+model's steps within one run, so whichever starts them first pays for them (the model at tt
+and ff, the lane at ss). The other 17 minutes are the logic, dcdl, driver and channel benches,
+the build and the tests. A 2-core machine would need about 70 minutes for the same work (not
+run).
 
 ## Training loop
 

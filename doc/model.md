@@ -148,11 +148,12 @@ duty and Q 8 ps late. The last whole CI run on a clean clone gave the same corre
 picks and eye figures; the plots below are from that run.
 
 The table is from the CI run of commit bf175f0, before the clock-lane run moved to `ck_slice`,
-the receive timing came from the block runs and the strobe line was redesigned. The CI run of
-commit b2a3c1b gave a correction time of 111.0, 113.2 and 111.0 us, a worst residual skew of
-0.01, 0.51 and 0.08 ps and duty error of 0.71, 0.92 and 0.75 % at tt, ss and ff, no pin in
-error, de-emphasis 2 with strobe 126, 87 and 126 and thresholds (20, 34, 48), (19, 33, 48) and
-(21, 35, 48), and a 1e-12 eye of 2.5, -1.8 and 4.6 mV.
+the receive timing came from the block runs, the strobe line was redesigned and the strobe
+block run took the lane's 2 ps step. The CI run of commit 3fb5585 gave a correction time of
+111.0, 113.2 and 111.0 us, a worst residual skew of 0.01, 0.51 and 0.08 ps and duty error of
+0.71, 0.92 and 0.75 % at tt, ss and ff, no pin in error, de-emphasis 2 with strobe 125, 87
+and 124 and thresholds (20, 34, 48), (19, 33, 48) and (21, 35, 48), and a 1e-12 eye of 2.8,
+-1.8 and 4.7 mV.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -35,3 +35,8 @@ variants side by side: as written; smooth clocks; smooth clocks and neighbours; 
 Gear, with a 4 ps step, with KLU, and with Gear, KLU and 4 ps. The detector traps were
 `benches/detector_trip.sp` at tt with 5 ps and 10 ps steps, smooth and PULSE clocks,
 `rshunt` 1e12 and 1e9, `cshunt` 1e-17, and a 20 fF clock node.
+
+**Result.** In the CI run of commit 3fb5585 the transistor lane took 1,306, 1,092 and 1,423 CPU s
+at tt, ss and ff, the staircase, now on the output stage alone, 11 to 13 s
+(`doc/notes/staircase-output-stage.md`), and the lane bench 1,324, 1,487 and 1,441 s, the
+model's steps included at ss. The whole CI run took 132.4 CPU minutes.
