@@ -1,11 +1,11 @@
 import dataclasses
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from akapam import channel
+from script_loader import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 RLGC = ROOT / "channel" / "rlgc.toml"
@@ -157,10 +157,7 @@ def test_rlgc_unreadable_file_raises(tmp_path):
 
 
 def load_post():
-    spec = importlib.util.spec_from_file_location("channel_post", ROOT / "benches" / "channel_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/channel_post.py", "channel_post")
 
 
 def test_pulse_reader(tmp_path):

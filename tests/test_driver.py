@@ -5,6 +5,7 @@ import pytest
 
 from akapam import driver
 from akapam.waves import first_crossing
+from script_loader import load_script
 
 
 def test_deemphasis_of_two_to_one_swing():
@@ -62,14 +63,7 @@ def test_charge_capacitance_of_a_known_capacitor():
 
 
 def load_bench():
-    import importlib.util
-    from pathlib import Path
-
-    path = Path(__file__).resolve().parent.parent / "benches" / "driver.py"
-    spec = importlib.util.spec_from_file_location("driver_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/driver.py", "driver_bench")
 
 
 def test_bench_data_encoding():

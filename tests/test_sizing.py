@@ -1,14 +1,11 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "sizing" / "characterise.py"
-spec = importlib.util.spec_from_file_location("characterise", SCRIPT)
-characterise = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(characterise)
+from script_loader import load_script
+
+characterise = load_script("sizing/characterise.py", "characterise")
 
 
 def rc_response(time, start, tau, rising):

@@ -4,6 +4,7 @@ import pytest
 from akapam.slicer import (decision_errors, decisions, nearest_tap, peak_deviation,
                            switched_capacitance, tap_voltage)
 from akapam.waves import crossings
+from script_loader import load_script
 
 STEP = 0.1e-12
 VDD = 0.7
@@ -125,13 +126,7 @@ def test_switched_capacitance():
 
 
 def load_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parent.parent / "benches" / "slicer.py"
-    spec = importlib.util.spec_from_file_location("slicer_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/slicer.py", "slicer_bench")
 
 
 def test_ladder_nodes_reads_the_ladder_and_nothing_else():

@@ -1,20 +1,18 @@
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
 
+from script_loader import load_script
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("staircase_decks", ROOT / "benches" / "staircase_decks.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def decks_script():
+    return load_script("benches/staircase_decks.py", "staircase_decks")
 
 
-decks = load_script()
+decks = decks_script()
 
 CODES = {"dq": [54, 34, 32, 12], "ck": [53, 33, 31, 11], "trim": 2, "strobe": 126, "thresholds": [20, 34, 48],
          "deemphasis": 2, "aggressor_offset_ps": 11.1}
