@@ -1,12 +1,8 @@
 import json
-from pathlib import Path
 
 import pytest
 
 from script_loader import load_script
-
-ROOT = Path(__file__).resolve().parent.parent
-
 
 def decks_script():
     return load_script("benches/staircase_decks.py", "staircase_decks")
