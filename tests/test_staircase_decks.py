@@ -4,6 +4,7 @@ import pytest
 
 from script_loader import load_script
 
+
 def decks_script():
     return load_script("benches/staircase_decks.py", "staircase_decks")
 
