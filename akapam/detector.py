@@ -197,22 +197,36 @@ def input_offset(codes: Sequence[tuple[int, int]], levels: Sequence[float], v0: 
     return float(np.mean(offsets))
 
 
-TRAN_STEP = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.MULTILINE)
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+)(\S+)(\s+\S+\s+)(\S+)(.*)$", re.MULTILINE)
+TIME_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def spice_time(text: str) -> float:
+    """A SPICE time such as 539n or 3p, in seconds."""
+    unit = text[-1:].lower()
+    if unit not in TIME_UNITS:
+        raise ValueError(f"time {text!r} is not in fs, ps, ns or us")
+    try:
+        value = float(text[:-1])
+    except ValueError:
+        raise ValueError(f"time {text!r} is not a number") from None
+    return finite_number("time", value * TIME_UNITS[unit])
+
+
+def tran_times(deck: str) -> tuple[float, float]:
+    """Stop time and maximum step of the deck's one tran line, in seconds."""
+    lines = TRAN.findall(deck)
+    if len(lines) != 1:
+        raise ValueError(f"the deck has {len(lines)} tran lines with a maximum step, one expected")
+    return spice_time(lines[0][1]), spice_time(lines[0][3])
 
 
 def max_step(deck: str) -> float:
     """Maximum step of the deck's one tran line, in seconds."""
-    lines = TRAN_STEP.findall(deck)
-    if len(lines) != 1:
-        raise ValueError(f"the deck has {len(lines)} tran lines with a maximum step, one expected")
-    text = lines[0][1].lower()
-    scale = {"p": 1e-12, "n": 1e-9, "f": 1e-15}
-    if text[-1] not in scale:
-        raise ValueError(f"maximum step {lines[0][1]!r} is not in fs, ps or ns")
-    return finite_number("maximum step", float(text[:-1]) * scale[text[-1]])
+    return tran_times(deck)[1]
 
 
 def with_max_step(deck: str, step: float) -> str:
     """The deck with the maximum step of its one tran line set to step (seconds)."""
-    max_step(deck)
-    return TRAN_STEP.sub(lambda m: f"{m.group(1)}{step * 1e12:g}p{m.group(3)}", deck)
+    tran_times(deck)
+    return TRAN.sub(lambda m: f"{m.group(1)}{m.group(2)}{m.group(3)}{step * 1e12:g}p{m.group(5)}", deck)

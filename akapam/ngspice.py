@@ -7,6 +7,11 @@ from pathlib import Path
 
 FAILURE = re.compile(r"\berror\b|aborted|interrupted|too small", re.IGNORECASE)
 
+# Lines of `rusage all` that say where the time went. Its times are elapsed seconds, which a
+# busy machine stretches, so CPU seconds come from the process itself (run_deck).
+RUSAGE = re.compile(r"^(Total analysis time|Transient load time|Matrix factor time|Accepted timepoints|"
+                    r"Rejected timepoints|Total iterations)(?: \(seconds\))? = (\S+)", re.MULTILINE)
+
 
 class SimulationError(RuntimeError):
     """ngspice exited non-zero or its log reports a failure."""
@@ -51,3 +56,11 @@ def run_deck(path: Path, folder: Path, name: str) -> tuple[str, float]:
     if process.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}, {bad[:3]}; see {folder / name}.log")
     return log, cpu
+
+
+def usage(log: str) -> str:
+    """Where the run's `rusage all` report says the time went, in one line."""
+    found = RUSAGE.findall(log)
+    if not found:
+        raise SimulationError("the log has no rusage report")
+    return ", ".join(f"{name.lower()} {value}" for name, value in found)

@@ -1,6 +1,5 @@
 """Level staircase at the transmit pad: stimulus for the output-stage and whole-slice decks, and the RLM reading."""
 
-import re
 from collections.abc import Callable
 from pathlib import Path
 
@@ -18,9 +17,6 @@ INPUT = "staircase_input.sp"
 TRIM_INPUT = "range_trim_input.sp"
 WAVES = "staircase.txt"
 DECKS = ("stage", "slice")
-
-RUSAGE = re.compile(r"^(Total analysis time|Transient load time|Matrix factor time|Accepted timepoints|"
-                    r"Rejected timepoints|Total iterations)(?: \(seconds\))? = (\S+)", re.MULTILINE)
 
 CODES = (49, 31, 31, 13)
 HOLD = 32
@@ -193,14 +189,6 @@ def run_trim(folder: Path, header: str | Path, netlist: str | Path) -> tuple[int
     return dcdl.pick_trim(scales), scales
 
 
-def usage(text: str) -> str:
-    """Where ngspice's `rusage all` says the time went, in one line."""
-    found = RUSAGE.findall(text)
-    if not found:
-        return "no rusage report in the log"
-    return ", ".join(f"{name.lower()} {value}" for name, value in found)
-
-
 def run_staircase(folder: Path, header: str | Path, netlist: str | Path, vdd: float,
                   trim: int | None = None, log: Callable[[str], None] | None = None,
                   deck: str = "stage") -> tuple[float, list[float]]:
@@ -230,10 +218,11 @@ def run_staircase(folder: Path, header: str | Path, netlist: str | Path, vdd: fl
         path, stop, after = SLICE_DECK, stop_time(), FIRST_LAUNCH
     try:
         text, cpu = ngspice.run_deck(path, folder, "staircase")
+        usage = ngspice.usage(text)
     except ngspice.SimulationError as error:
         raise RuntimeError(f"staircase: {error}") from None
     if log:
-        log(f"staircase ({deck}): {cpu:.1f} CPU s; rusage, elapsed: {usage(text)}")
+        log(f"staircase ({deck}): {cpu:.1f} CPU s; rusage, elapsed: {usage}")
 
     t, waves = read_wrdata(folder / WAVES, ["txpad"])
     if t[-1] < 0.99 * stop:

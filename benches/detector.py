@@ -2,7 +2,6 @@
 """Detector bench: pad timing offsets through the switch, low-pass, comparator and R-2R DAC."""
 
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from akapam import ngspice  # noqa: E402
 from akapam.detector import (PERIOD, dnl, high_time, input_offset, measured_shift, pad_points,  # noqa: E402
                              printed_values, pwl_source, read_codes, shift_errors, slope,
-                             max_step, with_max_step, worst_error)
+                             max_step, tran_times, with_max_step, worst_error)
 from akapam.waves import read_wrdata, sample  # noqa: E402
 
 CLOCK = 1.6e-9
@@ -54,15 +53,6 @@ def result_time(index):
     """Middle of the cycle in which conversion index shows its result on the DAC bits."""
     last_fall = (CYCLES * (index + 1)) * CLOCK
     return last_fall + CLOCK / 2
-
-
-def stop_time(deck):
-    match = re.search(r"^\s*tran\s+\S+\s+(\S+)", deck, re.MULTILINE)
-    if not match:
-        raise BenchError("benches/detector.sp has no tran line")
-    text = match.group(1).lower()
-    scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}.get(text[-1], 1.0)
-    return float(text.rstrip("npu")) * scale
 
 
 def write_inputs(workdir, v0, v3, sequence):
@@ -125,7 +115,7 @@ def main():
 
     try:
         deck = (ROOT / "benches" / "detector.sp").read_text()
-        if stop_time(deck) < result_time(len(sequence) - 1):
+        if tran_times(deck)[0] < result_time(len(sequence) - 1):
             raise BenchError(f"the deck stops before the result of conversion {len(sequence) - 1}")
         write_inputs(workdir, v0, v3, sequence)
 

@@ -4,7 +4,6 @@
 import importlib.util
 import json
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,12 +34,6 @@ FIGURES = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "skew
 # time; the staircase runs beside the lane deck
 PARALLEL_RUNS = 1
 
-# Lines of ngspice's `rusage all` that say where the time went; its times are elapsed seconds,
-# which a busy machine stretches, so the CPU seconds above come from the process itself
-RUSAGE = re.compile(r"^(Total analysis time|Transient load time|Matrix factor time|Accepted timepoints|"
-                    r"Rejected timepoints|Total iterations)(?: \(seconds\))? = (\S+)", re.MULTILINE)
-
-
 def log(message: str) -> None:
     print(f"# {message}", flush=True)
 
@@ -59,14 +52,12 @@ def run_lane(folder: Path, vdd: float, codes: lane.Codes, duty: float, skew: flo
     (folder / "lane_stimulus.sp").write_text(lane.stimulus(vdd, codes, program, timing, duty, skew))
     try:
         text, cpu = spice.run_deck(DECK, folder, "lane")
+        usage = spice.usage(text)
     except spice.SimulationError as error:
         raise SystemExit(f"lane: {error}")
     simulated = timing.stop * 1e9
     log(f"lane: {cpu:.0f} CPU s for {simulated:.2f} ns, {cpu / simulated:.0f} CPU s a simulated ns")
-    usage = RUSAGE.findall(text)
-    if not usage:
-        raise SystemExit("lane: the log has no rusage report")
-    log("rusage, elapsed: " + ", ".join(f"{name.lower()} {value}" for name, value in usage))
+    log(f"rusage, elapsed: {usage}")
     t, waves = read_wrdata(folder / "lane.txt", SAVES)
     return t, waves, program
 

@@ -3,7 +3,7 @@ import pytest
 
 from akapam.detector import (PERIOD, UI, dnl, high_time, input_offset, measured_shift, pad_average,
                              pad_points, printed_values, pwl_source, read_codes, shift_errors, slope,
-                             max_step, with_max_step, worst_error)
+                             max_step, tran_times, with_max_step, worst_error)
 
 V0, V3 = 0.353, 0.700
 WINDOW = 8 * PERIOD
@@ -208,3 +208,12 @@ def test_max_step_reads_the_tran_line():
     assert max_step("  tran 10p 1u 0 0.5n uic\n") == pytest.approx(0.5e-9)
     with pytest.raises(ValueError):
         max_step("tran 2p 539n 0 3x\n")
+
+
+def test_tran_times_reads_stop_and_step():
+    assert tran_times("tran 2p 539n 0 3p\n") == (pytest.approx(539e-9), pytest.approx(3e-12))
+    assert tran_times("tran 10p 1u 0 25p\n") == (pytest.approx(1e-6), pytest.approx(25e-12))
+    with pytest.raises(ValueError):
+        tran_times("tran 2p 539 0 3p\n")
+    with pytest.raises(ValueError):
+        tran_times("tran 2p 5xn 0 3p\n")

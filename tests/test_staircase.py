@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from akapam import staircase
+from akapam import ngspice, staircase
 from akapam.measure import rlm
 
 PS = 1e-12
@@ -278,5 +278,6 @@ def test_run_staircase_takes_no_trim_on_the_output_stage(monkeypatch, tmp_path):
 
 
 def test_usage_reads_the_rusage_report():
-    assert staircase.usage(RUSAGE) == "total analysis time 17.6, transient load time 12.0, accepted timepoints 3668"
-    assert staircase.usage("ngspice done\n") == "no rusage report in the log"
+    assert ngspice.usage(RUSAGE) == "total analysis time 17.6, transient load time 12.0, accepted timepoints 3668"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.usage("ngspice done\n")

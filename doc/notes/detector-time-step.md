@@ -33,3 +33,7 @@ at 3 ps traps at ff, so it keeps 2 ps, and the bench reruns the converter deck a
 stops on a time step too small. The DAC deck holds no comparator and steps at up to 25 ps,
 every level within 2 uV of a 10 ps step at tt, ss and ff. These runs used the decks and inputs
 of the CI run of commit b2a3c1b.
+
+Fewer settling cycles in the testbench than the logic's 32 were considered and dropped. The
+two equal RC sections have a slow pole at 2.6 RC (7.5 ns at ss), so 20 cycles would leave about
+1.7 % of a pattern change, several LSB after the 0001-to-1100 step.
