@@ -22,8 +22,8 @@ model's picks), which one signoff run makes once a corner for both benches, then
 staircase deck (the output stage alone) and the lane deck on the logic's delay codes and trim and the model's
 de-emphasis, strobe, thresholds and neighbour phase. The lane deck sends the pad clocks 1100
 and 0110 with de-emphasis off and 208 PRBS-7 symbols, of which 416 bits are compared. Figures
-are schematic, from the last whole CI run on a clean clone (commit 3fb5585, ``signoff run``,
-29 minutes on 8 cores).
+are schematic, from a whole CI run on a clean clone (commit 3fb5585, ``signoff run``, 29
+minutes on 8 cores); the later run of commit 336d6e6 gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -112,15 +112,17 @@ crossed corners outside CI (about 56 CPU minutes, 32 minutes on two cores) and w
 
 ### CI
 
-The last whole `.ci/run` on a clean clone with an empty HOME (commit 3fb5585) ended with
+The last whole `.ci/run` on a clean clone with an empty HOME (commit 336d6e6) ended with
 SIGNOFF OPEN and exit 0: 26 of 31 spec items passed, and the five that failed are on the
-pending list. It took 29 minutes on 8 cores and 132.4 CPU minutes in all, as `.ci/run` prints
-from the CPU of every process it waited for. The lane, detector, model and mismatch benches log
-their own: 70.9, 26.9, 13.0 and 4.3 minutes. The model and lane benches of one corner share the
-model's steps within one run, so whichever starts them first pays for them (the model at tt
-and ff, the lane at ss). The other 17 minutes are the logic, dcdl, driver and channel benches,
-the build and the tests. A 2-core machine would need about 70 minutes for the same work (not
-run).
+pending list. It gave every figure above exactly as the run of commit 3fb5585 did. It took 34
+minutes on 8 cores and 141.1 CPU minutes in all, as `.ci/run` prints from the CPU of every
+process it waited for; the run of commit 3fb5585 took 29 minutes and 132.4 CPU minutes for the
+same work, so the machine's speed moves the figure by several percent. In the later run the
+lane, detector, model and mismatch benches logged 76.0, 27.3, 14.8 and 4.3 CPU minutes. The
+model and lane benches of one corner share the model's steps within one run, so whichever
+starts them first pays for them. The rest, about 19 minutes, is the logic, dcdl, driver and
+channel benches, the build and the tests. A 2-core machine would need about 75 minutes for the
+same work (not run).
 
 ## Training loop
 
