@@ -242,9 +242,9 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - The CPU budget is set from the measured rate, and no planted fault sits on a lane row.
      - The CI runs of commits 3fb5585 and 336d6e6 took 29 and 34 minutes on 8 cores and
-       132.4 and 141.1 CPU minutes for the same work. The first run's figures are given, as
-       ``.ci/run`` prints from every process it waited for (lane 70.9, detector 26.9, model
-       13.0, mismatch 4.3). The detector's converter deck steps at 3 ps
+       132.4 and 141.1 CPU minutes for the same work, totals that ``.ci/run`` prints from every
+       process it waited for. In the first, the lane took 70.9, the detector 26.9, the model
+       13.0 and the mismatch bench 4.3. The detector's converter deck steps at 3 ps
        (``doc/notes/detector-time-step.md``), and the short benches start from nodesets and
        stop after their last edge (``doc/notes/short-bench-cpu.md``). No planted fault is built
        yet, and none is to sit on a lane row.
