@@ -11,6 +11,10 @@ from pathlib import Path
 # one BLAS thread, as in the model bench whose steps run here
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
+# no byte code under the repository, here or in the logic's simulator
+sys.dont_write_bytecode = True
+os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
+
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,9 +34,6 @@ FIGURES = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "skew
            "energy_pj_per_bit", "rlm", "model_eye_height_mv", "model_eye_width_ui", "height_error_pct",
            "width_error_pct"]
 
-# The three lane corners run side by side, so the model's block runs keep to one ngspice at a
-# time; the staircase runs beside the lane deck
-PARALLEL_RUNS = 1
 
 def log(message: str) -> None:
     print(f"# {message}", flush=True)
@@ -101,10 +102,12 @@ def agreement(outcome, program, figures):
 
 def main() -> int:
     model_bench = load_model_bench()
-    model_bench.PARALLEL_RUNS = PARALLEL_RUNS
     corner = model_bench.Corner()
     folder = corner.folder
-    outcome = model_bench.shared_bench(corner)
+
+    # matplotlib keeps its font cache in the run folder rather than under HOME
+    os.environ["MPLCONFIGDIR"] = str(folder / "matplotlib")
+    outcome = model_bench.bench(corner)
     steps = dict(outcome["steps"])
     for name, value in outcome["figures"].items():
         log(f"model: {name} = {value:.4g}")

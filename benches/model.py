@@ -2,11 +2,8 @@
 """Model bench: block runs of this corner, the statistical eye, the plant file and the model's picks."""
 
 import copy
-import fcntl
-import hashlib
 import json
 import os
-import pickle
 import re
 import resource
 import sys
@@ -17,6 +14,10 @@ from pathlib import Path
 # One BLAS thread. With more, idle OpenBLAS threads spin through the channel's thousands of
 # small matrix exponentials, which cost about 40 CPU seconds a corner instead of one.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+# no byte code under the repository, here or in the logic's simulator
+sys.dont_write_bytecode = True
+os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
 
 import numpy as np  # noqa: E402
 
@@ -192,12 +193,13 @@ def run_deck(corner, name, stimulus=None):
     (folder / "blocks.inc").write_text(blocks_include(corner))
     if stimulus is not None:
         (folder / "stimulus.inc").write_text(stimulus)
+    (folder / f"{name}.sp").write_text((DECKS / f"{name}.sp").read_text())
     start = time.time()
     try:
-        text = spice.run((DECKS / f"{name}.sp").read_text(), folder, name)
+        text, cpu = spice.run_deck(folder / f"{name}.sp", folder, name)
     except spice.SimulationError as error:
         raise SystemExit(f"model: {error}")
-    log(f"{name}: {time.time() - start:.0f} s, ngspice analysis {analysis_seconds(text):.1f} s")
+    log(f"{name}: {time.time() - start:.0f} s, {cpu:.0f} CPU s, ngspice analysis {analysis_seconds(text):.1f} s")
     return folder
 
 
@@ -570,91 +572,12 @@ def block_runs(corner, simulate=True):
             job.result()
 
 
-# The model and lane benches of one corner take the same steps (block runs, plant file, the logic
-# on the plant, the model's picks). Within one signoff run, whichever of the two starts first
-# runs them and leaves its outcome in the configuration's build folder, keyed by every input;
-# the other waits on the lock and reads it. A bench with other inputs (a fault's netlist,
-# another corner or bench clock) has another key and runs the steps itself.
-SOURCES = ["benches/model.py", "benches/model/*.sp", "akapam/*.py", "spice/**/*.sp", "channel/*",
-           "rtl/**/*.sv", "tb/**/*.py", "tb/**/*.sv"]
-
-
-# The cells that the model's block runs instantiate, and the signoff settings that bear on them.
-# A bench's netlist file names its bench and holds its own cell list, so the key takes these
-# cells' definitions from it rather than the whole file.
-MODEL_CELLS = ["delay_line", "phase_buffer", "clock_divider", "serializer", "retimer", "mux4", "predriver",
-               "driver_segment", "deemphasis_segment", "detector_switch", "termination", "clock_receiver",
-               "strobe_delay", "divider", "sampling_clock_buffer"]
-KEY_SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"]
-
-
-def cell_definitions(text, names):
-    """Each named .subckt block of a netlist, comment lines dropped, in the order of names."""
-    blocks, current, lines = {}, None, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            current, lines = words[1].lower(), [line.strip()]
-        elif current is not None:
-            lines.append(line.strip())
-            if keyword == ".ends":
-                blocks[current] = "\n".join(lines)
-                current = None
-    missing = [name for name in names if name.lower() not in blocks]
-    if missing:
-        raise ValueError(f"the netlist defines no {', '.join(missing)}")
-    return [blocks[name.lower()] for name in names]
-
-
-def inputs_key(corner):
-    """SHA-256 of the corner's header, the model cells' definitions, the corner settings, the
-    bench clocks and the project's sources that the steps read."""
-    digest = hashlib.sha256()
-    digest.update(Path(corner.header).read_bytes())
-    try:
-        cells = cell_definitions(Path(corner.netlist).read_text(), MODEL_CELLS)
-    except ValueError as error:
-        raise SystemExit(f"model: {error}") from None
-    for definition in cells:
-        digest.update(definition.encode() + b"\n")
-    for name in KEY_SETTINGS:
-        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
-    digest.update(f"duty={corner.duty} skew={corner.skew_ps}\n".encode())
-    files = sorted({path for pattern in SOURCES for path in ROOT.glob(pattern) if path.is_file()})
-    if not files:
-        raise SystemExit(f"model: no sources found under {ROOT}")
-    for path in files:
-        digest.update(str(path.relative_to(ROOT)).encode())
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def shared_bench(corner):
-    """bench(corner), run once for the model and lane benches of one corner and signoff run."""
-    key = inputs_key(corner)
-    store = corner.folder.resolve().parents[2] / "shared" / f"model-{corner.name}-{key[:16]}"
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        saved = store / "outcome.pickle"
-        if saved.is_file():
-            outcome = pickle.loads(saved.read_bytes())
-            log(f"model steps taken from {outcome['folder']}, run with the same inputs (key {key[:16]}); "
-                "CPU s there by step: " + ", ".join(f"{n} {s:.0f}" for n, s in outcome["steps"].items()))
-            outcome["steps"] = {}
-            return outcome
-        outcome = bench(corner)
-        outcome["folder"] = str(corner.folder)
-        saved.write_bytes(pickle.dumps(outcome))
-        return outcome
-
-
 def main():
     corner = Corner()
-    outcome = shared_bench(corner) if sys.argv[1:] != ["model"] else bench(corner, False)
+
+    # matplotlib keeps its font cache in the run folder rather than under HOME
+    os.environ["MPLCONFIGDIR"] = str(corner.folder / "matplotlib")
+    outcome = bench(corner, sys.argv[1:] != ["model"])
     for name, value in outcome["figures"].items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -110,39 +110,3 @@ def test_receiver_termination_from_the_level_table():
     levels[:, :, :, 1] = levels[:, :, :, 0]
     with pytest.raises(ValueError):
         model_bench.receiver_termination(levels, rlgc, 0.7)
-
-
-def key_corner(tmp_path, netlist_text, monkeypatch, name="netlist.spice"):
-    model_bench = bench()
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n")
-    netlist = tmp_path / name
-    netlist.write_text(netlist_text)
-    for variable, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(header)),
-                            ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.7")):
-        monkeypatch.setenv(variable, value)
-    return model_bench, model_bench.Corner()
-
-
-def model_cells(extra="", change=None):
-    text = ""
-    for name in bench().MODEL_CELLS:
-        body = f"M1 a b c d nch\n"
-        if name == change:
-            body = "M1 a b c d pch\n"
-        text += f"* {name}\n.subckt {name} a b\n{body}.ends {name}\n"
-    return text + extra
-
-
-def test_inputs_key_ignores_other_cells_and_comments_but_not_a_changed_model_cell(tmp_path, monkeypatch):
-    model_bench, corner = key_corner(tmp_path, "* The cells of bench model\n" + model_cells(), monkeypatch, "m.spice")
-    model_key = model_bench.inputs_key(corner)
-    model_bench, corner = key_corner(tmp_path, "* The cells of bench lane\n" + model_cells(
-        ".subckt strongarm a b\nM1 a b a b nch\n.ends strongarm\n"), monkeypatch, "l.spice")
-    assert model_bench.inputs_key(corner) == model_key
-    model_bench, corner = key_corner(tmp_path, model_cells(change="serializer"), monkeypatch, "f.spice")
-    assert model_bench.inputs_key(corner) != model_key
-    model_bench, corner = key_corner(tmp_path, model_cells().replace(".subckt mux4", ".subckt mux5"),
-                                     monkeypatch, "g.spice")
-    with pytest.raises(SystemExit):
-        model_bench.inputs_key(corner)
