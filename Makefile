@@ -92,8 +92,8 @@ mismatch: deps
 crossed:
 	$(PYTHON) benches/crossed.py --jobs 2
 
-# receive clock path: strobe line over all 128 codes and one-step writes, at tt, ss and ff
-.PHONY: strobe-sweep strobe-writes rxpath
+# receive clock path: strobe line over all 128 codes, one-step writes and the retiming flops, at tt, ss and ff
+.PHONY: strobe-sweep strobe-writes strobe-retime rxpath
 STROBE_RUNS := build/strobe
 
 strobe-sweep: deps
@@ -105,6 +105,11 @@ strobe-writes: deps
 	mkdir -p $(STROBE_RUNS)
 	for corner in tt ss ff; do $(PYTHON) benches/strobe.py writes --corner $$corner --folder $(STROBE_RUNS) \
 	  > $(STROBE_RUNS)/writes_$$corner.log || exit 1; cat $(STROBE_RUNS)/writes_$$corner.log; done
+
+strobe-retime: deps
+	mkdir -p $(STROBE_RUNS)
+	for corner in tt ss ff; do $(PYTHON) benches/strobe.py retime --corner $$corner --folder $(STROBE_RUNS) \
+	  > $(STROBE_RUNS)/retime_$$corner.log || exit 1; cat $(STROBE_RUNS)/retime_$$corner.log; done
 
 rxpath: deps
 	signoff sim $(CONFIG) rxpath --corner $(CORNER)

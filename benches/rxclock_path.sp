@@ -49,7 +49,9 @@ Cw_reset reset 0 {2e-15*wscale}
 
 * receive clock path, as in rx_slice
 Xckrx ckpad vref full vdd 0 clock_receiver
-Xstrobe full delayed code6 code5 code4 code3 code2 code1 code0 vdd 0 strobe_delay
+Xretime full reset code6 code5 code4 code3 code2 code1 code0
++ line6 line5 line4 line3 line2 line1 line0 vdd 0 strobe_retime
+Xstrobe full delayed line6 line5 line4 line3 line2 line1 line0 vdd 0 strobe_delay
 Xsplit delayed ck ckb vdd 0 phase_buffer
 Xdivide ck ckb reset i q ib qb vdd 0 divider
 Xsample i q ib qb sck3 sck2 sck1 sck0 vdd 0 sampling_clock_buffer
@@ -57,6 +59,13 @@ Xsample i q ib qb sck3 sck2 sck1 sck0 vdd 0 sampling_clock_buffer
 * wires between blocks
 Cw_full full 0 {1e-15*wscale}
 Cw_delayed delayed 0 {1e-15*wscale}
+Cw_line6 line6 0 {1e-15*wscale}
+Cw_line5 line5 0 {1e-15*wscale}
+Cw_line4 line4 0 {1e-15*wscale}
+Cw_line3 line3 0 {1e-15*wscale}
+Cw_line2 line2 0 {1e-15*wscale}
+Cw_line1 line1 0 {1e-15*wscale}
+Cw_line0 line0 0 {1e-15*wscale}
 Cw_ck ck 0 {1e-15*wscale}
 Cw_ckb ckb 0 {1e-15*wscale}
 Cw_i i 0 {1e-15*wscale}

@@ -22,7 +22,7 @@ CORNERS = {
     "ss": dict(process="SS", vdd=0.665, temp=105, scale=1.2),
     "ff": dict(process="FF", vdd=0.735, temp=-10, scale=0.8),
 }
-BLOCKS = ["clock_receiver", "strobe_delay", "divider", "sampling_clock_buffer"]
+BLOCKS = ["clock_receiver", "strobe_retime", "strobe_delay", "divider", "sampling_clock_buffer"]
 STROBE_PROBES = ["rxo"] + [f"xsd.s{k}" for k in range(1, 26, 2)] + ["sdo"]
 PROBES = ["pad", *STROBE_PROBES, "ck", "ckb", "i", "q", "ib", "qb",
           "out0", "out1", "out2", "out3"]
@@ -99,8 +99,7 @@ def code_sources(code, vdd, change=None):
 
 def divider_lines():
     """Divider, sampling clock buffer and slicer loads behind ck and ckb."""
-    return ["Vreset reset 0 pwl(0 {vdd} 300p {vdd} 315p 0)",
-            "Xdv ck ckb reset i q ib qb vdd vss divider",
+    return ["Xdv ck ckb reset i q ib qb vdd vss divider",
             "Cw_i i 0 1f", "Cw_q q 0 1f", "Cw_ib ib 0 1f", "Cw_qb qb 0 1f",
             "Xbf i q ib qb out3 out2 out1 out0 vdd vss sampling_clock_buffer",
             *[f"Cload{p} out{p} 0 {SLICER_LOAD:.4e}" for p in range(4)]]
@@ -128,7 +127,11 @@ def path_deck(corner, vdd, code, stop, change=None, mean=None, probes=PROBES):
              f"Vref vref_source 0 {mean}", "Rref vref_source vref 2k", "Cref vref 0 50f",
              "Xrx pad vref rxo vdd vss clock_receiver", "Cw_rxo rxo 0 1f",
              *code_sources(code, vdd, change),
-             "Xsd rxo sdo code6 code5 code4 code3 code2 code1 code0 vdd vss strobe_delay",
+             "Vreset reset 0 pwl(0 {vdd} 300p {vdd} 315p 0)",
+             "Xrt rxo reset code6 code5 code4 code3 code2 code1 code0",
+             "+ line6 line5 line4 line3 line2 line1 line0 vdd vss strobe_retime",
+             *[f"Cw_line{bit} line{bit} 0 1f" for bit in range(7)],
+             "Xsd rxo sdo line6 line5 line4 line3 line2 line1 line0 vdd vss strobe_delay",
              "Cw_sdo sdo 0 1f",
              "* phase buffer stand-in: two inverters for ck, inverter and pass gate for ckb",
              "Npb1 pbm sdo vdd vdd pmos_lvt l=20n nfin=4", "Npb2 pbm sdo 0 0 nmos_lvt l=20n nfin=4",
@@ -143,6 +146,7 @@ def path_deck(corner, vdd, code, stop, change=None, mean=None, probes=PROBES):
 def divider_deck(corner, vdd, stop):
     """Divider and buffer alone, driven by an exact complementary 50 % clock."""
     lines = ["* divider quadrature", *header(corner), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "Vreset reset 0 pwl(0 {vdd} 300p {vdd} 315p 0)",
              "Vck cks 0 pulse(0 {vdd} 0 12p 12p 38p 100p)", "Rck cks ck 100",
              "Vckb ckbs 0 pulse({vdd} 0 0 12p 12p 38p 100p)", "Rckb ckbs ckb 100",
              "Cw_ck ck 0 1f", "Cw_ckb ckb 0 1f", *divider_lines(),
@@ -280,17 +284,18 @@ def run_divider(corner, vdd, folder):
 
 LINE_DECK = ROOT / "benches" / "strobe_line.sp"
 LINE_PROBES = ["full", *[f"xstrobe.s{k}" for k in range(1, 26, 2)], "delayed", "ck", "ckb",
-               "i", "q", "ib", "qb", "sck0", "sck1", "sck2", "sck3"]
+               "i", "q", "ib", "qb", "sck0", "sck1", "sck2", "sck3", *[f"line{b}" for b in range(6, -1, -1)]]
 LINE_SETTLE = 0.7e-9
 LINE_STOP = 1.3e-9
 RESET_RELEASE = 0.3e-9
 PARALLEL_RUNS = 2
 
-# One-step writes: each pair c <-> c+1 is written 8 times, every write 6 clock periods and one
-# eighth of a period after the last, so the writes land on eight points of the period
+# One-step writes: each pair c <-> c+1 is written up and down 8 times each, 6 clock periods
+# apart, and every up-and-down pair one eighth of a period later than the one before, so writes
+# in both directions arrive at eight evenly spaced points of the period
 WRITE_PAIRS = (7, 15, 63, 111)
-WRITE_COUNT = 8
-WRITE_INTERVAL = 6 * PERIOD + PERIOD / 8
+WRITE_COUNT = 16
+WRITE_INTERVAL = 6 * PERIOD
 WRITE_START = 1.3e-9
 
 
@@ -303,7 +308,8 @@ def line_files(corner, folder):
     (folder / "header.spice").write_text("\n".join([
         f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_{c['process']}.pm",
         f".temp {c['temp']}", f".param vdd={c['vdd']} rscale={c['scale']} cscale={c['scale']} wscale=1.0", ""]))
-    blocks = ["clock_receiver", "strobe_delay", "divider", "sampling_clock_buffer", "termination"]
+    blocks = ["clock_receiver", "strobe_retime", "strobe_delay", "divider", "sampling_clock_buffer",
+              "termination"]
     lines = [f".include {ROOT}/spice/rx/{name}.sp" for name in blocks]
     lines.append(f".include {ROOT}/spice/tx/phase_buffer.sp")
     (folder / "cells.spice").write_text("\n".join(lines) + "\n")
@@ -444,8 +450,56 @@ def run_sweep(corner, vdd, folder, codes=range(128)):
 
 
 def write_sequence(low, count=WRITE_COUNT):
-    """Writes low+1, low, low+1, ... from WRITE_START, WRITE_INTERVAL apart."""
-    return [(WRITE_START + n * WRITE_INTERVAL, low + 1 if n % 2 == 0 else low) for n in range(count)]
+    """Writes low+1, low, low+1, ... from WRITE_START, each up-and-down pair an eighth of a period
+    later in the clock period than the pair before."""
+    return [(WRITE_START + n * WRITE_INTERVAL + (n // 2) * PERIOD / 8, low + 1 if n % 2 == 0 else low)
+            for n in range(count)]
+
+
+def launches(t, ck, lines, vdd, writes, start_code):
+    """Per write, the retimed code pins' crossings and the ck rising edge that launched each.
+
+    `lines` maps a bit to its wave at the line's code input. For every write, each bit that
+    changes must cross once in its new direction before the next write; the launching edge is
+    the last ck rise before that crossing. Returns one pair of dicts a write, crossing and edge,
+    keyed by (bit, rising).
+    """
+    edges = crossings(t, ck, vdd / 2, "rise")
+    result = []
+    previous = start_code
+    ends = [time for time, _ in writes[1:]] + [t[-1]]
+    for (time, code), end in zip(writes, ends):
+        changed = [bit for bit in range(7) if (code ^ previous) >> bit & 1]
+        if not changed:
+            raise ValueError(f"the write at {time * 1e9:.3f} ns changes no bit")
+        moved, launched = {}, {}
+        for bit in changed:
+            rising = bool(code >> bit & 1)
+            times = crossings(t, lines[bit], vdd / 2, "rise" if rising else "fall")
+            times = times[(times > time) & (times < end)]
+            if times.size == 0:
+                raise ValueError(f"bit {bit} does not follow the write at {time * 1e9:.3f} ns")
+            before = edges[edges < times[0]]
+            if before.size == 0:
+                raise ValueError(f"no clock edge before bit {bit} moved at {times[0] * 1e9:.3f} ns")
+            moved[bit, rising], launched[bit, rising] = float(times[0]), float(before[-1])
+        result.append((moved, launched))
+        previous = code
+    return result
+
+
+def launch_figures(found):
+    """Widest spread over the writes of one bit's delay from its launching edge, in one direction,
+    the worst bit skew in a write, and the writes whose bits left on different clock edges."""
+    delays, skews, split = {}, [], 0
+    for moved, launched in found:
+        for key in moved:
+            delays.setdefault(key, []).append(moved[key] - launched[key])
+        skews.append(max(moved.values()) - min(moved.values()))
+        split += int(len(set(launched.values())) > 1)
+    if not delays:
+        raise ValueError("no write moved the line's code pins")
+    return max(max(d) - min(d) for d in delays.values()), max(skews), split
 
 
 def write_slips(t, wave, vdd, start, stop):
@@ -469,7 +523,9 @@ def writes_one(corner, vdd, folder, low):
     # the divider must end in the phase order it started with
     before = sampling_spacing(t, [wave[f"sck{p}"] for p in range(4)], vdd, LINE_SETTLE, WRITE_START)
     swapped = bool(np.max(np.abs(spacing - before)) > PERIOD / 4)
-    return low, slips, narrowest, swapped, cpu
+    lines = {bit: wave[f"line{bit}"] for bit in range(7)}
+    spread, skew, split = launch_figures(launches(t, wave["full"], lines, vdd, writes, low))
+    return low, slips, narrowest, swapped, cpu, spread, skew, split
 
 
 def run_writes(corner, vdd, folder, pairs=WRITE_PAIRS):
@@ -478,13 +534,173 @@ def run_writes(corner, vdd, folder, pairs=WRITE_PAIRS):
     line_files(corner, folder)
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         results = list(pool.map(lambda low: writes_one(corner, vdd, folder, low), pairs))
-    for low, slips, narrowest, swapped, _ in results:
+    for low, slips, narrowest, swapped, _, spread, skew, split in results:
         print(f"write{low}_divider_slips = {slips}")
         print(f"write{low}_narrowest_pulse_ps = {narrowest * 1e12:.2f}")
+        print(f"write{low}_launch_spread_ps = {spread * 1e12:.2f}")
+        print(f"write{low}_bit_skew_ps = {skew * 1e12:.2f}")
+        print(f"write{low}_split_launches = {split}")
     print(f"write_slips = {sum(r[1] for r in results)}")
     print(f"write_narrowest_pulse_ps = {min(r[2] for r in results) * 1e12:.2f}")
     print(f"write_phase_swaps = {sum(int(r[3]) for r in results)}")
+    print(f"write_launch_spread_ps = {max(r[5] for r in results) * 1e12:.2f}")
+    print(f"write_bit_skew_ps = {max(r[6] for r in results) * 1e12:.2f}")
+    print(f"write_split_launches = {sum(r[7] for r in results)}")
     print(f"writes_cpu_s = {sum(r[4] for r in results):.0f}")
+
+
+# retiming flops alone: every code bit toggled at leads walking across the clock edge
+
+RETIME_DECK = ROOT / "benches" / "strobe_retime.sp"
+RETIME_PROBES = ["ck_retime", "code6", *[f"line{b}" for b in range(6, -1, -1)], "i(vsense)"]
+RETIME_START = 1.0e-9
+RETIME_EDGE = 120e-12
+RETIME_LEADS = tuple(np.arange(40, -32, -2) * 1e-12)
+RETIME_SETTLED_LEAD = 30e-12
+
+
+def retime_toggles(leads=RETIME_LEADS):
+    """Code 0 and 127 in turn, two periods apart, each arriving `lead` before a rising ck edge.
+
+    The pins cross mid-level about 8 ps after a source starts its 15 ps ramp; the measured lead
+    comes from the crossings, so this placement only has to be close.
+    """
+    return [(RETIME_START + RETIME_EDGE + 2 * n * PERIOD - lead - 8e-12, 127 if n % 2 == 0 else 0)
+            for n, lead in enumerate(leads)]
+
+
+def retime_stimulus(vdd, stop, toggles):
+    lines = ["* retiming flop stimulus, written by benches/strobe.py", ""]
+    lines += code_levels(0, vdd, toggles)
+    lines.append("Vreset reset_src 0 " + pwl([(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + 15e-12, 0.0)]))
+    lines += strobe_initial("xstrobe", 0, vdd)
+    lines.append(f".tran 1p {stop:.4e} 0 1p uic")
+    return "\n".join(lines) + "\n"
+
+
+def captures(t, ck, d, q, vdd, after):
+    """Every change of d after `after` against the rising ck edges, for one flop output q.
+
+    Returns one row a change: the lead of the arrival before the next ck edge, which edge took it
+    (0 the next one, 1 the one after, -1 the edge before the arrival), and the clock-to-q from
+    that edge. q must follow d in sense before d changes again, or the change counts as lost
+    (None in place of the edge and the delay).
+    """
+    edges = crossings(t, ck, vdd / 2, "rise")
+    arrivals = crossings(t, d, vdd / 2, "both")
+    arrivals = arrivals[arrivals > after]
+    if arrivals.size == 0:
+        raise ValueError("d does not change after the settling time")
+    rows = []
+    ends = np.append(arrivals[1:], t[-1])
+    for arrival, end in zip(arrivals, ends):
+        after_edges = edges[edges > arrival]
+        if after_edges.size == 0:
+            raise ValueError(f"no clock edge after the change at {arrival * 1e9:.3f} ns")
+        lead = after_edges[0] - arrival
+        rising = np.interp(arrival + 1e-12, t, d) > vdd / 2
+        moved = crossings(t, q, vdd / 2, "rise" if rising else "fall")
+        moved = moved[(moved > arrival) & (moved < end)]
+        level = np.interp(end - 1e-12, t, q)
+        settled = level > 0.9 * vdd if rising else level < 0.1 * vdd
+        if moved.size == 0 or not settled:
+            rows.append((lead, None, None))
+            continue
+        taken = edges[edges < moved[0]]
+        if taken.size == 0:
+            raise ValueError(f"q moved at {moved[0] * 1e9:.3f} ns before any clock edge")
+        which = int(np.searchsorted(edges, taken[-1]) - np.searchsorted(edges, after_edges[0]))
+        rows.append((lead, which, moved[0] - taken[-1]))
+    return rows
+
+
+def retime_figures(rows_by_bit, settled_lead=RETIME_SETTLED_LEAD):
+    """Clock-to-q, setup, hold, bit skew, split and lost changes from `captures` rows a bit.
+
+    Each change is placed against its nearest edge, negative before it. Setup is minus the
+    latest arrival that edge still takes with clock-to-q within 10 % of the settled figure, so it
+    is negative when a change may arrive after the edge. Hold is the earliest arrival the edge
+    leaves for the next one. Skew and splits compare the bits change by change.
+    """
+    counts = {len(rows) for rows in rows_by_bit.values()}
+    if len(counts) != 1:
+        raise ValueError("the bits saw different numbers of changes")
+    lost = sum(row[1] is None for rows in rows_by_bit.values() for row in rows)
+    clock_to_q, setup, hold = [], [], []
+    for bit, rows in rows_by_bit.items():
+        settled = [delay for lead, which, delay in rows if which == 0 and lead >= settled_lead]
+        if not settled:
+            raise ValueError(f"bit {bit} has no change settled {settled_lead * 1e12:.0f} ps before an edge")
+        typical = float(np.median(settled))
+        clock_to_q.append(max(settled))
+        clean, left = [], []
+        for lead, which, delay in rows:
+            if which is None:
+                continue
+            before = lead <= PERIOD / 2
+            offset = -lead if before else PERIOD - lead
+            taken = which == (0 if before else -1)
+            if taken and delay <= 1.1 * typical:
+                clean.append(offset)
+            elif not taken:
+                left.append(offset)
+        if not clean or not left:
+            raise ValueError(f"bit {bit}: the changes do not straddle the edge")
+        setup.append(-max(clean))
+        hold.append(min(left))
+    skew, split = 0.0, 0
+    for index in range(counts.pop()):
+        row = [rows[index] for rows in rows_by_bit.values()]
+        if any(r[1] is None for r in row):
+            continue
+        split += int(len({r[1] for r in row}) > 1)
+        if row[0][0] >= settled_lead:
+            moved = [r[0] + r[1] * PERIOD + r[2] for r in row]
+            skew = max(skew, max(moved) - min(moved))
+    return dict(clock_to_q=max(clock_to_q), setup=max(setup), hold=max(hold), skew=skew,
+                split=split, lost=lost)
+
+
+def clock_load(t, ck, current, vdd, after, window=25e-12):
+    """Capacitance the flops show their clock: charge drawn over each ck edge, over the swing."""
+    charges = []
+    for edge, sign in (("rise", 1.0), ("fall", -1.0)):
+        times = crossings(t, ck, vdd / 2, edge)
+        times = times[(times > after + window) & (times < t[-1] - window)]
+        if times.size == 0:
+            raise ValueError(f"no {edge} edge of the clock after the settling time")
+        for time in times:
+            keep = (t >= time - window) & (t <= time + window)
+            charges.append(sign * np.trapezoid(current[keep], t[keep]))
+    return float(np.mean(charges)) / vdd
+
+
+def run_retime(corner, vdd, folder):
+    line_files(corner, folder)
+    toggles = retime_toggles()
+    stop = toggles[-1][0] + 2 * PERIOD
+    run = folder / "retime"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "retime_stimulus.sp").write_text(retime_stimulus(vdd, stop, toggles))
+    log, cpu = ngspice.run_deck(RETIME_DECK, run, "strobe_retime")
+    if "Total analysis time" not in log:
+        raise RuntimeError(f"{run}: the log has no rusage report")
+    t, wave = read_wrdata(run / "strobe_retime.txt", RETIME_PROBES)
+    after = RETIME_START
+    rows = {bit: captures(t, wave["ck_retime"], wave["code6"], wave[f"line{bit}"], vdd, after)
+            for bit in range(6, -1, -1)}
+    if len(rows[6]) != len(toggles):
+        raise ValueError(f"{len(rows[6])} code changes reached the flops, {len(toggles)} were written")
+    figures = retime_figures(rows)
+    print(f"retime_clock_to_q_ps = {figures['clock_to_q'] * 1e12:.2f}")
+    print(f"retime_setup_ps = {figures['setup'] * 1e12:.2f}")
+    print(f"retime_hold_ps = {figures['hold'] * 1e12:.2f}")
+    print(f"retime_bit_skew_ps = {figures['skew'] * 1e12:.2f}")
+    print(f"retime_split_changes = {figures['split']}")
+    print(f"retime_lost_changes = {figures['lost']}")
+    load = clock_load(t, wave["ck_retime"], wave["i(vsense)"], vdd, RESET_RELEASE + PERIOD)
+    print(f"retime_clock_load_ff = {load * 1e15:.3f}")
+    print(f"retime_cpu_s = {cpu:.0f}")
 
 
 # receive clock path from the transmit pad, against the ladder's middle tap
@@ -581,7 +797,8 @@ def run_rxpath(corner, vdd, folder, code, tap):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["path", "receiver", "step", "table", "divider", "sweep", "writes", "rxpath"])
+    parser.add_argument("mode", choices=["path", "receiver", "step", "table", "divider", "sweep", "writes", "rxpath",
+                                           "retime"])
     parser.add_argument("--code", type=int, default=64, help="strobe code of the rxpath run")
     parser.add_argument("--tap", type=int, default=33, help="middle threshold tap of the rxpath run")
     parser.add_argument("--codes", type=int, nargs="*", help="sweep only these codes")
@@ -605,6 +822,8 @@ def main():
         run_writes(args.corner, vdd, folder)
     elif args.mode == "rxpath":
         run_rxpath(args.corner, vdd, folder, args.code, args.tap)
+    elif args.mode == "retime":
+        run_retime(args.corner, vdd, folder)
     else:
         run_divider(args.corner, vdd, folder)
 

@@ -37,8 +37,10 @@ Cw_code0 code0 0 {2e-15*wscale}
 Rreset reset_src reset 100
 Cw_reset reset 0 {2e-15*wscale}
 
-* strobe line and the rest of the receive clock path, as in rx_slice
-Xstrobe full delayed code6 code5 code4 code3 code2 code1 code0 vdd 0 strobe_delay
+* retiming flops, strobe line and the rest of the receive clock path, as in rx_slice
+Xretime full reset code6 code5 code4 code3 code2 code1 code0
++ line6 line5 line4 line3 line2 line1 line0 vdd 0 strobe_retime
+Xstrobe full delayed line6 line5 line4 line3 line2 line1 line0 vdd 0 strobe_delay
 Xsplit delayed ck ckb vdd 0 phase_buffer
 Xdivide ck ckb reset i q ib qb vdd 0 divider
 Xsample i q ib qb sck3 sck2 sck1 sck0 vdd 0 sampling_clock_buffer
@@ -46,6 +48,13 @@ Xsample i q ib qb sck3 sck2 sck1 sck0 vdd 0 sampling_clock_buffer
 * wires between blocks
 Cw_full full 0 {1e-15*wscale}
 Cw_delayed delayed 0 {1e-15*wscale}
+Cw_line6 line6 0 {1e-15*wscale}
+Cw_line5 line5 0 {1e-15*wscale}
+Cw_line4 line4 0 {1e-15*wscale}
+Cw_line3 line3 0 {1e-15*wscale}
+Cw_line2 line2 0 {1e-15*wscale}
+Cw_line1 line1 0 {1e-15*wscale}
+Cw_line0 line0 0 {1e-15*wscale}
 Cw_ck ck 0 {1e-15*wscale}
 Cw_ckb ckb 0 {1e-15*wscale}
 Cw_i i 0 {1e-15*wscale}
@@ -64,10 +73,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save full xstrobe.s1 xstrobe.s3 xstrobe.s5 xstrobe.s7 xstrobe.s9 xstrobe.s11 xstrobe.s13 xstrobe.s15 xstrobe.s17 xstrobe.s19 xstrobe.s21 xstrobe.s23 xstrobe.s25 delayed ck ckb i q ib qb sck0 sck1 sck2 sck3
+save full xstrobe.s1 xstrobe.s3 xstrobe.s5 xstrobe.s7 xstrobe.s9 xstrobe.s11 xstrobe.s13 xstrobe.s15 xstrobe.s17 xstrobe.s19 xstrobe.s21 xstrobe.s23 xstrobe.s25 delayed ck ckb i q ib qb sck0 sck1 sck2 sck3 line6 line5 line4 line3 line2 line1 line0
 run
 rusage all
-wrdata strobe_line.txt full xstrobe.s1 xstrobe.s3 xstrobe.s5 xstrobe.s7 xstrobe.s9 xstrobe.s11 xstrobe.s13 xstrobe.s15 xstrobe.s17 xstrobe.s19 xstrobe.s21 xstrobe.s23 xstrobe.s25 delayed ck ckb i q ib qb sck0 sck1 sck2 sck3
+wrdata strobe_line.txt full xstrobe.s1 xstrobe.s3 xstrobe.s5 xstrobe.s7 xstrobe.s9 xstrobe.s11 xstrobe.s13 xstrobe.s15 xstrobe.s17 xstrobe.s19 xstrobe.s21 xstrobe.s23 xstrobe.s25 delayed ck ckb i q ib qb sck0 sck1 sck2 sck3 line6 line5 line4 line3 line2 line1 line0
 quit
 .endc
 .end

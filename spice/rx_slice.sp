@@ -15,7 +15,8 @@ Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 vrefh vrefm vrefl 
 
 * forwarded clock to the four sampling phases
 Xckrx ckpad vrefm ckfull vddck vss clock_receiver
-Xstrobe ckfull ckdel s6 s5 s4 s3 s2 s1 s0 vddck vss strobe_delay
+Xretime ckfull reset s6 s5 s4 s3 s2 s1 s0 code6 code5 code4 code3 code2 code1 code0 vddck vss strobe_retime
+Xstrobe ckfull ckdel code6 code5 code4 code3 code2 code1 code0 vddck vss strobe_delay
 Xsplit ckdel rck rckb vddck vss phase_buffer
 Xdivide rck rckb reset ri rq rib rqb vddck vss divider
 Xsample ri rq rib rqb sck3 sck2 sck1 sck0 vddck vss sampling_clock_buffer
@@ -58,6 +59,13 @@ Cw_vrefm vrefm vss {1e-15*wscale}
 Cw_vrefl vrefl vss {1e-15*wscale}
 Cw_ckfull ckfull vss {1e-15*wscale}
 Cw_ckdel ckdel vss {1e-15*wscale}
+Cw_code6 code6 vss {1e-15*wscale}
+Cw_code5 code5 vss {1e-15*wscale}
+Cw_code4 code4 vss {1e-15*wscale}
+Cw_code3 code3 vss {1e-15*wscale}
+Cw_code2 code2 vss {1e-15*wscale}
+Cw_code1 code1 vss {1e-15*wscale}
+Cw_code0 code0 vss {1e-15*wscale}
 Cw_rck rck vss {1e-15*wscale}
 Cw_rckb rckb vss {1e-15*wscale}
 Cw_ri ri vss {1e-15*wscale}

@@ -133,11 +133,13 @@ def test_code_levels_static_and_written():
         strobe.code_levels(63, 0.7, [(1e-9, -1)])
 
 
-def test_write_sequence_alternates_and_walks_the_period():
+def test_write_sequence_alternates_and_walks_the_period_both_ways():
     writes = strobe.write_sequence(63)
+    assert len(writes) == 16
     assert [code for _, code in writes[:3]] == [64, 63, 64]
-    offsets = [(time % strobe.PERIOD) for time, _ in writes]
-    assert len({round(o * 1e15) for o in offsets}) == 8
+    for code in (63, 64):
+        offsets = sorted(round((time - strobe.WRITE_START) * 1e15) % 100000 for time, new in writes if new == code)
+        assert offsets == [12500 * k for k in range(8)]
 
 
 def test_strobe_initial_sets_both_filters():
@@ -199,3 +201,152 @@ def test_path_deck_clock_source_levels_and_edges(mean, low):
     t10 = crossings(t, v, low + 0.07, "rise")
     t90 = crossings(t, v, low + 0.63, "rise")
     assert t90[1] - t10[1] == pytest.approx(9.6e-12, abs=0.05e-12)
+
+
+# retiming flops
+
+def ramps(t, times, start, vdd=0.7, ramp=8e-12):
+    """A wave that starts at `start` (0 or 1) and toggles with linear ramps centred on each time."""
+    v = np.full_like(t, vdd * start)
+    sign = 1.0 if start == 0 else -1.0
+    for time in times:
+        v += sign * vdd * np.clip((t - time) / ramp + 0.5, 0, 1)
+        sign = -sign
+    return v
+
+
+def ideal_flop(edges, arrivals, clock_to_q, setup):
+    """Output change times of a flop that takes each change at the first edge `setup` after it."""
+    return [edges[edges >= a + setup][0] + clock_to_q for a in arrivals]
+
+
+RETIME_T = np.arange(0, 4.2e-9, 0.1e-12)
+RETIME_EDGES = 23e-12 + 100e-12 * np.arange(42)
+SWEEP_LEADS = [30e-12, 10e-12, 2e-12, 0.5e-12, -2e-12, -20e-12, 40e-12]
+
+
+def sweep(clock_to_q=40e-12, setup=1e-12, leads=SWEEP_LEADS):
+    arrivals = [RETIME_EDGES[2 * n + 10] - lead for n, lead in enumerate(leads)]
+    ck = square(RETIME_T, 23e-12)
+    d = ramps(RETIME_T, arrivals, 0)
+    q = ramps(RETIME_T, ideal_flop(RETIME_EDGES, arrivals, clock_to_q, setup), 0)
+    return ck, d, q
+
+
+def test_captures_known_flop():
+    ck, d, q = sweep()
+    rows = strobe.captures(RETIME_T, ck, d, q, 0.7, 0.5e-9)
+    leads = [row[0] for row in rows]
+    assert np.allclose(leads, [30e-12, 10e-12, 2e-12, 0.5e-12, 98e-12, 80e-12, 40e-12], atol=0.05e-12)
+    assert [row[1] for row in rows] == [0, 0, 0, 1, 0, 0, 0]
+    assert np.allclose([row[2] for row in rows], 40e-12, atol=0.05e-12)
+    for clock_to_q in (25e-12, 50e-12):
+        rows = strobe.captures(RETIME_T, *sweep(clock_to_q=clock_to_q), 0.7, 0.5e-9)
+        assert np.allclose([row[2] for row in rows], clock_to_q, atol=0.05e-12)
+
+
+def test_captures_reads_a_falling_edge_flop_against_rising_edges():
+    ck, d, _ = sweep()
+    arrivals = [RETIME_EDGES[2 * n + 10] - lead for n, lead in enumerate(SWEEP_LEADS)]
+    falling = RETIME_EDGES + 50e-12
+    q = ramps(RETIME_T, ideal_flop(falling, arrivals, 40e-12, 1e-12), 0)
+    rows = strobe.captures(RETIME_T, ck, d, q, 0.7, 0.5e-9)
+    assert np.allclose([row[2] for row in rows], 90e-12, atol=0.05e-12)
+
+
+def test_captures_counts_a_change_q_never_follows():
+    ck, d, _ = sweep()
+    rows = strobe.captures(RETIME_T, ck, d, np.zeros_like(RETIME_T), 0.7, 0.5e-9)
+    assert all(row[1] is None and row[2] is None for row in rows)
+    with pytest.raises(ValueError):
+        strobe.retime_figures({6: strobe.captures(RETIME_T, *sweep(), 0.7, 0.5e-9), 0: rows})
+    with pytest.raises(ValueError):
+        strobe.captures(RETIME_T, ck, np.zeros_like(RETIME_T), d, 0.7, 0.5e-9)
+    with pytest.raises(ValueError):
+        strobe.captures(RETIME_T, ck[:-1], d, d, 0.7, 0.5e-9)
+
+
+def test_retime_figures_known_setup_hold_and_skew():
+    early = strobe.captures(RETIME_T, *sweep(clock_to_q=40e-12), 0.7, 0.5e-9)
+    late = strobe.captures(RETIME_T, *sweep(clock_to_q=43e-12), 0.7, 0.5e-9)
+    for order in ({6: early, 0: late}, {0: late, 6: early}):
+        figures = strobe.retime_figures(order)
+        assert figures["clock_to_q"] == pytest.approx(43e-12, abs=0.05e-12)
+        assert figures["setup"] == pytest.approx(2e-12, abs=0.05e-12)
+        assert figures["hold"] == pytest.approx(-0.5e-12, abs=0.05e-12)
+        assert figures["skew"] == pytest.approx(3e-12, abs=0.05e-12)
+        assert figures["split"] == 0 and figures["lost"] == 0
+
+
+def test_retime_figures_split_and_lost_changes():
+    ck, d, _ = sweep()
+    arrivals = [RETIME_EDGES[2 * n + 10] - lead for n, lead in enumerate(SWEEP_LEADS)]
+    fast = ramps(RETIME_T, ideal_flop(RETIME_EDGES, arrivals, 40e-12, 0.2e-12), 0)
+    slow = ramps(RETIME_T, ideal_flop(RETIME_EDGES, arrivals, 40e-12, 1e-12), 0)
+    rows = {6: strobe.captures(RETIME_T, ck, d, fast, 0.7, 0.5e-9),
+            0: strobe.captures(RETIME_T, ck, d, slow, 0.7, 0.5e-9)}
+    figures = strobe.retime_figures(rows)
+    assert figures["split"] == 1
+    rows[0] = strobe.captures(RETIME_T, ck, d, np.zeros_like(RETIME_T), 0.7, 0.5e-9)
+    with pytest.raises(ValueError):
+        strobe.retime_figures(rows)
+    rows[0] = rows[6][:-1]
+    with pytest.raises(ValueError):
+        strobe.retime_figures(rows)
+
+
+def test_clock_load_reads_a_known_capacitance():
+    t = np.arange(0, 1.5e-9, 0.1e-12)
+    ck = square(t, 23e-12)
+    current = 2e-15 * np.gradient(ck, t)
+    assert strobe.clock_load(t, ck, current, 0.7, 0.3e-9) == pytest.approx(2e-15, rel=0.01)
+    assert strobe.clock_load(t, ck, 2 * current, 0.7, 0.3e-9) == pytest.approx(4e-15, rel=0.01)
+    assert strobe.clock_load(t, ck, -current, 0.7, 0.3e-9) == pytest.approx(-2e-15, rel=0.01)
+    with pytest.raises(ValueError):
+        strobe.clock_load(t, np.zeros_like(t), current, 0.7, 0.3e-9)
+
+
+def test_launches_fixed_phase_skew_and_split():
+    t = np.arange(0, 2.5e-9, 0.1e-12)
+    ck = square(t, 23e-12)
+    writes = [(0.505e-9, 64), (1.012e-9, 63), (1.507e-9, 64)]
+    edges = [RETIME_EDGES[RETIME_EDGES >= w + 2e-12][0] for w, _ in writes]
+    # 63 -> 64 moves every bit, bit b 40 + 0.5 b ps after its edge, and the last write 1.5 ps later
+    lines = {}
+    for bit in range(7):
+        times = [edge + 40e-12 + 0.5e-12 * bit for edge in edges]
+        times[2] += 1.5e-12
+        lines[bit] = ramps(t, times, 1 if 63 >> bit & 1 else 0)
+    found = strobe.launches(t, ck, lines, 0.7, writes, 63)
+    assert len(found) == 3
+    assert sorted(found[0][0]) == sorted((bit, bit == 6) for bit in range(7))
+    spread, skew, split = strobe.launch_figures(found)
+    assert spread == pytest.approx(1.5e-12, abs=0.05e-12)
+    assert skew == pytest.approx(3e-12, abs=0.05e-12)
+    assert split == 0
+    # bit 6 one period late on the second write
+    late = [edge + 43e-12 for edge in edges]
+    late[1] += 100e-12
+    lines[6] = ramps(t, late, 0)
+    spread, skew, split = strobe.launch_figures(strobe.launches(t, ck, lines, 0.7, writes, 63))
+    assert split == 1 and skew == pytest.approx(103e-12, abs=0.1e-12)
+    lines[6] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        strobe.launches(t, ck, lines, 0.7, writes, 63)
+    with pytest.raises(ValueError):
+        strobe.launches(t, ck, lines, 0.7, [(0.5e-9, 63)], 63)
+
+
+def test_retime_figures_a_capture_window_after_the_edge():
+    late = strobe.captures(RETIME_T, *sweep(setup=-8e-12), 0.7, 0.5e-9)
+    assert [row[1] for row in late] == [0, 0, 0, 0, -1, 0, 0]
+    figures = strobe.retime_figures({3: late})
+    assert figures["setup"] == pytest.approx(-2e-12, abs=0.05e-12)
+    assert figures["hold"] == pytest.approx(20e-12, abs=0.05e-12)
+    early = strobe.captures(RETIME_T, *sweep(setup=1e-12), 0.7, 0.5e-9)
+    for order in ({3: late, 4: early}, {4: early, 3: late}):
+        figures = strobe.retime_figures(order)
+        assert figures["setup"] == pytest.approx(2e-12, abs=0.05e-12)
+        assert figures["hold"] == pytest.approx(20e-12, abs=0.05e-12)
+        # the changes at 0.5 ps before and 2 ps after an edge leave on different edges
+        assert figures["split"] == 2

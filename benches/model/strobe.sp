@@ -26,7 +26,8 @@ Xline_c0 near_c0 pad_c0 channel1
 Cpad_c0 pad_c0 0 150f
 Xterm_c0 pad_c0 hi vdd 0 termination
 Xreceiver_c0 pad_c0 vref full_c0 vdd 0 clock_receiver
-Xstrobe_c0 full_c0 delayed_c0 0 0 0 0 0 0 0 vdd 0 strobe_delay
+Xretime_c0 full_c0 reset 0 0 0 0 0 0 0 line6_c0 line5_c0 line4_c0 line3_c0 line2_c0 line1_c0 line0_c0 vdd 0 strobe_retime
+Xstrobe_c0 full_c0 delayed_c0 line6_c0 line5_c0 line4_c0 line3_c0 line2_c0 line1_c0 line0_c0 vdd 0 strobe_delay
 Xsplit_c0 delayed_c0 ck_c0 ckb_c0 vdd 0 phase_buffer
 Xdivider_c0 ck_c0 ckb_c0 reset i_c0 q_c0 ib_c0 qb_c0 vdd 0 divider
 Xsample_c0 i_c0 q_c0 ib_c0 qb_c0 sck3_c0 sck2_c0 sck1_c0 sck0_c0 vdd 0 sampling_clock_buffer
@@ -50,7 +51,8 @@ Xline_c32 near_c32 pad_c32 channel1
 Cpad_c32 pad_c32 0 150f
 Xterm_c32 pad_c32 hi vdd 0 termination
 Xreceiver_c32 pad_c32 vref full_c32 vdd 0 clock_receiver
-Xstrobe_c32 full_c32 delayed_c32 0 hi 0 0 0 0 0 vdd 0 strobe_delay
+Xretime_c32 full_c32 reset 0 hi 0 0 0 0 0 line6_c32 line5_c32 line4_c32 line3_c32 line2_c32 line1_c32 line0_c32 vdd 0 strobe_retime
+Xstrobe_c32 full_c32 delayed_c32 line6_c32 line5_c32 line4_c32 line3_c32 line2_c32 line1_c32 line0_c32 vdd 0 strobe_delay
 Xsplit_c32 delayed_c32 ck_c32 ckb_c32 vdd 0 phase_buffer
 Xdivider_c32 ck_c32 ckb_c32 reset i_c32 q_c32 ib_c32 qb_c32 vdd 0 divider
 Xsample_c32 i_c32 q_c32 ib_c32 qb_c32 sck3_c32 sck2_c32 sck1_c32 sck0_c32 vdd 0 sampling_clock_buffer
@@ -74,7 +76,8 @@ Xline_c64 near_c64 pad_c64 channel1
 Cpad_c64 pad_c64 0 150f
 Xterm_c64 pad_c64 hi vdd 0 termination
 Xreceiver_c64 pad_c64 vref full_c64 vdd 0 clock_receiver
-Xstrobe_c64 full_c64 delayed_c64 hi 0 0 0 0 0 0 vdd 0 strobe_delay
+Xretime_c64 full_c64 reset hi 0 0 0 0 0 0 line6_c64 line5_c64 line4_c64 line3_c64 line2_c64 line1_c64 line0_c64 vdd 0 strobe_retime
+Xstrobe_c64 full_c64 delayed_c64 line6_c64 line5_c64 line4_c64 line3_c64 line2_c64 line1_c64 line0_c64 vdd 0 strobe_delay
 Xsplit_c64 delayed_c64 ck_c64 ckb_c64 vdd 0 phase_buffer
 Xdivider_c64 ck_c64 ckb_c64 reset i_c64 q_c64 ib_c64 qb_c64 vdd 0 divider
 Xsample_c64 i_c64 q_c64 ib_c64 qb_c64 sck3_c64 sck2_c64 sck1_c64 sck0_c64 vdd 0 sampling_clock_buffer
@@ -98,7 +101,8 @@ Xline_c96 near_c96 pad_c96 channel1
 Cpad_c96 pad_c96 0 150f
 Xterm_c96 pad_c96 hi vdd 0 termination
 Xreceiver_c96 pad_c96 vref full_c96 vdd 0 clock_receiver
-Xstrobe_c96 full_c96 delayed_c96 hi hi 0 0 0 0 0 vdd 0 strobe_delay
+Xretime_c96 full_c96 reset hi hi 0 0 0 0 0 line6_c96 line5_c96 line4_c96 line3_c96 line2_c96 line1_c96 line0_c96 vdd 0 strobe_retime
+Xstrobe_c96 full_c96 delayed_c96 line6_c96 line5_c96 line4_c96 line3_c96 line2_c96 line1_c96 line0_c96 vdd 0 strobe_delay
 Xsplit_c96 delayed_c96 ck_c96 ckb_c96 vdd 0 phase_buffer
 Xdivider_c96 ck_c96 ckb_c96 reset i_c96 q_c96 ib_c96 qb_c96 vdd 0 divider
 Xsample_c96 i_c96 q_c96 ib_c96 qb_c96 sck3_c96 sck2_c96 sck1_c96 sck0_c96 vdd 0 sampling_clock_buffer
@@ -122,7 +126,8 @@ Xline_c127 near_c127 pad_c127 channel1
 Cpad_c127 pad_c127 0 150f
 Xterm_c127 pad_c127 hi vdd 0 termination
 Xreceiver_c127 pad_c127 vref full_c127 vdd 0 clock_receiver
-Xstrobe_c127 full_c127 delayed_c127 hi hi hi hi hi hi hi vdd 0 strobe_delay
+Xretime_c127 full_c127 reset hi hi hi hi hi hi hi line6_c127 line5_c127 line4_c127 line3_c127 line2_c127 line1_c127 line0_c127 vdd 0 strobe_retime
+Xstrobe_c127 full_c127 delayed_c127 line6_c127 line5_c127 line4_c127 line3_c127 line2_c127 line1_c127 line0_c127 vdd 0 strobe_delay
 Xsplit_c127 delayed_c127 ck_c127 ckb_c127 vdd 0 phase_buffer
 Xdivider_c127 ck_c127 ckb_c127 reset i_c127 q_c127 ib_c127 qb_c127 vdd 0 divider
 Xsample_c127 i_c127 q_c127 ib_c127 qb_c127 sck3_c127 sck2_c127 sck1_c127 sck0_c127 vdd 0 sampling_clock_buffer

@@ -1,0 +1,70 @@
+* strobe retiming flops at 10 GHz, loaded by the strobe line's code inputs
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* Code sources, the reset, the line's initial filter levels and the .tran line come from
+* benches/strobe.py, which writes this file into the run folder. To rerun by hand, run ngspice
+* on this deck from that folder with SIGNOFF_HEADER=header.spice and SIGNOFF_NETLIST=cells.spice.
+.include retime_stimulus.sp
+
+* supply
+Vdd vdd 0 PWL(0 0 50p {vdd})
+
+* 10 GHz clock, 12 ps edges, through the clock receiver's 4-fin output stage
+Vclock clock_src 0 PULSE(0 {vdd} 60p 12p 12p 38p 100p)
+Rclock clock_src clock 100
+Cw_clock clock 0 {2e-15*wscale}
+Nrxp full clock vdd vdd pmos_lvt l=20n nfin=4
+Nrxn full clock 0 0 nmos_lvt l=20n nfin=4
+
+* 0 V ammeter in the flops' clock branch, so the bench reads the charge they draw from full
+Vsense full ck_retime 0
+
+* code pins, 200 ohm register outputs
+Rcode6 cs6 code6 200
+Rcode5 cs5 code5 200
+Rcode4 cs4 code4 200
+Rcode3 cs3 code3 200
+Rcode2 cs2 code2 200
+Rcode1 cs1 code1 200
+Rcode0 cs0 code0 200
+Cw_code6 code6 0 {2e-15*wscale}
+Cw_code5 code5 0 {2e-15*wscale}
+Cw_code4 code4 0 {2e-15*wscale}
+Cw_code3 code3 0 {2e-15*wscale}
+Cw_code2 code2 0 {2e-15*wscale}
+Cw_code1 code1 0 {2e-15*wscale}
+Cw_code0 code0 0 {2e-15*wscale}
+
+* reset, 100 ohm source
+Rreset reset_src reset 100
+Cw_reset reset 0 {2e-15*wscale}
+
+* flops and the strobe line they drive, as in rx_slice; the line's output has only its wire
+Xretime ck_retime reset code6 code5 code4 code3 code2 code1 code0
++ line6 line5 line4 line3 line2 line1 line0 vdd 0 strobe_retime
+Xstrobe full delayed line6 line5 line4 line3 line2 line1 line0 vdd 0 strobe_delay
+
+* wires between blocks
+Cw_full full 0 {1e-15*wscale}
+Cw_delayed delayed 0 {1e-15*wscale}
+Cw_line6 line6 0 {1e-15*wscale}
+Cw_line5 line5 0 {1e-15*wscale}
+Cw_line4 line4 0 {1e-15*wscale}
+Cw_line3 line3 0 {1e-15*wscale}
+Cw_line2 line2 0 {1e-15*wscale}
+Cw_line1 line1 0 {1e-15*wscale}
+Cw_line0 line0 0 {1e-15*wscale}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save ck_retime code6 code0 line6 line5 line4 line3 line2 line1 line0 i(vsense)
+run
+rusage all
+wrdata strobe_retime.txt ck_retime code6 code0 line6 line5 line4 line3 line2 line1 line0 i(vsense)
+quit
+.endc
+.end
