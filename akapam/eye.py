@@ -1,5 +1,6 @@
 """Channel transfers from scikit-rf, receive-pad responses and the statistical PAM-4 eye."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -14,6 +15,7 @@ CYCLE = 200e-12
 PAD_CAPACITANCE = 150e-15
 TERMINATION_OHMS = 40.0
 SOURCE_OHMS = 40.0
+NEIGHBOUR_OHMS = 40.0
 
 # Time step and record of every response; the record must hold the channel's tail
 STEP = 0.5e-12
@@ -48,7 +50,7 @@ def port_voltages(s, reference, impedances, sources):
 
 @dataclass
 class Transfers:
-    """Receive-pad voltage per transmit-pad voltage (victim, clock) and per aggressor source voltage."""
+    """Receive-pad voltage per volt of settled transmit-pad step (victim, clock) and per aggressor source volt."""
 
     f: np.ndarray
     victim: np.ndarray
@@ -57,16 +59,28 @@ class Transfers:
     clock: np.ndarray
 
 
-def channel_transfers(rlgc, f=None, termination_ohms=TERMINATION_OHMS):
-    """Victim, aggressor and clock-line transfers with 40 ohm pads and terminations at every other port.
+def line_impedance(rlgc):
+    """Lossless impedance of one trace, all the pad sees of the line until the far end answers."""
+    return math.sqrt(rlgc.inductance_self / rlgc.capacitance_self)
 
-    The victim and clock transfers take a transmit step whose early part was read at the pad in a
-    block run: the driver is taken as a 40 ohm source behind the pad, and the transfer is scaled
-    so that it gives the receive pad per volt of the transmit pad's settled (DC) step. Reading
-    the whole transmit pad instead would need the far-end echo, which the short step windows of
-    the block run cannot hold. The victim's and the clock line's receive pads see
-    `termination_ohms`, the neighbours' far ends the bench's 40 ohm. Ports are near a, v, b then
-    far a, v, b.
+
+def matched_pad(f, source_ohms, line_ohms, capacitance=PAD_CAPACITANCE):
+    """Transmit pad per volt of its settled level, for a source behind `source_ohms` into the pad and a matched line."""
+    parallel = source_ohms * line_ohms / (source_ohms + line_ohms)
+    return 1.0 / (1.0 + 2j * np.pi * np.asarray(f) * capacitance * parallel)
+
+
+def channel_transfers(rlgc, f=None, termination_ohms=TERMINATION_OHMS, source_ohms=SOURCE_OHMS):
+    """Victim, aggressor and clock-line transfers, the transmitter a Thevenin source behind `source_ohms`.
+
+    A block run's transmit step is read only over its fast edge, before the far end answers, so
+    over that edge the pad is the source into its 150 fF and a matched line. The victim and clock
+    transfers divide that matched pad transfer out, which leaves the source's open-circuit
+    voltage, and take it through the whole network with the driver behind `source_ohms` and the
+    pad capacitor. They are scaled to the receive pad per volt of settled transmit-pad step, as
+    the level table gives the steps. The victim's and the clock line's receive pads see
+    `termination_ohms`, the neighbours' ends the bench's 40 ohm and 150 fF. Ports are near a, v, b
+    then far a, v, b.
     """
     f = frequencies() if f is None else np.asarray(f, dtype=float)
     used = f <= TOP_FREQUENCY
@@ -75,28 +89,32 @@ def channel_transfers(rlgc, f=None, termination_ohms=TERMINATION_OHMS):
         raise ValueError("the frequency grid must start at DC")
     pad = pad_termination(fu)
     receiver = pad_termination(fu, termination_ohms)
-    # 40 ohm source with its pad capacitor, as a Thevenin equivalent
-    source_factor = 1.0 / (1.0 + 2j * np.pi * fu * SOURCE_OHMS * PAD_CAPACITANCE)
+    driver = pad_termination(fu, source_ohms)
+    edge = matched_pad(fu, source_ohms, line_impedance(rlgc))
+
+    # Norton form of a source behind its resistor with the pad capacitor on the pad node
+    open_circuit = 1.0 / (1.0 + 2j * np.pi * fu * source_ohms * PAD_CAPACITANCE)
+    neighbour_source = 1.0 / (1.0 + 2j * np.pi * fu * NEIGHBOUR_OHMS * PAD_CAPACITANCE)
 
     coupled = channel.coupled_network(rlgc, fu).s
     reference = rlgc.port_impedance
     zeros = np.zeros_like(pad)
-    ones = np.ones_like(pad)
 
-    impedances = np.stack([pad, pad, pad, pad, receiver, pad], axis=1)
-    sources = np.stack([zeros, ones, zeros, zeros, zeros, zeros], axis=1)
+    impedances = np.stack([pad, driver, pad, pad, receiver, pad], axis=1)
+    sources = np.stack([zeros, open_circuit, zeros, zeros, zeros, zeros], axis=1)
     voltages = port_voltages(coupled, reference, impedances, sources)
-    victim = voltages[:, 4] / voltages[0, 1].real
+    victim = voltages[:, 4] / (voltages[0, 1].real * edge)
 
     aggressors = []
     for port in (0, 2):
         sources = np.zeros((fu.size, 6), dtype=complex)
-        sources[:, port] = source_factor
+        sources[:, port] = neighbour_source
         aggressors.append(port_voltages(coupled, reference, impedances, sources)[:, 4])
 
     single = channel.clock_network(rlgc, fu).s
-    voltages = port_voltages(single, reference, np.stack([pad, receiver], axis=1), np.stack([ones, zeros], axis=1))
-    clock = voltages[:, 1] / voltages[0, 0].real
+    voltages = port_voltages(single, reference, np.stack([driver, receiver], axis=1),
+                             np.stack([open_circuit, zeros], axis=1))
+    clock = voltages[:, 1] / (voltages[0, 0].real * edge)
 
     def full(values):
         out = np.zeros(f.size, dtype=complex)

@@ -394,6 +394,20 @@ def receiver_termination(levels, rlgc, vdd):
     return series * gain / (1 - gain)
 
 
+def driver_resistance(levels, rlgc, vdd, termination):
+    """Effective output resistance of the transmitter at de-emphasis off, from its DC levels.
+
+    With s of the three segments up the driver is VDD s/3 behind one resistance, which divides
+    against the line's series resistance and the termination to VDD.
+    """
+    load = rlgc.r_dc * rlgc.length + termination
+    tx = levels[0, :3, 0, 0]
+    gain = float(np.mean((vdd - tx) / (vdd * (1 - np.arange(3) / 3))))
+    if not 0.2 < gain < 0.9:
+        raise ValueError(f"transmit swing over the driver's own {gain:.3f} is not a driver into a terminated line")
+    return load * (1 - gain) / gain
+
+
 def shifted(grid, shape, delta):
     return np.interp(grid - delta, grid, shape, left=0.0, right=1.0)
 
@@ -412,8 +426,9 @@ def build_models(corner):
 
     rlgc = load_rlgc(ROOT / "channel" / "rlgc.toml")
     termination = receiver_termination(levels, rlgc, corner.vdd)
-    log(f"receive termination from the level table: {termination:.1f} ohm")
-    transfers = eye.channel_transfers(rlgc, termination_ohms=termination)
+    source = driver_resistance(levels, rlgc, corner.vdd, termination)
+    log(f"from the level table: receive termination {termination:.1f} ohm, transmit source {source:.1f} ohm")
+    transfers = eye.channel_transfers(rlgc, termination_ohms=termination, source_ohms=source)
     receive_grid = grid[0] + np.arange(eye.POINTS) * eye.STEP
 
     def receive(shapes, transfer):
@@ -424,12 +439,8 @@ def build_models(corner):
                         receive(emphasis, transfers.victim), levels[..., 0], float(transfers.victim[0].real),
                         aggressors)
 
-    # The channel model's receive pad leads the block run's by a few ps, so its timing is taken
-    # from the run's crossings
     lag = receive_lag(folder / "dq_pad", dq)
-    dq.grid = receive_grid + lag
-    log(f"DQ receive pad: the block run's crossings follow the channel model's by {lag * 1e12:.2f} ps; "
-        "the model takes the run's timing")
+    log(f"DQ receive pad: the block run's crossings follow the channel model's by {lag * 1e12:.2f} ps")
 
     # The clock lane takes the DQ step shapes moved to its own edge times
     ck_data = np.array([[shifted(grid, data[d, k], ck[(bool(d), k)] - dq_offsets[(bool(d), k)])

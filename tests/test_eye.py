@@ -117,3 +117,75 @@ def test_spectrum_refuses_empty_or_non_finite_values():
         eye.Spectrum([1.0, np.nan])
     with pytest.raises(ValueError):
         eye.Spectrum(None)
+
+
+def lossless_line(delay=100e-12):
+    """One uncoupled lossless 40 ohm trace of the given delay, in the coupled and single forms."""
+    from akapam.channel import Rlgc
+
+    inductance, capacitance = 240e-9, 150e-12
+    return Rlgc(length=delay / np.sqrt(inductance * capacitance), port_impedance=40.0, r_dc=0.0, r_skin=0.0,
+                inductance_self=inductance, inductance_adjacent=0.0, inductance_outer=0.0,
+                capacitance_self=capacitance, capacitance_adjacent=0.0, capacitance_outer=0.0,
+                loss_tangent=0.0, reference_frequency=10e9, low_frequency=10e6, high_frequency=1e12)
+
+
+def ramp_through_poles(t, rise, poles):
+    """Unit ramp of `rise` seconds from t = 0 through one or two real poles (time constants), closed form."""
+    def integral(x):
+        x = np.clip(x, 0.0, None)
+        if len(poles) == 1:
+            (tau,) = poles
+            return x - tau * (1 - np.exp(-x / tau))
+        first, second = poles
+        return (x - first - second
+                + (first**2 * np.exp(-x / first) - second**2 * np.exp(-x / second)) / (first - second))
+    return (integral(t) - integral(t - rise)) / rise
+
+
+SOURCE_CASE = dict(source=30.0, line=40.0, rise=15e-12, start=20e-12)
+
+
+def pad_edge(t):
+    """Transmit pad of a ramp source behind 30 ohm into 150 fF and a matched 40 ohm line, settled at one."""
+    case = SOURCE_CASE
+    tau = eye.PAD_CAPACITANCE * case["source"] * case["line"] / (case["source"] + case["line"])
+    return ramp_through_poles(t - case["start"], case["rise"], [tau])
+
+
+def test_matched_pad_gives_back_the_open_circuit_source():
+    case = SOURCE_CASE
+    t = np.arange(eye.POINTS) * eye.STEP
+    shape = pad_edge(t[:400])
+    source = eye.through(shape, 1 / eye.matched_pad(eye.frequencies(), case["source"], case["line"]))
+    expected = np.clip((t - case["start"]) / case["rise"], 0, 1)
+    assert np.abs(source - expected).max() < 0.01
+    assert eye.line_impedance(lossless_line()) == pytest.approx(40.0)
+    # the pad step taken for the open-circuit voltage behind 40 ohm and the pad leads by about 3 ps
+    boosted = eye.through(shape, 1 + 2j * np.pi * eye.frequencies() * 40.0 * eye.PAD_CAPACITANCE)
+    assert np.abs(boosted - expected).max() > 0.1
+
+
+@pytest.mark.parametrize("source", [30.0, 46.0])
+def test_receive_pad_of_a_source_into_a_matched_line_has_the_closed_form(source):
+    case = dict(SOURCE_CASE, source=source)
+    line = lossless_line()
+    tau = eye.PAD_CAPACITANCE * source * 40 / (source + 40)
+    # a 1 ns record holds the echoes of a 100 ps line and keeps the test short
+    points = 2048
+    t = np.arange(points) * eye.STEP
+    shape = ramp_through_poles(t[:400] - case["start"], case["rise"], [tau])
+    transfers = eye.channel_transfers(line, eye.frequencies(points=points), termination_ohms=40.0,
+                                      source_ohms=source)
+
+    # until the far end's echo has gone back and forth, the receive pad is the forward wave
+    # through the receive pad's own pole, 40 ohm and 150 fF against the line
+    window = t < case["start"] + 2.9 * 100e-12
+    expected = ramp_through_poles(t - case["start"] - 100e-12, case["rise"], [tau, 20.0 * eye.PAD_CAPACITANCE])
+    for transfer in (transfers.victim, transfers.clock):
+        assert transfer[0].real == pytest.approx(1.0, abs=1e-6)
+        received = eye.through(shape, transfer, points)
+        assert np.abs(received - expected)[window].max() < 0.005
+        later = np.abs(np.interp(t - 0.5e-12, t, received) - expected)[window].max()
+        assert later > 0.01
+

@@ -112,6 +112,23 @@ def test_receiver_termination_from_the_level_table():
         model_bench.receiver_termination(levels, rlgc, 0.7)
 
 
+@pytest.mark.parametrize("source, termination", [(46.0, 30.0), (30.0, 46.0)])
+def test_driver_resistance_from_the_level_table(source, termination):
+    from akapam.channel import load_rlgc
+
+    model_bench = bench()
+    rlgc = load_rlgc(ROOT / "channel" / "rlgc.toml")
+    load = rlgc.r_dc * rlgc.length + termination
+    levels = np.zeros((8, 4, 2, 2))
+    for up in range(4):
+        levels[:, up, :, 0] = 0.7 - 0.7 * (1 - up / 3) * load / (source + load)
+    assert model_bench.driver_resistance(levels, rlgc, 0.7, termination) == pytest.approx(source)
+    # a pad held at VDD has no driver behind it
+    levels[..., 0] = 0.7
+    with pytest.raises(ValueError):
+        model_bench.driver_resistance(levels, rlgc, 0.7, termination)
+
+
 def key_corner(tmp_path, netlist_text, monkeypatch, name="netlist.spice"):
     model_bench = bench()
     header = tmp_path / "header.spice"
