@@ -218,6 +218,44 @@ def term_distribution(coefficients, levels, gaussian_below=0.05e-3):
     return mass, mean + first * BIN, sigma
 
 
+def chained_distribution(coefficients, levels, gaussian_below=0.05e-3):
+    """Distribution of sum_m c_m levels[x_m][e_m], the x_m independent and uniform over the four symbols.
+
+    The de-emphasis state e_m is 1 when the MSB of the symbol before is low, so neighbouring slots
+    share a symbol and can't be drawn apart. The sum is built from the oldest slot (the last
+    coefficient) on and kept split by the MSB of the newest symbol. Terms whose swing is under
+    `gaussian_below` go into a Gaussian of the returned sigma.
+    Returns (masses, origin, sigma): masses[g] is the distribution given that the newest symbol's
+    MSB is g, each summing to one, its bin i at origin + i BIN, the mean included.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (4, 2):
+        raise ValueError(f"levels must be [symbol][state], got shape {levels.shape}")
+    coefficients = np.asarray(coefficients, dtype=float)
+    mean = float(coefficients.sum() * levels.mean())
+    centred = levels - levels.mean()
+    small = np.abs(coefficients) * np.ptp(levels) < gaussian_below
+    sigma = float(np.sqrt(np.sum(coefficients[small] ** 2) * np.mean(centred**2)))
+
+    # Row g holds the mass with the last symbol's MSB at g; the one before the oldest slot is free
+    masses = np.full((2, 1), 0.5)
+    first = 0
+    for c, lumped in zip(coefficients[::-1], small[::-1]):
+        if lumped:
+            masses[:] = 0.5 * masses.sum(axis=0)
+            continue
+        offsets = np.round(c * centred / BIN).astype(int)
+        low = offsets.min()
+        grown = np.zeros((2, masses.shape[1] + offsets.max() - low))
+        for symbol in range(4):
+            for before, state in ((0, 1), (1, 0)):
+                start = offsets[symbol, state] - low
+                grown[symbol // 2, start:start + masses.shape[1]] += 0.25 * masses[before]
+        masses = grown
+        first += low
+    return 2 * masses, mean + first * BIN, sigma
+
+
 def gaussian_kernel(sigma, reach=8.0):
     if sigma <= 0:
         return np.array([1.0])

@@ -181,10 +181,16 @@ class EyeSettings:
     points: int = 25
 
 
-def _mass_and_origin(values, weights):
-    low = values.min() - 2 * eye.BIN
-    bins = int(np.ceil((values.max() - low) / eye.BIN)) + 3
-    return eye.histogram(values, weights, low, bins), low
+def _joined_mass(values, weights, groups, far_masses):
+    """Near samples of each group convolved with the far distribution that goes with it, on one origin."""
+    chosen = np.logical_or.reduce(groups)
+    low = values[chosen].min() - 2 * eye.BIN
+    bins = int(np.ceil((values[chosen].max() - low) / eye.BIN)) + 3
+    total = 0.0
+    for group, far in zip(groups, far_masses):
+        near = eye.histogram(values[group], weights[group], low, bins)
+        total = total + eye.convolve(eye.Spectrum(near), far)
+    return total, low
 
 
 def _tails(mass, origin, kernel, probability):
@@ -314,6 +320,8 @@ def statistical_eye(pin, codes, phases, settings=EyeSettings()):
     patterns = near_patterns(settings.window)
     cursor = patterns[:, settings.window + 2]
     chosen = [cursor == symbol for symbol in range(4)]
+    # the oldest symbol of a near pattern is the newest far slot
+    high = patterns[:, 0] >= 2
     weights = np.full(patterns.shape[0], 4.0 / patterns.shape[0])
     terms = [near_terms(pin, code, settings.window) for code in codes]
     aggressor_levels = pin.vdd * np.arange(4) / 3
@@ -340,15 +348,14 @@ def statistical_eye(pin, codes, phases, settings=EyeSettings()):
             for c_index, code in enumerate(codes):
                 values, coefficients = victim_samples(pin, terms[c_index], steps)
                 later, _ = victim_samples(pin, terms[c_index], steps_later)
-                far_levels = (pin.levels[code] - pin.vdd).ravel()
-                far_mass, far_origin, far_sigma = eye.term_distribution(coefficients, far_levels)
-                far_mass = eye.Spectrum(far_mass)
+                far_masses, far_origin, far_sigma = eye.chained_distribution(coefficients,
+                                                                            pin.levels[code] - pin.vdd)
+                far_masses = [eye.Spectrum(mass) for mass in far_masses]
                 per_symbol = []
                 for mine in chosen:
-                    mass, origin = _mass_and_origin(values[mine], weights[mine])
+                    mass, origin = _joined_mass(values, weights, [mine & ~high, mine & high], far_masses)
                     slope = np.sqrt(np.mean(((later[mine] - values[mine]) / 0.5e-12) ** 2))
-                    per_symbol.append((eye.Spectrum(eye.convolve(eye.Spectrum(mass), far_mass)),
-                                       origin + far_origin, slope))
+                    per_symbol.append((eye.Spectrum(mass), origin + far_origin, slope))
 
                 for f_index, (aggregate, aggregate_origin, variance) in enumerate(crosstalk):
                     rest = far_sigma**2 + variance

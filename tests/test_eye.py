@@ -189,3 +189,63 @@ def test_receive_pad_of_a_source_into_a_matched_line_has_the_closed_form(source)
         later = np.abs(np.interp(t - 0.5e-12, t, received) - expected)[window].max()
         assert later > 0.01
 
+
+# Transmit levels (V) by symbol and de-emphasis state at de-emphasis codes 0 and 2, from an ss level table
+SS_VDD = 0.665
+SS_LEVELS = {0: [[0.309069, 0.309132], [0.428046, 0.428104], [0.546946, 0.546999], [0.664939, 0.664957]],
+             2: [[0.292462, 0.327958], [0.405139, 0.440735], [0.517946, 0.553306], [0.630232, 0.664958]]}
+
+
+def enumerated_tail(coefficients, levels):
+    """Every sum_m c_m levels[x_m][x_(m-1) MSB low] of a short tail, newest coefficient first, by the newest MSB."""
+    count = len(coefficients)
+    symbols = np.stack(np.meshgrid(*[np.arange(4)] * (count + 1), indexing="ij"), axis=-1).reshape(-1, count + 1)
+    # column 0 is the symbol before the oldest slot, the last column the newest slot
+    total = np.zeros(symbols.shape[0])
+    for n in range(1, count + 1):
+        total += coefficients[count - n] * levels[symbols[:, n], (symbols[:, n - 1] < 2).astype(int)]
+    return [total[symbols[:, -1] // 2 == msb] for msb in (0, 1)]
+
+
+def quantiles(mass, origin, probabilities):
+    cumulative = np.cumsum(mass) / mass.sum()
+    return origin + np.searchsorted(cumulative, probabilities) * eye.BIN
+
+
+TAIL = [0.09, -0.07, 0.055, 0.04, 0.03, -0.02, 0.012]
+
+
+@pytest.mark.parametrize("code", [0, 2])
+def test_chained_tail_equals_every_sequence_summed(code):
+    levels = np.array(SS_LEVELS[code]) - SS_VDD
+    masses, origin, sigma = eye.chained_distribution(TAIL, levels)
+    assert sigma == 0 and masses.shape[0] == 2
+    probabilities = [1e-6, 0.01, 0.1, 0.5, 0.9, 0.99, 1 - 1e-6]
+    for mass, sums in zip(masses, enumerated_tail(TAIL, levels)):
+        assert mass.sum() == pytest.approx(1.0)
+        grid = origin + np.arange(mass.size) * eye.BIN
+        assert (mass * grid).sum() == pytest.approx(sums.mean(), abs=0.05e-3)
+        assert np.sqrt((mass * grid**2).sum() - (mass * grid).sum() ** 2) == pytest.approx(sums.std(), rel=0.01)
+        # the tails, where the 1e-12 eye is read
+        assert quantiles(mass, origin, probabilities) == pytest.approx(np.quantile(sums, probabilities),
+                                                                      abs=0.4e-3)
+
+
+def test_independent_slots_miss_the_tail_at_code_2():
+    levels = np.array(SS_LEVELS[2]) - SS_VDD
+    sums = np.concatenate(enumerated_tail(TAIL, levels))
+    mass, origin, _ = eye.term_distribution(TAIL, levels.ravel())
+    low, high = eye.tail_points(mass, origin, 1e-6)
+    assert low < sums.min() - 2e-3 and high > sums.max() + 2e-3
+    masses, origin, _ = eye.chained_distribution(TAIL, levels)
+    low, high = eye.tail_points(0.5 * masses.sum(axis=0), origin, 1e-6)
+    assert low == pytest.approx(sums.min(), abs=0.4e-3) and high == pytest.approx(sums.max(), abs=0.4e-3)
+
+
+def test_chained_tail_lumps_small_terms_and_refuses_a_flat_table():
+    levels = np.array(SS_LEVELS[2]) - SS_VDD
+    masses, _, sigma = eye.chained_distribution([0.05, 1e-5, -1e-5], levels)
+    assert sigma == pytest.approx(np.sqrt(2e-10 * np.mean((levels - levels.mean()) ** 2)))
+    assert masses.sum(axis=1) == pytest.approx([1.0, 1.0])
+    with pytest.raises(ValueError):
+        eye.chained_distribution(TAIL, levels.ravel())

@@ -199,3 +199,47 @@ def test_victim_samples_refuse_terms_of_another_window():
     dq = skewed_pin()
     with pytest.raises(ValueError):
         model.victim_samples(dq, model.near_terms(dq, 0, 2), model.victim_steps(dq, 0, 70e-12, 1, 6))
+
+
+def slow_pin():
+    """A pin with de-emphasis whose every step is the same slow one, settled 300 ps after its boundary."""
+    levels_by_code = {0: [[0.309069, 0.309132], [0.428046, 0.428104], [0.546946, 0.546999], [0.664939, 0.664957]],
+                      2: [[0.292462, 0.327958], [0.405139, 0.440735], [0.517946, 0.553306], [0.630232, 0.664958]]}
+    grid = -75e-12 + np.arange(eye.POINTS) * eye.STEP
+    step = np.interp(grid, [20e-12, 80e-12, 300e-12], [0.0, 0.8, 1.0])
+    data = np.tile(step, (2, 4, 1))
+    levels = np.zeros((8, 4, 2))
+    levels[:] = np.array(levels_by_code[0])
+    levels[2] = np.array(levels_by_code[2])
+    return model.PinModel("dq", 0.665, 1e-9, grid, data, data.copy(), levels, 1.0)
+
+
+def enumerated_eyes(pin, code, tau, oldest):
+    """Worst-case eye openings at tau after the cursor's boundary, from every sequence of slots oldest..2.
+
+    Slot `oldest` only sets the de-emphasis state of the one after it, so the step must have
+    settled by then.
+    """
+    count = 3 - oldest
+    symbols = np.stack(np.meshgrid(*[np.arange(4, dtype=np.int8)] * count, indexing="ij"),
+                       axis=-1).reshape(-1, count)
+    levels = pin.levels[code] - pin.vdd
+    value = np.full(symbols.shape[0], pin.vdd)
+    for n in range(1, count):
+        m = oldest + n
+        weight = pin.average_step(0, tau - m * eye.UI) - pin.average_step(0, tau - (m + 1) * eye.UI)
+        value += weight * levels[symbols[:, n], (symbols[:, n - 1] < 2).astype(int)]
+    cursor = symbols[:, -3]
+    return [value[cursor == e + 1].min() - value[cursor == e].max() for e in range(3)]
+
+
+@pytest.mark.parametrize("code", [0, 2])
+def test_statistical_eye_equals_the_enumerated_worst_case(code):
+    dq = slow_pin()
+    settings = model.EyeSettings(noise_mv=0.5, jitter_ps=0.0, window=1, far=4, points=4)
+    taus, _, clean, _ = model.statistical_eye(dq, [code], [0.0], settings)
+    assert dq.average_step(0, taus[0] + 6 * eye.UI) == 1.0
+    for t_index in (0, 2):
+        expected = enumerated_eyes(dq, code, taus[t_index], -7)
+        for boundary in range(4):
+            assert clean[0, 0, boundary, t_index] == pytest.approx(expected, abs=0.4e-3)
