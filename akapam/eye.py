@@ -237,7 +237,8 @@ def chained_distribution(coefficients, levels, gaussian_below=0.05e-3):
     small = np.abs(coefficients) * np.ptp(levels) < gaussian_below
     sigma = float(np.sqrt(np.sum(coefficients[small] ** 2) * np.mean(centred**2)))
 
-    # Row g holds the mass with the last symbol's MSB at g; the one before the oldest slot is free
+    # Row g holds the mass whose last symbol has MSB g. The symbol before the oldest slot is free,
+    # so each row starts at one half.
     masses = np.full((2, 1), 0.5)
     first = 0
     for c, lumped in zip(coefficients[::-1], small[::-1]):
