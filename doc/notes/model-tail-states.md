@@ -4,8 +4,8 @@
 its code (four symbols times two de-emphasis states) independently. But a slot's state is set by
 the MSB of the symbol before, so a low symbol is always followed by the segment up. Drawing
 states apart allows sequences the driver can't send, and the far tail came out too wide at
-every code above 0. The 1e-12 eye was pessimistic, more so at higher codes, which pushed the
-de-emphasis pick toward low codes.
+every code above 0. The 1e-12 eye was pessimistic, more so at higher codes, so the de-emphasis
+pick leaned toward low codes.
 
 **Fix.** The tail is summed from the oldest slot forward as two distributions, one for each MSB
 of the last symbol added. Each new slot takes its four symbols with probability 1/4 each and its

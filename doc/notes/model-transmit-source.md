@@ -2,14 +2,16 @@
 
 **Symptom.** The model's DQ receive pad crossed mid-level 3.0 ps before the DQ block run's at ss
 and 2.8 ps before it at tt, and the clock lane's 3.2 to 4.3 ps (ss). The model moved the whole
-receive grid by the DQ lag (`doc/notes/model-receive-timing.md`), which also moved the
-neighbours' responses by 3 ps although nothing was wrong with their timing.
+receive grid by the DQ lag (see the note "Model: decision instants late at ff and ss"), which
+also moved the neighbours' responses by 3 ps although nothing was wrong with their timing.
 
 **Cause.** The transmit pad step from the block run already holds the pad's RC, and the channel
-took it as the open-circuit voltage of a 40 ohm source behind the 150 fF pad, so the pad's pole
-came in twice with the wrong sign. That boosts the edge with a 6 ps zero where the pad itself
-has about 3 ps. The source was also fixed at 40 ohm while the level table gives 29, 38 and 47 ohm
-at ff, tt and ss, which made the echoes at ss too small.
+took it as the open-circuit voltage behind 40 ohm and the 150 fF pad. That takes the pad's pole
+out as if it were 6 ps (40 ohm and 150 fF), where the pad, loaded by the line as well, has about
+3 ps, so the edge came out early and boosted. The source was also fixed at 40 ohm while the level
+table gives 38 ohm at tt and 47 ohm at ss, so the model was optimistic at ss. With only the
+source changed, the ss eye at 1e-12 and code 2 goes from -1.8 to -5.1 mV (model step on the
+same block runs).
 
 **Fix.** The transmitter is now a Thevenin source behind R_s from the level table. Over the
 24 ps edge the block run keeps, the pad sees only R_s, its 150 fF and the line's lossless 40 ohm,
