@@ -404,7 +404,7 @@ def driver_resistance(levels, rlgc, vdd, termination):
     tx = levels[0, :3, 0, 0]
     gain = float(np.mean((vdd - tx) / (vdd * (1 - np.arange(3) / 3))))
     if not 0.2 < gain < 0.9:
-        raise ValueError(f"transmit swing over the driver's own {gain:.3f} is not a driver into a terminated line")
+        raise ValueError(f"the transmit levels give a divider gain of {gain:.3f}, not a driver into a terminated line")
     return load * (1 - gain) / gain
 
 
