@@ -117,3 +117,135 @@ def test_spectrum_refuses_empty_or_non_finite_values():
         eye.Spectrum([1.0, np.nan])
     with pytest.raises(ValueError):
         eye.Spectrum(None)
+
+
+def lossless_line(delay=100e-12):
+    """One uncoupled lossless 40 ohm trace of the given delay, in the coupled and single forms."""
+    from akapam.channel import Rlgc
+
+    inductance, capacitance = 240e-9, 150e-12
+    return Rlgc(length=delay / np.sqrt(inductance * capacitance), port_impedance=40.0, r_dc=0.0, r_skin=0.0,
+                inductance_self=inductance, inductance_adjacent=0.0, inductance_outer=0.0,
+                capacitance_self=capacitance, capacitance_adjacent=0.0, capacitance_outer=0.0,
+                loss_tangent=0.0, reference_frequency=10e9, low_frequency=10e6, high_frequency=1e12)
+
+
+def ramp_through_poles(t, rise, poles):
+    """Unit ramp of `rise` seconds from t = 0 through one or two real poles (time constants), closed form."""
+    def integral(x):
+        x = np.clip(x, 0.0, None)
+        if len(poles) == 1:
+            (tau,) = poles
+            return x - tau * (1 - np.exp(-x / tau))
+        first, second = poles
+        return (x - first - second
+                + (first**2 * np.exp(-x / first) - second**2 * np.exp(-x / second)) / (first - second))
+    return (integral(t) - integral(t - rise)) / rise
+
+
+SOURCE_CASE = dict(source=30.0, line=40.0, rise=15e-12, start=20e-12)
+
+
+def pad_edge(t):
+    """Transmit pad of a ramp source behind 30 ohm into 150 fF and a matched 40 ohm line, settled at one."""
+    case = SOURCE_CASE
+    tau = eye.PAD_CAPACITANCE * case["source"] * case["line"] / (case["source"] + case["line"])
+    return ramp_through_poles(t - case["start"], case["rise"], [tau])
+
+
+def test_matched_pad_gives_back_the_open_circuit_source():
+    case = SOURCE_CASE
+    t = np.arange(eye.POINTS) * eye.STEP
+    shape = pad_edge(t[:400])
+    source = eye.through(shape, 1 / eye.matched_pad(eye.frequencies(), case["source"], case["line"]))
+    expected = np.clip((t - case["start"]) / case["rise"], 0, 1)
+    assert np.abs(source - expected).max() < 0.01
+    assert eye.line_impedance(lossless_line()) == pytest.approx(40.0)
+    # the pad step taken for the open-circuit voltage behind 40 ohm and the pad leads by about 3 ps
+    boosted = eye.through(shape, 1 + 2j * np.pi * eye.frequencies() * 40.0 * eye.PAD_CAPACITANCE)
+    assert np.abs(boosted - expected).max() > 0.1
+
+
+@pytest.mark.parametrize("source", [30.0, 46.0])
+def test_receive_pad_of_a_source_into_a_matched_line_has_the_closed_form(source):
+    case = dict(SOURCE_CASE, source=source)
+    line = lossless_line()
+    tau = eye.PAD_CAPACITANCE * source * 40 / (source + 40)
+    # a 1 ns record holds the echoes of a 100 ps line and keeps the test short
+    points = 2048
+    t = np.arange(points) * eye.STEP
+    shape = ramp_through_poles(t[:400] - case["start"], case["rise"], [tau])
+    transfers = eye.channel_transfers(line, eye.frequencies(points=points), termination_ohms=40.0,
+                                      source_ohms=source)
+
+    # until the far end's echo has gone back and forth, the receive pad is the forward wave
+    # through the receive pad's own pole, 40 ohm and 150 fF against the line
+    window = t < case["start"] + 2.9 * 100e-12
+    expected = ramp_through_poles(t - case["start"] - 100e-12, case["rise"], [tau, 20.0 * eye.PAD_CAPACITANCE])
+    for transfer in (transfers.victim, transfers.clock):
+        assert transfer[0].real == pytest.approx(1.0, abs=1e-6)
+        received = eye.through(shape, transfer, points)
+        assert np.abs(received - expected)[window].max() < 0.005
+        later = np.abs(np.interp(t - 0.5e-12, t, received) - expected)[window].max()
+        assert later > 0.01
+
+
+# Transmit levels (V) by symbol and de-emphasis state at de-emphasis codes 0 and 2, from an ss level table
+SS_VDD = 0.665
+SS_LEVELS = {0: [[0.309069, 0.309132], [0.428046, 0.428104], [0.546946, 0.546999], [0.664939, 0.664957]],
+             2: [[0.292462, 0.327958], [0.405139, 0.440735], [0.517946, 0.553306], [0.630232, 0.664958]]}
+
+
+def enumerated_tail(coefficients, levels):
+    """Every sum_m c_m levels[x_m][x_(m-1) MSB low] of a short tail, newest coefficient first, by the newest MSB."""
+    count = len(coefficients)
+    symbols = np.stack(np.meshgrid(*[np.arange(4)] * (count + 1), indexing="ij"), axis=-1).reshape(-1, count + 1)
+    # column 0 is the symbol before the oldest slot, the last column the newest slot
+    total = np.zeros(symbols.shape[0])
+    for n in range(1, count + 1):
+        total += coefficients[count - n] * levels[symbols[:, n], (symbols[:, n - 1] < 2).astype(int)]
+    return [total[symbols[:, -1] // 2 == msb] for msb in (0, 1)]
+
+
+def quantiles(mass, origin, probabilities):
+    cumulative = np.cumsum(mass) / mass.sum()
+    return origin + np.searchsorted(cumulative, probabilities) * eye.BIN
+
+
+TAIL = [0.09, -0.07, 0.055, 0.04, 0.03, -0.02, 0.012]
+
+
+@pytest.mark.parametrize("code", [0, 2])
+def test_chained_tail_equals_every_sequence_summed(code):
+    levels = np.array(SS_LEVELS[code]) - SS_VDD
+    masses, origin, sigma = eye.chained_distribution(TAIL, levels)
+    assert sigma == 0 and masses.shape[0] == 2
+    probabilities = [1e-6, 0.01, 0.1, 0.5, 0.9, 0.99, 1 - 1e-6]
+    for mass, sums in zip(masses, enumerated_tail(TAIL, levels)):
+        assert mass.sum() == pytest.approx(1.0)
+        grid = origin + np.arange(mass.size) * eye.BIN
+        assert (mass * grid).sum() == pytest.approx(sums.mean(), abs=0.05e-3)
+        assert np.sqrt((mass * grid**2).sum() - (mass * grid).sum() ** 2) == pytest.approx(sums.std(), rel=0.01)
+        # the tails, where the 1e-12 eye is read
+        assert quantiles(mass, origin, probabilities) == pytest.approx(np.quantile(sums, probabilities),
+                                                                      abs=0.4e-3)
+
+
+def test_independent_slots_miss_the_tail_at_code_2():
+    levels = np.array(SS_LEVELS[2]) - SS_VDD
+    sums = np.concatenate(enumerated_tail(TAIL, levels))
+    mass, origin, _ = eye.term_distribution(TAIL, levels.ravel())
+    low, high = eye.tail_points(mass, origin, 1e-6)
+    assert low < sums.min() - 2e-3 and high > sums.max() + 2e-3
+    masses, origin, _ = eye.chained_distribution(TAIL, levels)
+    low, high = eye.tail_points(0.5 * masses.sum(axis=0), origin, 1e-6)
+    assert low == pytest.approx(sums.min(), abs=0.4e-3) and high == pytest.approx(sums.max(), abs=0.4e-3)
+
+
+def test_chained_tail_lumps_small_terms_and_refuses_a_flat_table():
+    levels = np.array(SS_LEVELS[2]) - SS_VDD
+    masses, _, sigma = eye.chained_distribution([0.05, 1e-5, -1e-5], levels)
+    assert sigma == pytest.approx(np.sqrt(2e-10 * np.mean((levels - levels.mean()) ** 2)))
+    assert masses.sum(axis=1) == pytest.approx([1.0, 1.0])
+    with pytest.raises(ValueError):
+        eye.chained_distribution(TAIL, levels.ravel())
