@@ -1,4 +1,7 @@
 import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -110,3 +113,59 @@ def test_receiver_termination_from_the_level_table():
     levels[:, :, :, 1] = levels[:, :, :, 0]
     with pytest.raises(ValueError):
         model_bench.receiver_termination(levels, rlgc, 0.7)
+
+
+BUSY = "import time\nend = time.process_time() + 0.5\nwhile time.process_time() < end:\n    pass\n"
+
+
+def test_cpu_seconds_count_a_child_run_from_a_worker_thread():
+    model_bench = bench()
+    before = model_bench.cpu_seconds()
+    with ThreadPoolExecutor(1) as pool:
+        pool.submit(subprocess.run, [sys.executable, "-c", BUSY], check=True).result()
+    assert 0.45 <= model_bench.cpu_seconds() - before < 0.9
+
+
+TINY = """* tiny block run
+.include stimulus.inc
+R1 a 0 1k
+.control
+tran 1p 1n
+rusage all
+.endc
+.end
+"""
+
+
+def tiny_run(tmp_path, monkeypatch, deck):
+    model_bench = bench()
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "tiny.sp").write_text(deck)
+    monkeypatch.setattr(model_bench, "DECKS", decks)
+    corner = Corner()
+    corner.folder, corner.header, corner.netlist = tmp_path / "run", "header.spice", "cells.spice"
+    return model_bench, corner
+
+
+def test_block_run_keeps_to_its_folder_and_logs_its_cpu(tmp_path, monkeypatch, capsys):
+    model_bench, corner = tiny_run(tmp_path, monkeypatch, TINY)
+    folder = model_bench.run_deck(corner, "tiny", "V1 a 0 SIN(0 1 1e9)\n")
+    assert folder == tmp_path / "run" / "tiny"
+    assert [path.name for path in (tmp_path / "run").iterdir()] == ["tiny"]
+    assert {path.name for path in folder.iterdir()} == {"tiny.sp", "tiny.log", "blocks.inc", "stimulus.inc",
+                                                        ".spiceinit"}
+    assert [path.name for path in (tmp_path / "decks").iterdir()] == ["tiny.sp"]
+    assert re.search(r"# tiny: \d+ s, \d+ CPU s, ngspice analysis [0-9.]+ s", capsys.readouterr().out)
+
+
+def test_block_run_that_does_not_finish_stops_the_bench(tmp_path, monkeypatch):
+    model_bench, corner = tiny_run(tmp_path, monkeypatch, TINY.replace("rusage all\n", ""))
+    with pytest.raises(SystemExit, match="did not finish"):
+        model_bench.run_deck(corner, "tiny", "V1 a 0 1\n")
+
+
+def test_block_run_without_its_stimulus_stops_the_bench(tmp_path, monkeypatch):
+    model_bench, corner = tiny_run(tmp_path, monkeypatch, TINY)
+    with pytest.raises(SystemExit, match="ngspice exit"):
+        model_bench.run_deck(corner, "tiny")

@@ -26,9 +26,16 @@ trip-point deck.
 **Shorter run.** The warm-up word went (0.8 ns of 15.1 ns), since the pad is read right from
 the first word at every corner.
 
-**Work done twice.** The lane bench repeated the model bench's block runs, logic and model
-(about 600 CPU s a corner). One signoff run now makes them once a corner for both benches, and
-the staircase runs beside the lane deck rather than before it.
+**Work done twice.** The lane bench needs the model bench's block runs, logic and model. For a
+while one signoff run made them once a corner and passed them to the other bench through a store
+in the build folder, but then the lane's run folder held no plant or model files of its own and
+its CPU figure left the block runs out. Benches share no results, so the lane bench now takes
+those steps itself in its own run folder, and its `cpu_s` covers them. The block runs go two at
+a time to keep the wall time down. The delay and level runs start first, the DQ transmitter run
+starts as soon as the delay tables give its trim and codes, and the clock-lane and strobe runs
+take the other slot. At ff that is 355 CPU s in about 200 s, which is the delay run and the DQ
+transmitter run one after the other (22 and 171 CPU s). The staircase still runs beside the
+lane deck.
 
 **Runs.** The 3.6 ns cuts were `benches/lane.sp` run by hand from the CI run's tt folder,
 variants side by side: as written; smooth clocks; smooth clocks and neighbours; the last with
@@ -40,3 +47,15 @@ Gear, with a 4 ps step, with KLU, and with Gear, KLU and 4 ps. The detector trap
 at tt, ss and ff, the staircase, now on the output stage alone, 11 to 13 s
 (`doc/notes/staircase-output-stage.md`), and the lane bench 1,324, 1,487 and 1,441 s, the
 model's steps included at ss. The whole CI run took 132.4 CPU minutes.
+
+On commit 8f01ebc the ff lane bench (`signoff sim signoff/akapam.toml lane --corner ff`,
+schematic) took 29.5 minutes and 1,929.5 CPU s on a machine shared with other runs: block runs
+355, logic 33, model 28, staircase and lane 1,512 and measurement 2 CPU s. The lane deck alone
+took 1,501 CPU s for 14.30 ns (105 CPU s a simulated ns). The bench's 32 CPU minutes are over
+the 30 a corner that the CPU budget gives it. Its rows came out as in the CI run of
+commit 3fb5585 (eye height 35.4 mV, no error in 416 bits, skew 1.10 ps). With about 5 minutes
+of build and tests ahead of the benches, CI should take about 35 minutes on 8 cores, so the
+lane deck stays whole. Split into two halves, each with its own start-up and a lead-in word for
+the channel's memory, it would run in about two thirds of the time but take about a quarter
+more CPU (estimated from the rate above, not run), which would put the bench further over its
+CPU budget.
