@@ -7,10 +7,9 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from akapam import eye
-from akapam.plant import Plant, checked_pad_average, pattern_symbols, slot_voltages
+from akapam.plant import Plant, knob_nulls
 from akapam.waves import crossings
 
-UI_PS = 50.0
 TAPS = 64
 
 
@@ -25,33 +24,6 @@ def write_plant(path, data):
         handle.write("\n")
 
 
-def _knobs(plant, pin, trim):
-    """Each knob as (codes it moves, the null it seeks as a function of the codes)."""
-    entry = plant.pin(pin)
-    voltages = {pattern: slot_voltages(entry.level_v, pattern_symbols(pattern), plant.vdd)
-                for pattern in ("1100", "0011", "0110", "1001", "1010", "0101")}
-    times = {}
-
-    # Plant.average of both patterns, the boundary times taken once for the two
-    def difference(a, b):
-        def null(codes):
-            key = tuple(codes)
-            if key not in times:
-                times[key] = plant.boundary_times(pin, codes, trim)
-            return (checked_pad_average(times[key], entry.asymmetry_ps, voltages[a])
-                    - checked_pad_average(times[key], entry.asymmetry_ps, voltages[b]))
-        return null
-
-    def clock_phase(codes):
-        # 1010 + 0101 against 1110 + 0001 reads (a1 + a2), so the null sits at T1 - T0 = 50 - a
-        times = plant.boundary_times(pin, codes, trim)
-        asymmetry = plant.pin(pin).asymmetry_ps
-        return times[1] - times[0] - (UI_PS - (asymmetry[1] + asymmetry[2]) / 2)
-
-    phase = clock_phase if plant.pin(pin).name == "ck" else difference("1010", "0101")
-    return [((2,), difference("1100", "0011")), ((3,), difference("0110", "1001")), ((1, 3), phase)]
-
-
 def settle_codes(plant, pin, trim):
     """Codes at which every knob of the correction sits at its exact null, centred in the range.
 
@@ -59,7 +31,7 @@ def settle_codes(plant, pin, trim):
     starting codes whose nulls all land within half a code step, the one with the most room at
     both ends of the range wins.
     """
-    knobs = _knobs(plant, pin, trim)
+    knobs = knob_nulls(plant, pin, trim)
     candidates = []
     for first in range(64):
         codes = [first, first, first, first]

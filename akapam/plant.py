@@ -256,6 +256,57 @@ class Plant:
                 "duty_pct": dq_duty_error_pct(times, pin_data.asymmetry_ps)}
 
 
+def knob_nulls(plant, pin, trim):
+    """Each knob as (codes it moves, the null it seeks as a function of the codes)."""
+    entry = plant.pin(pin)
+    voltages = {pattern: slot_voltages(entry.level_v, pattern_symbols(pattern), plant.vdd)
+                for pattern in ("1100", "0011", "0110", "1001", "1010", "0101")}
+    times = {}
+
+    # Plant.average of both patterns, the boundary times taken once for the two
+    def difference(a, b):
+        def null(codes):
+            key = tuple(codes)
+            if key not in times:
+                times[key] = plant.boundary_times(pin, codes, trim)
+            return (checked_pad_average(times[key], entry.asymmetry_ps, voltages[a])
+                    - checked_pad_average(times[key], entry.asymmetry_ps, voltages[b]))
+        return null
+
+    def clock_phase(codes):
+        # 1010 + 0101 against 1110 + 0001 reads (a1 + a2), so the null sits at T1 - T0 = 50 - a
+        times = plant.boundary_times(pin, codes, trim)
+        asymmetry = plant.pin(pin).asymmetry_ps
+        return times[1] - times[0] - (SPACING_PS - (asymmetry[1] + asymmetry[2]) / 2)
+
+    phase = clock_phase if plant.pin(pin).name == "ck" else difference("1010", "0101")
+    return [((2,), difference("1100", "0011")), ((3,), difference("0110", "1001")), ((1, 3), phase)]
+
+
+def knob_steps(plant, pin, codes, trim):
+    """How far each knob (I duty, Q duty, I/Q phase) sits from its exact null at given codes, in code steps.
+
+    The distance is the knob's null function over its change for one code step of the codes it
+    moves (up, or down when one of them is at 63), as the model's settle_codes reckons it. A
+    correction that ends every search with a compare of codes c and c+1 leaves each knob within
+    half a step.
+    """
+    if len(codes) != 4 or any(isinstance(c, bool) or not 0 <= int(c) <= 63 or int(c) != c for c in codes):
+        raise ValueError(f"four codes in 0 to 63 are needed, got {codes!r}")
+    codes = [int(c) for c in codes]
+    steps = []
+    for moved, null in knob_nulls(plant, pin, trim):
+        direction = 1 if all(codes[index] < 63 for index in moved) else -1
+        nudged = list(codes)
+        for index in moved:
+            nudged[index] += direction
+        sensitivity = abs(null(nudged) - null(codes))
+        if sensitivity == 0:
+            raise ValueError(f"{pin}: a knob does not move at codes {codes}")
+        steps.append(abs(null(codes)) / sensitivity)
+    return steps
+
+
 def load_plant(path: str | Path) -> Plant:
     return Plant.load(path)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from akapam.plant import (Comparator, Plant, clock_duty_error_pct, dq_duty_error_pct, dq_skew_ps,
+from akapam.plant import (Comparator, Plant, clock_duty_error_pct, dq_duty_error_pct, dq_skew_ps, knob_steps,
                           pad_average, pattern_symbols, slot_voltages)
 from akapam.prbs import pam4_symbols, prbs15
 
@@ -104,6 +104,30 @@ def test_codes_that_cancel_the_bench_errors_null_every_pair():
     for first, second in (("1100", "0011"), ("0110", "1001"), ("1010", "0101")):
         assert plant.average(3, first, codes, 0) == pytest.approx(plant.average(3, second, codes, 0), abs=1e-12)
     assert plant.residuals("dq3", codes, 0) == pytest.approx({"skew_ps": 0.0, "duty_pct": 0.0}, abs=1e-9)
+
+
+def test_knob_steps_are_zero_at_the_nulls_and_one_a_code_away():
+    plant = Plant(plant_data())
+    assert knob_steps(plant, "dq3", [40, 20, 20, 0], 0) == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    # IB one code late moves the I duty a whole step and the phase, whose step is a pair, half of one
+    assert knob_steps(plant, "dq3", [40, 20, 21, 0], 0) == pytest.approx([1.0, 0.0, 0.5])
+    assert knob_steps(plant, "dq3", [40, 20, 19, 0], 0) == pytest.approx([1.0, 0.0, 0.5])
+    assert knob_steps(plant, "dq3", [40, 20, 20, 2], 0) == pytest.approx([0.0, 2.0, 1.0])
+
+
+def test_clock_lane_phase_knob_nulls_the_first_half_period():
+    plant = Plant(plant_data())
+    assert knob_steps(plant, "ck", [40, 20, 20, 0], 0) == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    assert knob_steps(plant, "ck", [40, 21, 20, 1], 0) == pytest.approx([0.0, 0.0, 1.0])
+    # at the top of the range the step is taken downwards
+    assert knob_steps(plant, "ck", [63, 43, 43, 23], 0) == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+
+
+def test_knob_steps_refuse_codes_outside_the_line():
+    plant = Plant(plant_data())
+    for codes in ([40, 20, 20], [40, 20, 20, 64], [40, 20, -1, 0], [40, 20, 20.5, 0], [True, 20, 20, 0]):
+        with pytest.raises(ValueError):
+            knob_steps(plant, "dq3", codes, 0)
 
 
 def test_comparator_threshold_offset_and_seed():
