@@ -43,30 +43,21 @@ signoff: build
 clean:
 	rm -rf build
 
-# logic: synthesis check, then the directed smoke test
-.PHONY: rtl rtl-smoke
+# logic: synthesis check and flop counts
+.PHONY: rtl
 RTL_SOURCES := $(wildcard rtl/*.sv)
 
 rtl:
 	mkdir -p build
-	@yosys -q -l build/rtl_yosys.log -p 'read_slang $(RTL_SOURCES) --top akapam_logic; synth -top akapam_logic; check -assert; stat' > /dev/null \
+	@yosys -q -l build/rtl_yosys.log -p 'read_slang $(RTL_SOURCES) --top akapam_logic; synth -top akapam_logic; check -assert; tee -q -o build/rtl_stat.json stat -json' > /dev/null \
 	  || { grep -i -E 'warning|error' build/rtl_yosys.log; echo "rtl: yosys failed"; exit 1; }
 	@if grep -i 'warning' build/rtl_yosys.log | grep -i -E 'latch|undriven|driver'; then echo "rtl: latch, undriven or multiple-driver warning"; exit 1; fi
-	@if grep -E '\$$_?DLATCH' build/rtl_yosys.log; then echo "rtl: latch cells in the netlist"; exit 1; fi
+	@if grep -E '\$$_?DLATCH' build/rtl_yosys.log build/rtl_stat.json; then echo "rtl: latch cells in the netlist"; exit 1; fi
 	@# read_slang ties an undriven net to x without a warning, so look for whole x assignments
 	@yosys -q -p 'read_slang $(RTL_SOURCES) --top akapam_logic; proc; flatten; opt_clean; write_verilog -noattr build/rtl_elaborated.v' > /dev/null
 	@if grep -E "assign \S+ = [0-9]+'[bh]x+;" build/rtl_elaborated.v; then echo "rtl: undriven nets"; exit 1; fi
+	@$(PYTHON) -m akapam.flops build/rtl_stat.json || { echo "rtl: no flop counts"; exit 1; }
 	@echo "rtl: clean"
-
-rtl-smoke:
-	mkdir -p build
-	iverilog -g2012 -o build/akapam_smoke.vvp -s akapam_smoke $(RTL_SOURCES) rtl/smoke/akapam_smoke.sv
-	@for scenario in 0 1 2 3 4 5 6 7 8 9; do \
-	  vvp -n build/akapam_smoke.vvp +scenario=$$scenario > build/akapam_smoke_$$scenario.log 2>&1; \
-	  grep -q "^PASS scenario $$scenario," build/akapam_smoke_$$scenario.log \
-	    || { tail -n 20 build/akapam_smoke_$$scenario.log; echo "rtl-smoke: scenario $$scenario failed"; exit 1; }; \
-	  grep "^PASS" build/akapam_smoke_$$scenario.log; \
-	done
 
 # logic bench: cocotb cases and the reset test in Icarus
 .PHONY: logic

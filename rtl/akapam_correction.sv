@@ -12,6 +12,8 @@ module akapam_correction (
     input  logic [23:0] timeout,
     output logic        busy,
     output logic        done,
+    output logic        trim_failed,
+    output logic        trim_outside,
     output logic [26:0] pin_errors,
     output logic [31:0] cycles,
     output logic [3:0]  pin,
@@ -263,6 +265,15 @@ module akapam_correction (
             first_step_bad = move >= 0 || (step_large && ((move <<< 1) > expected || move < (expected <<< 1)));
     end
 
+    // the end of the last bracket nearer the null
+    logic               keep_low;
+    logic signed [7:0]  chosen_next;
+    logic signed [15:0] chosen_difference;
+
+    assign keep_low          = low_magnitude <= high_magnitude;
+    assign chosen_next       = keep_low ? low : high;
+    assign chosen_difference = keep_low ? low_difference : high_difference;
+
     logic signed [15:0] half_step;
     assign half_step = knob == 2'd2 ? HALF_STEP_PAIR : HALF_STEP_SINGLE;
     assign moving    = knob_mask(knob);
@@ -274,6 +285,8 @@ module akapam_correction (
             state                <= IDLE;
             busy                 <= 1'b0;
             done                 <= 1'b0;
+            trim_failed          <= 1'b0;
+            trim_outside         <= 1'b0;
             cycles               <= '0;
             pin                  <= '0;
             test_pattern         <= P1010;
@@ -283,49 +296,13 @@ module akapam_correction (
             detector_select      <= '0;
             measure_start        <= 1'b0;
             measure_pending      <= 1'b0;
-            positive_reading     <= '0;
             step                 <= '0;
             pin_cycles           <= '0;
             timed_out            <= 1'b0;
             trim_trial           <= '0;
-            best_trim            <= '0;
             original_trim        <= '0;
             best_valid           <= 1'b0;
-            swing                <= '0;
-            full_scale           <= '0;
-            scaled_full          <= '0;
-            window_bottom        <= '0;
-            window_top           <= '0;
-            trim_distance        <= '0;
-            best_distance        <= '0;
-            pair_sum             <= '0;
-            clock_asymmetry      <= '0;
-            offset_i_duty        <= '0;
-            offset_q_duty        <= '0;
-            offset_phase         <= '0;
-            phase_raw            <= '0;
-            relative_qb          <= '0;
-            shift_base           <= '0;
             knob                 <= '0;
-            window_low           <= '0;
-            window_high          <= '0;
-            low                  <= '0;
-            high                 <= '0;
-            target               <= '0;
-            chosen               <= '0;
-            first_target         <= '0;
-            difference           <= '0;
-            difference_offset    <= '0;
-            difference_magnitude <= '0;
-            low_difference       <= '0;
-            high_difference      <= '0;
-            first_difference     <= '0;
-            low_magnitude        <= '0;
-            high_magnitude       <= '0;
-            move                 <= '0;
-            expected             <= '0;
-            step_up              <= 1'b0;
-            step_large           <= 1'b0;
             low_known            <= 1'b0;
             high_known           <= 1'b0;
             final_probe          <= 1'b0;
@@ -335,10 +312,8 @@ module akapam_correction (
             range_errors         <= '0;
             detector_errors      <= '0;
             timeout_errors       <= '0;
-            for (int k = 0; k < 3; k++) mid_differences[k] <= '0;
             for (int k = 0; k < 4; k++) begin
                 work_codes[k] <= MID_CODE;
-                base_codes[k] <= MID_CODE;
             end
         end else begin
             measure_start <= 1'b0;
@@ -361,6 +336,8 @@ module akapam_correction (
                         if (start) begin
                             busy            <= 1'b1;
                             done            <= 1'b0;
+                            trim_failed     <= 1'b0;
+                            trim_outside    <= 1'b0;
                             cycles          <= '0;
                             range_errors    <= '0;
                             detector_errors <= '0;
@@ -387,11 +364,10 @@ module akapam_correction (
                             measure_pending <= 1'b1;
                         end else if (measure_done) begin
                             measure_pending <= 1'b0;
-                            if (step == '0)  swing <= $signed({4'd0, reading});
-                            else if (!step[2]) swing <= swing + $signed({4'd0, reading});
-                            else               swing <= swing - $signed({4'd0, reading});
                             if (reading_bad) begin
-                                state <= TRIM_DONE;
+                                trim_failed <= 1'b1;
+                                best_valid  <= 1'b0;
+                                state       <= TRIM_DONE;
                             end else if (step == 3'd7) begin
                                 step  <= '0;
                                 state <= TRIM_LINE;
@@ -415,45 +391,33 @@ module akapam_correction (
                             measure_pending <= 1'b1;
                         end else if (measure_done) begin
                             measure_pending <= 1'b0;
-                            case (step[1:0])
-                                2'd0:    full_scale <= -$signed({4'd0, reading});
-                                2'd1:    full_scale <= full_scale + $signed({4'd0, reading});
-                                2'd2:    full_scale <= full_scale + $signed({4'd0, reading});
-                                default: full_scale <= full_scale - $signed({4'd0, reading});
-                            endcase
-                            if (reading_bad)       state <= TRIM_DONE;
-                            else if (step == 3'd3) state <= TRIM_SCALE;
-                            else                   step  <= step + 3'd1;
+                            if (reading_bad) begin
+                                trim_failed <= 1'b1;
+                                best_valid  <= 1'b0;
+                                state       <= TRIM_DONE;
+                            end else if (step == 3'd3) begin
+                                state <= TRIM_SCALE;
+                            end else begin
+                                step <= step + 3'd1;
+                            end
                         end
                     end
 
-                    // full scale in ps is 200 * full_scale / swing, kept if in 24 to 31.5 ps
-                    TRIM_SCALE: begin
-                        scaled_full   <= (24'(full_scale) <<< 8) + (24'(full_scale) <<< 7) + (24'(full_scale) <<< 4);
-                        window_bottom <= (24'(swing) <<< 5) + (24'(swing) <<< 4);
-                        window_top    <= (24'(swing) <<< 6) - 24'(swing);
-                        state         <= TRIM_NEXT;
-                    end
+                    TRIM_SCALE: state <= TRIM_NEXT;
 
                     TRIM_NEXT: begin
-                        if (scaled_full < window_bottom)   trim_distance <= window_bottom - scaled_full;
-                        else if (scaled_full > window_top) trim_distance <= scaled_full - window_top;
-                        else                               trim_distance <= '0;
                         if (swing < SWING_LOW || swing > SWING_HIGH) begin
-                            best_valid <= 1'b0;
-                            state      <= TRIM_DONE;
+                            trim_failed <= 1'b1;
+                            best_valid  <= 1'b0;
+                            state       <= TRIM_DONE;
                         end else begin
                             state <= TRIM_PICK;
                         end
                     end
 
                     TRIM_PICK: begin
-                        if (!best_valid || trim_distance < best_distance) begin
-                            best_valid    <= 1'b1;
-                            best_trim     <= trim_trial;
-                            best_distance <= trim_distance;
-                        end
-                        step <= '0;
+                        best_valid <= 1'b1;
+                        step       <= '0;
                         if (trim_trial == 2'd3) begin
                             state <= TRIM_DONE;
                         end else begin
@@ -462,11 +426,12 @@ module akapam_correction (
                         end
                     end
 
-                    // A failed trim puts TRIM back as it was, and pin 0 then reports the detector.
+                    // An aborted trim drops every choice made so far and puts TRIM back as it was.
                     TRIM_DONE: begin
-                        trim_write <= 1'b1;
-                        trim_value <= best_valid ? best_trim : original_trim;
-                        state      <= PIN_BEGIN;
+                        trim_write   <= 1'b1;
+                        trim_value   <= best_valid ? best_trim : original_trim;
+                        trim_outside <= best_valid && best_distance != '0;
+                        state        <= PIN_BEGIN;
                     end
 
                     PIN_BEGIN: begin
@@ -486,12 +451,6 @@ module akapam_correction (
                             measure_pending <= 1'b1;
                         end else if (measure_done) begin
                             measure_pending <= 1'b0;
-                            if (!step[0]) begin
-                                positive_reading <= reading;
-                            end else begin
-                                mid_differences[step[2:1]] <= $signed({1'b0, positive_reading}) - $signed({1'b0, reading});
-                                if (step == 3'd5) pair_sum <= 13'(positive_reading) + 13'(reading);
-                            end
                             if (reading_bad) begin
                                 detector_errors[pin] <= 1'b1;
                                 state <= PIN_END;
@@ -504,30 +463,10 @@ module akapam_correction (
                         end
                     end
 
-                    ESTIMATE: begin
-                        offset_i_duty <= clamp_offset(times_minus_57(mid_differences[0]) >>> 9);
-                        offset_q_duty <= clamp_offset(times_minus_57(mid_differences[1]) >>> 9);
-                        phase_raw     <= clamp_offset(times_minus_57(mid_differences[2]) >>> 10);
-                        state         <= ESTIMATE_PHASE;
-                    end
-
-                    // the pair also makes up for the IB and QB moves
-                    ESTIMATE_PHASE: begin
-                        offset_phase <= clamp_offset(24'(phase_raw) - ((24'(offset_q_duty) - 24'(offset_i_duty)) >>> 1));
-                        state        <= SHIFT_RANGE;
-                    end
-
-                    SHIFT_RANGE: begin
-                        relative_qb <= 10'(offset_phase) + 10'(offset_q_duty);
-                        state       <= SHIFT_BASE;
-                    end
-
-                    // one common shift centres the needed codes in the range
-                    SHIFT_BASE: begin
-                        shift_base <= 10'sd32 - ((smaller(smaller(relative[0], relative[1]), smaller(relative[2], relative[3]))
-                                                + larger(larger(relative[0], relative[1]), larger(relative[2], relative[3]))) >>> 1);
-                        state      <= SHIFT;
-                    end
+                    ESTIMATE:       state <= ESTIMATE_PHASE;
+                    ESTIMATE_PHASE: state <= SHIFT_RANGE;
+                    SHIFT_RANGE:    state <= SHIFT_BASE;
+                    SHIFT_BASE:     state <= SHIFT;
 
                     SHIFT: begin
                         for (int k = 0; k < 4; k++) work_codes[k] <= clamp_code(shift_base + relative[k]);
@@ -543,13 +482,6 @@ module akapam_correction (
                             measure_pending <= 1'b1;
                         end else if (measure_done) begin
                             measure_pending <= 1'b0;
-                            if (step[0]) begin
-                                swing           <= swing - $signed({4'd0, reading});
-                                clock_asymmetry <= clock_asymmetry - $signed({4'd0, reading});
-                            end else begin
-                                swing           <= $signed({4'd0, reading});
-                                clock_asymmetry <= $signed({3'd0, pair_sum}) - $signed({4'd0, reading});
-                            end
                             if (reading_bad) begin
                                 detector_errors[pin] <= 1'b1;
                                 state <= PIN_END;
@@ -571,41 +503,26 @@ module akapam_correction (
                         end
                     end
 
-                    // The clock lane's pair knob nulls the 10 GHz half periods, so its difference
-                    // carries twice the asymmetry reading 1010 + 0101 - 1110 - 0001.
                     SEARCH_SETUP: begin
-                        for (int k = 0; k < 4; k++) base_codes[k] <= work_codes[k];
-                        window_low        <= setup_low;
-                        window_high       <= setup_high;
-                        low               <= setup_low;
-                        high              <= setup_high;
-                        low_known         <= 1'b0;
-                        high_known        <= 1'b0;
-                        first_taken       <= 1'b0;
-                        first_checked     <= 1'b0;
-                        difference_offset <= (pin == CLOCK_PIN && knob == 2'd2) ? clock_asymmetry <<< 1 : '0;
-                        state             <= SEARCH_NEXT;
+                        low_known     <= 1'b0;
+                        high_known    <= 1'b0;
+                        first_taken   <= 1'b0;
+                        first_checked <= 1'b0;
+                        state         <= SEARCH_NEXT;
                     end
 
                     // bisect while the bracket is wider than one code, then fill in its ends
                     SEARCH_NEXT: begin
                         if (high - low > 1) begin
-                            target      <= low + ((high - low) >>> 1);
                             final_probe <= 1'b0;
                             state       <= PROBE_MEASURE;
                         end else if (!low_known) begin
-                            target      <= low;
                             final_probe <= 1'b1;
                             state       <= PROBE_MEASURE;
                         end else if (!high_known && high != low) begin
-                            target      <= high;
                             final_probe <= 1'b1;
                             state       <= PROBE_MEASURE;
                         end else begin
-                            if (!high_known) begin
-                                high_difference <= low_difference;
-                                high_magnitude  <= low_magnitude;
-                            end
                             high_known <= 1'b1;
                             state      <= SEARCH_CHOOSE;
                         end
@@ -618,11 +535,6 @@ module akapam_correction (
                                 for (int k = 0; k < 4; k++)
                                     if (moving[k]) work_codes[k] <= 6'(8'(base_codes[k]) + target);
                                 code_write <= 1'b1;
-                                expected   <= knob == 2'd2 ? 16'(target - first_target) * SLOPE_PAIR
-                                                           : 16'(target - first_target) * SLOPE_SINGLE;
-                                step_up    <= target > first_target;
-                                step_large <= target - first_target >= SIZE_CHECK_STEP
-                                           || target - first_target <= -SIZE_CHECK_STEP;
                             end
                             test_pattern    <= knob_pattern(knob, step[0]);
                             measure_start   <= 1'b1;
@@ -633,70 +545,38 @@ module akapam_correction (
                                 detector_errors[pin] <= 1'b1;
                                 state <= PIN_END;
                             end else if (step[0]) begin
-                                difference <= $signed({4'd0, positive_reading}) - $signed({4'd0, reading})
-                                            + difference_offset;
-                                state      <= PROBE_EVALUATE;
+                                state <= PROBE_EVALUATE;
                             end else begin
-                                positive_reading <= reading;
-                                step             <= 3'd1;
+                                step <= 3'd1;
                             end
                         end
                     end
 
-                    PROBE_EVALUATE: begin
-                        difference_magnitude <= difference < 0 ? -difference : difference;
-                        move                 <= difference - first_difference;
-                        state                <= PROBE_UPDATE;
-                    end
+                    PROBE_EVALUATE: state <= PROBE_UPDATE;
 
+                    // The first step is checked on the second probe of the search, whichever kind it
+                    // is, so that narrow windows are checked too.
                     PROBE_UPDATE: begin
                         state <= SEARCH_NEXT;
-                        if (final_probe) begin
-                            if (target == low && !low_known) begin
-                                low_difference <= difference;
-                                low_magnitude  <= difference_magnitude;
-                                low_known      <= 1'b1;
-                            end else begin
-                                high_difference <= difference;
-                                high_magnitude  <= difference_magnitude;
-                                high_known      <= 1'b1;
-                            end
-                        end else begin
-                            if (!first_taken) begin
-                                first_taken      <= 1'b1;
-                                first_target     <= target;
-                                first_difference <= difference;
-                            end else if (!first_checked) begin
-                                first_checked <= 1'b1;
-                                if (first_step_bad) begin
-                                    detector_errors[pin] <= 1'b1;
-                                    state <= PIN_END;
-                                end
-                            end
-                            if (difference >= 0) begin
-                                high            <= target;
-                                high_difference <= difference;
-                                high_magnitude  <= difference_magnitude;
-                                high_known      <= 1'b1;
-                            end else begin
-                                low             <= target;
-                                low_difference  <= difference;
-                                low_magnitude   <= difference_magnitude;
-                                low_known       <= 1'b1;
+                        if (!first_taken) begin
+                            first_taken <= 1'b1;
+                        end else if (!first_checked) begin
+                            first_checked <= 1'b1;
+                            if (first_step_bad) begin
+                                detector_errors[pin] <= 1'b1;
+                                state <= PIN_END;
                             end
                         end
+                        if (final_probe ? target == low && !low_known : difference < 0) low_known <= 1'b1;
+                        else                                                           high_known <= 1'b1;
                     end
 
-                    // keep the end nearer the null, and flag a null beyond the window
+                    // Keep the end nearer the null, and flag a null beyond either end of the window.
+                    // A window of one offset has the same code at both ends, so both are checked.
                     SEARCH_CHOOSE: begin
-                        if (low_magnitude <= high_magnitude) begin
-                            chosen    <= low;
-                            range_bad <= low == window_low && low_difference > half_step;
-                        end else begin
-                            chosen    <= high;
-                            range_bad <= high == window_high && high_difference < -half_step;
-                        end
-                        state <= SEARCH_RESULT;
+                        range_bad <= (chosen_next == window_low && chosen_difference > half_step)
+                                  || (chosen_next == window_high && chosen_difference < -half_step);
+                        state     <= SEARCH_RESULT;
                     end
 
                     SEARCH_RESULT: begin
@@ -734,6 +614,145 @@ module akapam_correction (
                     default: state <= IDLE;
                 endcase
             end
+        end
+    end
+
+    // Arithmetic of the trim and the searches. These flops take no reset, because every state
+    // writes what it reads before it is read.
+    always_ff @(posedge clk) begin
+        if (!measure_abort) begin
+            case (state)
+                TRIM_SWING: if (measure_pending && measure_done) begin
+                    if (step == '0)    swing <= $signed({4'd0, reading});
+                    else if (!step[2]) swing <= swing + $signed({4'd0, reading});
+                    else               swing <= swing - $signed({4'd0, reading});
+                end
+
+                TRIM_LINE: if (measure_pending && measure_done) begin
+                    case (step[1:0])
+                        2'd0:    full_scale <= -$signed({4'd0, reading});
+                        2'd1:    full_scale <= full_scale + $signed({4'd0, reading});
+                        2'd2:    full_scale <= full_scale + $signed({4'd0, reading});
+                        default: full_scale <= full_scale - $signed({4'd0, reading});
+                    endcase
+                end
+
+                // full scale in ps is 200 * full_scale / swing, kept if in 24 to 31.5 ps
+                TRIM_SCALE: begin
+                    scaled_full   <= (24'(full_scale) <<< 8) + (24'(full_scale) <<< 7) + (24'(full_scale) <<< 4);
+                    window_bottom <= (24'(swing) <<< 5) + (24'(swing) <<< 4);
+                    window_top    <= (24'(swing) <<< 6) - 24'(swing);
+                end
+
+                TRIM_NEXT: begin
+                    if (scaled_full < window_bottom)   trim_distance <= window_bottom - scaled_full;
+                    else if (scaled_full > window_top) trim_distance <= scaled_full - window_top;
+                    else                               trim_distance <= '0;
+                end
+
+                TRIM_PICK: if (!best_valid || trim_distance < best_distance) begin
+                    best_trim     <= trim_trial;
+                    best_distance <= trim_distance;
+                end
+
+                MID_MEASURE: if (measure_pending && measure_done) begin
+                    if (!step[0]) begin
+                        positive_reading <= reading;
+                    end else begin
+                        mid_differences[step[2:1]] <= $signed({1'b0, positive_reading}) - $signed({1'b0, reading});
+                        if (step == 3'd5) pair_sum <= 13'(positive_reading) + 13'(reading);
+                    end
+                end
+
+                ESTIMATE: begin
+                    offset_i_duty <= clamp_offset(times_minus_57(mid_differences[0]) >>> 9);
+                    offset_q_duty <= clamp_offset(times_minus_57(mid_differences[1]) >>> 9);
+                    phase_raw     <= clamp_offset(times_minus_57(mid_differences[2]) >>> 10);
+                end
+
+                // the pair also makes up for the IB and QB moves
+                ESTIMATE_PHASE: offset_phase <= clamp_offset(24'(phase_raw) - ((24'(offset_q_duty) - 24'(offset_i_duty)) >>> 1));
+
+                SHIFT_RANGE: relative_qb <= 10'(offset_phase) + 10'(offset_q_duty);
+
+                // one common shift centres the needed codes in the range
+                SHIFT_BASE: shift_base <= 10'sd32 - ((smaller(smaller(relative[0], relative[1]), smaller(relative[2], relative[3]))
+                                                    + larger(larger(relative[0], relative[1]), larger(relative[2], relative[3]))) >>> 1);
+
+                CHECK_MEASURE: if (measure_pending && measure_done) begin
+                    if (step[0]) begin
+                        swing           <= swing - $signed({4'd0, reading});
+                        clock_asymmetry <= clock_asymmetry - $signed({4'd0, reading});
+                    end else begin
+                        swing           <= $signed({4'd0, reading});
+                        clock_asymmetry <= $signed({3'd0, pair_sum}) - $signed({4'd0, reading});
+                    end
+                end
+
+                // The clock lane's pair knob nulls the 10 GHz half periods, so its difference
+                // carries twice the asymmetry reading 1010 + 0101 - 1110 - 0001.
+                SEARCH_SETUP: begin
+                    for (int k = 0; k < 4; k++) base_codes[k] <= work_codes[k];
+                    window_low        <= setup_low;
+                    window_high       <= setup_high;
+                    low               <= setup_low;
+                    high              <= setup_high;
+                    difference_offset <= (pin == CLOCK_PIN && knob == 2'd2) ? clock_asymmetry <<< 1 : '0;
+                end
+
+                // bisect while the bracket is wider than one code, then fill in its ends
+                SEARCH_NEXT: begin
+                    if (high - low > 1) begin
+                        target <= low + ((high - low) >>> 1);
+                    end else if (!low_known) begin
+                        target <= low;
+                    end else if (!high_known && high != low) begin
+                        target <= high;
+                    end else if (!high_known) begin
+                        high_difference <= low_difference;
+                        high_magnitude  <= low_magnitude;
+                    end
+                end
+
+                PROBE_MEASURE: begin
+                    if (!measure_pending && step == '0) begin
+                        expected   <= knob == 2'd2 ? 16'(target - first_target) * SLOPE_PAIR
+                                                   : 16'(target - first_target) * SLOPE_SINGLE;
+                        step_up    <= target > first_target;
+                        step_large <= target - first_target >= SIZE_CHECK_STEP
+                                   || target - first_target <= -SIZE_CHECK_STEP;
+                    end else if (measure_pending && measure_done) begin
+                        if (step[0]) difference <= $signed({4'd0, positive_reading}) - $signed({4'd0, reading})
+                                                 + difference_offset;
+                        else         positive_reading <= reading;
+                    end
+                end
+
+                PROBE_EVALUATE: begin
+                    difference_magnitude <= difference < 0 ? -difference : difference;
+                    move                 <= difference - first_difference;
+                end
+
+                PROBE_UPDATE: begin
+                    if (!first_taken) begin
+                        first_target     <= target;
+                        first_difference <= difference;
+                    end
+                    if (final_probe ? target == low && !low_known : difference < 0) begin
+                        if (!final_probe) low <= target;
+                        low_difference <= difference;
+                        low_magnitude  <= difference_magnitude;
+                    end else begin
+                        if (!final_probe) high <= target;
+                        high_difference <= difference;
+                        high_magnitude  <= difference_magnitude;
+                    end
+                end
+
+                SEARCH_CHOOSE: chosen <= chosen_next;
+
+                default: ;
+            endcase
         end
     end
 

@@ -42,10 +42,8 @@ module akapam_detector_sar (
             state         <= IDLE;
             settle_count  <= '0;
             bit_index     <= '0;
-            approximation <= '0;
             conversion    <= '0;
             dac_code      <= '0;
-            sum           <= '0;
             out_of_range  <= 1'b0;
             done          <= 1'b0;
         end else begin
@@ -58,9 +56,7 @@ module akapam_detector_sar (
                         state         <= SETTLE;
                         settle_count  <= 5'(SETTLE_CYCLES - 1);
                         conversion    <= '0;
-                        approximation <= '0;
                         dac_code      <= 10'h200;
-                        sum           <= '0;
                         out_of_range  <= 1'b0;
                     end
 
@@ -74,10 +70,8 @@ module akapam_detector_sar (
 
                     DECIDE: begin
                         if (bit_index == '0) begin
-                            sum <= sum + 12'(kept);
                             if (kept < READING_LOW || kept > READING_HIGH) out_of_range <= 1'b1;
-                            approximation <= '0;
-                            dac_code      <= 10'h200;
+                            dac_code <= 10'h200;
                             if (conversion == 2'(CONVERSIONS - 1)) begin
                                 state <= IDLE;
                                 done  <= 1'b1;
@@ -87,14 +81,30 @@ module akapam_detector_sar (
                                 conversion   <= conversion + 2'd1;
                             end
                         end else begin
-                            approximation <= kept;
-                            dac_code      <= kept | (10'd1 << (bit_index - 4'd1));
-                            bit_index     <= bit_index - 4'd1;
+                            dac_code  <= kept | (10'd1 << (bit_index - 4'd1));
+                            bit_index <= bit_index - 4'd1;
                         end
                     end
 
                     default: state <= IDLE;
                 endcase
+            end
+        end
+    end
+
+    // approximation and sum, no reset
+    always_ff @(posedge clk) begin
+        if (!abort) begin
+            if (state == IDLE && start) begin
+                approximation <= '0;
+                sum           <= '0;
+            end else if (state == DECIDE) begin
+                if (bit_index == '0) begin
+                    approximation <= '0;
+                    sum           <= sum + 12'(kept);
+                end else begin
+                    approximation <= kept;
+                end
             end
         end
     end

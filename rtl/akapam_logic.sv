@@ -1,7 +1,7 @@
 // Akapam training logic, top level
 module akapam_logic (
-    input  logic              clk,
     input  logic              clk_word,
+    input  logic              rx_clk,
     input  logic              rst_n,
 
     // APB3 slave
@@ -35,7 +35,7 @@ module akapam_logic (
     output logic              compare_strobe,
     input  logic              compare_result,
 
-    // received symbols of one DQ pin for the checker
+    // received symbols of one DQ pin for the checker, on rx_clk
     input  logic [15:0]       rx_msb,
     input  logic [15:0]       rx_lsb,
 
@@ -43,14 +43,22 @@ module akapam_logic (
     output logic              done
 );
 
+    logic clk;
     logic rst_logic_n;
     logic rst_word_n;
+    logic rst_rx_n;
 
     logic         start;
     logic         prbs_enable;
     logic         checker_enable;
     logic         checker_realign;
     logic         skip_trim;
+    logic [39:0]  patterns;
+    logic         locked;
+    logic         locked_status;
+    logic         trim_failed;
+    logic         trim_outside;
+    logic         launch;
     logic [1:0]   trim;
     logic [23:0]  deemphasis_setting;
     logic [6:0]   strobe_setting;
@@ -70,9 +78,11 @@ module akapam_logic (
     logic [255:0] symbols_lsb;
     logic         word_toggle;
 
-    // resets
-    akapam_reset_sync logic_reset (.clk(clk), .rst_n(rst_n), .rst_sync_n(rst_logic_n));
+    // clock and resets
     akapam_reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
+    akapam_clock_divider clock_divider (.clk_word(clk_word), .rst_word_n(rst_word_n), .clk(clk));
+    akapam_reset_sync logic_reset (.clk(clk), .rst_n(rst_n), .rst_sync_n(rst_logic_n));
+    akapam_reset_sync receive_reset (.clk(rx_clk), .rst_n(rst_n), .rst_sync_n(rst_rx_n));
 
     // registers
     akapam_registers registers (
@@ -82,8 +92,9 @@ module akapam_logic (
         .start(start), .prbs_enable(prbs_enable), .checker_enable(checker_enable),
         .checker_realign(checker_realign), .skip_trim(skip_trim), .trim(trim),
         .deemphasis(deemphasis_setting), .strobe(strobe_setting), .thresholds(threshold_code),
-        .timeout(timeout), .codes(delay_code),
-        .busy(busy), .done(done), .pin_errors(pin_errors), .error_count(error_count),
+        .timeout(timeout), .codes(delay_code), .patterns(patterns),
+        .busy(busy), .done(done), .locked(locked_status), .trim_failed(trim_failed),
+        .trim_outside(trim_outside), .pin_errors(pin_errors), .error_count(error_count),
         .bits_checked(bits_checked), .cycles(cycles),
         .code_write(code_write), .code_pin(code_pin), .code_values(code_values),
         .trim_write(trim_write), .trim_value(trim_value)
@@ -95,8 +106,8 @@ module akapam_logic (
     akapam_correction correction (
         .clk(clk), .rst_n(rst_logic_n),
         .start(start), .skip_trim(skip_trim), .trim(trim), .timeout(timeout),
-        .busy(busy), .done(done), .pin_errors(pin_errors), .cycles(cycles),
-        .pin(pin), .test_pattern(test_pattern),
+        .busy(busy), .done(done), .trim_failed(trim_failed), .trim_outside(trim_outside),
+        .pin_errors(pin_errors), .cycles(cycles), .pin(pin), .test_pattern(test_pattern),
         .code_write(code_write), .code_pin(code_pin), .code_values(code_values),
         .trim_write(trim_write), .trim_value(trim_value),
         .detector_select(detector_select), .dac_code(dac_code),
@@ -110,7 +121,8 @@ module akapam_logic (
     end
 
     // The strobe code walks one step a cycle towards the register, because a larger jump of
-    // the receive strobe line can swallow a 10 GHz pulse and swap the divider's phases.
+    // the receive strobe line can swallow a 10 GHz pulse and swap the divider's phases. It
+    // leaves in binary and the line retimes all seven bits together on the receive clock.
     always_ff @(posedge clk or negedge rst_logic_n) begin
         if (!rst_logic_n)                       strobe_code <= '0;
         else if (strobe_code < strobe_setting)  strobe_code <= strobe_code + 7'd1;
@@ -120,23 +132,29 @@ module akapam_logic (
     // transmit words
     akapam_pattern_source pattern_source (
         .clk(clk), .rst_n(rst_logic_n),
-        .prbs_enable(prbs_enable), .busy(busy), .pin(pin), .test_pattern(test_pattern),
-        .symbols_msb(symbols_msb), .symbols_lsb(symbols_lsb), .word_toggle(word_toggle),
+        .prbs_enable(prbs_enable), .patterns(patterns), .busy(busy), .pin(pin), .test_pattern(test_pattern),
+        .symbols_msb(symbols_msb), .symbols_lsb(symbols_lsb), .word_toggle(word_toggle), .launch(launch),
         .ck_pattern(ck_pattern)
     );
 
     akapam_word_stage word_stage (
         .clk_word(clk_word), .rst_n(rst_word_n),
-        .symbols_msb(symbols_msb), .symbols_lsb(symbols_lsb), .word_toggle(word_toggle),
+        .symbols_msb(symbols_msb), .symbols_lsb(symbols_lsb), .word_toggle(word_toggle), .launch(launch),
         .word_msb(word_msb), .word_lsb(word_lsb)
     );
 
     // receive check
     akapam_checker prbs_checker (
-        .clk_word(clk_word), .clk(clk), .rst_n(rst_word_n), .rst_logic_n(rst_logic_n),
+        .clk_word(clk_word), .clk(clk), .rx_clk(rx_clk),
+        .rst_n(rst_word_n), .rst_rx_n(rst_rx_n),
         .enable(checker_enable), .realign(checker_realign),
         .rx_msb(rx_msb), .rx_lsb(rx_lsb),
-        .error_count(error_count), .bits_checked(bits_checked)
+        .locked(locked), .error_count(error_count), .bits_checked(bits_checked)
     );
+
+    always_ff @(posedge clk or negedge rst_logic_n) begin
+        if (!rst_logic_n) locked_status <= 1'b0;
+        else              locked_status <= locked;
+    end
 
 endmodule

@@ -3,16 +3,25 @@ module akapam_pattern_source (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         prbs_enable,
+    input  logic [8*5-1:0] patterns,
     input  logic         busy,
     input  logic [3:0]   pin,
     input  logic [3:0]   test_pattern,
     output logic [255:0] symbols_msb,
     output logic [255:0] symbols_lsb,
     output logic         word_toggle,
+    output logic         launch,
     output logic [3:0]   ck_pattern
 );
 
     localparam logic [3:0] CK_IDLE = 4'b0101;
+
+    // PATTERN modes, slot patterns with bit i in slot i; 0, 6 and 7 send the fixed symbol
+    localparam logic [2:0] MODE_PRBS      = 3'd1;
+    localparam logic [2:0] MODE_1100      = 3'd2;
+    localparam logic [2:0] MODE_0110      = 3'd3;
+    localparam logic [2:0] MODE_1010      = 3'd4;
+    localparam logic [2:0] MODE_STAIRCASE = 3'd5;
 
     // one seed a pin, so that neighbours never send the same stream
     localparam logic [8*15-1:0] SEEDS = {
@@ -31,6 +40,26 @@ module akapam_pattern_source (
         return start;
     endfunction
 
+    // level of the staircase, one word a level
+    logic [1:0] stair_level;
+
+    // sequencing
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word_toggle <= 1'b0;
+            launch      <= 1'b0;
+            stair_level <= '0;
+            ck_pattern  <= CK_IDLE;
+        end else begin
+            word_toggle <= !word_toggle;
+            launch      <= 1'b1;
+            stair_level <= stair_level + 2'd1;
+            ck_pattern  <= (busy && pin == 4'd8) ? test_pattern : CK_IDLE;
+        end
+    end
+
+    // The generator and symbol flops take no reset. A generator holds its seed whenever its
+    // pin sends anything but PRBS, so it is known before the word stage launches.
     for (genvar p = 0; p < 8; p++) begin : lanes
         localparam logic [14:0] MSB_SEED = stream_seed(SEEDS[p * 15 +: 15], 0);
         localparam logic [14:0] LSB_SEED = stream_seed(SEEDS[p * 15 +: 15], 1);
@@ -38,39 +67,56 @@ module akapam_pattern_source (
         logic [14:0] msb_state, lsb_state;
         logic [14:0] msb_next, lsb_next;
         logic [31:0] msb_bits, lsb_bits;
+        logic [2:0]  mode;
+        logic [1:0]  symbol;
+        logic        correcting;
+        logic        sending_prbs;
+
+        assign mode         = patterns[p * 5 +: 3];
+        assign symbol       = patterns[p * 5 + 3 +: 2];
+        assign correcting   = busy && pin == 4'(p);
+        assign sending_prbs = !correcting && (prbs_enable || mode == MODE_PRBS);
 
         akapam_prbs15_step #(.WIDTH(32)) msb_step (.state(msb_state), .bits(msb_bits), .next_state(msb_next));
         akapam_prbs15_step #(.WIDTH(32)) lsb_step (.state(lsb_state), .bits(lsb_bits), .next_state(lsb_next));
 
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                msb_state                 <= MSB_SEED;
-                lsb_state                 <= LSB_SEED;
-                symbols_msb[p * 32 +: 32] <= '0;
-                symbols_lsb[p * 32 +: 32] <= '0;
-            end else if (busy && pin == 4'(p)) begin
+        always_ff @(posedge clk) begin
+            msb_state <= sending_prbs ? msb_next : MSB_SEED;
+            lsb_state <= sending_prbs ? lsb_next : LSB_SEED;
+        end
+
+        always_ff @(posedge clk) begin
+            if (correcting) begin
                 // the pin under correction sends symbols 0 and 3 only
                 symbols_msb[p * 32 +: 32] <= {8{test_pattern}};
                 symbols_lsb[p * 32 +: 32] <= {8{test_pattern}};
-            end else if (prbs_enable) begin
-                msb_state                 <= msb_next;
-                lsb_state                 <= lsb_next;
+            end else if (sending_prbs) begin
                 symbols_msb[p * 32 +: 32] <= msb_bits;
                 symbols_lsb[p * 32 +: 32] <= lsb_bits;
             end else begin
-                symbols_msb[p * 32 +: 32] <= '0;
-                symbols_lsb[p * 32 +: 32] <= '0;
+                case (mode)
+                    MODE_1100: begin
+                        symbols_msb[p * 32 +: 32] <= {8{4'b0011}};
+                        symbols_lsb[p * 32 +: 32] <= {8{4'b0011}};
+                    end
+                    MODE_0110: begin
+                        symbols_msb[p * 32 +: 32] <= {8{4'b0110}};
+                        symbols_lsb[p * 32 +: 32] <= {8{4'b0110}};
+                    end
+                    MODE_1010: begin
+                        symbols_msb[p * 32 +: 32] <= {8{4'b0101}};
+                        symbols_lsb[p * 32 +: 32] <= {8{4'b0101}};
+                    end
+                    MODE_STAIRCASE: begin
+                        symbols_msb[p * 32 +: 32] <= {32{stair_level[1]}};
+                        symbols_lsb[p * 32 +: 32] <= {32{stair_level[0]}};
+                    end
+                    default: begin
+                        symbols_msb[p * 32 +: 32] <= {32{symbol[1]}};
+                        symbols_lsb[p * 32 +: 32] <= {32{symbol[0]}};
+                    end
+                endcase
             end
-        end
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            word_toggle <= 1'b0;
-            ck_pattern  <= CK_IDLE;
-        end else begin
-            word_toggle <= !word_toggle;
-            ck_pattern  <= (busy && pin == 4'd8) ? test_pattern : CK_IDLE;
         end
     end
 

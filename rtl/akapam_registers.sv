@@ -23,9 +23,13 @@ module akapam_registers (
     output logic [17:0]  thresholds,
     output logic [23:0]  timeout,
     output logic [215:0] codes,
+    output logic [39:0]  patterns,
 
     input  logic         busy,
     input  logic         done,
+    input  logic         locked,
+    input  logic         trim_failed,
+    input  logic         trim_outside,
     input  logic [26:0]  pin_errors,
     input  logic [31:0]  error_count,
     input  logic [31:0]  bits_checked,
@@ -39,19 +43,21 @@ module akapam_registers (
     input  logic [1:0]   trim_value
 );
 
-    localparam logic [11:0] ADDR_CTRL         = 12'h000;
-    localparam logic [11:0] ADDR_STATUS       = 12'h004;
-    localparam logic [11:0] ADDR_PIN_ERRORS   = 12'h008;
-    localparam logic [11:0] ADDR_TRIM         = 12'h00C;
-    localparam logic [11:0] ADDR_DEEMPHASIS   = 12'h010;
-    localparam logic [11:0] ADDR_STROBE       = 12'h014;
-    localparam logic [11:0] ADDR_THRESHOLDS   = 12'h018;
-    localparam logic [11:0] ADDR_ERROR_COUNT  = 12'h01C;
-    localparam logic [11:0] ADDR_BITS_CHECKED = 12'h020;
-    localparam logic [11:0] ADDR_TIMEOUT      = 12'h024;
-    localparam logic [11:0] ADDR_CYCLES       = 12'h028;
-    localparam logic [11:0] ADDR_CODE_FIRST   = 12'h100;
-    localparam logic [11:0] ADDR_CODE_LAST    = 12'h18C;
+    localparam logic [11:0] ADDR_CTRL          = 12'h000;
+    localparam logic [11:0] ADDR_STATUS        = 12'h004;
+    localparam logic [11:0] ADDR_PIN_ERRORS    = 12'h008;
+    localparam logic [11:0] ADDR_TRIM          = 12'h00C;
+    localparam logic [11:0] ADDR_DEEMPHASIS    = 12'h010;
+    localparam logic [11:0] ADDR_STROBE        = 12'h014;
+    localparam logic [11:0] ADDR_THRESHOLDS    = 12'h018;
+    localparam logic [11:0] ADDR_ERROR_COUNT   = 12'h01C;
+    localparam logic [11:0] ADDR_BITS_CHECKED  = 12'h020;
+    localparam logic [11:0] ADDR_TIMEOUT       = 12'h024;
+    localparam logic [11:0] ADDR_CYCLES        = 12'h028;
+    localparam logic [11:0] ADDR_PATTERN_FIRST = 12'h040;
+    localparam logic [11:0] ADDR_PATTERN_LAST  = 12'h05C;
+    localparam logic [11:0] ADDR_CODE_FIRST    = 12'h100;
+    localparam logic [11:0] ADDR_CODE_LAST     = 12'h18C;
 
     localparam logic [23:0] TIMEOUT_RESET = 24'd16384;
 
@@ -59,6 +65,10 @@ module akapam_registers (
     logic       write_access;
     logic       setup_phase;
     logic       code_address;
+    logic       pattern_address;
+    logic [2:0] pattern_index;
+    logic [4:0] pattern_array [8];
+    logic [4:0] pattern_read;
     logic [5:0] code_index;
     logic       mapped;
     logic [31:0] read_value;
@@ -69,9 +79,12 @@ module akapam_registers (
     assign setup_phase  = psel && !penable;
     assign code_address = paddr >= ADDR_CODE_FIRST && paddr <= ADDR_CODE_LAST && paddr[1:0] == 2'b00;
     assign code_index   = 6'(paddr[7:2]);
+    assign pattern_address = paddr >= ADDR_PATTERN_FIRST && paddr <= ADDR_PATTERN_LAST && paddr[1:0] == 2'b00;
+    assign pattern_index   = paddr[4:2];
 
     assign threshold_word = {10'd0, thresholds[17:12], 2'd0, thresholds[11:6], 2'd0, thresholds[5:0]};
     assign code_read      = code_array[code_index];
+    assign pattern_read   = pattern_array[pattern_index];
 
     // address decode
     always_comb begin
@@ -79,10 +92,12 @@ module akapam_registers (
         read_value = 32'd0;
         if (code_address) begin
             read_value = {26'd0, code_read};
+        end else if (pattern_address) begin
+            read_value = {26'd0, pattern_read[4:3], 1'b0, pattern_read[2:0]};
         end else begin
             case (paddr)
                 ADDR_CTRL:         read_value = {27'd0, skip_trim, 1'b0, checker_enable, prbs_enable, 1'b0};
-                ADDR_STATUS:       read_value = {30'd0, done, busy};
+                ADDR_STATUS:       read_value = {27'd0, trim_outside, trim_failed, locked, done, busy};
                 ADDR_PIN_ERRORS:   read_value = {5'd0, pin_errors};
                 ADDR_TRIM:         read_value = {30'd0, trim};
                 ADDR_DEEMPHASIS:   read_value = {8'd0, deemphasis};
@@ -168,6 +183,19 @@ module akapam_registers (
 
     always_comb begin
         for (int index = 0; index < 36; index++) codes[index * 6 +: 6] = code_array[index];
+    end
+
+    // pattern of each DQ pin, mode in the low three bits and the fixed symbol above
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int index = 0; index < 8; index++) pattern_array[index] <= '0;
+        end else if (write_access && pattern_address) begin
+            pattern_array[pattern_index] <= {pwdata[5:4], pwdata[2:0]};
+        end
+    end
+
+    always_comb begin
+        for (int index = 0; index < 8; index++) patterns[index * 5 +: 5] = pattern_array[index];
     end
 
 endmodule

@@ -6,7 +6,6 @@ module akapam_wide_counter (
     input  logic        clk_word,
     input  logic        clk,
     input  logic        rst_word_n,
-    input  logic        rst_n,
     input  logic        clear,
     input  logic        valid,
     input  logic [5:0]  amount,
@@ -56,22 +55,16 @@ module akapam_wide_counter (
         end
     end
 
-    // The segments cross to clk unchanged, and the sum gets a whole clk cycle of its own.
+    // The segments cross to clk unchanged, and the sum gets a whole clk cycle of its own. These
+    // copies take no reset, since clk runs two cycles before the logic leaves reset.
     logic [31:0] captured;
     logic        captured_low_carry, captured_middle_carry;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            captured              <= '0;
-            captured_low_carry    <= 1'b0;
-            captured_middle_carry <= 1'b0;
-            count                 <= '0;
-        end else begin
-            captured              <= {high, middle, low};
-            captured_low_carry    <= low_carry;
-            captured_middle_carry <= middle_carry;
-            count                 <= captured + {15'd0, captured_middle_carry, 16'd0} + {23'd0, captured_low_carry, 8'd0};
-        end
+    always_ff @(posedge clk) begin
+        captured              <= {high, middle, low};
+        captured_low_carry    <= low_carry;
+        captured_middle_carry <= middle_carry;
+        count                 <= captured + {15'd0, captured_middle_carry, 16'd0} + {23'd0, captured_low_carry, 8'd0};
     end
 
 endmodule

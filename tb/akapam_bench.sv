@@ -1,13 +1,12 @@
-// Bench top: the logic with its two clocks, rising edges aligned
+// Bench top: the logic on its word clock; the cases drive the receive clock
 `timescale 1ps / 1ps
 
 module akapam_bench;
 
-    localparam int CLK_HALF_PS  = 800;
     localparam int WORD_HALF_PS = 400;
 
-    logic        clk = 1'b1;
     logic        clk_word = 1'b1;
+    logic        rx_clk = 1'b0;
     logic        rst_n;
     logic        psel, penable, pwrite;
     logic [11:0] paddr;
@@ -31,6 +30,9 @@ module akapam_bench;
 
     akapam_logic dut (.*);
 
+    // the logic's own 625 MHz clock, for the cases to wait on
+    wire clk = dut.clk;
+
     // What the selected pin's pad average depends on. The cocotb detector wakes on this
     // vector alone, because the words of pins sending PRBS change every 800 ps. A word that
     // does not repeat every 4 UI reads as no pattern, as the detector itself reads it.
@@ -52,7 +54,6 @@ module akapam_bench;
                               watched_pin < 4'd8 ? deemphasis[3 * watched_pin +: 3] : 3'd0, watched_repeats,
                               watched_repeats ? {watched_msb[3:0], watched_lsb[3:0]} : 8'd0};
 
-    always #(CLK_HALF_PS) clk = ~clk;
     always #(WORD_HALF_PS) clk_word = ~clk_word;
 
 endmodule

@@ -21,16 +21,29 @@ STATUS = 0x004
 PIN_ERRORS = 0x008
 TRIM = 0x00C
 DEEMPHASIS = 0x010
+STROBE = 0x014
+THRESHOLDS = 0x018
 ERROR_COUNT = 0x01C
 BITS_CHECKED = 0x020
 TIMEOUT = 0x024
 CYCLES = 0x028
+PATTERN_BASE = 0x040
 CODE_BASE = 0x100
 
 START = 1 << 0
 PRBS = 1 << 1
 CHECKER = 1 << 2
 REALIGN = 1 << 3
+SKIP_TRIM = 1 << 4
+
+BUSY = 1 << 0
+DONE = 1 << 1
+LOCKED = 1 << 2
+TRIM_FAILED = 1 << 3
+TRIM_OUTSIDE = 1 << 4
+
+# PATTERN modes
+FIXED_SYMBOL, PRBS_MODE, PAD_CLOCK_1100, PAD_CLOCK_0110, CLOCK_1010, STAIRCASE = range(6)
 
 # a correction must end within the specification's 400 us
 CORRECTION_CAP_CYCLES = 250_000
@@ -95,17 +108,19 @@ class Detector:
     """Answers every rising compare_strobe from the plant: the selected pin's average against the DAC.
 
     Faults stand for a broken detector: stuck comparators, a noisy one, a bus held at one voltage,
-    and pad switches wired to the wrong pin (`miswired` maps a selected pin to the pin it reads).
+    pad switches wired to the wrong pin (`miswired` maps a selected pin to the pin it reads), and
+    one conversion (counted from 0, ten strobes each) whose comparator reads 0 throughout.
     """
 
     def __init__(self, dut, plant: Plant, seed: int = 1, stuck: int | None = None, noise_mv: float | None = None,
-                 held_v: float | None = None, miswired: dict | None = None):
+                 held_v: float | None = None, miswired: dict | None = None, bad_conversion: int | None = None):
         self.dut = dut
         self.plant = plant
         self.comparator = plant.comparator(seed, noise_mv)
         self.stuck = stuck
         self.held_v = held_v
         self.miswired = miswired or {}
+        self.bad_conversion = bad_conversion
         self.strobes = 0
         self.bad_selects = 0
         self.deemphasis_on = 0
@@ -203,6 +218,8 @@ class Detector:
     def answer(self) -> int:
         if self.stuck is not None:
             return self.stuck
+        if self.bad_conversion is not None and (self.strobes - 1) // 10 == self.bad_conversion:
+            return 0
         code = self.dut.dac_code.value
         if not code.is_resolvable:
             self.unknown_inputs += 1
@@ -211,29 +228,73 @@ class Detector:
 
 
 class Receiver:
-    """Feeds rx_msb/rx_lsb with one DQ pin's sent symbols, some words late and shifted by `shift` UI."""
+    """The receive side of one DQ pin: drives rx_clk and, after each of its rising edges, one received word.
 
-    def __init__(self, dut, pin: int = 0, shift: int = 0, latency_words: int = 2):
+    The receive word clock runs at the word rate, `phase_ps` behind the rising clk_word edge. Once
+    `drift_ps` is set, every word moves it that much later, as a strobe code walking one step a
+    word does. Received word k carries sent word k - `latency_words`, shifted by `shift` UI, and
+    `flips` maps a received word's number to one bit (0 to 31, msb then lsb of each symbol) to invert.
+    A dead receiver sends zeros on its running clock.
+    """
+
+    def __init__(self, dut, pin: int = 0, shift: int = 0, latency_words: int = 2, phase_ps: float = 100.0,
+                 flips: dict | None = None, dead: bool = False, clock_to_output_ps: int = 50):
+        if not 0 < phase_ps < WORD_PS:
+            raise ValueError(f"phase_ps must lie in 0 to {WORD_PS}, got {phase_ps}")
         self.dut = dut
         self.pin = pin
         self.shift = shift
         self.latency_words = latency_words
+        self.phase_ps = phase_ps
+        self.drift_ps = 0.0
+        self.flips = dict(flips or {})
+        self.dead = dead
+        self.clock_to_output_ps = clock_to_output_ps
         self.symbols: list[int] = []
+        self.words = 0
 
-    async def run(self):
+    async def record(self):
         dut = self.dut
         while True:
             await RisingEdge(dut.clk_word)
             msb = bits(dut.word_msb.value, self.pin * 16, 16)
             lsb = bits(dut.word_lsb.value, self.pin * 16, 16)
             self.symbols.extend(2 * bits(msb, b, 1) + bits(lsb, b, 1) for b in range(16))
-            start = len(self.symbols) - 16 * (self.latency_words + 1) + self.shift
-            await FallingEdge(dut.clk_word)
-            if start < 0:
-                continue
-            window = self.symbols[start:start + 16]
-            dut.rx_msb.value = sum((s >> 1) << b for b, s in enumerate(window))
-            dut.rx_lsb.value = sum((s & 1) << b for b, s in enumerate(window))
+
+    async def run(self):
+        dut = self.dut
+        cocotb.start_soon(self.record())
+        await RisingEdge(dut.clk_word)
+        edge_ps = get_sim_time("ps") + self.phase_ps
+        while True:
+            await Timer(round(edge_ps) - get_sim_time("ps"), unit="ps")
+            dut.rx_clk.value = 1
+            await Timer(self.clock_to_output_ps, unit="ps")
+            self._drive()
+            await Timer(WORD_PS // 2 - self.clock_to_output_ps, unit="ps")
+            dut.rx_clk.value = 0
+            edge_ps += WORD_PS + self.drift_ps
+
+    def _drive(self):
+        start = 16 * (self.words - self.latency_words) + self.shift
+        self.words += 1
+        if self.dead:
+            self.dut.rx_msb.value = 0
+            self.dut.rx_lsb.value = 0
+            return
+        if start < 0 or start + 16 > len(self.symbols):
+            return
+        window = self.symbols[start:start + 16]
+        msb = sum((s >> 1) << b for b, s in enumerate(window))
+        lsb = sum((s & 1) << b for b, s in enumerate(window))
+        flip = self.flips.get(self.words - 1)
+        if flip is not None:
+            if flip % 2:
+                lsb ^= 1 << (flip // 2)
+            else:
+                msb ^= 1 << (flip // 2)
+        self.dut.rx_msb.value = msb
+        self.dut.rx_lsb.value = lsb
 
 
 class CodeWatch:
@@ -256,17 +317,20 @@ class CodeWatch:
 
 async def start(dut):
     """Idle inputs and a reset; the clocks run in tb/akapam_bench.sv."""
-    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_msb", "rx_lsb"):
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_clk", "rx_msb", "rx_lsb"):
         getattr(dut, name).value = 0
     await reset(dut)
 
 
 async def reset(dut, cycles: int = 8):
-    """rst_n asserted for some cycles and released between clock edges."""
+    """rst_n asserted for some clk cycles and released between clock edges.
+
+    The logic's clk stops while the reset holds its divider, so the wait runs on clk_word.
+    """
     dut.rst_n.value = 0
-    for _ in range(cycles):
-        await FallingEdge(dut.clk)
-    await Timer(CLK_PS // 8, unit="ps")
+    for _ in range(2 * cycles):
+        await FallingEdge(dut.clk_word)
+    await Timer(WORD_PS // 8, unit="ps")
     dut.rst_n.value = 1
     for _ in range(4):
         await FallingEdge(dut.clk)

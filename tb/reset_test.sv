@@ -3,12 +3,12 @@
 
 module reset_test;
 
-    localparam int CLK_HALF_PS  = 800;
     localparam int WORD_HALF_PS = 400;
+    localparam int RX_DELAY_PS  = 330;
     localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 9 + 10 + 1 + 2;
 
-    logic        clk = 1'b0;
     logic        clk_word = 1'b0;
+    logic        rx_clk = 1'b0;
     logic        rst_n;
     logic        psel, penable, pwrite;
     logic [11:0] paddr;
@@ -40,8 +40,9 @@ module reset_test;
                       deemphasis, strobe_code, threshold_code, detector_select, dac_code, compare_strobe,
                       busy, done};
 
-    always #(CLK_HALF_PS) clk = ~clk;
+    // the receive word clock at the word rate, at an arbitrary phase
     always #(WORD_HALF_PS) clk_word = ~clk_word;
+    initial #(RX_DELAY_PS) forever #(WORD_HALF_PS) rx_clk = ~rx_clk;
 
     function automatic int unknown_bits();
         int count = 0;
@@ -75,18 +76,18 @@ module reset_test;
     initial begin
         rst_n = 1'b0;
         unknown_inputs();
-        repeat (8) @(negedge clk);
+        repeat (16) @(negedge clk_word);
         check("in reset");
 
         rst_n = 1'b1;
-        repeat (32) begin
-            @(negedge clk);
+        repeat (64) begin
+            @(negedge clk_word);
             random_inputs();
         end
         check("after reset");
 
-        repeat (256) begin
-            @(negedge clk);
+        repeat (512) begin
+            @(negedge clk_word);
             random_inputs();
             check("while idle after reset");
         end

@@ -6,18 +6,25 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
-from akapam.plant import PIN_NAMES, Plant
-from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CORRECTION_CAP_CYCLES, CTRL, DEEMPHASIS, ERROR_COUNT,
-                         PRBS, REALIGN, SETTLE_CYCLES, TIMEOUT, WORD_PS, Apb, Checks, CodeWatch, Detector,
-                         Receiver, correct, reset, residuals, start, wait_cycles)
+from akapam.plant import PIN_NAMES, Plant, knob_steps
+from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, CORRECTION_CAP_CYCLES, CTRL,
+                         CYCLES, DEEMPHASIS, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110, PAD_CLOCK_1100,
+                         PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, STAIRCASE, START, STATUS, STROBE,
+                         THRESHOLDS, TIMEOUT, TRIM, TRIM_FAILED, TRIM_OUTSIDE, WORD_PS, Apb, Checks, CodeWatch,
+                         Detector, Receiver, bits, correct, port_codes, reset, residuals, start, wait_cycles,
+                         word_pattern)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(os.environ.get("AKAPAM_CASES", ROOT / "tests" / "cases"))
 SKEW_LIMIT_PS = 2.5
 DUTY_LIMIT_PCT = 2.0
 RANGE_WINDOW_PS = (24.0, 31.5)
+# Every search ends on a compare of codes c and c+1, so each knob lands within half a step of
+# its null. The extra quarter step is the detector's resolution: one code moves a difference of
+# four conversions by about 9 LSB, and both of its readings round and take noise.
+KNOB_LIMIT_STEPS = 0.75
 CASE_TIME = {"timeout_time": 600, "timeout_unit": "us"}
 
 
@@ -78,13 +85,26 @@ async def nominal(dut, name: str, plant: Plant, seed: int = 1):
     checks.expect(trim is None or outcome["trim"] == trim, f"trim {outcome['trim']} picked, {trim} expected")
     checks.expect(outcome["cycles"] * CLK_PS * 1e-6 <= 400, f"correction took {outcome['cycles']} cycles")
 
+    checks.expect(not outcome["status"] & (TRIM_FAILED | TRIM_OUTSIDE), f"STATUS {outcome['status']:#x} flags the trim")
     result = residuals(plant, outcome)
     checks.record["residuals"] = result
     for pin, figures in result["pins"].items():
         if figures["skew_ps"] is not None:
             checks.expect(figures["skew_ps"] <= SKEW_LIMIT_PS, f"{pin} skew {figures['skew_ps']:.2f} ps")
         checks.expect(figures["duty_pct"] <= DUTY_LIMIT_PCT, f"{pin} duty error {figures['duty_pct']:.2f} %")
+    knob_check(checks, plant, outcome)
     checks.finish()
+
+
+def knob_check(checks: Checks, plant: Plant, outcome: dict):
+    """Every knob of every pin within KNOB_LIMIT_STEPS of the plant's own null at the codes found."""
+    steps = {name: knob_steps(plant, name, outcome["codes"][p], outcome["trim"])
+             for p, name in enumerate(PIN_NAMES)}
+    checks.record["knob_steps"] = steps
+    checks.record["worst_knob_steps"] = max(max(values) for values in steps.values())
+    for name, values in steps.items():
+        for knob, value in zip(("I duty", "Q duty", "I/Q phase"), values):
+            checks.expect(value <= KNOB_LIMIT_STEPS, f"{name} {knob} knob {value:.2f} steps from its null")
 
 
 @cocotb.test(**CASE_TIME)
@@ -107,14 +127,22 @@ async def given_plant(dut):
     await nominal(dut, "given_plant", Plant.load(os.environ["AKAPAM_PLANT"]))
 
 
-async def faulty(dut, name: str, plant: Plant, control: int = 0, **fault) -> tuple[Checks, dict]:
+async def faulty(dut, name: str, plant: Plant, control: int = 0, trim: int = 0, timeout: int | None = None,
+                 **fault) -> tuple[Checks, dict]:
+    """A correction with TRIM and TIMEOUT set first; a failed trim must leave TRIM as it was."""
     checks = Checks(name)
     await start(dut)
+    apb = Apb(dut)
+    await apb.write(TRIM, trim)
+    if timeout is not None:
+        await apb.write(TIMEOUT, timeout)
     detector = Detector(dut, plant, **fault)
     cocotb.start_soon(detector.run())
-    outcome = await correct(dut, Apb(dut), control=control)
+    outcome = await correct(dut, apb, control=control)
     check_run(checks, outcome, detector)
     record(checks, outcome, detector)
+    if outcome["status"] & TRIM_FAILED:
+        checks.expect(outcome["trim"] == trim, f"TRIM {outcome['trim']} after a failed trim, {trim} before it")
     return checks, outcome
 
 
@@ -129,8 +157,10 @@ async def beyond_range(dut):
     checks.finish()
 
 
-async def broken_detector(dut, name: str, expected: list[str], **fault):
-    checks, outcome = await faulty(dut, name, Plant(plant_data("tt")), **fault)
+async def broken_detector(dut, name: str, expected: list[str], trim_fails: bool = True, **fault):
+    checks, outcome = await faulty(dut, name, Plant(plant_data("tt")), trim=1, **fault)
+    if trim_fails:
+        checks.expect(outcome["status"] & TRIM_FAILED, f"STATUS {outcome['status']:#x} shows no failed trim")
     missing = [pin for pin in expected if pin not in outcome["detector_errors"]]
     checks.expect(not missing, f"no detector error on {', '.join(missing)}")
     clean = [pin for pin in PIN_NAMES if pin not in outcome["range_errors"] + outcome["detector_errors"]
@@ -151,7 +181,7 @@ async def stuck_high(dut):
 
 @cocotb.test(**CASE_TIME)
 async def noisy(dut):
-    await broken_detector(dut, "noisy", list(PIN_NAMES), noise_mv=100.0)
+    await broken_detector(dut, "noisy", list(PIN_NAMES), trim_fails=False, noise_mv=100.0)
 
 
 @cocotb.test(**CASE_TIME)
@@ -256,14 +286,292 @@ async def checker_realign(dut):
     await apb.write(CTRL, PRBS | CHECKER)
     await Timer(64 * WORD_PS, unit="ps")
     before = await apb.read(ERROR_COUNT)
+    locked_before = bool(await apb.read(STATUS) & LOCKED)
     await apb.write(CTRL, PRBS | CHECKER | REALIGN)
     await Timer(128 * WORD_PS, unit="ps")
     after = await apb.read(ERROR_COUNT)
     checked = await apb.read(BITS_CHECKED)
-    checks.record.update({"errors_before": before, "errors_after": after, "bits_checked": checked})
+    locked = bool(await apb.read(STATUS) & LOCKED)
+    checks.record.update({"errors_before": before, "errors_after": after, "bits_checked": checked,
+                          "locked_before": locked_before, "locked": locked})
     checks.expect(before > 0, "no errors counted before the realign")
+    checks.expect(not locked_before, "LOCKED before any realign")
+    checks.expect(locked, "LOCKED clear after the realign")
     checks.expect(after == 0, f"{after} errors after the realign")
     checks.expect(checked >= 32 * 100, f"only {checked} bits checked after the realign")
     await apb.write(CTRL, PRBS)
     await wait_cycles(dut, 4)
+    checks.finish()
+
+
+async def receive_run(dut, name: str, receiver: Receiver, control: int = PRBS | CHECKER, words: int = 128):
+    """Realign on the receiver's stream, let it run for some words, and read the checker."""
+    checks = Checks(name)
+    apb = Apb(dut)
+    cocotb.start_soon(receiver.run())
+    await apb.write(CTRL, control)
+    await Timer(16 * WORD_PS, unit="ps")
+    await apb.write(CTRL, control | REALIGN)
+    await Timer(words * WORD_PS, unit="ps")
+    return checks, apb
+
+
+async def checker_figures(apb: Apb) -> dict:
+    return {"errors": await apb.read(ERROR_COUNT), "bits": await apb.read(BITS_CHECKED),
+            "locked": bool(await apb.read(STATUS) & LOCKED)}
+
+
+@cocotb.test(**CASE_TIME)
+async def receive_half_word_late(dut):
+    # the receive word clock half a word behind clk_word, then one bit inverted in one word
+    await start(dut)
+    receiver = Receiver(dut, pin=0, phase_ps=WORD_PS / 2)
+    checks, apb = await receive_run(dut, "receive_half_word_late", receiver)
+    clean = await checker_figures(apb)
+    receiver.flips[receiver.words + 4] = 9
+    await Timer(32 * WORD_PS, unit="ps")
+    flipped = await checker_figures(apb)
+    checks.record.update({"clean": clean, "one_flip": flipped})
+    checks.expect(clean["locked"], "LOCKED clear on a clean stream")
+    checks.expect(clean["errors"] == 0, f"{clean['errors']} errors on a clean stream")
+    checks.expect(clean["bits"] >= 32 * 100, f"only {clean['bits']} bits checked")
+    checks.expect(flipped["errors"] == 1, f"one inverted bit counted {flipped['errors']} times")
+    checks.finish()
+
+
+@cocotb.test(**CASE_TIME)
+async def receive_clock_moving(dut):
+    # The receive clock moves one strobe step (1.5 ps) a word over the strobe line's 128 codes
+    # and back, as a sweep does, after a realign at one end.
+    await start(dut)
+    receiver = Receiver(dut, pin=0, phase_ps=150.0)
+    checks, apb = await receive_run(dut, "receive_clock_moving", receiver, words=16)
+    for drift in (1.5, -1.5):
+        receiver.drift_ps = drift
+        await Timer(128 * WORD_PS, unit="ps")
+    receiver.drift_ps = 0.0
+    await Timer(8 * WORD_PS, unit="ps")
+    figures = await checker_figures(apb)
+    checks.record.update(figures)
+    checks.expect(figures["locked"], "LOCKED clear while the receive clock moved")
+    checks.expect(figures["errors"] == 0, f"{figures['errors']} errors while the receive clock moved")
+    checks.expect(figures["bits"] >= 32 * 260, f"only {figures['bits']} bits checked")
+    checks.finish()
+
+
+async def no_lock(dut, name: str, receiver_dead: bool, control: int):
+    await start(dut)
+    receiver = Receiver(dut, pin=0, dead=receiver_dead)
+    checks, apb = await receive_run(dut, name, receiver, control=control)
+    # stop counting so that both counters are read at the same word
+    await apb.write(CTRL, control & ~CHECKER)
+    await wait_cycles(dut, 8)
+    figures = await checker_figures(apb)
+    checks.record.update(figures)
+    checks.expect(not figures["locked"], "LOCKED on a stream of zeros")
+    checks.expect(figures["bits"] >= 32 * 100, f"only {figures['bits']} bits checked")
+    checks.expect(figures["errors"] == figures["bits"],
+                  f"{figures['errors']} errors in {figures['bits']} bits checked without lock")
+    checks.finish()
+
+
+@cocotb.test(**CASE_TIME)
+async def checker_dead_receiver(dut):
+    await no_lock(dut, "checker_dead_receiver", receiver_dead=True, control=PRBS | CHECKER)
+
+
+@cocotb.test(**CASE_TIME)
+async def checker_prbs_off(dut):
+    await no_lock(dut, "checker_prbs_off", receiver_dead=False, control=CHECKER)
+
+
+def plant_with_ranges(corner: str, ranges: list[float]) -> Plant:
+    data = copy.deepcopy(plant_data(corner))
+    data["delay_line_ps"] = {str(t): [round(span * code / 63, 4) for code in range(64)] for t, span in enumerate(ranges)}
+    data["generator"] += f"; full scales {ranges} ps set by tb/test_logic.py"
+    return Plant(data)
+
+
+# Pins time out soon after the trim, since only the trim is judged here.
+TRIM_ONLY_TIMEOUT = 300
+
+# The trim reads 8 swing readings, then 4 a trim, of four conversions each.
+TRIM_2_FIRST_CONVERSION = 4 * (8 + 2 * 4)
+
+
+@cocotb.test(**CASE_TIME)
+async def trim_bad_conversion(dut):
+    # one conversion reads 0 halfway through trim 2, whose range (25.6 ps) is the right one
+    checks, outcome = await faulty(dut, "trim_bad_conversion", Plant(plant_data("tt")), trim=3,
+                                   timeout=TRIM_ONLY_TIMEOUT, bad_conversion=TRIM_2_FIRST_CONVERSION + 5)
+    checks.expect(outcome["status"] & TRIM_FAILED, f"STATUS {outcome['status']:#x} shows no failed trim")
+    checks.expect(not outcome["status"] & TRIM_OUTSIDE, "STATUS shows a trim outside the window")
+    checks.expect(outcome["trim"] == 3, f"TRIM {outcome['trim']} after the failed trim, 3 before it")
+    checks.finish()
+
+
+@cocotb.test(**CASE_TIME)
+async def trim_outside_window(dut):
+    # two neighbouring trims at the crossed corners' 22.5 and 34.3 ps, neither inside 24 to 31.5 ps
+    plant = plant_with_ranges("tt", [15.0, 22.5, 34.3, 45.0])
+    checks, outcome = await faulty(dut, "trim_outside_window", plant, trim=3, timeout=TRIM_ONLY_TIMEOUT)
+    checks.expect(outcome["status"] & TRIM_OUTSIDE, f"STATUS {outcome['status']:#x} shows no trim outside the window")
+    checks.expect(not outcome["status"] & TRIM_FAILED, "STATUS shows a failed trim")
+    checks.expect(outcome["trim"] == 1, f"TRIM {outcome['trim']}, the nearest trim 1 (22.5 ps) expected")
+    checks.finish()
+
+
+async def sent_symbols(dut, words: int) -> list[list[int]]:
+    """The symbols of every DQ pin over some whole words, taken on the serializer's rising edge."""
+    streams = [[] for _ in range(8)]
+    await RisingEdge(dut.clk)
+    for _ in range(2 * words):
+        await RisingEdge(dut.clk_word)
+        for p in range(8):
+            msb, lsb = bits(dut.word_msb.value, 16 * p, 16), bits(dut.word_lsb.value, 16 * p, 16)
+            streams[p].extend(2 * bits(msb, b, 1) + bits(lsb, b, 1) for b in range(16))
+    return streams
+
+
+def is_prbs15(symbols: list[int]) -> bool:
+    stream = [bit for s in symbols for bit in (s >> 1, s & 1)]
+    return len(stream) > 30 and all(stream[n] == stream[n - 14] ^ stream[n - 15] for n in range(15, len(stream)))
+
+
+@cocotb.test(**CASE_TIME)
+async def pattern_register(dut):
+    checks = Checks("pattern_register")
+    await start(dut)
+    apb = Apb(dut)
+    plant = Plant(plant_data("tt"))
+    settings = [PRBS_MODE, PAD_CLOCK_1100, PAD_CLOCK_0110, CLOCK_1010, STAIRCASE, FIXED_SYMBOL | 2 << 4,
+                FIXED_SYMBOL | 3 << 4, 7 | 1 << 4]
+    for p, setting in enumerate(settings):
+        await apb.write(PATTERN_BASE + 4 * p, setting | 0xFFFF_FFC8)
+    readback = [await apb.read(PATTERN_BASE + 4 * p) for p in range(8)]
+    checks.expect(readback == settings, f"PATTERN reads {readback}, {settings} written")
+    await wait_cycles(dut, 4)
+    streams = await sent_symbols(dut, 8)
+
+    expected = {1: [3, 3, 0, 0], 2: [0, 3, 3, 0], 3: [3, 0, 3, 0], 5: [2] * 4, 6: [3] * 4, 7: [1] * 4}
+    for p, slots in expected.items():
+        checks.expect(streams[p] == slots * (len(streams[p]) // 4), f"dq{p} sends {streams[p][:8]}, not {slots}")
+    checks.expect(is_prbs15(streams[0]), "dq0 does not send PRBS-15")
+    # the staircase holds each level for one word of 32 symbols, whatever half word the record began on
+    halves = [streams[4][16 * h:16 * h + 16] for h in range(16)]
+    checks.expect(all(half == [half[0]] * 16 for half in halves), "a staircase half word holds more than one level")
+    first = 1 if halves[0][0] != halves[1][0] else 0
+    levels = [halves[h][0] for h in range(first, 16, 2)]
+    steps = [(b - a) % 4 for a, b in zip(levels, levels[1:])]
+    paired = all(halves[h][0] == halves[h + 1][0] for h in range(first, 15, 2))
+    checks.expect(paired and steps == [1] * len(steps), f"staircase levels {levels} do not climb one a word")
+
+    # what the detector stand-in reads from each pin's half word
+    codes = port_codes(dut)
+    for p in range(8):
+        msb, lsb = bits(dut.word_msb.value, 16 * p, 16), bits(dut.word_lsb.value, 16 * p, 16)
+        pattern = word_pattern(msb, lsb)
+        if p == 0:
+            checks.expect(pattern is None, "the PRBS half word reads as a 4-UI pattern")
+            continue
+        checks.expect(pattern is not None, f"dq{p}'s half word does not read as a 4-UI pattern")
+        if pattern and p in (4, 5, 6, 7):
+            level = plant.average(p, pattern, codes[p], 0)
+            checks.expect(abs(level - plant.pin(p).level_v[pattern[0]]) < 1e-9,
+                          f"dq{p} level {pattern[0]} averages {level:.4f} V")
+
+    # CTRL[1] sends PRBS on every pin whatever PATTERN holds
+    await apb.write(CTRL, PRBS)
+    await wait_cycles(dut, 4)
+    streams = await sent_symbols(dut, 4)
+    checks.expect(all(is_prbs15(stream) for stream in streams), "CTRL[1] did not put PRBS-15 on every pin")
+    checks.finish()
+
+
+@cocotb.test(**CASE_TIME)
+async def registers_and_reset(dut):
+    checks = Checks("registers_and_reset")
+    await start(dut)
+    apb = Apb(dut)
+
+    async def expect_read(address: int, wanted: int):
+        value = await apb.read(address)
+        checks.expect(value == wanted, f"{address:#05x} reads {value:#x}, {wanted:#x} expected")
+
+    async def expect_error(address: int):
+        try:
+            await apb.read(address)
+        except RuntimeError:
+            return
+        checks.expect(False, f"{address:#05x} answered without pslverr")
+
+    async def reset_values():
+        for address, wanted in ((CTRL, 0), (STATUS, 0), (TRIM, 0), (THRESHOLDS, 0x0035_200B), (TIMEOUT, 16384),
+                                (STROBE, 0), (CYCLES, 0), (PATTERN_BASE + 28, 0), (CODE_BASE + 0x8C, 32)):
+            await expect_read(address, wanted)
+
+    # reset values, unmapped addresses, read-only registers, ports
+    await reset_values()
+    for address in (0x02C, 0x03C, 0x060, 0x190):
+        await expect_error(address)
+    await apb.write(STATUS, 0xFFFF_FFFF)
+    await apb.write(CYCLES, 0xFFFF_FFFF)
+    await expect_read(STATUS, 0)
+    await expect_read(CYCLES, 0)
+    await apb.write(CODE_BASE + 0x14, 17)
+    await expect_read(CODE_BASE + 0x14, 17)
+    checks.expect(port_codes(dut)[1][1] == 17, "CODE of dq1 Q not on delay_code")
+    await apb.write(THRESHOLDS, 0x0030_2010)
+    await wait_cycles(dut, 1)
+    checks.expect(int(dut.threshold_code.value) == (0x30 << 12 | 0x20 << 6 | 0x10), "THRESHOLDS not on threshold_code")
+    await apb.write(CTRL, 0x16)
+    await expect_read(CTRL, 0x16)
+    await apb.write(CTRL, 0)
+
+    # the strobe code walks one code a cycle, whatever the write
+    walk = []
+
+    async def watch_strobe():
+        while True:
+            await RisingEdge(dut.clk)
+            walk.append(int(dut.strobe_code.value))
+
+    watcher = cocotb.start_soon(watch_strobe())
+    await apb.write(STROBE, 100)
+    await wait_cycles(dut, 110)
+    await apb.write(STROBE, 3)
+    await wait_cycles(dut, 110)
+    watcher.cancel()
+    jumps = [abs(b - a) for a, b in zip(walk, walk[1:])]
+    checks.expect(max(jumps) == 1 and walk[-1] == 3 and 100 in walk,
+                  f"strobe code jumped by up to {max(jumps)} and ended at {walk[-1]}")
+
+    # writes while a correction runs: TRIM, CODE and a second start are dropped
+    detector = Detector(dut, Plant(plant_data("tt")))
+    cocotb.start_soon(detector.run())
+    await apb.write(CTRL, START)
+    await wait_cycles(dut, 100)
+    await apb.write(TRIM, 3)
+    await apb.write(CODE_BASE + 0x8C, 5)
+    cycles_before = await apb.read(CYCLES)
+    await apb.write(CTRL, START)
+    await wait_cycles(dut, 20)
+    status = await apb.read(STATUS)
+    cycles_after = await apb.read(CYCLES)
+    checks.expect(status & 1, "busy fell after the writes")
+    checks.expect(await apb.read(TRIM) != 3, "a TRIM write was taken while busy")
+    checks.expect(port_codes(dut)[8][3] != 5, "a CODE write was taken while busy")
+    checks.expect(cycles_after > cycles_before, f"CYCLES went from {cycles_before} to {cycles_after}: restarted")
+
+    # a reset in the middle of the correction
+    await reset(dut)
+    checks.expect(int(dut.busy.value) == 0 and int(dut.detector_select.value) == 0, "still busy after a reset")
+    checks.expect(int(dut.strobe_code.value) == 0 and int(dut.deemphasis.value) == 0, "receiver settings kept")
+    await reset_values()
+
+    # and a correction after it, cut short by the time-out
+    await apb.write(TIMEOUT, TRIM_ONLY_TIMEOUT)
+    outcome = await correct(dut, apb)
+    check_run(checks, outcome, detector)
+    checks.expect(outcome["timeouts"] == list(PIN_NAMES), f"time-outs on {outcome['timeouts']}, every pin expected")
     checks.finish()

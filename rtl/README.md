@@ -1,33 +1,75 @@
 # Akapam training logic
 
-The logic runs at 625 MHz (`clk`) and trains the nine transmit pins through the shared pad
-detector. It holds the APB registers, sends PRBS-15 or a 4-UI correction pattern on each DQ pin,
+The logic runs at 625 MHz (`clk`, divided from the 1.25 GHz `clk_word` inside the logic) and
+trains the nine transmit pins through the shared pad detector. It holds the APB registers,
+sends on each DQ pin the pattern its PATTERN register selects or a 4-UI correction pattern,
 runs the detector's successive approximation, and corrects the delay codes of the eight DQ
-pins and the clock lane one pin at a time. A 32:16 stage on the 1.25 GHz `clk_word` hands the
-words to the serializers, and a PRBS-15 checker on `clk_word` counts errors on one received pin.
+pins and the clock lane one pin at a time. A 32:16 stage on `clk_word` hands the words to the
+serializers, and a PRBS-15 checker on `clk_word` counts errors on one received pin, whose words
+arrive on the receive side's own word clock `rx_clk`.
 
 | file | module |
 |---|---|
 | `akapam_logic.sv` | top level |
 | `akapam_registers.sv` | APB3 slave and register storage |
+| `akapam_clock_divider.sv` | `clk` from `clk_word` |
 | `akapam_reset_sync.sv` | reset synchroniser, one for each clock |
 | `akapam_correction.sv` | correction FSM |
 | `akapam_detector_sar.sv` | detector conversions, four summed into one reading |
 | `akapam_pattern_source.sv` | PRBS-15 and pattern words for the DQ pins, clock lane pattern |
 | `akapam_prbs15_step.sv` | PRBS-15 step of WIDTH bits |
 | `akapam_word_stage.sv` | 32:16 stage |
-| `akapam_checker.sv` | PRBS-15 checker |
+| `akapam_checker.sv` | PRBS-15 checker with its lock |
+| `akapam_receive_buffer.sv` | two-entry elastic buffer from `rx_clk` to `clk_word` |
 | `akapam_wide_counter.sv` | checker counters, kept in segments on `clk_word` and summed on `clk` |
 
-`make rtl` runs the synthesis check (Yosys with `read_slang`) and fails on latches, undriven
-nets or multiple drivers. `make rtl-smoke` runs the directed Icarus test in `smoke/`.
+`make rtl` runs the synthesis check (Yosys with `read_slang`), fails on latches, undriven nets
+or multiple drivers, and prints the flop counts from Yosys's `stat` after `synth`, split into
+flops with an asynchronous reset or set and flops without (a synchronous clear counts as
+without). The cocotb bench in `tb/` is the logic's functional test.
 
 ## Clocks and reset
 
-`clk` and `clk_word` come from the clock lane's divider, and a rising `clk` edge must coincide
-with a rising `clk_word` edge. Paths between the two are timed as ordinary synchronous paths.
-`rst_n` clears every flop asynchronously and is released through a two-flop synchroniser in
-each clock domain, so every output is defined from the first edge of reset.
+`clk_word` comes from the clock lane's divider. The logic divides it by two in one flop
+(`clock_divider`, whose output `clk` is where the flow declares its generated clock), so every
+rising `clk` edge sits on a rising `clk_word` edge and the flow times the paths between them as
+synchronous paths. The divider flop is written with a blocking assignment. That keeps
+simulation honest at the shared edge, because `clk` then moves before any `clk_word` flop
+updates, as it does with balanced clock trees.
+
+`rst_n` is asserted asynchronously and released through a two-flop synchroniser in each of
+`clk_word`, `clk` and `rx_clk`. The divider is held in reset, so `clk` stops while `rst_n` is
+low and starts two `clk_word` cycles after it rises. `clk` then runs two cycles before the logic
+leaves reset.
+
+Only control flops take the reset: the FSMs, the registers, the counters and the few flags that
+gate data. Datapath flops take none, so the flow can use the kit's plain flops. These are the
+PRBS generators and symbol words, the word stage, the receive buffer's entries, the checker's
+data path and the correction's arithmetic. They are known before anything reads them, because
+control that is held in reset drives them:
+
+| datapath | known after reset because |
+|---|---|
+| PRBS state | it loads its seed on every cycle in which its pin sends anything but PRBS |
+| symbol words | they are written on every `clk` cycle from PATTERN, CTRL and the correction |
+| word stage | it sends symbol 0 until `launch` rises, one `clk` cycle after the logic leaves reset |
+| checker data path | it counts nothing until a realign has seeded it |
+| counter copies on `clk` | the `clk_word` counters are reset, and `clk` runs two cycles before the registers can be read |
+| correction arithmetic | every state writes what later states read, starting from `start` |
+
+The reset test (`tb/reset_test.sv`) holds `rst_n` low with every other input unknown and
+checks that no output bit is unknown, in reset and after it.
+
+## Receive words
+
+`rx_msb` and `rx_lsb` come from the receive side on `rx_clk`, its word clock, whose phase follows
+the strobe code. They enter through a two-entry elastic buffer. The receive side writes the
+two entries in turn, and the logic samples its write pointer on the falling `clk_word` edge and
+on through two more flops. On a checker realign the logic fixes which entry it reads, so that it
+always reads the word written between half a word and one and a half words before its own edge.
+The receive clock can then drift 400 ps either way from where it was at the realign before a word
+is lost or read twice. The strobe line's whole range is about 190 ps (128 codes of at most
+1.5 ps), so firmware only needs the realign it already makes after a sweep.
 
 ## Transmit words
 
@@ -43,7 +85,20 @@ edge alignment above is needed.
 |---|---|
 | under correction | its 4-UI pattern repeated, symbols 0 and 3 only (msb = lsb) |
 | otherwise, CTRL[1] set | PRBS-15 of its own seed |
-| otherwise | all symbols 0 |
+| otherwise | what its PATTERN register selects |
+
+| PATTERN[2:0] | the pin sends |
+|---|---|
+| 0 | the fixed symbol PATTERN[5:4] (reset value, symbol 0) |
+| 1 | PRBS-15 of its own seed |
+| 2 | the pad clock 1100 |
+| 3 | the pad clock 0110 |
+| 4 | 1010 |
+| 5 | the level staircase: symbols 0, 1, 2, 3, each held for one word of 32 symbols |
+| 6, 7 | as 0 |
+
+The pad clocks and 1010 use symbols 0 and 3 only. The staircase is shared by all pins that
+select it, so they step together.
 
 Patterns are written with slot 0 first, and bit i of a pattern vector is slot i. So 1100
 (slots 0 and 1 high) is `4'b0011`, and the clock lane's idle 1010 is `ck_pattern = 4'b0101`.
@@ -51,29 +106,35 @@ Patterns are written with slot 0 first, and bit i of a pattern vector is slot i.
 
 The PRBS-15 is `b[n] = b[n-14] ^ b[n-15]` (x^15 + x^14 + 1), paired into symbols msb first.
 Every other bit of this sequence is again a PRBS-15, so we run the msb and lsb streams from two
-32-bit generators and their interleave is the pin's PRBS-15. The generators only step while
-CTRL[1] is set and the pin is not under correction.
+32-bit generators and their interleave is the pin's PRBS-15. A generator steps while its pin sends
+PRBS and loads its seed on every other cycle, so the stream starts from the seed each time.
 
 ## PRBS-15 checker
 
-The checker takes the 16 received symbols of one DQ pin (`rx_msb`, `rx_lsb`) on every rising
-`clk_word` edge, in the same bit order as the transmit words. CTRL[3] realigns it, which loads
-the last 15 received bits as its state and clears both counters. From then on, while CTRL[2] is
-set, it predicts each word from its own state, so a bit error counts once rather than three
-times as in a self-synchronising checker. Its state only advances while it is enabled, so it
-needs a realign after being turned off. A word shows in ERROR_COUNT and BITS_CHECKED within
-about 10 ns of its arrival.
+The checker takes one received word of 16 symbols from the receive buffer on every rising
+`clk_word` edge, in the same bit order as the transmit words. CTRL[3] realigns it: it recentres
+the buffer, clears both counters and drops lock. Two words later it loads the last 15 received
+bits of each word as its state, and locks on the first word whose 15 bits are not all zero. A
+zero seed is never lock, because the generator would then predict zeros forever and a dead
+receiver or a pin without PRBS would count as clean.
+
+Once locked, while CTRL[2] is set, it predicts each word from its own state, so a bit error
+counts once rather than three times as in a self-synchronising checker. Its state only advances
+while it is enabled, so it needs a realign after being turned off. Until lock, every bit it
+checks counts as an error, so ERROR_COUNT equals BITS_CHECKED for a receiver that sends only
+zeros and STATUS[2] (LOCKED) stays clear. After reset the checker is unlocked until the first
+realign. A word shows in ERROR_COUNT and BITS_CHECKED within about 10 ns of its arrival.
 
 ## Registers
 
 APB3, 32-bit, byte addresses, no wait states. An unmapped address returns `pslverr`. Writes to
 read-only registers are ignored, and so are bus writes to TRIM and CODE while `busy` is
-asserted, because the correction owns them then. No registers were added to the shared map.
+asserted, because the correction owns them then.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM |
-| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start) |
+| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start), [2] LOCKED (checker locked), [3] trim failed, [4] no trim inside the window ([3] and [4] cleared by start) |
 | 0x008 | PIN_ERRORS | RO | 0 | [8:0] range error, [17:9] detector error, [26:18] time-out, with bit p of each field for pin p (8 is the clock lane), cleared by start |
 | 0x00C | TRIM | RW | 0 | [1:0] delay-line range trim |
 | 0x010 | DEEMPHASIS | RW | 0 | [3p+2:3p] de-emphasis code of DQ pin p |
@@ -83,11 +144,14 @@ asserted, because the correction owns them then. No registers were added to the 
 | 0x020 | BITS_CHECKED | RO | 0 | checker bits compared since the last realign, held likewise |
 | 0x024 | TIMEOUT | RW | 16384 | [23:0] per-pin time-out in `clk` cycles, 0 turns it off |
 | 0x028 | CYCLES | RO | 0 | `clk` cycles of the last correction, counting while busy |
+| 0x040 + 4p | PATTERN | RW | 0 | [2:0] pattern of DQ pin p (table above), [5:4] its fixed symbol |
 | 0x100 + 4(4p + k) | CODE | RW | 32 | [5:0] delay code of pin p (8 is the clock lane), phase k (0 I, 1 Q, 2 IB, 3 QB) |
 
 The `strobe_code` output walks one code a cycle towards STROBE, so the receive divider never
 sees a jump of more than one step, whatever the write. A one-step write reaches the output one
-cycle after the register. The threshold reset values are the ladder taps nearest the three eye
+cycle after the register. The code leaves the logic in binary, and flops on the receive clock at
+the strobe line retime all seven bits together. A Gray code would not help there, since the
+line's binary-weighted loads see its decoded bits change one gate delay apart. The threshold reset values are the ladder taps nearest the three eye
 centres of ideal POD levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis`
 output is 0 on every pin while `busy` is asserted, whatever DEEMPHASIS holds.
 
@@ -109,7 +173,8 @@ reads 640 to 896 with ideal clocks, but the range trim reads 25 % patterns at mi
 
 ## Correction
 
-CTRL[0] starts a correction. It clears PIN_ERRORS, STATUS.done and CYCLES and asserts `busy`.
+CTRL[0] starts a correction. It clears PIN_ERRORS, CYCLES and the done and trim bits of STATUS,
+and asserts `busy`.
 The sequence is the range trim, then pins 0 to 7 and the clock lane (pin 8), and `done` at the
 end. `detector_select` is one-hot on the pin being measured (pin 0 during the trim) and 0 when
 idle. An error ends that pin, leaves its codes as they are and moves to the next pin.
@@ -123,8 +188,13 @@ and every falling edge once on each. With the swing at VDD/2 this reads 4096, an
 within 30 % of that. Then for each trim from 0 to 3 we read the I-duty difference (1100 less
 0011) at IB = 0 and at IB = 63. The change F is twice the line's full scale R, so
 `R = 200 ps * F / swing`. We keep the lowest trim whose R lies in 24 to 31.5 ps, or else the
-one nearest that window, which is the rule the `dcdl` bench uses. A failed swing check or a
-conversion outside the window puts TRIM back as it was. CTRL[4] skips the trim.
+one nearest that window, which is the rule the `dcdl` bench uses. When the kept trim lies
+outside the window, STATUS[4] is set and the correction goes on with it (at the crossed corners,
+for example, neighbouring trims can read 22.5 and 34.3 ps, and the 22.5 ps trim is kept).
+
+A failed swing check or a conversion outside the reading window aborts the trim. The abort drops
+every choice made on the earlier trims, puts TRIM back to what it held before the start and sets
+STATUS[3]; the pins are then corrected on that trim. CTRL[4] skips the trim and keeps TRIM.
 
 ### One pin
 
@@ -163,11 +233,14 @@ becomes `low`. When the two are one code apart, any end never probed is measured
 with the smaller difference is kept. So the last compare is between codes c and c+1 and the
 result is within half a step of the null.
 
-The second probe of every search checks the first step. The difference must move the same way
+The second probe of every search checks the first step, whether it is a bisection probe or one
+that fills in an end, so narrow windows are checked too. The difference must move the same way
 as the offset, and for a step of 4 codes or more by half to twice the expected 9 a code (18 for
-the pair), else the pin ends with a detector error. A range error is raised only when the result
-sits at an end of the window and its difference says that the null lies beyond it by more than
-half a step (5, or 9 for the pair).
+the pair), else the pin ends with a detector error. Only a window of a single offset makes one
+probe and skips the check. A range error is raised only when the result sits at an end of the
+window and its difference says that the null lies beyond that end by more than half a step (5,
+or 9 for the pair). Both ends are checked, so a window of a single offset raises one for a null
+on either side.
 
 ### Worked example
 
@@ -211,26 +284,3 @@ and about 20 a pin.
 | trim and nine pins, longest | 528 | about 91,400 | 146 us |
 
 The default TIMEOUT of 16,384 cycles (26 us) sits well above the longest pin.
-
-## Smoke test
-
-`smoke/akapam_smoke.sv` drives the top level with a behavioural pad and detector. It derives each
-pad's slot pattern from the words and `ck_pattern`, its boundaries from the codes as
-`50 k + error + step(trim) x code`, and its average from the high time with a 1.5 ps fall
-asymmetry, a 4 mV comparator offset and 0.3 mV of noise. The steps are 0.33, 0.37, 0.45 and
-0.66 ps a code for trims 0 to 3, and the clock errors are 0, 8, 8 and 16 ps with up to 0.9 ps
-more per pin. These figures are from the behavioural plant, not from the model or transistors.
-
-| scenario | result |
-|---|---|
-| 0, nominal | trim 2, no errors, DQ skew within 0.25 ps and duty within 0.88 % (the 1.5 ps fall asymmetry alone gives 0.75 %), clock 10 GHz duty 0.10 %, 71,810 cycles (114.9 us) |
-| 0, after the correction | checker 0 errors in 12,864 looped-back bits of pin 0 and errors counted with one stuck bit, strobe writes of 0 to 100 and back to 3 walked one code at a time |
-| 1, detector bus held at mid level | detector error on all nine pins, trim kept |
-| 2, comparator stuck at 1 | detector error on all nine pins, trim kept |
-| 3, pin 5 IB 30 ps late | range error on pin 5 only |
-| 4, TIMEOUT 2000 | time-out on all nine pins |
-| 5, de-emphasis 7 on every pin, trim skipped with TRIM = 2 | no errors, codes within 2 of scenario 0 (noise), and the pad never saw de-emphasis during correction |
-| 6, comparator stuck at 0 | detector error on all nine pins, trim kept |
-| 7, detector switched to the next pin | detector error on all nine pins, trim kept |
-| 8, pad at 0.665 V against a 0.70 V DAC, -18 mV offset, 1 mV noise, steps 0.40 to 0.80 ps, up to 5 ps more clock error per pin | trim 0 (25.2 ps), no errors, DQ skew within 0.17 ps and duty within 0.90 %, clock 10 GHz duty 0.30 % |
-| 9, register behaviour | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, codes and thresholds on their ports, CTRL read back, a second start and TRIM and CODE writes dropped while busy, and every pin timed out at TIMEOUT 300 |

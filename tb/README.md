@@ -1,9 +1,10 @@
 # Logic bench
 
 The bench closes the correction FSM of `akapam_logic` around a plant that stands in for the
-analog side of the nine pins. It runs in Icarus under cocotb, one case a simulation, with both
-clocks made in the bench top `tb/akapam_bench.sv` (625 MHz and 1.25 GHz, rising edges
-together). A separate SystemVerilog test checks the outputs after a reset with unknown inputs. Signoff runs
+analog side of the nine pins. It runs in Icarus under cocotb, one case a simulation. The bench
+top `tb/akapam_bench.sv` makes the 1.25 GHz `clk_word`, and the logic divides its own 625 MHz
+`clk` from it. The cases that receive drive `rx_clk` and the received words themselves. A
+separate SystemVerilog test checks the outputs after a reset with unknown inputs. Signoff runs
 it as the command bench `logic` (`python3 tb/run.py`), which takes no corner.
 
 ## Plant
@@ -17,6 +18,8 @@ logic's outputs at that instant:
 3. Its pattern comes from its 16 symbols in `word_msb`/`word_lsb` (symbol `2 msb + lsb`, bit b in
    slot b mod 4) or, for the clock lane, from `ck_pattern` (bit i in slot i, a 1 sending symbol 3).
    A word that does not repeat every 4 UI is taken as PRBS and averages to the middle level.
+   Every PATTERN setting other than PRBS repeats every 4 UI within a half word, so a fixed
+   symbol or a staircase level reads as that symbol's level.
 4. The pad average of that pattern is compared with `dac_code` through the comparator's offset
    and seeded noise, and the answer is driven on `compare_result`.
 
@@ -35,6 +38,15 @@ clk cycles after the last change of the selected pin's codes, trim, pattern or d
 select must be one-hot, and de-emphasis must be off at every decision. The `CODE` registers
 must read back what `delay_code` carries.
 
+## Receive side
+
+`Receiver` in `tb/logic_bench.py` plays the receive side of dq0. It drives `rx_clk` at the word
+rate, a set phase behind the rising `clk_word` edge, and 50 ps after each of its rising edges
+puts the next received word on `rx_msb`/`rx_lsb`. Received word k carries the word sent two words
+earlier, optionally shifted by some UI, with single bits inverted on request. Its clock can drift
+by a set amount every word, as it does while a strobe code walks, and a dead receiver sends
+zeros on its running clock.
+
 ## Cases
 
 Every correction case starts the correction and waits for `busy` to fall within 250,000 cycles
@@ -42,18 +54,39 @@ Every correction case starts the correction and waits for `busy` to fall within 
 the miswired switch reads. The plant has no crosstalk, so PRBS on the other pins cannot move
 the codes, and Icarus runs the PRBS words about five times slower.
 
+The nominal cases also hold every knob of every pin near the plant's own null at the codes
+found, as `akapam.plant.knob_steps` reckons it (the null function of the knob's patterns over its
+change for one code). Each search ends with a compare of codes c and c+1, so a knob lands within
+half a step of its null, and the detector's resolution adds a little: one code moves a
+difference of four conversions by about 9 LSB, and each of the two readings rounds and takes
+noise. The limit is 0.75 of a step. A search whose closing compare is inverted keeps the farther
+of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
+
 | case | plant | passes when |
 |---|---|---|
-| `nominal_tt`, `nominal_ss`, `nominal_ff` | the typed corner | PIN_ERRORS is 0, the trim is the only one whose range lies in 24 to 31.5 ps, every DQ skew is at most 2.5 ps and every duty error at most 2 % |
+| `nominal_tt`, `nominal_ss`, `nominal_ff` | the typed corner | PIN_ERRORS is 0, no trim flag in STATUS, the trim is the only one whose range lies in 24 to 31.5 ps, every DQ skew is at most 2.5 ps and every duty error at most 2 %, every knob within 0.75 of a step of its null |
 | `beyond_range` | tt, dq5's QB 40 ps late (32 ps against Q) | a range error on dq5 alone and the correction finishes |
-| `stuck_low`, `stuck_high` | tt, comparator always 0 or 1 | a detector error on all nine pins |
-| `noisy` | tt, comparator noise 100 mV rms | a detector error on all nine pins |
-| `held_bus` | tt, the bus held at 0.525 V | a detector error on all nine pins |
+| `stuck_low`, `stuck_high` | tt, comparator always 0 or 1, TRIM 1 before the start | a detector error on all nine pins, a failed trim in STATUS and TRIM back at 1 |
+| `noisy` | tt, comparator noise 100 mV rms, TRIM 1 before the start | a detector error on all nine pins, and TRIM back at 1 if STATUS shows a failed trim |
+| `held_bus` | tt, the bus held at 0.525 V, TRIM 1 before the start | a detector error on all nine pins, a failed trim in STATUS and TRIM back at 1 |
 | `wrong_select` | tt, dq3's select closes dq4's switch | a detector error on dq3 alone |
 | `iq_window` | tt, dq2 at the bench errors alone | the phase search starts near Q 32 and QB 12, ends with QB lower, with no range error and dq2 within the rows |
 | `deemphasis_7` | tt, two corrections with the same comparator seed | the codes with DEEMPHASIS at all 7s equal those at 0 |
 | `timeout` | tt, TIMEOUT of 200 cycles | a time-out on all nine pins and the correction finishes |
-| `checker_realign` | receive symbols two UI behind the words of dq0 | errors before CTRL[3], none after it over at least 3,200 bits |
+| `checker_realign` | receive symbols two UI behind the words of dq0 | errors and no LOCKED before CTRL[3], LOCKED and no errors after it over at least 3,200 bits |
+| `receive_half_word_late` | receive clock 400 ps behind `clk_word`, then one inverted bit | LOCKED and no errors over at least 3,200 bits, then exactly one error |
+| `receive_clock_moving` | receive clock 150 ps behind, then moving 1.5 ps a word for 128 words and back | LOCKED and no errors over at least 8,320 bits |
+| `checker_dead_receiver` | receiver sending zeros, dq0 sending PRBS | no LOCKED, and ERROR_COUNT equals BITS_CHECKED (at least 3,200) |
+| `checker_prbs_off` | dq0 looped back with PRBS off (symbol 0) | the same as `checker_dead_receiver` |
+| `trim_bad_conversion` | tt, TRIM 3 before the start, one conversion reading 0 halfway through trim 2 | a failed trim in STATUS, no trim-window flag, TRIM back at 3 |
+| `trim_outside_window` | tt with full scales of 15, 22.5, 34.3 and 45 ps, TRIM 3 before the start | the trim-window flag in STATUS, no failed trim, trim 1 (the nearest) kept |
+| `pattern_register` | registers only | PATTERN reads back, each DQ pin sends its PATTERN (PRBS-15, 1100, 0110, 1010, a staircase climbing one level a word, fixed symbols), the plant reads a staircase or fixed-symbol word as that level, and CTRL[1] puts PRBS-15 on every pin |
+| `registers_and_reset` | tt | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
+
+The trim cases set TIMEOUT to 300 cycles so that the pins end soon after the trim, which is all
+they judge. The search changes of the same round have no case of their own: a window of a single
+offset now checks both ends for a range error, and the first-step check runs on the second probe
+of a search of whatever kind, so only a window of a single offset (one probe) goes without it.
 
 Every case also passes the interface checks above. A case that fails on the current RTL stays in
 and counts as a failure; it is listed in `MISSES` in `tb/run.py` with its reason.
@@ -82,9 +115,10 @@ reset test does not run to the end.
 
 ## Reset test
 
-`tb/reset_test.sv` holds `rst_n` low from time 0 with every other input at X, counts unknown
-output bits after eight cycles, then releases reset with the bus idle and random data on the
-other inputs and counts again after 32 cycles and over the next 256.
+`tb/reset_test.sv` runs `clk_word` and `rx_clk` (330 ps apart) and holds `rst_n` low from time 0
+with every other input at X. It counts unknown output bits after 16 word cycles, then releases
+reset with the bus idle and random data on the other inputs and counts again after 64 word
+cycles and over the next 512.
 
 ## Calling the bench from a script
 
