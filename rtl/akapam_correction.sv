@@ -312,9 +312,7 @@ module akapam_correction (
             range_errors         <= '0;
             detector_errors      <= '0;
             timeout_errors       <= '0;
-            for (int k = 0; k < 4; k++) begin
-                work_codes[k] <= MID_CODE;
-            end
+            for (int k = 0; k < 4; k++) work_codes[k] <= MID_CODE;
         end else begin
             measure_start <= 1'b0;
             code_write    <= 1'b0;

@@ -26,7 +26,9 @@ arrive on the receive side's own word clock `rx_clk`.
 `make rtl` runs the synthesis check (Yosys with `read_slang`), fails on latches, undriven nets
 or multiple drivers, and prints the flop counts from Yosys's `stat` after `synth`, split into
 flops with an asynchronous reset or set and flops without (a synchronous clear counts as
-without). The cocotb bench in `tb/` is the logic's functional test.
+without). On commit ff4e48c it printed 698 with and 1,821 without, where every one of the
+2,360 flops of commit f70b6c3 had a reset. The cocotb bench in `tb/` is the logic's functional
+test.
 
 ## Clocks and reset
 
@@ -70,6 +72,10 @@ always reads the word written between half a word and one and a half words befor
 The receive clock can then drift 400 ps either way from where it was at the realign before a word
 is lost or read twice. The strobe line's whole range is about 190 ps (128 codes of at most
 1.5 ps), so firmware only needs the realign it already makes after a sweep.
+
+For the flow, `rx_clk` is a clock of its own, asynchronous to `clk_word`. The paths from the
+entries to `received` and from the write pointer to `sampled` need no more than a maximum delay
+of half a word (400 ps), since an entry is never read within half a word of being written.
 
 ## Transmit words
 
