@@ -55,7 +55,7 @@ control that is held in reset drives them:
 | PRBS state | it loads its seed on every cycle in which its pin sends anything but PRBS |
 | symbol words | they are written on every `clk` cycle from PATTERN, CTRL and the correction |
 | word stage | it sends symbol 0 until `launch` rises, one `clk` cycle after the logic leaves reset |
-| checker data path | it counts nothing until a realign has seeded it |
+| checker data path | its prediction is used only once a realign has seeded it, and each stage loads only with a checked word |
 | counter copies on `clk` | the `clk_word` counters are reset, and `clk` runs two cycles before the registers can be read |
 | correction arithmetic | every state writes what later states read, starting from `start` |
 
@@ -69,8 +69,8 @@ the strobe code. They enter through a two-entry elastic buffer. The receive side
 two entries in turn, and the logic samples its write pointer on the falling `clk_word` edge and
 on through two more flops. On a checker realign the logic fixes which entry it reads, so that it
 always reads the word written between half a word and one and a half words before its own edge.
-The receive clock can then drift 400 ps either way from where it was at the realign before a word
-is lost or read twice. The strobe line's whole range is about 190 ps (128 codes of at most
+The receive clock can then drift at least 400 ps either way from where it was at the realign
+before a word is lost or read twice. The strobe line's whole range is about 190 ps (128 codes of at most
 1.5 ps), so firmware only needs the realign it already makes after a sweep.
 
 For the flow, `rx_clk` is a clock of its own, asynchronous to `clk_word`. The paths from the
@@ -113,7 +113,8 @@ Patterns are written with slot 0 first, and bit i of a pattern vector is slot i.
 The PRBS-15 is `b[n] = b[n-14] ^ b[n-15]` (x^15 + x^14 + 1), paired into symbols msb first.
 Every other bit of this sequence is again a PRBS-15, so we run the msb and lsb streams from two
 32-bit generators and their interleave is the pin's PRBS-15. A generator steps while its pin sends
-PRBS and loads its seed on every other cycle, so the stream starts from the seed each time.
+PRBS and holds its seed while the pin sends anything else, so the stream starts from the seed
+each time.
 
 ## PRBS-15 checker
 
@@ -157,9 +158,12 @@ The `strobe_code` output walks one code a cycle towards STROBE, so the receive d
 sees a jump of more than one step, whatever the write. A one-step write reaches the output one
 cycle after the register. The code leaves the logic in binary, and flops on the receive clock at
 the strobe line retime all seven bits together. A Gray code would not help there, since the
-line's binary-weighted loads see its decoded bits change one gate delay apart. The threshold reset values are the ladder taps nearest the three eye
-centres of ideal POD levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis`
-output is 0 on every pin while `busy` is asserted, whatever DEEMPHASIS holds.
+line's binary-weighted loads would see its decoded bits change one gate delay apart (from 63 to
+64, b6 sets at once while b5 to b0 clear later, so the line passes through 127).
+
+The threshold reset values are the ladder taps nearest the three eye centres of ideal POD
+levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis` output is 0 on every pin
+while `busy` is asserted, whatever DEEMPHASIS holds.
 
 ## Detector conversions
 
