@@ -34,10 +34,8 @@ START = 1 << 0
 PRBS = 1 << 1
 CHECKER = 1 << 2
 REALIGN = 1 << 3
-SKIP_TRIM = 1 << 4
 
-BUSY = 1 << 0
-DONE = 1 << 1
+# STATUS
 LOCKED = 1 << 2
 TRIM_FAILED = 1 << 3
 TRIM_OUTSIDE = 1 << 4
