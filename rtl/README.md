@@ -26,7 +26,7 @@ arrive on the receive side's own word clock `rx_clk`.
 `make rtl` runs the synthesis check (Yosys with `read_slang`), fails on latches, undriven nets
 or multiple drivers, and prints the flop counts from Yosys's `stat` after `synth`, split into
 flops with an asynchronous reset or set and flops without (a synchronous clear counts as
-without). On commit ff4e48c it printed 698 with and 1,821 without, where every one of the
+without). On commit 3a2a5bf it printed 698 with and 1,821 without, where every one of the
 2,360 flops of commit f70b6c3 had a reset. The cocotb bench in `tb/` is the logic's functional
 test.
 

@@ -113,9 +113,9 @@ reset test does not run to the end.
 | `correction_us` | CYCLES of `nominal_tt` at 625 MHz |
 | `skew_ps`, `duty_pct` | worst residual skew and duty error over the nominal cases |
 
-`signoff sim signoff/akapam.toml logic --corner tt` on commit ff4e48c printed `failures = 0`,
+`signoff sim signoff/akapam.toml logic --corner tt` on commit 3a2a5bf printed `failures = 0`,
 `cases = 21`, `reset_unknown_outputs = 0`, `correction_us = 113.79`, `skew_ps = 0.634` and
-`duty_pct = 0.665`, and took 224 CPU seconds (117 s wall with two jobs, on a host shared with
+`duty_pct = 0.665`, and took 217 CPU seconds (111 s wall with two jobs, on a host shared with
 other runs). A full correction costs about 17 to 22 CPU seconds in Icarus, so `deemphasis_7`,
 `wrong_select` and the five other full corrections take most of it. The worst knob of the
 nominal cases sat 0.49, 0.64 and 0.59 of a step from its null at tt, ss and ff. With the planted
