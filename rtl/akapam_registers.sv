@@ -69,6 +69,7 @@ module akapam_registers (
     logic [2:0] pattern_index;
     logic [4:0] pattern_array [8];
     logic [4:0] pattern_read;
+    logic [31:0] pattern_word;
     logic [5:0] code_index;
     logic       mapped;
     logic [31:0] read_value;
@@ -85,6 +86,7 @@ module akapam_registers (
     assign threshold_word = {10'd0, thresholds[17:12], 2'd0, thresholds[11:6], 2'd0, thresholds[5:0]};
     assign code_read      = code_array[code_index];
     assign pattern_read   = pattern_array[pattern_index];
+    assign pattern_word   = {26'd0, pattern_read[4:3], 1'b0, pattern_read[2:0]};
 
     // address decode
     always_comb begin
@@ -93,7 +95,7 @@ module akapam_registers (
         if (code_address) begin
             read_value = {26'd0, code_read};
         end else if (pattern_address) begin
-            read_value = {26'd0, pattern_read[4:3], 1'b0, pattern_read[2:0]};
+            read_value = pattern_word;
         end else begin
             case (paddr)
                 ADDR_CTRL:         read_value = {27'd0, skip_trim, 1'b0, checker_enable, prbs_enable, 1'b0};
