@@ -1,9 +1,8 @@
-// PRBS-15 checker on the received symbols of one DQ pin.
-// A realign recentres the receive buffer, clears both counters and drops lock. Two words later
-// the checker seeds itself from the last 15 received bits of each word and locks on the first
-// seed that is not all zeros, since a zero seed would predict zeros forever. From lock on it
-// predicts every word from its own state, so an error counts once. Until lock every checked
-// bit counts as an error, which is what a dead receiver or a pin without PRBS must show.
+// PRBS-15 checker on the received words of one DQ pin.
+// A realign recentres the receive buffer, clears both counters and drops lock. The checker then
+// seeds itself from the last 15 bits of each word and locks on the first seed that is not all
+// zeros. Once locked it predicts every word from its own state, so an error counts once, and
+// until lock every checked bit counts as an error.
 module akapam_checker (
     input  logic        clk_word,
     input  logic        clk,

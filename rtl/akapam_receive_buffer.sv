@@ -1,8 +1,8 @@
 // Two-entry elastic buffer from the receive word clock to clk_word.
-// The receive side writes the two entries in turn. We sample its write pointer on the falling
-// clk_word edge, and on every recentre fix which entry to read so that the word read is always
-// the one written between half a word and one and a half words earlier. The receive clock's
-// phase can then move 400 ps either way before a word is lost or read twice.
+// The receive side writes the two entries in turn, and we sample its write pointer on the
+// falling clk_word edge. Each recentre fixes which entry we read, so that the word read was
+// written between half a word and one and a half words earlier. The receive clock can then
+// move at least 400 ps either way before a word is lost or read twice.
 module akapam_receive_buffer (
     input  logic        rx_clk,
     input  logic        rst_rx_n,
