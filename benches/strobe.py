@@ -549,31 +549,34 @@ def run_writes(corner, vdd, folder, pairs=WRITE_PAIRS):
     print(f"writes_cpu_s = {sum(r[4] for r in results):.0f}")
 
 
-# retiming flops alone: every code bit toggled at leads walking across the clock edge
+# retiming flops alone: the 63-to-64 carry written back and forth at leads walking across the
+# clock edge, so bit 6 always moves against bits 5 to 0
 
 RETIME_DECK = ROOT / "benches" / "strobe_retime.sp"
-RETIME_PROBES = ["ck_retime", "code6", *[f"line{b}" for b in range(6, -1, -1)], "i(vsense)"]
+RETIME_PROBES = ["ck_retime", *[f"code{b}" for b in range(6, -1, -1)], *[f"line{b}" for b in range(6, -1, -1)],
+                 "i(vsense)"]
 RETIME_START = 1.0e-9
 RETIME_EDGE = 120e-12
-RETIME_LEADS = tuple(np.arange(40, -32, -2) * 1e-12)
+RETIME_LEADS = tuple(np.concatenate([[40, 35, 30], np.arange(24, -25, -1), [-30]]) * 1e-12)
 RETIME_SETTLED_LEAD = 30e-12
+RETIME_LOW = 63
 
 
-def retime_toggles(leads=RETIME_LEADS):
-    """Code 0 and 127 in turn, two periods apart, each arriving `lead` before a rising ck edge.
+def retime_toggles(leads=RETIME_LEADS, low=RETIME_LOW):
+    """Codes low+1 and low in turn, two periods apart, each arriving `lead` before a rising ck edge.
 
     The pins cross mid-level about 8 ps after a source starts its 15 ps ramp; the measured lead
     comes from the crossings, so this placement only has to be close.
     """
-    return [(RETIME_START + RETIME_EDGE + 2 * n * PERIOD - lead - 8e-12, 127 if n % 2 == 0 else 0)
+    return [(RETIME_START + RETIME_EDGE + 2 * n * PERIOD - lead - 8e-12, low + 1 if n % 2 == 0 else low)
             for n, lead in enumerate(leads)]
 
 
-def retime_stimulus(vdd, stop, toggles):
+def retime_stimulus(vdd, stop, toggles, low=RETIME_LOW):
     lines = ["* retiming flop stimulus, written by benches/strobe.py", ""]
-    lines += code_levels(0, vdd, toggles)
+    lines += code_levels(low, vdd, toggles)
     lines.append("Vreset reset_src 0 " + pwl([(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + 15e-12, 0.0)]))
-    lines += strobe_initial("xstrobe", 0, vdd)
+    lines += strobe_initial("xstrobe", low, vdd)
     lines.append(f".tran 1p {stop:.4e} 0 1p uic")
     return "\n".join(lines) + "\n"
 
@@ -617,10 +620,11 @@ def captures(t, ck, d, q, vdd, after):
 def retime_figures(rows_by_bit, settled_lead=RETIME_SETTLED_LEAD):
     """Clock-to-q, setup, hold, bit skew, split and lost changes from `captures` rows a bit.
 
-    Each change is placed against its nearest edge, negative before it. Setup is minus the
-    latest arrival that edge still takes with clock-to-q within 10 % of the settled figure, so it
-    is negative when a change may arrive after the edge. Hold is the earliest arrival the edge
-    leaves for the next one. Skew and splits compare the bits change by change.
+    Clock-to-q and skew are read on changes at least `settled_lead` from either edge. Each change
+    is placed against its nearest edge, negative before it. Setup is minus the latest arrival
+    that edge still takes with clock-to-q within 10 % of the settled figure, so it is negative
+    when a change may arrive after the edge. Hold is the earliest arrival the edge leaves for the
+    next one. Skew and splits compare the bits change by change.
     """
     counts = {len(rows) for rows in rows_by_bit.values()}
     if len(counts) != 1:
@@ -628,7 +632,8 @@ def retime_figures(rows_by_bit, settled_lead=RETIME_SETTLED_LEAD):
     lost = sum(row[1] is None for rows in rows_by_bit.values() for row in rows)
     clock_to_q, setup, hold = [], [], []
     for bit, rows in rows_by_bit.items():
-        settled = [delay for lead, which, delay in rows if which == 0 and lead >= settled_lead]
+        settled = [delay for lead, which, delay in rows
+                   if which == 0 and settled_lead <= lead <= PERIOD - settled_lead]
         if not settled:
             raise ValueError(f"bit {bit} has no change settled {settled_lead * 1e12:.0f} ps before an edge")
         typical = float(np.median(settled))
@@ -654,7 +659,7 @@ def retime_figures(rows_by_bit, settled_lead=RETIME_SETTLED_LEAD):
         if any(r[1] is None for r in row):
             continue
         split += int(len({r[1] for r in row}) > 1)
-        if row[0][0] >= settled_lead:
+        if settled_lead <= row[0][0] <= PERIOD - settled_lead:
             moved = [r[0] + r[1] * PERIOD + r[2] for r in row]
             skew = max(skew, max(moved) - min(moved))
     return dict(clock_to_q=max(clock_to_q), setup=max(setup), hold=max(hold), skew=skew,
@@ -687,7 +692,7 @@ def run_retime(corner, vdd, folder):
         raise RuntimeError(f"{run}: the log has no rusage report")
     t, wave = read_wrdata(run / "strobe_retime.txt", RETIME_PROBES)
     after = RETIME_START
-    rows = {bit: captures(t, wave["ck_retime"], wave["code6"], wave[f"line{bit}"], vdd, after)
+    rows = {bit: captures(t, wave["ck_retime"], wave[f"code{bit}"], wave[f"line{bit}"], vdd, after)
             for bit in range(6, -1, -1)}
     if len(rows[6]) != len(toggles):
         raise ValueError(f"{len(rows[6])} code changes reached the flops, {len(toggles)} were written")

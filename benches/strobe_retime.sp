@@ -61,10 +61,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save ck_retime code6 code0 line6 line5 line4 line3 line2 line1 line0 i(vsense)
+save ck_retime code6 code5 code4 code3 code2 code1 code0 line6 line5 line4 line3 line2 line1 line0 i(vsense)
 run
 rusage all
-wrdata strobe_retime.txt ck_retime code6 code0 line6 line5 line4 line3 line2 line1 line0 i(vsense)
+wrdata strobe_retime.txt ck_retime code6 code5 code4 code3 code2 code1 code0 line6 line5 line4 line3 line2 line1 line0 i(vsense)
 quit
 .endc
 .end

@@ -3,18 +3,27 @@
 
 * The flops take ck from the receiver output that enters the line (ckfull), not from the line's
 * output, because its phase is the same at every code and a code change can't move the edge
-* that launches it. Every bit leaves on the rising edge, 38 to 63 ps later from ff to ss, and
+* that launches it. Every bit leaves on the rising edge, 42 to 72 ps later from ff to ss, and
 * the line's 400 ps control filters spread the load change over four periods from there.
+* A write that lands inside the flops' 2 ps capture window can leave some bits one period after
+* the others. The line then holds a distant code for 100 ps, which its filters pass as about a
+* fifth of a gate swing.
 
 * local clocks
 * ck sees one 1-fin inverter. A 4-fin first stage loaded ckfull with 0.40 fF at ss and moved the
 * rxpath bench's sampling clocks 0.4 ps further from quadrature.
-Npck ckr ck vdd vdd pmos_lvt l=20n nfin=1     $ 1 fin: 0.10 fF on ck at ss (inverter table), about 9 ps into the next stage
+* ckp comes through an always-on pass gate and ckn through an inverter of matched delay, so every
+* pass gate's two halves switch within 0.6 ps of each other. With ckn one inverter behind ckp,
+* a rising bit met its master closed 6 to 8 ps before a falling one, and a write arriving in
+* between left bit 6 one period apart from bits 5 to 0.
+Npck ckr ck vdd vdd pmos_lvt l=20n nfin=1     $ 1 fin: 0.10 fF on ck at ss (inverter table), about 10 ps into the next stage
 Nnck ckr ck vss vss nmos_lvt l=20n nfin=1     $ as Npck
-Npcp ckp ckr vdd vdd pmos_lvt l=20n nfin=4    $ 4 fins: ckp carries 28 gate fins and the next stage (about 1.9 fF at ss), 8 ps (4.1 ps/fF)
-Nncp ckp ckr vss vss nmos_lvt l=20n nfin=4    $ as Npcp
-Npcn ckn ckp vdd vdd pmos_lvt l=20n nfin=4    $ 4 fins: ckn carries 28 gate fins (about 1.5 fF at ss), 6 ps
-Nncn ckn ckp vss vss nmos_lvt l=20n nfin=4    $ as Npcn
+Npcm ckm ckr vdd vdd pmos_lvt l=20n nfin=6    $ 6 fins: drives ckn's inverter and, through the pass gate, ckp's 28 gate fins
+Nncm ckm ckr vss vss nmos_lvt l=20n nfin=6    $ as Npcm
+Npcn ckn ckm vdd vdd pmos_lvt l=20n nfin=6    $ 6 fins: with the 2-fin pass gate, ckn within 0.6 ps of ckp at tt, ss and ff
+Nncn ckn ckm vss vss nmos_lvt l=20n nfin=6    $ as Npcn
+Nnct ckp vdd ckm vss nmos_lvt l=20n nfin=2    $ 2 fins: the pass gate's resistance stands in for ckn's inverter delay
+Npct ckp vss ckm vdd pmos_lvt l=20n nfin=2    $ as Nnct
 
 * reset
 * While reset is high each code bit bypasses its flop, so the line's control filters settle to
@@ -221,6 +230,7 @@ Nnq0 q0 x0 vss vss nmos_lvt l=20n nfin=4   $ as bit 6
 
 * wire loads
 Cw_ckr ckr vss {0.15e-15*wscale}
+Cw_ckm ckm vss {0.15e-15*wscale}
 Cw_ckn ckn vss {0.15e-15*wscale}
 Cw_ckp ckp vss {0.15e-15*wscale}
 Cw_resetb resetb vss {0.15e-15*wscale}
