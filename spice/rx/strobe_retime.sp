@@ -3,11 +3,11 @@
 
 * The flops take ck from the receiver output that enters the line (ckfull), not from the line's
 * output, because its phase is the same at every code and a code change can't move the edge
-* that launches it. Every bit leaves on the rising edge, 42 to 72 ps later from ff to ss, and
+* that launches it. Every bit leaves on the rising edge, 45 to 74 ps later from ff to ss, and
 * the line's 400 ps control filters spread the load change over four periods from there.
-* A write that lands inside the flops' 2 ps capture window can leave some bits one period after
-* the others. The line then holds a distant code for 100 ps, which its filters pass as about a
-* fifth of a gate swing.
+* Rising and falling bits are still taken up to about 1 ps apart at ss, so a write landing in that
+* gap can leave some bits one period after the others. The line then holds a distant code for
+* 100 ps, which its filters pass as about a fifth of a gate swing.
 
 * local clocks
 * ck sees one 1-fin inverter. A 4-fin first stage loaded ckfull with 0.40 fF at ss and moved the
