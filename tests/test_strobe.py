@@ -350,3 +350,13 @@ def test_retime_figures_a_capture_window_after_the_edge():
         assert figures["hold"] == pytest.approx(20e-12, abs=0.05e-12)
         # the changes at 0.5 ps before and 2 ps after an edge leave on different edges
         assert figures["split"] == 2
+
+
+def test_retime_toggles_walk_the_lead_and_alternate_the_carry():
+    toggles = strobe.retime_toggles()
+    assert [code for _, code in toggles[:3]] == [64, 63, 64]
+    gaps = np.diff([time for time, _ in toggles])
+    leads = np.asarray(strobe.RETIME_LEADS)
+    assert np.allclose(gaps, 2 * strobe.PERIOD - np.diff(leads), atol=1e-18)
+    stimulus = strobe.retime_stimulus(0.7, 12e-9, toggles)
+    assert stimulus.count("Vcode") == 7 and ".tran 1p 1.2000e-08 0 1p uic" in stimulus

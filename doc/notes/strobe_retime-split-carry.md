@@ -17,3 +17,7 @@ back and forth at leads 1 ps apart across the clock edge, with bit 6 always movi
 others. No change splits at tt, and one does at ss, 14.7 ps after the edge, so the window left
 is about 1 ps wide. A write can still land in it, because the code arrives at any phase, and the
 line then sees the distant code for one period as above.
+
+**Run.** With the fix, `make strobe-writes` (commit 2047ec8, schematic) writes 7, 15, 63 and 111
+to the next code and back, up and down at eight points of the period each, and finds no split
+launch at tt, ss or ff. `make strobe-retime` finds the 1 ps gap at ss only.
