@@ -98,9 +98,15 @@ def aggressor_streams(program, reference, phase, first_launch=lane.FIRST_LAUNCH)
     return [lane.prbs7_symbols(total + 64, seed=seed)[skip:] for seed in (0x35, 0x4A)]
 
 
-def model_lane_eye(dq, clock_edges, table, strobe, code, program, streams, phase, section="prbs"):
+def model_lane_eye(dq, clock_edges, table, strobe, code, program, streams, phase, section="prbs",
+                   apertures=(0.0, 0.0, 0.0), thresholds=None, instants=None):
     """Deterministic eye height (V) and width (UI) of the model on one section of the lane's program,
-    measured as the lane measures the transistors."""
+    measured as the lane measures the transistors.
+
+    Each eye is read at its phase's sampling instant plus its slicer's aperture, and the width
+    is taken about the thresholds (V) when they are given. The sampling instants are the model's
+    own unless `instants` (seconds after the reference, one a phase) replaces them.
+    """
     symbols = program.symbols()
     first, last = program.sections[section]
     crossing = model.receive_crossing(dq)
@@ -109,19 +115,24 @@ def model_lane_eye(dq, clock_edges, table, strobe, code, program, streams, phase
     times = np.arange(start, stop, 0.25e-12)
     wave = dq.waveform(symbols, code, times) + dq.crosstalk(streams, phase, times)
 
+    if instants is None:
+        instants = model.sampling_instants(clock_edges, table, strobe)
     per_phase = []
-    for p, instant in enumerate(model.sampling_instants(clock_edges, table, strobe)):
-        boundary, tau = model.cursor_position(instant, crossing)
-        index = np.arange(boundary, last, 4)
-        index = index[index >= first]
-        at = dq.reference + index * eye.UI + tau
-        inside = (at >= times[0]) & (at <= times[-1])
-        if np.count_nonzero(inside) < 8:
-            raise ValueError(f"phase {p} samples only {np.count_nonzero(inside)} symbols of {section}")
-        per_phase.append(measure.eye_height(np.interp(at[inside], times, wave), symbols[index[inside]]))
+    for p, row in enumerate(model.decision_instants(instants, apertures)):
+        heights = np.zeros(3)
+        for e, instant in enumerate(row):
+            boundary, tau = model.cursor_position(instant, crossing)
+            index = np.arange(boundary, last, 4)
+            index = index[index >= first]
+            at = dq.reference + index * eye.UI + tau
+            inside = (at >= times[0]) & (at <= times[-1])
+            if np.count_nonzero(inside) < 8:
+                raise ValueError(f"phase {p} samples only {np.count_nonzero(inside)} symbols of {section}")
+            heights[e] = measure.eye_height(np.interp(at[inside], times, wave), symbols[index[inside]])[e]
+        per_phase.append(heights)
     height, _, _ = measure.worst_eye_height(per_phase)
 
     index = np.arange(first, last - 1)
     starts = dq.reference + crossing + index * eye.UI
-    width, _ = measure.eye_width(times, wave, starts, symbols[index], eye.UI, 0.25e-12)
+    width, _ = measure.eye_width(times, wave, starts, symbols[index], eye.UI, 0.25e-12, thresholds)
     return height, width

@@ -466,10 +466,32 @@ def decisions(t, waves, vdd, notes):
 SUPPLIES = ["vdd_tx", "vdd_txck", "vdd_rx", "vdd_rxck", "vdd_tq", "vdd_tc"]
 
 
-def measure_lane(t, w, vdd, program, grid):
+THRESHOLD_WAVES = ("vrefl", "vrefm", "vrefh")
+
+
+def decision_eyes(t, pad, clock, phases, labels, apertures, thresholds):
+    """Eye heights and margins about the thresholds, [phase][eye], each eye read at its slicers'
+    clock crossings plus that eye's aperture."""
+    apertures = np.asarray(apertures, dtype=float)
+    if apertures.shape != (3,) or not np.all(np.isfinite(apertures)):
+        raise ValueError(f"three apertures are needed, got {apertures}")
+    heights, margins = np.zeros((4, 3)), np.zeros((4, 3))
+    for p in range(4):
+        mask = phases == p
+        if not np.any(mask):
+            raise ValueError(f"phase {p} made no decision")
+        for e in range(3):
+            values = sample(t, pad, clock[mask] + apertures[e])
+            heights[p, e] = measure.eye_height(values, labels[mask])[e]
+            margins[p, e] = measure.threshold_margins(values, labels[mask], thresholds)[e]
+    return heights, margins
+
+
+def measure_lane(t, w, vdd, program, grid, apertures, resolution):
     """Every lane figure that can be measured, notes, and the eye's symbol starts and decision instants.
 
-    A figure that cannot be measured is left out and noted with its reason.
+    `apertures` (s) and `resolution` (V) are the slicers' from the corner's block run. A figure
+    that cannot be measured is left out and noted with its reason.
     """
     figures, notes, eye_grid = {}, [], {}
     window = section_window(program, grid, "prbs")
@@ -515,25 +537,41 @@ def measure_lane(t, w, vdd, program, grid):
         notes.append(f"channel {delay * 1e12:.1f} ps, decision latency {begin + latency} decisions, "
                      f"{errors} bit errors in {compared}")
 
-        per_phase = []
-        values = sample(t, w["rxpad"], times[index])
-        labels = sent[:compared // 2]
-        for p in range(4):
-            mask = phases[index] == p
-            per_phase.append(measure.eye_height(values[mask], labels[mask]))
-        notes.append("eye heights by phase (mV): "
-                     + "; ".join(" ".join(f"{h * 1e3:.1f}" for h in row) for row in per_phase))
-        worst, phase, which = measure.worst_eye_height(per_phase)
+        # Each eye at its slicers' decision instants, about the ladder's taps in use
+        inside = (t >= window[0]) & (t <= window[1])
+        thresholds = np.array([float(np.mean(w[name][inside])) for name in THRESHOLD_WAVES])
+        clock, labels = times[index], sent[:compared // 2]
+        heights, margins = decision_eyes(t, w["rxpad"], clock, phases[index], labels, apertures, thresholds)
+        notes.append("thresholds (mV) " + " ".join(f"{x * 1e3:.1f}" for x in thresholds) + ", apertures (ps) "
+                     + " ".join(f"{a * 1e12:.2f}" for a in apertures))
+        notes.append("eye heights by phase at the decision instants (mV): "
+                     + "; ".join(" ".join(f"{h * 1e3:.1f}" for h in row) for row in heights))
+        notes.append("eye margins about the thresholds by phase (mV): "
+                     + "; ".join(" ".join(f"{m * 1e3:.1f}" for m in row) for row in margins))
+        worst, phase, which = measure.worst_eye_height(list(heights))
         figures["eye_height_mv"] = worst * 1e3
+        values = sample(t, w["rxpad"], clock + apertures[1])
         notes.append(f"worst eye: phase {phase}, eye {which}; thresholds at the eye centres would be "
                      f"{correction.threshold_codes(values, labels, vdd)}")
 
-        phase0 = correction.circular_phase(times[index], UI)
-        starts = times[index[0]] - ((times[index[0]] - phase0) % UI) - UI / 2 + UI * np.arange(index.size)
-        width, centre = measure.eye_width(t, w["rxpad"], starts, labels, UI, 0.25e-12)
+        decided = symbols[index]
+        wrong = [int(np.count_nonzero(decided[phases[index] == p] != labels[phases[index] == p])) for p in range(4)]
+        notes.append("symbols decided wrong by phase: " + " ".join(str(n) for n in wrong))
+        if errors and margins.min() > resolution:
+            notes.append(f"{errors} bits wrong although every eye is open by {margins.min() * 1e3:.1f} mV about "
+                         f"its threshold at the decision instants, more than the slicer's resolution "
+                         f"{resolution * 1e3:.1f} mV")
+
+        phase0 = correction.circular_phase(clock, UI)
+        starts = clock[0] - ((clock[0] - phase0) % UI) - UI / 2 + UI * np.arange(index.size)
+        width, centre = measure.eye_width(t, w["rxpad"], starts, labels, UI, 0.25e-12, thresholds)
         figures["eye_width_ui"] = width
-        eye_grid["starts"], eye_grid["decisions"] = starts, times[index]
-        notes.append(f"eye centre {centre * 1e12:.1f} ps after the symbol start, sampling at {UI / 2 * 1e12:.1f} ps")
+        eye_grid["starts"], eye_grid["decisions"] = starts, clock[:, None] + np.asarray(apertures)[None, :]
+        origin = pad_time(grid, 0)
+        eye_grid["instants"] = np.array([measure.circular_mean(clock[phases[index] == p], origin, CYCLE,
+                                                               f"phase {p}") for p in range(4)])
+        notes.append(f"eye centre {centre * 1e12:.1f} ps after the symbol start, decisions at "
+                     + " ".join(f"{((clock[0] + a - starts[0]) % UI) * 1e12:.1f}" for a in apertures) + " ps")
 
     # Supply energy over the PRBS at the pad
     def energy():

@@ -127,6 +127,20 @@ def eye_height(values: Array, symbols: Sequence[int] | np.ndarray) -> np.ndarray
     return lowest[1:] - highest[:-1]
 
 
+def threshold_margins(values: Array, symbols: Sequence[int] | np.ndarray, thresholds: Array) -> np.ndarray:
+    """Return how far each eye is open about its threshold: the lesser of (lowest upper - threshold)
+    and (threshold - highest lower), one value an eye."""
+    levels = finite_vector("thresholds", thresholds, 3)
+    if levels.size != 3:
+        raise ValueError(f"three thresholds are needed, got {levels.size}")
+    samples = finite_vector("values", values)
+    labels = _symbols("symbols", symbols)
+    eye_height(samples, labels)
+    lowest = np.array([samples[labels == s].min() for s in range(4)])
+    highest = np.array([samples[labels == s].max() for s in range(4)])
+    return np.minimum(lowest[1:] - levels, levels - highest[:-1])
+
+
 def worst_eye_height(per_phase: Sequence[Array]) -> tuple[float, int, int]:
     """Return the smallest eye height over phases and eyes with its (phase, eye) position."""
     if per_phase is None or len(per_phase) == 0:
@@ -146,8 +160,13 @@ def eye_width(
     symbols: Sequence[int] | np.ndarray,
     ui: float,
     resolution: float,
+    thresholds: Array | None = None,
 ) -> tuple[float, float]:
-    """Return the widest open span of the folded eye in UI and its centre offset in seconds, modulo UI."""
+    """Return the widest open span of the folded eye in UI and its centre offset in seconds, modulo UI.
+
+    With thresholds, an offset counts as open where every eye is open about its threshold;
+    without them, where every eye's height is positive.
+    """
     times, values = waveform(t, v)
     starts = finite_vector("symbol_starts", symbol_starts)
     levels = _symbols("symbols", symbols)
@@ -173,7 +192,10 @@ def eye_width(
     worst = np.empty(steps)
     for k, tau in enumerate(offsets):
         folded = sample(times, values, inner + tau)
-        worst[k] = max(eye_height(folded, labels).min() for labels in labellings)
+        if thresholds is None:
+            worst[k] = max(eye_height(folded, labels).min() for labels in labellings)
+        else:
+            worst[k] = max(threshold_margins(folded, labels, thresholds).min() for labels in labellings)
     open_points = worst > 0
 
     if open_points.all():

@@ -413,6 +413,26 @@ def sampling_instants(clock_edges, table, strobe):
     return (np.asarray(clock_edges) + path_delays(table, strobe)) % eye.CYCLE
 
 
+def decision_instants(instants, apertures):
+    """Decision instant of every slicer, [phase][eye], from its phase's clock crossing and its aperture."""
+    instants = np.asarray(instants, dtype=float)
+    apertures = np.asarray(apertures, dtype=float)
+    if instants.shape != (4,) or apertures.shape != (3,) or not np.all(np.isfinite(apertures)):
+        raise ValueError(f"four clock instants and three apertures are needed, got {instants.shape} and {apertures}")
+    return (instants[:, None] + apertures[None, :]) % eye.CYCLE
+
+
+def aperture_at(rows, voltages):
+    """Each threshold's aperture (s) and offset (V), interpolated between the swept taps."""
+    if len(rows) < 2:
+        raise ValueError(f"{len(rows)} swept thresholds, at least 2 needed")
+    ordered = sorted(rows, key=lambda row: row["threshold"])
+    levels = [row["threshold"] for row in ordered]
+    voltages = np.asarray(voltages, dtype=float)
+    return (np.interp(voltages, levels, [row["aperture"] for row in ordered]),
+            np.interp(voltages, levels, [row["offset"] for row in ordered]))
+
+
 def cursor_position(instant, crossing):
     """Cursor boundary and time from its nominal transmit boundary of a decision instant.
 
@@ -429,11 +449,15 @@ def receive_crossing(pin):
 
 
 def heights_at(table, taus, positions):
-    """Worst height over the phases' (boundary, tau) positions of a [boundary, tau, eye] table."""
+    """Worst height over the phases' positions of a [boundary, tau, eye] table.
+
+    A phase's position is one (boundary, tau) for all three eyes, or three of them, one an eye.
+    """
     worst = np.inf
     per_eye = np.full(3, np.inf)
-    for boundary, tau in positions:
-        for e in range(3):
+    for position in positions:
+        at = [position] * 3 if np.ndim(position[0]) == 0 else position
+        for e, (boundary, tau) in enumerate(at):
             value = np.interp(tau, taus, table[boundary, :, e])
             per_eye[e] = min(per_eye[e], value)
             worst = min(worst, value)
@@ -453,11 +477,14 @@ def open_width(table, taus):
 # The lane's own figures from the model
 
 
-def lane_eye(dq, clock_edges, table, strobe, code, symbols, streams, offset, thresholds):
+def lane_eye(dq, clock_edges, table, strobe, code, symbols, streams, offset, thresholds,
+             apertures=(0.0, 0.0, 0.0), slicer_offsets=(0.0, 0.0, 0.0)):
     """Eye height (V) and width (UI) the lane should see, with its bit errors at the given thresholds.
 
     The symbol stream starts in slot 0 at the reference; the neighbours' boundaries sit at
-    reference + offset + m UI. Heights and widths follow the lane's measurement definitions.
+    reference + offset + m UI. Each eye is read at its slicer's clock instant plus its aperture,
+    and a slicer trips at its tap plus its offset. Heights and widths follow the lane's
+    measurement definitions.
     """
     from akapam import measure
 
@@ -468,26 +495,32 @@ def lane_eye(dq, clock_edges, table, strobe, code, symbols, streams, offset, thr
     times = np.arange(start, stop, 0.25e-12)
     wave = dq.waveform(symbols, code, times) + dq.crosstalk(streams, offset, times)
 
-    instants = sampling_instants(clock_edges, table, strobe)
-    per_phase, decided, sent = [], [], []
+    instants = decision_instants(sampling_instants(clock_edges, table, strobe), apertures)
+    levels = np.array([dq.vdd * (0.5 + c / 128) for c in thresholds])
+    trips = levels + np.asarray(slicer_offsets, dtype=float)
+    # A symbol counts as decided once all three of its slicers have read it
+    per_phase = []
+    reads, ones = np.zeros(symbols.size, dtype=int), np.zeros(symbols.size, dtype=int)
     for p in range(4):
-        boundary, tau = cursor_position(instants[p], crossing)
-        index = np.arange(boundary, symbols.size, 4)
-        at = dq.reference + index * eye.UI + tau
-        inside = (at >= times[0]) & (at <= times[-1])
-        values = np.interp(at[inside], times, wave)
-        labels = symbols[index[inside]]
-        per_phase.append(measure.eye_height(values, labels))
-        levels = [dq.vdd * (0.5 + c / 128) for c in thresholds]
-        decided.append(np.sum(values[:, None] > np.array(levels)[None, :], axis=1))
-        sent.append(labels)
+        heights = np.zeros(3)
+        for e in range(3):
+            boundary, tau = cursor_position(instants[p, e], crossing)
+            index = np.arange(boundary, symbols.size, 4)
+            at = dq.reference + index * eye.UI + tau
+            inside = (at >= times[0]) & (at <= times[-1])
+            values = np.interp(at[inside], times, wave)
+            heights[e] = measure.eye_height(values, symbols[index[inside]])[e]
+            reads[index[inside]] += 1
+            ones[index[inside]] += values > trips[e]
+        per_phase.append(heights)
     height, _, _ = measure.worst_eye_height(per_phase)
 
     first = int(np.ceil((start - dq.reference - crossing) / eye.UI)) + 1
     last = int((stop - dq.reference - crossing) / eye.UI) - 1
     index = np.arange(first, last)
     starts = dq.reference + crossing + index * eye.UI
-    width, _ = measure.eye_width(times, wave, starts, symbols[index], eye.UI, 0.25e-12)
-    decided, sent = np.concatenate(decided), np.concatenate(sent)
+    width, _ = measure.eye_width(times, wave, starts, symbols[index], eye.UI, 0.25e-12, levels)
+    whole = reads == 3
+    decided, sent = ones[whole], symbols[whole]
     errors = int(np.count_nonzero((decided ^ sent) & 2) + np.count_nonzero((decided ^ sent) & 1))
     return height, width, errors

@@ -1,5 +1,7 @@
 """Slicer measurements: decisions, resolve times, kickback, clock load and ladder taps."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from akapam.waves import crossings, finite_number, waveform
@@ -92,3 +94,159 @@ def switched_capacitance(t, current, swing, windows):
             raise ValueError(f"fewer than two samples between {start} and {stop}")
         largest = max(largest, float(np.trapezoid(current[inside], t[inside])))
     return largest / swing
+
+
+# Aperture sweep
+
+
+@dataclass
+class SweepDecision:
+    """One decision of the aperture sweep.
+
+    `offset` is the free pad's threshold crossing less the slicer clock's mid-swing crossing,
+    `direction` +1 for a rising pad and -1 for a falling one, `sign` the decision (+1 when
+    outp rose first, 0 when neither did) and `delay` its resolve time.
+    """
+
+    clock: float
+    offset: float
+    direction: int
+    sign: int
+    delay: float
+
+
+def sweep_decisions(t, clock, outp, outn, free, threshold, vdd, window, reach=25e-12):
+    """Decisions of one slicer in the aperture sweep, each with the pad crossing nearest its clock.
+
+    A clock edge with no pad crossing within `reach` belongs to the warm-up and is skipped.
+    """
+    t, free = waveform(t, free, "free pad")
+    threshold = finite_number("threshold", threshold)
+    rises = crossings(t, free, threshold, "rise")
+    falls = crossings(t, free, threshold, "fall")
+    edges = np.concatenate([rises, falls])
+    directions = np.concatenate([np.ones(rises.size, int), -np.ones(falls.size, int)])
+    if edges.size == 0:
+        raise ValueError("the free pad never crosses the threshold")
+    found = []
+    for start, sign, delay in decisions(t, clock, outp, outn, vdd / 2, window):
+        nearest = int(np.argmin(np.abs(edges - start)))
+        offset = edges[nearest] - start
+        if abs(offset) <= reach:
+            found.append(SweepDecision(start, float(offset), int(directions[nearest]), int(sign), float(delay)))
+    return found
+
+
+def flip_offset(offsets, new, delays=None):
+    """Pad offset at which a slicer stops deciding the new symbol and starts deciding the old one.
+
+    The cut between sorted offsets with the fewest decisions on the wrong side wins, and ties
+    take the middle cut. Returns the flip, half the gap around the cut and the decisions it
+    leaves wrong. The flip is the middle of the gap, or, with resolve delays, where the
+    regeneration law fits the two decisions either side of it best (see regeneration_flip).
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    new = np.asarray(new, dtype=bool)
+    if offsets.size != new.size or offsets.size < 4:
+        raise ValueError(f"{offsets.size} offsets and {new.size} decisions, at least 4 of each needed")
+    order = np.argsort(offsets)
+    offsets, new = offsets[order], new[order]
+    wrong = np.array([np.count_nonzero(~new[:cut]) + np.count_nonzero(new[cut:]) for cut in range(1, offsets.size)])
+    best = np.flatnonzero(wrong == wrong.min())
+    cut = int(best[best.size // 2]) + 1
+    if np.count_nonzero(new[:cut]) < 2 or np.count_nonzero(~new[cut:]) < 2:
+        raise ValueError("the sweep does not bracket the decision instant: it needs two decisions of the new "
+                         "symbol before the flip and two of the old one after it")
+    flip = (offsets[cut - 1] + offsets[cut]) / 2
+    if delays is not None and wrong.min() == 0:
+        delays = np.asarray(delays, dtype=float)[order]
+        near = slice(max(cut - 2, 0), cut + 2)
+        flip = regeneration_flip(offsets[near], delays[near], offsets[cut - 1], offsets[cut])
+    return flip, (offsets[cut] - offsets[cut - 1]) / 2, int(wrong.min())
+
+
+def regeneration_flip(offsets, delays, low, high, points=201):
+    """Offset between low and high where delay = t0 - tau ln|offset - flip| fits best.
+
+    Near the flip the pad's overdrive at the decision instant grows linearly with the distance
+    from it, and a latch resolves in a time that falls with the log of its overdrive. Falls back
+    to the middle of the gap when the fit gives no positive time constant.
+    """
+    offsets, delays = np.asarray(offsets, dtype=float), np.asarray(delays, dtype=float)
+    middle = (low + high) / 2
+    if offsets.size < 3 or not np.all(np.isfinite(delays)):
+        return middle
+    best, flip = np.inf, middle
+    for trial in np.linspace(low, high, points)[1:-1]:
+        design = np.column_stack([np.ones(offsets.size), -np.log(np.abs(offsets - trial))])
+        (t0, tau), *_ = np.linalg.lstsq(design, delays, rcond=None)
+        residual = float(np.sum((design @ np.array([t0, tau]) - delays) ** 2))
+        if tau > 0 and residual < best:
+            best, flip = residual, float(trial)
+    return flip
+
+
+def crossing_slope(t, v, level, direction):
+    """Mean abs slope (V/s) of v at its crossings of level in one direction."""
+    t, v = waveform(t, v)
+    found = crossings(t, v, level, "rise" if direction > 0 else "fall")
+    if found.size == 0:
+        raise ValueError("no crossing to take a slope from")
+    step = 0.5e-12
+    return float(np.mean(np.abs(np.interp(found + step, t, v) - np.interp(found - step, t, v)) / (2 * step)))
+
+
+def aperture_figures(t, free, threshold, found, budget):
+    """Aperture (s), offset (V), resolution (V), wrong and slow decisions of one slicer threshold.
+
+    The rising pad flips at aperture - offset / slope and the falling one at aperture +
+    offset / slope, so their mean is the aperture and half their difference, times the pad's
+    slope, the offset. The resolution is the largest pad overdrive at the decision instant
+    that the sweep does not show resolved within `budget`: half the sweep's step either side
+    of the flip, or a wrong or slow decision further out.
+    """
+    if not found:
+        raise ValueError("no sweep decisions")
+    flips, halves, slopes = {}, {}, {}
+    for direction in (1, -1):
+        mine = [d for d in found if d.direction == direction]
+        if not mine:
+            raise ValueError(f"no decisions on a {'rising' if direction > 0 else 'falling'} pad")
+        flips[direction], halves[direction], _ = flip_offset([d.offset for d in mine],
+                                                             [d.sign == direction for d in mine],
+                                                             [d.delay for d in mine])
+        slopes[direction] = crossing_slope(t, free, threshold, direction)
+    aperture = (flips[1] + flips[-1]) / 2
+    slope = (slopes[1] + slopes[-1]) / 2
+    offset = slope * (flips[-1] - flips[1]) / 2
+
+    resolution = max(slopes[d] * halves[d] for d in (1, -1))
+    wrong = slow = 0
+    for d in found:
+        overdrive = float(np.interp(d.clock + aperture, t, free)) - threshold - offset
+        expected = 1 if overdrive > 0 else -1
+        if d.sign != expected:
+            wrong += 1
+            resolution = max(resolution, abs(overdrive))
+        elif d.delay > budget:
+            slow += 1
+            resolution = max(resolution, abs(overdrive))
+    return dict(aperture=aperture, offset=offset, resolution=resolution, wrong=wrong, slow=slow,
+                slowest=max(d.delay for d in found), flips=(flips[1], flips[-1]), slope=slope)
+
+
+def trip_point(references, decisions):
+    """Reference level at which a comparator on a slow reference ramp flips, and the ramp's step there.
+
+    `decisions` are True while the input is above the reference; exactly one flip from True to
+    False is accepted.
+    """
+    references = np.asarray(references, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if references.size != decisions.size or references.size < 2:
+        raise ValueError(f"{references.size} reference levels and {decisions.size} decisions")
+    flips = np.flatnonzero(decisions[:-1] != decisions[1:])
+    if flips.size != 1 or not decisions[0]:
+        raise ValueError("decisions " + "".join(str(int(d)) for d in decisions) + ": one flip from 1 to 0 expected")
+    k = int(flips[0])
+    return float((references[k] + references[k + 1]) / 2), float(abs(references[k + 1] - references[k]))

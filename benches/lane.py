@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from akapam import closing, lane  # noqa: E402
+from akapam import closing, lane, model  # noqa: E402
 from akapam import ngspice as spice  # noqa: E402
 from akapam.staircase import run_staircase  # noqa: E402
 from akapam.waves import read_wrdata, sample  # noqa: E402
@@ -25,6 +25,7 @@ DECK = ROOT / "benches" / "lane.sp"
 SAVES = ["txpad", "rxpad", "txckpad", "rxckpad", "sck0", "sck1", "sck2", "sck3"]
 SAVES += [f"q{p}{x}" for p in range(4) for x in "lmh"]
 SAVES += [f"i({c})" for c in lane.SUPPLIES]
+LADDER_SAVES = [f"xrx.{name}" for name in lane.THRESHOLD_WAVES]
 
 FIGURES = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "skew_ps", "duty_error_pct",
            "energy_pj_per_bit", "rlm", "model_eye_height_mv", "model_eye_width_ui", "height_error_pct",
@@ -58,7 +59,9 @@ def run_lane(folder: Path, vdd: float, codes: lane.Codes, duty: float, skew: flo
     simulated = timing.stop * 1e9
     log(f"lane: {cpu:.0f} CPU s for {simulated:.2f} ns, {cpu / simulated:.0f} CPU s a simulated ns")
     log(f"rusage, elapsed: {usage}")
-    t, waves = read_wrdata(folder / "lane.txt", SAVES)
+    t, waves = read_wrdata(folder / "lane.txt", SAVES + LADDER_SAVES)
+    for name in LADDER_SAVES:
+        waves[name.split(".")[1]] = waves.pop(name)
     return t, waves, program
 
 
@@ -72,7 +75,7 @@ def plot_eye(folder, t, v, starts, decisions, figures, corner):
     span = np.arange(-lane.UI / 2, 1.5 * lane.UI, 0.5e-12)
     for start in starts[::2]:
         axes.plot(span * 1e12, sample(t, v, start + span) * 1e3, color="tab:blue", linewidth=0.3, alpha=0.4)
-    offsets = ((decisions - starts) % lane.UI) * 1e12
+    offsets = ((decisions - starts[:, None]) % lane.UI) * 1e12
     for offset in (offsets.min(), offsets.max()):
         axes.axvline(offset, color="tab:red", linewidth=0.6)
     axes.set_xlabel("time in UI window (ps)")
@@ -84,19 +87,44 @@ def plot_eye(folder, t, v, starts, decisions, figures, corner):
     plt.close(figure)
 
 
-def agreement(outcome, program, figures):
-    """The model's deterministic eye on the lane's own PRBS, neighbours, phase, strobe and thresholds."""
+def agreement(outcome, program, figures, lane_instants=None):
+    """The model's deterministic eye on the lane's own PRBS, neighbours, phase, strobe and thresholds.
+
+    With the lane's measured sampling instants, the model's eye there is logged too, so the
+    agreement splits into timing (model at its own instants against model at the lane's) and
+    waveform (model at the lane's instants against the transistors).
+    """
     built, picks = outcome["built"], outcome["picks"]
     dq = built["dq"]
     streams = closing.aggressor_streams(program, dq.reference, picks["phase"])
-    height, width = closing.model_lane_eye(dq, built["clock_edges"], built["strobe"], picks["strobe"],
-                                           picks["code"], program, streams, picks["phase"])
+    thresholds = [dq.vdd * (0.5 + code / 128) for code in picks["thresholds"]]
+    arguments = (dq, built["clock_edges"], built["strobe"], picks["strobe"], picks["code"], program, streams,
+                 picks["phase"])
+    height, width = closing.model_lane_eye(*arguments, apertures=picks["apertures"], thresholds=thresholds)
     figures["model_eye_height_mv"] = height * 1e3
     figures["model_eye_width_ui"] = width
     for name, unit in (("height", "mv"), ("width", "ui")):
         if f"eye_{name}_{unit}" in figures:
             figures[f"{name}_error_pct"] = closing.agreement_pct(figures[f"model_eye_{name}_{unit}"],
                                                                  figures[f"eye_{name}_{unit}"])
+    own = model.sampling_instants(built["clock_edges"], built["strobe"], picks["strobe"])
+    log("model sampling instants (ps after the reference) " + " ".join(f"{x * 1e12:.1f}" for x in own))
+    if lane_instants is None:
+        return
+    log("lane sampling instants (ps after its pad symbol 0) " + " ".join(f"{x * 1e12:.1f}" for x in lane_instants))
+    there, there_width = closing.model_lane_eye(*arguments, apertures=picks["apertures"], thresholds=thresholds,
+                                                instants=lane_instants)
+    log(f"model eye at its own instants {height * 1e3:.1f} mV, {width:.3f} UI; at the lane's instants "
+        f"{there * 1e3:.1f} mV, {there_width:.3f} UI")
+    if "eye_height_mv" in figures:
+        lane_height = figures["eye_height_mv"]
+        log(f"height agreement: timing part {100 * abs(height * 1e3 - there * 1e3) / lane_height:.1f} %, "
+            f"waveform part {100 * abs(there * 1e3 - lane_height) / lane_height:.1f} % of the lane's eye")
+    if figures.get("eye_width_ui", 0) > 0:
+        lane_width = figures["eye_width_ui"]
+        log(f"width agreement: timing part {100 * abs(width - there_width) / lane_width:.1f} %, "
+            f"waveform part {100 * abs(there_width - lane_width) / lane_width:.1f} % of the lane's eye")
+
 
 
 def main() -> int:
@@ -141,7 +169,9 @@ def main() -> int:
     before = model_bench.cpu_seconds()
     grid = lane.tx_grid(t, waves["txpad"], corner.vdd, program)
     log(f"TX pad latency {grid[1]} symbols, {grid[2]} of the first {grid[3]} pad symbols misread")
-    figures, notes, eye_grid = lane.measure_lane(t, waves, corner.vdd, program, grid)
+    resolution = max(row["resolution"] for row in outcome["built"]["slicer"])
+    figures, notes, eye_grid = lane.measure_lane(t, waves, corner.vdd, program, grid,
+                                                 outcome["picks"]["apertures"], resolution)
     figures["rlm"] = rlm
     for note in notes:
         log(note)
@@ -149,7 +179,7 @@ def main() -> int:
     if eye_grid:
         plot_eye(folder, t, waves["rxpad"], eye_grid["starts"], eye_grid["decisions"], figures, corner.name)
     try:
-        agreement(outcome, program, figures)
+        agreement(outcome, program, figures, eye_grid.get("instants"))
     except ValueError as error:
         log(f"model against transistors not measured: {error}")
     steps["measurement"] = model_bench.cpu_seconds() - before

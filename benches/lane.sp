@@ -174,10 +174,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save txpad rxpad txckpad rxckpad sck0 sck1 sck2 sck3 q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h i(vdd_tx) i(vdd_txck) i(vdd_rx) i(vdd_rxck) i(vdd_tq) i(vdd_tc)
+save txpad rxpad txckpad rxckpad sck0 sck1 sck2 sck3 q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h i(vdd_tx) i(vdd_txck) i(vdd_rx) i(vdd_rxck) i(vdd_tq) i(vdd_tc) xrx.vrefl xrx.vrefm xrx.vrefh
 run
 rusage all
-wrdata lane.txt txpad rxpad txckpad rxckpad sck0 sck1 sck2 sck3 q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h i(vdd_tx) i(vdd_txck) i(vdd_rx) i(vdd_rxck) i(vdd_tq) i(vdd_tc)
+wrdata lane.txt txpad rxpad txckpad rxckpad sck0 sck1 sck2 sck3 q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h i(vdd_tx) i(vdd_txck) i(vdd_rx) i(vdd_rxck) i(vdd_tq) i(vdd_tc) xrx.vrefl xrx.vrefm xrx.vrefh
 quit
 .endc
 .end

@@ -362,6 +362,8 @@ def test_sampling_spacing_with_a_dead_clock_fails():
 
 
 CHANNEL = 170 * PS
+NO_APERTURE = (0.0, 0.0, 0.0)
+RESOLUTION = 1e-3
 CURRENTS = {"vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_tq": 3e-3, "vdd_txck": 8e-3, "vdd_rxck": 16e-3, "vdd_tc": 24e-3}
 
 
@@ -387,6 +389,8 @@ def lane_record(moves=(0, 0, 0, 0)):
             waves[f"q{p}{name}"] = VDD * ones
     for supply, current in CURRENTS.items():
         waves[f"i({supply})"] = np.full(t.size, -current)
+    for name, level in zip(lane.THRESHOLD_WAVES, thresholds):
+        waves[name] = np.full(t.size, level)
     return t, waves, program
 
 
@@ -394,7 +398,7 @@ def test_lane_figures_of_a_lossless_lane():
     t, waves, program = lane_record()
     grid = lane.tx_grid(t, waves["txpad"], VDD, program)
     assert grid[1] == LATENCY and grid[2] == 0
-    figures, notes, eye_grid = lane.measure_lane(t, waves, VDD, program, grid)
+    figures, notes, eye_grid = lane.measure_lane(t, waves, VDD, program, grid, NO_APERTURE, RESOLUTION)
     assert not [note for note in notes if "not measured" in note]
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] == 2 * (program.sections["prbs"][1] - program.sections["prbs"][0])
@@ -412,7 +416,7 @@ def test_lane_figures_of_a_lossless_lane():
 def test_lane_figures_see_moved_boundaries():
     t, waves, program = lane_record(MOVES)
     grid = lane.tx_grid(t, waves["txpad"], VDD, program)
-    figures, _, _ = lane.measure_lane(t, waves, VDD, program, grid)
+    figures, _, _ = lane.measure_lane(t, waves, VDD, program, grid, NO_APERTURE, RESOLUTION)
 
     # R0 +1, R1 -2, F2 +3, F3 -1.5 ps: I is high 102 ps, Q 100.5 ps, and the Q middle sits 3.75 ps early
     assert figures["skew_ps"] == pytest.approx(3.75, abs=0.2)
@@ -423,7 +427,7 @@ def test_lane_with_a_dead_slicer_counts_its_errors():
     t, waves, program = lane_record()
     waves["q2h"] = np.zeros(t.size)
     grid = lane.tx_grid(t, waves["txpad"], VDD, program)
-    figures, _, _ = lane.measure_lane(t, waves, VDD, program, grid)
+    figures, _, _ = lane.measure_lane(t, waves, VDD, program, grid, NO_APERTURE, RESOLUTION)
     sent = program.symbols()[slice(*program.sections["prbs"])]
 
     # Every symbol 3 at phase 2 reads as 2, one lsb error each; phase 2 takes pad UI 2 of 4
@@ -514,3 +518,59 @@ def test_pam4_source_levels_and_chain():
     assert np.allclose(total, VDD * symbols / 3, atol=1e-3)
     crossing = crossings(middles[:3], total[:3], VDD / 2, "rise")
     assert crossing.size == 1
+
+
+# Eye at the slicers' decision instants
+
+
+def late_pad(count=400, lag=2 * PS):
+    """Decisions one UI apart; the pad takes each decision's symbol `lag` after its clock crossing."""
+    rng = np.random.default_rng(5)
+    labels = rng.integers(0, 4, count)
+    clock = 1e-9 + UI * np.arange(count)
+    t = np.arange(0.9e-9, clock[-1] + UI, 0.25 * PS)
+    held = np.clip(np.searchsorted(clock + lag, t, side="right") - 1, 0, None)
+    pad = LEVELS[labels[held]]
+    return t, pad, clock, np.arange(count) % 4, labels
+
+
+def test_decision_eyes_read_each_eye_at_its_aperture():
+    t, pad, clock, phases, labels = late_pad()
+    centres = (LEVELS[1:] + LEVELS[:-1]) / 2
+    heights, margins = lane.decision_eyes(t, pad, clock, phases, labels, (5 * PS, 5 * PS, 5 * PS), centres)
+    assert heights == pytest.approx(np.full((4, 3), VDD / 6), abs=1e-9)
+    assert margins == pytest.approx(np.full((4, 3), VDD / 12), abs=1e-9)
+
+    # At the clock crossing the pad still holds the previous symbol
+    heights, _ = lane.decision_eyes(t, pad, clock, phases, labels, (0.0, 5 * PS, -5 * PS), centres)
+    assert heights[:, 0].max() < 0 and heights[:, 2].max() < 0
+    assert heights[:, 1] == pytest.approx(np.full(4, VDD / 6), abs=1e-9)
+
+    # A threshold 20 mV above its eye centre leaves that eye's margin 20 mV short
+    _, margins = lane.decision_eyes(t, pad, clock, phases, labels, (5 * PS,) * 3, centres + [0, 0.02, 0])
+    assert margins[:, 1] == pytest.approx(np.full(4, VDD / 12 - 0.02), abs=1e-9)
+
+
+def test_decision_eyes_need_every_phase_and_three_apertures():
+    t, pad, clock, phases, labels = late_pad()
+    centres = (LEVELS[1:] + LEVELS[:-1]) / 2
+    with pytest.raises(ValueError, match="phase 3"):
+        lane.decision_eyes(t, pad, clock, np.where(phases == 3, 2, phases), labels, (5 * PS,) * 3, centres)
+    with pytest.raises(ValueError):
+        lane.decision_eyes(t, pad, clock, phases, labels, (5 * PS,) * 2, centres)
+
+
+def test_lane_eye_is_read_after_the_clock_crossing():
+    t, waves, program = lane_record()
+    grid = lane.tx_grid(t, waves["txpad"], VDD, program)
+    plain, _, _ = lane.measure_lane(t, waves, VDD, program, grid, NO_APERTURE, RESOLUTION)
+
+    # The lossless lane's eye is widest at the clock crossing, so reading it 20 ps later costs height
+    late, notes, eye_grid = lane.measure_lane(t, waves, VDD, program, grid, (20 * PS,) * 3, RESOLUTION)
+    assert late["eye_height_mv"] < plain["eye_height_mv"] - 1
+    assert late["bit_errors"] == 0
+    # Sampling clock p crosses UI/2 + p UI after the receive pad's symbol grid, which lags the
+    # transmit pad's symbol 0 by the channel less the pad latency
+    expected = (CHANNEL + UI / 2 + np.arange(4) * UI - LATENCY * UI) % (200 * PS)
+    assert eye_grid["instants"] == pytest.approx(expected, abs=0.5 * PS)
+    assert any("margins" in note for note in notes)

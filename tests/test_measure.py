@@ -12,6 +12,7 @@ from akapam.measure import (
     pad_clock_phase,
     rlm,
     skew_duty,
+    threshold_margins,
     worst_eye_height,
 )
 from akapam.prbs import pam4_symbols, prbs7
@@ -219,6 +220,33 @@ def test_eye_width_closed_eye():
     v[(t > starts[40]) & (t < starts[41] + UI) & (v > 0.15)] -= 0.2
     width, _ = eye_width(t, v, starts, symbols, UI, 1 * PS)
     assert width == 0.0
+
+
+def test_eye_width_about_thresholds():
+    t, v, starts, symbols = pam4_record([0.0, 0.1, 0.2, 0.3], 20 * PS, 10 * PS)
+
+    # Centred thresholds: full-swing ramps cross 0.05 and 0.25 a sixth of the way in
+    width, _ = eye_width(t, v, starts, symbols, UI, 0.5 * PS, [0.05, 0.15, 0.25])
+    assert width == pytest.approx((UI - 20 * PS / 1.5) / UI, abs=0.01)
+
+    # The middle threshold 10 mV under level 2 leaves that eye open 9 ps from either boundary
+    width, _ = eye_width(t, v, starts, symbols, UI, 0.5 * PS, [0.05, 0.19, 0.25])
+    assert width == pytest.approx(32 * PS / UI, abs=0.01)
+    with pytest.raises(ValueError):
+        eye_width(t, v, starts, symbols, UI, 0.5 * PS, [0.05, 0.15])
+
+
+def test_threshold_margins_known_values():
+    values = np.array([0.00, 0.01, 0.10, 0.12, 0.20, 0.21, 0.30, 0.29])
+    symbols = np.array([0, 0, 1, 1, 2, 2, 3, 3])
+    margins = threshold_margins(values, symbols, [0.05, 0.13, 0.26])
+    assert margins == pytest.approx([0.04, 0.01, 0.03])
+    margins = threshold_margins(values, symbols, [0.11, 0.15, 0.25])
+    assert margins[0] == pytest.approx(-0.01)
+    with pytest.raises(ValueError):
+        threshold_margins(values, symbols[:-1], [0.05, 0.13, 0.26])
+    with pytest.raises(ValueError):
+        threshold_margins(values[symbols < 3], symbols[symbols < 3], [0.05, 0.13, 0.26])
 
 
 def test_eye_width_rejects_bad_input():

@@ -199,3 +199,55 @@ def test_victim_samples_refuse_terms_of_another_window():
     dq = skewed_pin()
     with pytest.raises(ValueError):
         model.victim_samples(dq, model.near_terms(dq, 0, 2), model.victim_steps(dq, 0, 70e-12, 1, 6))
+
+
+def test_decision_instants_and_apertures_between_taps():
+    instants = model.decision_instants([10e-12, 60e-12, 110e-12, 198e-12], [4e-12, 3e-12, 1e-12])
+    assert instants[0] == pytest.approx([14e-12, 13e-12, 11e-12])
+    assert instants[3] == pytest.approx([2e-12, 1e-12, 199e-12])
+    with pytest.raises(ValueError):
+        model.decision_instants([0, 1, 2, 3], [1e-12, 2e-12])
+    rows = [{"threshold": 0.58, "aperture": 2e-12, "offset": 0.2e-3},
+            {"threshold": 0.44, "aperture": 4e-12, "offset": 0.4e-3},
+            {"threshold": 0.51, "aperture": 3e-12, "offset": 0.3e-3}]
+    apertures, offsets = model.aperture_at(rows, [0.475, 0.58, 0.70])
+    assert apertures == pytest.approx([3.5e-12, 2e-12, 2e-12])
+    assert offsets == pytest.approx([0.35e-3, 0.2e-3, 0.2e-3])
+    with pytest.raises(ValueError):
+        model.aperture_at(rows[:1], [0.5])
+
+
+def test_heights_at_reads_each_eye_at_its_own_position():
+    taus = np.arange(5) * 10e-12
+    table = np.zeros((4, 5, 3))
+    table[:, :, 0] = np.arange(5) * 1e-3
+    table[:, :, 1] = 10e-3 - np.arange(5) * 1e-3
+    table[:, :, 2] = 5e-3
+    worst, per_eye = model.heights_at(table, taus, [(1, 20e-12)] * 4)
+    assert per_eye == pytest.approx([2e-3, 8e-3, 5e-3]) and worst == pytest.approx(2e-3)
+    worst, per_eye = model.heights_at(table, taus, [[(1, 40e-12), (1, 0.0), (2, 10e-12)]] * 4)
+    assert per_eye == pytest.approx([4e-3, 10e-3, 5e-3]) and worst == pytest.approx(4e-3)
+
+
+def test_lane_eye_reads_each_eye_after_its_aperture():
+    dq = ideal_pin(aggressor=True)
+    rng = np.random.default_rng(3)
+    symbols = rng.integers(0, 4, 200)
+    streams = [rng.integers(0, 4, 260), rng.integers(0, 4, 260)]
+    table = (np.array([0.0, 127.0]), np.array([[60e-12, 60e-12]] * 2), np.array([[60e-12, 60e-12]] * 2))
+    edges = np.array([15e-12, 65e-12, 115e-12, 165e-12])
+    thresholds = [model.tap_code((LEVELS[e] + LEVELS[e + 1]) / 2, VDD) for e in range(3)]
+
+    # The clocks sit 25 ps after the receive steps, so 25 ps later the middle eye reads the next step
+    height, _, errors = model.lane_eye(dq, edges, table, 10, 0, symbols, streams, 0.0, thresholds,
+                                       (0.0, 25e-12, 0.0))
+    assert height < 0.5 * (LEVELS[1] - LEVELS[0])
+    assert errors > 0
+    height, _, errors = model.lane_eye(dq, edges, table, 10, 0, symbols, streams, 0.0, thresholds,
+                                       (-10e-12, 10e-12, 0.0))
+    assert height == pytest.approx(LEVELS[1] - LEVELS[0], abs=1e-4) and errors == 0
+
+    # A slicer offset past half the level step moves its decisions
+    _, _, errors = model.lane_eye(dq, edges, table, 10, 0, symbols, streams, 0.0, thresholds,
+                                  (0.0, 0.0, 0.0), (0.0, 0.07, 0.0))
+    assert errors > 0

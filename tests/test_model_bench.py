@@ -138,7 +138,7 @@ def test_inputs_key_ignores_other_cells_and_comments_but_not_a_changed_model_cel
     model_bench, corner = key_corner(tmp_path, "* The cells of bench model\n" + model_cells(), monkeypatch, "m.spice")
     model_key = model_bench.inputs_key(corner)
     model_bench, corner = key_corner(tmp_path, "* The cells of bench lane\n" + model_cells(
-        ".subckt strongarm a b\nM1 a b a b nch\n.ends strongarm\n"), monkeypatch, "l.spice")
+        ".subckt lowpass a b\nM1 a b a b nch\n.ends lowpass\n"), monkeypatch, "l.spice")
     assert model_bench.inputs_key(corner) == model_key
     model_bench, corner = key_corner(tmp_path, model_cells(change="serializer"), monkeypatch, "f.spice")
     assert model_bench.inputs_key(corner) != model_key
@@ -146,3 +146,60 @@ def test_inputs_key_ignores_other_cells_and_comments_but_not_a_changed_model_cel
                                      monkeypatch, "g.spice")
     with pytest.raises(SystemExit):
         model_bench.inputs_key(corner)
+
+
+def trip_record(folder, flip_low=20, flip_high=12, vdd=0.7):
+    """A trip deck's waves: each comparator's q high until its flip decision, references ramping 0.1 mV a decision."""
+    clock, first = 1.6e-9, 0.8e-9
+    t = np.arange(0, 64e-9, 0.1e-9)
+    decision = np.floor((t - first) / clock).astype(int)
+    columns = {"time": t, "v(clk)": np.zeros(t.size)}
+    for key, flip in (("low", flip_low), ("high", flip_high)):
+        columns[f"v({key}_q)"] = np.where(decision < flip, vdd, 0.0)
+    columns["v(low_ref)"] = 0.378 + 4e-3 * t / 64e-9
+    columns["v(high_ref)"] = 0.618 + 4e-3 * t / 64e-9
+    folder.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[n][i]:.9g}" for n in names) for i in range(t.size)]
+    (folder / "detector_trip.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_comparator_figures_from_the_trip_deck(tmp_path):
+    model_bench = bench()
+    trip_record(tmp_path)
+    offsets, steps = model_bench.comparator_figures(tmp_path, 0.7)
+
+    # Flips between decisions 19 and 20 (low) and 11 and 12 (high); the reference starts 2 mV
+    # under the input and is 0.05 mV up at the first decision, then 0.1 mV a decision
+    assert offsets["low"] == pytest.approx(-2 + 0.05 + 0.1 * 19.5, abs=0.005)
+    assert offsets["high"] == pytest.approx(-2 + 0.05 + 0.1 * 11.5, abs=0.005)
+    assert steps["low"] == pytest.approx(0.1, abs=1e-3) and steps["high"] == pytest.approx(0.1, abs=1e-3)
+
+    trip_record(tmp_path, flip_low=0)
+    with pytest.raises(ValueError):
+        model_bench.comparator_figures(tmp_path, 0.7)
+
+
+def test_slicer_figures_without_their_runs_fail(tmp_path, monkeypatch):
+    model_bench, corner = key_corner(tmp_path, model_cells(), monkeypatch)
+    levels = np.zeros((8, 4, 2, 2))
+    for up in range(4):
+        levels[:, up, :, 0] = 0.7 * (3 + up) / 6
+        levels[:, up, :, 1] = 0.7 - (0.7 - levels[:, up, :, 0]) / 2
+    with pytest.raises(SystemExit, match="unreadable"):
+        model_bench.slicer_figures(corner, {"levels": levels})
+    trip_record(tmp_path / "comparator")
+    with pytest.raises(SystemExit, match="unreadable"):
+        model_bench.slicer_figures(corner, {"levels": levels})
+
+
+def test_aperture_stimulus_sweeps_every_threshold_pad(tmp_path, monkeypatch):
+    model_bench, corner = key_corner(tmp_path, model_cells(), monkeypatch)
+    text = model_bench.aperture_stimulus(corner, [20, 34, 48])
+    for name in ("pad_l_src", "pad_m_src", "pad_h_src", "ci_src", "cqb_src", "l5", "h0"):
+        assert re.search(rf"\b{name}\b", text), name
+    assert ".ic v(vrefm)=0.5359" in text
+    deck = (ROOT / "benches" / "model" / "aperture.sp").read_text()
+    driven_nets = driven(text)
+    for net in ("h5", "m0", "l3"):
+        assert net in driven_nets and re.search(rf"\b{net}\b", deck)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from akapam.slicer import (decision_errors, decisions, nearest_tap, peak_deviation,
-                           switched_capacitance, tap_voltage)
+from akapam.slicer import (SweepDecision, aperture_figures, decision_errors, decisions, flip_offset,
+                           nearest_tap, peak_deviation, sweep_decisions, switched_capacitance, tap_voltage,
+                           trip_point)
 from akapam.waves import crossings
 from script_loader import load_script
 
@@ -147,3 +148,120 @@ def test_ladder_nodes_without_ladder_lines_fails(log):
     bench = load_bench()
     with pytest.raises(bench.BenchError):
         bench.ladder_nodes(log)
+
+
+# Aperture sweep
+
+
+APERTURE = 4.2e-12
+SLICER_OFFSET = 0.8e-3
+THRESHOLD = 0.45
+SWING = 20e-3
+TAU = 2.5e-12
+
+
+def sweep_pad(offsets, first=200e-12, ui=50e-12, edge=12e-12):
+    """A pad toggling about THRESHOLD once a UI, crossing it offsets[k] after clock k."""
+    t = np.arange(0, first + (len(offsets) + 2) * ui, STEP)
+    clocks = first + ui * np.arange(len(offsets))
+    crossings_at = clocks + np.asarray(offsets)
+    width = edge / (2 * np.arctanh(0.8))
+    v = np.full(t.size, THRESHOLD - SWING)
+    for k, at in enumerate(crossings_at):
+        v += 2 * SWING * (1 if k % 2 == 0 else -1) * 0.5 * (1 + np.tanh((t - at) / width))
+    return t, v, clocks
+
+
+def sweep_record(aperture=APERTURE, offset=SLICER_OFFSET, flip_signs=False):
+    """Decisions of an ideal slicer that reads the pad at clock + aperture and trips at THRESHOLD + offset,
+    resolving in t0 - TAU ln(overdrive)."""
+    offsets = -8e-12 + 0.5e-12 * np.arange(48)
+    t, v, clocks = sweep_pad(offsets)
+    found = []
+    for k, clock in enumerate(clocks):
+        overdrive = np.interp(clock + aperture, t, v) - THRESHOLD - offset
+        sign = 1 if overdrive > 0 else -1
+        delay = 20e-12 - TAU * np.log(abs(overdrive) / 0.1)
+        found.append(SweepDecision(clock, offsets[k], 1 if k % 2 == 0 else -1, -sign if flip_signs else sign, delay))
+    return t, v, found
+
+
+def test_flip_offset_midway_and_refined():
+    offsets = np.arange(-4, 5) * 1e-12
+    new = offsets < 1.3e-12
+    flip, half, wrong = flip_offset(offsets, new)
+    assert flip == pytest.approx(1.5e-12) and half == pytest.approx(0.5e-12) and wrong == 0
+    delays = 20e-12 - TAU * np.log(np.abs(offsets - 1.3e-12) / 1e-12)
+    flip, _, _ = flip_offset(offsets, new, delays)
+    assert flip == pytest.approx(1.3e-12, abs=0.02e-12)
+
+
+def test_flip_offset_needs_both_sides():
+    offsets = np.arange(-4, 5) * 1e-12
+    with pytest.raises(ValueError, match="bracket"):
+        flip_offset(offsets, offsets < 3.5e-12)
+    with pytest.raises(ValueError, match="bracket"):
+        flip_offset(offsets, offsets > 0)
+    with pytest.raises(ValueError):
+        flip_offset(offsets[:3], [True, True, False])
+
+
+def test_aperture_figures_find_aperture_and_offset():
+    t, v, found = sweep_record()
+    figures = aperture_figures(t, v, THRESHOLD, found, 80e-12)
+    assert figures["aperture"] == pytest.approx(APERTURE, abs=0.1e-12)
+    assert figures["offset"] == pytest.approx(SLICER_OFFSET, abs=0.3e-3)
+    assert figures["wrong"] == 0 and figures["slow"] == 0
+    # half a 1 ps step either side of the flip on a pad of about 3 mV/ps
+    assert 0.5e-3 < figures["resolution"] < 3e-3
+
+
+def test_aperture_figures_keep_the_offset_sign_and_the_aperture_apart():
+    t, v, found = sweep_record(aperture=1.0e-12, offset=-SLICER_OFFSET)
+    figures = aperture_figures(t, v, THRESHOLD, found, 80e-12)
+    assert figures["aperture"] == pytest.approx(1.0e-12, abs=0.1e-12)
+    assert figures["offset"] == pytest.approx(-SLICER_OFFSET, abs=0.3e-3)
+
+
+def test_aperture_figures_reject_swapped_outputs():
+    t, v, found = sweep_record(flip_signs=True)
+    with pytest.raises(ValueError, match="bracket"):
+        aperture_figures(t, v, THRESHOLD, found, 80e-12)
+
+
+def test_aperture_figures_flag_slow_decisions():
+    t, v, found = sweep_record()
+    figures = aperture_figures(t, v, THRESHOLD, found, 30e-12)
+    assert figures["slow"] > 0 and figures["resolution"] > 1e-3
+
+
+def test_sweep_decisions_pair_clock_and_pad():
+    offsets = np.array([-3e-12, 2e-12, 6e-12, -1e-12])
+    t, v, clocks = sweep_pad(offsets)
+    clk = np.zeros(t.size)
+    outp = np.zeros(t.size)
+    outn = np.zeros(t.size)
+    for k, clock in enumerate(clocks):
+        clk = np.maximum(clk, ramp(t, clock - 6e-12, 12e-12) - ramp(t, clock + 19e-12, 12e-12))
+        winner = outp if k % 2 == 0 else outn
+        winner[:] = np.maximum(winner, ramp(t, clock + 30e-12, 5e-12) - ramp(t, clock + 40e-12, 5e-12))
+    found = sweep_decisions(t, clk, outp, outn, v, THRESHOLD, VDD, 25e-12 + 20e-12)
+    assert [d.offset for d in found] == pytest.approx(offsets, abs=0.1e-12)
+    assert [d.direction for d in found] == [1, -1, 1, -1]
+    assert [d.sign for d in found] == [1, -1, 1, -1]
+    assert [d.delay for d in found] == pytest.approx([32.5e-12] * 4, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        sweep_decisions(t, clk, outp, outn, np.zeros(t.size), THRESHOLD, VDD, 45e-12)
+
+
+def test_trip_point_and_its_step():
+    references = 0.378 + 0.1e-3 * np.arange(40)
+    decisions = references < 0.3802
+    level, step = trip_point(references, decisions)
+    assert level == pytest.approx(0.38015, abs=1e-6) and step == pytest.approx(0.1e-3)
+    with pytest.raises(ValueError):
+        trip_point(references, ~decisions)
+    twice = decisions.copy()
+    twice[30] = True
+    with pytest.raises(ValueError):
+        trip_point(references, twice)
