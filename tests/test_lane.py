@@ -427,13 +427,17 @@ def test_lane_with_a_dead_slicer_counts_its_errors():
     t, waves, program = lane_record()
     waves["q2h"] = np.zeros(t.size)
     grid = lane.tx_grid(t, waves["txpad"], VDD, program)
-    figures, _, _ = lane.measure_lane(t, waves, VDD, program, grid, NO_APERTURE, RESOLUTION)
+    figures, notes, _ = lane.measure_lane(t, waves, VDD, program, grid, NO_APERTURE, RESOLUTION)
     sent = program.symbols()[slice(*program.sections["prbs"])]
 
     # Every symbol 3 at phase 2 reads as 2, one lsb error each; phase 2 takes pad UI 2 of 4
     pad_ui = np.arange(sent.size) + program.sections["prbs"][0] + LATENCY
     phase_two = sent[pad_ui % 4 == 2]
     assert figures["bit_errors"] == np.count_nonzero(phase_two == 3)
+
+    # The pad's eyes are wide open, so the errors are flagged as the slicers' own
+    assert any("bits wrong although every eye is open" in note for note in notes)
+    assert any(note.startswith("symbols decided wrong by phase: 0 0 ") for note in notes)
 
 
 # Smooth bench sources

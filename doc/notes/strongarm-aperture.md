@@ -1,0 +1,80 @@
+# StrongARM aperture: where each slicer decides
+
+The untrimmed StrongARM has no tail reset, so before each evaluation its tail floats to a
+voltage set by the input common mode. A slicer on the low threshold starts with a lower tail
+and a weaker pair, and it decides on the pad several picoseconds after its clock crosses
+mid-swing. A slicer on the high threshold decides about a picosecond after it. Reading the eye
+at the clock crossing (or one instant for all three slicers of a phase) puts the decision in
+the wrong place, so both the model and the lane now read each eye at its own slicer's
+decision instant: the clock's mid-swing crossing plus that slicer's aperture.
+
+## How the aperture is found
+
+The model bench runs a short block run, `benches/model/aperture.sp`, at its corner. The lane
+bench runs the same steps. The deck holds one reference ladder, one sampling clock buffer
+driven by the four bench clocks (50 ohm, 12 ps edges, loaded with the other pins' slicer clocks
+as in `rx_slice`), and twelve slicers with their SR latches. The ladder is set to the three taps
+nearest the eye centres of the receive pad's DC levels, de-emphasis off. Each threshold gets
+its own pad of 150 fF behind 20 ohm (the line's 40 ohm in parallel with the 40 ohm
+termination), which swings 20 mV either side of the tap with 12 ps edges and crosses it once a
+UI. A copy of each pad without slicers gives the pad voltage without kickback, as the model has
+it.
+
+Each crossing is placed 0.5 ps later against its slicer clock than the one before, so the four
+slicers of a threshold see 56 crossing offsets between about -10 and +17 ps, rising and falling
+in turn. For every decision we measure the offset of the free pad's crossing from the slicer
+clock's mid-swing crossing. A slicer whose decision instant falls after the pad crossing decides
+the new symbol and one whose instant falls before it decides the old symbol, so the offset at
+which the decisions flip is the aperture. A slicer with offset `o` on a pad of slope `S` flips
+at `a - o/S` on rising crossings and `a + o/S` on falling ones, so the mean of the two flips is
+the aperture `a` and half their difference times `S` is the offset. The flip between the two
+decisions either side of it is placed where the regeneration law (resolve time `t0 - tau ln
+|offset - flip|`) fits them best, which places it within a few tenths of a picosecond from a 1 ps
+step per direction. The resolution is the largest pad overdrive at the decision instant that the sweep
+does not show resolved within 80 ps. Every decision resolved, so it is bounded by half the
+step times the pad slope (about 1.5 mV). The run takes about 40 CPU seconds at ss.
+
+The model interpolates aperture and offset linearly between the three swept taps at the
+thresholds it picks. Its picks, its PRBS eye and its 1e-12 eye all use the decision instants,
+and a tap is chosen that far below the eye centre as the slicer's nominal offset. The offset is
+that of the untrimmed cell without mismatch, since the offset trim is not merged yet. Its
+random part (4.3 mV sigma for the 24-fin pair) is not in the model.
+
+| corner | tap (mV) | aperture (ps) | offset (mV) | resolution (mV) | slowest decision (ps) |
+|---|---|---|---|---|---|
+| tt | 15 (432) | 3.48 | +0.32 | under 1.5 | 25.2 |
+| tt | 35 (541) | 2.37 | +0.36 | under 1.5 | 26.3 |
+| tt | 54 (645) | 1.22 | +0.28 | under 1.5 | 33.5 |
+| ss | 15 (410) | 4.60 | +0.32 | under 1.5 | 39.6 |
+| ss | 35 (514) | 3.19 | +0.29 | under 1.5 | 36.9 |
+| ss | 54 (613) | 1.41 | +0.12 | under 1.5 | 40.0 |
+| ff | 15 (454) | 2.64 | +0.41 | under 1.5 | 19.5 |
+| ff | 35 (568) | 1.76 | +0.46 | under 1.5 | 20.8 |
+| ff | 54 (678) | 1.04 | +0.40 | under 1.5 | 23.7 |
+
+At ss the three slicers of one phase decide 3.2 ps apart, so no strobe code puts all three at
+their eye centres. With the apertures in, the model's 1e-12 eye at ss is -3.5 mV (the last CI
+run, without them, gave -1.8 mV), with strobe 82 and thresholds 19, 33 and 47.
+
+## Comparator
+
+The detector's comparator figures in the plant file come from the detector bench's trip deck
+(`benches/detector_trip.sp`), run by the model bench at its corner. The deck ramps the reference
+0.1 mV a decision past inputs of 0.38 and 0.62 V. At ss both comparators flip exactly halfway
+through the ramp (offset 0.000 mV), and the plant takes the mean of the two trip points as the
+comparator's offset. A deterministic transient shows no noise, so the plant's noise figure is
+the resolution the deck shows, the 0.1 mV ramp step across which each comparator flips cleanly.
+
+## Limits of the run
+
+Each pad carries four slicers where the receive pad carries twelve, so the kickback in the run
+is a third of the lane's. Kickback lands mostly after the decision and the aperture is read
+against the free pad, so this moves the aperture little, but the lane's own pad carries it. The
+deck integrates with the lane deck's 2 ps maximum step. The figures are schematic, with no
+mismatch and no noise.
+
+## Runs
+
+The ss figures are from `signoff sim signoff/akapam.toml model --corner ss` on commit 65cc373
+(schematic). The tt and ff rows are the same deck and stimulus run by hand at those corners'
+settings, at the same commit, with the taps the ss run used.
