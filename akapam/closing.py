@@ -98,6 +98,19 @@ def aggressor_streams(program, reference, phase, first_launch=lane.FIRST_LAUNCH)
     return [lane.prbs7_symbols(total + 64, seed=seed)[skip:] for seed in (0x35, 0x4A)]
 
 
+def model_frame_instants(lane_instants, offsets, shifts):
+    """The lane's sampling instants, seconds after its transmit pad's crossing grid, in the model's
+    frame, whose transmit pad crosses mid-level offsets[(rising, k)] + shifts[k] after reference + k UI."""
+    try:
+        frame = np.mean([np.mean([offsets[(rising, k)] for rising in (True, False)]) + shifts[k] for k in range(4)])
+    except (KeyError, IndexError, TypeError) as error:
+        raise ValueError(f"transmit offsets incomplete: {error!r}") from None
+    instants = np.asarray(lane_instants, dtype=float)
+    if instants.shape != (4,) or not np.all(np.isfinite(instants)) or not np.isfinite(frame):
+        raise ValueError(f"four finite lane instants and offsets are needed, got {instants}")
+    return (instants + frame) % eye.CYCLE
+
+
 def model_lane_eye(dq, clock_edges, table, strobe, code, program, streams, phase, section="prbs",
                    apertures=(0.0, 0.0, 0.0), thresholds=None, instants=None):
     """Deterministic eye height (V) and width (UI) of the model on one section of the lane's program,

@@ -111,7 +111,9 @@ def agreement(outcome, program, figures, lane_instants=None):
     log("model sampling instants (ps after the reference) " + " ".join(f"{x * 1e12:.1f}" for x in own))
     if lane_instants is None:
         return
-    log("lane sampling instants (ps after its pad symbol 0) " + " ".join(f"{x * 1e12:.1f}" for x in lane_instants))
+    lane_instants = closing.model_frame_instants(lane_instants, built["dq_offsets"], dq.shifts)
+    log("lane sampling instants in the model's frame (ps after the reference) "
+        + " ".join(f"{x * 1e12:.1f}" for x in lane_instants))
     there, there_width = closing.model_lane_eye(*arguments, apertures=picks["apertures"], thresholds=thresholds,
                                                 instants=lane_instants)
     log(f"model eye at its own instants {height * 1e3:.1f} mV, {width:.3f} UI; at the lane's instants "

@@ -1,5 +1,6 @@
 import json
 
+import numpy as np
 import pytest
 
 from akapam import closing, lane
@@ -119,3 +120,16 @@ def test_neighbour_streams_skip_the_symbols_already_sent():
 def test_neighbour_streams_before_the_launch_raise():
     with pytest.raises(ValueError):
         closing.aggressor_streams(lane.lane_program(), lane.FIRST_LAUNCH - 2 * lane.UI, 0.0)
+
+
+def test_model_frame_instants_add_the_mean_transmit_crossing():
+    offsets = {(rising, k): (1e-12 if rising else 3e-12) + k * 1e-12 for rising in (True, False) for k in range(4)}
+    shifts = np.array([2e-12, 0.0, -1e-12, -1e-12])
+    # mean crossing 2 + 1.5 ps, shifts 0 on average
+    instants = closing.model_frame_instants([10e-12, 60e-12, 110e-12, 198e-12], offsets, shifts)
+    assert instants == pytest.approx(np.array([13.5, 63.5, 113.5, 1.5]) * 1e-12)
+    del offsets[(False, 2)]
+    with pytest.raises(ValueError):
+        closing.model_frame_instants([10e-12, 60e-12, 110e-12, 160e-12], offsets, shifts)
+    with pytest.raises(ValueError):
+        closing.model_frame_instants([10e-12, 60e-12, 110e-12], {}, shifts)
