@@ -274,7 +274,7 @@ def comparator_figures(folder, vdd):
     sys.path.insert(0, str(ROOT / "benches"))
     import detector
 
-    names = ["v(clk)"] + [f"v({key}_q)" for key in detector.TRIP_INPUTS] + [f"v({key}_ref)" for key in detector.TRIP_INPUTS]
+    names = ["v(clk)"] + [f"v({key}_{node})" for node in ("q", "ref") for key in detector.TRIP_INPUTS]
     t, columns = read_wrdata(folder / "detector_trip.txt", names)
     rises = detector.FIRST_RISE + detector.CLOCK * np.arange(detector.TRIP_DECISIONS)
     offsets, steps = {}, {}
@@ -893,8 +893,8 @@ def bench(corner, simulate=True):
         "apertures_ps": [round(float(a) * 1e12, 3) for a in picks["apertures"]],
         "slicer_offsets_mv": [round(float(o) * 1e3, 3) for o in picks["slicer_offsets"]],
         "slicer_sweep": [{"tap": row["tap"], "aperture_ps": round(row["aperture"] * 1e12, 3),
-                          "offset_mv": round(row["offset"] * 1e3, 3), "resolution_mv": round(row["resolution"] * 1e3, 3)}
-                         for row in built["slicer"]],
+                          "offset_mv": round(row["offset"] * 1e3, 3),
+                          "resolution_mv": round(row["resolution"] * 1e3, 3)} for row in built["slicer"]],
         "comparator": built["comparator"],
     }
     prbs = prbs_eye(built, picks)

@@ -27,12 +27,12 @@ clock's mid-swing crossing. A slicer whose decision instant falls after the pad 
 the new symbol and one whose instant falls before it decides the old symbol, so the offset at
 which the decisions flip is the aperture. A slicer with offset `o` on a pad of slope `S` flips
 at `a - o/S` on rising crossings and `a + o/S` on falling ones, so the mean of the two flips is
-the aperture `a` and half their difference times `S` is the offset. The flip between the two
-decisions either side of it is placed where the regeneration law (resolve time `t0 - tau ln
-|offset - flip|`) fits them best, which places it within a few tenths of a picosecond from a 1 ps
-step per direction. The resolution is the largest pad overdrive at the decision instant that the sweep
-does not show resolved within 80 ps. Every decision resolved, so it is bounded by half the
-step times the pad slope (about 1.5 mV). The run takes about 40 CPU seconds at ss.
+the aperture `a` and half their difference times `S` is the offset. Each flip is placed where
+the regeneration law (resolve time `t0 - tau ln |offset - flip|`) best fits the two decisions
+either side of it, which finds it within a few tenths of a picosecond although the sweep steps
+1 ps per direction. The resolution is the largest pad overdrive at the decision instant that
+the sweep does not show resolved within 80 ps. Every decision resolved, so it is bounded by half
+the step times the pad slope (about 1.5 mV). The run takes about 40 CPU seconds at ss.
 
 The model interpolates aperture and offset linearly between the three swept taps at the
 thresholds it picks. Its picks, its PRBS eye and its 1e-12 eye all use the decision instants,
@@ -52,9 +52,39 @@ random part (4.3 mV sigma for the 24-fin pair) is not in the model.
 | ff | 35 (568) | 1.76 | +0.46 | under 1.5 | 20.8 |
 | ff | 54 (678) | 1.04 | +0.40 | under 1.5 | 23.7 |
 
-At ss the three slicers of one phase decide 3.2 ps apart, so no strobe code puts all three at
-their eye centres. With the apertures in, the model's 1e-12 eye at ss is -3.5 mV (the last CI
+At ss the low and high slicers of one phase decide 2.3 ps apart at the picked taps (3.2 ps
+across the swept ones), so no strobe code puts all three at their eye centres. With the apertures in, the model's 1e-12 eye at ss is -3.5 mV (the last CI
 run, without them, gave -1.8 mV), with strobe 82 and thresholds 19, 33 and 47.
+
+## The lane at ss
+
+With every eye read at its decision instant, the ss lane decided 1 of 416 bits wrong, where the
+earlier ss lanes, whose model put the decisions at the clock crossings, gave 11 to 14. Its rows were an eye height of 23.0 mV
+(phase 2, low eye) and a width of 0.335 UI about the taps in use (19, 33 and 47, which the
+ladder gave as 431.2, 504.0 and 576.7 mV). The apertures at those taps were 4.32, 3.33 and 2.06 ps.
+
+| phase | heights, low/mid/high eye (mV) | margins about the thresholds (mV) |
+|---|---|---|
+| 0 | 37.0, 44.2, 46.9 | 9.0, 19.1, 22.8 |
+| 1 | 36.2, 42.9, 41.4 | 12.3, 19.3, 14.7 |
+| 2 | 23.0, 31.2, 34.9 | 1.0, 14.0, 9.9 |
+| 3 | 39.9, 37.4, 44.7 | 12.2, 17.8, 20.0 |
+
+The wrong bit is a symbol 0 in the sequence 3 1 3 0 3, read as 1 by the low slicer of phase 2.
+At that slicer's decision instant the pad was 1.0 mV under its threshold and rising at 3.4 mV/ps
+into the next symbol. This is the lane's smallest margin, and it is under the slicer's
+resolution bound of 1.5 mV and inside the aperture's few tenths of a picosecond, so no eye open
+by more than the resolution was decided wrong. Three things leave that margin so small:
+
+- Phase 2 decides late. The sampling clocks were 49.0, 53.0, 46.2 and 51.8 ps apart, so phase 2
+  sits 3 ps late (the receive clock's quadrature error of design review finding 37), and its
+  low slicer decides 6 ps after the lane's eye centre.
+- The low threshold sits two taps under the lane's low eye centre (the lane's centres are taps
+  21, 33 and 46), since the model placed that eye lower.
+- The model's single-UI symbol 0 in that sequence falls 33 mV under the threshold, where the
+  lane's falls only 14 mV. Aligned on their transmit pads, the two receive pads cross mid-level
+  within 0.4 to 1.2 ps of each other and differ by 4.7 mV rms over the PRBS, so the model's
+  eye error is in its single-UI pulses at ss, not in its timing (design review finding 35).
 
 ## Comparator
 
@@ -68,8 +98,8 @@ the resolution the deck shows, the 0.1 mV ramp step across which each comparator
 ## Limits of the run
 
 Each pad carries four slicers where the receive pad carries twelve, so the kickback in the run
-is a third of the lane's. Kickback lands mostly after the decision and the aperture is read
-against the free pad, so this moves the aperture little, but the lane's own pad carries it. The
+is a third of the lane's. The aperture is read against the free pad, so kickback enters it only
+through the slicer's own input, but the lane's pad carries the kickback of all twelve. The
 deck integrates with the lane deck's 2 ps maximum step. The figures are schematic, with no
 mismatch and no noise.
 
