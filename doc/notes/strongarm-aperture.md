@@ -86,6 +86,12 @@ by more than the resolution was decided wrong. Three things leave that margin so
   within 0.4 to 1.2 ps of each other and differ by 4.7 mV rms over the PRBS, so the model's
   eye error is in its single-UI pulses at ss, not in its timing (design review finding 35).
 
+The lane bench also reads the model's eye at the lane's own sampling instants, moved into the
+model's frame by the model's mean transmit crossing. At ss the model's eye on the lane's symbols
+is 41.1 mV and 0.419 UI at its own instants and 42.2 mV and 0.419 UI at the lane's, whose clocks
+fall 0.3 to 2.3 ps later. Against the lane's 23.0 mV, the timing part of the height agreement is
+4.5 % and the waveform part 83.0 %, so the agreement rows are set by the model's waveform.
+
 ## Comparator
 
 The detector's comparator figures in the plant file come from the detector bench's trip deck
@@ -105,6 +111,10 @@ mismatch and no noise.
 
 ## Runs
 
-The ss figures are from `signoff sim signoff/akapam.toml model --corner ss` on commit 65cc373
-(schematic). The tt and ff rows are the same deck and stimulus run by hand at those corners'
-settings, at the same commit, with the taps the ss run used.
+The ss aperture figures are from `signoff sim signoff/akapam.toml model --corner ss` on commit
+65cc373 (schematic); the lane bench's own block run at ss gave the same figures. The tt and ff
+rows are the same deck and stimulus run by hand at those corners' settings, at the same commit,
+with the taps the ss run used. The lane figures are from `signoff sim signoff/akapam.toml lane
+--corner ss` on commits 65cc373 and 6261517 (schematic, the same rows from both), and the
+comparison of the two receive pads and the wrong bit's waveform were read from the first run's
+saved waves.
