@@ -89,7 +89,7 @@ by more than the resolution was decided wrong. Three things leave that margin so
 The lane bench also reads the model's eye at the lane's own sampling instants, moved into the
 model's frame by the model's mean transmit crossing. At ss the model's eye on the lane's symbols
 is 41.1 mV and 0.419 UI at its own instants and 42.2 mV and 0.419 UI at the lane's, whose clocks
-fall 0.3 to 2.3 ps later. Against the lane's 23.0 mV, the timing part of the height agreement is
+fall 1.0 to 2.3 ps later. Against the lane's 23.0 mV, the timing part of the height agreement is
 4.5 % and the waveform part 83.0 %, so the agreement rows are set by the model's waveform.
 
 ## Comparator
