@@ -404,6 +404,27 @@ def path_delays(table, strobe):
                      np.interp(strobe, codes, rising[:, 1]), np.interp(strobe, codes, falling[:, 1])])
 
 
+def strobe_window(table, centre, copies, resolution_ps, top=127):
+    """Strobe codes for the receive clock run: `copies` codes evenly spaced around `centre`.
+
+    The spacing is the whole number of codes nearest `resolution_ps` of path delay on the
+    coarse table, at least one, and the window is moved inside 0..top rather than cut.
+    """
+    codes, rising, falling = table
+    if copies < 2 or not resolution_ps > 0:
+        raise ValueError(f"a window needs two codes or more and a positive resolution, got {copies}, {resolution_ps}")
+    if not 0 <= centre <= top:
+        raise ValueError(f"centre code {centre} is outside 0..{top}")
+    span = codes[-1] - codes[0]
+    slopes = [(rows[-1, p] - rows[0, p]) / span for rows in (rising, falling) for p in range(2)]
+    slope = float(np.mean(slopes)) * 1e12
+    if not slope > 0:
+        raise ValueError(f"the coarse table's delay falls with code ({slope:.3f} ps a code)")
+    spacing = max(1, min(int(round(resolution_ps / slope)), top // (copies - 1)))
+    first = int(np.clip(centre - (copies // 2) * spacing, 0, top - (copies - 1) * spacing))
+    return [first + n * spacing for n in range(copies)]
+
+
 def sampling_instants(clock_edges, table, strobe):
     """Decision instant of each slicer phase, seconds after the reference modulo one cycle.
 

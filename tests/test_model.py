@@ -199,3 +199,30 @@ def test_victim_samples_refuse_terms_of_another_window():
     dq = skewed_pin()
     with pytest.raises(ValueError):
         model.victim_samples(dq, model.near_terms(dq, 0, 2), model.victim_steps(dq, 0, 70e-12, 1, 6))
+
+
+def strobe_table(ps_per_code):
+    codes = np.array([0.0, 32, 64, 96, 127])
+    rising = np.stack([260e-12 + codes * ps_per_code * 1e-12] * 2, axis=1)
+    return codes, rising, rising - 3e-12
+
+
+def test_strobe_window_spaces_codes_by_delay_and_stays_in_range():
+    assert model.strobe_window(strobe_table(0.9), 87, 7, 2.0) == [81, 83, 85, 87, 89, 91, 93]
+    assert model.strobe_window(strobe_table(0.6), 87, 7, 2.0) == [78, 81, 84, 87, 90, 93, 96]
+    assert model.strobe_window(strobe_table(3.0), 87, 7, 2.0) == [84, 85, 86, 87, 88, 89, 90]
+    assert model.strobe_window(strobe_table(0.9), 125, 7, 2.0) == [115, 117, 119, 121, 123, 125, 127]
+    assert model.strobe_window(strobe_table(0.9), 1, 7, 2.0) == [0, 2, 4, 6, 8, 10, 12]
+    assert model.strobe_window(strobe_table(0.01), 64, 7, 2.0) == [1, 22, 43, 64, 85, 106, 127]
+
+
+def test_strobe_window_refuses_a_falling_table_or_a_code_out_of_range():
+    codes, rising, falling = strobe_table(0.9)
+    with pytest.raises(ValueError):
+        model.strobe_window((codes, rising[::-1], falling[::-1]), 64, 7, 2.0)
+    with pytest.raises(ValueError):
+        model.strobe_window(strobe_table(0.9), 128, 7, 2.0)
+    with pytest.raises(ValueError):
+        model.strobe_window(strobe_table(0.9), 64, 1, 2.0)
+    with pytest.raises(ValueError):
+        model.strobe_window(strobe_table(0.9), 64, 7, 0.0)

@@ -138,7 +138,7 @@ def test_inputs_key_ignores_other_cells_and_comments_but_not_a_changed_model_cel
     model_bench, corner = key_corner(tmp_path, "* The cells of bench model\n" + model_cells(), monkeypatch, "m.spice")
     model_key = model_bench.inputs_key(corner)
     model_bench, corner = key_corner(tmp_path, "* The cells of bench lane\n" + model_cells(
-        ".subckt strongarm a b\nM1 a b a b nch\n.ends strongarm\n"), monkeypatch, "l.spice")
+        ".subckt lowpass a b\nM1 a b a b nch\n.ends lowpass\n"), monkeypatch, "l.spice")
     assert model_bench.inputs_key(corner) == model_key
     model_bench, corner = key_corner(tmp_path, model_cells(change="serializer"), monkeypatch, "f.spice")
     assert model_bench.inputs_key(corner) != model_key
@@ -146,3 +146,87 @@ def test_inputs_key_ignores_other_cells_and_comments_but_not_a_changed_model_cel
                                      monkeypatch, "g.spice")
     with pytest.raises(SystemExit):
         model_bench.inputs_key(corner)
+
+
+def levels_table():
+    levels = np.zeros((8, 4, 2, 2))
+    for up in range(4):
+        levels[:, up, :, 0] = 0.7 * (3 + up) / 6
+        levels[:, up, :, 1] = 0.7 - (0.7 - 0.7 * (3 + up) / 6) * 0.8
+    return levels
+
+
+def deck_nets(deck, prefix):
+    """Nets of every instance line in a deck whose instance name starts with prefix."""
+    text = (ROOT / "benches" / "model" / deck).read_text().replace("\n+", " ")
+    return [line.split()[1:-1] for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_prbs_stimulus_drives_the_transmitter_ladder_and_slicer_clocks():
+    model_bench = bench()
+    stimulus = model_bench.prbs_stimulus(Corner(), 2, [51, 32, 32, 12], levels_table(), 30e-12)
+    inside = {"0", "txpad", "bus", "clk1g25", "vdd_tx"}
+    assert not transmitter_ports("dq_prbs.sp") - driven(stimulus) - inside
+    ladder = set(deck_nets("dq_prbs.sp", "Xladder")[0][:18])
+    assert not ladder - driven(stimulus)
+    clocks = {words[2] for words in deck_nets("dq_prbs.sp", "Xsa")}
+    assert clocks == {"sck0", "sck1", "sck2", "sck3"} and not clocks - driven(stimulus)
+    assert len(deck_nets("dq_prbs.sp", "Xsa")) == 12 and len(deck_nets("dq_prbs.sp", "Xsr")) == 12
+    # de-emphasis register written to the PRBS code, 2 = de1 only
+    finals = {words[0]: words[-1] for words in (l.split() for l in stimulus.splitlines()) if words}
+    assert finals["Vde1"] != "0)" and finals["Vde0"] == "0)" and finals["Vde2"] == "0)"
+
+
+def test_prbs_thresholds_sit_between_the_receive_levels():
+    model_bench = bench()
+    thresholds = model_bench.eye_thresholds(levels_table(), 2, 0.7)
+    receive = levels_table()[2, :, 0, 1]
+    for u, tap in enumerate(thresholds):
+        assert receive[u] < 0.7 * (0.5 + tap / 128) < receive[u + 1]
+
+
+def test_window_stimulus_gives_every_copy_its_own_code_and_holds_1010():
+    model_bench = bench()
+    window = [81, 83, 85, 87, 89, 91, 93]
+    stimulus = model_bench.window_stimulus(Corner(), 0, [55, 32, 30, 8], [19, 33, 48], window)
+    copies = deck_nets("rx_clock.sp", "Xstrobe_")
+    assert len(copies) == model_bench.WINDOW_COPIES == len(window)
+    sources = {words[1]: words for words in (l.split() for l in stimulus.splitlines()) if words and words[0][0] == "V"}
+    for nets, code in zip(copies, window):
+        bits = nets[2:9]
+        assert set(bits) <= set(sources)
+        value = sum(1 << (6 - n) for n, net in enumerate(bits) if not sources[net][-1].startswith("0)"))
+        assert value == code
+    for slot in range(4):
+        assert sources[f"p{slot}_src"][4:] == sources[f"p{slot}_src"][4:6] + sources[f"p{slot}_src"][6:]
+        assert float(sources[f"p{slot}_src"][-1].rstrip(")")) == (0.7 if slot % 2 == 0 else 0.0)
+    inside = {"0", "txpad", "bus", "clk1g25", "vdd_tx"}
+    assert not transmitter_ports("rx_clock.sp") - driven(stimulus) - inside
+    assert "xstrobe_w6.g_seg5" in stimulus and "v(vrefm)" in stimulus
+
+
+def test_receive_mid_symbol_is_half_a_ui_after_the_crossings(tmp_path):
+    model_bench = bench()
+    t = np.arange(0, 4.2e-9, 0.5e-12)
+    crossing = 13e-12
+    phase = ((t - crossing) % 200e-12) / 200e-12
+    v = 0.5 + 0.1 * np.sign(np.sin(2 * np.pi * phase)) * np.minimum(1, np.abs(np.sin(2 * np.pi * phase)) * 20)
+    (tmp_path / "dq_pad.txt").write_text("time rxpad\n" + "\n".join(f"{a:.6e} {b:.6e}" for a, b in zip(t, v)))
+    assert model_bench.receive_mid_symbol(tmp_path) == pytest.approx(crossing + 25e-12, abs=0.3e-12)
+    (tmp_path / "dq_pad.txt").write_text("time rxpad\n0 0.5\n1e-9 nan\n")
+    with pytest.raises(ValueError):
+        model_bench.receive_mid_symbol(tmp_path)
+
+
+def test_missing_or_garbled_receive_clock_run_stops_the_bench(tmp_path):
+    model_bench = bench()
+
+    class Folder:
+        folder = tmp_path
+        vdd = 0.7
+    (tmp_path / "rx_clock").mkdir()
+    with pytest.raises(SystemExit, match="receive clock run"):
+        model_bench.receive_clock_window(Folder(), {}, [81, 83], {"thresholds": [19, 33, 48]})
+    (tmp_path / "rx_clock" / "rx_clock.txt").write_text("time rxpad full_w0\n0 0.1 0.2\n1e-9 0.3 0.4\n")
+    with pytest.raises(SystemExit, match="receive clock run"):
+        model_bench.receive_clock_window(Folder(), {}, [81, 83], {"thresholds": [19, 33, 48]})
