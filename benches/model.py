@@ -266,10 +266,11 @@ def run_deck(corner, name, stimulus=None):
         (folder / "stimulus.inc").write_text(stimulus)
     start = time.time()
     try:
-        text = spice.run((DECKS / f"{name}.sp").read_text(), folder, name)
+        (folder / f"{name}.sp").write_text((DECKS / f"{name}.sp").read_text())
+        text, cpu = spice.run_deck(folder / f"{name}.sp", folder, name)
     except spice.SimulationError as error:
         raise SystemExit(f"model: {error}")
-    log(f"{name}: {time.time() - start:.0f} s, ngspice analysis {analysis_seconds(text):.1f} s")
+    log(f"{name}: {time.time() - start:.0f} s, {cpu:.0f} CPU s, ngspice analysis {analysis_seconds(text):.1f} s")
     return folder
 
 

@@ -1,0 +1,43 @@
+# Model: transmit and receive pads on a PRBS
+
+The model's pad responses come from full-swing steps held 5 UI, and until now it was checked
+only on those same steps. A 1-UI pulse or a one-level step was never compared, although the ss
+transmitter does not settle within a UI.
+
+**Check.** The `dq_prbs` block run sends the first 48 symbols of the lane's own PRBS-7 through
+the DQ transmitter at the run codes, de-emphasis 2, into the coupled channel, the receive
+termination and the receiver's twelve StrongARM slicers with their reference ladder (taps at
+the middles between the receive levels) and four 5 GHz clocks rising at the step run's
+receive mid-symbol. The model bench builds both pads from the model and compares them with the
+run half a UI after each symbol's own mid-level crossing, from symbol 4 on. The log gives the
+rms and worst error (model less run) by the step into the symbol in levels, and the worst
+symbol pair.
+
+**Found at ss.** The model bench at ss, schematic:
+
+| step into the symbol (levels) | -3 | -2 | -1 | 0 | +1 | +2 | +3 | all |
+|---|---|---|---|---|---|---|---|---|
+| transmit pad, rms / worst (mV) | 30.7 / -38.1 | 23.9 / -27.6 | 13.1 / -17.8 | 10.0 / -18.5 | 13.0 / +24.8 | 17.1 / +25.3 | 27.0 / +37.3 | 19.2 / 38.1 |
+| receive pad, rms / worst (mV) | 8.8 / -12.3 | 7.6 / -10.9 | 5.2 / -8.7 | 5.0 / -8.6 | 4.8 / +8.0 | 3.8 / +7.8 | 4.7 / +7.6 | 5.8 / 12.3 |
+
+On the step stream the receive pad had agreed within 3.2 mV rms and 8.1 mV worst at
+mid-symbol (de-emphasis 0).
+
+**Cause.** The transmit error follows the step size and its sign: the model over-states every
+step. Each transmit step shape is read up to 24 ps past its crossing and held flat after it, at
+the settled level of the level table. The ss pad is at 90 % of its DC step 25 ps after the
+crossing, 92 % at 50 ps and 95 % at 100 ps (step run), so at mid-symbol the model is about a
+tenth of the step too far. At the receive pad the channel hides most of it, but the error still
+peaks 5 to 10 ps after mid-symbol (10.7 mV rms), where the 1-UI pulses have their extremes, and
+the model's pulses overshoot the run's by up to 16 mV there.
+
+The slicers are not the cause. The same deck run by hand without the slicers and ladder gives a
+receive pad within 0.8 mV rms and 2.5 mV worst of the one with them (kickback about -0.9 mV on
+average 5 to 10 ps after each clock edge), and the model's receive error without them is
+5.7 mV rms and 11.9 mV worst.
+
+**Fix.** None yet in the model. The transmitter's output resistance has to enter the channel
+model, so that the pad's slow approach to its level comes from the line's load and not from a
+flat step. The PRBS check stays in the model bench as the measure of that change.
+
+**Cost.** 160 CPU s at ss, of which the slicers and ladder are about 74 s (86 s without them).
