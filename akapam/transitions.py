@@ -53,17 +53,18 @@ def summary(table, scale=1e3):
                      for key, (_, rms, worst) in table.items())
 
 
-def mid_symbol_errors(pin, symbols, code, t, v, first, stop):
-    """The model pin's pad against a run's at each symbol's middle, symbols first on until `stop`.
+def mid_symbol_errors(pin, symbols, code, t, v, first, stop, last=None):
+    """The model pin's pad against a run's at the middle of symbols first to last (excluded, all
+    by default) that lie before `stop`.
 
     The symbol stream starts at pin.reference; a symbol's middle is half a UI after the pin's own
     mid-level crossing. Returns the symbol indices and the errors (model less run, volts), and
-    raises ValueError if fewer than eight symbols end before `stop` or the run ends first.
+    raises ValueError if fewer than eight symbols lie before `stop` or the run starts too late.
     """
     t, v = waveform(t, v, "run")
     symbols = np.asarray(symbols, dtype=int)
     middle = receive_crossing(pin) + eye.UI / 2
-    index = np.arange(first, symbols.size)
+    index = np.arange(first, symbols.size if last is None else last)
     times = pin.reference + index * eye.UI + middle
     keep = times < min(stop, t[-1])
     index, times = index[keep], times[keep]

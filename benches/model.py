@@ -49,13 +49,11 @@ CLOCK_RUN_START = 0.6e-9
 CLOCK_PATTERN_WRITE = 1.5e-9
 STROBE_CODES = (0, 32, 64, 96, 127)
 # PRBS run: the lane's own PRBS-7 from its first symbol, de-emphasis at the code the picks have
-# taken at every corner so far. Symbols from PRBS_FIRST on are compared, up to PRBS_STOP (the
-# deck's stop less the time the last slicer decision needs).
+# taken at every corner so far, compared from symbol PRBS_FIRST to the end of the run
 PRBS_WORDS = 3
 PRBS_DEEMPHASIS = 2
 PRBS_WRITE = 0.2e-9
 PRBS_FIRST = 4
-PRBS_STOP = 4.45e-9
 # Receive clock run: seven copies of the path, about 2 ps of path delay apart, around the
 # strobe code picked on the five-code table
 WINDOW_COPIES = 7
@@ -389,7 +387,7 @@ def chain_probes(tag):
     return names + [f"sck{p}_{tag}" for p in range(4)]
 
 
-def path_delays_of(t, waves, pad, tag, vdd, settle):
+def traced_path_delays(t, waves, pad, tag, vdd, settle):
     """Pad-to-slicer-clock delay of phases 0..3 of one path, each slicer clock edge after
     `settle` traced back stage by stage to the pad crossing that made it."""
     middle = (pad[t > settle].max() + pad[t > settle].min()) / 2
@@ -418,7 +416,7 @@ def strobe_paths(folder, vdd):
     codes, rising, falling = [], [], []
     for code in STROBE_CODES:
         try:
-            delays = path_delays_of(t, waves, waves[f"pad_c{code}"], f"c{code}", vdd, 1.3e-9)
+            delays = traced_path_delays(t, waves, waves[f"pad_c{code}"], f"c{code}", vdd, 1.3e-9)
         except ValueError as error:
             log(f"strobe code {code}: {error}; the table ends below it")
             break
@@ -440,7 +438,7 @@ def window_paths(folder, strobes, vdd):
     rising, falling = [], []
     for index, code in enumerate(strobes):
         try:
-            delays = path_delays_of(t, waves, waves["rxpad"], f"w{index}", vdd, WINDOW_SETTLE)
+            delays = traced_path_delays(t, waves, waves["rxpad"], f"w{index}", vdd, WINDOW_SETTLE)
         except ValueError as error:
             raise ValueError(f"strobe code {code}: {error}") from None
         rising.append([delays[0], delays[2]])
@@ -929,9 +927,10 @@ def receive_check(corner, built):
 def prbs_check(corner, built):
     """The model's transmit and receive pads against the PRBS run's, at mid-symbol, by transition.
 
-    The bus holds the first word before its launch, so the pad sends it once ahead of the stream
-    and the model is given it too. Returns, for each pad, the compared symbols of the stream,
-    the errors (model less run), and their tables by step and by symbol pair.
+    The bus holds the first word before its launch and the last one after the stream, so the pad
+    sends them once more at either end and the model is given them too. Returns, for each pad,
+    the compared symbols of the stream, the errors (model less run), and their tables by step
+    and by symbol pair.
     """
     levels = built["levels"]
     reference, _, grid, data, emphasis = dq_responses(corner.folder / "dq_pad", levels)
@@ -939,7 +938,7 @@ def prbs_check(corner, built):
     receive = copy.copy(built["dq"])
     receive.shifts = np.zeros(4)
     sent = prbs_symbols_sent()
-    symbols = np.concatenate([sent[:16], sent])
+    symbols = np.concatenate([sent[:16], sent, sent[-16:]])
     results = {}
     try:
         t, waves = read_wrdata(corner.folder / "dq_prbs" / "dq_prbs.txt", ["txpad", "rxpad"])
@@ -947,7 +946,7 @@ def prbs_check(corner, built):
             pin = copy.copy(pin)
             pin.reference = reference - 16 * blocks.UI
             index, errors = transitions.mid_symbol_errors(pin, symbols, PRBS_DEEMPHASIS, t, wave, 16 + PRBS_FIRST,
-                                                          PRBS_STOP)
+                                                          t[-1], 16 + sent.size)
             results[name] = (index - 16, errors, transitions.by_step(symbols, index, errors),
                              transitions.by_pair(symbols, index, errors))
     except (ValueError, OSError) as error:

@@ -97,3 +97,10 @@ def test_mid_symbol_errors_fail_on_a_short_or_garbled_run():
     v[100] = np.nan
     with pytest.raises(ValueError):
         transitions.mid_symbol_errors(pin, SYMBOLS, 0, t, v, 1, t[-1])
+
+
+def test_mid_symbol_errors_stop_at_the_last_index_given():
+    pin = ideal_pin()
+    t, v = run_with_bump(pin, SYMBOLS, 0.0, 3)
+    index, _ = transitions.mid_symbol_errors(pin, SYMBOLS, 0, t, v, 2, t[-1], 12)
+    assert index.tolist() == list(range(2, 12))

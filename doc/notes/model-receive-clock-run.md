@@ -1,0 +1,41 @@
+# Model: the receive clock path from the clock lane's own pad
+
+The model's decision instants used to come from the `strobe` block run alone: the receive clock
+path fed an exact 50 % clock from a 40 ohm source, the clock receiver against a fixed 0.75 VDD
+reference, five strobe codes, and straight lines between them. The lane's clock pad has the
+clock lane's own duty and edges at the logic's codes, the receiver compares against the ladder's
+middle tap, and the strobe line steps by whole thermometer segments, so neither the pad nor the
+interpolation was the lane's.
+
+**Run.** The five-code table now only picks a first strobe code. The `rx_clock` block run then
+sends 1010 from the clock lane (`ck_slice` at the codes and trim the logic found on the plant)
+through its channel into the receive clock pad with its termination, and seven copies of the
+receive clock path hang on that pad, each at its own strobe code. Every clock receiver takes the
+middle tap of a reference ladder set to the first pick's thresholds. The codes are spaced by the
+whole number of codes nearest 2 ps of path delay on the five-code table (2 codes at ss, 3 at tt
+and ff) and centred on the first pick, moved inside 0 to 127 near the ends. The clock lane's
+receive edges and the path delays then both come from this run, and the final pick chooses only
+among the seven codes. The log lists the codes covered, and a pick at either end of them is
+logged too.
+
+Each copy's receiver input loads the pad, so the pad carries six receivers more than in the
+lane, a few fF on its 150 fF. Its edges came out within 0.7 ps of the clock-lane pad run moved
+to the logic's codes (ss).
+
+**Figures at ss** (model bench, schematic, commit 6c958f0). Strobe codes covered 81 to 93 in
+steps of 2, around the first pick 87. Path delays of phases 0 to 3, pad to slicer clock:
+
+| strobe | receive clock run (ps) | five-code table (ps) |
+|---|---|---|
+| 81 | 334.03 331.67 334.30 332.00 | 333.39 330.58 333.38 330.57 |
+| 87 | 339.32 337.02 339.62 337.38 | 338.81 336.00 338.79 335.99 |
+| 93 | 345.09 342.75 345.39 343.06 | 344.22 341.42 344.21 341.41 |
+
+The paths are 0.4 to 1.7 ps longer than the table gave, the falling ones more. The sampling
+clocks at the final pick (strobe 85) are spaced 46.45, 52.77, 48.66 and 52.12 ps, against 46.97,
+52.75, 47.91 and 52.37 ps from the table. The ss lane of the CI run of commit 3fb5585 logged
+48.8, 52.6, 46.6 and 51.9 ps at strobe 87, the same pattern with I and IB swapped by the
+divider's start-up phase. The final pick moved from 87 to 85 and the model's PRBS-7 eye at the
+picks from 39.4 to 38.3 mV.
+
+**Cost.** 138 to 158 CPU s at ss, after the logic, besides the 92 to 102 s of the five-code run.
