@@ -13,15 +13,19 @@ run half a UI after each symbol's own mid-level crossing, from symbol 4 on. The 
 rms and worst error (model less run) by the step into the symbol in levels, and the worst
 symbol pair.
 
-**Found at ss.** The model bench at ss, schematic:
+**Found.** The model bench, schematic, at ss on commit 076efcc and at tt on commit 4584398
+(whose model was not yet given the word the bus repeats after the stream, which moves only the
+last symbol):
 
 | step into the symbol (levels) | -3 | -2 | -1 | 0 | +1 | +2 | +3 | all |
 |---|---|---|---|---|---|---|---|---|
-| transmit pad, rms / worst (mV) | 30.7 / -38.1 | 23.9 / -27.6 | 13.1 / -17.8 | 10.0 / -18.5 | 13.0 / +24.8 | 17.1 / +25.3 | 27.0 / +37.3 | 19.2 / 38.1 |
-| receive pad, rms / worst (mV) | 8.8 / -12.3 | 7.6 / -10.9 | 5.2 / -8.7 | 5.0 / -8.6 | 4.8 / +8.0 | 3.8 / +7.8 | 4.7 / +7.6 | 5.8 / 12.3 |
+| ss transmit pad, rms / worst (mV) | 30.7 / -38.1 | 23.9 / -27.6 | 13.1 / -17.8 | 10.0 / -18.5 | 13.6 / +24.8 | 17.1 / +25.3 | 27.0 / +37.3 | 19.3 / 38.1 |
+| ss receive pad, rms / worst (mV) | 8.8 / -12.3 | 7.6 / -10.9 | 5.2 / -8.7 | 5.0 / -8.6 | 5.7 / +8.0 | 3.8 / +7.8 | 4.7 / +7.6 | 5.9 / 12.3 |
+| tt transmit pad, rms / worst (mV) | 14.9 / -26.3 | 10.9 / -22.8 | 8.5 / -18.0 | 6.5 / -14.5 | 5.7 / +10.3 | 9.1 / -11.7 | 10.6 / +18.1 | 9.4 / 26.3 |
+| tt receive pad, rms / worst (mV) | 6.2 / -8.4 | 5.4 / -6.8 | 3.1 / -5.6 | 5.1 / -10.4 | 4.6 / +7.7 | 3.2 / +5.8 | 3.4 / +5.1 | 4.6 / 10.4 |
 
-On the step stream the receive pad had agreed within 3.2 mV rms and 8.1 mV worst at
-mid-symbol (de-emphasis 0).
+On the step stream the receive pad had agreed within 3.2 mV rms and 8.1 mV worst at ss and
+3.3 and 8.8 mV at tt, at mid-symbol with de-emphasis 0.
 
 **Cause.** The transmit error follows the step size and its sign: the model over-states every
 step. Each transmit step shape is read up to 24 ps past its crossing and held flat after it, at
@@ -33,11 +37,12 @@ the model's pulses overshoot the run's by up to 16 mV there.
 
 The slicers are not the cause. The same deck run by hand without the slicers and ladder gives a
 receive pad within 0.8 mV rms and 2.5 mV worst of the one with them (kickback about -0.9 mV on
-average 5 to 10 ps after each clock edge), and the model's receive error without them is
-5.7 mV rms and 11.9 mV worst.
+average 5 to 10 ps after each clock edge). Compared the same way, the model's receive error is
+5.8 mV rms and 12.3 mV worst with them and 5.7 and 11.9 mV without.
 
 **Fix.** None yet in the model. The transmitter's output resistance has to enter the channel
 model, so that the pad's slow approach to its level comes from the line's load and not from a
 flat step. The PRBS check stays in the model bench as the measure of that change.
 
-**Cost.** 160 CPU s at ss, of which the slicers and ladder are about 74 s (86 s without them).
+**Cost.** 180 CPU s at ss and 181 s at tt in those runs. By hand at ss the deck took 160 s with
+the slicers and ladder and 86 s without them.

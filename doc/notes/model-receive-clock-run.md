@@ -19,23 +19,34 @@ among the seven codes. The log lists the codes covered, and a pick at either end
 logged too.
 
 Each copy's receiver input loads the pad, so the pad carries six receivers more than in the
-lane, a few fF on its 150 fF. Its edges came out within 0.7 ps of the clock-lane pad run moved
-to the logic's codes (ss).
+lane, a few fF on its 150 fF. Its edges came out within 0.7 ps at ss and 0.1 ps at tt of the
+clock-lane pad run moved to the logic's codes.
 
-**Figures at ss** (model bench, schematic, commit 6c958f0). Strobe codes covered 81 to 93 in
-steps of 2, around the first pick 87. Path delays of phases 0 to 3, pad to slicer clock:
+**Figures** (model bench, schematic, ss on commit 076efcc, tt on commit 4584398). At ss the
+first pick was 87 and the run covered 81 to 93 in steps of 2; at tt the first pick was 125 and
+the run covered 109 to 127 in steps of 3. Path delays of phases 0 to 3, pad to slicer clock:
 
-| strobe | receive clock run (ps) | five-code table (ps) |
+| corner, strobe | receive clock run (ps) | five-code table (ps) |
 |---|---|---|
-| 81 | 334.03 331.67 334.30 332.00 | 333.39 330.58 333.38 330.57 |
-| 87 | 339.32 337.02 339.62 337.38 | 338.81 336.00 338.79 335.99 |
-| 93 | 345.09 342.75 345.39 343.06 | 344.22 341.42 344.21 341.41 |
+| ss, 81 | 334.03 331.67 334.30 332.00 | 333.39 330.58 333.38 330.57 |
+| ss, 87 | 339.32 337.02 339.62 337.38 | 338.81 336.00 338.79 335.99 |
+| ss, 93 | 345.09 342.75 345.39 343.06 | 344.22 341.42 344.21 341.41 |
+| tt, 109 | 275.07 275.26 275.24 275.55 | 275.67 276.21 275.67 276.22 |
+| tt, 118 | 281.16 281.49 281.34 281.69 | 282.04 282.69 282.04 282.69 |
+| tt, 127 | 287.95 288.37 288.10 288.53 | 288.41 289.16 288.41 289.16 |
 
-The paths are 0.4 to 1.7 ps longer than the table gave, the falling ones more. The sampling
-clocks at the final pick (strobe 85) are spaced 46.45, 52.77, 48.66 and 52.12 ps, against 46.97,
-52.75, 47.91 and 52.37 ps from the table. The ss lane of the CI run of commit 3fb5585 logged
-48.8, 52.6, 46.6 and 51.9 ps at strobe 87, the same pattern with I and IB swapped by the
-divider's start-up phase. The final pick moved from 87 to 85 and the model's PRBS-7 eye at the
-picks from 39.4 to 38.3 mV.
+At ss the paths are 0.4 to 1.7 ps longer than the table gave, at tt 0.3 to 1.2 ps shorter, the
+falling ones moving more at both corners. The sampling clocks at the final pick are spaced:
 
-**Cost.** 138 to 158 CPU s at ss, after the logic, besides the 92 to 102 s of the five-code run.
+| corner | final pick | receive clock run (ps) | five-code table (ps) |
+|---|---|---|---|
+| ss | 85 | 46.45 52.77 48.66 52.12 | 46.97 52.75 47.91 52.37 |
+| tt | 124 | 49.91 49.49 51.08 49.52 | 50.39 48.96 51.36 49.29 |
+
+The ss lane of the CI run of commit 3fb5585 logged 48.8, 52.6, 46.6 and 51.9 ps at strobe 87,
+the same pattern with I and IB swapped by the divider's start-up phase. The final pick moved
+from 87 to 85 at ss and from 125 to 124 at tt. At ss the model's PRBS-7 eye at the picks went
+from 39.4 mV (commit f70b6c3) to 38.3 mV.
+
+**Cost.** 162 CPU s at ss and 169 s at tt, after the logic, besides the 85 to 91 s of the five-
+code run.
