@@ -19,12 +19,13 @@ among the seven codes. The log lists the codes covered, and a pick at either end
 logged too.
 
 Each copy's receiver input loads the pad, so the pad carries six receivers more than in the
-lane, a few fF on its 150 fF. Its edges came out within 0.7 ps at ss and 0.1 ps at tt of the
-clock-lane pad run moved to the logic's codes.
+lane, a few fF on its 150 fF. Its edges came out within 0.7 ps at ss and 0.2 ps at tt and ff of
+the clock-lane pad run moved to the logic's codes.
 
-**Figures** (model bench, schematic, ss on commit 076efcc, tt on commit 4584398). At ss the
-first pick was 87 and the run covered 81 to 93 in steps of 2; at tt the first pick was 125 and
-the run covered 109 to 127 in steps of 3. Path delays of phases 0 to 3, pad to slicer clock:
+**Figures** (model bench, schematic, ss and ff on commit 076efcc, tt on commit 4584398). At ss
+the first pick was 87 and the run covered 81 to 93 in steps of 2; at tt and ff the first picks
+were 125 and 124 and the run covered 109 to 127 in steps of 3. Path delays of phases 0 to 3, pad
+to slicer clock:
 
 | corner, strobe | receive clock run (ps) | five-code table (ps) |
 |---|---|---|
@@ -34,19 +35,23 @@ the run covered 109 to 127 in steps of 3. Path delays of phases 0 to 3, pad to s
 | tt, 109 | 275.07 275.26 275.24 275.55 | 275.67 276.21 275.67 276.22 |
 | tt, 118 | 281.16 281.49 281.34 281.69 | 282.04 282.69 282.04 282.69 |
 | tt, 127 | 287.95 288.37 288.10 288.53 | 288.41 289.16 288.41 289.16 |
+| ff, 109 | 222.67 224.34 222.73 224.73 | 223.71 226.56 223.71 226.56 |
+| ff, 127 | 233.66 235.41 233.85 235.64 | 234.29 237.45 234.29 237.45 |
 
-At ss the paths are 0.4 to 1.7 ps longer than the table gave, at tt 0.3 to 1.2 ps shorter, the
-falling ones moving more at both corners. The sampling clocks at the final pick are spaced:
+At ss the paths are 0.4 to 1.7 ps longer than the table gave, at tt 0.3 to 1.2 ps and at ff 0.3
+to 2.4 ps shorter, the falling ones moving more at every corner. The sampling clocks at the
+final pick are spaced:
 
 | corner | final pick | receive clock run (ps) | five-code table (ps) |
 |---|---|---|---|
 | ss | 85 | 46.45 52.77 48.66 52.12 | 46.97 52.75 47.91 52.37 |
 | tt | 124 | 49.91 49.49 51.08 49.52 | 50.39 48.96 51.36 49.29 |
+| ff | 127 | 51.63 47.94 52.95 47.49 | 53.29 46.08 54.51 46.12 |
 
 The ss lane of the CI run of commit 3fb5585 logged 48.8, 52.6, 46.6 and 51.9 ps at strobe 87,
 the same pattern with I and IB swapped by the divider's start-up phase. The final pick moved
-from 87 to 85 at ss and from 125 to 124 at tt. At ss the model's PRBS-7 eye at the picks went
-from 39.4 mV (commit f70b6c3) to 38.3 mV.
+from 87 to 85 at ss, from 125 to 124 at tt and from 124 to 127 at ff, the top of the strobe
+range. At ss the model's PRBS-7 eye at the picks went from 39.4 mV (commit f70b6c3) to 38.3 mV.
 
-**Cost.** 162 CPU s at ss and 169 s at tt, after the logic, besides the 85 to 91 s of the five-
-code run.
+**Cost.** 162, 169 and 182 CPU s at ss, tt and ff, after the logic, besides the 85 to 98 s of
+the five-code run.
