@@ -28,14 +28,16 @@ only the last symbol):
 On the step stream the receive pad had agreed within 3.2 mV rms and 8.1 mV worst at ss and 3.3
 and 8.8 mV at tt and 5.8 and 13.1 mV at ff, at mid-symbol with de-emphasis 0.
 
-**Cause.** The transmit error follows the step size and its sign: the model over-states every
-step. Each transmit step shape is read up to 24 ps past its crossing and held flat after it, at
-the settled level of the level table. The ss pad is at 90 % of its DC step 25 ps after the
-crossing, 92 % at 50 ps and 95 % at 100 ps (step run), so at mid-symbol the model is about a
+**Cause.** At ss the transmit error follows the step size and its sign: the model over-states
+every step. Each transmit step shape is read up to 24 ps past its crossing and held flat after
+it, at the settled level of the level table. The ss pad is at 90 % of its DC step 25 ps after
+the crossing, 92 % at 50 ps and 95 % at 100 ps (step run), so at mid-symbol the model is about a
 tenth of the step too far. At the receive pad the channel hides most of it, but the error still
 peaks 5 to 10 ps after mid-symbol (10.7 mV rms), where the 1-UI pulses have their extremes, and
-the model's pulses overshoot the run's by up to 16 mV there. At ff the sign turns: the pad
-overshoots its level at mid-symbol, so the model's flat step now falls short of it.
+the model's pulses overshoot the run's by up to 20 mV there. At ff the sign turns. There the pad
+passes its DC level within 100 ps of a step (1.04 to 1.10 of the step at 100 ps, 1.11 to 1.14 at
+200 ps), so the slow part that the flat step leaves out now adds to the level rather than
+lagging it.
 
 The slicers are not the cause. The same deck run by hand without the slicers and ladder gives a
 receive pad within 0.8 mV rms and 2.5 mV worst of the one with them (kickback about -0.9 mV on
@@ -46,5 +48,5 @@ average 5 to 10 ps after each clock edge). Compared the same way, the model's re
 model, so that the pad's slow approach to its level comes from the line's load and not from a
 flat step. The PRBS check stays in the model bench as the measure of that change.
 
-**Cost.** 180, 181 and 209 CPU s at ss, tt and ff in those runs. By hand at ss the deck took 160
-s with the slicers and ladder and 86 s without them.
+**Cost.** 180, 181 and 209 CPU s at ss, tt and ff in those runs. Run by hand at ss, the deck
+took 160 CPU s with the slicers and ladder and 86 s without them.
