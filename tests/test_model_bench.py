@@ -296,8 +296,11 @@ def test_window_stimulus_gives_every_copy_its_own_code_and_holds_1010():
     model_bench = bench()
     window = [81, 83, 85, 87, 89, 91, 93]
     stimulus = model_bench.window_stimulus(Corner(), 0, [55, 32, 30, 8], [19, 33, 48], window)
-    copies = deck_nets("rx_clock.sp", "Xstrobe_")
+    copies = deck_nets("rx_clock.sp", "Xretime_")
     assert len(copies) == model_bench.WINDOW_COPIES == len(window)
+    # the line takes each copy's code from its retiming flops
+    for retime, line in zip(copies, deck_nets("rx_clock.sp", "Xstrobe_")):
+        assert line[2:9] == retime[9:16]
     sources = {words[1]: words for words in (l.split() for l in stimulus.splitlines()) if words and words[0][0] == "V"}
     for nets, code in zip(copies, window):
         bits = nets[2:9]
