@@ -803,7 +803,13 @@ def pick(built, settings, strobes=None):
 
 
 def block_runs(corner, simulate=True):
-    """Delay lines and levels first; the transmitter runs then take codes at the picked trim."""
+    """Delay lines and levels first; the transmitter runs then take codes at the picked trim.
+
+    Returns the PRBS check run, which goes on beside the logic and the model, since no pick waits
+    on it (None when nothing is simulated).
+    """
+    checks = ThreadPoolExecutor(1)
+    prbs = None
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         jobs = []
         if simulate:
@@ -815,20 +821,25 @@ def block_runs(corner, simulate=True):
         (corner.folder / "run_codes.json").write_text(json.dumps({"trim": trim, "codes": codes}) + "\n")
         log(f"transmitter runs at trim {trim}, codes {codes}")
         if simulate:
-            jobs.append(pool.submit(transmitter_runs, corner, trim, codes))
+            steps = pool.submit(run_deck, corner, "dq_pad", transmitter_stimulus(
+                corner, blocks.step_symbols(), trim, codes, DEEMPHASIS_WRITE))
+            jobs.append(steps)
             jobs.append(pool.submit(run_deck, corner, "ck_pad", clock_lane_stimulus(corner, trim, codes)))
             jobs.append(pool.submit(run_deck, corner, "strobe", strobe_stimulus(corner)))
+            prbs = checks.submit(prbs_run, corner, trim, codes, steps)
             jobs[0].result()
             taps = sweep_taps(level_table(corner.folder / "levels", corner.vdd), corner.vdd)
             jobs.append(pool.submit(run_deck, corner, "aperture", aperture_stimulus(corner, taps)))
             jobs.append(pool.submit(comparator_run, corner))
         for job in jobs:
             job.result()
+    checks.shutdown(wait=False)
+    return prbs
 
 
-def transmitter_runs(corner, trim, codes):
-    """The DQ step stream, then the PRBS run, whose slicer clocks sit at the step run's mid-symbol."""
-    run_deck(corner, "dq_pad", transmitter_stimulus(corner, blocks.step_symbols(), trim, codes, DEEMPHASIS_WRITE))
+def prbs_run(corner, trim, codes, steps):
+    """The PRBS run, once the step run has given the receive pad's mid-symbol for its slicer clocks."""
+    steps.result()
     levels = level_table(corner.folder / "levels", corner.vdd)
     try:
         mid_symbol = receive_mid_symbol(corner.folder / "dq_pad")
@@ -853,7 +864,7 @@ def bench(corner, simulate=True):
     """Block runs, plant file, the logic on the plant and the model at the logic's codes."""
     log(f"model at {corner.name}, {corner.vdd} V, bench clocks {corner.duty * 100:.1f} % duty, "
         f"Q {corner.skew_ps:g} ps late")
-    block_runs(corner, simulate)
+    prbs_job = block_runs(corner, simulate)
     steps = {"block runs": cpu_seconds()}
 
     try:
@@ -900,12 +911,6 @@ def bench(corner, simulate=True):
     for code, name, (first, last), error in receive_check(corner, built):
         log(f"model against the DQ block run's receive pad, de-emphasis {code}, symbols {first} to {last}, "
             f"{name}: {error[0] * 1e3:.1f} mV rms, {error[1] * 1e3:.1f} mV worst")
-    for name, (index, errors, by_step, by_pair) in prbs_check(corner, built).items():
-        worst_pair = max(by_pair, key=lambda key: by_pair[key][1])
-        log(f"model against the PRBS run's {name} pad, de-emphasis {PRBS_DEEMPHASIS}, symbols {index[0]} to "
-            f"{index[-1]}, mid-symbol, all {np.sqrt(np.mean(errors**2)) * 1e3:.1f} mV rms, "
-            f"{np.abs(errors).max() * 1e3:.1f} mV worst; by step in levels (mV rms/worst): "
-            + transitions.summary(by_step) + f"; worst pair {worst_pair}: {by_pair[worst_pair][1] * 1e3:.1f} mV rms")
     codes, rising, falling = built["strobe"]
     log("strobe path, pad to slicer clock (ps) at codes " + ", ".join(f"{c:.0f}" for c in codes) + ": "
         + "; ".join(f"{r[0] * 1e12:.1f} {f[0] * 1e12:.1f}" for r, f in zip(rising, falling)))
@@ -937,6 +942,16 @@ def bench(corner, simulate=True):
         log(f"the receive clock run's middle tap {coarse['thresholds'][1]} is not the picked {picks['thresholds'][1]}")
     log("apertures at the picked taps (ps) " + " ".join(f"{a * 1e12:.2f}" for a in picks["apertures"])
         + ", slicer offsets (mV) " + " ".join(f"{o * 1e3:.2f}" for o in picks["slicer_offsets"]))
+
+    # the PRBS check has run beside the logic and the receive clock run
+    if prbs_job is not None:
+        prbs_job.result()
+    for name, (index, errors, by_step, by_pair) in prbs_check(corner, built).items():
+        worst_pair = max(by_pair, key=lambda key: by_pair[key][1])
+        log(f"model against the PRBS run's {name} pad, de-emphasis {PRBS_DEEMPHASIS}, symbols {index[0]} to "
+            f"{index[-1]}, mid-symbol, all {np.sqrt(np.mean(errors**2)) * 1e3:.1f} mV rms, "
+            f"{np.abs(errors).max() * 1e3:.1f} mV worst; by step in levels (mV rms/worst): "
+            + transitions.summary(by_step) + f"; worst pair {worst_pair}: {by_pair[worst_pair][1] * 1e3:.1f} mV rms")
 
     _, ck_noisy, _, _ = model.statistical_eye(built["clock"], [0], [0.0], settings)
     log(f"clock lane as a PAM-4 transmitter (no neighbours): best height at 1e-12 "
