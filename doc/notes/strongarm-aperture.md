@@ -1,24 +1,23 @@
 # StrongARM aperture: where each slicer decides
 
 The untrimmed StrongARM has no tail reset, so before each evaluation its tail floats to a
-voltage set by the input common mode. A slicer on the low threshold starts with a lower tail
-and a weaker pair, and it decides on the pad several picoseconds after its clock crosses
-mid-swing. A slicer on the high threshold decides about a picosecond after it. Reading the eye
-at the clock crossing (or one instant for all three slicers of a phase) puts the decision in
-the wrong place, so both the model and the lane now read each eye at its own slicer's
-decision instant: the clock's mid-swing crossing plus that slicer's aperture.
+voltage set by the input common mode. A slicer on the low threshold starts with a lower tail and
+a weaker pair, and it decides on the pad several picoseconds after its clock crosses mid-swing.
+A slicer on the high threshold decides about a picosecond after it. Reading the eye at the clock
+crossing (or one instant for all three slicers of a phase) puts the decision in the wrong place,
+so both the model and the lane now read each eye at its own slicer's decision instant: the
+clock's mid-swing crossing plus that slicer's aperture.
 
 ## How the aperture is found
 
 The model bench runs a short block run, `benches/model/aperture.sp`, at its corner. The lane
-bench runs the same steps. The deck holds one reference ladder, one sampling clock buffer
-driven by the four bench clocks (50 ohm, 12 ps edges, loaded with the other pins' slicer clocks
-as in `rx_slice`), and twelve slicers with their SR latches. The ladder is set to the three taps
-nearest the eye centres of the receive pad's DC levels, de-emphasis off. Each threshold gets
-its own pad of 150 fF behind 20 ohm (the line's 40 ohm in parallel with the 40 ohm
-termination), which swings 20 mV either side of the tap with 12 ps edges and crosses it once a
-UI. A copy of each pad without slicers gives the pad voltage without kickback, as the model has
-it.
+bench runs the same steps. The deck holds one reference ladder, one sampling clock buffer driven
+by the four bench clocks (50 ohm, 12 ps edges, loaded with the other pins' slicer clocks as in
+`rx_slice`), and twelve slicers with their SR latches. The ladder is set to the three taps
+nearest the eye centres of the receive pad's DC levels, de-emphasis off. Each threshold gets its
+own pad of 150 fF behind 20 ohm (the line's 40 ohm in parallel with the 40 ohm termination),
+which swings 20 mV either side of the tap with 12 ps edges and crosses it once a UI. A copy of
+each pad without slicers gives the pad voltage without kickback, as the model has it.
 
 Each crossing is placed 0.5 ps later against its slicer clock than the one before, so the four
 slicers of a threshold see 56 crossing offsets between about -10 and +17 ps, rising and falling
@@ -29,39 +28,42 @@ which the decisions flip is the aperture. A slicer with offset `o` on a pad of s
 at `a - o/S` on rising crossings and `a + o/S` on falling ones, so the mean of the two flips is
 the aperture `a` and half their difference times `S` is the offset. Each flip is placed where
 the regeneration law (resolve time `t0 - tau ln |offset - flip|`) best fits the two decisions
-either side of it, which finds it within a few tenths of a picosecond although the sweep steps
-1 ps per direction. The resolution is the largest pad overdrive at the decision instant that
-the sweep does not show resolved within 80 ps. Every decision resolved, so it is bounded by half
-the step times the pad slope (about 1.5 mV). The run takes about 40 CPU seconds at ss.
+either side of it, which finds it within a few tenths of a picosecond although the sweep steps 1
+ps per direction. The resolution is the largest pad overdrive at the decision instant that the
+sweep does not show resolved within 80 ps. Every decision resolved, so it is bounded by half the
+step times the pad slope (about 1.5 mV). The run takes about 40 CPU seconds at ss.
 
 The model interpolates aperture and offset linearly between the three swept taps at the
 thresholds it picks. Its picks, its PRBS eye and its 1e-12 eye all use the decision instants,
 and a tap is chosen that far below the eye centre as the slicer's nominal offset. The offset is
-that of the untrimmed cell without mismatch, since the offset trim is not merged yet. Its
-random part (4.3 mV sigma for the 24-fin pair) is not in the model.
+that of the untrimmed cell without mismatch, since the offset trim is not merged yet. Its random
+part (4.3 mV sigma for the 24-fin pair) is not in the model.
 
 | corner | tap (mV) | aperture (ps) | offset (mV) | resolution (mV) | slowest decision (ps) |
 |---|---|---|---|---|---|
-| tt | 15 (432) | 3.48 | +0.32 | under 1.5 | 25.2 |
+| tt | 16 (438) | 3.40 | +0.33 | under 1.5 | 25.7 |
 | tt | 35 (541) | 2.37 | +0.36 | under 1.5 | 26.3 |
 | tt | 54 (645) | 1.22 | +0.28 | under 1.5 | 33.5 |
 | ss | 15 (410) | 4.60 | +0.32 | under 1.5 | 39.6 |
 | ss | 35 (514) | 3.19 | +0.29 | under 1.5 | 36.9 |
 | ss | 54 (613) | 1.41 | +0.12 | under 1.5 | 40.0 |
-| ff | 15 (454) | 2.64 | +0.41 | under 1.5 | 19.5 |
-| ff | 35 (568) | 1.76 | +0.46 | under 1.5 | 20.8 |
-| ff | 54 (678) | 1.04 | +0.40 | under 1.5 | 23.7 |
+| ff | 17 (465) | 2.55 | +0.41 | under 1.5 | 19.1 |
+| ff | 36 (574) | 1.71 | +0.45 | under 1.5 | 20.5 |
+| ff | 55 (683) | 0.99 | +0.37 | under 1.5 | 25.4 |
 
 At ss the low and high slicers of one phase decide 2.3 ps apart at the picked taps (3.2 ps
-across the swept ones), so no strobe code puts all three at their eye centres. With the apertures in, the model's 1e-12 eye at ss is -3.5 mV (the last CI
-run, without them, gave -1.8 mV), with strobe 82 and thresholds 19, 33 and 47.
+across the swept ones), so no strobe code puts all three at their eye centres. With the
+apertures in, the model's 1e-12 eye is 2.3, -3.5 and 4.7 mV at tt, ss and ff (the last CI run,
+without them, gave 2.8, -1.8 and 4.7 mV), and at ss the model picks strobe 82 and thresholds 19,
+33 and 47.
 
-## The lane at ss
+## The lanes at ss and ff
 
 With every eye read at its decision instant, the ss lane decided 1 of 416 bits wrong, where the
-earlier ss lanes, whose model put the decisions at the clock crossings, gave 11 to 14. Its rows were an eye height of 23.0 mV
-(phase 2, low eye) and a width of 0.335 UI about the taps in use (19, 33 and 47, which the
-ladder gave as 431.2, 504.0 and 576.7 mV). The apertures at those taps were 4.32, 3.33 and 2.06 ps.
+earlier ss lanes, whose model put the decisions at the clock crossings, gave 11 to 14. Its rows
+were an eye height of 23.0 mV (phase 2, low eye) and a width of 0.335 UI about the taps in use
+(19, 33 and 47, which the ladder gave as 431.2, 504.0 and 576.7 mV). The apertures at those taps
+were 4.32, 3.33 and 2.06 ps.
 
 | phase | heights, low/mid/high eye (mV) | margins about the thresholds (mV) |
 |---|---|---|
@@ -92,12 +94,15 @@ is 41.1 mV and 0.419 UI at its own instants and 42.2 mV and 0.419 UI at the lane
 fall 1.0 to 2.3 ps later. Against the lane's 23.0 mV, the timing part of the height agreement is
 4.5 % and the waveform part 83.0 %, so the agreement rows are set by the model's waveform.
 
+The ff lane decided every bit right, with a 36.2 mV eye and 0.424 UI; there the timing part of
+the height agreement is 1.3 % and the waveform part 24.2 %.
+
 ## Comparator
 
 The detector's comparator figures in the plant file come from the detector bench's trip deck
 (`benches/detector_trip.sp`), run by the model bench at its corner. The deck ramps the reference
-0.1 mV a decision past inputs of 0.38 and 0.62 V. At ss both comparators flip exactly halfway
-through the ramp (offset 0.000 mV), and the plant takes the mean of the two trip points as the
+0.1 mV a decision past inputs of 0.38 and 0.62 V. At tt, ss and ff both comparators flip
+exactly halfway through the ramp (offset 0.000 mV), and the plant takes the mean of the two trip points as the
 comparator's offset. A deterministic transient shows no noise, so the plant's noise figure is
 the resolution the deck shows, the 0.1 mV ramp step across which each comparator flips cleanly.
 
@@ -105,16 +110,15 @@ the resolution the deck shows, the 0.1 mV ramp step across which each comparator
 
 Each pad carries four slicers where the receive pad carries twelve, so the kickback in the run
 is a third of the lane's. The aperture is read against the free pad, so kickback enters it only
-through the slicer's own input, but the lane's pad carries the kickback of all twelve. The
-deck integrates with the lane deck's 2 ps maximum step. The figures are schematic, with no
-mismatch and no noise.
+through the slicer's own input, but the lane's pad carries the kickback of all twelve. The deck
+integrates with the lane deck's 2 ps maximum step. The figures are schematic, with no mismatch
+and no noise.
 
 ## Runs
 
-The ss aperture figures are from `signoff sim signoff/akapam.toml model --corner ss` on commit
-65cc373 (schematic); the lane bench's own block run at ss gave the same figures. The tt and ff
-rows are the same deck and stimulus run by hand at those corners' settings, at the same commit,
-with the taps the ss run used. The lane figures are from `signoff sim signoff/akapam.toml lane
---corner ss` on commits 65cc373 and 6261517 (schematic, the same rows from both), and the
-comparison of the two receive pads and the wrong bit's waveform were read from the first run's
-saved waves.
+The aperture figures are from the model bench, `signoff sim signoff/akapam.toml model` at ss
+(commit 65cc373) and tt (commit 1b0f550), and from the ff lane bench's own block run (`signoff
+sim signoff/akapam.toml lane --corner ff`, commit 1b0f550), all schematic. The ss lane figures
+are from `signoff sim signoff/akapam.toml lane --corner ss` on commits 65cc373 and 6261517 (the
+same rows from both), the ff lane figures from the ff run above, and the comparison of the two receive pads and the wrong bit's waveform
+were read from the first run's saved waves.
