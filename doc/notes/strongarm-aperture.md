@@ -101,10 +101,11 @@ the height agreement is 1.3 % and the waveform part 24.2 %.
 
 The detector's comparator figures in the plant file come from the detector bench's trip deck
 (`benches/detector_trip.sp`), run by the model bench at its corner. The deck ramps the reference
-0.1 mV a decision past inputs of 0.38 and 0.62 V. At tt, ss and ff both comparators flip
-exactly halfway through the ramp (offset 0.000 mV), and the plant takes the mean of the two trip points as the
-comparator's offset. A deterministic transient shows no noise, so the plant's noise figure is
-the resolution the deck shows, the 0.1 mV ramp step across which each comparator flips cleanly.
+0.1 mV a decision past inputs of 0.38 and 0.62 V. At tt, ss and ff both comparators flip exactly
+halfway through the ramp (offset 0.000 mV), and the plant takes the mean of the two trip points
+as the comparator's offset. A deterministic transient shows no noise, so the plant's noise
+figure is the resolution the deck shows, the 0.1 mV ramp step across which each comparator flips
+cleanly.
 
 ## Limits of the run
 
@@ -120,5 +121,5 @@ The aperture figures are from the model bench, `signoff sim signoff/akapam.toml 
 (commit 65cc373) and tt (commit 1b0f550), and from the ff lane bench's own block run (`signoff
 sim signoff/akapam.toml lane --corner ff`, commit 1b0f550), all schematic. The ss lane figures
 are from `signoff sim signoff/akapam.toml lane --corner ss` on commits 65cc373 and 6261517 (the
-same rows from both), the ff lane figures from the ff run above, and the comparison of the two receive pads and the wrong bit's waveform
-were read from the first run's saved waves.
+same rows from both), the ff lane figures from the ff run above, and the comparison of the two
+receive pads and the wrong bit's waveform were read from the first run's saved waves.
