@@ -119,8 +119,8 @@ and no noise.
 
 The aperture figures are from the model bench, `signoff sim signoff/akapam.toml model` at ss
 (commit 65cc373) and tt (commit 1b0f550), and from the ff lane bench's own block run (`signoff
-sim signoff/akapam.toml lane --corner ff`, commit 9c2d26b), all schematic and all with the same
-product code. The ss lane figures are from `signoff sim signoff/akapam.toml lane --corner ss` on
+sim signoff/akapam.toml lane --corner ff`, commit 9c2d26b), all schematic and all with the same block
+runs and model code. The ss lane figures are from `signoff sim signoff/akapam.toml lane --corner ss` on
 commits 65cc373 and 6261517 (the same rows from both), the ff lane figures from the ff run
 above, and the comparison of the two receive pads and the wrong bit's waveform were read from
 the first run's saved waves.
