@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, against the specification and the plan
 alone. Each finding below was worked as a concrete case, the plan was fixed where it held, and
-no requirement was eased. Later readings of the plan and of the first lane added rows 15 to 30. The last column names the run that covers the row today, or says that the part it
+no requirement was eased. Later readings of the plan, of the first lane and of the training loop added rows 15 to 51. The last column names the run that covers the row today, or says that the part it
 needs is not built yet; those rows stand in ``signoff/pending``.
 
 .. list-table::
@@ -308,3 +308,205 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        112, from the block runs of the CI run of commit b2a3c1b. Printed figures, case
        records, ``plant.json`` and ``model.json`` unchanged
        (``doc/notes/logic-bench-cpu.md``).
+   * - 31
+     - The model and lane benches shared their steps through a key-addressed store in the
+       build folder, so the bench that read it held no plant or model files of its own and its
+       CPU figure left the block runs out.
+     - serious
+     - The store, its key and its lock are gone. The lane bench takes the model bench's steps
+       (block runs, plant file, the logic in Icarus, the model's picks) in its own run folder,
+       two block runs at a time, and neither bench writes byte code or matplotlib's cache
+       outside its run folder.
+     - Lane bench at ff (commit 8f01ebc, schematic): its run folder holds its own block runs,
+       ``plant.json``, ``logic/``, ``model.json`` and plots, and ``cpu_s`` 1,929.5 covers block
+       runs 355, logic 33, model 28, staircase and lane 1,512 and measurement 2 CPU s. The model
+       bench at ff made byte-identical ``model.json`` and ``plant.json`` in its own folder.
+       ``tests/test_model_bench.py`` checks that a block run keeps to its folder and that the
+       CPU figure counts children. @LANECPU@
+   * - 32
+     - The eye rows were read at the sampling clock's mid-swing crossing with ideal thresholds,
+       but the StrongARM decides on the pad 1 to 5 ps later depending on its threshold. At ss
+       16 of 416 bits were wrong while the rows read 20.7 mV and 0.49 UI.
+     - serious
+     - Each eye is read at its slicer's decision instant, the clock's crossing plus that
+       slicer's aperture at its threshold, about the thresholds at the taps in use. The
+       aperture comes from a slicer block run in the model bench's steps
+       (``benches/model/aperture.sp``), and the model adds it to its decision instants before
+       it picks the strobe and the thresholds. The lane logs each phase's and each eye's
+       margin.
+     - Apertures at ss 4.60, 3.19 and 1.41 ps at the low, middle and high taps, resolution
+       under 1.5 mV (model bench, commit 65cc373, schematic; ``doc/notes/strongarm-aperture.md``).
+       @LANE32@
+   * - 33
+     - The model's receive transfer took the transmit pad step, which already holds the pad's
+       RC, as a source behind 40 ohm and 150 fF: a 3 ps lead and a high-frequency boost,
+       patched by shifting the receive grid by the block run's lag, which also moved the
+       aggressors by 3 ps. The source was fixed at 40 ohm where the level table gives 31, 38
+       and 47 ohm at ff, tt and ss, so the model was optimistic at ss.
+     - serious
+     - The transmitter is a Thevenin source behind the level table's resistance. The pad edge
+       is divided by the pad transfer of that source into 150 fF and a matched 40 ohm line,
+       then taken through the whole network. No grid shift, and the aggressors keep their own
+       timing.
+     - Unit tests: the source recovered from an RC pad step, and the receive pad against a
+       closed form on a lossless line. Model bench (commits 416fe16, 4f08971 and 29fd625):
+       the block run's receive pad follows the model by -0.78, -0.72 and -0.48 ps at ss, tt
+       and ff, where it led by 3.00, 2.80 and 2.57 ps; code 0 receive-pad error 2.3, 3.0 and
+       3.6 mV rms (``doc/notes/model-transmit-source.md``).
+   * - 34
+     - The statistical eye's far tail drew each slot's de-emphasis state independently of the
+       symbol before, so the 1e-12 eye was pessimistic at every code above 0 and the
+       de-emphasis pick leaned to low codes.
+     - serious
+     - The tail is summed from the oldest slot forward as two distributions, one for each MSB
+       of the newest symbol, and each near pattern joins the half that matches its oldest
+       symbol.
+     - Unit tests: the tail against every sequence of a seven-slot tail at codes 0 and 2 (the
+       old sum is 2.5 to 2.7 mV outside), and the eye against an enumerated worst case (the
+       old sum is 9 mV low). Model bench at ss: the 1e-12 eye at code 2 is +1.2 mV with the
+       tail sum alone, where it was -1.8 mV (``doc/notes/model-tail-states.md``).
+   * - 35
+     - The pad responses came from full-swing steps held 5 UI and the model was checked on the
+       same steps, so no 1-UI pulse or one-level step was compared, and the ss transmitter
+       does not settle within a UI.
+     - serious
+     - The ``dq_prbs`` block run sends 48 symbols of the lane's PRBS-7 at de-emphasis 2
+       through the DQ transmitter, the coupled channel, the termination and the twelve
+       slicers with their ladder and clocks. The model bench compares the model's transmit and
+       receive pads with it at mid-symbol and logs rms and worst by step and the worst symbol
+       pair.
+     - Model bench log at tt, ss and ff (commits 076efcc and 4584398;
+       ``doc/notes/model-prbs-check.md``). At ss, before the transmit source of row 33, the
+       model over-stated each transmit step by about a tenth (receive pad 5.9 mV rms, 12.3 mV
+       worst). @PRBS35@ The model's transmit settling is listed as
+       ``model_transmit_settling``.
+   * - 36
+     - The model's decision instants came from the receive clock path driven by an exact 50 %
+       clock against a fixed reference, interpolated between five strobe codes, with no slicer
+       load or kickback on the receive pad.
+     - serious
+     - After the logic, the ``rx_clock`` block run drives seven receive clock paths from the
+       clock lane's own receive pad (``ck_slice`` at the logic's codes and trim, pattern 1010),
+       each receiver against the ladder's middle tap, at strobe codes about 2 ps apart around
+       the strobe picked on the five-code table. The model takes the clock lane's receive edges
+       and the path delays from it and picks only among the covered codes. The DQ receive pad
+       carries the twelve slicers in ``dq_prbs``.
+     - Model bench log of the codes covered, path delays and sampling-clock spacing
+       (``doc/notes/model-receive-clock-run.md``). @RX36@
+   * - 37
+     - The divider writes I on ck and Q on ckb, so the I-to-Q spacing is the 10 GHz high time,
+       and the forwarded clock's own 2 % duty allowance is 2 ps of receive quadrature.
+     - serious
+     - A receive clock duty trim ahead of the divider with its sensor after the divider, set
+       by the receiver's calibration.
+     - Not built yet: listed as ``receive_clock_quadrature``.
+   * - 38
+     - The StrongARM has no x-node or tail reset, so its tail floats with the threshold and it
+       decides on the pad 4.6 and 1.4 ps after its clock at the low and high taps at ss, and
+       its untrimmed offset exceeds the half-eye.
+     - serious
+     - The aperture is characterised per threshold at every corner and used by the model and
+       the lane (row 32). The x-node precharge and the offset trim are not merged yet.
+     - Aperture: row 32. The reset and the trim are listed as ``slicer_offset_trim``.
+   * - 39
+     - The clock lane's duty read as mean high time over mean period averages odd cycles
+       against even.
+     - serious
+     - The duty row takes the clock lane's worst of its four half periods against 50 ps.
+     - Not built yet: the lane's duty row still reads the clock lane as mean high time over
+       mean period, listed as ``clock_lane_half_periods``.
+   * - 40
+     - The delay line's trims 2 and 3 lie 1.44 to 1.52 apart against a usable window of 1.26.
+     - serious
+     - Trims no more than 1.17 apart at every corner (a third trim bit).
+     - Not built yet: listed as ``delay_line_trim_gap``.
+   * - 41
+     - The PRBS-15 checker seeded from the last 15 received bits, so all-zero data (PRBS off
+       or a dead receiver) seeded the lock-up state and read clean.
+     - serious
+     - A zero seed is never lock. LOCKED is STATUS[2], and until lock every checked bit counts
+       as an error.
+     - Cocotb cases ``checker_dead_receiver`` and ``checker_prbs_off`` (LOCKED clear, 4,128
+       errors in 4,128 bits) and ``checker_realign`` (1,856 errors before the realign, none
+       in 3,968 bits after), ``logic`` bench at commit 3a2a5bf.
+   * - 42
+     - A range trim that aborted kept the best trim of the earlier tries, with no STATUS flag.
+     - serious
+     - Every abort clears the choice and puts back the TRIM held before the start. STATUS[3]
+       flags a failed trim and STATUS[4] a trim outside 24 to 31.5 ps.
+     - Cocotb cases ``trim_bad_conversion`` (STATUS 0xA, TRIM restored) and
+       ``trim_outside_window`` (full scales of 22.5 and 34.3 ps on neighbouring trims,
+       STATUS 0x12), and the stuck and held-bus cases, ``logic`` bench at commit 3a2a5bf.
+   * - 43
+     - The 625 MHz clock had no source and no defined phase to the word clock, receive words
+       and the strobe code crossed clocks unsynchronised, and every flop took the reset.
+     - serious
+     - The 625 MHz clock is divided from the word clock in one flop inside the logic. Receive
+       words enter through a two-entry elastic buffer on their own clock. Only control flops
+       take the reset.
+     - Cocotb cases ``receive_half_word_late`` and ``receive_clock_moving`` (1.5 ps a word
+       over 128 words, no error in 8,832 bits), the reset test (no unknown output), and
+       ``make rtl`` (698 flops with reset, 1,821 without; commit 3a2a5bf). Flow slack waits
+       for the flow.
+   * - 44
+     - The nominal cases passed a search whose closing compare was inverted, and the directed
+       checks ran outside CI.
+     - serious
+     - The nominal cases hold every knob within 0.75 of a code step of the plant's null
+       (half a step and the detector's rounding and noise, ``doc/notes/logic-knob-limit.md``),
+       the directed checks moved into the cocotb bench, and the range check looks at both
+       window ends.
+     - Nominal cases at tt, ss and ff: worst knob 0.49, 0.64 and 0.59 steps.
+       ``tests/test_planted_logic_fault.py`` applies the inverted compare to a copy of the RTL,
+       which ends 1.32, 1.64 and 1.26 steps off and fails. Cocotb case
+       ``registers_and_reset``. No case reaches a single-offset search window.
+   * - 45
+     - Outside a correction a pin sent only PRBS or symbol 0, so firmware could send neither
+       pad clocks nor a staircase.
+     - minor
+     - A PATTERN register per DQ pin (fixed symbol, PRBS-15, 1100, 0110, 1010, staircase).
+     - Cocotb case ``pattern_register``.
+   * - 46
+     - The delay line's off loads hang on 1 Gohm bleed resistors and the divider carries
+       0.5 fF for ngspice's step, with no silicon counterpart.
+     - minor
+     - Bleeds move into the benches as nodesets, and the datasheet states what the kit's cards
+       leave out.
+     - Not built yet: listed as ``bleed_resistors``.
+   * - 47
+     - A receive duty trim run once at reset sees the clock lane before its correction, beyond
+       the trim's range.
+     - serious
+     - The trim runs after the transmit correction and again at the chosen strobe code.
+     - Not built yet: listed with ``receive_clock_quadrature``.
+   * - 48
+     - RC averages of ck and ckb match whatever the shift of ckb against ck.
+     - serious
+     - The sensor looks after the divider (I XOR Q against its complement, inputs swapped).
+     - Not built yet: listed with ``receive_clock_quadrature``.
+   * - 49
+     - The clock lane's three nulls leave T3 - T2 carrying the errors of all three.
+     - serious
+     - The clock lane's knobs null its half periods directly, worst half period budgeted at
+       1.5 ps.
+     - Not built yet: the clock lane's knob 2 still nulls the 1010 and 0101 difference with its
+       ``a`` measurement, listed as ``clock_lane_half_periods``.
+   * - 50
+     - Trims spaced 1.25 apart reach 1.29 over the corners against a usable window of 1.21.
+     - serious
+     - Trims no more than 1.17 apart at every corner, and the rule picks the lowest trim
+       reading 24.5 ps or more.
+     - Not built yet: listed as ``delay_line_trim_gap``.
+   * - 51
+     - A Gray-coded strobe code still passes distant codes (from 63 to 64 through 127, 95 and
+       79), and plain flops at the line can split a carry between two clock edges.
+     - serious
+     - The code leaves the logic in binary, one step a cycle, and ``strobe_retime`` retimes it
+       at the line: seven static master-slave flops on the receiver output, their clock halves
+       matched within 0.6 ps so a carry is taken on one edge, each bit bypassing its flop in
+       reset.
+     - ``make strobe-writes`` at tt, ss and ff (commit 2047ec8, schematic): 7, 15, 63 and 111
+       written to the next code and back, up and down at eight phases, with no slip, phase
+       swap or split launch, narrowest pulse 46.94, 46.23 and 45.87 ps. ``make strobe-retime``
+       splits 1 of 53 carries at ss (``strobe_retime_carry_gap``). Cocotb case
+       ``registers_and_reset`` (the strobe code walks in steps of one).
