@@ -103,6 +103,9 @@ def main():
         sys.exit(f"detector: {', '.join(missing)} not set")
     workdir = Path(os.environ["SIGNOFF_DIR"])
     process = os.environ["SIGNOFF_PROCESS"]
+
+    # The lane benches set CI's wall time, so this bench leaves them the cores
+    os.nice(10)
     if process not in SYMBOL0_OVER_VDD:
         sys.exit(f"detector: no symbol-0 level for process {process!r}")
     try:

@@ -851,6 +851,11 @@ def prbs_run(corner, trim, codes, steps):
 def main():
     corner = Corner()
 
+    # The lane bench of the same corner takes these steps too and then the long transistor lane,
+    # so this bench runs at a lower priority and leaves the cores to the lanes, which set CI's
+    # wall time
+    os.nice(10)
+
     # matplotlib keeps its font cache in the run folder rather than under HOME
     os.environ["MPLCONFIGDIR"] = str(corner.folder / "matplotlib")
     outcome = bench(corner, sys.argv[1:] != ["model"])
