@@ -104,7 +104,7 @@ installed by pip; ngspice, Icarus, Yosys and signoff come with the machine):
 Other targets run one bench at one corner: `make model`, `make detector`, `make dcdl`,
 `make driver`, `make channel-bench`, `make logic` (the cocotb bench, no corner) and `make
 mismatch` (the mismatch bench at tt, 30 fixed seeds, about 200 to 260 CPU seconds). `make rtl`
-checks the RTL with Yosys and `make rtl-smoke` runs the logic's directed Icarus test. `make
+checks the RTL with Yosys and prints its flop counts with and without reset. `make
 signoff` runs every row at every corner. `make crossed` runs every block's short bench at the five
 crossed corners outside CI (about 56 CPU minutes, 32 minutes on two cores) and writes
 `build/crossed/summary.md`; the record is `doc/crossed_corners.rst`. `.ci/run` installs what it uses, builds, tests and runs
@@ -133,22 +133,32 @@ closes each knob with a compare of codes c and c+1. A knob that saturates ends t
 range error, a reading that no 25 to 75 % pattern can give ends it with a detector error, and a
 time-out catches a hung pin.
 
-The `model` bench (`doc/model.md`) runs short transistor decks of its corner (delay lines,
-levels, DQ and clock pad edges, the receive clock path per strobe code), writes the plant file
-that `akapam/plant.py` reads, closes the logic around it in Icarus (`tb/run.py`), and prints the
-correction time and the residual skew, duty and STATUS errors at the logic's codes. It then
-builds the statistical eye of the nine pins with the neighbours' phase swept across the UI, and
-picks the de-emphasis code, the strobe code, the three thresholds and the worst neighbour phase.
+The `model` bench (`doc/model.md`) runs short transistor decks of its corner: the delay lines,
+the levels, the DQ and clock-lane pad edges, a DQ PRBS into the receiver's twelve slicers, a slicer
+aperture sweep, the detector's comparator trip deck and the receive clock path at five strobe
+codes. It writes the plant file that `akapam/plant.py` reads, closes the logic around it in
+Icarus (`tb/run.py`), and prints the correction time and the residual skew, duty and STATUS
+errors at the logic's codes. It then builds the statistical eye of the nine pins with the
+neighbours' phase swept across the UI, each eye read at its slicer's decision instant (the
+sampling clock's crossing plus the slicer's aperture at its threshold), and makes a first pick
+of the strobe code. A last block run drives seven copies of the receive clock path from the
+clock lane's own receive pad at the logic's codes, at strobe codes about 2 ps apart around that
+pick, and the bench picks the de-emphasis code, the strobe code, the three thresholds and the
+worst neighbour phase among the codes it covered.
 
-The `logic` bench (`tb/README.md`) closes the FSM around the plant in thirteen cocotb cases:
-nominal at the tt, ss and ff plants, a clock error beyond the delay lines' range, stuck and noisy
-comparators, a held bus and a wrong pin select, the I/Q window at Q 32 and QB 12, de-emphasis at
-code 7, a time-out, and the PRBS-15 checker realigning after a two-UI shift. A reset test in
-Icarus counts unknown outputs.
+The `logic` bench (`tb/README.md`) closes the FSM around the plant in 21 cocotb cases: nominal
+at the tt, ss and ff plants (every knob within 0.75 of a code step of the plant's own null), a
+clock error beyond the delay lines' range, stuck and noisy comparators, a held bus and a wrong
+pin select, the I/Q window at Q 32 and QB 12, de-emphasis at code 7, a time-out, a trim with a
+bad conversion and one with no trim in the window, the checker with the receiver dead and with
+PRBS off, receive words half a word late and on a moving receive clock, the pattern register,
+and writes and a reset during a run. A reset test in Icarus counts unknown outputs, and
+`tests/test_planted_logic_fault.py` shows that an inverted closing compare fails the nominal
+case.
 
 ## Lane bench
 
-`benches/lane.py` takes the model bench's steps (run once a corner for both benches, see below), writes `lane_codes.json`
+`benches/lane.py` first takes the model bench's steps in its own run folder (see below), writes `lane_codes.json`
 from the logic's codes (pin dq0 for the DQ, pin 8 for the clock lane, the logic's trim) and the
 model's picks, runs the staircase deck `benches/staircase.sp` (the DQ transmitter's output
 stage with bench sources for its segment muxes, the channel and the termination, levels held
@@ -158,14 +168,15 @@ conditions, stop time), so it can be opened and run by hand from a run folder. I
 pad clocks 1100 and 0110 with de-emphasis off, then 208 PRBS-7 symbols, and prints the lane
 figures, the model's eye on the same symbols and neighbours, and the agreement.
 
-The model and lane benches of one corner take the same first steps (block runs, plant file, the
-logic on the plant, the model's picks). Within one signoff run, whichever of the two starts
-first runs them and leaves the outcome in the configuration's build folder under a key of every
-input (header, netlist, corner settings, bench clocks and the sources those steps read); the
-other waits for it and says in its log where the steps ran. A run with other inputs, such as a
-fault's netlist, runs the steps itself. The bench clocks and the neighbours are B sources with
-tanh edges (12 ps 10 to 90 %) rather than PULSE or PWL sources, whose corners are breakpoints
-that cut ngspice's step, and the decks use KLU.
+The model and lane benches take the same first steps (block runs, plant file, the logic on the
+plant, the model's picks), and each takes them in its own run folder, which holds its own block
+runs, `plant.json`, `logic/`, `model.json` and plots. Nothing passes from one bench to the other.
+The block runs go two at a time, and the PRBS check runs beside the logic and the receive clock
+run, since no pick waits on it. Each bench logs its CPU seconds by step, and its `cpu_s` covers
+everything it ran, ngspice and Icarus included. The model and detector benches run at a lower
+priority, so the lanes, which set CI's wall time, get the cores. The bench clocks and the
+neighbours are B sources with tanh edges (12 ps 10 to 90 %) rather than PULSE or PWL sources,
+whose corners are breakpoints that cut ngspice's step, and the decks use KLU.
 
 Bench clocks have 54 % duty and Q 8 ps late, with 12 ps edges behind 50 ohm. Other errors can be
 run with `AKAPAM_CLOCK_DUTY` and `AKAPAM_CLOCK_SKEW_PS`, which reach the plant and the lane's
