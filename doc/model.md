@@ -19,7 +19,11 @@ stimulus file that the script writes (`stimulus.inc`). Two run at once.
 | levels | `levels.sp` | DC transmit and receive levels for every de-emphasis code, segments pulled up and de-emphasis segment state, predrivers to termination |
 | DQ pad | `dq_pad.sp` | `tx_slice` into the coupled channel and termination: a rise and a fall at each of the four boundaries with de-emphasis off, then the same stream at code 7 |
 | clock pad | `ck_pad.sp` | `ck_slice` into the clock line and termination, its pattern register written from 1010 to 0101 halfway |
-| receive clock | `strobe.sp` | CK pad to each slicer clock at strobe codes 0, 32, 64, 96 and 127 (receiver, strobe line, phase buffer, divider, sampling clock buffer and slicer loads) |
+| receive clock | `strobe.sp` | CK pad to each slicer clock at strobe codes 0, 32, 64, 96 and 127 (receiver, strobe retiming flops, strobe line, phase buffer, divider, sampling clock buffer and slicer loads); gives the first strobe pick only |
+| DQ PRBS | `dq_prbs.sp` | `tx_slice` at the run codes sending the lane's first 48 PRBS-7 symbols at de-emphasis 2 into the coupled channel, the termination and the receiver's twelve slicers with their ladder and four clocks; checks the model's transmit and receive pads at mid-symbol by transition type |
+| slicer aperture | `aperture.sp` | the delay from each slicer clock's mid-swing crossing to the instant whose pad voltage the slicer decides, its offset and resolution, at the three taps nearest the receive eye centres (`doc/notes/strongarm-aperture.md`) |
+| comparator | `benches/detector_trip.sp` | the detector comparator's trip point at 0.38 and 0.62 V, which gives the plant file's comparator offset and noise |
+| receive clock window | `rx_clock.sp` | after the logic, `ck_slice` at the logic's codes sending 1010 into the clock line, the termination and seven receive clock paths (receiver against the ladder's middle tap) at strobe codes about 2 ps apart around the first pick; gives the clock lane's receive edges and the path delays that the final pick uses |
 
 The clock pad run is the lane's own clock transmitter, `spice/ck_slice.sp`, whose ck1 and ck3
 carry no serializer load. Its edges are read on either side of the pattern write, and each half
@@ -39,12 +43,24 @@ the data step of the level change is taken off with the data shape.
 
 A pin is a set of receive-pad step responses, one per boundary and direction, for the data
 segments and for the de-emphasis segment, plus the DC level table. The channel comes from
-scikit-rf (`akapam/channel.py`): the transmit edge drives the victim as a 40 ohm source behind
-the 150 fF pad, every other port sees 40 ohm and 150 fF, and the transfer is scaled so that its
-DC gain is the receive level per volt of settled transmit level. The receive termination is
-taken from the level table's transmit and receive levels (it is a resistor and switch that move
-with the corner, 30 to 46 ohm). The neighbours are 40 ohm sources with 12 ps edges and levels
-of VDD s/3 (s = 0..3), as in the lane deck.
+scikit-rf (`akapam/channel.py`), and the transmitter enters it as a Thevenin source: an
+open-circuit voltage behind the driver's resistance R_s, with the 150 fF pad on the pad node. We
+take R_s and the receive termination R_t from the level table at de-emphasis off. The receive
+over transmit swing gives R_t against the trace's 7.5 ohm of DC resistance (the termination is a
+resistor and a switch that move with the corner). With s of the three segments up, the
+open-circuit level is VDD s/3, so VDD - tx(s) = VDD (1 - s/3) (7.5 + R_t) / (R_s + 7.5 + R_t),
+and the mean over s = 0, 1 and 2 gives R_s. That is 30.6, 38.3 and 46.7 ohm at ff, tt and ss.
+
+The DQ block run gives only the fast edge of each transmit step, up to 24 ps past its crossing,
+long before the far end answers. Over that edge the pad is the source into its capacitor and a
+matched line (the trace's lossless impedance, 40 ohm), so the edge is the open-circuit voltage
+through `H_edge(f) = 1 / (1 + j 2 pi f C_pad (R_s || Z0))`, normalised to one at DC (3.2 ps at
+ss). We divide the edge by `H_edge` and take the result through the whole coupled network: the
+driver behind R_s and the pad at the near end, R_t and 150 fF at the receive pad, and 40 ohm and
+150 fF at the neighbours' ends. The transfer is scaled to the receive pad per volt of settled
+transmit-pad step, because the level table gives the steps, and the pad capacitor enters once.
+The neighbours are 40 ohm sources with 12 ps edges and levels of VDD s/3 (s = 0..3), as in the
+lane deck, and they see the victim's driver as R_s.
 
 The level of slot j at the transmit pad is `level[code][s_j][e_j]`, where `e_j` is 1 when the MSB
 of the symbol before was 0. A change at a boundary splits into a data step (the new symbol at the
@@ -54,22 +70,23 @@ one UI later, when the MSB of the 3 turns it down.
 
 The clock lane uses the DQ shapes moved to its own edge times and passes the uncoupled line.
 
-The channel model's receive pad leads the block runs' by a few picoseconds: the DQ run's
-crossings follow the model's by 2.6 ps at ff and 3.0 ps at ss, and the clock lane's by 3.2 to
-4.9 ps, its falling edges more than its rising ones. The model therefore takes its receive timing
-from the runs. The DQ responses move by the DQ run's mean lag, and the clock lane's receive-pad
-edges are the mid-swing crossings of its own pad run, at the run codes plus the code shifts the
-logic asks for. The log gives both lags. Before this, the model sampled about 10 ps late in the
-lane at ff (strobe 112, a 17.6 mV eye and 3 bit errors in 416); with it the model picks strobe
-102 and the lane's eye is 37.0 mV with no bit error (`doc/notes/model-receive-timing.md`).
+No timing shift is applied to the model. As a check, the log gives how far the DQ block run's
+receive-pad crossings follow the model's: -0.48, -0.72 and -0.78 ps at ff, tt and ss. With a
+40 ohm source behind the already-filtered pad edge these were +2.6 to +3.0 ps, and the whole
+receive grid was moved to match (`doc/notes/model-transmit-source.md`). The clock lane's
+receive-pad edges come from the receive clock window run at the logic's codes.
 
 ## Statistical eye
 
 For a cursor at boundary k and a time tau after its nominal transmit boundary, the model
 enumerates every pattern of the seven symbols around the cursor (two boundaries before it to
 two after, with the one before those for the de-emphasis state), using the direction of each
-edge. Older symbols are independent, with a pulse response taken from the average of the rising
-and falling steps. The neighbours' symbols are independent too, at a phase swept in eight steps
+edge. Older slots take a pulse response from the average of the rising and falling steps. Their
+symbols are independent, but their levels are not, because each slot's de-emphasis state follows
+the MSB of the symbol before (a 0 followed by a 3 always sends the 3 with the de-emphasis segment
+up). We therefore sum the far tail from the oldest slot forward as two distributions, one for
+each MSB of the last symbol added, and each near pattern joins the half that matches its oldest
+symbol (`doc/notes/model-tail-states.md`). The neighbours' symbols are independent too, at a phase swept in eight steps
 across the UI. Terms under 0.05 mV are lumped into a Gaussian.
 
 The eye height of each of the three eyes is the lower tail of the upper symbol less the upper
@@ -79,16 +96,19 @@ and printed with every run.
 | assumption | value |
 |---|---|
 | probability per tail | 1e-12 |
-| voltage noise at the slicer (thermal, kickback, trimmed offset) | 0.5 mV rms |
-| random jitter of the decision instant | 0.4 ps rms, through the eye's slope |
-| slicer resolution | 3 mV (the slicer budget), held by the slicer bench and not taken off the heights |
-| detector comparator offset and noise in the plant file | 0 mV and 0.3 mV, until the detector is built |
+| voltage noise at the slicer (thermal, kickback, trimmed offset) | 0.5 mV rms, assumed |
+| random jitter of the decision instant | 0.4 ps rms through the eye's slope, assumed |
+| slicer aperture and nominal offset | per threshold, from the aperture run at the corner |
+| slicer resolution | under 1.5 mV in the aperture run, not taken off the heights |
+| detector comparator offset and noise in the plant file | from the comparator trip deck at the corner (0.000 mV and the 0.1 mV ramp step) |
 
 ## Decision instants and picks
 
 Slicer phase p follows the clock lane's receive-pad edge at boundary p (the divider takes I and IB
 from rising edges and Q and QB from falling ones), delayed by the receive clock path at the
-strobe code. For every de-emphasis code the bench takes the strobe code whose worst eye over the
+strobe code, and each of its three slicers decides its aperture later. The bench picks first on
+the five-code table, runs the receive clock window around that strobe code, and picks again
+among the codes the window covered (logged, and `strobe_codes_covered` in `model.json`). For every de-emphasis code the bench takes the strobe code whose worst eye over the
 four phases and the aggressor phases is largest, and then the de-emphasis code whose worst eye is
 largest. The thresholds are the ladder taps nearest the eye centres, averaged over the four
 phases. The log gives each eye's height for every de-emphasis code at its worst aggressor phase.
@@ -110,12 +130,14 @@ own readback and the plant's residuals at its codes:
 | `status_errors` | pins with a range, detector or time-out bit in PIN_ERRORS |
 
 The bench checks the pin against its own DQ block run: the model's receive pad for the step
-stream is logged against the run's saved receive pad, at every point and at mid-symbol.
+stream is logged against the run's saved receive pad, at every point and at mid-symbol, and on
+the PRBS run the model's transmit and receive pads at mid-symbol, rms and worst by the step into
+each symbol and the worst symbol pair (`doc/notes/model-prbs-check.md`).
 
 ## Lane comparison
 
-The lane bench (`benches/lane.py`) runs every step of this bench in its own run folder, one
-ngspice at a time, and then writes `lane_codes.json` from the result. The DQ codes are dq0's and
+The lane bench (`benches/lane.py`) runs every step of this bench in its own run folder and then
+writes `lane_codes.json` from the result. The DQ codes are dq0's and
 the clock lane's are pin 8's, both with the logic's trim, and the strobe, thresholds, de-emphasis
 and worst aggressor phase are the model's picks. It then runs the staircase deck at that trim
 for RLM and the whole transistor lane on those codes.
@@ -123,7 +145,11 @@ for RLM and the whole transistor lane on those codes.
 For the comparison, `akapam/closing.py` evaluates the model's deterministic eye on the lane's own
 PRBS section, with the lane's neighbour streams renumbered to the model's frame and the same
 phase, strobe and thresholds, and measures height and width as the lane measures them. The
-agreement figures are `100 |model - transistor| / transistor` for both. In `model.json` the
+agreement figures are `100 |model - transistor| / transistor` for both. The lane bench also
+reads the model's eye at the lane's own decision instants, moved into the model's frame by the
+model's mean transmit crossing, so each agreement splits into a timing part (the model's eye at
+its own instants against its eye at the lane's) and a waveform part (its eye at the lane's
+instants against the lane's eye). In `model.json` the
 neighbour phase is given both against the victim's boundaries (`aggressor_phase_ps`) and as the
 lane deck's offset from the first word launch (`aggressor_offset_ps`).
 
@@ -147,13 +173,15 @@ taken from the level table. The logic's figures are the same in both. The bench 
 duty and Q 8 ps late. The last whole CI run on a clean clone gave the same correction, skew, duty,
 picks and eye figures; the plots below are from that run.
 
-The table is from the CI run of commit bf175f0, before the clock-lane run moved to `ck_slice`,
-the receive timing came from the block runs, the strobe line was redesigned and the strobe
-block run took the lane's 2 ps step. The CI run of commit 3fb5585 gave a correction time of
-111.0, 113.2 and 111.0 us, a worst residual skew of 0.01, 0.51 and 0.08 ps and duty error of
-0.71, 0.92 and 0.75 % at tt, ss and ff, no pin in error, de-emphasis 2 with strobe 125, 87
-and 124 and thresholds (20, 34, 48), (19, 33, 48) and (21, 35, 48), and a 1e-12 eye of 2.8,
--1.8 and 4.7 mV.
+The lane benches' own model steps on commit 0f5d63b (`signoff sim signoff/akapam.toml lane`, with
+the Thevenin source, the tail summed by symbol, the slicer apertures and the receive clock window)
+gave a correction time of 111.0, 111.6 and 111.0 us, a worst residual skew of 0.01, 0.51 and
+0.08 ps and duty error of 0.68, 1.07 and 0.43 % at tt, ss and ff, no pin in error, de-emphasis 2
+with strobe 118, 23 and 121 and thresholds (20, 34, 47), (19, 33, 47) and (21, 35, 48), and a
+1e-12 eye of 2.6, -8.5 and 4.4 mV (noise and jitter assumed as above). On the lane's own PRBS and
+neighbours the model's eye was 40.3, 27.7 and 44.1 mV against the lane's 40.0, 28.5 and 35.7 mV.
+The table below is older, from the CI run of commit bf175f0, before the clock-lane run moved to
+`ck_slice`, the strobe line was redesigned and the changes above.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
