@@ -112,21 +112,29 @@ def model_frame_instants(lane_instants, offsets, shifts):
 
 
 def model_lane_eye(dq, clock_edges, table, strobe, code, program, streams, phase, section="prbs",
-                   apertures=(0.0, 0.0, 0.0), thresholds=None, instants=None):
+                   apertures=(0.0, 0.0, 0.0), thresholds=None, instants=None, spans=None):
     """Deterministic eye height (V) and width (UI) of the model on one section of the lane's program,
     measured as the lane measures the transistors.
 
     Each eye is read at its phase's sampling instant plus its slicer's aperture, and the width
     is taken about the thresholds (V) when they are given. The sampling instants are the model's
-    own unless `instants` (seconds after the reference, one a phase) replaces them.
+    own unless `instants` (seconds after the reference, one a phase) replaces them. `spans`, a
+    list of (first, last) program symbols, narrows the eye to the symbols that the lane's decks
+    compared, each span folded on its own and overlaid as the lane's decks are.
     """
     symbols = program.symbols()
     first, last = program.sections[section]
+    spans = [(first, last)] if spans is None else [(int(a), int(b)) for a, b in spans]
+    if not spans or any(not first <= a < b <= last for a, b in spans):
+        raise ValueError(f"spans {spans} must lie within {section} ({first} to {last})")
     crossing = model.receive_crossing(dq)
-    start = dq.reference + crossing + (first - 1) * eye.UI
-    stop = dq.reference + crossing + (last + 1) * eye.UI
+    start = dq.reference + crossing + (min(a for a, _ in spans) - 1) * eye.UI
+    stop = dq.reference + crossing + (max(b for _, b in spans) + 1) * eye.UI
     times = np.arange(start, stop, 0.25e-12)
     wave = dq.waveform(symbols, code, times) + dq.crosstalk(streams, phase, times)
+    wanted = np.zeros(symbols.size, dtype=bool)
+    for a, b in spans:
+        wanted[a:b] = True
 
     if instants is None:
         instants = model.sampling_instants(clock_edges, table, strobe)
@@ -136,7 +144,7 @@ def model_lane_eye(dq, clock_edges, table, strobe, code, program, streams, phase
         for e, instant in enumerate(row):
             boundary, tau = model.cursor_position(instant, crossing)
             index = np.arange(boundary, last, 4)
-            index = index[index >= first]
+            index = index[(index >= first) & wanted[index]]
             at = dq.reference + index * eye.UI + tau
             inside = (at >= times[0]) & (at <= times[-1])
             if np.count_nonzero(inside) < 8:
@@ -145,7 +153,10 @@ def model_lane_eye(dq, clock_edges, table, strobe, code, program, streams, phase
         per_phase.append(heights)
     height, _, _ = measure.worst_eye_height(per_phase)
 
-    index = np.arange(first, last - 1)
-    starts = dq.reference + crossing + index * eye.UI
-    width, _ = measure.eye_width(times, wave, starts, symbols[index], eye.UI, 0.25e-12, thresholds)
+    records = []
+    for a, b in spans:
+        index = np.arange(a, b - 1)
+        starts = dq.reference + crossing + index * eye.UI
+        records.append((times, wave, starts, symbols[index], thresholds))
+    width, _ = measure.overlaid_eye_width(records, eye.UI, 0.25e-12)
     return height, width

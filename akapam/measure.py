@@ -167,11 +167,20 @@ def eye_width(
     With thresholds, an offset counts as open where every eye is open about its threshold;
     without them, where every eye's height is positive.
     """
-    times, values = waveform(t, v)
-    starts = finite_vector("symbol_starts", symbol_starts)
-    levels = _symbols("symbols", symbols)
-    if starts.size != levels.size:
-        raise ValueError(f"{starts.size} symbol starts but {levels.size} symbols")
+    return overlaid_eye_width([(t, v, symbol_starts, symbols, thresholds)], ui, resolution)
+
+
+def overlaid_eye_width(records: Sequence[tuple], ui: float, resolution: float) -> tuple[float, float]:
+    """Eye width as `eye_width` gives it, with several runs folded on their own UI grids and overlaid.
+
+    Each record is (t, v, symbol_starts, symbols, thresholds). Every eye at an offset takes the
+    lowest upper and highest lower samples of all records, so with thresholds each record's
+    margin is read about its own thresholds and the least one counts.
+    """
+    if not records:
+        raise ValueError("no record to fold")
+    if len({record[4] is None for record in records}) != 1:
+        raise ValueError("either every record or none gives thresholds")
     ui = finite_number("ui", ui)
     resolution = finite_number("resolution", resolution)
     if ui <= 0 or resolution <= 0:
@@ -180,22 +189,41 @@ def eye_width(
     if steps < 4:
         raise ValueError(f"resolution {resolution:.3g} s gives only {steps} offsets per UI")
 
-    if starts.size < 3 or np.any(np.abs(np.diff(starts) - ui) > 0.01 * ui):
-        raise ValueError("symbol_starts must be consecutive symbols one UI apart")
-
     # A sample late in the UI may sit in the next symbol's eye, so every offset also tries the
     # labels one symbol either side. This makes the fold periodic in the UI and lets a span wrap.
+    folds = []
+    for t, v, symbol_starts, symbols, thresholds in records:
+        times, values = waveform(t, v)
+        starts = finite_vector("symbol_starts", symbol_starts)
+        levels = _symbols("symbols", symbols)
+        if starts.size != levels.size:
+            raise ValueError(f"{starts.size} symbol starts but {levels.size} symbols")
+        if starts.size < 3 or np.any(np.abs(np.diff(starts) - ui) > 0.01 * ui):
+            raise ValueError("symbol_starts must be consecutive symbols one UI apart")
+        if thresholds is not None:
+            thresholds = finite_vector("thresholds", thresholds, 3)
+            if thresholds.size != 3:
+                raise ValueError(f"three thresholds are needed, got {thresholds.size}")
+        labellings = [levels[1 - shift:levels.size - 1 - shift] for shift in (-1, 0, 1)]
+        folds.append((times, values, starts[1:-1], labellings, thresholds))
+
     step = ui / steps
     offsets = np.arange(steps) * step
-    inner = starts[1:-1]
-    labellings = [levels[1 - shift:levels.size - 1 - shift] for shift in (-1, 0, 1)]
     worst = np.empty(steps)
     for k, tau in enumerate(offsets):
-        folded = sample(times, values, inner + tau)
-        if thresholds is None:
-            worst[k] = max(eye_height(folded, labels).min() for labels in labellings)
-        else:
-            worst[k] = max(threshold_margins(folded, labels, thresholds).min() for labels in labellings)
+        best = -np.inf
+        for shift in range(3):
+            eyes = np.full(3, np.inf)
+            if folds[0][4] is None:
+                pooled = [(sample(times, values, inner + tau), labellings[shift])
+                          for times, values, inner, labellings, _ in folds]
+                eyes = eye_height(np.concatenate([x for x, _ in pooled]), np.concatenate([y for _, y in pooled]))
+            else:
+                for times, values, inner, labellings, thresholds in folds:
+                    folded = sample(times, values, inner + tau)
+                    eyes = np.minimum(eyes, threshold_margins(folded, labellings[shift], thresholds))
+            best = max(best, float(eyes.min()))
+        worst[k] = best
     open_points = worst > 0
 
     if open_points.all():
