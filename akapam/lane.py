@@ -159,6 +159,49 @@ def lane_program(prbs_words: int = 13) -> Program:
 
 
 @dataclass
+class Deck:
+    """One of the lane decks run side by side: its own program and where its symbol 0 sits in the whole."""
+
+    name: str
+    program: Program
+    offset: int
+
+
+def split_program(program: Program, lead_words: int = 1) -> list[Deck]:
+    """The whole program as two decks of about equal length, each with its own start-up.
+
+    Deck a sends everything up to the split in the PRBS; deck b sends lead_words words from
+    just before the split, with de-emphasis on, then the rest. The lead-in carries the channel's
+    memory and the de-emphasis history into b's first compared symbol, and the neighbours of
+    deck b start at its offset in their streams, so every compared symbol sees what it would
+    in one long run.
+    """
+    first, last = program.sections["prbs"]
+    if first % 16 or last % 16 or last <= first:
+        raise ValueError(f"the PRBS section {first}..{last} is not whole words")
+    if list(program.sections)[-1] != "prbs":
+        raise ValueError("the PRBS must be the last section to split the program")
+    words, ahead = (last - first) // 16, first // 16
+    half = (lead_words + words - ahead + 1) // 2
+    if not 1 <= lead_words <= half < words:
+        raise ValueError(f"{words} PRBS words after {ahead} others leave no split with a {lead_words}-word lead-in")
+    split = first + 16 * half
+    symbols = program.symbols()
+
+    head = Program()
+    for name, (start, stop) in program.sections.items():
+        head.add(name, symbols[start:min(stop, split)])
+    head.deemphasis_from = program.deemphasis_from
+
+    lead = split - 16 * lead_words
+    tail = Program()
+    tail.add("lead", symbols[lead:split])
+    tail.add("prbs", symbols[split:last])
+    tail.deemphasis_from = 0
+    return [Deck("a", head, 0), Deck("b", tail, lead)]
+
+
+@dataclass
 class Timing:
     """Bench times of one run."""
 
@@ -254,8 +297,12 @@ def _bits(code: int, width: int) -> list[bool]:
 
 
 def stimulus(vdd: float, codes: Codes, program: Program, timing: Timing, duty: float, skew: float,
-             clock_pattern: str = CLOCK_PATTERN, max_step: float = 2e-12) -> str:
-    """The lane deck's stimulus file: bench sources, register levels, initial conditions and `.tran`."""
+             clock_pattern: str = CLOCK_PATTERN, max_step: float = 2e-12, offset: int = 0, name: str = "lane") -> str:
+    """A lane deck's stimulus file: bench sources, register levels, initial conditions and `.tran`.
+
+    `offset` is the deck's first symbol in the whole program; the neighbours start that far
+    into their streams.
+    """
     codes.check()
     if not 0.25 <= duty <= 0.75 or not abs(skew) <= 25e-12:
         raise ValueError(f"bench clock duty {duty} or skew {skew * 1e12:.1f} ps out of range")
@@ -263,8 +310,12 @@ def stimulus(vdd: float, codes: Codes, program: Program, timing: Timing, duty: f
         raise ValueError(f"clock pattern must be four of 0 and 1, got {clock_pattern!r}")
     if not timing.reset_release < timing.first_launch < timing.deemphasis_write < timing.stop:
         raise ValueError(f"bench times out of order: {timing}")
+    if isinstance(offset, bool) or not isinstance(offset, int) or offset < 0:
+        raise ValueError(f"offset must be a whole number of symbols, got {offset!r}")
     ramp = _ramp()
-    lines = ["* lane stimulus, written by benches/lane.py", ""]
+    total = 16 * len(program.words)
+    lines = [f"* {name} stimulus, written by benches/lane.py",
+             f"* symbols {offset} to {offset + total - 1} of the lane program", ""]
 
     lines.append(f"* bench clocks, {duty * 100:.1f} % duty, Q {skew * 1e12:+.1f} ps off quadrature")
     quadrature = CLOCK_START + CYCLE / 4 + skew
@@ -283,18 +334,17 @@ def stimulus(vdd: float, codes: Codes, program: Program, timing: Timing, duty: f
             bits = [(word[which] >> bit) & 1 for word in program.words]
             lines.append(f"V{prefix}{bit} {prefix}{bit}_src 0 {word_pwl(bits, timing.first_launch, vdd)}")
 
-    lines += ["", f"* de-emphasis code {codes.deemphasis}, written after the pad clocks"]
+    lines += ["", f"* de-emphasis code {codes.deemphasis}, written {program.deemphasis_from} symbols in"]
     write = timing.deemphasis_write
     for bit in range(3):
         level = vdd if (codes.deemphasis >> bit) & 1 else 0.0
         lines.append(f"Vde{bit} de{bit}_src 0 " + pwl([(0, 0.0), (write, 0.0), (write + ramp, level)]))
 
     lines += ["", f"* neighbours, {codes.aggressor_offset * 1e12:.1f} ps after the victim's symbol grid"]
-    total = 16 * len(program.words)
-    for name, seed in (("a", 0x35), ("b", 0x4A)):
-        symbols = prbs7_symbols(total + 64, seed=seed)
+    for side, seed in (("a", 0x35), ("b", 0x4A)):
+        symbols = prbs7_symbols(offset + total + 64, seed=seed)[offset:]
         start = timing.first_launch + codes.aggressor_offset
-        lines += pam4_source(f"agg_{name}", f"agg_{name}_src", symbols, start, vdd)
+        lines += pam4_source(f"agg_{side}", f"agg_{side}_src", symbols, start, vdd)
 
     lines += ["", "* registers"]
     for name, values, width in (("dqc", codes.dq, 6), ("ckc", codes.ck, 6)):
@@ -487,13 +537,13 @@ def decision_eyes(t, pad, clock, phases, labels, apertures, thresholds):
     return heights, margins
 
 
-def measure_lane(t, w, vdd, program, grid, apertures, resolution):
-    """Every lane figure that can be measured, notes, and the eye's symbol starts and decision instants.
+def measure_deck(t, w, vdd, program, grid, apertures, notes):
+    """What one deck's record gives towards the lane figures, as a dict of parts.
 
-    `apertures` (s) and `resolution` (V) are the slicers' from the corner's block run. A figure
-    that cannot be measured is left out and noted with its reason.
+    A part that cannot be measured is left out and noted with its reason. The pad clock part
+    needs the program's 1100 and 0110 sections, and a deck without them has none.
     """
-    figures, notes, eye_grid = {}, [], {}
+    part = {}
     window = section_window(program, grid, "prbs")
     first, last = program.sections["prbs"]
     sent = program.symbols()[first:last]
@@ -507,22 +557,23 @@ def measure_lane(t, w, vdd, program, grid, apertures, resolution):
     # Pad clocks
     def pad_clocks():
         r0, r1, f2, f3 = dq_boundaries(t, w["txpad"], vdd, program, grid)
-        skew, duty_i, duty_q = measure.skew_duty(r0, f2, r1, f3, CYCLE)
-        duty_ck = measure.clock_duty(t, w["txckpad"], 0.75 * vdd, *window)
-        figures["skew_ps"] = skew * 1e12
-        figures["duty_error_pct"] = 100 * max(abs(duty_i - 0.5), abs(duty_q - 0.5), abs(duty_ck - 0.5))
-        notes.append(f"pad duty I {duty_i * 100:.2f} %, Q {duty_q * 100:.2f} %, clock lane {duty_ck * 100:.2f} %")
-        boundaries = ck_boundaries(t, w["txckpad"], vdd, window)
-        errors = correction.boundary_errors(list(boundaries), UI)
-        notes.append("clock lane boundaries against R0 (ps): " + " ".join(f"{e * 1e12:+.2f}" for e in errors))
+        part["skew"], part["duty_i"], part["duty_q"] = measure.skew_duty(r0, f2, r1, f3, CYCLE)
+        notes.append(f"pad duty I {part['duty_i'] * 100:.2f} %, Q {part['duty_q'] * 100:.2f} %")
+
+    # Clock lane over the PRBS
+    def clock_lane():
+        part["duty_clock"] = measure.clock_duty(t, w["txckpad"], 0.75 * vdd, *window)
+        errors = correction.boundary_errors(list(ck_boundaries(t, w["txckpad"], vdd, window)), UI)
+        notes.append(f"clock lane duty {part['duty_clock'] * 100:.2f} %, boundaries against R0 (ps): "
+                     + " ".join(f"{e * 1e12:+.2f}" for e in errors))
 
     # Receive clock phases
     def spacing():
         gaps = sampling_spacing(t, [w[f"sck{p}"] for p in range(4)], vdd, *window)
-        figures["sampling_spacing_ps"] = [float(g * 1e12) for g in gaps]
+        part["spacing"] = gaps
         notes.append("sampling clocks 0-1, 1-2, 2-3, 3-0 (ps): " + " ".join(f"{g * 1e12:.1f}" for g in gaps))
 
-    # Decisions, bit errors and the eye at the decision instants
+    # Decisions, bit errors and the samples at the decision instants
     def eye():
         times, symbols, phases = decisions(t, w, vdd, notes)
 
@@ -531,8 +582,6 @@ def measure_lane(t, w, vdd, program, grid, apertures, resolution):
         expected = int(np.searchsorted(times, pad_time(grid, first) + delay))
         begin = max(expected - 4, 0)
         errors, compared, latency = measure.bit_errors(sent, symbols[begin:], 8)
-        figures["bit_errors"] = errors
-        figures["bits_compared"] = compared
         index = begin + latency + np.arange(compared // 2)
         notes.append(f"channel {delay * 1e12:.1f} ps, decision latency {begin + latency} decisions, "
                      f"{errors} bit errors in {compared}")
@@ -540,51 +589,144 @@ def measure_lane(t, w, vdd, program, grid, apertures, resolution):
         # Each eye at its slicers' decision instants, about the ladder's taps in use
         inside = (t >= window[0]) & (t <= window[1])
         thresholds = np.array([float(np.mean(w[name][inside])) for name in THRESHOLD_WAVES])
-        clock, labels = times[index], sent[:compared // 2]
-        heights, margins = decision_eyes(t, w["rxpad"], clock, phases[index], labels, apertures, thresholds)
+        clock, labels, phase = times[index], sent[:compared // 2], phases[index]
+        heights, margins = decision_eyes(t, w["rxpad"], clock, phase, labels, apertures, thresholds)
         notes.append("thresholds (mV) " + " ".join(f"{x * 1e3:.1f}" for x in thresholds) + ", apertures (ps) "
                      + " ".join(f"{a * 1e12:.2f}" for a in apertures))
         notes.append("eye heights by phase at the decision instants (mV): "
                      + "; ".join(" ".join(f"{h * 1e3:.1f}" for h in row) for row in heights))
         notes.append("eye margins about the thresholds by phase (mV): "
                      + "; ".join(" ".join(f"{m * 1e3:.1f}" for m in row) for row in margins))
-        worst, phase, which = measure.worst_eye_height(list(heights))
-        figures["eye_height_mv"] = worst * 1e3
         values = sample(t, w["rxpad"], clock + apertures[1])
-        notes.append(f"worst eye: phase {phase}, eye {which}; thresholds at the eye centres would be "
-                     f"{correction.threshold_codes(values, labels, vdd)}")
-
-        decided = symbols[index]
-        wrong = [int(np.count_nonzero(decided[phases[index] == p] != labels[phases[index] == p])) for p in range(4)]
+        notes.append(f"thresholds at the eye centres would be {correction.threshold_codes(values, labels, vdd)}")
+        wrong = [int(np.count_nonzero(symbols[index][phase == p] != labels[phase == p])) for p in range(4)]
         notes.append("symbols decided wrong by phase: " + " ".join(str(n) for n in wrong))
-        if errors and margins.min() > resolution:
-            notes.append(f"{errors} bits wrong although every eye is open by {margins.min() * 1e3:.1f} mV about "
-                         f"its threshold at the decision instants, more than the slicer's resolution "
-                         f"{resolution * 1e3:.1f} mV")
 
         phase0 = correction.circular_phase(clock, UI)
         starts = clock[0] - ((clock[0] - phase0) % UI) - UI / 2 + UI * np.arange(index.size)
-        width, centre = measure.eye_width(t, w["rxpad"], starts, labels, UI, 0.25e-12, thresholds)
-        figures["eye_width_ui"] = width
-        eye_grid["starts"], eye_grid["decisions"] = starts, clock[:, None] + np.asarray(apertures)[None, :]
         origin = pad_time(grid, 0)
-        eye_grid["instants"] = np.array([measure.circular_mean(clock[phases[index] == p], origin, CYCLE,
-                                                               f"phase {p}") for p in range(4)])
-        notes.append(f"eye centre {centre * 1e12:.1f} ps after the symbol start, decisions at "
-                     + " ".join(f"{((clock[0] + a - starts[0]) % UI) * 1e12:.1f}" for a in apertures) + " ps")
+        part.update(
+            bit_errors=errors, bits_compared=compared, compared=(first, first + compared // 2),
+            samples=[[sample(t, w["rxpad"], clock[phase == p] + a) for a in apertures] for p in range(4)],
+            labels=[labels[phase == p] for p in range(4)], margins=margins, thresholds=thresholds,
+            fold=(t, w["rxpad"], starts, labels, thresholds),
+            decisions=clock[:, None] + np.asarray(apertures)[None, :],
+            instants=np.array([measure.circular_mean(clock[phase == p], origin, CYCLE, f"phase {p}")
+                               for p in range(4)]))
 
     # Supply energy over the PRBS at the pad
     def energy():
         t0, t1 = pad_time(grid, first), pad_time(grid, last)
         bits = 2 * (last - first)
-        per_supply = {c: measure.energy_per_bit(t, w[f"i({c})"], vdd, t0, t1, bits) for c in SUPPLIES}
-        per_bit = per_supply["vdd_tx"] + per_supply["vdd_rx"] + per_supply["vdd_tq"] + (
-            per_supply["vdd_txck"] + per_supply["vdd_rxck"] + per_supply["vdd_tc"]) / 8
-        figures["energy_pj_per_bit"] = per_bit * 1e12
-        notes.append("energy by supply (pJ/b): " + " ".join(f"{c} {e * 1e12:.3f}" for c, e in per_supply.items()))
+        part["energy"] = {c: measure.energy_per_bit(t, w[f"i({c})"], vdd, t0, t1, bits) * bits for c in SUPPLIES}
+        part["energy_bits"] = bits
+        notes.append("energy by supply (pJ/b): "
+                     + " ".join(f"{c} {e / bits * 1e12:.3f}" for c, e in part["energy"].items()))
 
-    attempt("pad clock figures", pad_clocks)
+    if "p1100" in program.sections and "p0110" in program.sections:
+        attempt("pad clock figures", pad_clocks)
+    attempt("clock lane duty", clock_lane)
     attempt("sampling clock spacing", spacing)
     attempt("decisions and eye", eye)
     attempt("energy", energy)
+    return part
+
+
+def combine_decks(parts, apertures, resolution):
+    """Lane figures from the parts of every deck, notes, and the eye's per-deck symbol starts and
+    decision instants with the sampling instant of each phase.
+
+    Errors, bits and energy add up over the decks, and the eyes pool every deck's samples. A
+    figure that some deck could not give is left out and noted.
+    """
+    figures, notes, eye_grid = {}, [], {}
+    if not parts:
+        raise ValueError("no deck to combine")
+
+    def attempt(name, keys, step):
+        lacking = [k for k, part in enumerate(parts) if any(key not in part for key in keys)]
+        if lacking:
+            notes.append(f"{name} not measured: deck {', '.join(str(k) for k in lacking)} gave none")
+            return
+        try:
+            step()
+        except (ValueError, IndexError) as error:
+            notes.append(f"{name} not measured: {error}")
+
+    # Skew and duty, from the deck with the pad clocks
+    def pad_clocks():
+        clocked = [part for part in parts if "skew" in part]
+        if len(clocked) != 1:
+            raise ValueError(f"{len(clocked)} decks measured the pad clocks, one must")
+        pads = clocked[0]
+        figures["skew_ps"] = pads["skew"] * 1e12
+        worst = max(abs(part["duty_clock"] - 0.5) for part in parts)
+        figures["duty_error_pct"] = 100 * max(abs(pads["duty_i"] - 0.5), abs(pads["duty_q"] - 0.5), worst)
+
+    def spacing():
+        figures["sampling_spacing_ps"] = [float(g * 1e12) for g in np.mean([part["spacing"] for part in parts],
+                                                                            axis=0)]
+
+    def eye():
+        figures["bit_errors"] = sum(part["bit_errors"] for part in parts)
+        figures["bits_compared"] = sum(part["bits_compared"] for part in parts)
+
+        # Each eye pools the decks' samples; each deck's margins are about its own thresholds
+        heights = np.zeros((4, 3))
+        for p in range(4):
+            labels = np.concatenate([part["labels"][p] for part in parts])
+            for e in range(3):
+                values = np.concatenate([part["samples"][p][e] for part in parts])
+                heights[p, e] = measure.eye_height(values, labels)[e]
+        margins = np.min([part["margins"] for part in parts], axis=0)
+        if len(parts) > 1:
+            notes.append("eye heights by phase over every deck (mV): "
+                         + "; ".join(" ".join(f"{h * 1e3:.1f}" for h in row) for row in heights))
+            notes.append("eye margins by phase over every deck (mV): "
+                         + "; ".join(" ".join(f"{m * 1e3:.1f}" for m in row) for row in margins))
+        worst, phase, which = measure.worst_eye_height(list(heights))
+        figures["eye_height_mv"] = worst * 1e3
+        notes.append(f"worst eye: phase {phase}, eye {which}")
+        errors = figures["bit_errors"]
+        if errors and margins.min() > resolution:
+            notes.append(f"{errors} bits wrong although every eye is open by {margins.min() * 1e3:.1f} mV about "
+                         f"its threshold at the decision instants, more than the slicer's resolution "
+                         f"{resolution * 1e3:.1f} mV")
+
+        width, centre = measure.overlaid_eye_width([part["fold"] for part in parts], UI, 0.25e-12)
+        figures["eye_width_ui"] = width
+        eye_grid["decks"] = [(part["fold"][2], part["decisions"]) for part in parts]
+        eye_grid["instants"] = np.array([measure.circular_mean(np.array([part["instants"][p] for part in parts]),
+                                                               0.0, CYCLE, f"phase {p}") for p in range(4)])
+        starts, clock = parts[0]["fold"][2], parts[0]["decisions"][:, 0]
+        notes.append(f"eye centre {centre * 1e12:.1f} ps after the symbol start, decisions at "
+                     + " ".join(f"{((clock[0] + a - starts[0]) % UI) * 1e12:.1f}" for a in apertures) + " ps")
+
+    def energy():
+        bits = sum(part["energy_bits"] for part in parts)
+        total = {c: sum(part["energy"][c] for part in parts) / bits for c in SUPPLIES}
+        figures["energy_pj_per_bit"] = 1e12 * (total["vdd_tx"] + total["vdd_rx"] + total["vdd_tq"] + (
+            total["vdd_txck"] + total["vdd_rxck"] + total["vdd_tc"]) / 8)
+        if len(parts) > 1:
+            notes.append("energy by supply over every deck (pJ/b): "
+                         + " ".join(f"{c} {e * 1e12:.3f}" for c, e in total.items()))
+
+    attempt("pad clock figures", ["duty_clock"], pad_clocks)
+    attempt("sampling clock spacing", ["spacing"], spacing)
+    attempt("decisions and eye", ["samples"], eye)
+    attempt("energy", ["energy"], energy)
     return figures, notes, eye_grid
+
+
+def measure_lane(t, w, vdd, program, grid, apertures, resolution):
+    """Every lane figure that one record can give, notes, and the eye's symbol starts and decision instants.
+
+    `apertures` (s) and `resolution` (V) are the slicers' from the corner's block run. A figure
+    that cannot be measured is left out and noted with its reason.
+    """
+    notes = []
+    part = measure_deck(t, w, vdd, program, grid, apertures, notes)
+    figures, more, eye_grid = combine_decks([part], apertures, resolution)
+    if "decks" in eye_grid:
+        eye_grid["starts"], eye_grid["decisions"] = eye_grid.pop("decks")[0]
+    return figures, notes + more, eye_grid

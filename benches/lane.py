@@ -25,7 +25,6 @@ from akapam import ngspice as spice  # noqa: E402
 from akapam.staircase import run_staircase  # noqa: E402
 from akapam.waves import read_wrdata, sample  # noqa: E402
 
-DECK = ROOT / "benches" / "lane.sp"
 SAVES = ["txpad", "rxpad", "txckpad", "rxckpad", "sck0", "sck1", "sck2", "sck3"]
 SAVES += [f"q{p}{x}" for p in range(4) for x in "lmh"]
 SAVES += [f"i({c})" for c in lane.SUPPLIES]
@@ -47,36 +46,49 @@ def load_model_bench():
     return module
 
 
-def run_lane(folder: Path, vdd: float, codes: lane.Codes, duty: float, skew: float):
-    """Write the stimulus, run benches/lane.sp in the run folder and read its waves."""
-    program = lane.lane_program()
-    timing = lane.lane_timing(program)
-    (folder / "lane_stimulus.sp").write_text(lane.stimulus(vdd, codes, program, timing, duty, skew))
+def run_lane(folder: Path, vdd: float, codes: lane.Codes, deck: lane.Deck, duty: float, skew: float):
+    """Write one deck's stimulus, run benches/lane_<name>.sp in the run folder and read its waves."""
+    name = f"lane_{deck.name}"
+    timing = lane.lane_timing(deck.program)
+    text = lane.stimulus(vdd, codes, deck.program, timing, duty, skew, offset=deck.offset, name=f"lane deck {deck.name}")
+    (folder / f"{name}_stimulus.sp").write_text(text)
     try:
-        text, cpu = spice.run_deck(DECK, folder, "lane")
-        usage = spice.usage(text)
+        log_text, cpu = spice.run_deck(ROOT / "benches" / f"{name}.sp", folder, name)
+        usage = spice.usage(log_text)
     except spice.SimulationError as error:
         raise SystemExit(f"lane: {error}")
     simulated = timing.stop * 1e9
-    log(f"lane: {cpu:.0f} CPU s for {simulated:.2f} ns, {cpu / simulated:.0f} CPU s a simulated ns")
-    log(f"rusage, elapsed: {usage}")
-    t, waves = read_wrdata(folder / "lane.txt", SAVES + LADDER_SAVES)
+    log(f"deck {deck.name}: {cpu:.0f} CPU s for {simulated:.2f} ns, {cpu / simulated:.0f} CPU s a simulated ns")
+    log(f"deck {deck.name} rusage, elapsed: {usage}")
+    t, waves = read_waves(folder / f"{name}.txt")
+    return t, waves, cpu
+
+
+def read_waves(path: Path):
+    """A deck's waves, with the ladder taps under their own names; a missing or short record fails."""
+    try:
+        t, waves = read_wrdata(path, SAVES + LADDER_SAVES)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: {path.name}: {error}")
     for name in LADDER_SAVES:
         waves[name.split(".")[1]] = waves.pop(name)
-    return t, waves, program
+    return t, waves
 
 
-def plot_eye(folder, t, v, starts, decisions, figures, corner):
-    """Receive-pad eye over two UIs with the decision instants marked."""
+def plot_eye(folder, records, figures, corner):
+    """Receive-pad eye over two UIs, every deck overlaid, with the decision instants marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     span = np.arange(-lane.UI / 2, 1.5 * lane.UI, 0.5e-12)
-    for start in starts[::2]:
-        axes.plot(span * 1e12, sample(t, v, start + span) * 1e3, color="tab:blue", linewidth=0.3, alpha=0.4)
-    offsets = ((decisions - starts[:, None]) % lane.UI) * 1e12
+    offsets = []
+    for t, v, starts, decisions in records:
+        for start in starts[::2]:
+            axes.plot(span * 1e12, sample(t, v, start + span) * 1e3, color="tab:blue", linewidth=0.3, alpha=0.4)
+        offsets.append(((decisions - starts[:, None]) % lane.UI) * 1e12)
+    offsets = np.concatenate([x.ravel() for x in offsets])
     for offset in (offsets.min(), offsets.max()):
         axes.axvline(offset, color="tab:red", linewidth=0.6)
     axes.set_xlabel("time in UI window (ps)")
@@ -88,8 +100,9 @@ def plot_eye(folder, t, v, starts, decisions, figures, corner):
     plt.close(figure)
 
 
-def agreement(outcome, program, figures, lane_instants=None):
-    """The model's deterministic eye on the lane's own PRBS, neighbours, phase, strobe and thresholds.
+def agreement(outcome, program, figures, lane_instants=None, spans=None):
+    """The model's deterministic eye on the lane's own PRBS, neighbours, phase, strobe and thresholds,
+    over the spans of program symbols that the lane's decks compared.
 
     With the lane's measured sampling instants, the model's eye there is logged too, so the
     agreement splits into timing (model at its own instants against model at the lane's) and
@@ -101,7 +114,8 @@ def agreement(outcome, program, figures, lane_instants=None):
     thresholds = [dq.vdd * (0.5 + code / 128) for code in picks["thresholds"]]
     arguments = (dq, built["clock_edges"], built["strobe"], picks["strobe"], picks["code"], program, streams,
                  picks["phase"])
-    height, width = closing.model_lane_eye(*arguments, apertures=picks["apertures"], thresholds=thresholds)
+    height, width = closing.model_lane_eye(*arguments, apertures=picks["apertures"], thresholds=thresholds,
+                                           spans=spans)
     figures["model_eye_height_mv"] = height * 1e3
     figures["model_eye_width_ui"] = width
     for name, unit in (("height", "mv"), ("width", "ui")):
@@ -116,7 +130,7 @@ def agreement(outcome, program, figures, lane_instants=None):
     log("lane sampling instants in the model's frame (ps after the reference) "
         + " ".join(f"{x * 1e12:.1f}" for x in lane_instants))
     there, there_width = closing.model_lane_eye(*arguments, apertures=picks["apertures"], thresholds=thresholds,
-                                                instants=lane_instants)
+                                                instants=lane_instants, spans=spans)
     log(f"model eye at its own instants {height * 1e3:.1f} mV, {width:.3f} UI; at the lane's instants "
         f"{there * 1e3:.1f} mV, {there_width:.3f} UI")
     if "eye_height_mv" in figures:
@@ -128,6 +142,24 @@ def agreement(outcome, program, figures, lane_instants=None):
         log(f"width agreement: timing part {100 * abs(width - there_width) / lane_width:.1f} %, "
             f"waveform part {100 * abs(there_width - lane_width) / lane_width:.1f} % of the lane's eye")
 
+
+def measure_decks(decks, records, vdd, outcome):
+    """Lane figures over every deck, and the program symbols each deck compared."""
+    resolution = max(row["resolution"] for row in outcome["built"]["slicer"])
+    apertures = outcome["picks"]["apertures"]
+    parts, notes, spans = [], [], []
+    for deck, (t, waves, _) in zip(decks, records):
+        grid = lane.tx_grid(t, waves["txpad"], vdd, deck.program)
+        notes.append(f"deck {deck.name}: TX pad latency {grid[1]} symbols, {grid[2]} of the first {grid[3]} "
+                     "pad symbols misread")
+        own = []
+        part = lane.measure_deck(t, waves, vdd, deck.program, grid, apertures, own)
+        notes += [f"deck {deck.name}: {note}" for note in own]
+        parts.append(part)
+        if "compared" in part:
+            spans.append(tuple(deck.offset + k for k in part["compared"]))
+    figures, more, eye_grid = lane.combine_decks(parts, apertures, resolution)
+    return figures, notes + more, eye_grid, spans
 
 
 def main() -> int:
@@ -158,33 +190,37 @@ def main() -> int:
         f"strobe {codes.strobe}, thresholds {codes.thresholds}, de-emphasis {codes.deemphasis}, "
         f"aggressors {codes.aggressor_offset * 1e12:.1f} ps")
 
-    # Staircase and transistor lane, side by side
+    # Staircase and the two lane decks, side by side
+    program = lane.lane_program()
+    decks = lane.split_program(program)
     before = model_bench.cpu_seconds()
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(1 + len(decks)) as pool:
         stairs = pool.submit(run_staircase, folder / "staircase", corner.header, corner.netlist, corner.vdd,
                              log=log)
-        whole = pool.submit(run_lane, folder, corner.vdd, codes, corner.duty, corner.skew_ps * 1e-12)
+        runs = [pool.submit(run_lane, folder, corner.vdd, codes, deck, corner.duty, corner.skew_ps * 1e-12)
+                for deck in decks]
         try:
             rlm, levels = stairs.result()
         except (RuntimeError, ValueError) as error:
             raise SystemExit(f"lane: {error}")
-        t, waves, program = whole.result()
+        records = [run.result() for run in runs]
     steps["staircase and lane"] = model_bench.cpu_seconds() - before
+    simulated = sum(lane.lane_timing(deck.program).stop for deck in decks) * 1e9
+    log(f"lane decks: {sum(cpu for _, _, cpu in records):.0f} CPU s for {simulated:.2f} ns")
 
     before = model_bench.cpu_seconds()
-    grid = lane.tx_grid(t, waves["txpad"], corner.vdd, program)
-    log(f"TX pad latency {grid[1]} symbols, {grid[2]} of the first {grid[3]} pad symbols misread")
-    resolution = max(row["resolution"] for row in outcome["built"]["slicer"])
-    figures, notes, eye_grid = lane.measure_lane(t, waves, corner.vdd, program, grid,
-                                                 outcome["picks"]["apertures"], resolution)
+    figures, notes, eye_grid, spans = measure_decks(decks, records, corner.vdd, outcome)
     figures["rlm"] = rlm
     for note in notes:
         log(note)
     log("staircase levels (mV): " + " ".join(f"{level * 1e3:.1f}" for level in levels))
     if eye_grid:
-        plot_eye(folder, t, waves["rxpad"], eye_grid["starts"], eye_grid["decisions"], figures, corner.name)
+        plot_eye(folder, [(t, waves["rxpad"], starts, instants) for (t, waves, _), (starts, instants)
+                          in zip(records, eye_grid["decks"])], figures, corner.name)
     try:
-        agreement(outcome, program, figures, eye_grid.get("instants"))
+        if len(spans) != len(decks):
+            raise ValueError(f"{len(decks) - len(spans)} of {len(decks)} decks compared no symbols")
+        agreement(outcome, program, figures, eye_grid.get("instants"), spans)
     except ValueError as error:
         log(f"model against transistors not measured: {error}")
     steps["measurement"] = model_bench.cpu_seconds() - before

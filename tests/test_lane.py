@@ -367,15 +367,16 @@ RESOLUTION = 1e-3
 CURRENTS = {"vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_tq": 3e-3, "vdd_txck": 8e-3, "vdd_rxck": 16e-3, "vdd_tc": 24e-3}
 
 
-def lane_record(moves=(0, 0, 0, 0)):
-    """A lossless lane: the receive pad is the transmit pad 170 ps later, and every phase's slicers
-    decide at its symbol centres with thresholds midway between the levels."""
-    program = short_program(96)
+def lane_record(moves=(0, 0, 0, 0), program=None, shift=0.0, clock_moves=(0, 0, 0, 0), scale=1.0, delay=0.0):
+    """A lossless lane: the receive pad is the transmit pad 170 ps later (`delay` more, `shift` volts up), and
+    every phase's slicers decide at its symbol centres with thresholds midway between the levels.
+    The supplies draw `scale` times CURRENTS."""
+    program = program or short_program(96)
     t, tx = program_wave(program, moves)
-    rx = np.interp(t - CHANNEL, t, tx)
+    rx = np.interp(t - CHANNEL - delay, t, tx) + shift
     words = program.symbols().size // 16
-    waves = {"txpad": tx, "rxpad": rx, "txckpad": np.interp(t, *pad_wave(pattern("1010", words), GRID_START,
-                                                                           lead=LATENCY))}
+    clock = pad_wave(pattern("1010", words), GRID_START, lead=LATENCY, moves=clock_moves)
+    waves = {"txpad": tx, "rxpad": rx, "txckpad": np.interp(t, *clock)}
     thresholds = (LEVELS[1:] + LEVELS[:-1]) / 2
     for p in range(4):
         first_edge = GRID_START + CHANNEL + UI / 2 + p * UI
@@ -388,7 +389,7 @@ def lane_record(moves=(0, 0, 0, 0)):
             ones = np.where(held >= 0, decided[np.clip(held, 0, None)] > level, False)
             waves[f"q{p}{name}"] = VDD * ones
     for supply, current in CURRENTS.items():
-        waves[f"i({supply})"] = np.full(t.size, -current)
+        waves[f"i({supply})"] = np.full(t.size, -current * scale)
     for name, level in zip(lane.THRESHOLD_WAVES, thresholds):
         waves[name] = np.full(t.size, level)
     return t, waves, program
@@ -578,3 +579,240 @@ def test_lane_eye_is_read_after_the_clock_crossing():
     expected = (CHANNEL + UI / 2 + np.arange(4) * UI - LATENCY * UI) % (200 * PS)
     assert eye_grid["instants"] == pytest.approx(expected, abs=0.5 * PS)
     assert any("margins" in note for note in notes)
+
+
+# Two decks side by side
+
+
+def test_split_program_halves_the_lane_program():
+    program = lane.lane_program()
+    head, tail = lane.split_program(program)
+    whole = program.symbols()
+    assert (head.name, head.offset, tail.name, tail.offset) == ("a", 0, "b", 112)
+    assert head.program.sections == {"p1100": (0, 16), "p0110": (16, 32), "prbs": (32, 128)}
+    assert tail.program.sections == {"lead": (0, 16), "prbs": (16, 128)}
+    assert len(head.program.words) == len(tail.program.words) == 8
+    assert head.program.deemphasis_from == 32 and tail.program.deemphasis_from == 0
+
+    # Deck b's lead-in is the last PRBS word of deck a, and together they send the whole program
+    assert np.array_equal(head.program.symbols(), whole[:128])
+    assert np.array_equal(tail.program.symbols(), whole[112:])
+    compared = [deck.program.sections["prbs"] for deck in (head, tail)]
+    assert sum(last - first for first, last in compared) == 208
+
+    # Each deck simulates 8.7 ns of the whole program's 14.3
+    for deck in (head, tail):
+        assert lane.lane_timing(deck.program).stop == pytest.approx(8.7e-9, abs=1e-15)
+    assert lane.lane_timing(program).stop == pytest.approx(14.3e-9, abs=1e-15)
+
+
+def test_split_program_keeps_odd_halves_close():
+    head, tail = lane.split_program(lane.lane_program(12))
+    assert (len(head.program.words), len(tail.program.words)) == (8, 7)
+    assert tail.offset == 16 * 7
+    head, tail = lane.split_program(lane.lane_program(13), lead_words=2)
+    assert (len(head.program.words), len(tail.program.words)) == (9, 8)
+    assert tail.program.sections == {"lead": (0, 32), "prbs": (32, 128)}
+
+
+def test_split_program_refuses_a_program_it_cannot_split():
+    with pytest.raises(ValueError):
+        lane.split_program(lane.lane_program(1))
+    program = short_program()
+    program.add("tail", np.zeros(16, int))
+    with pytest.raises(ValueError, match="last section"):
+        lane.split_program(program)
+    with pytest.raises(ValueError):
+        lane.split_program(lane.lane_program(), lead_words=0)
+
+
+def deck_stimulus(deck):
+    codes = Codes(dq=(49, 31, 31, 13), ck=(50, 30, 32, 12), trim=2, strobe=68, deemphasis=5,
+                  aggressor_offset=10 * PS)
+    timing = lane.lane_timing(deck.program)
+    return lane.stimulus(VDD, codes, deck.program, timing, 0.54, 8 * PS, offset=deck.offset), timing
+
+
+def neighbour_symbols(text, side, timing, count):
+    """Neighbour levels mid-symbol from its B sources, as symbols 0 to 3."""
+    lines = re.findall(rf"^Bagg_{side}_\d+ .*$", text, re.MULTILINE)
+    middles = timing.first_launch + 10 * PS + (np.arange(count) + 0.5) * UI
+    level = sum(evaluate_b_source(line, middles) for line in lines)
+    return np.rint(level / VDD * 3).astype(int)
+
+
+def word_bus_symbols(text, program):
+    """Symbols of each word as the word bus holds them mid-word."""
+    middles = lane.FIRST_LAUNCH + (np.arange(len(program.words)) + 0.5) * lane.WORD
+    bits = {}
+    for prefix in ("wm", "wl"):
+        for bit in range(16):
+            points = np.array([float(x) for x in source(text, f"{prefix}{bit}").strip("PWL()").split()]).reshape(-1, 2)
+            bits[prefix, bit] = np.interp(middles, points[:, 0], points[:, 1]) > VDD / 2
+    return np.array([2 * bits["wm", b][n] + bits["wl", b][n] for n in range(len(program.words)) for b in range(16)])
+
+
+def test_each_deck_stimulus_carries_its_own_part_of_the_streams():
+    whole = lane.lane_program()
+    for deck in lane.split_program(whole):
+        text, timing = deck_stimulus(deck)
+        total = deck.program.symbols().size
+        assert f"* symbols {deck.offset} to {deck.offset + total - 1} of the lane program" in text
+        assert np.array_equal(word_bus_symbols(text, deck.program), whole.symbols()[deck.offset:deck.offset + total])
+
+        # The neighbours run on from where the whole program's streams stand at the deck's first symbol
+        for side, seed in (("a", 0x35), ("b", 0x4A)):
+            expected = prbs7_symbols(400, seed=seed)[deck.offset:deck.offset + total]
+            assert np.array_equal(neighbour_symbols(text, side, timing, total), expected)
+        assert text.rstrip().endswith(f".tran 1p {timing.stop:.6g} 0 2e-12 uic")
+
+
+def test_deck_b_writes_deemphasis_before_its_lead_in_reaches_the_pad():
+    _, tail = lane.split_program(lane.lane_program())
+    text, timing = deck_stimulus(tail)
+    values = [float(x) for x in source(text, "de0").strip("PWL()").split()]
+    assert values[2] == pytest.approx(timing.deemphasis_write)
+    assert timing.deemphasis_write == pytest.approx(lane.FIRST_LAUNCH + 10 * UI)
+    assert values[-1] == pytest.approx(VDD)
+
+
+def test_stimulus_refuses_a_negative_offset():
+    _, tail = lane.split_program(lane.lane_program())
+    with pytest.raises(ValueError, match="offset"):
+        lane.stimulus(VDD, Codes(), tail.program, lane.lane_timing(tail.program), 0.5, 0.0, offset=-16)
+
+
+SHIFT = 10e-3
+DELAY = 8 * PS
+CLOCK_MOVES = np.array([0.0, 4.0, 0.0, 0.0]) * PS
+
+
+def two_decks():
+    """Deck a lossless with moved pad clock boundaries; deck b with the receive pad 10 mV up and 8 ps
+    late against its slicer clocks, phase 2's upper slicer dead, a 52 % clock lane and twice the
+    supply current."""
+    head, tail = lane.split_program(short_program(96))
+    parts = []
+    for deck, options, dead in ((head, {"moves": MOVES}, False),
+                                (tail, {"shift": SHIFT, "delay": DELAY, "clock_moves": CLOCK_MOVES, "scale": 2.0}, True)):
+        t, waves, program = lane_record(program=deck.program, **options)
+        if dead:
+            waves["q2h"] = np.zeros(t.size)
+        grid = lane.tx_grid(t, waves["txpad"], VDD, program)
+        assert grid[1] == LATENCY
+        parts.append(lane.measure_deck(t, waves, VDD, program, grid, NO_APERTURE, []))
+    return (head, tail), parts
+
+
+def test_combined_figures_of_two_decks_in_both_orders():
+    (head, tail), parts = two_decks()
+    assert "skew" in parts[0] and "skew" not in parts[1]
+    sent = tail.program.symbols()[slice(*tail.program.sections["prbs"])]
+    pad_ui = np.arange(sent.size) + tail.program.sections["prbs"][0] + LATENCY
+    dead = int(np.count_nonzero(sent[pad_ui % 4 == 2] == 3))
+    assert dead > 0 and parts[0]["bit_errors"] == 0 and parts[1]["bit_errors"] == dead
+    bits = [2 * (last - first) for first, last in (deck.program.sections["prbs"] for deck in (head, tail))]
+
+    single = [lane.combine_decks([part], NO_APERTURE, RESOLUTION)[0] for part in parts]
+    for order in ((0, 1), (1, 0)):
+        figures, notes, eye_grid = lane.combine_decks([parts[k] for k in order], NO_APERTURE, RESOLUTION)
+        assert not [note for note in notes if "not measured" in note]
+        assert figures["bit_errors"] == dead
+        assert figures["bits_compared"] == sum(bits)
+
+        # Deck b's levels sit 10 mV above deck a's, so the pooled eyes lose 10 mV that neither deck loses alone
+        assert single[0]["eye_height_mv"] == pytest.approx(VDD / 6 * 1e3, abs=0.5)
+        assert single[1]["eye_height_mv"] == pytest.approx(VDD / 6 * 1e3, abs=0.5)
+        assert figures["eye_height_mv"] == pytest.approx((VDD / 6 - SHIFT) * 1e3, abs=0.5)
+
+        # Deck b's eye opens 8 ps later in its UI, so the overlay is narrower than either deck's own
+        assert 0.4 < figures["eye_width_ui"] < min(single[0]["eye_width_ui"], single[1]["eye_width_ui"]) - 0.1
+
+        # Skew and the I duty from deck a's pad clocks; the worst duty is deck b's 52 % clock lane
+        assert figures["skew_ps"] == pytest.approx(3.75, abs=0.2)
+        assert single[0]["duty_error_pct"] == pytest.approx(1.0, abs=0.1)
+        assert figures["duty_error_pct"] == pytest.approx(2.0, abs=0.1)
+
+        # Energy over both decks' bits, deck b drawing twice the current
+        per_bit = 12e-3 * VDD * UI / 2 * 1e12
+        expected = per_bit * (bits[0] + 2 * bits[1]) / sum(bits)
+        assert figures["energy_pj_per_bit"] == pytest.approx(expected, rel=0.02)
+        assert [starts.size for starts, _ in eye_grid["decks"]] == [bits[k] // 2 for k in order]
+
+
+def test_combined_eye_takes_the_worst_phase_of_either_deck():
+    (head, tail), parts = two_decks()
+
+    # Phase 1 of deck b reads every sample 30 mV lower, 20 mV under deck a's, so phase 1 is the worst
+    parts[1]["samples"][1] = [values - 0.03 for values in parts[1]["samples"][1]]
+    for order in ((0, 1), (1, 0)):
+        figures, notes, _ = lane.combine_decks([parts[k] for k in order], NO_APERTURE, RESOLUTION)
+        assert figures["eye_height_mv"] == pytest.approx((VDD / 6 - 0.02) * 1e3, abs=0.5)
+        assert any(note.startswith("worst eye: phase 1, eye ") for note in notes)
+
+
+def test_a_deck_without_decisions_leaves_the_eye_unmeasured():
+    _, parts = two_decks()
+    for key in ("samples", "bit_errors", "bits_compared", "fold", "margins", "labels", "instants", "decisions"):
+        del parts[1][key]
+    for order in ((0, 1), (1, 0)):
+        figures, notes, _ = lane.combine_decks([parts[k] for k in order], NO_APERTURE, RESOLUTION)
+        assert "bit_errors" not in figures and "eye_height_mv" not in figures and "eye_width_ui" not in figures
+        assert any(note.startswith("decisions and eye not measured") for note in notes)
+        assert "energy_pj_per_bit" in figures
+
+
+def test_pad_clocks_must_come_from_exactly_one_deck():
+    _, parts = two_decks()
+    figures, notes, _ = lane.combine_decks([parts[1], parts[1]], NO_APERTURE, RESOLUTION)
+    assert "skew_ps" not in figures and "duty_error_pct" not in figures
+    assert any("0 decks measured the pad clocks" in note for note in notes)
+    with pytest.raises(ValueError):
+        lane.combine_decks([], NO_APERTURE, RESOLUTION)
+
+
+# Lane bench over its two decks
+
+
+def lane_bench():
+    from script_loader import load_script
+    return load_script("benches/lane.py", "lane_bench")
+
+
+def test_bench_measures_each_deck_on_its_own_grid():
+    bench = lane_bench()
+    decks = lane.split_program(short_program(96))
+    records = []
+    for deck, options in zip(decks, ({"moves": MOVES}, {"shift": SHIFT})):
+        t, waves, _ = lane_record(program=deck.program, **options)
+        records.append((t, waves, 0.0))
+    outcome = {"built": {"slicer": [{"resolution": RESOLUTION}]}, "picks": {"apertures": NO_APERTURE}}
+    figures, notes, eye_grid, spans = bench.measure_decks(decks, records, VDD, outcome)
+
+    # The spans name the whole program's symbols, so the model's eye is taken on the same ones
+    assert spans == [(32, 80), (80, 128)]
+    assert figures["bits_compared"] == 192 and figures["bit_errors"] == 0
+    assert figures["eye_height_mv"] == pytest.approx((VDD / 6 - SHIFT) * 1e3, abs=0.5)
+    assert figures["skew_ps"] == pytest.approx(3.75, abs=0.2)
+    assert "deck b: TX pad latency 7 symbols, 0 of the first 0 pad symbols misread" in notes
+    assert any(note.startswith("deck a: sampling clocks") for note in notes)
+    assert any(note.startswith("deck b: sampling clocks") for note in notes)
+
+
+def test_bench_fails_on_a_missing_or_empty_deck_record(tmp_path):
+    bench = lane_bench()
+    with pytest.raises(SystemExit, match="lane_b.txt"):
+        bench.read_waves(tmp_path / "lane_b.txt")
+    (tmp_path / "lane_b.txt").write_text("")
+    with pytest.raises(SystemExit, match="empty"):
+        bench.read_waves(tmp_path / "lane_b.txt")
+
+
+def test_bench_fails_when_a_deck_cannot_run(tmp_path, monkeypatch):
+    bench = lane_bench()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    _, tail = lane.split_program(lane.lane_program())
+    with pytest.raises(SystemExit, match="lane_b"):
+        bench.run_lane(tmp_path, VDD, Codes(), tail, 0.5, 0.0)
+    assert (tmp_path / "lane_b_stimulus.sp").is_file()

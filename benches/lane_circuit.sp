@@ -1,15 +1,8 @@
-* akapam lane: one DQ between two neighbours, the forwarded clock, channel and receiver
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+* lane circuit shared by decks a and b, one DQ between two neighbours with the forwarded clock, channel and receiver
 .include ../spice/tx_slice.sp
 .include ../spice/ck_slice.sp
 .include ../spice/rx_slice.sp
 .include ../channel/channel.sp
-
-* Sources, register levels, initial conditions and the .tran line come from benches/lane.py,
-* which writes this file into the run folder. To rerun by hand, run ngspice on this deck from
-* that folder with SIGNOFF_HEADER=header.spice and SIGNOFF_NETLIST=cells.spice.
-.include lane_stimulus.sp
 
 * KLU: on this deck cut at 3.6 ns (tt) it took 21 % less time than the default solver for the
 * same Newton iterations, with crossings within 0.3 ps and the receive pad within 1.4 mV.
@@ -168,16 +161,3 @@ Cq2h q2h 0 1f
 Cq3l q3l 0 1f
 Cq3m q3m 0 1f
 Cq3h q3h 0 1f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-save txpad rxpad txckpad rxckpad sck0 sck1 sck2 sck3 q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h i(vdd_tx) i(vdd_txck) i(vdd_rx) i(vdd_rxck) i(vdd_tq) i(vdd_tc) xrx.vrefl xrx.vrefm xrx.vrefh
-run
-rusage all
-wrdata lane.txt txpad rxpad txckpad rxckpad sck0 sck1 sck2 sck3 q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h i(vdd_tx) i(vdd_txck) i(vdd_rx) i(vdd_rxck) i(vdd_tq) i(vdd_tc) xrx.vrefl xrx.vrefm xrx.vrefh
-quit
-.endc
-.end
