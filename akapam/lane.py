@@ -230,7 +230,7 @@ def _ramp() -> float:
 # Bench clocks and neighbour symbols are B sources whose edges are tanh steps with the same
 # 12 ps 10-90 % time. A PULSE or PWL corner is a breakpoint, after which ngspice cuts its step
 # to a tenth; with four clocks and two neighbours that is a corner every 8 ps or so, and the
-# lane deck took 15 % fewer Newton iterations without them (benches/lane.sp cut at 3.6 ns, tt).
+# lane deck took 15 % fewer Newton iterations without them (the whole lane deck cut at 3.6 ns, tt).
 TANH_TAU = EDGE / (2 * math.atanh(0.8))
 
 
@@ -334,7 +334,7 @@ def stimulus(vdd: float, codes: Codes, program: Program, timing: Timing, duty: f
             bits = [(word[which] >> bit) & 1 for word in program.words]
             lines.append(f"V{prefix}{bit} {prefix}{bit}_src 0 {word_pwl(bits, timing.first_launch, vdd)}")
 
-    lines += ["", f"* de-emphasis code {codes.deemphasis}, written {program.deemphasis_from} symbols in"]
+    lines += ["", f"* de-emphasis code {codes.deemphasis}, on from symbol {program.deemphasis_from} at the pad"]
     write = timing.deemphasis_write
     for bit in range(3):
         level = vdd if (codes.deemphasis >> bit) & 1 else 0.0

@@ -50,7 +50,8 @@ def run_lane(folder: Path, vdd: float, codes: lane.Codes, deck: lane.Deck, duty:
     """Write one deck's stimulus, run benches/lane_<name>.sp in the run folder and read its waves."""
     name = f"lane_{deck.name}"
     timing = lane.lane_timing(deck.program)
-    text = lane.stimulus(vdd, codes, deck.program, timing, duty, skew, offset=deck.offset, name=f"lane deck {deck.name}")
+    text = lane.stimulus(vdd, codes, deck.program, timing, duty, skew, offset=deck.offset,
+                         name=f"lane deck {deck.name}")
     (folder / f"{name}_stimulus.sp").write_text(text)
     try:
         log_text, cpu = spice.run_deck(ROOT / "benches" / f"{name}.sp", folder, name)

@@ -647,7 +647,8 @@ def word_bus_symbols(text, program):
     bits = {}
     for prefix in ("wm", "wl"):
         for bit in range(16):
-            points = np.array([float(x) for x in source(text, f"{prefix}{bit}").strip("PWL()").split()]).reshape(-1, 2)
+            values = [float(x) for x in source(text, f"{prefix}{bit}").strip("PWL()").split()]
+            points = np.array(values).reshape(-1, 2)
             bits[prefix, bit] = np.interp(middles, points[:, 0], points[:, 1]) > VDD / 2
     return np.array([2 * bits["wm", b][n] + bits["wl", b][n] for n in range(len(program.words)) for b in range(16)])
 
@@ -693,8 +694,8 @@ def two_decks():
     supply current."""
     head, tail = lane.split_program(short_program(96))
     parts = []
-    for deck, options, dead in ((head, {"moves": MOVES}, False),
-                                (tail, {"shift": SHIFT, "delay": DELAY, "clock_moves": CLOCK_MOVES, "scale": 2.0}, True)):
+    worse = {"shift": SHIFT, "delay": DELAY, "clock_moves": CLOCK_MOVES, "scale": 2.0}
+    for deck, options, dead in ((head, {"moves": MOVES}, False), (tail, worse, True)):
         t, waves, program = lane_record(program=deck.program, **options)
         if dead:
             waves["q2h"] = np.zeros(t.size)
