@@ -17,13 +17,14 @@ Lane
 The ``lane`` bench runs one DQ transmitter between two 40 ohm neighbours with 12 ps edges, the
 clock-lane replica (``spice/ck_slice.sp``), the channel and the receiver, all transistors, at the
 corner that signoff gives. The bench clocks have 54 % duty and Q 8 ps late. The bench first takes
-the model bench's steps (block runs, plant file, the logic closed around it in Icarus, the
-model's picks), which one signoff run makes once a corner for both benches, then runs the RLM
-staircase deck (the output stage alone) and the lane deck on the logic's delay codes and trim and the model's
-de-emphasis, strobe, thresholds and neighbour phase. The lane deck sends the pad clocks 1100
-and 0110 with de-emphasis off and 208 PRBS-7 symbols, of which 416 bits are compared. Figures
-are schematic, from a whole CI run on a clean clone (commit 3fb5585, ``signoff run``, 29
-minutes on 8 cores); the later run of commit 336d6e6 gave the same figures.
+the model bench's steps in its own run folder (block runs, plant file, the logic closed around it
+in Icarus, the model's picks), then runs the RLM staircase deck (the output stage alone) and the
+two halves of the lane on the logic's delay codes and trim and the model's de-emphasis, strobe,
+thresholds and neighbour phase. Deck a sends the pad clocks 1100 and 0110 with de-emphasis off
+and the first 96 of 208 PRBS-7 symbols, deck b a lead-in word of the same stream and the other
+112, each from its own start-up, and 416 bits are compared in all. Each eye is read at its slicer's decision
+instant, the sampling clock's crossing plus the slicer's aperture at its threshold.
+@LANERUN@
 
 .. list-table::
    :header-rows: 1

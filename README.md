@@ -162,10 +162,15 @@ case.
 from the logic's codes (pin dq0 for the DQ, pin 8 for the clock lane, the logic's trim) and the
 model's picks, runs the staircase deck `benches/staircase.sp` (the DQ transmitter's output
 stage with bench sources for its segment muxes, the channel and the termination, levels held
-32 UI, for RLM), then the hand-written lane deck `benches/lane.sp`. The deck includes the three slices, the
-channel and one stimulus file that the script writes (bench sources, register levels, initial
-conditions, stop time), so it can be opened and run by hand from a run folder. It sends the
-pad clocks 1100 and 0110 with de-emphasis off, then 208 PRBS-7 symbols, and prints the lane
+32 UI, for RLM) beside the two hand-written lane decks `benches/lane_a.sp` and
+`benches/lane_b.sp`. Both include the three slices and the channel from
+`benches/lane_circuit.sp` and one stimulus file each that the script writes (bench sources,
+register levels, initial conditions, stop time), so either can be opened and run by hand from a
+run folder. Deck a sends the pad clocks 1100 and 0110 with de-emphasis off, then the first 96 of
+208 PRBS-7 symbols. Deck b starts afresh and sends a lead-in word of the same stream, with
+de-emphasis on and the neighbours at the same offset in their streams, then the other 112, so
+every compared symbol carries the channel's memory and de-emphasis history of one long run. The
+bench sums the bit errors and bits of both decks, reads the eyes over both and prints the lane
 figures, the model's eye on the same symbols and neighbours, and the agreement.
 
 The model and lane benches take the same first steps (block runs, plant file, the logic on the
