@@ -59,3 +59,30 @@ lane deck stays whole. Split into two halves, each with its own start-up and a l
 the channel's memory, it would run in about two thirds of the time but take about a quarter
 more CPU (estimated from the rate above, not run), which would put the bench further over its
 CPU budget.
+
+**Two decks.** The transistor lane now runs as two decks side by side, `benches/lane_a.sp` and
+`benches/lane_b.sp`, which share the circuit in `benches/lane_circuit.sp` and each read their
+own stimulus file. Deck a sends the pad clocks and the first 6 PRBS words. Deck b sends one
+lead-in word (the last PRBS word of deck a) and then the other 7. Both are 8 words and 8.7 ns
+long, against 14.3 ns for the whole program. Each deck has its own reset and start-up. Deck b's
+neighbours start 112 symbols into their streams and its de-emphasis is on from the lead-in, so
+a compared symbol sees the same neighbours and de-emphasis history as in one long run. Errors,
+bits and supply energy add up over the decks. The eyes pool both decks' samples at their own
+decision instants, and the width folds each deck on its own UI grid with the two overlaid. The
+model's eye is taken on the spans of symbols that the decks compared.
+
+On commit 80a59aa the ff lane bench (`signoff sim signoff/akapam.toml lane --corner ff`,
+schematic) took 26.8 minutes and 3,002 CPU s: block runs 477, logic 20, receive clock run 505,
+model 33, staircase and lane 1,963 and measurement 4 CPU s. The decks took 970 and 980 CPU s
+(111 and 113 CPU s a simulated ns) in 16.3 minutes, where the whole deck took 1,501 CPU s in
+about 25 minutes on commit 8f01ebc. The split costs about 450 CPU s, or 30 %. The rows were 0 errors in 416 bits,
+eye height 35.8 mV, eye width 0.425 UI, skew 1.05 ps, duty error 0.91 %, 0.237 pJ/b and RLM
+0.975, with the model's eye at 44.1 mV and 0.421 UI.
+
+The lead-in does not settle deck b completely. Over deck b's lead-in, the receive pad at
+mid-symbol lies 13 mV off deck a's at the same program symbols in the first symbols and 1.8 mV
+off in the last, and the transmit pad 2.4 mV low, falling off with a time constant of about
+0.5 ns. The first compared symbols of deck b therefore still carry about 2 mV of start-up, which
+the pooled eye can lose. Deck a's first PRBS symbols follow the de-emphasis write just as
+closely, so one long run has a similar transient there. A second lead-in word (deck a 9 words,
+deck b 8) or a de-emphasis level that is on from time zero in deck b would remove it.
