@@ -471,10 +471,12 @@ at their worst phase close it.
 
 .. image:: plots/model_bathtub_ss.png
 
-The ``logic`` bench runs thirteen cocotb cases around typed-in tt, ss and ff plants and a reset
-test in Icarus: 0 failures, 0 unknown output bits after reset, 113.8 us for the nominal tt
-correction, worst residual skew 0.39, 0.45 and 0.63 ps and duty error 0.64, 0.61 and 0.67 % at
-the tt, ss and ff plants (model).
+The ``logic`` bench runs 21 cocotb cases around typed-in tt, ss and ff plants and a reset test
+in Icarus: @LOGIC@ The nominal cases hold every knob within 0.75 of a code step of the plant's
+own null (0.49, 0.64 and 0.59 steps at the tt, ss and ff plants), and the same cases on a copy of
+the RTL with the search's closing compare inverted end 1.26 to 1.64 steps off and fail
+(``tests/test_planted_logic_fault.py``). ``make rtl`` maps 698 flops with a reset and 1,821
+without, since only control flops take the reset.
 
 Crossed corners
 ---------------
