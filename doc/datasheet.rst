@@ -24,7 +24,8 @@ thresholds and neighbour phase. Deck a sends the pad clocks 1100 and 0110 with d
 and the first 96 of 208 PRBS-7 symbols, deck b a lead-in word of the same stream and the other
 112, each from its own start-up, and 416 bits are compared in all. Each eye is read at its slicer's decision
 instant, the sampling clock's crossing plus the slicer's aperture at its threshold.
-@LANERUN@
+Figures are schematic, from a whole CI run on a clean clone (commit 36d64dc, ``signoff run``,
+33 minutes on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -35,39 +36,39 @@ instant, the sampling clock's crossing plus the slicer's aperture at its thresho
      - ff
      - limit
    * - codes: DQ I, Q, IB, QB / clock lane / trim
-     - 54 34 32 12 / 53 33 31 11 / 2
-     - 55 36 31 12 / 55 32 30 8 / 0
-     - 54 33 32 12 / 53 36 32 16 / 3
+     - 54 34 32 12 / 53 34 31 12 / 2
+     - 55 36 31 12 / 55 31 29 7 / 0
+     - 54 33 32 12 / 53 36 32 15 / 3
      -
    * - model picks: strobe, thresholds, de-emphasis, neighbour offset
-     - 125, 20 34 48, 2, 11.1 ps
-     - 87, 19 33 48, 2, 40.6 ps
-     - 124, 21 35 48, 2, 48.2 ps
+     - 118, 20 34 47, 2, 11.1 ps
+     - 23, 19 33 47, 2, 34.4 ps
+     - 121, 21 35 48, 2, 48.2 ps
      -
    * - bit errors, of bits compared
      - 0 of 416
-     - 16 of 416
+     - 0 of 416
      - 0 of 416
      - 0
-   * - eye height, worst of 4 phases by 3 eyes (mV)
-     - 36.1
-     - 20.7
-     - 35.4
+   * - eye height, worst of 4 phases by 3 eyes at the decision instants (mV)
+     - 39.9
+     - 28.5
+     - 35.8
      - at least 16
    * - eye width (UI)
-     - 0.53
-     - 0.49
-     - 0.54
+     - 0.42
+     - 0.34
+     - 0.42
      - at least 0.25
    * - residual quadrature skew at the pad (ps)
-     - 0.43
+     - 0.45
      - 0.26
-     - 1.10
+     - 1.05
      - at most 2.5
    * - residual duty error at the pad (%)
-     - 0.72
-     - 0.98
-     - 0.92
+     - 0.41
+     - 1.26
+     - 0.91
      - at most 2
    * - RLM at the pad, de-emphasis off (staircase deck)
      - 0.981
@@ -80,34 +81,45 @@ instant, the sampling clock's crossing plus the slicer's aperture at its thresho
      -
      - at most 1.1 at tt
    * - model eye height / width on the same symbols (mV / UI)
-     - 45.2 / 0.57
-     - 42.2 / 0.55
-     - 45.3 / 0.58
+     - 40.3 / 0.42
+     - 27.7 / 0.36
+     - 44.1 / 0.42
      -
    * - model against transistors, height / width (%)
-     - 25.3 / 6.2
-     - 103.2 / 11.4
-     - 27.9 / 7.7
+     - 0.9 / 0.9
+     - 2.6 / 7.0
+     - 23.2 / 0.8
      - at most 20
+   * - height agreement split: timing / waveform part (%)
+     - 3.8 / 4.8
+     - 11.4 / 8.7
+     - 2.4 / 25.7
+     -
    * - sampling clocks 0-1, 1-2, 2-3, 3-0 (ps)
-     - 51.3 49.5 50.3 49.0
-     - 48.8 52.6 46.6 51.9
-     - 53.0 47.7 51.9 47.4
+     - 51.2 49.6 50.1 49.1
+     - 48.8 53.1 46.4 51.7
+     - 52.5 48.1 51.8 47.6
      - 50 each
-   * - CPU seconds, whole bench (transistor lane)
-     - 1,324 (1,306)
-     - 1,486 (1,092)
-     - 1,441 (1,423)
+   * - slicer apertures at the taps in use, low / middle / high (ps)
+     - 3.19 2.43 1.65
+     - 4.32 3.33 2.06
+     - 2.37 1.75 1.26
+     -
+   * - CPU seconds, whole bench (two lane decks and staircase)
+     - 2,721 (1,739)
+     - 2,250 (1,360)
+     - 2,792 (1,789)
      - 1,800 (budget)
 
-The lane decides 0, 16 and 0 of 416 bits wrong at tt, ss and ff with its eyes at the sampling
-clocks' crossings open by 20.7 mV or more. The slicer decides on the pad some picoseconds after
-its clock's crossing and the receive clock path spaces the sampling clocks 46.6 to 52.6 ps at
-ss, and the model leaves both out, so at ss its picks put the phase-2 decisions late in the eye,
-and its eye height is 25 to 103 % above the transistors'
-(``doc/notes/model-receive-timing.md``, ``doc/notes/strongarm-trim-lane.md``). The energy splits
-into 0.075 pJ/b for the DQ transmitter, 0.078 for its termination, 0.005 for the slicers and
-ladder, and an eighth of the clock lane's supplies (tt).
+The lane decides every bit right at every corner, its eyes open by 28.5 mV or more at each
+slicer's decision instant. Model and transistors agree on eye height within 0.9 and 2.6 % at tt
+and ss. At ff the model's eye is 23.2 % high, nearly all of it in the waveform: the model holds
+each transmit step at its settled level where the ff pad overshoots
+(``doc/notes/model-agreement-ff.md``). The receive clock path still spaces the sampling clocks
+46.4 to 53.1 ps at ss (``doc/notes/rx_clock-quadrature.md``). The energy splits into 0.075 pJ/b
+for the DQ transmitter, 0.078 for its termination, 0.005 for the slicers and ladder, and an
+eighth of the clock lane's supplies (tt). The lane bench's CPU is over the plan's 30 CPU minutes
+a corner, since it now runs its own block runs, logic and model.
 
 .. image:: plots/lane_eye_ss.png
 
@@ -300,6 +312,64 @@ budget holds none of these, so each slicer needs an offset trim; that is listed 
 ``signoff/pending``. The kick stays harmless only while the slicers sample on four
 separate phases.
 
+Each slicer decides on the pad some picoseconds after its clock's mid-swing crossing, later on
+the low threshold, where the floating tail starts lower. The model bench's aperture run
+(``benches/model/aperture.sp``, schematic, ``doc/notes/strongarm-aperture.md``) gives the
+aperture at the three taps nearest the receive eye centres, and both the model and the lane read
+each eye there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - aperture, low / middle / high tap (ps)
+     - tt
+     - ss
+     - ff
+   * - at the swept taps
+     - 3.40 / 2.37 / 1.22
+     - 4.60 / 3.19 / 1.41
+     - 2.55 / 1.71 / 0.99
+   * - nominal offset, untrimmed (mV)
+     - 0.33 / 0.36 / 0.28
+     - 0.32 / 0.29 / 0.12
+     - 0.41 / 0.45 / 0.37
+
+Every decision of the sweep resolved within 19 to 40 ps, so its resolution is only bounded, by
+the sweep's step, at under 1.5 mV.
+
+The strobe code reaches the line through ``strobe_retime``, seven static master-slave flops
+clocked by the receiver output, so a write moves all seven code inputs on one rising edge, 45 to
+74 ps later from ff to ss. While reset is high each bit bypasses its flop. The flops add 0.09 to
+0.13 fF to the receiver output. ``make strobe-writes`` (commit 2047ec8, schematic) writes 7, 15,
+63 and 111 to the next code and back, up and down at eight points of the period, with no slip,
+phase swap or split launch at any corner (narrowest pulse 46.94, 46.23 and 45.87 ps at tt, ss
+and ff). ``make strobe-retime`` steps the 63-to-64 carry across the clock edge in 1 ps steps and
+splits it once in 53 at ss (``doc/notes/strobe_retime-split-carry.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - clock to q (ps)
+     - 55.60
+     - 74.35
+     - 44.68
+   * - setup / hold (ps)
+     - -11.44 / 12.44
+     - -13.67 / 16.67
+     - -8.61 / 9.61
+   * - bit skew (ps)
+     - 2.66
+     - 5.05
+     - 1.44
+   * - load on the receiver output (fF)
+     - 0.109
+     - 0.089
+     - 0.132
+
 The reference ladder is a string of 128 resistors of 100 ohm (55 uA at tt) with three PMOS
 tree selectors of 64 taps, VDD/2 to VDD, and 4 pF on each output.
 
@@ -436,7 +506,7 @@ same CI run:
      - limit
    * - correction of eight DQ pins and the clock (us)
      - 111.0
-     - 113.2
+     - 111.6
      - 111.0
      - at most 400
    * - residual skew, worst DQ pin (ps)
@@ -445,34 +515,35 @@ same CI run:
      - 0.08
      - at most 2.5
    * - residual duty error, worst of nine pins with the clock lane's 10 GHz duty (%)
-     - 0.71
-     - 0.92
-     - 0.75
+     - 0.68
+     - 1.07
+     - 0.43
      - at most 2
    * - pins ending in a STATUS error
      - 0
      - 0
      - 0
      - 0
-   * - stretch: eye height at 1e-12, 0.5 mV rms noise and 0.4 ps rms jitter (mV)
-     - 2.82
-     - -1.76
-     - 4.71
+   * - stretch: eye height at 1e-12, 0.5 mV rms noise and 0.4 ps rms jitter, both assumed (mV)
+     - 2.59
+     - -8.50
+     - 4.35
      - at least 10
    * - PRBS-7 eye at the picks, lane definitions (mV / UI)
-     - 38.0 / 0.55
-     - 39.4 / 0.54
-     - 39.3 / 0.56
+     - 37.2 / 0.41
+     - 34.5 / 0.36
+     - 34.9 / 0.37
      -
 
 The 1e-12 eye is an estimate from the model with the noise and jitter named, not a measured
-error rate. It misses the stretch goal at every corner: the channel's tail and both neighbours
-at their worst phase close it.
+error rate. It misses the stretch goal at every corner. At ss the low and high slicers of one
+phase decide 2.3 ps apart, so no strobe code puts all three at their eye centres, and the
+channel's tail and both neighbours at their worst phase close the rest.
 
 .. image:: plots/model_bathtub_ss.png
 
 The ``logic`` bench runs 21 cocotb cases around typed-in tt, ss and ff plants and a reset test
-in Icarus: @LOGIC@ The nominal cases hold every knob within 0.75 of a code step of the plant's
+in Icarus: 0 failures, 0 unknown output bits after reset, 113.8 us for the nominal tt correction, worst residual skew 0.63 ps and duty error 0.67 % over the three plants (model; CI run of commit 36d64dc, 215 CPU s). The nominal cases hold every knob within 0.75 of a code step of the plant's
 own null (0.49, 0.64 and 0.59 steps at the tt, ss and ff plants), and the same cases on a copy of
 the RTL with the search's closing compare inverted end 1.26 to 1.64 steps off and fail
 (``tests/test_planted_logic_fault.py``). ``make rtl`` maps 698 flops with a reset and 1,821

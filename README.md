@@ -42,43 +42,43 @@ serializer or retimer. Leaf blocks are one file each under `spice/tx/`, `spice/r
 Every lane and block figure below is from a transistor-level (schematic) ngspice run of the
 named bench at the corner given; nothing is extracted from a layout, since no block is drawn.
 Model figures come from the Python model built on that corner's block runs, with the logic
-closed around it in Icarus. Every figure is from one whole `.ci/run` on a clean clone of the
-commit 3fb5585 (see "CI" below). The lane compares 208 PRBS-7 symbols (416
-bits) a corner and so proves no error rate.
+closed around it in Icarus. Every figure is from one whole `.ci/run` on a clean clone of
+commit 36d64dc (see "CI" below). The lane compares 208 PRBS-7 symbols (416 bits) a corner and so
+proves no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS bit errors | 0 | 0 of 416 | **16 of 416** | 0 of 416 | lane |
-| eye height, worst of 12 eyes | 16 mV | 36.1 mV | 20.7 mV | 35.4 mV | lane |
-| eye width | 0.25 UI | 0.53 UI | 0.49 UI | 0.54 UI | lane |
-| residual quadrature skew at the pad | 2.5 ps | 0.43 ps | 0.26 ps | 1.10 ps | lane |
-| residual duty error at the pad | 2 % | 0.72 % | 0.98 % | 0.92 % | lane |
+| PRBS bit errors | 0 | 0 of 416 | 0 of 416 | 0 of 416 | lane |
+| eye height, worst of 12 eyes at the decision instants | 16 mV | 39.9 mV | 28.5 mV | 35.8 mV | lane |
+| eye width | 0.25 UI | 0.42 UI | 0.34 UI | 0.42 UI | lane |
+| residual quadrature skew at the pad | 2.5 ps | 0.45 ps | 0.26 ps | 1.05 ps | lane |
+| residual duty error at the pad | 2 % | 0.41 % | 1.26 % | 0.91 % | lane |
 | RLM at the pad, de-emphasis off | 0.92 | 0.981 | 0.986 | 0.975 | lane (staircase deck) |
 | energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.181 pJ/b |  |  | lane |
-| model against transistors, eye height | 20 % | **25.3 %** | **103.2 %** | **27.9 %** | lane |
-| model against transistors, eye width | 20 % | 6.2 % | 11.4 % | 7.7 % | lane |
-| correction of eight DQ pins and the clock | 400 us | 111.0 us | 113.2 us | 111.0 us | model |
-| residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.01 ps / 0.71 % | 0.51 ps / 0.92 % | 0.08 ps / 0.75 % | model |
+| model against transistors, eye height | 20 % | 0.9 % | 2.6 % | **23.2 %** | lane |
+| model against transistors, eye width | 20 % | 0.9 % | 7.0 % | 0.8 % | lane |
+| correction of eight DQ pins and the clock | 400 us | 111.0 us | 111.6 us | 111.0 us | model |
+| residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.01 ps / 0.68 % | 0.51 ps / 1.07 % | 0.08 ps / 0.43 % | model |
 | pins ending in a STATUS error | 0 | 0 | 0 | 0 | model |
-| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter) | 10 mV | 2.8 mV | -1.8 mV | 4.7 mV | model, estimate |
+| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter, both assumed) | 10 mV | 2.6 mV | -8.5 mV | 4.4 mV | model, estimate |
 | detector timing error | 0.5 ps | 0.110 ps | 0.070 ps | 0.110 ps | detector |
 | delay-line range / largest step | 24 ps / 0.5 ps | 25.6 / 0.41 ps | 26.9 / 0.43 ps | 26.0 / 0.42 ps | dcdl |
 | de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
 | channel loss / FEXT at 10 GHz / pulse error | 5.8 to 6.2 dB / -36 to -34 dB / 3 % | 6.01 dB / -34.9 dB / 1.05 % |  |  | channel |
 | delay-line range left after clock errors and mismatch | 0 ps | 6.32 ps |  |  | mismatch |
-| logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 13 / 0 |  |  | logic |
+| logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 21 / 0 |  |  | logic |
 
-The lane decides 0, 16 and 0 of 416 bits wrong at tt, ss and ff; its eyes at the sampling
-clocks' crossings are open by 20.7 mV or more. The model places the decisions from the block
-runs' receive timing (`doc/notes/model-receive-timing.md`, `doc/notes/model-strobe-time-step.md`)
-but leaves out two things: the slicer decides on the pad some picoseconds after its clock's
-crossing, and at ss the receive clock path spaces the sampling clocks 46.6 to 52.6 ps
-(`doc/notes/rx_clock-quadrature.md`). Its ss picks therefore put the phase-2 decisions late in
-the eye, and its eye height is 25 to 103 % above the transistors'. These rows, the slicer's
-offset trim (built and benched on its own, but held out of the lane until the model takes the
-slicer's aperture, `doc/notes/strongarm-trim-lane.md`), and the flow, firmware and fault parts
-not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints.
+The lane decides every one of its 416 bits right at tt, ss and ff, with every eye read at its
+slicer's decision instant (the sampling clock's crossing plus the slicer's aperture at its
+threshold) and open by 28.5 mV or more. The model and the transistors agree on eye height within
+0.9 and 2.6 % at tt and ss. At ff the model's eye is 44.1 mV against the lane's 35.8 mV: the
+timing part of that difference is 2.4 % and the waveform part 25.7 %, because the model holds
+each transmit step at its settled level where the ff pad overshoots
+(`doc/notes/model-agreement-ff.md`). That row, the receive clock's quadrature (the sampling
+clocks are spaced 46.4 to 53.1 ps at ss, `doc/notes/rx_clock-quadrature.md`), the slicer's
+offset trim (built and benched on its own, `doc/notes/strongarm-trim-lane.md`), and the flow,
+firmware and fault parts not built yet, are listed with their reasons in `signoff/pending`,
+which CI prints.
 
 ![Receive-pad eye at ss from the lane run](doc/plots/lane_eye_ss.png)
 
@@ -99,7 +99,7 @@ installed by pip; ngspice, Icarus, Yosys and signoff come with the machine):
 | command | what it does |
 |---|---|
 | `make test` | builds the sizing tables and the channel, checks the RTL with Yosys, then runs the pytest suite |
-| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 22 to 30 CPU minutes of one core) |
+| `make lane` | runs the lane bench at `CORNER=tt` (or `ss`, `ff`) and prints its figures (about 27 minutes and 50 CPU minutes at ff, its own block runs, logic and model included) |
 
 Other targets run one bench at one corner: `make model`, `make detector`, `make dcdl`,
 `make driver`, `make channel-bench`, `make logic` (the cocotb bench, no corner) and `make
@@ -112,17 +112,16 @@ crossed corners outside CI (about 56 CPU minutes, 32 minutes on two cores) and w
 
 ### CI
 
-The last whole `.ci/run` on a clean clone with an empty HOME (commit 336d6e6) ended with
-SIGNOFF OPEN and exit 0: 26 of 31 spec items passed, and the five that failed are on the
-pending list. It gave every figure above exactly as the run of commit 3fb5585 did. It took 34
-minutes on 8 cores and 141.1 CPU minutes in all, as `.ci/run` prints from the CPU of every
-process it waited for; the run of commit 3fb5585 took 29 minutes and 132.4 CPU minutes for the
-same work, so the machine's speed moves the figure by several percent. In the later run the
-lane, detector, model and mismatch benches logged 76.0, 27.3, 14.8 and 4.3 CPU minutes. The
-model and lane benches of one corner share the model's steps within one run, so whichever
-starts them first pays for them. The rest, about 19 minutes, is the logic, dcdl, driver and
-channel benches, the build and the tests. A 2-core machine would need about 75 minutes for the
-same work (not run).
+The last whole `.ci/run` on a clean clone with an empty HOME (commit 36d64dc) ended with
+SIGNOFF OPEN and exit 0: 27 of 31 spec items passed, and the four that failed (`agree_height` at
+ff and the three flow rows) are on the pending list. It took 33 minutes on 8 cores and 223.7 CPU
+minutes in all, as `.ci/run` prints from the CPU of every process it waited for. The lane
+benches logged 2,721, 2,250 and 2,792 CPU s at tt, ss and ff, each with its own block runs
+(431 to 444 s), logic, receive clock run (400 to 503 s) and model, and its two lane decks and
+staircase (1,360 to 1,789 s). The model benches logged 984, 895 and 1,044 CPU s and the detector
+benches 538, 565 and 486 s; the logic bench took 215 s. The ff lane bench sets the wall time,
+so the model and detector benches run at a lower priority. A 2-core machine would need about
+115 minutes for the same work (not run), so there CI would be near its limit.
 
 ## Training loop
 
