@@ -322,7 +322,7 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        runs 355, logic 33, model 28, staircase and lane 1,512 and measurement 2 CPU s. The model
        bench at ff made byte-identical ``model.json`` and ``plant.json`` in its own folder.
        ``tests/test_model_bench.py`` checks that a block run keeps to its folder and that the
-       CPU figure counts children. With every step of its own, including the slicer, comparator, PRBS and receive clock runs, the lane bench took 2,494, 2,142 and 2,604 CPU s at tt, ss and ff (``signoff sim`` on commit 0f5d63b), over the plan's 30 CPU minutes a corner (``lane_bench_cpu``).
+       CPU figure counts children. With every step of its own, including the slicer, comparator, PRBS and receive clock runs, the lane bench took 2,721, 2,250 and 2,792 CPU s at tt, ss and ff in the CI run of commit 36d64dc, over the plan's 30 CPU minutes a corner (``lane_bench_cpu``), and the whole CI run 33 minutes on 8 cores.
    * - 32
      - The eye rows were read at the sampling clock's mid-swing crossing with ideal thresholds,
        but the StrongARM decides on the pad 1 to 5 ps later depending on its threshold. At ss
@@ -336,11 +336,10 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        margin.
      - Apertures at ss 4.60, 3.19 and 1.41 ps at the low, middle and high taps, resolution
        under 1.5 mV (model bench, commit 65cc373, schematic; ``doc/notes/strongarm-aperture.md``).
-       Lane benches on commit 0f5d63b (``signoff sim``, schematic): 0 of 416 bits wrong at tt,
-       ss and ff, eyes 40.0, 28.5 and 35.7 mV and 0.43, 0.34 and 0.42 UI at the decision
-       instants, every eye's margin about its threshold 11.8 mV or more. The model's eye at the
-       lane's own instants splits each height agreement into a timing part (3.6, 10.6 and
-       2.4 %) and a waveform part (4.4, 7.7 and 25.8 %).
+       CI run of commit 36d64dc (schematic): 0 of 416 bits wrong at tt, ss and ff, eyes 39.9,
+       28.5 and 35.8 mV and 0.42, 0.34 and 0.42 UI at the decision instants. The model's eye at
+       the lane's own instants splits each height agreement into a timing part (3.8, 11.4 and
+       2.4 %) and a waveform part (4.8, 8.7 and 25.7 %).
    * - 33
      - The model's receive transfer took the transmit pad step, which already holds the pad's
        RC, as a source behind 40 ohm and 150 fF: a 3 ps lead and a high-frequency boost,
@@ -382,7 +381,7 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - Model bench log at tt, ss and ff (commits 076efcc and 4584398;
        ``doc/notes/model-prbs-check.md``). At ss, before the transmit source of row 33, the
        model over-stated each transmit step by about a tenth (receive pad 5.9 mV rms, 12.3 mV
-       worst). On commit 0f5d63b, with the source of row 33, the receive pad is off 4.3 mV rms at ff and the transmit pad 14.6 mV rms, where the ff pad overshoots its settled level. The model's transmit settling is listed as
+       worst). In the CI run of commit 36d64dc, with the source of row 33, the transmit pad is still off 19.3 and 14.6 mV rms at ss and ff (the ff pad overshoots its settled level) and the receive pad 5.5 and 4.3 mV rms. The model's transmit settling is listed as
        ``model_transmit_settling``.
    * - 36
      - The model's decision instants came from the receive clock path driven by an exact 50 %
@@ -396,7 +395,7 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        and the path delays from it and picks only among the covered codes. The DQ receive pad
        carries the twelve slicers in ``dq_prbs``.
      - Model bench log of the codes covered, path delays and sampling-clock spacing
-       (``doc/notes/model-receive-clock-run.md``). At ss on commit 0f5d63b the run covered codes 19 to 31 and the final pick was 23, the model's sampling clocks spaced 45.97, 52.85, 49.06 and 52.13 ps against the lane's 48.8, 53.1, 46.4 and 51.7 ps (I and IB swapped by the divider's start-up state, within 1.0 ps).
+       (``doc/notes/model-receive-clock-run.md``). At ss in the CI run of commit 36d64dc the run covered codes 19 to 31 and the final pick was 23, the model's sampling clocks spaced 45.97, 52.85, 49.06 and 52.13 ps against the lane's 48.8, 53.1, 46.4 and 51.7 ps (I and IB swapped by the divider's start-up state, within 1.0 ps).
    * - 37
      - The divider writes I on ck and Q on ckb, so the I-to-Q spacing is the 10 GHz high time,
        and the forwarded clock's own 2 % duty allowance is 2 ps of receive quadrature.

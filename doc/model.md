@@ -173,13 +173,12 @@ taken from the level table. The logic's figures are the same in both. The bench 
 duty and Q 8 ps late. The last whole CI run on a clean clone gave the same correction, skew, duty,
 picks and eye figures; the plots below are from that run.
 
-The lane benches' own model steps on commit 0f5d63b (`signoff sim signoff/akapam.toml lane`, with
-the Thevenin source, the tail summed by symbol, the slicer apertures and the receive clock window)
-gave a correction time of 111.0, 111.6 and 111.0 us, a worst residual skew of 0.01, 0.51 and
+The CI run of commit 36d64dc (with the Thevenin source, the tail summed by symbol, the slicer
+apertures and the receive clock window) gave a correction time of 111.0, 111.6 and 111.0 us, a worst residual skew of 0.01, 0.51 and
 0.08 ps and duty error of 0.68, 1.07 and 0.43 % at tt, ss and ff, no pin in error, de-emphasis 2
 with strobe 118, 23 and 121 and thresholds (20, 34, 47), (19, 33, 47) and (21, 35, 48), and a
 1e-12 eye of 2.6, -8.5 and 4.4 mV (noise and jitter assumed as above). On the lane's own PRBS and
-neighbours the model's eye was 40.3, 27.7 and 44.1 mV against the lane's 40.0, 28.5 and 35.7 mV.
+neighbours the model's eye was 40.3, 27.7 and 44.1 mV against the lane's 39.9, 28.5 and 35.8 mV.
 The table below is older, from the CI run of commit bf175f0, before the clock-lane run moved to
 `ck_slice`, the strobe line was redesigned and the changes above.
 
