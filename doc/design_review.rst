@@ -173,11 +173,13 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - Fewer device evaluations: no calibration run, a clock lane without serializers, about
        420 compared bits, the staircase on a short deck of its own.
      - Every bench logs its CPU seconds by step. The bench sources are tanh-edged B sources
-       (no breakpoints), the decks use KLU, the warm-up word is gone, and the model and lane
-       benches share the model's steps, and the staircase deck holds only the output stage. In
-       the CI run of commit 3fb5585 the transistor lane took 1,306, 1,092 and 1,423 CPU s at
-       tt, ss and ff (1,956, 1,755 and 2,228 before), and the lane bench 1,324, 1,487 and
-       1,441 s, the model's steps included at ss (``doc/notes/lane-cpu-time.md``).
+       (no breakpoints), the decks use KLU, the warm-up word is gone, the staircase deck holds
+       only the output stage, and the lane runs as two decks side by side. In the CI run of
+       commit 3fb5585 the transistor lane took 1,306, 1,092 and 1,423 CPU s at tt, ss and ff
+       (1,956, 1,755 and 2,228 before). In the CI run of commit 36d64dc the two decks and the
+       staircase took 1,739, 1,360 and 1,789 CPU s, and the lane bench, now with its own
+       block runs, logic and model (row 31), 2,721, 2,250 and 2,792 s
+       (``doc/notes/lane-cpu-time.md``).
    * - 17
      - ``delay_line``'s drawn capacitors were cut by ``0.15 fF * wscale``, so at wscale 2
        they went negative.
