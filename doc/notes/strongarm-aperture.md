@@ -98,6 +98,12 @@ The tt and ff lanes decided every bit right. At tt the eye was 40.4 mV and 0.363
 timing and waveform parts of the height agreement were 1.0 and 9.2 %. At ff the eye was 36.2 mV
 and 0.424 UI, with parts of 1.3 and 24.2 %.
 
+These lanes ran before the model took the Thevenin transmit source, the tail summed by symbol
+and the receive clock window from the clock lane's pad. With all of them, in the CI run of
+commit 36d64dc, the ss lane decided every bit right with a 28.5 mV, 0.34 UI eye, its smallest
+margin about a threshold 11.8 mV, and the model agreed on height within 2.6 % (timing part
+11.4 %, waveform part 8.7 %).
+
 ## Comparator
 
 The detector's comparator figures in the plant file come from the detector bench's trip deck
