@@ -333,8 +333,8 @@ def code_levels(code, vdd, writes=()):
     return lines
 
 
-def line_stimulus(code, vdd, stop, writes=()):
-    lines = ["* strobe line stimulus, written by benches/strobe.py", ""]
+def line_stimulus(code, vdd, stop, writes=(), title="strobe line"):
+    lines = [f"* {title} stimulus, written by benches/strobe.py", ""]
     lines += code_levels(code, vdd, writes)
     lines.append("Vreset reset_src 0 " + pwl([(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + 15e-12, 0.0)]))
     lines += strobe_initial("xstrobe", code, vdd)
@@ -573,12 +573,7 @@ def retime_toggles(leads=RETIME_LEADS, low=RETIME_LOW):
 
 
 def retime_stimulus(vdd, stop, toggles, low=RETIME_LOW):
-    lines = ["* retiming flop stimulus, written by benches/strobe.py", ""]
-    lines += code_levels(low, vdd, toggles)
-    lines.append("Vreset reset_src 0 " + pwl([(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + 15e-12, 0.0)]))
-    lines += strobe_initial("xstrobe", low, vdd)
-    lines.append(f".tran 1p {stop:.4e} 0 1p uic")
-    return "\n".join(lines) + "\n"
+    return line_stimulus(low, vdd, stop, toggles, "retiming flop")
 
 
 def captures(t, ck, d, q, vdd, after):

@@ -127,14 +127,21 @@ def test_statistical_eye_of_a_clean_pin_is_the_step_less_the_noise():
     assert centres[0, 0, 0, middle, 1] == pytest.approx((LEVELS[1] + LEVELS[2]) / 2, abs=2 * eye.BIN)
 
 
-def test_lane_eye_of_a_clean_pin_is_open_and_errorless():
+def clean_lane():
+    """An ideal pin with neighbours, a random PRBS-like stream, a flat strobe table, clock edges
+    25 ps after the receive steps and thresholds at the eye centres."""
     dq = ideal_pin(aggressor=True)
     rng = np.random.default_rng(3)
     symbols = rng.integers(0, 4, 200)
     streams = [rng.integers(0, 4, 260), rng.integers(0, 4, 260)]
     table = (np.array([0.0, 127.0]), np.array([[60e-12, 60e-12]] * 2), np.array([[60e-12, 60e-12]] * 2))
-    edges = np.array([15e-12, 65e-12, 115e-12, 165e-12]) + 0.0
+    edges = np.array([15e-12, 65e-12, 115e-12, 165e-12])
     thresholds = [model.tap_code((LEVELS[e] + LEVELS[e + 1]) / 2, VDD) for e in range(3)]
+    return dq, symbols, streams, table, edges, thresholds
+
+
+def test_lane_eye_of_a_clean_pin_is_open_and_errorless():
+    dq, symbols, streams, table, edges, thresholds = clean_lane()
     height, width, errors = model.lane_eye(dq, edges, table, 10, 0, symbols, streams, 0.0, thresholds)
     assert height == pytest.approx(LEVELS[1] - LEVELS[0], abs=1e-4)
     assert width > 0.9
@@ -274,13 +281,7 @@ def test_heights_at_reads_each_eye_at_its_own_position():
 
 
 def test_lane_eye_reads_each_eye_after_its_aperture():
-    dq = ideal_pin(aggressor=True)
-    rng = np.random.default_rng(3)
-    symbols = rng.integers(0, 4, 200)
-    streams = [rng.integers(0, 4, 260), rng.integers(0, 4, 260)]
-    table = (np.array([0.0, 127.0]), np.array([[60e-12, 60e-12]] * 2), np.array([[60e-12, 60e-12]] * 2))
-    edges = np.array([15e-12, 65e-12, 115e-12, 165e-12])
-    thresholds = [model.tap_code((LEVELS[e] + LEVELS[e + 1]) / 2, VDD) for e in range(3)]
+    dq, symbols, streams, table, edges, thresholds = clean_lane()
 
     # The clocks sit 25 ps after the receive steps, so 25 ps later the middle eye reads the next step
     height, _, errors = model.lane_eye(dq, edges, table, 10, 0, symbols, streams, 0.0, thresholds,
