@@ -23,11 +23,15 @@ CLOCK_START = 100e-12
 BENCH_WIRE = 2e-15
 SUPPLY_RAMP = 50e-12
 
-# Divider start-up. Word 0 leaves the logic on the clock lane divider's first falling 1.25 GHz
-# edge after reset release (near 1.1 ns), found by the clock deck, and the DQ's serializers load
-# it on their own divider's next rising edge. The neighbours, the de-emphasis write and the pad
-# read-out count from FIRST_LAUNCH, on the bench clocks' grid, as the model bench does.
-RESET_RELEASE = 0.45e-9
+# Divider start-up. The reset is released at 0.25 ns, taken on clk_i's falling edge at 0.41 ns
+# and the transmit dividers leave reset on their next ck0 rising edge, near 0.55 ns. The word
+# clocks are read from WORD_CLOCKS_FROM on, past the edges the dividers make at power-up. Word
+# 0 leaves the logic on the clock lane divider's first falling 1.25 GHz edge after that (near
+# 1.1 ns), found by the clock deck, and the DQ's serializers load it on their own divider's next
+# rising edge. The neighbours, the de-emphasis write and the pad read-out count from
+# FIRST_LAUNCH, on the bench clocks' grid, as the model bench does.
+RESET_RELEASE = 0.25e-9
+WORD_CLOCKS_FROM = 0.45e-9
 FIRST_LAUNCH = 1.2e-9
 
 # The clock deck sees two falling clk_word edges and the load edge between them. The lane decks'
@@ -256,11 +260,11 @@ def read_word_timing(path: str | Path, process: str) -> np.ndarray:
     return np.array([latest[port] for port in WORD_PORTS])
 
 
-def word_clock_edges(t, launch, load, vdd: float, release: float = RESET_RELEASE) -> tuple[float, float]:
-    """The first falling edge of the logic's clock (`launch`) after reset release, which launches
+def word_clock_edges(t, launch, load, vdd: float, start: float = WORD_CLOCKS_FROM) -> tuple[float, float]:
+    """The first falling edge of the logic's clock (`launch`) after `start`, which launches
     word 0, and the rising edge of the serializers' own clock (`load`) after it, which loads it."""
     falls = crossings(t, launch, vdd / 2, "fall")
-    falls = falls[falls > release]
+    falls = falls[falls > start]
     if falls.size < 2:
         raise ValueError(f"clk_word falls {falls.size} times after reset release, two are needed")
     periods = np.diff(falls)
@@ -301,7 +305,7 @@ def lane_timing(program: Program, word_edge: float, word_delays) -> Timing:
     delays = np.asarray(word_delays, dtype=float)
     if delays.shape != (len(WORD_PORTS),) or not np.all(np.isfinite(delays)) or np.any(delays < 0):
         raise ValueError(f"{len(WORD_PORTS)} word port delays are needed, got {word_delays!r}")
-    if not RESET_RELEASE < word_edge < RESET_RELEASE + 2 * WORD:
+    if not WORD_CLOCKS_FROM < word_edge < WORD_CLOCKS_FROM + 2 * WORD:
         raise ValueError(f"clk_word edge {word_edge * 1e9:.4f} ns is not in the two words after reset release")
     symbols = 16 * len(program.words)
     stop = FIRST_LAUNCH + (symbols + LATENCY_ALLOWANCE) * UI + STOP_AFTER
@@ -315,7 +319,7 @@ def word_setup_margin(t, launch, load, nets, vdd: float, timing: Timing, words: 
     wave in the order of WORD_PORTS. The record's falling clk_word edges (`launch`) must be where
     the clock deck put them, and the last figure is how far the furthest one lies from there."""
     falls = crossings(t, launch, vdd / 2, "fall")
-    falls = falls[falls > timing.reset_release]
+    falls = falls[falls > WORD_CLOCKS_FROM]
     expected = timing.word_edge + np.arange(words) * WORD
     if falls.size < words:
         raise ValueError(f"clk_word falls {falls.size} times after reset release, {words} are needed")

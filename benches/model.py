@@ -39,7 +39,7 @@ from akapam.waves import crossings, pwl, read_wrdata  # noqa: E402
 DECKS = ROOT / "benches" / "model"
 # Word launch and reset as in the lane deck, whose neighbour offsets count from the first launch
 FIRST_LAUNCH = 1.2e-9
-RESET_RELEASE = 0.45e-9
+RESET_RELEASE = 0.25e-9
 DATA_SOURCE_OHMS = 100
 # The step stream reaches the pad about 12.5 UI after its launch (tt), so the de-emphasis
 # register is written 2.5 UI after the last step of the first half has been read and 2.5 UI
@@ -123,6 +123,9 @@ def clocks_and_reset(corner):
     lines += ["", "* reset",
               "Vrst rst_src 0 " + pwl([(0, vdd), (RESET_RELEASE - ramp / 2, vdd), (RESET_RELEASE + ramp / 2, 0)]),
               f"Rrst rst_src rst {DATA_SOURCE_OHMS}", f"Cw_rst rst 0 {{{BENCH_WIRE}*wscale}}"]
+    lines += ["", "* transmit reset retiming, with its route to the nine pins and the eight other dividers",
+              "Xrelease clk_i rst rst_tx vdd_tx 0 reset_retime", "Cw_rst_tx rst_tx 0 {10e-15*wscale}",
+              "Cdividers rst_tx 0 0.96f"]
     return lines
 
 

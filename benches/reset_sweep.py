@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reset sweep: one reset released across a ck0 period, two pins' dividers a delay line's range apart."""
+"""Reset sweep: one reset released across a clk_i period, two pins' dividers at both ends of the delay range."""
 
 import os
 import sys
@@ -14,12 +14,13 @@ from akapam import ngspice  # noqa: E402
 from akapam.waves import crossings, read_wrdata  # noqa: E402
 
 PERIOD = 200e-12
-# The delay line's widest range over the corners, 26.9 ps at ss (dcdl, CI run of commit 5ae188c)
-LAG = 27e-12
-# Releases every 5 ps across one ck0 period, from 300 ps, a rising edge of pin a's ck0
+# Releases every 5 ps across one clk_i period, from 300 ps, a rising edge of clk_i
 FIRST_RELEASE = 300e-12
 STEP = 5e-12
 POINTS = 41
+# ck0 lag is read on edges from here on, once the delay lines have settled
+SETTLED = 400e-12
+WAVES = ["v(clk1g25a)", "v(clk1g25b)", "v(ck0a)", "v(ck0b)", "v(rst_tx)"]
 
 
 def first_rises(t, wave_a, wave_b, vdd: float, release: float) -> tuple[float, float]:
@@ -34,7 +35,39 @@ def first_rises(t, wave_a, wave_b, vdd: float, release: float) -> tuple[float, f
     return edges[0], edges[1]
 
 
-def offset(edge_a: float, edge_b: float, lag: float = LAG) -> float:
+def ck0_lag(t, ck0_a, ck0_b, vdd: float, after: float = SETTLED) -> float:
+    """Mean time from each rising edge of pin a's ck0 after `after` to the next of pin b's."""
+    rises_a = crossings(t, ck0_a, vdd / 2, "rise")
+    rises_b = crossings(t, ck0_b, vdd / 2, "rise")
+    lags = []
+    for edge in rises_a[rises_a > after]:
+        later = rises_b[rises_b > edge]
+        if later.size:
+            lags.append(later[0] - edge)
+    if len(lags) < 2:
+        raise ValueError(f"only {len(lags)} ck0 edge pairs after {after * 1e12:.0f} ps")
+    lag = float(np.mean(lags))
+    if not 0 < lag < PERIOD / 2:
+        raise ValueError(f"pin b's ck0 lags pin a's by {lag * 1e12:.1f} ps, outside half a period")
+    return lag
+
+
+def release_margin(t, retimed, ck0_a, ck0_b, vdd: float, release: float) -> float:
+    """How far the retimed release's fall at the dividers lies from the nearest rising ck0 edge
+    of either pin, before or after it."""
+    falls = crossings(t, retimed, vdd / 2, "fall")
+    falls = falls[falls > release]
+    if falls.size == 0:
+        raise ValueError(f"the retimed reset never falls after the release at {release * 1e12:.1f} ps")
+    fall = falls[0]
+    edges = np.concatenate([crossings(t, wave, vdd / 2, "rise") for wave in (ck0_a, ck0_b)])
+    before, after = edges[edges <= fall], edges[edges > fall]
+    if before.size == 0 or after.size == 0:
+        raise ValueError(f"no ck0 edge on both sides of the retimed release at {fall * 1e12:.1f} ps")
+    return float(min(fall - before.max(), after.min() - fall))
+
+
+def offset(edge_a: float, edge_b: float, lag: float) -> float:
     """How far pin b's first edge lies from pin a's plus the lag of its clocks: 0 when both
     dividers start on the same ck0 cycle, about a ck0 period when one takes the release late."""
     return edge_b - edge_a - lag
@@ -60,7 +93,7 @@ def main():
     except ValueError:
         sys.exit(f"reset_sweep: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
 
-    offsets, cpu = [], 0.0
+    offsets, margins, lags, cpu = [], [], [], 0.0
     for point in range(POINTS):
         release = FIRST_RELEASE + point * STEP
         work = folder / f"release{point:02d}"
@@ -68,23 +101,29 @@ def main():
         (work / "reset_cells.sp").write_text(
             "* written by benches/reset_sweep.py\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
-        (work / "reset_release.sp").write_text(
-            f"* written by benches/reset_sweep.py\n.param trel={release:.4e}\n.param lag={LAG:.4e}\n")
+        (work / "reset_release.sp").write_text(f"* written by benches/reset_sweep.py\n.param trel={release:.4e}\n")
         try:
             _, used = ngspice.run_deck(ROOT / "benches" / "reset_sweep.sp", work, "reset_sweep")
-            t, wave = read_wrdata(work / "reset_sweep.txt", ["v(clk1g25a)", "v(clk1g25b)"])
+            t, wave = read_wrdata(work / "reset_sweep.txt", WAVES)
             edge_a, edge_b = first_rises(t, wave["v(clk1g25a)"], wave["v(clk1g25b)"], vdd, release)
+            lag = ck0_lag(t, wave["v(ck0a)"], wave["v(ck0b)"], vdd)
+            margin = release_margin(t, wave["v(rst_tx)"], wave["v(ck0a)"], wave["v(ck0b)"], vdd, release)
         except (ngspice.SimulationError, ValueError, OSError) as error:
             sys.exit(f"reset_sweep: release at {release * 1e12:.0f} ps: {error}")
         cpu += used
-        offsets.append(offset(edge_a, edge_b))
+        lags.append(lag)
+        margins.append(margin)
+        offsets.append(offset(edge_a, edge_b, lag))
         print(f"release {release * 1e12:5.0f} ps: first 1.25 GHz rise a {edge_a * 1e12:7.1f} ps, "
-              f"b {edge_b * 1e12:7.1f} ps, b less a less lag {offsets[-1] * 1e12:+7.1f} ps")
+              f"b {edge_b * 1e12:7.1f} ps, b less a less lag {offsets[-1] * 1e12:+7.1f} ps, "
+              f"retimed release {margin * 1e12:5.1f} ps from a ck0 edge")
 
     splits, worst = summary(offsets)
     print(f"reset_points = {POINTS}")
     print(f"reset_split_count = {splits}")
     print(f"reset_worst_offset_ps = {worst * 1e12:.1f}")
+    print(f"reset_margin_ps = {min(margins) * 1e12:.1f}")
+    print(f"ck0_lag_ps = {np.mean(lags) * 1e12:.1f}")
     print(f"cpu_seconds = {cpu:.1f}")
 
 

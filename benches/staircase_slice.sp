@@ -32,10 +32,15 @@ Bcqb clk_qb_src 0 V={vdd}*clock(phase(time), 66p, 158p)
 Rcqb clk_qb_src clk_qb 50
 Cw_clk_qb clk_qb 0 {10e-15*wscale}
 
-* divider reset, released at 0.45 ns
-Vrst rst_src 0 PWL(0 {vdd} 442.5p {vdd} 457.5p 0)
+* reset, released at 0.25 ns, so that the dividers start near 0.55 ns as in the lane
+Vrst rst_src 0 PWL(0 {vdd} 242.5p {vdd} 257.5p 0)
 Rrst rst_src rst 100
 Cw_rst rst 0 {2e-15*wscale}
+
+* transmit reset retiming, with its route to the nine pins and the eight other dividers
+Xrelease clk_i rst rst_tx vdd 0 reset_retime
+Cw_rst_tx rst_tx 0 {10e-15*wscale}
+Cdividers rst_tx 0 0.96f
 
 * word bus from 100 ohm bench sources
 .subckt word_wire source bit
@@ -78,7 +83,7 @@ Xwl0 wl0_src wl0 word_wire
 * DQ transmitter, de-emphasis off, detector switch open
 Xtx wm15 wm14 wm13 wm12 wm11 wm10 wm9 wm8 wm7 wm6 wm5 wm4 wm3 wm2 wm1 wm0
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ clk_i clk_q clk_ib clk_qb rst
++ clk_i clk_q clk_ib clk_qb rst_tx
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
 + trim1 trim0 0 0 0 0 txpad bus clk1g25 vdd 0 tx_slice

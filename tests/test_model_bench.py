@@ -33,6 +33,8 @@ def driven(stimulus):
         words = line.split()
         if words and words[0][0] in "VR":
             nets.add(words[1] if words[0][0] == "V" else words[2])
+        elif words and words[0][0] == "X" and words[-1] == "reset_retime":
+            nets.add(words[3])
     return nets
 
 
