@@ -133,9 +133,11 @@ def word_clock(falls, rises, stop):
 
 
 def test_word_clock_edges_launch_on_the_first_fall_after_reset():
-    # clk_word falls once before the release and then a word apart from 1103.8 ps; the serializers'
-    # own clock rises 3 ps late against clk_word's rising edges
+    # clk_word falls once at power-up, after the bench's release but before the dividers leave
+    # reset, and then a word apart from 1103.8 ps; the serializers' own clock rises 3 ps late
+    # against clk_word's rising edges
     falls = [305 * PS] + [(1103.8 + 800 * n) * PS for n in range(2)]
+    assert lane.RESET_RELEASE < falls[0] < lane.WORD_CLOCKS_FROM
     rises = [702 * PS, 1501.8 * PS, 2301.8 * PS]
     t, launch = word_clock(falls, rises, 2.4e-9)
     _, load = word_clock([x + 3 * PS for x in falls], [x + 3 * PS for x in rises], 2.4e-9)
@@ -259,7 +261,7 @@ def test_clock_stimulus_holds_the_word_bus_and_carries_the_transmit_codes():
     assert "Vckc0_5 ckc0_5 0 PWL(0 0 5e-11 0.7)" in text and "Vckc0_0 ckc0_0 0 0" in text
     assert "Vckp0 ckp0 0 PWL(0 0 5e-11 0.7)" in text and "Vckp1 ckp1 0 0" in text
     assert "Vtrim1 trim1 0 PWL(0 0 5e-11 0.7)" in text
-    assert "Vrst rst_src 0 PWL(0 0.7 4.425e-10 0.7 4.575e-10 0)" in text
+    assert "Vrst rst_src 0 PWL(0 0.7 2.425e-10 0.7 2.575e-10 0)" in text
     assert not re.search(r"^V(strobe|th|tm|tl|term)", text, re.MULTILINE)
     assert text.rstrip().endswith(".tran 1p 2.3e-09 0 2e-12 uic")
 

@@ -66,5 +66,8 @@ reset_sweep --corner C`, as `make reset-sweep` runs it (schematic):
 
 With both dividers' reset inputs moved back to the bench's reset by hand (same commit, tt), the
 sweep splits 8 of 41 releases, from 345 to 380 ps, where pin a's ck0 rises at 360 ps and pin
-b's at 399 ps, so the bench still sees the fault. At 89 to 106 CPU s a corner it now runs in CI
+b's at 399 ps, so the bench still sees the fault. The lane at tt (`signoff sim
+signoff/akapam.toml lane --corner tt`, commit 7fac703, schematic) decides all 416 bits right,
+and its clock deck puts clk_word at 1112.9 ps with a word setup margin of 184.4 ps (184.3 ps in
+the CI run of commit 5ae188c). At 89 to 106 CPU s a corner it now runs in CI
 under the row `reset_split` (no split release).
