@@ -698,7 +698,8 @@ four attempts are recorded in the notes it names. Both stretch rows are missed: 
 skew at ff (1.13 ps against 1.0 ps) and the 1e-12 eye, a model estimate, at every corner. Among
 the block budgets, the receive clock's quadrature and duty, the phase buffer's matching and
 edge, the delay line's trim gap at crossed corners and the receive divider with doubled wires
-are open. The reset sweep shows that two pins' dividers 27 ps apart start a ck0 cycle apart for
-about one release time in seven, because each divider retimes the reset on its own clock
-(``doc/notes/reset-release-split.md``). The slicer's offset trim is built and benched on its own
+are open. The reset is retimed once on clk_i for all nine dividers, and the reset sweep starts
+two pins' dividers at both ends of the delay range on the same ck0 cycle for every one of 41
+release times at tt, ss and ff (row ``reset_split``, ``signoff sim`` at commit 17d377b,
+schematic). The slicer's offset trim is built and benched on its own
 but not part of the lane.

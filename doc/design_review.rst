@@ -103,12 +103,15 @@ needs is not built yet; those rows stand in ``signoff/pending``.
        hold at the slow and fast corners (``flow`` bench). The lane launches each word bit on
        the falling clk_word edge plus its port's delay from the routed logic and prints the
        margin to the load edge (row ``word_setup``: 95.8, 184.3 and 232.8 ps at ss, tt and
-       ff, CI run of commit 5ae188c, schematic with the routed logic's delays). Both
-       transmitters are released with one reset. The reset sweep (``make reset-sweep``,
-       schematic) shows that each divider retimes that reset on its own ck0, so two pins 27 ps
-       apart start a ck0 cycle apart for 6, 6 and 7 of 41 release times at tt, ss and ff; the
-       single retimed release is not built (``reset_aperture``,
-       ``doc/notes/reset-release-split.md``).
+       ff, CI run of commit 5ae188c, schematic with the routed logic's delays). Every
+       transmit divider takes one release, retimed in the cell ``reset_retime`` on the falling
+       edge of clk_i and delayed so it reaches the dividers 73, 99 and 58 ps later at tt, ss
+       and ff, about midway between two ck0 rising edges of every pin. The reset sweep (row
+       ``reset_split``, two pins at delay codes 0 and 63 of trim 3, 41 releases across a clk_i
+       period) splits none at tt, ss or ff, and the release lies at least 66.2 ps from any
+       ck0 edge (``signoff sim`` at commit 17d377b, schematic). Before the fix each divider
+       retimed the reset on its own ck0 and 6, 6 and 7 of 41 releases split
+       (``doc/notes/reset-release-split.md``).
    * - 10
      - Only the common part of the rise/fall asymmetry cancels. The residual is
        (a0 - a1 - a2 + a3)/4, 1 ps for crossing skews of +1/-1/-1/+1 ps, and a six-step

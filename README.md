@@ -22,7 +22,7 @@ transistors) then carries a PAM-4 PRBS on the codes that the logic found.
                                                                                                   |
  bench I,Q,IB,QB 5 GHz --> delay_line x4 --> phase_buffer x4 --> mux4 x3 + mux4 (de-emphasis) <----+
                                 |                                       |
-                        clock_divider                    predriver x4 --> driver_segment x3 + deemphasis_segment
+ reset --> reset_retime --> clock_divider x9       predriver x4 --> driver_segment x3 + deemphasis_segment
                                                                         |  pad 150 fF --> detector_switch --+
                                           channel: 25 mm, victim between two neighbours                       |
                                                                         |  pad 150 fF        lowpass --> strongarm <-- r2r_dac
@@ -114,8 +114,9 @@ model, delay line and strobe line at tt and ss with the wire estimates doubled (
 minutes, 76 minutes on three cores), recorded in `doc/wire_loads.rst`. `make crossed` runs every block's short bench at the five
 crossed corners outside CI (about 56 CPU minutes, 32 minutes on two cores) and writes
 `build/crossed/summary.md`; the record is `doc/crossed_corners.rst`. `make reset-sweep` releases
-one reset every 5 ps across a ck0 period into two pins' dividers 27 ps apart, at tt, ss and ff
-(about 15 CPU minutes a corner, `doc/notes/reset-release-split.md`). `.ci/run` installs what it uses, builds, tests and runs
+one reset every 5 ps across a clk_i period, through the release retiming, into two pins' dividers
+at delay codes 0 and 63 of trim 3, at tt, ss and ff (about 1.5 CPU minutes a corner, also the
+row `reset_split`; `doc/notes/reset-release-split.md`). `.ci/run` installs what it uses, builds, tests and runs
 `signoff run` whole, then prints `signoff/pending`.
 
 ### CI
