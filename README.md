@@ -22,7 +22,7 @@ transistors) then carries a PAM-4 PRBS on the codes that the logic found.
                                                                                                   |
  bench I,Q,IB,QB 5 GHz --> delay_line x4 --> phase_buffer x4 --> mux4 x3 + mux4 (de-emphasis) <----+
                                 |                                       |
- reset --> reset_retime --> clock_divider x9       predriver x4 --> driver_segment x3 + deemphasis_segment
+ reset --> reset_retime --> clock_divider x9             predriver x4 --> driver_segment x3 + deemphasis_segment
                                                                         |  pad 150 fF --> detector_switch --+
                                           channel: 25 mm, victim between two neighbours                       |
                                                                         |  pad 150 fF        lowpass --> strongarm <-- r2r_dac
