@@ -6,6 +6,10 @@ from dataclasses import dataclass
 
 RANGE_LOW_PS = 24.0
 RANGE_HIGH_PS = 31.5
+# The rule aims 0.5 ps above the range row, so that a detector reading 0.5 ps high still
+# leaves the picked trim at 24 ps or more.
+PICK_PS = 24.5
+TRIMS = 8
 TOP_CODE = 63
 
 
@@ -56,8 +60,8 @@ def full_scales(table, top_code=TOP_CODE):
     return scales
 
 
-def pick_trim(scales, low=RANGE_LOW_PS, high=RANGE_HIGH_PS):
-    """Lowest trim whose full scale lies in [low, high], else the one nearest that window.
+def pick_trim(scales, floor=PICK_PS):
+    """Lowest trim whose full scale reads `floor` or more, else the trim with the largest full scale.
 
     `scales` maps trim to full scale, or is a sequence of (trim, full scale) pairs in any order.
     """
@@ -68,10 +72,14 @@ def pick_trim(scales, low=RANGE_LOW_PS, high=RANGE_HIGH_PS):
         if not math.isfinite(float(scale)):
             raise ValueError(f"trim {trim} has no finite full scale")
 
-    def distance(scale):
-        return max(low - scale, 0.0, scale - high)
+    reaching = [trim for trim, scale in pairs if scale >= floor]
+    if reaching:
+        return min(reaching)
+    return max(pairs, key=lambda pair: (pair[1], -pair[0]))[0]
 
-    return min(pairs, key=lambda pair: (distance(pair[1]), pair[0]))[0]
+
+def inside_window(scale, low=RANGE_LOW_PS, high=RANGE_HIGH_PS):
+    return low <= scale <= high
 
 
 def code_steps(table, trim, top_code=TOP_CODE):
@@ -82,11 +90,11 @@ def code_steps(table, trim, top_code=TOP_CODE):
     return [later - earlier for earlier, later in zip(delays, delays[1:])]
 
 
-def evaluate(rows, low=RANGE_LOW_PS, high=RANGE_HIGH_PS, top_code=TOP_CODE):
+def evaluate(rows, floor=PICK_PS, top_code=TOP_CODE):
     """Apply the range rule to (code, trim, delay_ps) rows and give the picked trim's figures."""
     table = index_table(rows)
     scales = full_scales(table, top_code)
-    trim = pick_trim(scales, low, high)
+    trim = pick_trim(scales, floor)
     steps = code_steps(table, trim, top_code)
     return DelayLineFigures(trim, scales[trim], max(steps), min(steps))
 

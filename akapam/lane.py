@@ -64,7 +64,7 @@ class Codes:
         for name, codes in (("dq", self.dq), ("ck", self.ck)):
             if len(codes) != 4 or any(not _is_code(c, 63) for c in codes):
                 raise ValueError(f"{name} codes must be four integers in 0..63, got {codes}")
-        if not _is_code(self.trim, 3) or not _is_code(self.strobe, 127) or not _is_code(self.deemphasis, 7):
+        if not _is_code(self.trim, 7) or not _is_code(self.strobe, 127) or not _is_code(self.deemphasis, 7):
             raise ValueError(f"trim, strobe or de-emphasis code out of range: {self}")
         if len(self.thresholds) != 3 or any(not _is_code(c, 63) for c in self.thresholds):
             raise ValueError(f"threshold codes must be three integers in 0..63, got {self.thresholds}")
@@ -445,7 +445,7 @@ def transmit_registers(vdd: float, codes: Codes) -> list[str]:
     for phase, code in enumerate(codes.dq):
         for bit, on in zip(range(5, -1, -1), _bits(code, 6)):
             lines.append(_level(f"dqc{phase}_{bit}", on, vdd))
-    for bit, on in zip((1, 0), _bits(codes.trim, 2)):
+    for bit, on in zip((2, 1, 0), _bits(codes.trim, 3)):
         lines.append(_level(f"trim{bit}", on, vdd))
     return lines
 

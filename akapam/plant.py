@@ -12,7 +12,7 @@ PERIOD_PS = 200.0
 SPACING_PS = 50.0
 PHASES = 4
 CODES = 64
-TRIMS = 4
+TRIMS = 8
 PIN_NAMES = tuple(f"dq{p}" for p in range(8)) + ("ck",)
 
 
@@ -161,11 +161,15 @@ class Plant:
         if not 0 < self.vdd < 2:
             raise ValueError(f"vdd of {self.vdd} V is not a supply of this kit")
 
+        # The block runs characterise the trims only as far as the range rule goes, so a plant
+        # holds trims 0 to some n, and a trim above that is refused.
         lines = _field(data, "delay_line_ps", where)
-        if not isinstance(lines, dict) or sorted(lines) != [str(t) for t in range(TRIMS)]:
-            raise ValueError(f"delay_line_ps needs trims 0 to {TRIMS - 1}")
-        self.delay_line_ps = np.zeros((TRIMS, CODES))
-        for trim in range(TRIMS):
+        if not isinstance(lines, dict) or not 1 <= len(lines) <= TRIMS or \
+                sorted(lines, key=lambda key: int(key) if key.isdigit() else -1) != [str(t) for t in range(len(lines))]:
+            raise ValueError(f"delay_line_ps needs trims 0 to n, n at most {TRIMS - 1}")
+        self.trims = len(lines)
+        self.delay_line_ps = np.zeros((self.trims, CODES))
+        for trim in range(self.trims):
             table = finite_vector(f"delay line at trim {trim}", lines[str(trim)], CODES)
             if table.size != CODES:
                 raise ValueError(f"delay line at trim {trim} needs {CODES} codes, got {table.size}")
@@ -219,12 +223,12 @@ class Plant:
         return self.pins[_integer("pin", pin, 0, len(PIN_NAMES) - 1)]
 
     def full_scale_ps(self, trim: int) -> float:
-        return float(self.delay_line_ps[_integer("trim", trim, 0, TRIMS - 1), CODES - 1])
+        return float(self.delay_line_ps[_integer("trim", trim, 0, self.trims - 1), CODES - 1])
 
     def boundary_times(self, pin, codes, trim: int) -> np.ndarray:
         """T_k = 50 k + clock error k + delay line at (trim, code k), in ps."""
         pin = self.pin(pin)
-        trim = _integer("trim", trim, 0, TRIMS - 1)
+        trim = _integer("trim", trim, 0, self.trims - 1)
         if len(codes) != PHASES:
             raise ValueError(f"{PHASES} codes are needed, got {len(codes)}")
         delays = [self.delay_line_ps[trim, _integer("code", c, 0, CODES - 1)] for c in codes]

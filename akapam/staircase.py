@@ -107,8 +107,8 @@ def input_text(header: str | Path, netlist: str | Path, vdd: float, trim: int,
     """The include that benches/staircase_slice.sp reads: kit and cells, the stop time, register ties and words."""
     if len(codes) != 4 or any(not 0 <= code <= 63 for code in codes):
         raise ValueError(f"four delay codes in 0..63 are needed, got {codes}")
-    if not 0 <= trim <= 3:
-        raise ValueError(f"trim must be 0..3, got {trim}")
+    if not 0 <= trim <= 7:
+        raise ValueError(f"trim must be 0..7, got {trim}")
     words = program(hold).words
     lines = [
         "* staircase input, written by akapam/staircase.py",
@@ -120,7 +120,7 @@ def input_text(header: str | Path, netlist: str | Path, vdd: float, trim: int,
     ]
     for phase, code in enumerate(codes):
         lines += [tie(f"c{phase}_{bit}", (code >> bit) & 1) for bit in range(5, -1, -1)]
-    lines += [tie("trim1", trim >> 1), tie("trim0", trim & 1)]
+    lines += [tie("trim2", trim >> 2), tie("trim1", (trim >> 1) & 1), tie("trim0", trim & 1)]
 
     lines += ["", "* words, launched on the falling 1.25 GHz edge"]
     for which, prefix in ((0, "wm"), (1, "wl")):
@@ -164,28 +164,35 @@ def hold_levels(t, v, vdd: float, hold: int = HOLD, after: float = FIRST_LAUNCH)
 
 
 def run_trim(folder: Path, header: str | Path, netlist: str | Path) -> tuple[int, dict[int, float]]:
-    """Full scale of the delay line at every trim from benches/range_trim.sp, and the trim the range rule picks."""
+    """Full scale of the delay line from benches/range_trim.sp, trims 0 to 3 and then 4 to 7 if none
+    of those reaches the range rule's floor, and the trim the rule picks."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / TRIM_INPUT).write_text(
-        f"* range trim input, written by akapam/staircase.py\n.include {header}\n.include {netlist}\n")
-    try:
-        log = ngspice.run_file(TRIM_DECK, folder, "range_trim")
-    except ngspice.SimulationError as error:
-        raise RuntimeError(f"range trim: {error}") from None
     scales = {}
-    for line in log.splitlines():
-        parts = line.split()
-        if parts[:1] == ["SCALE"]:
-            try:
-                trim, scale = int(parts[1]), 1e12 * float(parts[2])
-            except (IndexError, ValueError):
-                raise ValueError(f"range trim: unreadable line '{line.strip()}'") from None
-            if len(parts) != 3 or trim in scales:
-                raise ValueError(f"range trim: unreadable line '{line.strip()}'")
-            scales[trim] = scale
-    if sorted(scales) != [0, 1, 2, 3]:
-        raise ValueError(f"range trim: full scale found for trims {sorted(scales)}, not 0 to 3")
+    for first, name in ((0, "range_trim"), (4, "range_trim_upper")):
+        (folder / TRIM_INPUT).write_text(
+            f"* range trim input, written by akapam/staircase.py\n.include {header}\n.include {netlist}\n"
+            f".param upper={first // 4}\n")
+        try:
+            log = ngspice.run_file(TRIM_DECK, folder, name)
+        except ngspice.SimulationError as error:
+            raise RuntimeError(f"range trim: {error}") from None
+        found = {}
+        for line in log.splitlines():
+            parts = line.split()
+            if parts[:1] == ["SCALE"]:
+                try:
+                    probe, scale = int(parts[1]), 1e12 * float(parts[2])
+                except (IndexError, ValueError):
+                    raise ValueError(f"range trim: unreadable line '{line.strip()}'") from None
+                if len(parts) != 3 or probe in found:
+                    raise ValueError(f"range trim: unreadable line '{line.strip()}'")
+                found[probe] = scale
+        if sorted(found) != [0, 1, 2, 3]:
+            raise ValueError(f"range trim: full scale found for probes {sorted(found)}, not 0 to 3")
+        scales.update({first + probe: scale for probe, scale in found.items()})
+        if max(found.values()) >= dcdl.PICK_PS:
+            break
     return dcdl.pick_trim(scales), scales
 
 

@@ -102,13 +102,13 @@ Xtxdq wm15 wm14 wm13 wm12 wm11 wm10 wm9 wm8 wm7 wm6 wm5 wm4 wm3 wm2 wm1 wm0
 + clk_i clk_q clk_ib clk_qb rst
 + dqc0_5 dqc0_4 dqc0_3 dqc0_2 dqc0_1 dqc0_0 dqc1_5 dqc1_4 dqc1_3 dqc1_2 dqc1_1 dqc1_0
 + dqc2_5 dqc2_4 dqc2_3 dqc2_2 dqc2_1 dqc2_0 dqc3_5 dqc3_4 dqc3_3 dqc3_2 dqc3_1 dqc3_0
-+ trim1 trim0 de2 de1 de0 0 txpad bus_dq clk1g25_dq vdd_tx 0 tx_slice
++ trim2 trim1 trim0 de2 de1 de0 0 txpad bus_dq clk1g25_dq vdd_tx 0 tx_slice
 
 * forwarded clock, de-emphasis off
 Xtxck ckp3 ckp2 ckp1 ckp0 clk_i clk_q clk_ib clk_qb rst
 + ckc0_5 ckc0_4 ckc0_3 ckc0_2 ckc0_1 ckc0_0 ckc1_5 ckc1_4 ckc1_3 ckc1_2 ckc1_1 ckc1_0
 + ckc2_5 ckc2_4 ckc2_3 ckc2_2 ckc2_1 ckc2_0 ckc3_5 ckc3_4 ckc3_3 ckc3_2 ckc3_1 ckc3_0
-+ trim1 trim0 0 0 0 0 txckpad bus_ck clk1g25_ck vdd_txck 0 ck_slice
++ trim2 trim1 trim0 0 0 0 0 txckpad bus_ck clk1g25_ck vdd_txck 0 ck_slice
 
 * detector bus and logic clock loads
 Cbus_dq bus_dq 0 2f

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
-from akapam.dcdl import RANGE_HIGH_PS, RANGE_LOW_PS, pick_trim  # noqa: E402
+from akapam.dcdl import PICK_PS, RANGE_HIGH_PS, pick_trim  # noqa: E402
 from akapam.mismatch import (SIGMA_ONE_FIN, contributions, devices, draw, mismatched_cell,  # noqa: E402
                              mux_asymmetry, path_figures, range_margin, residual_skew, search_rows, sigma,
                              spread, subckt_lines, trip_point)
@@ -81,12 +81,18 @@ def mux_include(header, netlist, seed):
 
 
 def nominal_trim(workdir, env):
-    """Trim that the range rule picks on the nominal line, each of the deck's lines at its own trim."""
-    folder = workdir / "trim"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "mismatch_cells.sp").write_text(path_include(env["header"], env["netlist"], None, range(PHASES)))
-    log, _ = ngspice.run_deck(PATH_DECK, folder, "trim")
-    scales = dict(enumerate(path_figures(log)["range"]))
+    """Trim that the range rule picks on the nominal line, each of the deck's lines at its own trim,
+    trims 0 to 3 and then 4 to 7 if none of those reaches the rule's floor."""
+    scales = {}
+    for first in (0, PHASES):
+        folder = workdir / f"trim{first}"
+        folder.mkdir(parents=True, exist_ok=True)
+        trims = range(first, first + PHASES)
+        (folder / "mismatch_cells.sp").write_text(path_include(env["header"], env["netlist"], None, trims))
+        log, _ = ngspice.run_deck(PATH_DECK, folder, "trim")
+        scales.update(zip(trims, path_figures(log)["range"]))
+        if max(scales.values()) >= PICK_PS:
+            break
     return pick_trim(scales), scales
 
 
@@ -233,7 +239,7 @@ def main():
             for phase in range(PHASES):
                 delays[phase].append(figures["boundary_low"][phase])
             # The logic picks the trim on phase 0's full scale
-            if not RANGE_LOW_PS <= figures["range"][0] <= RANGE_HIGH_PS:
+            if not PICK_PS <= figures["range"][0] <= RANGE_HIGH_PS:
                 trim_moves += 1
             offsets = ", ".join(f"{name} {results[('comparator', seed, name)] * 1e3:+.2f}" for name in COMPARATORS)
             print(f"seed {seed}: ranges {' '.join(f'{value:.2f}' for value in figures['range'])} ps, "

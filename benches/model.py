@@ -130,7 +130,7 @@ def delay_code_lines(codes, trim, vdd):
     lines = ["", f"* delay codes {' '.join(str(c) for c in codes)}, trim {trim}"]
     for phase in range(4):
         lines += code_sources(f"c{phase}_", codes[phase], 6, vdd)
-    return lines + code_sources("trim", trim, 2, vdd)
+    return lines + code_sources("trim", trim, 3, vdd)
 
 
 def transmitter_stimulus(corner, symbols, trim, codes, deemphasis_write=None, deemphasis_code=DEEMPHASIS_RUN_CODE):
@@ -364,14 +364,15 @@ def analysis_seconds(text):
     return float(found[-1])
 
 
-def run_deck(corner, name, stimulus=None):
-    """Run benches/model/NAME.sp in its own folder with blocks.inc and the stimulus beside it."""
+def run_deck(corner, name, stimulus=None, deck=None):
+    """Run benches/model/DECK.sp (DECK is NAME unless given) in the folder NAME with blocks.inc
+    and the stimulus beside it."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "blocks.inc").write_text(blocks_include(corner))
     if stimulus is not None:
         (folder / "stimulus.inc").write_text(stimulus)
-    (folder / f"{name}.sp").write_text((DECKS / f"{name}.sp").read_text())
+    (folder / f"{name}.sp").write_text((DECKS / f"{deck or name}.sp").read_text())
     start = time.time()
     try:
         text, cpu = spice.run_deck(folder / f"{name}.sp", folder, name)
@@ -388,20 +389,38 @@ DELAY_CODES = (0, 21, 42, 63)
 SETTLE = 0.45e-9
 
 
+# The delay deck runs four trims at a time, trims 0 to 3 in the folder delay and 4 to 7 in
+# delay_upper. The upper four run only when no lower trim reaches the rule's floor, because at
+# ss trim 7 loses clock edges at code 63 and the rule never goes past trim 0 there.
+DELAY_RUNS = (("delay", 0), ("delay_upper", 4))
+
+
+def delay_stimulus(first):
+    return f"* trims {first} to {first + 3}, written by benches/model.py\n.param upper={first // 4}\n"
+
+
 def delay_tables(folder, vdd):
+    """Delay tables of the trims that the delay runs under `folder` hold, and the trim the rule picks."""
     names = [f"{kind}_t{trim}c{code}" for trim in range(4) for code in DELAY_CODES for kind in ("in", "ck")]
-    t, waves = read_wrdata(folder / "delay.txt", names)
     rows, tables = [], {}
-    for trim in range(4):
-        delays = []
-        for code in DELAY_CODES:
-            tag = f"t{trim}c{code}"
-            delay = blocks.mean_delay(t, waves[f"in_{tag}"], waves[f"ck_{tag}"], vdd / 2, SETTLE)
-            delays.append(delay * 1e12)
-            rows.append((code, trim, delay * 1e12))
-        tables[trim] = blocks.delay_line_table(DELAY_CODES, delays)
+    for name, first in DELAY_RUNS:
+        if name != "delay" and not (folder / name).is_dir():
+            break
+        t, waves = read_wrdata(folder / name / "delay.txt", names)
+        for index in range(4):
+            delays = []
+            for code in DELAY_CODES:
+                tag = f"t{index}c{code}"
+                delay = blocks.mean_delay(t, waves[f"in_{tag}"], waves[f"ck_{tag}"], vdd / 2, SETTLE)
+                delays.append(delay * 1e12)
+                rows.append((code, first + index, delay * 1e12))
+            tables[first + index] = blocks.delay_line_table(DELAY_CODES, delays)
     trim = dcdl.pick_trim(dcdl.full_scales(dcdl.index_table(rows)))
     return tables, trim
+
+
+def delay_reaches(tables):
+    return max(float(table[-1] - table[0]) for table in tables.values()) >= dcdl.PICK_PS
 
 
 def level_table(folder, vdd):
@@ -621,7 +640,7 @@ def shifted(grid, shape, delta):
 def build_models(corner):
     """Delay tables, levels, plant entries and receive-pad models of the DQ pins and the clock lane."""
     folder = corner.folder
-    tables, trim = delay_tables(folder / "delay", corner.vdd)
+    tables, trim = delay_tables(folder, corner.vdd)
     ran = json.loads((folder / "run_codes.json").read_text())
     if ran["trim"] != trim:
         raise ValueError("the transmitter runs used another trim")
@@ -707,7 +726,7 @@ def plant_file(corner, built):
         "generator": "benches/model.py from the block runs of this corner",
         "corner": corner.name,
         "vdd": corner.vdd,
-        "delay_line_ps": {str(trim): [round(float(x), 4) for x in tables[trim]] for trim in range(4)},
+        "delay_line_ps": {str(trim): [round(float(x), 4) for x in tables[trim]] for trim in sorted(tables)},
         "pins": pins,
         "comparator": dict(built["comparator"]),
         "dac": {"bits": 10, "full_scale_v": corner.vdd},
@@ -813,10 +832,12 @@ def block_runs(corner, simulate=True):
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         jobs = []
         if simulate:
-            delay = pool.submit(run_deck, corner, "delay")
+            delay = pool.submit(run_deck, corner, "delay", delay_stimulus(0))
             jobs.append(pool.submit(run_deck, corner, "levels", levels_stimulus()))
             delay.result()
-        tables, trim = delay_tables(corner.folder / "delay", corner.vdd)
+            if not delay_reaches(delay_tables(corner.folder, corner.vdd)[0]):
+                run_deck(corner, "delay_upper", delay_stimulus(4), deck="delay")
+        tables, trim = delay_tables(corner.folder, corner.vdd)
         codes = run_codes(tables[trim], corner)
         (corner.folder / "run_codes.json").write_text(json.dumps({"trim": trim, "codes": codes}) + "\n")
         log(f"transmitter runs at trim {trim}, codes {codes}")

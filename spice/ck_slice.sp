@@ -2,13 +2,13 @@
 .subckt ck_slice p3 p2 p1 p0 clk_i clk_q clk_ib clk_qb reset
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
-+ trim1 trim0 de2 de1 de0 sel pad bus clk1g25 vdd vss
++ trim2 trim1 trim0 de2 de1 de0 sel pad bus clk1g25 vdd vss
 
 * phase correction, one line a phase
-Xline0 clk_i  dl0 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 trim1 trim0 vdd vss delay_line
-Xline1 clk_q  dl1 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 trim1 trim0 vdd vss delay_line
-Xline2 clk_ib dl2 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 trim1 trim0 vdd vss delay_line
-Xline3 clk_qb dl3 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 trim1 trim0 vdd vss delay_line
+Xline0 clk_i  dl0 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 trim2 trim1 trim0 vdd vss delay_line
+Xline1 clk_q  dl1 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 trim2 trim1 trim0 vdd vss delay_line
+Xline2 clk_ib dl2 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 trim2 trim1 trim0 vdd vss delay_line
+Xline3 clk_qb dl3 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 trim2 trim1 trim0 vdd vss delay_line
 Xbuf0 dl0 ck0 ckb0 vdd vss phase_buffer
 Xbuf1 dl1 ck1 ckb1 vdd vss phase_buffer
 Xbuf2 dl2 ck2 ckb2 vdd vss phase_buffer

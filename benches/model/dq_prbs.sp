@@ -13,7 +13,7 @@ Xtx wm15 wm14 wm13 wm12 wm11 wm10 wm9 wm8 wm7 wm6 wm5 wm4 wm3 wm2 wm1 wm0
 + clk_i clk_q clk_ib clk_qb rst
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
-+ trim1 trim0 de2 de1 de0 0 txpad bus clk1g25 vdd_tx 0 tx_slice
++ trim2 trim1 trim0 de2 de1 de0 0 txpad bus clk1g25 vdd_tx 0 tx_slice
 Cbus bus 0 2f
 Clogic clk1g25 0 5f
 

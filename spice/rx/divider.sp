@@ -31,19 +31,14 @@ Nrq q reset vss vss nmos_lvt l=20n nfin=2        $ as Nri
 Ndib ib vss vss vss nmos_lvt l=20n nfin=2        $ dummy, gives ib the drain load of Nri
 Ndqb qb vss vss vss nmos_lvt l=20n nfin=2        $ dummy, gives qb the drain load of Nrq
 
-* write tails
-* ti and tq each carry a drawn 0.5 fF. The kit's cards set no source or drain junction
-* parameters, so these nodes held little more than their wire between the writers and the
-* 10-fin clocked tail, and at ff the first write after reset stopped the lane with a time step
-* too small. Every femtofarad here slows the write and adds about 0.27 ps of quadrature error
-* at ss, so the capacitor is no larger than it needs to be.
-Cd_ti ti vss {0.5e-15*cscale}                    $ 0.5 fF: 0.08 fF at ff still stops the lane and 0.24 fF runs it
-Cd_tq tq vss {0.5e-15*cscale}                    $ as Cd_ti
-
 * wire loads
+* ti and tq each strap 22 fins of source and drain (two 6-fin writers and the 10-fin tail), so
+* their wire is taken at 0.5 fF instead of a local net's 0.15 fF. The kit's cards carry no
+* junction capacitance, and with only 0.15 fF the first write after reset at ff stopped the lane
+* with a time step too small, which 0.24 fF more cleared.
 Cw_resetb resetb vss {0.15e-15*wscale}
-Cw_ti ti vss {0.15e-15*wscale}
+Cw_ti ti vss {0.5e-15*wscale}
 Cw_ei ei vss {0.15e-15*wscale}
-Cw_tq tq vss {0.15e-15*wscale}
+Cw_tq tq vss {0.5e-15*wscale}
 Cw_eq1 eq1 vss {0.15e-15*wscale}
 .ends divider
