@@ -21,27 +21,6 @@ class Crossing:
         return args
 
 
-def own_run(folders, crossing: Crossing) -> str:
-    """The one of signoff's run folders for a bench (named CORNER or CORNER_KEY_VALUE_...) whose
-    settings are exactly the crossing's. A row with an `at` of its own adds runs with more settings."""
-    found = []
-    for name in folders:
-        if name == crossing.corner:
-            keys = set()
-        elif name.startswith(crossing.corner + "_"):
-            tokens = name[len(crossing.corner) + 1:].split("_")
-            if len(tokens) % 2:
-                continue
-            keys = set(tokens[0::2])
-        else:
-            continue
-        if keys == set(crossing.at):
-            found.append(name)
-    if len(found) != 1:
-        raise RuntimeError(f"{len(found)} runs with the settings of {crossing.name} among {sorted(folders)}, one expected")
-    return found[0]
-
-
 # Passives keep their locked corner's scale unless the crossing names them.
 CROSSINGS = [
     Crossing("ss_cold_high", "ss", {"temp": -10, "vdd": 0.735}, "ss, -10 C, 0.735 V, R and C +20 %"),

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from akapam.crossed import BENCHES, CROSSINGS, LOCKED, Run, judge, missed_rows, own_run, parse_figures, summary  # noqa: E402
+from akapam.crossed import BENCHES, CROSSINGS, LOCKED, Run, judge, missed_rows, parse_figures, summary  # noqa: E402
 from akapam.ngspice import FAILURE  # noqa: E402
 
 CONFIG = "signoff/akapam.toml"
@@ -25,17 +25,18 @@ def result_path(bench, crossing):
     return BUILD / bench / f"{crossing}.json"
 
 
-def bench_output(folder, bench, crossing):
-    """The crossing's own printout of the bench and the names of its deck logs that report a failure."""
-    runs = {log.parent.name: log for log in (folder / "spec" / bench).glob("*/command.log")}
-    log = runs[own_run(runs, crossing)]
+def bench_output(folder, bench):
+    """The bench's own printout and the names of deck logs that report a failure."""
+    logs = sorted((folder / "spec" / bench).glob("*/command.log"))
+    if len(logs) != 1:
+        raise RuntimeError(f"{len(logs)} command logs under {folder / 'spec' / bench}, one expected")
     bad = []
-    for log_file in log.parent.rglob("*.log"):
-        if log_file.name == "command.log":
+    for log in logs[0].parent.rglob("*.log"):
+        if log.name == "command.log":
             continue
-        if any(FAILURE.search(line) for line in log_file.read_text(errors="replace").splitlines()):
-            bad.append(str(log_file.relative_to(folder)))
-    return log.read_text(errors="replace"), bad
+        if any(FAILURE.search(line) for line in log.read_text(errors="replace").splitlines()):
+            bad.append(str(log.relative_to(folder)))
+    return logs[0].read_text(errors="replace"), bad
 
 
 def run_one(bench, crossing):
@@ -55,7 +56,7 @@ def run_one(bench, crossing):
 
     error, figures = "", {}
     try:
-        text, bad = bench_output(folder, bench, crossing)
+        text, bad = bench_output(folder, bench)
         figures = parse_figures(text)
         if bad:
             error = "failure in " + ", ".join(bad)

@@ -103,7 +103,7 @@ Summary
 ================  =============  =============  ============  ================  ===============
 bench             ss_cold_high   ss_cold_low    ff_hot_low    ff_passives_high  ss_passives_low
 ================  =============  =============  ============  ================  ===============
-dcdl              pass           pass           **miss**      **miss**          pass
+dcdl              pass           pass           pass          pass              pass
 driver            pass           pass           pass          pass              pass
 slicer            **crash**      pass           pass          pass              pass
 rxclock           **miss**       **miss**       **miss**      **miss**          **miss**
@@ -114,6 +114,9 @@ serializer_hold   pass           pass           pass          pass              
 
 The 35 runs took 3,337 CPU seconds (56 CPU minutes) and 32 minutes on two cores, on a machine
 shared with four other jobs. ``make crossed`` ends with an error because of the one crash.
+The delay line's row comes from a later run of that bench alone, after its range trim gained a
+third bit (``benches/crossed.py --bench dcdl --jobs 1`` at commit e24b631, 397 CPU seconds for
+the five crossings).
 An earlier pass of the same sweep, run in parts, gave every figure to the last printed digit
 and took 3,165 CPU seconds. The locked-corner runs for reference (rxclock, rxdivider,
 detector_trip and serializer_hold at tt, ss and ff) took another 884 CPU seconds.
@@ -121,43 +124,43 @@ detector_trip and serializer_hold at tt, ss and ff) took another 884 CPU seconds
 Delay line
 ----------
 
+The figures are from ``benches/crossed.py --bench dcdl --jobs 1`` at commit e24b631, with the
+three-bit range trim. A trim that the rule does not need is not run, so a blank means that the
+rule stopped below it.
+
 ===================  =============  =============  ============  ============  ============
 figure               ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
 ===================  =============  =============  ============  ============  ============
-trim picked          2              1              3             2             2
-range (ps)           31.08          25.80          30.74         **22.53**     29.57
-largest step (ps)    0.4997         0.4192         **0.5094**    0.3637        0.4742
-smallest step        0.4681         0.3980         0.4462        0.3414        0.4536
-trim 0 range         20.91          23.35          14.79         15.23         20.25
-trim 1 range         23.09          25.80          16.26         16.82         22.32
-trim 2 range         31.08          34.74          21.31         22.53         29.57
-trim 3 range         47.82          53.19          30.74         34.28         43.26
-skew, code 0         0.289          0.704          0.025         0.019         0.409
-skew fall, code 63   -0.108         0.108          -0.461        -0.091        -0.512
-ck edge, worst       8.18           8.94           7.54          5.67          10.99
-ckb edge, worst      10.29          11.14          10.16         7.40          14.01
-CPU (s)              207            203            224           204           168
+trim picked          1              0              5             4             2
+range (ps)           24.74          24.58          26.24         25.44         27.78
+largest step (ps)    0.3968         0.4006         0.4283        0.4119        0.4508
+smallest step        0.3807         0.3792         0.3920        0.3835        0.4146
+trim 0 range         21.78          24.58          15.42         16.03         21.23
+trim 1 range         24.74          28.02          17.38         18.17         24.15
+trim 2 range         28.52          32.45          19.64         20.68         27.78
+trim 3 range         31.46          35.85          21.49         22.76         30.58
+trim 4 range                                       23.62         25.44
+trim 5 range                                       26.24         28.56
+trim 6 range                                       29.25         32.24
+trim 7 range                                       31.53         35.14
+skew, code 0         0.290          0.703          0.026         0.017         0.408
+skew fall, code 63   -0.108         0.099          -0.457        -0.104        -0.519
+ck edge, worst       8.17           8.93           7.52          5.69          11.00
+ckb edge, worst      10.30          11.19          10.16         7.46          14.22
+CPU (s)              72             73             81            80            80
 ===================  =============  =============  ============  ============  ============
 
-Two crossings miss a locked row, and both because the trim ladder has a gap. The
-trims are 1.0, 1.1, 1.5 and 2.2 times the trim 0 range, so trims 2 and 3 lie 1.44 to 1.52 times
-apart, while the window the rule aims for (24 to 31.5 ps) spans only 1.31 times. At ff with
-passives +20 % trim 2 gives 22.53 ps and trim 3 gives 34.28 ps, so no trim lands in the window
-and the rule takes trim 2, 1.5 ps short of the range row. Trim 3 would miss the step row there
-too (34.28 ps over 63 steps is 0.54 ps on average). At ff, 105 C and 0.665 V trim 2 gives
-21.31 ps, so the rule takes trim 3 at 30.74 ps, inside the window. Its steps, however, run from
-0.446 ps at the ends to 0.509 ps between codes 13 and 19, and the largest step misses 0.5 ps by
-0.009 ps. The largest step lies 4.4 % above the mean step, so a range above about 30.2 ps has a
-step over 0.5 ps, and the window the rule can use is really 24 to 30.2 ps, a ratio of 1.26. The
-slow crossing at 0.735 V lands at 0.4997 ps, on the limit.
+Every crossing now meets the range, step and monotonic rows. The trim has three bits, and each
+trim is 1.10 to 1.15 times the one below at every crossing, against 1.44 to 1.52 between trims 2
+and 3 of the old two-bit ladder. The rule takes the lowest trim whose full scale reads 24.5 ps or
+more, so the picked range lies between 24.5 ps and about 28.5 ps, and the largest step is
+0.451 ps (ss with passives -20 %). At ss, -10 C and 0.665 V trim 0 already reads 24.58 ps, so a
+detector reading 0.1 ps low would take trim 1 (28.02 ps), which also passes. The two crossings
+that missed with the old ladder, ff at 105 C and 0.665 V and ff with passives +20 %, are now rows
+of the project's configuration (bench ``dcdl_crossed``), so CI holds them.
 
-A mend needs trims spaced at most 1.26 apart over the same 2.2 span, which takes a fifth trim
-level (a third trim bit and its register field), or trims 2 and 3 moved closer with the range
-above trim 3 given up. Either one moves the delay line at every corner and the logic's trim
-search, so it is not made here (note *Delay line: no trim fits at two crossed corners*).
-
-The ckb edge at ss with passives -20 % is 14.0 ps, against 13.9 ps at the locked ss corner in
-the datasheet's CI run, which is already open against its 12 ps budget.
+The ckb edge at ss with passives -20 % is 14.2 ps, against 14.0 ps at the locked ss corner in
+the ``dcdl`` run at commit e24b631, which is already open against its 12 ps budget.
 
 Driver
 ------
@@ -295,9 +298,6 @@ exactly.
 What is open
 ------------
 
-- The delay line's largest step is 0.509 ps at ff, 105 C and 0.665 V, against the 0.5 ps row,
-  and its range is 22.53 ps at ff with passives +20 %, against the 24 ps row. Both come from the
-  gap in the trim ladder.
 - At ss, -10 C and 0.735 V the slicer bench's transient operating point does not converge, so
   the bench does not measure the slicer there. Run by hand with a ``.nodeset`` on the tail
   nodes, the slicers decide correctly.

@@ -42,7 +42,7 @@ constexpr unsigned pins = 9;
 constexpr unsigned clock_pin = 8;
 constexpr unsigned phases = 4;
 constexpr std::uint32_t code_mask = 0x3F;
-constexpr std::uint32_t trim_mask = 0x3;
+constexpr std::uint32_t trim_mask = 0x7;
 constexpr std::uint32_t strobe_mask = 0x7F;
 constexpr int strobe_codes = 128;
 

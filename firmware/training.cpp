@@ -107,7 +107,7 @@ bool Training::correction() {
         bus_.report("trim_flag failed");
     }
     if (status & registers::trim_outside_window) {
-        error("no trim inside the range window, the nearest kept");
+        error("the kept trim reads outside 24.5 to 31.5 ps");
         bus_.report("trim_flag outside_window");
     }
 

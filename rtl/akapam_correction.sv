@@ -8,7 +8,7 @@ module akapam_correction (
     input  logic        rst_n,
     input  logic        start,
     input  logic        skip_trim,
-    input  logic [1:0]  trim,
+    input  logic [2:0]  trim,
     input  logic [23:0] timeout,
     output logic        busy,
     output logic        done,
@@ -22,7 +22,7 @@ module akapam_correction (
     output logic [3:0]  code_pin,
     output logic [23:0] code_values,
     output logic        trim_write,
-    output logic [1:0]  trim_value,
+    output logic [2:0]  trim_value,
     output logic [8:0]  detector_select,
     output logic [9:0]  dac_code,
     output logic        compare_strobe,
@@ -109,14 +109,15 @@ module akapam_correction (
     logic        timed_out;
 
     // range trim
-    logic [1:0]  trim_trial;
-    logic [1:0]  best_trim;
-    logic [1:0]  original_trim;
+    logic [2:0]  trim_trial;
+    logic [2:0]  best_trim;
+    logic [2:0]  original_trim;
     logic        best_valid;
+    logic        best_outside;
     logic signed [15:0] swing;
     logic signed [15:0] full_scale;
-    logic signed [23:0] scaled_full, window_bottom, window_top;
-    logic signed [23:0] trim_distance, best_distance;
+    logic signed [23:0] scaled_full, rule_floor, window_top;
+    logic        trim_reaches, trim_above;
 
     // mid-code estimates and shift
     logic signed [12:0] mid_differences [3];
@@ -413,13 +414,14 @@ module akapam_correction (
                         end
                     end
 
+                    // The first trim reading 24.5 ps or more is kept, else the last one
                     TRIM_PICK: begin
                         best_valid <= 1'b1;
                         step       <= '0;
-                        if (trim_trial == 2'd3) begin
+                        if (trim_reaches || trim_trial == 3'd7) begin
                             state <= TRIM_DONE;
                         end else begin
-                            trim_trial <= trim_trial + 2'd1;
+                            trim_trial <= trim_trial + 3'd1;
                             state      <= TRIM_LINE;
                         end
                     end
@@ -428,7 +430,7 @@ module akapam_correction (
                     TRIM_DONE: begin
                         trim_write   <= 1'b1;
                         trim_value   <= best_valid ? best_trim : original_trim;
-                        trim_outside <= best_valid && best_distance != '0;
+                        trim_outside <= best_valid && best_outside;
                         state        <= PIN_BEGIN;
                     end
 
@@ -635,22 +637,21 @@ module akapam_correction (
                     endcase
                 end
 
-                // full scale in ps is 200 * full_scale / swing, kept if in 24 to 31.5 ps
+                // full scale in ps is 200 * full_scale / swing, against 24.5 and 31.5 ps
                 TRIM_SCALE: begin
-                    scaled_full   <= (24'(full_scale) <<< 8) + (24'(full_scale) <<< 7) + (24'(full_scale) <<< 4);
-                    window_bottom <= (24'(swing) <<< 5) + (24'(swing) <<< 4);
-                    window_top    <= (24'(swing) <<< 6) - 24'(swing);
+                    scaled_full <= (24'(full_scale) <<< 8) + (24'(full_scale) <<< 7) + (24'(full_scale) <<< 4);
+                    rule_floor  <= (24'(swing) <<< 5) + (24'(swing) <<< 4) + 24'(swing);
+                    window_top  <= (24'(swing) <<< 6) - 24'(swing);
                 end
 
                 TRIM_NEXT: begin
-                    if (scaled_full < window_bottom)   trim_distance <= window_bottom - scaled_full;
-                    else if (scaled_full > window_top) trim_distance <= scaled_full - window_top;
-                    else                               trim_distance <= '0;
+                    trim_reaches <= scaled_full >= rule_floor;
+                    trim_above   <= scaled_full > window_top;
                 end
 
-                TRIM_PICK: if (!best_valid || trim_distance < best_distance) begin
-                    best_trim     <= trim_trial;
-                    best_distance <= trim_distance;
+                TRIM_PICK: begin
+                    best_trim    <= trim_trial;
+                    best_outside <= !trim_reaches || trim_above;
                 end
 
                 MID_MEASURE: if (measure_pending && measure_done) begin

@@ -22,7 +22,7 @@ module akapam_logic (
 
     // transmit codes, pin p (8 is the clock lane) and phase k (I, Q, IB, QB) at [(p*4+k)*6 +: 6]
     output logic [9*4*6-1:0]  delay_code,
-    output logic [1:0]        delay_trim,
+    output logic [2:0]        delay_trim,
     output logic [8*3-1:0]    deemphasis,
 
     // receiver settings
@@ -58,7 +58,7 @@ module akapam_logic (
     logic         locked_status;
     logic         trim_failed;
     logic         trim_outside;
-    logic [1:0]   trim;
+    logic [2:0]   trim;
     logic [23:0]  deemphasis_setting;
     logic [6:0]   strobe_setting;
     logic [23:0]  timeout;
@@ -70,7 +70,7 @@ module akapam_logic (
     logic [3:0]   code_pin;
     logic [23:0]  code_values;
     logic         trim_write;
-    logic [1:0]   trim_value;
+    logic [2:0]   trim_value;
     logic [3:0]   pin;
     logic [3:0]   test_pattern;
     logic [255:0] symbols_msb;

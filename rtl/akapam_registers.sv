@@ -17,7 +17,7 @@ module akapam_registers (
     output logic         checker_enable,
     output logic         checker_realign,
     output logic         skip_trim,
-    output logic [1:0]   trim,
+    output logic [2:0]   trim,
     output logic [23:0]  deemphasis,
     output logic [6:0]   strobe,
     output logic [17:0]  thresholds,
@@ -40,7 +40,7 @@ module akapam_registers (
     input  logic [3:0]   code_pin,
     input  logic [23:0]  code_values,
     input  logic         trim_write,
-    input  logic [1:0]   trim_value
+    input  logic [2:0]   trim_value
 );
 
     localparam logic [11:0] ADDR_CTRL          = 12'h000;
@@ -101,7 +101,7 @@ module akapam_registers (
                 ADDR_CTRL:         read_value = {27'd0, skip_trim, 1'b0, checker_enable, prbs_enable, 1'b0};
                 ADDR_STATUS:       read_value = {27'd0, trim_outside, trim_failed, locked, done, busy};
                 ADDR_PIN_ERRORS:   read_value = {5'd0, pin_errors};
-                ADDR_TRIM:         read_value = {30'd0, trim};
+                ADDR_TRIM:         read_value = {29'd0, trim};
                 ADDR_DEEMPHASIS:   read_value = {8'd0, deemphasis};
                 ADDR_STROBE:       read_value = {25'd0, strobe};
                 ADDR_THRESHOLDS:   read_value = threshold_word;
@@ -164,11 +164,11 @@ module akapam_registers (
     // Trim and codes belong to the correction while it runs, so bus writes to them are dropped then.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trim <= 2'd0;
+            trim <= 3'd0;
         end else if (trim_write) begin
             trim <= trim_value;
         end else if (write_access && paddr == ADDR_TRIM && !busy) begin
-            trim <= pwdata[1:0];
+            trim <= pwdata[2:0];
         end
     end
 

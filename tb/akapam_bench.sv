@@ -19,7 +19,7 @@ module akapam_bench;
     logic [127:0] word_msb, word_lsb;
     logic [3:0]   ck_pattern;
     logic [215:0] delay_code;
-    logic [1:0]   delay_trim;
+    logic [2:0]   delay_trim;
     logic [23:0]  deemphasis;
     logic [6:0]   strobe_code;
     logic [17:0]  threshold_code;
@@ -39,7 +39,7 @@ module akapam_bench;
     logic [3:0]  watched_pin;
     logic [15:0] watched_msb, watched_lsb;
     logic        watched_repeats;
-    logic [50:0] detector_inputs;
+    logic [51:0] detector_inputs;
 
     always_comb begin
         watched_pin = 4'd0;

@@ -524,7 +524,7 @@ async def correct(dut, apb: Apb, cap_cycles: int = CORRECTION_CAP_CYCLES, contro
         "timeouts": pin_bits(bits(errors, 18, 9)),
         "cycles": await apb.read(CYCLES),
         "busy_cycles": busy_cycles,
-        "trim": bits(await apb.read(TRIM), 0, 2),
+        "trim": bits(await apb.read(TRIM), 0, 3),
         "codes": await read_codes(apb),
         "port_codes": port_codes(dut),
     }

@@ -5,7 +5,7 @@ module reset_test;
 
     localparam int WORD_HALF_PS = 400;
     localparam int RX_DELAY_PS  = 330;
-    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 9 + 10 + 1 + 2;
+    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 3 + 24 + 7 + 18 + 9 + 10 + 1 + 2;
 
     logic        clk_word = 1'b0;
     logic        rx_clk = 1'b0;
@@ -21,7 +21,7 @@ module reset_test;
     logic [127:0]     word_msb, word_lsb;
     logic [3:0]       ck_pattern;
     logic [215:0]     delay_code;
-    logic [1:0]       delay_trim;
+    logic [2:0]       delay_trim;
     logic [23:0]      deemphasis;
     logic [6:0]       strobe_code;
     logic [17:0]      threshold_code;

@@ -8,6 +8,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer, ValueChange
 
+from akapam.dcdl import PICK_PS, pick_trim
 from akapam.plant import PIN_NAMES, Plant, knob_steps
 from firmware_shim import Shim, strobe_walk
 from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, CORRECTION_CAP_CYCLES, CTRL,
@@ -21,7 +22,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(os.environ.get("AKAPAM_CASES", ROOT / "tests" / "cases"))
 SKEW_LIMIT_PS = 2.5
 DUTY_LIMIT_PCT = 2.0
-RANGE_WINDOW_PS = (24.0, 31.5)
+# how far the trim's reading of a full scale may lie from the line's own
+TRIM_READING_PS = 0.5
 # Every search ends on a compare of codes c and c+1, so each knob lands within half a step of
 # its null. The extra quarter step is the detector's resolution: one code moves a difference of
 # four conversions by about 9 LSB, and both of its readings round and take noise.
@@ -42,8 +44,12 @@ def changed_plant(corner: str, pin: str, **fields) -> Plant:
 
 
 def expected_trim(plant: Plant) -> int | None:
-    inside = [t for t in range(4) if RANGE_WINDOW_PS[0] <= plant.full_scale_ps(t) <= RANGE_WINDOW_PS[1]]
-    return inside[0] if len(inside) == 1 else None
+    """The trim that the rule picks, or None where a full scale lies too near the rule's floor to
+    say which way the detector reads it."""
+    scales = {t: plant.full_scale_ps(t) for t in range(plant.trims)}
+    if any(abs(scale - PICK_PS) < TRIM_READING_PS for scale in scales.values()):
+        return None
+    return pick_trim(scales)
 
 
 def check_run(checks: Checks, outcome: dict, detector: Detector):
@@ -153,7 +159,7 @@ async def faulty(dut, name: str, plant: Plant, control: int = 0, trim: int = 0, 
 
 @cocotb.test(**CASE_TIME)
 async def beyond_range(dut):
-    # QB 40 ps late needs 32 ps against Q, more than the line's 25.6 ps
+    # QB 40 ps late needs 32 ps against Q, more than the line's 26.0 ps
     plant = changed_plant("tt", "dq5", clock_error_ps=[0.0, 8.0, 8.0, 40.0])
     checks, outcome = await faulty(dut, "beyond_range", plant)
     checks.expect(outcome["range_errors"] == ["dq5"], f"range errors on {outcome['range_errors']}, dq5 expected")
@@ -401,29 +407,46 @@ def plant_with_ranges(corner: str, ranges: list[float]) -> Plant:
 TRIM_ONLY_TIMEOUT = 300
 
 # The trim reads 8 swing readings, then 4 a trim, of four conversions each.
-TRIM_2_FIRST_CONVERSION = 4 * (8 + 2 * 4)
+TRIM_3_FIRST_CONVERSION = 4 * (8 + 3 * 4)
+
+
+async def trim_only(dut, name: str, ranges: list[float], picked: int, outside: bool):
+    plant = plant_with_ranges("tt", ranges)
+    checks, outcome = await faulty(dut, name, plant, trim=5, timeout=TRIM_ONLY_TIMEOUT)
+    checks.expect(bool(outcome["status"] & TRIM_OUTSIDE) == outside,
+                  f"STATUS {outcome['status']:#x}, a trim outside the window {'' if outside else 'not '}expected")
+    checks.expect(not outcome["status"] & TRIM_FAILED, "STATUS shows a failed trim")
+    checks.expect(outcome["trim"] == picked, f"TRIM {outcome['trim']}, trim {picked} expected")
+    checks.finish()
 
 
 @cocotb.test(**CASE_TIME)
 async def trim_bad_conversion(dut):
-    # one conversion reads 0 halfway through trim 2, whose range (25.6 ps) is the right one
-    checks, outcome = await faulty(dut, "trim_bad_conversion", Plant(plant_data("tt")), trim=3,
-                                   timeout=TRIM_ONLY_TIMEOUT, bad_conversion=TRIM_2_FIRST_CONVERSION + 5)
+    # one conversion reads 0 halfway through trim 3, the one the rule picks at tt (26.0 ps)
+    checks, outcome = await faulty(dut, "trim_bad_conversion", Plant(plant_data("tt")), trim=5,
+                                   timeout=TRIM_ONLY_TIMEOUT, bad_conversion=TRIM_3_FIRST_CONVERSION + 5)
     checks.expect(outcome["status"] & TRIM_FAILED, f"STATUS {outcome['status']:#x} shows no failed trim")
     checks.expect(not outcome["status"] & TRIM_OUTSIDE, "STATUS shows a trim outside the window")
-    checks.expect(outcome["trim"] == 3, f"TRIM {outcome['trim']} after the failed trim, 3 before it")
+    checks.expect(outcome["trim"] == 5, f"TRIM {outcome['trim']} after the failed trim, 5 before it")
     checks.finish()
 
 
 @cocotb.test(**CASE_TIME)
+async def trim_rule_floor(dut):
+    # 24.1 ps lies inside 24 to 31.5 ps but under the rule's 24.5 ps, so the next trim is kept
+    await trim_only(dut, "trim_rule_floor", [18.0, 21.0, 24.1, 27.2, 30.5, 34.0, 38.0, 42.0], 3, False)
+
+
+@cocotb.test(**CASE_TIME)
 async def trim_outside_window(dut):
-    # two neighbouring trims at the crossed corners' 22.5 and 34.3 ps, neither inside 24 to 31.5 ps
-    plant = plant_with_ranges("tt", [15.0, 22.5, 34.3, 45.0])
-    checks, outcome = await faulty(dut, "trim_outside_window", plant, trim=3, timeout=TRIM_ONLY_TIMEOUT)
-    checks.expect(outcome["status"] & TRIM_OUTSIDE, f"STATUS {outcome['status']:#x} shows no trim outside the window")
-    checks.expect(not outcome["status"] & TRIM_FAILED, "STATUS shows a failed trim")
-    checks.expect(outcome["trim"] == 1, f"TRIM {outcome['trim']}, the nearest trim 1 (22.5 ps) expected")
-    checks.finish()
+    # neighbouring trims 22.5 and 34.3 ps apart: the rule keeps the second, above 31.5 ps
+    await trim_only(dut, "trim_outside_window", [15.0, 18.0, 22.5, 34.3, 38.0, 42.0, 46.0, 50.0], 3, True)
+
+
+@cocotb.test(**CASE_TIME)
+async def trim_short_line(dut):
+    # no trim reaches 24.5 ps, so the last one is kept and flagged
+    await trim_only(dut, "trim_short_line", [10.0, 11.5, 13.0, 14.5, 16.5, 18.5, 21.0, 23.6], 7, True)
 
 
 async def sent_symbols(dut, words: int) -> list[list[int]]:
@@ -532,6 +555,10 @@ async def registers_and_reset(dut):
     await apb.write(CTRL, 0x16)
     await expect_read(CTRL, 0x16)
     await apb.write(CTRL, 0)
+    await apb.write(TRIM, 0xF)
+    await expect_read(TRIM, 7)
+    checks.expect(int(dut.delay_trim.value) == 7, "TRIM not on delay_trim")
+    await apb.write(TRIM, 0)
 
     # the strobe code walks one code a cycle, whatever the write
     walk = []
@@ -556,7 +583,7 @@ async def registers_and_reset(dut):
     cocotb.start_soon(detector.run())
     await apb.write(CTRL, START)
     await wait_cycles(dut, 100)
-    await apb.write(TRIM, 3)
+    await apb.write(TRIM, 6)
     await apb.write(CODE_BASE + 0x8C, 5)
     cycles_before = await apb.read(CYCLES)
     await apb.write(CTRL, START)
@@ -564,7 +591,7 @@ async def registers_and_reset(dut):
     status = await apb.read(STATUS)
     cycles_after = await apb.read(CYCLES)
     checks.expect(status & 1, "busy fell after the writes")
-    checks.expect(await apb.read(TRIM) != 3, "a TRIM write was taken while busy")
+    checks.expect(await apb.read(TRIM) != 6, "a TRIM write was taken while busy")
     checks.expect(port_codes(dut)[8][3] != 5, "a CODE write was taken while busy")
     checks.expect(cycles_after > cycles_before, f"CYCLES went from {cycles_before} to {cycles_after}: restarted")
 
@@ -712,6 +739,6 @@ async def training_eye_at_code_0(dut):
 
 @cocotb.test(**CASE_TIME)
 async def training_range_error(dut):
-    # QB 40 ps late needs 32 ps against Q, more than the line's 25.6 ps, as in beyond_range
+    # QB 40 ps late needs 32 ps against Q, more than the line's 26.0 ps, as in beyond_range
     plant = changed_plant("tt", "dq5", clock_error_ps=[0.0, 8.0, 8.0, 40.0])
     await training(dut, "training_range_error", "tt", plant=plant, pin_errors=(("dq5", "range"),))

@@ -80,7 +80,7 @@ def test_codes_file_takes_dq0_and_the_clock_lane(tmp_path):
 
 @pytest.mark.parametrize("change", [
     lambda r, p: r["codes"].pop(), lambda r, p: r["codes"][0].append(3), lambda r, p: r["codes"][8].__setitem__(0, 64),
-    lambda r, p: r.update(trim=4), lambda r, p: r.pop("codes"), lambda r, p: p.pop("strobe"),
+    lambda r, p: r.update(trim=8), lambda r, p: r.pop("codes"), lambda r, p: p.pop("strobe"),
     lambda r, p: p.update(thresholds=[12, 32]), lambda r, p: p.update(aggressor_offset_ps=50.0),
     lambda r, p: p.update(aggressor_offset_ps="3"),
 ])

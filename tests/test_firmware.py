@@ -133,7 +133,7 @@ class FakeLogic:
                 if not self.busy_left:
                     self.registers[STATUS] = 2 | self.status_flags
                     self.registers[PIN_ERRORS] = self.final_pin_errors
-                    self.registers[TRIM] = 2
+                    self.registers[TRIM] = 6
                     self.registers[CYCLES] = 70000
             if address not in self.registers:
                 return "error pslverr"
@@ -197,7 +197,7 @@ def test_firmware_trains_on_the_fake_and_walks_one_step_a_write():
     steps = [abs(b - a) for a, b in zip([0] + fake.strobe_writes, fake.strobe_writes)]
     assert max(steps) == 1 and fake.strobe_writes[:3] == [1, 2, 3] and fake.strobe_writes[-1] == 49
     assert result["report"]("final_count")[0][0] == "0"
-    assert len(result["report"]("code")) == 9 and result["report"]("trim") == [["2"]]
+    assert len(result["report"]("code")) == 9 and result["report"]("trim") == [["6"]]
 
 
 def test_firmware_reports_each_pin_error_and_goes_on():

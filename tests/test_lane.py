@@ -208,7 +208,7 @@ def test_codes_file_gives_every_setting(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    {"dq": [49, 31, 31]}, {"ck": [64, 31, 31, 13]}, {"trim": 4}, {"strobe": -1}, {"thresholds": [11, 32, 64]},
+    {"dq": [49, 31, 31]}, {"ck": [64, 31, 31, 13]}, {"trim": 8}, {"strobe": -1}, {"thresholds": [11, 32, 64]},
     {"deemphasis": True}, {"strobe": 68.0}, {"aggressor_offset_ps": 50.0}, {"aggressor_offset_ps": "0"},
     {"extra": 1},
 ])
@@ -284,7 +284,7 @@ def test_registers_carry_their_codes():
     # 49 is 110001 and 12 is 001100
     assert {"dqc0_5", "dqc0_4", "dqc0_0"} <= high and not {"dqc0_3", "dqc0_2", "dqc0_1"} & high
     assert {"ckc3_3", "ckc3_2"} <= high and not {"ckc3_5", "ckc3_4", "ckc3_1", "ckc3_0"} & high
-    assert "trim1" in high and "trim0" not in high
+    assert "trim1" in high and not {"trim2", "trim0"} & high
 
     # strobe 68 is 1000100; thresholds 11, 32, 53 on tl, tm, th
     assert {"strobe6", "strobe2"} <= high and not {"strobe5", "strobe0"} & high

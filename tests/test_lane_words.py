@@ -258,7 +258,7 @@ def test_clock_stimulus_holds_the_word_bus_and_carries_the_transmit_codes():
     assert "Vdqc0_5 dqc0_5 0 PWL(0 0 5e-11 0.7)" in text and "Vdqc0_1 dqc0_1 0 0" in text
     assert "Vckc0_5 ckc0_5 0 PWL(0 0 5e-11 0.7)" in text and "Vckc0_0 ckc0_0 0 0" in text
     assert "Vckp0 ckp0 0 PWL(0 0 5e-11 0.7)" in text and "Vckp1 ckp1 0 0" in text
-    assert "Vtrim1 trim1 0 PWL(0 0 5e-11 0.7)" in text
+    assert "Vtrim1 trim1 0 PWL(0 0 5e-11 0.7)" in text and "Vtrim2 trim2 0 0" in text
     assert "Vrst rst_src 0 PWL(0 0.7 4.425e-10 0.7 4.575e-10 0)" in text
     assert not re.search(r"^V(strobe|th|tm|tl|term)", text, re.MULTILINE)
     assert text.rstrip().endswith(".tran 1p 2.3e-09 0 2e-12 uic")

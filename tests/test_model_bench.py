@@ -62,10 +62,11 @@ def test_clock_lane_pattern_is_written_from_1010_to_0101():
 def test_stimulus_sets_the_codes_it_is_given():
     model_bench = bench()
     stimulus = model_bench.transmitter_stimulus(Corner(), blocks.step_symbols(), 2, [51, 32, 32, 12])
+    assert re.search(r"^Vtrim2 trim2 0 ", stimulus, re.MULTILINE)
     high = {words[1] for words in (l.split() for l in stimulus.splitlines())
             if words and re.fullmatch(r"V(c\d_\d|trim\d)", words[0]) and not words[-1].startswith("0)")}
     assert {"trim1", "c0_5", "c0_4", "c0_1", "c0_0", "c1_5", "c3_3", "c3_2"} <= high
-    assert "trim0" not in high and "c1_4" not in high
+    assert not {"trim2", "trim0"} & high and "c1_4" not in high
 
 
 def test_clock_settings_from_the_environment_fail_clearly(monkeypatch):

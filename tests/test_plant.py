@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from akapam.dcdl import pick_trim
 from akapam.plant import (Comparator, Plant, clock_duty_error_pct, dq_duty_error_pct, dq_skew_ps, knob_steps,
                           pad_average, pattern_symbols, slot_voltages)
 from akapam.prbs import pam4_symbols, prbs15
@@ -175,16 +176,17 @@ def test_clock_duty_takes_the_worse_half_in_either_order():
     assert plant.residuals("ck", [40, 20, 20, 0], 0)["skew_ps"] is None
 
 
-@pytest.mark.parametrize("corner, span, trim, vdd", [("tt", 25.6, 2, 0.70), ("ss", 26.9, 0, 0.665),
-                                                     ("ff", 26.0, 3, 0.735)])
-def test_case_files_carry_the_lane_figures(corner, span, trim, vdd):
+@pytest.mark.parametrize("corner, span, trim, trims, vdd", [("tt", 26.0, 3, 8, 0.70), ("ss", 28.27, 0, 4, 0.665),
+                                                            ("ff", 26.59, 7, 8, 0.735)])
+def test_case_files_carry_the_lane_figures(corner, span, trim, trims, vdd):
     plant = Plant.load(CASES / f"plant_{corner}.json")
     assert plant.corner == corner and plant.vdd == vdd and plant.full_scale_v == vdd
-    inside = [t for t in range(4) if 24.0 <= plant.full_scale_ps(t) <= 31.5]
-    assert inside == [trim]
+    assert plant.trims == trims
+    scales = {t: plant.full_scale_ps(t) for t in range(plant.trims)}
+    assert pick_trim(scales) == trim
     assert plant.full_scale_ps(trim) == pytest.approx(span)
     steps = np.diff(plant.delay_line_ps[trim])
-    assert 0.40 < steps.min() and steps.max() < 0.43
+    assert 0.41 < steps.min() and steps.max() < 0.45
     for pin in plant.pins:
         assert np.allclose(pin.clock_error_ps, [0, 8, 8, 16], atol=1.5)
         assert np.all(np.abs(pin.asymmetry_ps) <= 1.5)
@@ -214,6 +216,15 @@ def test_missing_or_garbled_plants_raise(tmp_path):
     data["delay_line_ps"]["0"][0] = 1.0
     broken.append(data)
     data = plant_data()
+    del data["delay_line_ps"]["1"]
+    broken.append(data)
+    data = plant_data()
+    data["delay_line_ps"] = {str(t): data["delay_line_ps"]["0"] for t in range(9)}
+    broken.append(data)
+    data = plant_data()
+    data["delay_line_ps"] = {}
+    broken.append(data)
+    data = plant_data()
     data["pins"][0]["asymmetry_ps"][1] = float("nan")
     broken.append(data)
     data = plant_data()
@@ -232,7 +243,7 @@ def test_missing_or_garbled_plants_raise(tmp_path):
 
 def test_bad_codes_symbols_and_patterns_raise():
     plant = Plant(plant_data())
-    for codes, trim in (([64, 0, 0, 0], 0), ([0, 0, 0], 0), ([0, 0, 0, 0], 4), ([0, -1, 0, 0], 0)):
+    for codes, trim in (([64, 0, 0, 0], 0), ([0, 0, 0], 0), ([0, 0, 0, 0], 4), ([0, 0, 0, 0], 8), ([0, -1, 0, 0], 0)):
         with pytest.raises(ValueError):
             plant.boundary_times(0, codes, trim)
     for pattern in ("", "1120", None):

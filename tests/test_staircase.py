@@ -90,8 +90,9 @@ def test_input_ties_codes_and_trim():
     ties = dict(re.findall(r"^V(c\d_\d|trim\d) \S+ (hi|0) 0$", text, re.MULTILINE))
     assert [ties[f"c0_{b}"] for b in range(5, -1, -1)] == ["hi", "hi", "0", "0", "0", "hi"]
     assert [ties[f"c3_{b}"] for b in range(5, -1, -1)] == ["0", "0", "hi", "hi", "0", "hi"]
-    assert (ties["trim1"], ties["trim0"]) == ("hi", "hi")
-    text = staircase.input_text("header.spice", "cells.spice", VDD, 2)
+    assert (ties["trim2"], ties["trim1"], ties["trim0"]) == ("0", "hi", "hi")
+    text = staircase.input_text("header.spice", "cells.spice", VDD, 6)
+    assert re.search(r"^Vtrim2 trim2 hi 0$", text, re.MULTILINE)
     assert re.search(r"^Vtrim1 trim1 hi 0$", text, re.MULTILINE)
     assert re.search(r"^Vtrim0 trim0 0 0$", text, re.MULTILINE)
 
@@ -116,7 +117,7 @@ def test_input_words_spell_the_staircase():
     assert f".csparam stop={staircase.stop_time():.6g}" in text
 
 
-@pytest.mark.parametrize("codes, trim", [((49, 31, 31), 3), ((49, 31, 31, 64), 3), ((49, 31, 31, 13), 4)])
+@pytest.mark.parametrize("codes, trim", [((49, 31, 31), 3), ((49, 31, 31, 64), 3), ((49, 31, 31, 13), 8)])
 def test_input_rejects_bad_settings(codes, trim):
     with pytest.raises(ValueError):
         staircase.input_text("header.spice", "cells.spice", VDD, trim, codes=codes)
@@ -130,24 +131,48 @@ def test_hold_must_be_whole_words():
 # Trim pick and the whole reading, with ngspice replaced by its output
 
 
-def fake_trim_log(lines):
+def fake_trim_log(lines, upper=None):
+    """ngspice's output for the lower four trims, and for the upper four if given."""
     def run_file(deck, folder, name):
-        return "\n".join(["Note: something", *lines, "ngspice done"]) + "\n"
+        found = upper if name == "range_trim_upper" else lines
+        assert found is not None, f"{name} was not expected"
+        return "\n".join(["Note: something", *found, "ngspice done"]) + "\n"
     return run_file
 
 
 def test_trim_is_picked_by_the_range_rule(monkeypatch, tmp_path):
-    log = ["SCALE 0 1.16e-11", "SCALE 1 1.28e-11", "SCALE 2 1.70e-11", "SCALE 3 2.60e-11"]
+    log = ["SCALE 0 1.82e-11", "SCALE 1 2.07e-11", "SCALE 2 2.36e-11", "SCALE 3 2.60e-11"]
     monkeypatch.setattr(staircase.ngspice, "run_file", fake_trim_log(log))
     trim, scales = staircase.run_trim(tmp_path, "header.spice", "cells.spice")
     assert trim == 3
-    assert scales[2] == pytest.approx(17.0)
+    assert scales[2] == pytest.approx(23.6)
+    assert sorted(scales) == [0, 1, 2, 3]
     assert "cells.spice" in (tmp_path / staircase.TRIM_INPUT).read_text()
 
-    # Both trims 0 and 1 fit: the lower one is taken, in either order of the lines
-    log = ["SCALE 1 2.9e-11", "SCALE 0 2.6e-11", "SCALE 3 5.5e-11", "SCALE 2 3.9e-11"]
+    # Trims 1 and 2 both reach 24.5 ps: the lower one is taken, in either order of the lines
+    log = ["SCALE 1 2.5e-11", "SCALE 0 2.2e-11", "SCALE 3 3.3e-11", "SCALE 2 2.9e-11"]
     monkeypatch.setattr(staircase.ngspice, "run_file", fake_trim_log(log))
-    assert staircase.run_trim(tmp_path, "header.spice", "cells.spice")[0] == 0
+    assert staircase.run_trim(tmp_path, "header.spice", "cells.spice")[0] == 1
+
+    # 24.2 ps lies inside 24 to 31.5 ps but under the rule's floor
+    log = ["SCALE 0 2.42e-11", "SCALE 1 2.7e-11", "SCALE 2 3.0e-11", "SCALE 3 3.3e-11"]
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_trim_log(log))
+    assert staircase.run_trim(tmp_path, "header.spice", "cells.spice")[0] == 1
+
+
+def test_upper_trims_run_only_when_no_lower_one_reaches(monkeypatch, tmp_path):
+    lower = ["SCALE 0 1.22e-11", "SCALE 1 1.38e-11", "SCALE 2 1.56e-11", "SCALE 3 1.71e-11"]
+    upper = ["SCALE 0 1.92e-11", "SCALE 1 2.16e-11", "SCALE 2 2.43e-11", "SCALE 3 2.66e-11"]
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_trim_log(lower, upper))
+    trim, scales = staircase.run_trim(tmp_path, "header.spice", "cells.spice")
+    assert trim == 7
+    assert scales[6] == pytest.approx(24.3) and scales[3] == pytest.approx(17.1)
+    assert ".param upper=1" in (tmp_path / staircase.TRIM_INPUT).read_text()
+
+    # none of the eight reaches 24.5 ps: the longest is kept
+    upper = ["SCALE 0 1.92e-11", "SCALE 1 2.16e-11", "SCALE 2 2.43e-11", "SCALE 3 2.38e-11"]
+    monkeypatch.setattr(staircase.ngspice, "run_file", fake_trim_log(lower, upper))
+    assert staircase.run_trim(tmp_path, "header.spice", "cells.spice")[0] == 6
 
 
 @pytest.mark.parametrize("log", [

@@ -5,13 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
-# Ranges at the picked trim are the schematic dcdl runs' (25.6, 26.9 and 26.0 ps). The lines
-# are straight, and the other trims are spaced about 6 ps apart so that only the picked trim
-# (2 at tt, 0 at ss, 3 at ff) lies in the 24 to 31.5 ps window.
+# Full scales are the schematic dcdl runs' at every trim the range rule reads, as straight
+# tables. The rule picks trim 3 at tt, 0 at ss and 7 at ff. At ss only trims 0 to 3 are held,
+# as the model bench writes them there.
 CORNERS = {
-    "tt": {"vdd": 0.70, "ranges": [12.6, 19.1, 25.6, 32.1], "offset_mv": 1.5, "seed": 11},
-    "ss": {"vdd": 0.665, "ranges": [26.9, 33.0, 39.1, 45.2], "offset_mv": -2.5, "seed": 12},
-    "ff": {"vdd": 0.735, "ranges": [8.0, 14.0, 20.0, 26.0], "offset_mv": 3.0, "seed": 13},
+    "tt": {"vdd": 0.70, "ranges": [18.24, 20.66, 23.62, 26.0, 28.84, 32.44, 36.78, 40.1], "offset_mv": 1.5,
+           "seed": 11},
+    "ss": {"vdd": 0.665, "ranges": [28.27, 32.14, 37.08, 40.7], "offset_mv": -2.5, "seed": 12},
+    "ff": {"vdd": 0.735, "ranges": [12.21, 13.78, 15.58, 17.12, 19.23, 21.58, 24.32, 26.59], "offset_mv": 3.0,
+           "seed": 13},
 }
 BENCH_CLOCK_ERRORS = [0.0, 8.0, 8.0, 16.0]
 NAMES = [f"dq{p}" for p in range(8)] + ["ck"]

@@ -149,9 +149,9 @@ asserted, because the correction owns them then.
 | address | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM |
-| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start), [2] LOCKED (checker locked), [3] trim failed, [4] no trim inside the window ([3] and [4] cleared by start) |
+| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start), [2] LOCKED (checker locked), [3] trim failed, [4] the kept trim reads outside 24.5 to 31.5 ps ([3] and [4] cleared by start) |
 | 0x008 | PIN_ERRORS | RO | 0 | [8:0] range error, [17:9] detector error, [26:18] time-out, with bit p of each field for pin p (8 is the clock lane), cleared by start |
-| 0x00C | TRIM | RW | 0 | [1:0] delay-line range trim |
+| 0x00C | TRIM | RW | 0 | [2:0] delay-line range trim |
 | 0x010 | DEEMPHASIS | RW | 0 | [3p+2:3p] de-emphasis code of DQ pin p |
 | 0x014 | STROBE | RW | 0 | [6:0] strobe code |
 | 0x018 | THRESHOLDS | RW | 11, 32, 53 | [5:0] low, [13:8] mid, [21:16] high |
@@ -207,12 +207,14 @@ The trim runs on pin 0 with the codes at 32. We first measure the swing free of 
 error: the four 75 % patterns (1110, 0111, 1011, 1101) less the four 25 % ones (1000, 0100,
 0010, 0001) read 400 ps worth of swing, since every slot is counted twice more on the first side
 and every falling edge once on each. With the swing at VDD/2 this reads 4096, and it must be
-within 30 % of that. Then for each trim from 0 to 3 we read the I-duty difference (1100 less
+within 30 % of that. Then for each trim from 0 up we read the I-duty difference (1100 less
 0011) at IB = 0 and at IB = 63. The change F is twice the line's full scale R, so
-`R = 200 ps * F / swing`. We keep the lowest trim whose R lies in 24 to 31.5 ps, or else the
-one nearest that window, which is the rule the `dcdl` bench uses. When the kept trim lies
-outside the window, STATUS[4] is set and the correction goes on with it (at the crossed corners,
-for example, neighbouring trims can read 22.5 and 34.3 ps, and the 22.5 ps trim is kept).
+`R = 200 ps * F / swing`. We stop at the first trim whose R reads 24.5 ps or more and keep it,
+or keep trim 7 if none does, which is the rule the `dcdl` bench uses. The 0.5 ps above the
+24 ps range row leaves room for the detector's error. When the kept trim reads under 24.5 ps or
+over 31.5 ps, STATUS[4] is set and the correction goes on with it. For example, with trims
+reading 22.5 and 34.3 ps side by side the 34.3 ps trim is kept and flagged. The trims above the
+kept one are never tried, which matters at ss, where trim 7 at code 63 loses clock edges.
 
 A failed swing check or a conversion outside the reading window aborts the trim. The abort drops
 every choice made on the earlier trims, puts TRIM back to what it held before the start and sets
@@ -266,7 +268,7 @@ on either side.
 
 ### Worked example
 
-Take pin 0 with trim 2 at 0.45 ps a code, IB 8 ps late and the others as the bench gives them,
+Take pin 0 with trim 3 at 0.45 ps a code, IB 8 ps late and the others as the bench gives them,
 a swing of VDD/2 and no noise. After the shift I is at 51 and IB at 32, so T2 - T0 is
 108 - 19 x 0.45 = 99.45 ps. A difference of the four-conversion readings is 20.48 a ps of
 T2 - T0 error, so knob 0 sees `D(o) = 9.2 o - 11.3` over the window -32 to 31.
@@ -300,9 +302,9 @@ and about 20 a pin.
 
 | part | readings | cycles | time |
 |---|---|---|---|
-| range trim | 8 + 4 x 4 = 24 | about 4,120 | 6.6 us |
+| range trim, longest | 8 + 8 x 4 = 40 | about 6,860 | 11.0 us |
 | one pin, usual | 8 + 3 x 6 x 2 = 44 | about 7,600 | 12.2 us |
 | one pin, longest | 8 + 3 x 8 x 2 = 56 | about 9,700 | 15.5 us |
-| trim and nine pins, longest | 528 | about 91,400 | 146 us |
+| trim and nine pins, longest | 544 | about 94,100 | 151 us |
 
 The default TIMEOUT of 16,384 cycles (26 us) sits well above the longest pin.

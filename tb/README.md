@@ -64,7 +64,7 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 
 | case | plant | passes when |
 |---|---|---|
-| `nominal_tt`, `nominal_ss`, `nominal_ff` | the typed corner | PIN_ERRORS is 0, no trim flag in STATUS, the trim is the only one whose range lies in 24 to 31.5 ps, every DQ skew is at most 2.5 ps and every duty error at most 2 %, every knob within 0.75 of a step of its null |
+| `nominal_tt`, `nominal_ss`, `nominal_ff` | the typed corner | PIN_ERRORS is 0, no trim flag in STATUS, the trim is the lowest whose full scale reaches 24.5 ps (not judged where a full scale lies within 0.5 ps of 24.5 ps, as trim 6 at ff does), every DQ skew is at most 2.5 ps and every duty error at most 2 %, every knob within 0.75 of a step of its null |
 | `beyond_range` | tt, dq5's QB 40 ps late (32 ps against Q) | a range error on dq5 alone and the correction finishes |
 | `stuck_low`, `stuck_high` | tt, comparator always 0 or 1, TRIM 1 before the start | a detector error on all nine pins, a failed trim in STATUS and TRIM back at 1 |
 | `noisy` | tt, comparator noise 100 mV rms, TRIM 1 before the start | a detector error on all nine pins, and TRIM back at 1 if STATUS shows a failed trim |
@@ -78,10 +78,12 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 | `receive_clock_moving` | receive clock 150 ps behind, then moving 1.5 ps a word for 128 words and back | LOCKED and no errors over at least 8,320 bits |
 | `checker_dead_receiver` | receiver sending zeros, dq0 sending PRBS | no LOCKED, and ERROR_COUNT equals BITS_CHECKED (at least 3,200) |
 | `checker_prbs_off` | dq0 looped back with PRBS off (symbol 0) | the same as `checker_dead_receiver` |
-| `trim_bad_conversion` | tt, TRIM 3 before the start, one conversion reading 0 halfway through trim 2 | a failed trim in STATUS, no trim-window flag, TRIM back at 3 |
-| `trim_outside_window` | tt with full scales of 15, 22.5, 34.3 and 45 ps, TRIM 3 before the start | the trim-window flag in STATUS, no failed trim, trim 1 (the nearest) kept |
+| `trim_bad_conversion` | tt, TRIM 5 before the start, one conversion reading 0 halfway through trim 3, the one the rule picks | a failed trim in STATUS, no trim-window flag, TRIM back at 5 |
+| `trim_rule_floor` | tt with full scales of 18, 21, 24.1, 27.2, 30.5, 34, 38 and 42 ps, TRIM 5 before the start | trim 3 kept, since 24.1 ps is under the rule's 24.5 ps, and no flag in STATUS |
+| `trim_outside_window` | tt with full scales of 15, 18, 22.5, 34.3, 38, 42, 46 and 50 ps, TRIM 5 before the start | trim 3 (34.3 ps) kept, the trim-window flag in STATUS, no failed trim |
+| `trim_short_line` | tt with full scales of 10 to 23.6 ps, TRIM 5 before the start | trim 7 kept, the trim-window flag in STATUS, no failed trim |
 | `pattern_register` | registers only | PATTERN reads back, each DQ pin sends its PATTERN (PRBS-15, 1100, 0110, 1010, a staircase climbing one level a word, fixed symbols), the plant reads a staircase or fixed-symbol word as that level, and CTRL[1] puts PRBS-15 on every pin |
-| `registers_and_reset` | tt | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
+| `registers_and_reset` | tt | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, TRIM read back as three bits and on `delay_trim`, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
 
 The trim cases set TIMEOUT to 300 cycles so that the pins end soon after the trim, which is all
 they judge. The search changes of the same round have no case of their own: a window of a single
