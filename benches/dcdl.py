@@ -15,8 +15,8 @@ PERIOD_PS = 200.0
 DUTY = 0.54
 EDGE_PS = 12.0
 START_PS = 20.0
-# The fourth rising edge reaches ck 99 ps after the source's at tt and 129 ps at ss (trim 7,
-# code 63), so 180 ps is enough.
+# The fourth rising edge reaches ck at most 86 ps after the source's at tt and 113 ps at ss
+# (trim 3, code 63, the highest trim run there), so 180 ps is enough.
 STOP_PS = START_PS + 3 * PERIOD_PS + 180.0
 SKEW_CODES = (0, 32, TOP_CODE)
 TRIM_BITS = 3

@@ -114,12 +114,12 @@ serializer_hold   pass           pass           pass          pass              
 
 The 35 runs took 3,337 CPU seconds (56 CPU minutes) and 32 minutes on two cores, on a machine
 shared with four other jobs. ``make crossed`` ends with an error because of the one crash.
-The delay line's row comes from a later run of that bench alone, after its range trim gained a
-third bit (``benches/crossed.py --bench dcdl --jobs 1`` at commit e24b631, 397 CPU seconds for
-the five crossings).
 An earlier pass of the same sweep, run in parts, gave every figure to the last printed digit
 and took 3,165 CPU seconds. The locked-corner runs for reference (rxclock, rxdivider,
-detector_trip and serializer_hold at tt, ss and ff) took another 884 CPU seconds.
+detector_trip and serializer_hold at tt, ss and ff) took another 884 CPU seconds. The delay
+line's row comes from a later run of its bench alone, after the range trim gained a third bit
+(``benches/crossed.py --bench dcdl --jobs 1`` at commit e24b631, 389 CPU seconds for the five
+crossings on one core).
 
 Delay line
 ----------
@@ -147,11 +147,11 @@ skew, code 0         0.290          0.703          0.026         0.017         0
 skew fall, code 63   -0.108         0.099          -0.457        -0.104        -0.519
 ck edge, worst       8.17           8.93           7.52          5.69          11.00
 ckb edge, worst      10.30          11.19          10.16         7.46          14.22
-CPU (s)              72             73             81            80            80
+CPU (s)              74             73             81            80            80
 ===================  =============  =============  ============  ============  ============
 
 Every crossing now meets the range, step and monotonic rows. The trim has three bits, and each
-trim is 1.10 to 1.15 times the one below at every crossing, against 1.44 to 1.52 between trims 2
+trim is 1.08 to 1.16 times the one below at every crossing, against 1.44 to 1.52 between trims 2
 and 3 of the old two-bit ladder. The rule takes the lowest trim whose full scale reads 24.5 ps or
 more, so the picked range lies between 24.5 ps and about 28.5 ps, and the largest step is
 0.451 ps (ss with passives -20 %). At ss, -10 C and 0.665 V trim 0 already reads 24.58 ps, so a
@@ -160,7 +160,7 @@ that missed with the old ladder, ff at 105 C and 0.665 V and ff with passives +2
 of the project's configuration (bench ``dcdl_crossed``), so CI holds them.
 
 The ckb edge at ss with passives -20 % is 14.2 ps, against 14.0 ps at the locked ss corner in
-the ``dcdl`` run at commit e24b631, which is already open against its 12 ps budget.
+the ``dcdl`` run at commit e24b631. That edge is already open against its 12 ps budget.
 
 Driver
 ------

@@ -214,10 +214,10 @@ async def wrong_select(dut):
 
 @cocotb.test(**CASE_TIME)
 async def iq_window(dut):
-    # With the bench errors alone, the duty knobs leave dq2 at Q 32 and QB 12, and the I/Q null
-    # lies just below them, where a plain 6-bit search would ask QB for -4.
+    # With the bench errors and Q and QB another 0.5 ps late, the duty knobs leave dq2 at Q 32 and
+    # QB 13, and the I/Q null lies just below them, where a plain 6-bit search would ask QB for -4.
     checks = Checks("iq_window")
-    plant = changed_plant("tt", "dq2", clock_error_ps=[0.0, 8.0, 8.0, 16.0], asymmetry_ps=[1.0] * 4)
+    plant = changed_plant("tt", "dq2", clock_error_ps=[0.0, 8.5, 8.0, 16.5], asymmetry_ps=[1.0] * 4)
     await start(dut)
     detector = Detector(dut, plant)
     watch = CodeWatch(dut, 2)
@@ -235,8 +235,8 @@ async def iq_window(dut):
     checks.record.update({"dq2_history": watch.history, "dq2_phase_start": phase_start})
     checks.expect(phase_start is not None, "no codes seen for dq2 after its duty knobs")
     if phase_start:
-        checks.expect(abs(phase_start[1] - 32) <= 2 and abs(phase_start[3] - 12) <= 2,
-                      f"phase search began at Q {phase_start[1]}, QB {phase_start[3]}, not near 32 and 12")
+        checks.expect(abs(phase_start[1] - 32) <= 2 and abs(phase_start[3] - 13) <= 2,
+                      f"phase search began at Q {phase_start[1]}, QB {phase_start[3]}, not near 32 and 13")
         checks.expect(final[3] < phase_start[3], f"the I/Q null (QB {final[3]}) is not below the start")
     checks.expect(outcome["pin_errors"] == 0, f"PIN_ERRORS {outcome['pin_errors']:#09x}")
     figures = plant.residuals("dq2", final, outcome["trim"])

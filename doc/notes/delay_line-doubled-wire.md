@@ -18,6 +18,14 @@ The `dcdl` bench script was run by hand with the corner's header set to `wscale`
 
 The steps from 15 to 16 and 47 to 48 are the next smallest, as expected.
 
+With the three-bit trim and 48-fin stages the same holds (`signoff sim signoff/akapam.toml dcdl
+--corner C --at wscale=2` at commit e24b631, schematic):
+
+| corner | trim | range (ps) | largest step (ps) | smallest step (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 2 | 24.71 | 0.543 | -0.278 (31 to 32) | 78 |
+| ss | 0 | 29.42 | 0.615 | -0.198 (31 to 32) | 84 |
+
 ## Fix
 Not fixed. At the wire estimate (`wscale` 1) the line meets its range, step and monotonicity
 rows at tt, ss and ff. Once the line is drawn, each capacitor must be sized against the wire of

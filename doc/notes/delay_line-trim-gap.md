@@ -15,9 +15,10 @@ whose trim 2 range fell between about 20.5 and 24 ps had no trim that met both.
 | ff, -10 C, 0.735 V, R and C +20 % | 22.53 | 34.28 | 2 | 22.53 | 0.3637 | 204 |
 
 ## Fix
-The trim has three bits and eight trims, each about 1.13 times the one below. The rule now takes
-the lowest trim whose full scale reads 24.5 ps or more, so the picked range lies between 24.5 ps
-and 1.15 times that, about 28.2 ps, well under the 30.2 ps where the step reaches 0.5 ps.
+The trim has three bits and eight trims, each 1.08 to 1.16 times the one below at tt, ss, ff and
+the five crossings (1.16 between trims 1 and 2 at ss, -10 C, 0.665 V). The rule now takes the
+lowest trim whose full scale reads 24.5 ps or more, so the picked range lies between 24.5 ps and
+1.16 times that, about 28.4 ps, well under the 30.2 ps where the step reaches 0.5 ps.
 
 A parallel head (a set bit removes conductance) can't give even ratios: each bit removes the same
 conductance wherever it sits in the ladder, so the steps grow towards the top trims. Three

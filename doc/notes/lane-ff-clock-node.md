@@ -65,3 +65,11 @@ Runs at ff with the fixed divider:
 | whole lane, strobe code 64 | runs to 4.5 ns | 805 |
 | receiver, channel and neighbours, transmit pads idle | runs to 4 ns | 139 |
 | staircase deck (DQ transmitter at trim 3, channel, termination) | runs to 9.6 ns | 362 |
+
+## Later change
+The drawn capacitors had no silicon counterpart, so they are gone, and the wire estimate of ti
+and tq is 0.5 fF (times `wscale`) instead of a local net's 0.15 fF, because each of these nets
+straps 22 fins of source and drain. The tail nodes now carry 0.5 fF at every corner, against
+0.55 fF at ff, 0.65 fF at tt and 0.75 fF at ss before, and above the 0.39 fF that ran the lane at
+ff. The `rxdivider` bench still divides at tt, ss and ff with 0.000 ps quadrature error (commit
+e24b631, about 3 CPU s a run). The lane has not been rerun at ff with this divider.
