@@ -70,6 +70,9 @@ Runs at ff with the fixed divider:
 The drawn capacitors had no silicon counterpart, so they are gone, and the wire estimate of ti
 and tq is 0.5 fF (times `wscale`) instead of a local net's 0.15 fF, because each of these nets
 straps 22 fins of source and drain. The tail nodes now carry 0.5 fF at every corner, against
-0.55 fF at ff, 0.65 fF at tt and 0.75 fF at ss before, and above the 0.39 fF that ran the lane at
-ff. The `rxdivider` bench still divides at tt, ss and ff with 0.000 ps quadrature error (commit
-e24b631, about 3 CPU s a run). The lane has not been rerun at ff with this divider.
+0.55 fF at ff, 0.65 fF at tt and 0.75 fF at ss before, and above the 0.39 fF that ran the lane
+at ff. The `rxdivider` bench still divides at tt, ss and ff with 0.000 ps quadrature error
+(commit e24b631, about 3 CPU s a run). The receive clock path (`rxclock` bench at commit
+28c15eb, schematic) gives a quadrature error of 0.38 ps at tt and 1.33 ps at ss with this
+divider, against 0.37 and 1.38 ps with the drawn capacitors, run the same way from a copy with
+the old divider (66 to 87 CPU s a run). The lane has not been rerun at ff with this divider.
