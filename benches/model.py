@@ -901,7 +901,7 @@ def bench(corner, simulate=True):
     trim = built["trim"]
     table = built["tables"][trim]
     log("delay-line full scale by trim (ps): "
-        + ", ".join(f"{t}: {built['tables'][t][-1]:.2f}" for t in range(4)) + f"; trim {trim}")
+        + ", ".join(f"{t}: {built['tables'][t][-1]:.2f}" for t in sorted(built["tables"])) + f"; trim {trim}")
 
     plant = plant_file(corner, built)
     plant_path = corner.folder / "plant.json"
