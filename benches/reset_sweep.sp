@@ -24,20 +24,20 @@ Xrelease clk_i rst rst_tx vdd 0 reset_retime
 Cw_rst_tx rst_tx 0 {10e-15*wscale}
 Cdividers rst_tx 0 0.84f
 
-* Trim 3 has the widest range of the four (39, 50 and 30 ps at tt, ss and ff), so pin a at code 0
-* and pin b at code 63 put two pins' ck0 as far apart as any two can be.
+* Trim 7 has the widest range of the eight, wider than any trim the rule picks, so pin a at
+* code 0 and pin b at code 63 put two pins' ck0 further apart than any two can be.
 Vtrim trim 0 {vdd}
 Vtop top 0 {vdd}
 
 * pin a, code 0
-Xlinea clk_i dla 0 0 0 0 0 0 trim trim vdd 0 delay_line
+Xlinea clk_i dla 0 0 0 0 0 0 trim trim trim vdd 0 delay_line
 Cw_dla dla 0 {1e-15*wscale}
 Xbufa dla ck0a ckb0a vdd 0 phase_buffer
 Cw_ck0a ck0a 0 {1e-15*wscale}
 Cw_ckb0a ckb0a 0 {1e-15*wscale}
 
 * pin b, code 63
-Xlineb clk_i dlb top top top top top top trim trim vdd 0 delay_line
+Xlineb clk_i dlb top top top top top top trim trim trim vdd 0 delay_line
 Cw_dlb dlb 0 {1e-15*wscale}
 Xbufb dlb ck0b ckb0b vdd 0 phase_buffer
 Cw_ck0b ck0b 0 {1e-15*wscale}
