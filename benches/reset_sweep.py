@@ -20,6 +20,11 @@ STEP = 5e-12
 POINTS = 41
 # ck0 lag is read on edges from here on, once the delay lines have settled
 SETTLED = 400e-12
+# One trim above the one the delay line's rule picks at the corner (3, 0 and 7 at tt, ss and ff in
+# the dcdl bench), so pin b's code 63 lies beyond any picked range. Trim 7 at ss is not used: the
+# line distorts the duty there at code 63, which no picked trim does.
+TRIM = {"tt": 4, "ss": 1, "ff": 7}
+
 WAVES = ["v(clk1g25a)", "v(clk1g25b)", "v(ck0a)", "v(ck0b)", "v(rst_tx)"]
 
 
@@ -83,7 +88,8 @@ def summary(offsets) -> tuple[int, float]:
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                 "SIGNOFF_CORNER")
                if not os.environ.get(name)]
     if missing:
         sys.exit(f"reset_sweep: {', '.join(missing)} not set")
@@ -92,6 +98,10 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         sys.exit(f"reset_sweep: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in TRIM:
+        sys.exit(f"reset_sweep: no delay line trim for corner {corner!r}")
+    trim = TRIM[corner]
 
     offsets, margins, lags, cpu = [], [], [], 0.0
     for point in range(POINTS):
@@ -100,7 +110,8 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         (work / "reset_cells.sp").write_text(
             "* written by benches/reset_sweep.py\n"
-            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
+            f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".param trim2={trim >> 2 & 1} trim1={trim >> 1 & 1} trim0={trim & 1}\n")
         (work / "reset_release.sp").write_text(f"* written by benches/reset_sweep.py\n.param trel={release:.4e}\n")
         try:
             _, used = ngspice.run_deck(ROOT / "benches" / "reset_sweep.sp", work, "reset_sweep")

@@ -24,20 +24,22 @@ Xrelease clk_i rst rst_tx vdd 0 reset_retime
 Cw_rst_tx rst_tx 0 {10e-15*wscale}
 Cdividers rst_tx 0 0.84f
 
-* Trim 7 has the widest range of the eight, wider than any trim the rule picks, so pin a at
-* code 0 and pin b at code 63 put two pins' ck0 further apart than any two can be.
-Vtrim trim 0 {vdd}
+* reset_cells.sp sets a trim wider than the one the rule picks at the corner, so pin a at code 0
+* and pin b at code 63 put two pins' ck0 further apart than any two can be.
+Vtrim2 tr2 0 {vdd*trim2}
+Vtrim1 tr1 0 {vdd*trim1}
+Vtrim0 tr0 0 {vdd*trim0}
 Vtop top 0 {vdd}
 
 * pin a, code 0
-Xlinea clk_i dla 0 0 0 0 0 0 trim trim trim vdd 0 delay_line
+Xlinea clk_i dla 0 0 0 0 0 0 tr2 tr1 tr0 vdd 0 delay_line
 Cw_dla dla 0 {1e-15*wscale}
 Xbufa dla ck0a ckb0a vdd 0 phase_buffer
 Cw_ck0a ck0a 0 {1e-15*wscale}
 Cw_ckb0a ckb0a 0 {1e-15*wscale}
 
 * pin b, code 63
-Xlineb clk_i dlb top top top top top top trim trim trim vdd 0 delay_line
+Xlineb clk_i dlb top top top top top top tr2 tr1 tr0 vdd 0 delay_line
 Cw_dlb dlb 0 {1e-15*wscale}
 Xbufb dlb ck0b ckb0b vdd 0 phase_buffer
 Cw_ck0b ck0b 0 {1e-15*wscale}

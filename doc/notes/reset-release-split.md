@@ -52,7 +52,7 @@ at power-up (clk_word falls near 0.3 ns) lie after that release, so the lane rea
 clocks from 0.45 ns on.
 
 **Check.** The reset sweep now drives clk_i (50 ohm, 10 fF of route) through two delay lines
-and phase buffers, pin a at code 0 and pin b at code 63 of trim 3, the trim with the widest
+and phase buffers, pin a at code 0 and pin b at code 63 of trim 3 of the two-bit trim, its widest
 range, into the retiming cell, its route and the other seven dividers' reset inputs. Each
 pin's serializers and muxes are capacitors of their clock-gate load, since the serializers would
 need three more delay lines a pin. Run at commit 17d377b with `signoff sim signoff/akapam.toml
@@ -63,6 +63,18 @@ reset_sweep --corner C`, as `make reset-sweep` runs it (schematic):
 | tt | 0 | 3.4 | 78.6 | 38.8 | 97 |
 | ss | 0 | 4.9 | 66.2 | 55.6 | 89 |
 | ff | 0 | 2.5 | 84.6 | 25.9 | 106 |
+
+The delay line then took its three-bit trim (merge of that work, schematic), and trim 7 at ss
+distorts the duty at code 63 (ck0 high for 160 of 200 ps), which the rule never picks. The
+sweep now sets one trim above the rule's pick at each corner (4, 1 and 7 at tt, ss and ff,
+against picks of 3, 0 and 7 in the `dcdl` bench), so pin b at code 63 still lies past any
+picked range. Rerun with `signoff sim signoff/akapam.toml reset_sweep --corner C` on that tree:
+
+| corner | trim | releases that split, of 41 | largest offset (ps) | release to the nearest ck0 edge (ps) | pin b's lag (ps) | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 4 | 0 | 1.9 | 80.2 | 28.8 | 103 |
+| ss | 1 | 0 | 1.2 | 63.3 | 32.0 | 97 |
+| ff | 7 | 0 | 2.3 | 84.8 | 26.5 | 110 |
 
 With both dividers' reset inputs moved back to the bench's reset by hand (same commit, tt), the
 sweep splits 8 of 41 releases, from 345 to 380 ps, where pin a's ck0 rises at 360 ps and pin
