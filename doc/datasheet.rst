@@ -157,7 +157,8 @@ is the window ``ck<i> AND ckb<i+1>``, so each slot boundary is one rising edge o
 line. Retimer i is clocked by ``ck<i+2>``, which closes its de-emphasis window, and the
 de-emphasis mux takes its clocks turned by one phase.
 
-Delay line (``dcdl`` bench, one line and its phase buffer, 5 GHz, 54 % duty):
+Delay line (``dcdl`` bench, one line and its phase buffer, 5 GHz, 54 % duty; ``signoff sim``
+at commit e24b631, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -168,38 +169,46 @@ Delay line (``dcdl`` bench, one line and its phase buffer, 5 GHz, 54 % duty):
      - ff
      - limit
    * - trim picked by the range rule
-     - 2
-     - 0
      - 3
+     - 0
+     - 7
      -
    * - range, codes 0 to 63 (ps)
-     - 25.62
-     - 26.88
-     - 26.00
+     - 26.01
+     - 28.27
+     - 26.59
      - at least 24
    * - largest step (ps)
-     - 0.412
-     - 0.430
      - 0.421
+     - 0.455
+     - 0.433
      - at most 0.5
    * - smallest step (ps)
-     - 0.394
-     - 0.415
-     - 0.395
+     - 0.387
+     - 0.432
+     - 0.397
      - at least 0
    * - ck/ckb crossing skew, code 0 (ps)
      - 0.24
-     - 0.42
+     - 0.41
      - 0.02
      - under 1
    * - ckb 10 to 90 % edge, worst (ps)
-     - 9.7
-     - 13.9
-     - 7.5
+     - 9.8
+     - 14.0
+     - 7.6
      - budget 12
 
-The trim sets the drive of the two loaded stages rather than their unit load, which would have
-needed 24 more switches. A trim bit that is set makes the step larger.
+The trim sets the series resistance that the two loaded stages share, in three sections, one
+for each bit of TRIM. Each of the eight trims is 1.08 to 1.16 times the one below at every
+corner and crossing. After reset the logic takes the lowest trim whose full scale reads 24.5 ps
+or more. At ss trim 7 loses clock edges at code 63, so TRIM should not be set above the trim the
+logic picks.
+
+The kit's device cards carry no junction capacitance and ``cfs = 0``, so a 10-fin drain carries
+only its 0.11 fF of gate overlap, against 0.46 fF of gate (charge over a 0 to 0.7 V swing at
+tt). Nodes between devices are therefore lighter than in silicon, and the schematics add only
+the estimated wire.
 
 Driver (``driver`` bench; predrivers from an inverter standing for the mux, pad with 150 fF,
 terminated with 40 ohm to VDD at the pad):
@@ -665,9 +674,9 @@ Crossed corners
 
 The crossed corners (slow and cold at 0.735 and 0.665 V, fast and hot at 0.665 V, passives at
 +20 % against fast transistors and -20 % against slow ones) are recorded in *Crossed corners*,
-each block's short bench once, schematic. The delay line misses its step row at ff, 105 C,
-0.665 V (0.509 ps) and its range row at ff with R and C +20 % (22.53 ps), because its trims are
-too far apart. The clock receiver's duty error reaches -1.98 ps at ss with R and C -20 %, and
+each block's short bench once, schematic. The delay line meets its rows at all five crossings
+with the three-bit trim (largest step 0.451 ps, smallest range 24.58 ps; ``benches/crossed.py
+--bench dcdl`` at commit 28c15eb). The clock receiver's duty error reaches -1.98 ps at ss with R and C -20 %, and
 the slicer bench cannot start at ss, -10 C, 0.735 V. The serializer holds every word at fast and
 hot, and the driver and the detector's comparator pass everywhere.
 
@@ -697,7 +706,7 @@ CI run of commit 5ae188c), because the model holds each transmit step at its set
 four attempts are recorded in the notes it names. Both stretch rows are missed: the residual
 skew at ff (1.13 ps against 1.0 ps) and the 1e-12 eye, a model estimate, at every corner. Among
 the block budgets, the receive clock's quadrature and duty, the phase buffer's matching and
-edge, the delay line's trim gap at crossed corners and the receive divider with doubled wires
+edge and the receive divider with doubled wires
 are open. The reset is retimed once on clk_i for all nine dividers, and the reset sweep starts
 two pins' dividers at both ends of the delay range on the same ck0 cycle for every one of 41
 release times at tt, ss and ff (row ``reset_split``, ``signoff sim`` at commit 17d377b,

@@ -20,11 +20,11 @@ needs is not built yet; those rows stand in ``signoff/pending``.
        to ff. A line sized for 0.5 ps steps at ss spans only 17 to 21 ps at ff, short of
        24 ps, and the strobe line's 60 ps falls to about 32 ps at ff.
      - serious
-     - Two-bit range trim of the unit load, picked after reset by measuring full scale.
+     - Three-bit range trim of the unit load, picked after reset by measuring full scale.
        Strobe line of 7 bits, 60 ps at ff, steps under 1.5 ps at ss.
      - ``dcdl`` bench at tt, ss and ff with the trim the rule picks. The lane bench applies
-       the same rule. The ``mismatch`` bench at tt leaves 6.3 ps of range after the 16 ps
-       bench error and the worst of 30 seeds' path spread (3.06 ps). The strobe line's range
+       the same rule. The ``mismatch`` bench at tt leaves 5.9 ps of range after the 16 ps
+       bench error and the worst of 30 seeds' path spread (3.65 ps, commit 28c15eb). The strobe line's range
        is listed as ``strobe_delay_range``.
    * - 2
      - Seven 840 ohm de-emphasis slices make exactly 6.02 dB with ideal resistors, and
@@ -450,7 +450,10 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - The delay line's trims 2 and 3 lie 1.44 to 1.52 apart against a usable window of 1.26.
      - serious
      - Trims no more than 1.17 apart at every corner (a third trim bit).
-     - Not built yet: listed as ``delay_line_trim_gap``.
+     - Eight trims 1.08 to 1.16 apart at tt, ss, ff and the five crossings. ``dcdl`` meets
+       range, step and monotonic everywhere (ff, 105 C, 0.665 V: 26.24 ps and 0.428 ps; ff
+       with R and C +20 %: 25.44 ps; ``benches/crossed.py --bench dcdl`` at commit 28c15eb,
+       schematic). Both crossings are CI rows on the bench ``dcdl_crossed``.
    * - 41
      - The PRBS-15 checker seeded from the last 15 received bits, so all-zero data (PRBS off
        or a dead receiver) seeded the lock-up state and read clean.
@@ -506,7 +509,11 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - minor
      - Bleeds move into the benches as nodesets, and the datasheet states what the kit's cards
        leave out.
-     - Not built yet: listed as ``bleed_resistors``.
+     - The bleeds are gone. Decks that take an operating point give the switch nodes ``.ic``,
+       since nodesets alone do not converge, and the ``uic`` decks need nothing. The divider's
+       0.5 fF is now the wire estimate of its two 22-fin tail nets. Covered by ``dcdl`` at
+       every corner and crossing and ``rxdivider`` at tt, ss and ff (commit e24b631), and by
+       the lanes of the CI run.
    * - 47
      - A receive duty trim run once at reset sees the clock lane before its correction, beyond
        the trim's range.
@@ -530,7 +537,10 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - Trims no more than 1.17 apart at every corner, and the rule picks the lowest trim
        reading 24.5 ps or more.
-     - Not built yet: listed as ``delay_line_trim_gap``.
+     - Neighbouring trims at most 1.16 apart. The logic and every bench take the lowest trim
+       reading 24.5 ps or more, and STATUS[4] flags a kept trim under 24.5 or over 31.5 ps.
+       Covered by the cocotb cases ``trim_rule_floor``, ``trim_outside_window`` and
+       ``trim_short_line``, and ``dcdl`` at the locked and crossed corners.
    * - 51
      - A Gray-coded strobe code still passes distant codes (from 63 to 64 through 127, 95 and
        79), and plain flops at the line can split a carry between two clock edges.

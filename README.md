@@ -157,8 +157,8 @@ worst neighbour phase among the codes it covered.
 The `logic` bench (`tb/README.md`) closes the FSM around the plant in 21 cocotb cases: nominal
 at the tt, ss and ff plants (every knob within 0.75 of a code step of the plant's own null), a
 clock error beyond the delay lines' range, stuck and noisy comparators, a held bus and a wrong
-pin select, the I/Q window at Q 32 and QB 12, de-emphasis at code 7, a time-out, a trim with a
-bad conversion and one with no trim in the window, the checker with the receiver dead and with
+pin select, the I/Q window at Q 32 and QB 13, de-emphasis at code 7, a time-out, a trim with a
+bad conversion and the rule's 24.5 ps floor, a gap between trims and a line that never reaches it, the checker with the receiver dead and with
 PRBS off, receive words half a word late and on a moving receive clock, the pattern register,
 and writes and a reset during a run. A reset test in Icarus counts unknown outputs, and
 `tests/test_planted_logic_fault.py` shows that an inverted closing compare fails the nominal
