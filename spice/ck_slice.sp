@@ -20,6 +20,16 @@ Xbuf3 dl3 ck3 ckb3 vdd vss phase_buffer
 * word clocks for the logic
 Xdiv ck0 reset clk2g5 clk1g25 vdd vss clock_divider
 
+* phase load balance
+* The divider hangs on ck0 alone, so ck0 rose 0.34 ps after the other phases at tt. These gates
+* load ck1 to ck3 until each rises with ck0 (doc/notes/transmit-clock-load.md).
+Nmn_balance1 vss ck1 vss vss nmos_lvt l=20n nfin=8 $ 8 fins: ck1 rises with ck0 and its divider
+Nmp_balance1 vdd ck1 vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: as the NMOS
+Nmn_balance2 vss ck2 vss vss nmos_lvt l=20n nfin=8 $ 8 fins: as ck1
+Nmp_balance2 vdd ck2 vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: as ck1
+Nmn_balance3 vss ck3 vss vss nmos_lvt l=20n nfin=8 $ 8 fins: as ck1
+Nmp_balance3 vdd ck3 vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: as ck1
+
 * slot data
 * Every clock-lane pattern repeats in 4 UI, so slot i holds pattern bit p<i> on MSB and LSB
 * alike and needs no serializer. The gates below are the retimer's output stage (from its

@@ -25,6 +25,16 @@ Xsermsb m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0
 Xserlsb l15 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0
 + clk1g25 clk2g5 ck3 ck2 ck1 ck0 lq3 lq2 lq1 lq0 vdd vss serializer
 
+* phase load balance
+* The serializers clock their slot latches on ck1 and ck3 and the divider hangs on ck0, so ck1
+* rose 0.53 ps after ck2 at tt. These gates load ck0, ck2 and ck3 until each rises with ck1,
+* which carries 20 PMOS and 12 NMOS fins of latch clock gates (doc/notes/transmit-clock-load.md).
+Nmn_balance0 vss ck0 vss vss nmos_lvt l=20n nfin=8 $ 8 fins: with the divider's 20 fins, ck0 rises with ck1
+Nmp_balance0 vdd ck0 vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: as the NMOS
+Nmn_balance2 vss ck2 vss vss nmos_lvt l=20n nfin=12 $ 12 fins: the serializers' NMOS clock fins on ck1
+Nmp_balance2 vdd ck2 vdd vdd pmos_lvt l=20n nfin=20 $ 20 fins: the serializers' PMOS clock fins on ck1
+Nmp_balance3 vdd ck3 vdd vdd pmos_lvt l=20n nfin=13 $ 13 fins: ck3's latch gates are mostly NMOS, which load a rising edge less
+
 * thermometer retimers
 * Slot i is retimed on ck<i+2>, the edge that closes its de-emphasis window, so both of its
 * windows fall inside one retimer cycle.
