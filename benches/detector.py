@@ -131,7 +131,7 @@ def main():
         trips = trip_offsets(workdir)
 
         log = ngspice.run((ROOT / "benches" / "detector_ripple.sp").read_text(), workdir, "detector_ripple")
-        ripple = printed_values(log, ["ripple_fast", "ripple_slow", "mean_fast", "mean_slow"])
+        ripple = printed_values(log, ["ripple_fast", "ripple_slow", "mean_fast", "mean_slow", "step_left"])
 
         try:
             log = ngspice.run(deck, workdir, "detector")
@@ -171,6 +171,7 @@ def main():
     print(f"ripple_5ghz_pp_mv = {ripple['ripple_fast'] * 1e3:.4f}")
     print(f"ripple_2g5_pp_mv = {ripple['ripple_slow'] * 1e3:.4f}")
     print(f"lowpass_shift_mv = {max(shifts, key=abs) * 1e3:.3f}")
+    print(f"lowpass_settle_left_pct = {ripple['step_left'] * 100:.4f}")
     print(f"detector_offset_mv = {offset * 1e3:.3f}")
     # The switch moves the bus mean of a 5 GHz pattern by shifts[0], and the rest is the comparator's
     print(f"comparator_offset_mv = {(offset - shifts[0]) * 1e3:.3f}")

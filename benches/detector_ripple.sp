@@ -1,4 +1,4 @@
-* detector_ripple: low-pass ripple for a 5 GHz and a 2.5 GHz pad square wave
+* detector_ripple: low-pass ripple for a 5 GHz and a 2.5 GHz pad square wave, and its settling
 
 * benches/detector.py writes detector_cells.sp with the model and cell includes and
 * detector_levels.sp with the pad levels (.param v0, v3)
@@ -36,7 +36,21 @@ Xslow_lowpass slow_bus slow_average vdd 0 lowpass
 Cw_slow_average slow_average 0 {1e-15*wscale}
 Cload_slow slow_average 0 1.5f
 
-* The last 4 ns are 25 time constants of the slower pole in, at every corner.
+* A step of half the pad swing (the 0001 average to the 1110 average) at 100 ns, the same path.
+* The converter's first decision comes 32 cycles (51.2 ns) after a pattern changes.
+Vstep step_source 0 pwl(0 {(3*v0+v3)/4} 100n {(3*v0+v3)/4} 100.015n {(v0+3*v3)/4})
+Rstep step_source step_pad 40
+Cstep_pad step_pad 0 150f
+Cw_step_pad step_pad 0 {1e-15*wscale}
+Xstep_switch step_pad select step_bus vdd 0 detector_switch
+Xstep_idle idle_pad 0 step_bus vdd 0 detector_switch
+Cstep_idle step_bus 0 1.75f
+Cw_step_bus step_bus 0 {9e-15*wscale}
+Xstep_lowpass step_bus step_average vdd 0 lowpass
+Cw_step_average step_average 0 {1e-15*wscale}
+Cload_step step_average 0 1.5f
+
+* The last 4 ns are 25 time constants of the slowest pole in, and 12 after the step, at every corner.
 .control
 set num_threads=1
 tran 5p 200n 0 5p
@@ -45,6 +59,11 @@ meas tran ripple_slow pp v(slow_average) from=196n to=200n
 meas tran mean_fast avg v(fast_average) from=196n to=200n
 meas tran mean_slow avg v(slow_average) from=196n to=200n
 print ripple_fast ripple_slow mean_fast mean_slow
+meas tran step_start find v(step_average) at=99n
+meas tran step_first_decision find v(step_average) at=151.2n
+meas tran step_final avg v(step_average) from=196n to=200n
+let step_left = (step_final - step_first_decision) / (step_final - step_start)
+print step_left
 rusage all
 .endc
 
