@@ -84,6 +84,12 @@ reset-sweep: deps
 	for corner in tt ss ff; do signoff sim $(CONFIG) reset_sweep --corner $$corner --out build/reset_sweep_$$corner \
 	  || exit 1; done
 
+# phase clock loads of the DQ and the clock lane at tt, ss and ff
+.PHONY: clock-load
+clock-load: deps
+	for corner in tt ss ff; do signoff sim $(CONFIG) clock_load --corner $$corner --out build/clock_load_$$corner \
+	  || exit 1; done
+
 # crossed corners: every block's short bench at the crossings no locked corner has, outside CI
 .PHONY: crossed
 crossed:
