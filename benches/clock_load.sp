@@ -39,13 +39,13 @@ Xtxdq low low low low low low low low low low low low low low low low
 + clk_i clk_q clk_ib clk_qb rst
 + high low low low low low high low low low low low
 + high low low low low low high low low low low low
-+ low high low low low low dqpad dqbus dqword vdd 0 tx_slice
++ low low high low low low low dqpad dqbus dqword vdd 0 tx_slice
 
 * clock lane
 Xtxck low low low low clk_i clk_q clk_ib clk_qb rst
 + high low low low low low high low low low low low
 + high low low low low low high low low low low low
-+ low high low low low low ckpad ckbus ckword vdd 0 ck_slice
++ low low high low low low low ckpad ckbus ckword vdd 0 ck_slice
 
 * pads, buses and the logic's word clock pins
 Rdqpad dqpad vterm 40
