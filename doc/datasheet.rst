@@ -157,6 +157,12 @@ is the window ``ck<i> AND ckb<i+1>``, so each slot boundary is one rising edge o
 line. Retimer i is clocked by ``ck<i+2>``, which closes its de-emphasis window, and the
 de-emphasis mux takes its clocks turned by one phase.
 
+Every phase clock carries the same clock-gate load. Tied gates on ck0, ck2 and ck3 of the DQ
+balance the serializers' latch clocks on ck1 and ck3 and the divider on ck0, and tied gates on
+ck1 to ck3 of the clock lane balance its divider. The four ck edges of a transmitter rise within
+0.06 ps of each other at tt, ss and ff, against up to 0.66 ps before (``clock_load`` deck,
+schematic, commit 4d0b08b; ``doc/notes/transmit-clock-load.md``).
+
 Delay line (``dcdl`` bench, one line and its phase buffer, 5 GHz, 54 % duty; ``signoff sim``
 at commit e24b631, schematic):
 
@@ -465,12 +471,15 @@ Detector
 --------
 
 The detector is shared by the nine pins. The selected pad's ``detector_switch`` feeds a
-two-section RC low-pass (20 kohm and 100 fF a section, 2 ns a pole), and a StrongARM with its
+three-section RC low-pass (20 kohm and 85 fF, 15 kohm and 40 fF, 30 kohm and 50 fF, slowest
+pole 7.7 ns at ss), and a StrongARM with its
 latch compares the average with a 10-bit R-2R DAC (2.5 kohm ladder, 20 fF output) in a 10-step
 approximation at 625 MHz after 32 settling cycles. The ``detector`` bench drives the pad from a
 40 ohm source with 12 ps edges and converts pattern and complement pairs inside the transient,
 the approximation register running in Icarus through ``d_cosim``, with the boundary into slot 2
-moved by -6, +3 and +7 ps (schematic, CI run of commit 3fb5585). The converter deck steps at up
+moved by -6, +3 and +7 ps (schematic; ``signoff sim`` at commit 1cf29a3 for the error, codes,
+offset, ripple and settling rows, the CI run of commit 3fb5585 with the two-section low-pass
+for slope, DNL and CPU). The converter deck steps at up
 to 3 ps and the DAC deck at up to 25 ps (``doc/notes/detector-time-step.md``).
 
 .. list-table::
@@ -482,24 +491,24 @@ to 3 ps and the DAC deck at up to 25 ps (``doc/notes/detector-time-step.md``).
      - ff
      - limit
    * - largest error of a measured offset (ps)
-     - 0.110
-     - 0.070
-     - 0.110
+     - 0.125
+     - 0.082
+     - 0.078
      - at most 0.5
    * - slope (mV/ps)
      - 1.736
      - 1.662
      - 1.823
      -
-   * - 0001 / 1110 codes, difference
-     - 648 / 902, 254
-     - 644 / 900, 256
-     - 651 / 905, 254
+   * - 0001 / 1110 code difference
+     - 256
+     - 257
+     - 255
      - about 256
    * - comparator offset before trim (mV)
-     - 5.63
-     - 4.72
-     - 6.67
+     - 6.49
+     - 5.45
+     - 7.93
      - reported
    * - DAC DNL, largest (LSB)
      - 0.029
@@ -507,10 +516,15 @@ to 3 ps and the DAC deck at up to 25 ps (``doc/notes/detector-time-step.md``).
      - 0.068
      - under 0.5
    * - ripple at 5 / 2.5 GHz, peak to peak (mV)
-     - 0.097 / 0.402
-     - 0.043 / 0.184
-     - 0.249 / 1.023
+     - 0.008 / 0.066
+     - 0.0025 / 0.021
+     - 0.032 / 0.253
      - 0.3 at 2.5 GHz
+   * - half-swing step left at the first decision, 51.2 ns (%)
+     - 0.0084
+     - 0.161
+     - under 0.001
+     -
    * - CPU seconds
      - 525
      - 539
@@ -519,7 +533,9 @@ to 3 ps and the DAC deck at up to 25 ps (``doc/notes/detector-time-step.md``).
 
 The offset figure is from the nominal devices. With mismatch, the ``mismatch`` bench gives
 5.9 mV sigma over 30 seeds at tt around -6.3 mV (schematic). The input pair and the latch NMOS
-share it about equally, and pattern and complement cancel it. The ripple at 2.5 GHz misses at tt and ff (``doc/notes/lowpass-ripple-ff.md``).
+share it about equally, and pattern and complement cancel it. The last section's 50 fF lets the
+comparator's kickback swing the average by 10.7 mV peak to peak at tt (5.4 mV with 100 fF), which
+a pattern and its complement also share near the null (``doc/notes/lowpass-ripple-ff.md``).
 
 Training
 --------
