@@ -90,7 +90,7 @@ crossed:
 	$(PYTHON) benches/crossed.py --jobs 2
 
 # receive clock path: strobe line over all 128 codes, one-step writes and the retiming flops, at tt, ss and ff
-.PHONY: strobe-sweep strobe-writes strobe-retime rxpath
+.PHONY: strobe-sweep strobe-writes strobe-retime rxpath dutytrim
 STROBE_RUNS := build/strobe
 
 strobe-sweep: deps
@@ -110,6 +110,9 @@ strobe-retime: deps
 
 rxpath: deps
 	signoff sim $(CONFIG) rxpath --corner $(CORNER)
+
+dutytrim: deps
+	signoff sim $(CONFIG) dutytrim --corner $(CORNER)
 
 # both staircase decks at one corner, from a lane run folder (RUN=build/signoff/akapam/spec/lane/tt)
 .PHONY: staircase-decks

@@ -65,6 +65,7 @@ def lane_codes(result, picks, corner):
             "thresholds": list(picks["thresholds"]),
             "deemphasis": picks["deemphasis"],
             "aggressor_offset_ps": picks["aggressor_offset_ps"],
+            "duty_trim": picks["duty_trim"],
         }
     except (KeyError, IndexError, TypeError) as error:
         raise ValueError(f"codes or picks incomplete: {error!r}") from None
@@ -77,7 +78,8 @@ def lane_codes(result, picks, corner):
 def to_codes(body):
     return lane.Codes(dq=tuple(body["dq"]), ck=tuple(body["ck"]), trim=body["trim"], strobe=body["strobe"],
                       thresholds=tuple(body["thresholds"]), deemphasis=body["deemphasis"],
-                      aggressor_offset=_number("aggressor_offset_ps", body["aggressor_offset_ps"]) * 1e-12)
+                      aggressor_offset=_number("aggressor_offset_ps", body["aggressor_offset_ps"]) * 1e-12,
+                      duty_trim=body["duty_trim"])
 
 
 def agreement_pct(model_value, transistor_value):

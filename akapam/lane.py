@@ -59,6 +59,7 @@ class Codes:
     thresholds: tuple[int, int, int] = (11, 32, 53)
     deemphasis: int = 0
     aggressor_offset: float = 0.0
+    duty_trim: int = 32
 
     def check(self) -> None:
         for name, codes in (("dq", self.dq), ("ck", self.ck)):
@@ -66,6 +67,8 @@ class Codes:
                 raise ValueError(f"{name} codes must be four integers in 0..63, got {codes}")
         if not _is_code(self.trim, 3) or not _is_code(self.strobe, 127) or not _is_code(self.deemphasis, 7):
             raise ValueError(f"trim, strobe or de-emphasis code out of range: {self}")
+        if not _is_code(self.duty_trim, 63):
+            raise ValueError(f"duty trim code must be an integer in 0..63, got {self.duty_trim!r}")
         if len(self.thresholds) != 3 or any(not _is_code(c, 63) for c in self.thresholds):
             raise ValueError(f"threshold codes must be three integers in 0..63, got {self.thresholds}")
         offset = self.aggressor_offset
@@ -86,7 +89,7 @@ def _read_json(path: str | Path, what: str):
         raise ValueError(f"{path} is not JSON: {error}") from None
 
 
-CODE_KEYS = {"dq", "ck", "trim", "strobe", "thresholds", "deemphasis", "aggressor_offset_ps"}
+CODE_KEYS = {"dq", "ck", "trim", "strobe", "thresholds", "deemphasis", "aggressor_offset_ps", "duty_trim"}
 
 
 def read_codes(path: str | Path) -> Codes:
@@ -104,7 +107,7 @@ def read_codes(path: str | Path) -> Codes:
     try:
         codes = Codes(dq=tuple(body["dq"]), ck=tuple(body["ck"]), trim=body["trim"], strobe=body["strobe"],
                       thresholds=tuple(body["thresholds"]), deemphasis=body["deemphasis"],
-                      aggressor_offset=float(offset) * 1e-12)
+                      aggressor_offset=float(offset) * 1e-12, duty_trim=body["duty_trim"])
     except TypeError as error:
         raise ValueError(f"{path}: {error}") from None
     codes.check()
@@ -464,6 +467,8 @@ def receive_registers(vdd: float, codes: Codes) -> list[str]:
     lines = []
     for bit, on in zip(range(6, -1, -1), _bits(codes.strobe, 7)):
         lines.append(_level(f"strobe{bit}", on, vdd))
+    for bit, on in zip(range(5, -1, -1), _bits(codes.duty_trim, 6)):
+        lines.append(_level(f"dtrim{bit}", on, vdd))
     low, middle, high = codes.thresholds
     for name, code in (("th", high), ("tm", middle), ("tl", low)):
         for bit, on in zip(range(5, -1, -1), _bits(code, 6)):

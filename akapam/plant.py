@@ -202,6 +202,7 @@ class Plant:
         self.full_scale_v = finite_number("full_scale_v", _field(dac, "full_scale_v", "dac"))
         if self.full_scale_v <= 0:
             raise ValueError("full_scale_v must be positive")
+        self._receive_clock = data.get("receive_clock")
 
     @classmethod
     def load(cls, path: str | Path) -> "Plant":
@@ -241,6 +242,14 @@ class Plant:
     def prbs_average(self, pin) -> float:
         """A long PRBS sends every symbol equally often, so it averages to the middle of the levels."""
         return float(np.mean(self.pin(pin).level_v))
+
+    def receive_clock(self) -> "ReceiveClock":
+        if self._receive_clock is None:
+            raise ValueError("the plant has no receive_clock section")
+        return ReceiveClock(self._receive_clock, self.vdd)
+
+    def clock_pad_high_ps(self, codes, trim: int) -> float:
+        return clock_high_ps(self.boundary_times("ck", codes, trim), self.pin("ck").asymmetry_ps)
 
     def comparator(self, seed: int = 1, noise_mv: float | None = None) -> Comparator:
         noise = self.noise_mv if noise_mv is None else finite_number("noise_mv", noise_mv)
@@ -305,6 +314,78 @@ def knob_steps(plant, pin, codes, trim):
             raise ValueError(f"{pin}: a knob does not move at codes {codes}")
         steps.append(abs(null(codes)) / sensitivity)
     return steps
+
+
+DUTY_CODES = 64
+
+
+class ReceiveClock:
+    """The receive clock's quadrature against its duty trim code, strobe code and pad high time.
+
+    The divider writes I on ck and Q on ckb, so the I-to-Q spacing is 50 ps plus the forwarded
+    clock's high-time error at the pad, the path's own error at the strobe code (trim at code 32,
+    interpolated between the codes run) and what the trim adds at its code against code 32.
+    """
+
+    def __init__(self, data: dict, vdd: float):
+        where = "receive_clock"
+        self.generator = str(_field(data, "generator", where))
+        self.vdd = finite_number("vdd", vdd)
+        trim = finite_vector("receive_clock trim_ps", _field(data, "trim_ps", where), DUTY_CODES)
+        if trim.size != DUTY_CODES:
+            raise ValueError(f"receive_clock trim_ps needs {DUTY_CODES} codes, got {trim.size}")
+        if abs(trim[32]) > 1e-9:
+            raise ValueError(f"receive_clock trim_ps must read 0 at code 32, got {trim[32]}")
+        if np.any(np.diff(trim) <= 0):
+            raise ValueError("receive_clock trim_ps must rise with the code")
+        self.trim_ps = trim
+        codes = finite_vector("receive_clock strobe_codes", _field(data, "strobe_codes", where), 2)
+        path = finite_vector("receive_clock path_ps", _field(data, "path_ps", where), 2)
+        if codes.shape != path.shape or np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != 127:
+            raise ValueError("receive_clock needs path_ps at rising strobe codes from 0 to 127")
+        self.strobe_codes, self.path_ps = codes, path
+        sensor = _field(data, "sensor", where)
+        self.sensor_offset_mv = finite_number("sensor offset_mv", _field(sensor, "offset_mv", "sensor"))
+        self.sensor_noise_mv = finite_number("sensor noise_mv", _field(sensor, "noise_mv", "sensor"))
+        if self.sensor_noise_mv < 0:
+            raise ValueError("sensor noise_mv must not be negative")
+
+    def quadrature_error_ps(self, duty_code: int, strobe_code: int, pad_high_ps: float) -> float:
+        """I-to-Q spacing less 50 ps."""
+        duty_code = _integer("duty trim code", duty_code, 0, DUTY_CODES - 1)
+        strobe_code = _integer("strobe code", strobe_code, 0, 127)
+        pad_high_ps = finite_number("pad high time", pad_high_ps)
+        path = float(np.interp(strobe_code, self.strobe_codes, self.path_ps))
+        return pad_high_ps - SPACING_PS + path + float(self.trim_ps[duty_code])
+
+    def best_code(self, strobe_code: int, pad_high_ps: float) -> int:
+        errors = [abs(self.quadrature_error_ps(c, strobe_code, pad_high_ps)) for c in range(DUTY_CODES)]
+        return int(np.argmin(errors))
+
+
+class DutySensor:
+    """The averages of I XOR Q and I XOR QB on the comparator, as wired or swapped.
+
+    The averages differ by VDD times the quadrature error over 50 ps. The comparator reads 1 when
+    its positive input, offset and one noise draw lie above its negative input.
+    """
+
+    def __init__(self, clock: ReceiveClock, seed: int = 1, offset_mv: float | None = None):
+        self.clock = clock
+        self.offset_mv = clock.sensor_offset_mv if offset_mv is None else finite_number("offset_mv", offset_mv)
+        self.generator = np.random.default_rng(seed)
+
+    def decide(self, duty_code: int, strobe_code: int, pad_high_ps: float, swap: bool) -> int:
+        error = self.clock.quadrature_error_ps(duty_code, strobe_code, pad_high_ps)
+        difference = self.clock.vdd * error / SPACING_PS
+        noise = self.clock.sensor_noise_mv * self.generator.standard_normal() if self.clock.sensor_noise_mv else 0.0
+        return int((-difference if swap else difference) + 1e-3 * (self.offset_mv + noise) > 0)
+
+
+def clock_high_ps(times, asymmetry) -> float:
+    """The clock lane's mean 10 GHz high time at the pad, from 1010."""
+    times, asymmetry = _four("boundary times", times), _four("asymmetry", asymmetry)
+    return float((times[1] + asymmetry[1] - times[0] + times[3] + asymmetry[3] - times[2]) / 2)
 
 
 def load_plant(path: str | Path) -> Plant:

@@ -224,7 +224,7 @@ def main() -> int:
 
     # Codes file
     result = outcome["result"]
-    picks = {key: result[key] for key in ("strobe", "thresholds", "deemphasis", "aggressor_offset_ps")}
+    picks = {key: result[key] for key in ("strobe", "thresholds", "deemphasis", "aggressor_offset_ps", "duty_trim")}
     try:
         body = closing.lane_codes(outcome["logic"], picks, corner.name)
     except ValueError as error:
@@ -235,7 +235,8 @@ def main() -> int:
     log(f"lane at {corner.name}, {corner.vdd} V; bench clocks {corner.duty * 100:.1f} % duty, "
         f"Q {corner.skew_ps:+.1f} ps")
     log(f"codes in {codes_path}: DQ {codes.dq}, clock lane {codes.ck}, trim {codes.trim}, "
-        f"strobe {codes.strobe}, thresholds {codes.thresholds}, de-emphasis {codes.deemphasis}, "
+        f"strobe {codes.strobe}, duty trim {codes.duty_trim}, thresholds {codes.thresholds}, "
+        f"de-emphasis {codes.deemphasis}, "
         f"aggressors {codes.aggressor_offset * 1e12:.1f} ps")
 
     # Clock deck beside the staircase, then the two lane decks

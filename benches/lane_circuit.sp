@@ -30,7 +30,7 @@ Xchannel near_a txpad near_b far_a rxpad far_b channel3
 Xclockline txckpad rxckpad channel1
 
 * receiver
-Xrx rxpad rxckpad rst strobe6 strobe5 strobe4 strobe3 strobe2 strobe1 strobe0
+Xrx rxpad rxckpad rst strobe6 strobe5 strobe4 strobe3 strobe2 strobe1 strobe0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
 + th5 th4 th3 th2 th1 th0 tm5 tm4 tm3 tm2 tm1 tm0 tl5 tl4 tl3 tl2 tl1 tl0 term_en
 + q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h sck0 sck1 sck2 sck3
 + vdd_rx vdd_rxck vdd_tq vdd_tc 0 rx_slice

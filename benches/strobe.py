@@ -2,6 +2,7 @@
 """Receiver clock path from the CK pad to the slicer clocks, per strobe code."""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -319,10 +320,11 @@ def line_files(corner, folder, wscale=None):
     (folder / "header.spice").write_text("\n".join([
         f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_{c['process']}.pm",
         f".temp {c['temp']}", params, ""]))
-    blocks = ["clock_receiver", "strobe_retime", "strobe_delay", "divider", "sampling_clock_buffer",
-              "termination"]
+    blocks = ["clock_receiver", "strobe_retime", "strobe_delay", "duty_trim", "divider", "sampling_clock_buffer",
+              "termination", "quadrature_sensor", "strongarm", "sr_latch"]
     lines = [f".include {ROOT}/spice/rx/{name}.sp" for name in blocks]
     lines.append(f".include {ROOT}/spice/tx/phase_buffer.sp")
+    lines.append(f".include {ROOT}/spice/detector/lowpass.sp")
     (folder / "cells.spice").write_text("\n".join(lines) + "\n")
     os.environ["SIGNOFF_HEADER"] = str((folder / "header.spice").resolve())
     os.environ["SIGNOFF_NETLIST"] = str((folder / "cells.spice").resolve())
@@ -717,10 +719,17 @@ def run_retime(corner, vdd, folder):
 # receive clock path from the transmit pad, against the ladder's middle tap
 
 PATH_DECK = ROOT / "benches" / "rxclock_path.sp"
-PATH_PROBES = ["ckpad", "vref", "full", "delayed", "ck", "ckb", "i", "q", "ib", "qb",
-               "sck0", "sck1", "sck2", "sck3"]
+PATH_PROBES = ["ckpad", "vref", "full", "delayed", "trimmed", "ck", "ckb", "i", "q", "ib", "qb",
+               "sck0", "sck1", "sck2", "sck3", "xa", "xb"]
 PATH_SETTLE = 1.0e-9
 PATH_STOP = 1.8e-9
+DUTY_CODES = 64
+DUTY_START = 32
+# The clock's channel passes about five sixths of the source's high-time error (48 % at the
+# source is 48.3 % at the receive pad, rxpath at tt), so these give 48 and 52 % at the pad.
+PAD_DUTIES = (0.476, 0.50, 0.524)
+STROBE_ENDS = (0, 127)
+QUADRATURE_BUDGET = 1e-12
 
 
 def tap_level(tap, vdd):
@@ -730,10 +739,19 @@ def tap_level(tap, vdd):
     return vdd * (0.5 + tap / 128)
 
 
-def path_stimulus(code, vdd, vref, stop):
+def duty_code_levels(code, vdd):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < DUTY_CODES:
+        raise ValueError(f"duty trim codes run from 0 to {DUTY_CODES - 1}, got {code!r}")
+    return [f"Vdcode{bit} ds{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in range(6)]
+
+
+def path_stimulus(code, vdd, vref, stop, duty_code=DUTY_START, clock_high=PERIOD / 2):
+    if not 0.3 * PERIOD < clock_high < 0.7 * PERIOD:
+        raise ValueError(f"clock high time {clock_high * 1e12:.1f} ps is not a 10 GHz clock")
     lines = ["* receive clock path stimulus, written by benches/strobe.py", "",
-             f".param vref_level={vref:.5g}"]
+             f".param vref_level={vref:.5g}", f".param clock_high={clock_high:.5g}"]
     lines += code_levels(code, vdd)
+    lines += duty_code_levels(duty_code, vdd)
     lines.append("Vreset reset_src 0 " + pwl([(0.0, vdd), (RESET_RELEASE, vdd), (RESET_RELEASE + 15e-12, 0.0)]))
     lines += strobe_initial("xstrobe", code, vdd)
     lines.append(f".ic v(vref)={vref:.5g}")
@@ -769,47 +787,381 @@ def crossing_skew(t, ck, ckb, level, after):
     return out
 
 
-def run_rxpath(corner, vdd, folder, code, tap):
-    line_files(corner, folder)
-    vref = tap_level(tap, vdd)
-    run = folder / f"path_code{code}_tap{tap}"
+def sensor_reading(t, xa, xb, clock, vdd, after):
+    """Quadrature error the sensor's two averages report, in seconds, positive when I-to-Q is long.
+
+    xa is I XOR Q and xb is I XOR QB. Over whole 5 GHz periods xa averages VDD (s01 + s23) / 200 ps
+    and xb the rest, so the difference of the averages is VDD times twice the error over 100 ps.
+    The averages are taken between rising edges of `clock` (a sampling clock), over whole periods.
+    """
+    edges = crossings(t, clock, vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size < 2:
+        raise ValueError("fewer than two sampling clock periods after the settling time")
+    keep = (t >= edges[0]) & (t <= edges[-1])
+    if np.count_nonzero(keep) < 10:
+        raise ValueError("too few time points between the sampling clock edges")
+    span = edges[-1] - edges[0]
+    average_a = np.trapezoid(np.interp(t[keep], t, xa), t[keep]) / span
+    average_b = np.trapezoid(np.interp(t[keep], t, xb), t[keep]) / span
+    return float((average_a - average_b) / vdd * PERIOD / 2)
+
+
+def duty_search(measure, codes=DUTY_CODES):
+    """Binary search on the duty trim code: keep a bit while the sensor reads I-to-Q short.
+
+    `measure(code)` returns the sensor reading (positive when I-to-Q is long). The result is the
+    highest code still reading short, or 0; the last probe decides between it and the next code.
+    Returns the code and the probes in order as (code, reading).
+    """
+    bits = int(np.log2(codes))
+    if 1 << bits != codes:
+        raise ValueError("the code count must be a power of two")
+    code, probes = 0, []
+    for bit in range(bits - 1, -1, -1):
+        trial = code | 1 << bit
+        reading = measure(trial)
+        probes.append((trial, reading))
+        if reading < 0:
+            code = trial
+    return code, probes
+
+
+def path_run(corner, vdd, folder, code, vref, duty_code, clock_high, tag):
+    run = folder / tag
     run.mkdir(parents=True, exist_ok=True)
-    (run / "rxclock_stimulus.sp").write_text(path_stimulus(code, vdd, vref, PATH_STOP))
+    (run / "rxclock_stimulus.sp").write_text(path_stimulus(code, vdd, vref, PATH_STOP, duty_code, clock_high))
     log, cpu = ngspice.run_deck(PATH_DECK, run, "rxclock_path")
     if "Total analysis time" not in log:
         raise RuntimeError(f"{run}: the log has no rusage report")
     t, wave = read_wrdata(run / "rxclock_path.txt", PATH_PROBES)
+    return t, wave, cpu
+
+
+def path_figures(t, wave, vdd, vref):
+    """Duty each block adds, ck/ckb skew, sampling clock spacing and the sensor's reading, in seconds."""
     keep = t > PATH_SETTLE
     pad = wave["ckpad"][keep]
     middle = (pad.max() + pad.min()) / 2
-    print(f"pad_swing_mv = {(pad.max() - pad.min()) * 1e3:.1f}")
-    print(f"vref_above_pad_middle_mv = {(vref - middle) * 1e3:.1f}")
+    figures = dict(pad_swing=pad.max() - pad.min(), vref_above_middle=vref - middle)
     high_mid, _ = high_times(t, wave["ckpad"], middle, PATH_SETTLE)
     high_ref, _ = high_times(t, wave["ckpad"], vref, PATH_SETTLE)
-    print(f"pad_duty_error_at_middle_ps = {high_mid * 1e12 - 50:.2f}")
-    print(f"pad_duty_error_at_vref_ps = {high_ref * 1e12 - 50:.2f}")
-    previous = high_ref
-    for name, label in (("full", "receiver"), ("delayed", "strobe"), ("ck", "phase_buffer_ck")):
+    figures["pad_high_middle"] = high_mid
+    figures["pad_high_vref"] = high_ref
+    for name in ("full", "delayed", "trimmed", "ck"):
         high, period = high_times(t, wave[name], vdd / 2, PATH_SETTLE)
         if abs(period - PERIOD) > 1e-12:
             raise ValueError(f"{name} runs at {period * 1e12:.1f} ps, not 100 ps")
-        print(f"{label}_duty_error_ps = {(high - PERIOD / 2) * 1e12:.2f}")
-        print(f"{label}_adds_ps = {(high - previous) * 1e12:.2f}")
-        previous = high
-    skew_rise, skew_fall = crossing_skew(t, wave["ck"], wave["ckb"], vdd / 2, PATH_SETTLE)
-    print(f"phase_buffer_skew_ck_rise_ps = {skew_rise * 1e12:.2f}")
-    print(f"phase_buffer_skew_ck_fall_ps = {skew_fall * 1e12:.2f}")
+        figures[f"{name}_high"] = high
+    figures["skew_rise"], figures["skew_fall"] = crossing_skew(t, wave["ck"], wave["ckb"], vdd / 2, PATH_SETTLE)
     spacing = sampling_spacing(t, [wave[f"sck{p}"] for p in range(4)], vdd, PATH_SETTLE, PATH_STOP)
-    for p in range(4):
-        print(f"sampling_spacing_{p}{(p + 1) % 4}_ps = {spacing[p] * 1e12:.2f}")
-    print(f"sampling_quadrature_error_ps = {np.max(np.abs(spacing - PERIOD / 2)) * 1e12:.2f}")
-    print(f"path_cpu_s = {cpu:.0f}")
+    figures["spacing"] = spacing
+    figures["quadrature_error"] = float(np.max(np.abs(spacing - PERIOD / 2)))
+    figures["sensor"] = sensor_reading(t, wave["xa"], wave["xb"], wave["sck0"], vdd, PATH_SETTLE)
+    return figures
+
+
+def print_blocks(label, figures):
+    print(f"{label}_pad_swing_mv = {figures['pad_swing'] * 1e3:.1f}")
+    print(f"{label}_vref_above_pad_middle_mv = {figures['vref_above_middle'] * 1e3:.1f}")
+    print(f"{label}_pad_duty_error_at_middle_ps = {(figures['pad_high_middle'] - PERIOD / 2) * 1e12:.2f}")
+    print(f"{label}_pad_duty_error_at_vref_ps = {(figures['pad_high_vref'] - PERIOD / 2) * 1e12:.2f}")
+    previous = figures["pad_high_vref"]
+    for name, block in (("full", "receiver"), ("delayed", "strobe"), ("trimmed", "duty_trim"),
+                        ("ck", "phase_buffer_ck")):
+        print(f"{label}_{block}_duty_error_ps = {(figures[f'{name}_high'] - PERIOD / 2) * 1e12:.2f}")
+        print(f"{label}_{block}_adds_ps = {(figures[f'{name}_high'] - previous) * 1e12:.2f}")
+        previous = figures[f"{name}_high"]
+    print(f"{label}_phase_buffer_skew_ck_rise_ps = {figures['skew_rise'] * 1e12:.2f}")
+    print(f"{label}_phase_buffer_skew_ck_fall_ps = {figures['skew_fall'] * 1e12:.2f}")
+
+
+def run_rxpath(corner, vdd, folder, code, tap):
+    """Sampling clock spacing before and after the duty search at 48, 50 and 52 % pad duty, and
+    the strobe line's duty at its end codes."""
+    line_files(corner, folder)
+    vref = tap_level(tap, vdd)
+    cpu_total = 0.0
+    worst_before = worst_after = 0.0
+    found = {}
+    for duty in PAD_DUTIES:
+        label = f"duty{round(duty * 100)}"
+        runs = {}
+
+        def measure(duty_code):
+            nonlocal cpu_total
+            if duty_code not in runs:
+                t, wave, cpu = path_run(corner, vdd, folder, code, vref, duty_code, duty * PERIOD,
+                                        f"{label}_trim{duty_code}")
+                cpu_total += cpu
+                runs[duty_code] = path_figures(t, wave, vdd, vref)
+            return runs[duty_code]["sensor"]
+
+        measure(DUTY_START)
+        before = runs[DUTY_START]
+        result, probes = duty_search(measure)
+        measure(result)
+        after = runs[result]
+        found[duty] = result
+        if duty == 0.50:
+            middle_after = after
+            for end in (0, DUTY_CODES - 1):
+                measure(end)
+            middle_runs = dict(runs)
+            print(f"{label}_trim_range_ps = {(quadrature(runs[DUTY_CODES - 1]) - quadrature(runs[0])) * 1e12:.2f}")
+        print_blocks(f"{label}_before", before)
+        for index, (trial, reading) in enumerate(probes):
+            print(f"{label}_search{index}_code = {trial}")
+            print(f"{label}_search{index}_sensor_ps = {reading * 1e12:.3f}")
+        print(f"{label}_duty_code = {result}")
+        print(f"{label}_at_range_end = {int(result in (0, DUTY_CODES - 1))}")
+        for stage, figures in (("before", before), ("after", after)):
+            spacing = figures["spacing"]
+            for p in range(4):
+                print(f"{label}_{stage}_spacing_{p}{(p + 1) % 4}_ps = {spacing[p] * 1e12:.2f}")
+            print(f"{label}_{stage}_quadrature_error_ps = {figures['quadrature_error'] * 1e12:.2f}")
+            print(f"{label}_{stage}_sensor_ps = {figures['sensor'] * 1e12:.3f}")
+        print(f"{label}_after_duty_trim_adds_ps = {(after['trimmed_high'] - after['delayed_high']) * 1e12:.2f}")
+        worst_before = max(worst_before, before["quadrature_error"])
+        worst_after = max(worst_after, after["quadrature_error"])
+    print(f"quadrature_error_before_ps = {worst_before * 1e12:.2f}")
+    print(f"quadrature_error_after_ps = {worst_after * 1e12:.2f}")
+    print(f"quadrature_within_budget = {int(worst_after < QUADRATURE_BUDGET)}")
+
+    # strobe line's own duty at its end codes, 50 % at the pad and the trim found at `code`
+    highs = []
+    path = {}
+    for strobe_code in sorted({STROBE_ENDS[0], code, STROBE_ENDS[1]}):
+        if strobe_code == code:
+            figures = middle_after
+        else:
+            t, wave, cpu = path_run(corner, vdd, folder, strobe_code, vref, found[0.50], PERIOD / 2,
+                                    f"strobe{strobe_code}")
+            cpu_total += cpu
+            figures = path_figures(t, wave, vdd, vref)
+        path[strobe_code] = figures
+        strobe_adds = figures["delayed_high"] - figures["full_high"]
+        highs.append(strobe_adds)
+        print(f"strobe{strobe_code}_adds_ps = {strobe_adds * 1e12:.2f}")
+        print(f"strobe{strobe_code}_quadrature_error_ps = {figures['quadrature_error'] * 1e12:.2f}")
+    print(f"strobe_duty_change_ps = {(max(highs) - min(highs)) * 1e12:.2f}")
+    print(f"rxpath_cpu_s = {cpu_total:.0f}")
+    clock = receive_clock_section(middle_runs, path, found[0.50])
+    clock["generator"] = (f"benches/strobe.py rxpath at {corner}, strobe code {code}, tap {tap} (schematic); "
+                          "trim_ps joins the codes the search visited at 50 % duty, path_ps is at the trim found")
+    (folder / "receive_clock.json").write_text(json.dumps(clock, indent=1) + "\n")
+
+
+def quadrature(figures):
+    """I-to-Q and IB-to-QB less 50 ps, averaged: what the sensor and the plant's receive clock read."""
+    spacing = figures["spacing"]
+    return float((spacing[0] + spacing[2]) / 2 - PERIOD / 2)
+
+
+def receive_clock_section(trim_runs, strobe_runs, trim_code):
+    """The plant file's receive clock from one pad duty's runs: I-to-Q against the duty trim code
+    (joined linearly between the codes run, 0 at code 32) and against the strobe code (at
+    `trim_code`, less that code's trim and the pad's own high-time error)."""
+    codes = sorted(trim_runs)
+    if codes[0] != 0 or codes[-1] != DUTY_CODES - 1 or DUTY_START not in codes:
+        raise ValueError("the trim table needs runs at codes 0, 32 and 63")
+    errors = np.array([quadrature(trim_runs[c]) for c in codes])
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("I-to-Q does not rise with the duty trim code")
+    trim = np.interp(np.arange(DUTY_CODES), codes, errors)
+    trim = trim - trim[DUTY_START]
+    path = []
+    strobe_codes = sorted(strobe_runs)
+    if strobe_codes[0] != 0 or strobe_codes[-1] != 127:
+        raise ValueError("the strobe runs must include codes 0 and 127")
+    for strobe_code in strobe_codes:
+        figures = strobe_runs[strobe_code]
+        path.append(quadrature(figures) - trim[trim_code] - (figures["pad_high_middle"] - PERIOD / 2))
+    return {"trim_ps": [round(float(x) * 1e12, 4) for x in trim], "strobe_codes": strobe_codes,
+            "path_ps": [round(float(x) * 1e12, 4) for x in path],
+            "sensor": {"offset_mv": 0.0, "noise_mv": 0.1}}
+
+
+# duty trim alone over its 64 codes, each copy driven like the strobe line's output stage and
+# loaded with the phase buffer and the divider's clock inputs
+
+TRIM_SETTLE = 0.5e-9
+TRIM_STOP = 1.0e-9
+TRIM_STEP_BUDGET = 0.25e-12
+
+
+def trim_sweep_deck(corner, vdd, codes=range(DUTY_CODES)):
+    lines = ["* duty trim over its codes", *[f".include {os.environ[name]}" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")],
+             "Vdd vdd 0 {vdd}",
+             "* bench clock, 12 ps edges, 50 % at mid-swing",
+             "Vclock clock 0 pulse(0 {vdd} 50p 12p 12p 38p 100p)"]
+    probes = []
+    for code in codes:
+        bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5, -1, -1))
+        lines += [f"* code {code}",
+                  f"Rsource{code} clock a{code} 100",
+                  f"Np_drive{code} b{code} a{code} vdd vdd pmos_lvt l=20n nfin=6",
+                  f"Nn_drive{code} b{code} a{code} 0 0 nmos_lvt l=20n nfin=6",
+                  f"Np_line{code} in{code} b{code} vdd vdd pmos_lvt l=20n nfin=16",
+                  f"Nn_line{code} in{code} b{code} 0 0 nmos_lvt l=20n nfin=16",
+                  f"Xtrim{code} in{code} out{code} {bits} vdd 0 duty_trim",
+                  f"Xsplit{code} out{code} ck{code} ckb{code} vdd 0 phase_buffer",
+                  f"* the divider's clocked tails (10 fins) and wire",
+                  f"Cck{code} ck{code} 0 {{1.2e-15 + 1e-15*wscale}}",
+                  f"Cckb{code} ckb{code} 0 {{1.2e-15 + 1e-15*wscale}}",
+                  f"Cw_in{code} in{code} 0 {{1e-15*wscale}}",
+                  f"Cw_out{code} out{code} 0 {{1e-15*wscale}}"]
+        probes += [f"in{code}", f"ck{code}", f"ckb{code}"]
+    lines += control(f"tran 0.5p {TRIM_STOP:.4e} 0 0.5p", probes)
+    return "\n".join(lines) + "\n", probes
+
+
+def trim_spacing(t, wave, vdd, code):
+    """Time from ck rising to ckb rising (what I-to-Q follows), less the input's high time."""
+    high_in, _ = high_times(t, wave[f"in{code}"], vdd / 2, TRIM_SETTLE)
+    rise = crossings(t, wave[f"ck{code}"], vdd / 2, "rise")
+    rise = rise[rise > TRIM_SETTLE]
+    other = crossings(t, wave[f"ckb{code}"], vdd / 2, "rise")
+    gaps = [other[other > r][0] - r for r in rise if np.any(other > r)]
+    if not gaps:
+        raise ValueError(f"code {code}: no ckb rise after a ck rise")
+    return float(np.mean(gaps)) - high_in
+
+
+def trim_table(spacing):
+    """Range, largest and smallest step of the trim's I-to-Q against its codes."""
+    spacing = np.asarray(spacing, dtype=float)
+    if spacing.shape != (DUTY_CODES,) or not np.all(np.isfinite(spacing)):
+        raise ValueError(f"a trim table needs {DUTY_CODES} finite values")
+    steps = np.diff(spacing)
+    return dict(range=spacing[-1] - spacing[0], max_step=float(steps.max()), min_step=float(steps.min()),
+                worst_code=int(np.argmax(steps)) + 1, monotonic=bool(np.all(steps > 0)))
+
+
+def run_trim(corner, vdd, folder):
+    line_files(corner, folder)
+    deck, probes = trim_sweep_deck(corner, vdd)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "duty_trim_sweep.sp").write_text(deck)
+    log, cpu = ngspice.run_deck(folder / "duty_trim_sweep.sp", folder, "duty_trim_sweep")
+    t, wave = read_wrdata(folder / "waves.txt", probes)
+    spacing = np.array([trim_spacing(t, wave, vdd, code) for code in range(DUTY_CODES)])
+    summary = trim_table(spacing)
+    relative = spacing - spacing[DUTY_START]
+    (folder / "duty_trim_table.json").write_text(json.dumps({
+        "generator": "benches/strobe.py trim (duty trim sweep, schematic)", "corner": corner,
+        "trim_ps": [round(float(x) * 1e12, 4) for x in relative]}, indent=1) + "\n")
+    print(f"trim_range_ps = {summary['range'] * 1e12:.2f}")
+    print(f"trim_low_end_ps = {relative[0] * 1e12:.2f}")
+    print(f"trim_high_end_ps = {relative[-1] * 1e12:.2f}")
+    print(f"trim_max_step_ps = {summary['max_step'] * 1e12:.3f}")
+    print(f"trim_max_step_code = {summary['worst_code']}")
+    print(f"trim_min_step_ps = {summary['min_step'] * 1e12:.3f}")
+    print(f"trim_monotonic = {int(summary['monotonic'])}")
+    print(f"trim_steps_within_budget = {int(summary['max_step'] < TRIM_STEP_BUDGET and summary['monotonic'])}")
+    print(f"trim_cpu_s = {cpu:.0f}")
+
+
+# quadrature sensor against known quadrature errors: bench I, Q, IB, QB through the sampling clock
+# buffer, both averages and the comparator read as wired and then swapped
+
+SENSOR_ERRORS = (-1.0e-12, -0.25e-12, 0.0, 0.25e-12, 1.0e-12)
+SENSOR_SWAP = 16e-9
+SENSOR_STOP = 24e-9
+SENSOR_CLOCK = 1.6e-9
+SENSOR_SETTLE = 12e-9
+
+
+def sensor_deck(vdd, errors=SENSOR_ERRORS):
+    """One copy a quadrature error: Q and QB late by that much against I and IB."""
+    lines = ["* quadrature sensor against known quadrature errors",
+             *[f".include {os.environ[name]}" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")],
+             "Vdd vdd 0 {vdd}",
+             "* comparator clock at the logic's 625 MHz, and the swap halfway",
+             f"Vclock compare_src 0 pulse(0 {{vdd}} {SENSOR_CLOCK / 2:.4g} 20p 20p {SENSOR_CLOCK / 2 - 20e-12:.4g} "
+             f"{SENSOR_CLOCK:.4g})",
+             "Rclock compare_src compare 100",
+             f"Vswap swap_src 0 pwl(0 0 {SENSOR_SWAP:.4g} 0 {SENSOR_SWAP + 20e-12:.4g} {{vdd}})",
+             "Rswap swap_src swap 200"]
+    probes = []
+    for index, error in enumerate(errors):
+        tag = f"e{index}"
+        lines.append(f"* copy {tag}: Q {error * 1e12:+.2f} ps from quadrature")
+        for name, delay in (("i", 0.0), ("q", 50e-12 + error), ("ib", 100e-12), ("qb", 150e-12 + error)):
+            start = 100e-12 + delay
+            lines += [f"V{name}_{tag} {name}_src_{tag} 0 pulse(0 {{vdd}} {start:.6g} 12p 12p 88p 200p)",
+                      f"R{name}_{tag} {name}_src_{tag} {name}_{tag} 100"]
+        lines += [f"Xbuffer_{tag} i_{tag} q_{tag} ib_{tag} qb_{tag} sck3_{tag} sck2_{tag} sck1_{tag} sck0_{tag} vdd 0 "
+                  "sampling_clock_buffer",
+                  *[f"Csck{p}_{tag} sck{p}_{tag} 0 {{24*0.63e-15 + 1e-15*wscale}}" for p in range(4)],
+                  f"Xsense_{tag} sck0_{tag} sck1_{tag} sck2_{tag} sck3_{tag} xa_{tag} xb_{tag} fa_{tag} fb_{tag} swap "
+                  f"inp_{tag} inn_{tag} vdd 0 quadrature_sensor",
+                  f"Xaverage_a_{tag} xa_{tag} fa_{tag} vdd 0 lowpass",
+                  f"Xaverage_b_{tag} xb_{tag} fb_{tag} vdd 0 lowpass",
+                  f"Xcompare_{tag} inp_{tag} inn_{tag} compare outp_{tag} outn_{tag} vdd 0 strongarm",
+                  f"Xlatch_{tag} outp_{tag} outn_{tag} q_{tag} qn_{tag} vdd 0 sr_latch",
+                  f"Cw_inp_{tag} inp_{tag} 0 {{1e-15*wscale}}", f"Cw_inn_{tag} inn_{tag} 0 {{1e-15*wscale}}",
+                  f"Cw_q_{tag} q_{tag} 0 1f", f"Cw_qn_{tag} qn_{tag} 0 1f",
+                  f".ic v(fa_{tag})={vdd / 2:.4g} v(fb_{tag})={vdd / 2:.4g} v(xaverage_a_{tag}.middle)={vdd / 2:.4g} "
+                  f"v(xaverage_b_{tag}.middle)={vdd / 2:.4g}"]
+        probes += [f"fa_{tag}", f"fb_{tag}", f"q_{tag}"]
+    lines += control(f"tran 1p {SENSOR_STOP:.4e} 0 2p uic", ["compare", "swap", *probes])
+    return "\n".join(lines) + "\n", ["compare", "swap", *probes]
+
+
+def sensor_decisions(t, compare, latched, vdd, start, stop):
+    """The latch's value 0.6 ns after each rising comparator clock between start and stop."""
+    edges = crossings(t, compare, vdd / 2, "rise")
+    edges = edges[(edges > start) & (edges < stop - 0.6e-9)]
+    if edges.size == 0:
+        raise ValueError("no comparator clock in the window")
+    return [int(np.interp(edge + 0.6e-9, t, latched) > vdd / 2) for edge in edges]
+
+
+def sensor_null(errors, differences):
+    """Quadrature error at which the averages' difference crosses zero, by a straight-line fit."""
+    errors, differences = np.asarray(errors, dtype=float), np.asarray(differences, dtype=float)
+    if errors.size < 2 or errors.shape != differences.shape or not np.all(np.isfinite(differences)):
+        raise ValueError("the null needs two or more finite readings")
+    slope, intercept = np.polyfit(errors, differences, 1)
+    if not slope > 0:
+        raise ValueError("the averages' difference does not rise with the quadrature error")
+    return float(-intercept / slope), float(slope)
+
+
+def run_sensor(corner, vdd, folder):
+    line_files(corner, folder)
+    deck, probes = sensor_deck(vdd)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "quadrature_sensor.sp").write_text(deck)
+    log, cpu = ngspice.run_deck(folder / "quadrature_sensor.sp", folder, "quadrature_sensor")
+    t, wave = read_wrdata(folder / "waves.txt", probes)
+    differences, signs = [], True
+    for index, error in enumerate(SENSOR_ERRORS):
+        tag = f"e{index}"
+        keep = (t > SENSOR_SETTLE) & (t < SENSOR_SWAP)
+        difference = float(np.mean(wave[f"fa_{tag}"][keep] - wave[f"fb_{tag}"][keep]))
+        differences.append(difference)
+        wired = sensor_decisions(t, wave["compare"], wave[f"q_{tag}"], vdd, SENSOR_SETTLE, SENSOR_SWAP)
+        swapped = sensor_decisions(t, wave["compare"], wave[f"q_{tag}"], vdd, SENSOR_SWAP + 0.2e-9, SENSOR_STOP)
+        label = f"sensor_error{error * 1e12:+.2f}ps".replace("+", "p").replace("-", "m").replace(".", "_")
+        print(f"{label}_difference_mv = {difference * 1e3:.3f}")
+        print(f"{label}_wired_ones = {sum(wired)} of {len(wired)}")
+        print(f"{label}_swapped_ones = {sum(swapped)} of {len(swapped)}")
+        if error != 0:
+            expected = int(error > 0)
+            signs &= all(d == expected for d in wired) and all(d == 1 - expected for d in swapped)
+    null, slope = sensor_null(SENSOR_ERRORS, differences)
+    print(f"sensor_slope_mv_per_ps = {slope * 1e-9:.3f}")
+    print(f"sensor_null_ps = {null * 1e12:.3f}")
+    print(f"sensor_signs_right = {int(signs)}")
+    print(f"sensor_cpu_s = {cpu:.0f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["path", "receiver", "step", "table", "divider", "sweep", "writes", "rxpath",
-                                           "retime"])
+                                           "retime", "trim", "sensor"])
     parser.add_argument("--code", type=int, default=64, help="strobe code of the rxpath run")
     parser.add_argument("--tap", type=int, default=33, help="middle threshold tap of the rxpath run")
     parser.add_argument("--codes", type=int, nargs="*", help="sweep only these codes")
@@ -838,6 +1190,10 @@ def main():
         run_rxpath(args.corner, vdd, folder, args.code, args.tap)
     elif args.mode == "retime":
         run_retime(args.corner, vdd, folder)
+    elif args.mode == "trim":
+        run_trim(args.corner, vdd, folder)
+    elif args.mode == "sensor":
+        run_sensor(args.corner, vdd, folder)
     else:
         run_divider(args.corner, vdd, folder)
 

@@ -41,13 +41,16 @@ Cw_reset reset 0 {2e-15*wscale}
 Xretime full reset code6 code5 code4 code3 code2 code1 code0
 + line6 line5 line4 line3 line2 line1 line0 vdd 0 strobe_retime
 Xstrobe full delayed line6 line5 line4 line3 line2 line1 line0 vdd 0 strobe_delay
-Xsplit delayed ck ckb vdd 0 phase_buffer
+* duty trim at its middle code 32
+Xtrim delayed trimmed vdd 0 0 0 0 0 vdd 0 duty_trim
+Xsplit trimmed ck ckb vdd 0 phase_buffer
 Xdivide ck ckb reset i q ib qb vdd 0 divider
 Xsample i q ib qb sck3 sck2 sck1 sck0 vdd 0 sampling_clock_buffer
 
 * wires between blocks
 Cw_full full 0 {1e-15*wscale}
 Cw_delayed delayed 0 {1e-15*wscale}
+Cw_trimmed trimmed 0 {1e-15*wscale}
 Cw_line6 line6 0 {1e-15*wscale}
 Cw_line5 line5 0 {1e-15*wscale}
 Cw_line4 line4 0 {1e-15*wscale}

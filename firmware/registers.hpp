@@ -16,6 +16,7 @@ constexpr std::uint32_t error_count = 0x01C;
 constexpr std::uint32_t bits_checked = 0x020;
 constexpr std::uint32_t timeout = 0x024;
 constexpr std::uint32_t cycles = 0x028;
+constexpr std::uint32_t duty_trim = 0x030;
 constexpr std::uint32_t pattern_base = 0x040;
 constexpr std::uint32_t code_base = 0x100;
 
@@ -25,6 +26,7 @@ constexpr std::uint32_t prbs_on_every_pin = 1u << 1;
 constexpr std::uint32_t checker_enable = 1u << 2;
 constexpr std::uint32_t checker_realign = 1u << 3;
 constexpr std::uint32_t skip_range_trim = 1u << 4;
+constexpr std::uint32_t start_duty_search = 1u << 6;
 
 // STATUS
 constexpr std::uint32_t busy = 1u << 0;
@@ -32,6 +34,11 @@ constexpr std::uint32_t done = 1u << 1;
 constexpr std::uint32_t locked = 1u << 2;
 constexpr std::uint32_t trim_failed = 1u << 3;
 constexpr std::uint32_t trim_outside_window = 1u << 4;
+constexpr std::uint32_t duty_at_limit = 1u << 6;
+
+// DUTY_TRIM
+constexpr std::uint32_t duty_code_mask = 0x3F;
+constexpr std::uint32_t duty_busy = 1u << 8;
 
 // PIN_ERRORS, one bit a pin in each field
 constexpr unsigned range_error_shift = 0;

@@ -48,8 +48,10 @@ void Training::error(const std::string& text) {
 }
 
 unsigned Training::run() {
-    const bool ready = start_state() && (!settings_.correct || correction());
-    if (ready && sweep()) settle_on_chosen_code();
+    // The receive clock's duty is searched once the clock lane is corrected, and again at the
+    // chosen strobe code, because the strobe line ahead of the trim moves it with its code.
+    const bool ready = start_state() && (!settings_.correct || correction()) && duty_search("corrected");
+    if (ready && sweep() && duty_search("chosen")) settle_on_chosen_code();
     read_back();
     log_ << "training ended with " << errors_ << " error" << (errors_ == 1 ? "" : "s") << '\n';
     return errors_;
@@ -124,6 +126,30 @@ bool Training::correction() {
                 error(std::string(field.kind) + " error on " + pin_name(pin) + ", its codes left as they are");
                 bus_.report("pin_error " + pin_name(pin) + " " + field.kind);
             }
+    return true;
+}
+
+bool Training::duty_search(const std::string& when) {
+    const std::uint32_t control = bus_.read32(registers::control);
+    bus_.write32(registers::control, (control & ~registers::start_correction) | registers::start_duty_search);
+    std::uint32_t value = registers::duty_busy;
+    unsigned polls = 0;
+    for (; polls < settings_.duty_polls && (value & registers::duty_busy); ++polls) {
+        bus_.wait_ns(settings_.poll_ns);
+        value = bus_.read32(registers::duty_trim);
+    }
+    if (value & registers::duty_busy) {
+        error("duty search still running after " + std::to_string(settings_.duty_polls) + " polls");
+        return false;
+    }
+    const std::uint32_t code = value & registers::duty_code_mask;
+    const std::uint32_t status = bus_.read32(registers::status);
+    log_ << "duty search (" << when << "): code " << code << '\n';
+    bus_.report("duty_trim " + when + " " + std::to_string(code));
+    if (status & registers::duty_at_limit) {
+        error("duty search ended at the end of the trim's range, code " + std::to_string(code));
+        bus_.report("duty_flag at_limit");
+    }
     return true;
 }
 

@@ -17,6 +17,7 @@ struct Settings {
     unsigned bits_per_code = 512;
     unsigned final_bits = 8192;
     unsigned correction_polls = 500;
+    unsigned duty_polls = 20;
     std::uint64_t poll_ns = 1000;
     double nominal_step_ps = 0.72;
     bool correct = true;
@@ -40,6 +41,7 @@ class Training {
   private:
     bool start_state();
     bool correction();
+    bool duty_search(const std::string& when);
     bool sweep();
     bool settle_on_chosen_code();
     void read_back();

@@ -28,6 +28,12 @@ module akapam_logic (
     // receiver settings
     output logic [6:0]        strobe_code,
     output logic [17:0]       threshold_code,
+    output logic [5:0]        duty_code,
+
+    // receive clock duty sensor
+    output logic              duty_swap,
+    output logic              duty_compare_strobe,
+    input  logic              duty_compare_result,
 
     // detector
     output logic [8:0]        detector_select,
@@ -76,6 +82,12 @@ module akapam_logic (
     logic [255:0] symbols_msb;
     logic [255:0] symbols_lsb;
     logic         load;
+    logic         duty_start;
+    logic         duty_write;
+    logic [5:0]   duty_value;
+    logic         duty_busy;
+    logic         duty_done;
+    logic         duty_at_limit;
 
     // clock and resets
     akapam_reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
@@ -96,7 +108,9 @@ module akapam_logic (
         .trim_outside(trim_outside), .pin_errors(pin_errors), .error_count(error_count),
         .bits_checked(bits_checked), .cycles(cycles),
         .code_write(code_write), .code_pin(code_pin), .code_values(code_values),
-        .trim_write(trim_write), .trim_value(trim_value)
+        .trim_write(trim_write), .trim_value(trim_value),
+        .duty_start(duty_start), .duty_write(duty_write), .duty_value(duty_value),
+        .duty_code(duty_code), .duty_busy(duty_busy), .duty_at_limit(duty_at_limit)
     );
 
     assign delay_trim = trim;
@@ -127,6 +141,15 @@ module akapam_logic (
         else if (strobe_code < strobe_setting)  strobe_code <= strobe_code + 7'd1;
         else if (strobe_code > strobe_setting)  strobe_code <= strobe_code - 7'd1;
     end
+
+    // receive clock duty, run by firmware after the correction and again at the chosen strobe code
+    akapam_duty_calibration duty_calibration (
+        .clk(clk), .rst_n(rst_logic_n),
+        .start(duty_start), .code_write(duty_write), .code_value(duty_value),
+        .code(duty_code), .swap(duty_swap),
+        .compare_strobe(duty_compare_strobe), .compare_result(duty_compare_result),
+        .busy(duty_busy), .done(duty_done), .at_limit(duty_at_limit)
+    );
 
     // transmit words
     akapam_pattern_source pattern_source (

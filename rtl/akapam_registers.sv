@@ -24,6 +24,9 @@ module akapam_registers (
     output logic [23:0]  timeout,
     output logic [215:0] codes,
     output logic [39:0]  patterns,
+    output logic         duty_start,
+    output logic         duty_write,
+    output logic [5:0]   duty_value,
 
     input  logic         busy,
     input  logic         done,
@@ -34,6 +37,9 @@ module akapam_registers (
     input  logic [31:0]  error_count,
     input  logic [31:0]  bits_checked,
     input  logic [31:0]  cycles,
+    input  logic [5:0]   duty_code,
+    input  logic         duty_busy,
+    input  logic         duty_at_limit,
 
     // correction side
     input  logic         code_write,
@@ -54,6 +60,7 @@ module akapam_registers (
     localparam logic [11:0] ADDR_BITS_CHECKED  = 12'h020;
     localparam logic [11:0] ADDR_TIMEOUT       = 12'h024;
     localparam logic [11:0] ADDR_CYCLES        = 12'h028;
+    localparam logic [11:0] ADDR_DUTY_TRIM     = 12'h030;
     localparam logic [11:0] ADDR_PATTERN_FIRST = 12'h040;
     localparam logic [11:0] ADDR_PATTERN_LAST  = 12'h05C;
     localparam logic [11:0] ADDR_CODE_FIRST    = 12'h100;
@@ -99,7 +106,7 @@ module akapam_registers (
         end else begin
             case (paddr)
                 ADDR_CTRL:         read_value = {27'd0, skip_trim, 1'b0, checker_enable, prbs_enable, 1'b0};
-                ADDR_STATUS:       read_value = {27'd0, trim_outside, trim_failed, locked, done, busy};
+                ADDR_STATUS:       read_value = {25'd0, duty_at_limit, 1'b0, trim_outside, trim_failed, locked, done, busy};
                 ADDR_PIN_ERRORS:   read_value = {5'd0, pin_errors};
                 ADDR_TRIM:         read_value = {30'd0, trim};
                 ADDR_DEEMPHASIS:   read_value = {8'd0, deemphasis};
@@ -109,6 +116,7 @@ module akapam_registers (
                 ADDR_BITS_CHECKED: read_value = bits_checked;
                 ADDR_TIMEOUT:      read_value = {8'd0, timeout};
                 ADDR_CYCLES:       read_value = cycles;
+                ADDR_DUTY_TRIM:    read_value = {23'd0, duty_busy, 2'd0, duty_code};
                 default:           mapped = 1'b0;
             endcase
         end
@@ -126,6 +134,19 @@ module akapam_registers (
     end
 
     assign pready = 1'b1;
+
+    // duty trim search start and firmware writes of its code, taken only while it is idle
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            duty_start <= 1'b0;
+            duty_write <= 1'b0;
+            duty_value <= 6'd32;
+        end else begin
+            duty_start <= write_access && paddr == ADDR_CTRL && pwdata[6] && !duty_busy;
+            duty_write <= write_access && paddr == ADDR_DUTY_TRIM && !duty_busy;
+            if (write_access && paddr == ADDR_DUTY_TRIM) duty_value <= pwdata[5:0];
+        end
+    end
 
     // control and settings
     always_ff @(posedge clk or negedge rst_n) begin

@@ -1,5 +1,5 @@
 * rx_slice: DRAM-side receiver of one DQ pin with the forwarded-clock path
-.subckt rx_slice pad ckpad reset s6 s5 s4 s3 s2 s1 s0
+.subckt rx_slice pad ckpad reset s6 s5 s4 s3 s2 s1 s0 d5 d4 d3 d2 d1 d0
 + h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 en
 + q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h sck0 sck1 sck2 sck3
 + vdd vddck vtq vtc vss
@@ -17,7 +17,8 @@ Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 vrefh vrefm vrefl 
 Xckrx ckpad vrefm ckfull vddck vss clock_receiver
 Xretime ckfull reset s6 s5 s4 s3 s2 s1 s0 code6 code5 code4 code3 code2 code1 code0 vddck vss strobe_retime
 Xstrobe ckfull ckdel code6 code5 code4 code3 code2 code1 code0 vddck vss strobe_delay
-Xsplit ckdel rck rckb vddck vss phase_buffer
+Xtrim ckdel cktrim d5 d4 d3 d2 d1 d0 vddck vss duty_trim
+Xsplit cktrim rck rckb vddck vss phase_buffer
 Xdivide rck rckb reset ri rq rib rqb vddck vss divider
 Xsample ri rq rib rqb sck3 sck2 sck1 sck0 vddck vss sampling_clock_buffer
 
@@ -59,6 +60,7 @@ Cw_vrefm vrefm vss {1e-15*wscale}
 Cw_vrefl vrefl vss {1e-15*wscale}
 Cw_ckfull ckfull vss {1e-15*wscale}
 Cw_ckdel ckdel vss {1e-15*wscale}
+Cw_cktrim cktrim vss {1e-15*wscale}
 Cw_code6 code6 vss {1e-15*wscale}
 Cw_code5 code5 vss {1e-15*wscale}
 Cw_code4 code4 vss {1e-15*wscale}

@@ -12,6 +12,7 @@ module akapam_bench;
     logic [11:0] paddr;
     logic [31:0] pwdata;
     logic        compare_result;
+    logic        duty_compare_result;
     logic [15:0] rx_msb, rx_lsb;
 
     logic [31:0]  prdata;
@@ -23,6 +24,9 @@ module akapam_bench;
     logic [23:0]  deemphasis;
     logic [6:0]   strobe_code;
     logic [17:0]  threshold_code;
+    logic [5:0]   duty_code;
+    logic         duty_swap;
+    logic         duty_compare_strobe;
     logic [8:0]   detector_select;
     logic [9:0]   dac_code;
     logic         compare_strobe;

@@ -10,7 +10,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.types import LogicArray
 
-from akapam.plant import PIN_NAMES, Plant
+from akapam.plant import PIN_NAMES, DutySensor, Plant
 
 CLK_PS = 1600
 WORD_PS = 800
@@ -28,6 +28,7 @@ ERROR_COUNT = 0x01C
 BITS_CHECKED = 0x020
 TIMEOUT = 0x024
 CYCLES = 0x028
+DUTY_TRIM = 0x030
 PATTERN_BASE = 0x040
 CODE_BASE = 0x100
 
@@ -35,11 +36,16 @@ START = 1 << 0
 PRBS = 1 << 1
 CHECKER = 1 << 2
 REALIGN = 1 << 3
+DUTY_START = 1 << 6
+
+# DUTY_TRIM
+DUTY_BUSY = 1 << 8
 
 # STATUS
 LOCKED = 1 << 2
 TRIM_FAILED = 1 << 3
 TRIM_OUTSIDE = 1 << 4
+DUTY_AT_LIMIT = 1 << 6
 
 # PATTERN modes
 FIXED_SYMBOL, PRBS_MODE, PAD_CLOCK_1100, PAD_CLOCK_0110, CLOCK_1010, STAIRCASE = range(6)
@@ -224,6 +230,74 @@ class Detector:
             self.unknown_inputs += 1
             return 0
         return self.comparator.decide(self.average(), int(code))
+
+
+class DutyResponder:
+    """Answers every rising duty_compare_strobe from the plant's receive clock at the logic's duty
+    trim, strobe and clock-lane codes, and notes how long each compare followed the last change."""
+
+    def __init__(self, dut, plant: Plant, seed: int = 1, offset_mv: float | None = None):
+        self.dut = dut
+        self.plant = plant
+        self.sensor = DutySensor(plant.receive_clock(), seed, offset_mv)
+        self.strobes = 0
+        self.swapped_strobes = 0
+        self.unknown_inputs = 0
+        self.changed_ps = 0.0
+        self.shortest_settle_ps = None
+
+    async def run(self):
+        dut = self.dut
+        cocotb.start_soon(self._watch())
+        while True:
+            await RisingEdge(dut.duty_compare_strobe)
+            self.strobes += 1
+            settle = get_sim_time("ps") - self.changed_ps
+            if self.shortest_settle_ps is None or settle < self.shortest_settle_ps:
+                self.shortest_settle_ps = settle
+            dut.duty_compare_result.value = self.answer()
+
+    async def _watch(self):
+        dut = self.dut
+        while True:
+            await First(ValueChange(dut.duty_code), ValueChange(dut.duty_swap), ValueChange(dut.strobe_code))
+            self.changed_ps = get_sim_time("ps")
+
+    def answer(self) -> int:
+        dut = self.dut
+        values = (dut.duty_code.value, dut.strobe_code.value, dut.duty_swap.value, dut.delay_code.value,
+                  dut.delay_trim.value)
+        if not all(value.is_resolvable for value in values):
+            self.unknown_inputs += 1
+            return 0
+        swap = bool(int(dut.duty_swap.value))
+        self.swapped_strobes += int(swap)
+        codes = [bits(dut.delay_code.value, (CLOCK_PIN * 4 + k) * 6, 6) for k in range(4)]
+        high = self.plant.clock_pad_high_ps(codes, int(dut.delay_trim.value))
+        return self.sensor.decide(int(dut.duty_code.value), int(dut.strobe_code.value), high, swap)
+
+    def best_code(self) -> int:
+        dut = self.dut
+        codes = [bits(dut.delay_code.value, (CLOCK_PIN * 4 + k) * 6, 6) for k in range(4)]
+        high = self.plant.clock_pad_high_ps(codes, int(dut.delay_trim.value))
+        return self.plant.receive_clock().best_code(int(dut.strobe_code.value), high)
+
+
+async def duty_search(dut, apb: Apb, cap_cycles: int = 4096) -> dict:
+    """Start the duty search, wait for it to end within cap_cycles, and read back its outcome."""
+    control = await apb.read(CTRL)
+    await apb.write(CTRL, (control & ~START) | DUTY_START)
+    began = False
+    for _ in range(cap_cycles):
+        await RisingEdge(dut.clk)
+        busy = bool(await apb.read(DUTY_TRIM) & DUTY_BUSY)
+        began = began or busy
+        if began and not busy:
+            break
+    register = await apb.read(DUTY_TRIM)
+    status = await apb.read(STATUS)
+    return {"began": began, "finished": not register & DUTY_BUSY, "code": register & 0x3F,
+            "port_code": int(dut.duty_code.value), "at_limit": bool(status & DUTY_AT_LIMIT)}
 
 
 class Receiver:
@@ -466,7 +540,8 @@ class CodeWatch:
 
 async def start(dut):
     """Idle inputs and a reset; the clocks run in tb/akapam_bench.sv."""
-    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_clk", "rx_msb", "rx_lsb"):
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "duty_compare_result", "rx_clk",
+                 "rx_msb", "rx_lsb"):
         getattr(dut, name).value = 0
     await reset(dut)
 

@@ -5,7 +5,7 @@ module reset_test;
 
     localparam int WORD_HALF_PS = 400;
     localparam int RX_DELAY_PS  = 330;
-    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 9 + 10 + 1 + 2;
+    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 6 + 9 + 10 + 1 + 1 + 1 + 2;
 
     logic        clk_word = 1'b0;
     logic        rx_clk = 1'b0;
@@ -14,6 +14,7 @@ module reset_test;
     logic [11:0] paddr;
     logic [31:0] pwdata;
     logic        compare_result;
+    logic        duty_compare_result;
     logic [15:0] rx_msb, rx_lsb;
 
     logic [31:0]      prdata;
@@ -25,6 +26,9 @@ module reset_test;
     logic [23:0]      deemphasis;
     logic [6:0]       strobe_code;
     logic [17:0]      threshold_code;
+    logic [5:0]       duty_code;
+    logic             duty_swap;
+    logic             duty_compare_strobe;
     logic [8:0]       detector_select;
     logic [9:0]       dac_code;
     logic             compare_strobe;
@@ -37,8 +41,8 @@ module reset_test;
     akapam_logic dut (.*);
 
     assign outputs = {prdata, pready, pslverr, word_msb, word_lsb, ck_pattern, delay_code, delay_trim,
-                      deemphasis, strobe_code, threshold_code, detector_select, dac_code, compare_strobe,
-                      busy, done};
+                      deemphasis, strobe_code, threshold_code, duty_code, detector_select, dac_code, compare_strobe,
+                      duty_swap, duty_compare_strobe, busy, done};
 
     // the receive word clock at the word rate, at an arbitrary phase
     always #(WORD_HALF_PS) clk_word = ~clk_word;
@@ -52,7 +56,7 @@ module reset_test;
     endfunction
 
     task automatic unknown_inputs();
-        {psel, penable, pwrite, paddr, pwdata, compare_result, rx_msb, rx_lsb} = 'x;
+        {psel, penable, pwrite, paddr, pwdata, compare_result, duty_compare_result, rx_msb, rx_lsb} = 'x;
     endtask
 
     // bus idle, everything else random
@@ -63,6 +67,7 @@ module reset_test;
         paddr = $urandom(seed);
         pwdata = $urandom(seed);
         compare_result = $urandom(seed) % 2;
+        duty_compare_result = $urandom(seed) % 2;
         rx_msb = $urandom(seed);
         rx_lsb = $urandom(seed);
     endtask

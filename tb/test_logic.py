@@ -11,7 +11,7 @@ from cocotb.triggers import RisingEdge, Timer, ValueChange
 from akapam.plant import PIN_NAMES, Plant, knob_steps
 from firmware_shim import Shim, strobe_walk
 from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, CORRECTION_CAP_CYCLES, CTRL,
-                         CYCLES, DEEMPHASIS, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110, PAD_CLOCK_1100,
+                         CYCLES, DEEMPHASIS, DUTY_TRIM, DutyResponder, duty_search, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110, PAD_CLOCK_1100,
                          PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, STAIRCASE, START, STATUS, STROBE,
                          THRESHOLDS, TIMEOUT, TRIM, TRIM_FAILED, TRIM_OUTSIDE, WORD_PS, Apb, Checks, CodeWatch,
                          Detector, EyeReceiver, Receiver, StrobeEye, bits, correct, port_codes, reset, residuals, start,
@@ -390,6 +390,92 @@ async def checker_prbs_off(dut):
     await no_lock(dut, "checker_prbs_off", receiver_dead=False, control=CHECKER)
 
 
+def receive_plant(corner: str, **changes) -> Plant:
+    """The corner's plant with its receive clock from the rxpath bench (tests/cases/receive_clock_*.json)."""
+    data = copy.deepcopy(plant_data(corner))
+    clock = json.loads((CASES / f"receive_clock_{corner}.json").read_text())
+    clock.update(changes)
+    data["receive_clock"] = clock
+    return Plant(data)
+
+
+# The two-section low-pass behind each XOR settles with a slow time constant of 2.6 RC, 7.5 ns
+# at ss, so 60 ns leave 0.03 % of a change.
+DUTY_SETTLE_PS = 60_000
+DUTY_STROBES = 12
+
+
+def check_duty_search(checks: Checks, label: str, outcome: dict, responder: DutyResponder, strobes: int):
+    best = responder.best_code()
+    checks.record[f"{label}_duty"] = {**outcome, "best_code": best}
+    checks.expect(outcome["began"] and outcome["finished"], f"{label}: the duty search did not run to its end")
+    checks.expect(outcome["code"] == outcome["port_code"], f"{label}: DUTY_TRIM reads {outcome['code']}, "
+                  f"the port {outcome['port_code']}")
+    checks.expect(abs(outcome["code"] - best) <= 1, f"{label}: duty code {outcome['code']}, best {best}")
+    checks.expect(responder.strobes == strobes, f"{label}: {responder.strobes} compares, {strobes} expected")
+    checks.expect(responder.swapped_strobes == strobes // 2, f"{label}: {responder.swapped_strobes} swapped compares")
+    checks.expect(responder.unknown_inputs == 0, f"{label}: {responder.unknown_inputs} compares with unknown inputs")
+    settle = responder.shortest_settle_ps
+    checks.expect(settle is not None and settle >= DUTY_SETTLE_PS, f"{label}: a compare came {settle} ps after a change")
+
+
+async def slicer_trim_stand_in(dut, checks: Checks, cycles: int = 200):
+    """Holds the slicer trim's place in the sequence: it must find the duty search idle and leave the code alone."""
+    code = int(dut.duty_code.value)
+    checks.expect(not int(dut.duty_swap.value), "the slicer trim started with the duty sensor swapped")
+    await wait_cycles(dut, cycles)
+    checks.expect(int(dut.duty_code.value) == code, "the duty code moved during the slicer trim")
+
+
+async def receive_sequence(dut, name: str, plant: Plant, sweep_code: int, offset_mv: float | None = None):
+    """Correction, duty search, slicer trim, strobe sweep result, and the duty search once more."""
+    checks = Checks(name)
+    await start(dut)
+    apb = Apb(dut)
+    detector = Detector(dut, plant)
+    responder = DutyResponder(dut, plant, offset_mv=offset_mv)
+    cocotb.start_soon(detector.run())
+    cocotb.start_soon(responder.run())
+    checks.expect(int(dut.duty_code.value) == 32, f"duty code {int(dut.duty_code.value)} after reset, 32 expected")
+
+    outcome = await correct(dut, apb)
+    check_run(checks, outcome, detector)
+    checks.expect(outcome["pin_errors"] == 0, f"PIN_ERRORS {outcome['pin_errors']:#09x}")
+    checks.expect(responder.strobes == 0, "the duty sensor was strobed during the correction")
+
+    first = await duty_search(dut, apb)
+    check_duty_search(checks, "first", first, responder, DUTY_STROBES)
+    await slicer_trim_stand_in(dut, checks)
+
+    # the sweep's pick, walked one step a cycle by the logic
+    await apb.write(STROBE, sweep_code)
+    await wait_cycles(dut, 160)
+    checks.expect(int(dut.strobe_code.value) == sweep_code, f"strobe code {int(dut.strobe_code.value)}, "
+                  f"{sweep_code} written")
+    second = await duty_search(dut, apb)
+    check_duty_search(checks, "second", second, responder, 2 * DUTY_STROBES)
+    return checks, first, second
+
+
+@cocotb.test(**CASE_TIME)
+async def receive_duty_sequence(dut):
+    # The strobe sweep's pick at 120 moves the path's own duty, so the second search must follow
+    plant = receive_plant("tt")
+    checks, first, second = await receive_sequence(dut, "receive_duty_sequence", plant, 120, offset_mv=5.0)
+    checks.expect(not first["at_limit"] and not second["at_limit"], "STATUS flags a duty trim at its limit")
+    checks.finish()
+
+
+@cocotb.test(**CASE_TIME)
+async def receive_duty_limit(dut):
+    # 20 ps of path error is beyond the trim, so the search ends at code 0 and says so
+    data = json.loads((CASES / "receive_clock_tt.json").read_text())
+    plant = receive_plant("tt", path_ps=[x + 20.0 for x in data["path_ps"]])
+    checks, first, second = await receive_sequence(dut, "receive_duty_limit", plant, 64)
+    checks.expect(first["code"] == 0 and first["at_limit"], f"duty code {first['code']}, at limit {first['at_limit']}")
+    checks.finish()
+
+
 def plant_with_ranges(corner: str, ranges: list[float]) -> Plant:
     data = copy.deepcopy(plant_data(corner))
     data["delay_line_ps"] = {str(t): [round(span * code / 63, 4) for code in range(64)] for t, span in enumerate(ranges)}
@@ -602,9 +688,14 @@ async def training(dut, name: str, corner: str = "tt", plant: Plant | None = Non
     checks = Checks(name)
     await start(dut)
     apb = Apb(dut)
-    plant = plant or Plant(plant_data(corner))
+    plant = plant or receive_plant(corner)
     detector = Detector(dut, plant)
     cocotb.start_soon(detector.run())
+    try:
+        responder = DutyResponder(dut, plant)
+        cocotb.start_soon(responder.run())
+    except ValueError:
+        responder = None
     eye = StrobeEye.from_case(corner, EYES, centre_code)
     receiver = EyeReceiver(dut, eye, shift=shift)
     walk = {"largest": 0, "last": 0, "receiving": False}
@@ -659,6 +750,16 @@ async def training(dut, name: str, corner: str = "tt", plant: Plant | None = Non
     checks.expect(count is not None and count[0] == 0 and count[1] >= FINAL_BITS,
                   f"final checker count {count}, 0 errors in at least {FINAL_BITS} bits expected")
     checks.expect(eye.is_open(port_strobe), f"the eye model is closed at the final strobe code {port_strobe}")
+
+    # the duty search after the correction and again at the chosen code
+    duty = shim.reported("duty_trim")
+    checks.record["duty_trim"] = duty
+    checks.expect([words[0] for words in duty] == ["corrected", "chosen"], f"duty searches reported {duty}")
+    if responder is not None and len(duty) == 2:
+        best = responder.best_code()
+        checks.record["duty_best_code"] = best
+        checks.expect(abs(int(duty[1][1]) - best) <= 1, f"duty code {duty[1][1]} at the chosen strobe, best {best}")
+        checks.expect(int(dut.duty_code.value) == int(duty[1][1]), "DUTY_TRIM read back differs from duty_code")
 
     # read-back against the logic's ports
     reported_codes = {words[0]: [int(value) for value in words[1:]] for words in shim.reported("code")}

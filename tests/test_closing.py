@@ -18,7 +18,7 @@ def result(skews=None, duties=None, pin_errors=0, cycles=62_500):
             "residuals": residuals}
 
 
-PICKS = {"strobe": 70, "thresholds": [12, 32, 52], "deemphasis": 3, "aggressor_offset_ps": 21.5}
+PICKS = {"strobe": 70, "thresholds": [12, 32, 52], "deemphasis": 3, "aggressor_offset_ps": 21.5, "duty_trim": 29}
 
 
 # Logic figures
@@ -76,13 +76,15 @@ def test_codes_file_takes_dq0_and_the_clock_lane(tmp_path):
     assert codes.ck == (50, 33, 29, 11)
     assert (codes.trim, codes.strobe, codes.thresholds, codes.deemphasis) == (2, 70, (12, 32, 52), 3)
     assert codes.aggressor_offset == pytest.approx(21.5e-12)
+    assert codes.duty_trim == 29
 
 
 @pytest.mark.parametrize("change", [
     lambda r, p: r["codes"].pop(), lambda r, p: r["codes"][0].append(3), lambda r, p: r["codes"][8].__setitem__(0, 64),
     lambda r, p: r.update(trim=4), lambda r, p: r.pop("codes"), lambda r, p: p.pop("strobe"),
     lambda r, p: p.update(thresholds=[12, 32]), lambda r, p: p.update(aggressor_offset_ps=50.0),
-    lambda r, p: p.update(aggressor_offset_ps="3"),
+    lambda r, p: p.update(aggressor_offset_ps="3"), lambda r, p: p.pop("duty_trim"),
+    lambda r, p: p.update(duty_trim=64),
 ])
 def test_bad_codes_or_picks_raise(change):
     logic, picks = result(), dict(PICKS)

@@ -190,7 +190,7 @@ def test_corrected_codes_move_by_minus_error_over_step():
 
 
 CODES = {"dq": [49, 31, 31, 13], "ck": [50, 30, 32, 12], "trim": 2, "strobe": 68, "thresholds": [11, 32, 53],
-         "deemphasis": 2, "aggressor_offset_ps": 12.5}
+         "deemphasis": 2, "aggressor_offset_ps": 12.5, "duty_trim": 27}
 
 
 def write(tmp_path, body):
@@ -204,13 +204,14 @@ def test_codes_file_gives_every_setting(tmp_path):
     assert codes.dq == (49, 31, 31, 13)
     assert codes.ck == (50, 30, 32, 12)
     assert (codes.trim, codes.strobe, codes.thresholds, codes.deemphasis) == (2, 68, (11, 32, 53), 2)
+    assert codes.duty_trim == 27
     assert codes.aggressor_offset == pytest.approx(12.5 * PS)
 
 
 @pytest.mark.parametrize("change", [
     {"dq": [49, 31, 31]}, {"ck": [64, 31, 31, 13]}, {"trim": 4}, {"strobe": -1}, {"thresholds": [11, 32, 64]},
     {"deemphasis": True}, {"strobe": 68.0}, {"aggressor_offset_ps": 50.0}, {"aggressor_offset_ps": "0"},
-    {"extra": 1},
+    {"extra": 1}, {"duty_trim": 64}, {"duty_trim": -1}, {"duty_trim": 27.0},
 ])
 def test_codes_file_with_a_bad_value_fails(tmp_path, change):
     with pytest.raises(ValueError):

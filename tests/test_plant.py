@@ -244,3 +244,63 @@ def test_bad_codes_symbols_and_patterns_raise():
         plant.average(0, "1100", [0] * 4, 0, deemphasis=8)
     with pytest.raises(ValueError):
         plant.pin("dq8")
+
+
+def receive_clock_data(**changes):
+    data = {"generator": "tests/test_plant.py", "trim_ps": [0.2 * (c - 32) for c in range(64)],
+            "strobe_codes": [0, 64, 127], "path_ps": [1.0, 2.0, -1.0],
+            "sensor": {"offset_mv": 0.0, "noise_mv": 0.0}}
+    data.update(changes)
+    return data
+
+
+def test_receive_clock_known_answer():
+    clock = Plant(plant_data(receive_clock=receive_clock_data())).receive_clock()
+    # 49 ps high at the pad, +2 ps of path at strobe 64, +0.4 ps of trim at code 34
+    assert clock.quadrature_error_ps(34, 64, 49.0) == pytest.approx(1.4)
+    # halfway between strobe 64 and 127
+    assert clock.quadrature_error_ps(32, 96, 50.0) == pytest.approx(2.0 - 3.0 * 32 / 63)
+    # -1 ps of pad and +2 of path need 5 steps down
+    assert clock.best_code(64, 49.0) == 27
+
+
+def test_duty_sensor_sign_swap_and_offset():
+    from akapam.plant import DutySensor
+    clock = Plant(plant_data(receive_clock=receive_clock_data())).receive_clock()
+    sensor = DutySensor(clock)
+    # I-to-Q long: I XOR Q averages higher, so the comparator reads 1 as wired and 0 swapped
+    assert sensor.decide(40, 0, 50.0, swap=False) == 1
+    assert sensor.decide(40, 0, 50.0, swap=True) == 0
+    assert sensor.decide(20, 0, 50.0, swap=False) == 0
+    assert sensor.decide(20, 0, 50.0, swap=True) == 1
+    # 7 mV of offset is half a picosecond at 0.7 V: both orders read 1 within it
+    offset = DutySensor(clock, offset_mv=7.0)
+    near = clock.best_code(0, 50.0)
+    assert offset.decide(near, 0, 50.0, swap=False) == 1
+    assert offset.decide(near, 0, 50.0, swap=True) == 1
+    assert offset.decide(near - 3, 0, 50.0, swap=False) == 0
+
+
+def test_clock_high_time_from_boundaries():
+    from akapam.plant import clock_high_ps
+    assert clock_high_ps([0.0, 52.0, 100.0, 148.0], FLAT) == pytest.approx(50.0)
+    assert clock_high_ps([0.0, 52.0, 100.0, 154.0], [0.0, 1.0, 0.0, 1.0]) == pytest.approx(54.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"trim_ps": [0.2 * (c - 32) for c in range(63)]},
+    {"trim_ps": [0.2 * (c - 30) for c in range(64)]},
+    {"trim_ps": [0.2 * (32 - c) for c in range(64)]},
+    {"strobe_codes": [0, 64, 120]},
+    {"path_ps": [1.0, 2.0]},
+    {"sensor": {"offset_mv": 0.0}},
+    {"sensor": {"offset_mv": 0.0, "noise_mv": -1.0}},
+])
+def test_receive_clock_rejects_bad_sections(change):
+    with pytest.raises(ValueError):
+        Plant(plant_data(receive_clock=receive_clock_data(**change))).receive_clock()
+
+
+def test_plant_without_receive_clock_fails_when_asked():
+    with pytest.raises(ValueError, match="receive_clock"):
+        Plant(plant_data()).receive_clock()

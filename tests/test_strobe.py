@@ -404,3 +404,91 @@ def test_sweep_with_one_failing_code_prints_no_range(tmp_path, monkeypatch, caps
     assert "strobe_codes_failing = 1" in printed
     assert "strobe_range_ps" not in printed
     assert np.loadtxt(tmp_path / "strobe_sweep.csv", delimiter=",").shape == (2, 7)
+
+
+# duty trim search, sensor and tables
+
+def test_duty_search_finds_the_last_short_code():
+    # I-to-Q error 0.2 ps a code, zero between codes 26 and 27
+    readings = []
+
+    def measure(code):
+        readings.append(code)
+        return (code - 26.5) * 0.2e-12
+
+    code, probes = strobe.duty_search(measure)
+    assert code == 26
+    assert [p[0] for p in probes] == [32, 16, 24, 28, 26, 27]
+    assert len(readings) == 6
+
+
+def test_duty_search_ends_of_range():
+    assert strobe.duty_search(lambda code: 1e-12)[0] == 0
+    assert strobe.duty_search(lambda code: -1e-12)[0] == 63
+
+
+def _five_gigahertz(t, delay):
+    return square(t, delay, period=200e-12)
+
+
+def test_sensor_reading_known_error_and_sign():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    for error in (1.5e-12, -0.5e-12):
+        i, q = _five_gigahertz(t, 100e-12), _five_gigahertz(t, 150e-12 + error)
+        ib, qb = _five_gigahertz(t, 200e-12), _five_gigahertz(t, 250e-12 + error)
+        xa = np.where((i > 0.35) != (q > 0.35), 0.7, 0.0)
+        xb = np.where((i > 0.35) != (qb > 0.35), 0.7, 0.0)
+        reading = strobe.sensor_reading(t, xa, xb, i, 0.7, 0.5e-9)
+        assert reading == pytest.approx(error, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        strobe.sensor_reading(t, xa, xb, np.zeros_like(t), 0.7, 0.5e-9)
+
+
+def test_trim_table_steps_and_order():
+    spacing = np.arange(64) * 0.2e-12
+    spacing[40] += 0.1e-12
+    summary = strobe.trim_table(spacing)
+    assert summary["range"] == pytest.approx(12.6e-12)
+    assert summary["max_step"] == pytest.approx(0.3e-12) and summary["worst_code"] == 40
+    assert summary["min_step"] == pytest.approx(0.1e-12) and summary["monotonic"]
+    assert not strobe.trim_table(spacing[::-1])["monotonic"]
+    with pytest.raises(ValueError):
+        strobe.trim_table(spacing[:63])
+
+
+def test_sensor_null_from_a_line():
+    null, slope = strobe.sensor_null([-1e-12, 0.0, 1e-12], [-13.5e-3, 0.5e-3, 14.5e-3])
+    assert slope == pytest.approx(14e-3 / 1e-12)
+    assert null == pytest.approx(-0.5e-3 / 14e-3 * 1e-12)
+    with pytest.raises(ValueError):
+        strobe.sensor_null([-1e-12, 1e-12], [1e-3, -1e-3])
+
+
+def _figures(s01, s23, pad_high=50e-12):
+    return {"spacing": np.array([s01, 100e-12 - s01, s23, 100e-12 - s23]), "pad_high_middle": pad_high}
+
+
+def test_receive_clock_section_known_answer():
+    trims = {0: _figures(44e-12, 44e-12), 32: _figures(50.5e-12, 50.7e-12), 63: _figures(57e-12, 57e-12)}
+    strobes = {0: _figures(50.2e-12, 50.2e-12, 50.5e-12), 64: _figures(50.0e-12, 50.0e-12),
+               127: _figures(49.0e-12, 49.0e-12, 49.5e-12)}
+    section = strobe.receive_clock_section(trims, strobes, 30)
+    assert section["trim_ps"][32] == 0.0
+    assert section["trim_ps"][0] == pytest.approx(-6.6) and section["trim_ps"][63] == pytest.approx(6.4)
+    trim30 = -6.6 * 2 / 32
+    assert section["path_ps"][0] == pytest.approx(0.2 - trim30 - 0.5)
+    assert section["path_ps"][2] == pytest.approx(-1.0 - trim30 + 0.5)
+    assert section["strobe_codes"] == [0, 64, 127]
+    with pytest.raises(ValueError):
+        strobe.receive_clock_section({0: trims[0], 63: trims[63]}, strobes, 30)
+    with pytest.raises(ValueError):
+        strobe.receive_clock_section({0: trims[63], 32: trims[32], 63: trims[0]}, strobes, 30)
+
+
+def test_duty_code_levels():
+    lines = strobe.duty_code_levels(33, 0.7)
+    assert lines[0] == "Vdcode0 ds0 0 0.7" and lines[5] == "Vdcode5 ds5 0 0.7"
+    assert lines[1] == "Vdcode1 ds1 0 0.0"
+    for bad in (64, -1, True, 3.0):
+        with pytest.raises(ValueError):
+            strobe.duty_code_levels(bad, 0.7)

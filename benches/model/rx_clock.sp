@@ -1,4 +1,5 @@
 * model block run: the clock lane at the logic's codes into the receive clock pad, and the receive clock path at seven strobe codes
+* and one duty trim code (dt5..dt0 from stimulus.inc)
 .include blocks.inc
 .include stimulus.inc
 
@@ -33,11 +34,13 @@ Cw_vrefl vrefl 0 {1e-15*wscale}
 Xreceiver_w0 rxpad vrefm full_w0 vdd_rx 0 clock_receiver
 Xretime_w0 full_w0 rst w0_6 w0_5 w0_4 w0_3 w0_2 w0_1 w0_0 line6_w0 line5_w0 line4_w0 line3_w0 line2_w0 line1_w0 line0_w0 vdd_rx 0 strobe_retime
 Xstrobe_w0 full_w0 delayed_w0 line6_w0 line5_w0 line4_w0 line3_w0 line2_w0 line1_w0 line0_w0 vdd_rx 0 strobe_delay
-Xsplit_w0 delayed_w0 ck_w0 ckb_w0 vdd_rx 0 phase_buffer
+Xtrim_w0 delayed_w0 trimmed_w0 dt5 dt4 dt3 dt2 dt1 dt0 vdd_rx 0 duty_trim
+Xsplit_w0 trimmed_w0 ck_w0 ckb_w0 vdd_rx 0 phase_buffer
 Xdivider_w0 ck_w0 ckb_w0 rst i_w0 q_w0 ib_w0 qb_w0 vdd_rx 0 divider
 Xsample_w0 i_w0 q_w0 ib_w0 qb_w0 sck3_w0 sck2_w0 sck1_w0 sck0_w0 vdd_rx 0 sampling_clock_buffer
 Cw_full_w0 full_w0 0 {1e-15*wscale}
 Cw_delayed_w0 delayed_w0 0 {1e-15*wscale}
+Cw_trimmed_w0 trimmed_w0 0 {1e-15*wscale}
 Cw_ck_w0 ck_w0 0 {1e-15*wscale}
 Cw_ckb_w0 ckb_w0 0 {1e-15*wscale}
 Cw_i_w0 i_w0 0 {1e-15*wscale}
@@ -53,11 +56,13 @@ Csck3_w0 sck3_w0 0 {24*0.63e-15 + 1e-15*wscale}
 Xreceiver_w1 rxpad vrefm full_w1 vdd_rx 0 clock_receiver
 Xretime_w1 full_w1 rst w1_6 w1_5 w1_4 w1_3 w1_2 w1_1 w1_0 line6_w1 line5_w1 line4_w1 line3_w1 line2_w1 line1_w1 line0_w1 vdd_rx 0 strobe_retime
 Xstrobe_w1 full_w1 delayed_w1 line6_w1 line5_w1 line4_w1 line3_w1 line2_w1 line1_w1 line0_w1 vdd_rx 0 strobe_delay
-Xsplit_w1 delayed_w1 ck_w1 ckb_w1 vdd_rx 0 phase_buffer
+Xtrim_w1 delayed_w1 trimmed_w1 dt5 dt4 dt3 dt2 dt1 dt0 vdd_rx 0 duty_trim
+Xsplit_w1 trimmed_w1 ck_w1 ckb_w1 vdd_rx 0 phase_buffer
 Xdivider_w1 ck_w1 ckb_w1 rst i_w1 q_w1 ib_w1 qb_w1 vdd_rx 0 divider
 Xsample_w1 i_w1 q_w1 ib_w1 qb_w1 sck3_w1 sck2_w1 sck1_w1 sck0_w1 vdd_rx 0 sampling_clock_buffer
 Cw_full_w1 full_w1 0 {1e-15*wscale}
 Cw_delayed_w1 delayed_w1 0 {1e-15*wscale}
+Cw_trimmed_w1 trimmed_w1 0 {1e-15*wscale}
 Cw_ck_w1 ck_w1 0 {1e-15*wscale}
 Cw_ckb_w1 ckb_w1 0 {1e-15*wscale}
 Cw_i_w1 i_w1 0 {1e-15*wscale}
@@ -73,11 +78,13 @@ Csck3_w1 sck3_w1 0 {24*0.63e-15 + 1e-15*wscale}
 Xreceiver_w2 rxpad vrefm full_w2 vdd_rx 0 clock_receiver
 Xretime_w2 full_w2 rst w2_6 w2_5 w2_4 w2_3 w2_2 w2_1 w2_0 line6_w2 line5_w2 line4_w2 line3_w2 line2_w2 line1_w2 line0_w2 vdd_rx 0 strobe_retime
 Xstrobe_w2 full_w2 delayed_w2 line6_w2 line5_w2 line4_w2 line3_w2 line2_w2 line1_w2 line0_w2 vdd_rx 0 strobe_delay
-Xsplit_w2 delayed_w2 ck_w2 ckb_w2 vdd_rx 0 phase_buffer
+Xtrim_w2 delayed_w2 trimmed_w2 dt5 dt4 dt3 dt2 dt1 dt0 vdd_rx 0 duty_trim
+Xsplit_w2 trimmed_w2 ck_w2 ckb_w2 vdd_rx 0 phase_buffer
 Xdivider_w2 ck_w2 ckb_w2 rst i_w2 q_w2 ib_w2 qb_w2 vdd_rx 0 divider
 Xsample_w2 i_w2 q_w2 ib_w2 qb_w2 sck3_w2 sck2_w2 sck1_w2 sck0_w2 vdd_rx 0 sampling_clock_buffer
 Cw_full_w2 full_w2 0 {1e-15*wscale}
 Cw_delayed_w2 delayed_w2 0 {1e-15*wscale}
+Cw_trimmed_w2 trimmed_w2 0 {1e-15*wscale}
 Cw_ck_w2 ck_w2 0 {1e-15*wscale}
 Cw_ckb_w2 ckb_w2 0 {1e-15*wscale}
 Cw_i_w2 i_w2 0 {1e-15*wscale}
@@ -93,11 +100,13 @@ Csck3_w2 sck3_w2 0 {24*0.63e-15 + 1e-15*wscale}
 Xreceiver_w3 rxpad vrefm full_w3 vdd_rx 0 clock_receiver
 Xretime_w3 full_w3 rst w3_6 w3_5 w3_4 w3_3 w3_2 w3_1 w3_0 line6_w3 line5_w3 line4_w3 line3_w3 line2_w3 line1_w3 line0_w3 vdd_rx 0 strobe_retime
 Xstrobe_w3 full_w3 delayed_w3 line6_w3 line5_w3 line4_w3 line3_w3 line2_w3 line1_w3 line0_w3 vdd_rx 0 strobe_delay
-Xsplit_w3 delayed_w3 ck_w3 ckb_w3 vdd_rx 0 phase_buffer
+Xtrim_w3 delayed_w3 trimmed_w3 dt5 dt4 dt3 dt2 dt1 dt0 vdd_rx 0 duty_trim
+Xsplit_w3 trimmed_w3 ck_w3 ckb_w3 vdd_rx 0 phase_buffer
 Xdivider_w3 ck_w3 ckb_w3 rst i_w3 q_w3 ib_w3 qb_w3 vdd_rx 0 divider
 Xsample_w3 i_w3 q_w3 ib_w3 qb_w3 sck3_w3 sck2_w3 sck1_w3 sck0_w3 vdd_rx 0 sampling_clock_buffer
 Cw_full_w3 full_w3 0 {1e-15*wscale}
 Cw_delayed_w3 delayed_w3 0 {1e-15*wscale}
+Cw_trimmed_w3 trimmed_w3 0 {1e-15*wscale}
 Cw_ck_w3 ck_w3 0 {1e-15*wscale}
 Cw_ckb_w3 ckb_w3 0 {1e-15*wscale}
 Cw_i_w3 i_w3 0 {1e-15*wscale}
@@ -113,11 +122,13 @@ Csck3_w3 sck3_w3 0 {24*0.63e-15 + 1e-15*wscale}
 Xreceiver_w4 rxpad vrefm full_w4 vdd_rx 0 clock_receiver
 Xretime_w4 full_w4 rst w4_6 w4_5 w4_4 w4_3 w4_2 w4_1 w4_0 line6_w4 line5_w4 line4_w4 line3_w4 line2_w4 line1_w4 line0_w4 vdd_rx 0 strobe_retime
 Xstrobe_w4 full_w4 delayed_w4 line6_w4 line5_w4 line4_w4 line3_w4 line2_w4 line1_w4 line0_w4 vdd_rx 0 strobe_delay
-Xsplit_w4 delayed_w4 ck_w4 ckb_w4 vdd_rx 0 phase_buffer
+Xtrim_w4 delayed_w4 trimmed_w4 dt5 dt4 dt3 dt2 dt1 dt0 vdd_rx 0 duty_trim
+Xsplit_w4 trimmed_w4 ck_w4 ckb_w4 vdd_rx 0 phase_buffer
 Xdivider_w4 ck_w4 ckb_w4 rst i_w4 q_w4 ib_w4 qb_w4 vdd_rx 0 divider
 Xsample_w4 i_w4 q_w4 ib_w4 qb_w4 sck3_w4 sck2_w4 sck1_w4 sck0_w4 vdd_rx 0 sampling_clock_buffer
 Cw_full_w4 full_w4 0 {1e-15*wscale}
 Cw_delayed_w4 delayed_w4 0 {1e-15*wscale}
+Cw_trimmed_w4 trimmed_w4 0 {1e-15*wscale}
 Cw_ck_w4 ck_w4 0 {1e-15*wscale}
 Cw_ckb_w4 ckb_w4 0 {1e-15*wscale}
 Cw_i_w4 i_w4 0 {1e-15*wscale}
@@ -133,11 +144,13 @@ Csck3_w4 sck3_w4 0 {24*0.63e-15 + 1e-15*wscale}
 Xreceiver_w5 rxpad vrefm full_w5 vdd_rx 0 clock_receiver
 Xretime_w5 full_w5 rst w5_6 w5_5 w5_4 w5_3 w5_2 w5_1 w5_0 line6_w5 line5_w5 line4_w5 line3_w5 line2_w5 line1_w5 line0_w5 vdd_rx 0 strobe_retime
 Xstrobe_w5 full_w5 delayed_w5 line6_w5 line5_w5 line4_w5 line3_w5 line2_w5 line1_w5 line0_w5 vdd_rx 0 strobe_delay
-Xsplit_w5 delayed_w5 ck_w5 ckb_w5 vdd_rx 0 phase_buffer
+Xtrim_w5 delayed_w5 trimmed_w5 dt5 dt4 dt3 dt2 dt1 dt0 vdd_rx 0 duty_trim
+Xsplit_w5 trimmed_w5 ck_w5 ckb_w5 vdd_rx 0 phase_buffer
 Xdivider_w5 ck_w5 ckb_w5 rst i_w5 q_w5 ib_w5 qb_w5 vdd_rx 0 divider
 Xsample_w5 i_w5 q_w5 ib_w5 qb_w5 sck3_w5 sck2_w5 sck1_w5 sck0_w5 vdd_rx 0 sampling_clock_buffer
 Cw_full_w5 full_w5 0 {1e-15*wscale}
 Cw_delayed_w5 delayed_w5 0 {1e-15*wscale}
+Cw_trimmed_w5 trimmed_w5 0 {1e-15*wscale}
 Cw_ck_w5 ck_w5 0 {1e-15*wscale}
 Cw_ckb_w5 ckb_w5 0 {1e-15*wscale}
 Cw_i_w5 i_w5 0 {1e-15*wscale}
@@ -153,11 +166,13 @@ Csck3_w5 sck3_w5 0 {24*0.63e-15 + 1e-15*wscale}
 Xreceiver_w6 rxpad vrefm full_w6 vdd_rx 0 clock_receiver
 Xretime_w6 full_w6 rst w6_6 w6_5 w6_4 w6_3 w6_2 w6_1 w6_0 line6_w6 line5_w6 line4_w6 line3_w6 line2_w6 line1_w6 line0_w6 vdd_rx 0 strobe_retime
 Xstrobe_w6 full_w6 delayed_w6 line6_w6 line5_w6 line4_w6 line3_w6 line2_w6 line1_w6 line0_w6 vdd_rx 0 strobe_delay
-Xsplit_w6 delayed_w6 ck_w6 ckb_w6 vdd_rx 0 phase_buffer
+Xtrim_w6 delayed_w6 trimmed_w6 dt5 dt4 dt3 dt2 dt1 dt0 vdd_rx 0 duty_trim
+Xsplit_w6 trimmed_w6 ck_w6 ckb_w6 vdd_rx 0 phase_buffer
 Xdivider_w6 ck_w6 ckb_w6 rst i_w6 q_w6 ib_w6 qb_w6 vdd_rx 0 divider
 Xsample_w6 i_w6 q_w6 ib_w6 qb_w6 sck3_w6 sck2_w6 sck1_w6 sck0_w6 vdd_rx 0 sampling_clock_buffer
 Cw_full_w6 full_w6 0 {1e-15*wscale}
 Cw_delayed_w6 delayed_w6 0 {1e-15*wscale}
+Cw_trimmed_w6 trimmed_w6 0 {1e-15*wscale}
 Cw_ck_w6 ck_w6 0 {1e-15*wscale}
 Cw_ckb_w6 ckb_w6 0 {1e-15*wscale}
 Cw_i_w6 i_w6 0 {1e-15*wscale}

@@ -15,6 +15,7 @@ arrive on the receive side's own word clock `rx_clk`.
 | `akapam_clock_divider.sv` | `clk` from `clk_word` |
 | `akapam_reset_sync.sv` | reset synchroniser, one for each clock |
 | `akapam_correction.sv` | correction FSM |
+| `akapam_duty_calibration.sv` | receive clock duty search |
 | `akapam_detector_sar.sv` | detector conversions, four summed into one reading |
 | `akapam_pattern_source.sv` | PRBS-15 and pattern words for the DQ pins, clock lane pattern |
 | `akapam_prbs15_step.sv` | PRBS-15 step of WIDTH bits |
@@ -148,8 +149,8 @@ asserted, because the correction owns them then.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM |
-| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start), [2] LOCKED (checker locked), [3] trim failed, [4] no trim inside the window ([3] and [4] cleared by start) |
+| 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM, [6] start the duty search (self-clearing, ignored while it runs) |
+| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start), [2] LOCKED (checker locked), [3] trim failed, [4] no trim inside the window ([3] and [4] cleared by start), [6] the last duty search ended at code 0 or 63 |
 | 0x008 | PIN_ERRORS | RO | 0 | [8:0] range error, [17:9] detector error, [26:18] time-out, with bit p of each field for pin p (8 is the clock lane), cleared by start |
 | 0x00C | TRIM | RW | 0 | [1:0] delay-line range trim |
 | 0x010 | DEEMPHASIS | RW | 0 | [3p+2:3p] de-emphasis code of DQ pin p |
@@ -159,6 +160,7 @@ asserted, because the correction owns them then.
 | 0x020 | BITS_CHECKED | RO | 0 | checker bits compared since the last realign, held likewise |
 | 0x024 | TIMEOUT | RW | 16384 | [23:0] per-pin time-out in `clk` cycles, 0 turns it off |
 | 0x028 | CYCLES | RO | 0 | `clk` cycles of the last correction, counting while busy |
+| 0x030 | DUTY_TRIM | RW | 32 | [5:0] receive duty trim code (writes ignored while the search runs), [8] the search is running (read only) |
 | 0x040 + 4p | PATTERN | RW | 0 | [2:0] pattern of DQ pin p (table above), [5:4] its fixed symbol |
 | 0x100 + 4(4p + k) | CODE | RW | 32 | [5:0] delay code of pin p (8 is the clock lane), phase k (0 I, 1 Q, 2 IB, 3 QB) |
 
@@ -172,6 +174,27 @@ line's binary-weighted loads would see its decoded bits change one gate delay ap
 The threshold reset values are the ladder taps nearest the three eye centres of ideal POD
 levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis` output is 0 on every pin
 while `busy` is asserted, whatever DEEMPHASIS holds.
+
+## Receive clock duty
+
+The receive divider writes I on ck and Q on ckb, so the I-to-Q spacing is the 10 GHz clock's
+high time at the divider, and the receiver's `duty_trim` cell sets it. The quadrature sensor
+behind the sampling clock buffer averages I XOR Q and I XOR QB in two copies of the detector's
+low-pass, and one comparator (`duty_compare_strobe`, `duty_compare_result`) tells which average
+is higher. `duty_swap` crosses the two averages over at the comparator's inputs.
+
+CTRL[6] starts the search. It is two 6-bit binary searches on the code, the first with
+`duty_swap` low and the second with it high. Each step writes the code, waits 96 cycles
+(154 ns, about 20 of the low-pass's slow time constants at ss), strobes the comparator for one
+cycle and takes `duty_compare_result` two cycles after the strobe rose. As wired, 1 means I XOR
+Q averages higher (I-to-Q long), so the step's bit is dropped; swapped, 1 keeps it. An offset
+at the comparator moves the two searches' end codes apart by the same amount either way, so the
+code left is their mean, rounded up. A search takes 12 steps of 100 cycles, about 1.9 us.
+STATUS[6] reports a final code of 0 or 63.
+
+Firmware runs the search after the correction, since the clock lane's duty is only right then,
+and again once the strobe sweep has chosen its code, since the strobe line lies ahead of the
+trim. The slicer trims follow the first search.
 
 ## Detector conversions
 
