@@ -946,9 +946,10 @@ def run_rxpath(corner, vdd, folder, code, tap):
         print(f"strobe{strobe_code}_quadrature_error_ps = {figures['quadrature_error'] * 1e12:.2f}")
     print(f"strobe_duty_change_ps = {(max(highs) - min(highs)) * 1e12:.2f}")
     print(f"rxpath_cpu_s = {cpu_total:.0f}")
-    clock = receive_clock_section(middle_runs, path, found[0.50])
-    clock["generator"] = (f"benches/strobe.py rxpath at {corner}, strobe code {code}, tap {tap} (schematic); "
-                          "trim_ps joins the codes the search visited at 50 % duty, path_ps is at the trim found")
+    clock = {"generator": f"benches/strobe.py rxpath at {corner}, strobe code {code}, tap {tap} (schematic); trim_ps "
+                          "joins the codes the search visited at 50 % duty, path_ps is at the trim found; the sensor's "
+                          "offset and noise are the detector trip deck's for the same comparator",
+             **receive_clock_section(middle_runs, path, found[0.50])}
     (folder / "receive_clock.json").write_text(json.dumps(clock, indent=1) + "\n")
 
 
@@ -1063,25 +1064,29 @@ def run_trim(corner, vdd, folder):
 
 
 # quadrature sensor against known quadrature errors: bench I, Q, IB, QB through the sampling clock
-# buffer, both averages and the comparator read as wired and then swapped
+# buffer, both averages and one compare as wired, then one swapped, as the duty search makes them
 
 SENSOR_ERRORS = (-1.0e-12, -0.25e-12, 0.0, 0.25e-12, 1.0e-12)
-SENSOR_SWAP = 16e-9
-SENSOR_STOP = 24e-9
-SENSOR_CLOCK = 1.6e-9
-SENSOR_SETTLE = 12e-9
+# The low-pass's slow time constant is 2.6 RC, 7.5 ns at ss, so the first compare waits four of
+# them from equal averages. We strobe once in each order, as the search does once a step.
+SENSOR_COMPARES = (30e-9, 34e-9)
+SENSOR_SWAP = 32e-9
+SENSOR_STOP = 35e-9
+SENSOR_READ = 0.6e-9
 
 
 def sensor_deck(vdd, errors=SENSOR_ERRORS):
     """One copy a quadrature error: Q and QB late by that much against I and IB."""
+    points = [(0.0, 0.0)]
+    for time in SENSOR_COMPARES:
+        points += [(time, 0.0), (time + 20e-12, vdd), (time + 0.8e-9, vdd), (time + 0.82e-9, 0.0)]
     lines = ["* quadrature sensor against known quadrature errors",
              *[f".include {os.environ[name]}" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")],
              "Vdd vdd 0 {vdd}",
-             "* comparator clock at the logic's 625 MHz, and the swap halfway",
-             f"Vclock compare_src 0 pulse(0 {{vdd}} {SENSOR_CLOCK / 2:.4g} 20p 20p {SENSOR_CLOCK / 2 - 20e-12:.4g} "
-             f"{SENSOR_CLOCK:.4g})",
+             "* one comparator clock pulse a compare, and the swap between them",
+             "Vclock compare_src 0 " + pwl(points),
              "Rclock compare_src compare 100",
-             f"Vswap swap_src 0 pwl(0 0 {SENSOR_SWAP:.4g} 0 {SENSOR_SWAP + 20e-12:.4g} {{vdd}})",
+             "Vswap swap_src 0 " + pwl([(0.0, 0.0), (SENSOR_SWAP, 0.0), (SENSOR_SWAP + 20e-12, vdd)]),
              "Rswap swap_src swap 200"]
     probes = []
     for index, error in enumerate(errors):
@@ -1099,23 +1104,30 @@ def sensor_deck(vdd, errors=SENSOR_ERRORS):
                   f"Xaverage_a_{tag} xa_{tag} fa_{tag} vdd 0 lowpass",
                   f"Xaverage_b_{tag} xb_{tag} fb_{tag} vdd 0 lowpass",
                   f"Xcompare_{tag} inp_{tag} inn_{tag} compare outp_{tag} outn_{tag} vdd 0 strongarm",
-                  f"Xlatch_{tag} outp_{tag} outn_{tag} q_{tag} qn_{tag} vdd 0 sr_latch",
+                  f"Xlatch_{tag} outp_{tag} outn_{tag} held_{tag} heldn_{tag} vdd 0 sr_latch",
                   f"Cw_inp_{tag} inp_{tag} 0 {{1e-15*wscale}}", f"Cw_inn_{tag} inn_{tag} 0 {{1e-15*wscale}}",
-                  f"Cw_q_{tag} q_{tag} 0 1f", f"Cw_qn_{tag} qn_{tag} 0 1f",
+                  f"Cw_held_{tag} held_{tag} 0 1f", f"Cw_heldn_{tag} heldn_{tag} 0 1f",
                   f".ic v(fa_{tag})={vdd / 2:.4g} v(fb_{tag})={vdd / 2:.4g} v(xaverage_a_{tag}.middle)={vdd / 2:.4g} "
                   f"v(xaverage_b_{tag}.middle)={vdd / 2:.4g}"]
-        probes += [f"fa_{tag}", f"fb_{tag}", f"q_{tag}"]
+        probes += [f"fa_{tag}", f"fb_{tag}", f"held_{tag}", f"heldn_{tag}"]
     lines += control(f"tran 1p {SENSOR_STOP:.4e} 0 2p uic", ["compare", "swap", *probes])
     return "\n".join(lines) + "\n", ["compare", "swap", *probes]
 
 
-def sensor_decisions(t, compare, latched, vdd, start, stop):
-    """The latch's value 0.6 ns after each rising comparator clock between start and stop."""
+def sensor_decisions(t, compare, latched, complement, vdd):
+    """The latch's answer SENSOR_READ after each comparator clock pulse; a latch left with both
+    outputs on one side fails."""
     edges = crossings(t, compare, vdd / 2, "rise")
-    edges = edges[(edges > start) & (edges < stop - 0.6e-9)]
-    if edges.size == 0:
-        raise ValueError("no comparator clock in the window")
-    return [int(np.interp(edge + 0.6e-9, t, latched) > vdd / 2) for edge in edges]
+    if edges.size != len(SENSOR_COMPARES):
+        raise ValueError(f"{edges.size} comparator clock pulses, {len(SENSOR_COMPARES)} expected")
+    answers = []
+    for edge in edges:
+        q = np.interp(edge + SENSOR_READ, t, latched)
+        qn = np.interp(edge + SENSOR_READ, t, complement)
+        if (q > vdd / 2) == (qn > vdd / 2):
+            raise ValueError(f"the latch holds no answer {SENSOR_READ * 1e12:.0f} ps after the compare")
+        answers.append(int(q > vdd / 2))
+    return answers
 
 
 def sensor_null(errors, differences):
@@ -1137,20 +1149,19 @@ def run_sensor(corner, vdd, folder):
     log, cpu = ngspice.run_deck(folder / "quadrature_sensor.sp", folder, "quadrature_sensor")
     t, wave = read_wrdata(folder / "waves.txt", probes)
     differences, signs = [], True
+    window = (t > SENSOR_COMPARES[0] - 1e-9) & (t < SENSOR_COMPARES[0])
     for index, error in enumerate(SENSOR_ERRORS):
         tag = f"e{index}"
-        keep = (t > SENSOR_SETTLE) & (t < SENSOR_SWAP)
-        difference = float(np.mean(wave[f"fa_{tag}"][keep] - wave[f"fb_{tag}"][keep]))
+        difference = float(np.mean(wave[f"fa_{tag}"][window] - wave[f"fb_{tag}"][window]))
         differences.append(difference)
-        wired = sensor_decisions(t, wave["compare"], wave[f"q_{tag}"], vdd, SENSOR_SETTLE, SENSOR_SWAP)
-        swapped = sensor_decisions(t, wave["compare"], wave[f"q_{tag}"], vdd, SENSOR_SWAP + 0.2e-9, SENSOR_STOP)
-        label = f"sensor_error{error * 1e12:+.2f}ps".replace("+", "p").replace("-", "m").replace(".", "_")
+        wired, swapped = sensor_decisions(t, wave["compare"], wave[f"held_{tag}"], wave[f"heldn_{tag}"], vdd)
+        label = f"sensor_error_{'m' if error < 0 else 'p'}{abs(error) * 1e12:.2f}ps".replace(".", "_")
         print(f"{label}_difference_mv = {difference * 1e3:.3f}")
-        print(f"{label}_wired_ones = {sum(wired)} of {len(wired)}")
-        print(f"{label}_swapped_ones = {sum(swapped)} of {len(swapped)}")
+        print(f"{label}_wired = {wired}")
+        print(f"{label}_swapped = {swapped}")
         if error != 0:
             expected = int(error > 0)
-            signs &= all(d == expected for d in wired) and all(d == 1 - expected for d in swapped)
+            signs &= wired == expected and swapped == 1 - expected
     null, slope = sensor_null(SENSOR_ERRORS, differences)
     print(f"sensor_slope_mv_per_ps = {slope * 1e-9:.3f}")
     print(f"sensor_null_ps = {null * 1e12:.3f}")

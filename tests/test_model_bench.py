@@ -295,7 +295,7 @@ def test_prbs_thresholds_sit_between_the_receive_levels():
 def test_window_stimulus_gives_every_copy_its_own_code_and_holds_1010():
     model_bench = bench()
     window = [81, 83, 85, 87, 89, 91, 93]
-    stimulus = model_bench.window_stimulus(Corner(), 0, [55, 32, 30, 8], [19, 33, 48], window)
+    stimulus = model_bench.window_stimulus(Corner(), 0, [55, 32, 30, 8], [19, 33, 48], window, 27)
     copies = deck_nets("rx_clock.sp", "Xretime_")
     assert len(copies) == model_bench.WINDOW_COPIES == len(window)
     # the line takes each copy's code from its retiming flops
@@ -313,6 +313,59 @@ def test_window_stimulus_gives_every_copy_its_own_code_and_holds_1010():
     inside = {"0", "txpad", "bus", "clk1g25", "vdd_tx"}
     assert not transmitter_ports("rx_clock.sp") - driven(stimulus) - inside
     assert "xstrobe_w6.g_seg5" in stimulus and "v(vrefm)" in stimulus
+    # every copy's duty trim on the one code, 27 = 011011
+    for trim in deck_nets("rx_clock.sp", "Xtrim_"):
+        assert trim[2:8] == ["dt5", "dt4", "dt3", "dt2", "dt1", "dt0"]
+    ones = [b for b in range(6) if not sources[f"dt{b}"][-1].startswith("0)")]
+    assert ones == [0, 1, 3, 4]
+
+
+def test_strobe_deck_runs_the_duty_trim_at_32_and_at_its_ends():
+    model_bench = bench()
+    codes = {}
+    for nets in deck_nets("strobe.sp", "Xtrim_"):
+        codes[nets[1]] = sum(1 << (5 - n) for n, net in enumerate(nets[2:8]) if net == "vdd")
+    assert codes == {**{f"trimmed_c{c}": 32 for c in model_bench.STROBE_CODES},
+                     "trimmed_c64t0": 0, "trimmed_c64t63": 63}
+    stimulus = model_bench.strobe_stimulus(Corner())
+    assert "xstrobe_c64t0.g_seg4" in stimulus and "xstrobe_c64t63.g_seg4" in stimulus
+
+
+def _quarter_clocks(t, first, spacing):
+    """Four 5 GHz slicer clocks rising at first, first + s0, ... (s the four spacings)."""
+    rises = np.cumsum([first] + list(spacing[:3]))
+    return [0.7 * (((t - r) % 200e-12) < 100e-12) for r in rises]
+
+
+def test_receive_clock_section_from_a_strobe_run(tmp_path):
+    model_bench = bench()
+    t = np.arange(0, 2.2e-9, 0.5e-12)
+    tags = [f"c{c}" for c in model_bench.STROBE_CODES] + ["c64t0", "c64t63"]
+    # I-to-Q error at trim 32 of +0.5 ps at strobe 64 and +1 ps elsewhere; trim ends -6 and +6 ps
+    errors = {tag: 1.0e-12 for tag in tags}
+    errors.update({"c64": 0.5e-12, "c64t0": -5.5e-12, "c64t63": 6.5e-12})
+    columns, names = [], []
+    for tag in tags:
+        e = errors[tag]
+        pad_high = 51e-12 if tag == "c0" else 50e-12
+        pad = 0.5 + 0.1 * (((t - 7e-12) % 100e-12) < pad_high)
+        names.append(f"pad_{tag}")
+        columns.append(pad)
+        for p, clock in enumerate(_quarter_clocks(t, 23e-12, [50e-12 + e, 50e-12 - e] * 2)):
+            names.append(f"sck{p}_{tag}")
+            columns.append(clock)
+    lines = ["time " + " ".join(names)] + [" ".join(f"{x:.6e}" for x in row)
+                                            for row in np.column_stack([t] + columns)]
+    (tmp_path / "strobe.txt").write_text("\n".join(lines) + "\n")
+    section = model_bench.receive_clock_section(tmp_path, 0.7)
+    assert section["trim_ps"][32] == 0.0
+    assert section["trim_ps"][0] == pytest.approx(-6.0, abs=0.05)
+    assert section["trim_ps"][63] == pytest.approx(6.0, abs=0.05)
+    path = dict(zip(section["strobe_codes"], section["path_ps"]))
+    # square waves on a 0.5 ps grid read to about a tenth of a picosecond
+    assert path[64] == pytest.approx(0.5, abs=0.1)
+    assert path[0] == pytest.approx(0.0, abs=0.1)
+    assert path[127] == pytest.approx(1.0, abs=0.1)
 
 
 def test_receive_mid_symbol_is_half_a_ui_after_the_crossings(tmp_path):

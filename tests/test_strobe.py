@@ -492,3 +492,18 @@ def test_duty_code_levels():
     for bad in (64, -1, True, 3.0):
         with pytest.raises(ValueError):
             strobe.duty_code_levels(bad, 0.7)
+
+
+def test_sensor_decisions_read_each_compare():
+    t = np.arange(0, strobe.SENSOR_STOP, 1e-12)
+    compare = np.zeros_like(t)
+    for time in strobe.SENSOR_COMPARES:
+        compare[(t > time) & (t < time + 0.8e-9)] = 0.7
+    # 1 after the first compare, 0 after the second
+    q = np.where(t < strobe.SENSOR_COMPARES[1] + 0.1e-9, 0.7, 0.0)
+    assert strobe.sensor_decisions(t, compare, q, 0.7 - q, 0.7) == [1, 0]
+    assert strobe.sensor_decisions(t, compare, 0.7 - q, q, 0.7) == [0, 1]
+    with pytest.raises(ValueError, match="no answer"):
+        strobe.sensor_decisions(t, compare, q, q, 0.7)
+    with pytest.raises(ValueError, match="pulses"):
+        strobe.sensor_decisions(t, np.zeros_like(t), q, 0.7 - q, 0.7)

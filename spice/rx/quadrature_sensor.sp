@@ -2,26 +2,27 @@
 .subckt quadrature_sensor i q ib qb xa xb fa fb swap inp inn vdd vss
 
 * xa = i xor q
-* Both gates are the same circuit on different inputs, so a difference between a gate's rise and
-* fall lengthens the high pulses of xa and xb alike and drops out of their difference.
+* xb is the same gate with every input moved a quarter period on (i to q, q to ib, ib to qb,
+* qb to i), so at exact quadrature it is xa delayed by 50 ps and the two average alike whatever
+* each stack's delays. Each edge of both is set by the device next to the output.
 Npa1 xa ib pa1 vdd pmos_lvt l=20n nfin=2      $ 2 fins: a stack of two drives the 20 kohm low-pass like one 1-fin device (inverter table)
 Npa2 pa1 q vdd vdd pmos_lvt l=20n nfin=2      $ as Npa1
 Npa3 xa i pa2 vdd pmos_lvt l=20n nfin=2       $ as Npa1
 Npa4 pa2 qb vdd vdd pmos_lvt l=20n nfin=2     $ as Npa1
-Nna1 xa i na1 vss nmos_lvt l=20n nfin=2       $ as Npa1
-Nna2 na1 q vss vss nmos_lvt l=20n nfin=2      $ as Npa1
-Nna3 xa ib na2 vss nmos_lvt l=20n nfin=2      $ as Npa1
-Nna4 na2 qb vss vss nmos_lvt l=20n nfin=2     $ as Npa1
+Nna1 xa q na1 vss nmos_lvt l=20n nfin=2       $ as Npa1
+Nna2 na1 i vss vss nmos_lvt l=20n nfin=2      $ as Npa1
+Nna3 xa qb na2 vss nmos_lvt l=20n nfin=2      $ as Npa1
+Nna4 na2 ib vss vss nmos_lvt l=20n nfin=2     $ as Npa1
 
 * xb = i xor qb
-Npb1 xb ib pb1 vdd pmos_lvt l=20n nfin=2      $ as Npa1
-Npb2 pb1 qb vdd vdd pmos_lvt l=20n nfin=2     $ as Npa1
-Npb3 xb i pb2 vdd pmos_lvt l=20n nfin=2       $ as Npa1
-Npb4 pb2 q vdd vdd pmos_lvt l=20n nfin=2      $ as Npa1
-Nnb1 xb i nb1 vss nmos_lvt l=20n nfin=2       $ as Npa1
-Nnb2 nb1 qb vss vss nmos_lvt l=20n nfin=2     $ as Npa1
-Nnb3 xb ib nb2 vss nmos_lvt l=20n nfin=2      $ as Npa1
-Nnb4 nb2 q vss vss nmos_lvt l=20n nfin=2      $ as Npa1
+Npb1 xb qb pb1 vdd pmos_lvt l=20n nfin=2      $ as Npa1
+Npb2 pb1 ib vdd vdd pmos_lvt l=20n nfin=2     $ as Npa1
+Npb3 xb q pb2 vdd pmos_lvt l=20n nfin=2       $ as Npa1
+Npb4 pb2 i vdd vdd pmos_lvt l=20n nfin=2      $ as Npa1
+Nnb1 xb ib nb1 vss nmos_lvt l=20n nfin=2      $ as Npa1
+Nnb2 nb1 q vss vss nmos_lvt l=20n nfin=2      $ as Npa1
+Nnb3 xb i nb2 vss nmos_lvt l=20n nfin=2       $ as Npa1
+Nnb4 nb2 qb vss vss nmos_lvt l=20n nfin=2     $ as Npa1
 
 * input swap
 * The averages sit near VDD/2, where a pass gate's two devices share the conduction.
