@@ -364,10 +364,11 @@ class ReceiveClock:
 
 
 class DutySensor:
-    """The averages of I XOR Q and I XOR QB on the comparator, as wired or swapped.
+    """The sensor's two averages on the comparator, as wired or swapped.
 
-    The averages differ by VDD times the quadrature error over 50 ps. The comparator reads 1 when
-    its positive input, offset and one noise draw lie above its negative input.
+    The averages of the Q-to-IB and I-to-Q pulses differ by VDD times the quadrature error over
+    100 ps, the first higher when I-to-Q is long. The comparator reads 1 when its positive input,
+    offset and one noise draw lie above its negative input.
     """
 
     def __init__(self, clock: ReceiveClock, seed: int = 1, offset_mv: float | None = None):
@@ -377,7 +378,7 @@ class DutySensor:
 
     def decide(self, duty_code: int, strobe_code: int, pad_high_ps: float, swap: bool) -> int:
         error = self.clock.quadrature_error_ps(duty_code, strobe_code, pad_high_ps)
-        difference = self.clock.vdd * error / SPACING_PS
+        difference = self.clock.vdd * error / (2 * SPACING_PS)
         noise = self.clock.sensor_noise_mv * self.generator.standard_normal() if self.clock.sensor_noise_mv else 0.0
         return int((-difference if swap else difference) + 1e-3 * (self.offset_mv + noise) > 0)
 

@@ -790,9 +790,10 @@ def crossing_skew(t, ck, ckb, level, after):
 def sensor_reading(t, xa, xb, clock, vdd, after):
     """Quadrature error the sensor's two averages report, in seconds, positive when I-to-Q is long.
 
-    xa is I XOR Q and xb is I XOR QB. Over whole 5 GHz periods xa averages VDD (s01 + s23) / 200 ps
-    and xb the rest, so the difference of the averages is VDD times twice the error over 100 ps.
-    The averages are taken between rising edges of `clock` (a sampling clock), over whole periods.
+    xa is low from Q rising to IB rising and xb from I rising to Q rising, so over whole 5 GHz
+    periods they average VDD (1 - s12 / 200 ps) and VDD (1 - s01 / 200 ps), and the difference is
+    VDD (s01 - s12) / 200 ps, VDD times the error over 100 ps. The averages are taken between
+    rising edges of `clock` (a sampling clock), over whole periods.
     """
     edges = crossings(t, clock, vdd / 2, "rise")
     edges = edges[edges > after]
@@ -804,7 +805,7 @@ def sensor_reading(t, xa, xb, clock, vdd, after):
     span = edges[-1] - edges[0]
     average_a = np.trapezoid(np.interp(t[keep], t, xa), t[keep]) / span
     average_b = np.trapezoid(np.interp(t[keep], t, xb), t[keep]) / span
-    return float((average_a - average_b) / vdd * PERIOD / 2)
+    return float((average_a - average_b) / vdd * PERIOD)
 
 
 def duty_search(measure, codes=DUTY_CODES):

@@ -1,6 +1,6 @@
 // Receive clock duty search.
-// The sensor behind the sampling clock buffer averages I XOR Q and I XOR QB, and one comparator
-// tells which average is higher. We binary-search the duty trim code twice, first with the
+// The sensor behind the sampling clock buffer averages a pulse from Q to IB and one from I to Q,
+// and one comparator tells which average is higher. We binary-search the duty trim code twice, first with the
 // averages on the comparator's inputs as wired and then swapped. The comparator's offset moves
 // the two end codes equally in opposite directions, so their mean is the null.
 module akapam_duty_calibration #(
@@ -41,8 +41,8 @@ module akapam_duty_calibration #(
     logic                  higher;
     logic [6:0]            sum;
 
-    // With the inputs as wired the comparator reads 1 when I XOR Q averages higher, that is
-    // when I to Q is longer than a quarter period and the high time must shrink.
+    // With the inputs as wired the comparator reads 1 when I to Q is longer than Q to IB, so the
+    // receive clock's high time must shrink.
     assign higher = swap ? answer : !answer;
     assign sum    = {1'b0, first_end} + {1'b0, result} + 7'd1;
     assign busy   = state != IDLE;

@@ -16,6 +16,7 @@ PROBE = BUILD / "window_probe"
 CTRL, STATUS, PIN_ERRORS, TRIM, STROBE = 0x000, 0x004, 0x008, 0x00C, 0x014
 ERROR_COUNT, BITS_CHECKED, CYCLES, CODE_BASE = 0x01C, 0x020, 0x028, 0x100
 START, PRBS, CHECKER, REALIGN = 1, 2, 4, 8
+DUTY_TRIM, DUTY_START, DUTY_BUSY, DUTY_AT_LIMIT = 0x030, 1 << 6, 1 << 8, 1 << 6
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -105,9 +106,14 @@ class FakeLogic:
     """Registers, a correction that stays busy for some polls, and a checker that counts errors
     at closed strobe codes and at any code it was not realigned at."""
 
-    def __init__(self, open_codes, busy_reads=5, pin_errors=0, status_flags=0, garble=None):
+    def __init__(self, open_codes, busy_reads=5, pin_errors=0, status_flags=0, garble=None, duty_codes=(27, 25),
+                 duty_reads=2):
         self.registers = {CTRL: 0, STATUS: 0, PIN_ERRORS: 0, TRIM: 0, STROBE: 0, ERROR_COUNT: 0, BITS_CHECKED: 0,
-                          CYCLES: 0}
+                          CYCLES: 0, DUTY_TRIM: 32}
+        self.duty_codes = list(duty_codes)
+        self.duty_reads = duty_reads
+        self.duty_left = 0
+        self.duty_starts = []
         for pin in range(9):
             for phase in range(4):
                 self.registers[CODE_BASE + 4 * (4 * pin + phase)] = 32
@@ -135,6 +141,13 @@ class FakeLogic:
                     self.registers[PIN_ERRORS] = self.final_pin_errors
                     self.registers[TRIM] = 2
                     self.registers[CYCLES] = 70000
+            if address == DUTY_TRIM and self.duty_left:
+                self.duty_left -= 1
+                if not self.duty_left:
+                    code = self.duty_codes.pop(0)
+                    self.registers[DUTY_TRIM] = code
+                    self.registers[STATUS] |= DUTY_AT_LIMIT if code in (0, 63) else 0
+                return f"ok 0x{self.registers[DUTY_TRIM] | (DUTY_BUSY if self.duty_left else 0):08X}"
             if address not in self.registers:
                 return "error pslverr"
             return f"ok 0x{self.registers[address]:08X}"
@@ -144,6 +157,9 @@ class FakeLogic:
                 if data & START:
                     self.busy_left = self.busy_reads
                     self.registers[STATUS] = 1
+                if data & DUTY_START:
+                    self.duty_left = self.duty_reads
+                    self.duty_starts.append((self.registers[STROBE], data & (PRBS | CHECKER)))
                 if data & REALIGN:
                     self.registers[ERROR_COUNT] = self.registers[BITS_CHECKED] = 0
                     self.aligned_code = self.registers[STROBE]
@@ -198,6 +214,31 @@ def test_firmware_trains_on_the_fake_and_walks_one_step_a_write():
     assert max(steps) == 1 and fake.strobe_writes[:3] == [1, 2, 3] and fake.strobe_writes[-1] == 49
     assert result["report"]("final_count")[0][0] == "0"
     assert len(result["report"]("code")) == 9 and result["report"]("trim") == [["2"]]
+
+
+def test_firmware_searches_the_duty_after_the_correction_and_at_the_chosen_code():
+    fake = FakeLogic(range(35, 64))
+    result = run_firmware(fake)
+    assert result["exit"] == 0, result["log"]
+    assert result["report"]("duty_trim") == [["corrected", "27"], ["chosen", "25"]]
+    # the first at strobe 0, the second at the chosen code with the PRBS it had left on
+    assert [code for code, _ in fake.duty_starts] == [0, 49]
+    assert fake.duty_starts[1][1] & PRBS
+
+
+def test_firmware_reports_a_duty_trim_at_its_limit():
+    fake = FakeLogic(range(35, 64), duty_codes=(0, 0))
+    result = run_firmware(fake)
+    assert result["exit"] == 1
+    assert result["report"]("duty_flag") == [["at_limit"], ["at_limit"]]
+
+
+def test_firmware_gives_up_on_a_duty_search_that_never_ends():
+    fake = FakeLogic(range(35, 64), duty_reads=10**6)
+    result = run_firmware(fake)
+    assert result["exit"] == 1
+    assert [" ".join(words) for words in result["report"]("error")] == ["duty search still running after 20 polls"]
+    assert fake.strobe_writes == []
 
 
 def test_firmware_reports_each_pin_error_and_goes_on():

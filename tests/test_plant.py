@@ -273,12 +273,13 @@ def test_duty_sensor_sign_swap_and_offset():
     assert sensor.decide(40, 0, 50.0, swap=True) == 0
     assert sensor.decide(20, 0, 50.0, swap=False) == 0
     assert sensor.decide(20, 0, 50.0, swap=True) == 1
-    # 7 mV of offset is half a picosecond at 0.7 V: both orders read 1 within it
-    offset = DutySensor(clock, offset_mv=7.0)
+    # 3.5 mV of offset is half a picosecond at 0.7 V: both orders read 1 within it
+    offset = DutySensor(clock, offset_mv=3.5)
     near = clock.best_code(0, 50.0)
     assert offset.decide(near, 0, 50.0, swap=False) == 1
     assert offset.decide(near, 0, 50.0, swap=True) == 1
     assert offset.decide(near - 3, 0, 50.0, swap=False) == 0
+    assert offset.decide(near + 3, 0, 50.0, swap=True) == 0
 
 
 def test_clock_high_time_from_boundaries():

@@ -436,8 +436,8 @@ def test_sensor_reading_known_error_and_sign():
     for error in (1.5e-12, -0.5e-12):
         i, q = _five_gigahertz(t, 100e-12), _five_gigahertz(t, 150e-12 + error)
         ib, qb = _five_gigahertz(t, 200e-12), _five_gigahertz(t, 250e-12 + error)
-        xa = np.where((i > 0.35) != (q > 0.35), 0.7, 0.0)
-        xb = np.where((i > 0.35) != (qb > 0.35), 0.7, 0.0)
+        xa = np.where((q > 0.35) & (ib < 0.35), 0.0, 0.7)
+        xb = np.where((i > 0.35) & (q < 0.35), 0.0, 0.7)
         reading = strobe.sensor_reading(t, xa, xb, i, 0.7, 0.5e-9)
         assert reading == pytest.approx(error, abs=0.1e-12)
     with pytest.raises(ValueError):

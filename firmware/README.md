@@ -18,8 +18,9 @@ search on its own for the tests.
 |---|---|
 | start | reads STATUS (a running correction is an error and training stops there), writes CTRL to 0, reads STROBE and walks it to code 0 |
 | correction | writes CTRL[0], then waits 1 us and reads STATUS, up to 500 times, until busy falls; done must then be set. Reads CYCLES, reports the trim flags of STATUS and every range, detector or time-out error in PIN_ERRORS. A pin with an error keeps its codes, and training goes on |
+| duty search | sets CTRL[6] with the other CTRL bits as read, then waits 1 us and reads DUTY_TRIM, up to 20 times, until its bit 8 falls; reports the code, and STATUS[6] as an error |
 | sweep | turns PRBS on (CTRL[1]) and counts errors at every strobe code from 0 to 127 |
-| chosen code | walks the strobe back to the chosen code, then counts 8,192 bits there, which must be free of errors |
+| chosen code | walks the strobe back to the chosen code, runs the duty search again there, then counts 8,192 bits, which must be free of errors |
 | read-back | reads the four codes of all nine pins, TRIM, STROBE, STATUS, PIN_ERRORS, ERROR_COUNT and BITS_CHECKED, and reports them |
 
 The strobe only ever moves one code a write, in the start step, in the sweep and on the way back.
@@ -98,6 +99,8 @@ no error and 1 when it did, and 2 for a bad option.
 | `correction_cycles N` | CYCLES |
 | `window LOW HIGH WIDTH UI SOURCE KIND` | the chosen window in codes, the UI in codes, `measured` or `nominal`, `whole` or `joined` |
 | `chosen CODE` | the strobe code settled on |
+| `duty_trim corrected CODE`, `duty_trim chosen CODE` | DUTY_TRIM after the search that follows the correction and the one at the chosen code |
+| `duty_flag at_limit` | STATUS[6] after a duty search |
 | `code PIN I Q IB QB` | the pin's codes as read back |
 | `trim`, `strobe`, `status`, `pin_errors` | the registers as read back |
 | `final_count ERRORS BITS` | the checker at the chosen code |

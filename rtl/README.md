@@ -179,15 +179,16 @@ while `busy` is asserted, whatever DEEMPHASIS holds.
 
 The receive divider writes I on ck and Q on ckb, so the I-to-Q spacing is the 10 GHz clock's
 high time at the divider, and the receiver's `duty_trim` cell sets it. The quadrature sensor
-behind the sampling clock buffer averages I XOR Q and I XOR QB in two copies of the detector's
-low-pass, and one comparator (`duty_compare_strobe`, `duty_compare_result`) tells which average
-is higher. `duty_swap` crosses the two averages over at the comparator's inputs.
+behind the sampling clock buffer makes one pulse from Q rising to IB rising and one from I rising
+to Q rising, averages each in a copy of the detector's low-pass, and one comparator
+(`duty_compare_strobe`, `duty_compare_result`) tells which average is higher. `duty_swap`
+crosses the two averages over at the comparator's inputs.
 
 CTRL[6] starts the search. It is two 6-bit binary searches on the code, the first with
 `duty_swap` low and the second with it high. Each step writes the code, waits 96 cycles
 (154 ns, about 20 of the low-pass's slow time constants at ss), strobes the comparator for one
-cycle and takes `duty_compare_result` two cycles after the strobe rose. As wired, 1 means I XOR
-Q averages higher (I-to-Q long), so the step's bit is dropped; swapped, 1 keeps it. An offset
+cycle and takes `duty_compare_result` two cycles after the strobe rose. As wired, 1 means I-to-Q
+is longer than Q-to-IB, so the step's bit is dropped; swapped, 1 keeps it. An offset
 at the comparator moves the two searches' end codes apart by the same amount either way, so the
 code left is their mean, rounded up. A search takes 12 steps of 100 cycles, about 1.9 us.
 STATUS[6] reports a final code of 0 or 63.

@@ -81,6 +81,8 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 | `trim_bad_conversion` | tt, TRIM 3 before the start, one conversion reading 0 halfway through trim 2 | a failed trim in STATUS, no trim-window flag, TRIM back at 3 |
 | `trim_outside_window` | tt with full scales of 15, 22.5, 34.3 and 45 ps, TRIM 3 before the start | the trim-window flag in STATUS, no failed trim, trim 1 (the nearest) kept |
 | `pattern_register` | registers only | PATTERN reads back, each DQ pin sends its PATTERN (PRBS-15, 1100, 0110, 1010, a staircase climbing one level a word, fixed symbols), the plant reads a staircase or fixed-symbol word as that level, and CTRL[1] puts PRBS-15 on every pin |
+| `receive_duty_sequence` | tt with its receive clock (`tests/cases/receive_clock_tt.json`), sensor offset 5 mV | after the correction, the duty search at strobe 0 and, after a slicer-trim stand-in that must find the search idle and leave its code, again at strobe 120: each ends within one code of the plant's best, DUTY_TRIM reads the port, 12 compares a search, half of them swapped, each at least 60 ns after the last code, swap or strobe change, none during the correction |
+| `receive_duty_limit` | as above with 20 ps more path error | the same sequence ends at code 0 with STATUS[6] set |
 | `registers_and_reset` | tt | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
 
 The trim cases set TIMEOUT to 300 cycles so that the pins end soon after the trim, which is all
@@ -131,8 +133,10 @@ Each training case checks that the firmware sent `done` with exactly the expecte
 other, that the chosen code lies within 0.05 UI of an eye centre of the model, that the count at
 the chosen code shows no error in at least 8,192 bits and the model's eye is open there, that the
 codes, TRIM, STROBE and PIN_ERRORS it read back equal the logic's ports and the expected errors,
-that every STROBE write moved the code by one and `strobe_code` never jumped, and that the sweep
-counted at all 128 codes with a realign after the last STROBE write before each count. The sweep
+that every STROBE write moved the code by one and `strobe_code` never jumped, that the sweep
+counted at all 128 codes with a realign after the last STROBE write before each count, and that
+the firmware reported a duty search after the correction and one at the chosen code, the second
+within one code of the plant's best where the plant has a receive clock. The sweep
 finds each edge to one code and the firmware takes the lower middle code, so it lands within
 about a code of the centre (0.02 UI or less). The 0.05 UI limit still leaves 0.12 UI on the
 narrow side at ss. The two cases that skip the correction still run the firmware's whole sweep
