@@ -15,19 +15,32 @@ Npinv_qb qbn_dummy qb vdd vdd pmos_lvt l=20n nfin=2 $ dummy, as Npinv_q
 Nninv_qb qbn_dummy qb vss vss nmos_lvt l=20n nfin=2 $ dummy, as Npinv_q
 
 * xa = not (q and not ib), low from q rising to ib rising (Q to IB)
-* xb is the same gate a quarter period earlier, low from i rising to q rising (I to Q). At exact
-* quadrature it is xa shifted by 50 ps, so the two average alike whatever the gates' delays. Both
-* average about 3/4 VDD, inside the StrongARM's input range.
-Npa1 xa q vdd vdd pmos_lvt l=20n nfin=2        $ 2 fins: 3.7 kohm up, 5.4 kohm down the stack at tt into the low-pass's 20 kohm, alike in xb (ron table)
-Npa2 xa ibn vdd vdd pmos_lvt l=20n nfin=2      $ as Npa1
-Nna1 xa q na1 vss nmos_lvt l=20n nfin=2        $ as Npa1, next to the output since q starts the pulse
+* xb is the same circuit a quarter period earlier, low from i rising to q rising (I to Q). At
+* exact quadrature it is xa shifted by 50 ps, so the two average alike whatever the gates' delays.
+* Both average about 3/4 VDD, inside the StrongARM's input range.
+Npa1 ga q vdd vdd pmos_lvt l=20n nfin=2        $ 2 fins: NAND into one 2-fin inverter, fanout 1 (inverter table)
+Npa2 ga ibn vdd vdd pmos_lvt l=20n nfin=2      $ as Npa1
+Nna1 ga q na1 vss nmos_lvt l=20n nfin=2        $ as Npa1, next to the output since q starts the pulse
 Nna2 na1 ibn vss vss nmos_lvt l=20n nfin=2     $ as Npa1
 
 * xb = not (i and not q)
-Npb1 xb i vdd vdd pmos_lvt l=20n nfin=2        $ as Npa1
-Npb2 xb qn vdd vdd pmos_lvt l=20n nfin=2       $ as Npa1
-Nnb1 xb i nb1 vss nmos_lvt l=20n nfin=2        $ as Nna1
+Npb1 gb i vdd vdd pmos_lvt l=20n nfin=2        $ as Npa1
+Npb2 gb qn vdd vdd pmos_lvt l=20n nfin=2       $ as Npa1
+Nnb1 gb i nb1 vss nmos_lvt l=20n nfin=2        $ as Nna1
 Nnb2 nb1 qn vss vss nmos_lvt l=20n nfin=2      $ as Npa1
+
+* output buffers
+* A NAND's high level into the low-pass depends on whether one or both of its pull-ups conduct,
+* and which is when depends on the clocks' falling edges. Two inverters give each output one
+* pull-up and one pull-down, so its levels are the same all through the period.
+Npa3 ha ga vdd vdd pmos_lvt l=20n nfin=2       $ 2 fins: fanout 2 into the output inverter (inverter table)
+Nna3 ha ga vss vss nmos_lvt l=20n nfin=2       $ as Npa3
+Npa4 xa ha vdd vdd pmos_lvt l=20n nfin=4       $ 4 fins: 1.8 kohm at tt against the low-pass's 20 kohm, 15 mV below VDD (ron table)
+Nna4 xa ha vss vss nmos_lvt l=20n nfin=4       $ 4 fins: as Npa4, 1.4 kohm
+Npb3 hb gb vdd vdd pmos_lvt l=20n nfin=2       $ as Npa3
+Nnb3 hb gb vss vss nmos_lvt l=20n nfin=2       $ as Npa3
+Npb4 xb hb vdd vdd pmos_lvt l=20n nfin=4       $ as Npa4
+Nnb4 xb hb vss vss nmos_lvt l=20n nfin=4       $ as Nna4
 
 * NAND input loads for ib and qb, to match i and q
 Npd_ib vdd ib vdd vdd pmos_lvt l=20n nfin=2    $ dummy gate, as Npa1
@@ -51,6 +64,10 @@ Nt4p fb swapb inp vdd pmos_lvt l=20n nfin=2   $ as Nt1n
 * wire loads
 Cw_qn qn vss {0.15e-15*wscale}
 Cw_ibn ibn vss {0.15e-15*wscale}
+Cw_ga ga vss {0.15e-15*wscale}
+Cw_gb gb vss {0.15e-15*wscale}
+Cw_ha ha vss {0.15e-15*wscale}
+Cw_hb hb vss {0.15e-15*wscale}
 Cw_xa xa vss {0.15e-15*wscale}
 Cw_xb xb vss {0.15e-15*wscale}
 Cw_swapb swapb vss {0.15e-15*wscale}
