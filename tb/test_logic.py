@@ -10,12 +10,12 @@ from cocotb.triggers import RisingEdge, Timer, ValueChange
 
 from akapam.plant import PIN_NAMES, Plant, knob_steps
 from firmware_shim import Shim, strobe_walk
-from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, CORRECTION_CAP_CYCLES, CTRL,
-                         CYCLES, DEEMPHASIS, DUTY_TRIM, DutyResponder, duty_search, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110, PAD_CLOCK_1100,
+from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, CORRECTION_CAP_CYCLES, CTRL, CYCLES,
+                         DEEMPHASIS, DUTY_TRIM, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110, PAD_CLOCK_1100,
                          PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, STAIRCASE, START, STATUS, STROBE,
                          THRESHOLDS, TIMEOUT, TRIM, TRIM_FAILED, TRIM_OUTSIDE, WORD_PS, Apb, Checks, CodeWatch,
-                         Detector, EyeReceiver, Receiver, StrobeEye, bits, correct, port_codes, reset, residuals, start,
-                         wait_cycles, word_pattern)
+                         Detector, DutyResponder, EyeReceiver, Receiver, StrobeEye, bits, correct, duty_search,
+                         port_codes, reset, residuals, start, wait_cycles, word_pattern)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(os.environ.get("AKAPAM_CASES", ROOT / "tests" / "cases"))
@@ -598,7 +598,8 @@ async def registers_and_reset(dut):
 
     async def reset_values():
         for address, wanted in ((CTRL, 0), (STATUS, 0), (TRIM, 0), (THRESHOLDS, 0x0035_200B), (TIMEOUT, 16384),
-                                (STROBE, 0), (CYCLES, 0), (PATTERN_BASE + 28, 0), (CODE_BASE + 0x8C, 32)):
+                                (STROBE, 0), (CYCLES, 0), (PATTERN_BASE + 28, 0), (CODE_BASE + 0x8C, 32),
+                                (DUTY_TRIM, 32)):
             await expect_read(address, wanted)
 
     # reset values, unmapped addresses, read-only registers, ports

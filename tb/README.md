@@ -83,7 +83,7 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 | `pattern_register` | registers only | PATTERN reads back, each DQ pin sends its PATTERN (PRBS-15, 1100, 0110, 1010, a staircase climbing one level a word, fixed symbols), the plant reads a staircase or fixed-symbol word as that level, and CTRL[1] puts PRBS-15 on every pin |
 | `receive_duty_sequence` | tt with its receive clock (`tests/cases/receive_clock_tt.json`), sensor offset 5 mV | after the correction, the duty search at strobe 0 and, after a slicer-trim stand-in that must find the search idle and leave its code, again at strobe 120: each ends within one code of the plant's best, DUTY_TRIM reads the port, 12 compares a search, half of them swapped, each at least 60 ns after the last code, swap or strobe change, none during the correction |
 | `receive_duty_limit` | as above with 20 ps more path error | the same sequence ends at code 0 with STATUS[6] set |
-| `registers_and_reset` | tt | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
+| `registers_and_reset` | tt | reset values (DUTY_TRIM 32 among them), `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
 
 The trim cases set TIMEOUT to 300 cycles so that the pins end soon after the trim, which is all
 they judge. The search changes of the same round have no case of their own: a window of a single

@@ -18,6 +18,10 @@ and their resistors were trimmed (811 and 1615 ohm). With 52 ohm for the lowest 
 trim sweep gives the step from 31 to 32 as 0.16 ps at ss and 0.21 ps at ff, and every other
 step 0.16 to 0.22 ps.
 
+The `dutytrim` bench (I-to-Q at the phase buffer against the code) gives a largest step of
+0.222, 0.221 and 0.217 ps (code 15 to 16) and a range of 12.37, 13.46 and 10.84 ps at tt, ss and
+ff, monotonic at all three (tt at commit 5dd607b, ss and ff at commit 90f5e2b, the same cell).
+
 **Runs.** Duty trim sweeps by hand at tt, ss and ff (64 copies of the trim, each behind a
 strobe-line-like 16-fin driver and loaded with the phase buffer), schematic, then the `dutytrim`
 bench.

@@ -43,11 +43,33 @@ the four spacings stay within 0.8, 2.9 and 1.7 ps of 50 ps (strobe bench sweep, 
 nearly all of the 2.9 ps is there at code 0, from the bench inverter's 48.9 % output and the
 phase buffer.
 
-**Open.** The whole path is not yet under 1 ps at ss and ff. The phase buffer is shared with the
-transmitter, whose budget it was sized for, and under the divider's lighter load its skew is
-1.8 ps at ss. The clock receiver's output stage and the strobe line's first stage need sizing
-against each other at all three corners; a P-heavier receiver output (8 and 6 fins) made the
-error worse at every corner (-4.4 ps at ss).
+**Fix.** A duty trim (`duty_trim`, 6 bits) now sits between the strobe line and the phase
+buffer, and the receiver's calibration sets it from a sensor behind the sampling clock buffer
+that compares the I-to-Q pulse with the Q-to-IB pulse. The search runs after the transmit
+correction and again at the strobe code the sweep chooses. The `rxpath` bench now drives the
+path at 48, 50 and 52 % duty at the receive pad, runs the search on the sensor's reading with the
+path's own transistors and prints the four spacings before and after it (strobe code 64, tap 33,
+commit 90f5e2b, schematic):
 
-**Runs.** `benches/strobe.py rxpath` at tt, ss and ff, schematic, strobe code 64, about 25 CPU s
-a run.
+| worst spacing off 50 ps | tt | ss | ff |
+|---|---|---|---|
+| before the search, trim at code 32 | 1.74 | 1.84 | 3.87 |
+| after the search | 0.41 | 0.47 | 0.13 |
+| codes found at 48, 50, 52 % | 26, 24, 22 | 40, 39, 39 | 17, 13, 10 |
+| trim range on the path, codes 0 to 63 | 13.31 | 11.07 | 11.24 |
+
+The clock receiver takes most of a pad duty error out itself, because its AC-coupled inverters
+trip at the clock's own average: going from 48 to 52 % at the pad (4 ps) moves the spacing by
+0.71 ps at tt, 0.07 ps at ss and 1.29 ps at ff. The trim adds 0.7 ps of high time at its middle code at tt, since its stage
+is not symmetric, and the search takes that out with the rest.
+
+Across the strobe codes the line's own duty still moves 1.16, 0.48 and 1.35 ps at tt, ss and ff
+(codes 0 to 127, with the trim found at code 64), against 0.5 ps. With the trim held at the code
+found at 64, the spacing is off by up to 0.98 ps at code 0, which is why the search runs again at
+the chosen code. The phase buffer's ckb still rises 1.1, 2.0 and 0.7 ps before ck falls; the
+search covers that too.
+
+**Runs.** The first two tables are from `benches/strobe.py rxpath` before the trim was built
+(schematic, strobe code 64, about 25 CPU s a run). The fix's figures are from `signoff sim
+signoff/akapam.toml rxpath --corner C --out build/rxpath_C` at tt, ss and ff, schematic, 366, 373
+and 359 CPU s.
