@@ -90,7 +90,7 @@ crossed:
 	$(PYTHON) benches/crossed.py --jobs 2
 
 # receive clock path: strobe line over all 128 codes, one-step writes and the retiming flops, at tt, ss and ff
-.PHONY: strobe-sweep strobe-writes strobe-retime rxpath dutytrim
+.PHONY: strobe-sweep strobe-writes strobe-retime rxpath dutytrim dutysensor
 STROBE_RUNS := build/strobe
 
 strobe-sweep: deps
@@ -113,6 +113,9 @@ rxpath: deps
 
 dutytrim: deps
 	signoff sim $(CONFIG) dutytrim --corner $(CORNER)
+
+dutysensor: deps
+	signoff sim $(CONFIG) dutysensor --corner $(CORNER)
 
 # both staircase decks at one corner, from a lane run folder (RUN=build/signoff/akapam/spec/lane/tt)
 .PHONY: staircase-decks

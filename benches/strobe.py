@@ -1083,7 +1083,8 @@ def sensor_deck(vdd, errors=SENSOR_ERRORS):
         points += [(time, 0.0), (time + 20e-12, vdd), (time + 0.8e-9, vdd), (time + 0.82e-9, 0.0)]
     lines = ["* quadrature sensor against known quadrature errors",
              *[f".include {os.environ[name]}" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")],
-             "Vdd vdd 0 {vdd}",
+             "* the supply ramps in 50 ps, since every node starts at 0 V (uic)",
+             "Vdd vdd 0 pwl(0 0 50p {vdd})",
              "* one comparator clock pulse a compare, and the swap between them",
              "Vclock compare_src 0 " + pwl(points),
              "Rclock compare_src compare 100",
