@@ -1110,9 +1110,11 @@ def sensor_deck(vdd, errors=SENSOR_ERRORS):
                   f"Cw_inp_{tag} inp_{tag} 0 {{1e-15*wscale}}", f"Cw_inn_{tag} inn_{tag} 0 {{1e-15*wscale}}",
                   f"Cw_held_{tag} held_{tag} 0 1f", f"Cw_heldn_{tag} heldn_{tag} 0 1f",
                   f".ic v(fa_{tag})={vdd / 2:.4g} v(fb_{tag})={vdd / 2:.4g} v(xaverage_a_{tag}.middle)={vdd / 2:.4g} "
-                  f"v(xaverage_b_{tag}.middle)={vdd / 2:.4g}"]
+                  f"v(xaverage_b_{tag}.middle)={vdd / 2:.4g}",
+                  f".ic v(held_{tag})=0 v(heldn_{tag})={vdd:.4g}"]
         probes += [f"fa_{tag}", f"fb_{tag}", f"held_{tag}", f"heldn_{tag}"]
-    lines += control(f"tran 1p {SENSOR_STOP:.4e} 0 2p uic", ["compare", "swap", *probes])
+    # At a 2 ps maximum step the ff run stopped on a time step too small 0.13 ns in
+    lines += control(f"tran 1p {SENSOR_STOP:.4e} 0 1p uic", ["compare", "swap", *probes])
     return "\n".join(lines) + "\n", ["compare", "swap", *probes]
 
 
