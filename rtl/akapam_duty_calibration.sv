@@ -1,8 +1,8 @@
 // Receive clock duty search.
 // The sensor behind the sampling clock buffer averages a pulse from Q to IB and one from I to Q,
-// and one comparator tells which average is higher. We binary-search the duty trim code twice, first with the
-// averages on the comparator's inputs as wired and then swapped. The comparator's offset moves
-// the two end codes equally in opposite directions, so their mean is the null.
+// and one comparator tells which average is higher. We binary-search the duty trim code twice,
+// first with the averages on the comparator's inputs as wired and then swapped. The comparator's
+// offset moves the two end codes equally in opposite directions, so their mean is the null.
 module akapam_duty_calibration #(
     parameter int SETTLE_CYCLES = 96
 ) (
@@ -38,12 +38,12 @@ module akapam_duty_calibration #(
     logic [5:0]            bit_mask;
     logic [5:0]            first_end;
     logic                  answer;
-    logic                  higher;
+    logic                  too_long;
     logic [6:0]            sum;
 
     // With the inputs as wired the comparator reads 1 when I to Q is longer than Q to IB, so the
     // receive clock's high time must shrink.
-    assign higher = swap ? answer : !answer;
+    assign too_long = swap ? !answer : answer;
     assign sum    = {1'b0, first_end} + {1'b0, result} + 7'd1;
     assign busy   = state != IDLE;
 
@@ -104,12 +104,12 @@ module akapam_duty_calibration #(
                 end
 
                 DECIDE: begin
-                    if (!higher) result <= result | bit_mask;
+                    if (!too_long) result <= result | bit_mask;
                     if (bit_mask[0]) begin
                         state <= FINISH;
                     end else begin
                         bit_mask <= bit_mask >> 1;
-                        code     <= (higher ? result : result | bit_mask) | (bit_mask >> 1);
+                        code     <= (too_long ? result : result | bit_mask) | (bit_mask >> 1);
                         state    <= SETTLE;
                     end
                 end
