@@ -50,7 +50,9 @@ void Training::error(const std::string& text) {
 unsigned Training::run() {
     // The receive clock's duty is searched once the clock lane is corrected, and again at the
     // chosen strobe code, because the strobe line ahead of the trim moves it with its code.
-    const bool ready = start_state() && (!settings_.correct || correction()) && duty_search("corrected");
+    // Without a correction the clock lane's duty is not known, so DUTY_TRIM is left as it is.
+    const bool ready =
+        start_state() && (!settings_.correct || (correction() && duty_search("corrected")));
     if (ready && sweep()) settle_on_chosen_code();
     read_back();
     log_ << "training ended with " << errors_ << " error" << (errors_ == 1 ? "" : "s") << '\n';
@@ -213,7 +215,7 @@ bool Training::sweep() {
 bool Training::settle_on_chosen_code() {
     step_strobe_to(choice_.code);
     bus_.wait_ns(strobe_settle_ns);
-    if (!duty_search("chosen")) return false;
+    if (settings_.correct && !duty_search("chosen")) return false;
     CheckerCount count;
     if (!count_errors(settings_.final_bits, count)) return false;
     log_ << "chosen code " << choice_.code << ": " << count.errors << " errors in " << count.bits << " bits\n";

@@ -755,7 +755,8 @@ async def training(dut, name: str, corner: str = "tt", plant: Plant | None = Non
     # the duty search after the correction and again at the chosen code
     duty = shim.reported("duty_trim")
     checks.record["duty_trim"] = duty
-    checks.expect([words[0] for words in duty] == ["corrected", "chosen"], f"duty searches reported {duty}")
+    searches = [] if "--skip-correction" in arguments else ["corrected", "chosen"]
+    checks.expect([words[0] for words in duty] == searches, f"duty searches reported {duty}")
     if responder is not None and len(duty) == 2:
         best = responder.best_code()
         checks.record["duty_best_code"] = best

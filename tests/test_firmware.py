@@ -322,3 +322,10 @@ def test_strobe_walk_finds_a_jump_and_a_count_without_realign():
     jumped = traffic(("write", STROBE, 1), ("write", STROBE, 3), ("write", CTRL, PRBS | CHECKER), ("read", ERROR_COUNT, 5))
     walk = strobe_walk(jumped)
     assert walk["largest_step"] == 2 and walk["unaligned"] == [3]
+
+
+def test_firmware_leaves_the_duty_trim_without_a_correction():
+    fake = FakeLogic(range(35, 64))
+    result = run_firmware(fake, "--skip-correction")
+    assert result["exit"] == 0, result["log"]
+    assert result["report"]("duty_trim") == [] and fake.duty_starts == []

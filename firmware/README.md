@@ -18,9 +18,9 @@ search on its own for the tests.
 |---|---|
 | start | reads STATUS (a running correction is an error and training stops there), writes CTRL to 0, reads STROBE and walks it to code 0 |
 | correction | writes CTRL[0], then waits 1 us and reads STATUS, up to 500 times, until busy falls; done must then be set. Reads CYCLES, reports the trim flags of STATUS and every range, detector or time-out error in PIN_ERRORS. A pin with an error keeps its codes, and training goes on |
-| duty search | sets CTRL[6] with the other CTRL bits as read, then waits 1 us and reads DUTY_TRIM, up to 20 times, until its bit 8 falls; reports the code, and STATUS[6] as an error |
+| duty search | after a correction only: sets CTRL[6] with the other CTRL bits as read, then waits 1 us and reads DUTY_TRIM, up to 20 times, until its bit 8 falls; reports the code, and STATUS[6] as an error |
 | sweep | turns PRBS on (CTRL[1]) and counts errors at every strobe code from 0 to 127 |
-| chosen code | walks the strobe back to the chosen code, runs the duty search again there, then counts 8,192 bits, which must be free of errors |
+| chosen code | walks the strobe back to the chosen code, runs the duty search again there if the correction ran, then counts 8,192 bits, which must be free of errors |
 | read-back | reads the four codes of all nine pins, TRIM, STROBE, STATUS, PIN_ERRORS, ERROR_COUNT and BITS_CHECKED, and reports them |
 
 The strobe only ever moves one code a write, in the start step, in the sweep and on the way back.

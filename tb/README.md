@@ -135,8 +135,9 @@ the chosen code shows no error in at least 8,192 bits and the model's eye is ope
 codes, TRIM, STROBE and PIN_ERRORS it read back equal the logic's ports and the expected errors,
 that every STROBE write moved the code by one and `strobe_code` never jumped, that the sweep
 counted at all 128 codes with a realign after the last STROBE write before each count, and that
-the firmware reported a duty search after the correction and one at the chosen code, the second
-within one code of the plant's best where the plant has a receive clock. The sweep
+the firmware reported a duty search after the correction and one at the chosen code (none when
+the correction is skipped), the second within one code of the plant's best where the plant has a
+receive clock. The sweep
 finds each edge to one code and the firmware takes the lower middle code, so it lands within
 about a code of the centre (0.02 UI or less). The 0.05 UI limit still leaves 0.12 UI on the
 narrow side at ss. The two cases that skip the correction still run the firmware's whole sweep
