@@ -27,5 +27,11 @@ which one conducts when depends on the falling edges again. Two inverters now fo
 so each output has one pull-up and one pull-down. The path runs by hand at tt then read 1.51 ps
 at a true 1.41 ps and -0.49 ps at -0.70 ps (strobe code 64, duty trim codes 32 and 22).
 
+On the sensor bench (one compare as wired and one swapped, after four of the low-pass's slow time
+constants at ss) the sensor now reads 7.10, 6.61 and 7.50 mV/ps at tt, ss and ff, nulls within
+0.010, 0.002 and 0.020 ps of exact quadrature, and both compares take the right sign at 0.25 ps
+either way (tt and ss at commit 2c14f47, ff at commit e2781f0, the same cell). In the `rxpath`
+runs of commit 90f5e2b the search ends with the spacing 0.41, 0.47 and 0.13 ps off at worst.
+
 **Runs.** `signoff sim signoff/akapam.toml dutysensor --corner tt` and `rxpath --corner tt`,
 schematic, and two `rxpath` path runs by hand.
