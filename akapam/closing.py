@@ -52,7 +52,7 @@ def logic_figures(result):
 
 def lane_codes(result, picks, corner):
     """The lane's codes file: dq0's and the clock lane's codes and the trim from the logic, the rest
-    from the model's picks."""
+    (slicer trims too) from the model's picks."""
     try:
         codes = result["codes"]
         body = {
@@ -65,6 +65,7 @@ def lane_codes(result, picks, corner):
             "thresholds": list(picks["thresholds"]),
             "deemphasis": picks["deemphasis"],
             "aggressor_offset_ps": picks["aggressor_offset_ps"],
+            "slicer_trim": [int(c) for c in picks["slicer_trim"]],
         }
     except (KeyError, IndexError, TypeError) as error:
         raise ValueError(f"codes or picks incomplete: {error!r}") from None
@@ -77,7 +78,8 @@ def lane_codes(result, picks, corner):
 def to_codes(body):
     return lane.Codes(dq=tuple(body["dq"]), ck=tuple(body["ck"]), trim=body["trim"], strobe=body["strobe"],
                       thresholds=tuple(body["thresholds"]), deemphasis=body["deemphasis"],
-                      aggressor_offset=_number("aggressor_offset_ps", body["aggressor_offset_ps"]) * 1e-12)
+                      aggressor_offset=_number("aggressor_offset_ps", body["aggressor_offset_ps"]) * 1e-12,
+                      slicer_trim=tuple(body["slicer_trim"]))
 
 
 def agreement_pct(model_value, transistor_value):

@@ -47,6 +47,9 @@ STOP_AFTER = 0.3e-9
 
 CLOCK_PATTERN = "1010"
 
+# Slicers in the order of the trim registers: phase, then threshold
+SLICERS = [f"{phase}{threshold}" for phase in range(4) for threshold in "lmh"]
+
 
 @dataclass
 class Codes:
@@ -59,6 +62,8 @@ class Codes:
     thresholds: tuple[int, int, int] = (11, 32, 53)
     deemphasis: int = 0
     aggressor_offset: float = 0.0
+    # slicer s = 3 * phase + threshold (0 low, 1 middle, 2 high), as in the SLICER_TRIM registers
+    slicer_trim: tuple[int, ...] = (64,) * 12
 
     def check(self) -> None:
         for name, codes in (("dq", self.dq), ("ck", self.ck)):
@@ -68,6 +73,8 @@ class Codes:
             raise ValueError(f"trim, strobe or de-emphasis code out of range: {self}")
         if len(self.thresholds) != 3 or any(not _is_code(c, 63) for c in self.thresholds):
             raise ValueError(f"threshold codes must be three integers in 0..63, got {self.thresholds}")
+        if len(self.slicer_trim) != 12 or any(not _is_code(c, 127) for c in self.slicer_trim):
+            raise ValueError(f"slicer trims must be twelve integers in 0..127, got {self.slicer_trim}")
         offset = self.aggressor_offset
         if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not 0 <= offset < UI:
             raise ValueError(f"aggressor offset must lie in 0 to {UI * 1e12:.0f} ps, got {offset!r} s")
@@ -86,7 +93,7 @@ def _read_json(path: str | Path, what: str):
         raise ValueError(f"{path} is not JSON: {error}") from None
 
 
-CODE_KEYS = {"dq", "ck", "trim", "strobe", "thresholds", "deemphasis", "aggressor_offset_ps"}
+CODE_KEYS = {"dq", "ck", "trim", "strobe", "thresholds", "deemphasis", "aggressor_offset_ps", "slicer_trim"}
 
 
 def read_codes(path: str | Path) -> Codes:
@@ -104,7 +111,7 @@ def read_codes(path: str | Path) -> Codes:
     try:
         codes = Codes(dq=tuple(body["dq"]), ck=tuple(body["ck"]), trim=body["trim"], strobe=body["strobe"],
                       thresholds=tuple(body["thresholds"]), deemphasis=body["deemphasis"],
-                      aggressor_offset=float(offset) * 1e-12)
+                      aggressor_offset=float(offset) * 1e-12, slicer_trim=tuple(body["slicer_trim"]))
     except TypeError as error:
         raise ValueError(f"{path}: {error}") from None
     codes.check()
@@ -469,6 +476,11 @@ def receive_registers(vdd: float, codes: Codes) -> list[str]:
         for bit, on in zip(range(5, -1, -1), _bits(code, 6)):
             lines.append(_level(f"{name}{bit}", on, vdd))
     lines.append(_level("term_en", True, vdd))
+    for slicer, code in zip(SLICERS, codes.slicer_trim):
+        for bit, on in zip(range(6, -1, -1), _bits(code, 7)):
+            lines.append(_level(f"st{slicer}{bit}", on, vdd))
+    for threshold in "lmh":
+        lines.append(_level(f"cal_{threshold}", False, vdd))
     return lines
 
 

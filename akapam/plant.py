@@ -14,6 +14,8 @@ PHASES = 4
 CODES = 64
 TRIMS = 4
 PIN_NAMES = tuple(f"dq{p}" for p in range(8)) + ("ck",)
+SLICERS = 12
+TRIM_CODES = 128
 
 
 @dataclass(frozen=True)
@@ -45,6 +47,85 @@ class Comparator:
         average_v = finite_number("pad average", average_v)
         noise = self.noise_mv * self.generator.standard_normal() if self.noise_mv > 0 else 0.0
         return int(average_v + 1e-3 * (self.offset_mv + noise) > self.threshold_v(code))
+
+
+class Slicers:
+    """The receiver's twelve slicers during their start-up calibration.
+
+    Slicer s = 3 * phase + threshold (0 low, 1 middle, 2 high). With the calibration switch on,
+    a slicer at trim code c decides 1 when offset + trim(c) + noise > 0, all in mV referred to
+    its input; trim(c) rises with the code.
+    """
+
+    def __init__(self, offset_mv, trim_mv, noise_mv: float, seed: int = 1):
+        self.offset_mv = finite_vector("slicer offsets", offset_mv, SLICERS)
+        if self.offset_mv.size != SLICERS:
+            raise ValueError(f"slicer offsets need exactly {SLICERS} values, got {self.offset_mv.size}")
+        self.trim_mv = finite_vector("slicer trim table", trim_mv, TRIM_CODES)
+        if self.trim_mv.size != TRIM_CODES:
+            raise ValueError(f"the slicer trim table needs exactly {TRIM_CODES} codes, got {self.trim_mv.size}")
+        if np.any(np.diff(self.trim_mv) <= 0):
+            raise ValueError("the slicer trim table must rise with the code")
+        self.noise_mv = finite_number("slicer noise_mv", noise_mv)
+        if self.noise_mv < 0:
+            raise ValueError("slicer noise_mv must not be negative")
+        self.generator = np.random.default_rng(seed)
+
+    def residual_mv(self, slicer: int, code: int) -> float:
+        """Offset left at the input with the slicer at trim code `code`."""
+        slicer = _integer("slicer", slicer, 0, SLICERS - 1)
+        code = _integer("trim code", code, 0, TRIM_CODES - 1)
+        return float(self.offset_mv[slicer] + self.trim_mv[code])
+
+    def step_mv(self, code: int) -> float:
+        """The larger of the two trim steps next to `code`."""
+        code = _integer("trim code", code, 0, TRIM_CODES - 1)
+        steps = np.diff(self.trim_mv)
+        return float(max(steps[max(code - 1, 0)], steps[min(code, TRIM_CODES - 2)]))
+
+    def decide(self, slicer: int, code: int) -> int:
+        """One calibration decision, with one draw of the slicer's noise."""
+        noise = self.noise_mv * self.generator.standard_normal() if self.noise_mv > 0 else 0.0
+        return int(self.residual_mv(slicer, code) + noise > 0)
+
+    def search(self, slicer: int, decisions: int = 16) -> tuple[int, bool]:
+        """The code and range error that the receiver calibration leaves on one slicer."""
+        slicer = _integer("slicer", slicer, 0, SLICERS - 1)
+        return trim_search(lambda code: self.decide(slicer, code), decisions)
+
+    def reach_mv(self) -> tuple[float, float]:
+        """The lowest and highest offsets that some code cancels."""
+        return float(-self.trim_mv[-1]), float(-self.trim_mv[0])
+
+
+def trim_search(decide, decisions: int = 16) -> tuple[int, bool]:
+    """Binary search of akapam_slicer_calibration.sv on one trim code, with `decide(code)` giving
+    one decision (1 when offset plus trim lies above zero).
+
+    Each step counts `decisions` decisions, and more than half of them ones clear the trial bit.
+    The last code kept and the one above it are counted once more and the count nearer half
+    wins. Returns the code and whether the search ended at an end of the range beyond reach.
+    """
+    half = decisions // 2
+
+    def ones(code: int) -> int:
+        return sum(int(decide(code)) for _ in range(decisions))
+
+    found, trial = 0, TRIM_CODES // 2
+    for step in range(6, -1, -1):
+        low = ones(trial) <= half
+        if low:
+            found = trial
+        trial = (trial if low else found) | ((1 << (step - 1)) if step else 0)
+    low_count = ones(found)
+    if found == TRIM_CODES - 1:
+        return found, low_count <= half
+    high_count = ones(found + 1)
+    if found == 0 and low_count > half:
+        return found, True
+    if abs(high_count - half) < abs(low_count - half):
+        found += 1
+    return found, False
 
 
 def _integer(name: str, value, low: int, high: int) -> int:
@@ -203,6 +284,11 @@ class Plant:
         if self.full_scale_v <= 0:
             raise ValueError("full_scale_v must be positive")
 
+        # Slicer offsets and the trim table are only needed by the receiver calibration
+        self.slicer_data = data.get("slicers")
+        if self.slicer_data is not None:
+            self.slicers()
+
     @classmethod
     def load(cls, path: str | Path) -> "Plant":
         try:
@@ -245,6 +331,13 @@ class Plant:
     def comparator(self, seed: int = 1, noise_mv: float | None = None) -> Comparator:
         noise = self.noise_mv if noise_mv is None else finite_number("noise_mv", noise_mv)
         return Comparator(self.offset_mv, noise, self.full_scale_v, self.dac_bits, seed)
+
+    def slicers(self, seed: int = 1) -> Slicers:
+        if self.slicer_data is None:
+            raise ValueError("the plant has no slicers section")
+        data = self.slicer_data
+        return Slicers(_field(data, "offset_mv", "slicers"), _field(data, "trim_mv", "slicers"),
+                       _field(data, "noise_mv", "slicers"), seed)
 
     def residuals(self, pin, codes, trim: int) -> dict:
         """Residual skew (DQ only) and duty error of a pin at given codes, as the rows define them."""

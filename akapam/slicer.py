@@ -1,10 +1,11 @@
 """Slicer measurements: decisions, resolve times, kickback, clock load and ladder taps."""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
-from akapam.waves import crossings, finite_number, waveform
+from akapam.waves import crossings, finite_number, finite_vector, waveform
 
 
 def decisions(t, clk, outp, outn, level, period):
@@ -250,3 +251,63 @@ def trip_point(references, decisions):
         raise ValueError("decisions " + "".join(str(int(d)) for d in decisions) + ": one flip from 1 to 0 expected")
     k = int(flips[0])
     return float((references[k] + references[k + 1]) / 2), float(abs(references[k + 1] - references[k]))
+
+
+# Offset trim
+
+TRIM_CODES = 128
+TRIM_LINE = re.compile(r"trim_code\s+(\S+)\s+trip\s+(\S+)")
+
+
+def trim_trips(log, codes=range(TRIM_CODES)):
+    """Trip point (V, pad less threshold) of each trim code in `codes`, from a slicer_trim.sp log.
+
+    Returns them in the order of `codes`. Every code must appear exactly once with a finite trip,
+    and no other code may appear; a missing, repeated, unexpected or garbled line raises ValueError.
+    """
+    wanted = list(codes)
+    trips = {}
+    for line in log.splitlines():
+        if "trim_code" not in line:
+            continue
+        match = TRIM_LINE.search(line)
+        if not match:
+            raise ValueError(f"unreadable trim line: {line.strip()!r}")
+        try:
+            code = int(float(match.group(1)))
+            trip = finite_number("trip", match.group(2))
+        except ValueError as error:
+            raise ValueError(f"unreadable trim line: {line.strip()!r}") from error
+        if code in trips or code not in wanted:
+            raise ValueError(f"trim code {code} repeated or not asked for")
+        trips[code] = trip
+    missing = [code for code in wanted if code not in trips]
+    if missing:
+        raise ValueError(f"no trip for trim codes {missing[:5]}{'...' if len(missing) > 5 else ''}")
+    return np.array([trips[code] for code in wanted])
+
+
+def trim_figures(trips):
+    """Range and steps of a trim table whose trip points fall as the code rises.
+
+    The trim cancels an offset x when some code trips at -x, so it covers offsets from
+    -trips[0] to -trips[-1]. Returns the reach on each side (positive when the table spans
+    zero), the smallest and largest step, and whether every step falls.
+    """
+    trips = finite_vector("trips", trips, minimum=2)
+    steps = trips[:-1] - trips[1:]
+    return {
+        "reach_low": float(trips[0]),
+        "reach_high": float(-trips[-1]),
+        "step_min": float(steps.min()),
+        "step_max": float(steps.max()),
+        "monotonic": bool(np.all(steps > 0)),
+        "worst_step_code": int(np.argmax(steps)),
+    }
+
+
+def nearest_zero(trips):
+    """Code whose trip lies closest to zero, and that trip: where the calibration should land."""
+    trips = finite_vector("trips", trips, minimum=1)
+    code = int(np.argmin(np.abs(trips)))
+    return code, float(trips[code])

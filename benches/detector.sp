@@ -33,7 +33,8 @@ Xlowpass bus average vdd 0 lowpass
 Cw_average average 0 {1e-15*wscale}
 
 * comparator and its latch
-Xcomparator average reference clk outp outn vdd 0 strongarm
+* The trim stays at the mid code, 64: pattern and complement cancel the offset anyway.
+Xcomparator average reference clk vdd 0 0 0 0 0 0 outp outn vdd 0 strongarm
 Xlatch outp outn decision decision_b vdd 0 sr_latch
 Cw_outp outp 0 {1e-15*wscale}
 Cw_outn outn 0 {1e-15*wscale}

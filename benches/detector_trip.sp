@@ -14,11 +14,12 @@ Cw_clk clk 0 {2e-15*wscale}
 * The reference side ramps 4 mV across 40 cycles, 0.1 mV a decision.
 Vlow_in low_in 0 0.38
 Vlow_ref low_ref 0 pwl(0 0.378 64n 0.382)
-Xlow low_in low_ref clk low_outp low_outn vdd 0 strongarm
+* trims held at the mid code, 64
+Xlow low_in low_ref clk vdd 0 0 0 0 0 0 low_outp low_outn vdd 0 strongarm
 Xlow_latch low_outp low_outn low_q low_qb vdd 0 sr_latch
 Vhigh_in high_in 0 0.62
 Vhigh_ref high_ref 0 pwl(0 0.618 64n 0.622)
-Xhigh high_in high_ref clk high_outp high_outn vdd 0 strongarm
+Xhigh high_in high_ref clk vdd 0 0 0 0 0 0 high_outp high_outn vdd 0 strongarm
 Xhigh_latch high_outp high_outn high_q high_qb vdd 0 sr_latch
 Cw_low_outp low_outp 0 {1e-15*wscale}
 Cw_low_outn low_outn 0 {1e-15*wscale}

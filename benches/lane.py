@@ -224,7 +224,7 @@ def main() -> int:
 
     # Codes file
     result = outcome["result"]
-    picks = {key: result[key] for key in ("strobe", "thresholds", "deemphasis", "aggressor_offset_ps")}
+    picks = {key: result[key] for key in ("strobe", "thresholds", "deemphasis", "aggressor_offset_ps", "slicer_trim")}
     try:
         body = closing.lane_codes(outcome["logic"], picks, corner.name)
     except ValueError as error:
@@ -236,7 +236,7 @@ def main() -> int:
         f"Q {corner.skew_ps:+.1f} ps")
     log(f"codes in {codes_path}: DQ {codes.dq}, clock lane {codes.ck}, trim {codes.trim}, "
         f"strobe {codes.strobe}, thresholds {codes.thresholds}, de-emphasis {codes.deemphasis}, "
-        f"aggressors {codes.aggressor_offset * 1e12:.1f} ps")
+        f"aggressors {codes.aggressor_offset * 1e12:.1f} ps, slicer trims {codes.slicer_trim}")
 
     # Clock deck beside the staircase, then the two lane decks
     program = lane.lane_program()

@@ -33,7 +33,19 @@ Xclockline txckpad rxckpad channel1
 Xrx rxpad rxckpad rst strobe6 strobe5 strobe4 strobe3 strobe2 strobe1 strobe0
 + th5 th4 th3 th2 th1 th0 tm5 tm4 tm3 tm2 tm1 tm0 tl5 tl4 tl3 tl2 tl1 tl0 term_en
 + q0l q0m q0h q1l q1m q1h q2l q2m q2h q3l q3m q3h sck0 sck1 sck2 sck3
-+ vdd_rx vdd_rxck vdd_tq vdd_tc 0 rx_slice
++ st0l6 st0l5 st0l4 st0l3 st0l2 st0l1 st0l0
++ st0m6 st0m5 st0m4 st0m3 st0m2 st0m1 st0m0
++ st0h6 st0h5 st0h4 st0h3 st0h2 st0h1 st0h0
++ st1l6 st1l5 st1l4 st1l3 st1l2 st1l1 st1l0
++ st1m6 st1m5 st1m4 st1m3 st1m2 st1m1 st1m0
++ st1h6 st1h5 st1h4 st1h3 st1h2 st1h1 st1h0
++ st2l6 st2l5 st2l4 st2l3 st2l2 st2l1 st2l0
++ st2m6 st2m5 st2m4 st2m3 st2m2 st2m1 st2m0
++ st2h6 st2h5 st2h4 st2h3 st2h2 st2h1 st2h0
++ st3l6 st3l5 st3l4 st3l3 st3l2 st3l1 st3l0
++ st3m6 st3m5 st3m4 st3m3 st3m2 st3m1 st3m0
++ st3h6 st3h5 st3h4 st3h3 st3h2 st3h1 st3h0
++ cal_h cal_m cal_l vdd_rx vdd_rxck vdd_tq vdd_tc 0 rx_slice
 
 * decision flops of the logic
 Cq0l q0l 0 1f

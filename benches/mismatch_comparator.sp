@@ -23,8 +23,8 @@ Vclock clock_source 0 pulse(0 {vdd} 40p 12p 12p 400p 1.6n)
 Rclock clock_source clk 100
 Cw_clk clk 0 {1e-15*wscale}
 
-* comparator and latch
-Xcomparator inp inn clk outp outn vdd 0 strongarm_0
+* comparator at the trim's mid code, and latch
+Xcomparator inp inn clk vdd 0 0 0 0 0 0 outp outn vdd 0 strongarm_0
 Xlatch outp outn decision decision_b vdd 0 sr_latch_0
 Cw_inp inp 0 {1e-15*wscale}
 Cw_inn inn 0 {1e-15*wscale}

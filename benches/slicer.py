@@ -11,9 +11,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from akapam import ngspice  # noqa: E402
-from akapam.slicer import (decision_errors, decisions, nearest_tap, peak_deviation,  # noqa: E402
-                           switched_capacitance, tap_voltage)
-from akapam.waves import bit_pwl, read_wrdata  # noqa: E402
+from akapam.slicer import (aperture_figures, decision_errors, decisions, nearest_tap,  # noqa: E402
+                           nearest_zero, peak_deviation, sweep_decisions, switched_capacitance, tap_voltage,
+                           trim_figures, trim_trips)
+from akapam.waves import bit_pwl, pwl, read_wrdata  # noqa: E402
 
 PERIOD = 200e-12
 PHASES = 4
@@ -29,6 +30,33 @@ PAD_CAP = 150e-15
 # phase-0 edge has a whole window.
 DECISION_WINDOW = PERIOD / 2
 STOP = FIRST_EDGE + (PHASES - 1) * PHASE_STEP + (CYCLES - 1) * PERIOD + DECISION_WINDOW + 20e-12
+ROOT = Path(__file__).resolve().parent.parent
+
+# Trim runs sit at the eye centres of the corner's own levels, VDD (1/2 + n/12)
+EYE_CENTRES = {"l": 7 / 12, "m": 9 / 12, "h": 11 / 12}
+MID_CODE = 64
+TRIM_BITS = 7
+# Steps are largest at the high threshold, so it gets the whole table, judged on the first
+# decision from reset. Every threshold gets the ends and the middle judged after some cycles, as
+# the slicer runs in the receiver.
+FULL_TABLE = "h"
+SPOT_CODES = [0, MID_CODE, 127]
+SETTLE_CYCLES = 6
+# 4 sigma of a 24-fin pair: each device 15 mV / sqrt(24), the pair sqrt(2) times that
+REACH_NEEDED = 4 * 15e-3 * np.sqrt(2 / 24)
+LARGE = 0.1
+SMALL = OVERDRIVE
+MEMORY_LEVELS = [-LARGE, SMALL, LARGE, -SMALL, -LARGE, -SMALL, LARGE, SMALL]
+
+# Aperture sweep as in the model bench: each threshold's pad swings 20 mV about its tap behind
+# 20 ohm and crosses it once a UI, each crossing 0.5 ps later against its clock than the last
+UI = PHASE_STEP
+SWEEP_SWING = 20e-3
+SWEEP_STEP = 0.5e-12
+SWEEP_FIRST = -10e-12
+SWEEP_DECISIONS = 56
+SWEEP_WARMUP = 8
+SWEEP_BUDGET = 80e-12
 
 
 class BenchError(RuntimeError):
@@ -60,14 +88,21 @@ def deck(title, body, control):
                       ".control", "set num_threads=1", *control, "quit", ".endc", ".end", ""])
 
 
-def ladder(codes):
+def trim_bits(code):
+    """Trim nodes of one slicer, most significant first, as vdd or 0."""
+    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(TRIM_BITS - 1, -1, -1))
+
+
+def ladder(codes, pad):
     bits = [("vdd" if (codes[key] >> bit) & 1 else "0") for key in "hml" for bit in range(5, -1, -1)]
-    return ["Xladder " + " ".join(bits) + " vref_h vref_m vref_l vdd 0 reference_ladder"]
+    return ["Xladder " + " ".join(bits) + f" 0 0 0 {pad} vref_h vref_m vref_l vdd 0 reference_ladder"]
 
 
 def static_deck(codes, vdd):
     """Ladder outputs at the operating point, and slicer input capacitance at each threshold."""
-    body = ["", "* ladder with static codes", *ladder(codes), "", "* one slicer per threshold and clock state"]
+    body = ["", "* ladder with static codes, its calibration switches off to a pad at the middle threshold",
+            *ladder(codes, "pad_static"), f"Vpad_static pad_static 0 {THRESHOLDS['m']}", "",
+            "* one slicer per threshold and clock state"]
     control = ["op", "print " + " ".join(f"v(vref_{key})" for key in THRESHOLDS), "print all", "ac lin 1 1e9 1e9"]
     names = []
     for key, level in THRESHOLDS.items():
@@ -77,7 +112,8 @@ def static_deck(codes, vdd):
                 f"Vinp_{tag} inp_{tag} 0 dc {level} ac 1",
                 f"Vinn_{tag} inn_{tag} 0 dc {level}",
                 f"Vclk_{tag} clk_{tag} 0 dc {clock}",
-                f"Xslicer_{tag} inp_{tag} inn_{tag} clk_{tag} outp_{tag} outn_{tag} vdd 0 strongarm",
+                f"Xslicer_{tag} inp_{tag} inn_{tag} clk_{tag} {trim_bits(MID_CODE)} outp_{tag} outn_{tag} "
+                "vdd 0 strongarm",
                 f"Cw_outp_{tag} outp_{tag} 0 {{1e-15*wscale}}",
                 f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
             ]
@@ -127,7 +163,7 @@ def transient_deck(key, codes, thresholds, input_cap, vdd, start):
         f"Cpad_ideal pad_ideal 0 {{{PAD_CAP:.4e}+{slicers}e-15*wscale+{slicers * input_cap:.4e}}}",
         "",
         "* ladder with static codes, 1 fF of wire per slicer",
-        *ladder(codes),
+        *ladder(codes, "pad"),
     ]
     body += [f"Cw_vref_{name} vref_{name} 0 {{{PHASES}e-15*wscale}}" for name in THRESHOLDS]
     body += ["", "* slicers into sr_latches, q and qb with 1 fF of wire and 1 fF of next-stage gate"]
@@ -136,7 +172,8 @@ def transient_deck(key, codes, thresholds, input_cap, vdd, start):
             tag = f"{name}{phase}"
             clock = "clk_sense" if (name == key and phase == 0) else f"clk{phase}"
             body += [
-                f"Xslicer_{tag} pad vref_{name} {clock} outp_{tag} outn_{tag} vdd 0 strongarm",
+                f"Xslicer_{tag} pad vref_{name} {clock} {trim_bits(MID_CODE)} outp_{tag} outn_{tag} "
+                "vdd 0 strongarm",
                 f"Xlatch_{tag} outp_{tag} outn_{tag} q_{tag} qb_{tag} vdd 0 sr_latch",
                 f"Cw_outp_{tag} outp_{tag} 0 {{1e-15*wscale}}",
                 f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
@@ -146,15 +183,15 @@ def transient_deck(key, codes, thresholds, input_cap, vdd, start):
     # Without a start the operating point takes gmin stepping, a sixth of the run's Newton
     # iterations, because the select trees' unselected branches float. The nodesets hold the
     # static deck's ladder solution, the slicers in reset and every latch with q high, which is
-    # where gmin stepping ends.
+    # where gmin stepping ends. The tail nodes get none, since the x-node reset holds them.
     body += ["", "* operating point start"]
     body += [f".nodeset v({node})={value:.6g}" for node, value in sorted(start.items())]
     for name in THRESHOLDS:
         for phase in range(PHASES):
             tag = f"{name}{phase}"
             body += [
-                f".nodeset v(xslicer_{tag}.ap)={{vdd}} v(xslicer_{tag}.an)={{vdd}} v(xslicer_{tag}.xp)={{0.97*vdd}} "
-                f"v(xslicer_{tag}.xn)={{0.97*vdd}} v(xslicer_{tag}.tail)={{0.93*vdd}}",
+                f".nodeset v(xslicer_{tag}.ap)={{vdd}} v(xslicer_{tag}.an)={{vdd}} v(xslicer_{tag}.xp)={{vdd}} "
+                f"v(xslicer_{tag}.xn)={{vdd}}",
                 f".nodeset v(outp_{tag})=0 v(outn_{tag})=0 v(q_{tag})={{vdd}} v(qb_{tag})=0 "
                 f"v(xlatch_{tag}.qtop)={{vdd}} v(xlatch_{tag}.btop)={{vdd}}",
             ]
@@ -172,6 +209,129 @@ def transient_deck(key, codes, thresholds, input_cap, vdd, start):
     ]
     levels = [high if n % 2 == 0 else low for n in range(CYCLES)]
     return deck(f"slicer transient at threshold {key}", body, control), vectors, levels
+
+
+def aperture_deck(codes, thresholds, vdd):
+    """Twelve slicers at the mid code, each threshold's four on a pad that sweeps its crossing
+    across their clocks, with a free copy of each pad that carries no slicer."""
+    count = SWEEP_WARMUP + SWEEP_DECISIONS
+    # a clock's mid crossing comes half an edge after its source starts to rise
+    crossings = [FIRST_EDGE + EDGE / 2 + k * UI
+                 + (SWEEP_FIRST + (k - SWEEP_WARMUP) * SWEEP_STEP if k >= SWEEP_WARMUP else -15e-12)
+                 for k in range(count)]
+    stop = crossings[-1] + 2 * UI
+    body = ["", "* clocks behind 100 ohm, 1 fF of wire per slicer"]
+    for phase in range(PHASES):
+        delay = FIRST_EDGE + phase * PHASE_STEP
+        body += [
+            f"Vclock{phase} clock_source{phase} 0 pulse(0 {vdd} {delay:.4e} {EDGE:.4e} {EDGE:.4e} "
+            f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+            f"Rclock{phase} clock_source{phase} clk{phase} 100",
+            f"Cw_clk{phase} clk{phase} 0 {{{len(THRESHOLDS)}e-15*wscale}}",
+        ]
+    body += ["", "* ladder with static codes", *ladder(codes, "pad_m")]
+    body += [f"Cw_vref_{name} vref_{name} 0 {{{PHASES}e-15*wscale}}" for name in THRESHOLDS]
+    body += ["", "* pads behind the line's 40 ohm and the termination's 40 ohm in parallel"]
+    for name in THRESHOLDS:
+        centre = thresholds[name]
+        points = [(0.0, centre - SWEEP_SWING)]
+        for k, at in enumerate(crossings):
+            old, new = (centre - SWEEP_SWING, centre + SWEEP_SWING) if k % 2 == 0 else \
+                (centre + SWEEP_SWING, centre - SWEEP_SWING)
+            points += [(at - EDGE / 2, old), (at + EDGE / 2, new)]
+        body += [f"Vpad_{name} pad_{name}_source 0 {pwl(points)}",
+                 f"Rpad_{name} pad_{name}_source pad_{name} 20", f"Cpad_{name} pad_{name} 0 {PAD_CAP:.4e}",
+                 f"Cw_pad_{name} pad_{name} 0 {{{PHASES}e-15*wscale}}",
+                 f"Rfree_{name} pad_{name}_source free_{name} 20", f"Cfree_{name} free_{name} 0 {PAD_CAP:.4e}"]
+    body += ["", "* slicers into sr_latches"]
+    for name in THRESHOLDS:
+        for phase in range(PHASES):
+            tag = f"{name}{phase}"
+            body += [
+                f"Xslicer_{tag} pad_{name} vref_{name} clk{phase} {trim_bits(MID_CODE)} outp_{tag} outn_{tag} "
+                "vdd 0 strongarm",
+                f"Xlatch_{tag} outp_{tag} outn_{tag} q_{tag} qb_{tag} vdd 0 sr_latch",
+                f"Cw_outp_{tag} outp_{tag} 0 {{1e-15*wscale}}",
+                f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
+                f"Cw_q_{tag} q_{tag} 0 {{1e-15*wscale+1e-15}}",
+                f"Cw_qb_{tag} qb_{tag} 0 {{1e-15*wscale+1e-15}}",
+            ]
+    vectors = [f"v(clk{phase})" for phase in range(PHASES)]
+    vectors += [f"v({side}_{name}{phase})" for name in THRESHOLDS for phase in range(PHASES)
+                for side in ("outp", "outn")]
+    vectors += [f"v(free_{name})" for name in THRESHOLDS] + [f"v(vref_{name})" for name in THRESHOLDS]
+    # the lane deck's 2 ps step limit, so that the slicers decide as they do there
+    control = ["save " + " ".join(vectors), f"tran 1p {stop:.4e} 0 2p", "set wr_singlescale", "set wr_vecnames",
+               "wrdata aperture.txt " + " ".join(vectors)]
+    return deck("slicer aperture sweep at the three thresholds", body, control), vectors
+
+
+def aperture_rows(t, columns, vdd):
+    """Aperture, offset, resolution and slowest decision of each threshold's slicers."""
+    rows = {}
+    for name in THRESHOLDS:
+        threshold = float(np.mean(columns[f"v(vref_{name})"][t > FIRST_EDGE]))
+        found = []
+        for phase in range(PHASES):
+            found += sweep_decisions(t, columns[f"v(clk{phase})"], columns[f"v(outp_{name}{phase})"],
+                                     columns[f"v(outn_{name}{phase})"], columns[f"v(free_{name})"], threshold, vdd,
+                                     DECISION_WINDOW)
+        found = [d for d in found if d.clock > FIRST_EDGE + PERIOD]
+        if len(found) < SWEEP_DECISIONS - 4:
+            raise BenchError(f"aperture {name}: {len(found)} sweep decisions of {SWEEP_DECISIONS}")
+        rows[name] = aperture_figures(t, columns[f"v(free_{name})"], threshold, found, SWEEP_BUDGET)
+    return rows
+
+
+def trim_run(workdir, key, vdd, full):
+    """Trip points of one slicer at the corner's eye centre `key`: every code on the first
+    decision, or the spot codes after SETTLE_CYCLES."""
+    folder = workdir / f"trim_{key}_{'table' if full else 'spots'}"
+    folder.mkdir(parents=True, exist_ok=True)
+    threshold = EYE_CENTRES[key] * vdd
+    codes = range(2 ** TRIM_BITS) if full else SPOT_CODES
+    (folder / "slicer_trim_stimulus.sp").write_text(
+        f"* slicer_trim stimulus, written by benches/slicer.py\n.param threshold={threshold:.5f}\n"
+        f".csparam stride={1 if full else MID_CODE}\n.csparam cycles={0 if full else SETTLE_CYCLES}\n")
+    try:
+        log, cpu = ngspice.run_deck(ROOT / "benches" / "slicer_trim.sp", folder, "slicer_trim")
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error))
+    return threshold, list(codes), trim_trips(log, codes), cpu
+
+
+def memory_run(workdir, key, vdd, code, trip):
+    """Decisions 3 mV past the slicer's own trip point after large ones of either sign."""
+    folder = workdir / f"memory_{key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    threshold = EYE_CENTRES[key] * vdd
+    # the pad moves 40 ps after each clock falls and holds until the next one
+    points = [(0.0, threshold + trip + MEMORY_LEVELS[0])]
+    for cycle in range(1, len(MEMORY_LEVELS)):
+        change = 20e-12 + EDGE + 88e-12 + EDGE + 40e-12 + (cycle - 1) * PERIOD
+        points += [(change, threshold + trip + MEMORY_LEVELS[cycle - 1]),
+                   (change + EDGE, threshold + trip + MEMORY_LEVELS[cycle])]
+    source = "pwl(" + " ".join(f"{time:.4e} {level:.6f}" for time, level in points) + ")"
+    bits = [f"Vt{bit} t{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(TRIM_BITS)]
+    (folder / "slicer_memory_stimulus.sp").write_text("\n".join([
+        "* slicer_memory stimulus, written by benches/slicer.py",
+        f".param threshold={threshold:.5f}", f"* trim code {code}", *bits,
+        f"Vpad pad_source 0 {source}", ""]))
+    try:
+        _, cpu = ngspice.run_deck(ROOT / "benches" / "slicer_memory.sp", folder, "slicer_memory")
+        t, columns = read_wrdata(folder / "slicer_memory.txt", ["v(clk)", "v(outp)", "v(outn)", "v(pad)"])
+    except (ngspice.SimulationError, OSError, ValueError) as error:
+        raise BenchError(f"memory run {key}: {error}")
+    result = decisions(t, columns["v(clk)"], columns["v(outp)"], columns["v(outn)"], vdd / 2, PERIOD)
+    if len(result) != len(MEMORY_LEVELS):
+        raise BenchError(f"memory run {key}: {len(result)} decisions, {len(MEMORY_LEVELS)} expected")
+    cases = []
+    for cycle in range(1, len(MEMORY_LEVELS)):
+        level, before = MEMORY_LEVELS[cycle], MEMORY_LEVELS[cycle - 1]
+        _, sign, delay = result[cycle]
+        cases.append({"opposite": np.sign(level) != np.sign(before), "small": abs(level) == SMALL,
+                      "right": sign == np.sign(level), "delay": delay})
+    return cases, cpu
 
 
 def measure_run(key, t, columns, levels, vdd):
@@ -245,6 +405,45 @@ def main():
             figures = runs[key]
             print(f"run {key}: resolve {figures['resolve'] * 1e12:.2f} ps, {figures['wrong']} wrong, "
                   f"pad kick {figures['pad_kick'] * 1e3:.2f} mV, vref kick {figures['vref_kick'] * 1e3:.3f} mV")
+
+        text, vectors = aperture_deck(codes, thresholds, vdd)
+        run(workdir, "aperture", text)
+        t, columns = read_wrdata(workdir / "aperture.txt", vectors)
+        apertures = aperture_rows(t, columns, vdd)
+        for key, row in apertures.items():
+            print(f"aperture {key}: {row['aperture'] * 1e12:.2f} ps after the clock's mid crossing, offset "
+                  f"{row['offset'] * 1e3:+.2f} mV, resolution under {row['resolution'] * 1e3:.2f} mV, slowest "
+                  f"decision {row['slowest'] * 1e12:.1f} ps, {row['wrong']} wrong and {row['slow']} slow")
+
+        # trim reach after some cycles at every eye centre, the whole table at the high one, then
+        # 3 mV decisions at the code nearest zero offset
+        reach, steps, monotonic, memory, cpu = {}, [], [], {}, 0.0
+        for key in THRESHOLDS:
+            level, trim_codes, trips, seconds = trim_run(workdir, key, vdd, full=False)
+            cpu += seconds
+            reach[key] = (trips[0], -trips[-1])
+            print(f"trim {key} at {level:.4f} V after {SETTLE_CYCLES} cycles: offsets from {-trips[0] * 1e3:+.2f} to "
+                  f"{-trips[-1] * 1e3:+.2f} mV covered, mid code trips at {trips[1] * 1e3:+.3f} mV, {seconds:.0f} CPU s")
+            code, trip = MID_CODE, trips[1]
+            if key == FULL_TABLE:
+                _, _, table, seconds = trim_run(workdir, key, vdd, full=True)
+                cpu += seconds
+                figures = trim_figures(table)
+                steps += [figures["step_min"], figures["step_max"]]
+                monotonic.append(figures["monotonic"])
+                print(f"trim {key} first decision: offsets from {-table[0] * 1e3:+.2f} to {-table[-1] * 1e3:+.2f} mV, "
+                      f"steps {figures['step_min'] * 1e3:.3f} to {figures['step_max'] * 1e3:.3f} mV "
+                      f"(largest from code {figures['worst_step_code']}), "
+                      f"{'monotonic' if figures['monotonic'] else 'NOT monotonic'}, {seconds:.0f} CPU s")
+                print(f"trim {key} table mV: " + " ".join(f"{value * 1e3:.3f}" for value in table))
+                code, trip = nearest_zero(table)
+            cases, seconds = memory_run(workdir, key, vdd, code, trip)
+            cpu += seconds
+            memory[key] = cases
+            for case in cases:
+                print(f"memory {key} at code {code}: {'3 mV' if case['small'] else '100 mV'} after "
+                      f"{'opposite' if case['opposite'] else 'same'} sign: "
+                      f"{'right' if case['right'] else 'WRONG'}, {case['delay'] * 1e12:.2f} ps")
     except (BenchError, ValueError, OSError) as error:
         sys.exit(f"slicer: {error}")
 
@@ -257,6 +456,21 @@ def main():
     print(f"vref_kick_mv = {max(figures['vref_kick'] for figures in runs.values()) * 1e3:.4f}")
     print(f"clk_cap_ff = {max(figures['clk_cap'] for figures in runs.values()) * 1e15:.3f}")
     print(f"inp_cap_ff = {max(capacitance.values()) * 1e15:.3f}")
+    for key, row in apertures.items():
+        print(f"aperture_{key}_ps = {row['aperture'] * 1e12:.3f}")
+        print(f"resolution_{key}_mv = {row['resolution'] * 1e3:.3f}")
+    print(f"trim_reach_mv = {min(min(sides) for sides in reach.values()) * 1e3:.3f}")
+    print(f"trim_reach_needed_mv = {REACH_NEEDED * 1e3:.3f}")
+    print(f"trim_step_max_mv = {max(steps) * 1e3:.3f}")
+    print(f"trim_step_min_mv = {min(steps) * 1e3:.3f}")
+    print(f"trim_monotonic = {int(all(monotonic))}")
+    small = [case for cases in memory.values() for case in cases if case["small"]]
+    after_opposite = [case["delay"] for case in small if case["opposite"]]
+    after_same = [case["delay"] for case in small if not case["opposite"]]
+    print(f"memory_wrong_decisions = {sum(not case['right'] for cases in memory.values() for case in cases)}")
+    print(f"memory_resolve_opposite_ps = {max(after_opposite) * 1e12:.2f}")
+    print(f"memory_resolve_same_ps = {max(after_same) * 1e12:.2f}")
+    print(f"trim_and_memory_cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

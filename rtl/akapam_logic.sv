@@ -29,6 +29,13 @@ module akapam_logic (
     output logic [6:0]        strobe_code,
     output logic [17:0]       threshold_code,
 
+    // slicer trims, slicer s = 3 * phase + threshold (0 low, 1 middle, 2 high) at [s*7 +: 7],
+    // their decisions while calibrating, and the calibration switches of the three thresholds
+    output logic [12*7-1:0]   slicer_trim,
+    input  logic [11:0]       slicer_decision,
+    output logic [2:0]        slicer_calibrate,
+    output logic              termination_enable,
+
     // detector
     output logic [8:0]        detector_select,
     output logic [9:0]        dac_code,
@@ -76,6 +83,14 @@ module akapam_logic (
     logic [255:0] symbols_msb;
     logic [255:0] symbols_lsb;
     logic         load;
+    logic         slicer_start;
+    logic         slicer_busy;
+    logic         slicer_done;
+    logic [11:0]  slicer_range_error;
+    logic         slicer_trim_write;
+    logic [3:0]   slicer_trim_index;
+    logic [6:0]   slicer_trim_value;
+    logic [83:0]  slicer_trim_setting;
 
     // clock and resets
     akapam_reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
@@ -96,10 +111,23 @@ module akapam_logic (
         .trim_outside(trim_outside), .pin_errors(pin_errors), .error_count(error_count),
         .bits_checked(bits_checked), .cycles(cycles),
         .code_write(code_write), .code_pin(code_pin), .code_values(code_values),
-        .trim_write(trim_write), .trim_value(trim_value)
+        .trim_write(trim_write), .trim_value(trim_value),
+        .slicer_start(slicer_start), .slicer_trim(slicer_trim_setting),
+        .slicer_busy(slicer_busy), .slicer_done(slicer_done), .slicer_range_error(slicer_range_error),
+        .slicer_trim_write(slicer_trim_write), .slicer_trim_index(slicer_trim_index),
+        .slicer_trim_value(slicer_trim_value)
     );
 
     assign delay_trim = trim;
+
+    // receiver slicer offsets
+    akapam_slicer_calibration slicer_calibration (
+        .clk(clk), .rst_n(rst_logic_n),
+        .start(slicer_start), .busy(slicer_busy), .done(slicer_done), .range_error(slicer_range_error),
+        .decision(slicer_decision), .calibrate(slicer_calibrate), .termination_enable(termination_enable),
+        .trim_write(slicer_trim_write), .trim_slicer(slicer_trim_index), .trim_value(slicer_trim_value),
+        .trim(slicer_trim_setting), .slicer_trim(slicer_trim)
+    );
 
     // correction
     akapam_correction correction (

@@ -24,6 +24,8 @@ module akapam_registers (
     output logic [23:0]  timeout,
     output logic [215:0] codes,
     output logic [39:0]  patterns,
+    output logic         slicer_start,
+    output logic [83:0]  slicer_trim,
 
     input  logic         busy,
     input  logic         done,
@@ -34,13 +36,19 @@ module akapam_registers (
     input  logic [31:0]  error_count,
     input  logic [31:0]  bits_checked,
     input  logic [31:0]  cycles,
+    input  logic         slicer_busy,
+    input  logic         slicer_done,
+    input  logic [11:0]  slicer_range_error,
 
     // correction side
     input  logic         code_write,
     input  logic [3:0]   code_pin,
     input  logic [23:0]  code_values,
     input  logic         trim_write,
-    input  logic [1:0]   trim_value
+    input  logic [1:0]   trim_value,
+    input  logic         slicer_trim_write,
+    input  logic [3:0]   slicer_trim_index,
+    input  logic [6:0]   slicer_trim_value
 );
 
     localparam logic [11:0] ADDR_CTRL          = 12'h000;
@@ -58,6 +66,8 @@ module akapam_registers (
     localparam logic [11:0] ADDR_PATTERN_LAST  = 12'h05C;
     localparam logic [11:0] ADDR_CODE_FIRST    = 12'h100;
     localparam logic [11:0] ADDR_CODE_LAST     = 12'h18C;
+    localparam logic [11:0] ADDR_SLICER_FIRST  = 12'h200;
+    localparam logic [11:0] ADDR_SLICER_LAST   = 12'h22C;
 
     localparam logic [23:0] TIMEOUT_RESET = 24'd16384;
 
@@ -75,6 +85,9 @@ module akapam_registers (
     logic [31:0] read_value;
     logic [31:0] threshold_word;
     logic [5:0]  code_read;
+    logic [6:0]  slicer_array [12];
+    logic        slicer_address;
+    logic [3:0]  slicer_index;
 
     assign write_access = psel && penable && pwrite;
     assign setup_phase  = psel && !penable;
@@ -82,6 +95,8 @@ module akapam_registers (
     assign code_index   = 6'(paddr[7:2]);
     assign pattern_address = paddr >= ADDR_PATTERN_FIRST && paddr <= ADDR_PATTERN_LAST && paddr[1:0] == 2'b00;
     assign pattern_index   = paddr[4:2];
+    assign slicer_address = paddr >= ADDR_SLICER_FIRST && paddr <= ADDR_SLICER_LAST && paddr[1:0] == 2'b00;
+    assign slicer_index   = 4'(paddr[5:2]);
 
     assign threshold_word = {10'd0, thresholds[17:12], 2'd0, thresholds[11:6], 2'd0, thresholds[5:0]};
     assign code_read      = code_array[code_index];
@@ -96,10 +111,12 @@ module akapam_registers (
             read_value = {26'd0, code_read};
         end else if (pattern_address) begin
             read_value = pattern_word;
+        end else if (slicer_address) begin
+            read_value = {24'd0, slicer_range_error[slicer_index], slicer_array[slicer_index]};
         end else begin
             case (paddr)
                 ADDR_CTRL:         read_value = {27'd0, skip_trim, 1'b0, checker_enable, prbs_enable, 1'b0};
-                ADDR_STATUS:       read_value = {27'd0, trim_outside, trim_failed, locked, done, busy};
+                ADDR_STATUS:       read_value = {26'd0, slicer_done, trim_outside, trim_failed, locked, done, busy};
                 ADDR_PIN_ERRORS:   read_value = {5'd0, pin_errors};
                 ADDR_TRIM:         read_value = {30'd0, trim};
                 ADDR_DEEMPHASIS:   read_value = {8'd0, deemphasis};
@@ -131,6 +148,7 @@ module akapam_registers (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start           <= 1'b0;
+            slicer_start    <= 1'b0;
             prbs_enable     <= 1'b0;
             checker_enable  <= 1'b0;
             checker_realign <= 1'b0;
@@ -141,6 +159,7 @@ module akapam_registers (
             timeout         <= TIMEOUT_RESET;
         end else begin
             start           <= 1'b0;
+            slicer_start    <= 1'b0;
             checker_realign <= 1'b0;
             if (write_access) begin
                 case (paddr)
@@ -150,6 +169,7 @@ module akapam_registers (
                         checker_enable  <= pwdata[2];
                         checker_realign <= pwdata[3];
                         skip_trim       <= pwdata[4];
+                        slicer_start    <= pwdata[5] && !slicer_busy;
                     end
                     ADDR_DEEMPHASIS: deemphasis <= pwdata[23:0];
                     ADDR_STROBE:     strobe     <= pwdata[6:0];
@@ -196,8 +216,23 @@ module akapam_registers (
         end
     end
 
+    // slicer trims, owned by the receiver calibration while it runs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int index = 0; index < 12; index++) slicer_array[index] <= 7'd64;
+        end else if (slicer_trim_write) begin
+            slicer_array[slicer_trim_index] <= slicer_trim_value;
+        end else if (write_access && slicer_address && !slicer_busy) begin
+            slicer_array[slicer_index] <= pwdata[6:0];
+        end
+    end
+
     always_comb begin
         for (int index = 0; index < 8; index++) patterns[index * 5 +: 5] = pattern_array[index];
+    end
+
+    always_comb begin
+        for (int index = 0; index < 12; index++) slicer_trim[index * 7 +: 7] = slicer_array[index];
     end
 
 endmodule

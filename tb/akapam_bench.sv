@@ -13,6 +13,7 @@ module akapam_bench;
     logic [31:0] pwdata;
     logic        compare_result;
     logic [15:0] rx_msb, rx_lsb;
+    logic [11:0] slicer_decision;
 
     logic [31:0]  prdata;
     logic         pready, pslverr;
@@ -27,6 +28,9 @@ module akapam_bench;
     logic [9:0]   dac_code;
     logic         compare_strobe;
     logic         busy, done;
+    logic [83:0]  slicer_trim;
+    logic [2:0]   slicer_calibrate;
+    logic         termination_enable;
 
     akapam_logic dut (.*);
 

@@ -30,16 +30,21 @@ TIMEOUT = 0x024
 CYCLES = 0x028
 PATTERN_BASE = 0x040
 CODE_BASE = 0x100
+SLICER_TRIM_BASE = 0x200
 
 START = 1 << 0
 PRBS = 1 << 1
 CHECKER = 1 << 2
 REALIGN = 1 << 3
+CALIBRATE_SLICERS = 1 << 5
+SLICER_COUNT = 12
+SLICER_BITS = 7
 
 # STATUS
 LOCKED = 1 << 2
 TRIM_FAILED = 1 << 3
 TRIM_OUTSIDE = 1 << 4
+SLICERS_DONE = 1 << 5
 
 # PATTERN modes
 FIXED_SYMBOL, PRBS_MODE, PAD_CLOCK_1100, PAD_CLOCK_0110, CLOCK_1010, STAIRCASE = range(6)
@@ -224,6 +229,67 @@ class Detector:
             self.unknown_inputs += 1
             return 0
         return self.comparator.decide(self.average(), int(code))
+
+
+class SlicerPlant:
+    """Answers the twelve slicers' decisions while the calibration switch of their threshold is on.
+
+    Slicer s sits on threshold s mod 3. Off calibration a slicer sees data, here a steady 0. It
+    also counts the cycles in which the calibration breaks its own rules: a switch on while the
+    termination is on, or two thresholds joined to the pad at once.
+    """
+
+    def __init__(self, dut, plant: Plant, seed: int = 1):
+        self.dut = dut
+        self.slicers = plant.slicers(seed)
+        self.decisions = 0
+        self.termination_on = 0
+        self.joined = 0
+        self.unknown_inputs = 0
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clk)
+            calibrate, trims, termination = dut.slicer_calibrate.value, dut.slicer_trim.value, dut.termination_enable.value
+            if not (calibrate.is_resolvable and trims.is_resolvable and termination.is_resolvable):
+                self.unknown_inputs += 1
+                dut.slicer_decision.value = 0
+                continue
+            calibrate, trims = int(calibrate), int(trims)
+            if calibrate and int(termination):
+                self.termination_on += 1
+            if calibrate & (calibrate - 1):
+                self.joined += 1
+            word = 0
+            for slicer in range(SLICER_COUNT):
+                if calibrate >> (slicer % 3) & 1:
+                    code = bits(trims, slicer * SLICER_BITS, SLICER_BITS)
+                    word |= self.slicers.decide(slicer, code) << slicer
+                    self.decisions += 1
+            dut.slicer_decision.value = word
+
+
+async def calibrate_slicers(dut, apb: Apb, cap_cycles: int = 20_000) -> dict:
+    """Start the receiver calibration, wait for it within cap_cycles, and read back its outcome."""
+    await apb.write(CTRL, CALIBRATE_SLICERS)
+    await wait_cycles(dut, 4)
+    began = int(dut.termination_enable.value) == 0 and not await apb.read(STATUS) & SLICERS_DONE
+    waited = 0
+    status = await apb.read(STATUS)
+    while not status & SLICERS_DONE and waited < cap_cycles:
+        await wait_cycles(dut, 256)
+        waited += 256
+        status = await apb.read(STATUS)
+    words = [await apb.read(SLICER_TRIM_BASE + 4 * s) for s in range(SLICER_COUNT)]
+    return {
+        "began": began,
+        "done": bool(status & SLICERS_DONE),
+        "range_errors": [s for s in range(SLICER_COUNT) if words[s] >> SLICER_BITS & 1],
+        "codes": [bits(word, 0, SLICER_BITS) for word in words],
+        "port_codes": [bits(dut.slicer_trim.value, s * SLICER_BITS, SLICER_BITS) for s in range(SLICER_COUNT)],
+        "cycles": waited,
+    }
 
 
 class Receiver:
@@ -466,7 +532,8 @@ class CodeWatch:
 
 async def start(dut):
     """Idle inputs and a reset; the clocks run in tb/akapam_bench.sv."""
-    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_clk", "rx_msb", "rx_lsb"):
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "compare_result", "rx_clk", "rx_msb", "rx_lsb",
+                 "slicer_decision"):
         getattr(dut, name).value = 0
     await reset(dut)
 

@@ -5,7 +5,7 @@ module reset_test;
 
     localparam int WORD_HALF_PS = 400;
     localparam int RX_DELAY_PS  = 330;
-    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 9 + 10 + 1 + 2;
+    localparam int OUTPUT_BITS  = 32 + 2 + 2 * 128 + 4 + 216 + 2 + 24 + 7 + 18 + 9 + 10 + 1 + 2 + 84 + 3 + 1;
 
     logic        clk_word = 1'b0;
     logic        rx_clk = 1'b0;
@@ -15,6 +15,7 @@ module reset_test;
     logic [31:0] pwdata;
     logic        compare_result;
     logic [15:0] rx_msb, rx_lsb;
+    logic [11:0] slicer_decision;
 
     logic [31:0]      prdata;
     logic             pready, pslverr;
@@ -29,6 +30,9 @@ module reset_test;
     logic [9:0]       dac_code;
     logic             compare_strobe;
     logic             busy, done;
+    logic [83:0]      slicer_trim;
+    logic [2:0]       slicer_calibrate;
+    logic             termination_enable;
 
     logic [OUTPUT_BITS-1:0] outputs;
     int unsigned seed = 7;
@@ -38,7 +42,7 @@ module reset_test;
 
     assign outputs = {prdata, pready, pslverr, word_msb, word_lsb, ck_pattern, delay_code, delay_trim,
                       deemphasis, strobe_code, threshold_code, detector_select, dac_code, compare_strobe,
-                      busy, done};
+                      busy, done, slicer_trim, slicer_calibrate, termination_enable};
 
     // the receive word clock at the word rate, at an arbitrary phase
     always #(WORD_HALF_PS) clk_word = ~clk_word;
@@ -52,7 +56,7 @@ module reset_test;
     endfunction
 
     task automatic unknown_inputs();
-        {psel, penable, pwrite, paddr, pwdata, compare_result, rx_msb, rx_lsb} = 'x;
+        {psel, penable, pwrite, paddr, pwdata, compare_result, rx_msb, rx_lsb, slicer_decision} = 'x;
     endtask
 
     // bus idle, everything else random
@@ -65,6 +69,7 @@ module reset_test;
         compare_result = $urandom(seed) % 2;
         rx_msb = $urandom(seed);
         rx_lsb = $urandom(seed);
+        slicer_decision = $urandom(seed);
     endtask
 
     task automatic check(string when);

@@ -26,7 +26,7 @@ CASES = ["nominal_tt", "nominal_ss", "nominal_ff", "beyond_range", "stuck_low", 
          "receive_half_word_late", "receive_clock_moving", "checker_dead_receiver", "checker_prbs_off",
          "trim_bad_conversion", "trim_outside_window", "pattern_register", "registers_and_reset",
          "training_tt", "training_ss", "training_ff", "training_divider_shifted", "training_eye_at_code_0",
-         "training_range_error"]
+         "training_range_error", "slicer_trim"]
 NOMINAL = ["nominal_tt", "nominal_ss", "nominal_ff"]
 TRAINING = [case for case in CASES if case.startswith("training_")]
 

@@ -14,7 +14,7 @@ from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, C
                          CYCLES, DEEMPHASIS, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110, PAD_CLOCK_1100,
                          PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, STAIRCASE, START, STATUS, STROBE,
                          THRESHOLDS, TIMEOUT, TRIM, TRIM_FAILED, TRIM_OUTSIDE, WORD_PS, Apb, Checks, CodeWatch,
-                         Detector, EyeReceiver, Receiver, StrobeEye, bits, correct, port_codes, reset, residuals, start,
+                         Detector, EyeReceiver, Receiver, SlicerPlant, StrobeEye, bits, calibrate_slicers, correct, port_codes, reset, residuals, start,
                          wait_cycles, word_pattern)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -715,3 +715,55 @@ async def training_range_error(dut):
     # QB 40 ps late needs 32 ps against Q, more than the line's 25.6 ps, as in beyond_range
     plant = changed_plant("tt", "dq5", clock_error_ps=[0.0, 8.0, 8.0, 40.0])
     await training(dut, "training_range_error", "tt", plant=plant, pin_errors=(("dq5", "range"),))
+# 4 sigma of a 24-fin pair, whose devices are 15 mV / sqrt(24) each
+FOUR_SIGMA_MV = 4 * 15 * (2 / 24) ** 0.5
+
+
+def slicer_plant(offsets_mv: list[float], noise_mv: float) -> Plant:
+    data = copy.deepcopy(plant_data("tt"))
+    table = json.loads((CASES / "slicer_trim_tt.json").read_text())
+    data["slicers"] = {"offset_mv": offsets_mv, "trim_mv": table["trim_mv"], "noise_mv": noise_mv}
+    data["generator"] += "; slicer offsets set by tb/test_logic.py, trim table from " + table["generator"]
+    return Plant(data)
+
+
+@cocotb.test(**CASE_TIME)
+async def slicer_trim(dut):
+    # Slicer 0 at +4 sigma, 4 at -4 sigma, 8 far beyond the trim's reach and the rest spread
+    # within 2 sigma. Every slicer in reach must end within half a step plus the noise.
+    checks = Checks("slicer_trim")
+    noise_mv = 0.4
+    spread = [0.0, 3.1, -5.2, 7.9, 0.0, -1.4, 2.6, -8.3, 0.0, 4.4, -3.0, 6.1]
+    offsets = list(spread)
+    offsets[0], offsets[4] = FOUR_SIGMA_MV, -FOUR_SIGMA_MV
+    plant = slicer_plant(offsets, noise_mv)
+    slicers = plant.slicers()
+    low, high = slicers.reach_mv()
+    offsets[8] = high + 10.0
+    plant = slicer_plant(offsets, noise_mv)
+    slicers = plant.slicers()
+
+    await start(dut)
+    apb = Apb(dut)
+    answer = SlicerPlant(dut, plant, seed=5)
+    cocotb.start_soon(answer.run())
+    outcome = await calibrate_slicers(dut, apb)
+    residual = [slicers.residual_mv(s, code) for s, code in enumerate(outcome["codes"])]
+    allowed = [slicers.step_mv(code) / 2 + noise_mv for code in outcome["codes"]]
+    checks.record.update({"outcome": outcome, "offsets_mv": offsets, "residual_mv": residual,
+                          "allowed_mv": allowed, "reach_mv": [low, high]})
+
+    checks.expect(outcome["began"] and outcome["done"], f"calibration began {outcome['began']}, done {outcome['done']}")
+    checks.expect(outcome["codes"] == outcome["port_codes"], "register codes differ from the slicer ports")
+    checks.expect(outcome["range_errors"] == [8], f"range errors on slicers {outcome['range_errors']}, only 8 expected")
+    checks.expect(outcome["codes"][8] == 0, f"slicer 8 beyond reach ended at code {outcome['codes'][8]}, not 0")
+    for slicer in range(12):
+        if slicer == 8:
+            continue
+        checks.expect(abs(residual[slicer]) <= allowed[slicer],
+                      f"slicer {slicer} left {residual[slicer]:+.3f} mV at code {outcome['codes'][slicer]}, "
+                      f"{allowed[slicer]:.3f} mV allowed")
+    checks.expect(answer.termination_on == 0, f"termination on for {answer.termination_on} calibrating cycles")
+    checks.expect(answer.joined == 0, f"two thresholds on the pad for {answer.joined} cycles")
+    checks.expect(answer.unknown_inputs == 0, f"{answer.unknown_inputs} cycles with unknown trims or switches")
+    checks.finish()

@@ -18,7 +18,8 @@ def result(skews=None, duties=None, pin_errors=0, cycles=62_500):
             "residuals": residuals}
 
 
-PICKS = {"strobe": 70, "thresholds": [12, 32, 52], "deemphasis": 3, "aggressor_offset_ps": 21.5}
+PICKS = {"strobe": 70, "thresholds": [12, 32, 52], "deemphasis": 3, "aggressor_offset_ps": 21.5,
+         "slicer_trim": [63, 64, 65] * 4}
 
 
 # Logic figures
@@ -76,9 +77,11 @@ def test_codes_file_takes_dq0_and_the_clock_lane(tmp_path):
     assert codes.ck == (50, 33, 29, 11)
     assert (codes.trim, codes.strobe, codes.thresholds, codes.deemphasis) == (2, 70, (12, 32, 52), 3)
     assert codes.aggressor_offset == pytest.approx(21.5e-12)
+    assert codes.slicer_trim == (63, 64, 65) * 4
 
 
 @pytest.mark.parametrize("change", [
+    lambda r, p: p.pop("slicer_trim"), lambda r, p: p.update(slicer_trim=[64] * 11 + [128]),
     lambda r, p: r["codes"].pop(), lambda r, p: r["codes"][0].append(3), lambda r, p: r["codes"][8].__setitem__(0, 64),
     lambda r, p: r.update(trim=4), lambda r, p: r.pop("codes"), lambda r, p: p.pop("strobe"),
     lambda r, p: p.update(thresholds=[12, 32]), lambda r, p: p.update(aggressor_offset_ps=50.0),

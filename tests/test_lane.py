@@ -190,7 +190,7 @@ def test_corrected_codes_move_by_minus_error_over_step():
 
 
 CODES = {"dq": [49, 31, 31, 13], "ck": [50, 30, 32, 12], "trim": 2, "strobe": 68, "thresholds": [11, 32, 53],
-         "deemphasis": 2, "aggressor_offset_ps": 12.5}
+         "deemphasis": 2, "aggressor_offset_ps": 12.5, "slicer_trim": [64, 63, 65, 64, 62, 66, 64, 64, 61, 67, 64, 0]}
 
 
 def write(tmp_path, body):
@@ -205,9 +205,11 @@ def test_codes_file_gives_every_setting(tmp_path):
     assert codes.ck == (50, 30, 32, 12)
     assert (codes.trim, codes.strobe, codes.thresholds, codes.deemphasis) == (2, 68, (11, 32, 53), 2)
     assert codes.aggressor_offset == pytest.approx(12.5 * PS)
+    assert codes.slicer_trim == (64, 63, 65, 64, 62, 66, 64, 64, 61, 67, 64, 0)
 
 
 @pytest.mark.parametrize("change", [
+    {"slicer_trim": [64] * 11}, {"slicer_trim": [64] * 11 + [128]}, {"slicer_trim": [64] * 11 + [-1]},
     {"dq": [49, 31, 31]}, {"ck": [64, 31, 31, 13]}, {"trim": 4}, {"strobe": -1}, {"thresholds": [11, 32, 64]},
     {"deemphasis": True}, {"strobe": 68.0}, {"aggressor_offset_ps": 50.0}, {"aggressor_offset_ps": "0"},
     {"extra": 1},
@@ -293,6 +295,25 @@ def test_registers_carry_their_codes():
     # clock pattern 1010 puts slot 0 high
     assert {"ckp0", "ckp2"} <= high and not {"ckp1", "ckp3"} & high
     assert "term_en" in high
+
+
+def test_slicer_trims_sit_at_their_codes_and_calibration_is_off():
+    trims = (64,) * 11 + (5,)
+    text, _ = stimulus_for(codes=Codes(slicer_trim=trims))
+    high = {name for name in re.findall(r"^V(\S+) \S+ 0 PWL\(0 0 5e-11 0\.7\)$", text, re.MULTILINE)}
+    low = {name for name in re.findall(r"^V(\S+) \S+ 0 0$", text, re.MULTILINE)}
+
+    # slicer 0l at 64 (1000000), the last slicer 3h at 5 (0000101)
+    assert "st0l6" in high and {f"st0l{bit}" for bit in range(6)} <= low
+    assert {"st3h2", "st3h0"} <= high and {"st3h6", "st3h5", "st3h4", "st3h3", "st3h1"} <= low
+    assert {"cal_l", "cal_m", "cal_h"} <= low
+
+
+def test_slicer_trims_are_checked():
+    with pytest.raises(ValueError, match="slicer trims"):
+        Codes(slicer_trim=(64,) * 11).check()
+    with pytest.raises(ValueError, match="slicer trims"):
+        Codes(slicer_trim=(64,) * 11 + (128,)).check()
 
 
 def test_deemphasis_is_written_after_the_pad_clocks():

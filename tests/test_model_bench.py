@@ -247,7 +247,7 @@ def test_slicer_figures_without_their_runs_fail(tmp_path, monkeypatch):
 
 def test_aperture_stimulus_sweeps_every_threshold_pad(tmp_path, monkeypatch):
     model_bench, corner = env_corner(tmp_path, monkeypatch)
-    text = model_bench.aperture_stimulus(corner, [20, 34, 48])
+    text = model_bench.aperture_stimulus(corner, [20, 34, 48], [63, 64, 66])
     for name in ("pad_l_src", "pad_m_src", "pad_h_src", "ci_src", "cqb_src", "l5", "h0"):
         assert re.search(rf"\b{name}\b", text), name
     assert ".ic v(vrefm)=0.5359" in text
@@ -255,6 +255,26 @@ def test_aperture_stimulus_sweeps_every_threshold_pad(tmp_path, monkeypatch):
     driven_nets = driven(text)
     for net in ("h5", "m0", "l3"):
         assert net in driven_nets and re.search(rf"\b{net}\b", deck)
+    # every slicer's trim nets are driven, low 63 (0111111), middle 64 (1000000), high 66 (1000010)
+    trims = [nets[3:10] for nets in deck_nets("aperture.sp", "Xsa") if nets[0].startswith("pad_")]
+    assert len(trims) == 12 and not {net for nets in trims for net in nets} - driven_nets
+    finals = {words[1]: words[-1] for words in (line.split() for line in text.splitlines()) if len(words) > 3}
+    on, off = f"{corner.vdd:.4g})", "0)"
+    levels = {"st2l6": off, "st2l0": on, "st1m6": on, "st1m0": off, "st3h6": on, "st3h1": on, "st3h0": off}
+    for net, level in levels.items():
+        assert finals[net] == level, net
+
+
+def test_trim_codes_follow_the_search_on_the_spot_trips():
+    model_bench = bench()
+    # trips of +30, -0.2 and -30 mV at codes 0, 64 and 127: code 64 leaves +0.2 mV, 63 about -0.27
+    codes, tables = model_bench.trim_codes([[0.030, -0.0002, -0.030], [0.030, 0.0002, -0.030],
+                                            [0.020, 0.0050, -0.010]])
+    assert codes[0] == 63 and codes[1] == 64
+    assert tables[2][codes[2]] == pytest.approx(0.0, abs=0.25)
+    assert codes[2] > 64
+    with pytest.raises(SystemExit, match="reach"):
+        model_bench.trim_codes([[-0.010, -0.020, -0.030]])
 def levels_table():
     levels = np.zeros((8, 4, 2, 2))
     for up in range(4):

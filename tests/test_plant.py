@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from akapam.plant import (Comparator, Plant, clock_duty_error_pct, dq_duty_error_pct, dq_skew_ps, knob_steps,
+from akapam.plant import (Comparator, Plant, Slicers, clock_duty_error_pct, dq_duty_error_pct, dq_skew_ps,
+                          knob_steps,
                           pad_average, pattern_symbols, slot_voltages)
 from akapam.prbs import pam4_symbols, prbs15
 
@@ -244,3 +245,74 @@ def test_bad_codes_symbols_and_patterns_raise():
         plant.average(0, "1100", [0] * 4, 0, deemphasis=8)
     with pytest.raises(ValueError):
         plant.pin("dq8")
+
+
+# Slicers during calibration
+
+TABLE = [0.6 * (code - 63.5) for code in range(128)]
+
+
+def test_slicer_decides_on_offset_plus_trim():
+    slicers = Slicers([3.0] + [0.0] * 11, TABLE, 0.0)
+    # code 58 gives -3.3 mV, code 59 -2.7 mV: the toggle lies between them
+    assert slicers.decide(0, 58) == 0
+    assert slicers.decide(0, 59) == 1
+    assert slicers.residual_mv(0, 59) == pytest.approx(0.3)
+    # the same codes on a slicer with the opposite offset
+    assert slicers.decide(1, 64) == 1
+    assert slicers.decide(1, 63) == 0
+
+
+def test_slicer_noise_is_seeded_and_of_its_size():
+    one = Slicers([0.0] * 12, TABLE, 1.0, seed=3)
+    two = Slicers([0.0] * 12, TABLE, 1.0, seed=3)
+    first = [one.decide(0, 64) for _ in range(2000)]
+    assert first == [two.decide(0, 64) for _ in range(2000)]
+    # at +0.3 mV with 1 mV rms noise, about 62 % of the decisions are 1, against 100 % without noise
+    assert 0.57 < np.mean(first) < 0.67
+
+
+def test_slicer_step_takes_the_larger_neighbour_in_both_orders():
+    table = list(TABLE)
+    table[65:] = [value + 0.4 for value in table[65:]]
+    slicers = Slicers([0.0] * 12, table, 0.0)
+    assert slicers.step_mv(64) == pytest.approx(1.0)
+    assert slicers.step_mv(65) == pytest.approx(1.0)
+    assert slicers.step_mv(66) == pytest.approx(0.6)
+    assert slicers.step_mv(0) == pytest.approx(0.6)
+    assert slicers.step_mv(127) == pytest.approx(0.6)
+
+
+def test_slicer_reach_is_minus_the_table_ends():
+    low, high = Slicers([0.0] * 12, TABLE, 0.0).reach_mv()
+    assert low == pytest.approx(-0.6 * 63.5)
+    assert high == pytest.approx(0.6 * 63.5)
+
+
+def test_slicer_section_rejects_bad_input():
+    with pytest.raises(ValueError):
+        Slicers([0.0] * 11, TABLE, 0.0)
+    with pytest.raises(ValueError):
+        Slicers([0.0] * 12, TABLE[:64], 0.0)
+    with pytest.raises(ValueError, match="rise"):
+        Slicers([0.0] * 12, TABLE[::-1], 0.0)
+    with pytest.raises(ValueError):
+        Slicers([0.0] * 12, TABLE, -0.1)
+    with pytest.raises(ValueError):
+        Slicers([0.0] * 11 + [float("nan")], TABLE, 0.0)
+    slicers = Slicers([0.0] * 12, TABLE, 0.0)
+    with pytest.raises(ValueError):
+        slicers.decide(12, 0)
+    with pytest.raises(ValueError):
+        slicers.decide(0, 128)
+
+
+def test_plant_slicer_section_is_optional_but_checked():
+    with pytest.raises(ValueError, match="no slicers"):
+        Plant(plant_data()).slicers()
+    data = plant_data()
+    data["slicers"] = {"offset_mv": [1.0] * 12, "trim_mv": TABLE, "noise_mv": 0.2}
+    assert Plant(data).slicers().residual_mv(0, 64) == pytest.approx(1.3)
+    data["slicers"] = {"offset_mv": [1.0] * 12, "trim_mv": TABLE}
+    with pytest.raises(ValueError, match="noise_mv"):
+        Plant(data)

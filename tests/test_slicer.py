@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from akapam.slicer import (SweepDecision, aperture_figures, decision_errors, decisions, flip_offset,
-                           nearest_tap, peak_deviation, sweep_decisions, switched_capacitance, tap_voltage,
-                           trip_point)
+                           nearest_tap, nearest_zero, peak_deviation, sweep_decisions, switched_capacitance,
+                           tap_voltage, trim_figures, trim_trips, trip_point)
 from akapam.waves import crossings
 from script_loader import load_script
 
@@ -265,3 +265,85 @@ def test_trip_point_and_its_step():
     twice[30] = True
     with pytest.raises(ValueError):
         trip_point(references, twice)
+
+
+def trim_log(trips):
+    return "\n".join(f"trim_code {code} trip {trip:.6e}" for code, trip in enumerate(trips))
+
+
+def test_trim_trips_reads_every_code_in_order():
+    trips = 0.02 - 0.0003 * np.arange(128)
+    lines = trim_log(trips).splitlines()
+    log = "\n".join(["Note: some banner"] + lines[::-1] + ["Total analysis time = 3"])
+    assert trim_trips(log) == pytest.approx(trips)
+
+
+def test_trim_trips_reads_a_chosen_set_of_codes():
+    log = "trim_code 127 trip -1.9e-02\ntrim_code 0 trip 2.1e-02\ntrim_code 64 trip -4e-04"
+    assert trim_trips(log, [0, 64, 127]) == pytest.approx([0.021, -0.0004, -0.019])
+    with pytest.raises(ValueError, match="not asked for"):
+        trim_trips(log, [0, 127])
+    with pytest.raises(ValueError, match="no trip"):
+        trim_trips(log, [0, 1, 64, 127])
+
+
+def test_trim_trips_rejects_missing_repeated_or_garbled_lines():
+    trips = 0.02 - 0.0003 * np.arange(128)
+    lines = trim_log(trips).splitlines()
+    with pytest.raises(ValueError, match="no trip"):
+        trim_trips("\n".join(lines[:-1]))
+    with pytest.raises(ValueError, match="repeated"):
+        trim_trips("\n".join(lines + lines[:1]))
+    with pytest.raises(ValueError, match="unreadable"):
+        trim_trips("\n".join(lines[:10] + ["trim_code 10 trip nan"] + lines[11:]))
+    with pytest.raises(ValueError, match="unreadable"):
+        trim_trips("\n".join(lines[:10] + ["trim_code 10 trip"] + lines[11:]))
+    with pytest.raises(ValueError, match="no trip"):
+        trim_trips("")
+
+
+def test_trim_figures_linear_table():
+    trips = 0.0189 - 0.0006 * np.arange(64)
+    figures = trim_figures(trips)
+    assert figures["reach_low"] == pytest.approx(0.0189)
+    assert figures["reach_high"] == pytest.approx(0.0006 * 63 - 0.0189)
+    assert figures["step_min"] == pytest.approx(0.0006)
+    assert figures["step_max"] == pytest.approx(0.0006)
+    assert figures["monotonic"]
+
+
+def test_trim_figures_finds_the_carry_step_and_a_reversal():
+    trips = 0.0189 - 0.0006 * np.arange(64)
+    trips[32:] -= 0.0005
+    figures = trim_figures(trips)
+    assert figures["step_max"] == pytest.approx(0.0011)
+    assert figures["worst_step_code"] == 31
+    assert figures["monotonic"]
+    trips[32:] += 0.0012
+    figures = trim_figures(trips)
+    assert figures["step_min"] == pytest.approx(-0.0001)
+    assert not figures["monotonic"]
+    assert figures["step_max"] == pytest.approx(0.0006)
+
+
+def test_trim_figures_reach_sides_are_not_swapped():
+    # an offset of +5 mV at the middle: the table reaches less far on the low side
+    trips = 0.0239 - 0.0006 * np.arange(64)
+    figures = trim_figures(trips)
+    assert figures["reach_low"] == pytest.approx(0.0239)
+    assert figures["reach_high"] == pytest.approx(0.0006 * 63 - 0.0239)
+    assert figures["reach_low"] > figures["reach_high"]
+
+
+def test_trim_figures_rejects_garbage():
+    with pytest.raises(ValueError):
+        trim_figures([0.01])
+    with pytest.raises(ValueError):
+        trim_figures([0.01, float("nan")])
+
+
+def test_nearest_zero_picks_smallest_magnitude_either_side():
+    assert nearest_zero([0.002, 0.0004, -0.0003, -0.001]) == (2, pytest.approx(-0.0003))
+    assert nearest_zero([0.002, 0.0002, -0.0005, -0.001]) == (1, pytest.approx(0.0002))
+    with pytest.raises(ValueError):
+        nearest_zero([])

@@ -12,7 +12,7 @@ def decks_script():
 decks = decks_script()
 
 CODES = {"dq": [54, 34, 32, 12], "ck": [53, 33, 31, 11], "trim": 2, "strobe": 126, "thresholds": [20, 34, 48],
-         "deemphasis": 2, "aggressor_offset_ps": 11.1}
+         "deemphasis": 2, "aggressor_offset_ps": 11.1, "slicer_trim": [64] * 12}
 
 
 def run_folder(tmp_path, header="* ss\n.temp 105\n.param vdd=0.665\n.param rscale=1.2\n", codes=CODES):

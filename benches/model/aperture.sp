@@ -17,7 +17,7 @@ Cw_sck2 sck2 0 {1e-15*wscale}
 Cw_sck3 sck3 0 {1e-15*wscale}
 
 * ladder, codes from stimulus.inc
-Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 vrefh vrefm vrefl vdd 0 reference_ladder
+Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 0 0 0 pad_m vrefh vrefm vrefl vdd 0 reference_ladder
 Cw_vrefh vrefh 0 {1e-15*wscale}
 Cw_vrefm vrefm 0 {1e-15*wscale}
 Cw_vrefl vrefl 0 {1e-15*wscale}
@@ -38,30 +38,42 @@ Cpad_h pad_h 0 150f
 Rfree_h pad_h_src free_h 20
 Cfree_h free_h 0 150f
 
-* slicers, four phases by three thresholds
-Xsa0l pad_l vrefl sck0 op0l on0l vdd 0 strongarm
+* slicers, four phases by three thresholds, trim codes from stimulus.inc
+Xsa0l pad_l vrefl sck0 st0l6 st0l5 st0l4 st0l3 st0l2 st0l1 st0l0
++ op0l on0l vdd 0 strongarm
 Xsr0l op0l on0l q0l qb0l vdd 0 sr_latch
-Xsa0m pad_m vrefm sck0 op0m on0m vdd 0 strongarm
+Xsa0m pad_m vrefm sck0 st0m6 st0m5 st0m4 st0m3 st0m2 st0m1 st0m0
++ op0m on0m vdd 0 strongarm
 Xsr0m op0m on0m q0m qb0m vdd 0 sr_latch
-Xsa0h pad_h vrefh sck0 op0h on0h vdd 0 strongarm
+Xsa0h pad_h vrefh sck0 st0h6 st0h5 st0h4 st0h3 st0h2 st0h1 st0h0
++ op0h on0h vdd 0 strongarm
 Xsr0h op0h on0h q0h qb0h vdd 0 sr_latch
-Xsa1l pad_l vrefl sck1 op1l on1l vdd 0 strongarm
+Xsa1l pad_l vrefl sck1 st1l6 st1l5 st1l4 st1l3 st1l2 st1l1 st1l0
++ op1l on1l vdd 0 strongarm
 Xsr1l op1l on1l q1l qb1l vdd 0 sr_latch
-Xsa1m pad_m vrefm sck1 op1m on1m vdd 0 strongarm
+Xsa1m pad_m vrefm sck1 st1m6 st1m5 st1m4 st1m3 st1m2 st1m1 st1m0
++ op1m on1m vdd 0 strongarm
 Xsr1m op1m on1m q1m qb1m vdd 0 sr_latch
-Xsa1h pad_h vrefh sck1 op1h on1h vdd 0 strongarm
+Xsa1h pad_h vrefh sck1 st1h6 st1h5 st1h4 st1h3 st1h2 st1h1 st1h0
++ op1h on1h vdd 0 strongarm
 Xsr1h op1h on1h q1h qb1h vdd 0 sr_latch
-Xsa2l pad_l vrefl sck2 op2l on2l vdd 0 strongarm
+Xsa2l pad_l vrefl sck2 st2l6 st2l5 st2l4 st2l3 st2l2 st2l1 st2l0
++ op2l on2l vdd 0 strongarm
 Xsr2l op2l on2l q2l qb2l vdd 0 sr_latch
-Xsa2m pad_m vrefm sck2 op2m on2m vdd 0 strongarm
+Xsa2m pad_m vrefm sck2 st2m6 st2m5 st2m4 st2m3 st2m2 st2m1 st2m0
++ op2m on2m vdd 0 strongarm
 Xsr2m op2m on2m q2m qb2m vdd 0 sr_latch
-Xsa2h pad_h vrefh sck2 op2h on2h vdd 0 strongarm
+Xsa2h pad_h vrefh sck2 st2h6 st2h5 st2h4 st2h3 st2h2 st2h1 st2h0
++ op2h on2h vdd 0 strongarm
 Xsr2h op2h on2h q2h qb2h vdd 0 sr_latch
-Xsa3l pad_l vrefl sck3 op3l on3l vdd 0 strongarm
+Xsa3l pad_l vrefl sck3 st3l6 st3l5 st3l4 st3l3 st3l2 st3l1 st3l0
++ op3l on3l vdd 0 strongarm
 Xsr3l op3l on3l q3l qb3l vdd 0 sr_latch
-Xsa3m pad_m vrefm sck3 op3m on3m vdd 0 strongarm
+Xsa3m pad_m vrefm sck3 st3m6 st3m5 st3m4 st3m3 st3m2 st3m1 st3m0
++ op3m on3m vdd 0 strongarm
 Xsr3m op3m on3m q3m qb3m vdd 0 sr_latch
-Xsa3h pad_h vrefh sck3 op3h on3h vdd 0 strongarm
+Xsa3h pad_h vrefh sck3 st3h6 st3h5 st3h4 st3h3 st3h2 st3h1 st3h0
++ op3h on3h vdd 0 strongarm
 Xsr3h op3h on3h q3h qb3h vdd 0 sr_latch
 
 * wires between blocks

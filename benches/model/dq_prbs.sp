@@ -35,7 +35,7 @@ Cpad_rx rxpad 0 150f
 Xterm rxpad hi vdd_rx 0 termination
 
 * thresholds; codes and the outputs' initial levels come from stimulus.inc
-Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 vrefh vrefm vrefl vdd_rx 0 reference_ladder
+Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 0 0 0 rxpad vrefh vrefm vrefl vdd_rx 0 reference_ladder
 
 * slicer clocks: the other seven pins' slicers load each phase as in the receiver
 Cpins0 sck0 0 {21*0.63e-15}
@@ -44,29 +44,29 @@ Cpins2 sck2 0 {21*0.63e-15}
 Cpins3 sck3 0 {21*0.63e-15}
 
 * slicers, four phases by three thresholds, on the receive pad
-Xsa0l rxpad vrefl sck0 op0l on0l vdd_rx 0 strongarm
+Xsa0l rxpad vrefl sck0 vdd_rx 0 0 0 0 0 0 op0l on0l vdd_rx 0 strongarm
 Xsr0l op0l on0l q0l qb0l vdd_rx 0 sr_latch
-Xsa0m rxpad vrefm sck0 op0m on0m vdd_rx 0 strongarm
+Xsa0m rxpad vrefm sck0 vdd_rx 0 0 0 0 0 0 op0m on0m vdd_rx 0 strongarm
 Xsr0m op0m on0m q0m qb0m vdd_rx 0 sr_latch
-Xsa0h rxpad vrefh sck0 op0h on0h vdd_rx 0 strongarm
+Xsa0h rxpad vrefh sck0 vdd_rx 0 0 0 0 0 0 op0h on0h vdd_rx 0 strongarm
 Xsr0h op0h on0h q0h qb0h vdd_rx 0 sr_latch
-Xsa1l rxpad vrefl sck1 op1l on1l vdd_rx 0 strongarm
+Xsa1l rxpad vrefl sck1 vdd_rx 0 0 0 0 0 0 op1l on1l vdd_rx 0 strongarm
 Xsr1l op1l on1l q1l qb1l vdd_rx 0 sr_latch
-Xsa1m rxpad vrefm sck1 op1m on1m vdd_rx 0 strongarm
+Xsa1m rxpad vrefm sck1 vdd_rx 0 0 0 0 0 0 op1m on1m vdd_rx 0 strongarm
 Xsr1m op1m on1m q1m qb1m vdd_rx 0 sr_latch
-Xsa1h rxpad vrefh sck1 op1h on1h vdd_rx 0 strongarm
+Xsa1h rxpad vrefh sck1 vdd_rx 0 0 0 0 0 0 op1h on1h vdd_rx 0 strongarm
 Xsr1h op1h on1h q1h qb1h vdd_rx 0 sr_latch
-Xsa2l rxpad vrefl sck2 op2l on2l vdd_rx 0 strongarm
+Xsa2l rxpad vrefl sck2 vdd_rx 0 0 0 0 0 0 op2l on2l vdd_rx 0 strongarm
 Xsr2l op2l on2l q2l qb2l vdd_rx 0 sr_latch
-Xsa2m rxpad vrefm sck2 op2m on2m vdd_rx 0 strongarm
+Xsa2m rxpad vrefm sck2 vdd_rx 0 0 0 0 0 0 op2m on2m vdd_rx 0 strongarm
 Xsr2m op2m on2m q2m qb2m vdd_rx 0 sr_latch
-Xsa2h rxpad vrefh sck2 op2h on2h vdd_rx 0 strongarm
+Xsa2h rxpad vrefh sck2 vdd_rx 0 0 0 0 0 0 op2h on2h vdd_rx 0 strongarm
 Xsr2h op2h on2h q2h qb2h vdd_rx 0 sr_latch
-Xsa3l rxpad vrefl sck3 op3l on3l vdd_rx 0 strongarm
+Xsa3l rxpad vrefl sck3 vdd_rx 0 0 0 0 0 0 op3l on3l vdd_rx 0 strongarm
 Xsr3l op3l on3l q3l qb3l vdd_rx 0 sr_latch
-Xsa3m rxpad vrefm sck3 op3m on3m vdd_rx 0 strongarm
+Xsa3m rxpad vrefm sck3 vdd_rx 0 0 0 0 0 0 op3m on3m vdd_rx 0 strongarm
 Xsr3m op3m on3m q3m qb3m vdd_rx 0 sr_latch
-Xsa3h rxpad vrefh sck3 op3h on3h vdd_rx 0 strongarm
+Xsa3h rxpad vrefh sck3 vdd_rx 0 0 0 0 0 0 op3h on3h vdd_rx 0 strongarm
 Xsr3h op3h on3h q3h qb3h vdd_rx 0 sr_latch
 
 * decision flops of the logic

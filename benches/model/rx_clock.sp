@@ -21,7 +21,7 @@ Cpad_rx rxpad 0 150f
 Xterm rxpad hi vdd_rx 0 termination
 
 * thresholds; the middle tap is every clock receiver's reference, codes from stimulus.inc
-Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 vrefh vrefm vrefl vdd_rx 0 reference_ladder
+Xladder h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0 0 0 0 rxpad vrefh vrefm vrefl vdd_rx 0 reference_ladder
 Cw_vrefh vrefh 0 {1e-15*wscale}
 Cw_vrefm vrefm 0 {1e-15*wscale}
 Cw_vrefl vrefl 0 {1e-15*wscale}

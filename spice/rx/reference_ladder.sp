@@ -68,9 +68,26 @@ Cw_low low vss {0.15e-15*wscale}
 Cw_high high vss {0.15e-15*wscale}
 .ends reference_ladder_select64
 
+* Calibration switch: joins the receive pad to one threshold while its slicers are trimmed.
+* The slicers all share the pad, so one gate a threshold serves every slicer of it. The
+* termination must be off and the pin undriven while cal is high, so that the pad floats to the
+* threshold and the slicers see only their own offsets.
+.subckt reference_ladder_calibration pad ref cal vdd vss
+* 1 fin: static gate drive
+Ncal_n cal_b cal vss vss nmos_lvt l=20n nfin=1
+* 1 fin: static gate drive
+Ncal_p cal_b cal vdd vdd pmos_lvt l=20n nfin=1
+* 2 fins: 150 fF of pad settles through a few tens of kohm in a few ns, and off, the gate puts
+* about 0.1 fF on the pad
+Npass_n pad cal ref vss nmos_lvt l=20n nfin=2
+* 2 fins: carries the high thresholds, where the NMOS has no gate drive
+Npass_p pad cal_b ref vdd pmos_lvt l=20n nfin=2
+Cw_cal_b cal_b vss {0.15e-15*wscale}
+.ends reference_ladder_calibration
+
 .subckt reference_ladder code_h5 code_h4 code_h3 code_h2 code_h1 code_h0 code_m5 code_m4
-+ code_m3 code_m2 code_m1 code_m0 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0 vref_h
-+ vref_m vref_l vdd vss
++ code_m3 code_m2 code_m1 code_m0 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0 cal_h cal_m
++ cal_l pad vref_h vref_m vref_l vdd vss
 
 * Resistor string
 * 100 ohm segments: 128 of them draw 55 uA at tt. Kickback is absorbed by the output
@@ -234,6 +251,11 @@ Xselect_l tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 ta
 + tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59
 + tap60 tap61 tap62 tap63 code_l0 codeb_l0 code_l1 codeb_l1 code_l2 codeb_l2 code_l3
 + codeb_l3 code_l4 codeb_l4 code_l5 codeb_l5 vref_l vdd vss reference_ladder_select64
+
+* Calibration switches, one a threshold
+Xcal_h pad vref_h cal_h vdd vss reference_ladder_calibration
+Xcal_m pad vref_m cal_m vdd vss reference_ladder_calibration
+Xcal_l pad vref_l cal_l vdd vss reference_ladder_calibration
 
 * Output decoupling
 * 4 pF each: the kickback of four slicers leaves under 0.1 mV of ripple on vref. The switch

@@ -15,6 +15,7 @@ arrive on the receive side's own word clock `rx_clk`.
 | `akapam_clock_divider.sv` | `clk` from `clk_word` |
 | `akapam_reset_sync.sv` | reset synchroniser, one for each clock |
 | `akapam_correction.sv` | correction FSM |
+| `akapam_slicer_calibration.sv` | receiver start-up trim of the twelve slicer offsets |
 | `akapam_detector_sar.sv` | detector conversions, four summed into one reading |
 | `akapam_pattern_source.sv` | PRBS-15 and pattern words for the DQ pins, clock lane pattern |
 | `akapam_prbs15_step.sv` | PRBS-15 step of WIDTH bits |
@@ -144,12 +145,13 @@ realign. A word shows in ERROR_COUNT and BITS_CHECKED within about 10 ns of its 
 
 APB3, 32-bit, byte addresses, no wait states. An unmapped address returns `pslverr`. Writes to
 read-only registers are ignored, and so are bus writes to TRIM and CODE while `busy` is
-asserted, because the correction owns them then.
+asserted, because the correction owns them then. SLICER_TRIM likewise belongs to the slicer
+calibration until STATUS[5] is set.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM |
-| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start), [2] LOCKED (checker locked), [3] trim failed, [4] no trim inside the window ([3] and [4] cleared by start) |
+| 0x000 | CTRL | RW | 0 | [0] start correction (self-clearing, ignored while busy), [1] PRBS-15 on every DQ pin, [2] checker enable, [3] checker realign (self-clearing), [4] skip the range trim and keep TRIM, [5] start the slicer calibration (self-clearing, ignored while it runs) |
+| 0x004 | STATUS | RO | 0 | [0] busy, [1] done (cleared by start), [2] LOCKED (checker locked), [3] trim failed, [4] no trim inside the window ([3] and [4] cleared by start), [5] slicer calibration done (cleared by CTRL[5]) |
 | 0x008 | PIN_ERRORS | RO | 0 | [8:0] range error, [17:9] detector error, [26:18] time-out, with bit p of each field for pin p (8 is the clock lane), cleared by start |
 | 0x00C | TRIM | RW | 0 | [1:0] delay-line range trim |
 | 0x010 | DEEMPHASIS | RW | 0 | [3p+2:3p] de-emphasis code of DQ pin p |
@@ -161,6 +163,7 @@ asserted, because the correction owns them then.
 | 0x028 | CYCLES | RO | 0 | `clk` cycles of the last correction, counting while busy |
 | 0x040 + 4p | PATTERN | RW | 0 | [2:0] pattern of DQ pin p (table above), [5:4] its fixed symbol |
 | 0x100 + 4(4p + k) | CODE | RW | 32 | [5:0] delay code of pin p (8 is the clock lane), phase k (0 I, 1 Q, 2 IB, 3 QB) |
+| 0x200 + 4s | SLICER_TRIM | RW | 64 | [6:0] offset trim of slicer s = 3 x phase + threshold (0 low, 1 middle, 2 high), [7] range error of its last calibration (RO, cleared by CTRL[5]) |
 
 The `strobe_code` output walks one code a cycle towards STROBE, so the receive divider never
 sees a jump of more than one step, whatever the write. A one-step write reaches the output one
@@ -306,3 +309,31 @@ and about 20 a pin.
 | trim and nine pins, longest | 528 | about 91,400 | 146 us |
 
 The default TIMEOUT of 16,384 cycles (26 us) sits well above the longest pin.
+
+## Slicer calibration
+
+The receiver's twelve StrongARM slicers each have a 7-bit offset trim (`slicer_trim`, slicer s
+at `[7s +: 7]`). Its offset falls by 0.37 to 0.94 mV a code and covers 18.8 mV or more either
+side of the mid code at every corner (slicer testbench, schematic). CTRL[5] starts the calibration, which
+runs on its own and can overlap a correction, because the two use different pins.
+
+The slicers are trimmed one threshold at a time. `termination_enable` goes low and
+`slicer_calibrate` joins the pad to that threshold, so that the pad floats to it and its four
+slicers see nothing but their own offsets. The pin must not be driven by the far end while this
+lasts. After 2048 cycles (3.3 us) for the pad to settle through the ladder, the four trim codes
+are searched together. Each step holds the trial codes for 8 cycles and then counts 16
+decisions of every slicer on `slicer_decision`, one a cycle. More than eight ones means that
+offset plus trim lies above zero, so the trial bit is cleared, and eight or fewer keep it. After
+the seven bits, code c (the last one that decided low) and c+1 are counted once
+more and the one whose count lies nearer 8 is kept, which puts the result within about half a
+step of the toggle point when the slicer's noise is a good part of a step.
+
+A slicer ends with a range error when its code is 0 and still decides high, or 127 and still
+decides low. Its code is kept there. The whole calibration takes about 6,900 cycles (11 us, logic bench case `slicer_trim`).
+
+| step | cycles |
+|---|---|
+| pad settling, each threshold | 2048 |
+| one search step (8 to settle the code, 16 decisions, 1 to decide) | 25 |
+| one threshold (7 bits and 2 end counts) | 225 |
+| writes to SLICER_TRIM, each threshold | 5 |

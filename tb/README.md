@@ -82,6 +82,7 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 | `trim_outside_window` | tt with full scales of 15, 22.5, 34.3 and 45 ps, TRIM 3 before the start | the trim-window flag in STATUS, no failed trim, trim 1 (the nearest) kept |
 | `pattern_register` | registers only | PATTERN reads back, each DQ pin sends its PATTERN (PRBS-15, 1100, 0110, 1010, a staircase climbing one level a word, fixed symbols), the plant reads a staircase or fixed-symbol word as that level, and CTRL[1] puts PRBS-15 on every pin |
 | `registers_and_reset` | tt | reset values, `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
+| `slicer_trim` | tt with a `slicers` section: the trim table of the slicer testbench's tt run at the high threshold (`tests/cases/slicer_trim_tt.json`), 0.4 mV rms noise, slicer 0 at +4 sigma (17.3 mV), slicer 4 at -4 sigma, slicer 8 10 mV beyond the trim's reach, the rest within 2 sigma | a range error on slicer 8 alone, at code 0; every other slicer within half its step plus 0.4 mV of zero; the termination off and one threshold on the pad at a time |
 
 The trim cases set TIMEOUT to 300 cycles so that the pins end soon after the trim, which is all
 they judge. The search changes of the same round have no case of their own: a window of a single
