@@ -44,6 +44,13 @@ COMPARATORS = {
 }
 
 
+# Slicer offset trim: the trip point falls by about one step a code from code 0 to 127
+MID_CODE = 64
+TRIM_BITS = 7
+TRIM_TOP = 2 ** TRIM_BITS - 1
+SLICERS = [name for name in COMPARATORS if name.startswith("slicer")]
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -64,10 +71,11 @@ def path_include(header, netlist, seed, trims):
     return "\n".join(parts)
 
 
-def comparator_include(header, netlist, seed, name):
+def comparator_include(header, netlist, seed, name, code=MID_CODE):
     settings = " ".join(f"{key}={value:g}" for key, value in COMPARATORS[name].items())
+    bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(TRIM_BITS))
     parts = ["* written by benches/mismatch.py", f".include {header}",
-             f".param {settings} first_step={FIRST_STEP:g} steps={SEARCH_STEPS}", ""]
+             f".param {settings} first_step={FIRST_STEP:g} steps={SEARCH_STEPS}", f".param {bits}", ""]
     for cell in ("strongarm", "sr_latch"):
         parts.append(cell_text(netlist, cell, f"{cell}_0", seed, f"{name}_{cell}"))
     return "\n".join(parts)
@@ -98,7 +106,8 @@ def run_jobs(jobs, workdir, env):
     def work(index):
         folder = workdir / f"worker{index}"
         folder.mkdir(parents=True, exist_ok=True)
-        for kind, seed, name in jobs[index::WORKERS]:
+        for job in jobs[index::WORKERS]:
+            kind, seed, name, *code = job
             if failures:
                 return
             try:
@@ -113,9 +122,9 @@ def run_jobs(jobs, workdir, env):
                     results[(kind, seed, name)] = path_figures(log)
                 else:
                     (folder / "comparator_cells.sp").write_text(
-                        comparator_include(env["header"], env["netlist"], seed, name))
+                        comparator_include(env["header"], env["netlist"], seed, name, *code))
                     log, _ = ngspice.run_deck(COMPARATOR_DECK, folder, f"{name}_{seed}")
-                    results[(kind, seed, name)] = trip_point(search_rows(log), FIRST_STEP, SEARCH_STEPS, env["vdd"])
+                    results[job] = trip_point(search_rows(log), FIRST_STEP, SEARCH_STEPS, env["vdd"])
             except (ngspice.SimulationError, ValueError, OSError) as error:
                 failures.append(f"seed {seed} {name}: {error}")
 
@@ -173,6 +182,43 @@ def explain(results, netlist):
     return lines
 
 
+def next_code(code, trip, step):
+    """The code that moves a trip point `trip` (V) at `code` nearest zero, on a step of `step` a code."""
+    return int(min(max(code + round(trip / step), 0), TRIM_TOP))
+
+
+def trim_search(results, workdir, env):
+    """Each seed's slicers at the code nearest zero offset, and the offset left there (V).
+
+    The step comes from the nominal cell's trip points at codes 0 and 127. From each seed's
+    offset at the mid code a first code is taken, then its own trip point gives a second,
+    and the code whose trip lies nearer zero is kept, as the receiver's end count does.
+    """
+    ends = [("comparator", None, name, code) for name in SLICERS for code in (0, TRIM_TOP)]
+    results.update(run_jobs(ends, workdir, env))
+    steps = {name: (results[("comparator", None, name, 0)] - results[("comparator", None, name, TRIM_TOP)]) / TRIM_TOP
+             for name in SLICERS}
+    if any(step <= 0 for step in steps.values()):
+        raise BenchError(f"trim steps {steps} do not fall with the code")
+    first = {(seed, name): next_code(MID_CODE, results[("comparator", seed, name)], steps[name])
+             for seed in SEEDS for name in SLICERS}
+    results.update(run_jobs([("comparator", seed, name, code) for (seed, name), code in first.items()], workdir, env))
+    second = {}
+    for (seed, name), code in first.items():
+        better = next_code(code, results[("comparator", seed, name, code)], steps[name])
+        if better != code:
+            second[(seed, name)] = better
+    results.update(run_jobs([("comparator", seed, name, code) for (seed, name), code in second.items()], workdir, env))
+    trimmed = {}
+    for key, code in first.items():
+        tried = [code] + ([second[key]] if key in second else [])
+        best = min(tried, key=lambda c: abs(results[("comparator", *key, c)]))
+        trimmed[key] = (best, results[("comparator", *key, best)])
+    print("slicer trim steps at the nominal cell: " + ", ".join(f"{name} {step * 1e3:.3f} mV" for name, step in
+                                                              steps.items()))
+    return trimmed
+
+
 def main():
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                  "SIGNOFF_CORNER") if not os.environ.get(name)]
@@ -210,6 +256,9 @@ def main():
             before = children_cpu()
             results.update(run_jobs(jobs, workdir, env))
             cpu_by_group[group] = children_cpu() - before
+        before = children_cpu()
+        trimmed = trim_search(results, workdir, env)
+        cpu_by_group["slicer trim"] = children_cpu() - before
     except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"mismatch: {error}")
 
@@ -242,6 +291,8 @@ def main():
                   f"mux asymmetries {' '.join(f'{value:.3f}' for value in mux)} ps, skew at the null from the "
                   f"phase buffers {residuals[-1]:+.3f}, the mux {mux_residuals[-1]:+.3f}, both {pad_skews[-1]:+.3f} ps; "
                   f"offsets {offsets} mV")
+            print(f"seed {seed}: slicers trimmed to " + ", ".join(
+                f"{name} code {trimmed[(seed, name)][0]} {trimmed[(seed, name)][1] * 1e3:+.3f} mV" for name in SLICERS))
         for line in explain(results, env["netlist"]):
             print(line)
     except ValueError as error:
@@ -271,6 +322,10 @@ def main():
     for name, value in slicer_sigmas.items():
         print(f"{name}_offset_sigma_mv = {value:.3f}")
     print(f"slicer_offset_sigma_mv = {max(slicer_sigmas.values()):.3f}")
+    left = [value * 1e3 for _, value in trimmed.values()]
+    print(f"slicer_trimmed_offset_worst_mv = {max(abs(value) for value in left):.3f}")
+    print(f"slicer_trimmed_offset_sigma_mv = {sigma(left):.3f}")
+    print(f"slicer trim codes {min(code for code, _ in trimmed.values())} to {max(code for code, _ in trimmed.values())}")
     print(f"cpu_seconds = {cpu:.1f}")
 
 

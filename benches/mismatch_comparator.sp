@@ -1,8 +1,9 @@
 * mismatch_comparator: trip point of one StrongARM with its latch, by a binary search on its input
 
 * benches/mismatch.py writes comparator_cells.sp into the run folder: the model include, this
-* seed's strongarm_0 and sr_latch_0, the common mode, the source impedances, and the first step
-* and count of the search (.param common, source_p, load_p, source_n, load_n, first_step, steps).
+* seed's strongarm_0 and sr_latch_0, the common mode, the source impedances, the first step and
+* count of the search and the trim bits (.param common, source_p, load_p, source_n, load_n,
+* first_step, steps, trim6 to trim0).
 .include comparator_cells.sp
 .param level=0
 .csparam first_step={first_step}
@@ -23,8 +24,17 @@ Vclock clock_source 0 pulse(0 {vdd} 40p 12p 12p 400p 1.6n)
 Rclock clock_source clk 100
 Cw_clk clk 0 {1e-15*wscale}
 
-* comparator at the trim's mid code, and latch
-Xcomparator inp inn clk vdd 0 0 0 0 0 0 outp outn vdd 0 strongarm_0
+* trim bits, static
+Vt6 t6 0 {trim6*vdd}
+Vt5 t5 0 {trim5*vdd}
+Vt4 t4 0 {trim4*vdd}
+Vt3 t3 0 {trim3*vdd}
+Vt2 t2 0 {trim2*vdd}
+Vt1 t1 0 {trim1*vdd}
+Vt0 t0 0 {trim0*vdd}
+
+* comparator and latch
+Xcomparator inp inn clk t6 t5 t4 t3 t2 t1 t0 outp outn vdd 0 strongarm_0
 Xlatch outp outn decision decision_b vdd 0 sr_latch_0
 Cw_inp inp 0 {1e-15*wscale}
 Cw_inn inn 0 {1e-15*wscale}

@@ -5,6 +5,7 @@ import pytest
 
 from akapam.mismatch import (contributions, devices, draw, measures, mismatched_cell, mux_asymmetry, path_figures,
                              range_margin, residual_skew, search_rows, sigma, spread, subckt_lines, trip_point)
+from script_loader import load_script
 
 NETLIST = """* two cells
 .subckt pair a b vdd vss
@@ -233,3 +234,14 @@ def test_mux_asymmetry_is_fall_less_rise():
     assert mux_asymmetry(log) == pytest.approx([1.0, 0.9, 0.8, 0.7])
     with pytest.raises(ValueError):
         mux_asymmetry(log.replace("fall_2", "fall2"))
+
+
+def test_next_code_moves_the_trip_towards_zero_and_stops_at_the_ends():
+    bench = load_script("benches/mismatch.py", "mismatch_bench")
+    step = 0.5e-3
+    # the trip falls with the code, so a positive trip wants a higher code
+    assert bench.next_code(64, 3.1e-3, step) == 70
+    assert bench.next_code(64, -3.1e-3, step) == 58
+    assert bench.next_code(70, 0.2e-3, step) == 70
+    assert bench.next_code(120, 10e-3, step) == 127
+    assert bench.next_code(3, -10e-3, step) == 0

@@ -313,23 +313,24 @@ The default TIMEOUT of 16,384 cycles (26 us) sits well above the longest pin.
 ## Slicer calibration
 
 The receiver's twelve StrongARM slicers each have a 7-bit offset trim (`slicer_trim`, slicer s
-at `[7s +: 7]`). Its offset falls by 0.37 to 0.94 mV a code and covers 18.8 mV or more either
-side of the mid code at every corner (slicer testbench, schematic). CTRL[5] starts the calibration, which
-runs on its own and can overlap a correction, because the two use different pins.
+at `[7s +: 7]`, s = 3 x phase + threshold). `akapam_slicer_calibration.sv` searches every code at
+start-up with the receiver's own slicers as the detector.
 
 The slicers are trimmed one threshold at a time. `termination_enable` goes low and
 `slicer_calibrate` joins the pad to that threshold, so that the pad floats to it and its four
 slicers see nothing but their own offsets. The pin must not be driven by the far end while this
 lasts. After 2048 cycles (3.3 us) for the pad to settle through the ladder, the four trim codes
 are searched together. Each step holds the trial codes for 8 cycles and then counts 16
-decisions of every slicer on `slicer_decision`, one a cycle. More than eight ones means that
-offset plus trim lies above zero, so the trial bit is cleared, and eight or fewer keep it. After
-the seven bits, code c (the last one that decided low) and c+1 are counted once
+decisions of every slicer on `slicer_decision`, one a cycle. The decisions come from latches on
+the receive clock, so they pass two flops on `clk` first, inside the 8 cycles. More than eight
+ones means that offset plus trim lies above zero, so the trial bit is cleared, and eight or fewer
+keep it. After the seven bits, code c (the last one that decided low) and c+1 are counted once
 more and the one whose count lies nearer 8 is kept, which puts the result within about half a
 step of the toggle point when the slicer's noise is a good part of a step.
 
-A slicer ends with a range error when its code is 0 and still decides high, or 127 and still
-decides low. Its code is kept there. The whole calibration takes about 6,900 cycles (11 us, logic bench case `slicer_trim`).
+A slicer ends with a range error (SLICER_TRIM[7]) when its code is 0 and still decides high, or
+127 and still decides low. Its code is kept there. The whole calibration takes about 6,900
+cycles (11 us, logic bench case `slicer_trim`).
 
 | step | cycles |
 |---|---|
@@ -337,3 +338,10 @@ decides low. Its code is kept there. The whole calibration takes about 6,900 cyc
 | one search step (8 to settle the code, 16 decisions, 1 to decide) | 25 |
 | one threshold (7 bits and 2 end counts) | 225 |
 | writes to SLICER_TRIM, each threshold | 5 |
+
+The module starts on a one-cycle pulse on `start` (CTRL[5] from the bus, ignored while it runs).
+`busy` is high while it runs, and `done` (STATUS[5]) rises once the last code is written and
+stays high until the next start. Another start-up step that must come first, such as a duty trim
+of the receive clock, therefore either runs to its own done before CTRL[5] is written, or the
+rising edge of its done drives `start` in `akapam_logic.sv`. The search runs on its own pin and can overlap a
+correction of the transmitter.
