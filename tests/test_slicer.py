@@ -347,3 +347,29 @@ def test_nearest_zero_picks_smallest_magnitude_either_side():
     assert nearest_zero([0.002, 0.0002, -0.0005, -0.001]) == (1, pytest.approx(0.0002))
     with pytest.raises(ValueError):
         nearest_zero([])
+
+
+def test_aperture_deck_sweeps_each_pad_across_its_clocks(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    thresholds = {"l": 0.39, "m": 0.52, "h": 0.64}
+    text, vectors = bench.aperture_deck({"l": 7, "m": 31, "h": 53}, thresholds, VDD)
+    slicers = [line.split() for line in text.splitlines() if line.startswith("Xslicer_")]
+    assert len(slicers) == 12
+    # every slicer at the mid code, 1000000
+    assert all(words[4:11] == ["vdd"] + ["0"] * 6 for words in slicers)
+    assert {words[1] for words in slicers} == {"pad_l", "pad_m", "pad_h"}
+    for name, level in thresholds.items():
+        source = next(line for line in text.splitlines() if line.startswith(f"Vpad_{name} "))
+        values = [float(v) for v in source[source.index("(") + 1:source.rindex(")")].split()]
+        times, volts = np.array(values[0::2]), np.array(values[1::2])
+        middles = (times[1::2] + times[2::2]) / 2
+        assert np.allclose(np.abs(volts - level), bench.SWEEP_SWING)
+        assert middles.size == bench.SWEEP_WARMUP + bench.SWEEP_DECISIONS
+        # after the warm-up each crossing moves 0.5 ps further past a clock's mid crossing
+        late = middles[bench.SWEEP_WARMUP:] - bench.FIRST_EDGE - bench.EDGE / 2
+        offsets = late - bench.UI * np.arange(bench.SWEEP_WARMUP, middles.size)
+        assert offsets[0] == pytest.approx(bench.SWEEP_FIRST, abs=1e-15)
+        assert np.diff(offsets) == pytest.approx(bench.SWEEP_STEP, abs=1e-15)
+    assert "v(free_h)" in vectors and "v(vref_l)" in vectors

@@ -30,6 +30,8 @@ Nresetn an clk vdd vdd pmos_lvt l=20n nfin=2
 * The x nodes reset to vdd through their own switches. Without them they only reached about
 * vdd - vth through Nlatchp and Nlatchn, and once the trim capacitors were added they did not
 * get there within the 100 ps reset at ss: a 3 mV decision after a 100 mV one came out wrong.
+* The tail gets no reset switch, because the pair would then conduct from the precharged x
+* nodes to ground all through reset. It settles a threshold below the input instead.
 * 4 fins: 2.8 kohm at ss (ron table) charges about 3 fF of x node and trim in 10 ps
 Nresetxp xp clk vdd vdd pmos_lvt l=20n nfin=4
 * 4 fins: matches Nresetxp

@@ -12,6 +12,13 @@ tail nodes at 0.545 V (low threshold), 0.560 V (middle) and 0.650 V (high). Addi
 for the twelve tail nodes at those values let the same transient start.
 
 ## Fix
-Not fixed in the bench or the block. A `.nodeset` on the tail nodes in the slicer bench's
-transient decks would let it run here. A device that holds the tail node during reset would also
-remove the near-singular node, and it could come with the x-node reset of design review finding 23.
+The x-node reset switches of the offset trim (4 fins each to vdd, on while the clock is low)
+hold both x nodes at vdd through reset, so the input pair sets the tail a threshold below its
+gate and only that one node is left to subthreshold currents. The slicer bench's transient decks
+now set nodesets on the latch and x nodes at their reset level (vdd) and none on the tails. At
+ss, -10 C, 0.735 V all three transient runs, the aperture sweep and the trim and memory runs
+start and finish, with no wrong decision (worst resolve 55.0 ps on the low threshold, apertures
+15.0, 9.6 and 7.9 ps at the low, middle and high thresholds).
+
+Run: `signoff sim signoff/akapam.toml slicer --corner ss --at temp=-10 --at vdd=0.735 --out
+build/slicer_cold` at commit a84a1e5, schematic.
