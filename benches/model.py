@@ -199,8 +199,10 @@ def strobe_stimulus(corner):
 # slicers of a threshold see one crossing offset each UI, rising and falling in turn.
 APERTURE_SWING = 20e-3
 APERTURE_STEP = 0.5e-12
-APERTURE_FIRST = -10e-12
-APERTURE_DECISIONS = 56
+# The trimmed cell decides up to about 15 ps after its clock at ss on the low tap, so the sweep
+# reaches 30 ps past the clock's crossing
+APERTURE_FIRST = -6e-12
+APERTURE_DECISIONS = 72
 APERTURE_WARMUP = 8
 # Bench clock to slicer clock through the sampling clock buffer, about 29 ps at ss. The sweep
 # is placed by it and the offsets are measured, so a corner only has to land the flip inside.

@@ -49,12 +49,13 @@ SMALL = OVERDRIVE
 MEMORY_LEVELS = [-LARGE, SMALL, LARGE, -SMALL, -LARGE, -SMALL, LARGE, SMALL]
 
 # Aperture sweep as in the model bench: each threshold's pad swings 20 mV about its tap behind
-# 20 ohm and crosses it once a UI, each crossing 0.5 ps later against its clock than the last
+# 20 ohm and crosses it once a UI, each crossing 0.5 ps later against its clock than the last,
+# from 6 ps before the clock's mid crossing to 30 ps after it
 UI = PHASE_STEP
 SWEEP_SWING = 20e-3
 SWEEP_STEP = 0.5e-12
-SWEEP_FIRST = -10e-12
-SWEEP_DECISIONS = 56
+SWEEP_FIRST = -6e-12
+SWEEP_DECISIONS = 72
 SWEEP_WARMUP = 8
 SWEEP_BUDGET = 80e-12
 

@@ -133,7 +133,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save sck0 sck1 sck2 sck3 pad_l free_l pad_m free_m pad_h free_h vrefl vrefm vrefh op0l on0l op0m on0m op0h on0h op1l on1l op1m on1m op1h on1h op2l on2l op2m on2m op2h on2h op3l on3l op3m on3m op3h on3h
-tran 1p 3.4n 0 2p uic
+tran 1p 4.25n 0 2p uic
 rusage all
 wrdata aperture.txt sck0 sck1 sck2 sck3 pad_l free_l pad_m free_m pad_h free_h vrefl vrefm vrefh op0l on0l op0m on0m op0h on0h op1l on1l op1m on1m op1h on1h op2l on2l op2m on2m op2h on2h op3l on3l op3m on3m op3h on3h
 quit

@@ -35,9 +35,10 @@ step times the pad slope (about 1.5 mV). The run takes about 40 CPU seconds at s
 
 The model interpolates aperture and offset linearly between the three swept taps at the
 thresholds it picks. Its picks, its PRBS eye and its 1e-12 eye all use the decision instants,
-and a tap is chosen that far below the eye centre as the slicer's nominal offset. The offset is
-that of the untrimmed cell without mismatch, since the offset trim is not merged yet. Its random
-part (4.3 mV sigma for the 24-fin pair) is not in the model.
+and a tap is chosen that far below the eye centre as the slicer's nominal offset. The run holds
+each slicer at the trim code the receiver's search finds (see the last section), so the offset
+is what the trim leaves on the nominal cell. The random part of the offset is left to the trim
+and is not in the model. The table gives the untrimmed cell's figures, from before the trim.
 
 | corner | tap (mV) | aperture (ps) | offset (mV) | resolution (mV) | slowest decision (ps) |
 |---|---|---|---|---|---|
@@ -114,6 +115,23 @@ as the comparator's offset. A deterministic transient shows no noise, so the pla
 figure is the resolution the deck shows, the 0.1 mV ramp step across which each comparator flips
 cleanly.
 
+## The trimmed cell
+
+The x-node reset switches start every evaluation from vdd rather than a threshold below it, and
+the trim plates load the x nodes, so the trimmed cell decides several picoseconds later than the
+untrimmed one, later still on the low threshold. The model bench runs the search of the
+receiver's calibration on a short trim run at each swept tap and then the aperture run at the
+codes found (code 64 at every tap and corner run so far, since the lane has no mismatch).
+
+| corner | tap (mV) | trim code | aperture (ps) | offset left (mV) | resolution (mV) | slowest decision (ps) |
+|---|---|---|---|---|---|---|
+| tt | 16 (438) | 64 | 9.23 | -0.62 | under 1.50 | 46.2 |
+| tt | 35 (541) | 64 | 7.07 | -0.66 | under 1.50 | 35.8 |
+| tt | 54 (645) | 64 | 5.93 | -0.66 | under 1.53 | 34.8 |
+
+At tt the low and high slicers of one phase now decide 3.3 ps apart at the swept taps, against
+2.2 ps untrimmed. The lane at tt decided every bit right with a 38.5 mV eye at these apertures.
+
 ## Limits of the run
 
 Each pad carries four slicers where the receive pad carries twelve, so the kickback in the run
@@ -131,3 +149,6 @@ block runs and model code. The ss lane figures are from `signoff sim signoff/aka
 --corner ss` on commits 65cc373 and 6261517 (the same rows from both), the ff lane figures from
 the ff run above, and the comparison of the two receive pads and the wrong bit's waveform were
 read from the first run's saved waves.
+
+The trimmed cell's figures are from the lane bench's own block runs, `signoff sim
+signoff/akapam.toml lane --corner tt --out build/lane_tt` at commit a84a1e5, schematic.

@@ -53,7 +53,19 @@ each other over `cscale`. With cells of 7.6 and 15.2 every step across a 16-code
 
 The slicer testbench judges the reach after six cycles at the ends and the middle of every
 threshold, which would show any charge carried from one decision to the next, and the steps on
-the first decision of every code at the high threshold. Its results are in the datasheet.
+the first decision of every code at the high threshold. It also decides 3 mV at the code nearest
+zero offset right after 100 mV of either sign, and sweeps each threshold's pad across the
+slicers' clocks for their aperture.
+
+| corner | reach (mV, least side) | steps at the high threshold (mV) | memory run wrong | slowest 3 mV decision (ps) | apertures l, m, h (ps) |
+|---|---|---|---|---|---|
+| tt | 24.5 | 0.514 to 0.920, monotonic | 0 of 21 wrong | 43.1 | 11.5, 7.9, 6.5 |
+| ss, -10 C, 0.735 V | 28.2 | 0.545 to 0.764, monotonic | 0 of 21 wrong | 55.0 | 15.0, 9.6, 7.9 |
+
+The memory run has 21 decisions, 12 of them 3 mV right after 100 mV, half of those of the other
+sign. The 4 sigma needed is 17.3 mV. Runs: `signoff sim signoff/akapam.toml slicer --corner tt --out
+build/slicer_tt` and the same with `--corner ss --at temp=-10 --at vdd=0.735`, commit a84a1e5,
+schematic.
 
 The trim's load and the x resets slow the slicer: 3 mV resolves in 56.0 ps at ss on the low
 threshold, against 37.8 ps before the trim, inside the 80 ps budget, and the clock input rises

@@ -12,11 +12,18 @@ VDD through their reset switches and carry the trim plates, so the regeneration 
 The model places the decision at the clock's crossing, and its picked strobe already puts the
 crossing 8 to 9 ps after the eye centre, so the slicers sample near the eye's closing edge.
 
-**Fix.** Not made. The model must take the slicer's aperture, the delay from the clock's
-crossing to the instant whose pad voltage the slicer decides, from a short slicer block run at
-each corner, and add it to the decision instants before it picks the strobe. Until then the
-trim stays on its own branch and is not part of the lane.
+**Fix.** The model takes each slicer's aperture, the delay from its clock's mid crossing to the
+instant whose pad voltage it decides, from its own aperture run at the corner (see the note on
+the StrongARM aperture), and that run now holds the trimmed cell at the trim code the
+receiver's search finds. The model bench first runs one slicer at each swept tap at trim codes
+0, 64 and 127, joins the trip points with straight lines and runs the search of
+`akapam_slicer_calibration.sv` on them (`trim_search` in `akapam/plant.py`). Without mismatch it
+lands on code 64 at every tap at tt, leaving -0.13 to -0.16 mV. The aperture run and the lane
+then take those codes. At tt the trimmed slicers decide 9.2, 7.1 and 5.9 ps after their clocks
+at taps 16, 35 and 54 (3.4, 2.4 and 1.2 ps before the x-node reset), and the lane decided every
+one of its 416 bits right with a 38.5 mV, 0.379 UI eye, the model's 38.4 mV within 0.15 %.
 
 **Runs.** The CI run on a clean clone of commit c60f100 (schematic lanes at tt, ss and ff); the
 read-out delay of the lane's decisions was moved from 60 to 180 ps on the ss run's waves with
-no change in the errors.
+no change in the errors. The fix: `signoff sim signoff/akapam.toml lane --corner tt --out
+build/lane_tt` at commit a84a1e5, schematic.
