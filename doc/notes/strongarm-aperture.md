@@ -128,9 +128,15 @@ codes found (code 64 at every tap and corner run so far, since the lane has no m
 | tt | 16 (438) | 64 | 9.23 | -0.62 | under 1.50 | 46.2 |
 | tt | 35 (541) | 64 | 7.07 | -0.66 | under 1.50 | 35.8 |
 | tt | 54 (645) | 64 | 5.93 | -0.66 | under 1.53 | 34.8 |
+| ss | 15 (410) | 64 | 13.06 | -0.65 | under 1.53 | 56.8 |
+| ss | 35 (514) | 64 | 10.12 | -0.49 | under 1.50 | 50.3 |
+| ss | 54 (613) | 64 | 8.62 | -0.50 | under 1.50 | 55.2 |
 
-At tt the low and high slicers of one phase now decide 3.3 ps apart at the swept taps, against
-2.2 ps untrimmed. The lane at tt decided every bit right with a 38.5 mV eye at these apertures.
+The low and high slicers of one phase now decide 3.3 and 4.4 ps apart at the swept taps at tt
+and ss, against 2.2 and 3.2 ps untrimmed. The model's 1e-12 eye falls to -0.5 and -9.0 mV at tt
+and ss, and at ss it picks strobe 14 where it picked 82 before, since every decision comes
+later. The lanes at tt and ss decided every bit right with eyes of 38.5 and 28.1 mV read at
+these apertures.
 
 ## Limits of the run
 
@@ -151,4 +157,5 @@ the ff run above, and the comparison of the two receive pads and the wrong bit's
 read from the first run's saved waves.
 
 The trimmed cell's figures are from the lane bench's own block runs, `signoff sim
-signoff/akapam.toml lane --corner tt --out build/lane_tt` at commit a84a1e5, schematic.
+signoff/akapam.toml lane --corner tt --out build/lane_tt` at commit a84a1e5 and the same at ss
+at commit 1211569, schematic.

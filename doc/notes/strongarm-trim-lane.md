@@ -20,10 +20,11 @@ receiver's search finds. The model bench first runs one slicer at each swept tap
 `akapam_slicer_calibration.sv` on them (`trim_search` in `akapam/plant.py`). Without mismatch it
 lands on code 64 at every tap at tt, leaving -0.13 to -0.16 mV. The aperture run and the lane
 then take those codes. At tt the trimmed slicers decide 9.2, 7.1 and 5.9 ps after their clocks
-at taps 16, 35 and 54 (3.4, 2.4 and 1.2 ps before the x-node reset), and the lane decided every
-one of its 416 bits right with a 38.5 mV, 0.379 UI eye, the model's 38.4 mV within 0.15 %.
+at taps 16, 35 and 54 (3.4, 2.4 and 1.2 ps before the x-node reset), and at ss 13.1, 10.1 and
+8.6 ps. The lanes decided every one of their 416 bits right at tt and ss, with eyes of 38.5 mV
+and 0.379 UI and of 28.1 mV and 0.393 UI, and the model agreed on height within 0.15 and 5.6 %.
 
 **Runs.** The CI run on a clean clone of commit c60f100 (schematic lanes at tt, ss and ff); the
 read-out delay of the lane's decisions was moved from 60 to 180 ps on the ss run's waves with
 no change in the errors. The fix: `signoff sim signoff/akapam.toml lane --corner tt --out
-build/lane_tt` at commit a84a1e5, schematic.
+build/lane_tt` at commit a84a1e5 and the same at ss at commit 1211569, schematic.
