@@ -131,12 +131,15 @@ codes found (code 64 at every tap and corner run so far, since the lane has no m
 | ss | 15 (410) | 64 | 13.06 | -0.65 | under 1.53 | 56.8 |
 | ss | 35 (514) | 64 | 10.12 | -0.49 | under 1.50 | 50.3 |
 | ss | 54 (613) | 64 | 8.62 | -0.50 | under 1.50 | 55.2 |
+| ff | 17 (465) | 64 | 6.40 | -0.73 | under 1.53 | 32.1 |
+| ff | 36 (574) | 64 | 4.85 | -0.84 | under 1.50 | 25.1 |
+| ff | 55 (683) | 64 | 4.00 | -0.75 | under 1.53 | 26.3 |
 
-The low and high slicers of one phase now decide 3.3 and 4.4 ps apart at the swept taps at tt
-and ss, against 2.2 and 3.2 ps untrimmed. The model's 1e-12 eye falls to -0.5 and -9.0 mV at tt
-and ss, and at ss it picks strobe 14 where it picked 82 before, since every decision comes
-later. The lanes at tt and ss decided every bit right with eyes of 38.5 and 28.1 mV read at
-these apertures.
+The low and high slicers of one phase now decide 3.3, 4.4 and 2.4 ps apart at the swept taps at
+tt, ss and ff, against 2.2, 3.2 and 1.6 ps untrimmed. The model's 1e-12 eye is -0.5, -9.0 and
+4.4 mV at tt, ss and ff, and at ss it picks strobe 14 where it picked 82 before, since every
+decision comes later. The lanes decided every bit right at all three corners with eyes of 38.5,
+28.1 and 34.7 mV read at these apertures.
 
 ## Limits of the run
 
@@ -158,4 +161,4 @@ read from the first run's saved waves.
 
 The trimmed cell's figures are from the lane bench's own block runs, `signoff sim
 signoff/akapam.toml lane --corner tt --out build/lane_tt` at commit a84a1e5 and the same at ss
-at commit 1211569, schematic.
+and ff at commit 1211569, schematic.

@@ -20,11 +20,21 @@ receiver's search finds. The model bench first runs one slicer at each swept tap
 `akapam_slicer_calibration.sv` on them (`trim_search` in `akapam/plant.py`). Without mismatch it
 lands on code 64 at every tap at tt, leaving -0.13 to -0.16 mV. The aperture run and the lane
 then take those codes. At tt the trimmed slicers decide 9.2, 7.1 and 5.9 ps after their clocks
-at taps 16, 35 and 54 (3.4, 2.4 and 1.2 ps before the x-node reset), and at ss 13.1, 10.1 and
-8.6 ps. The lanes decided every one of their 416 bits right at tt and ss, with eyes of 38.5 mV
-and 0.379 UI and of 28.1 mV and 0.393 UI, and the model agreed on height within 0.15 and 5.6 %.
+at taps 16, 35 and 54 (3.4, 2.4 and 1.2 ps before the x-node reset), at ss 13.1, 10.1 and
+8.6 ps and at ff 6.4, 4.9 and 4.0 ps. The lanes decided every one of their 416 bits right at tt,
+ss and ff.
+
+| corner | strobe | thresholds | eye height (mV) | eye width (UI) | model height (mV) | agreement (%) |
+|---|---|---|---|---|---|---|
+| tt | 41 | 20, 34, 48 | 38.5 | 0.379 | 38.4 | 0.15 |
+| ss | 14 | 20, 33, 47 | 28.1 | 0.393 | 26.6 | 5.6 |
+| ff | 116 | 22, 35, 48 | 34.7 | 0.424 | 44.5 | 28.5 |
+
+At ff the model's height is off for the reason given in the note "Model against the lane: the ff
+eye height" (its transmit steps held at their settled levels), with a timing part of 2.1 % and a
+waveform part of 30.6 %.
 
 **Runs.** The CI run on a clean clone of commit c60f100 (schematic lanes at tt, ss and ff); the
 read-out delay of the lane's decisions was moved from 60 to 180 ps on the ss run's waves with
 no change in the errors. The fix: `signoff sim signoff/akapam.toml lane --corner tt --out
-build/lane_tt` at commit a84a1e5 and the same at ss at commit 1211569, schematic.
+build/lane_tt` at commit a84a1e5 and the same at ss and ff at commit 1211569, schematic.
