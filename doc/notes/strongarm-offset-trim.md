@@ -57,15 +57,28 @@ the first decision of every code at the high threshold. It also decides 3 mV at 
 zero offset right after 100 mV of either sign, and sweeps each threshold's pad across the
 slicers' clocks for their aperture.
 
-| corner | reach (mV, least side) | steps at the high threshold (mV) | memory run wrong | slowest 3 mV decision (ps) | apertures l, m, h (ps) |
+| corner | reach (mV, least side) | steps at the high threshold (mV) | memory run wrong | resolve at 3 mV (ps) | apertures l, m, h (ps) |
 |---|---|---|---|---|---|
-| tt | 24.5 | 0.514 to 0.920, monotonic | 0 of 21 wrong | 43.1 | 11.5, 7.9, 6.5 |
-| ss, -10 C, 0.735 V | 28.2 | 0.545 to 0.764, monotonic | 0 of 21 wrong | 55.0 | 15.0, 9.6, 7.9 |
+| tt | 24.5 | 0.514 to 0.920, monotonic | 0 of 21 | 43.1 | 11.5, 7.9, 6.5 |
+| ss | 32.2 | 0.577 to 0.936, monotonic | 0 of 21 | 56.0 | 13.9, 10.0, 8.3 |
+| ff | 18.8 | 0.373 to 0.920, monotonic | 0 of 21 | 33.5 | 9.0, 6.1, 5.0 |
+| ss, -10 C, 0.735 V | 28.2 | 0.545 to 0.764, monotonic | 0 of 21 | 55.0 | 15.0, 9.6, 7.9 |
 
 The memory run has 21 decisions, 12 of them 3 mV right after 100 mV, half of those of the other
-sign. The 4 sigma needed is 17.3 mV. Runs: `signoff sim signoff/akapam.toml slicer --corner tt --out
-build/slicer_tt` and the same with `--corner ss --at temp=-10 --at vdd=0.735`, commit a84a1e5,
-schematic.
+sign. The 4 sigma needed is 17.3 mV, which ff at the low threshold only just reaches. Runs:
+`signoff sim signoff/akapam.toml slicer --corner tt --out build/slicer_tt` and the same with
+`--corner ss --at temp=-10 --at vdd=0.735` at commit a84a1e5, with `--corner ss` and `--corner
+ff` at commit 145d00e and again at tt at commit d6611d0 (the same figures), all schematic.
+
+With mismatch drawn by the specification's rule (30 fixed seeds at tt), the cell at its mid code
+has an offset of 4.60, 3.64 and 7.43 mV sigma at 0.39, 0.52 and 0.64 V, where the cell without
+the x resets and trim gave 4.6, 4.6 and 12.4 mV. The mismatch bench then moves each seed's slicers
+to the code nearest zero offset: from the offset at code 64 and the nominal cell's step it takes
+a first code, and from the trip point there a second, and keeps the one nearer zero, as the
+receiver's end count does. Every seed lands inside the range (codes 36 to 96), and the offset
+left is 0.44 mV at worst and 0.16 mV sigma over the 90 slicers, read on the bench's 0.0625 mV
+search grid. Run: `signoff sim signoff/akapam.toml mismatch --corner tt --out build/mismatch_tt`
+at commit d6611d0, schematic.
 
 The trim's load and the x resets slow the slicer: 3 mV resolves in 56.0 ps at ss on the low
 threshold, against 37.8 ps before the trim, inside the 80 ps budget, and the clock input rises
