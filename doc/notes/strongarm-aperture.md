@@ -160,5 +160,5 @@ the ff run above, and the comparison of the two receive pads and the wrong bit's
 read from the first run's saved waves.
 
 The trimmed cell's figures are from the lane bench's own block runs, `signoff sim
-signoff/akapam.toml lane --corner tt --out build/lane_tt` at commit a84a1e5 and the same at ss
-and ff at commit 1211569, schematic.
+signoff/akapam.toml lane --corner tt --out build/lane_tt` at commit a84a1e5 (and again at commit
+f703d9a, with the same figures) and the same at ss and ff at commit 1211569, schematic.

@@ -37,4 +37,5 @@ waveform part of 30.6 %.
 **Runs.** The CI run on a clean clone of commit c60f100 (schematic lanes at tt, ss and ff); the
 read-out delay of the lane's decisions was moved from 60 to 180 ps on the ss run's waves with
 no change in the errors. The fix: `signoff sim signoff/akapam.toml lane --corner tt --out
-build/lane_tt` at commit a84a1e5 and the same at ss and ff at commit 1211569, schematic.
+build/lane_tt` at commit a84a1e5, the same at ss and ff at commit 1211569, and at tt again at
+commit f703d9a with the same rows, schematic.
