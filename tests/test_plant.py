@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 from akapam.plant import (Comparator, Plant, Slicers, clock_duty_error_pct, dq_duty_error_pct, dq_skew_ps,
-                          knob_steps,
-                          pad_average, pattern_symbols, slot_voltages)
+                          knob_steps, pad_average, pattern_symbols, slot_voltages, trim_search)
 from akapam.prbs import pam4_symbols, prbs15
 
 CASES = Path(__file__).parent / "cases"
@@ -316,3 +315,20 @@ def test_plant_slicer_section_is_optional_but_checked():
     data["slicers"] = {"offset_mv": [1.0] * 12, "trim_mv": TABLE}
     with pytest.raises(ValueError, match="noise_mv"):
         Plant(data)
+
+
+def test_trim_search_lands_next_to_the_toggle_and_flags_both_ends():
+    table = np.linspace(-20.0, 20.0, 128)
+    step = table[1] - table[0]
+    for offset in (7.3, -7.3, 0.05, -19.0):
+        code, beyond = trim_search(lambda c, offset=offset: int(offset + table[c] > 0))
+        assert not beyond
+        # without noise the search keeps the highest code still deciding low
+        assert offset + table[code] <= 0 < offset + table[code + 1]
+        assert abs(offset + table[code]) < step
+    assert trim_search(lambda c: int(30.0 + table[c] > 0)) == (0, True)
+    assert trim_search(lambda c: int(-30.0 + table[c] > 0)) == (127, True)
+    # noisy decisions: the end count keeps whichever of c and c+1 lies nearer the toggle
+    rng = np.random.default_rng(3)
+    code, beyond = trim_search(lambda c: int(4.0 + table[c] + 0.3 * rng.standard_normal() > 0))
+    assert not beyond and abs(4.0 + table[code]) <= step / 2 + 0.3
