@@ -21,4 +21,4 @@ start and finish, with no wrong decision (worst resolve 55.0 ps on the low thres
 15.0, 9.6 and 7.9 ps at the low, middle and high thresholds).
 
 Run: `signoff sim signoff/akapam.toml slicer --corner ss --at temp=-10 --at vdd=0.735 --out
-build/slicer_cold` at commit a84a1e5, schematic.
+build/slicer_cold` at commit a84a1e5 and again at commit 12cae48 with the same figures, schematic.
