@@ -52,7 +52,7 @@ def logic_figures(result):
 
 def lane_codes(result, picks, corner):
     """The lane's codes file: dq0's and the clock lane's codes and the trim from the logic, the rest
-    from the model's picks."""
+    (slicer trims too) from the model's picks."""
     try:
         codes = result["codes"]
         body = {
@@ -66,6 +66,7 @@ def lane_codes(result, picks, corner):
             "deemphasis": picks["deemphasis"],
             "aggressor_offset_ps": picks["aggressor_offset_ps"],
             "duty_trim": picks["duty_trim"],
+            "slicer_trim": [int(c) for c in picks["slicer_trim"]],
         }
     except (KeyError, IndexError, TypeError) as error:
         raise ValueError(f"codes or picks incomplete: {error!r}") from None
@@ -79,7 +80,7 @@ def to_codes(body):
     return lane.Codes(dq=tuple(body["dq"]), ck=tuple(body["ck"]), trim=body["trim"], strobe=body["strobe"],
                       thresholds=tuple(body["thresholds"]), deemphasis=body["deemphasis"],
                       aggressor_offset=_number("aggressor_offset_ps", body["aggressor_offset_ps"]) * 1e-12,
-                      duty_trim=body["duty_trim"])
+                      duty_trim=body["duty_trim"], slicer_trim=tuple(body["slicer_trim"]))
 
 
 def agreement_pct(model_value, transistor_value):

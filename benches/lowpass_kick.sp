@@ -32,7 +32,7 @@ Xswitch_built pad select bus_built vdd 0 detector_switch
 Cbus_built bus_built 0 12f
 Xlowpass_built bus_built average_built vdd 0 lowpass
 Cw_built average_built 0 1f
-Xcomparator_built average_built reference clk outp_built outn_built vdd 0 strongarm
+Xcomparator_built average_built reference clk vdd 0 0 0 0 0 0 outp_built outn_built vdd 0 strongarm
 Xlatch_built outp_built outn_built q_built qb_built vdd 0 sr_latch
 
 * two sections
@@ -40,7 +40,7 @@ Xswitch_two pad select bus_two vdd 0 detector_switch
 Cbus_two bus_two 0 12f
 Xlowpass_two bus_two average_two vdd 0 lowpass_two_section
 Cw_two average_two 0 1f
-Xcomparator_two average_two reference clk outp_two outn_two vdd 0 strongarm
+Xcomparator_two average_two reference clk vdd 0 0 0 0 0 0 outp_two outn_two vdd 0 strongarm
 Xlatch_two outp_two outn_two q_two qb_two vdd 0 sr_latch
 
 .control

@@ -100,7 +100,7 @@ Csck3 sck3 0 {24*0.63e-15 + 1e-15*wscale}
 Xsense sck0 sck1 sck2 sck3 xa xb fa fb 0 sense_p sense_n vdd 0 quadrature_sensor
 Xaverage_a xa fa vdd 0 lowpass
 Xaverage_b xb fb vdd 0 lowpass
-Xcompare sense_p sense_n 0 cmp_p cmp_n vdd 0 strongarm
+Xcompare sense_p sense_n 0 vdd 0 0 0 0 0 0 cmp_p cmp_n vdd 0 strongarm
 Xcompare_latch cmp_p cmp_n cmp_q cmp_qb vdd 0 sr_latch
 Cw_sense_p sense_p 0 {1e-15*wscale}
 Cw_sense_n sense_n 0 {1e-15*wscale}

@@ -1105,7 +1105,7 @@ def sensor_deck(vdd, errors=SENSOR_ERRORS):
                   f"inp_{tag} inn_{tag} vdd 0 quadrature_sensor",
                   f"Xaverage_a_{tag} xa_{tag} fa_{tag} vdd 0 lowpass",
                   f"Xaverage_b_{tag} xb_{tag} fb_{tag} vdd 0 lowpass",
-                  f"Xcompare_{tag} inp_{tag} inn_{tag} compare outp_{tag} outn_{tag} vdd 0 strongarm",
+                  f"Xcompare_{tag} inp_{tag} inn_{tag} compare vdd 0 0 0 0 0 0 outp_{tag} outn_{tag} vdd 0 strongarm",
                   f"Xlatch_{tag} outp_{tag} outn_{tag} held_{tag} heldn_{tag} vdd 0 sr_latch",
                   f"Cw_inp_{tag} inp_{tag} 0 {{1e-15*wscale}}", f"Cw_inn_{tag} inn_{tag} 0 {{1e-15*wscale}}",
                   f"Cw_held_{tag} held_{tag} 0 1f", f"Cw_heldn_{tag} heldn_{tag} 0 1f",

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from akapam.slicer import (SweepDecision, aperture_figures, decision_errors, decisions, flip_offset,
-                           nearest_tap, peak_deviation, sweep_decisions, switched_capacitance, tap_voltage,
-                           trip_point)
+                           nearest_tap, nearest_zero, peak_deviation, sweep_decisions, switched_capacitance,
+                           tap_voltage, trim_figures, trim_trips, trip_point)
 from akapam.waves import crossings
 from script_loader import load_script
 
@@ -265,3 +265,111 @@ def test_trip_point_and_its_step():
     twice[30] = True
     with pytest.raises(ValueError):
         trip_point(references, twice)
+
+
+def trim_log(trips):
+    return "\n".join(f"trim_code {code} trip {trip:.6e}" for code, trip in enumerate(trips))
+
+
+def test_trim_trips_reads_every_code_in_order():
+    trips = 0.02 - 0.0003 * np.arange(128)
+    lines = trim_log(trips).splitlines()
+    log = "\n".join(["Note: some banner"] + lines[::-1] + ["Total analysis time = 3"])
+    assert trim_trips(log) == pytest.approx(trips)
+
+
+def test_trim_trips_reads_a_chosen_set_of_codes():
+    log = "trim_code 127 trip -1.9e-02\ntrim_code 0 trip 2.1e-02\ntrim_code 64 trip -4e-04"
+    assert trim_trips(log, [0, 64, 127]) == pytest.approx([0.021, -0.0004, -0.019])
+    with pytest.raises(ValueError, match="not asked for"):
+        trim_trips(log, [0, 127])
+    with pytest.raises(ValueError, match="no trip"):
+        trim_trips(log, [0, 1, 64, 127])
+
+
+def test_trim_trips_rejects_missing_repeated_or_garbled_lines():
+    trips = 0.02 - 0.0003 * np.arange(128)
+    lines = trim_log(trips).splitlines()
+    with pytest.raises(ValueError, match="no trip"):
+        trim_trips("\n".join(lines[:-1]))
+    with pytest.raises(ValueError, match="repeated"):
+        trim_trips("\n".join(lines + lines[:1]))
+    with pytest.raises(ValueError, match="unreadable"):
+        trim_trips("\n".join(lines[:10] + ["trim_code 10 trip nan"] + lines[11:]))
+    with pytest.raises(ValueError, match="unreadable"):
+        trim_trips("\n".join(lines[:10] + ["trim_code 10 trip"] + lines[11:]))
+    with pytest.raises(ValueError, match="no trip"):
+        trim_trips("")
+
+
+def test_trim_figures_linear_table():
+    trips = 0.0189 - 0.0006 * np.arange(64)
+    figures = trim_figures(trips)
+    assert figures["reach_low"] == pytest.approx(0.0189)
+    assert figures["reach_high"] == pytest.approx(0.0006 * 63 - 0.0189)
+    assert figures["step_min"] == pytest.approx(0.0006)
+    assert figures["step_max"] == pytest.approx(0.0006)
+    assert figures["monotonic"]
+
+
+def test_trim_figures_finds_the_carry_step_and_a_reversal():
+    trips = 0.0189 - 0.0006 * np.arange(64)
+    trips[32:] -= 0.0005
+    figures = trim_figures(trips)
+    assert figures["step_max"] == pytest.approx(0.0011)
+    assert figures["worst_step_code"] == 31
+    assert figures["monotonic"]
+    trips[32:] += 0.0012
+    figures = trim_figures(trips)
+    assert figures["step_min"] == pytest.approx(-0.0001)
+    assert not figures["monotonic"]
+    assert figures["step_max"] == pytest.approx(0.0006)
+
+
+def test_trim_figures_reach_sides_are_not_swapped():
+    # an offset of +5 mV at the middle: the table reaches less far on the low side
+    trips = 0.0239 - 0.0006 * np.arange(64)
+    figures = trim_figures(trips)
+    assert figures["reach_low"] == pytest.approx(0.0239)
+    assert figures["reach_high"] == pytest.approx(0.0006 * 63 - 0.0239)
+    assert figures["reach_low"] > figures["reach_high"]
+
+
+def test_trim_figures_rejects_garbage():
+    with pytest.raises(ValueError):
+        trim_figures([0.01])
+    with pytest.raises(ValueError):
+        trim_figures([0.01, float("nan")])
+
+
+def test_nearest_zero_picks_smallest_magnitude_either_side():
+    assert nearest_zero([0.002, 0.0004, -0.0003, -0.001]) == (2, pytest.approx(-0.0003))
+    assert nearest_zero([0.002, 0.0002, -0.0005, -0.001]) == (1, pytest.approx(0.0002))
+    with pytest.raises(ValueError):
+        nearest_zero([])
+
+
+def test_aperture_deck_sweeps_each_pad_across_its_clocks(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    thresholds = {"l": 0.39, "m": 0.52, "h": 0.64}
+    text, vectors = bench.aperture_deck({"l": 7, "m": 31, "h": 53}, thresholds, VDD)
+    slicers = [line.split() for line in text.splitlines() if line.startswith("Xslicer_")]
+    assert len(slicers) == 12
+    # every slicer at the mid code, 1000000
+    assert all(words[4:11] == ["vdd"] + ["0"] * 6 for words in slicers)
+    assert {words[1] for words in slicers} == {"pad_l", "pad_m", "pad_h"}
+    for name, level in thresholds.items():
+        source = next(line for line in text.splitlines() if line.startswith(f"Vpad_{name} "))
+        values = [float(v) for v in source[source.index("(") + 1:source.rindex(")")].split()]
+        times, volts = np.array(values[0::2]), np.array(values[1::2])
+        middles = (times[1::2] + times[2::2]) / 2
+        assert np.allclose(np.abs(volts - level), bench.SWEEP_SWING)
+        assert middles.size == bench.SWEEP_WARMUP + bench.SWEEP_DECISIONS
+        # after the warm-up each crossing moves 0.5 ps further past a clock's mid crossing
+        late = middles[bench.SWEEP_WARMUP:] - bench.FIRST_EDGE - bench.EDGE / 2
+        offsets = late - bench.UI * np.arange(bench.SWEEP_WARMUP, middles.size)
+        assert offsets[0] == pytest.approx(bench.SWEEP_FIRST, abs=1e-15)
+        assert np.diff(offsets) == pytest.approx(bench.SWEEP_STEP, abs=1e-15)
+    assert "v(free_h)" in vectors and "v(vref_l)" in vectors

@@ -86,6 +86,7 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 | `receive_duty_sequence` | tt with its receive clock (`tests/cases/receive_clock_tt.json`), sensor offset 5 mV | after the correction, the duty search at strobe 0 and, after a slicer-trim stand-in that must find the search idle and leave its code, again at strobe 120: each ends within one code of the plant's best, DUTY_TRIM reads the port, 12 compares a search, half of them swapped, each at least 60 ns after the last code, swap or strobe change, none during the correction |
 | `receive_duty_limit` | as above with 20 ps more path error | the same sequence ends at code 0 with STATUS[6] set |
 | `registers_and_reset` | tt | reset values (DUTY_TRIM 32 among them), `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, TRIM read back as three bits and on `delay_trim`, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
+| `slicer_trim` | tt with a `slicers` section: the trim table of the slicer testbench's tt run at the high threshold (`tests/cases/slicer_trim_tt.json`), 0.4 mV rms noise, slicer 0 at +4 sigma (17.3 mV), slicer 4 at -4 sigma, slicer 8 10 mV beyond the trim's reach, the rest within 2 sigma | a range error on slicer 8 alone, at code 0; every other slicer within half its step plus 0.4 mV of zero; the termination off and one threshold on the pad at a time |
 
 The trim cases set TIMEOUT to 300 cycles so that the pins end soon after the trim, which is all
 they judge. The search changes of the same round have no case of their own: a window of a single
