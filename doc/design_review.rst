@@ -145,8 +145,13 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - serious
      - Each slicer gets its own offset trim with a register and a start-up search, the
        residual offset enters the slicer budget, and the slicers join the mismatch bench.
-     - The ``mismatch`` bench at tt gives an untrimmed slicer offset of 4.6, 4.6 and
-       12.4 mV sigma at 0.39, 0.52 and 0.64 V; the trim is listed as ``slicer_offset_trim``.
+     - The ``mismatch`` bench at tt gives 4.60, 3.64 and 7.43 mV sigma at 0.39, 0.52 and
+       0.64 V for the trimmed cell at its mid code, and trimmed per seed the offset left is
+       0.44 mV worst and 0.16 mV sigma over 30 seeds (commit d6611d0, schematic). The cocotb
+       case ``slicer_trim`` trims slicers at plus and minus 4 sigma to within 0.05 mV and
+       flags one beyond reach. The lanes run at the codes the model's search finds. The
+       search through the ladder's calibration switches is not run in transistors
+       (``slicer_offset_trim``).
    * - 14
      - The strobe sweep counts errors before the checker is realigned. A divider that starts
        in its other state shifts every decision two symbols, and an eye straddling the UI
@@ -258,7 +263,9 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        one of the other sign is not benched.
      - minor
      - A slicer bench case with the previous decision opposite.
-     - Not built yet: listed under ``slicer_offset_trim``.
+     - x-node reset switches in the StrongARM. The slicer bench's memory run decides 3 mV
+       right after 100 mV of either sign, 0 of 21 wrong at tt, ss and ff (commits a84a1e5 and
+       145d00e, schematic).
    * - 24
      - Three lanes at the measured rate take 90 to 120 CPU minutes, and a planted fault on a
        lane row would double that.
@@ -430,15 +437,23 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - A receive clock duty trim ahead of the divider with its sensor after the divider, set
        by the receiver's calibration.
-     - Not built yet: listed as ``receive_clock_quadrature``.
+     - A 6-bit ``duty_trim`` between the strobe line and the phase buffer (steps 0.217 to
+       0.222 ps at most, range 10.8 to 13.5 ps), set by the receive calibration's duty
+       search. ``rxpath`` at 48, 50 and 52 % pad duty leaves 0.41, 0.47 and 0.13 ps after the
+       search at tt, ss and ff (commit 90f5e2b, schematic). The lanes of the CI run carry the
+       trim at the model's code.
    * - 38
      - The StrongARM has no x-node or tail reset, so its tail floats with the threshold and it
        decides on the pad 4.6 and 1.4 ps after its clock at the low and high taps at ss, and
        its untrimmed offset exceeds the half-eye.
      - serious
      - The aperture is characterised per threshold at every corner and used by the model and
-       the lane (row 32). The x-node precharge and the offset trim are not merged yet.
-     - Aperture: row 32. The reset and the trim are listed as ``slicer_offset_trim``.
+       the lane (row 32). The x nodes are precharged in reset and each slicer has a 7-bit
+       offset trim.
+     - The trimmed cell decides 9.2, 7.1 and 5.9 ps (tt), 13.1, 10.1 and 8.6 ps (ss) and
+       6.4, 4.9 and 4.0 ps (ff) after its clock at the low, middle and high taps in the
+       model's aperture run, and the lanes decide every bit right at tt, ss and ff (lane
+       bench at commits a84a1e5 and 1211569, schematic).
    * - 39
      - The clock lane's duty read as mean high time over mean period averages odd cycles
        against even.
@@ -519,12 +534,20 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        the trim's range.
      - serious
      - The trim runs after the transmit correction and again at the chosen strobe code.
-     - Not built yet: listed with ``receive_clock_quadrature``.
+     - The firmware runs the search after the correction and again at the chosen strobe
+       code, and not when the correction is skipped. Covered by the cocotb case
+       ``receive_duty_sequence`` (the plant's best code at strobe 0 and at 120, 5 mV sensor
+       offset), the firmware training cases and ``rxpath`` at strobe 0 and 127.
    * - 48
      - RC averages of ck and ckb match whatever the shift of ckb against ck.
      - serious
      - The sensor looks after the divider (I XOR Q against its complement, inputs swapped).
-     - Not built yet: listed with ``receive_clock_quadrature``.
+     - The sensor compares an I-to-Q pulse with a Q-to-IB pulse, each from one rising edge
+       to the next and the second circuit a quarter period after the first, averaged at about
+       3/4 VDD in the detector's low-pass, on the StrongARM with its inputs swapped, because
+       an XOR reads the falling edges (``doc/notes/quadrature_sensor-falling-edges.md``).
+       ``dutysensor``: null within 0.020 ps, 6.6 to 7.5 mV/ps, right sign in both orders at
+       every corner (schematic). No mismatch run of the sensor.
    * - 49
      - The clock lane's three nulls leave T3 - T2 carrying the errors of all three.
      - serious
