@@ -308,7 +308,10 @@ Receiver
 
 Slicers (``slicer`` bench: twelve StrongARM slicers on four phases, pad from 40 ohm with
 150 fF, thresholds from the ladder at the taps nearest 0.39, 0.52 and 0.64 V, inputs 3 mV either
-side of the threshold):
+side of the threshold; ``signoff sim`` at commit a84a1e5 for tt and 145d00e for ss and ff,
+schematic). Each StrongARM precharges its x nodes in reset and carries a 7-bit offset trim of
+PMOS-switched capacitors; its tail has no reset, since the input pair would then conduct between
+the precharged x nodes and ground all through reset.
 
 .. list-table::
    :header-rows: 1
@@ -319,43 +322,62 @@ side of the threshold):
      - ff
      - budget
    * - resolve time at 3 mV, worst (ps)
-     - 29.4
-     - 37.8
-     - 24.9
+     - 43.1
+     - 56.0
+     - 33.5
      - 80
-   * - wrong decisions
-     - 0
-     - 0
-     - 0
+   * - wrong decisions, and of 21 in the memory run (3 mV after 100 mV)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+   * - trim reach, smaller side (mV)
+     - 24.5
+     - 32.2
+     - 18.8
+     - 4 sigma, about 17.3
+   * - trim steps at the high threshold (mV)
+     - 0.514 to 0.920
+     - 0.577 to 0.936
+     - 0.373 to 0.920
+     - under 1
+   * - aperture, low / middle / high threshold (ps)
+     - 11.5 / 7.9 / 6.5
+     - 13.9 / 10.0 / 8.3
+     - 9.0 / 6.1 / 5.0
      -
    * - kick on the pad, peak (mV)
-     - 4.5
-     - 3.6
-     - 5.5
+     - 2.97
+     - 2.23
+     - 3.93
      -
    * - kick on a threshold, peak (mV)
-     - 0.48
-     - 0.35
-     - 0.69
+     - 0.374
+     - 0.263
+     - 0.550
      -
    * - clock input (fF)
-     - 0.69
-     - 0.60
-     - 0.81
+     - 1.15
+     - 1.01
+     - 1.35
      -
 
-With mismatch drawn by the specification's rule, the ``mismatch`` bench (30 fixed seeds, tt,
-schematic) gives an untrimmed slicer offset of 4.6, 4.6 and 12.4 mV sigma at 0.39, 0.52 and
-0.64 V. Near the top threshold the latch NMOS set it rather than the input pair. The slicer
-budget holds none of these, so each slicer needs an offset trim; that is listed in
-``signoff/pending``. The kick stays harmless only while the slicers sample on four
-separate phases.
+The slicer bench also starts at ss, -10 C, 0.735 V without a nodeset on the tail and decides
+every input right there (worst resolve 55.0 ps, commit 12cae48). With mismatch drawn by the
+specification's rule, the ``mismatch`` bench (30 fixed seeds, tt, commit d6611d0, schematic)
+gives 4.60, 3.64 and 7.43 mV sigma at 0.39, 0.52 and 0.64 V at the mid trim code, and after
+trimming each seed the offset left is 0.44 mV worst and 0.16 mV sigma. At reset the receiver's
+calibration joins each threshold to the pad through the ladder's calibration switch with the
+termination off and runs a binary search on each slicer's trim code, 16 decisions a step
+(``rtl/akapam_slicer_calibration.sv``, registers SLICER_TRIM). The kick stays harmless only while
+the slicers sample on four separate phases.
 
 Each slicer decides on the pad some picoseconds after its clock's mid-swing crossing, later on
-the low threshold, where the floating tail starts lower. The model bench's aperture run
+the low threshold, where the tail starts lower. The model bench's aperture run
 (``benches/model/aperture.sp``, schematic, ``doc/notes/strongarm-aperture.md``) gives the
-aperture at the three taps nearest the receive eye centres, and both the model and the lane read
-each eye there:
+aperture of the trimmed cell at the codes its search finds, at the three taps nearest the
+receive eye centres, and both the model and the lane read each eye there (lane bench at commits
+a84a1e5 and 1211569):
 
 .. list-table::
    :header-rows: 1
@@ -365,16 +387,12 @@ each eye there:
      - ss
      - ff
    * - at the swept taps
-     - 3.40 / 2.37 / 1.22
-     - 4.60 / 3.19 / 1.41
-     - 2.55 / 1.71 / 0.99
-   * - nominal offset, untrimmed (mV)
-     - 0.33 / 0.36 / 0.28
-     - 0.32 / 0.29 / 0.12
-     - 0.41 / 0.45 / 0.37
+     - 9.2 / 7.1 / 5.9
+     - 13.1 / 10.1 / 8.6
+     - 6.4 / 4.9 / 4.0
 
-Every decision of the sweep resolved within 19 to 40 ps, so its resolution is only bounded, by
-the sweep's step, at under 1.5 mV.
+Every decision of the sweep resolved, so its resolution is only bounded, by the sweep's step, at
+under 1.59 mV.
 
 The strobe code reaches the line through ``strobe_retime``, seven static master-slave flops
 clocked by the receiver output, so a write moves all seven code inputs on one rising edge, 45 to
@@ -447,25 +465,47 @@ the clock line, termination, the receiver against the ladder's middle tap). Sche
      - 0, 46.4
      - 0, 46.2
      - no slip or runt
-   * - receiver output duty error (ps)
-     - -0.71
-     - -1.74
-     - +0.54
+   * - receiver output duty error at 50 % (ps)
+     - -0.73
+     - -1.78
+     - +0.70
      - under 1
-   * - worst sampling-clock quadrature error, codes 0 / 64 / 127 (ps)
-     - 0.36 / 0.31 / 0.91
-     - 3.07 / 2.86 / 2.67
-     - 1.80 / 2.31 / 3.08
+   * - strobe line duty change, codes 0 to 127 (ps)
+     - 1.16
+     - 0.48
+     - 1.35
+     - under 0.5
+   * - worst sampling-clock quadrature error at 48 to 52 % pad duty, strobe 64, duty trim at 32 (ps)
+     - 1.74
+     - 1.84
+     - 3.87
+     -
+   * - the same after the duty search (ps)
+     - 0.41
+     - 0.47
+     - 0.13
      - under 1
+   * - duty trim range and largest step (``dutytrim``, ps)
+     - 12.37, 0.222
+     - 13.46, 0.221
+     - 10.84, 0.217
+     - step under 0.25
 
-The quadrature error is not held at ss and ff. It comes from the phase buffer's ckb rising up to
-1.8 ps before ck falls under the divider's load, the receiver's own error at ss and the strobe
-line's stretch of the high time with the receiver's slower edges at ff
-(``doc/notes/rx_clock-quadrature.md``); it is open in ``signoff/pending``. The one-step writes
-were run for codes 7, 15, 63 and 111 to the next code and back, not for every code.
+The strobe line, receiver duty and quadrature rows are from ``signoff sim`` of ``rxpath`` at
+commit 90f5e2b (the trim and sensor cells as merged, the StrongARM before its offset trim).
+A 6-bit duty trim follows the strobe line, a 10 GHz stage whose pull-up and pull-down each run
+through six binary resistors with bypass switches. The receiver's calibration sets it from a
+quadrature sensor behind the sampling clock buffer after the transmit correction and again at
+the chosen strobe code, since the strobe line ahead of it moves the duty with its code. The
+sensor compares an I-to-Q pulse with a Q-to-IB pulse in two instances of the detector's low-pass,
+once as wired and once swapped, so the comparator's offset cancels (``dutysensor``: null within
+0.020 ps, 6.6 to 7.5 mV/ps). The receiver's output duty and the phase buffer's ckb edge are then
+taken out of the sampling clocks' spacing with the rest of the path
+(``doc/notes/rx_clock-quadrature.md``). The one-step writes were run for codes 7, 15, 63 and
+111 to the next code and back, not for every code.
 
-The divider's write tails carry a drawn 0.5 fF each since the ff lane stopped there
-(``doc/notes/lane-ff-clock-node.md``).
+The divider's write tails carry 0.5 fF each, the wire estimate of two nets that strap 22 fins of
+source and drain (``doc/notes/lane-ff-clock-node.md``).
 
 Detector
 --------
@@ -693,7 +733,7 @@ The crossed corners (slow and cold at 0.735 and 0.665 V, fast and hot at 0.665 V
 each block's short bench once, schematic. The delay line meets its rows at all five crossings
 with the three-bit trim (largest step 0.451 ps, smallest range 24.58 ps; ``benches/crossed.py
 --bench dcdl`` at commit 28c15eb). The clock receiver's duty error reaches -1.98 ps at ss with R and C -20 %, and
-the slicer bench cannot start at ss, -10 C, 0.735 V. The serializer holds every word at fast and
+the slicer bench starts at ss, -10 C, 0.735 V and decides every input right (worst 55.0 ps). The serializer holds every word at fast and
 hot, and the driver and the detector's comparator pass everywhere.
 
 Doubled wire loads
@@ -726,5 +766,5 @@ edge and the receive divider with doubled wires
 are open. The reset is retimed once on clk_i for all nine dividers, and the reset sweep starts
 two pins' dividers at both ends of the delay range on the same ck0 cycle for every one of 41
 release times at tt, ss and ff (row ``reset_split``, ``signoff sim`` at commit 17d377b,
-schematic). The slicer's offset trim is built and benched on its own
-but not part of the lane.
+schematic). Every slicer carries a 7-bit offset trim set by the receiver's start-up search, and
+the lanes run at the codes it finds.
