@@ -49,10 +49,12 @@ void Training::error(const std::string& text) {
 
 unsigned Training::run() {
     // The receive clock's duty is searched once the clock lane is corrected, and again at the
-    // chosen strobe code, because the strobe line ahead of the trim moves it with its code.
-    // Without a correction the clock lane's duty is not known, so DUTY_TRIM is left as it is.
-    const bool ready =
-        start_state() && (!settings_.correct || (correction() && duty_search("corrected")));
+    // chosen strobe code, because the strobe line ahead of the trim moves it with its code. The
+    // slicers are trimmed after each search, on the clock they will decide with. Without a
+    // correction the clock lane's duty is not known, so DUTY_TRIM is left as it is and the
+    // slicers, which do not depend on the clock lane, are trimmed once at the start.
+    const bool ready = start_state() && (settings_.correct ? correction() && receiver_calibration("corrected")
+                                                           : slicer_calibration("start"));
     if (ready && sweep()) settle_on_chosen_code();
     read_back();
     log_ << "training ended with " << errors_ << " error" << (errors_ == 1 ? "" : "s") << '\n';
@@ -132,8 +134,8 @@ bool Training::correction() {
 }
 
 bool Training::duty_search(const std::string& when) {
-    const std::uint32_t control = bus_.read32(registers::control);
-    bus_.write32(registers::control, (control & ~registers::start_correction) | registers::start_duty_search);
+    const std::uint32_t control = bus_.read32(registers::control) & registers::control_kept;
+    bus_.write32(registers::control, control | registers::start_duty_search);
     std::uint32_t value = registers::duty_busy;
     unsigned polls = 0;
     for (; polls < settings_.duty_polls && (value & registers::duty_busy); ++polls) {
@@ -153,6 +155,58 @@ bool Training::duty_search(const std::string& when) {
         bus_.report("duty_flag at_limit");
     }
     return true;
+}
+
+bool Training::slicer_calibration(const std::string& when) {
+    const std::uint32_t control = bus_.read32(registers::control) & registers::control_kept;
+    bus_.write32(registers::control, control | registers::start_slicer_calibration);
+    std::uint32_t status = 0;
+    unsigned polls = 0;
+    std::array<std::uint32_t, registers::slicers> traced{};
+    for (; polls < settings_.slicer_polls && !(status & registers::slicers_done); ++polls) {
+        bus_.wait_ns(settings_.poll_ns);
+        status = bus_.read32(registers::status);
+        if (settings_.trace_codes) {
+            const auto words = read_slicer_trims();
+            if (polls == 0 || words != traced) log_ << "  slicer trims " << slicer_codes(words) << '\n';
+            traced = words;
+        }
+    }
+    if (!(status & registers::slicers_done)) {
+        error("slicer calibration not done after " + std::to_string(settings_.slicer_polls) + " polls");
+        return false;
+    }
+
+    // A slicer beyond the trim's reach keeps the code at the end of the range, and the rest are used.
+    const auto words = read_slicer_trims();
+    log_ << "slicer calibration (" << when << "): done after " << polls << " polls, codes " << slicer_codes(words)
+         << '\n';
+    bus_.report("slicer_trim " + when + " " + slicer_codes(words));
+    for (unsigned slicer = 0; slicer < registers::slicers; ++slicer)
+        if (words[slicer] & registers::slicer_range_error) {
+            error("range error on slicer " + std::to_string(slicer) + " (" + when + "), its trim left at code " +
+                  std::to_string(words[slicer] & registers::slicer_code_mask));
+            bus_.report("slicer_error " + when + " " + std::to_string(slicer));
+        }
+    return true;
+}
+
+bool Training::receiver_calibration(const std::string& when) {
+    return duty_search(when) && slicer_calibration(when);
+}
+
+std::array<std::uint32_t, registers::slicers> Training::read_slicer_trims() {
+    std::array<std::uint32_t, registers::slicers> words{};
+    for (unsigned slicer = 0; slicer < registers::slicers; ++slicer)
+        words[slicer] = bus_.read32(registers::slicer_trim_address(slicer));
+    return words;
+}
+
+std::string Training::slicer_codes(const std::array<std::uint32_t, registers::slicers>& words) {
+    std::string text;
+    for (unsigned slicer = 0; slicer < registers::slicers; ++slicer)
+        text += (slicer ? " " : "") + std::to_string(words[slicer] & registers::slicer_code_mask);
+    return text;
 }
 
 void Training::step_strobe_to(int code) {
@@ -215,7 +269,7 @@ bool Training::sweep() {
 bool Training::settle_on_chosen_code() {
     step_strobe_to(choice_.code);
     bus_.wait_ns(strobe_settle_ns);
-    if (settings_.correct && !duty_search("chosen")) return false;
+    if (settings_.correct && !receiver_calibration("chosen")) return false;
     CheckerCount count;
     if (!count_errors(settings_.final_bits, count)) return false;
     log_ << "chosen code " << choice_.code << ": " << count.errors << " errors in " << count.bits << " bits\n";

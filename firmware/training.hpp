@@ -1,4 +1,4 @@
-// Training sequence: reset state, per-pin correction, strobe sweep with the checker, read-back
+// Training sequence: reset state, per-pin correction, receiver calibration, strobe sweep with the checker, read-back
 #pragma once
 
 #include <array>
@@ -18,6 +18,7 @@ struct Settings {
     unsigned final_bits = 8192;
     unsigned correction_polls = 500;
     unsigned duty_polls = 20;
+    unsigned slicer_polls = 40;
     std::uint64_t poll_ns = 1000;
     double nominal_step_ps = 0.72;
     bool correct = true;
@@ -42,6 +43,8 @@ class Training {
     bool start_state();
     bool correction();
     bool duty_search(const std::string& when);
+    bool slicer_calibration(const std::string& when);
+    bool receiver_calibration(const std::string& when);
     bool sweep();
     bool settle_on_chosen_code();
     void read_back();
@@ -49,6 +52,8 @@ class Training {
     void step_strobe_to(int code);
     bool count_errors(unsigned bits, CheckerCount& count);
     PinCodes read_codes();
+    std::array<std::uint32_t, registers::slicers> read_slicer_trims();
+    static std::string slicer_codes(const std::array<std::uint32_t, registers::slicers>& words);
     void error(const std::string& text);
 
     RegisterAccess& bus_;

@@ -17,6 +17,8 @@ CTRL, STATUS, PIN_ERRORS, TRIM, STROBE = 0x000, 0x004, 0x008, 0x00C, 0x014
 ERROR_COUNT, BITS_CHECKED, CYCLES, CODE_BASE = 0x01C, 0x020, 0x028, 0x100
 START, PRBS, CHECKER, REALIGN = 1, 2, 4, 8
 DUTY_TRIM, DUTY_START, DUTY_BUSY, DUTY_AT_LIMIT = 0x030, 1 << 6, 1 << 8, 1 << 6
+SLICER_TRIM, SLICER_START, SLICERS_DONE, SLICER_RANGE_ERROR = 0x200, 1 << 5, 1 << 5, 1 << 7
+TRIMMED = [60, 61, 62, 63, 64, 65, 66, 67, 68, 69, 70, 71]
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -107,9 +109,16 @@ class FakeLogic:
     at closed strobe codes and at any code it was not realigned at."""
 
     def __init__(self, open_codes, busy_reads=5, pin_errors=0, status_flags=0, garble=None, duty_codes=(27, 25),
-                 duty_reads=2):
+                 duty_reads=2, slicer_words=(TRIMMED, TRIMMED), slicer_reads=11):
         self.registers = {CTRL: 0, STATUS: 0, PIN_ERRORS: 0, TRIM: 0, STROBE: 0, ERROR_COUNT: 0, BITS_CHECKED: 0,
                           CYCLES: 0, DUTY_TRIM: 32}
+        for slicer in range(12):
+            self.registers[SLICER_TRIM + 4 * slicer] = 64
+        self.slicer_words = [list(words) for words in slicer_words]
+        self.slicer_reads = slicer_reads
+        self.slicer_left = 0
+        # ("duty" or "slicer", strobe code, CTRL bits kept) in the order they were started
+        self.calibrations = []
         self.duty_codes = list(duty_codes)
         self.duty_reads = duty_reads
         self.duty_left = 0
@@ -125,6 +134,7 @@ class FakeLogic:
         self.busy_left = 0
         self.aligned_code = None
         self.strobe_writes = []
+        self.written = []
         self.requests = 0
 
     def answer(self, line):
@@ -141,6 +151,12 @@ class FakeLogic:
                     self.registers[PIN_ERRORS] = self.final_pin_errors
                     self.registers[TRIM] = 6
                     self.registers[CYCLES] = 70000
+            if address == STATUS and self.slicer_left:
+                self.slicer_left -= 1
+                if not self.slicer_left:
+                    for slicer, word in enumerate(self.slicer_words.pop(0)):
+                        self.registers[SLICER_TRIM + 4 * slicer] = word
+                    self.registers[STATUS] |= SLICERS_DONE
             if address == DUTY_TRIM and self.duty_left:
                 self.duty_left -= 1
                 if not self.duty_left:
@@ -160,12 +176,20 @@ class FakeLogic:
                 if data & DUTY_START:
                     self.duty_left = self.duty_reads
                     self.duty_starts.append((self.registers[STROBE], data & (PRBS | CHECKER)))
+                    self.calibrations.append(("duty", self.registers[STROBE], data & (PRBS | CHECKER)))
+                if data & SLICER_START:
+                    self.slicer_left = self.slicer_reads
+                    self.registers[STATUS] &= ~SLICERS_DONE
+                    self.calibrations.append(("slicer", self.registers[STROBE], data & (PRBS | CHECKER)))
                 if data & REALIGN:
                     self.registers[ERROR_COUNT] = self.registers[BITS_CHECKED] = 0
                     self.aligned_code = self.registers[STROBE]
                 self.registers[CTRL] = data & (PRBS | CHECKER)
-            elif address == STROBE:
+                self.written.append(address)
+                return "ok"
+            if address == STROBE:
                 self.strobe_writes.append(data)
+            self.written.append(address)
             self.registers[address] = data
             return "ok"
         if words[0] == "wait":
@@ -329,3 +353,60 @@ def test_firmware_leaves_the_duty_trim_without_a_correction():
     result = run_firmware(fake, "--skip-correction")
     assert result["exit"] == 0, result["log"]
     assert result["report"]("duty_trim") == [] and fake.duty_starts == []
+
+
+# Slicer calibration
+
+def test_firmware_trims_the_slicers_after_each_duty_search():
+    second = [64 - slicer for slicer in range(12)]
+    fake = FakeLogic(range(35, 64), slicer_words=(TRIMMED, second))
+    result = run_firmware(fake)
+    assert result["exit"] == 0 and result["done"] == 0, result["log"]
+    assert fake.calibrations == [("duty", 0, 0), ("slicer", 0, 0), ("duty", 49, PRBS), ("slicer", 49, PRBS)]
+    assert result["report"]("slicer_trim") == [["corrected", *map(str, TRIMMED)], ["chosen", *map(str, second)]]
+    assert result["report"]("slicer_error") == []
+
+
+def test_firmware_trims_the_slicers_once_at_the_start_without_a_correction():
+    fake = FakeLogic(range(35, 64))
+    result = run_firmware(fake, "--skip-correction")
+    assert result["exit"] == 0, result["log"]
+    assert fake.calibrations == [("slicer", 0, 0)]
+    assert result["report"]("slicer_trim") == [["start", *map(str, TRIMMED)]]
+    # before the sweep's first step
+    assert fake.strobe_writes[0] == 1 and result["report"]("chosen") == [["49"]]
+
+
+def test_firmware_reports_a_slicer_range_error_and_goes_on():
+    words = list(TRIMMED)
+    words[8] = SLICER_RANGE_ERROR | 0
+    words[3] = SLICER_RANGE_ERROR | 127
+    fake = FakeLogic(range(35, 64), slicer_words=(words, TRIMMED))
+    result = run_firmware(fake)
+    assert result["exit"] == 1 and result["done"] == 2
+    assert result["report"]("slicer_error") == [["corrected", "3"], ["corrected", "8"]]
+    assert [" ".join(words) for words in result["report"]("error")] == [
+        "range error on slicer 3 (corrected), its trim left at code 127",
+        "range error on slicer 8 (corrected), its trim left at code 0"]
+    assert result["report"]("slicer_trim")[0][4] == "127" and result["report"]("slicer_trim")[0][9] == "0"
+    assert result["report"]("chosen") == [["49"]] and len(fake.calibrations) == 4
+    # nothing written to the trims
+    assert all(SLICER_TRIM > address or address >= SLICER_TRIM + 48 for address in fake.written)
+
+
+def test_firmware_gives_up_on_a_slicer_calibration_that_never_ends():
+    fake = FakeLogic(range(35, 64), slicer_reads=10**6)
+    result = run_firmware(fake)
+    assert result["exit"] == 1 and result["done"] == 1
+    assert [" ".join(words) for words in result["report"]("error")] == ["slicer calibration not done after 40 polls"]
+    assert fake.strobe_writes == [] and result["report"]("slicer_trim") == []
+
+
+def test_firmware_traces_the_slicer_trims_while_they_run():
+    second = [64 - slicer for slicer in range(12)]
+    fake = FakeLogic(range(35, 64), slicer_reads=3, slicer_words=(TRIMMED, second))
+    result = run_firmware(fake, "--trace-codes")
+    assert result["exit"] == 0, result["log"]
+    lines = [line.split("trims ")[1] for line in result["log"].splitlines() if "slicer trims" in line]
+    # the codes at the first poll and at every change
+    assert lines == [" ".join(map(str, codes)) for codes in ([64] * 12, TRIMMED, TRIMMED, second)]
