@@ -325,6 +325,10 @@ class SlicerPlant:
     async def run(self):
         dut = self.dut
         while True:
+            # Python stays out of the cycles in which no switch is on, such as a whole correction
+            if dut.slicer_calibrate.value.is_resolvable and not int(dut.slicer_calibrate.value):
+                dut.slicer_decision.value = 0
+                await ValueChange(dut.slicer_calibrate)
             await FallingEdge(dut.clk)
             calibrate, trims, termination = dut.slicer_calibrate.value, dut.slicer_trim.value, dut.termination_enable.value
             if not (calibrate.is_resolvable and trims.is_resolvable and termination.is_resolvable):

@@ -27,7 +27,7 @@ CASES = ["nominal_tt", "nominal_ss", "nominal_ff", "beyond_range", "stuck_low", 
          "trim_bad_conversion", "trim_rule_floor", "trim_outside_window",
          "trim_short_line", "pattern_register", "registers_and_reset",
          "training_tt", "training_ss", "training_ff", "training_divider_shifted", "training_eye_at_code_0",
-         "training_range_error", "receive_duty_sequence", "receive_duty_limit", "slicer_trim"]
+         "training_range_error", "training_slicer_beyond_reach", "receive_duty_sequence", "receive_duty_limit", "slicer_trim"]
 NOMINAL = ["nominal_tt", "nominal_ss", "nominal_ff"]
 TRAINING = [case for case in CASES if case.startswith("training_")]
 

@@ -6,16 +6,17 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer, ValueChange
+from cocotb.triggers import First, RisingEdge, Timer, ValueChange
 
 from akapam.dcdl import PICK_PS, pick_trim
 from akapam.plant import PIN_NAMES, Plant, knob_steps
 from firmware_shim import Shim, strobe_walk
 from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, CORRECTION_CAP_CYCLES, CTRL, CYCLES,
-                         DEEMPHASIS, DUTY_TRIM, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110, PAD_CLOCK_1100,
-                         PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, STAIRCASE, START, STATUS, STROBE,
+                         DEEMPHASIS, DUTY_BUSY, DUTY_TRIM, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110,
+                         PAD_CLOCK_1100, PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, STAIRCASE, START, STATUS, STROBE,
                          THRESHOLDS, TIMEOUT, TRIM, TRIM_FAILED, TRIM_OUTSIDE, WORD_PS, Apb, Checks, CodeWatch,
-                         Detector, DutyResponder, EyeReceiver, Receiver, SlicerPlant, StrobeEye, bits,
+                         Detector, DutyResponder, EyeReceiver, Receiver, SLICER_BITS, SLICER_COUNT, SlicerPlant,
+                         StrobeEye, bits,
                          calibrate_slicers, correct, duty_search, port_codes, reset, residuals, start, wait_cycles,
                          word_pattern)
 
@@ -36,12 +37,16 @@ def plant_data(corner: str) -> dict:
     return json.loads((CASES / f"plant_{corner}.json").read_text())
 
 
-def changed_plant(corner: str, pin: str, **fields) -> Plant:
+def changed_data(corner: str, pin: str, **fields) -> dict:
     data = copy.deepcopy(plant_data(corner))
     entry = data["pins"][PIN_NAMES.index(pin)]
     entry.update(fields)
     data["generator"] += f"; {pin} changed by tb/test_logic.py"
-    return Plant(data)
+    return data
+
+
+def changed_plant(corner: str, pin: str, **fields) -> Plant:
+    return Plant(changed_data(corner, pin, **fields))
 
 
 def expected_trim(plant: Plant) -> int | None:
@@ -397,13 +402,44 @@ async def checker_prbs_off(dut):
     await no_lock(dut, "checker_prbs_off", receiver_dead=False, control=CHECKER)
 
 
-def receive_plant(corner: str, **changes) -> Plant:
+def receive_data(corner: str, **changes) -> dict:
     """The corner's plant with its receive clock from the rxpath bench (tests/cases/receive_clock_*.json)."""
     data = copy.deepcopy(plant_data(corner))
     clock = json.loads((CASES / f"receive_clock_{corner}.json").read_text())
     clock.update(changes)
     data["receive_clock"] = clock
-    return Plant(data)
+    return data
+
+
+def receive_plant(corner: str, **changes) -> Plant:
+    return Plant(with_slicers(receive_data(corner, **changes), corner))
+
+
+# Slicer offsets of the cases that run the whole receiver calibration, in mV, slicer s =
+# 3 x phase + threshold. Each was drawn once with the mismatch bench's sigma at its threshold
+# (4.60, 3.64 and 7.43 mV at the low, middle and high one, tt, schematic, commit d6611d0) by
+# numpy's default_rng with seed 1, 2 and 3 for tt, ss and ff, rounded and typed in.
+SLICER_OFFSETS_MV = {
+    "tt": [1.6, 3.0, 2.5, -6.0, 3.3, 3.3, -2.5, 2.1, 2.7, 1.4, 0.1, 4.1],
+    "ss": [0.9, -1.9, -3.1, -11.2, 6.6, 8.5, -1.5, 2.8, 2.1, -2.5, 3.6, -2.3],
+    "ff": [9.4, -9.3, 3.1, -2.6, -1.6, -1.6, -9.3, -0.8, -6.4, 15.3, 0.8, -2.6],
+}
+SLICER_NOISE_MV = 0.4
+
+
+def with_slicers(data: dict, corner: str, offsets_mv: list[float] | None = None,
+                 noise_mv: float = SLICER_NOISE_MV) -> dict:
+    """Plant data with a slicers section: the corner's offsets unless given, and the trim table of the
+    slicer testbench's tt run. The cases hold no ss or ff table, so those corners take the tt one too.
+    Their steps (0.58 to 0.94 mV at ss, 0.37 to 0.92 mV at ff against 0.51 to 0.92 mV at tt) move
+    the codes found but not the sequence that the training cases judge."""
+    table = json.loads((CASES / "slicer_trim_tt.json").read_text())
+    offsets = list(SLICER_OFFSETS_MV[corner] if offsets_mv is None else offsets_mv)
+    data["slicers"] = {"offset_mv": offsets, "trim_mv": table["trim_mv"], "noise_mv": noise_mv}
+    source = "typed in" if offsets_mv is None else "set"
+    data["generator"] += (f"; slicer offsets {source} in tb/test_logic.py, trim table (the tt one at every corner) "
+                          f"from {table['generator']}")
+    return data
 
 
 # The two-section low-pass behind each XOR settles with a slow time constant of 2.6 RC, 7.5 ns
@@ -426,11 +462,54 @@ def check_duty_search(checks: Checks, label: str, outcome: dict, responder: Duty
     checks.expect(settle is not None and settle >= DUTY_SETTLE_PS, f"{label}: a compare came {settle} ps after a change")
 
 
-async def slicer_trim_stand_in(dut, checks: Checks, cycles: int = 200):
-    """Holds the slicer trim's place in the sequence: it must find the duty search idle and leave the code alone."""
+def check_slicer_codes(checks: Checks, label: str, plant: Plant, codes: list[int], beyond_reach: tuple = ()):
+    """Every slicer in reach within half its step plus the noise of zero; one beyond reach at the end it ran into."""
+    slicers = plant.slicers()
+    low, high = slicers.reach_mv()
+    for slicer, code in enumerate(codes):
+        if slicer in beyond_reach:
+            end = 0 if slicers.offset_mv[slicer] > high else 127
+            checks.expect(code == end, f"{label}: slicer {slicer} beyond reach at code {code}, not {end}")
+            continue
+        residual = slicers.residual_mv(slicer, code)
+        allowed = slicers.step_mv(code) / 2 + slicers.noise_mv
+        checks.expect(abs(residual) <= allowed, f"{label}: slicer {slicer} left {residual:+.3f} mV at code {code}, "
+                      f"{allowed:.3f} mV allowed")
+
+
+def check_slicer_plant(checks: Checks, answer: SlicerPlant):
+    checks.expect(answer.decisions > 0, "no slicer decision was asked for")
+    checks.expect(answer.termination_on == 0, f"termination on for {answer.termination_on} calibrating cycles")
+    checks.expect(answer.joined == 0, f"two thresholds on the pad for {answer.joined} cycles")
+    checks.expect(answer.unknown_inputs == 0, f"{answer.unknown_inputs} cycles with unknown trims or switches")
+
+
+async def slicer_trim_between(dut, apb: Apb, checks: Checks, plant: Plant, answer: SlicerPlant,
+                              responder: DutyResponder):
+    """The slicer calibration after the first duty search: it must find the search idle and leave its code."""
     code = int(dut.duty_code.value)
-    checks.expect(not int(dut.duty_swap.value), "the slicer trim started with the duty sensor swapped")
-    await wait_cycles(dut, cycles)
+    strobes = responder.strobes
+    checks.expect(not await apb.read(DUTY_TRIM) & DUTY_BUSY, "the slicer trim started with the duty search running")
+    duty_changes = {"count": 0, "watching": True}
+
+    async def watch_duty():
+        while duty_changes["watching"]:
+            await First(ValueChange(dut.duty_code), ValueChange(dut.duty_swap))
+            duty_changes["count"] += int(duty_changes["watching"])
+
+    cocotb.start_soon(watch_duty())
+    outcome = await calibrate_slicers(dut, apb)
+    duty_changes["watching"] = False
+    checks.record["slicer_trim"] = outcome
+    checks.expect(outcome["began"] and outcome["done"], f"slicer calibration began {outcome['began']}, "
+                  f"done {outcome['done']}")
+    checks.expect(outcome["codes"] == outcome["port_codes"], "slicer trim registers differ from the slicer ports")
+    checks.expect(outcome["range_errors"] == [], f"range errors on slicers {outcome['range_errors']}")
+    check_slicer_codes(checks, "slicer trim", plant, outcome["codes"])
+    check_slicer_plant(checks, answer)
+    checks.expect(duty_changes["count"] == 0, f"the duty code or swap changed {duty_changes['count']} times "
+                  "during the slicer trim")
+    checks.expect(responder.strobes == strobes, "the duty sensor was strobed during the slicer trim")
     checks.expect(int(dut.duty_code.value) == code, "the duty code moved during the slicer trim")
 
 
@@ -441,8 +520,10 @@ async def receive_sequence(dut, name: str, plant: Plant, sweep_code: int, offset
     apb = Apb(dut)
     detector = Detector(dut, plant)
     responder = DutyResponder(dut, plant, offset_mv=offset_mv)
+    answer = SlicerPlant(dut, plant)
     cocotb.start_soon(detector.run())
     cocotb.start_soon(responder.run())
+    cocotb.start_soon(answer.run())
     checks.expect(int(dut.duty_code.value) == 32, f"duty code {int(dut.duty_code.value)} after reset, 32 expected")
 
     outcome = await correct(dut, apb)
@@ -452,7 +533,7 @@ async def receive_sequence(dut, name: str, plant: Plant, sweep_code: int, offset
 
     first = await duty_search(dut, apb)
     check_duty_search(checks, "first", first, responder, DUTY_STROBES)
-    await slicer_trim_stand_in(dut, checks)
+    await slicer_trim_between(dut, apb, checks, plant, answer, responder)
 
     # the sweep's pick, walked one step a cycle by the logic
     await apb.write(STROBE, sweep_code)
@@ -707,12 +788,15 @@ EYE_CENTRE_LIMIT_UI = 0.05
 FINAL_BITS = 8192
 
 
-def training_errors(pin_errors: list[tuple[str, str]]) -> list[str]:
-    return [f"{kind} error on {pin}, its codes left as they are" for pin, kind in pin_errors]
+def training_errors(pin_errors: list[tuple[str, str]], slicer_errors: list[tuple[str, int, int]]) -> list[str]:
+    return ([f"{kind} error on {pin}, its codes left as they are" for pin, kind in pin_errors] +
+            [f"range error on slicer {slicer} ({when}), its trim left at code {code}"
+             for when, slicer, code in slicer_errors])
 
 
 async def training(dut, name: str, corner: str = "tt", plant: Plant | None = None, shift: int = 0,
-                   centre_code: float | None = None, arguments: tuple = (), pin_errors: tuple = ()):
+                   centre_code: float | None = None, arguments: tuple = (), pin_errors: tuple = (),
+                   beyond_reach: tuple = ()):
     """Reset, then the firmware's whole training through the shim; the case's checks on what it left."""
     checks = Checks(name)
     await start(dut)
@@ -720,6 +804,8 @@ async def training(dut, name: str, corner: str = "tt", plant: Plant | None = Non
     plant = plant or receive_plant(corner)
     detector = Detector(dut, plant)
     cocotb.start_soon(detector.run())
+    answer = SlicerPlant(dut, plant)
+    cocotb.start_soon(answer.run())
     try:
         responder = DutyResponder(dut, plant)
         cocotb.start_soon(responder.run())
@@ -748,7 +834,11 @@ async def training(dut, name: str, corner: str = "tt", plant: Plant | None = Non
     shim = await Shim(apb, ["--final-bits", str(FINAL_BITS), *arguments], folder, on_write=start_receiving).run()
 
     # the firmware's run
-    expected_errors = training_errors(list(pin_errors))
+    calibrations = ["start"] if "--skip-correction" in arguments else ["corrected", "chosen"]
+    _, high = plant.slicers().reach_mv()
+    slicer_errors = [(when, slicer, 0 if plant.slicers().offset_mv[slicer] > high else 127)
+                     for when in calibrations for slicer in beyond_reach]
+    expected_errors = training_errors(list(pin_errors), slicer_errors)
     checks.record.update({"training_us": shim.training_us, "exit_code": shim.exit_code, "requests": len(shim.traffic),
                           "reports": shim.reports, "eye_ui_codes": eye.ui_codes})
     checks.expect(shim.problem is None, f"shim: {shim.problem}")
@@ -790,6 +880,22 @@ async def training(dut, name: str, corner: str = "tt", plant: Plant | None = Non
         checks.record["duty_best_code"] = best
         checks.expect(abs(int(duty[1][1]) - best) <= 1, f"duty code {duty[1][1]} at the chosen strobe, best {best}")
         checks.expect(int(dut.duty_code.value) == int(duty[1][1]), "DUTY_TRIM read back differs from duty_code")
+
+    # the slicer trims after each duty search, or once at the start
+    trims = shim.reported("slicer_trim")
+    checks.record["slicer_trim"] = trims
+    checks.expect([words[0] for words in trims] == calibrations, f"slicer calibrations reported {trims}")
+    for words in trims:
+        codes = [int(word) for word in words[1:]]
+        checks.expect(len(codes) == SLICER_COUNT, f"slicer calibration ({words[0]}) reported {len(codes)} codes")
+        check_slicer_codes(checks, f"slicer trim ({words[0]})", plant, codes, beyond_reach)
+    ports = [bits(dut.slicer_trim.value, s * SLICER_BITS, SLICER_BITS) for s in range(SLICER_COUNT)]
+    checks.expect(bool(trims) and [int(word) for word in trims[-1][1:]] == ports,
+                  f"the last slicer codes reported differ from the slicer ports {ports}")
+    reported_slicers = [tuple(words) for words in shim.reported("slicer_error")]
+    checks.expect(reported_slicers == [(when, str(slicer)) for when, slicer, _ in slicer_errors],
+                  f"slicer errors reported {reported_slicers}")
+    check_slicer_plant(checks, answer)
 
     # read-back against the logic's ports
     reported_codes = {words[0]: [int(value) for value in words[1:]] for words in shim.reported("code")}
@@ -844,18 +950,24 @@ async def training_eye_at_code_0(dut):
 @cocotb.test(**CASE_TIME)
 async def training_range_error(dut):
     # QB 40 ps late needs 32 ps against Q, more than the line's 26.0 ps, as in beyond_range
-    plant = changed_plant("tt", "dq5", clock_error_ps=[0.0, 8.0, 8.0, 40.0])
+    plant = Plant(with_slicers(changed_data("tt", "dq5", clock_error_ps=[0.0, 8.0, 8.0, 40.0]), "tt"))
     await training(dut, "training_range_error", "tt", plant=plant, pin_errors=(("dq5", "range"),))
+
+
+@cocotb.test(**CASE_TIME)
+async def training_slicer_beyond_reach(dut):
+    # slicer 10 (QB at the middle threshold) 10 mV past the trim's reach, as slicer 8 in slicer_trim
+    offsets = list(SLICER_OFFSETS_MV["tt"])
+    table = json.loads((CASES / "slicer_trim_tt.json").read_text())
+    offsets[10] = -table["trim_mv"][0] + 10.0
+    plant = Plant(with_slicers(receive_data("tt"), "tt", offsets))
+    await training(dut, "training_slicer_beyond_reach", "tt", plant=plant, beyond_reach=(10,))
 # 4 sigma of a 24-fin pair, whose devices are 15 mV / sqrt(24) each
 FOUR_SIGMA_MV = 4 * 15 * (2 / 24) ** 0.5
 
 
 def slicer_plant(offsets_mv: list[float], noise_mv: float) -> Plant:
-    data = copy.deepcopy(plant_data("tt"))
-    table = json.loads((CASES / "slicer_trim_tt.json").read_text())
-    data["slicers"] = {"offset_mv": offsets_mv, "trim_mv": table["trim_mv"], "noise_mv": noise_mv}
-    data["generator"] += "; slicer offsets set by tb/test_logic.py, trim table from " + table["generator"]
-    return Plant(data)
+    return Plant(with_slicers(copy.deepcopy(plant_data("tt")), "tt", offsets_mv, noise_mv))
 
 
 @cocotb.test(**CASE_TIME)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Training trace: delay codes and strobe code against simulated time, from a shim's register traffic."""
+"""Training trace: delay, slicer trim and strobe codes against simulated time, from a shim's register traffic."""
 
 import argparse
 import json
@@ -11,6 +11,9 @@ STROBE = 0x014
 ERROR_COUNT = 0x01C
 CODE_BASE = 0x100
 CODES = 36
+SLICER_TRIM_BASE = 0x200
+SLICERS = 12
+THRESHOLD_NAMES = ["low", "middle", "high"]
 PIN_NAMES = [f"dq{p}" for p in range(8)] + ["ck"]
 
 
@@ -36,12 +39,15 @@ def load(path: Path) -> list[dict]:
 
 
 def series(entries: list[dict]) -> dict:
-    """Each delay code as read back over time, the strobe code as written, and the checker's counts.
+    """Each delay code and slicer trim as read back over time, the strobe code as written, and the
+    checker's counts.
 
-    Returns `codes` ({(pin, phase): [(us, code)]}), `strobe` ([(us, code)], starting from the reset
-    value 0 at the first entry) and `counts` ([(us, strobe code, errors)]) at every ERROR_COUNT read.
+    Returns `codes` ({(pin, phase): [(us, code)]}), `slicers` ({slicer: [(us, code)]}), `strobe`
+    ([(us, code)], starting from the reset value 0 at the first entry) and `counts` ([(us, strobe
+    code, errors)]) at every ERROR_COUNT read.
     """
     codes: dict[tuple[int, int], list[tuple[float, int]]] = {}
+    slicers: dict[int, list[tuple[float, int]]] = {}
     strobe, counts = [], []
     if entries:
         strobe.append((entries[0]["ns"] / 1000, 0))
@@ -52,13 +58,15 @@ def series(entries: list[dict]) -> dict:
         if entry["op"] == "read" and CODE_BASE <= address < CODE_BASE + 4 * CODES:
             index = (address - CODE_BASE) // 4
             codes.setdefault(divmod(index, 4), []).append((us, value & 0x3F))
+        elif entry["op"] == "read" and SLICER_TRIM_BASE <= address < SLICER_TRIM_BASE + 4 * SLICERS:
+            slicers.setdefault((address - SLICER_TRIM_BASE) // 4, []).append((us, value & 0x7F))
         elif entry["op"] == "write" and address == STROBE:
             strobe.append((us, value & 0x7F))
         elif entry["op"] == "read" and address == ERROR_COUNT:
             counts.append((us, strobe[-1][1], value))
-    if not codes or len(strobe) < 2 or not counts:
-        raise TraceError("the traffic holds no code read-back, strobe walk or checker count")
-    return {"codes": codes, "strobe": strobe, "counts": counts}
+    if not codes or not slicers or len(strobe) < 2 or not counts:
+        raise TraceError("the traffic holds no code read-back, slicer trim read-back, strobe walk or checker count")
+    return {"codes": codes, "slicers": slicers, "strobe": strobe, "counts": counts}
 
 
 def revision() -> str:
@@ -73,7 +81,7 @@ def draw(trace: dict, output: Path, label: str):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.0, 5.6), height_ratios=(3, 2))
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7.0, 7.6), height_ratios=(3, 2, 2))
     colours = plt.get_cmap("tab10")
     for (pin, phase), points in sorted(trace["codes"].items()):
         times, values = zip(*points)
@@ -87,6 +95,19 @@ def draw(trace: dict, output: Path, label: str):
     top.set_ylabel("code")
     top.set_title("Training trace, nominal tt")
     top.legend(ncol=5, fontsize=7, loc="upper left")
+
+    # slicer trims on the same time axis, coloured by threshold
+    labelled = set()
+    for slicer, points in sorted(trace["slicers"].items()):
+        times, values = zip(*points)
+        threshold = slicer % 3
+        middle.step(list(times) + [end], list(values) + [values[-1]], where="post", color=colours(threshold),
+                    linewidth=0.8, label=None if threshold in labelled else f"{THRESHOLD_NAMES[threshold]} threshold")
+        labelled.add(threshold)
+    middle.set_xlim(top.get_xlim())
+    middle.set_xlabel("simulated time from reset (us)")
+    middle.set_ylabel("slicer trim code")
+    middle.legend(ncol=3, fontsize=7, loc="upper left")
 
     # the sweep takes a few us at the end, so it gets its own time axis
     sweep_start = strobe_times[1]

@@ -20,6 +20,7 @@ TRAFFIC = [
     entry(40.0, "write", 0x014, 2),
     entry(50.0, "read", 0x01C, 0),
     entry(60.0, "read", 0x120, None),
+    entry(70.0, "read", 0x200 + 4 * 10, 0x80 | 0x45),
 ]
 
 
@@ -33,6 +34,8 @@ def test_series_places_each_code_and_count(tmp_path):
     assert trace["codes"] == {(5, 3): [(0.01, 0x21)]}
     assert trace["strobe"] == [(0.01, 0), (0.02, 1), (0.04, 2)]
     assert trace["counts"] == [(0.03, 1, 7), (0.05, 2, 0)]
+    # the range error bit is not part of the code
+    assert trace["slicers"] == {10: [(0.07, 0x45)]}
 
 
 def test_trace_draws_a_png(tmp_path, monkeypatch):
@@ -56,6 +59,8 @@ def test_missing_or_empty_training_fails(tmp_path, monkeypatch):
         training_trace.load(tmp_path / "none.jsonl")
     with pytest.raises(training_trace.TraceError):
         training_trace.series(training_trace.load(write(tmp_path / "t.jsonl", TRAFFIC[:1])))
+    with pytest.raises(training_trace.TraceError, match="slicer"):
+        training_trace.series(training_trace.load(write(tmp_path / "t.jsonl", TRAFFIC[:-1])))
     monkeypatch.setattr(sys, "argv", ["training_trace.py", str(tmp_path / "none.jsonl"), str(tmp_path / "out.png")])
     assert training_trace.main() == 1
     assert not (tmp_path / "out.png").exists()
