@@ -13,11 +13,10 @@ from akapam.plant import PIN_NAMES, Plant, knob_steps
 from firmware_shim import Shim, strobe_walk
 from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, CORRECTION_CAP_CYCLES, CTRL, CYCLES,
                          DEEMPHASIS, DUTY_BUSY, DUTY_TRIM, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110,
-                         PAD_CLOCK_1100, PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, STAIRCASE, START, STATUS, STROBE,
-                         THRESHOLDS, TIMEOUT, TRIM, TRIM_FAILED, TRIM_OUTSIDE, WORD_PS, Apb, Checks, CodeWatch,
-                         Detector, DutyResponder, EyeReceiver, Receiver, SLICER_BITS, SLICER_COUNT, SlicerPlant,
-                         StrobeEye, bits,
-                         calibrate_slicers, correct, duty_search, port_codes, reset, residuals, start, wait_cycles,
+                         PAD_CLOCK_1100, PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, SLICER_BITS,
+                         SLICER_COUNT, STAIRCASE, START, STATUS, STROBE, THRESHOLDS, TIMEOUT, TRIM, TRIM_FAILED,
+                         TRIM_OUTSIDE, WORD_PS, Apb, Checks, CodeWatch, Detector, DutyResponder, EyeReceiver,
+                         Receiver, SlicerPlant, StrobeEye, bits, calibrate_slicers, correct, duty_search, port_codes, reset, residuals, start, wait_cycles,
                          word_pattern)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -465,7 +464,7 @@ def check_duty_search(checks: Checks, label: str, outcome: dict, responder: Duty
 def check_slicer_codes(checks: Checks, label: str, plant: Plant, codes: list[int], beyond_reach: tuple = ()):
     """Every slicer in reach within half its step plus the noise of zero; one beyond reach at the end it ran into."""
     slicers = plant.slicers()
-    low, high = slicers.reach_mv()
+    _, high = slicers.reach_mv()
     for slicer, code in enumerate(codes):
         if slicer in beyond_reach:
             end = 0 if slicers.offset_mv[slicer] > high else 127

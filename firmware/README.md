@@ -1,9 +1,10 @@
 # Akapam training firmware
 
 The firmware trains the slice through the logic's registers and nothing else. It takes the
-logic out of reset as it finds it, runs the per-pin correction, sweeps the strobe line with the
-PRBS-15 checker on dq0, settles on the centre of the widest error-free window, and reads back
-what it left. Everything it needs from the hardware is in `RegisterAccess`
+logic out of reset as it finds it, runs the per-pin correction and the receiver's calibration
+(the receive clock's duty, then the slicer offsets), sweeps the strobe line with the PRBS-15
+checker on dq0, settles on the centre of the widest error-free window, and reads back what it
+left. Everything it needs from the hardware is in `RegisterAccess`
 (`register_access.hpp`): 32-bit reads and writes, a wait of some nanoseconds, and a report line
 for whoever runs it. The register map is in `registers.hpp`, as the logic's register table gives
 it.
@@ -18,10 +19,26 @@ search on its own for the tests.
 |---|---|
 | start | reads STATUS (a running correction is an error and training stops there), writes CTRL to 0, reads STROBE and walks it to code 0 |
 | correction | writes CTRL[0], then waits 1 us and reads STATUS, up to 500 times, until busy falls; done must then be set. Reads CYCLES, reports the trim flags of STATUS and every range, detector or time-out error in PIN_ERRORS. A pin with an error keeps its codes, and training goes on |
-| duty search | after a correction only: sets CTRL[6] with the other CTRL bits as read, then waits 1 us and reads DUTY_TRIM, up to 20 times, until its bit 8 falls; reports the code, and STATUS[6] as an error |
+| duty search | after a correction only: sets CTRL[6] with CTRL[1], [2] and [4] as read, then waits 1 us and reads DUTY_TRIM, up to 20 times, until its bit 8 falls; reports the code, and STATUS[6] as an error |
+| slicer trim | after each duty search, or once after the start step when the correction is skipped: sets CTRL[5] with CTRL[1], [2] and [4] as read, then waits 1 us and reads STATUS, up to 40 times, until bit 5 is set; reads the twelve SLICER_TRIM registers and reports their codes, and each range error (bit 7) as an error |
 | sweep | turns PRBS on (CTRL[1]) and counts errors at every strobe code from 0 to 127 |
-| chosen code | walks the strobe back to the chosen code, runs the duty search again there if the correction ran, then counts 8,192 bits, which must be free of errors |
+| chosen code | walks the strobe back to the chosen code, runs the duty search and the slicer trim again there if the correction ran, then counts 8,192 bits, which must be free of errors |
 | read-back | reads the four codes of all nine pins, TRIM, STROBE, STATUS, PIN_ERRORS, ERROR_COUNT and BITS_CHECKED, and reports them |
+
+A calibration that does not finish within its polls is an error and ends training before the
+sweep. A slicer with a range error keeps the code at the end of the trim that the search ran
+into, as a pin with a range error keeps its codes, and training goes on with it. Each slicer trim
+reports its own range errors, so a slicer beyond reach counts as two errors in a training with a
+correction.
+
+The slicer trim takes 3 x (2,048 + 9 x 25 + 5) cycles of 1.6 ns, about 11 us, most of it spent
+waiting for the pad to settle at each threshold. With the 1 us polls it adds 11 to 12 us a run.
+
+When the correction is skipped, the duty search is skipped too, because the clock lane's duty is
+not known. The slicer trim still runs, once, since a slicer's offset is measured with its input
+joined to its own threshold and depends on neither the clock lane nor the strobe code. Only the
+duty trim, which sets the clock the slicers decide on, would call for a second run, and without
+a duty search DUTY_TRIM keeps its value.
 
 The strobe only ever moves one code a write, in the start step, in the sweep and on the way back.
 A write that jumps can swallow a divider pulse and swap I with IB. Every limit is a count of
@@ -101,6 +118,8 @@ no error and 1 when it did, and 2 for a bad option.
 | `chosen CODE` | the strobe code settled on |
 | `duty_trim corrected CODE`, `duty_trim chosen CODE` | DUTY_TRIM after the search that follows the correction and the one at the chosen code |
 | `duty_flag at_limit` | STATUS[6] after a duty search |
+| `slicer_trim WHEN C0 ... C11` | the twelve SLICER_TRIM codes (slicer s = 3 x phase + threshold) after the trim that follows the duty search `corrected` or `chosen`, or the one at `start` |
+| `slicer_error WHEN SLICER` | a slicer whose trim ended with a range error |
 | `code PIN I Q IB QB` | the pin's codes as read back |
 | `trim`, `strobe`, `status`, `pin_errors` | the registers as read back |
 | `final_count ERRORS BITS` | the checker at the chosen code |
@@ -111,7 +130,7 @@ no error and 1 when it did, and 2 for a bad option.
 | `--final-bits N` | 8192 | bits counted at the chosen code |
 | `--polls N`, `--poll-ns N` | 500, 1000 | polls of STATUS during the correction and the wait before each |
 | `--skip-correction` | | sweep and read-back only, keeping the transmit codes |
-| `--trace-codes` | | reads all 36 codes at every poll of the correction, for the training trace |
+| `--trace-codes` | | reads all 36 codes at every poll of the correction and the twelve slicer trims at every poll of the slicer trim, for the training trace |
 
 `tb/firmware_shim.py` is the shim in the cocotb bench, and `tests/test_firmware.py` runs the
 firmware against a small fake of the register map.

@@ -198,7 +198,8 @@ STATUS[6] reports a final code of 0 or 63.
 
 Firmware runs the search after the correction, since the clock lane's duty is only right then,
 and again once the strobe sweep has chosen its code, since the strobe line lies ahead of the
-trim. The slicer trims follow the first search.
+trim. The slicer trims follow each search, so that they are found on the clock the slicers will
+decide with.
 
 ## Detector conversions
 

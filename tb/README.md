@@ -83,7 +83,7 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 | `trim_outside_window` | tt with full scales of 15, 18, 22.5, 34.3, 38, 42, 46 and 50 ps, TRIM 5 before the start | trim 3 (34.3 ps) kept, the trim-window flag in STATUS, no failed trim |
 | `trim_short_line` | tt with full scales of 10 to 23.6 ps, TRIM 5 before the start | trim 7 kept, the trim-window flag in STATUS, no failed trim |
 | `pattern_register` | registers only | PATTERN reads back, each DQ pin sends its PATTERN (PRBS-15, 1100, 0110, 1010, a staircase climbing one level a word, fixed symbols), the plant reads a staircase or fixed-symbol word as that level, and CTRL[1] puts PRBS-15 on every pin |
-| `receive_duty_sequence` | tt with its receive clock (`tests/cases/receive_clock_tt.json`), sensor offset 5 mV | after the correction, the duty search at strobe 0 and, after a slicer-trim stand-in that must find the search idle and leave its code, again at strobe 120: each ends within one code of the plant's best, DUTY_TRIM reads the port, 12 compares a search, half of them swapped, each at least 60 ns after the last code, swap or strobe change, none during the correction |
+| `receive_duty_sequence` | tt with its receive clock (`tests/cases/receive_clock_tt.json`) and the training cases' slicers, sensor offset 5 mV | after the correction, the duty search at strobe 0, the slicer calibration, and the duty search again at strobe 120: each search ends within one code of the plant's best, DUTY_TRIM reads the port, 12 compares a search, half of them swapped, each at least 60 ns after the last code, swap or strobe change, none during the correction; the slicer calibration finds the search idle, leaves its code and swap alone and strobes no compare, and ends with every slicer within half its step plus 0.4 mV of zero and no range error |
 | `receive_duty_limit` | as above with 20 ps more path error | the same sequence ends at code 0 with STATUS[6] set |
 | `registers_and_reset` | tt | reset values (DUTY_TRIM 32 among them), `pslverr` on unmapped addresses, read-only registers unchanged by writes, CODE and THRESHOLDS on their ports, CTRL read back, TRIM read back as three bits and on `delay_trim`, the strobe code walking one code a cycle to 100 and back to 3; while a correction runs, TRIM and CODE writes and a second start dropped and CYCLES counting on; a reset during the run bringing back every reset value; then a correction with TIMEOUT 300 timing out on every pin |
 | `slicer_trim` | tt with a `slicers` section: the trim table of the slicer testbench's tt run at the high threshold (`tests/cases/slicer_trim_tt.json`), 0.4 mV rms noise, slicer 0 at +4 sigma (17.3 mV), slicer 4 at -4 sigma, slicer 8 10 mV beyond the trim's reach, the rest within 2 sigma | a range error on slicer 8 alone, at code 0; every other slicer within half its step plus 0.4 mV of zero; the termination off and one threshold on the pad at a time |
@@ -131,6 +131,16 @@ more there than the rest of the case.
 | `training_divider_shifted` | tt, received symbols two UI off, correction skipped | as above |
 | `training_eye_at_code_0` | tt with the eye centred on code 0, correction skipped | as above, the window cut at code 0 not centred on |
 | `training_range_error` | tt with dq5 as in `beyond_range` | the firmware reports the range error on dq5 and nothing else, exits with 1, and every check below holds |
+| `training_slicer_beyond_reach` | tt with slicer 10 (QB, middle threshold) 10 mV beyond the trim's reach | the firmware reports a range error on slicer 10 at code 0 after each of its two slicer trims and nothing else, exits with 1, and every check below holds |
+
+Every training case answers the slicers with `SlicerPlant` from a `slicers` section added to the
+plant. Its offsets are typed in `tb/test_logic.py`, one set a corner, each drawn once from a
+normal distribution with the sigma that the mismatch bench gives the trimmed cell at its threshold
+(4.60, 3.64 and 7.43 mV at the low, middle and high threshold, tt, commit d6611d0, schematic),
+with seeds 1, 2 and 3 for tt, ss and ff. The largest is 15.3 mV (ff, slicer 9). The noise is
+0.4 mV rms. The trim table is the one of the `slicer_trim` case at every corner, because the
+cases hold no ss or ff table. The steps at ss and ff differ by at most 0.15 mV from tt's, which
+moves the codes found but not the sequence these cases judge.
 
 Each training case checks that the firmware sent `done` with exactly the expected errors and no
 other, that the chosen code lies within 0.05 UI of an eye centre of the model, that the count at
@@ -140,7 +150,11 @@ that every STROBE write moved the code by one and `strobe_code` never jumped, th
 counted at all 128 codes with a realign after the last STROBE write before each count, and that
 the firmware reported a duty search after the correction and one at the chosen code (none when
 the correction is skipped), the second within one code of the plant's best where the plant has a
-receive clock. The sweep
+receive clock. It also checks that a slicer trim was reported after each duty search (one at the
+start when the correction is skipped), that each left every slicer in reach within half its step
+plus 0.4 mV of zero and a slicer beyond reach at the end of the trim, that the last codes reported
+equal the `slicer_trim` port, and that no calibration cycle had the termination on or two
+thresholds on the pad. The sweep
 finds each edge to one code and the firmware takes the lower middle code, so it lands within
 about a code of the centre (0.02 UI or less). The 0.05 UI limit still leaves 0.12 UI on the
 narrow side at ss. The two cases that skip the correction still run the firmware's whole sweep
@@ -159,10 +173,12 @@ microseconds, and `training_us` for `training_tt`. On commit 65abdc9 the correct
 | `training_eye_at_code_0` | 8.11 | 69.5 | 55 to 83 | 69 | 0.006 |
 | `training_range_error` | 119.58 | 69.0 | 35 to 63 | 49 | 0.006 |
 
-`make training-trace` runs `training_tt` and draws its delay codes and strobe code against
-simulated time from the recorded traffic (`tb/training_trace.py`) into
+`make training-trace` runs `training_tt` and draws its delay codes, slicer trim codes and strobe
+code against simulated time from the recorded traffic (`tb/training_trace.py`) into
 `doc/plots/training_trace.png`. The firmware reads all 36 codes at each poll of the correction
-in that case (`--trace-codes`), which is where the trace's codes come from.
+and the twelve slicer trims at each poll of the slicer trim in that case (`--trace-codes`), which
+is where the trace's codes come from. The slicer trims change once a threshold, about every
+3.6 us, as the calibration writes each group of four.
 
 Every case also passes the interface checks above. A case that fails on the current RTL stays in
 and counts as a failure; it is listed in `MISSES` in `tb/run.py` with its reason.
