@@ -16,8 +16,8 @@ from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, C
                          PAD_CLOCK_1100, PATTERN_BASE, PRBS, PRBS_MODE, REALIGN, SETTLE_CYCLES, SLICER_BITS,
                          SLICER_COUNT, STAIRCASE, START, STATUS, STROBE, THRESHOLDS, TIMEOUT, TRIM, TRIM_FAILED,
                          TRIM_OUTSIDE, WORD_PS, Apb, Checks, CodeWatch, Detector, DutyResponder, EyeReceiver,
-                         Receiver, SlicerPlant, StrobeEye, bits, calibrate_slicers, correct, duty_search, port_codes, reset, residuals, start, wait_cycles,
-                         word_pattern)
+                         Receiver, SlicerPlant, StrobeEye, bits, calibrate_slicers, correct, duty_search, port_codes,
+                         reset, residuals, start, wait_cycles, word_pattern)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(os.environ.get("AKAPAM_CASES", ROOT / "tests" / "cases"))
