@@ -161,17 +161,25 @@ narrow side at ss. The two cases that skip the correction still run the firmware
 and read-back, since the correction adds nothing to what they check.
 
 The bench prints each training case's time from reset to the end of read-back in simulated
-microseconds, and `training_us` for `training_tt`. On commit 65abdc9 the correction took 111 to
-114 us of it and the sweep with the walk back 8.1 to 8.2 us:
+microseconds, and `training_us` for `training_tt`. Each slicer trim takes 11.09 us of it and
+each duty search 2.01 us, so a training with a correction spends 26.2 us on the receiver's
+calibration, of which the two slicer trims add 22.2 us, and a training without one spends
+11.1 us on its single slicer trim. The correction took 110.5 to 116.0 us and the sweep with the
+walk back 7.5 to 7.7 us. Figures from `AKAPAM_JOBS=1 signoff sim signoff/akapam.toml logic
+--corner tt --out build/logic_tt` on commit 3043c29 (RTL in Icarus with the model's plant):
 
 | case | training (us) | UI measured (codes) | window (codes) | chosen | off the eye centre (UI) |
 |---|---|---|---|---|---|
-| `training_tt` | 122.29 | 69.0 | 35 to 63 | 49 | 0.006 |
-| `training_ss` | 122.45 | 55.0 | 69 to 87 | 78 | 0.001 |
-| `training_ff` | 122.64 | 81.0 | 23 to 56 | 39 | 0.007 |
-| `training_divider_shifted` | 8.21 | 69.0 | 35 to 63 | 49 | 0.006 |
-| `training_eye_at_code_0` | 8.11 | 69.5 | 55 to 83 | 69 | 0.006 |
-| `training_range_error` | 119.58 | 69.0 | 35 to 63 | 49 | 0.006 |
+| `training_tt` | 149.81 | 69.0 | 35 to 63 | 49 | 0.006 |
+| `training_ss` | 145.68 | 55.0 | 69 to 87 | 78 | 0.001 |
+| `training_ff` | 150.89 | 81.0 | 23 to 56 | 39 | 0.007 |
+| `training_divider_shifted` | 19.31 | 69.0 | 35 to 63 | 49 | 0.006 |
+| `training_eye_at_code_0` | 19.21 | 69.5 | 55 to 83 | 69 | 0.006 |
+| `training_range_error` | 145.82 | 69.0 | 35 to 63 | 49 | 0.006 |
+| `training_slicer_beyond_reach` | 148.83 | 69.0 | 35 to 63 | 49 | 0.006 |
+
+On commit 65abdc9, before the receiver's calibration, `training_tt` took 122.29 us and the two
+cases that skip the correction 8.21 and 8.11 us.
 
 `make training-trace` runs `training_tt` and draws its delay codes, slicer trim codes and strobe
 code against simulated time from the recorded traffic (`tb/training_trace.py`) into
@@ -221,7 +229,9 @@ to 30 s each, of which the sweep is about 4 s and the trace reads of `training_t
 and the two that skip it about 6 s each. `signoff sim signoff/akapam.toml logic --corner tt` on
 commit 956e22f printed `failures = 0`, `cases = 27`, `reset_unknown_outputs = 0`,
 `correction_us = 113.79`, `training_us = 122.29`, `skew_ps = 0.634` and `duty_pct = 0.665`, and
-took 371 CPU seconds (196 s wall with two jobs, on the same shared host).
+took 371 CPU seconds (196 s wall with two jobs, on the same shared host). On commit 3043c29, with one job,
+the same command printed `failures = 0`, `cases = 33`, `reset_unknown_outputs = 0`,
+`correction_us = 113.79`, `training_us = 149.81`, `skew_ps = 0.572` and `duty_pct = 0.682`.
 
 ## Reset test
 
