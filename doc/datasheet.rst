@@ -643,15 +643,18 @@ Firmware
 
 The C++ firmware (``firmware/README.md``) trains the slice through the registers alone. It
 starts a correction and polls STATUS, reports any pin's range, detector or time-out error and
-leaves that pin's codes as the logic left them, then sweeps the strobe from code 0 to 127 one
+leaves that pin's codes as the logic left them, then runs the receive clock's duty search and
+the slicer offset trim, reporting the twelve trim codes and any slicer range error, then sweeps
+the strobe from code 0 to 127 one
 step a write. At every code it realigns the checker before it counts 512 bits. It measures the
 UI in codes from the sweep itself (the line's step runs from 0.61 ps at ff to 0.91 ps at ss),
 centres on the widest error-free window modulo one UI, walks back one step a write and checks
-8,192 bits clean at the chosen code, and reads every code back. In the ``logic`` bench it runs
+8,192 bits clean at the chosen code, having run the duty search and slicer trim once more there,
+and reads every code back. In the ``logic`` bench it runs
 as a subprocess against the RTL in Icarus, whose registers the cocotb bench serves over APB, with
 the typed-in plants for the correction and a model of the receive eye against strobe code (eye
 widths of the lane in the CI run of commit 36d64dc). Model with the RTL in Icarus, ``signoff sim
-signoff/akapam.toml logic`` on commit 956e22f:
+signoff/akapam.toml logic`` on commit 3043c29:
 
 .. list-table::
    :header-rows: 1
@@ -662,38 +665,44 @@ signoff/akapam.toml logic`` on commit 956e22f:
      - error-free window
      - chosen code, off the eye centre (UI)
    * - ``training_tt``
-     - 122.29
+     - 149.81
      - 69.0
      - 35 to 63
      - 49, 0.006
    * - ``training_ss``
-     - 122.45
+     - 145.68
      - 55.0
      - 69 to 87
      - 78, 0.001
    * - ``training_ff``
-     - 122.64
+     - 150.89
      - 81.0
      - 23 to 56
      - 39, 0.007
    * - ``training_divider_shifted``, received symbols two UI late
-     - 8.21 (no correction)
+     - 19.31 (no correction, one slicer trim)
      - 69.0
      - 35 to 63
      - 49, 0.006
    * - ``training_eye_at_code_0``, windows cut at codes 0 and 127
-     - 8.11 (no correction)
+     - 19.21 (no correction, one slicer trim)
      - 69.5
      - 55 to 83
      - 69, 0.006
    * - ``training_range_error``, dq5 beyond the delay line's range
-     - 119.58, dq5's range error reported
+     - 145.82, dq5's range error reported
+     - 69.0
+     - 35 to 63
+     - 49, 0.006
+   * - ``training_slicer_beyond_reach``, slicer 10 beyond the trim's reach
+     - 148.83, its range error reported after each slicer trim
      - 69.0
      - 35 to 63
      - 49, 0.006
 
-The correction takes 111 to 114 us of each training time and the sweep with its walk back about
-8 us. The trace below is the register traffic of ``training_tt`` (``make training-trace``).
+The correction takes 110 to 116 us of each training time, each duty search 2.0 us, each slicer
+trim 11.1 us and the sweep with its walk back about 7.7 us. Without a correction the slicer trim
+runs once, at the start. The trace below is the register traffic of ``training_tt`` (``make training-trace``).
 
 .. image:: plots/training_trace.png
 
