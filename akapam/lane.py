@@ -648,6 +648,9 @@ def section_window(program, grid, name, skip=4):
 DQ_EDGES_1100 = {"R0": ("rise", 25e-12), "F2": ("fall", 125e-12)}
 DQ_EDGES_0110 = {"R1": ("rise", 75e-12), "F3": ("fall", 175e-12)}
 CK_EDGES = {"R0": ("rise", 25e-12), "F1": ("fall", 75e-12), "R2": ("rise", 125e-12), "F3": ("fall", 175e-12)}
+# The clock lane's half periods are read over four words or more, since the receive divider
+# takes every 10 GHz cycle and a mean over two would hide alternating periods.
+CLOCK_PERIODS = 16
 
 
 def dq_boundaries(t, v, vdd, program, grid):
@@ -750,10 +753,12 @@ def measure_deck(t, w, vdd, program, grid, apertures, notes):
 
     # Clock lane over the PRBS
     def clock_lane():
-        part["duty_clock"] = measure.clock_duty(t, w["txckpad"], 0.75 * vdd, *window)
+        halves = measure.clock_half_periods(t, w["txckpad"], 0.75 * vdd, *window, CYCLE, CLOCK_PERIODS)
+        part["clock_half_periods"] = halves
         errors = correction.boundary_errors(list(ck_boundaries(t, w["txckpad"], vdd, window)), UI)
-        notes.append(f"clock lane duty {part['duty_clock'] * 100:.2f} %, boundaries against R0 (ps): "
-                     + " ".join(f"{e * 1e12:+.2f}" for e in errors))
+        notes.append("clock lane half periods from R0 (ps): " + " ".join(f"{h * 1e12:.2f}" for h in halves)
+                     + f", worst {measure.half_period_error_pct(halves, CYCLE):.2f} % of 100 ps; "
+                     + "boundaries against R0 (ps): " + " ".join(f"{e * 1e12:+.2f}" for e in errors))
 
     # Receive clock phases
     def spacing():
@@ -848,8 +853,8 @@ def combine_decks(parts, apertures, resolution):
             raise ValueError(f"{len(clocked)} decks measured the pad clocks, one must")
         pads = clocked[0]
         figures["skew_ps"] = pads["skew"] * 1e12
-        worst = max(abs(part["duty_clock"] - 0.5) for part in parts)
-        figures["duty_error_pct"] = 100 * max(abs(pads["duty_i"] - 0.5), abs(pads["duty_q"] - 0.5), worst)
+        clock = max(measure.half_period_error_pct(part["clock_half_periods"], CYCLE) for part in parts)
+        figures["duty_error_pct"] = max(100 * abs(pads["duty_i"] - 0.5), 100 * abs(pads["duty_q"] - 0.5), clock)
 
     def spacing():
         figures["sampling_spacing_ps"] = [float(g * 1e12) for g in np.mean([part["spacing"] for part in parts],
@@ -899,7 +904,7 @@ def combine_decks(parts, apertures, resolution):
             notes.append("energy by supply over every deck (pJ/b): "
                          + " ".join(f"{c} {e * 1e12:.3f}" for c, e in total.items()))
 
-    attempt("pad clock figures", ["duty_clock"], pad_clocks)
+    attempt("pad clock figures", ["clock_half_periods"], pad_clocks)
     attempt("sampling clock spacing", ["spacing"], spacing)
     attempt("decisions and eye", ["samples"], eye)
     attempt("energy", ["energy"], energy)

@@ -339,31 +339,50 @@ def skew_duty(r0: float, f2: float, r1: float, f3: float, period: float) -> tupl
     return abs(offset), high_i / period, high_q / period
 
 
-def clock_duty(t: Array, v: Array, level: float, t_start: float, t_stop: float) -> float:
-    """Return the clock's mean high time over its mean period within the window."""
+def clock_half_periods(t: Array, v: Array, level: float, t_start: float, t_stop: float, period: float,
+                       least_periods: int) -> np.ndarray:
+    """Return the mean of each of the four half periods of a 1010 clock that repeats every period.
+
+    The half periods are read between consecutive crossings in the window, from its first rise,
+    over whole periods only, so the first is a high time. A window of fewer than least_periods
+    periods, rises and falls out of turn or a half period off a quarter period by more than an
+    eighth (a glitch, a lost edge or another pattern) is an error.
+    """
     times, values = waveform(t, v)
     level = finite_number("level", level)
+    period = finite_number("period", period)
+    if period <= 0:
+        raise ValueError("period must be positive")
+    if isinstance(least_periods, bool) or not isinstance(least_periods, (int, np.integer)) or least_periods < 1:
+        raise ValueError(f"least_periods must be a positive integer, got {least_periods!r}")
     t_start, t_stop = _window(t_start, t_stop, times)
 
     rises = [x for x in crossings(times, values, level, "rise") if t_start <= x <= t_stop]
     falls = [x for x in crossings(times, values, level, "fall") if t_start <= x <= t_stop]
-    if len(rises) < 2 or not falls:
-        raise ValueError(f"need two rises and a fall in the window, found {len(rises)} and {len(falls)}")
-
-    # Rises and falls must alternate, otherwise a glitch crossed the level
-    edges = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
+    if not rises:
+        raise ValueError("no rise in the window")
+    edges = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls if x > rises[0]])
     kinds = [kind for _, kind in edges]
     if any(a == b for a, b in zip(kinds, kinds[1:])):
         raise ValueError("rises and falls do not alternate in the window")
 
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    if np.any(np.abs(np.diff(rises) - period) > 0.25 * period):
-        raise ValueError("the rises are not evenly spaced, a glitch crossed the level")
+    halves = np.diff([x for x, _ in edges])
+    if np.any(np.abs(halves - period / 4) > period / 8):
+        worst = halves[np.argmax(np.abs(halves - period / 4))]
+        raise ValueError(f"a half period of {worst * 1e12:.1f} ps is no quarter of the {period * 1e12:.0f} ps period")
+    whole = halves.size // 4
+    if whole < least_periods:
+        raise ValueError(f"the window holds {whole} whole periods, {least_periods} are needed")
+    return halves[:4 * whole].reshape(whole, 4).mean(axis=0)
 
-    highs = [fall - rise for (rise, a), (fall, b) in zip(edges, edges[1:]) if a == 1 and b == 0]
-    if not highs:
-        raise ValueError("no complete high phase in the window")
-    return float(np.mean(highs) / period)
+
+def half_period_error_pct(halves, period: float) -> float:
+    """Worst of four half periods off a quarter of period, in % of half the period."""
+    halves = finite_vector("half periods", halves, 4)
+    period = finite_number("period", period)
+    if halves.size != 4 or period <= 0:
+        raise ValueError(f"four half periods and a positive period are needed, got {halves.size} and {period}")
+    return float(np.max(np.abs(halves - period / 4)) / (period / 2) * 100)
 
 
 # Energy

@@ -142,12 +142,17 @@ def dq_duty_error_pct(times, asymmetry) -> float:
     return float(max(abs(high_i / PERIOD_PS - 0.5), abs(high_q / PERIOD_PS - 0.5)) * 100)
 
 
-def clock_duty_error_pct(times, asymmetry) -> float:
-    """The clock lane's 10 GHz duty error from 1010, the worse high half in % of 100 ps."""
+def clock_half_periods_ps(times, asymmetry) -> np.ndarray:
+    """The clock lane's four 10 GHz half periods of 1010 at the pad, high from boundary 0 first."""
     times, asymmetry = _four("boundary times", times), _four("asymmetry", asymmetry)
-    first = times[1] + asymmetry[1] - times[0]
-    second = times[3] + asymmetry[3] - times[2]
-    return float(max(abs(first - SPACING_PS), abs(second - SPACING_PS)) / (2 * SPACING_PS) * 100)
+    edges = times + np.array([0.0, asymmetry[1], 0.0, asymmetry[3]])
+    return np.diff(np.append(edges, edges[0] + PERIOD_PS))
+
+
+def clock_duty_error_pct(times, asymmetry) -> float:
+    """The clock lane's worst 10 GHz half period off 50 ps, in % of the 100 ps period."""
+    worst = np.max(np.abs(clock_half_periods_ps(times, asymmetry) - SPACING_PS))
+    return float(worst / (2 * SPACING_PS) * 100)
 
 
 class Plant:
@@ -251,7 +256,8 @@ class Plant:
         pin_data = self.pin(pin)
         times = self.boundary_times(pin, codes, trim)
         if pin_data.name == "ck":
-            return {"skew_ps": None, "duty_pct": clock_duty_error_pct(times, pin_data.asymmetry_ps)}
+            return {"skew_ps": None, "duty_pct": clock_duty_error_pct(times, pin_data.asymmetry_ps),
+                    "half_periods_ps": [float(h) for h in clock_half_periods_ps(times, pin_data.asymmetry_ps)]}
         return {"skew_ps": dq_skew_ps(times, pin_data.asymmetry_ps),
                 "duty_pct": dq_duty_error_pct(times, pin_data.asymmetry_ps)}
 
@@ -260,31 +266,38 @@ def knob_nulls(plant, pin, trim):
     """Each knob as (codes it moves, the null it seeks as a function of the codes)."""
     entry = plant.pin(pin)
     voltages = {pattern: slot_voltages(entry.level_v, pattern_symbols(pattern), plant.vdd)
-                for pattern in ("1100", "0011", "0110", "1001", "1010", "0101")}
+                for pattern in ("1100", "0011", "0110", "1001", "1010", "0101", "1110", "1000", "0100",
+                                "0010", "0001")}
     times = {}
+
+    def average(pattern, codes):
+        key = tuple(codes)
+        if key not in times:
+            times[key] = plant.boundary_times(pin, codes, trim)
+        return checked_pad_average(times[key], entry.asymmetry_ps, voltages[pattern])
 
     # Plant.average of both patterns, the boundary times taken once for the two
     def difference(a, b):
+        return lambda codes: average(a, codes) - average(b, codes)
+
+    # The clock lane's half periods take the asymmetry reading a1 + a2 as their target
+    def half_periods(a, b):
         def null(codes):
-            key = tuple(codes)
-            if key not in times:
-                times[key] = plant.boundary_times(pin, codes, trim)
-            return (checked_pad_average(times[key], entry.asymmetry_ps, voltages[a])
-                    - checked_pad_average(times[key], entry.asymmetry_ps, voltages[b]))
+            asymmetry = (average("1010", codes) + average("0101", codes)
+                         - average("1110", codes) - average("0001", codes))
+            return average(a, codes) - average(b, codes) + asymmetry
         return null
 
-    def clock_phase(codes):
-        # 1010 + 0101 against 1110 + 0001 reads (a1 + a2), so the null sits at T1 - T0 = 50 - a
-        times = plant.boundary_times(pin, codes, trim)
-        asymmetry = plant.pin(pin).asymmetry_ps
-        return times[1] - times[0] - (SPACING_PS - (asymmetry[1] + asymmetry[2]) / 2)
-
-    phase = clock_phase if plant.pin(pin).name == "ck" else difference("1010", "0101")
-    return [((2,), difference("1100", "0011")), ((3,), difference("0110", "1001")), ((1, 3), phase)]
+    if entry.name == "ck":
+        return [((2,), difference("1100", "0011")), ((3,), half_periods("0010", "0001")),
+                ((1,), half_periods("1000", "0100"))]
+    return [((2,), difference("1100", "0011")), ((3,), difference("0110", "1001")),
+            ((1, 3), difference("1010", "0101"))]
 
 
 def knob_steps(plant, pin, codes, trim):
-    """How far each knob (I duty, Q duty, I/Q phase) sits from its exact null at given codes, in code steps.
+    """How far each knob (I duty, Q duty, I/Q phase; for the clock lane the I duty and the half
+    periods at QB and at Q) sits from its exact null at given codes, in code steps.
 
     The distance is the knob's null function over its change for one code step of the codes it
     moves (up, or down when one of them is at 63), as the model's settle_codes reckons it. A

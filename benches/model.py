@@ -901,7 +901,9 @@ def bench(corner, simulate=True):
         f"STATUS {logic['status']:#x}, PIN_ERRORS {logic['pin_errors']:#x}, CYCLES {logic['cycles']}")
     for name, residual in logic["residuals"].items():
         skew = "" if residual["skew_ps"] is None else f"skew {residual['skew_ps']:.3f} ps, "
-        log(f"{name} at the logic's codes: {skew}duty error {residual['duty_pct']:.3f} %")
+        halves = residual.get("half_periods_ps")
+        halves = "" if halves is None else ", half periods from R0 (ps) " + " ".join(f"{h:.3f}" for h in halves)
+        log(f"{name} at the logic's codes: {skew}duty error {residual['duty_pct']:.3f} %{halves}")
     if logic["failed"]:
         log("logic bench checks failed: " + "; ".join(logic["failed"]))
     exact = model.settle_codes(Plant.load(plant_path), "dq0", logic["trim"])

@@ -2,7 +2,8 @@
 // After an optional range trim on pin 0, each pin in turn sends pad patterns while the
 // detector reads their averages. We measure the three knobs at mid codes, shift all four
 // codes so the needed ones fit the range, check that the detector sees the pin, and then
-// binary-search each knob on the difference between a pattern and its complement.
+// binary-search each knob on the difference of two patterns, a pattern and its complement on
+// the DQ pins and neighbouring 25 % pulses for the clock lane's half periods.
 module akapam_correction (
     input  logic        clk,
     input  logic        rst_n,
@@ -162,19 +163,19 @@ module akapam_correction (
     );
 
     // pattern and code tables
-    function automatic logic [3:0] knob_pattern(input logic [1:0] which, input logic complement);
+    function automatic logic [3:0] knob_pattern(input logic [1:0] which, input logic clock, input logic complement);
         case (which)
             2'd0:    return complement ? P0011 : P1100;
-            2'd1:    return complement ? P1001 : P0110;
-            default: return complement ? P0101 : P1010;
+            2'd1:    return clock ? (complement ? P0001 : P0010) : (complement ? P1001 : P0110);
+            default: return clock ? (complement ? P0100 : P1000) : (complement ? P0101 : P1010);
         endcase
     endfunction
 
-    function automatic logic [3:0] knob_mask(input logic [1:0] which);
+    function automatic logic [3:0] knob_mask(input logic [1:0] which, input logic clock);
         case (which)
             2'd0:    return 4'b0100;
             2'd1:    return 4'b1000;
-            default: return 4'b1010;
+            default: return clock ? 4'b0010 : 4'b1010;
         endcase
     endfunction
 
@@ -237,6 +238,12 @@ module akapam_correction (
     assign relative[2] = 10'(offset_i_duty);
     assign relative[3] = relative_qb;
 
+    // The clock lane's knobs 1 and 2 each move one code, QB and Q, and null the 10 GHz half
+    // periods on either side of its boundary: 0010 against 0001, then 1000 against 0100.
+    logic clock_pin, pair_knob;
+    assign clock_pin = pin == CLOCK_PIN;
+    assign pair_knob = knob == 2'd2 && !clock_pin;
+
     // window of the knob from the codes it moves
     logic signed [7:0] setup_low, setup_high;
     always_comb begin
@@ -249,7 +256,10 @@ module akapam_correction (
                 setup_low  = -8'(work_codes[3]);
                 setup_high = 8'sd63 - 8'(work_codes[3]);
             end
-            default: begin
+            default: if (clock_pin) begin
+                setup_low  = -8'(work_codes[1]);
+                setup_high = 8'sd63 - 8'(work_codes[1]);
+            end else begin
                 setup_low  = -8'(work_codes[1] < work_codes[3] ? work_codes[1] : work_codes[3]);
                 setup_high = 8'sd63 - 8'(work_codes[1] > work_codes[3] ? work_codes[1] : work_codes[3]);
             end
@@ -275,8 +285,8 @@ module akapam_correction (
     assign chosen_difference = keep_low ? low_difference : high_difference;
 
     logic signed [15:0] half_step;
-    assign half_step = knob == 2'd2 ? HALF_STEP_PAIR : HALF_STEP_SINGLE;
-    assign moving    = knob_mask(knob);
+    assign half_step = pair_knob ? HALF_STEP_PAIR : HALF_STEP_SINGLE;
+    assign moving    = knob_mask(knob, clock_pin);
 
     assign measure_abort = state > PIN_BEGIN && state < PIN_END && timed_out;
 
@@ -534,7 +544,7 @@ module akapam_correction (
                                     if (moving[k]) work_codes[k] <= 6'(8'(base_codes[k]) + target);
                                 code_write <= 1'b1;
                             end
-                            test_pattern    <= knob_pattern(knob, step[0]);
+                            test_pattern    <= knob_pattern(knob, clock_pin, step[0]);
                             measure_start   <= 1'b1;
                             measure_pending <= 1'b1;
                         end else if (measure_done) begin
@@ -687,15 +697,17 @@ module akapam_correction (
                     end
                 end
 
-                // The clock lane's pair knob nulls the 10 GHz half periods, so its difference
-                // carries twice the asymmetry reading 1010 + 0101 - 1110 - 0001.
+                // The clock lane's half-period knobs add the asymmetry reading 1010 + 0101 - 1110 -
+                // 0001, which is a1 + a2, so that they null high against low time at the pad. That
+                // is exact for 1000 against 0100, and leaves 0010 against 0001 off by half of
+                // a0 + a3 - a1 - a2.
                 SEARCH_SETUP: begin
                     for (int k = 0; k < 4; k++) base_codes[k] <= work_codes[k];
                     window_low        <= setup_low;
                     window_high       <= setup_high;
                     low               <= setup_low;
                     high              <= setup_high;
-                    difference_offset <= (pin == CLOCK_PIN && knob == 2'd2) ? clock_asymmetry <<< 1 : '0;
+                    difference_offset <= (clock_pin && knob != 2'd0) ? clock_asymmetry : '0;
                 end
 
                 // bisect while the bracket is wider than one code, then fill in its ends
@@ -714,8 +726,8 @@ module akapam_correction (
 
                 PROBE_MEASURE: begin
                     if (!measure_pending && step == '0) begin
-                        expected   <= knob == 2'd2 ? 16'(target - first_target) * SLOPE_PAIR
-                                                   : 16'(target - first_target) * SLOPE_SINGLE;
+                        expected   <= pair_knob ? 16'(target - first_target) * SLOPE_PAIR
+                                                : 16'(target - first_target) * SLOPE_SINGLE;
                         step_up    <= target > first_target;
                         step_large <= target - first_target >= SIZE_CHECK_STEP
                                    || target - first_target <= -SIZE_CHECK_STEP;

@@ -8,7 +8,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer, ValueChange
 
-from akapam.plant import PIN_NAMES, Plant, knob_steps
+from akapam.plant import PIN_NAMES, Plant, checked_pad_average, knob_nulls, knob_steps, pattern_symbols, slot_voltages
 from firmware_shim import Shim, strobe_walk
 from logic_bench import (BITS_CHECKED, CHECKER, CLK_PS, CLOCK_1010, CODE_BASE, CORRECTION_CAP_CYCLES, CTRL,
                          CYCLES, DEEMPHASIS, ERROR_COUNT, FIXED_SYMBOL, LOCKED, PAD_CLOCK_0110, PAD_CLOCK_1100,
@@ -108,7 +108,8 @@ def knob_check(checks: Checks, plant: Plant, outcome: dict):
     checks.record["knob_steps"] = steps
     checks.record["worst_knob_steps"] = max(max(values) for values in steps.values())
     for name, values in steps.items():
-        for knob, value in zip(("I duty", "Q duty", "I/Q phase"), values):
+        knobs = ("I duty", "QB half period", "Q half period") if name == "ck" else ("I duty", "Q duty", "I/Q phase")
+        for knob, value in zip(knobs, values):
             checks.expect(value <= KNOB_LIMIT_STEPS, f"{name} {knob} knob {value:.2f} steps from its null")
 
 
@@ -237,6 +238,71 @@ async def iq_window(dut):
     checks.record["dq2"] = figures
     checks.expect(figures["skew_ps"] <= SKEW_LIMIT_PS, f"dq2 skew {figures['skew_ps']:.2f} ps")
     checks.expect(figures["duty_pct"] <= DUTY_LIMIT_PCT, f"dq2 duty error {figures['duty_pct']:.2f} %")
+    checks.finish()
+
+
+def pair_knobs(plant: Plant, trim: int) -> list:
+    """The clock lane's knobs as the DQ pins have them, the I/Q phase aimed at T1 - T0 = 50 ps - a."""
+    entry = plant.pin("ck")
+
+    def average(pattern, codes):
+        voltages = slot_voltages(entry.level_v, pattern_symbols(pattern), plant.vdd)
+        return checked_pad_average(plant.boundary_times("ck", codes, trim), entry.asymmetry_ps, voltages)
+
+    def difference(a, b):
+        return lambda codes: average(a, codes) - average(b, codes)
+
+    def phase(codes):
+        times, asymmetry = plant.boundary_times("ck", codes, trim), entry.asymmetry_ps
+        return times[1] - times[0] - (50.0 - (asymmetry[1] + asymmetry[2]) / 2)
+
+    return [((2,), difference("1100", "0011")), ((3,), difference("0110", "1001")), ((1, 3), phase)]
+
+
+def settle(knobs: list, codes: list[int]) -> list[int]:
+    """Each knob in turn at the code offset nearest its exact null, as the searches end."""
+    codes = list(codes)
+    for moved, null in knobs:
+        trials = []
+        for offset in range(-63, 64):
+            trial = [c + offset if k in moved else c for k, c in enumerate(codes)]
+            if all(0 <= c <= 63 for c in trial):
+                trials.append((abs(null(trial)), trial))
+        codes = min(trials, key=lambda entry: entry[0])[1]
+    return codes
+
+
+@cocotb.test(**CASE_TIME)
+async def clock_half_periods(dut):
+    # Besides the bench errors the clock lane's Q, IB and QB boundaries sit -2.5, -0.8 and +2.7 ps
+    # off and every fall 1.2 ps late. Solved exactly from the same I code, the knobs of the DQ
+    # pins leave T3 - T2 with the errors of all three nulls, more than a step here.
+    checks = Checks("clock_half_periods")
+    plant = changed_plant("tt", "ck", clock_error_ps=[0.0, 5.5, 7.2, 18.7], asymmetry_ps=[1.2] * 4)
+    await start(dut)
+    detector = Detector(dut, plant)
+    cocotb.start_soon(detector.run())
+    outcome = await correct(dut, Apb(dut))
+    check_run(checks, outcome, detector)
+    record(checks, outcome, detector)
+    checks.expect(outcome["pin_errors"] == 0, f"PIN_ERRORS {outcome['pin_errors']:#09x}")
+
+    trim, codes = outcome["trim"], outcome["codes"][8]
+    step = plant.full_scale_ps(trim) / 63
+    found = plant.residuals("ck", codes, trim)["half_periods_ps"]
+    exact = settle(knob_nulls(plant, "ck", trim), codes)
+    paired = settle(pair_knobs(plant, trim), codes)
+    before = plant.residuals("ck", paired, trim)["half_periods_ps"]
+    worst = max(abs(h - 50.0) for h in found) / step
+    worst_before = max(abs(h - 50.0) for h in before) / step
+    checks.record.update({"ck_codes": codes, "ck_exact_codes": exact, "ck_pair_codes": paired, "step_ps": step,
+                          "half_periods_ps": found, "pair_half_periods_ps": before,
+                          "worst_steps": worst, "pair_worst_steps": worst_before})
+    knob_check(checks, plant, outcome)
+
+    # Each half period keeps half a step from its own compare and a quarter from the I duty knob's
+    checks.expect(worst <= 0.75, f"half periods {[round(h, 3) for h in found]} ps, {worst:.2f} steps off 50 ps")
+    checks.expect(worst_before > 1.0, f"the DQ knobs leave only {worst_before:.2f} steps here, so the case stacks nothing")
     checks.finish()
 
 

@@ -163,6 +163,27 @@ def test_ck_boundaries_return_each_moved_boundary():
     assert found == pytest.approx(nominal + MOVES, abs=0.3 * PS)
 
 
+@pytest.mark.parametrize("moves, halves", [((0.0, 0.0, 1.4, 1.4), (50.0, 51.4, 50.0, 48.6)),
+                                           ((0.0, 0.0, -1.4, -1.4), (50.0, 48.6, 50.0, 51.4))])
+def test_lane_duty_takes_the_clock_lane_worst_half_period(moves, halves):
+    # periods of 101.4 and 98.6 ps alternate, with both high times 50 ps
+    t, waves, program = lane_record(clock_moves=np.array(moves) * PS)
+    grid = lane.tx_grid(t, waves["txpad"], VDD, program)
+    notes = []
+    part = lane.measure_deck(t, waves, VDD, program, grid, NO_APERTURE, notes)
+    assert part["clock_half_periods"] == pytest.approx(np.array(halves) * PS, abs=0.05 * PS)
+    figures, _, _ = lane.combine_decks([part], NO_APERTURE, RESOLUTION)
+    assert figures["duty_error_pct"] == pytest.approx(1.4, abs=0.05)
+
+
+def test_a_clock_lane_window_under_four_words_is_not_measured():
+    t, waves, program = lane_record(program=short_program(64))
+    grid = lane.tx_grid(t, waves["txpad"], VDD, program)
+    figures, notes, _ = lane.measure_lane(t, waves, VDD, program, grid, NO_APERTURE, RESOLUTION)
+    assert any(note.startswith("clock lane duty not measured: the window holds 14 whole periods") for note in notes)
+    assert "duty_error_pct" not in figures and "skew_ps" not in figures
+
+
 def test_ck_boundaries_without_edges_fail():
     program = short_program()
     clock = pattern("1010", program.symbols().size // 16)
@@ -698,9 +719,10 @@ CLOCK_MOVES = np.array([0.0, 4.0, 0.0, 0.0]) * PS
 
 def two_decks():
     """Deck a lossless with moved pad clock boundaries; deck b with the receive pad 10 mV up and 8 ps
-    late against its slicer clocks, phase 2's upper slicer dead, a 52 % clock lane and twice the
-    supply current."""
-    head, tail = lane.split_program(short_program(96))
+    late against its slicer clocks, phase 2's upper slicer dead, a clock lane whose first high time
+    is 4 ps too long and twice the supply current. Deck a holds five PRBS words and deck b six, so
+    that each clock lane window holds the four words the lane reads it over."""
+    head, tail = lane.split_program(short_program(176))
     parts = []
     worse = {"shift": SHIFT, "delay": DELAY, "clock_moves": CLOCK_MOVES, "scale": 2.0}
     for deck, options, dead in ((head, {"moves": MOVES}, False), (tail, worse, True)):
@@ -737,10 +759,11 @@ def test_combined_figures_of_two_decks_in_both_orders():
         # Deck b's eye opens 8 ps later in its UI, so the overlay is narrower than either deck's own
         assert 0.4 < figures["eye_width_ui"] < min(single[0]["eye_width_ui"], single[1]["eye_width_ui"]) - 0.1
 
-        # Skew and the I duty from deck a's pad clocks; the worst duty is deck b's 52 % clock lane
+        # Skew and the I duty from deck a's pad clocks; the worst duty is deck b's clock lane, 54 ps
+        # high then 46 ps low, 4 % of its 100 ps period where its mean duty is 52 %
         assert figures["skew_ps"] == pytest.approx(3.75, abs=0.2)
         assert single[0]["duty_error_pct"] == pytest.approx(1.0, abs=0.1)
-        assert figures["duty_error_pct"] == pytest.approx(2.0, abs=0.1)
+        assert figures["duty_error_pct"] == pytest.approx(4.0, abs=0.1)
 
         # Energy over both decks' bits, deck b drawing twice the current
         per_bit = 12e-3 * VDD * UI / 2 * 1e12
@@ -790,7 +813,7 @@ def lane_bench():
 
 def test_bench_measures_each_deck_on_its_own_grid():
     bench = lane_bench()
-    decks = lane.split_program(short_program(96))
+    decks = lane.split_program(short_program(176))
     records = []
     for deck, options in zip(decks, ({"moves": MOVES}, {"shift": SHIFT})):
         t, waves, _ = lane_record(program=deck.program, **options)
@@ -799,8 +822,8 @@ def test_bench_measures_each_deck_on_its_own_grid():
     figures, notes, eye_grid, spans = bench.measure_decks(decks, records, VDD, outcome)
 
     # The spans name the whole program's symbols, so the model's eye is taken on the same ones
-    assert spans == [(32, 80), (80, 128)]
-    assert figures["bits_compared"] == 192 and figures["bit_errors"] == 0
+    assert spans == [(32, 112), (112, 208)]
+    assert figures["bits_compared"] == 352 and figures["bit_errors"] == 0
     assert figures["eye_height_mv"] == pytest.approx((VDD / 6 - SHIFT) * 1e3, abs=0.5)
     assert figures["skew_ps"] == pytest.approx(3.75, abs=0.2)
     assert "deck b: TX pad latency 7 symbols, 0 of the first 0 pad symbols misread" in notes

@@ -3,9 +3,10 @@ import pytest
 
 from akapam.measure import (
     bit_errors,
-    clock_duty,
+    clock_half_periods,
     decide,
     energy_per_bit,
+    half_period_error_pct,
     eye_height,
     eye_width,
     level_ratios,
@@ -396,31 +397,77 @@ def test_skew_duty_rejects_bad_input(edges, period):
         skew_duty(*edges, period)
 
 
-def test_clock_duty_known_high_time():
-    t, v = square(100 * PS, 52 * PS, 20 * PS, 20)
-    assert clock_duty(t, v, VDD / 2, 10 * PS, 1800 * PS) == pytest.approx(0.52, abs=1e-9)
-    t, v = square(100 * PS, 48 * PS, 20 * PS, 20)
-    assert clock_duty(t, v, VDD / 2, 10 * PS, 1800 * PS) == pytest.approx(0.48, abs=1e-9)
+def clock(halves, first_rise, periods, ramp=4 * PS):
+    """A 1010 clock from 0 to VDD whose four half periods repeat from a rise at first_rise."""
+    boundaries, levels, time = [0.0], [0.0], first_rise
+    for _ in range(periods):
+        for k, half in enumerate(halves):
+            boundaries.append(time)
+            levels.append(VDD if k % 2 == 0 else 0.0)
+            time += half
+    return staircase(boundaries, levels, ramp, 0.0, time + 100 * PS)
 
-    # A window opening in a high phase skips its partial high time
-    assert clock_duty(t, v, VDD / 2, 40 * PS, 1800 * PS) == pytest.approx(0.48, abs=1e-9)
+
+# The clock lane of finding 39 at ss: high times 48.8 and 46.6 ps in periods of 101.4 and 98.6 ps
+ALTERNATING = np.array([48.8, 52.6, 46.6, 52.0]) * PS
 
 
-def test_clock_duty_rejects_glitch_and_short_window():
-    edge_t, edge_v = square(100 * PS, 52 * PS, 20 * PS, 20)
+@pytest.mark.parametrize("halves", [ALTERNATING, np.roll(ALTERNATING, 2)])
+def test_clock_half_periods_read_each_half_not_the_mean(halves):
+    t, v = clock(halves, 30 * PS, 20)
+    found = clock_half_periods(t, v, VDD / 2, 10 * PS, 3900 * PS, 200 * PS, 16)
+    assert found == pytest.approx(halves, abs=1e-15)
+
+    # the worst is the 46.6 ps high time, 3.4 % of 100 ps, where mean high over mean period reads 2.3 %
+    assert half_period_error_pct(found, 200 * PS) == pytest.approx(3.4, abs=1e-9)
+
+
+def test_clock_half_periods_start_at_the_first_rise():
+    t, v = clock(ALTERNATING, 30 * PS, 20)
+    # a window opening in the first high time starts at the second rise
+    found = clock_half_periods(t, v, VDD / 2, 40 * PS, 3900 * PS, 200 * PS, 16)
+    assert found == pytest.approx(np.roll(ALTERNATING, 2), abs=1e-15)
+
+
+def test_clock_half_periods_reject_glitch_short_window_and_garbled_input():
+    edge_t, edge_v = clock(ALTERNATING, 30 * PS, 20)
     t = np.arange(0.0, edge_t[-1], 0.5 * PS)
     v = np.interp(t, edge_t, edge_v)
-    assert clock_duty(t, v, VDD / 2, 10 * PS, 1800 * PS) == pytest.approx(0.52, abs=1e-9)
+    assert clock_half_periods(t, v, VDD / 2, 10 * PS, 3900 * PS, 200 * PS, 16) == pytest.approx(ALTERNATING,
+                                                                                                 abs=0.01 * PS)
+    with pytest.raises(ValueError, match="15 whole periods, 16"):
+        clock_half_periods(t, v, VDD / 2, 10 * PS, 3100 * PS, 200 * PS, 16)
 
-    v[(t > 541 * PS) & (t < 544 * PS)] = 0.0
+    glitch = v.copy()
+    glitch[(t > 541 * PS) & (t < 544 * PS)] = 0.0
     with pytest.raises(ValueError):
-        clock_duty(t, v, VDD / 2, 10 * PS, 1800 * PS)
+        clock_half_periods(t, glitch, VDD / 2, 10 * PS, 3900 * PS, 200 * PS, 16)
+
+    # a lost pulse, and a 1100 clock read as 1010, leave half periods far from a quarter period
+    lost = v.copy()
+    lost[(t > 1000 * PS) & (t < 1060 * PS)] = 0.0
+    with pytest.raises(ValueError, match="no quarter"):
+        clock_half_periods(t, lost, VDD / 2, 10 * PS, 3900 * PS, 200 * PS, 16)
+    wide_t, wide_v = clock([100 * PS, 100 * PS], 30 * PS, 40)
+    with pytest.raises(ValueError, match="no quarter"):
+        clock_half_periods(wide_t, wide_v, VDD / 2, 10 * PS, 3900 * PS, 200 * PS, 16)
+
+    for bad in ((v[:-1], 10 * PS, 3900 * PS), (v, 10 * PS, 1e-6), (v, 3900 * PS, 10 * PS),
+                (np.where(t > 2000 * PS, np.nan, v), 10 * PS, 3900 * PS), (np.zeros(t.size), 10 * PS, 3900 * PS)):
+        with pytest.raises(ValueError):
+            clock_half_periods(t, bad[0], VDD / 2, bad[1], bad[2], 200 * PS, 16)
     with pytest.raises(ValueError):
-        clock_duty(t, v, VDD / 2, 10 * PS, 60 * PS)
-    with pytest.raises(ValueError):
-        clock_duty(t, v, VDD / 2, 10 * PS, 1e-6)
-    with pytest.raises(ValueError):
-        clock_duty(t, v[:-1], VDD / 2, 10 * PS, 1800 * PS)
+        clock_half_periods(t, v, VDD / 2, 10 * PS, 3900 * PS, 200 * PS, 0)
+
+
+def test_half_period_error_is_the_worst_of_four_in_either_order():
+    assert half_period_error_pct(np.array([50.0, 51.4, 50.0, 48.6]) * PS, 200 * PS) == pytest.approx(1.4)
+    assert half_period_error_pct(np.array([48.6, 50.0, 51.4, 50.0]) * PS, 200 * PS) == pytest.approx(1.4)
+    assert half_period_error_pct(np.array([50.0, 50.0, 52.0, 48.0]) * PS, 200 * PS) == pytest.approx(2.0)
+    for halves, period in (([50 * PS] * 3, 200 * PS), ([50 * PS, np.nan, 50 * PS, 50 * PS], 200 * PS),
+                           ([50 * PS] * 4, 0.0)):
+        with pytest.raises(ValueError):
+            half_period_error_pct(halves, period)
 
 
 # energy_per_bit

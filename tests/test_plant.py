@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from akapam.plant import (Comparator, Plant, clock_duty_error_pct, dq_duty_error_pct, dq_skew_ps, knob_steps,
-                          pad_average, pattern_symbols, slot_voltages)
+from akapam.plant import (Comparator, Plant, clock_duty_error_pct, clock_half_periods_ps, dq_duty_error_pct,
+                          dq_skew_ps, knob_steps, pad_average, pattern_symbols, slot_voltages)
 from akapam.prbs import pam4_symbols, prbs15
 
 CASES = Path(__file__).parent / "cases"
@@ -115,12 +115,28 @@ def test_knob_steps_are_zero_at_the_nulls_and_one_a_code_away():
     assert knob_steps(plant, "dq3", [40, 20, 20, 2], 0) == pytest.approx([0.0, 2.0, 1.0])
 
 
-def test_clock_lane_phase_knob_nulls_the_first_half_period():
+def test_clock_lane_knobs_null_its_half_periods():
     plant = Plant(plant_data())
     assert knob_steps(plant, "ck", [40, 20, 20, 0], 0) == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
-    assert knob_steps(plant, "ck", [40, 21, 20, 1], 0) == pytest.approx([0.0, 0.0, 1.0])
+    # Q moves only the half periods about boundary 1, QB only those about boundary 3, and IB
+    # moves both midpoints by half its own step
+    assert knob_steps(plant, "ck", [40, 21, 20, 0], 0) == pytest.approx([0.0, 0.0, 1.0])
+    assert knob_steps(plant, "ck", [40, 20, 20, 1], 0) == pytest.approx([0.0, 1.0, 0.0])
+    assert knob_steps(plant, "ck", [40, 20, 21, 0], 0) == pytest.approx([1.0, 0.5, 0.5])
     # at the top of the range the step is taken downwards
     assert knob_steps(plant, "ck", [63, 43, 43, 23], 0) == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+
+
+def test_clock_lane_nulls_take_the_fall_asymmetry_out_of_the_half_periods():
+    # falls 0.4 ps late (one code) put Q and QB one code early at the nulls
+    data = plant_data()
+    data["pins"][8]["asymmetry_ps"] = [0.4] * 4
+    plant = Plant(data)
+    assert knob_steps(plant, "ck", [41, 21, 21, 1], 0) == pytest.approx([0.0, 1.0, 1.0])
+    assert knob_steps(plant, "ck", [41, 20, 21, 0], 0) == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    figures = plant.residuals("ck", [41, 20, 21, 0], 0)
+    assert figures["half_periods_ps"] == pytest.approx([50.0] * 4)
+    assert figures["duty_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_knob_steps_refuse_codes_outside_the_line():
@@ -163,6 +179,21 @@ def test_dq_duty_takes_the_worse_clock_in_either_order():
     assert dq_duty_error_pct([0.0, 50.0, 96.0, 151.0], FLAT) == pytest.approx(2.0)
     assert dq_duty_error_pct(IDEAL, [0.0, 0.0, 1.0, 0.0]) == pytest.approx(0.5)
     assert dq_duty_error_pct(IDEAL, [1.0, 0.0, 0.0, 0.0]) == pytest.approx(0.0)
+
+
+def test_clock_duty_reads_the_worst_half_period_when_the_periods_alternate():
+    # 101.4 and 98.6 ps periods with 50 ps high times: the high halves alone read 0
+    assert clock_half_periods_ps([0.0, 50.0, 101.4, 151.4], FLAT) == pytest.approx([50.0, 51.4, 50.0, 48.6])
+    assert clock_duty_error_pct([0.0, 50.0, 101.4, 151.4], FLAT) == pytest.approx(1.4)
+    assert clock_duty_error_pct([0.0, 50.0, 98.6, 148.6], FLAT) == pytest.approx(1.4)
+    # high times 48.8 and 46.6 ps (mean duty 47.7 %) leave a 46.6 ps half period
+    assert clock_duty_error_pct([0.0, 48.8, 101.4, 148.0], FLAT) == pytest.approx(3.4)
+    assert clock_duty_error_pct([0.0, 46.6, 98.6, 147.4], FLAT) == pytest.approx(3.4)
+    assert clock_half_periods_ps(IDEAL, [5.0, 1.0, 7.0, -1.0]) == pytest.approx([51.0, 49.0, 49.0, 51.0])
+    with pytest.raises(ValueError):
+        clock_duty_error_pct([0.0, 50.0, 100.0], FLAT)
+    with pytest.raises(ValueError):
+        clock_duty_error_pct([0.0, 50.0, float("nan"), 150.0], FLAT)
 
 
 def test_clock_duty_takes_the_worse_half_in_either_order():

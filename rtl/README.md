@@ -226,12 +226,12 @@ STATUS[3]; the pins are then corrected on that trim. CTRL[4] skips the trim and 
 | MID_MEASURE | 1100, 0011, 0110, 1001, 1010, 0101 at mid codes |
 | ESTIMATE, SHIFT | needed offsets of IB, QB and the Q/QB pair from those differences at 9 a code (18 for the pair), then all four codes shifted together so that they are centred in 0 to 63 |
 | CHECK_MEASURE, PIN_CHECK | 1110 less 0001 must read 1024 within 30 % (717 to 1331), else a detector error |
-| SEARCH_SETUP to SEARCH_RESULT | knob 0 (IB code, I duty), knob 1 (QB code, Q duty), knob 2 (Q and QB together, I/Q phase) |
+| SEARCH_SETUP to SEARCH_RESULT | knob 0 (IB code, I duty), knob 1 (QB code, Q duty), knob 2 (Q and QB together, I/Q phase); on the clock lane knobs 1 and 2 move QB and Q alone |
 | PIN_END | next pin, or FINISH after the clock lane |
 
-Each difference is the reading of a pattern less the reading of its complement, which cancels
-the comparator offset and the pad's fall asymmetry `a`. It grows with the knob's offset on
-every knob:
+On the DQ pins each difference is the reading of a pattern less the reading of its complement,
+which cancels the comparator offset and the pad's fall asymmetry `a`. It grows with the knob's
+offset on every knob:
 
 | knob | codes moved | pattern, complement | zero when |
 |---|---|---|---|
@@ -239,11 +239,27 @@ every knob:
 | 1 | QB | 0110, 1001 | T3 - T1 = 100 ps |
 | 2 | Q and QB | 1010, 0101 | (T1 + T3) - (T0 + T2) = 100 ps |
 
-The clock lane runs the same three knobs, but its knob 2 nulls the 10 GHz half periods rather
-than the pad's slot widths. The sum of the 1010 and 0101 readings less the sum of the 1110 and
-0001 readings gives `A = a1 + a2`, and knob 2 searches on the 1010/0101 difference plus 2A.
-That is zero when `F1 - R0 = F3 - R2 = 50 ps` for equal fall asymmetries. Knobs 0 and 1 are
-still needed there, because they make the two half periods equal while knob 2 sets their sum.
+The clock lane's receiver takes every 10 GHz edge of its 1010, so its knobs null the four pad
+half periods `F1 - R0`, `R2 - F1`, `F3 - R2` and `R0 + 200 - F3` rather than the slot widths.
+Knob 0 is the I duty knob as above and makes the two 10 GHz periods equal. Knobs 1 and 2 each
+move one code and compare the two 25 % pulses on either side of its boundary:
+
+| knob | codes moved | patterns | zero when |
+|---|---|---|---|
+| 0 | IB | 1100, 0011 | T2 - T0 = 100 ps |
+| 1 | QB | 0010, 0001, plus A | F3 - R2 = R0 + 200 - F3 |
+| 2 | Q | 1000, 0100, plus A | F1 - R0 = R2 - F1 |
+
+A pulse ends on a falling pad edge, so 1000 reads `T1 + a1 - T0` and 0100 reads `T2 + a2 - T1`.
+The sum of the 1010 and 0101 readings less the sum of the 1110 and 0001 readings gives
+`A = a1 + a2`, and adding it to the 1000/0100 difference leaves exactly `2 (T1 + a1) - T0 - T2`,
+which is zero when the high and low times about F1 are equal. Unequal fall asymmetries leave
+two small terms. Knob 0 sets T2 - T0 to 100 ps + (a0 - a2) / 2, and knob 1 adds the same `A`
+where `a0 + a3` would be exact, so its two half periods differ by `a0 + a3 - a1 - a2`. Knobs 1 and 2 both read T0 and T2, which knob 0 has set before them,
+so one pass in this order is enough. Each lands within half a step of its own null, and half of
+knob 0's half step moves both midpoints, so every half period ends within three quarters of a
+step of 50 ps from quantisation. The DQ pins' knobs would leave the clock lane's T3 - T2 with
+the errors of all three nulls.
 
 ### Knob search
 

@@ -31,7 +31,8 @@ find different codes, which is what the `deemphasis_7` case looks for.
 
 The residual skew and duty of a pin at its final codes follow the rows of the plan: the DQ skew
 from the 1100 and 0110 pad clocks, the DQ duty from the worse of the I and Q pad clocks, and the
-clock lane's 10 GHz duty from its 1010 pattern. The clock lane has no skew figure.
+clock lane's duty from the worst of the four 10 GHz half periods of its 1010 against 50 ps, in %
+of 100 ps. The clock lane has no skew figure.
 
 The bench also checks every decision against the interface. A decision must come at least 32
 clk cycles after the last change of the selected pin's codes, trim, pattern or de-emphasis, the
@@ -71,6 +72,7 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 | `held_bus` | tt, the bus held at 0.525 V, TRIM 1 before the start | a detector error on all nine pins, a failed trim in STATUS and TRIM back at 1 |
 | `wrong_select` | tt, dq3's select closes dq4's switch | a detector error on dq3 alone |
 | `iq_window` | tt, dq2 at the bench errors alone | the phase search starts near Q 32 and QB 12, ends with QB lower, with no range error and dq2 within the rows |
+| `clock_half_periods` | tt, the clock lane's Q, IB and QB 5.5, 7.2 and 18.7 ps late (the bench errors and -2.5, -0.8 and +2.7 ps) with every fall 1.2 ps late | no pin error, every knob within 0.75 of a step of its null, and every half period of the clock lane within 0.75 of a step of 50 ps, where the DQ pins' knobs solved exactly from the same I code leave more than a step |
 | `deemphasis_7` | tt, two corrections with the same comparator seed | the codes with DEEMPHASIS at all 7s equal those at 0 |
 | `timeout` | tt, TIMEOUT of 200 cycles | a time-out on all nine pins and the correction finishes |
 | `checker_realign` | receive symbols two UI behind the words of dq0 | errors and no LOCKED before CTRL[3], LOCKED and no errors after it over at least 3,200 bits |
@@ -225,6 +227,6 @@ result = run.correct("build/model/plant.json", rtl=None, work="build/model/logic
 | `trim` | TRIM after the correction |
 | `status`, `pin_errors`, `cycles` | STATUS, PIN_ERRORS and CYCLES as read over APB |
 | `correction_us` | CYCLES at 625 MHz |
-| `residuals` | per pin, `skew_ps` (None for the clock lane) and `duty_pct` |
+| `residuals` | per pin, `skew_ps` (None for the clock lane) and `duty_pct`, and for the clock lane `half_periods_ps`, its four half periods from R0 |
 | `skew_ps`, `duty_pct` | the worst of each |
 | `failed` | the bench checks that failed, empty when the correction met every row |
