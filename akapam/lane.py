@@ -648,8 +648,7 @@ def section_window(program, grid, name, skip=4):
 DQ_EDGES_1100 = {"R0": ("rise", 25e-12), "F2": ("fall", 125e-12)}
 DQ_EDGES_0110 = {"R1": ("rise", 75e-12), "F3": ("fall", 175e-12)}
 CK_EDGES = {"R0": ("rise", 25e-12), "F1": ("fall", 75e-12), "R2": ("rise", 125e-12), "F3": ("fall", 175e-12)}
-# The clock lane's half periods are read over four words or more, since the receive divider
-# takes every 10 GHz cycle and a mean over two would hide alternating periods.
+# least clock lane window, four words of 200 ps periods
 CLOCK_PERIODS = 16
 
 
