@@ -364,9 +364,9 @@ def analysis_seconds(text):
     return float(found[-1])
 
 
-def run_deck(corner, name, stimulus=None):
-    """Run benches/model/NAME.sp in its own folder with blocks.inc and the stimulus beside it."""
-    folder = corner.folder / name
+def run_deck(corner, name, stimulus=None, folder_name=None):
+    """Run benches/model/NAME.sp in its own folder (NAME unless given) with blocks.inc and the stimulus beside it."""
+    folder = corner.folder / (folder_name or name)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "blocks.inc").write_text(blocks_include(corner))
     if stimulus is not None:
@@ -688,21 +688,22 @@ def slicer_figures(corner, built):
         + " mV, taken as its noise in the plant file")
 
 
+def plant_pin(name, offsets, table, codes, built):
+    """A pin's plant entry from the edge offsets of a block run at the given codes, less the
+    table's delay differences at those codes."""
+    errors, asymmetry = blocks.clock_errors(offsets)
+    errors = [float(e - (table[c] - table[codes[0]]) * 1e-12) for e, c in zip(errors, codes)]
+    return {"name": name, "clock_error_ps": [round(e * 1e12, 3) for e in errors],
+            "asymmetry_ps": [round(a * 1e12, 3) for a in asymmetry],
+            "level_v": [round(float(x), 5) for x in built["levels"][0, :, 0, 0]]}
+
+
 def plant_file(corner, built):
     """The analog side as the logic sees it, every DQ pin from the one DQ block run."""
     tables = built["tables"]
-    levels = [float(x) for x in built["levels"][0, :, 0, 0]]
-
-    table = tables[built["trim"]]
-    ran = built["run_codes"]
-
-    def pin(name, offsets):
-        errors, asymmetry = blocks.clock_errors(offsets)
-        errors = [float(e - (table[c] - table[ran[0]]) * 1e-12) for e, c in zip(errors, ran)]
-        return {"name": name, "clock_error_ps": [round(e * 1e12, 3) for e in errors],
-                "asymmetry_ps": [round(a * 1e12, 3) for a in asymmetry], "level_v": [round(x, 5) for x in levels]}
-
-    pins = [pin(f"dq{p}", built["dq_offsets"]) for p in range(8)] + [pin("ck", built["ck_offsets"])]
+    table, ran = tables[built["trim"]], built["run_codes"]
+    pins = [plant_pin(f"dq{p}", built["dq_offsets"], table, ran, built) for p in range(8)]
+    pins.append(plant_pin("ck", built["ck_offsets"], table, ran, built))
     return {
         "generator": "benches/model.py from the block runs of this corner",
         "corner": corner.name,
@@ -891,6 +892,24 @@ def bench(corner, simulate=True):
 
     before = cpu_seconds()
     logic = close_logic_around_plant(plant_path, corner.folder / "logic")
+
+    # The clock lane's 1-UI pulses do not settle at ss, so its edges move with the pulse widths its
+    # codes leave and not with the delay table alone (up to 1.6 ps at ss between the codes of the first
+    # run and the logic's). Its pad run is repeated at the logic's codes, and the logic closed
+    # again on the plant file with that run's edges.
+    first = logic["codes"][8]
+    if simulate:
+        run_deck(corner, "ck_pad", clock_lane_stimulus(corner, logic["trim"], first), "ck_pad_logic")
+    try:
+        offsets = ck_offsets(corner.folder / "ck_pad_logic", built["levels"], built["dq"].reference)
+    except (ValueError, OSError) as error:
+        raise SystemExit(f"model: clock-lane pad run at the logic's codes: {error}") from None
+    plant["pins"][8] = plant_pin("ck", offsets, built["tables"][logic["trim"]], first, built)
+    model.write_plant(plant_path, plant)
+    log(f"ck at the logic's codes {first}: clock error (ps) {plant['pins'][8]['clock_error_ps']}, "
+        f"asymmetry (ps) {plant['pins'][8]['asymmetry_ps']}")
+    logic = close_logic_around_plant(plant_path, corner.folder / "logic")
+    log(f"clock-lane codes {first} on the first plant file, {logic['codes'][8]} on the second")
     steps["logic"] = cpu_seconds() - before
     try:
         figures = closing.logic_figures(logic)
