@@ -30,8 +30,8 @@ clock duty does the same.
 | model plant at ss, previous logic | 48.94, 50.01, 50.86, 50.20 | 1.07 |
 | model plant at ss, logic as built | 49.36, 49.58, 50.43, 50.62 | 0.64 |
 
-The case is from `python3 tb/run.py` (`signoff sim signoff/akapam.toml logic --corner tt`) on
-commit 9b8597e. The model rows put the logic of commit 0824d8e and of commit 9b8597e on the plant
+The case is from `signoff sim signoff/akapam.toml logic --corner tt` (`python3 tb/run.py`) on
+commit 5cd8c62. The model rows put the logic of commit 0824d8e and of commit 9b8597e on the plant
 files that `signoff sim signoff/akapam.toml model` wrote at tt (commit 9b8597e) and ss
 (commit 186524d), through `tb/run.py`'s `correct`. They are model figures.
 
@@ -40,16 +40,17 @@ Unequal fall asymmetries leave two small terms. Knob 0 sets `T2 - T0` to 100 ps 
 are 0.44 and 0.14 ps a half period, most of the 0.64 % above.
 
 In the lane (schematic) the clock lane's half periods read as follows. The lane reads the pad at
-0.75 VDD, 14 mV above the 1010's mid-swing at tt and 12 mV above it at ss, and the detector's
-averages null the pad at about its mid-swing, so at 0.75 VDD every high time reads 0.7 to
-0.8 ps short.
+0.75 VDD, which lies 14, 12 and 18 mV above the 1010's mid-swing at tt, ss and ff, while the
+detector's averages null the pad at about its mid-swing. At 0.75 VDD every high time therefore
+reads 0.65 to 0.8 ps short.
 
 | corner | codes | at 0.75 VDD (ps) | worst (%) | at mid-swing (ps) | worst (%) |
 |---|---|---|---|---|---|
 | tt | 53, 34, 31, 10 | 49.13, 50.09, 49.46, 51.32 | 1.32 | 49.82, 49.40, 50.15, 50.64 | 0.64 |
 | ss | 54, 34, 30, 7 | 49.47, 49.75, 49.70, 51.08 | 1.08 | 50.28, 48.96, 50.50, 50.27 | 1.04 |
+| ff | 53, 37, 32, 15 | 49.50, 49.85, 49.95, 50.69 | 0.69 | 50.15, 49.18, 50.62, 50.05 | 0.82 |
 
-These are `signoff sim signoff/akapam.toml lane` at tt and ss on commit 6350176, deck a, and the
-0.75 VDD columns are the lane's duty figure. The mid-swing columns read the same records with
-`akapam.measure.clock_half_periods` at the transmit pad's mid-level from the corner's levels run
-(0.511 and 0.487 V).
+These are `signoff sim signoff/akapam.toml lane` at each corner on commit 6350176, deck a, and
+the 0.75 VDD columns give the clock lane's part of the lane's duty figure. The mid-swing columns
+read the same records with `akapam.measure.clock_half_periods` at the transmit pad's mid-level
+from the corner's levels run (0.511, 0.487 and 0.533 V).
