@@ -54,3 +54,8 @@ These are `signoff sim signoff/akapam.toml lane` at each corner on commit 635017
 the 0.75 VDD columns give the clock lane's part of the lane's duty figure. The mid-swing columns
 read the same records with `akapam.measure.clock_half_periods` at the transmit pad's mid-level
 from the corner's levels run (0.511, 0.487 and 0.533 V).
+
+At ff the clock lane's Q code moved from 36 to 37 against commit 0824d8e. Its worst half period
+at 0.75 VDD went from 0.90 to 0.69 %, and the lane's worst eye from 35.4 to 34.4 mV, which takes
+the model's height agreement at ff from 24.5 to 28.4 % (`signoff sim signoff/akapam.toml lane
+--corner ff` on commits 0824d8e and 6350176, schematic).
