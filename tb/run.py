@@ -23,8 +23,8 @@ TOPLEVEL = "akapam_bench"
 RTL_TOP = "akapam_logic"
 CASES = ["nominal_tt", "nominal_ss", "nominal_ff", "beyond_range", "stuck_low", "stuck_high", "noisy",
          "held_bus", "wrong_select", "iq_window", "clock_half_periods", "deemphasis_7", "timeout",
-         "checker_realign", "receive_half_word_late", "receive_clock_moving", "checker_dead_receiver", "checker_prbs_off",
-         "trim_bad_conversion", "trim_outside_window", "pattern_register", "registers_and_reset",
+         "checker_realign", "receive_half_word_late", "receive_clock_moving", "checker_dead_receiver",
+         "checker_prbs_off", "trim_bad_conversion", "trim_outside_window", "pattern_register", "registers_and_reset",
          "training_tt", "training_ss", "training_ff", "training_divider_shifted", "training_eye_at_code_0",
          "training_range_error"]
 NOMINAL = ["nominal_tt", "nominal_ss", "nominal_ff"]

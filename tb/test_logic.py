@@ -302,7 +302,8 @@ async def clock_half_periods(dut):
 
     # Each half period keeps half a step from its own compare and a quarter from the I duty knob's
     checks.expect(worst <= 0.75, f"half periods {[round(h, 3) for h in found]} ps, {worst:.2f} steps off 50 ps")
-    checks.expect(worst_before > 1.0, f"the DQ knobs leave only {worst_before:.2f} steps here, so the case stacks nothing")
+    checks.expect(worst_before > 1.0,
+                  f"the DQ knobs leave only {worst_before:.2f} steps here, so the case stacks nothing")
     checks.finish()
 
 
