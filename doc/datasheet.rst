@@ -603,7 +603,7 @@ same CI run:
      - 0.51
      - 0.08
      - at most 2.5
-   * - residual duty error, worst of nine pins with the clock lane's 10 GHz duty (%)
+   * - residual duty error, worst of the DQ pins' I and Q clocks and the clock lane's worst 10 GHz half period (%)
      - 0.68
      - 1.07
      - 0.43

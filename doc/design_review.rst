@@ -459,8 +459,11 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        against even.
      - serious
      - The duty row takes the clock lane's worst of its four half periods against 50 ps.
-     - Not built yet: the lane's duty row still reads the clock lane as mean high time over
-       mean period, listed as ``clock_lane_half_periods``.
+     - The lane's duty figure takes the clock lane's worst of its four 10 GHz half periods
+       against 50 ps, in % of 100 ps, read over at least 16 periods of 200 ps (22 and 26 in
+       decks a and b), and the model's duty row takes the same from the plant. Lane at tt, ss
+       and ff: 1.32, 1.08 and 0.69 % for the clock lane, duty row 1.32, 1.08 and 0.88 %
+       (``signoff sim`` at commit 6350176, schematic).
    * - 40
      - The delay line's trims 2 and 3 lie 1.44 to 1.52 apart against a usable window of 1.26.
      - serious
@@ -553,8 +556,12 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - serious
      - The clock lane's knobs null its half periods directly, worst half period budgeted at
        1.5 ps.
-     - Not built yet: the clock lane's knob 2 still nulls the 1010 and 0101 difference with its
-       ``a`` measurement, listed as ``clock_lane_half_periods``.
+     - On the clock lane, knobs 1 and 2 move QB and Q alone and null 0010 against 0001 and
+       1000 against 0100 with the a1 + a2 reading added, so every half period lands within
+       three quarters of a step of 50 ps. The logic bench case ``clock_half_periods`` compares
+       the new knobs with the DQ pins' knobs solved exactly on the same plant. Unequal fall
+       asymmetries leave (a0 - a2)/4 and half of a0 + a3 - a1 - a2, 0.44 and 0.14 ps at the
+       ss plant.
    * - 50
      - Trims spaced 1.25 apart reach 1.29 over the corners against a usable window of 1.21.
      - serious

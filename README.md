@@ -136,7 +136,9 @@ cores first.
 
 The logic (`rtl/README.md`) corrects the nine pins in turn. For each pin it checks that the
 detector sees the pin (1110 less 0001 must read half the pad swing), then searches the I duty,
-Q duty and I/Q phase knobs with pattern and complement pairs, four conversions a compare, and
+Q duty and I/Q phase knobs with pattern and complement pairs (on the clock lane the I duty knob
+and two half-period knobs, 1000 against 0100 and 0010 against 0001 with the fall asymmetry
+added), four conversions a compare, and
 closes each knob with a compare of codes c and c+1. A knob that saturates ends the pin with a
 range error, a reading that no 25 to 75 % pattern can give ends it with a detector error, and a
 time-out catches a hung pin.

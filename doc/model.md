@@ -19,6 +19,7 @@ stimulus file that the script writes (`stimulus.inc`). Two run at once.
 | levels | `levels.sp` | DC transmit and receive levels for every de-emphasis code, segments pulled up and de-emphasis segment state, predrivers to termination |
 | DQ pad | `dq_pad.sp` | `tx_slice` into the coupled channel and termination: a rise and a fall at each of the four boundaries with de-emphasis off, then the same stream at code 7 |
 | clock pad | `ck_pad.sp` | `ck_slice` into the clock line and termination, its pattern register written from 1010 to 0101 halfway |
+| clock pad at the logic's codes | `ck_pad.sp` (folder `ck_pad_logic`) | after the first logic run, `ck_slice` at the clock lane's codes the logic found; the clock lane's plant entry is rebuilt from it and the logic closed again |
 | receive clock | `strobe.sp` | CK pad to each slicer clock at strobe codes 0, 32, 64, 96 and 127 (receiver, strobe retiming flops, strobe line, phase buffer, divider, sampling clock buffer and slicer loads); gives the first strobe pick only |
 | DQ PRBS | `dq_prbs.sp` | `tx_slice` at the run codes sending the lane's first 48 PRBS-7 symbols at de-emphasis 2 into the coupled channel, the termination and the receiver's twelve slicers with their ladder and four clocks; checks the model's transmit and receive pads at mid-symbol by transition type |
 | slicer aperture | `aperture.sp` | the delay from each slicer clock's mid-swing crossing to the instant whose pad voltage the slicer decides, its offset and resolution, at the three taps nearest the receive eye centres (`doc/notes/strongarm-aperture.md`) |
@@ -126,7 +127,7 @@ own readback and the plant's residuals at its codes:
 |---|---|
 | `correction_us` | CYCLES at 625 MHz |
 | `skew_ps` | worst residual quadrature skew of the eight DQ pins |
-| `duty_error_pct` | worst residual duty error of the nine pins, the clock lane's 10 GHz duty included |
+| `duty_error_pct` | worst residual duty error of the nine pins, the clock lane's as its worst 10 GHz half period |
 | `status_errors` | pins with a range, detector or time-out bit in PIN_ERRORS |
 
 The bench checks the pin against its own DQ block run: the model's receive pad for the step
