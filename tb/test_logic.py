@@ -285,11 +285,11 @@ def settle(knobs: list, codes: list[int]) -> list[int]:
 
 @cocotb.test(**CASE_TIME)
 async def clock_half_periods(dut):
-    # Besides the bench errors the clock lane's Q, IB and QB boundaries sit -2.8, -0.8 and +2.7 ps
+    # Besides the bench errors the clock lane's Q, IB and QB boundaries sit -1.15, 0 and +2.7 ps
     # off and every fall 1.2 ps late. Solved exactly from the same I code, the knobs of the DQ
     # pins leave T3 - T2 with the errors of all three nulls, more than a step here.
     checks = Checks("clock_half_periods")
-    plant = changed_plant("tt", "ck", clock_error_ps=[0.0, 5.2, 7.2, 18.7], asymmetry_ps=[1.2] * 4)
+    plant = changed_plant("tt", "ck", clock_error_ps=[0.0, 6.85, 8.0, 18.7], asymmetry_ps=[1.2] * 4)
     await start(dut)
     detector = Detector(dut, plant)
     cocotb.start_soon(detector.run())

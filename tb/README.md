@@ -72,7 +72,7 @@ of c and c+1 and fails it (`tests/test_planted_logic_fault.py`).
 | `held_bus` | tt, the bus held at 0.525 V, TRIM 1 before the start | a detector error on all nine pins, a failed trim in STATUS and TRIM back at 1 |
 | `wrong_select` | tt, dq3's select closes dq4's switch | a detector error on dq3 alone |
 | `iq_window` | tt, dq2 at the bench errors with Q and QB another 0.5 ps late | the phase search starts near Q 32 and QB 13, ends with QB lower, with no range error and dq2 within the rows |
-| `clock_half_periods` | tt, the clock lane's Q, IB and QB 5.2, 7.2 and 18.7 ps late (the bench errors and -2.8, -0.8 and +2.7 ps) with every fall 1.2 ps late | no pin error, every knob within 0.75 of a step of its null, and every half period of the clock lane within 0.75 of a step of 50 ps, where the DQ pins' knobs solved exactly from the same I code leave more than a step |
+| `clock_half_periods` | tt, the clock lane's Q, IB and QB 6.85, 8.0 and 18.7 ps late (the bench errors and -1.15, 0 and +2.7 ps) with every fall 1.2 ps late | no pin error, every knob within 0.75 of a step of its null, and every half period of the clock lane within 0.75 of a step of 50 ps, where the DQ pins' knobs solved exactly from the same I code leave more than a step |
 | `deemphasis_7` | tt, two corrections with the same comparator seed | the codes with DEEMPHASIS at all 7s equal those at 0 |
 | `timeout` | tt, TIMEOUT of 200 cycles | a time-out on all nine pins and the correction finishes |
 | `checker_realign` | receive symbols two UI behind the words of dq0 | errors and no LOCKED before CTRL[3], LOCKED and no errors after it over at least 3,200 bits |

@@ -59,3 +59,15 @@ At ff the clock lane's Q code moved from 36 to 37 against commit 0824d8e. Its wo
 at 0.75 VDD went from 0.90 to 0.69 %, and the lane's worst eye from 35.4 to 34.4 mV, which takes
 the model's height agreement at ff from 24.5 to 28.4 % (`signoff sim signoff/akapam.toml lane
 --corner ff` on commits 0824d8e and 6350176, schematic).
+
+**On the three-bit trim.** With the delay line's three-bit trim the tt plant picks trim 3, and
+at the offsets above the DQ knobs land on the same codes as the new ones (0.23 steps), so the
+case no longer showed the stacking. Its offsets were moved to Q, IB and QB -1.15, 0 and +2.7 ps,
+where the DQ knobs leave 1.17 steps and the new ones 0.51 (`python3 tb/run.py --cases
+clock_half_periods`, model plant with the RTL in Icarus). Two other settings tried on the way
+show that the three-quarter-step bound holds only for exact compares: at Q -2.8 ps the logic
+left 0.94 steps and at Q -2.8 ps with IB -0.45 ps 0.79 steps, because the Q knob's null sat 0.28
+to 0.36 of a step from a code and the detector's noise, six averages in each compare, took the
+code on the far side. That is 0.39 ps at most, inside the 1.5 ps that the worst half period is
+budgeted, so nothing was changed in the logic.
+
