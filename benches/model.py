@@ -1032,7 +1032,7 @@ def bench(corner, simulate=True):
     # again on the plant file with that run's edges.
     first = logic["codes"][8]
     if simulate:
-        run_deck(corner, "ck_pad", clock_lane_stimulus(corner, logic["trim"], first), "ck_pad_logic")
+        run_deck(corner, "ck_pad", clock_lane_stimulus(corner, logic["trim"], first), folder_name="ck_pad_logic")
     try:
         offsets = ck_offsets(corner.folder / "ck_pad_logic", built["levels"], built["dq"].reference)
     except (ValueError, OSError) as error:
