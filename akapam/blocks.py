@@ -221,14 +221,15 @@ def clock_errors(means):
 # Step shapes
 
 
-def step_shape(t, v, at, grid, settle=24e-12):
+def step_shape(t, v, at, grid, settle=24e-12, span=6e-12):
     """Transmit step at time `at`, on `grid` seconds from it, normalised 0 to 1 and flat once settled.
 
-    The level before is read from the first UI of the grid, the level after over the 6 ps up to
-    `settle` past the mid-level crossing. Only the fast edge is kept: the slow creep and the
-    far-end echo that follow at the pad come back from the channel, which the model adds itself.
+    The level before is read from the first UI of the grid, the level after over the `span` up
+    to `settle` past the mid-level crossing, and the shape is held at one after that.
     """
     grid = finite_vector("grid", grid, 4)
+    if not 0 < span <= settle:
+        raise ValueError(f"the settled level's span {span:.3g} s must lie within the {settle:.3g} s window")
     values = np.interp(at + grid, t, v)
     before = grid <= grid[0] + UI
     start = values[before].mean()
@@ -239,11 +240,23 @@ def step_shape(t, v, at, grid, settle=24e-12):
     if found.size == 0 or abs(after - start) < 1e-3:
         raise ValueError(f"no transition at {at:.4g} s")
     crossing = found[0]
-    window = (grid >= crossing + settle - 6e-12) & (grid <= crossing + settle)
+    if crossing + settle > grid[-1]:
+        raise ValueError(f"the step crosses {crossing:.3g} s after its time, so {settle:.3g} s past it is off the grid")
+    window = (grid >= crossing + settle - span) & (grid <= crossing + settle)
     end = values[window].mean()
     shape = (values - start) / (end - start)
     shape[grid > crossing + settle] = 1.0
     return shape, float(end - start)
+
+
+def settling(grid, shape, start, stop):
+    """Largest departure of a step shape from its settled level of one between `start` and `stop` on its grid."""
+    grid = finite_vector("grid", grid, 2)
+    shape = finite_vector("shape", shape, 2)
+    inside = (grid >= start) & (grid <= stop)
+    if shape.size != grid.size or not inside.any():
+        raise ValueError(f"no point of the shape lies between {start:.3g} and {stop:.3g} s")
+    return float(np.abs(shape[inside] - 1.0).max())
 
 
 # Receive clock path

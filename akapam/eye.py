@@ -50,37 +50,28 @@ def port_voltages(s, reference, impedances, sources):
 
 @dataclass
 class Transfers:
-    """Receive-pad voltage per volt of settled transmit-pad step (victim, clock) and per aggressor source volt."""
+    """Receive-pad voltage per volt of settled transmit-pad step (victim, clock) and per aggressor source volt.
+
+    `transmit` is the victim's own transmit pad per volt of its settled step, the transfer that a
+    block run's transmit pad is divided by to give back the source behind it.
+    """
 
     f: np.ndarray
     victim: np.ndarray
     aggressor_a: np.ndarray
     aggressor_b: np.ndarray
     clock: np.ndarray
-
-
-def line_impedance(rlgc):
-    """Lossless impedance of one trace, all the pad sees of the line until the far end answers."""
-    return math.sqrt(rlgc.inductance_self / rlgc.capacitance_self)
-
-
-def matched_pad(f, source_ohms, line_ohms, capacitance=PAD_CAPACITANCE):
-    """Transmit pad per volt of its settled level, for a source behind `source_ohms` into the pad and a matched line."""
-    parallel = source_ohms * line_ohms / (source_ohms + line_ohms)
-    return 1.0 / (1.0 + 2j * np.pi * np.asarray(f) * capacitance * parallel)
+    transmit: np.ndarray
 
 
 def channel_transfers(rlgc, f=None, termination_ohms=TERMINATION_OHMS, source_ohms=SOURCE_OHMS):
     """Victim, aggressor and clock-line transfers, the transmitter a Thevenin source behind `source_ohms`.
 
-    A block run's transmit step is read only over its fast edge, before the far end answers, so
-    over that edge the pad is the source into its 150 fF and a matched line. The victim and clock
-    transfers divide that matched pad transfer out, which leaves the source's open-circuit
-    voltage, and take it through the whole network with the driver behind `source_ohms` and the
-    pad capacitor. They are scaled to the receive pad per volt of settled transmit-pad step, as
-    the level table gives the steps. The victim's and the clock line's receive pads see
-    `termination_ohms`, the neighbours' ends the bench's 40 ohm and 150 fF. Ports are near a, v, b
-    then far a, v, b.
+    The source's open-circuit voltage goes through the whole network with the driver behind
+    `source_ohms` and the pad capacitor, and the victim, transmit and clock transfers are scaled
+    to volts of settled transmit-pad step, as the level table gives the steps. The victim's and
+    the clock line's receive pads see `termination_ohms`, the neighbours' ends the bench's 40 ohm
+    and 150 fF. Ports are near a, v, b then far a, v, b.
     """
     f = frequencies() if f is None else np.asarray(f, dtype=float)
     used = f <= TOP_FREQUENCY
@@ -90,7 +81,6 @@ def channel_transfers(rlgc, f=None, termination_ohms=TERMINATION_OHMS, source_oh
     pad = pad_termination(fu)
     receiver = pad_termination(fu, termination_ohms)
     driver = pad_termination(fu, source_ohms)
-    edge = matched_pad(fu, source_ohms, line_impedance(rlgc))
 
     # Norton form of a source behind its resistor with the pad capacitor on the pad node
     open_circuit = 1.0 / (1.0 + 2j * np.pi * fu * source_ohms * PAD_CAPACITANCE)
@@ -103,7 +93,9 @@ def channel_transfers(rlgc, f=None, termination_ohms=TERMINATION_OHMS, source_oh
     impedances = np.stack([pad, driver, pad, pad, receiver, pad], axis=1)
     sources = np.stack([zeros, open_circuit, zeros, zeros, zeros, zeros], axis=1)
     voltages = port_voltages(coupled, reference, impedances, sources)
-    victim = voltages[:, 4] / (voltages[0, 1].real * edge)
+    settled = voltages[0, 1].real
+    victim = voltages[:, 4] / settled
+    transmit = voltages[:, 1] / settled
 
     aggressors = []
     for port in (0, 2):
@@ -114,14 +106,39 @@ def channel_transfers(rlgc, f=None, termination_ohms=TERMINATION_OHMS, source_oh
     single = channel.clock_network(rlgc, fu).s
     voltages = port_voltages(single, reference, np.stack([driver, receiver], axis=1),
                              np.stack([open_circuit, zeros], axis=1))
-    clock = voltages[:, 1] / (voltages[0, 0].real * edge)
+    clock = voltages[:, 1] / voltages[0, 0].real
 
     def full(values):
         out = np.zeros(f.size, dtype=complex)
         out[used] = values
         return out
 
-    return Transfers(f, full(victim), full(aggressors[0]), full(aggressors[1]), full(clock))
+    return Transfers(f, full(victim), full(aggressors[0]), full(aggressors[1]), full(clock), full(transmit))
+
+
+def source_record(t, v, start, transfer, points=POINTS):
+    """The open-circuit source behind a run's transmit pad, on STEP from `start`, in volts of settled pad step.
+
+    The pad is divided by its transfer over the whole record, so the line's creep and the far
+    end's echoes go back to the channel and what is left is the driver's own waveform, its
+    overshoot included. Past the transfer's top frequency the source is cut off. The record is
+    held at its last value to the end, and the first nanosecond or so after `start` carries the
+    wrap of the record's end.
+    """
+    t = finite_vector("t", t, 2)
+    v = finite_vector("v", v, 2)
+    if t.size != v.size or np.any(np.diff(t) <= 0):
+        raise ValueError("the record's times must rise, one a value")
+    if transfer.size != points // 2 + 1 or transfer[0] == 0:
+        raise ValueError("the transmit transfer is not on the record's frequency grid or is zero at DC")
+    times = start + np.arange(points) * STEP
+    if not t[0] <= start < t[-1] or times[-1] < t[-1]:
+        raise ValueError(f"{points} points from {start:.3g} s do not cover the record to {t[-1]:.3g} s")
+    pad = np.interp(times, t, v)
+    inverse = np.zeros(transfer.size, dtype=complex)
+    inverse[transfer != 0] = 1.0 / transfer[transfer != 0]
+    increments = np.fft.irfft(np.fft.rfft(np.diff(pad, prepend=0.0)) * inverse, points)
+    return times, np.cumsum(increments)
 
 
 def through(shape, transfer, points=POINTS):

@@ -63,6 +63,11 @@ PRBS_FIRST = 4
 WINDOW_COPIES = 7
 WINDOW_RESOLUTION_PS = 2.0
 WINDOW_SETTLE = 1.2e-9
+# Each transmit step's source is read to 100 ps past its crossing, its level over the last
+# half UI of that. The last de-emphasis step of each half has the serializers' repeat of the
+# last word rising 3.5 UI after it, so the window can't be much longer.
+SOURCE_SETTLE = 100e-12
+SOURCE_SPAN = 25e-12
 
 
 def log(message):
@@ -434,8 +439,12 @@ def step_grid():
     return np.arange(-1.5 * blocks.UI, 3.5 * blocks.UI, eye.STEP)
 
 
-def dq_responses(folder, levels):
-    """Edge offsets, reference and transmit step shapes of the DQ pin from the step stream."""
+def dq_responses(folder, levels, transmit):
+    """Edge offsets, reference and source step shapes of the DQ pin from the step stream.
+
+    The offsets come from the transmit pad's own crossings, the shapes from the source behind it
+    (eye.source_record), each read to SOURCE_SETTLE past its crossing.
+    """
     t, waves = read_wrdata(folder / "dq_pad.txt", ["txpad"])
     v = waves["txpad"]
     tx = levels[..., 0]
@@ -445,15 +454,18 @@ def dq_responses(folder, levels):
     half = blocks.HALF_SPAN * blocks.UI
     found = blocks.edge_offsets(t, v, middle, reference, reference + 4 * blocks.UI, reference + half - blocks.UI)
     offsets = blocks.mean_offsets(found)
+    t, v = eye.source_record(t, v, t[0], transmit)
 
     grid = step_grid()
     data = np.zeros((2, 4, grid.size))
     emphasis = np.zeros((2, 4, grid.size))
+    settled = []
     for index, rising in blocks.step_transitions(1):
         k = index % 4
         at = reference + index * blocks.UI
-        shape, _ = blocks.step_shape(t, v, at, grid)
+        shape, _ = blocks.step_shape(t, v, at, grid, SOURCE_SETTLE, SOURCE_SPAN)
         data[int(rising), k] = shape
+        settled.append(blocks.settling(grid, shape, SOURCE_SETTLE - blocks.UI, SOURCE_SETTLE))
 
     # The second half repeats the first with de-emphasis at DEEMPHASIS_RUN_CODE. Their difference
     # holds the de-emphasis segment's step one UI after each data step, plus a data step of the
@@ -471,13 +483,14 @@ def dq_responses(folder, levels):
         difference -= data_part * np.interp(grid + blocks.UI, grid, data[int(rising), index % 4], left=0, right=1)
         expected = tx[code, after, state_after] - tx[code, after, state_before]
         try:
-            shape, step = blocks.step_shape(grid, difference, 0.0, grid)
+            shape, step = blocks.step_shape(grid, difference, 0.0, grid, SOURCE_SETTLE, SOURCE_SPAN)
         except ValueError:
             raise SystemExit(f"model: no de-emphasis step at boundary {k}") from None
         if abs(step) < 0.5 * abs(expected) or step * expected < 0:
             raise SystemExit(f"model: the de-emphasis step at boundary {k} is {step:.4f} V, "
                              f"the level table expects {expected:.4f} V")
         emphasis[int(not rising), k] = shape
+        settled.append(blocks.settling(grid, shape, SOURCE_SETTLE - blocks.UI, SOURCE_SETTLE))
 
     # A step whose mid-level crossing strays from its boundary was cut by something else
     for name, shapes in (("data", data), ("de-emphasis", emphasis)):
@@ -487,7 +500,7 @@ def dq_responses(folder, levels):
                 if not -0.2 * blocks.UI < crossing < 0.8 * blocks.UI:
                     raise SystemExit(f"model: the {name} step at boundary {k} crosses mid-level "
                                      f"{crossing * 1e12:.1f} ps from its boundary")
-    return reference, offsets, grid, data, emphasis
+    return reference, offsets, grid, data, emphasis, max(settled)
 
 
 def ck_offsets(folder, levels, reference):
@@ -648,15 +661,17 @@ def build_models(corner):
     if ran["trim"] != trim:
         raise ValueError("the transmitter runs used another trim")
     levels = level_table(folder / "levels", corner.vdd)
-    reference, dq_offsets, grid, data, emphasis = dq_responses(folder / "dq_pad", levels)
-    ck = ck_offsets(folder / "ck_pad", levels, reference)
-    strobe = strobe_paths(folder / "strobe", corner.vdd)
-
     rlgc = load_rlgc(ROOT / "channel" / "rlgc.toml")
     termination = receiver_termination(levels, rlgc, corner.vdd)
     source = driver_resistance(levels, rlgc, corner.vdd, termination)
     log(f"from the level table: receive termination {termination:.1f} ohm, transmit source {source:.1f} ohm")
     transfers = eye.channel_transfers(rlgc, termination_ohms=termination, source_ohms=source)
+
+    reference, dq_offsets, grid, data, emphasis, settled = dq_responses(folder / "dq_pad", levels, transfers.transmit)
+    log(f"DQ transmit steps: the source behind the pad is within {settled * 100:.2f} % of its step over the last UI "
+        f"before {SOURCE_SETTLE * 1e12:.0f} ps past the crossing, where the model holds it")
+    ck = ck_offsets(folder / "ck_pad", levels, reference)
+    strobe = strobe_paths(folder / "strobe", corner.vdd)
     receive_grid = grid[0] + np.arange(eye.POINTS) * eye.STEP
 
     def receive(shapes, transfer):
@@ -675,8 +690,10 @@ def build_models(corner):
                          for k in range(4)] for d in range(2)])
     clock = model.PinModel("ck", corner.vdd, reference, receive_grid, receive(ck_data, transfers.clock),
                            np.zeros((2, 4, eye.POINTS)), levels[..., 0], float(transfers.clock[0].real))
+    transmit = model.PinModel("dq", corner.vdd, reference, receive_grid, receive(data, transfers.transmit),
+                              receive(emphasis, transfers.transmit), levels[..., 0], 1.0)
     return dict(tables=tables, trim=trim, run_codes=ran["codes"], levels=levels, dq_offsets=dq_offsets, ck_offsets=ck,
-                strobe=strobe, dq=dq, clock=clock)
+                strobe=strobe, dq=dq, clock=clock, transmit=transmit)
 
 
 # Plant file and picks
@@ -1058,9 +1075,8 @@ def prbs_check(corner, built):
     the compared symbols of the stream, the errors (model less run), and their tables by step
     and by symbol pair.
     """
-    levels = built["levels"]
-    reference, _, grid, data, emphasis = dq_responses(corner.folder / "dq_pad", levels)
-    transmit = model.PinModel("dq", corner.vdd, reference, grid, data, emphasis, levels[..., 0], 1.0)
+    reference = built["dq"].reference
+    transmit = built["transmit"]
     receive = copy.copy(built["dq"])
     receive.shifts = np.zeros(4)
     sent = prbs_symbols_sent()

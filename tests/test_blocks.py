@@ -132,6 +132,26 @@ def test_step_shape_is_normalised_and_flat_after_settling():
         blocks.step_shape(t, np.full_like(t, 0.5), 500e-12, grid)
 
 
+def test_step_shape_over_a_long_window_keeps_the_late_part():
+    grid = np.arange(-75e-12, 175e-12, 0.5e-12)
+    t = np.arange(0, 1e-9, 0.5e-12)
+    v = 0.3 + 0.4 / (1 + np.exp(-(t - 500e-12) / 2e-12)) + 0.04 * (t > 560e-12)
+    shape, step = blocks.step_shape(t, v, 500e-12, grid, 150e-12, 25e-12)
+    assert step == pytest.approx(0.44, rel=0.005)
+    assert np.interp(30e-12, grid, shape) == pytest.approx(0.4 / 0.44, abs=0.005)
+    assert np.interp(100e-12, grid, shape) == pytest.approx(1.0, abs=0.005)
+    assert blocks.settling(grid, shape, 25e-12, 150e-12) == pytest.approx(0.04 / 0.44, abs=0.005)
+    assert blocks.settling(grid, shape, 100e-12, 150e-12) < 0.005
+    with pytest.raises(ValueError):
+        blocks.step_shape(t, v, 500e-12, grid, 150e-12, 200e-12)
+    with pytest.raises(ValueError):
+        blocks.step_shape(t, v, 500e-12, grid, 180e-12, 25e-12)
+    with pytest.raises(ValueError):
+        blocks.settling(grid, shape, 200e-12, 300e-12)
+    with pytest.raises(ValueError):
+        blocks.settling(grid, shape[:-1], 0.0, 100e-12)
+
+
 def test_trace_back_follows_each_stage():
     stages = [[0.0, 100.0, 200.0], [30.0, 130.0, 230.0], [90.0, 190.0, 290.0]]
     assert blocks.trace_back(320.0, stages) == pytest.approx(120.0)

@@ -153,17 +153,48 @@ def pad_edge(t):
     return ramp_through_poles(t - case["start"], case["rise"], [tau])
 
 
-def test_matched_pad_gives_back_the_open_circuit_source():
+def source_with_overshoot(t):
+    """A ramp source that overshoots by a tenth, 15 ps after the ramp, and rings back, settled at one."""
     case = SOURCE_CASE
+    late = np.clip(t - case["start"] - case["rise"], 0.0, None)
+    ring = 0.15 * np.exp(-late / 30e-12) * np.sin(2 * np.pi * late / 60e-12)
+    return np.clip((t - case["start"]) / case["rise"], 0, 1) + ring
+
+
+def test_source_record_gives_back_the_source_behind_the_pad():
+    case = SOURCE_CASE
+    line = lossless_line()
+    transfers = eye.channel_transfers(line, termination_ohms=30.0, source_ohms=case["source"])
     t = np.arange(eye.POINTS) * eye.STEP
-    shape = pad_edge(t[:400])
-    source = eye.through(shape, 1 / eye.matched_pad(eye.frequencies(), case["source"], case["line"]))
-    expected = np.clip((t - case["start"]) / case["rise"], 0, 1)
-    assert np.abs(source - expected).max() < 0.01
-    assert eye.line_impedance(lossless_line()) == pytest.approx(40.0)
-    # the pad step taken for the open-circuit voltage behind 40 ohm and the pad leads by about 3 ps
-    boosted = eye.through(shape, 1 + 2j * np.pi * eye.frequencies() * 40.0 * eye.PAD_CAPACITANCE)
-    assert np.abs(boosted - expected).max() > 0.1
+    # the record starts at rest, as a run's pad does before its supplies ramp
+    source = 0.5 * source_with_overshoot(t[:4000])
+    pad = eye.through(source, transfers.transmit)[:12000]
+    times, found = eye.source_record(t[:12000], pad, 0.0, transfers.transmit)
+    inside = (times > 10e-12) & (times < 5e-9)
+    assert np.abs(found - np.interp(times, t[:4000], source, right=source[-1]))[inside].max() < 0.01
+    # the pad itself carries the pad pole and the mismatched far end's echo
+    assert np.abs(pad - np.interp(t[:12000], t[:4000], source, right=source[-1]))[inside[:12000]].max() > 0.05
+    assert found[np.argmin(np.abs(times - 50e-12))] == pytest.approx(0.5 * (1 + 0.15 * np.exp(-0.5)), abs=2e-3)
+    assert found[np.argmin(np.abs(times - 1e-9))] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_source_record_refuses_a_garbled_record():
+    transfers = eye.channel_transfers(lossless_line())
+    t = np.arange(1000) * eye.STEP
+    v = np.clip(t / 20e-12 - 5, 0, 1)
+    with pytest.raises(ValueError):
+        eye.source_record(t[::-1], v, 0.0, transfers.transmit)
+    with pytest.raises(ValueError):
+        eye.source_record(t, np.where(t > 100e-12, np.nan, v), 0.0, transfers.transmit)
+    with pytest.raises(ValueError):
+        eye.source_record(t, v[:-1], 0.0, transfers.transmit)
+    with pytest.raises(ValueError):
+        eye.source_record(t, v, 0.0, transfers.transmit[:-1])
+    with pytest.raises(ValueError):
+        eye.source_record(t, v, -1e-9, transfers.transmit)
+    long_t = np.arange(eye.POINTS + 10) * eye.STEP
+    with pytest.raises(ValueError):
+        eye.source_record(long_t, np.ones_like(long_t), 0.0, transfers.transmit)
 
 
 @pytest.mark.parametrize("source", [30.0, 46.0])
@@ -174,9 +205,15 @@ def test_receive_pad_of_a_source_into_a_matched_line_has_the_closed_form(source)
     # a 1 ns record holds the echoes of a 100 ps line and keeps the test short
     points = 2048
     t = np.arange(points) * eye.STEP
-    shape = ramp_through_poles(t[:400] - case["start"], case["rise"], [tau])
+    shape = np.clip((t[:400] - case["start"]) / case["rise"], 0, 1)
     transfers = eye.channel_transfers(line, eye.frequencies(points=points), termination_ohms=40.0,
                                       source_ohms=source)
+
+    # the transmit pad is the source through the pad's pole against the driver and the line
+    transmit = eye.through(shape, transfers.transmit, points)
+    assert transfers.transmit[0].real == pytest.approx(1.0, abs=1e-6)
+    early = t < case["start"] + 2 * 100e-12
+    assert np.abs(transmit - ramp_through_poles(t - case["start"], case["rise"], [tau]))[early].max() < 0.005
 
     # until the far end's echo has gone back and forth, the receive pad is the forward wave
     # through the receive pad's own pole, 40 ohm and 150 fF against the line
