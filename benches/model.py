@@ -68,6 +68,8 @@ WINDOW_SETTLE = 1.2e-9
 # last word rising 3.5 UI after it, so the window can't be much longer.
 SOURCE_SETTLE = 100e-12
 SOURCE_SPAN = 25e-12
+# A step still moving by more than this over the last UI it is read was cut by another edge
+SOURCE_SETTLED = 0.03
 
 
 def log(message):
@@ -670,6 +672,9 @@ def build_models(corner):
     reference, dq_offsets, grid, data, emphasis, settled = dq_responses(folder / "dq_pad", levels, transfers.transmit)
     log(f"DQ transmit steps: the source behind the pad is within {settled * 100:.2f} % of its step over the last UI "
         f"before {SOURCE_SETTLE * 1e12:.0f} ps past the crossing, where the model holds it")
+    if settled > SOURCE_SETTLED:
+        raise SystemExit(f"model: a DQ transmit step's source moves {settled * 100:.1f} % of its step over its last UI, "
+                         f"more than {SOURCE_SETTLED * 100:.0f} %")
     ck = ck_offsets(folder / "ck_pad", levels, reference)
     strobe = strobe_paths(folder / "strobe", corner.vdd)
     receive_grid = grid[0] + np.arange(eye.POINTS) * eye.STEP
