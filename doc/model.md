@@ -36,7 +36,8 @@ table's differences, which puts them at code 0 as the plant file defines them. W
 corrected state because the transmitter's own settling depends on the pulse widths
 (`doc/notes/model-clock-lane-codes.md`).
 
-From the DQ run we keep only the fast edge of every transmit step (`doc/notes/model-transmit-steps.md`).
+From the DQ run we take the source behind the transmit pad, and every transmit step is read from it
+(see Pin responses; `doc/notes/model-transmit-steps.md`).
 The de-emphasis segment's step comes from the difference of the two halves of the stream, after
 the data step of the level change is taken off with the data shape.
 
@@ -52,14 +53,17 @@ resistor and a switch that move with the corner). With s of the three segments u
 open-circuit level is VDD s/3, so VDD - tx(s) = VDD (1 - s/3) (7.5 + R_t) / (R_s + 7.5 + R_t),
 and the mean over s = 0, 1 and 2 gives R_s. That is 30.6, 38.3 and 46.7 ohm at ff, tt and ss.
 
-The DQ block run gives only the fast edge of each transmit step, up to 24 ps past its crossing,
-long before the far end answers. Over that edge the pad is the source into its capacitor and a
-matched line (the trace's lossless impedance, 40 ohm), so the edge is the open-circuit voltage
-through `H_edge(f) = 1 / (1 + j 2 pi f C_pad (R_s || Z0))`, normalised to one at DC (3.2 ps at
-ss). We divide the edge by `H_edge` and take the result through the whole coupled network: the
-driver behind R_s and the pad at the near end, R_t and 150 fF at the receive pad, and 40 ohm and
-150 fF at the neighbours' ends. The transfer is scaled to the receive pad per volt of settled
-transmit-pad step, because the level table gives the steps, and the pad capacitor enters once.
+The DQ block run's transmit pad holds the line's slow creep and the far end's echoes as well as
+the driver's own waveform. We divide the whole pad record by the pad's own transfer (the
+open-circuit voltage behind R_s into the 150 fF pad and the coupled network, per volt of settled
+pad step), which leaves the source. Each data and de-emphasis step of the source is read to
+100 ps past its mid-level crossing, its level taken over the last quarter of that window, and held
+there. At ff, tt and ss it is then within 0.86, 1.17 and 1.30 % of its step over its last UI,
+overshoot and ring-back included (model bench at commit ce09a04, schematic block runs). The
+source steps go through the whole coupled network: the driver behind R_s and the pad at the near
+end, R_t and 150 fF at the receive pad, and 40 ohm and 150 fF at the neighbours' ends. The
+transfer is scaled to the receive pad per volt of settled transmit-pad step, because the level
+table gives the steps.
 The neighbours are 40 ohm sources with 12 ps edges and levels of VDD s/3 (s = 0..3), as in the
 lane deck, and they see the victim's driver as R_s.
 
@@ -133,7 +137,8 @@ own readback and the plant's residuals at its codes:
 The bench checks the pin against its own DQ block run: the model's receive pad for the step
 stream is logged against the run's saved receive pad, at every point and at mid-symbol, and on
 the PRBS run the model's transmit and receive pads at mid-symbol, rms and worst by the step into
-each symbol and the worst symbol pair (`doc/notes/model-prbs-check.md`).
+each symbol and the worst symbol pair (`doc/notes/model-prbs-check.md`). The PRBS check's
+transmit pad is the model's source steps through the pad's own transfer.
 
 ## Lane comparison
 
