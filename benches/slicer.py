@@ -133,6 +133,19 @@ def ladder_nodes(log):
     return nodes
 
 
+def clock_sources(vdd):
+    lines = ["", "* clocks behind 100 ohm, 1 fF of wire per slicer"]
+    for phase in range(PHASES):
+        delay = FIRST_EDGE + phase * PHASE_STEP
+        lines += [
+            f"Vclock{phase} clock_source{phase} 0 pulse(0 {vdd} {delay:.4e} {EDGE:.4e} {EDGE:.4e} "
+            f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+            f"Rclock{phase} clock_source{phase} clk{phase} 100",
+            f"Cw_clk{phase} clk{phase} 0 {{{len(THRESHOLDS)}e-15*wscale}}",
+        ]
+    return lines
+
+
 def transient_deck(key, codes, thresholds, input_cap, vdd, start):
     """Pad alternating 3 mV above and below threshold `key`, twelve slicers on four phases.
 
@@ -141,15 +154,7 @@ def transient_deck(key, codes, thresholds, input_cap, vdd, start):
     # The pad changes midway between phase 3 and the next phase 0, where the UI boundary lies.
     source = bit_pwl([1 - n % 2 for n in range(CYCLES)], FIRST_EDGE - PHASE_STEP / 2, PERIOD, EDGE, low, high)
     slicers = 3 * PHASES
-    body = ["", "* clocks behind 100 ohm, 1 fF of wire per slicer"]
-    for phase in range(PHASES):
-        delay = FIRST_EDGE + phase * PHASE_STEP
-        body += [
-            f"Vclock{phase} clock_source{phase} 0 pulse(0 {vdd} {delay:.4e} {EDGE:.4e} {EDGE:.4e} "
-            f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
-            f"Rclock{phase} clock_source{phase} clk{phase} 100",
-            f"Cw_clk{phase} clk{phase} 0 {{{len(THRESHOLDS)}e-15*wscale}}",
-        ]
+    body = clock_sources(vdd)
     body += [
         "Vsense clk0 clk_sense 0",
         "",
@@ -221,15 +226,7 @@ def aperture_deck(codes, thresholds, vdd):
                  + (SWEEP_FIRST + (k - SWEEP_WARMUP) * SWEEP_STEP if k >= SWEEP_WARMUP else -15e-12)
                  for k in range(count)]
     stop = crossings[-1] + 2 * UI
-    body = ["", "* clocks behind 100 ohm, 1 fF of wire per slicer"]
-    for phase in range(PHASES):
-        delay = FIRST_EDGE + phase * PHASE_STEP
-        body += [
-            f"Vclock{phase} clock_source{phase} 0 pulse(0 {vdd} {delay:.4e} {EDGE:.4e} {EDGE:.4e} "
-            f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
-            f"Rclock{phase} clock_source{phase} clk{phase} 100",
-            f"Cw_clk{phase} clk{phase} 0 {{{len(THRESHOLDS)}e-15*wscale}}",
-        ]
+    body = clock_sources(vdd)
     body += ["", "* ladder with static codes", *ladder(codes, "pad_m")]
     body += [f"Cw_vref_{name} vref_{name} 0 {{{PHASES}e-15*wscale}}" for name in THRESHOLDS]
     body += ["", "* pads behind the line's 40 ohm and the termination's 40 ohm in parallel"]
