@@ -145,7 +145,8 @@ time-out catches a hung pin.
 
 The `model` bench (`doc/model.md`) runs short transistor decks of its corner: the delay lines,
 the levels, the DQ and clock-lane pad edges, a DQ PRBS into the receiver's twelve slicers, a slicer
-aperture sweep, the detector's comparator trip deck and the receive clock path at five strobe
+aperture sweep at the slicer trim codes its search finds on trim runs of one slicer, the
+detector's comparator trip deck and the receive clock path, with its duty trim, at five strobe
 codes. It writes the plant file that `akapam/plant.py` reads, closes the logic around it in
 Icarus (`tb/run.py`), and prints the correction time and the residual skew, duty and STATUS
 errors at the logic's codes. It then builds the statistical eye of the nine pins with the
@@ -156,25 +157,31 @@ clock lane's own receive pad at the logic's codes, at strobe codes about 2 ps ap
 pick, and the bench picks the de-emphasis code, the strobe code, the three thresholds and the
 worst neighbour phase among the codes it covered.
 
-The `logic` bench (`tb/README.md`) closes the FSM around the plant in 21 cocotb cases: nominal
+The `logic` bench (`tb/README.md`) closes the FSM around the plant in 27 cocotb cases: nominal
 at the tt, ss and ff plants (every knob within 0.75 of a code step of the plant's own null), a
 clock error beyond the delay lines' range, stuck and noisy comparators, a held bus and a wrong
-pin select, the I/Q window at Q 32 and QB 13, de-emphasis at code 7, a time-out, a trim with a
+pin select, the I/Q window at Q 32 and QB 13, the clock lane's half periods against the DQ
+pins' knobs on the same plant, de-emphasis at code 7, a time-out, a trim with a
 bad conversion and the rule's 24.5 ps floor, a gap between trims and a line that never reaches it, the checker with the receiver dead and with
 PRBS off, receive words half a word late and on a moving receive clock, the pattern register,
-and writes and a reset during a run. A reset test in Icarus counts unknown outputs, and
+writes and a reset during a run, the receive duty search after the correction and at a strobe
+code with the slicer trim between (and at the end of its range), and the slicer trim with
+slicers at plus and minus 4 sigma and one beyond reach. A reset test in Icarus counts unknown outputs, and
 `tests/test_planted_logic_fault.py` shows that an inverted closing compare fails the nominal
 case.
 
 The C++ firmware (`firmware/`) trains the slice through the registers alone: it starts the
-correction and reports every pin's error, sweeps the strobe one code a write with the checker
-realigned at every code, centres on the widest error-free window modulo one UI, and reads every
-code back. The `logic` bench runs it against the RTL in Icarus through a register shim
-(`tb/firmware_shim.py`) in six more cases: training at the tt, ss and ff plants, the receive
-divider started in its other state, an eye straddling strobe code 0, and a pin whose correction
-ends in a range error. Training from reset to read-back takes 122.3, 122.5 and 122.6 us at the
-three plants (model with the RTL in Icarus, commit 956e22f), and `make training-trace` draws
-`doc/plots/training_trace.png`.
+correction and reports every pin's error, runs the receiver's calibration (the receive clock's
+duty search, then the slicer offset trim) after the correction and again at the chosen strobe
+code, sweeps the strobe one code a write with the checker realigned at every code, centres on
+the widest error-free window modulo one UI, and reads every code back. A slicer whose trim ends
+in a range error is reported and kept, and training goes on. The `logic` bench runs it against
+the RTL in Icarus through a register shim (`tb/firmware_shim.py`) in seven more cases: training
+at the tt, ss and ff plants, the receive divider started in its other state, an eye straddling
+strobe code 0, a pin whose correction ends in a range error, and a slicer beyond the trim's
+reach. Training from reset to read-back takes 149.8, 145.7 and 150.9 us at the three plants, of
+which the two slicer trims take 22.2 us (model with the RTL in Icarus, commit 3043c29), and
+`make training-trace` draws `doc/plots/training_trace.png`.
 
 ## Planted faults
 
