@@ -33,7 +33,8 @@ CROSSINGS = [
 # The locked corners, run the same way to set each crossing beside them
 LOCKED = [Crossing("tt", "tt"), Crossing("ss", "ss"), Crossing("ff", "ff")]
 
-BENCHES = ["dcdl", "driver", "slicer", "rxclock", "rxdivider", "detector_trip", "serializer_hold"]
+BENCHES = ["dcdl", "driver", "slicer", "rxclock", "rxdivider", "detector_trip", "serializer_hold", "dutytrim",
+           "dutysensor", "reset_sweep", "clock_load", "rxpath"]
 
 
 @dataclass(frozen=True)
@@ -43,9 +44,11 @@ class Limit:
     high: float | None
     source: str
     magnitude: bool = False
+    spread: bool = False    # judge the largest less the smallest of the figures it names
 
     def text(self) -> str:
         name = f"abs({self.figure})" if self.magnitude else self.figure
+        name = f"spread({name})" if self.spread else name
         if self.low is not None and self.high is not None:
             return f"{self.low:g} <= {name} <= {self.high:g}"
         if self.low is not None:
@@ -81,6 +84,10 @@ LIMITS = {
     "slicer": [
         Limit("resolve_ps", None, 80, PLAN + " (strongarm)"),
         Limit("wrong_decisions", None, 0, PLAN + " (strongarm)"),
+        Limit("memory_wrong_decisions", None, 0, PLAN + " (strongarm, after a decision of the other sign)"),
+        Limit("trim_reach_mv", 17.3, None, PLAN + " (strongarm, 4 sigma of 4.3 mV)"),
+        Limit("trim_step_max_mv", None, 1.0, PLAN + " (strongarm)"),
+        Limit("trim_monotonic", 1, None, PLAN + " (strongarm)"),
     ],
     "rxclock": [
         Limit("receiver_duty_error_ps", None, 1.0, PLAN + " (clock_receiver)", magnitude=True),
@@ -96,6 +103,28 @@ LIMITS = {
     "serializer_hold": [
         Limit("bit_errors", None, 0, PLAN + " (serializer)"),
         Limit("droop_mv", None, 50, "serializer netlist, latch sizing"),
+    ],
+    "dutytrim": [
+        Limit("trim_max_step_ps", None, 0.25, PLAN + " (duty_trim)"),
+        Limit("trim_monotonic", 1, None, PLAN + " (duty_trim)"),
+        Limit("trim_low_end_ps", None, -2.0, PLAN + " (duty_trim), 52 % at the pad"),
+        Limit("trim_high_end_ps", 2.0, None, PLAN + " (duty_trim), 48 % at the pad"),
+    ],
+    "dutysensor": [
+        Limit("sensor_signs_right", 1, None, "architecture, clocking (sensor sign in both orders)"),
+        Limit("sensor_null_ps", None, 0.25, PLAN + " (duty_trim step)", magnitude=True),
+    ],
+    "rxpath": [
+        Limit("quadrature_error_after_ps", None, 1.0, PLAN + " (divider, with duty_trim set)"),
+        Limit("duty*_at_range_end", None, 0, PLAN + " (duty_trim covers 48 to 52 % at the pad)"),
+    ],
+    "reset_sweep": [
+        Limit("reset_split_count", None, 0, SPEC + " reset_split"),
+    ],
+    "clock_load": [
+        Limit("*_crossing_skew_ps", None, 1.0, PLAN + " (phase_buffer)", magnitude=True),
+        Limit("dq_ck?_crossing_skew_ps", None, 0.3, PLAN + " (phase_buffer, between phases)", spread=True),
+        Limit("ck_ck?_crossing_skew_ps", None, 0.3, PLAN + " (phase_buffer, between phases)", spread=True),
     ],
 }
 
@@ -144,8 +173,14 @@ def judge(bench: str, figures: dict[str, float]) -> list[Verdict]:
     verdicts = []
     for limit in LIMITS[bench]:
         names = sorted(name for name in figures if fnmatchcase(name, limit.figure))
-        if not names:
+        if not names or (limit.spread and len(names) < 2):
             verdicts.append(Verdict(limit.figure, None, limit, "missing"))
+            continue
+        if limit.spread:
+            values = [abs(figures[n]) if limit.magnitude else figures[n] for n in names]
+            spread = max(values) - min(values)
+            verdicts.append(Verdict(f"spread({limit.figure})", spread, limit,
+                                    "pass" if limit.holds(spread) else "fail"))
             continue
         for name in names:
             value = figures[name]

@@ -96,6 +96,11 @@ def figure_table(runs):
             limit = " and ".join(v.limit.text() for v in verdicts)
             state = "fail" if any(v.status == "fail" for v in verdicts) else ("pass" if verdicts else "")
             lines.append(f"{run.bench},{run.crossing},{name},{value:g},{limit},{state}")
+        for name, verdicts in judged.items():
+            if name not in run.figures and verdicts[0].value is not None:
+                verdict = verdicts[0]
+                lines.append(f"{run.bench},{run.crossing},{name},{verdict.value:g},{verdict.limit.text()},"
+                             f"{verdict.status}")
     return "\n".join(lines) + "\n"
 
 

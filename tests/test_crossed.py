@@ -1,6 +1,6 @@
 import pytest
 
-from akapam.crossed import CROSSINGS, LIMITS, Limit, Run, judge, missed_rows, parse_figures, summary
+from akapam.crossed import BENCHES, CROSSINGS, LIMITS, Limit, Run, judge, missed_rows, parse_figures, summary
 
 
 def test_parse_figures_reads_name_value_lines_only():
@@ -54,7 +54,8 @@ def test_crossings_reach_both_temperature_ends_and_move_passives():
     hot = next(c for c in CROSSINGS if c.name == "ff_hot_low")
     assert hot.arguments() == ["--corner", "ff", "--at", "temp=105", "--at", "vdd=0.665"]
     assert set(LIMITS) >= {"dcdl", "driver", "slicer", "rxclock", "rxdivider", "detector_trip",
-                           "serializer_hold"}
+                           "serializer_hold", "dutytrim", "dutysensor", "reset_sweep", "clock_load", "rxpath"}
+    assert set(LIMITS) == set(BENCHES)
 
 
 def test_summary_lists_absent_runs_and_adds_cpu():
@@ -73,3 +74,39 @@ def test_missed_rows_from_signoff_output():
               "Not a sign-off.\n")
     assert missed_rows(output) == ["dcdl_step"]
     assert missed_rows("slicer: transient_m: ngspice exit 0\n") == []
+
+
+def test_spread_limit_judges_largest_less_smallest():
+    figures = {f"dq_ck{p}_crossing_skew_ps": value for p, value in enumerate([-0.85, -0.86, -0.89, -0.84])}
+    figures.update({f"ck_ck{p}_crossing_skew_ps": value for p, value in enumerate([-0.80, -0.80, -1.15, -0.80])})
+    verdicts = {v.figure: v for v in judge("clock_load", figures)}
+    assert verdicts["spread(dq_ck?_crossing_skew_ps)"].status == "pass"
+    assert verdicts["spread(dq_ck?_crossing_skew_ps)"].value == pytest.approx(0.05)
+    assert verdicts["spread(ck_ck?_crossing_skew_ps)"].status == "fail"
+    assert verdicts["ck_ck2_crossing_skew_ps"].status == "fail"   # over 1 ps in size
+    del figures["ck_ck1_crossing_skew_ps"], figures["ck_ck2_crossing_skew_ps"], figures["ck_ck3_crossing_skew_ps"]
+    assert "missing" in {v.status for v in judge("clock_load", figures)}
+
+
+def test_new_block_limits():
+    slicer = {"resolve_ps": 50.1, "wrong_decisions": 0, "memory_wrong_decisions": 0, "trim_reach_mv": 22.7,
+              "trim_step_max_mv": 0.92, "trim_monotonic": 1}
+    assert Run("slicer", "ss_passives_low", 0, 350.0, slicer).status == "pass"
+    assert Run("slicer", "ss_passives_low", 0, 350.0, dict(slicer, trim_step_max_mv=1.248)).status == "fail"
+    assert Run("slicer", "ss_passives_low", 0, 350.0, dict(slicer, trim_reach_mv=17.0)).status == "fail"
+    trim = {"trim_max_step_ps": 0.222, "trim_monotonic": 1, "trim_low_end_ps": -6.1, "trim_high_end_ps": 6.3}
+    assert Run("dutytrim", "ss_cold_low", 0, 60.0, trim).status == "pass"
+    assert Run("dutytrim", "ss_cold_low", 0, 60.0, dict(trim, trim_max_step_ps=0.26)).status == "fail"
+    assert Run("dutytrim", "ss_cold_low", 0, 60.0, dict(trim, trim_monotonic=0)).status == "fail"
+    assert Run("dutytrim", "ss_cold_low", 0, 60.0, dict(trim, trim_high_end_ps=1.9)).status == "fail"
+    sensor = {"sensor_signs_right": 1, "sensor_null_ps": -0.02}
+    assert Run("dutysensor", "ff_hot_low", 0, 90.0, sensor).status == "pass"
+    assert Run("dutysensor", "ff_hot_low", 0, 90.0, dict(sensor, sensor_signs_right=0)).status == "fail"
+    assert Run("dutysensor", "ff_hot_low", 0, 90.0, dict(sensor, sensor_null_ps=-0.3)).status == "fail"
+    path = {"quadrature_error_after_ps": 0.62, "duty48_at_range_end": 0, "duty50_at_range_end": 0}
+    assert Run("rxpath", "ss_cold_low", 0, 370.0, path).status == "pass"
+    assert Run("rxpath", "ss_cold_low", 0, 370.0, dict(path, duty50_at_range_end=1)).status == "fail"
+    assert Run("rxpath", "ss_cold_low", 0, 370.0, dict(path, quadrature_error_after_ps=1.2)).status == "fail"
+    assert Run("reset_sweep", "ss_cold_high", 0, 95.0, {"reset_split_count": 0}).status == "pass"
+    assert Run("reset_sweep", "ss_cold_high", 0, 95.0, {"reset_split_count": 2}).status == "fail"
+    assert Run("reset_sweep", "ss_cold_high", 0, 95.0, {"reset_points": 41}).status == "crash"
