@@ -26,10 +26,13 @@ def result_path(bench, crossing):
 
 
 def bench_output(folder, bench):
-    """The bench's own printout and the names of deck logs that report a failure."""
+    """The bench's own printout and the names of deck logs that report a failure. A command
+    bench prints to command.log; a deck bench's printout is its ngspice log, run.log."""
     logs = sorted((folder / "spec" / bench).glob("*/command.log"))
+    if not logs:
+        logs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if len(logs) != 1:
-        raise RuntimeError(f"{len(logs)} command logs under {folder / 'spec' / bench}, one expected")
+        raise RuntimeError(f"{len(logs)} command or deck logs under {folder / 'spec' / bench}, one expected")
     bad = []
     for log in logs[0].parent.rglob("*.log"):
         if log.name == "command.log":
@@ -66,7 +69,8 @@ def run_one(bench, crossing):
     # result, and only an exit with no missed row counts as a crash
     missed = missed_rows(output)
     exit_code = 0 if process.returncode != 0 and missed and figures and not error else process.returncode
-    if exit_code != 0 and not error:
+    if exit_code != 0 and (not error or not figures):
+        # the last line of signoff's output says why a run that printed nothing stopped
         error = output.strip().splitlines()[-1] if output.strip() else "no output"
     run = Run(bench, crossing.name, exit_code, cpu_seconds, figures, error)
     result_path(bench, crossing.name).write_text(json.dumps(run.__dict__, indent=1) + "\n")

@@ -1,4 +1,5 @@
 import pytest
+from script_loader import load_script
 
 from akapam.crossed import BENCHES, CROSSINGS, LIMITS, Limit, Run, judge, missed_rows, parse_figures, summary
 
@@ -110,3 +111,22 @@ def test_new_block_limits():
     assert Run("reset_sweep", "ss_cold_high", 0, 95.0, {"reset_split_count": 0}).status == "pass"
     assert Run("reset_sweep", "ss_cold_high", 0, 95.0, {"reset_split_count": 2}).status == "fail"
     assert Run("reset_sweep", "ss_cold_high", 0, 95.0, {"reset_points": 41}).status == "crash"
+
+
+def test_bench_output_reads_command_or_deck_log(tmp_path):
+    crossed = load_script("benches/crossed.py", "crossed_script")
+    deck = tmp_path / "spec" / "clock_load" / "ss_temp_-10.0"
+    deck.mkdir(parents=True)
+    (deck / "run.log").write_text("delay               =  7.36e-11 targ=  1.98e-09 trig=  1.91e-09\n"
+                                  "dq_ck0_crossing_skew_ps = -0.838594\n")
+    text, bad = crossed.bench_output(tmp_path, "clock_load")
+    assert parse_figures(text) == {"dq_ck0_crossing_skew_ps": -0.838594} and bad == []
+    (deck / "run.log").write_text("Error: no such vector v(xtxdq.ck0)\n")
+    assert crossed.bench_output(tmp_path, "clock_load")[1] == ["spec/clock_load/ss_temp_-10.0/run.log"]
+    (deck / "command.log").write_text("trim_range_ps = 12.4\n")
+    (deck / "sweep.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+    text, bad = crossed.bench_output(tmp_path, "clock_load")
+    assert text == "trim_range_ps = 12.4\n" and set(bad) == {"spec/clock_load/ss_temp_-10.0/run.log",
+                                                              "spec/clock_load/ss_temp_-10.0/sweep.log"}
+    with pytest.raises(RuntimeError):
+        crossed.bench_output(tmp_path, "dutytrim")
