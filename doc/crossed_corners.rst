@@ -5,8 +5,8 @@ The locked corners pair slow transistors with a hot die, low supply and high pas
 transistors with a cold die, high supply and low passives. The specification's ranges allow
 every other pairing too, so each block's shortest bench is also run at five crossings that no
 locked corner covers. The sweep is a make target and stays out of CI. Every figure below is
-schematic (transistor level, ngspice 45 with the kit's BSIM-CMG models) and comes from one run of
-``make crossed`` on this branch, unless a table column says it is a locked corner run the same
+schematic (transistor level, ngspice 45 with the kit's BSIM-CMG models). Each section names the
+run its figures come from, and a table column says when a figure is a locked corner run the same
 way for reference.
 
 The crossings
@@ -42,22 +42,30 @@ repeated figure, lacks a figure that a limit names, or leaves an ngspice log tha
 error, an abort or a time step too small. Any crash or missing run makes the target fail. A
 missed limit is a result and is only reported.
 
-``benches/crossed.py --locked`` runs the same benches at tt, ss and ff for comparison, and
-``--bench`` and ``--crossing`` narrow the sweep.
+``benches/crossed.py --locked`` runs the same benches at tt, ss and ff for comparison,
+``--bench`` and ``--crossing`` narrow the sweep, and ``--jobs`` sets how many runs go at once.
 
-The benches are the block benches of ``signoff/akapam.toml`` and two short ones added for this
-sweep:
+The benches are block benches of ``signoff/akapam.toml``:
 
 =================  ====================================================================
 bench              what it runs
 =================  ====================================================================
 dcdl               delay line and phase buffer at 5 GHz, range trim picked by the rule
 driver             predrivers, segments, de-emphasis, detector switch and termination
-slicer             twelve StrongARM slicers on the ladder, 3 mV either side of each threshold
-rxclock            CK pad to sampling clocks at strobe codes 0, 64 and 127
+slicer             twelve StrongARM slicers on the ladder, 3 mV either side of each
+                   threshold, the offset trim's reach and steps, decisions after 100 mV
+rxclock            CK pad to sampling clocks at strobe codes 0, 64 and 127, with a stand-in
+                   for the phase buffer and no duty trim
+rxpath             CK pad through the duty trim and phase buffer to the sensor, with the
+                   duty search at 48, 50 and 52 % pad duty
 rxdivider          divider and sampling clock buffer from an exact 50 % clock
+dutytrim           duty trim and phase buffer alone over the 64 trim codes
+dutysensor         quadrature sensor behind the sampling clock buffer at known errors
 detector_trip      the detector bench's trip-point deck alone (``benches/detector_trip.sp``)
 serializer_hold    two serializers, divider and retimers, words held 400 ps
+reset_sweep        one reset released at 41 points across a clk_i period, two pins'
+                   dividers at delay codes 0 and 63
+clock_load         the four phase clocks of the DQ and the clock lane under their own loads
 =================  ====================================================================
 
 The serializer hold bench feeds ``benches/serializer_hold.sp`` with a 5 GHz quarter-rate clock
@@ -73,9 +81,9 @@ with the words sent.
 Limits
 ------
 
-The locked rows judge the delay line and the driver. The other figures are judged by the block
-budgets of the architecture, by the design review (finding 29 for the receive clock path), and
-by the serializer netlist's own hold target.
+The locked rows judge the delay line, the driver and the reset release. The other figures are
+judged by the block budgets of the architecture, by the design review (finding 29 for the
+receive clock path), and by the serializer netlist's own hold target.
 
 =================  ==============================  ===========================================
 bench              figure                          limit
@@ -89,13 +97,29 @@ driver             pad and mux edges               under 15 ps (budget)
 driver             rise/fall asymmetry ``a``       within 1.5 ps (architecture, clocking)
 driver             detector switch                 under 2 kohm on, under 2 fF off (budget)
 slicer             resolve time at 3 mV            80 ps or less, no wrong decision (budget)
+slicer             decisions after 100 mV          no wrong decision (budget)
+slicer             offset trim reach               17.3 mV or more, 4 sigma of 4.3 mV (budget)
+slicer             offset trim step                1 mV or less, monotonic (budget)
 rxclock            receiver duty error             within 1 ps (budget)
 rxclock            quadrature of the whole path    1 ps or less (finding 29)
+rxpath             quadrature after the search     1 ps or less, 48 to 52 % pad duty (budget)
+rxpath             code the search ends on         not at either end of the trim (budget)
 rxdivider          divider and buffer quadrature   1 ps or less (budget)
+dutytrim           largest step, monotonic         0.25 ps or less, every step rising (budget)
+dutytrim           ends of the trim from code 32   -2 ps or less and 2 ps or more (budget)
+dutysensor         sign of both compares           right at 0.25 and 1 ps either way (budget)
+dutysensor         null                            within 0.25 ps, one trim step (budget)
 detector_trip      trip point less input           inside the deck's 4 mV ramp, one flip
 serializer_hold    bits at the outputs             no error (budget)
 serializer_hold    drift of a held node            50 mV or less (serializer netlist)
+reset_sweep        releases that split the pins    none of 41 (row ``reset_split``)
+clock_load         ck/ckb crossing skew            under 1 ps, within 0.3 ps between phases
+                                                   of a lane (budget)
 =================  ==============================  ===========================================
+
+The trim ends must lie at least 2 ps either side of code 32, because a pad duty of 48 or 52 %
+moves the 10 GHz high time by 2 ps. That is the least the trim must cover, before the path's
+own duty error.
 
 Summary
 -------
@@ -105,21 +129,28 @@ bench             ss_cold_high   ss_cold_low    ff_hot_low    ff_passives_high  
 ================  =============  =============  ============  ================  ===============
 dcdl              pass           pass           pass          pass              pass
 driver            pass           pass           pass          pass              pass
-slicer            **crash**      pass           pass          pass              pass
-rxclock           **miss**       **miss**       **miss**      **miss**          **miss**
+slicer            pass           pass           **miss**      pass              **miss**
+rxclock           **miss**       **miss**       **miss**      pass              **miss**
+rxpath            pass           pass           pass          pass              pass
 rxdivider         pass           pass           pass          pass              pass
+dutytrim          pass           pass           pass          **miss**          pass
+dutysensor        pass           pass           pass          pass              pass
 detector_trip     pass           pass           pass          pass              pass
 serializer_hold   pass           pass           pass          pass              pass
+reset_sweep       pass           pass           pass          pass              pass
+clock_load        pass           pass           pass          **crash**         **crash**
 ================  =============  =============  ============  ================  ===============
 
-The 35 runs took 3,337 CPU seconds (56 CPU minutes) and 32 minutes on two cores, on a machine
-shared with four other jobs. ``make crossed`` ends with an error because of the one crash.
-An earlier pass of the same sweep, run in parts, gave every figure to the last printed digit
-and took 3,165 CPU seconds. The locked-corner runs for reference (rxclock, rxdivider,
-detector_trip and serializer_hold at tt, ss and ff) took another 884 CPU seconds. The delay
-line's row comes from a later run of its bench alone, after the range trim gained a third bit
-(``benches/crossed.py --bench dcdl --jobs 1`` at commit e24b631, 389 CPU seconds for the five
-crossings on one core).
+The dcdl and driver rows were not rerun. The delay line's row stands on its own run at commit
+e24b631 and the driver's on the ``make crossed`` run at commit 4da7489. Every other row comes
+from two runs on the benches of commit 92d2c76, each with three runs at a time on a machine
+shared with other jobs: ``benches/crossed.py --bench
+serializer_hold,slicer,detector_trip,rxclock,rxdivider --jobs 3`` (25 runs, 2,649 CPU seconds) and ``benches/crossed.py --bench
+dutysensor,reset_sweep,clock_load,dutytrim,rxpath --jobs 3`` (25 runs, 5,135 CPU seconds). The
+clock_load bench was run again at commit c23801d (162 CPU seconds), and the locked runs of
+rxclock and clock_load took 343 CPU seconds. The limits of commit d70a030 judge every row.
+With the two rows that were not rerun absent from ``build/crossed``, the sweep ends with an
+error, as it also does for the two clock_load crashes.
 
 Delay line
 ----------
@@ -186,82 +217,132 @@ segment's series resistor falls to 80 ohm while the transistor part stays slow. 
 0.965, de-emphasis at code 7 to 6.13 dB and the asymmetry reaches 1.02 ps, against 0.988,
 6.51 dB and 0.48 ps at the locked ss corner in the datasheet's CI run of the same bench.
 
+These figures come from the ``make crossed`` run at commit 4da7489 and were not rerun, because no
+cell of the driver bench has changed since.
+
 Slicers
 -------
 
-=================  =============  =============  ============  ============  ============
-figure             ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
-=================  =============  =============  ============  ============  ============
-resolve at 3 mV    crash          36.36          29.02         24.94         37.75
-wrong decisions    crash          0              0             0             0
-pad kick (mV)      crash          3.90           5.00          5.48          3.65
-vref kick (mV)     crash          0.349          0.663         0.458         0.519
-clock input (fF)   crash          0.592          0.787         0.805         0.603
-CPU (s)            102            161            133           154           132
-=================  =============  =============  ============  ============  ============
+=======================  =============  =============  ============  ============  ============
+figure                   ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
+=======================  =============  =============  ============  ============  ============
+resolve at 3 mV (ps)     54.97          57.98          35.47         37.30         50.13
+wrong decisions          0              0              0             0             0
+after 100 mV (ps)        45.53          55.63          33.44         31.58         47.89
+wrong after 100 mV       0              0              0             0             0
+pad kick (mV)            2.36           2.34           3.62          3.56          2.45
+vref kick (mV)           0.279          0.270          0.519         0.368         0.397
+clock input (fF)         1.019          0.987          1.332         1.349         1.019
+aperture l, m, h (ps)    15.0, 9.6,     15.7, 10.3,    8.6, 6.4,     10.2, 6.9,    12.1, 8.8,
+                         7.9            8.5            5.3           5.7           7.4
+trim reach (mV)          28.16          25.28          21.86         27.09         22.67
+trim largest step (mV)   0.764          0.702          **1.092**     0.733         **1.248**
+trim smallest step (mV)  0.545          0.452          0.405         0.452         0.405
+CPU (s)                  381            361            373           351           354
+=======================  =============  =============  ============  ============  ============
 
-At ss, -10 C and 0.735 V the run at the low threshold completed (resolve 29.63 ps, no wrong
-decision), but the run at the middle threshold stopped before its first time point. The
-transient's operating point failed after gmin and source stepping, and ngspice names node
-``clk0``. The same deck converged by hand with a plain ``op`` after gmin stepping had failed. It
-puts every StrongARM's tail node at 0.55 to 0.65 V with the clock low. With the tail device off,
-that node and the two x nodes are held only by subthreshold currents through the input pair and
-the latch devices, and ss at -10 C is the corner with the least leakage of all, so the Jacobian
-is nearly singular there. The slicer itself is not shown to fail, but the bench can't start at
-this crossing (note *StrongARM: slicer bench can't start at ss, -10 C, 0.735 V*).
+The figures are from ``benches/crossed.py --bench serializer_hold,slicer,detector_trip,rxclock,rxdivider
+--jobs 3`` on the benches of commit 92d2c76. The bench now starts at every crossing. At ss,
+-10 C and 0.735 V it used to stop on the transient's operating point, and the x-node reset
+switches that came with the offset trim hold the x nodes at vdd through reset, so only the tail
+is left to subthreshold currents (note *StrongARM: slicer bench can't start at ss, -10 C,
+0.735 V*). Every decision is right, the first 3 mV decision after 100 mV of either sign
+included. Resolve at 3 mV takes 35.5 to 58.0 ps, against 24.9 to 37.8 ps before the trim,
+because the trim capacitors and the x resets load the x nodes. The worst is ss at -10 C and
+0.665 V, inside the 80 ps budget.
 
-To see the slicers there anyway, the bench's three transient decks were run by hand at this
-crossing with ``.nodeset`` on the twelve tail nodes at the values that ``op`` found. All three
-ran clean, with no wrong decision and resolve times of 29.63 ps (low threshold, the same as in
-the bench's own run), 28.06 ps (middle) and 30.33 ps (high). The kicks were 2.1 to 4.0 mV on the
-pad and 0.35 mV on a threshold, and the runs took 44 to 57 CPU seconds each.
+The trim reaches 21.9 mV or more everywhere and stays monotonic, but its largest step misses
+1 mV at the two crossings with capacitors -20 %: 1.092 mV at ff, 105 C, 0.665 V and 1.248 mV at
+ss with passives -20 %, both on the carry from code 63 to 64 at the high threshold. The
+switched-off plates couple through the fixed wire estimate, so the small bits lose more weight
+than the large cells when the capacitors are low (note *StrongARM: offset trim step over 1 mV
+with capacitors low*). The bench now runs the trim, memory and aperture decks as well, so a run
+takes 351 to 381 CPU seconds against 102 to 161 before.
 
 Receive clock path
 ------------------
 
-=======================  =============  =============  ============  ============  ============  =====  =====  =====
-figure                   ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %  tt     ss     ff
-=======================  =============  =============  ============  ============  ============  =====  =====  =====
-receiver duty error      -0.87          **-1.43**      -0.80         -0.30         **-1.98**     -0.86  -1.25  -0.26
-path quadrature error    **1.67**       **2.00**       **1.54**      **1.07**      **2.19**      1.55   1.61   1.03
-pad to out0, code 0      193.7          221.2          166.4         146.0         237.4         177.4  240.2  135.5
-pad to out0, code 127    320.8          369.8          231.5         226.5         342.1         271.4  382.3  187.5
-strobe line, code 0      97.7           110.1          83.7          69.9          119.0         88.9   120.8  68.9
-strobe line, code 127    224.6          258.0          148.8         150.3         223.7         182.8  262.6  120.9
-sampling clock edge      8.60           9.46           7.62          5.89          11.43         7.85   11.43  5.88
-CPU (s)                  65             66             65            67            67            59     66     54
-=======================  =============  =============  ============  ============  ============  =====  =====  =====
+We ran ``rxclock`` for the receive path, because it is its shortest bench (about 60 CPU seconds
+a run against about 370 for ``rxpath``), and added ``rxpath`` to see the duty trim and its
+search at work. ``rxclock`` stops short of the new cells. It drives the divider through a
+two-inverter stand-in for the phase buffer and has no duty trim, so its figures are the
+untrimmed path that the trim has to correct. The duty trim and the sensor each also have a
+short bench of their own (below).
 
-All figures are in ps. The clock passes at every code the bench runs, at every crossing. The
-quadrature error of the whole path misses 1 ps everywhere, the locked corners included, which
-is the open finding 29 and not a crossing effect. It grows to 2.19 ps at ss with passives -20 %.
-The receiver's duty error misses its budget at ss, -10 C and 0.665 V (-1.43 ps) and at ss with
-passives -20 % (-1.98 ps), against -1.25 ps at the locked ss corner. For the second the cause was
-found at the nodes, by rerunning the bench's code-0 deck at ss and at this crossing with the
-receiver's inner nodes saved. The pair loads drop from 4.5 to 3.6 kohm, so the pair's gain
-falls, and its output swings 95 mV peak to peak instead of 136 mV (sitting 72 mV higher, near
-0.51 V). The self-biased inverters then see 110 mV instead of 157 mV, and their outputs swing
-only 0.18 to 0.45 V instead of 0.10 to 0.53 V. The inverters' own trip points hardly move
-(0.330 V against 0.324 V at their inputs), so the error comes from the smaller swing reaching
-the output buffer, not from the DC path. The divider alone stays exact from an exact 50 % clock
-(below), so the error arises in the receiver (note *Clock receiver: duty error with resistors low at ss*).
+=======================  =============  =============  ============  ============  ============  =========  =========  =========
+figure                   ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %  tt         ss         ff
+=======================  =============  =============  ============  ============  ============  =========  =========  =========
+receiver duty error      **-1.10**      **-1.69**      **-1.03**     -0.53         **-2.32**     **-1.09**  **-1.56**  -0.46
+path quadrature error    0.31           0.71           0.67          0.30          **1.98**      0.38       **1.33**   0.39
+pad to out0, code 0      206.34         234.53         184.99        160.29        255.17        192.59     256.09     150.93
+pad to out0, code 127    301.21         338.13         278.15        239.32        369.75        284.29     371.52     229.18
+strobe line, code 0      109.89         122.95         101.56        83.85         135.87        103.59     135.87     83.78
+strobe line, code 127    204.80         226.55         194.76        162.90        250.42        195.33     251.28     162.05
+sampling clock edge      8.61           9.46           7.63          5.89          11.44         7.86       11.44      5.89
+CPU (s)                  59             59             60            59            58            60         59         60
+=======================  =============  =============  ============  ============  ============  =========  =========  =========
+
+All figures are in ps, from the same run as the slicers, and the locked columns from
+``benches/crossed.py --bench rxclock,clock_load --locked --jobs 3`` on the same benches. The
+clock passes at every code the bench runs, at every crossing. The receiver's duty error misses
+1 ps at four crossings and at tt and ss, and is worst at ss with passives -20 % (-2.32 ps, against
+-1.98 ps in the earlier record). Every run is 0.2 to 0.35 ps worse than before, because the
+receiver now also drives the strobe retimer's clock. The cause at ss with passives -20 % is the
+pair's smaller swing with its loads at 3.6 kohm (note *Clock receiver: duty error with resistors
+low at ss*). The path's quadrature error is now 0.30 to 0.71 ps at four crossings, against 1.07
+to 2.19 ps before, and misses only at ss with passives -20 % (1.98 ps) and at the locked ss
+corner (1.33 ps). In the real path the duty trim takes both out, as ``rxpath`` shows.
+
+===========================  =============  =============  ============  ============  ============
+figure                       ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
+===========================  =============  =============  ============  ============  ============
+receiver duty error, 50 %    -1.08          -1.86          -0.24         -0.10         -1.84
+quadrature before, 48 %      0.74           0.07           0.93          2.64          1.69
+quadrature before, 50 %      1.09           0.16           1.49          2.58          1.57
+quadrature before, 52 %      1.35           0.14           1.99          2.21          1.48
+code found, 48 %             27             30             24            23            47
+code found, 50 %             26             29             21            23            46
+code found, 52 %             24             29             18            24            45
+quadrature after, 48 %       0.42           0.33           0.44          0.33          0.29
+quadrature after, 50 %       0.30           0.48           0.40          0.47          0.27
+quadrature after, 52 %       0.53           0.50           0.40          0.33          0.27
+trim range, 50 % (ps)        14.50          13.92          10.71         19.94         5.85
+strobe duty change           1.11           1.09           1.21          1.13          0.73
+code 0, trim of code 64      0.95           1.08           1.17          1.10          0.68
+CPU (s)                      374            371            381           387           354
+===========================  =============  =============  ============  ============  ============
+
+The figures are from the same run as the sensor, in ps unless a code. ``rxpath`` drives the
+CK pad at 48, 50 and 52 % duty, runs the duty search at strobe code 64 and the middle threshold
+tap, and reads the sampling clocks' spacing before and after. After the search the quadrature
+error is 0.27 to 0.53 ps at every crossing and every pad duty, inside 1 ps, and no search ends
+at either end of the trim. The largest error before the search, 2.64 ps, is at ff with passives
++20 %. At ss with passives -20 % the trim's range at 50 % is only 5.85 ps and the search ends on
+codes 45 to 47, so 16 to 18 codes are left above the code found. With the trim held at
+the code found at strobe code 64, strobe code 0 is 0.68 to 1.17 ps off, which is why the search
+runs again at the chosen strobe code. The strobe line's duty moves 0.73 to 1.21 ps across its
+codes against 0.5 ps, as at the locked corners.
 
 Divider
 -------
 
 Driven by an exact complementary 50 % clock, the divider and the sampling clock buffer show
-0.000 ps quadrature error at every crossing and at tt, ss and ff (6 to 9 CPU seconds a run). The
-divider is symmetric, so this bench shows only that it divides at every crossing.
+0.000 ps quadrature error at every crossing (3 CPU seconds a run, same run as the slicers). Its
+tail capacitors are now counted as wire, and the divider still divides at every crossing. The
+divider is symmetric, so this bench shows nothing more than that.
 
 Detector comparator
 -------------------
 
 The trip-point deck ramps the reference 4 mV across 40 decisions around inputs of 0.38 and
-0.62 V at 625 MHz. At every crossing and at tt, ss and ff each comparator flips exactly once,
-from 1 to 0, and the trip point lies within 0.05 mV of its input (the ramp's resolution is
-0.1 mV, and the schematic has no mismatch). The runs took 33 to 37 CPU seconds. Like the
-serializer, the comparator and its latch hold no passives, so the passive crossings repeat ff and
-ss.
+0.62 V at 625 MHz. At every crossing each comparator flips exactly once, from 1 to 0, and the
+trip point lies within 0.5 mV of its input (0.0 to 0.2 mV on the low input and 0.1 to 0.5 mV on
+the high one, the most at ss with passives -20 %). The comparator is the slicer's StrongARM
+with its trim at the middle code (64) and no mismatch, and the ramp's resolution is 0.1 mV. The
+runs took 32 to 35 CPU seconds (same run as the slicers). The deck drives the comparator
+directly, so the detector's new three-section low-pass is not in it. The low-pass is run at
+the crossings only inside the quadrature sensor bench below, where it averages the sensor's
+outputs.
 
 Serializer hold
 ---------------
@@ -276,8 +357,15 @@ from rail, load     44.63          39.21          38.70         37.47         43
 from rail, take     41.88          36.64          38.86         39.13         40.22         40.80  40.22  39.13
 from rail, hold     53.89          47.53          53.34         50.88         53.01         52.61  53.01  50.88
 bit errors          0              0              0             0             0             0      0      0
-CPU (s)             193            194            192           200           190           195    186    198
+CPU (s)             71             73             74            67            65            195    186    198
 ==================  =============  =============  ============  ============  ============  =====  =====  =====
+
+The crossings are from the same run as the slicers, on the benches of commit 92d2c76. They
+repeat the earlier record to the last printed digit, because this bench drives the serializers'
+clocks from its own sources and the tied gate loads sit on the phase buffers' outputs in the
+slices, which the bench does not contain. The ``clock_load`` bench below covers those loads.
+The locked columns are from the earlier ``--locked`` run at commit 4da7489. The runs took 65 to
+74 CPU seconds against about 190 before, on a machine less loaded than then.
 
 Each run compares 192 bits on the eight outputs. Finding 22 asked whether the 1-fin dynamic
 nodes hold a word for 400 ps at fast and hot, where leakage is worst. They do. At ff, 105 C and
@@ -290,17 +378,132 @@ and when the new word arrives at the latch input, and is about the same at every
 crossing. Note that the serializer netlist states its 1-fin latches hold within 50 mV of the
 rail at ss and 105 C. Read as the distance from the rail, that target is missed by up to 4 mV at
 tt, ss, ff and four of the crossings (52.6 mV at tt), because this reading holds the coupling
-steps as well.
-The sweep judges the drift, which is the part that leakage sets. The serializer, divider and
-retimer hold no resistor or drawn capacitor, so the two passive crossings repeat ff and ss
-exactly.
+steps as well. The sweep judges the drift, which is the part that leakage sets. The serializer,
+divider and retimer hold no resistor or drawn capacitor, so the two passive crossings repeat ff
+and ss exactly.
+
+Duty trim
+---------
+
+=======================  =============  =============  ============  ============  ============
+figure                   ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
+=======================  =============  =============  ============  ============  ============
+range (ps)               14.00          14.96          10.11         19.26         7.07
+code 0 from code 32      -7.14          -7.60          -5.14         -9.85         -3.61
+code 63 from code 32     6.86           7.36           4.97          9.41          3.46
+largest step (ps)        0.245          0.250          0.182         **0.384**     0.152
+at code                  16             4              16            16            32
+smallest step (ps)       0.191          0.151          0.151         0.280         0.105
+monotonic                yes            yes            yes           yes           yes
+CPU (s)                  85             93             91            103           107
+=======================  =============  =============  ============  ============  ============
+
+Same run as the sensor. The trim is monotonic and reaches past 2 ps either side of code 32 at
+every crossing. Its largest step misses 0.25 ps at ff with passives +20 % (0.384 ps), where
+fast bypass switches meet resistors half as large again as at the locked ff corner, so each bit
+moves nearly its whole resistor (note *Duty trim: step over 0.25 ps at ff with resistors high*).
+At ss, -10 C and 0.665 V the step prints as 0.250 ps, just under the limit, as the bench's own
+flag ``trim_steps_within_budget`` also says. At ss with passives -20 % the range shrinks to
+7.07 ps (-3.61 to +3.46 ps). The receiver's duty error is -2.32 ps there (``rxclock`` below), so
+the ``rxpath`` runs show whether the search still ends inside the range.
+
+Quadrature sensor
+-----------------
+
+==========================  =============  =============  ============  ============  ============
+figure                      ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
+==========================  =============  =============  ============  ============  ============
+difference at -1 ps (mV)    -7.302         -6.610         -6.883        -7.297        -6.987
+difference at -0.25 ps      -1.853         -1.650         -1.783        -1.950        -1.789
+difference at 0 ps          -0.010         0.027          -0.082        -0.066        -0.054
+difference at +0.25 ps      1.831          1.709          1.632         1.690         1.678
+difference at +1 ps         7.223          6.693          6.714         7.187         6.890
+slope (mV/ps)               7.268          6.656          6.800         7.244         6.939
+null (ps)                   0.003          -0.005         0.012         0.012         0.008
+signs right, both orders    yes            yes            yes           yes           yes
+CPU (s)                     405            410            401           434           431
+==========================  =============  =============  ============  ============  ============
+
+The figures are from ``benches/crossed.py --bench dutysensor,reset_sweep,clock_load,dutytrim,rxpath
+--jobs 3`` on the benches of commit 92d2c76. Bench I, Q, IB and QB with known quadrature errors
+drive the sampling clock buffer, the sensor, its two low-passes and the comparator, which
+decides once as wired and once swapped. At every crossing both decisions take the right sign at
+0.25 and 1 ps either way, and the averages' difference nulls within 0.012 ps of exact
+quadrature, against 0.002 to 0.020 ps at tt, ss and ff in the sensor's own record. The slope
+stays between 6.66 and 7.27 mV/ps, so one trim step (about 0.2 ps) moves the difference by
+1.3 mV or more.
+
+Reset release
+-------------
+
+=========================  =============  =============  ============  ============  ============
+figure                     ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
+=========================  =============  =============  ============  ============  ============
+trim of the bench          1              1              7             7             1
+trim the rule picks        1              0              5             4             2
+split releases (of 41)     0              0              0             0             0
+largest offset (ps)        0.0            0.0            3.9           2.3           1.0
+release to nearest ck0     75.9           70.7           83.3          76.3          63.3
+edge (ps)
+pin b's lag (ps)           24.7           28.0           31.5          35.1          24.1
+CPU (s)                    114            104            109           125           101
+=========================  =============  =============  ============  ============  ============
+
+Same run as the sensor. No release splits the two pins' dividers at any crossing, and the
+release lands at least 63.3 ps from the nearest ck0 edge (ss with passives -20 %, against
+63.3 ps at the locked ss corner in the reset note's rerun). The bench takes its trim from the
+locked corner it starts from (1 at ss, 7 at ff), one above the rule's pick there, so pin b at
+code 63 lies past any range the rule would pick. At the crossings the rule picks other trims
+(delay line table above). At ss, -10 C, 0.735 V the bench's trim equals the pick, and at ss with
+passives -20 % it is one below the pick (1 against 2), so there pin b's lag of 24.1 ps is less
+than the largest the line would be set to. The other three crossings keep the margin the bench
+was built for.
+
+Transmit clock loads
+--------------------
+
+===========================  =============  =============  ============  ============  ============  =========  =========  =========
+figure                       ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %  tt         ss         ff
+===========================  =============  =============  ============  ============  ============  =========  =========  =========
+DQ skew, worst (ps)          -0.87          -0.53          -0.99         crash         crash         -0.91      -0.84      -0.90
+DQ skew spread               0.044          0.051          0.083         crash         crash         0.053      0.054      0.063
+DQ ck0 delay (ps)            73.58          80.49          66.07         crash         crash         68.57      86.42      56.46
+DQ ck edge, worst            5.37           5.98           5.82          crash         crash         5.55       7.20       3.94
+clock lane skew, worst (ps)  -0.42          0.04           -0.49         crash         crash         -0.36      -0.22      -0.49
+clock lane skew spread       0.002          0.003          0.010         crash         crash         0.007      0.003      0.016
+clock lane ck0 delay (ps)    73.17          79.97          65.61         crash         crash         68.07      85.85      56.09
+clock lane ck edge, worst    4.99           5.12           5.15          crash         crash         4.80       6.48       3.68
+CPU (s)                      53             53             55            1             1             54         52         58
+===========================  =============  =============  ============  ============  ============  =========  =========  =========
+
+Skews and delays in ps, skew as ckb falling less ck rising, edges 10 to 90 %.
+
+The figures are from ``benches/crossed.py --bench clock_load --jobs 3`` at commit c23801d, which
+reads a deck bench's figures from its ngspice log, and the locked columns from the locked run
+above. In the sensor's run the sweep had counted these three runs as crashes for want of a
+command log, although ngspice had run them clean. The bench drives both transmit slices with exact
+quadrature clocks, so every figure is the mean of four cycles, one 1.25 GHz period. With the
+tied gate loads every phase of a lane keeps within 0.09 ps of the others in crossing skew (DQ,
+ff at 105 C and 0.665 V) and within 0.01 ps in the clock lane. The DQ's ck2 at ff, 105 C and
+0.665 V has the largest skew, -0.99 ps, just inside the phase buffer's 1 ps.
+
+The two passive crossings did not run. signoff refuses ``--at cscale`` for this deck because
+the deck's own text never uses ``{cscale}``, and the sweep counts each as a crash. The delay
+lines in the slices do scale their switched capacitors with ``cscale``, so these crossings would
+move the clocks' delay, and they remain open.
 
 What is open
 ------------
 
-- At ss, -10 C and 0.735 V the slicer bench's transient operating point does not converge, so
-  the bench does not measure the slicer there. Run by hand with a ``.nodeset`` on the tail
-  nodes, the slicers decide correctly.
-- The receive clock path's quadrature error is over 1 ps at every crossing, as at the locked
-  corners (finding 29), and the receiver's duty error is -1.43 and -1.98 ps at the two slow
-  crossings at 0.665 V.
+- The slicer's offset trim steps 1.092 mV at ff, 105 C, 0.665 V and 1.248 mV at ss with passives
+  -20 %, against 1 mV (note *StrongARM: offset trim step over 1 mV with capacitors low*).
+- The duty trim steps 0.384 ps at ff with passives +20 %, against 0.25 ps (note *Duty trim: step
+  over 0.25 ps at ff with resistors high*). The search still ends within 0.47 ps of quadrature
+  there.
+- The clock receiver's duty error misses 1 ps at four crossings (worst -2.32 ps at ss with
+  passives -20 %) and at tt and ss. The duty search takes it out of the sampling clocks at every
+  crossing.
+- The clock_load bench can't run at the two passive crossings, since signoff refuses ``cscale``
+  for a deck that does not name it.
+- The reset sweep's trim at ss with passives -20 % is one below the rule's pick there.
+- The detector's three-section low-pass is run at the crossings only inside the sensor bench.
