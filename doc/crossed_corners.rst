@@ -286,12 +286,14 @@ All figures are in ps, from the same run as the slicers, and the locked columns 
 ``benches/crossed.py --bench rxclock,clock_load --locked --jobs 3`` on the same benches. The
 clock passes at every code the bench runs, at every crossing. The receiver's duty error misses
 1 ps at four crossings and at tt and ss, and is worst at ss with passives -20 % (-2.32 ps, against
--1.98 ps in the earlier record). Every run is 0.2 to 0.35 ps worse than before, because the
-receiver now also drives the strobe retimer's clock. The cause at ss with passives -20 % is the
+-1.98 ps in the earlier record). Every crossing is 0.23 to 0.34 ps worse than before. The
+strobe retimer, added since and clocked from the receiver's output, is the likely cause, but it
+was not traced at the nodes. The cause of the larger error at ss with passives -20 % is the
 pair's smaller swing with its loads at 3.6 kohm (note *Clock receiver: duty error with resistors
 low at ss*). The path's quadrature error is now 0.30 to 0.71 ps at four crossings, against 1.07
 to 2.19 ps before, and misses only at ss with passives -20 % (1.98 ps) and at the locked ss
-corner (1.33 ps). In the real path the duty trim takes both out, as ``rxpath`` shows.
+corner (1.33 ps). In the real path the duty trim takes both out of the sampling clocks, as
+``rxpath`` shows.
 
 ===========================  =============  =============  ============  ============  ============
 figure                       ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %

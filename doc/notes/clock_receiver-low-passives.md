@@ -12,7 +12,7 @@ cause here. At ss, -10 C and 0.665 V the error is -1.43 ps.
 Runs: `rxclock` bench through `make crossed` (schematic), and its code-0 deck rerun by hand at
 ss and at ss with `rscale` and `cscale` 0.8 with the receiver's inner nodes saved (1.8 ns each).
 
-Since the receiver also drives the strobe retimer's clock, the `rxclock` bench gives -2.32 ps at
+With the strobe retimer clocked from the receiver's output, the `rxclock` bench gives -2.32 ps at
 ss with R and C -20 %, -1.69 ps at ss, -10 C, 0.665 V and -1.56 ps at the locked ss corner
 (`benches/crossed.py --bench ... rxclock ... --jobs 3` and `--locked`, benches of commit
 92d2c76, schematic). In the `rxpath` runs at the same crossings the duty search ends inside
