@@ -26,10 +26,13 @@ def result_path(bench, crossing):
 
 
 def bench_output(folder, bench):
-    """The bench's own printout and the names of deck logs that report a failure."""
+    """The bench's own printout and the names of deck logs that report a failure. A command
+    bench prints to command.log; a deck bench's printout is its ngspice log, run.log."""
     logs = sorted((folder / "spec" / bench).glob("*/command.log"))
+    if not logs:
+        logs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if len(logs) != 1:
-        raise RuntimeError(f"{len(logs)} command logs under {folder / 'spec' / bench}, one expected")
+        raise RuntimeError(f"{len(logs)} command or deck logs under {folder / 'spec' / bench}, one expected")
     bad = []
     for log in logs[0].parent.rglob("*.log"):
         if log.name == "command.log":
@@ -66,7 +69,8 @@ def run_one(bench, crossing):
     # result, and only an exit with no missed row counts as a crash
     missed = missed_rows(output)
     exit_code = 0 if process.returncode != 0 and missed and figures and not error else process.returncode
-    if exit_code != 0 and not error:
+    if exit_code != 0 and (not error or not figures):
+        # the last line of signoff's output says why a run that printed nothing stopped
         error = output.strip().splitlines()[-1] if output.strip() else "no output"
     run = Run(bench, crossing.name, exit_code, cpu_seconds, figures, error)
     result_path(bench, crossing.name).write_text(json.dumps(run.__dict__, indent=1) + "\n")
@@ -96,6 +100,11 @@ def figure_table(runs):
             limit = " and ".join(v.limit.text() for v in verdicts)
             state = "fail" if any(v.status == "fail" for v in verdicts) else ("pass" if verdicts else "")
             lines.append(f"{run.bench},{run.crossing},{name},{value:g},{limit},{state}")
+        for name, verdicts in judged.items():
+            if name not in run.figures and verdicts[0].value is not None:
+                verdict = verdicts[0]
+                lines.append(f"{run.bench},{run.crossing},{name},{verdict.value:g},{verdict.limit.text()},"
+                             f"{verdict.status}")
     return "\n".join(lines) + "\n"
 
 
