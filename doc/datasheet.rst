@@ -739,11 +739,16 @@ Crossed corners
 
 The crossed corners (slow and cold at 0.735 and 0.665 V, fast and hot at 0.665 V, passives at
 +20 % against fast transistors and -20 % against slow ones) are recorded in *Crossed corners*,
-each block's short bench once, schematic. The delay line meets its rows at all five crossings
-with the three-bit trim (largest step 0.451 ps, smallest range 24.58 ps; ``benches/crossed.py
---bench dcdl`` at commit 28c15eb). The clock receiver's duty error reaches -1.98 ps at ss with R and C -20 %, and
-the slicer bench starts at ss, -10 C, 0.735 V and decides every input right (worst 55.0 ps). The serializer holds every word at fast and
-hot, and the driver and the detector's comparator pass everywhere.
+each block's short bench once, schematic (``benches/crossed.py``, benches of commit 92d2c76,
+limits of commit d70a030). The delay line meets its rows at all five crossings with the
+three-bit trim (commit e24b631), and the driver, receive divider, detector comparator,
+serializer hold, quadrature sensor and reset release pass everywhere. With the duty search, the
+receive path leaves the sampling clocks within 0.53 ps of quadrature at every crossing for 48 to
+52 % at the pad (``rxpath``). The clock receiver alone reaches -2.32 ps of duty error at ss with
+R and C -20 %. The slicer bench now starts at every crossing and decides every input right
+(worst 58.0 ps). The slicer's offset trim steps up to 1.248 mV with capacitors -20 %, and the
+duty trim steps 0.384 ps at ff with R and C +20 %. The clock load deck cannot run at the two
+passive crossings, since signoff takes ``cscale`` only for a deck that uses it.
 
 Doubled wire loads
 ------------------
