@@ -31,7 +31,8 @@ module akapam_detector_sar (
     logic [3:0]  bit_index;
     logic [9:0]  approximation;
     logic [1:0]  conversion;
-    logic [9:0]  kept;
+    (* keep *) logic [9:0]  approximation_next_high;
+    (* keep *) logic [9:0]  approximation_next_low;
     logic [9:0]  trial_bit;
     (* keep *) logic [9:0]  trial_if_high;
     (* keep *) logic [9:0]  trial_if_low;
@@ -48,7 +49,6 @@ module akapam_detector_sar (
 
     // The comparator answers late in the decision cycle, so everything that depends on the
     // answer is prepared for both answers from the flops, and the answer only selects.
-    assign kept          = compare_result ? dac_code : approximation;
     assign trial_bit     = 10'd1 << (bit_index - 4'd1);
     assign trial_if_high = dac_code | trial_bit;
     assign trial_if_low  = approximation | trial_bit;
@@ -140,16 +140,27 @@ module akapam_detector_sar (
         else        out_of_range <= (range_next_high && compare_result) || (range_next_low && !compare_result);
     end
 
-    // approximation and sum, no reset
-    always_ff @(posedge clk) begin
-        sum <= (sum_next_high & {12{compare_result}}) | (sum_next_low & {12{!compare_result}});
+    // The approximation takes its whole next value for each answer too. With a plain enable the
+    // answer reached the register through the enable logic, six gates deep.
+    always_comb begin
+        approximation_next_high = approximation;
+        approximation_next_low  = approximation;
         if (!abort) begin
             if (state == IDLE && start) begin
-                approximation <= '0;
+                approximation_next_high = '0;
+                approximation_next_low  = '0;
             end else if (state == DECIDE) begin
-                approximation <= bit_index == '0 ? '0 : kept;
+                approximation_next_high = bit_index == '0 ? '0 : dac_code;
+                approximation_next_low  = bit_index == '0 ? '0 : approximation;
             end
         end
+    end
+
+    // approximation and sum, no reset
+    always_ff @(posedge clk) begin
+        sum           <= (sum_next_high & {12{compare_result}}) | (sum_next_low & {12{!compare_result}});
+        approximation <= (approximation_next_high & {10{compare_result}})
+                       | (approximation_next_low & {10{!compare_result}});
     end
 
     // Strobe as the XOR of a falling-edge and a rising-edge flop, so it pulses high for the
