@@ -39,9 +39,10 @@ export PDN_TCL = $(AKAPAM_ROOT)/flow/pdn.tcl
 export CTS_CLUSTER_SIZE = 30
 export CTS_CLUSTER_DIAMETER = 25
 
-# timing repair in ps
+# Timing repair in ps. Repair aims 25 ps above zero on its placement estimate, since routing
+# takes some of it back.
 export HOLD_SLACK_MARGIN = 15
-export SETUP_SLACK_MARGIN = 0
+export SETUP_SLACK_MARGIN = 25
 
 # Repair after the clock tree runs in POST_CTS_TCL, once the SDC has been read again with the
 # tree built. SDC_FILE is unset by then, so the path travels under its own name.
