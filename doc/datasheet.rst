@@ -43,13 +43,9 @@ after reset release, and each word bit of the lane decks leaves that clk_word ed
 port's latest clock-to-output delay from the routed logic (``flow/word_timing.json``, slow,
 typical and fast libraries for ss, tt and ff). The decks check that their clk_word falls within
 2 ps of the clock deck's and give the word setup margin, the time from the latest bit's
-mid-swing at a serializer input to its load edge (row ``word_setup``, at least 0 ps): 184.3,
-95.8 and 232.8 ps at tt, ss and ff in the CI run of commit 5ae188c (schematic). The table below
-is from the earlier CI run of commit 36d64dc, before the words took the logic's delays; the
-rows as that later run gave them are in *Rows* above (eye height 39.5, 28.5 and 35.4 mV, no
-error in 416 bits at any corner).
-Figures are schematic, from a whole CI run on a clean clone (commit 36d64dc, ``signoff run``,
-33 minutes on 8 cores).
+mid-swing at a serializer input to its load edge (row ``word_setup``, at least 0 ps). Figures
+are schematic, from a whole CI run on a clean clone (commit 2dc377c, ``signoff run``, 31 minutes
+on 8 cores):
 
 .. list-table::
    :header-rows: 1
@@ -60,90 +56,104 @@ Figures are schematic, from a whole CI run on a clean clone (commit 36d64dc, ``s
      - ff
      - limit
    * - codes: DQ I, Q, IB, QB / clock lane / trim
-     - 54 34 32 12 / 53 34 31 12 / 2
-     - 55 36 31 12 / 55 31 29 7 / 0
-     - 54 33 32 12 / 53 36 32 15 / 3
-     -
-   * - model picks: strobe, thresholds, de-emphasis, neighbour offset
-     - 118, 20 34 47, 2, 11.1 ps
-     - 23, 19 33 47, 2, 34.4 ps
-     - 121, 21 35 48, 2, 48.2 ps
-     -
+     - 55 36 31 12 / 54 35 30 11 / 3
+     - 57 40 29 12 / 57 37 29 8 / 0
+     - 55 35 32 13 / 54 38 32 16 / 7
+     - 
+   * - picks: strobe, duty trim, thresholds, de-emphasis, neighbour offset
+     - 15, 29, 20 34 47, 2, 15.4 ps
+     - 44, 42, 19 33 46, 3, 44.1 ps
+     - 9, 17, 22 35 48, 2, 2.5 ps
+     - 
    * - bit errors, of bits compared
      - 0 of 416
      - 0 of 416
      - 0 of 416
      - 0
    * - eye height, worst of 4 phases by 3 eyes at the decision instants (mV)
-     - 39.9
-     - 28.5
-     - 35.8
+     - 37.5
+     - 34.5
+     - 41.7
      - at least 16
    * - eye width (UI)
-     - 0.42
-     - 0.34
-     - 0.42
+     - 0.405
+     - 0.380
+     - 0.392
      - at least 0.25
    * - residual quadrature skew at the pad (ps)
-     - 0.45
-     - 0.26
-     - 1.05
+     - 0.37
+     - 0.03
+     - 1.01
      - at most 2.5
-   * - residual duty error at the pad (%)
-     - 0.41
-     - 1.26
-     - 0.91
+   * - residual duty error at the pad, worst (%)
+     - 1.15
+     - 1.32
+     - 1.10
      - at most 2
+   * - DQ pad duty, I / Q (%)
+     - 49.28 / 49.56
+     - 49.96 / 50.08
+     - 48.90 / 49.26
+     - 
+   * - clock lane half periods from R0 (ps)
+     - 48.85 50.39 49.87 50.89
+     - 48.68 50.56 49.54 51.22
+     - 49.31 50.29 49.83 50.57
+     - 50 each
    * - RLM at the pad, de-emphasis off (staircase deck)
      - 0.981
      - 0.986
      - 0.975
      - at least 0.92
    * - energy (pJ/b)
-     - 0.181
-     -
-     -
+     - 0.184
+     - 0.150
+     - 0.241
      - at most 1.1 at tt
    * - model eye height / width on the same symbols (mV / UI)
-     - 40.3 / 0.42
-     - 27.7 / 0.36
-     - 44.1 / 0.42
-     -
+     - 36.3 / 0.414
+     - 33.7 / 0.391
+     - 42.2 / 0.382
+     - 
    * - model against transistors, height / width (%)
-     - 0.9 / 0.9
-     - 2.6 / 7.0
-     - 23.2 / 0.8
+     - 3.3 / 2.1
+     - 2.1 / 2.9
+     - 1.1 / 2.5
      - at most 20
    * - height agreement split: timing / waveform part (%)
-     - 3.8 / 4.8
-     - 11.4 / 8.7
-     - 2.4 / 25.7
-     -
+     - 4.3 / 1.0
+     - 4.5 / 6.6
+     - 4.2 / 5.3
+     - 
    * - sampling clocks 0-1, 1-2, 2-3, 3-0 (ps)
-     - 51.2 49.6 50.1 49.1
-     - 48.8 53.1 46.4 51.7
-     - 52.5 48.1 51.8 47.6
+     - 50.2 50.5 49.2 50.1
+     - 51.0 49.9 50.1 49.1
+     - 49.3 50.4 49.7 50.6
      - 50 each
    * - slicer apertures at the taps in use, low / middle / high (ps)
-     - 3.19 2.43 1.65
-     - 4.32 3.33 2.06
-     - 2.37 1.75 1.26
-     -
-   * - CPU seconds, whole bench (two lane decks and staircase)
-     - 2,721 (1,739)
-     - 2,250 (1,360)
-     - 2,792 (1,789)
+     - 8.77 7.18 6.35
+     - 12.48 10.42 9.25
+     - 5.99 4.93 4.31
+     - 
+   * - word setup margin (ps)
+     - 187.5
+     - 97.0
+     - 236.9
+     - at least 0
+   * - CPU seconds, whole bench
+     - 1,882
+     - 1,607
+     - 2,006
      - 1,800 (budget)
 
-The lane decides every bit right at every corner, its eyes open by 28.5 mV or more at each
-slicer's decision instant. Model and transistors agree on eye height within 0.9 and 2.6 % at tt
-and ss. At ff the model's eye is 23.2 % high, nearly all of it in the waveform: the model holds
-each transmit step at its settled level where the ff pad overshoots
-(``doc/notes/model-agreement-ff.md``). The receive clock path still spaces the sampling clocks
-46.4 to 53.1 ps at ss (``doc/notes/rx_clock-quadrature.md``). The energy splits into 0.075 pJ/b
-for the DQ transmitter, 0.078 for its termination, 0.005 for the slicers and ladder, and an
-eighth of the clock lane's supplies (tt). The lane bench's CPU is over the plan's 30 CPU minutes
-a corner, since it now runs its own block runs, logic and model.
+The lane decides every bit right at every corner, its eyes open by 34.5 mV or more at each
+slicer's decision instant. Model and transistors agree on eye height within 3.3 % and on width
+within 2.9 % at every corner. The duty search puts the lane's four sampling clocks within 1.0 ps
+of 50 ps at every corner, and the clock lane's worst half period is 1.22 ps off at ss. The
+energy at tt splits into 0.076 pJ/b for the DQ transmitter, 0.078 for its termination, 0.008
+for the slicers and ladder, and an eighth of the clock lane's supplies (0.023). The lane bench's CPU is over the plan's 30 CPU minutes a
+corner at tt and ff, since it runs its own block runs, logic and model (506, 34, 151 and 14 CPU
+s at ff) before its own decks (1,300 CPU s at ff).
 
 .. image:: plots/lane_eye_ss.png
 
@@ -583,7 +593,7 @@ Training
 The logic (``rtl/README.md``) corrects the nine pins in turn with the detector, and the ``model``
 bench closes it around the plant file that its own block runs give (``doc/model.md``). Model
 figures, on schematic block runs of each corner, with the bench's nominal clock errors, from the
-same CI run:
+CI run of commit 2dc377c:
 
 .. list-table::
    :header-rows: 1
@@ -594,19 +604,19 @@ same CI run:
      - ff
      - limit
    * - correction of eight DQ pins and the clock (us)
-     - 111.0
      - 111.6
-     - 111.0
+     - 108.3
+     - 120.4
      - at most 400
-   * - residual skew, worst DQ pin (ps)
-     - 0.01
-     - 0.51
-     - 0.08
+   * - residual skew, worst pin (ps)
+     - 0.05
+     - 0.06
+     - 0.12
      - at most 2.5
    * - residual duty error, worst of the DQ pins' I and Q clocks and the clock lane's worst 10 GHz half period (%)
-     - 0.68
-     - 1.07
-     - 0.43
+     - 0.54
+     - 0.75
+     - 0.48
      - at most 2
    * - pins ending in a STATUS error
      - 0
@@ -614,29 +624,32 @@ same CI run:
      - 0
      - 0
    * - stretch: eye height at 1e-12, 0.5 mV rms noise and 0.4 ps rms jitter, both assumed (mV)
-     - 2.59
-     - -8.50
-     - 4.35
+     - 2.15
+     - -3.91
+     - 4.62
      - at least 10
    * - PRBS-7 eye at the picks, lane definitions (mV / UI)
-     - 37.2 / 0.41
-     - 34.5 / 0.36
-     - 34.9 / 0.37
+     - 36.7 / 0.41
+     - 28.9 / 0.38
+     - 33.5 / 0.36
      -
 
 The 1e-12 eye is an estimate from the model with the noise and jitter named, not a measured
-error rate. It misses the stretch goal at every corner. At ss the low and high slicers of one
-phase decide 2.3 ps apart, so no strobe code puts all three at their eye centres, and the
-channel's tail and both neighbours at their worst phase close the rest.
+error rate. It misses the stretch goal at every corner. The trimmed slicers of one phase decide
+at their own apertures (12.5, 10.4 and 9.3 ps at the low, middle and high taps at ss), so no
+strobe code puts all three at their eye centres, and the channel's tail and both neighbours at
+their worst phase close the rest.
 
 .. image:: plots/model_bathtub_ss.png
 
-The ``logic`` bench runs 21 cocotb cases of the logic alone around typed-in tt, ss and ff plants and a reset test
-in Icarus: 0 failures, 0 unknown output bits after reset, 113.8 us for the nominal tt correction, worst residual skew 0.63 ps and duty error 0.67 % over the three plants (model; CI run of commit 36d64dc, 215 CPU s). The nominal cases hold every knob within 0.75 of a code step of the plant's
-own null (0.49, 0.64 and 0.59 steps at the tt, ss and ff plants), and the same cases on a copy of
-the RTL with the search's closing compare inverted end 1.26 to 1.64 steps off and fail
-(``tests/test_planted_logic_fault.py``). ``make rtl`` maps 698 flops with a reset and 1,821
-without, since only control flops take the reset.
+The ``logic`` bench runs 27 cocotb cases of the logic alone around typed-in tt, ss and ff plants,
+the seven firmware cases and a reset test in Icarus: 0 failures of 34, 0 unknown output bits
+after reset, 113.8 us for the nominal tt correction, worst residual skew 0.57 ps and duty error
+0.68 % over the three plants (model with the RTL in Icarus, CI run of commit 2dc377c). The
+nominal cases hold every knob within 0.75 of a code step of the plant's own null, and the same
+cases on a copy of the RTL with the search's closing compare inverted fail
+(``tests/test_planted_logic_fault.py``). ``make rtl`` maps 1,012 flops with a reset or set and
+1,849 without, since only control flops take the reset.
 
 Firmware
 ~~~~~~~~
@@ -716,23 +729,20 @@ The SDC (in ps) declares ``clk_word`` at 1.25 GHz from the clock lane's divider,
 ``clk`` generated after the logic's divider flop, ``rx_clk`` as an asynchronous clock with a
 400 ps bound on the receive buffer's paths, and output delays on the words, which leave on the
 falling 1.25 GHz edge and must reach the serializers within the 400 ps before their load edge.
-The flow's ``make lvs`` fails as installed, so the script stops before it. The synthesised
-logic has 13,804 cells on the slow library and 15,129 after routing, with 2,579 flops. Cells are
-padded so that none abut, and the power grid ties its M1 and M2 rails with a V1 cut every
-0.54 um. One run of the ``flow`` bench (``signoff sim``, commit a3f9247, four threads, outside CI)
-met every flow row: setup slack +26.6 ps at the slow corner and +161.4 ps at the fast one, hold
-slack +46.1 and +17.3 ps, 0 routing and 0 antenna violations, in 1,183 s and 3,479 CPU s. On
-eight threads, as CI runs it, the same flow (commit 3009e6a, outside CI) gave the same figures in
-758 s and 3,290 CPU s, and in the CI run of commit 5ae188c in 495 s and 2,089 CPU s. The words
-leave 235.2 to 308.2 ps after the falling clock edge at the slow corner, 163.6 to 219.1 ps
-at the typical corner and 124.2 to 170.2 ps at the fast one (``make flow-timing``, commit
-6d275a2), and ``flow/word_timing.json`` gives each word bit's range at each corner. Detailed
-routing takes about 13 of the 19 minutes (``doc/notes/flow-routing-time.md``). The IR drop of the
-sparser rail vias is not analysed, and no row checks it. The planted fault
-``layout_router_passes`` stops the router after its iteration 2 and leaves 92 violations, which
-fail ``flow_violations``. It runs at ``--release`` only, and the release run of commit 5ae188c
-(``signoff run --release`` on a clean clone) planted it and the other three faults and caught
-each. That run failed on the model's height agreement at ff alone.
+The flow's ``make lvs`` fails as installed, so the script stops before it. Cells are padded so
+that none abut, the power grid ties its M1 and M2 rails with a V1 cut every 0.54 um, and repair
+aims 25 ps above zero on its placement estimate. The SAR register takes its next value for each
+of the comparator's answers, so the answer only selects at the register
+(``doc/notes/flow-sar-answer-path.md``). In the CI run of commit 2dc377c the ``flow`` bench met
+every flow row: setup slack +40.8 ps at the slow corner and +162.2 ps at the fast one, hold slack
++43.2 and +16.3 ps, 0 routing and 0 antenna violations, with 2,855 flops and about 17,400 cells,
+in 629 s and 2,795 CPU s on eight threads. The words leave 240.8 to 311.4 ps after the falling
+clock edge at the slow corner, 168.2 to 219.9 ps at the typical corner and 128.0 to 169.8 ps at
+the fast one (``make flow-timing`` on the same RTL and flow settings, outside CI), and
+``flow/word_timing.json`` gives each word bit's range at each corner. The IR drop of the sparser
+rail vias is not analysed, and no row checks it. The planted fault ``layout_router_passes`` stops
+the router after its iteration 2 and leaves 92 violations, which fail ``flow_violations``
+(release run of commit 5ae188c). It runs at ``--release`` only.
 
 Crossed corners
 ---------------
@@ -770,15 +780,15 @@ place the sampling clock buffer at the divider.
 Open items
 ----------
 
-Every figure not met and every part not built yet is in ``signoff/pending`` with its reason.
-The binding row still missed is the model's agreement on eye height at ff (24.5 % against 20 %,
-CI run of commit 5ae188c), because the model holds each transmit step at its settled level where the ff pad overshoots;
-four attempts are recorded in the notes it names. Both stretch rows are missed: the residual
-skew at ff (1.13 ps against 1.0 ps) and the 1e-12 eye, a model estimate, at every corner. Among
-the block budgets, the receive clock's quadrature and duty, the phase buffer's matching and
-edge and the receive divider with doubled wires
-are open. The reset is retimed once on clk_i for all nine dividers, and the reset sweep starts
-two pins' dividers at both ends of the delay range on the same ck0 cycle for every one of 41
-release times at tt, ss and ff (row ``reset_split``, ``signoff sim`` at commit 17d377b,
-schematic). Every slicer carries a 7-bit offset trim set by the receiver's start-up search, and
-the lanes run at the codes it finds.
+Every part of the specification is built, and every figure not met is in ``signoff/pending``
+with its reason. Every spec row is met at every corner it applies to (CI run of commit 2dc377c).
+Both stretch rows are missed: the residual skew at ff (1.01 ps against 1 ps) and the 1e-12 eye, a
+model estimate, at every corner. Among the block budgets, the receive clock path's own duty and
+the phase buffer's ckb edge before the duty search, the strobe line's duty across its codes and
+its 111-to-112 carry at ss, the phase buffer's matching and edge, the slicer and duty trims'
+steps at some crossed corners, the delay line and the receive divider with doubled wires, and the
+lane bench's CPU at tt and ff are open. The reset is retimed once on clk_i for all nine dividers,
+and the reset sweep starts two pins' dividers at both ends of the delay range on the same ck0
+cycle for every one of 41 release times at tt, ss and ff (row ``reset_split``). Every slicer
+carries a 7-bit offset trim set by the receiver's start-up search, and the lanes run at the
+codes it finds; that search is not run in transistors through the ladder's calibration switches.

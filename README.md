@@ -43,45 +43,50 @@ Every lane and block figure below is from a transistor-level (schematic) ngspice
 named bench at the corner given; nothing is extracted from a layout, since no block is drawn.
 Model figures come from the Python model built on that corner's block runs, with the logic
 closed around it in Icarus. Every figure is from one whole `.ci/run` on a clean clone of
-commit 5ae188c (see "CI" below). The lane compares 208 PRBS-7 symbols (416 bits) a corner and so
+commit 2dc377c (see "CI" below). The lane compares 208 PRBS-7 symbols (416 bits) a corner and so
 proves no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS bit errors | 0 | 0 of 416 | 0 of 416 | 0 of 416 | lane |
-| eye height, worst of 12 eyes at the decision instants | 16 mV | 39.5 mV | 28.5 mV | 35.4 mV | lane |
-| eye width | 0.25 UI | 0.42 UI | 0.34 UI | 0.42 UI | lane |
-| residual quadrature skew at the pad | 2.5 ps | 0.46 ps | 0.22 ps | 1.13 ps | lane |
-| residual duty error at the pad | 2 % | 0.44 % | 1.26 % | 0.92 % | lane |
+| eye height, worst of 12 eyes at the decision instants | 16 mV | 37.5 mV | 34.5 mV | 41.7 mV | lane |
+| eye width | 0.25 UI | 0.40 UI | 0.38 UI | 0.39 UI | lane |
+| residual quadrature skew at the pad | 2.5 ps | 0.37 ps | 0.03 ps | 1.01 ps | lane |
+| residual duty error at the pad, worst of the DQ's I and Q and the clock lane's half periods | 2 % | 1.15 % | 1.32 % | 1.10 % | lane |
 | RLM at the pad, de-emphasis off | 0.92 | 0.981 | 0.986 | 0.975 | lane (staircase deck) |
-| energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.181 pJ/b |  |  | lane |
-| model against transistors, eye height | 20 % | 2.0 % | 2.7 % | **24.5 %** | lane |
-| model against transistors, eye width | 20 % | 0.3 % | 6.7 % | 1.2 % | lane |
-| correction of eight DQ pins and the clock | 400 us | 111.0 us | 111.6 us | 111.0 us | model |
-| residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.01 ps / 0.68 % | 0.51 ps / 1.07 % | 0.08 ps / 0.43 % | model |
+| energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.184 pJ/b |  |  | lane |
+| model against transistors, eye height | 20 % | 3.3 % | 2.1 % | 1.1 % | lane |
+| model against transistors, eye width | 20 % | 2.1 % | 2.9 % | 2.5 % | lane |
+| correction of eight DQ pins and the clock | 400 us | 111.6 us | 108.3 us | 120.4 us | model |
+| residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.05 ps / 0.54 % | 0.06 ps / 0.75 % | 0.12 ps / 0.48 % | model |
 | pins ending in a STATUS error | 0 | 0 | 0 | 0 | model |
-| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter, both assumed) | 10 mV | 2.6 mV | -8.5 mV | 4.4 mV | model, estimate |
-| detector timing error | 0.5 ps | 0.110 ps | 0.070 ps | 0.110 ps | detector |
-| delay-line range / largest step | 24 ps / 0.5 ps | 25.6 / 0.41 ps | 26.9 / 0.43 ps | 26.0 / 0.42 ps | dcdl |
+| stretch: residual quadrature skew at the pad | 1 ps | 0.37 ps | 0.03 ps | **1.01 ps** | lane |
+| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter, both assumed) | 10 mV | 2.1 mV | -3.9 mV | 4.6 mV | model, estimate |
+| detector timing error | 0.5 ps | 0.186 ps | 0.101 ps | 0.082 ps | detector |
+| delay-line range / largest step | 24 ps / 0.5 ps | 26.0 / 0.42 ps | 28.3 / 0.45 ps | 26.6 / 0.43 ps | dcdl |
 | de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
 | channel loss / FEXT at 10 GHz / pulse error | 5.8 to 6.2 dB / -36 to -34 dB / 3 % | 6.01 dB / -34.9 dB / 1.05 % |  |  | channel |
-| delay-line range left after clock errors and mismatch | 0 ps | 6.32 ps |  |  | mismatch |
-| logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 27 / 0 |  |  | logic |
-| training from reset to read-back, firmware at the tt, ss and ff plants |  | 122.3 us | 122.5 us | 122.6 us | logic (model, RTL in Icarus) |
-| word setup margin to the serializers' load edge, logic delays from the routed logic (own row) | 0 ps | 184.3 ps | 95.8 ps | 232.8 ps | lane |
-| logic layout: setup slack (slow) / hold slack (fast) / routing and antenna violations | 0 / 0 / 0 | +26.6 ps / +17.3 ps / 0 |  |  | flow |
+| delay-line range left after clock errors and mismatch | 0 ps | 5.92 ps |  |  | mismatch |
+| detector comparator offset before trim, sigma over 30 seeds | reported | 4.75 mV |  |  | mismatch |
+| logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 34 / 0 |  |  | logic |
+| training from reset to read-back, firmware at the tt, ss and ff plants |  | 149.8 us | 145.7 us | 151.9 us | logic (model, RTL in Icarus) |
+| word setup margin to the serializers' load edge, logic delays from the routed logic (own row) | 0 ps | 187.5 ps | 97.0 ps | 236.9 ps | lane |
+| split reset releases of 41, two pins at both ends of the delay range (own row) | 0 | 0 | 0 | 0 | reset_sweep |
+| delay line at ff, 105 C, 0.665 V / with R and C +20 %: range, largest step (own rows) | 24 ps, 0.5 ps |  |  | 26.2 ps, 0.43 ps / 25.4 ps, 0.41 ps | dcdl_crossed |
+| logic layout: setup slack (slow) / hold slack (fast) / routing and antenna violations | 0 / 0 / 0 | +40.8 ps / +16.3 ps / 0 |  |  | flow |
 
 The lane decides every one of its 416 bits right at tt, ss and ff, with every eye read at its
 slicer's decision instant (the sampling clock's crossing plus the slicer's aperture at its
-threshold) and open by 28.5 mV or more. The model and the transistors agree on eye height within
-2.0 and 2.7 % at tt and ss. At ff the model's eye is 44.1 mV against the lane's 35.4 mV: the
-timing part of that difference is 2.6 % and the waveform part 27.0 %, because the model holds
-each transmit step at its settled level where the ff pad overshoots
-(`doc/notes/model-agreement-ff.md`). That row, the receive clock's quadrature (the sampling
-clocks are spaced 46.4 to 53.1 ps at ss, `doc/notes/rx_clock-quadrature.md`), the slicer's
-offset trim (built and benched on its own, `doc/notes/strongarm-trim-lane.md`) are listed with
-their reasons in `signoff/pending`, which CI prints. With the wire estimates doubled (`doc/wire_loads.rst`), the lane meets every
-row at tt, but at ss the receive divider stops dividing and the delay line loses monotonicity.
+threshold) and open by 34.5 mV or more. Every slicer runs at the offset trim code its start-up
+search finds, and the receive clock's duty trim at the code its search finds, which puts the
+four sampling clocks within 1.0 ps of 50 ps at every corner. The model and the transistors agree
+on eye height within 3.3 % and on width within 2.9 % at every corner. The block budgets still
+missed (the receive clock path's own duty before the search, the strobe line's duty across its
+codes, the phase buffer's ckb edge and matching, and the trims' steps at some crossed corners)
+are listed with their reasons in `signoff/pending`, which CI prints. With the wire estimates
+doubled (`doc/wire_loads.rst`, a run of the two-bit delay line before the trims and calibrations
+of this release), the lane met every row at tt, but at ss the receive divider stopped dividing
+and the delay line lost monotonicity.
 
 ![Receive-pad eye at ss from the lane run](doc/plots/lane_eye_ss.png)
 
@@ -121,16 +126,18 @@ row `reset_split`; `doc/notes/reset-release-split.md`). `.ci/run` installs what 
 
 ### CI
 
-The last whole `.ci/run` on a clean clone with an empty HOME (commit 5ae188c) ended with
-SIGNOFF OPEN and exit 0: 31 of 32 spec items passed, the one that failed (`agree_height` at ff)
-is on the pending list, and both planted faults that CI runs were caught. It took 27 minutes on
-8 cores and 176.2 CPU minutes in all, as `.ci/run` prints from the CPU of every process it
-waited for. The lane benches logged 1,751, 1,533 and 1,810 CPU s at tt, ss and ff, each with its
-own block runs, logic, receive clock run, clock deck and model. The model benches logged 569, 517
-and 592 CPU s and the detector benches 257, 263 and 241 s. The flow bench, whose rows come last
-and which signoff therefore starts once most other runs are done, took 495 s and 2,089 CPU s on
-eight threads. The model and detector benches run at a lower priority, so the lanes get the
-cores first.
+The last whole `.ci/run` on a clean clone with an empty HOME (commit 2dc377c) ended with
+SIGNOFF PASS and exit 0: all 39 spec items passed at every corner they apply to, and both
+planted faults that CI runs were caught. The stretch rows, which gate nothing, are missed: the
+residual skew at ff (1.01 ps against 1 ps) and the model's 1e-12 eye at every corner. It took 31
+minutes on 8 cores and 219.1 CPU minutes in all, as `.ci/run` prints from the CPU of every
+process it waited for. The lane benches logged 1,882, 1,607 and 2,006 CPU s at tt, ss and ff,
+each with its own block runs, logic, receive clock run, clock deck and model. The model benches
+logged 732, 679 and 777 CPU s and the detector benches 347, 350 and 333 s. The flow bench, whose
+rows come last and which signoff therefore starts once most other runs are done, took 629 s and
+2,795 CPU s on eight threads. The model and detector benches run at a lower priority, so the
+lanes get the cores first. `signoff/pending` holds the stretch rows, the plan's block budgets
+and costs not met (among them the lane bench's CPU) and the coverage the runs do not give yet.
 
 ## Training loop
 
