@@ -99,3 +99,9 @@ The model step alone (`python3 benches/model.py model`) reads the receive clock 
 when its first pick differs from the one the run was made for, it gives the copies the wrong
 strobe codes. The PRBS and step checks above do not depend on that run, and at ss the model of
 commit 73544df also picks de-emphasis 2 on the five-code table, before the run is read.
+
+**Outcome.** With every part merged (the slicer trim and its apertures, the receive duty trim,
+the clock lane's half-period knobs and the transmit steps from the source behind the pad), the
+CI run of commit 2dc377c gives height agreement of 3.3, 2.1 and 1.1 % at tt, ss and ff (model
+36.3, 33.7 and 42.2 mV against lane 37.5, 34.5 and 41.7 mV, schematic lanes), so the row is met
+at every corner and off the pending list.
