@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, against the specification and the plan
 alone. Each finding below was worked as a concrete case, the plan was fixed where it held, and
-no requirement was eased. Later readings of the plan, of the first lane and of the training loop added rows 15 to 51, and the wire-load report row 52. The last column names the run that covers the row today, or says that the part it
-needs is not built yet; those rows stand in ``signoff/pending``.
+no requirement was eased. Later readings of the plan, of the first lane and of the training loop added rows 15 to 51, and the wire-load report row 52. The last column names the run that covers the row today. Every part is built, and what a
+row's run still misses stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +102,8 @@ needs is not built yet; those rows stand in ``signoff/pending``.
      - The flow constrains the words against the serializers' load edge and meets setup and
        hold at the slow and fast corners (``flow`` bench). The lane launches each word bit on
        the falling clk_word edge plus its port's delay from the routed logic and prints the
-       margin to the load edge (row ``word_setup``: 95.8, 184.3 and 232.8 ps at ss, tt and
-       ff, CI run of commit 5ae188c, schematic with the routed logic's delays). Every
+       margin to the load edge (row ``word_setup``: 97.0, 187.5 and 236.9 ps at ss, tt and
+       ff, CI run of commit 2dc377c, schematic with the routed logic's delays). Every
        transmit divider takes one release, retimed in the cell ``reset_retime`` on the falling
        edge of clk_i and delayed so it reaches the dividers 73, 99 and 58 ps later at tt, ss
        and ff, about midway between two ck0 rising edges of every pin. The reset sweep (row
@@ -371,10 +371,10 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        margin.
      - Apertures at ss 4.60, 3.19 and 1.41 ps at the low, middle and high taps, resolution
        under 1.5 mV (model bench, commit 65cc373, schematic; ``doc/notes/strongarm-aperture.md``).
-       CI run of commit 36d64dc (schematic): 0 of 416 bits wrong at tt, ss and ff, eyes 39.9,
-       28.5 and 35.8 mV and 0.42, 0.34 and 0.42 UI at the decision instants. The model's eye at
-       the lane's own instants splits each height agreement into a timing part (3.8, 11.4 and
-       2.4 %) and a waveform part (4.8, 8.7 and 25.7 %).
+       CI run of commit 2dc377c (schematic, trimmed slicers): 0 of 416 bits wrong at tt, ss
+       and ff, eyes 37.5, 34.5 and 41.7 mV and 0.40, 0.38 and 0.39 UI at the decision instants.
+       The model's eye at the lane's own instants splits each height agreement into a timing
+       part (4.3, 4.5 and 4.2 %) and a waveform part (1.0, 6.6 and 5.3 %).
    * - 33
      - The model's receive transfer took the transmit pad step, which already holds the pad's
        RC, as a source behind 40 ohm and 150 fF: a 3 ps lead and a high-frequency boost,
@@ -416,8 +416,7 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - Model bench log at tt, ss and ff (commits 076efcc and 4584398;
        ``doc/notes/model-prbs-check.md``). At ss, before the transmit source of row 33, the
        model over-stated each transmit step by about a tenth (receive pad 5.9 mV rms, 12.3 mV
-       worst). In the CI run of commit 36d64dc, with the source of row 33, the transmit pad is still off 19.3 and 14.6 mV rms at ss and ff (the ff pad overshoots its settled level) and the receive pad 5.5 and 4.3 mV rms. The model's transmit settling is listed as
-       ``model_transmit_settling``.
+       worst). In the CI run of commit 36d64dc, with the source of row 33, the transmit pad was still off 19.3 and 14.6 mV rms at ss and ff, because the model held each step at its settled level where the ff pad overshoots. The model now reads each step from the source behind the pad over 100 ps, and the transmit pad is off 2.5, 1.9 and 1.5 mV rms at ff, tt and ss and the receive pad 3.1, 3.1 and 3.7 mV rms (model bench, commit ce09a04). What is left is listed as ``model_transmit_settling``.
    * - 36
      - The model's decision instants came from the receive clock path driven by an exact 50 %
        clock against a fixed reference, interpolated between five strobe codes, with no slicer
