@@ -205,7 +205,8 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        (1,956, 1,755 and 2,228 before). In the CI run of commit 36d64dc the two decks and the
        staircase took 1,739, 1,360 and 1,789 CPU s, and the lane bench, now with its own
        block runs, logic and model (row 31), 2,721, 2,250 and 2,792 s
-       (``doc/notes/lane-cpu-time.md``).
+       (``doc/notes/lane-cpu-time.md``). In the CI run of commit 2dc377c the lane bench took
+       1,882, 1,607 and 2,006 CPU s, its decks, clock deck and staircase 998 to 1,300 s of it.
    * - 17
      - ``delay_line``'s drawn capacitors were cut by ``0.15 fF * wscale``, so at wscale 2
        they went negative.
@@ -357,7 +358,7 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        runs 355, logic 33, model 28, staircase and lane 1,512 and measurement 2 CPU s. The model
        bench at ff made byte-identical ``model.json`` and ``plant.json`` in its own folder.
        ``tests/test_model_bench.py`` checks that a block run keeps to its folder and that the
-       CPU figure counts children. With every step of its own, including the slicer, comparator, PRBS and receive clock runs, the lane bench took 2,721, 2,250 and 2,792 CPU s at tt, ss and ff in the CI run of commit 36d64dc, over the plan's 30 CPU minutes a corner (``lane_bench_cpu``), and the whole CI run 33 minutes on 8 cores.
+       CPU figure counts children. With every step of its own, including the slicer, comparator, PRBS and receive clock runs, the lane bench took 2,721, 2,250 and 2,792 CPU s at tt, ss and ff in the CI run of commit 36d64dc, over the plan's 30 CPU minutes a corner (``lane_bench_cpu``), and the whole CI run 33 minutes on 8 cores. In the CI run of commit 2dc377c it took 1,882, 1,607 and 2,006 CPU s, still over at tt and ff, and the whole CI run 31 minutes.
    * - 32
      - The eye rows were read at the sampling clock's mid-swing crossing with ideal thresholds,
        but the StrongARM decides on the pad 1 to 5 ps later depending on its threshold. At ss
