@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from akapam import ngspice  # noqa: E402
+from akapam.blocks import mean_delay  # noqa: E402
 from akapam.waves import crossings, read_wrdata  # noqa: E402
 
 PERIOD = 200e-12
@@ -42,16 +43,7 @@ def first_rises(t, wave_a, wave_b, vdd: float, release: float) -> tuple[float, f
 
 def ck0_lag(t, ck0_a, ck0_b, vdd: float, after: float = SETTLED) -> float:
     """Mean time from each rising edge of pin a's ck0 after `after` to the next of pin b's."""
-    rises_a = crossings(t, ck0_a, vdd / 2, "rise")
-    rises_b = crossings(t, ck0_b, vdd / 2, "rise")
-    lags = []
-    for edge in rises_a[rises_a > after]:
-        later = rises_b[rises_b > edge]
-        if later.size:
-            lags.append(later[0] - edge)
-    if len(lags) < 2:
-        raise ValueError(f"only {len(lags)} ck0 edge pairs after {after * 1e12:.0f} ps")
-    lag = float(np.mean(lags))
+    lag = mean_delay(t, ck0_a, ck0_b, vdd / 2, after)
     if not 0 < lag < PERIOD / 2:
         raise ValueError(f"pin b's ck0 lags pin a's by {lag * 1e12:.1f} ps, outside half a period")
     return lag

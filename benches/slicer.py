@@ -146,6 +146,18 @@ def clock_sources(vdd):
     return lines
 
 
+def slicer_lines(tag, pad, name, clock):
+    """One slicer at its mid trim code into its latch, with their wires."""
+    return [
+        f"Xslicer_{tag} {pad} vref_{name} {clock} {trim_bits(MID_CODE)} outp_{tag} outn_{tag} vdd 0 strongarm",
+        f"Xlatch_{tag} outp_{tag} outn_{tag} q_{tag} qb_{tag} vdd 0 sr_latch",
+        f"Cw_outp_{tag} outp_{tag} 0 {{1e-15*wscale}}",
+        f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
+        f"Cw_q_{tag} q_{tag} 0 {{1e-15*wscale+1e-15}}",
+        f"Cw_qb_{tag} qb_{tag} 0 {{1e-15*wscale+1e-15}}",
+    ]
+
+
 def transient_deck(key, codes, thresholds, input_cap, vdd, start):
     """Pad alternating 3 mV above and below threshold `key`, twelve slicers on four phases.
 
@@ -177,15 +189,7 @@ def transient_deck(key, codes, thresholds, input_cap, vdd, start):
         for phase in range(PHASES):
             tag = f"{name}{phase}"
             clock = "clk_sense" if (name == key and phase == 0) else f"clk{phase}"
-            body += [
-                f"Xslicer_{tag} pad vref_{name} {clock} {trim_bits(MID_CODE)} outp_{tag} outn_{tag} "
-                "vdd 0 strongarm",
-                f"Xlatch_{tag} outp_{tag} outn_{tag} q_{tag} qb_{tag} vdd 0 sr_latch",
-                f"Cw_outp_{tag} outp_{tag} 0 {{1e-15*wscale}}",
-                f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
-                f"Cw_q_{tag} q_{tag} 0 {{1e-15*wscale+1e-15}}",
-                f"Cw_qb_{tag} qb_{tag} 0 {{1e-15*wscale+1e-15}}",
-            ]
+            body += slicer_lines(tag, "pad", name, clock)
     # Without a start the operating point takes gmin stepping, a sixth of the run's Newton
     # iterations, because the select trees' unselected branches float. The nodesets hold the
     # static deck's ladder solution, the slicers in reset and every latch with q high, which is
@@ -245,15 +249,7 @@ def aperture_deck(codes, thresholds, vdd):
     for name in THRESHOLDS:
         for phase in range(PHASES):
             tag = f"{name}{phase}"
-            body += [
-                f"Xslicer_{tag} pad_{name} vref_{name} clk{phase} {trim_bits(MID_CODE)} outp_{tag} outn_{tag} "
-                "vdd 0 strongarm",
-                f"Xlatch_{tag} outp_{tag} outn_{tag} q_{tag} qb_{tag} vdd 0 sr_latch",
-                f"Cw_outp_{tag} outp_{tag} 0 {{1e-15*wscale}}",
-                f"Cw_outn_{tag} outn_{tag} 0 {{1e-15*wscale}}",
-                f"Cw_q_{tag} q_{tag} 0 {{1e-15*wscale+1e-15}}",
-                f"Cw_qb_{tag} qb_{tag} 0 {{1e-15*wscale+1e-15}}",
-            ]
+            body += slicer_lines(tag, f"pad_{name}", name, f"clk{phase}")
     vectors = [f"v(clk{phase})" for phase in range(PHASES)]
     vectors += [f"v({side}_{name}{phase})" for name in THRESHOLDS for phase in range(PHASES)
                 for side in ("outp", "outn")]

@@ -44,7 +44,7 @@ def test_ck0_lag_is_pin_b_after_pin_a():
 
 def test_ck0_lag_fails_without_edges():
     t = np.arange(0, 1.2e-9, 0.5 * PS)
-    with pytest.raises(ValueError, match="edge pairs"):
+    with pytest.raises(ValueError, match="fewer than two output edges"):
         sweep.ck0_lag(t, ck0(t, 60 * PS), np.zeros_like(t), 0.7)
 
 
