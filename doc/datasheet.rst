@@ -741,8 +741,9 @@ clock edge at the slow corner, 168.2 to 219.9 ps at the typical corner and 128.0
 the fast one (``make flow-timing`` on the same RTL and flow settings, outside CI), and
 ``flow/word_timing.json`` gives each word bit's range at each corner. The IR drop of the sparser
 rail vias is not analysed, and no row checks it. The planted fault ``layout_router_passes`` stops
-the router after its iteration 2 and leaves 92 violations, which fail ``flow_violations``
-(release run of commit 5ae188c). It runs at ``--release`` only.
+the router after its iteration 2 and leaves 201 violations, which fail ``flow_violations``
+(``signoff run --release`` on a clean clone of commit 2dc377c, which caught all four planted
+faults and ended SIGNOFF PASS). It runs at ``--release`` only.
 
 Crossed corners
 ---------------

@@ -195,16 +195,15 @@ which the two slicer trims take 22.2 us (model with the RTL in Icarus, commit 30
 `signoff run` plants each `[[fault]]` of `signoff/akapam.toml` in a copy of the project and
 requires it to fail its row. Each is a patch in `tests/cases/` whose first lines say that it is
 a deliberate test bug. The figures are those of `signoff run --release` on a clean clone of
-commit 5ae188c, which planted all four and saw each caught (749 s for the faults, 2,030 s in
-all). That run ended SIGNOFF FAIL on `agree_height` at ff alone (24.5 %), the one binding row
-on the pending list, since a release allows nothing open.
+commit 2dc377c, which planted all four and saw each caught (1,076 s for the faults, 47 minutes
+in all on 8 cores). That run ended SIGNOFF PASS.
 
 | fault | slip | row that catches it |
 |---|---|---|
 | `deemphasis_ideal_slices` | de-emphasis slices sized for 6.02 dB with ideal resistors | `deemphasis_max` (5.37 to 5.53 dB) |
-| `slow_ib_complement` | a 4-fin ckb pull-down in the DQ transmitter's IB phase buffer | `model_skew` (2.69 to 4.46 ps), with `--release` only, since it reruns the model bench at three corners |
-| `inverted_closing_compare` | the knob search's closing compare inverted | `logic_bench` (6 of 27 cases fail) |
-| `layout_router_passes` | the detailed router stopped after its iteration 2 to shorten the flow | `flow_violations` (92 violations), with `--release` only, since it reruns the whole flow |
+| `slow_ib_complement` | a 4-fin ckb pull-down in the DQ transmitter's IB phase buffer | `model_skew` (2.32 to 4.32 ps, over 2.5 ps at two corners), with `--release` only, since it reruns the model bench at three corners |
+| `inverted_closing_compare` | the knob search's closing compare inverted | `logic_bench` (7 of 34 cases fail) |
+| `layout_router_passes` | the detailed router stopped after its iteration 2 to shorten the flow | `flow_violations` (201 violations), with `--release` only, since it reruns the whole flow |
 
 ## Lane bench
 
