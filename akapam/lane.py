@@ -176,7 +176,7 @@ def lane_program(prbs_words: int = 13) -> Program:
     """The pad clocks 1100 and 0110 with de-emphasis off, then the compared PRBS-7.
 
     The pad is read right from the first word at every corner (no symbol of the first 48
-    misread in the CI run of the lane at tt, ss and ff), so no warm-up word leads; the pad
+    misread in the CI run of the lane at tt, ss and ff), so no warm-up word comes first; the pad
     latency is still found over the whole program, whose PRBS makes it unique.
     """
     program = Program()
@@ -196,11 +196,11 @@ class Deck:
     offset: int
 
 
-def split_program(program: Program, lead_words: int = 1) -> list[Deck]:
+def split_program(program: Program, run_in_words: int = 1) -> list[Deck]:
     """The whole program as two decks of about equal length, each with its own start-up.
 
-    Deck a sends everything up to the split in the PRBS; deck b sends lead_words words from
-    just before the split, with de-emphasis on, then the rest. The lead-in carries the channel's
+    Deck a sends everything up to the split in the PRBS; deck b sends run_in_words words from
+    just before the split, with de-emphasis on, then the rest. The run-in carries the channel's
     memory and the de-emphasis history into b's first compared symbol, and the neighbours of
     deck b start at its offset in their streams, so every compared symbol sees what it would
     in one long run.
@@ -211,9 +211,9 @@ def split_program(program: Program, lead_words: int = 1) -> list[Deck]:
     if list(program.sections)[-1] != "prbs":
         raise ValueError("the PRBS must be the last section to split the program")
     words, ahead = (last - first) // 16, first // 16
-    half = (lead_words + words - ahead + 1) // 2
-    if not 1 <= lead_words <= half < words:
-        raise ValueError(f"{words} PRBS words after {ahead} others leave no split with a {lead_words}-word lead-in")
+    half = (run_in_words + words - ahead + 1) // 2
+    if not 1 <= run_in_words <= half < words:
+        raise ValueError(f"{words} PRBS words after {ahead} others leave no split with a {run_in_words}-word run-in")
     split = first + 16 * half
     symbols = program.symbols()
 
@@ -222,12 +222,12 @@ def split_program(program: Program, lead_words: int = 1) -> list[Deck]:
         head.add(name, symbols[start:min(stop, split)])
     head.deemphasis_from = program.deemphasis_from
 
-    lead = split - 16 * lead_words
+    run_in = split - 16 * run_in_words
     tail = Program()
-    tail.add("lead", symbols[lead:split])
+    tail.add("run_in", symbols[run_in:split])
     tail.add("prbs", symbols[split:last])
     tail.deemphasis_from = 0
-    return [Deck("a", head, 0), Deck("b", tail, lead)]
+    return [Deck("a", head, 0), Deck("b", tail, run_in)]
 
 
 # Word bus timing

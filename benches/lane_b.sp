@@ -1,4 +1,4 @@
-* akapam lane deck b: a lead-in word and the second half of the PRBS
+* akapam lane deck b: a run-in word and the second half of the PRBS
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include lane_circuit.sp

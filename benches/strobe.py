@@ -562,7 +562,7 @@ def run_writes(corner, vdd, folder, pairs=WRITE_PAIRS):
     print(f"writes_cpu_s = {sum(r[4] for r in results):.0f}")
 
 
-# retiming flops alone: the 63-to-64 carry written back and forth at leads walking across the
+# retiming flops alone: the 63-to-64 carry written back and forth at advances walking across the
 # clock edge, so bit 6 always moves against bits 5 to 0
 
 RETIME_DECK = ROOT / "benches" / "strobe_retime.sp"
@@ -570,19 +570,19 @@ RETIME_PROBES = ["ck_retime", *[f"code{b}" for b in range(6, -1, -1)], *[f"line{
                  "i(vsense)"]
 RETIME_START = 1.0e-9
 RETIME_EDGE = 120e-12
-RETIME_LEADS = tuple(np.concatenate([[40, 35, 30], np.arange(24, -25, -1), [-30]]) * 1e-12)
-RETIME_SETTLED_LEAD = 30e-12
+RETIME_ADVANCES = tuple(np.concatenate([[40, 35, 30], np.arange(24, -25, -1), [-30]]) * 1e-12)
+RETIME_SETTLED_ADVANCE = 30e-12
 RETIME_LOW = 63
 
 
-def retime_toggles(leads=RETIME_LEADS, low=RETIME_LOW):
-    """Codes low+1 and low in turn, two periods apart, each arriving `lead` before a rising ck edge.
+def retime_toggles(advances=RETIME_ADVANCES, low=RETIME_LOW):
+    """Codes low+1 and low in turn, two periods apart, each arriving `advance` before a rising ck edge.
 
-    The pins cross mid-level about 8 ps after a source starts its 15 ps ramp; the measured lead
+    The pins cross mid-level about 8 ps after a source starts its 15 ps ramp; the measured advance
     comes from the crossings, so this placement only has to be close.
     """
-    return [(RETIME_START + RETIME_EDGE + 2 * n * PERIOD - lead - 8e-12, low + 1 if n % 2 == 0 else low)
-            for n, lead in enumerate(leads)]
+    return [(RETIME_START + RETIME_EDGE + 2 * n * PERIOD - advance - 8e-12, low + 1 if n % 2 == 0 else low)
+            for n, advance in enumerate(advances)]
 
 
 def retime_stimulus(vdd, stop, toggles, low=RETIME_LOW):
@@ -592,7 +592,7 @@ def retime_stimulus(vdd, stop, toggles, low=RETIME_LOW):
 def captures(t, ck, d, q, vdd, after):
     """Every change of d after `after` against the rising ck edges, for one flop output q.
 
-    Returns one row a change: the lead of the arrival before the next ck edge, which edge took it
+    Returns one row a change: the advance of the arrival before the next ck edge, which edge took it
     (0 the next one, 1 the one after, -1 the edge before the arrival), and the clock-to-q from
     that edge. q must follow d in sense before d changes again, or the change counts as lost
     (None in place of the edge and the delay).
@@ -608,27 +608,27 @@ def captures(t, ck, d, q, vdd, after):
         after_edges = edges[edges > arrival]
         if after_edges.size == 0:
             raise ValueError(f"no clock edge after the change at {arrival * 1e9:.3f} ns")
-        lead = after_edges[0] - arrival
+        advance = after_edges[0] - arrival
         rising = np.interp(arrival + 1e-12, t, d) > vdd / 2
         moved = crossings(t, q, vdd / 2, "rise" if rising else "fall")
         moved = moved[(moved > arrival) & (moved < end)]
         level = np.interp(end - 1e-12, t, q)
         settled = level > 0.9 * vdd if rising else level < 0.1 * vdd
         if moved.size == 0 or not settled:
-            rows.append((lead, None, None))
+            rows.append((advance, None, None))
             continue
         taken = edges[edges < moved[0]]
         if taken.size == 0:
             raise ValueError(f"q moved at {moved[0] * 1e9:.3f} ns before any clock edge")
         which = int(np.searchsorted(edges, taken[-1]) - np.searchsorted(edges, after_edges[0]))
-        rows.append((lead, which, moved[0] - taken[-1]))
+        rows.append((advance, which, moved[0] - taken[-1]))
     return rows
 
 
-def retime_figures(rows_by_bit, settled_lead=RETIME_SETTLED_LEAD):
+def retime_figures(rows_by_bit, settled_advance=RETIME_SETTLED_ADVANCE):
     """Clock-to-q, setup, hold, bit skew, split and lost changes from `captures` rows a bit.
 
-    Clock-to-q and skew are read on changes at least `settled_lead` from either edge. Each change
+    Clock-to-q and skew are read on changes at least `settled_advance` from either edge. Each change
     is placed against its nearest edge, negative before it. Setup is minus the latest arrival
     that edge still takes with clock-to-q within 10 % of the settled figure, so it is negative
     when a change may arrive after the edge. Hold is the earliest arrival the edge leaves for the
@@ -640,18 +640,18 @@ def retime_figures(rows_by_bit, settled_lead=RETIME_SETTLED_LEAD):
     lost = sum(row[1] is None for rows in rows_by_bit.values() for row in rows)
     clock_to_q, setup, hold = [], [], []
     for bit, rows in rows_by_bit.items():
-        settled = [delay for lead, which, delay in rows
-                   if which == 0 and settled_lead <= lead <= PERIOD - settled_lead]
+        settled = [delay for advance, which, delay in rows
+                   if which == 0 and settled_advance <= advance <= PERIOD - settled_advance]
         if not settled:
-            raise ValueError(f"bit {bit} has no change settled {settled_lead * 1e12:.0f} ps before an edge")
+            raise ValueError(f"bit {bit} has no change settled {settled_advance * 1e12:.0f} ps before an edge")
         typical = float(np.median(settled))
         clock_to_q.append(max(settled))
         clean, left = [], []
-        for lead, which, delay in rows:
+        for advance, which, delay in rows:
             if which is None:
                 continue
-            before = lead <= PERIOD / 2
-            offset = -lead if before else PERIOD - lead
+            before = advance <= PERIOD / 2
+            offset = -advance if before else PERIOD - advance
             taken = which == (0 if before else -1)
             if taken and delay <= 1.1 * typical:
                 clean.append(offset)
@@ -667,7 +667,7 @@ def retime_figures(rows_by_bit, settled_lead=RETIME_SETTLED_LEAD):
         if any(r[1] is None for r in row):
             continue
         split += int(len({r[1] for r in row}) > 1)
-        if settled_lead <= row[0][0] <= PERIOD - settled_lead:
+        if settled_advance <= row[0][0] <= PERIOD - settled_advance:
             moved = [r[0] + r[1] * PERIOD + r[2] for r in row]
             skew = max(skew, max(moved) - min(moved))
     return dict(clock_to_q=max(clock_to_q), setup=max(setup), hold=max(hold), skew=skew,

@@ -32,7 +32,7 @@ the model bench's steps in its own run folder (block runs, plant file, the logic
 in Icarus, the model's picks), then runs the RLM staircase deck (the output stage alone) and the
 two halves of the lane on the logic's delay codes and trim and the model's de-emphasis, strobe,
 thresholds and neighbour phase. Deck a sends the pad clocks 1100 and 0110 with de-emphasis off
-and the first 96 of 208 PRBS-7 symbols, deck b a lead-in word of the same stream and the other
+and the first 96 of 208 PRBS-7 symbols, deck b a run-in word of the same stream and the other
 112, each from its own start-up, and 416 bits are compared in all. Each eye is read at its slicer's decision
 instant, the sampling clock's crossing plus the slicer's aperture at its threshold.
 

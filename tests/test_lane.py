@@ -27,17 +27,17 @@ WORD_DELAYS = np.linspace(180, 230, 32) * PS
 MOVES = np.array([1.0, -2.0, 3.0, -1.5]) * PS
 
 
-def pad_wave(symbols, first, lead=0, tail=30, moves=(0, 0, 0, 0)):
-    """Pad voltage with lead idle symbols from first, then symbols, then tail idle symbols.
+def pad_wave(symbols, first, advance=0, tail=30, moves=(0, 0, 0, 0)):
+    """Pad voltage with advance idle symbols from first, then symbols, then tail idle symbols.
 
     The boundary into symbols[k] moves by moves[k % 4]; edges are linear, 12 ps from 10 to 90 %.
     """
-    stream = np.concatenate([np.zeros(lead, int), np.asarray(symbols, int), np.zeros(tail, int)])
+    stream = np.concatenate([np.zeros(advance, int), np.asarray(symbols, int), np.zeros(tail, int)])
     levels = LEVELS[stream]
     times, values = [0.0], [levels[0]]
     for k in range(1, stream.size):
         if levels[k] != levels[k - 1]:
-            boundary = first + k * UI + moves[(k - lead) % 4]
+            boundary = first + k * UI + moves[(k - advance) % 4]
             times += [boundary - RAMP / 2, boundary + RAMP / 2]
             values += [levels[k - 1], levels[k]]
     t = np.arange(0, first + stream.size * UI + 0.3e-9, STEP)
@@ -45,7 +45,7 @@ def pad_wave(symbols, first, lead=0, tail=30, moves=(0, 0, 0, 0)):
 
 
 def program_wave(program, moves=(0, 0, 0, 0)):
-    return pad_wave(program.symbols(), GRID_START, lead=LATENCY, moves=moves)
+    return pad_wave(program.symbols(), GRID_START, advance=LATENCY, moves=moves)
 
 
 def grid():
@@ -101,7 +101,7 @@ def misread_with_one_symbol_changed(position):
     program = short_program()
     symbols = program.symbols()
     symbols[position] = (symbols[position] + 1) % 4
-    t, v = pad_wave(symbols, GRID_START, lead=LATENCY)
+    t, v = pad_wave(symbols, GRID_START, advance=LATENCY)
     _, latency, misread, _ = lane.tx_grid(t, v, VDD, program)
     assert latency == LATENCY
     return misread
@@ -156,7 +156,7 @@ def test_dq_boundaries_without_edges_fail():
 def test_ck_boundaries_return_each_moved_boundary():
     program = short_program()
     clock = pattern("1010", program.symbols().size // 16)
-    t, v = pad_wave(clock, GRID_START, lead=LATENCY, moves=MOVES)
+    t, v = pad_wave(clock, GRID_START, advance=LATENCY, moves=MOVES)
     window = lane.section_window(program, grid(), "prbs")
     found = np.array(lane.ck_boundaries(t, v, VDD, window))
     nominal = np.array([25, 75, 125, 175]) * PS
@@ -187,7 +187,7 @@ def test_a_clock_lane_window_under_four_words_is_not_measured():
 def test_ck_boundaries_without_edges_fail():
     program = short_program()
     clock = pattern("1010", program.symbols().size // 16)
-    t, v = pad_wave(clock, GRID_START, lead=LATENCY)
+    t, v = pad_wave(clock, GRID_START, advance=LATENCY)
     with pytest.raises(ValueError):
         lane.ck_boundaries(t, v, VDD, (0.2e-9, 1.0e-9))
 
@@ -427,7 +427,7 @@ def lane_record(moves=(0, 0, 0, 0), program=None, shift=0.0, clock_moves=(0, 0, 
     t, tx = program_wave(program, moves)
     rx = np.interp(t - CHANNEL - delay, t, tx) + shift
     words = program.symbols().size // 16
-    clock = pad_wave(pattern("1010", words), GRID_START, lead=LATENCY, moves=clock_moves)
+    clock = pad_wave(pattern("1010", words), GRID_START, advance=LATENCY, moves=clock_moves)
     waves = {"txpad": tx, "rxpad": rx, "txckpad": np.interp(t, *clock)}
     thresholds = (LEVELS[1:] + LEVELS[:-1]) / 2
     for p in range(4):
@@ -642,11 +642,11 @@ def test_split_program_halves_the_lane_program():
     whole = program.symbols()
     assert (head.name, head.offset, tail.name, tail.offset) == ("a", 0, "b", 112)
     assert head.program.sections == {"p1100": (0, 16), "p0110": (16, 32), "prbs": (32, 128)}
-    assert tail.program.sections == {"lead": (0, 16), "prbs": (16, 128)}
+    assert tail.program.sections == {"run_in": (0, 16), "prbs": (16, 128)}
     assert len(head.program.words) == len(tail.program.words) == 8
     assert head.program.deemphasis_from == 32 and tail.program.deemphasis_from == 0
 
-    # Deck b's lead-in is the last PRBS word of deck a, and together they send the whole program
+    # Deck b's run-in is the last PRBS word of deck a, and together they send the whole program
     assert np.array_equal(head.program.symbols(), whole[:128])
     assert np.array_equal(tail.program.symbols(), whole[112:])
     compared = [deck.program.sections["prbs"] for deck in (head, tail)]
@@ -662,9 +662,9 @@ def test_split_program_keeps_odd_halves_close():
     head, tail = lane.split_program(lane.lane_program(12))
     assert (len(head.program.words), len(tail.program.words)) == (8, 7)
     assert tail.offset == 16 * 7
-    head, tail = lane.split_program(lane.lane_program(13), lead_words=2)
+    head, tail = lane.split_program(lane.lane_program(13), run_in_words=2)
     assert (len(head.program.words), len(tail.program.words)) == (9, 8)
-    assert tail.program.sections == {"lead": (0, 32), "prbs": (32, 128)}
+    assert tail.program.sections == {"run_in": (0, 32), "prbs": (32, 128)}
 
 
 def test_split_program_refuses_a_program_it_cannot_split():
@@ -675,7 +675,7 @@ def test_split_program_refuses_a_program_it_cannot_split():
     with pytest.raises(ValueError, match="last section"):
         lane.split_program(program)
     with pytest.raises(ValueError):
-        lane.split_program(lane.lane_program(), lead_words=0)
+        lane.split_program(lane.lane_program(), run_in_words=0)
 
 
 def deck_stimulus(deck):
@@ -720,7 +720,7 @@ def test_each_deck_stimulus_carries_its_own_part_of_the_streams():
         assert text.rstrip().endswith(f".tran 1p {timing.stop:.6g} 0 2e-12 uic")
 
 
-def test_deck_b_writes_deemphasis_before_its_lead_in_reaches_the_pad():
+def test_deck_b_writes_deemphasis_before_its_run_in_reaches_the_pad():
     _, tail = lane.split_program(lane.lane_program())
     text, timing = deck_stimulus(tail)
     values = [float(x) for x in source(text, "de0").strip("PWL()").split()]

@@ -222,11 +222,11 @@ def ideal_flop(edges, arrivals, clock_to_q, setup):
 
 RETIME_T = np.arange(0, 4.2e-9, 0.1e-12)
 RETIME_EDGES = 23e-12 + 100e-12 * np.arange(42)
-SWEEP_LEADS = [30e-12, 10e-12, 2e-12, 0.5e-12, -2e-12, -20e-12, 40e-12]
+SWEEP_ADVANCES = [30e-12, 10e-12, 2e-12, 0.5e-12, -2e-12, -20e-12, 40e-12]
 
 
-def sweep(clock_to_q=40e-12, setup=1e-12, leads=SWEEP_LEADS):
-    arrivals = [RETIME_EDGES[2 * n + 10] - lead for n, lead in enumerate(leads)]
+def sweep(clock_to_q=40e-12, setup=1e-12, advances=SWEEP_ADVANCES):
+    arrivals = [RETIME_EDGES[2 * n + 10] - advance for n, advance in enumerate(advances)]
     ck = square(RETIME_T, 23e-12)
     d = ramps(RETIME_T, arrivals, 0)
     q = ramps(RETIME_T, ideal_flop(RETIME_EDGES, arrivals, clock_to_q, setup), 0)
@@ -236,8 +236,8 @@ def sweep(clock_to_q=40e-12, setup=1e-12, leads=SWEEP_LEADS):
 def test_captures_known_flop():
     ck, d, q = sweep()
     rows = strobe.captures(RETIME_T, ck, d, q, 0.7, 0.5e-9)
-    leads = [row[0] for row in rows]
-    assert np.allclose(leads, [30e-12, 10e-12, 2e-12, 0.5e-12, 98e-12, 80e-12, 40e-12], atol=0.05e-12)
+    advances = [row[0] for row in rows]
+    assert np.allclose(advances, [30e-12, 10e-12, 2e-12, 0.5e-12, 98e-12, 80e-12, 40e-12], atol=0.05e-12)
     assert [row[1] for row in rows] == [0, 0, 0, 1, 0, 0, 0]
     assert np.allclose([row[2] for row in rows], 40e-12, atol=0.05e-12)
     for clock_to_q in (25e-12, 50e-12):
@@ -247,7 +247,7 @@ def test_captures_known_flop():
 
 def test_captures_reads_a_falling_edge_flop_against_rising_edges():
     ck, d, _ = sweep()
-    arrivals = [RETIME_EDGES[2 * n + 10] - lead for n, lead in enumerate(SWEEP_LEADS)]
+    arrivals = [RETIME_EDGES[2 * n + 10] - advance for n, advance in enumerate(SWEEP_ADVANCES)]
     falling = RETIME_EDGES + 50e-12
     q = ramps(RETIME_T, ideal_flop(falling, arrivals, 40e-12, 1e-12), 0)
     rows = strobe.captures(RETIME_T, ck, d, q, 0.7, 0.5e-9)
@@ -280,7 +280,7 @@ def test_retime_figures_known_setup_hold_and_skew():
 
 def test_retime_figures_split_and_lost_changes():
     ck, d, _ = sweep()
-    arrivals = [RETIME_EDGES[2 * n + 10] - lead for n, lead in enumerate(SWEEP_LEADS)]
+    arrivals = [RETIME_EDGES[2 * n + 10] - advance for n, advance in enumerate(SWEEP_ADVANCES)]
     fast = ramps(RETIME_T, ideal_flop(RETIME_EDGES, arrivals, 40e-12, 0.2e-12), 0)
     slow = ramps(RETIME_T, ideal_flop(RETIME_EDGES, arrivals, 40e-12, 1e-12), 0)
     rows = {6: strobe.captures(RETIME_T, ck, d, fast, 0.7, 0.5e-9),
@@ -356,8 +356,8 @@ def test_retime_toggles_walk_the_lead_and_alternate_the_carry():
     toggles = strobe.retime_toggles()
     assert [code for _, code in toggles[:3]] == [64, 63, 64]
     gaps = np.diff([time for time, _ in toggles])
-    leads = np.asarray(strobe.RETIME_LEADS)
-    assert np.allclose(gaps, 2 * strobe.PERIOD - np.diff(leads), atol=1e-18)
+    advances = np.asarray(strobe.RETIME_ADVANCES)
+    assert np.allclose(gaps, 2 * strobe.PERIOD - np.diff(advances), atol=1e-18)
     stimulus = strobe.retime_stimulus(0.7, 12e-9, toggles)
     assert stimulus.count("Vcode") == 7 and ".tran 1p 1.2000e-08 0 1p uic" in stimulus
 

@@ -217,7 +217,7 @@ stage with bench sources for its segment muxes, the channel and the termination,
 stimulus file each that the script writes (bench sources,
 register levels, initial conditions, stop time), so either can be opened and run by hand from a
 run folder. Deck a sends the pad clocks 1100 and 0110 with de-emphasis off, then the first 96 of
-208 PRBS-7 symbols. Deck b starts afresh and sends a lead-in word of the same stream, with
+208 PRBS-7 symbols. Deck b starts afresh and sends a run-in word of the same stream, with
 de-emphasis on and the neighbours at the same offset in their streams, then the other 112, so
 every compared symbol carries the channel's memory and de-emphasis history of one long run. The
 bench sums the bit errors and bits of both decks, reads the eyes over both and prints the lane

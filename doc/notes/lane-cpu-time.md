@@ -55,7 +55,7 @@ took 1,501 CPU s for 14.30 ns (105 CPU s a simulated ns). The bench's 32 CPU min
 the 30 a corner that the CPU budget gives it. Its rows came out as in the CI run of
 commit 3fb5585 (eye height 35.4 mV, no error in 416 bits, skew 1.10 ps). With about 5 minutes
 of build and tests ahead of the benches, CI should take about 35 minutes on 8 cores, so the
-lane deck stays whole. Split into two halves, each with its own start-up and a lead-in word for
+lane deck stays whole. Split into two halves, each with its own start-up and a run-in word for
 the channel's memory, it would run in about two thirds of the time but take about a quarter
 more CPU (estimated from the rate above, not run), which would put the bench further over its
 CPU budget.
@@ -63,9 +63,9 @@ CPU budget.
 **Two decks.** The transistor lane now runs as two decks side by side, `benches/lane_a.sp` and
 `benches/lane_b.sp`, which share the circuit in `benches/lane_circuit.sp` and each read their
 own stimulus file. Deck a sends the pad clocks and the first 6 PRBS words. Deck b sends one
-lead-in word (the last PRBS word of deck a) and then the other 7. Both are 8 words and 8.7 ns
+run-in word (the last PRBS word of deck a) and then the other 7. Both are 8 words and 8.7 ns
 long, against 14.3 ns for the whole program. Each deck has its own reset and start-up. Deck b's
-neighbours start 112 symbols into their streams and its de-emphasis is on from the lead-in, so
+neighbours start 112 symbols into their streams and its de-emphasis is on from the run-in, so
 a compared symbol sees the same neighbours and de-emphasis history as in one long run. Errors,
 bits and supply energy add up over the decks. The eyes pool both decks' samples at their own
 decision instants, and the width folds each deck on its own UI grid with the two overlaid. The
@@ -79,10 +79,10 @@ about 25 minutes on commit 8f01ebc. The split costs about 450 CPU s, or 30 %. Th
 eye height 35.8 mV, eye width 0.425 UI, skew 1.05 ps, duty error 0.91 %, 0.237 pJ/b and RLM
 0.975, with the model's eye at 44.1 mV and 0.421 UI.
 
-The lead-in does not settle deck b completely. Over deck b's lead-in, the receive pad at
+The run-in does not settle deck b completely. Over deck b's run-in, the receive pad at
 mid-symbol lies 13 mV off deck a's at the same program symbols in the first symbols and 1.8 mV
 off in the last, and the transmit pad 2.4 mV low, falling off with a time constant of about
 0.5 ns. The first compared symbols of deck b therefore still carry about 2 mV of start-up, which
 the pooled eye can lose. Deck a's first PRBS symbols follow the de-emphasis write just as
-closely, so one long run has a similar transient there. A second lead-in word (deck a 9 words,
+closely, so one long run has a similar transient there. A second run-in word (deck a 9 words,
 deck b 8) or a de-emphasis level that is on from time zero in deck b would remove it.

@@ -13,7 +13,7 @@ and the narrowest pulse was 46.1 ps.
 **Fix.** ckp now reaches the pass gates through an always-on 2-fin pass gate and ckn through a
 6-fin inverter of the same delay, both after a 6-fin stage. The two halves of every pass gate
 switch within 0.6 ps of each other at tt, ss and ff. The retime bench writes the 63-to-64 carry
-back and forth at leads 1 ps apart across the clock edge, with bit 6 always moving against the
+back and forth at advances 1 ps apart across the clock edge, with bit 6 always moving against the
 others. No change splits at tt, and one does at ss, 14.7 ps after the edge, so the window left
 is about 1 ps wide. A write can still land in it, because the code arrives at any phase, and the
 line then sees the distant code for one period as above.
