@@ -328,8 +328,11 @@ below are the result. The plan was fixed for each, and no requirement was eased.
        3fb5585). The ``rxpath`` bench, fed as the lane's
        clock pad feeds the path, finds the error in the phase buffer's ckb under the divider's
        load (1.8 ps at ss), the clock receiver (-1.7 ps at ss) and the strobe line's stretch of
-       the high time (up to 3.0 ps at ff); the path is 2.7 to 3.1 ps off at ss and ff. Not
-       fixed yet: listed as ``receive_clock_quadrature``; it is behind the ss bit errors.
+       the high time (up to 3.0 ps at ff); the path was 2.7 to 3.1 ps off at ss and ff. The
+       duty trim and its search (row 37) take it out: in the CI run of commit 2dc377c the lanes
+       log 50.2, 50.5, 49.2, 50.1 ps at tt, 51.0, 49.9, 50.1, 49.1 ps at ss and 49.3, 50.4,
+       49.7, 50.6 ps at ff (schematic). The sensor's mismatch is not run
+       (``receive_quadrature_coverage``).
    * - 30
      - The logic bench took 624 to 678 CPU s at tt, 315 to 323 s of it in ``wrong_select``,
        whose cocotb detector woke on every word of the pins sending PRBS. The model steps took
