@@ -666,8 +666,8 @@ centres on the widest error-free window modulo one UI, walks back one step a wri
 and reads every code back. In the ``logic`` bench it runs
 as a subprocess against the RTL in Icarus, whose registers the cocotb bench serves over APB, with
 the typed-in plants for the correction and a model of the receive eye against strobe code (eye
-widths of the lane in the CI run of commit 36d64dc). Model with the RTL in Icarus, ``signoff sim
-signoff/akapam.toml logic`` on commit 3043c29:
+widths of the lane in the CI run of commit 36d64dc). Model with the RTL in Icarus, the ``logic``
+bench of the CI run of commit 2dc377c:
 
 .. list-table::
    :header-rows: 1
@@ -688,7 +688,7 @@ signoff/akapam.toml logic`` on commit 3043c29:
      - 69 to 87
      - 78, 0.001
    * - ``training_ff``
-     - 150.89
+     - 151.89
      - 81.0
      - 23 to 56
      - 39, 0.007

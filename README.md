@@ -186,8 +186,9 @@ in a range error is reported and kept, and training goes on. The `logic` bench r
 the RTL in Icarus through a register shim (`tb/firmware_shim.py`) in seven more cases: training
 at the tt, ss and ff plants, the receive divider started in its other state, an eye straddling
 strobe code 0, a pin whose correction ends in a range error, and a slicer beyond the trim's
-reach. Training from reset to read-back takes 149.8, 145.7 and 150.9 us at the three plants, of
-which the two slicer trims take 22.2 us (model with the RTL in Icarus, commit 3043c29), and
+reach. Training from reset to read-back takes 149.8, 145.7 and 151.9 us at the three plants
+(model with the RTL in Icarus, CI run of commit 2dc377c), of which the two slicer trims take
+22.2 us (register traffic of the same cases at commit 3043c29), and
 `make training-trace` draws `doc/plots/training_trace.png`.
 
 ## Planted faults
