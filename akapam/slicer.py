@@ -197,6 +197,26 @@ def crossing_slope(t, v, level, direction):
     return float(np.mean(np.abs(np.interp(found + step, t, v) - np.interp(found - step, t, v)) / (2 * step)))
 
 
+# Aperture sweep of the slicer and model benches. Each pad swings SWEEP_SWING about its tap and
+# crosses it once a UI, each crossing SWEEP_STEP later against its slicer clock than the last. The
+# trimmed cell decides up to about 15 ps after its clock at ss on the low tap, so the sweep reaches
+# 30 ps past the clock's crossing.
+SWEEP_SWING = 20e-3
+SWEEP_STEP = 0.5e-12
+SWEEP_FIRST = -6e-12
+SWEEP_DECISIONS = 72
+SWEEP_WARMUP = 8
+SWEEP_BUDGET = 80e-12
+
+
+def sweep_crossings(clock_crossing, ui):
+    """The pad's crossing times against a clock whose first mid crossing is at clock_crossing:
+    the warm-up crossings 15 ps ahead of the clock, then the sweep."""
+    return [clock_crossing + k * ui
+            + (SWEEP_FIRST + (k - SWEEP_WARMUP) * SWEEP_STEP if k >= SWEEP_WARMUP else -15e-12)
+            for k in range(SWEEP_WARMUP + SWEEP_DECISIONS)]
+
+
 def aperture_figures(t, free, threshold, found, budget):
     """Aperture (s), offset (V), resolution (V), wrong and slow decisions of one slicer threshold.
 

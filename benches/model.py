@@ -210,20 +210,11 @@ def strobe_stimulus(corner):
     return "\n".join(lines) + "\n"
 
 
-# Slicer aperture sweep. Each pad swings APERTURE_SWING about its tap and crosses it once a UI,
-# each crossing APERTURE_STEP later against its slicer clock than the one before, so the four
-# slicers of a threshold see one crossing offset each UI, rising and falling in turn.
-APERTURE_SWING = 20e-3
-APERTURE_STEP = 0.5e-12
-# The trimmed cell decides up to about 15 ps after its clock at ss on the low tap, so the sweep
-# reaches 30 ps past the clock's crossing
-APERTURE_FIRST = -6e-12
-APERTURE_DECISIONS = 72
-APERTURE_WARMUP = 8
+# Slicer aperture sweep (akapam.slicer): the four slicers of a threshold see one crossing offset
+# each UI, rising and falling in turn.
 # Bench clock to slicer clock through the sampling clock buffer, about 29 ps at ss. The sweep
 # is placed by it and the offsets are measured, so a corner only has to land the flip inside.
 APERTURE_BUFFER = 24e-12
-APERTURE_BUDGET = 80e-12
 THRESHOLD_NAMES = ("l", "m", "h")
 
 
@@ -251,16 +242,13 @@ def aperture_stimulus(corner, taps, trims):
             lines += code_sources(f"st{phase}{name}", code, 7, vdd)
 
     lines += ["", "* pads"]
-    count = APERTURE_WARMUP + APERTURE_DECISIONS
-    times = [CLOCK_START + APERTURE_BUFFER + k * blocks.UI
-             + (APERTURE_FIRST + (k - APERTURE_WARMUP) * APERTURE_STEP if k >= APERTURE_WARMUP else -15e-12)
-             for k in range(count)]
+    times = slicer.sweep_crossings(CLOCK_START + APERTURE_BUFFER, blocks.UI)
     if times[-1] + 2 * blocks.UI > tran_times((DECKS / "aperture.sp").read_text())[0]:
         raise SystemExit("model: the aperture sweep runs past the deck's stop time")
     for name, tap in zip(THRESHOLD_NAMES, taps):
         centre = vdd * (0.5 + tap / 128)
-        steps = [(at, 2 * APERTURE_SWING * (1 if k % 2 == 0 else -1)) for k, at in enumerate(times)]
-        lines += smooth_steps(f"pad_{name}", f"pad_{name}_src", steps, centre - APERTURE_SWING)
+        steps = [(at, 2 * slicer.SWEEP_SWING * (1 if k % 2 == 0 else -1)) for k, at in enumerate(times)]
+        lines += smooth_steps(f"pad_{name}", f"pad_{name}_src", steps, centre - slicer.SWEEP_SWING)
 
     # The ladder's 4 pF decoupling takes microseconds from zero, so its outputs start at their taps
     lines += ["", "* initial conditions"]
@@ -326,7 +314,7 @@ def aperture_table(folder, vdd, taps):
     names += [f"vref{e}" for e in THRESHOLD_NAMES]
     names += [f"{n}{p}{e}" for p in range(4) for e in THRESHOLD_NAMES for n in ("op", "on")]
     t, waves = read_wrdata(folder / "aperture.txt", names)
-    settled = t > CLOCK_START + APERTURE_WARMUP * blocks.UI
+    settled = t > CLOCK_START + slicer.SWEEP_WARMUP * blocks.UI
     rows = []
     for name, tap in zip(THRESHOLD_NAMES, taps):
         threshold = float(np.mean(waves[f"vref{name}"][settled]))
@@ -336,9 +324,9 @@ def aperture_table(folder, vdd, taps):
                                             waves[f"free_{name}"], threshold, vdd, blocks.CYCLE / 2)
         # the first cycle decides while the supplies and clocks start
         found = [d for d in found if d.clock > CLOCK_START + blocks.CYCLE]
-        if len(found) < APERTURE_DECISIONS - 4:
-            raise ValueError(f"threshold {name}: {len(found)} sweep decisions of {APERTURE_DECISIONS}")
-        figures = slicer.aperture_figures(t, waves[f"free_{name}"], threshold, found, APERTURE_BUDGET)
+        if len(found) < slicer.SWEEP_DECISIONS - 4:
+            raise ValueError(f"threshold {name}: {len(found)} sweep decisions of {slicer.SWEEP_DECISIONS}")
+        figures = slicer.aperture_figures(t, waves[f"free_{name}"], threshold, found, slicer.SWEEP_BUDGET)
         rows.append(dict(figures, tap=tap, threshold=threshold))
     return rows
 

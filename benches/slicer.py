@@ -11,7 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from akapam import ngspice  # noqa: E402
-from akapam.slicer import (aperture_figures, decision_errors, decisions, nearest_tap,  # noqa: E402
+from akapam.slicer import (SWEEP_BUDGET, SWEEP_DECISIONS, SWEEP_SWING, sweep_crossings,  # noqa: E402
+                           aperture_figures, decision_errors, decisions, nearest_tap,  # noqa: E402
                            nearest_zero, peak_deviation, sweep_decisions, switched_capacitance, tap_voltage,
                            trim_figures, trim_trips)
 from akapam.waves import bit_pwl, pwl, read_wrdata  # noqa: E402
@@ -48,16 +49,7 @@ LARGE = 0.1
 SMALL = OVERDRIVE
 MEMORY_LEVELS = [-LARGE, SMALL, LARGE, -SMALL, -LARGE, -SMALL, LARGE, SMALL]
 
-# Aperture sweep as in the model bench: each threshold's pad swings 20 mV about its tap behind
-# 20 ohm and crosses it once a UI, each crossing 0.5 ps later against its clock than the last,
-# from 6 ps before the clock's mid crossing to 30 ps after it
 UI = PHASE_STEP
-SWEEP_SWING = 20e-3
-SWEEP_STEP = 0.5e-12
-SWEEP_FIRST = -6e-12
-SWEEP_DECISIONS = 72
-SWEEP_WARMUP = 8
-SWEEP_BUDGET = 80e-12
 
 
 class BenchError(RuntimeError):
@@ -224,11 +216,8 @@ def transient_deck(key, codes, thresholds, input_cap, vdd, start):
 def aperture_deck(codes, thresholds, vdd):
     """Twelve slicers at the mid code, each threshold's four on a pad that sweeps its crossing
     across their clocks, with a free copy of each pad that carries no slicer."""
-    count = SWEEP_WARMUP + SWEEP_DECISIONS
     # a clock's mid crossing comes half an edge after its source starts to rise
-    crossings = [FIRST_EDGE + EDGE / 2 + k * UI
-                 + (SWEEP_FIRST + (k - SWEEP_WARMUP) * SWEEP_STEP if k >= SWEEP_WARMUP else -15e-12)
-                 for k in range(count)]
+    crossings = sweep_crossings(FIRST_EDGE + EDGE / 2, UI)
     stop = crossings[-1] + 2 * UI
     body = clock_sources(vdd)
     body += ["", "* ladder with static codes", *ladder(codes, "pad_m")]

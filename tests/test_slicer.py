@@ -4,6 +4,7 @@ import pytest
 from akapam.slicer import (SweepDecision, aperture_figures, decision_errors, decisions, flip_offset,
                            nearest_tap, nearest_zero, peak_deviation, sweep_decisions, switched_capacitance,
                            tap_voltage, trim_figures, trim_trips, trip_point)
+from akapam import slicer as slicer_module
 from akapam.waves import crossings
 from script_loader import load_script
 
@@ -365,11 +366,11 @@ def test_aperture_deck_sweeps_each_pad_across_its_clocks(monkeypatch):
         values = [float(v) for v in source[source.index("(") + 1:source.rindex(")")].split()]
         times, volts = np.array(values[0::2]), np.array(values[1::2])
         middles = (times[1::2] + times[2::2]) / 2
-        assert np.allclose(np.abs(volts - level), bench.SWEEP_SWING)
-        assert middles.size == bench.SWEEP_WARMUP + bench.SWEEP_DECISIONS
+        assert np.allclose(np.abs(volts - level), slicer_module.SWEEP_SWING)
+        assert middles.size == slicer_module.SWEEP_WARMUP + slicer_module.SWEEP_DECISIONS
         # after the warm-up each crossing moves 0.5 ps further past a clock's mid crossing
-        late = middles[bench.SWEEP_WARMUP:] - bench.FIRST_EDGE - bench.EDGE / 2
-        offsets = late - bench.UI * np.arange(bench.SWEEP_WARMUP, middles.size)
-        assert offsets[0] == pytest.approx(bench.SWEEP_FIRST, abs=1e-15)
-        assert np.diff(offsets) == pytest.approx(bench.SWEEP_STEP, abs=1e-15)
+        late = middles[slicer_module.SWEEP_WARMUP:] - bench.FIRST_EDGE - bench.EDGE / 2
+        offsets = late - bench.UI * np.arange(slicer_module.SWEEP_WARMUP, middles.size)
+        assert offsets[0] == pytest.approx(slicer_module.SWEEP_FIRST, abs=1e-15)
+        assert np.diff(offsets) == pytest.approx(slicer_module.SWEEP_STEP, abs=1e-15)
     assert "v(free_h)" in vectors and "v(vref_l)" in vectors
