@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, against the specification and the plan
 alone. Each finding below was worked as a concrete case, the plan was fixed where it held, and
-no requirement was eased. Later readings of the plan, of the first lane and of the training loop added rows 15 to 51, and the wire-load report row 52. The last column names the run that covers the row today. Every part is built, and what a
+no requirement was eased. Later readings of the plan, of the first lane and of the training loop added rows 15 to 51, the wire-load report row 52, and a reading of the training documents row 53. The last column names the run that covers the row today. Every part is built, and what a
 row's run still misses stands in ``signoff/pending``.
 
 .. list-table::
@@ -597,3 +597,9 @@ below are the result. The plan was fixed for each, and no requirement was eased.
      - ``make wire-loads`` at commit 8790fce (schematic with doubled estimated wires, ss): no
        figure from the lane, model or strobe runs. Listed as ``receive_divider_wire_load``
        (``doc/notes/divider-doubled-wire.md``).
+   * - 53
+     - Training writes neither THRESHOLDS nor DEEMPHASIS. At reset the thresholds lie outside
+       the receive eyes, and the ss eye misses 16 mV.
+     - serious
+     - The user writes both before training.
+     - Lane picks, CI run of commit 2dc377c (``firmware/README.md``).

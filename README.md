@@ -8,12 +8,15 @@ sets the design apart is that the duty cycle and the quadrature phase of the qua
 are corrected as seen at the pad: every slot boundary of the 4:1 mux is one rising edge of one
 6-bit delay line, and the four delay codes are found from pad patterns.
 
-The lane trains itself. The correction logic (`rtl/`) sends pad patterns, a shared detector
-averages the pad and converts it in a 10-step successive approximation, and the FSM searches the
-four delay codes of each of the nine pins. A Python model built from short transistor runs of
-each corner stands in for the analog side while the logic runs in Icarus, and the whole lane
-(DQ transmitter between two neighbours, the clock-lane replica, channel and receiver, all
-transistors) then carries a PAM-4 PRBS on the codes that the logic found.
+Training sets the delay codes of the nine pins and their range trim, the receive clock's duty
+trim, the slicer offsets and the strobe code. The three thresholds and the de-emphasis are the
+user's to write before training (`firmware/README.md` gives the settings the lane runs at). The
+correction logic (`rtl/`) sends pad patterns, a shared detector averages the pad and converts it
+in a 10-step successive approximation, and the FSM searches the four delay codes of each of the
+nine pins. A Python model built from short transistor runs of each corner stands in for the
+analog side while the logic runs in Icarus, and the whole lane (DQ transmitter between two
+neighbours, the clock-lane replica, channel and receiver, all transistors) then carries a PAM-4
+PRBS on the delay codes and trim that the logic found, with the model's picks for the rest.
 
 ## Block diagram
 

@@ -13,6 +13,28 @@ it.
 -Wpedantic -Werror` into `build/firmware/akapam_firmware`, along with `window_probe`, the window
 search on its own for the tests.
 
+## Before training
+
+The firmware writes neither THRESHOLDS nor DEEMPHASIS, so both must be written before it runs.
+Their reset values do not make a working lane. The reset thresholds (taps 11, 32 and 53) are
+the midpoints of the transmit levels, but the channel draws the received PRBS levels in towards
+their mean, so the low and high thresholds lie outside the receive eyes at every corner. No
+strobe code is then free of errors, the sweep finds no window and training ends in an error.
+An earlier tt lane run at these taps decided 76 of 416 bits wrong
+(`doc/notes/lane-interim-thresholds.md`). With DEEMPHASIS at 0 on every pin the ss eye at the
+slicer input misses the specification's 16 mV.
+
+The lane runs at the settings below, which the model bench picks at each corner (transistor
+lane, schematic, CI run of commit 2dc377c, 0 of 416 bits wrong at each corner). The model
+gives the eight DQ pins one eye, so each register value writes one de-emphasis code to every
+pin. No single setting has been run at all three corners.
+
+| corner | thresholds (low, mid, high) | THRESHOLDS | de-emphasis | DEEMPHASIS |
+|---|---|---|---|---|
+| tt | 20, 34, 47 | 0x002F2214 | 2 | 0x00492492 |
+| ss | 19, 33, 46 | 0x002E2113 | 3 | 0x006DB6DB |
+| ff | 22, 35, 48 | 0x00302316 | 2 | 0x00492492 |
+
 ## Sequence
 
 | step | what the firmware does |

@@ -175,8 +175,11 @@ line's binary-weighted loads would see its decoded bits change one gate delay ap
 64, b6 sets at once while b5 to b0 clear later, so the line passes through 127).
 
 The threshold reset values are the ladder taps nearest the three eye centres of ideal POD
-levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. The `deemphasis` output is 0 on every pin
-while `busy` is asserted, whatever DEEMPHASIS holds.
+levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. Training writes neither THRESHOLDS nor
+DEEMPHASIS, and at their reset values the lane fails (the low and high thresholds lie outside
+the receive eyes at every corner, and at de-emphasis 0 the ss eye misses the specification's
+16 mV), so the user writes both first, at the settings in `firmware/README.md`. The
+`deemphasis` output is 0 on every pin while `busy` is asserted, whatever DEEMPHASIS holds.
 
 ## Receive clock duty
 
