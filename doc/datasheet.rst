@@ -663,10 +663,9 @@ step a write. At every code it realigns the checker before it counts 512 bits. I
 UI in codes from the sweep itself (the line's step runs from 0.61 ps at ff to 0.91 ps at ss),
 centres on the widest error-free window modulo one UI, walks back one step a write and checks
 8,192 bits clean at the chosen code, having run the duty search and slicer trim once more there,
-and reads every code back. It writes neither THRESHOLDS nor DEEMPHASIS, so the user writes both
-before training, for example at the picks in the Lane section, because at their reset values the low
-and high thresholds lie outside the receive eyes at every corner and at de-emphasis 0 the ss eye
-misses the specification's 16 mV. In the ``logic`` bench it runs
+and reads every code back. It writes neither THRESHOLDS nor DEEMPHASIS, and the lane does not work
+at their reset values, so the user writes both before training, for example at the picks in the
+Lane section (``firmware/README.md`` says why). In the ``logic`` bench it runs
 as a subprocess against the RTL in Icarus, whose registers the cocotb bench serves over APB, with
 the typed-in plants for the correction and a model of the receive eye against strobe code (eye
 widths of the lane in the CI run of commit 36d64dc). Model with the RTL in Icarus, the ``logic``

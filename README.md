@@ -46,7 +46,7 @@ Every lane and block figure below is from a transistor-level (schematic) ngspice
 named bench at the corner given; nothing is extracted from a layout, since no block is drawn.
 Model figures come from the Python model built on that corner's block runs, with the logic
 closed around it in Icarus. Every figure is from one whole `.ci/run` on a clean clone of
-commit 2dc377c (see "CI" below). The lane compares 208 PRBS-7 symbols (416 bits) a corner and so
+commit 2dc377c. The lane compares 208 PRBS-7 symbols (416 bits) a corner and so
 proves no error rate.
 
 | row | limit | tt | ss | ff | source |
@@ -129,18 +129,18 @@ row `reset_split`; `doc/notes/reset-release-split.md`). `.ci/run` installs what 
 
 ### CI
 
-The last whole `.ci/run` on a clean clone with an empty HOME (commit 2dc377c) ended with
-SIGNOFF PASS and exit 0: all 39 spec items passed at every corner they apply to, and both
-planted faults that CI runs were caught. The stretch rows, which gate nothing, are missed: the
-residual skew at ff (1.01 ps against 1 ps) and the model's 1e-12 eye at every corner. It took 31
-minutes on 8 cores and 219.1 CPU minutes in all, as `.ci/run` prints from the CPU of every
-process it waited for. The lane benches logged 1,882, 1,607 and 2,006 CPU s at tt, ss and ff,
-each with its own block runs, logic, receive clock run, clock deck and model. The model benches
-logged 732, 679 and 777 CPU s and the detector benches 347, 350 and 333 s. The flow bench, whose
-rows come last and which signoff therefore starts once most other runs are done, took 629 s and
-2,795 CPU s on eight threads. The model and detector benches run at a lower priority, so the
-lanes get the cores first. `signoff/pending` holds the stretch rows, the plan's block budgets
-and costs not met (among them the lane bench's CPU) and the coverage the runs do not give yet.
+The last whole `.ci/run` on a clean clone with an empty HOME (commit ed56dfc) ended with SIGNOFF
+PASS and exit 0: all 39 spec items passed at every corner they apply to, and both planted faults
+that CI runs were caught. The stretch rows, which gate nothing, are missed: the residual skew at
+ff (1.01 ps against 1 ps) and the model's 1e-12 eye at every corner. It took 32 minutes on 8
+cores and 226.0 CPU minutes in all, as `.ci/run` prints from the CPU of every process it waited
+for. The lane benches logged 1,961, 1,660 and 2,061 CPU s at tt, ss and ff, each with its own
+block runs, logic, receive clock run, clock deck and model. The model benches logged 750, 690
+and 794 CPU s and the detector benches 357, 363 and 355 s. The flow bench, whose rows come last
+and which signoff therefore starts once most other runs are done, took 653 s and 2,843 CPU s on
+eight threads. The model and detector benches run at a lower priority, so the lanes get the
+cores first. `signoff/pending` holds the stretch rows, the plan's block budgets and costs not
+met (among them the lane bench's CPU) and the coverage the runs do not give yet.
 
 ## Training loop
 

@@ -20,7 +20,7 @@ Their reset values do not make a working lane. The reset thresholds (taps 11, 32
 the midpoints of the transmit levels, but the channel draws the received PRBS levels in towards
 their mean, so the low and high thresholds lie outside the receive eyes at every corner. No
 strobe code is then free of errors, the sweep finds no window and training ends in an error.
-An earlier tt lane run at these taps decided 76 of 416 bits wrong
+An earlier tt lane run (schematic) at these taps decided 76 of 416 bits wrong
 (`doc/notes/lane-interim-thresholds.md`). With DEEMPHASIS at 0 on every pin the ss eye at the
 slicer input misses the specification's 16 mV.
 

@@ -176,10 +176,9 @@ line's binary-weighted loads would see its decoded bits change one gate delay ap
 
 The threshold reset values are the ladder taps nearest the three eye centres of ideal POD
 levels, `VDD (1/2 + n/128)` with n = 11, 32 and 53. Training writes neither THRESHOLDS nor
-DEEMPHASIS, and at their reset values the lane fails (the low and high thresholds lie outside
-the receive eyes at every corner, and at de-emphasis 0 the ss eye misses the specification's
-16 mV), so the user writes both first, at the settings in `firmware/README.md`. The
-`deemphasis` output is 0 on every pin while `busy` is asserted, whatever DEEMPHASIS holds.
+DEEMPHASIS, and the lane does not work at their reset values, so the user writes both before
+training (`firmware/README.md` says why and gives the lane's settings). The `deemphasis`
+output is 0 on every pin while `busy` is asserted, whatever DEEMPHASIS holds.
 
 ## Receive clock duty
 
