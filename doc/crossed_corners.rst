@@ -138,7 +138,7 @@ dutysensor        pass           pass           pass          pass              
 detector_trip     pass           pass           pass          pass              pass
 serializer_hold   pass           pass           pass          pass              pass
 reset_sweep       pass           pass           pass          pass              pass
-clock_load        pass           pass           pass          **crash**         **crash**
+clock_load        pass           pass           pass          **miss**      pass
 ================  =============  =============  ============  ================  ===============
 
 The dcdl and driver rows were not rerun. The delay line's row stands on its own run at commit
@@ -150,7 +150,8 @@ dutysensor,reset_sweep,clock_load,dutytrim,rxpath --jobs 3`` (25 runs, 5,135 CPU
 clock_load bench was run again at commit c23801d (162 CPU seconds), and the locked runs of
 rxclock and clock_load took 343 CPU seconds. The limits of commit d70a030 judge every row.
 With the two rows that were not rerun absent from ``build/crossed``, the sweep ends with an
-error, as it also does for the two clock_load crashes.
+error, as it also does for the two clock_load passive crossings that signoff will not run. Those
+two were run by hand (section *Transmit clock loads*).
 
 Delay line
 ----------
@@ -467,15 +468,15 @@ Transmit clock loads
 ===========================  =============  =============  ============  ============  ============  =========  =========  =========
 figure                       ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %  tt         ss         ff
 ===========================  =============  =============  ============  ============  ============  =========  =========  =========
-DQ skew, worst (ps)          -0.87          -0.53          -0.99         crash         crash         -0.91      -0.84      -0.90
-DQ skew spread               0.044          0.051          0.083         crash         crash         0.053      0.054      0.063
-DQ ck0 delay (ps)            73.58          80.49          66.07         crash         crash         68.57      86.42      56.46
-DQ ck edge, worst            5.37           5.98           5.82          crash         crash         5.55       7.20       3.94
-clock lane skew, worst (ps)  -0.42          0.04           -0.49         crash         crash         -0.36      -0.22      -0.49
-clock lane skew spread       0.002          0.003          0.010         crash         crash         0.007      0.003      0.016
-clock lane ck0 delay (ps)    73.17          79.97          65.61         crash         crash         68.07      85.85      56.09
-clock lane ck edge, worst    4.99           5.12           5.15          crash         crash         4.80       6.48       3.68
-CPU (s)                      53             53             55            1             1             54         52         58
+DQ skew, worst (ps)          -0.87          -0.53          -0.99         **-1.03**     -0.83         -0.91      -0.84      -0.90
+DQ skew spread               0.044          0.051          0.083         0.056         0.053         0.053      0.054      0.063
+DQ ck0 delay (ps)            73.58          80.49          66.07         58.79         82.25         68.57      86.42      56.46
+DQ ck edge, worst            5.37           5.98           5.82          4.29          7.17          5.55       7.20       3.94
+clock lane skew, worst (ps)  -0.42          0.04           -0.49         -0.55         -0.22         -0.36      -0.22      -0.49
+clock lane skew spread       0.002          0.003          0.010         0.015         0.002         0.007      0.003      0.016
+clock lane ck0 delay (ps)    73.17          79.97          65.61         58.33         81.70         68.07      85.85      56.09
+clock lane ck edge, worst    4.99           5.12           5.15          3.65          6.33          4.80       6.48       3.68
+CPU (s)                      53             53             55            59            59            54         52         58
 ===========================  =============  =============  ============  ============  ============  =========  =========  =========
 
 Skews and delays in ps, skew as ckb falling less ck rising, edges 10 to 90 %.
@@ -489,10 +490,20 @@ tied gate loads every phase of a lane keeps within 0.09 ps of the others in cros
 ff at 105 C and 0.665 V) and within 0.01 ps in the clock lane. The DQ's ck2 at ff, 105 C and
 0.665 V has the largest skew, -0.99 ps, just inside the phase buffer's 1 ps.
 
-The two passive crossings did not run. signoff refuses ``--at cscale`` for this deck because
-the deck's own text never uses ``{cscale}``, and the sweep counts each as a crash. The delay
-lines in the slices do scale their switched capacitors with ``cscale``, so these crossings would
-move the clocks' delay, and they remain open.
+signoff refuses ``--at cscale`` for this deck, because the deck's own text never uses
+``{cscale}``, so the sweep still counts both passive crossings as crashes. The delay lines in
+the slices do scale their switched capacitors with ``cscale``, so we ran the two crossings by
+hand instead. The deck that ``signoff sim signoff/akapam.toml clock_load --corner ff`` (and
+``--corner ss``) writes at commit fd79346 was copied with its ``rscale`` and ``cscale`` lines set
+to 1.2 (ff) and 0.8 (ss), and run with ``ngspice -b`` under the same ``.spiceinit`` (schematic,
+59 CPU seconds each). Those are the two passive columns above.
+
+At ff with passives +20 % the DQ's phases cross at -0.98 to -1.03 ps, so ck1 and ck2 miss the
+phase buffer's 1 ps by up to 0.03 ps. This was not traced at the nodes. The delay lines'
+capacitors are 20 % larger there, which slows the lines' output edge, and the complement path
+follows that edge through its always-on pass gate (note *Phase buffer: slow ckb edge at ss*), so
+that is the likely cause. The phases of a lane still keep within 0.06 ps of each other. At ss with passives -20 % every
+skew is inside its budget.
 
 What is open
 ------------
@@ -505,7 +516,8 @@ What is open
 - The clock receiver's duty error misses 1 ps at four crossings (worst -2.32 ps at ss with
   passives -20 %) and at tt and ss. The duty search takes it out of the sampling clocks at every
   crossing.
-- The clock_load bench can't run at the two passive crossings, since signoff refuses ``cscale``
-  for a deck that does not name it.
+- The DQ's phase buffers cross at up to -1.03 ps at ff with passives +20 %, against 1 ps
+  (clock_load deck run by hand, since signoff refuses ``cscale`` for a deck that does not name
+  it).
 - The reset sweep's trim at ss with passives -20 % is one below the rule's pick there.
 - The detector's three-section low-pass is run at the crossings only inside the sensor bench.
