@@ -25,3 +25,7 @@ ff, monotonic at all three (tt at commit 5dd607b, ss and ff at commit 90f5e2b, t
 **Runs.** Duty trim sweeps by hand at tt, ss and ff (64 copies of the trim, each behind a
 strobe-line-like 16-fin driver and loaded with the phase buffer), schematic, then the `dutytrim`
 bench.
+
+**Later.** The series chain has since been replaced by parallel legs whose weights are binary by
+construction, because the bypass weights still followed the switches at the crossed corners
+(note *Duty trim: step over 0.25 ps at ff with resistors high*).
