@@ -56,16 +56,18 @@ Noutnp outn an vdd vdd pmos_lvt l=20n nfin=3
 * level, so a floating plate only falls below vdd and its PMOS stays off. An NMOS plate switch to
 * vss was tried on xn: its floating plates fell below vss, conducted, and carried charge from one
 * decision to the next, which moved the trip point by over 3 mV after a large decision at ss.
-* A switched-off plate still couples through its own 0.15 fF wire, so each capacitor is sized
-* for its weight w against that nominal wire and the switch's off capacitance (about 6 aF a
-* fin): C = (w + sqrt(w^2 + 4 w (0.15 fF + 6 aF x fins))) / 2.
-* The weight of one code is 11.5 aF. The step grows with cscale and with the input common mode,
-* about two to one from ff at the low threshold to ss at the high one, so 7 bits are needed to
-* cover 4 sigma at the first and keep steps under 1 mV at the second (slicer testbench trim runs).
-* Bits 3 to 6 are built from equal cells, so that their weights track over cscale and corner.
-* The cells sit under their binary weights (7.45 and 14.6 rather than 8 and 16) and bits 0 and
-* 1 a little under theirs, because the small plates couple more weakly than their values; with
-* 7.6 and 15.2 every step across a 16-code boundary was 1.0 to 1.2 mV at ss.
+* A switched-off plate still couples to its x node through its own wire and switch, so a
+* capacitor C on a plate of drawn total T and fixed parasitic P weighs C^2 / (T + P). Every plate
+* is therefore built alike, from a 4-fin switch, its wire and one cell of drawn capacitance
+* (0.274 fF) split between the x node and a filler to vdd. The weights then follow C^2 at any
+* cscale, corner or wire load. Bits 0 to 3 put sqrt(2^k / 16) of a cell on the x node, and bits
+* 4 to 6 are one, two and four whole cells. When the small bits had smaller plates than the
+* cells, they lost more weight at low cscale, and the carries jumped by up to 1.25 mV at ss with
+* capacitors -20 %.
+* A cell weighs 16 codes, about 10.5 aF a code on the nominal wire. The step grows with cscale
+* and with the input common mode, about two to one from ff at the low threshold to ss at the high
+* one, so 7 bits are needed to cover 4 sigma at the first and keep steps under 1 mV at the second
+* (slicer testbench trim runs).
 
 * Trim bit complements
 * 1 fin: static gate drive
@@ -98,57 +100,65 @@ Ntrimb6n trimb6 trim6 vss vss nmos_lvt l=20n nfin=1
 Ntrimb6p trimb6 trim6 vdd vdd pmos_lvt l=20n nfin=1
 
 * Trim capacitors
-* 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 0.95
-Ntrimn0 bn0 trimb0 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimn0 xn bn0 {((0.95*11.5e-18)+sqrt((0.95*11.5e-18)*(0.95*11.5e-18)+4*(0.95*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-Ntrimp0 bp0 trim0 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp0 xp bp0 {((0.95*11.5e-18)+sqrt((0.95*11.5e-18)*(0.95*11.5e-18)+4*(0.95*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-* 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 1.92
-Ntrimn1 bn1 trimb1 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimn1 xn bn1 {((1.92*11.5e-18)+sqrt((1.92*11.5e-18)*(1.92*11.5e-18)+4*(1.92*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-Ntrimp1 bp1 trim1 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp1 xp bp1 {((1.92*11.5e-18)+sqrt((1.92*11.5e-18)*(1.92*11.5e-18)+4*(1.92*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-* 1 fin: 7.4 kohm (ron table, tt) into under 0.1 fF, weight 4
-Ntrimn2 bn2 trimb2 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimn2 xn bn2 {((4*11.5e-18)+sqrt((4*11.5e-18)*(4*11.5e-18)+4*(4*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-Ntrimp2 bp2 trim2 vdd vdd pmos_lvt l=20n nfin=1
-Ctrimp2 xp bp2 {((4*11.5e-18)+sqrt((4*11.5e-18)*(4*11.5e-18)+4*(4*11.5e-18)*(0.15e-15+1*6e-18)))/2*cscale}
-* 2 fins: 3.7 kohm (ron table, tt) holds a 0.15 fF plate, one cell of weight 7.45
-Ntrimn3 bn3 trimb3 vdd vdd pmos_lvt l=20n nfin=2
-Ctrimn3 xn bn3 {((7.45*11.5e-18)+sqrt((7.45*11.5e-18)*(7.45*11.5e-18)+4*(7.45*11.5e-18)*(0.15e-15+2*6e-18)))/2*cscale}
-Ntrimp3 bp3 trim3 vdd vdd pmos_lvt l=20n nfin=2
-Ctrimp3 xp bp3 {((7.45*11.5e-18)+sqrt((7.45*11.5e-18)*(7.45*11.5e-18)+4*(7.45*11.5e-18)*(0.15e-15+2*6e-18)))/2*cscale}
-* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 1 cell of weight 14.6
+* 4 fins: a cell's switch and plate, a quarter of it on the x node (1 code)
+Ntrimn0 bn0 trimb0 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn0 xn bn0 {0.25*0.2744e-15*cscale}
+Cfilln0 bn0 vdd {0.75*0.2744e-15*cscale}
+Ntrimp0 bp0 trim0 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimp0 xp bp0 {0.25*0.2744e-15*cscale}
+Cfillp0 bp0 vdd {0.75*0.2744e-15*cscale}
+* 4 fins: a cell's switch and plate, sqrt(1/8) of it on the x node (2 codes)
+Ntrimn1 bn1 trimb1 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn1 xn bn1 {sqrt(0.125)*0.2744e-15*cscale}
+Cfilln1 bn1 vdd {(1-sqrt(0.125))*0.2744e-15*cscale}
+Ntrimp1 bp1 trim1 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimp1 xp bp1 {sqrt(0.125)*0.2744e-15*cscale}
+Cfillp1 bp1 vdd {(1-sqrt(0.125))*0.2744e-15*cscale}
+* 4 fins: a cell's switch and plate, half of it on the x node (4 codes)
+Ntrimn2 bn2 trimb2 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn2 xn bn2 {0.5*0.2744e-15*cscale}
+Cfilln2 bn2 vdd {0.5*0.2744e-15*cscale}
+Ntrimp2 bp2 trim2 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimp2 xp bp2 {0.5*0.2744e-15*cscale}
+Cfillp2 bp2 vdd {0.5*0.2744e-15*cscale}
+* 4 fins: a cell's switch and plate, sqrt(1/2) of it on the x node (8 codes)
+Ntrimn3 bn3 trimb3 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimn3 xn bn3 {sqrt(0.5)*0.2744e-15*cscale}
+Cfilln3 bn3 vdd {(1-sqrt(0.5))*0.2744e-15*cscale}
+Ntrimp3 bp3 trim3 vdd vdd pmos_lvt l=20n nfin=4
+Ctrimp3 xp bp3 {sqrt(0.5)*0.2744e-15*cscale}
+Cfillp3 bp3 vdd {(1-sqrt(0.5))*0.2744e-15*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.27 fF plate, one cell (16 codes)
 Ntrimn4 bn4 trimb4 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn4 xn bn4 {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn4 xn bn4 {0.2744e-15*cscale}
 Ntrimp4 bp4 trim4 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp4 xp bp4 {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 2 cells of weight 14.6
+Ctrimp4 xp bp4 {0.2744e-15*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.27 fF plate, two cells (32 codes)
 Ntrimn5a bn5a trimb5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn5a xn bn5a {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn5a xn bn5a {0.2744e-15*cscale}
 Ntrimp5a bp5a trim5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp5a xp bp5a {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp5a xp bp5a {0.2744e-15*cscale}
 Ntrimn5b bn5b trimb5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn5b xn bn5b {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn5b xn bn5b {0.2744e-15*cscale}
 Ntrimp5b bp5b trim5 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp5b xp bp5b {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
-* 4 fins: 1.8 kohm (ron table, tt) holds a 0.25 fF plate, 4 cells of weight 14.6
+Ctrimp5b xp bp5b {0.2744e-15*cscale}
+* 4 fins: 1.8 kohm (ron table, tt) holds a 0.27 fF plate, four cells (64 codes)
 Ntrimn6a bn6a trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6a xn bn6a {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6a xn bn6a {0.2744e-15*cscale}
 Ntrimp6a bp6a trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6a xp bp6a {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6a xp bp6a {0.2744e-15*cscale}
 Ntrimn6b bn6b trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6b xn bn6b {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6b xn bn6b {0.2744e-15*cscale}
 Ntrimp6b bp6b trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6b xp bp6b {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6b xp bp6b {0.2744e-15*cscale}
 Ntrimn6c bn6c trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6c xn bn6c {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6c xn bn6c {0.2744e-15*cscale}
 Ntrimp6c bp6c trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6c xp bp6c {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6c xp bp6c {0.2744e-15*cscale}
 Ntrimn6d bn6d trimb6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimn6d xn bn6d {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimn6d xn bn6d {0.2744e-15*cscale}
 Ntrimp6d bp6d trim6 vdd vdd pmos_lvt l=20n nfin=4
-Ctrimp6d xp bp6d {((14.6*11.5e-18)+sqrt((14.6*11.5e-18)*(14.6*11.5e-18)+4*(14.6*11.5e-18)*(0.15e-15+4*6e-18)))/2*cscale}
+Ctrimp6d xp bp6d {0.2744e-15*cscale}
 
 * Wire loads
 Cw_tail tail vss {0.15e-15*wscale}
