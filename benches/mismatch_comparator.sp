@@ -49,6 +49,10 @@ Cw_decision_b decision_b 0 {1e-15*wscale}
 .nodeset v(xcomparator.xn)={0.92*vdd} v(xcomparator.tail)={0.82*vdd}
 .nodeset v(xlatch.qtop)={vdd} v(xlatch.btop)={vdd}
 
+* The trim complements start at their static levels. Left to the operating point's first guess,
+* two of the thirty detector seeds ran a complement off to 1e17 V and the run stopped.
+.nodeset v(xcomparator.trimb0)={(1-trim0)*vdd} v(xcomparator.trimb1)={(1-trim1)*vdd} v(xcomparator.trimb2)={(1-trim2)*vdd} v(xcomparator.trimb3)={(1-trim3)*vdd} v(xcomparator.trimb4)={(1-trim4)*vdd} v(xcomparator.trimb5)={(1-trim5)*vdd} v(xcomparator.trimb6)={(1-trim6)*vdd}
+
 * Each step moves the level against the decision and halves the step. The control vectors
 * live in the const plot, because every tran opens a plot of its own.
 .control

@@ -63,7 +63,9 @@ Noutnp outn an vdd vdd pmos_lvt l=20n nfin=3
 * cscale, corner or wire load. Bits 0 to 3 put sqrt(2^k / 16) of a cell on the x node, and bits
 * 4 to 6 are one, two and four whole cells. When the small bits had smaller plates than the
 * cells, they lost more weight at low cscale, and the carries jumped by up to 1.25 mV at ss with
-* capacitors -20 %.
+* capacitors -20 %. Keep the small bits on the cells' switch as well. With their fillers on 1
+* and 2 fins, the carries into codes 16 to 64 passed 1.6 mV at tt, most likely because those
+* plates settle more slowly.
 * A cell weighs 16 codes, about 10.5 aF a code on the nominal wire. The step grows with cscale
 * and with the input common mode, about two to one from ff at the low threshold to ss at the high
 * one, so 7 bits are needed to cover 4 sigma at the first and keep steps under 1 mV at the second

@@ -51,6 +51,11 @@ each other over `cscale`. With cells of 7.6 and 15.2 every step across a 16-code
 1.0 to 1.2 mV at ss. The trim adds 22 switches and 7 inverters to each slicer, and the x resets
 2 more, so a slicer has 52 devices instead of 14.
 
+The small bits were later redrawn as shares of one cell on plates like the cells' own, because
+they lost more weight than the cells with capacitors -20 % and the carries grew past 1 mV (note
+*StrongARM: offset trim step over 1 mV with capacitors low*). The table, the mismatch figures
+and the remark on doubled wires below are from the trim before that change.
+
 The slicer testbench judges the reach after six cycles at the ends and the middle of every
 threshold, which would show any charge carried from one decision to the next, and the steps on
 the first decision of every code at the high threshold. It also decides 3 mV at the code nearest
