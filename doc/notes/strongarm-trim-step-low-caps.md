@@ -118,11 +118,12 @@ and 64 of 1.44 to 1.45 mV, and the new one steps 0.327 to 0.405 mV, monotonic. E
 shrinks there, and the reach with it (21.3 mV on that table against 32.4 mV with `wscale` 1).
 The low threshold was not run with doubled wires.
 
-At tt the detector trip testbench puts the comparator's trip at 0.1 and 0.2 mV (39 CPU s), and
-the quadrature sensor testbench gets every sign right with its null at 0.01 ps (503 CPU s), both
-schematic. The lane, model and detector testbenches, which also hold the StrongARM, were not run. The
-lane's model takes each slicer's aperture from its own run, so it follows the 0.1 to 0.5 ps
-shift by itself.
+At tt, all schematic, the detector trip testbench puts the comparator's trip at 0.1 and 0.2 mV
+(39 CPU s). The quadrature sensor testbench gets every sign right with its null at 0.01 ps (503
+CPU s), and the receive path's duty search leaves 0.40 ps of quadrature error at worst, off both
+ends of the trim (453 CPU s). The lane, model and detector testbenches, which also hold the
+StrongARM, were not run. The lane's model takes each slicer's aperture from its own run, so it
+follows the 0.1 to 0.5 ps shift by itself.
 
 ### Attempt 2: the old switches with fillers (dropped)
 To leave every transistor as it was, bits 0 to 2 kept their 1-fin switches and bit 3 its 2-fin
