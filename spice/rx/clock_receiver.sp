@@ -33,7 +33,7 @@ Npo1 zn yn vdd vdd pmos_lvt l=20n nfin=2     $ 2 fins, fanout 2 from the inverte
 Nno1 zn yn vss vss nmos_lvt l=20n nfin=2     $ as Npo1
 Npd zp yp vdd vdd pmos_lvt l=20n nfin=2      $ dummy, loads yp like Npo1 loads yn
 Nnd zp yp vss vss nmos_lvt l=20n nfin=2      $ as Npd
-Npo2 out zn vdd vdd pmos_lvt l=20n nfin=6    $ 6 fins: rise within 0.7 ps of fall from ss to ff into the strobe line, the retimer and 1 fF
+Npo2 out zn vdd vdd pmos_lvt l=20n nfin=6    $ 6 fins: rise within 0.8 ps of fall from ss to ff into the strobe line, the retimer and 1 fF
 Nno2 out zn vss vss nmos_lvt l=20n nfin=5    $ 5 fins: with Npo2 sets the output's duty (rxclock bench)
 
 * wire loads
