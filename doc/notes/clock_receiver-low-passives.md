@@ -71,6 +71,11 @@ the sampling clocks within 0.58 ps of quadrature. Before the change the receiver
 
 At ff the search now ends 4 codes above the bottom of the trim at 52 % pad duty.
 
+About half of that tap sensitivity is the DC path. On the `rxclock` deck at ff with the reference
+38 mV low, the error goes from +0.29 to +0.90 ps, and with Rd raised tenfold from +0.44 to
++0.74 ps (hand runs). The rest comes from the input pair's unequal swing about an offset
+threshold.
+
 With the pad held at VDD and no clock, the receiver does not settle. The cross-coupled
 inverters and their feedback resistors toggle the output at about 4 GHz from 1 to 5 ns at ss,
 with the old output stage as well, so the DC path does not give the defined idle output it was
