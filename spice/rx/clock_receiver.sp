@@ -19,7 +19,7 @@ Cc_n an xn {8e-15*cscale}                    $ 8 fF: 25 times the inverter gate,
 Cc_p ap xp {8e-15*cscale}                    $ matches Cc_n
 Rf_n yn xn {20000*rscale}                    $ 160 ps with Cc, pole near 1 GHz, far under 10 GHz
 Rf_p yp xp {20000*rscale}                    $ matches Rf_n
-Rd_n an xn {300000*rscale}                   $ weak DC path, defines the output with no clock
+Rd_n an xn {300000*rscale}                   $ weak DC path, too weak to stop the inverters toggling with no clock
 Rd_p ap xp {300000*rscale}                   $ matches Rd_n
 Npa yn xn vdd vdd pmos_lvt l=20n nfin=2      $ 2 fins: about 8 ps into 1 fF at ss (inverter delay run)
 Nna yn xn vss vss nmos_lvt l=20n nfin=2      $ same fins as Npa, trip near mid-supply
