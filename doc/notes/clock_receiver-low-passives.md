@@ -187,6 +187,17 @@ After attempt 3 the idle check still toggles: 8 crossings a nanosecond at ss (ab
 balances the pair, so no input path can define the idle level. That needs a change to the
 inverter stage, or a clock-loss detector, and stays open.
 
+Cin and Rin also set how fast the receiver settles, and at ss that is slower than the benches
+allow for. On the code-0 deck run to 3 ns at ss (hand runs, schematic, CPU time not recorded)
+the error cycle by cycle falls from +0.85 ps at 1.06 ns to +0.13 ps at 1.76 ns and ends at
++0.07 ps, so the `rxclock` figure of +0.27 ps at ss, taken from 1.2 to 1.8 ns, carries about
+0.2 ps of start-up, and the `rxpath` figures at ss, taken from 1.0 ns, somewhat more. Attempt 1
+settles by 0.9 ns at ss (+0.04 ps), and attempt 3 does so at ff (+0.24 ps from 1.3 ns on).
+When the clock starts at 1 ns after the pad has idled at VDD, the first pulse is 11 ps (ss)
+and 22 ps (ff) short, the next ones are up to 8 ps (ss) and 4 ps (ff) long, and the error is
+within 1 ps about 1.0 ns (ss) and 0.5 ns (ff) after the clock starts. The lane and the model bench, which were not run, should let the clock run that long
+before anything is sampled.
+
 The `rxclock` path quadrature error, which has no duty trim, moved to 0.47 ps at ss and 0.02 ps
 with resistors low, and to 1.01 and 1.35 ps at tt and ff, because the strobe line's own positive
 duty shift is no longer offset by the receiver. After attempt 3 it is 1.13, 0.72 and 1.31 ps at
