@@ -195,8 +195,9 @@ the error cycle by cycle falls from +0.85 ps at 1.06 ns to +0.13 ps at 1.76 ns a
 settles by 0.9 ns at ss (+0.04 ps), and attempt 3 does so at ff (+0.24 ps from 1.3 ns on).
 When the clock starts at 1 ns after the pad has idled at VDD, the first pulse is 11 ps (ss)
 and 22 ps (ff) short, the next ones are up to 8 ps (ss) and 4 ps (ff) long, and the error is
-within 1 ps about 1.0 ns (ss) and 0.5 ns (ff) after the clock starts. The lane and the model bench, which were not run, should let the clock run that long
-before anything is sampled.
+within 1 ps about 1.0 ns (ss) and 0.5 ns (ff) after the clock starts. The lane and the model bench were not run. The lane starts its slicer sweep 8 UI after the
+clock starts, and the model's receive clock run reads from 1.2 ns, so both will see some of
+this settling at ss. A shorter Rin (7.5 kohm would halve the time) was not tried.
 
 The `rxclock` path quadrature error, which has no duty trim, moved to 0.47 ps at ss and 0.02 ps
 with resistors low, and to 1.01 and 1.35 ps at tt and ff, because the strobe line's own positive
