@@ -5,7 +5,7 @@
 * The pair slices the clock at its own mean, so the tap's offset from the pad's middle drops out.
 * vref only sets the pair's common mode, which in the lane sits near 0.76 VDD at every corner.
 Cin in gin {10e-15*cscale}                   $ 10 fF: passes nine tenths of the pad swing at ff
-Rin gin vref {15000*rscale}                  $ 150 ps with Cin, settles within 1 ns of power-up
+Rin gin vref {15000*rscale}                  $ 150 ps with Cin, 216 ps at ss, where the duty takes about 2 ns to settle
 Nin an gin tail vss nmos_lvt l=20n nfin=6    $ 6 fins: gain of a few at 10 GHz with the 4.5 kohm loads
 Nref ap vref tail vss nmos_lvt l=20n nfin=6  $ matches Nin
 Ntail tail vdd vss vss nmos_lvt l=20n nfin=6 $ triode tail, leaves the pair headroom at 0.45 V common mode
