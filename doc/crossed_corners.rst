@@ -227,38 +227,36 @@ Slicers
 =======================  =============  =============  ============  ============  ============
 figure                   ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
 =======================  =============  =============  ============  ============  ============
-resolve at 3 mV (ps)     54.97          57.98          35.47         37.30         50.13
+resolve at 3 mV (ps)     57.15          60.41          35.88         38.60         50.86
 wrong decisions          0              0              0             0             0
-after 100 mV (ps)        45.53          55.63          33.44         31.58         47.89
+after 100 mV (ps)        46.84          57.32          34.01         32.39         48.81
 wrong after 100 mV       0              0              0             0             0
-pad kick (mV)            2.36           2.34           3.62          3.56          2.45
+pad kick (mV)            2.31           2.30           3.58          3.50          2.41
 vref kick (mV)           0.279          0.270          0.519         0.368         0.397
-clock input (fF)         1.019          0.987          1.332         1.349         1.019
-aperture l, m, h (ps)    15.0, 9.6,     15.7, 10.3,    8.6, 6.4,     10.2, 6.9,    12.1, 8.8,
-                         7.9            8.5            5.3           5.7           7.4
-trim reach (mV)          28.16          25.28          21.86         27.09         22.67
-trim largest step (mV)   0.764          0.702          **1.092**     0.733         **1.248**
-trim smallest step (mV)  0.545          0.452          0.405         0.452         0.405
-CPU (s)                  381            361            373           351           354
+clock input (fF)         1.017          0.986          1.330         1.348         1.018
+aperture l, m, h (ps)    15.4, 9.9,     16.2, 10.6,    8.8, 6.5,     10.5, 7.1,    12.4, 9.0,
+                         8.2            8.7            5.5           5.8           7.5
+trim reach (mV)          26.60          23.87          21.08         25.62         21.84
+trim largest step (mV)   0.733          0.670          0.608         0.733         0.623
+trim smallest step (mV)  0.592          0.545          0.436         0.561         0.452
+CPU (s)                  596            530            601           483           425
 =======================  =============  =============  ============  ============  ============
 
-The figures are from ``benches/crossed.py --bench serializer_hold,slicer,detector_trip,rxclock,rxdivider
---jobs 3`` on the benches of commit 92d2c76. The bench now starts at every crossing. At ss,
--10 C and 0.735 V it used to stop on the transient's operating point, and the x-node reset
-switches that came with the offset trim hold the x nodes at vdd through reset, so only the tail
-is left to subthreshold currents (note *StrongARM: slicer bench can't start at ss, -10 C,
-0.735 V*). Every decision is right, the first 3 mV decision after 100 mV of either sign
-included. Resolve at 3 mV takes 35.5 to 58.0 ps, against 24.9 to 37.8 ps before the trim,
-because the trim capacitors and the x resets load the x nodes. The worst is ss at -10 C and
-0.665 V, inside the 80 ps budget.
+The figures are from ``signoff sim signoff/akapam.toml slicer`` at each crossing on commit
+cadced7, with the trim plates built from one cell (note *StrongARM: offset trim step over 1 mV
+with capacitors low*), on a fully loaded machine, which raised the CPU times. Every decision is
+right, the first 3 mV decision after 100 mV of either sign included. Resolve at 3 mV takes 35.9
+to 60.4 ps, and the worst is ss at -10 C and 0.665 V, inside the 80 ps budget. The x-node reset
+switches hold the x nodes at vdd through reset, so the bench starts at every crossing (note
+*StrongARM: slicer bench can't start at ss, -10 C, 0.735 V*).
 
-The trim reaches 21.9 mV or more everywhere and stays monotonic, but its largest step misses
-1 mV at the two crossings with capacitors -20 %: 1.092 mV at ff, 105 C, 0.665 V and 1.248 mV at
-ss with passives -20 %, both on the carry from code 63 to 64 at the high threshold. The
-switched-off plates couple through the fixed wire estimate, so the small bits lose more weight
-than the large cells when the capacitors are low (note *StrongARM: offset trim step over 1 mV
-with capacitors low*). The bench now runs the trim, memory and aperture decks as well, so a run
-takes 351 to 381 CPU seconds against 102 to 161 before.
+The trim reaches 21.1 mV or more at every crossing, stays monotonic and steps 0.733 mV at most.
+Before the plates were rebuilt, on the benches of commit 92d2c76, the largest step missed 1 mV at
+the two crossings with capacitors -20 %: 1.092 mV at ff, 105 C, 0.665 V and 1.248 mV at ss with
+passives -20 %, both on the carry from code 63 to 64 at the high threshold, because the small
+bits lost more of their weight through the fixed plate wire than the large cells. With every
+plate one cell and one switch those two steps are 0.608 and 0.623 mV. The resolve times and
+apertures moved 0.4 to 2.4 ps and 0.1 to 0.5 ps later with the fillers' load.
 
 Receive clock path
 ------------------
