@@ -13,8 +13,8 @@ Nmn_shared shared_n in vss vss nmos_lvt l=20n nfin=32 $ 32 fins: matches the PMO
 * inverter, so both have two stages from shared_n.
 Nmp_pass true_n vss shared_n vdd pmos_lvt l=20n nfin=24 $ 24 fins: 465 ohm at ss (ron table), passes the rising edge
 Nmn_pass true_n vdd shared_n vss nmos_lvt l=20n nfin=16 $ 16 fins: 468 ohm at ss (ron table), as the PMOS
-Nmp_invert comp_n shared_n vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: ck/ckb crossing skew within 0.3 ps at tt, ss and ff (dcdl)
-Nmn_invert comp_n shared_n vss vss nmos_lvt l=20n nfin=24 $ 24 fins: matches the PMOS
+Nmp_invert comp_n shared_n vdd vdd pmos_lvt l=20n nfin=30 $ 30 fins: centres the crossing skew between the dcdl and clock_load loads
+Nmn_invert comp_n shared_n vss vss nmos_lvt l=20n nfin=30 $ 30 fins: matches the PMOS
 
 * crossing alignment
 Nmp_hold_true comp_n true_n vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: pulls the two crossings together
@@ -23,7 +23,7 @@ Nmp_hold_comp true_n comp_n vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: pulls the tw
 Nmn_hold_comp true_n comp_n vss vss nmos_lvt l=20n nfin=8 $ 8 fins: pulls the two crossings together
 
 * output drivers
-Nmp_ck ck true_n vdd vdd pmos_lvt l=20n nfin=48 $ 48 fins: 11.2 ps 10 to 90 % into 11 fF at ss
+Nmp_ck ck true_n vdd vdd pmos_lvt l=20n nfin=48 $ 48 fins: 11.1 ps 10 to 90 % into 11 fF at ss (dcdl)
 Nmn_ck ck true_n vss vss nmos_lvt l=20n nfin=48 $ 48 fins: same edge falling
 Nmp_ckb ckb comp_n vdd vdd pmos_lvt l=20n nfin=48 $ 48 fins: identical to the ck driver
 Nmn_ckb ckb comp_n vss vss nmos_lvt l=20n nfin=48 $ 48 fins: identical to the ck driver
