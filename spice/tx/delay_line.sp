@@ -14,7 +14,7 @@ Nmp_second slow_b slow_a head vdd pmos_lvt l=20n nfin=48 $ 48 fins: identical to
 Nmn_second slow_b slow_a foot vss nmos_lvt l=20n nfin=48 $ 48 fins: identical to the first stage
 
 * output stage
-Nmp_out out slow_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: drives the 64 input fins of the phase buffer
+Nmp_out out slow_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: drives the 128 input fins of the phase buffer
 Nmn_out out slow_b vss vss nmos_lvt l=20n nfin=12 $ 12 fins: matches the PMOS
 
 * range trim

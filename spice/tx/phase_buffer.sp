@@ -5,8 +5,8 @@
 * Both paths start from one regenerated edge. With the pass gate on the delay line's output,
 * that output's slow edge reached the ckb driver, and ckb took 14 ps at ss (note *Phase buffer:
 * slow ckb edge at ss*).
-Nmp_shared shared_n in vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: fan-out of 2.6 into the pass gate, the inverter and the ck driver behind the pass gate
-Nmn_shared shared_n in vss vss nmos_lvt l=20n nfin=32 $ 32 fins: matches the PMOS
+Nmp_shared shared_n in vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins: the duty trim ahead of it steps 0.222 ps at tt (dutytrim), 0.254 ps at 32 fins
+Nmn_shared shared_n in vss vss nmos_lvt l=20n nfin=64 $ 64 fins: matches the PMOS
 
 * split
 * The true path goes through an always-on pass gate and the complement path through an
