@@ -14,7 +14,7 @@ Nmp_second slow_b slow_a head vdd pmos_lvt l=20n nfin=48 $ 48 fins: identical to
 Nmn_second slow_b slow_a foot vss nmos_lvt l=20n nfin=48 $ 48 fins: identical to the first stage
 
 * output stage
-Nmp_out out slow_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: drives the 128 input fins of the phase buffer
+Nmp_out out slow_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: drives the 56 input fins of the phase buffer
 Nmn_out out slow_b vss vss nmos_lvt l=20n nfin=12 $ 12 fins: matches the PMOS
 
 * range trim
@@ -52,37 +52,37 @@ Nmn_invert2 trim2_n trim2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static level
 * at ss and ff. The cut is the nominal wire, not wscale, so a doubled wire shows as a step error
 * and no capacitor goes negative.
 * Switch fins follow the weight, so every bit has the same switch time constant
-* (1 fin is 5.4 kohm at tt against 0.30 fF).
+* (1 fin is 5.4 kohm at tt against 0.23 fF).
 * An unselected load floats, held only by its switch's leakage, so a deck must give these nodes an
 * initial condition or start from uic.
 
 * bank on slow_a
 Nsw_a0 slow_a code0 load_a0 vss nmos_lvt l=20n nfin=1 $ 1 fin: weight 1
-C_a0 load_a0 vss {1*0.30e-15*cscale-0.15e-15}
+C_a0 load_a0 vss {1*0.23e-15*cscale-0.15e-15}
 Nsw_a1 slow_a code1 load_a1 vss nmos_lvt l=20n nfin=2 $ 2 fins: weight 2
-C_a1 load_a1 vss {2*0.30e-15*cscale-0.15e-15}
+C_a1 load_a1 vss {2*0.23e-15*cscale-0.15e-15}
 Nsw_a2 slow_a code2 load_a2 vss nmos_lvt l=20n nfin=4 $ 4 fins: weight 4
-C_a2 load_a2 vss {4*0.30e-15*cscale-0.15e-15}
+C_a2 load_a2 vss {4*0.23e-15*cscale-0.15e-15}
 Nsw_a3 slow_a code3 load_a3 vss nmos_lvt l=20n nfin=8 $ 8 fins: weight 8
-C_a3 load_a3 vss {8*0.30e-15*cscale-0.15e-15}
+C_a3 load_a3 vss {8*0.23e-15*cscale-0.15e-15}
 Nsw_a4 slow_a code4 load_a4 vss nmos_lvt l=20n nfin=16 $ 16 fins: weight 16
-C_a4 load_a4 vss {16*0.30e-15*cscale-0.15e-15}
+C_a4 load_a4 vss {16*0.23e-15*cscale-0.15e-15}
 Nsw_a5 slow_a code5 load_a5 vss nmos_lvt l=20n nfin=32 $ 32 fins: weight 32
-C_a5 load_a5 vss {32*0.30e-15*cscale-0.15e-15}
+C_a5 load_a5 vss {32*0.23e-15*cscale-0.15e-15}
 
 * bank on slow_b
 Nsw_b0 slow_b code0 load_b0 vss nmos_lvt l=20n nfin=1 $ 1 fin: weight 1
-C_b0 load_b0 vss {1*0.30e-15*cscale-0.15e-15}
+C_b0 load_b0 vss {1*0.23e-15*cscale-0.15e-15}
 Nsw_b1 slow_b code1 load_b1 vss nmos_lvt l=20n nfin=2 $ 2 fins: weight 2
-C_b1 load_b1 vss {2*0.30e-15*cscale-0.15e-15}
+C_b1 load_b1 vss {2*0.23e-15*cscale-0.15e-15}
 Nsw_b2 slow_b code2 load_b2 vss nmos_lvt l=20n nfin=4 $ 4 fins: weight 4
-C_b2 load_b2 vss {4*0.30e-15*cscale-0.15e-15}
+C_b2 load_b2 vss {4*0.23e-15*cscale-0.15e-15}
 Nsw_b3 slow_b code3 load_b3 vss nmos_lvt l=20n nfin=8 $ 8 fins: weight 8
-C_b3 load_b3 vss {8*0.30e-15*cscale-0.15e-15}
+C_b3 load_b3 vss {8*0.23e-15*cscale-0.15e-15}
 Nsw_b4 slow_b code4 load_b4 vss nmos_lvt l=20n nfin=16 $ 16 fins: weight 16
-C_b4 load_b4 vss {16*0.30e-15*cscale-0.15e-15}
+C_b4 load_b4 vss {16*0.23e-15*cscale-0.15e-15}
 Nsw_b5 slow_b code5 load_b5 vss nmos_lvt l=20n nfin=32 $ 32 fins: weight 32
-C_b5 load_b5 vss {32*0.30e-15*cscale-0.15e-15}
+C_b5 load_b5 vss {32*0.23e-15*cscale-0.15e-15}
 
 * wire loads
 Cw_buffered buffered vss {0.15e-15*wscale}
