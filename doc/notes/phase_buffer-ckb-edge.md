@@ -124,6 +124,16 @@ What is left: the duty trim's MSB step (`Rup5`, `Rdn5`) was set on the old buffe
 buffer of attempt 3 needs either the duty trim's upper resistors set again for the new load or an
 input that loads the duty trim as the old one did.
 
+The duty trim has since been rebuilt as parallel binary legs (note *Duty trim: step over 0.25 ps
+at ff with resistors high*). With that cell and the buffer and delay line of attempt 3 (commit
+6b27fed) the `dutytrim` bench steps 0.126 ps at tt and 0.108 ps at ff, inside the budget, but the
+trim's range falls to 7.51 ps (-3.83 to +3.68 ps about code 32) at tt and 6.34 ps (-3.24 to
++3.10 ps) at ff, from 9.81 and 8.19 ps on the unchanged buffer (`signoff sim signoff/akapam.toml
+dutytrim` at tt and ff on a scratch tree, schematic, 111 and 105 CPU s). The legs' resistors
+would have to be set again for the lighter load, and the lane, model and mismatch benches and the
+planted fault that carries its own copy of the buffer would all need rerunning, so attempt 3 is
+not taken.
+
 ## Runs
 `signoff sim signoff/akapam.toml BENCH --corner tt|ss|ff [--at ...] --out build/runs/NAME`, one
 run at a time, for `dcdl`, `clock_load`, `dutytrim` and `rxpath`. The crossings of the delay
