@@ -389,24 +389,28 @@ Duty trim
 =======================  =============  =============  ============  ============  ============
 figure                   ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
 =======================  =============  =============  ============  ============  ============
-range (ps)               14.00          14.96          10.11         19.26         7.07
-code 0 from code 32      -7.14          -7.60          -5.14         -9.85         -3.61
-code 63 from code 32     6.86           7.36           4.97          9.41          3.46
-largest step (ps)        0.245          0.250          0.182         **0.384**     0.152
-at code                  16             4              16            16            32
-smallest step (ps)       0.191          0.151          0.151         0.280         0.105
+range (ps)               10.69          12.09          8.77          12.57         7.92
+code 0 from code 32      -5.51          -6.25          -4.51         -6.49         -4.08
+code 63 from code 32     5.18           5.84           4.27          6.09          3.84
+largest step (ps)        0.184          0.210          0.153         0.215         0.138
+at code                  1              1              1             1             1
+smallest step (ps)       0.164          0.185          0.133         0.190         0.121
 monotonic                yes            yes            yes           yes           yes
-CPU (s)                  85             93             91            103           107
+CPU (s)                  136            99             138           112           114
 =======================  =============  =============  ============  ============  ============
 
-Same run as the sensor. The trim is monotonic and reaches past 2 ps either side of code 32 at
-every crossing. Its largest step misses 0.25 ps at ff with passives +20 % (0.384 ps), where
-fast bypass switches meet resistors half as large again as at the locked ff corner, so each bit
-moves nearly its whole resistor (note *Duty trim: step over 0.25 ps at ff with resistors high*).
-At ss, -10 C and 0.665 V the step prints as 0.250 ps, just under the limit, as the bench's own
-flag ``trim_steps_within_budget`` also says. At ss with passives -20 % the range shrinks to
-7.07 ps (-3.61 to +3.46 ps). The receiver's duty error is -2.32 ps there (``rxclock`` below), so
-the ``rxpath`` runs show whether the search still ends inside the range.
+The figures are from ``signoff sim signoff/akapam.toml dutytrim`` at each crossing on commit
+5981029, where the trim became six parallel binary legs on each supply node, each leg a resistor
+with its own switch at about a hundredth of its value (note *Duty trim: step over 0.25 ps at ff
+with resistors high*). The trim is monotonic, steps 0.215 ps at most and reaches past 2 ps
+either side of code 32 at every crossing. The range now spreads 1.59 times over the locked
+corners and crossings (7.92 ps at ss with passives -20 % to 12.57 ps at ff with passives +20 %),
+against 2.7 times before.
+
+The old cell, a chain of six binary resistors with bypass switches, stepped 0.384 ps at ff with
+passives +20 % on the benches of commit 92d2c76, because each bit moved R squared over R plus the
+switch's on-resistance, so the weight followed both the resistor and the switch. Its range there
+was 19.26 ps, and 7.07 ps at ss with passives -20 %.
 
 Quadrature sensor
 -----------------
