@@ -1,12 +1,8 @@
 * clock_receiver: POD forwarded-clock receiver
 .subckt clock_receiver in vref out vdd vss
 
-* input pair, clock ac coupled onto vref
-* The pair slices the clock at its own mean, so the tap's offset from the pad's middle drops out.
-* vref only sets the pair's common mode, which in the lane sits near 0.76 VDD at every corner.
-Cin in gin {10e-15*cscale}                   $ 10 fF: passes nine tenths of the pad swing at ff
-Rin gin vref {15000*rscale}                  $ 150 ps with Cin, 216 ps at ss, where the duty takes about 2 ns to settle
-Nin an gin tail vss nmos_lvt l=20n nfin=6    $ 6 fins: gain of a few at 10 GHz with the 4.5 kohm loads
+* input pair against vref
+Nin an in tail vss nmos_lvt l=20n nfin=6     $ 6 fins: gain of a few at 10 GHz with the 4.5 kohm loads
 Nref ap vref tail vss nmos_lvt l=20n nfin=6  $ matches Nin
 Ntail tail vdd vss vss nmos_lvt l=20n nfin=6 $ triode tail, leaves the pair headroom at 0.45 V common mode
 Rload_n vdd an {4500*rscale}                 $ puts the pair's output level near the inverter trip point
@@ -41,7 +37,6 @@ Npo2 out zn vdd vdd pmos_lvt l=20n nfin=6    $ 6 fins: rise within 0.8 ps of fal
 Nno2 out zn vss vss nmos_lvt l=20n nfin=5    $ 5 fins: with Npo2 sets the output's duty (rxclock bench)
 
 * wire loads
-Cw_gin gin vss {0.15e-15*wscale}
 Cw_tail tail vss {0.15e-15*wscale}
 Cw_an an vss {0.15e-15*wscale}
 Cw_ap ap vss {0.15e-15*wscale}

@@ -82,7 +82,7 @@ stays. The toggling is a fault of its own and is not fixed (see Runs for the idl
 attempt 3).
 
 ## Fix
-Two changes are kept. The output stage went from 4/4 to 6/5 fins (pull-up/pull-down). Its rise
+One change is kept. The output stage went from 4/4 to 6/5 fins (pull-up/pull-down). Its rise
 now matches its fall within 0.8 ps at every corner, and with this change alone the error was
 within 0.51 ps at tt, ss, ff and every crossing. Both edges into the strobe line are faster than
 before at every corner, and the receiver's supply current rises by 1.4 to 2.0 uA (hand runs,
@@ -102,8 +102,10 @@ code 0, output 10-90 % times):
 The DC path's pull and the pair's swing are still there. They now spread the error by about
 0.8 ps across the corners instead of setting it.
 
-The clock is then ac coupled onto the pair's gate (Cin 10 fF, Rin 15 kohm to vref), and the other
-gate stays at vref. The pair slices the clock at its own mean, so the tap's offset drops out,
+At the lane's tap the error is still over budget at ff, +1.43 ps at a 50 % pad (`rxpath`,
+commit 80b4446). The third attempt below took that out and was then dropped, because of how slowly
+it settles. In it the clock is ac coupled onto the pair's gate (Cin 10 fF, Rin 15 kohm to vref),
+and the other gate stays at vref. The pair slices the clock at its own mean, so the tap's offset drops out,
 and vref sets only the pair's common mode, which the ladder's tap 33 holds at 0.758 VDD at every
 corner. In the lane at ff that is 0.557 V, close to the 0.551 V the `rxclock` bench runs at,
 instead of the pad's 0.595 V. A 48 % or 52 % pad now comes out nearer 50 %, because the mean
@@ -128,6 +130,18 @@ a 48 % pad the sensor reads -0.09 and +0.04 ps at codes 31 and 32, and the worst
 the search (from the fourth sampling clock back to the first) is 0.61 ps, against 0.47 ps before
 it. That is within the 1 ps budget.
 
+The ac coupled receiver takes about 2 ns at ss to settle its duty from start-up. The model
+bench's strobe run reads the sampling clocks from 1.3 ns and its receive clock run reads them
+early as well, so with this receiver the plant's duty trim table no longer matched the lane's
+own decks. With the slicer trim and the parallel-leg duty trim merged as well, the lane benches
+at ss and ff (`signoff sim signoff/akapam.toml lane`, schematic) met every row, but at ff the
+model's search picked duty trim code 20 and the lane's decks spaced the sampling clocks 51.5,
+48.9, 51.2 and 48.5 ps, 1.5 ps off quadrature, where the lanes of earlier CI runs were within
+0.7 ps. At ss the receive clock run's spacings (47.6 to 51.8 ps) were 1.6 to 2.4 ps off the
+lane decks' own (49.3 to 50.7 ps) at the same codes. A receiver that settles this slowly needs
+longer start-up in every bench that reads the receive clock, which the lane bench's CPU budget
+does not leave, so the ac coupling was taken out again and the receiver is attempt 1's.
+
 ## Attempts
 1. Output stage 4/4 to 6/5 fins (commit 80b4446, `rxclock` bench, schematic). Kept.
 
@@ -151,7 +165,8 @@ moved, though: +0.55, +1.28 and +1.98 ps at 48, 50 and 52 % pad duty at ff (agai
 +1.43 and +2.03 ps after attempt 1), since the pair then runs at the pad's own common mode (see
 Cause). The netlist went back to attempt 1's sizes.
 3. Clock ac coupled onto vref, Cin 10 fF and Rin 15 kohm (commit debbe59, `rxclock` and `rxpath`
-benches, schematic). Kept. The `rxpath` figures are in Fix.
+benches, schematic). Met the figure, then dropped for its settling (Fix). The `rxpath` figures
+are in Fix.
 
 | `rxclock` | attempt 1 (ps) | attempt 2, hand (ps) | attempt 3 (ps) | attempt 3 CPU (s) |
 |---|---|---|---|---|
