@@ -429,6 +429,7 @@ def run_sweep(corner, vdd, folder, codes=range(128), wscale=None):
     """Every strobe code on the line and the divider path behind it."""
     from concurrent.futures import ThreadPoolExecutor
 
+    codes = sorted(set(codes))
     line_files(corner, folder, wscale)
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         results = list(pool.map(lambda c: sweep_one(corner, vdd, folder, c), codes))
@@ -445,7 +446,15 @@ def run_sweep(corner, vdd, folder, codes=range(128), wscale=None):
     np.savetxt(folder / "strobe_sweep.csv", table * np.array([1] + [1e12] * 6), delimiter=",",
                header=header, fmt=["%d"] + ["%.3f"] * 6)
     print(f"strobe_codes_failing = {len(failed)}")
-    if len(rows) == len(codes) and len(codes) > 1:
+    consecutive = len(codes) > 1 and bool(np.all(np.diff(list(codes)) == 1))
+    if len(rows) == len(codes) and len(codes) > 1 and not consecutive:
+        # a code list: the steps between listed neighbours, and the span from first to last
+        for low, high in zip(table[:-1], table[1:]):
+            if high[0] == low[0] + 1:
+                print(f"strobe_step_{int(low[0])}_{int(high[0])}_rise_ps = {(high[1] - low[1]) * 1e12:.3f}")
+                print(f"strobe_step_{int(low[0])}_{int(high[0])}_fall_ps = {(high[2] - low[2]) * 1e12:.3f}")
+        print(f"strobe_span_{int(table[0, 0])}_{int(table[-1, 0])}_ps = {(table[-1, 1] - table[0, 1]) * 1e12:.2f}")
+    if len(rows) == len(codes) and consecutive:
         summary = delay_table(table[:, 0], table[:, 1])
         falling = delay_table(table[:, 0], table[:, 2])
         print(f"strobe_range_ps = {summary['range'] * 1e12:.2f}")

@@ -406,6 +406,20 @@ def test_sweep_with_one_failing_code_prints_no_range(tmp_path, monkeypatch, caps
     assert np.loadtxt(tmp_path / "strobe_sweep.csv", delimiter=",").shape == (2, 7)
 
 
+def test_sweep_over_a_code_list_prints_neighbour_steps(tmp_path, monkeypatch, capsys):
+    def one(corner, vdd, folder, code):
+        return code, {"rise": code * 1e-12, "fall": code * 2e-12}, True, [50e-12] * 4, 1.0, ""
+    monkeypatch.setattr(strobe, "line_files", lambda corner, folder, wscale=None: None)
+    monkeypatch.setattr(strobe, "sweep_one", one)
+    strobe.run_sweep("ss", 0.665, tmp_path, codes=[112, 0, 111, 127])
+    printed = capsys.readouterr().out
+    assert "strobe_step_111_112_rise_ps = 1.000" in printed
+    assert "strobe_step_111_112_fall_ps = 2.000" in printed
+    assert "strobe_step_0_111" not in printed and "strobe_step_112_127" not in printed
+    assert "strobe_span_0_127_ps = 127.00" in printed
+    assert "strobe_range_ps" not in printed
+
+
 # duty trim search, sensor and tables
 
 def test_duty_search_finds_the_last_short_code():

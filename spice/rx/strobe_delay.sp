@@ -184,9 +184,16 @@ Cgb_bit0 gb_bit0 vss {2e-15*cscale}  $ as the first filter
 * A unit is a 1-fin pass gate into one fin of NMOS gate on vss and one fin of PMOS gate on vdd,
 * and every slot is whole units, since the pass gate's own channel is a good part of the load.
 * Small slots weigh more a unit than large ones, so the slots are sized by measured weight, not
-* by count: code3 has two slots of 6 units, code2 one of 2 and one of 3, and a segment two of 11.
+* by count: code3 has two slots of 6 units, code2 one of 2 and one of 3, and a segment 22 (the
+* last 23).
 * With plain binary counts (4, 2 and 8 units) the 7-to-8 and 15-to-16 carries stepped back by up
 * to 1.1 ps at ss.
+* Segments 1 to 5 put 12 units on their even stage and 10 on their odd one. With 11 and 11 each
+* segment delayed the falling edge about 0.16 ps more than the rising one at tt and ff, so the
+* high time grew by 1.35 ps over the codes. A moved unit takes out 0.16 ps at tt but 0.13 ps at
+* ss, where a segment added only 0.07 ps, so segment 6 keeps 11 and 11 to leave tt, ss and ff
+* about equally off. Segment 7 has 13 and 10, one unit more than the others. It sits in front of
+* the unloaded output stages, and with 22 units its carry stepped only 0.16 ps at ss.
 * Gate capacitance rises from ss to ff while the drive falls, so the range moves far less over
 * the corners than with drawn capacitors, which follow cscale as well.
 * The fine bits come first, each split between an even and an odd stage so that rising and
@@ -220,62 +227,62 @@ Ntn7 s7 g_bit0 p7 vss nmos_lvt l=20n nfin=1 $ as the first 1-unit slot
 Ntp7 s7 gb_bit0 p7 vdd pmos_lvt l=20n nfin=1 $ as the first 1-unit slot
 Ncn7 vss p7 vss vss nmos_lvt l=20n nfin=1 $ 1 unit, bit0
 Ncp7 vdd p7 vdd vdd pmos_lvt l=20n nfin=1 $ matches Ncn7
-Ntn10 s10 g_seg1 p10 vss nmos_lvt l=20n nfin=11 $ 11 fins, one a unit
-Ntp10 s10 gb_seg1 p10 vdd pmos_lvt l=20n nfin=11 $ matches Ntn10
-Ncn10 vss p10 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg1
-Ncp10 vdd p10 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn10
-Ntn11 s11 g_seg1 p11 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp11 s11 gb_seg1 p11 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn11 vss p11 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg1
-Ncp11 vdd p11 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn11
-Ntn12 s12 g_seg2 p12 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp12 s12 gb_seg2 p12 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn12 vss p12 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg2
-Ncp12 vdd p12 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn12
-Ntn13 s13 g_seg2 p13 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp13 s13 gb_seg2 p13 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn13 vss p13 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg2
-Ncp13 vdd p13 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn13
-Ntn14 s14 g_seg3 p14 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp14 s14 gb_seg3 p14 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn14 vss p14 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg3
-Ncp14 vdd p14 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn14
-Ntn15 s15 g_seg3 p15 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp15 s15 gb_seg3 p15 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn15 vss p15 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg3
-Ncp15 vdd p15 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn15
-Ntn16 s16 g_seg4 p16 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp16 s16 gb_seg4 p16 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn16 vss p16 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg4
-Ncp16 vdd p16 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn16
-Ntn17 s17 g_seg4 p17 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp17 s17 gb_seg4 p17 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn17 vss p17 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg4
-Ncp17 vdd p17 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn17
-Ntn18 s18 g_seg5 p18 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp18 s18 gb_seg5 p18 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn18 vss p18 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg5
-Ncp18 vdd p18 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn18
-Ntn19 s19 g_seg5 p19 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp19 s19 gb_seg5 p19 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn19 vss p19 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg5
-Ncp19 vdd p19 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn19
-Ntn20 s20 g_seg6 p20 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp20 s20 gb_seg6 p20 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
+Ntn10 s10 g_seg1 p10 vss nmos_lvt l=20n nfin=12 $ 12 fins, one a unit
+Ntp10 s10 gb_seg1 p10 vdd pmos_lvt l=20n nfin=12 $ matches Ntn10
+Ncn10 vss p10 vss vss nmos_lvt l=20n nfin=12 $ 12 units, seg1
+Ncp10 vdd p10 vdd vdd pmos_lvt l=20n nfin=12 $ matches Ncn10
+Ntn11 s11 g_seg1 p11 vss nmos_lvt l=20n nfin=10 $ 10 fins, one a unit
+Ntp11 s11 gb_seg1 p11 vdd pmos_lvt l=20n nfin=10 $ matches Ntn11
+Ncn11 vss p11 vss vss nmos_lvt l=20n nfin=10 $ 10 units, seg1
+Ncp11 vdd p11 vdd vdd pmos_lvt l=20n nfin=10 $ matches Ncn11
+Ntn12 s12 g_seg2 p12 vss nmos_lvt l=20n nfin=12 $ as the first even slot
+Ntp12 s12 gb_seg2 p12 vdd pmos_lvt l=20n nfin=12 $ matches Ntn12
+Ncn12 vss p12 vss vss nmos_lvt l=20n nfin=12 $ 12 units, seg2
+Ncp12 vdd p12 vdd vdd pmos_lvt l=20n nfin=12 $ matches Ncn12
+Ntn13 s13 g_seg2 p13 vss nmos_lvt l=20n nfin=10 $ as the first odd slot
+Ntp13 s13 gb_seg2 p13 vdd pmos_lvt l=20n nfin=10 $ matches Ntn13
+Ncn13 vss p13 vss vss nmos_lvt l=20n nfin=10 $ 10 units, seg2
+Ncp13 vdd p13 vdd vdd pmos_lvt l=20n nfin=10 $ matches Ncn13
+Ntn14 s14 g_seg3 p14 vss nmos_lvt l=20n nfin=12 $ as the first even slot
+Ntp14 s14 gb_seg3 p14 vdd pmos_lvt l=20n nfin=12 $ matches Ntn14
+Ncn14 vss p14 vss vss nmos_lvt l=20n nfin=12 $ 12 units, seg3
+Ncp14 vdd p14 vdd vdd pmos_lvt l=20n nfin=12 $ matches Ncn14
+Ntn15 s15 g_seg3 p15 vss nmos_lvt l=20n nfin=10 $ as the first odd slot
+Ntp15 s15 gb_seg3 p15 vdd pmos_lvt l=20n nfin=10 $ matches Ntn15
+Ncn15 vss p15 vss vss nmos_lvt l=20n nfin=10 $ 10 units, seg3
+Ncp15 vdd p15 vdd vdd pmos_lvt l=20n nfin=10 $ matches Ncn15
+Ntn16 s16 g_seg4 p16 vss nmos_lvt l=20n nfin=12 $ as the first even slot
+Ntp16 s16 gb_seg4 p16 vdd pmos_lvt l=20n nfin=12 $ matches Ntn16
+Ncn16 vss p16 vss vss nmos_lvt l=20n nfin=12 $ 12 units, seg4
+Ncp16 vdd p16 vdd vdd pmos_lvt l=20n nfin=12 $ matches Ncn16
+Ntn17 s17 g_seg4 p17 vss nmos_lvt l=20n nfin=10 $ as the first odd slot
+Ntp17 s17 gb_seg4 p17 vdd pmos_lvt l=20n nfin=10 $ matches Ntn17
+Ncn17 vss p17 vss vss nmos_lvt l=20n nfin=10 $ 10 units, seg4
+Ncp17 vdd p17 vdd vdd pmos_lvt l=20n nfin=10 $ matches Ncn17
+Ntn18 s18 g_seg5 p18 vss nmos_lvt l=20n nfin=12 $ as the first even slot
+Ntp18 s18 gb_seg5 p18 vdd pmos_lvt l=20n nfin=12 $ matches Ntn18
+Ncn18 vss p18 vss vss nmos_lvt l=20n nfin=12 $ 12 units, seg5
+Ncp18 vdd p18 vdd vdd pmos_lvt l=20n nfin=12 $ matches Ncn18
+Ntn19 s19 g_seg5 p19 vss nmos_lvt l=20n nfin=10 $ as the first odd slot
+Ntp19 s19 gb_seg5 p19 vdd pmos_lvt l=20n nfin=10 $ matches Ntn19
+Ncn19 vss p19 vss vss nmos_lvt l=20n nfin=10 $ 10 units, seg5
+Ncp19 vdd p19 vdd vdd pmos_lvt l=20n nfin=10 $ matches Ncn19
+Ntn20 s20 g_seg6 p20 vss nmos_lvt l=20n nfin=11 $ 11 fins, one a unit
+Ntp20 s20 gb_seg6 p20 vdd pmos_lvt l=20n nfin=11 $ matches Ntn20
 Ncn20 vss p20 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg6
 Ncp20 vdd p20 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn20
-Ntn21 s21 g_seg6 p21 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp21 s21 gb_seg6 p21 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
+Ntn21 s21 g_seg6 p21 vss nmos_lvt l=20n nfin=11 $ 11 fins, one a unit
+Ntp21 s21 gb_seg6 p21 vdd pmos_lvt l=20n nfin=11 $ matches Ntn21
 Ncn21 vss p21 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg6
 Ncp21 vdd p21 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn21
-Ntn22 s22 g_seg7 p22 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp22 s22 gb_seg7 p22 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn22 vss p22 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg7
-Ncp22 vdd p22 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn22
-Ntn23 s23 g_seg7 p23 vss nmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ntp23 s23 gb_seg7 p23 vdd pmos_lvt l=20n nfin=11 $ as the first 11-unit slot
-Ncn23 vss p23 vss vss nmos_lvt l=20n nfin=11 $ 11 units, seg7
-Ncp23 vdd p23 vdd vdd pmos_lvt l=20n nfin=11 $ matches Ncn23
+Ntn22 s22 g_seg7 p22 vss nmos_lvt l=20n nfin=13 $ 13 fins, one a unit
+Ntp22 s22 gb_seg7 p22 vdd pmos_lvt l=20n nfin=13 $ matches Ntn22
+Ncn22 vss p22 vss vss nmos_lvt l=20n nfin=13 $ 13 units, seg7
+Ncp22 vdd p22 vdd vdd pmos_lvt l=20n nfin=13 $ matches Ncn22
+Ntn23 s23 g_seg7 p23 vss nmos_lvt l=20n nfin=10 $ 10 fins, one a unit
+Ntp23 s23 gb_seg7 p23 vdd pmos_lvt l=20n nfin=10 $ matches Ntn23
+Ncn23 vss p23 vss vss nmos_lvt l=20n nfin=10 $ 10 units, seg7
+Ncp23 vdd p23 vdd vdd pmos_lvt l=20n nfin=10 $ matches Ncn23
 
 * always-on slot in front of segment 1, so that segment sees the same loaded stage before it
 * as the others do

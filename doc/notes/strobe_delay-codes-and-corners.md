@@ -40,5 +40,5 @@ and sampling clock buffer), rising-edge delay:
 The smallest step at ss is the 111-to-112 carry into the last segment, 0.01 ps on the falling
 edge and 0.04 ps on the rising one. Every other carry steps at least 0.28 ps there. The last
 segment sits in front of the unloaded output stages and weighs a little less than the others;
-one more unit in one of its slots would give that carry about 0.7 ps at ss, which the sweep has
-not been rerun for.
+one more unit in one of its slots gives that carry about 0.7 ps at ss ("Strobe line: the carry
+into the last segment").
