@@ -75,7 +75,8 @@ margin to 0.5 ps over every code is small.
 
 ## Runs
 
-Schematic throughout, on the uncommitted tree of branch strobe. `rxpath`: `signoff sim
+Schematic throughout, on the uncommitted tree of branch strobe (attempt 3 with the netlist of
+commit b025e0e). `rxpath`: `signoff sim
 signoff/akapam.toml rxpath --corner C [--at ...] --out build/runs/NAME`, 360 to 620 CPU s a run
 (attempt 1: tt 623, ss 586; attempt 2: tt 614, ss 586, ff 557, ss_cold_high 514, ss_cold_low
 448, ss_passives_low 448, ff_hot_low 455, ff_passives_high 473; attempt 3: tt 406, ss 524, ff 420,

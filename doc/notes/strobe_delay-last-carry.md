@@ -52,22 +52,24 @@ s). Attempt 2 is the line as kept, since the duty fix moves units between the tw
 every segment and the carry had to be run again with it. Its steps at codes 0, 15, 16, 64, 95 to
 97, 103 to 105, 111 to 113, 119 to 121 and 127:
 
-| corner | codes passing 10 GHz | range, 0 to 127 (ps) | largest step (ps) | smallest step (ps) | monotonic | CPU s |
+| corner | codes passing 10 GHz | range, 0 to 127 (ps) | largest step (ps) | smallest step (ps) | listed steps all positive | CPU s |
 |---|---|---|---|---|---|---|
 | tt | 17 | 92.23 | 1.15 | 0.55 | yes | 179 |
 | ss | 17 | 115.95 | 1.10 | 0.38 | yes | 154 |
 | ff | 17 | 78.79 | 1.30 | 0.40 | yes | 178 |
 
-The smallest step at ss is now the falling edge of the 95-to-96 carry (0.38 ps). At the crossings codes 0, 95, 96, 111, 112 and 127 all pass 10 GHz, the 95-to-96 carry steps
-0.37 ps or more (ss_passives_low), and the range from code 0 to 127 is 95.6 ps (ss_cold_high),
+The smallest step at ss is now the falling edge of the 95-to-96 carry (0.38 ps). The all-code
+sweep at ss was not run again with attempt 2, for lack of time. At the crossings codes 0, 95, 96, 111, 112 and 127 all pass 10 GHz, the 95-to-96 carry steps
+0.36 ps or more (ss_passives_low), and the range from code 0 to 127 is 95.6 ps (ss_cold_high),
 104.3 ps (ss_cold_low), 114.9 ps (ss_passives_low), 93.6 ps (ff_hot_low) and 79.6 ps
 (ff_passives_high), 54 to 60 CPU s a crossing.
 
-X_WRITES
+With attempt 2 the one-step writes gave no slip, phase swap or split launch, with a narrowest
+pulse of 46.50 ps at ss (309 CPU s), 47.65 ps at tt (330 CPU s) and 46.80 ps at ff (354 CPU s).
 
 ## Runs
 
-All runs are schematic, on the uncommitted tree of branch strobe, the "before" column on the line
-as merged (commit fd79346). `benches/strobe.py sweep --corner C --codes ...` for the locked
-corners, `benches/strobe.py sweep --corner ss` for all codes, and the same bench with the
+All runs are schematic, on the uncommitted tree of branch strobe (attempt 2 with the netlist of
+commit b025e0e), the "before" column on the line as merged (commit fd79346).
+`benches/strobe.py sweep --corner C --codes ...` for the locked corners, `benches/strobe.py sweep --corner ss` for all codes, and the same bench with the
 crossing's header for the crossings. About 10 CPU s a code at ss and 12 at tt and ff.
