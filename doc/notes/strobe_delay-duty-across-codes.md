@@ -70,8 +70,9 @@ Attempt 3 meets the budget at every corner and crossing, 0.42 ps at worst (ff_ho
 is kept. The sampling clocks' worst quadrature error after the duty search is 0.10 to 0.48 ps on
 these runs, under its 1 ps budget. On the strobe bench it gives 0.24, 0.20 and 0.20 ps at tt, ss and ff over
 codes 0, 64 and 127. Over the 17 codes of the carry runs the line's added high time still spans
-0.40, 0.46 and 0.45 ps, because the fine bits move it by up to 0.3 ps inside a segment, so the
-margin to 0.5 ps over every code is small.
+0.40, 0.46 and 0.45 ps at tt, ss and ff, and over all 128 codes at ss 0.59 ps, because the fine
+bits move it by up to 0.3 ps inside a segment. The budget row reads codes 0, 64 and 127 only, and
+across every code the line is still just over 0.5 ps at ss on the strobe bench.
 
 ## Runs
 

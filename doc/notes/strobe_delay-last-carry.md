@@ -58,8 +58,8 @@ every segment and the carry had to be run again with it. Its steps at codes 0, 1
 | ss | 17 | 115.95 | 1.10 | 0.38 | yes | 154 |
 | ff | 17 | 78.79 | 1.30 | 0.40 | yes | 178 |
 
-The smallest step at ss is now the falling edge of the 95-to-96 carry (0.38 ps). The all-code
-sweep at ss was not run again with attempt 2, for lack of time. At the crossings codes 0, 95, 96, 111, 112 and 127 all pass 10 GHz, the 95-to-96 carry steps
+Over all 128 codes at ss attempt 2 gives a 115.95 ps range, steps from 0.32 ps (falling edge,
+79 to 80) to 1.33 ps, monotonic, every code passing 10 GHz (1,129 CPU s). At the crossings codes 0, 95, 96, 111, 112 and 127 all pass 10 GHz, the 95-to-96 carry steps
 0.36 ps or more (ss_passives_low), and the range from code 0 to 127 is 95.6 ps (ss_cold_high),
 104.3 ps (ss_cold_low), 114.9 ps (ss_passives_low), 93.6 ps (ff_hot_low) and 79.6 ps
 (ff_passives_high), 54 to 60 CPU s a crossing.
