@@ -318,9 +318,10 @@ Receiver
 
 Slicers (``slicer`` bench: twelve StrongARM slicers on four phases, pad from 40 ohm with
 150 fF, thresholds from the ladder at the taps nearest 0.39, 0.52 and 0.64 V, inputs 3 mV either
-side of the threshold; ``signoff sim`` at commit a84a1e5 for tt and 145d00e for ss and ff,
-schematic). Each StrongARM precharges its x nodes in reset and carries a 7-bit offset trim of
-PMOS-switched capacitors; its tail has no reset, since the input pair would then conduct between
+side of the threshold; ``signoff sim`` at commit cadced7, schematic). Each StrongARM precharges
+its x nodes in reset and carries a 7-bit offset trim of PMOS-switched capacitors, every plate one
+cell of 0.274 fF with its own 4-fin switch, the small bits a share of the cell on the x node and
+the rest as a filler to vdd, so the weights stay binary at any capacitor corner; its tail has no reset, since the input pair would then conduct between
 the precharged x nodes and ground all through reset.
 
 .. list-table::
@@ -332,9 +333,9 @@ the precharged x nodes and ground all through reset.
      - ff
      - budget
    * - resolve time at 3 mV, worst (ps)
-     - 43.1
-     - 56.0
-     - 33.5
+     - 44.3
+     - 57.9
+     - 34.1
      - 80
    * - wrong decisions, and of 21 in the memory run (3 mV after 100 mV)
      - 0, 0
@@ -342,29 +343,29 @@ the precharged x nodes and ground all through reset.
      - 0, 0
      -
    * - trim reach, smaller side (mV)
-     - 24.5
-     - 32.2
-     - 18.8
+     - 23.3
+     - 30.4
+     - 18.2
      - 4 sigma, about 17.3
    * - trim steps at the high threshold (mV)
-     - 0.514 to 0.920
-     - 0.577 to 0.936
-     - 0.373 to 0.920
+     - 0.514 to 0.670
+     - 0.639 to 0.795
+     - 0.405 to 0.561
      - under 1
    * - aperture, low / middle / high threshold (ps)
-     - 11.5 / 7.9 / 6.5
-     - 13.9 / 10.0 / 8.3
-     - 9.0 / 6.1 / 5.0
+     - 11.7 / 8.1 / 6.7
+     - 14.3 / 10.2 / 8.5
+     - 9.2 / 6.2 / 5.1
      -
    * - kick on the pad, peak (mV)
-     - 2.97
-     - 2.23
-     - 3.93
+     - 2.93
+     - 2.19
+     - 3.88
      -
    * - kick on a threshold, peak (mV)
-     - 0.374
+     - 0.375
      - 0.263
-     - 0.550
+     - 0.551
      -
    * - clock input (fF)
      - 1.15
@@ -374,9 +375,9 @@ the precharged x nodes and ground all through reset.
 
 The slicer bench also starts at ss, -10 C, 0.735 V without a nodeset on the tail and decides
 every input right there (worst resolve 55.0 ps, commit 12cae48). With mismatch drawn by the
-specification's rule, the ``mismatch`` bench (30 fixed seeds, tt, commit d6611d0, schematic)
-gives 4.60, 3.64 and 7.43 mV sigma at 0.39, 0.52 and 0.64 V at the mid trim code, and after
-trimming each seed the offset left is 0.44 mV worst and 0.16 mV sigma. At reset the receiver's
+specification's rule, the ``mismatch`` bench (30 fixed seeds, tt, commit ffa900e, schematic)
+gives 4.62, 3.62 and 7.35 mV sigma at 0.39, 0.52 and 0.64 V at the mid trim code, and after
+trimming each seed the offset left is 0.31 mV worst and 0.14 mV sigma. At reset the receiver's
 calibration joins each threshold to the pad through the ladder's calibration switch with the
 termination off and runs a binary search on each slicer's trim code, 16 decisions a step
 (``rtl/akapam_slicer_calibration.sv``, registers SLICER_TRIM). The kick stays harmless only while
@@ -407,10 +408,10 @@ under 1.59 mV.
 The strobe code reaches the line through ``strobe_retime``, seven static master-slave flops
 clocked by the receiver output, so a write moves all seven code inputs on one rising edge, 45 to
 74 ps later from ff to ss. While reset is high each bit bypasses its flop. The flops add 0.09 to
-0.13 fF to the receiver output. ``make strobe-writes`` (commit 2047ec8, schematic) writes 7, 15,
-63 and 111 to the next code and back, up and down at eight points of the period, with no slip,
-phase swap or split launch at any corner (narrowest pulse 46.94, 46.23 and 45.87 ps at tt, ss
-and ff). ``make strobe-retime`` steps the 63-to-64 carry across the clock edge in 1 ps steps and
+0.13 fF to the receiver output. ``benches/strobe.py writes`` (commit b025e0e, schematic) writes 7,
+15, 63 and 111 to the next code and back, up and down at eight points of the period, with no
+slip, phase swap or split launch at any corner (narrowest pulse 47.65, 46.50 and 46.80 ps at tt,
+ss and ff). ``make strobe-retime`` steps the 63-to-64 carry across the clock edge in 1 ps steps and
 splits it once in 53 at ss (``doc/notes/strobe_retime-split-carry.md``):
 
 .. list-table::
@@ -443,8 +444,8 @@ tree selectors of 64 taps, VDD/2 to VDD, and 4 pF on each output.
 The clock path is the clock receiver, the 7-bit strobe line, a phase buffer, the divider and the
 sampling clock buffer. The strobe line has 26 stages loaded by switched gate loads, its three
 upper code bits decoded into seven thermometer segments, so that its units track the drive
-from ff to ss. The ``strobe-sweep`` and ``strobe-writes`` targets bench the line over every
-code, and the ``rxpath`` bench feeds the whole path as the lane's clock pad does (40 ohm source,
+from ff to ss. The ``strobe-sweep`` target benches the line over every code (or a list of
+codes), ``strobe-writes`` its one-step writes, and the ``rxpath`` bench feeds the whole path as the lane's clock pad does (40 ohm source,
 the clock line, termination, the receiver against the ladder's middle tap). Schematic:
 
 .. list-table::
@@ -456,14 +457,14 @@ the clock line, termination, the receiver against the ladder's middle tap). Sche
      - ff
      - budget
    * - strobe line range, codes 0 to 127 (ps)
-     - 91.5
-     - 115.3
-     - 78.0
+     - 92.2
+     - 116.0
+     - 78.8
      - 60 or more at ff
-   * - largest strobe step (ps), monotonic
-     - 1.09, yes
-     - 1.34, yes
-     - 1.04, yes
+   * - strobe steps (ps), monotonic
+     - 0.55 to 1.15, yes
+     - 0.32 to 1.33, yes
+     - 0.40 to 1.30, yes
      - under 1.5 at ss
    * - codes passing 10 GHz
      - 128
@@ -471,48 +472,67 @@ the clock line, termination, the receiver against the ladder's middle tap). Sche
      - 128
      - 128
    * - one-step writes at eight points of the period: divider slips, narrowest pulse (ps)
-     - 0, 46.8
-     - 0, 46.4
-     - 0, 46.2
+     - 0, 47.65
+     - 0, 46.50
+     - 0, 46.80
      - no slip or runt
    * - receiver output duty error at 50 % (ps)
-     - -0.73
-     - -1.78
-     - +0.70
+     - +0.27
+     - -0.21
+     - +1.43
      - under 1
-   * - strobe line duty change, codes 0 to 127 (ps)
-     - 1.16
-     - 0.48
-     - 1.35
+   * - strobe line duty change, codes 0, 64 and 127 (ps)
+     - 0.24
+     - 0.33
+     - 0.22
      - under 0.5
    * - worst sampling-clock quadrature error at 48 to 52 % pad duty, strobe 64, duty trim at 32 (ps)
-     - 1.74
-     - 1.84
-     - 3.87
+     - 1.93
+     - 0.50
+     - 3.92
      -
    * - the same after the duty search (ps)
-     - 0.41
-     - 0.47
-     - 0.13
+     - 0.36
+     - 0.50
+     - 0.14
      - under 1
+   * - duty trim codes found at 48, 50 and 52 %
+     - 23, 21, 18
+     - 32, 32, 32
+     - 13, 7, 2
+     - inside 0 to 63
    * - duty trim range and largest step (``dutytrim``, ps)
-     - 12.37, 0.222
-     - 13.46, 0.221
-     - 10.84, 0.217
+     - 9.81, 0.169
+     - 11.87, 0.210
+     - 8.19, 0.140
      - step under 0.25
 
-The strobe line, receiver duty and quadrature rows are from ``signoff sim`` of ``rxpath`` at
-commit 90f5e2b (the trim and sensor cells as merged, the StrongARM before its offset trim).
-A 6-bit duty trim follows the strobe line, a 10 GHz stage whose pull-up and pull-down each run
-through six binary resistors with bypass switches. The receiver's calibration sets it from a
-quadrature sensor behind the sampling clock buffer after the transmit correction and again at
-the chosen strobe code, since the strobe line ahead of it moves the duty with its code. The
-sensor compares an I-to-Q pulse with a Q-to-IB pulse in two instances of the detector's low-pass,
-once as wired and once swapped, so the comparator's offset cancels (``dutysensor``: null within
-0.020 ps, 6.6 to 7.5 mV/ps). The receiver's output duty and the phase buffer's ckb edge are then
-taken out of the sampling clocks' spacing with the rest of the path
-(``doc/notes/rx_clock-quadrature.md``). The one-step writes were run for codes 7, 15, 63 and
-111 to the next code and back, not for every code.
+The receiver, strobe duty and quadrature rows are from ``signoff sim`` of ``rxpath`` at commit
+ccf7272 (schematic, 424, 383 and 439 CPU s). The strobe range and steps are from ``benches/strobe.py
+sweep`` at commit b025e0e: every code at ss, and 17 codes at tt and ff (0, 15, 16, 64, 95 to 97,
+103 to 105, 111 to 113, 119 to 121 and 127, which hold every segment carry), so the tt and ff
+steps are those between these codes only. Over all 128 codes at ss the line's added high time spans
+0.59 ps, because the fine bits move it inside a segment (``doc/notes/strobe_delay-duty-across-codes.md``).
+The duty trim figures are from ``dutytrim`` at commit 5981029.
+
+The clock receiver's output stage is 6 fins up and 5 down, so its rise matches its fall into
+the strobe line and the retimer, and on the ``rxclock`` bench its duty error is within 0.51 ps at
+tt, ss, ff and the five crossings. At the lane's middle tap, 38 mV below the pad's middle at ff,
+it still adds 1.43 ps there (``doc/notes/clock_receiver-low-passives.md``). With no clock and the
+pad held at VDD its output toggles at about 4 GHz, so it has no defined idle level.
+
+A 6-bit duty trim follows the strobe line, a 10 GHz stage whose supply nodes are each fed by a
+fixed resistor and six parallel binary legs, leg k being 2^k copies of the smallest, a resistor
+with a switch of about a hundredth of its value, so the step follows the resistors alone. The
+receiver's calibration sets it from a quadrature sensor behind the sampling clock buffer after the
+transmit correction and again at the chosen strobe code, since the strobe line ahead of it moves
+the duty with its code. The sensor compares an I-to-Q pulse with a Q-to-IB pulse in two instances
+of the detector's low-pass, once as wired and once swapped, so the comparator's offset cancels
+(``dutysensor``: null within 0.020 ps, 6.6 to 7.5 mV/ps). The receiver's output duty and the
+phase buffer's ckb edge are then taken out of the sampling clocks' spacing with the rest of the
+path (``doc/notes/rx_clock-quadrature.md``). At ff with a 52 % pad the search ends on code 2, two
+codes above the bottom of the trim. The one-step writes were run for codes 7, 15, 63 and 111 to
+the next code and back, not for every code.
 
 The divider's write tails carry 0.5 fF each, the wire estimate of two nets that strap 22 fins of
 source and drain (``doc/notes/lane-ff-clock-node.md``).

@@ -84,9 +84,9 @@ threshold) and open by 34.5 mV or more. Every slicer runs at the offset trim cod
 search finds, and the receive clock's duty trim at the code its search finds, which puts the
 four sampling clocks within 1.0 ps of 50 ps at every corner. The model and the transistors agree
 on eye height within 3.3 % and on width within 2.9 % at every corner. The block budgets still
-missed (the receive clock path's own duty before the search, the strobe line's duty across its
-codes, the phase buffer's ckb edge and matching, and the trims' steps at some crossed corners)
-are listed with their reasons in `signoff/pending`, which CI prints. With the wire estimates
+missed (the clock receiver's duty at ff at the lane's tap and its idle level, the strobe line's
+duty over every code at ss, the phase buffer's ckb edge and matching, and the transmit phase
+buffers' skew at ff with passives +20 %) are listed with their reasons in `signoff/pending`, which CI prints. With the wire estimates
 doubled (`doc/wire_loads.rst`, a run of the two-bit delay line before the trims and calibrations
 of this release), the lane met every row at tt, but at ss the receive divider stopped dividing
 and the delay line lost monotonicity.

@@ -132,15 +132,17 @@ it. That is within the 1 ps budget.
 
 The ac coupled receiver takes about 2 ns at ss to settle its duty from start-up. The model
 bench's strobe run reads the sampling clocks from 1.3 ns and its receive clock run reads them
-early as well, so with this receiver the plant's duty trim table no longer matched the lane's
-own decks. With the slicer trim and the parallel-leg duty trim merged as well, the lane benches
-at ss and ff (`signoff sim signoff/akapam.toml lane`, schematic) met every row, but at ff the
-model's search picked duty trim code 20 and the lane's decks spaced the sampling clocks 51.5,
-48.9, 51.2 and 48.5 ps, 1.5 ps off quadrature, where the lanes of earlier CI runs were within
-0.7 ps. At ss the receive clock run's spacings (47.6 to 51.8 ps) were 1.6 to 2.4 ps off the
-lane decks' own (49.3 to 50.7 ps) at the same codes. A receiver that settles this slowly needs
-longer start-up in every bench that reads the receive clock, which the lane bench's CPU budget
-does not leave, so the ac coupling was taken out again and the receiver is attempt 1's.
+early as well. With the slicer trim and the parallel-leg duty trim merged too, the lane bench at
+ss (`signoff sim signoff/akapam.toml lane`, schematic) met every row, but its receive clock run
+spaced the sampling clocks 47.6 to 51.8 ps, 1.6 to 2.4 ps off the lane decks' own 49.3 to 50.7 ps
+at the same codes, so the runs that set the plant's duty trim table no longer see the settled
+receiver. At ff the lane decks spaced the clocks 51.5, 48.9, 51.2 and 48.5 ps. A receiver that
+settles this slowly needs longer start-up in every bench that reads the receive clock, which the
+lane bench's CPU budget does not leave, so the ac coupling was taken out again and the receiver
+is attempt 1's. With attempt 1 (commit ace22cd and the strobe line of b025e0e) the lane decks
+space the clocks 49.6, 50.1, 49.9 and 50.4 ps at ff and 50.5, 48.6, 51.5 and 49.4 ps at ss, where
+the receive clock run agrees with the decks within 0.5 ps. At ss the I and IB halves differ by
+about 1 ps, which no duty trim code takes out, and the model's pick is about 0.5 ps off.
 
 ## Attempts
 1. Output stage 4/4 to 6/5 fins (commit 80b4446, `rxclock` bench, schematic). Kept.
