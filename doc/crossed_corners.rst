@@ -129,11 +129,11 @@ bench             ss_cold_high   ss_cold_low    ff_hot_low    ff_passives_high  
 ================  =============  =============  ============  ================  ===============
 dcdl              pass           pass           pass          pass              pass
 driver            pass           pass           pass          pass              pass
-slicer            pass           pass           **miss**      pass              **miss**
-rxclock           **miss**       **miss**       **miss**      pass              **miss**
+slicer            pass           pass           pass          pass              pass
+rxclock           pass           pass           pass          **miss**          pass
 rxpath            pass           pass           pass          pass              pass
 rxdivider         pass           pass           pass          pass              pass
-dutytrim          pass           pass           pass          **miss**          pass
+dutytrim          pass           pass           pass          pass              pass
 dutysensor        pass           pass           pass          pass              pass
 detector_trip     pass           pass           pass          pass              pass
 serializer_hold   pass           pass           pass          pass              pass
@@ -141,17 +141,22 @@ reset_sweep       pass           pass           pass          pass              
 clock_load        pass           pass           pass          **miss**      pass
 ================  =============  =============  ============  ================  ===============
 
-The dcdl and driver rows were not rerun. The delay line's row stands on its own run at commit
-e24b631 and the driver's on the ``make crossed`` run at commit 4da7489. Every other row comes
-from two runs on the benches of commit 92d2c76, each with three runs at a time on a machine
-shared with other jobs: ``benches/crossed.py --bench
-serializer_hold,slicer,detector_trip,rxclock,rxdivider --jobs 3`` (25 runs, 2,649 CPU seconds) and ``benches/crossed.py --bench
-dutysensor,reset_sweep,clock_load,dutytrim,rxpath --jobs 3`` (25 runs, 5,135 CPU seconds). The
-clock_load bench was run again at commit c23801d (162 CPU seconds), and the locked runs of
-rxclock and clock_load took 343 CPU seconds. The limits of commit d70a030 judge every row.
-With the two rows that were not rerun absent from ``build/crossed``, the sweep ends with an
-error, as it also does for the two clock_load passive crossings that signoff will not run. Those
-two were run by hand (section *Transmit clock loads*).
+The rows come from runs of several commits, each named in its section. The delay line's row
+stands on its own run at commit e24b631 and the driver's on the ``make crossed`` run at commit
+4da7489. The slicer, duty trim, receive clock path and rxpath rows were run again after the
+slicer's trim plates, the duty trim, the clock receiver's output stage and the strobe line's
+segments changed (commits cadced7, 5981029 and ccf7272), one ``signoff sim`` run at a time for
+each bench and crossing. The divider, detector comparator, serializer hold, quadrature sensor and
+reset release rows come from two sweeps on the benches of commit 92d2c76, each with three runs
+at a time on a machine shared with other jobs: ``benches/crossed.py --bench
+serializer_hold,slicer,detector_trip,rxclock,rxdivider --jobs 3`` (25 runs, 2,649 CPU seconds)
+and ``benches/crossed.py --bench dutysensor,reset_sweep,clock_load,dutytrim,rxpath --jobs 3`` (25
+runs, 5,135 CPU seconds). The comparator's trim plates changed since, and the trip deck at tt
+still puts its trip within 0.2 mV of its input (commit cadced7). The clock_load row is the run
+at commit c23801d and, at the two passive crossings, which signoff will not run, hand runs of
+its deck at commit fd79346 (section *Transmit clock loads*). The limits of commit d70a030 judge
+every row. A whole ``make crossed`` was not run again, and it still ends with an error for the
+two clock_load passive crossings.
 
 Delay line
 ----------
@@ -262,67 +267,58 @@ Receive clock path
 ------------------
 
 We ran ``rxclock`` for the receive path, because it is its shortest bench (about 60 CPU seconds
-a run against about 370 for ``rxpath``), and added ``rxpath`` to see the duty trim and its
-search at work. ``rxclock`` stops short of the new cells. It drives the divider through a
-two-inverter stand-in for the phase buffer and has no duty trim, so its figures are the
-untrimmed path that the trim has to correct. The duty trim and the sensor each also have a
-short bench of their own (below).
+a run against about 480 for ``rxpath``), and added ``rxpath`` to see the duty trim and its
+search at work. ``rxclock`` drives the divider through a two-inverter stand-in for the phase
+buffer and has no duty trim, so its path figure is the untrimmed path that the trim has to
+correct. The duty trim and the sensor each also have a short bench of their own (below).
 
 =======================  =============  =============  ============  ============  ============  =========  =========  =========
 figure                   ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %  tt         ss         ff
 =======================  =============  =============  ============  ============  ============  =========  =========  =========
-receiver duty error      **-1.10**      **-1.69**      **-1.03**     -0.53         **-2.32**     **-1.09**  **-1.56**  -0.46
-path quadrature error    0.31           0.71           0.67          0.30          **1.98**      0.38       **1.33**   0.39
-pad to out0, code 0      206.34         234.53         184.99        160.29        255.17        192.59     256.09     150.93
-pad to out0, code 127    301.21         338.13         278.15        239.32        369.75        284.29     371.52     229.18
-strobe line, code 0      109.89         122.95         101.56        83.85         135.87        103.59     135.87     83.78
-strobe line, code 127    204.80         226.55         194.76        162.90        250.42        195.33     251.28     162.05
-sampling clock edge      8.61           9.46           7.63          5.89          11.44         7.86       11.44      5.89
-CPU (s)                  59             59             60            59            58            60         59         60
+receiver duty error      -0.05          -0.50          0.01          0.18          -0.51         -0.09      0.04       0.29
+path quadrature error    0.97           0.71           0.61          **1.06**      0.13          0.84       0.36       **1.20**
+pad to out0, code 0      205.51         233.67         184.49        159.87        254.44        191.94     255.12     150.54
+pad to out0, code 127    301.38         338.22         278.39        239.80        369.52        284.52     371.09     229.63
+strobe line, code 0      109.54         122.48         101.26        83.65         135.41        103.27     135.34     83.57
+strobe line, code 127    205.42         227.03         195.17        163.59        250.44        195.86     251.28     162.67
+sampling clock edge      8.61           9.47           7.63          5.89          11.43         7.86       11.44      5.88
 =======================  =============  =============  ============  ============  ============  =========  =========  =========
 
-All figures are in ps, from the same run as the slicers, and the locked columns from
-``benches/crossed.py --bench rxclock,clock_load --locked --jobs 3`` on the same benches. The
-clock passes at every code the bench runs, at every crossing. The receiver's duty error misses
-1 ps at four crossings and at tt and ss, and is worst at ss with passives -20 % (-2.32 ps, against
--1.98 ps in the earlier record). Every crossing is 0.23 to 0.34 ps worse than before. The
-strobe retimer, added since and clocked from the receiver's output, is the likely cause, but it
-was not traced at the nodes. The cause of the larger error at ss with passives -20 % is the
-pair's smaller swing with its loads at 3.6 kohm (note *Clock receiver: duty error with resistors
-low at ss*). The path's quadrature error is now 0.30 to 0.71 ps at four crossings, against 1.07
-to 2.19 ps before, and misses only at ss with passives -20 % (1.98 ps) and at the locked ss
-corner (1.33 ps). In the real path the duty trim takes both out of the sampling clocks, as
-``rxpath`` shows.
+All figures are in ps, from ``signoff sim signoff/akapam.toml rxclock`` at each corner and
+crossing on commit ccf7272 (schematic, CPU not logged by this bench). The clock passes at every
+code the bench runs, at every crossing. The receiver's output stage is now 6 fins up and 5 down,
+so its rise matches its fall into the strobe line and the retimer, and its duty error is within
+0.51 ps everywhere, against -2.32 ps at worst (ss with passives -20 %) with the old 4/4 stage on
+the benches of commit 92d2c76 (note *Clock receiver: duty error with resistors low at ss*). The
+strobe line's own positive duty shift is then no longer offset by the receiver, so the untrimmed
+path misses 1 ps at ff and at ff with passives +20 %, where the duty trim takes it out.
 
 ===========================  =============  =============  ============  ============  ============
 figure                       ss cold 0.735  ss cold 0.665  ff hot 0.665  ff, RC +20 %  ss, RC -20 %
 ===========================  =============  =============  ============  ============  ============
-receiver duty error, 50 %    -1.08          -1.86          -0.24         -0.10         -1.84
-quadrature before, 48 %      0.74           0.07           0.93          2.64          1.69
-quadrature before, 50 %      1.09           0.16           1.49          2.58          1.57
-quadrature before, 52 %      1.35           0.14           1.99          2.21          1.48
-code found, 48 %             27             30             24            23            47
-code found, 50 %             26             29             21            23            46
-code found, 52 %             24             29             18            24            45
-quadrature after, 48 %       0.42           0.33           0.44          0.33          0.29
-quadrature after, 50 %       0.30           0.48           0.40          0.47          0.27
-quadrature after, 52 %       0.53           0.50           0.40          0.33          0.27
-trim range, 50 % (ps)        14.50          13.92          10.71         19.94         5.85
-strobe duty change           1.11           1.09           1.21          1.13          0.73
-code 0, trim of code 64      0.95           1.08           1.17          1.10          0.68
-CPU (s)                      374            371            381           387           354
+receiver duty error, 48 %    -0.27          -0.68          0.35          0.73          -0.13
+receiver duty error, 50 %    -0.03          -0.68          0.80          0.62          -0.05
+receiver duty error, 52 %    0.19           -0.68          **1.22**      0.29          0.04
+quadrature before, worst     1.48           0.29           2.60          2.49          0.13
+code found, 48, 50, 52 %     26, 23, 21     29, 28, 28     19, 15, 11    19, 19, 22    30, 29, 28
+quadrature after, worst      0.48           0.47           0.49          0.34          0.31
+trim range, 50 % (ps)        11.14          11.47          9.31          12.97         6.57
+strobe duty change           0.15           0.19           0.49          0.06          **0.74**
+CPU (s)                      480            491            482           500           455
 ===========================  =============  =============  ============  ============  ============
 
-The figures are from the same run as the sensor, in ps unless a code. ``rxpath`` drives the
-CK pad at 48, 50 and 52 % duty, runs the duty search at strobe code 64 and the middle threshold
-tap, and reads the sampling clocks' spacing before and after. After the search the quadrature
-error is 0.27 to 0.53 ps at every crossing and every pad duty, inside 1 ps, and no search ends
-at either end of the trim. The largest error before the search, 2.64 ps, is at ff with passives
-+20 %. At ss with passives -20 % the trim's range at 50 % is only 5.85 ps and the search ends on
-codes 45 to 47, so 16 to 18 codes are left above the code found. With the trim held at
-the code found at strobe code 64, strobe code 0 is 0.68 to 1.17 ps off, which is why the search
-runs again at the chosen strobe code. The strobe line's duty moves 0.73 to 1.21 ps across its
-codes against 0.5 ps, as at the locked corners.
+The figures are from ``signoff sim signoff/akapam.toml rxpath`` at each crossing on commit
+ccf7272, with the receiver's new output stage, the parallel-leg duty trim and the rebalanced
+strobe segments (schematic), in ps unless a code. ``rxpath`` drives the CK pad at 48, 50 and 52 %
+duty, reads the receiver against the lane's middle tap, runs the duty search at strobe code 64
+and reads the sampling clocks' spacing before and after. After the search the quadrature error
+is 0.31 to 0.49 ps at every crossing and every pad duty, and no search ends within 11 codes of
+either end of the trim. At the locked ff corner with a 52 % pad it ends on code 2 (datasheet).
+At the lane's tap the receiver adds 1.22 ps at ff, 105 C, 0.665 V with a 52 % pad, because the
+tap sits 28.6 mV below the pad's middle there. The strobe line's duty moves 0.74 ps across codes
+0, 64 and 127 at ss with passives -20 %, against 0.05 ps on the strobe line's own tree before the
+receiver and the duty trim were merged, so part of it comes from the receiver's edges (note
+*Strobe line: duty change across codes*).
 
 Divider
 -------
@@ -510,16 +506,13 @@ skew is inside its budget.
 What is open
 ------------
 
-- The slicer's offset trim steps 1.092 mV at ff, 105 C, 0.665 V and 1.248 mV at ss with passives
-  -20 %, against 1 mV (note *StrongARM: offset trim step over 1 mV with capacitors low*).
-- The duty trim steps 0.384 ps at ff with passives +20 %, against 0.25 ps (note *Duty trim: step
-  over 0.25 ps at ff with resistors high*). The search still ends within 0.47 ps of quadrature
-  there.
-- The clock receiver's duty error misses 1 ps at four crossings (worst -2.32 ps at ss with
-  passives -20 %) and at tt and ss. The duty search takes it out of the sampling clocks at every
-  crossing.
 - The DQ's phase buffers cross at up to -1.03 ps at ff with passives +20 %, against 1 ps
   (clock_load deck run by hand, since signoff refuses ``cscale`` for a deck that does not name
   it).
+- The untrimmed receive clock path misses 1 ps at ff with passives +20 % (1.06 ps) and at the
+  locked ff corner (1.20 ps). The duty search takes it out at every crossing.
+- At the lane's tap the clock receiver adds 1.22 ps at ff, 105 C, 0.665 V with a 52 % pad, and
+  1.43 ps at the locked ff corner with a 50 % pad.
+- The strobe line's duty moves 0.74 ps across codes 0, 64 and 127 at ss with passives -20 %.
 - The reset sweep's trim at ss with passives -20 % is one below the rule's pick there.
 - The detector's three-section low-pass is run at the crossings only inside the sensor bench.
