@@ -772,16 +772,18 @@ Crossed corners
 
 The crossed corners (slow and cold at 0.735 and 0.665 V, fast and hot at 0.665 V, passives at
 +20 % against fast transistors and -20 % against slow ones) are recorded in *Crossed corners*,
-each block's short bench once, schematic (``benches/crossed.py``, benches of commit 92d2c76,
-limits of commit d70a030). The delay line meets its rows at all five crossings with the
-three-bit trim (commit e24b631), and the driver, receive divider, detector comparator,
-serializer hold, quadrature sensor and reset release pass everywhere. With the duty search, the
-receive path leaves the sampling clocks within 0.53 ps of quadrature at every crossing for 48 to
-52 % at the pad (``rxpath``). The clock receiver alone reaches -2.32 ps of duty error at ss with
-R and C -20 %. The slicer bench now starts at every crossing and decides every input right
-(worst 58.0 ps). The slicer's offset trim steps up to 1.248 mV with capacitors -20 %, and the
-duty trim steps 0.384 ps at ff with R and C +20 %. The clock load deck cannot run at the two
-passive crossings, since signoff takes ``cscale`` only for a deck that uses it.
+each block's short bench once, schematic, with the commit of each run named there. The delay
+line meets its rows at all five crossings with the three-bit trim (commit e24b631), and the
+driver, slicers, duty trim, receive divider, detector comparator, serializer hold, quadrature
+sensor and reset release pass everywhere. The slicer's trim steps 0.733 mV at most and the duty
+trim 0.215 ps at most at every crossing (commits cadced7 and 5981029), after both were rebuilt
+so that their weights no longer follow the switches' corner. With the duty search, the receive
+path leaves the sampling clocks within 0.49 ps of quadrature at every crossing for 48 to 52 % at
+the pad (``rxpath``, commit ccf7272). What still misses at a crossing is listed in
+``signoff/pending``: the DQ phase buffers' crossing skew at ff with passives +20 % (-1.03 ps, from
+hand runs of the clock load deck, which signoff will not run with ``cscale``), the clock
+receiver at the lane's tap at ff, 105 C, 0.665 V (1.22 ps at a 52 % pad) and the strobe line's
+duty across codes at ss with passives -20 % (0.74 ps).
 
 Doubled wire loads
 ------------------
