@@ -808,11 +808,12 @@ Open items
 Every part of the specification is built, and every figure not met is in ``signoff/pending``
 with its reason. Every spec row is met at every corner it applies to (CI run of commit 2dc377c).
 Both stretch rows are missed: the residual skew at ff (1.01 ps against 1 ps) and the 1e-12 eye, a
-model estimate, at every corner. Among the block budgets, the receive clock path's own duty and
-the phase buffer's ckb edge before the duty search, the strobe line's duty across its codes and
-its 111-to-112 carry at ss, the phase buffer's matching and edge, the slicer and duty trims'
-steps at some crossed corners, the delay line and the receive divider with doubled wires, and the
-lane bench's CPU at tt and ff are open. The reset is retimed once on clk_i for all nine dividers,
+model estimate, at every corner. Among the block budgets, the clock receiver's duty at ff at the
+lane's tap and its idle level, the phase buffer's ckb rising before ck falls in the receive path,
+the strobe line's duty over every code at ss and across codes at ss with passives -20 %, the
+phase buffer's matching and edge, the DQ phase buffers' skew at ff with passives +20 %, the
+delay line and the receive divider with doubled wires, and the lane bench's CPU at tt and ff are
+open. The reset is retimed once on clk_i for all nine dividers,
 and the reset sweep starts two pins' dividers at both ends of the delay range on the same ck0
 cycle for every one of 41 release times at tt, ss and ff (row ``reset_split``). Every slicer
 carries a 7-bit offset trim set by the receiver's start-up search, and the lanes run at the
