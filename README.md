@@ -46,25 +46,25 @@ Every lane and block figure below is from a transistor-level (schematic) ngspice
 named bench at the corner given; nothing is extracted from a layout, since no block is drawn.
 Model figures come from the Python model built on that corner's block runs, with the logic
 closed around it in Icarus. Every figure is from one whole `.ci/run` on a clean clone of
-commit 2dc377c. The lane compares 208 PRBS-7 symbols (416 bits) a corner and so
+commit 2e1782a. The lane compares 208 PRBS-7 symbols (416 bits) a corner and so
 proves no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS bit errors | 0 | 0 of 416 | 0 of 416 | 0 of 416 | lane |
-| eye height, worst of 12 eyes at the decision instants | 16 mV | 37.5 mV | 34.5 mV | 41.7 mV | lane |
-| eye width | 0.25 UI | 0.40 UI | 0.38 UI | 0.39 UI | lane |
-| residual quadrature skew at the pad | 2.5 ps | 0.37 ps | 0.03 ps | 1.01 ps | lane |
-| residual duty error at the pad, worst of the DQ's I and Q and the clock lane's half periods | 2 % | 1.15 % | 1.32 % | 1.10 % | lane |
+| eye height, worst of 12 eyes at the decision instants | 16 mV | 37.3 mV | 33.0 mV | 41.4 mV | lane |
+| eye width | 0.25 UI | 0.41 UI | 0.40 UI | 0.39 UI | lane |
+| residual quadrature skew at the pad | 2.5 ps | 0.36 ps | 0.05 ps | 1.01 ps | lane |
+| residual duty error at the pad, worst of the DQ's I and Q and the clock lane's half periods | 2 % | 1.15 % | 1.32 % | 1.07 % | lane |
 | RLM at the pad, de-emphasis off | 0.92 | 0.981 | 0.986 | 0.975 | lane (staircase deck) |
 | energy, TX and RX with termination and clock share | 1.1 pJ/b | 0.184 pJ/b |  |  | lane |
-| model against transistors, eye height | 20 % | 3.3 % | 2.1 % | 1.1 % | lane |
-| model against transistors, eye width | 20 % | 2.1 % | 2.9 % | 2.5 % | lane |
+| model against transistors, eye height | 20 % | 3.8 % | 1.3 % | 2.7 % | lane |
+| model against transistors, eye width | 20 % | 2.1 % | 2.0 % | 2.0 % | lane |
 | correction of eight DQ pins and the clock | 400 us | 111.6 us | 108.3 us | 120.4 us | model |
 | residual skew / duty at the logic's codes, nine pins | 2.5 ps / 2 % | 0.05 ps / 0.54 % | 0.06 ps / 0.75 % | 0.12 ps / 0.48 % | model |
 | pins ending in a STATUS error | 0 | 0 | 0 | 0 | model |
-| stretch: residual quadrature skew at the pad | 1 ps | 0.37 ps | 0.03 ps | **1.01 ps** | lane |
-| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter, both assumed) | 10 mV | 2.1 mV | -3.9 mV | 4.6 mV | model, estimate |
+| stretch: residual quadrature skew at the pad | 1 ps | 0.36 ps | 0.05 ps | **1.01 ps** | lane |
+| stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter, both assumed) | 10 mV | 2.0 mV | -3.8 mV | 4.9 mV | model, estimate |
 | detector timing error | 0.5 ps | 0.186 ps | 0.101 ps | 0.082 ps | detector |
 | delay-line range / largest step | 24 ps / 0.5 ps | 26.0 / 0.42 ps | 28.3 / 0.45 ps | 26.6 / 0.43 ps | dcdl |
 | de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
@@ -80,10 +80,11 @@ proves no error rate.
 
 The lane decides every one of its 416 bits right at tt, ss and ff, with every eye read at its
 slicer's decision instant (the sampling clock's crossing plus the slicer's aperture at its
-threshold) and open by 34.5 mV or more. Every slicer runs at the offset trim code its start-up
-search finds, and the receive clock's duty trim at the code its search finds, which puts the
-four sampling clocks within 1.0 ps of 50 ps at every corner. The model and the transistors agree
-on eye height within 3.3 % and on width within 2.9 % at every corner. The block budgets still
+threshold) and open by 33.0 mV or more. Every slicer runs at the offset trim code its start-up
+search finds, and the receive clock's duty trim at the code the model's search finds, which puts
+the four sampling clocks within 0.7 ps of 50 ps at tt and ff but 1.5 ps off at ss, where the I
+and IB halves differ by about 1 ps that no trim code removes. The model and the transistors
+agree on eye height within 3.8 % and on width within 2.1 % at every corner. The block budgets still
 missed (the clock receiver's duty at ff at the lane's tap and its idle level, the strobe line's
 duty over every code at ss, the phase buffer's ckb edge and matching, and the transmit phase
 buffers' skew at ff with passives +20 %) are listed with their reasons in `signoff/pending`, which CI prints. With the wire estimates
@@ -129,15 +130,15 @@ row `reset_split`; `doc/notes/reset-release-split.md`). `.ci/run` installs what 
 
 ### CI
 
-The last whole `.ci/run` on a clean clone with an empty HOME (commit ed56dfc) ended with SIGNOFF
+The last whole `.ci/run` on a clean clone with an empty HOME (commit 2e1782a) ended with SIGNOFF
 PASS and exit 0: all 39 spec items passed at every corner they apply to, and both planted faults
 that CI runs were caught. The stretch rows, which gate nothing, are missed: the residual skew at
-ff (1.01 ps against 1 ps) and the model's 1e-12 eye at every corner. It took 32 minutes on 8
-cores and 226.0 CPU minutes in all, as `.ci/run` prints from the CPU of every process it waited
-for. The lane benches logged 1,961, 1,660 and 2,061 CPU s at tt, ss and ff, each with its own
-block runs, logic, receive clock run, clock deck and model. The model benches logged 750, 690
-and 794 CPU s and the detector benches 357, 363 and 355 s. The flow bench, whose rows come last
-and which signoff therefore starts once most other runs are done, took 653 s and 2,843 CPU s on
+ff (1.01 ps against 1 ps) and the model's 1e-12 eye at every corner. It took 38 minutes on 8
+cores and 265.4 CPU minutes in all, as `.ci/run` prints from the CPU of every process it waited
+for. The lane benches logged 2,274, 1,997 and 2,411 CPU s at tt, ss and ff, each with its own
+block runs, logic, receive clock run, clock deck and model. The model benches logged 863, 786
+and 901 CPU s and the detector benches 400, 409 and 426 s. The flow bench, whose rows come last
+and which signoff therefore starts once most other runs are done, took 792 s and 3,504 CPU s on
 eight threads. The model and detector benches run at a lower priority, so the lanes get the
 cores first. `signoff/pending` holds the stretch rows, the plan's block budgets and costs not
 met (among them the lane bench's CPU) and the coverage the runs do not give yet.

@@ -139,7 +139,7 @@ at the same codes, so the runs that set the plant's duty trim table no longer se
 receiver. At ff the lane decks spaced the clocks 51.5, 48.9, 51.2 and 48.5 ps. A receiver that
 settles this slowly needs longer start-up in every bench that reads the receive clock, which the
 lane bench's CPU budget does not leave, so the ac coupling was taken out again and the receiver
-is attempt 1's. With attempt 1 (commit ace22cd and the strobe line of b025e0e) the lane decks
+is attempt 1's. With attempt 1 (commit ccf7272, lane benches by hand) the lane decks
 space the clocks 49.6, 50.1, 49.9 and 50.4 ps at ff and 50.5, 48.6, 51.5 and 49.4 ps at ss, where
 the receive clock run agrees with the decks within 0.5 ps. At ss the I and IB halves differ by
 about 1 ps, which no duty trim code takes out, and the model's pick is about 0.5 ps off.
