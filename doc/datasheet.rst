@@ -44,7 +44,7 @@ port's latest clock-to-output delay from the routed logic (``flow/word_timing.js
 typical and fast libraries for ss, tt and ff). The decks check that their clk_word falls within
 2 ps of the clock deck's and give the word setup margin, the time from the latest bit's
 mid-swing at a serializer input to its load edge (row ``word_setup``, at least 0 ps). Figures
-are schematic, from a whole CI run on a clean clone (commit 2dc377c, ``signoff run``, 31 minutes
+are schematic, from a whole CI run on a clean clone (commit 2e1782a, ``signoff run``, 38 minutes
 on 8 cores):
 
 .. list-table::
@@ -61,9 +61,9 @@ on 8 cores):
      - 55 35 32 13 / 54 38 32 16 / 7
      - 
    * - picks: strobe, duty trim, thresholds, de-emphasis, neighbour offset
-     - 15, 29, 20 34 47, 2, 15.4 ps
-     - 44, 42, 19 33 46, 3, 44.1 ps
-     - 9, 17, 22 35 48, 2, 2.5 ps
+     - 10, 25, 20 34 47, 2, 15.4 ps
+     - 39, 36, 19 33 46, 3, 37.9 ps
+     - 3, 8, 22 35 48, 2, 2.5 ps
      - 
    * - bit errors, of bits compared
      - 0 of 416
@@ -71,34 +71,34 @@ on 8 cores):
      - 0 of 416
      - 0
    * - eye height, worst of 4 phases by 3 eyes at the decision instants (mV)
-     - 37.5
-     - 34.5
-     - 41.7
+     - 37.3
+     - 33.0
+     - 41.4
      - at least 16
    * - eye width (UI)
      - 0.405
-     - 0.380
-     - 0.392
+     - 0.397
+     - 0.390
      - at least 0.25
    * - residual quadrature skew at the pad (ps)
-     - 0.37
-     - 0.03
+     - 0.36
+     - 0.05
      - 1.01
      - at most 2.5
    * - residual duty error at the pad, worst (%)
      - 1.15
      - 1.32
-     - 1.10
+     - 1.07
      - at most 2
    * - DQ pad duty, I / Q (%)
-     - 49.28 / 49.56
-     - 49.96 / 50.08
-     - 48.90 / 49.26
+     - 49.25 / 49.56
+     - 49.95 / 50.07
+     - 48.93 / 49.29
      - 
    * - clock lane half periods from R0 (ps)
-     - 48.85 50.39 49.87 50.89
-     - 48.68 50.56 49.54 51.22
-     - 49.31 50.29 49.83 50.57
+     - 48.85 50.41 49.83 50.90
+     - 48.68 50.58 49.52 51.22
+     - 49.32 50.28 49.81 50.59
      - 50 each
    * - RLM at the pad, de-emphasis off (staircase deck)
      - 0.981
@@ -106,54 +106,56 @@ on 8 cores):
      - 0.975
      - at least 0.92
    * - energy (pJ/b)
-     - 0.184
-     - 0.150
+     - 0.185
+     - 0.151
      - 0.241
      - at most 1.1 at tt
    * - model eye height / width on the same symbols (mV / UI)
-     - 36.3 / 0.414
-     - 33.7 / 0.391
-     - 42.2 / 0.382
+     - 35.9 / 0.414
+     - 33.4 / 0.405
+     - 42.5 / 0.382
      - 
    * - model against transistors, height / width (%)
-     - 3.3 / 2.1
-     - 2.1 / 2.9
-     - 1.1 / 2.5
+     - 3.8 / 2.1
+     - 1.3 / 2.0
+     - 2.7 / 2.0
      - at most 20
    * - height agreement split: timing / waveform part (%)
-     - 4.3 / 1.0
-     - 4.5 / 6.6
-     - 4.2 / 5.3
+     - 4.0 / 0.2
+     - 1.0 / 2.3
+     - 4.3 / 7.1
      - 
    * - sampling clocks 0-1, 1-2, 2-3, 3-0 (ps)
-     - 50.2 50.5 49.2 50.1
-     - 51.0 49.9 50.1 49.1
-     - 49.3 50.4 49.7 50.6
+     - 50.4 50.4 49.3 49.9
+     - 50.5 48.6 51.5 49.4
+     - 49.6 50.1 49.9 50.4
      - 50 each
    * - slicer apertures at the taps in use, low / middle / high (ps)
-     - 8.77 7.18 6.35
-     - 12.48 10.42 9.25
-     - 5.99 4.93 4.31
+     - 8.99 7.37 6.52
+     - 12.83 10.72 9.51
+     - 6.12 5.05 4.42
      - 
    * - word setup margin (ps)
-     - 187.5
+     - 187.4
      - 97.0
-     - 236.9
+     - 236.8
      - at least 0
    * - CPU seconds, whole bench
-     - 1,882
-     - 1,607
-     - 2,006
+     - 2,274
+     - 1,997
+     - 2,411
      - 1,800 (budget)
 
-The lane decides every bit right at every corner, its eyes open by 34.5 mV or more at each
-slicer's decision instant. Model and transistors agree on eye height within 3.3 % and on width
-within 2.9 % at every corner. The duty search puts the lane's four sampling clocks within 1.0 ps
-of 50 ps at every corner, and the clock lane's worst half period is 1.22 ps off at ss. The
-energy at tt splits into 0.076 pJ/b for the DQ transmitter, 0.078 for its termination, 0.008
-for the slicers and ladder, and an eighth of the clock lane's supplies (0.023). The lane bench's CPU is over the plan's 30 CPU minutes a
-corner at tt and ff, since it runs its own block runs, logic and model (506, 34, 151 and 14 CPU
-s at ff) before its own decks (1,300 CPU s at ff).
+The lane decides every bit right at every corner, its eyes open by 33.0 mV or more at each
+slicer's decision instant. Model and transistors agree on eye height within 3.8 % and on width
+within 2.1 % at every corner. The lane takes its duty trim code from the model's search, which
+puts the four sampling clocks within 0.7 ps of 50 ps at tt and ff but 1.5 ps off at ss, where the
+I and IB halves differ by about 1 ps that no trim code removes and the model's pick is about
+0.5 ps off. The clock lane's worst half period is 1.32 ps off at ss. The energy at tt splits
+into 0.076 pJ/b for the DQ transmitter, 0.078 for its termination, 0.008 for the slicers and
+ladder, and an eighth of the clock lane's supplies (0.023). The lane bench's CPU is over the
+plan's 30 CPU minutes at every corner, since it runs its own block runs, logic, receive clock
+run and model (663, 37, 184 and 14 CPU s at ff) before its own decks (1,511 CPU s at ff).
 
 .. image:: plots/lane_eye_ss.png
 
@@ -613,7 +615,7 @@ Training
 The logic (``rtl/README.md``) corrects the nine pins in turn with the detector, and the ``model``
 bench closes it around the plant file that its own block runs give (``doc/model.md``). Model
 figures, on schematic block runs of each corner, with the bench's nominal clock errors, from the
-CI run of commit 2dc377c:
+CI run of commit 2e1782a:
 
 .. list-table::
    :header-rows: 1
@@ -644,19 +646,19 @@ CI run of commit 2dc377c:
      - 0
      - 0
    * - stretch: eye height at 1e-12, 0.5 mV rms noise and 0.4 ps rms jitter, both assumed (mV)
-     - 2.15
-     - -3.91
-     - 4.62
+     - 2.01
+     - -3.80
+     - 4.94
      - at least 10
    * - PRBS-7 eye at the picks, lane definitions (mV / UI)
      - 36.7 / 0.41
-     - 28.9 / 0.38
-     - 33.5 / 0.36
+     - 26.5 / 0.39
+     - 33.4 / 0.36
      -
 
 The 1e-12 eye is an estimate from the model with the noise and jitter named, not a measured
 error rate. It misses the stretch goal at every corner. The trimmed slicers of one phase decide
-at their own apertures (12.5, 10.4 and 9.3 ps at the low, middle and high taps at ss), so no
+at their own apertures (12.8, 10.7 and 9.5 ps at the low, middle and high taps at ss), so no
 strobe code puts all three at their eye centres, and the channel's tail and both neighbours at
 their worst phase close the rest.
 
@@ -665,7 +667,7 @@ their worst phase close the rest.
 The ``logic`` bench runs 27 cocotb cases of the logic alone around typed-in tt, ss and ff plants,
 the seven firmware cases and a reset test in Icarus: 0 failures of 34, 0 unknown output bits
 after reset, 113.8 us for the nominal tt correction, worst residual skew 0.57 ps and duty error
-0.68 % over the three plants (model with the RTL in Icarus, CI run of commit 2dc377c). The
+0.68 % over the three plants (model with the RTL in Icarus, CI run of commit 2e1782a). The
 nominal cases hold every knob within 0.75 of a code step of the plant's own null, and the same
 cases on a copy of the RTL with the search's closing compare inverted fail
 (``tests/test_planted_logic_fault.py``). ``make rtl`` maps 1,012 flops with a reset or set and
@@ -689,7 +691,7 @@ Lane section (``firmware/README.md`` says why). In the ``logic`` bench it runs
 as a subprocess against the RTL in Icarus, whose registers the cocotb bench serves over APB, with
 the typed-in plants for the correction and a model of the receive eye against strobe code (eye
 widths of the lane in the CI run of commit 36d64dc). Model with the RTL in Icarus, the ``logic``
-bench of the CI run of commit 2dc377c:
+bench of the CI run of commit 2e1782a:
 
 .. list-table::
    :header-rows: 1
@@ -806,7 +808,7 @@ Open items
 ----------
 
 Every part of the specification is built, and every figure not met is in ``signoff/pending``
-with its reason. Every spec row is met at every corner it applies to (CI run of commit 2dc377c).
+with its reason. Every spec row is met at every corner it applies to (CI run of commit 2e1782a).
 Both stretch rows are missed: the residual skew at ff (1.01 ps against 1 ps) and the 1e-12 eye, a
 model estimate, at every corner. Among the block budgets, the clock receiver's duty at ff at the
 lane's tap and its idle level, the phase buffer's ckb rising before ck falls in the receive path,

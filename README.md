@@ -65,15 +65,15 @@ proves no error rate.
 | pins ending in a STATUS error | 0 | 0 | 0 | 0 | model |
 | stretch: residual quadrature skew at the pad | 1 ps | 0.36 ps | 0.05 ps | **1.01 ps** | lane |
 | stretch: eye height at 1e-12 (0.5 mV rms noise, 0.4 ps rms jitter, both assumed) | 10 mV | 2.0 mV | -3.8 mV | 4.9 mV | model, estimate |
-| detector timing error | 0.5 ps | 0.186 ps | 0.101 ps | 0.082 ps | detector |
+| detector timing error | 0.5 ps | 0.113 ps | 0.101 ps | 0.082 ps | detector |
 | delay-line range / largest step | 24 ps / 0.5 ps | 26.0 / 0.42 ps | 28.3 / 0.45 ps | 26.6 / 0.43 ps | dcdl |
 | de-emphasis at code 7 / code 0 | 6 dB / 0.1 dB | 6.69 / 0.03 dB | 6.51 / 0.07 dB | 6.76 / 0.01 dB | driver |
 | channel loss / FEXT at 10 GHz / pulse error | 5.8 to 6.2 dB / -36 to -34 dB / 3 % | 6.01 dB / -34.9 dB / 1.05 % |  |  | channel |
 | delay-line range left after clock errors and mismatch | 0 ps | 5.92 ps |  |  | mismatch |
-| detector comparator offset before trim, sigma over 30 seeds | reported | 4.75 mV |  |  | mismatch |
+| detector comparator offset before trim, sigma over 30 seeds | reported | 4.74 mV |  |  | mismatch |
 | logic bench failures / cases / unknown outputs after reset | 0 / 6 / 0 | 0 / 34 / 0 |  |  | logic |
 | training from reset to read-back, firmware at the tt, ss and ff plants |  | 149.8 us | 145.7 us | 151.9 us | logic (model, RTL in Icarus) |
-| word setup margin to the serializers' load edge, logic delays from the routed logic (own row) | 0 ps | 187.5 ps | 97.0 ps | 236.9 ps | lane |
+| word setup margin to the serializers' load edge, logic delays from the routed logic (own row) | 0 ps | 187.4 ps | 97.0 ps | 236.8 ps | lane |
 | split reset releases of 41, two pins at both ends of the delay range (own row) | 0 | 0 | 0 | 0 | reset_sweep |
 | delay line at ff, 105 C, 0.665 V / with R and C +20 %: range, largest step (own rows) | 24 ps, 0.5 ps |  |  | 26.2 ps, 0.43 ps / 25.4 ps, 0.41 ps | dcdl_crossed |
 | logic layout: setup slack (slow) / hold slack (fast) / routing and antenna violations | 0 / 0 / 0 | +40.8 ps / +16.3 ps / 0 |  |  | flow |
@@ -94,7 +94,7 @@ and the delay line lost monotonicity.
 
 ![Receive-pad eye at ss from the lane run](doc/plots/lane_eye_ss.png)
 
-The eye plots are written by `benches/lane.py` into its run folder and copied to `doc/plots/`.
+The eye plots are written by `benches/lane.py` into its run folder and copied to `doc/plots/`; the lane eyes, the model eye and the bathtub there are from the CI run of commit 2e1782a (schematic lanes, model).
 
 ## Sign-off
 
@@ -191,7 +191,7 @@ the RTL in Icarus through a register shim (`tb/firmware_shim.py`) in seven more 
 at the tt, ss and ff plants, the receive divider started in its other state, an eye straddling
 strobe code 0, a pin whose correction ends in a range error, and a slicer beyond the trim's
 reach. Training from reset to read-back takes 149.8, 145.7 and 151.9 us at the three plants
-(model with the RTL in Icarus, CI run of commit 2dc377c), of which the two slicer trims take
+(model with the RTL in Icarus, CI run of commit 2e1782a), of which the two slicer trims take
 22.2 us (register traffic of the same cases at commit 3043c29), and
 `make training-trace` draws `doc/plots/training_trace.png`.
 
