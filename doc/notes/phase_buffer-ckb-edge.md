@@ -140,3 +140,13 @@ run at a time, for `dcdl`, `clock_load`, `dutytrim` and `rxpath`. The crossings 
 line are run on the `dcdl` bench with `--at`, which is the deck that `dcdl_crossed` runs. The
 hand runs use the `dcdl` deck of `benches/dcdl.py` with the variant in place of the cell and the
 buffer on its own supply.
+
+## Crossing skew at ff with passives +20 %
+The `clock_load` deck, run by hand at ff with `rscale` and `cscale` 1.2 because signoff will not
+pass `cscale` to a deck that never names it, puts the DQ's four ck/ckb crossings at -0.98 to
+-1.03 ps, so ck1 and ck2 miss the 1 ps budget by up to 0.03 ps (commit fd79346, schematic, 59
+CPU s). At the locked ff corner they are -0.84 to -0.90 ps. The delay lines' capacitors are 20 %
+larger there and slow the line's output edge, which the complement path follows through its
+pass gate, so this is most likely the same cause as the slow ckb edge. It was not traced at the
+nodes. The buffer of attempt 3 brings every crossing at tt, ss, ff and three crossings within
+0.5 ps, but it is not taken, for the reasons above.

@@ -73,3 +73,13 @@ search covers that too.
 (schematic, strobe code 64, about 25 CPU s a run). The fix's figures are from `signoff sim
 signoff/akapam.toml rxpath --corner C --out build/rxpath_C` at tt, ss and ff, schematic, 366, 373
 and 359 CPU s.
+
+**Lane at ss, later.** With the slicer trim plates, the parallel-leg duty trim, the receiver's
+6/5-fin output stage and the rebalanced strobe segments, the CI run of commit 2e1782a spaces the
+lane's sampling clocks 50.5, 48.6, 51.5 and 49.4 ps at ss (50.4, 50.4, 49.3, 49.9 at tt and 49.6,
+50.1, 49.9, 50.4 at ff, schematic). The lane takes the duty trim code from the model's search on
+the plant, not from the sensor. At ss the I-to-Q and IB-to-QB spacings differ by about 1 ps,
+which no duty trim code takes out, and the model's pick (code 36) leaves the mean about 0.5 ps
+high. The `rxpath` bench, where the sensor's search runs in transistors, leaves 0.50 ps at ss
+(commit ccf7272). Not fixed: the plant's duty trim table is joined linearly through codes 0, 32
+and 63 at strobe code 64, and the lane has no sensor search of its own.
